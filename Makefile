@@ -1,0 +1,36 @@
+# Whitap build, benches and tests
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LOOP_DIR := build/signoff/whitap.sim.loop/spec/loop/tt
+
+.PHONY: all build lock pfdcp line test
+
+all: build
+
+# generated netlists must match their generator
+build:
+	$(PYTHON) scripts/gen_matrix.py
+	git diff --exit-code -- circuits/matrix.spice
+
+# typical closed-loop lock and its plot
+lock: build
+	signoff sim signoff/whitap.toml loop --corner tt
+	$(PYTHON) scripts/plot_lock.py $(LOOP_DIR)/lock.csv doc/lock_transient.png
+
+# pump and detector overlap at ss, recorded in the README
+pfdcp:
+	signoff sim signoff/whitap.toml pfdcp --corner ss
+
+line:
+	signoff sim signoff/whitap.toml line
+
+test: build
+	$(PYTHON) -m pytest -q tests
+	@status=0; for config in $(CONFIGS); do \
+		signoff run $$config 2>&1 | tee build/signoff-$$(basename $$config .toml).log || status=1; \
+	done; \
+	echo; echo "Open items (signoff/pending):"; cat signoff/pending; echo; \
+	for config in $(CONFIGS); do tail -n 1 build/signoff-$$(basename $$config .toml).log; done; \
+	exit $$status

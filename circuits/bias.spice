@@ -1,0 +1,36 @@
+* bias: V-to-I converter and starving bias for the delay line
+.subckt bias vctrl vcn vcp ibias pd vdd vss
+
+* pd complement
+XPI pdb pd vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XNI pdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* V-to-I converter
+XMC pg vctrl src vss sg13_lv_nmos w=10u l=1u        ; wide, so gm R is large and I follows vctrl - Vgs
+XRC src rs vss rppd w=1u l=19u                    ; about 5 kohm, sets the loop gain
+XSC rs pdb vss vss sg13_lv_nmos w=10u l=0.13u       ; about 50 ohm, small beside the rppd
+
+* floor current
+XMF pg pdb vss vss sg13_lv_nmos w=0.15u l=24u       ; about 1.5 uA, keeps the line moving below turn-on
+
+* PMOS mirror
+XMPD pg pg vdd vdd sg13_lv_pmos w=20u l=1u          ; 1x diode, wide for headroom at 1.14 V
+XMPN vcn pg vdd vdd sg13_lv_pmos w=40u l=1u ng=2     ; 2x to the vcn diode
+XMPI ibias pg vdd vdd sg13_lv_pmos w=20u l=1u       ; 1x to the pump, N = 1
+
+* vcn diode
+XMND vcn vcn vss vss sg13_lv_nmos w=4u l=0.26u       ; 10/4 of the starving device at 2 I, so the cell carries 5 I
+
+* vcp replica
+XMNR vcp vcn vss vss sg13_lv_nmos w=4u l=0.26u       ; same density as the vcn diode
+XMPR vcp vcp vdd vdd sg13_lv_pmos w=4u l=0.26u       ; 10/4 of the dcell PMOS starving device
+
+* local decoupling
+XCN vss vcn vss vss sg13_lv_nmos w=10u l=4u         ; about 0.6 pF
+XCP vdd vcp vdd vdd sg13_lv_pmos w=10u l=4u         ; about 0.6 pF
+
+* power-down clamps
+XPG pg pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
+XPN vcn pd vss vss sg13_lv_nmos w=1u l=0.13u
+XPP vcp pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
+.ends

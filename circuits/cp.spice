@@ -1,0 +1,102 @@
+* Whitap charge pump, current-steering with a replica-trimmed up mirror
+.subckt cp up dn up_acq dn_acq preset pd ibias vctrl vdd vss
+
+* input mirror
+XN_INC ibias vcasn nin vss sg13_lv_nmos w=32u l=1u ng=8      ; wide-swing input, same Vds as the sources
+XN_IN nin ibias vss vss sg13_lv_nmos w=16u l=1u ng=4         ; unit I, keeps ibias near 0.4 V at 100 uA
+XCW_IB ibias vss cparasitic c=2f
+
+* cascode bias
+XN_AUX vbpa ibias vss vss sg13_lv_nmos w=2u l=1u ng=1        ; I/8
+XP_AUX vbpa vbpa vdd vdd sg13_lv_pmos w=6u l=1u ng=1         ; I/8 diode, breaks the loop vcasn -> vbp -> vcasn at start
+XP_CN vcasn vbpa vdd vdd sg13_lv_pmos w=6u l=1u ng=1         ; I/8
+XN_CT vcasn vcasn ncb vss sg13_lv_nmos w=4u l=1u ng=1        ; cascode at I/8 density
+XN_CB ncb vcasn vss vss sg13_lv_nmos w=1u l=1u ng=1          ; triode, sets source Vds near 0.15 V
+XN_CP vcasp ibias vss vss sg13_lv_nmos w=2u l=1u ng=1        ; I/8
+XP_CT vcasp vcasp pcb vdd sg13_lv_pmos w=12u l=1u ng=2       ; cascode at I/8 density
+XP_CB pcb vcasp vdd vdd sg13_lv_pmos w=3u l=1u ng=1          ; triode, sets source Vds near 0.15 V
+
+* pmos reference
+XN_R nr1 ibias vss vss sg13_lv_nmos w=8u l=1u ng=2           ; I/2
+XN_RC vbp vcasn nr1 vss sg13_lv_nmos w=16u l=1u ng=4         ; I/2
+XP_RC vbp vcasp pr1 vdd sg13_lv_pmos w=48u l=1u ng=8         ; I/2
+XP_R pr1 vbp vdd vdd sg13_lv_pmos w=24u l=1u ng=6            ; I/2
+
+* replica of both sources
+* The trim amplifier moves vbp until rep sits at vctrl, so the up source matches the down source at
+* whatever vctrl the loop needs. The diode reference alone left 1 to 3% of mismatch at the window ends.
+XP_Q pq1 vbp vdd vdd sg13_lv_pmos w=24u l=1u ng=6            ; half of the up source
+XP_QC pq2 vcasp pq1 vdd sg13_lv_pmos w=48u l=1u ng=8         ; half of the up cascode
+XP_QS rep vss pq2 vdd sg13_lv_pmos w=6u l=0.13u ng=2         ; half of the up switch, always on
+XN_QS rep vdd nq2 vss sg13_lv_nmos w=2u l=0.13u ng=1         ; half of the down switch, always on
+XN_QC nq2 vcasn nq1 vss sg13_lv_nmos w=16u l=1u ng=4         ; half of the down cascode
+XN_Q nq1 ibias vss vss sg13_lv_nmos w=8u l=1u ng=2           ; half of the down source
+XC_Q rep vss cap_cmim w=26u l=26u                            ; 1 pF dominant pole of the trim loop
+
+* trim amplifier, nmos pair
+XN_AT at ibias vss vss sg13_lv_nmos w=1u l=1u ng=1           ; I/16, small gm keeps the trim loop slow
+XN_A1 ca rep at vss sg13_lv_nmos w=2u l=0.5u ng=1
+XN_A2 vbp vctrl at vss sg13_lv_nmos w=2u l=0.5u ng=1
+XP_A3 ca ca vdd vdd sg13_lv_pmos w=2u l=1u ng=1
+XP_A4 vbp ca vdd vdd sg13_lv_pmos w=2u l=1u ng=1
+
+* trim amplifier, pmos pair
+XP_AT apt vbpa vdd vdd sg13_lv_pmos w=3u l=1u ng=1           ; I/16
+XP_A1 cb rep apt vdd sg13_lv_pmos w=4u l=0.5u ng=1
+XP_A2 vbp vctrl apt vdd sg13_lv_pmos w=4u l=0.5u ng=1
+XN_A3 cb cb vss vss sg13_lv_nmos w=1u l=1u ng=1
+XN_A4 vbp cb vss vss sg13_lv_nmos w=1u l=1u ng=1
+
+* down source
+XN_D nd1 ibias vss vss sg13_lv_nmos w=16u l=1u ng=4          ; unit I, L=1u for matching
+XN_DC ndn vcasn nd1 vss sg13_lv_nmos w=32u l=1u ng=8         ; wide, stays saturated at vctrl = 0.35 V
+XN_SV vctrl dn_on ndn vss sg13_lv_nmos w=4u l=0.13u ng=2     ; steer to vctrl
+XN_SD hold dn_off ndn vss sg13_lv_nmos w=4u l=0.13u ng=2     ; steer to hold, same size
+
+* up source
+XP_U pu1 vbp vdd vdd sg13_lv_pmos w=48u l=1u ng=12           ; unit I, L=1u for matching
+XP_UC nup vcasp pu1 vdd sg13_lv_pmos w=96u l=1u ng=16        ; wide, stays saturated at vctrl = vdd - 0.35 V
+XP_SV vctrl up_off nup vdd sg13_lv_pmos w=12u l=0.13u ng=4   ; steer to vctrl
+XP_SD hold up_on nup vdd sg13_lv_pmos w=12u l=0.13u ng=4     ; steer to hold, same size
+XCW_VC vctrl vss cparasitic c=2f
+
+* steering drive
+XG_UN up_nor up up_acq vdd vss sg13g2_nor2_1
+XG_UI up_on up_nor vdd vss sg13g2_inv_1
+XN_UT up_nor vdd up_off vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; pass gate matches the inverter delay
+XP_UT up_nor vss up_off vdd sg13_lv_pmos w=0.75u l=0.13u ng=1
+XG_DN dn_or dn dn_acq vdd vss sg13g2_or2_1
+XG_DI dn_off dn_or vdd vss sg13g2_inv_1
+XN_DT dn_or vdd dn_on vss sg13_lv_nmos w=2u l=0.13u ng=1     ; strong pass gate evens the down window with the up window
+XP_DT dn_or vss dn_on vdd sg13_lv_pmos w=3u l=0.13u ng=1
+
+* hold buffer, nmos pair
+XN_BT nt ibias vss vss sg13_lv_nmos w=8u l=1u ng=2           ; I/2
+XN_B1 na vctrl nt vss sg13_lv_nmos w=4u l=0.25u ng=1
+XN_B2 hold hold nt vss sg13_lv_nmos w=4u l=0.25u ng=1
+XP_B3 na na vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
+XP_B4 hold na vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
+
+* hold buffer, pmos pair
+XP_BT pt vbpa vdd vdd sg13_lv_pmos w=24u l=1u ng=6           ; I/2
+XP_B1 pa vctrl pt vdd sg13_lv_pmos w=12u l=0.25u ng=3
+XP_B2 hold hold pt vdd sg13_lv_pmos w=12u l=0.25u ng=3
+XN_B3 pa pa vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+XN_B4 hold pa vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+XC_H hold vss cap_cmim w=10u l=10u                           ; 150 fF soaks up short one-sided pulses
+
+* power down
+XG_PD pd_n pd vdd vss sg13g2_inv_1
+XN_PD ibias pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XP_PD vcasp pd_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1       ; cuts every pmos cascode, since vbp pulled high would drive the trim pair backwards
+XP_PA vbpa pd_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* preset divider
+XG_PR preset_n preset vdd vss sg13g2_inv_1
+XP_PS ptop preset_n vdd vdd sg13_lv_pmos w=12u l=0.13u ng=3   ; wider than the nmos so the divider centres on vdd/2
+XR_T ptop mid vss rppd w=1u l=7u                            ; about 1.9 kohm, settles 5 pF within 50 ns
+XR_B mid pbot vss rppd w=1u l=7u
+XN_PS pbot preset vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+XN_PT vctrl preset mid vss sg13_lv_nmos w=4u l=0.13u ng=1
+XP_PT vctrl preset_n mid vdd sg13_lv_pmos w=8u l=0.13u ng=2
+.ends cp

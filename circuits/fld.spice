@@ -1,0 +1,41 @@
+* fld: false-lock detector, phase 14 sampled late on phase 0, with acquisition pulses
+
+.subckt fld ph0 ph4 ph14 acq slow up_acq dn_acq vdd vss
+
+* matched input buffers
+Xdata data14 ph14 vdd vss sg13g2_buf_1  ; same cell as the phase 0 buffer, so both inputs load their phases alike
+Xclock clock0 ph0 vdd vss sg13g2_buf_1  ; same cell as the phase 14 buffer
+XCdata data14 vss cparasitic c=1f
+XCclock clock0 vss cparasitic c=2f
+
+* sampling delay
+* The clock lags the data by about 220 ps at tt rather than 150 ps. The delay
+* shrinks to about 165 ps at ff, which still leaves 200 ps before the sampling
+* edge at 54% duty, and the threshold stays under 1.45 T at ss with 46% duty.
+Xwait clock_wait clock0 vdd vss sg13g2_dlygate4sd2_1  ; bulk of the delay
+Xlate sample_clock clock_wait vdd vss sg13g2_buf_1  ; trims the delay and sharpens the clock edge
+XCwait clock_wait vss cparasitic c=1f
+XClate sample_clock vss cparasitic c=1f
+
+* slow sampler
+Xslow slow slow_n sample_clock data14 vdd vdd vss sg13g2_dfrbp_1  ; refreshed every cycle, so it needs no reset
+XCslow slow vss cparasitic c=2f
+
+* steering
+* slow changes about 380 ps after phase 0 at tt, close to the end of the pulse.
+* It is retimed on the falling edge of phase 0 to avoid splitting a pulse between up_acq and dn_acq.
+Xfall clock0_n clock0 vdd vss sg13g2_inv_1
+Xsteer steer steer_n clock0_n slow vdd vdd vss sg13g2_dfrbp_1  ; gives both polarities for the gates
+XCfall clock0_n vss cparasitic c=1f
+XCsteer steer vss cparasitic c=1f
+XCsteer_n steer_n vss cparasitic c=1f
+
+* acquisition pulses
+Xwindow ph4_n ph4 vdd vss sg13g2_inv_1  ; only load on phase 4
+Xup up_acq clock0 ph4_n acq steer vdd vss sg13g2_and4_1  ; phase 0 on the top input for the fastest edge
+Xdn dn_acq clock0 ph4_n acq steer_n vdd vss sg13g2_and4_1  ; same as up
+XCwindow ph4_n vss cparasitic c=1f
+XCup up_acq vss cparasitic c=2f
+XCdn dn_acq vss cparasitic c=2f
+
+.ends

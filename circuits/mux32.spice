@@ -1,0 +1,161 @@
+* mux32: 32:1 phase select with glitch-free bypass switch
+.subckt mux32 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31
++ clk_bypass sel0 sel1 sel2 sel3 sel4 bypass out vdd vss
+
+* tap routes
+XCT0 tap0 vss cparasitic c=2f
+XCT1 tap1 vss cparasitic c=2f
+XCT2 tap2 vss cparasitic c=2f
+XCT3 tap3 vss cparasitic c=2f
+XCT4 tap4 vss cparasitic c=2f
+XCT5 tap5 vss cparasitic c=2f
+XCT6 tap6 vss cparasitic c=2f
+XCT7 tap7 vss cparasitic c=2f
+XCT8 tap8 vss cparasitic c=2f
+XCT9 tap9 vss cparasitic c=2f
+XCT10 tap10 vss cparasitic c=2f
+XCT11 tap11 vss cparasitic c=2f
+XCT12 tap12 vss cparasitic c=2f
+XCT13 tap13 vss cparasitic c=2f
+XCT14 tap14 vss cparasitic c=2f
+XCT15 tap15 vss cparasitic c=2f
+XCT16 tap16 vss cparasitic c=2f
+XCT17 tap17 vss cparasitic c=2f
+XCT18 tap18 vss cparasitic c=2f
+XCT19 tap19 vss cparasitic c=2f
+XCT20 tap20 vss cparasitic c=2f
+XCT21 tap21 vss cparasitic c=2f
+XCT22 tap22 vss cparasitic c=2f
+XCT23 tap23 vss cparasitic c=2f
+XCT24 tap24 vss cparasitic c=2f
+XCT25 tap25 vss cparasitic c=2f
+XCT26 tap26 vss cparasitic c=2f
+XCT27 tap27 vss cparasitic c=2f
+XCT28 tap28 vss cparasitic c=2f
+XCT29 tap29 vss cparasitic c=2f
+XCT30 tap30 vss cparasitic c=2f
+XCT31 tap31 vss cparasitic c=2f
+
+* binary to Gray
+XG0 gray0 sel0 sel1 vdd vss sg13g2_xor2_1
+XG1 gray1 sel1 sel2 vdd vss sg13g2_xor2_1
+XG2 gray2 sel2 sel3 vdd vss sg13g2_xor2_1
+XG3 gray3 sel3 sel4 vdd vss sg13g2_xor2_1
+
+* select retiming
+* The second stage is clocked by tree_clock itself, with no added delay, so the tree switches
+* soon after the selected phase falls, while the old and the new phase are both low. The first
+* stage only resolves metastability and runs from a buffered copy to keep tree_clock light.
+XS0 gray_sample0 gray_sample0_n sample_clock gray0 vdd vdd vss sg13g2_dfrbp_1
+XS1 gray_sample1 gray_sample1_n sample_clock gray1 vdd vdd vss sg13g2_dfrbp_1
+XS2 gray_sample2 gray_sample2_n sample_clock gray2 vdd vdd vss sg13g2_dfrbp_1
+XS3 gray_sample3 gray_sample3_n sample_clock gray3 vdd vdd vss sg13g2_dfrbp_1
+XS4 gray_sample4 gray_sample4_n sample_clock sel4 vdd vdd vss sg13g2_dfrbp_1
+XR0 select0 select0_n tree_clock gray_sample0 vdd vdd vss sg13g2_dfrbp_1
+XR1 select1 select1_n tree_clock gray_sample1 vdd vdd vss sg13g2_dfrbp_1
+XR2 select2 select2_n tree_clock gray_sample2 vdd vdd vss sg13g2_dfrbp_1
+XR3 select3 select3_n tree_clock gray_sample3 vdd vdd vss sg13g2_dfrbp_1
+XR4 select4 select4_n tree_clock gray_sample4 vdd vdd vss sg13g2_dfrbp_1
+XCS0 select0 vss cparasitic c=4f
+XCN0 select0_n vss cparasitic c=4f
+XCS1 select1 vss cparasitic c=4f
+XCN1 select1_n vss cparasitic c=4f
+XCS2 select2 vss cparasitic c=2f
+XCN2 select2_n vss cparasitic c=2f
+XCS3 select3 vss cparasitic c=2f
+XCN3 select3_n vss cparasitic c=2f
+XCS4 select4 vss cparasitic c=2f
+XCN4 select4_n vss cparasitic c=2f
+
+* leaf groups
+* Tap k sits at leaf k xor k/2, so a one-phase step of sel (31 to 0 included) moves exactly
+* one select line and the tree never passes through a third phase while it switches.
+XL0 tap0 tap1 tap3 tap2 group0 select0 select0_n select1 select1_n vdd vss mux32_group
+XL1 tap7 tap6 tap4 tap5 group1 select0 select0_n select1 select1_n vdd vss mux32_group
+XL2 tap15 tap14 tap12 tap13 group2 select0 select0_n select1 select1_n vdd vss mux32_group
+XL3 tap8 tap9 tap11 tap10 group3 select0 select0_n select1 select1_n vdd vss mux32_group
+XL4 tap31 tap30 tap28 tap29 group4 select0 select0_n select1 select1_n vdd vss mux32_group
+XL5 tap24 tap25 tap27 tap26 group5 select0 select0_n select1 select1_n vdd vss mux32_group
+XL6 tap16 tap17 tap19 tap18 group6 select0 select0_n select1 select1_n vdd vss mux32_group
+XL7 tap23 tap22 tap20 tap21 group7 select0 select0_n select1 select1_n vdd vss mux32_group
+XCG0 group0 vss cparasitic c=2f
+XCG1 group1 vss cparasitic c=2f
+XCG2 group2 vss cparasitic c=2f
+XCG3 group3 vss cparasitic c=2f
+XCG4 group4 vss cparasitic c=2f
+XCG5 group5 vss cparasitic c=2f
+XCG6 group6 vss cparasitic c=2f
+XCG7 group7 vss cparasitic c=2f
+
+* group tree
+XT20 group0 group1 node2_0 select2 select2_n vdd vss mux32_pair wn=1u wp=1.5u  ; driven by group inverters
+XT21 group2 group3 node2_1 select2 select2_n vdd vss mux32_pair wn=1u wp=1.5u
+XT22 group4 group5 node2_2 select2 select2_n vdd vss mux32_pair wn=1u wp=1.5u
+XT23 group6 group7 node2_3 select2 select2_n vdd vss mux32_pair wn=1u wp=1.5u
+XT30 node2_0 node2_1 node3_0 select3 select3_n vdd vss mux32_pair wn=1u wp=1.5u
+XT31 node2_2 node2_3 node3_1 select3 select3_n vdd vss mux32_pair wn=1u wp=1.5u
+XT4 node3_0 node3_1 tree select4 select4_n vdd vss mux32_pair wn=1u wp=1.5u
+
+* tree buffers
+XM1 tree_clock tree vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1         ; clocks 6 flip-flops
+XM2 tree_clock tree vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1       ; p/n of 2 keeps the edges even
+XM3 tree_phase tree_clock vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ; drives one gate input
+XM4 tree_phase tree_clock vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1  ; p/n of 2
+XCW1 tree vss cparasitic c=1f
+XCW2 tree_clock vss cparasitic c=4f
+XCW3 tree_phase vss cparasitic c=1f
+
+* sample clock
+XM17 sample_clock_n tree_clock vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1  ; light load on tree_clock
+XM18 sample_clock_n tree_clock vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; timing not critical
+XM19 sample_clock sample_clock_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1  ; clocks 6 flip-flops
+XM20 sample_clock sample_clock_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1  ; p/n of 2
+XCW7 sample_clock vss cparasitic c=4f
+
+* bypass buffers
+XM5 bypass_clock_n clk_bypass vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1  ; small load on rx
+XM6 bypass_clock_n clk_bypass vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  ; also clocks 2 flip-flops
+XM7 bypass_phase bypass_clock_n vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1  ; matches tree_phase
+XM8 bypass_phase bypass_clock_n vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1  ; matches tree_phase
+XCW4 bypass_clock_n vss cparasitic c=2f
+XCW5 bypass_phase vss cparasitic c=1f
+
+* clock switch
+* Each enable is set and cleared on the falling edge of its own clock (true polarity), and
+* only after the other side has let go, so neither source can be cut short.
+XQ1 tree_request bypass bypass_enable vdd vss sg13g2_nor2_1
+XQ2 tree_hold tree_hold_n sample_clock tree_request vdd vdd vss sg13g2_dfrbp_1
+XQ3 tree_enable tree_enable_n tree_clock tree_hold vdd vdd vss sg13g2_dfrbp_1
+XQ4 bypass_request tree_enable bypass vdd vss sg13g2_nor2b_1
+XQ5 bypass_hold bypass_hold_n bypass_clock_n bypass_request vdd vdd vss sg13g2_dfrbp_1
+XQ6 bypass_enable bypass_enable_n bypass_clock_n bypass_hold vdd vdd vss sg13g2_dfrbp_1
+
+* output gate (AOI22)
+XM9  out tree_phase pull_tree vss sg13_lv_nmos w=1u l=0.13u ng=1  ; two in series
+XM10 pull_tree tree_enable vss vss sg13_lv_nmos w=1u l=0.13u ng=1  ; two in series
+XM11 out bypass_phase pull_bypass vss sg13_lv_nmos w=1u l=0.13u ng=1  ; two in series
+XM12 pull_bypass bypass_enable vss vss sg13_lv_nmos w=1u l=0.13u ng=1  ; two in series
+XM13 pull_up tree_phase vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1  ; two in series, p/n of 2
+XM14 pull_up tree_enable vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1  ; two in series
+XM15 out bypass_phase pull_up vdd sg13_lv_pmos w=2u l=0.13u ng=1  ; two in series
+XM16 out bypass_enable pull_up vdd sg13_lv_pmos w=2u l=0.13u ng=1  ; two in series
+XCW6 out vss cparasitic c=2f
+
+.ends mux32
+
+* 4:1 on four taps and an inverter
+.subckt mux32_group in0 in1 in2 in3 out s0 s0_n s1 s1_n vdd vss
+X1 in0 in1 lower s0 s0_n vdd vss mux32_pair wn=0.4u wp=0.6u  ; small load on the tap inverter
+X2 in2 in3 upper s0 s0_n vdd vss mux32_pair wn=0.4u wp=0.6u  ; small load on the tap inverter
+X3 lower upper node s1 s1_n vdd vss mux32_pair wn=0.5u wp=0.75u  ; drives the group inverter
+XM1 out node vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1  ; drives three tree levels
+XM2 out node vss vss sg13_lv_nmos w=1u l=0.13u ng=1  ; p/n of 2
+.ends mux32_group
+
+* 2:1 transmission gates, in0 passes when s is low
+.subckt mux32_pair in0 in1 out s s_n vdd vss wn=0.4u wp=0.6u
+XM1 in0 s_n out vss sg13_lv_nmos w={wn} l=0.13u ng=1  ; widths set per level
+XM2 in0 s out vdd sg13_lv_pmos w={wp} l=0.13u ng=1  ; p 1.5x n for an even pass resistance
+XM3 in1 s out vss sg13_lv_nmos w={wn} l=0.13u ng=1  ; as XM1
+XM4 in1 s_n out vdd sg13_lv_pmos w={wp} l=0.13u ng=1  ; as XM2
+.ends mux32_pair

@@ -1,0 +1,46 @@
+* pfd: kit-flop phase-frequency detector with phase 16 arming and lead/lag samplers
+
+.subckt pfd ph0a ph32a ph0 ph16 ph32 arm up dn lead lag vdd vss
+
+* arming on phase 16
+Xarm armed armed_n ph16 arm reset_n vdd vss sg13g2_dfrbp_1  ; _1 flop, one clock pin on the B buffer of phase 16
+XCarmed armed vss cparasitic c=2f
+
+* phase flops
+Xup up up_n ph0a armed reset_n vdd vss sg13g2_dfrbp_1  ; sole load of the A buffer of phase 0
+Xdn dn dn_n ph32a armed reset_n vdd vss sg13g2_dfrbp_1  ; sole load of the A buffer of phase 32, same as up
+XCup up vss cparasitic c=2f
+XCdn dn vss cparasitic c=2f
+XCup_n up_n vss cparasitic c=1f
+XCdn_n dn_n vss cparasitic c=1f
+
+* reset path
+* The reset is taken from Q_N, which moves one stage ahead of Q, and no separate
+* delay cell is placed. The flop's own reset-to-Q (about 380 ps at ss) keeps both
+* outputs on long enough, and a kit buffer more pushes the both-on time at ss past 0.6 ns.
+Xdisarm arm_n arm vdd vss sg13g2_inv_1
+Xboth both up_n dn_n vdd vss sg13g2_nor2_1  ; NAND of up and dn, from the complements
+Xclear reset_n both arm_n vdd vss sg13g2_nor2_2  ; _2 for a sharp edge on three reset pins
+XCboth both vss cparasitic c=1f
+XCreset reset_n vss cparasitic c=2f
+
+* lead and lag samplers
+Xtap0 ph0 data0 clock0 vdd vss pfd_tap
+Xtap32 ph32 data32 clock32 vdd vss pfd_tap
+Xlead lead lead_n clock0 data32 vdd vdd vss sg13g2_dfrbp_1  ; phase 32 high at phase 0 means it leads
+Xlag lag lag_n clock32 data0 vdd vdd vss sg13g2_dfrbp_1  ; phase 0 high at phase 32 means phase 32 lags
+XClead lead vss cparasitic c=2f
+XClag lag vss cparasitic c=2f
+
+.ends
+
+* The flop decides about 85 ps before its clock at tt, so the clock branch is
+* made slower than the data branch to bring the window down to about 60 ps.
+.subckt pfd_tap in data clock vdd vss
+Xfirst mid in vdd vss sg13g2_inv_1  ; _1 is the only load on the phase buffer
+Xdata data mid vdd vss sg13g2_inv_1  ; drives one D pin
+Xclock clock mid vss vdd vss sg13g2_CLOCKSTAGE  ; series pullup slows the sampling edge
+XCmid mid vss cparasitic c=1f
+XCdata data vss cparasitic c=1f
+XCclock clock vss cparasitic c=1f
+.ends
