@@ -9,13 +9,11 @@ XCdata data14 vss cparasitic c=1f
 XCclock clock0 vss cparasitic c=2f
 
 * sampling delay
-* The clock lags the data by about 220 ps at tt rather than 150 ps. The delay
-* shrinks to about 165 ps at ff, which still leaves 200 ps before the sampling
-* edge at 54% duty, and the threshold stays under 1.45 T at ss with 46% duty.
-Xwait clock_wait clock0 vdd vss sg13g2_dlygate4sd2_1  ; bulk of the delay
-Xlate sample_clock clock_wait vdd vss sg13g2_buf_1  ; trims the delay and sharpens the clock edge
-XCwait clock_wait vss cparasitic c=1f
-XClate sample_clock vss cparasitic c=1f
+* The clock lags the data by about 200 ps at tt rather than 150 ps, so that 200 ps
+* remain before the sampling edge at ff with 54% duty. A longer delay pushes the
+* threshold past 1.45 T at ss with 46% duty.
+Xwait sample_clock clock0 vdd vss sg13g2_dlygate4sd2_1  ; the whole delay in one kit cell
+XCwait sample_clock vss cparasitic c=1f
 
 * slow sampler
 Xslow slow slow_n sample_clock data14 vdd vdd vss sg13g2_dfrbp_1  ; refreshed every cycle, so it needs no reset

@@ -34,12 +34,12 @@ XClag lag vss cparasitic c=2f
 
 .ends
 
-* The flop decides about 85 ps before its clock at tt, so the clock branch is
-* made slower than the data branch to bring the window down to about 60 ps.
+* The sampler decides about 85 ps ahead of its clock at tt. The clock branch is made
+* about 20 ps slower than the data branch, which brings the window to about 65 ps.
 .subckt pfd_tap in data clock vdd vss
 Xfirst mid in vdd vss sg13g2_inv_1  ; _1 is the only load on the phase buffer
 Xdata data mid vdd vss sg13g2_inv_1  ; drives one D pin
-Xclock clock mid vss vdd vss sg13g2_CLOCKSTAGE  ; series pullup slows the sampling edge
+Xclock clock mid vss vdd vss sg13g2_nor2_2  ; series pullup delays the sampling edge by about 20 ps
 XCmid mid vss cparasitic c=1f
 XCdata data vss cparasitic c=1f
 XCclock clock vss cparasitic c=1f

@@ -312,12 +312,13 @@ def tap_skew(time_s, waves, vdd):
 
 
 def untrimmed_spacing(time_s, waves, vdd):
+    """Phases 0 to 32 of one late cycle, each edge the one nearest its nominal place."""
     level = vdd / 2
     start = rising_edges(time_s, waves[:, 3], level)[-3]
     edges = []
     for k in range(33):
         rises = rising_edges(time_s, waves[:, 3 + k], level)
-        edges.append(rises[np.searchsorted(rises, start - 10e-12)])
+        edges.append(rises[np.argmin(np.abs(rises - start - k * PERIOD_S / 32))])
     return spacing.measure(edges)
 
 
