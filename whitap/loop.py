@@ -17,6 +17,7 @@ RELEASE_S = 10e-9
 SETTLED_CYCLES = 20
 LOCK_BAND_S = 10e-12
 START_ERROR_S = 250e-12
+BANDS = [0, 1, 2, 3]
 PLATEAU_S = 5 * PERIOD_S
 ROOT = Path.cwd()
 
@@ -106,7 +107,7 @@ def plateaus(values, length_s):
 
 
 def plateau_delays(folder, name, vdd, bands, vctrls):
-    """Line delay at the end of each plateau of (band, vctrl)."""
+    """Line delay at the end of each plateau of (band, vctrl); NaN where the line is too slow to finish a pair."""
     band_wave = [plateaus([vdd * ((band >> bit) & 1) for band in bands], PLATEAU_S) for bit in (0, 1)]
     run_deck(folder, name, line_deck(vdd, band_wave, plateaus(vctrls, PLATEAU_S), PLATEAU_S * len(bands)))
     time_s, waves = read_table(folder / "line.txt", 2)
@@ -116,30 +117,32 @@ def plateau_delays(folder, name, vdd, bands, vctrls):
     for index in range(len(bands)):
         begin, end = index * PLATEAU_S, (index + 1) * PLATEAU_S
         inside = np.flatnonzero((starts > begin + 2 * PERIOD_S) & (starts + delays < end))
-        if not inside.size:
-            raise SimulationFailed(f"{name}: no whole edge pair in plateau {index}")
-        found.append(float(delays[inside[-1]]))
+        found.append(float(delays[inside[-1]]) if inside.size else np.nan)
     return found
 
 
 # block figures
 
-def choose_band(folder, vdd):
-    """A band that starts START_ERROR_S or more from lock at the preset, nearest lock, fast side first.
+def pick_band(delays_s):
+    """The band that starts START_ERROR_S or more from lock at the preset, nearest lock, fast side first.
 
     A line that is fast at the preset locks below it, which the floor current always allows, so a
     fast start is preferred; a slow start may need more control than the window has.
     """
-    bands = [0, 1, 2, 3]
-    delays = np.array(plateau_delays(folder, "bands", vdd, bands, [vdd / 2] * len(bands)))
+    delays = np.asarray(delays_s, dtype=float)
     errors = delays - PERIOD_S
     for side in (errors < 0, errors > 0):
         allowed = np.flatnonzero(side & (np.abs(errors) >= START_ERROR_S) & (np.abs(errors) <= 0.45 * PERIOD_S))
         if allowed.size:
-            chosen = int(allowed[np.argmin(np.abs(errors[allowed]))])
-            return bands[chosen], float(delays[chosen])
+            return int(allowed[np.argmin(np.abs(errors[allowed]))])
     raise SimulationFailed(f"no band starts {START_ERROR_S * 1e12:.0f} ps to {0.45 * PERIOD_S * 1e12:.0f} ps "
                            f"from lock at the preset: delays {np.round(delays * 1e12)} ps")
+
+
+def choose_band(folder, vdd):
+    delays = plateau_delays(folder, "bands", vdd, BANDS, [vdd / 2] * len(BANDS))
+    band = pick_band(delays)
+    return band, delays[band]
 
 
 def line_gain(folder, vdd, band, preset_delay):
@@ -151,6 +154,8 @@ def line_gain(folder, vdd, band, preset_delay):
     v, d = np.array([vdd / 2, *vctrls]), np.array([preset_delay, *delays])
     order = np.argsort(v)
     v, d = v[order], d[order]
+    if np.isnan(d).any():
+        raise SimulationFailed(f"band {band}: the line finished no edge pair at {v[np.isnan(d)]} V")
     if not (np.all(np.diff(d) < 0) and d[0] > PERIOD_S > d[-1]):
         raise SimulationFailed(f"band {band} does not reach one period from the preset: delays {np.round(d * 1e12)} ps at {v} V")
     lock_v = float(np.interp(PERIOD_S, d[::-1], v[::-1]))
