@@ -26,8 +26,8 @@ XMNR vcp vcn vss vss sg13_lv_nmos w=4u l=0.26u       ; same density as the vcn d
 XMPR vcp vcp vdd vdd sg13_lv_pmos w=4u l=0.26u       ; 10/4 of the dcell PMOS starving device
 
 * local decoupling
-XCN vss vcn vss vss sg13_lv_nmos w=10u l=4u         ; about 0.6 pF
-XCP vdd vcp vdd vdd sg13_lv_pmos w=10u l=4u         ; about 0.6 pF
+XCN vss vcn vss vss sg13_lv_nmos w=10u l=1u         ; about 0.15 pF, small so the bias adds little lag inside the loop
+XCP vdd vcp vdd vdd sg13_lv_pmos w=10u l=1u         ; about 0.15 pF
 
 * power-down clamps
 XPG pg pdb vdd vdd sg13_lv_pmos w=1u l=0.13u

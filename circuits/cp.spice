@@ -1,4 +1,4 @@
-* Whitap charge pump, current-steering with a replica-trimmed up mirror
+* Whitap charge pump, cascoded current steering with a buffered idle branch
 .subckt cp up dn up_acq dn_acq preset pd ibias vctrl vdd vss
 
 * input mirror
@@ -22,30 +22,8 @@ XN_RC vbp vcasn nr1 vss sg13_lv_nmos w=16u l=1u ng=4         ; I/2
 XP_RC vbp vcasp pr1 vdd sg13_lv_pmos w=48u l=1u ng=8         ; I/2
 XP_R pr1 vbp vdd vdd sg13_lv_pmos w=24u l=1u ng=6            ; I/2
 
-* replica of both sources
-* The trim amplifier moves vbp until rep sits at vctrl, so the up source matches the down source at
-* whatever vctrl the loop needs. The diode reference alone left 1 to 3% of mismatch at the window ends.
-XP_Q pq1 vbp vdd vdd sg13_lv_pmos w=24u l=1u ng=6            ; half of the up source
-XP_QC pq2 vcasp pq1 vdd sg13_lv_pmos w=48u l=1u ng=8         ; half of the up cascode
-XP_QS rep vss pq2 vdd sg13_lv_pmos w=6u l=0.13u ng=2         ; half of the up switch, always on
-XN_QS rep vdd nq2 vss sg13_lv_nmos w=2u l=0.13u ng=1         ; half of the down switch, always on
-XN_QC nq2 vcasn nq1 vss sg13_lv_nmos w=16u l=1u ng=4         ; half of the down cascode
-XN_Q nq1 ibias vss vss sg13_lv_nmos w=8u l=1u ng=2           ; half of the down source
-XC_Q rep vss cap_cmim w=26u l=26u                            ; 1 pF dominant pole of the trim loop
-
-* trim amplifier, nmos pair
-XN_AT at ibias vss vss sg13_lv_nmos w=1u l=1u ng=1           ; I/16, small gm keeps the trim loop slow
-XN_A1 ca rep at vss sg13_lv_nmos w=2u l=0.5u ng=1
-XN_A2 vbp vctrl at vss sg13_lv_nmos w=2u l=0.5u ng=1
-XP_A3 ca ca vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-XP_A4 vbp ca vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-
-* trim amplifier, pmos pair
-XP_AT apt vbpa vdd vdd sg13_lv_pmos w=3u l=1u ng=1           ; I/16
-XP_A1 cb rep apt vdd sg13_lv_pmos w=4u l=0.5u ng=1
-XP_A2 vbp vctrl apt vdd sg13_lv_pmos w=4u l=0.5u ng=1
-XN_A3 cb cb vss vss sg13_lv_nmos w=1u l=1u ng=1
-XN_A4 vbp cb vss vss sg13_lv_nmos w=1u l=1u ng=1
+* The up mirror is a plain cascoded diode reference. A replica with a slow trim amplifier held the
+* currents within 0.12%, but its pole sat inside the DLL loop and rang the lock for 200 ns.
 
 * down source
 XN_D nd1 ibias vss vss sg13_lv_nmos w=16u l=1u ng=4          ; unit I, L=1u for matching
@@ -88,7 +66,7 @@ XC_H hold vss cap_cmim w=10u l=10u                           ; 150 fF soaks up s
 * power down
 XG_PD pd_n pd vdd vss sg13g2_inv_1
 XN_PD ibias pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XP_PD vcasp pd_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1       ; cuts every pmos cascode, since vbp pulled high would drive the trim pair backwards
+XP_PD vcasp pd_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1       ; cuts every pmos cascode
 XP_PA vbpa pd_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * preset divider

@@ -132,13 +132,17 @@ def test_pick_band_order_does_not_matter():
     assert loop.pick_band([2.2e-9, 2.1e-9, 3.0e-9, 3.5e-9]) == 0
 
 
-def test_pick_band_slow_side_when_no_fast_start():
-    assert loop.pick_band([2.45e-9, 2.9e-9, 3.3e-9, np.nan]) == 1
+def test_pick_band_nearest_when_no_fast_start():
+    assert loop.pick_band([2.45e-9, 2.9e-9, 3.3e-9, np.nan]) == 0
+    assert loop.pick_band([2.6e-9, 3.35e-9, 4.1e-9, np.nan]) == 0
+    assert loop.pick_band([1.2e-9, 2.35e-9, 3.0e-9, np.nan]) == 1
 
 
 def test_pick_band_fails_without_a_start():
     with pytest.raises(loop.SimulationFailed):
-        loop.pick_band([2.4e-9, 2.6e-9, np.nan, np.nan])
+        loop.pick_band([np.nan, np.nan, np.nan, np.nan])
+    with pytest.raises(loop.SimulationFailed):
+        loop.pick_band([0.9e-9, 1.2e-9, 3.9e-9, 5e-9])
 
 
 # tables
@@ -168,3 +172,31 @@ def test_read_table_keeps_one_time(tmp_path):
     time_s, values = loop.read_table(path, 2)
     assert time_s == pytest.approx([0, 1e-9])
     assert values[:, 1] == pytest.approx([0.2, 0.4])
+
+
+# transistor count
+
+def test_transistor_count_flattens(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("""* cells
+.subckt inv a y vdd vss
+XP y a vdd vdd sg13_lv_pmos w=1u l=0.13u   ; pull-up
+XN y a vss vss sg13_lv_nmos w=0.5u l=0.13u ; pull-down
+.ends inv
+.subckt inv a y vdd vss
+XP y a vdd vdd sg13_lv_pmos w=1u l=0.13u
+.ends inv
+.subckt pair a y vdd vss
+x1 a m vdd vss inv
+x2 m y vdd vss
++ inv
+XC vss y vss vss sg13_lv_nmos w=1u l=1u
+.ends pair
+.subckt dll_core a y vdd vss
+x1 a m vdd vss pair
+x2 m y vdd vss pair
+x3 y z vdd vss inv
+XR y z vss rppd w=1u l=2u
+.ends dll_core
+""")
+    assert loop.transistor_count([netlist]) == 2 * (2 + 2 + 1) + 2

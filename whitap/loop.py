@@ -124,19 +124,22 @@ def plateau_delays(folder, name, vdd, bands, vctrls):
 # block figures
 
 def pick_band(delays_s):
-    """The band that starts START_ERROR_S or more from lock at the preset, nearest lock, fast side first.
+    """The band to start the loop run in, from the line delays at the preset.
 
-    A line that is fast at the preset locks below it, which the floor current always allows, so a
-    fast start is preferred; a slow start may need more control than the window has.
+    The nearest band on the fast side that still starts START_ERROR_S or more from lock is taken
+    first, because a line that is fast at the preset locks below it and the floor current always
+    allows that. Failing that, the band nearest lock is taken, and the run shows the smaller error.
     """
     delays = np.asarray(delays_s, dtype=float)
-    errors = delays - PERIOD_S
-    for side in (errors < 0, errors > 0):
-        allowed = np.flatnonzero(side & (np.abs(errors) >= START_ERROR_S) & (np.abs(errors) <= 0.45 * PERIOD_S))
-        if allowed.size:
-            return int(allowed[np.argmin(np.abs(errors[allowed]))])
-    raise SimulationFailed(f"no band starts {START_ERROR_S * 1e12:.0f} ps to {0.45 * PERIOD_S * 1e12:.0f} ps "
-                           f"from lock at the preset: delays {np.round(delays * 1e12)} ps")
+    errors = np.abs(delays - PERIOD_S)
+    usable = errors <= 0.45 * PERIOD_S
+    fast = np.flatnonzero(usable & (delays < PERIOD_S) & (errors >= START_ERROR_S))
+    if fast.size:
+        return int(fast[np.argmin(errors[fast])])
+    if usable.any():
+        return int(np.nanargmin(np.where(usable, errors, np.nan)))
+    raise SimulationFailed(f"no band starts within {0.45 * PERIOD_S * 1e12:.0f} ps of lock at the preset: "
+                           f"delays {np.round(delays * 1e12)} ps")
 
 
 def choose_band(folder, vdd):
@@ -251,19 +254,21 @@ def transistor_count(paths):
     """Flattened count of kit MOS devices under dll_core."""
     subckts, current = {}, None
     for path in paths:
-        for line in Path(path).read_text(errors="replace").splitlines():
-            words = line.split()
+        text = re.sub(r"\n\+", " ", Path(path).read_text(errors="replace"))
+        for line in text.splitlines():
+            words = line.split(";")[0].split()
             if not words or words[0].startswith("*"):
                 continue
             head = words[0].lower()
             if head == ".subckt":
-                current = subckts.setdefault(words[1].lower(), [])
+                # ngspice keeps the first definition of a name and ignores the rest
+                current = None if words[1].lower() in subckts else subckts.setdefault(words[1].lower(), [])
             elif head.startswith(".ends"):
                 current = None
             elif current is not None and head.startswith("x"):
-                model = next((word.lower() for word in words[1:] if "=" not in word and not word.startswith(("{", "'"))), None)
                 names = [word.lower() for word in words[1:] if "=" not in word]
-                current.append(names[-1] if names else model)
+                if names:
+                    current.append(names[-1])
 
     def count(name):
         if name.startswith("sg13_lv_"):
