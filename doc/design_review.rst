@@ -20,8 +20,8 @@ First review of the plan
      - The slow sampler took phase 14 on phase 0 itself. In lock the falling edge of phase 14 leads the clock by only 56 to 156 ps, inside the flip-flop's setup, so ``slow`` reads 1 in a correct lock and the loop relocks for ever.
      - high
      - The sampler clock is phase 0 delayed by about 150 ps through a matched buffer pair (``fld``).
-     - ``benches/pfd_fld.sp`` (slow at D = T and D = 1.5 T); the duty sweep at 46 and 54% is not built.
-     - partly run
+     - ``benches/pfd_fld.sp`` at tt: slow reads 0 at D = T for 46, 50 and 54% duty and 1 at 1.5 T. The threshold sweeps at ss and ff were development runs outside the project.
+     - run at tt
    * - 2
      - With vcn following vctrl the starving NMOS sits in weak inversion at the bottom of the window, beta reaches 0.55 to 1.2 and the bandwidth 35 to 57 MHz.
      - high
@@ -32,8 +32,8 @@ First review of the plan
      - Phase 0's tap drove the PFD and every other user while phase 32's drove two loads, which lands 25 to 95 ps in the static phase error and pushes the spacing comparator past the trim reach.
      - high
      - Every phase node drives two identical taps and nothing else. Phases 0 and 32 reach the PFD through identical tap and buffer paths, and other users hang off a second buffer.
-     - Loop bench prints ``tap_skew_ps`` and ``spe_ps``; ``make pfdcp`` measures both-on overlap and net charge at zero error at ss.
-     - run at tt
+     - Loop bench prints ``tap_skew_ps`` (11.7 ps at tt) and ``spe_ps`` (11.5 ps at tt); ``make pfdcp`` gives 521 ps both-on and 13.5 ps equivalent error at ss.
+     - run
    * - 4
      - The mux transmission gates sat on the phase nodes and moved the selected phase by 30 to 40 ps.
      - high
@@ -74,14 +74,14 @@ First review of the plan
      - About 1500 transistors for 600 ns took 30 minutes a corner, and CI would take 90 to 150 minutes.
      - medium
      - The loop run is 300 ns; dummy taps load with MOS caps; the core-minutes of each bench are recorded in the README.
-     - README run table.
-     - run at tt
+     - README run table: 2914 flattened transistors and 43 minutes a corner, past the 30 minutes allowed, so the two-run scheme stays open.
+     - open
    * - 11
      - A swap of the band bits cannot fail ``band_overlap``, so that planned fault would fail CI.
      - medium
      - The planted line fault is a band load width typed a tenth of its value.
-     - ``tests/faults/band_load_tenth.patch`` in the faults check.
-     - see faults
+     - ``tests/faults/band_load_tenth.patch`` in the faults check; range_low reads 549 MHz at ff with it.
+     - met
    * - 12
      - Arming on a falling edge of phase 0 pairs edges only for D between T/2 and 3T/2, and the hand-over can land at 1.52 T.
      - medium

@@ -64,3 +64,82 @@ The loop run starts from the preset (vctrl at vdd/2) in the band whose delay at 
 ## Results
 
 Every figure below comes from a schematic simulation (no layout is drawn yet) and names its run.
+
+### Closed loop on transistors (loop bench, schematic, tt, 1.2 V, 25 C)
+
+The loop bench (`python3 -m whitap.loop`, run by `signoff` as bench `loop`) first measures the line delay at the preset in every band, the line gain around the lock point, the pump currents, the filter capacitance and the detector overlap, all through the corner's own netlist. It then runs the whole of dll_core, every block in transistors, for 300 ns with trap integration and prints the lock figures. The phase error is phase 32 of each cycle against phase 0 of the next, measured on the line's own nodes.
+
+| Figure | Value | Limit |
+|---|---|---|
+| band chosen, delay at the preset | 0, 1899 ps | |
+| lock control voltage (gain run) | 0.381 V | window 0.35 to 0.85 V |
+| line gain at lock | -5.57 ps/mV | |
+| pump up and down current | 17.7 and 17.3 uA | |
+| filter capacitance | 2.01 pF | |
+| beta | 0.049 | 0.31 for 20 MHz |
+| start error (first compared edge) | 613 ps | 250 ps or more |
+| lock time | 217 ns | 250 ns |
+| held in lock | 73 ns | 50 ns or more |
+| static phase error (mean of the last 20 cycles) | 11.5 ps | 30 ps |
+| tap skew, phase 32 path less phase 0 path to the PFD | 11.7 ps | |
+| untrimmed DNL and INL at lock | 0.16 and 0.22 LSB | 0.5 and 0.6 LSB after trim |
+| supply power in lock, 100 fF output load | 3.40 mW | 10 mW with the logic |
+
+![Lock transient](doc/lock_transient.png)
+
+The lock overshoots by about 50 ps before it settles. A run with four times the bias decoupling overshot by about 200 ps, so the lag of the starving bias inside the loop is the likely cause.
+
+### Line (line bench, schematic)
+
+| Corner | f_low_mhz (300 or less) | f_high_mhz (500 or more) | overlap_pct (10 or more) |
+|---|---|---|---|
+| tt, 1.2 V, 25 C | 155.8 | 601.9 | 64.2 |
+| ss, 1.14 V, 105 C | 136.6 | 431.8 (missed) | 53.6 |
+| ff, 1.26 V, -40 C | 185.6 | 827.6 | 68.3 |
+
+Each point of the line bench starts from its own operating point and sends one rising edge through interp and matrix, so these delays are single-edge figures rather than the 400 MHz steady state that the loop bench measures. Kdl is printed for three segments of the window in every band. At tt in band 1 it falls from -8.8 to -1.1 ns/V across the window, so the loop gain varies by about eight times with the lock point. The tuning curves are in `doc/tuning_curves.png`.
+
+![Tuning curves](doc/tuning_curves.png)
+
+### Detector and pump (`make pfdcp`, schematic, ss, 1.14 V, 105 C)
+
+| Figure | Value |
+|---|---|
+| both-on overlap at zero phase error | 521 ps (plan: under 0.6 ns) |
+| net charge per cycle at zero error | 0.54 fC |
+| static phase error it would cause | 13.5 ps |
+| pump current over the window, up | 40.4 to 40.5 uA |
+| pump current over the window, down | 39.8 to 40.3 uA |
+| up and down mismatch | 0.17 to 1.72% |
+
+### Other block benches (development decks, schematic, nominal devices)
+
+| Bench | Corner | Figures |
+|---|---|---|
+| `benches/pfd_fld.sp` | tt | both-on 372 ps aligned; lead/lag 1/0, 0/0, 0/1 at -100, 0, +100 ps; slow 0 at D = T for 46, 50 and 54% duty and 1 at 1.5 T; ph0_alive 24.98 MHz |
+| `benches/mux_dev.sp` | tt / ss | duty 49.86 / 49.91%; narrowest pulse 1163 / 1169 ps; clk_out rise 64 / 89 ps; rx, mux32 and obuf 0.36 / 0.31 mW |
+| `benches/spc_dev.sp` | tt | right decision at +5, -5, +2 and -2 ps; 1.40 mV/ps; built-in offset about 2.6 ps |
+
+## Run times
+
+Core-minutes of each bench, measured on this 8-core machine. CI runs the line and loop benches at three corners and reruns range_low at three corners for the planted fault.
+
+| Bench | One corner | In CI |
+|---|---|---|
+| line | 4 min | 12 core-minutes |
+| loop | 43 min (36.5 min of it the 300 ns transient of 2914 flattened transistors, at tt) | 135 core-minutes |
+| faults (line at three corners) | | 12 core-minutes |
+| pytest | under 5 s | |
+
+That is about 160 core-minutes, under the 200 that a 2-core machine can finish in 120 minutes. The loop run passes the 30 minutes a corner that the specification allows before the two-run scheme, which is listed in `signoff/pending`.
+
+## Verification
+
+`signoff/whitap.toml` includes an exact copy of the locked limits in `signoff/whitap.limits.toml`, lists the leaf blocks as cells and defines the benches. Non-leaf levels (interp, matrix, dll_core) are included by the decks. The planted fault `tests/faults/band_load_tenth.patch` types the band load widths of dcell a tenth of their value, which range_low sees at ff (549 MHz against 300).
+
+Every row not yet met, and every part of the specification not yet built, is in `signoff/pending` with its reason. The pytest tests cover the spacing measurement (`whitap/spacing.py`) and the loop bench's measurements (`whitap/loop.py`) on signals with known answers.
+
+## Documents
+
+- `doc/design_review.rst`: the review table, one row for each finding, with its fix and the run that covers it.
+- `doc/failures.md`: the design failures met so far, each with its cause and fix.
