@@ -59,7 +59,7 @@ First review of the plan
      - ``benches/mux_dev.sp`` at tt and ss; the locked mux bench over seeds is not built.
      - partly run
    * - 8
-     - Hold ran under the LOCKED rules, so droop past the lead/lag window restarted the sequence from RESET.
+     - Hold ran under the LOCKED rules, so droop past the sampler window (lead and lag) restarted the sequence from RESET.
      - medium
      - A HOLD state flags lol but never restarts, and leaving it returns to TRACK (revised by case 4 of the second review).
      - Logic bench is not built.
