@@ -117,9 +117,9 @@ Second review of the plan
    * - 2
      - Above about 2.4 T ``slow`` reads 0 again, so a search from the slowest band can keep a band whose line is 2.6 T at the preset and lock on 3 T.
      - high
-     - The band search starts from the fastest band and keeps the last band in which ``slow`` reads 0 at the preset. The loop bench picks its band by the same rule from measured delays.
-     - Loop bench band choice; logic bench at 500 MHz, ss, not built.
-     - partly built
+     - The band search starts from the fastest band and keeps the last band in which ``slow`` reads 0 at the preset. The loop bench does not run the search: it picks its start band from measured delays.
+     - A development run of fld alone at tt shows the case: slow reads 0 at D = 2.6 T and 1 at 2.2 T and 1.5 T. The logic bench at 500 MHz and ss is not built.
+     - not built
    * - 3
      - With the logic at clk_ref / 4, ``slow`` can repeat 1, 1, 0, 0 once per logic cycle while ACQ pumps both ways at the threshold, and the synchroniser never sees it change.
      - high
