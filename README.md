@@ -53,7 +53,23 @@ One block a file in `circuits/`, hand-written SPICE with the reason for each siz
 | obuf | three tapered inverters into 100 fF | in clk_out |
 | dll_core | the top level | see below |
 
-Every subcircuit ends with `vdd vss`. dll_core has the ports `clk_ref clk_out band0 band1 preset acq arm pd bypass trim_e0 trim_e1 trim_l0 trim_l1 sel0..sel4 spc_rst spc_strobe lead lag slow spc_out ph0_alive vdd vss`, with the meanings of the architecture's port table.
+Every subcircuit ends with `vdd vss`. The ports of dll_core, in netlist order:
+
+| Port | Direction | Meaning |
+|---|---|---|
+| clk_ref | in | 400 MHz reference, 50 +- 3% duty |
+| clk_out | out | selected phase, 100 fF load |
+| band0, band1 | in | band code, 0 fastest |
+| preset | in | ties vctrl to vdd/2 |
+| acq | in | hands the pump to fld |
+| arm | in | enables the PFD from the next rising edge of phase 16 |
+| pd | in | powers the bias and pump down |
+| bypass | in | selects clk_ref through the glitch-free switch |
+| trim_e0, trim_e1, trim_l0, trim_l1 | in | midpoint trim, early and late |
+| sel0 to sel4 | in | selected phase, binary |
+| spc_rst, spc_strobe | in | spacing comparator reset and decision |
+| lead, lag, slow, spc_out, ph0_alive | out | to the logic |
+| vdd, vss | supply | one supply |
 
 ## How the loop is set
 
