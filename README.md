@@ -101,6 +101,8 @@ The loop bench (`python3 -m whitap.loop`, run by `signoff` as bench `loop`) firs
 | untrimmed DNL and INL at lock | 0.16 and 0.22 LSB | 0.5 and 0.6 LSB after trim |
 | supply power in lock, 100 fF output load | 3.40 mW | 10 mW with the logic |
 
+The same bench at ss (1.14 V, 105 C) starts in band 0 only 83 ps slow of lock, because every band is slower than one period at the preset there, and settles in 194 ns with phase 32 43 ps early (beta 0.022, 3.18 mW). Both the start error and the static error at ss stay open. The ff run of the CI is not recorded in this table yet.
+
 ![Lock transient](doc/lock_transient.png)
 
 The lock overshoots by about 50 ps before it settles. A run with four times the bias decoupling overshot by about 200 ps, so the lag of the starving bias inside the loop is the likely cause.
