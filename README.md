@@ -75,7 +75,7 @@ Every subcircuit ends with `vdd vss`. The ports of dll_core, in netlist order:
 
 The line delay D is eight cell delays. The bias makes the starving current rise with vctrl through a 5 kohm rppd, and the pump current is a copy of the bias current, so one pump pulse of width e moves D by beta e with beta = Icp |Kdl| / C. The plan's estimate Kdl = -T / (I R) does not hold for this line, because part of the cell delay does not scale with the starving current. The measured gain at the typical lock point is about -5.4 ps/mV, so the filter was set to 2 pF to bring beta to about 0.05. The loop bench measures the gain, the pump currents and the filter capacitance at its own corner and prints beta before it runs the loop.
 
-The loop run starts from the preset (vctrl at vdd/2) in the band whose delay at the preset is nearest one period while still at least 250 ps away from it, taking a fast start first because the floor current always lets the loop slow the line down. This is the start condition of the specification. The start-up sequencer's own band search belongs to the logic, which is not built.
+The loop run starts from the preset (vctrl at vdd/2) with the trim codes at 0. It takes the nearest band whose delay at the preset is fast of one period by 250 ps or more, because the floor current always lets the loop slow the line down. Where no band is that far fast of lock, it takes the band nearest lock, and the run then shows the smaller start error. The start-up sequencer's own band search belongs to the logic, which is not built.
 
 ## Results
 
