@@ -27,7 +27,7 @@ Two commands do all of the work:
 | Command | What it does | Time |
 |---|---|---|
 | `make lock` | runs the closed loop on transistors at typical (the loop bench) and writes `doc/lock_transient.png` | about 50 minutes on one core |
-| `make test` | regenerates `circuits/matrix.spice` and checks it against the committed copy, runs the pytest tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` | about an hour on 8 cores |
+| `make test` | regenerates `circuits/matrix.spice` and checks it against the committed copy, runs the pytest tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` | 48 minutes on 8 cores (clean-clone CI run) |
 
 `.ci/run` installs what it needs and calls `make test`. `make pfdcp` runs the detector and pump bench at ss and `make line` the line bench at every corner.
 
@@ -101,7 +101,7 @@ The loop bench (`python3 -m whitap.loop`, run by `signoff` as bench `loop`) firs
 | untrimmed DNL and INL at lock | 0.16 and 0.22 LSB | 0.5 and 0.6 LSB after trim |
 | supply power in lock, 100 fF output load | 3.40 mW | 10 mW with the logic |
 
-The same bench at ss (1.14 V, 105 C) starts in band 0 only 83 ps slow of lock, because every band is slower than one period at the preset there, and settles in 194 ns with phase 32 43 ps early (beta 0.022, 3.18 mW). Both the start error and the static error at ss stay open. The ff run of the CI is not recorded in this table yet.
+The same bench at ss (1.14 V, 105 C) starts in band 0 only 83 ps slow of lock, because every band is slower than one period at the preset there, and settles in 194 ns with phase 32 43 ps early (beta 0.022, 3.18 mW). At ff (1.26 V, -40 C) it starts in band 1 657 ps from lock, locks in 164 ns and holds for 126 ns, with a static error of 31.4 ps and 4.51 mW. The start error at ss and the static error at ss and ff stay open.
 
 ![Lock transient](doc/lock_transient.png)
 
