@@ -1,4 +1,4 @@
-Whitap line: delay range, band overlap and delay gain of the matrix line
+Whitap line: delay range and band overlap of the matrix line
 
 .include circuits/interp.spice
 .include circuits/matrix.spice
@@ -77,18 +77,20 @@ XT29 mt29 vss cparasitic c=4f
 XT30 mt30 vss cparasitic c=4f
 XT31 mt31 vss cparasitic c=4f
 
-.option method=trap
+.option method=trap klu
 
 .control
 set num_threads=1
 save p0 p32 i(VIB)
 
-* window points, bottom to top
+* window ends, bottom and top
+* The delay gain over the window is the model bench's, so only the two ends that set the
+* range and the overlap are run here.
 setplot const
 let vhalf = vsup/2
-let vpoint = vector(4)*(vtop - 0.35)/3 + 0.35
-let delay = vector(16)*0
-let current = vector(4)*0
+let vpoint = vector(2)*(vtop - 0.35) + 0.35
+let delay = vector(8)*0
+let current = vector(2)*0
 
 * Each point starts from its own operating point and sends one rising edge down the
 * line, so vcn and vcp are settled and the edges pair without counting. A point runs
@@ -105,7 +107,7 @@ while band < 4
   if band > 1
     alter VB1 dc = vsup
   end
-  let point = 3
+  let point = 1
   while point >= 0
     alter VCTRL dc = vpoint[point]
     let tries = 0
@@ -121,7 +123,7 @@ while band < 4
       if v(p32)[last] > const.vhalf & v(p0)[last] > const.vhalf
         meas tran rise0 when v(p0)=$&const.vhalf rise=1
         meas tran rise32 when v(p32)=$&const.vhalf rise=1
-        let const.delay[4*const.band + const.point] = rise32 - rise0
+        let const.delay[2*const.band + const.point] = rise32 - rise0
         let const.current[const.point] = i(VIB)[0]
         let const.found[0] = 1
       end
@@ -135,10 +137,10 @@ while band < 4
     if found = 0
       echo "line error: phase 32 never rose in band $&band at point $&point"
     end
-    let guess = delay[4*band + point]*2.2
+    let guess = delay[2*band + point]*2.2
     let point = point - 1
   end
-  let guess = delay[4*band + 3]*1.6
+  let guess = delay[2*band + 1]*1.6
   let band = band + 1
 end
 
@@ -146,8 +148,8 @@ end
 if vecmin(delay) > 0
   let freq = 1e-6/delay
 
-  let f_low_mhz = freq[12]
-  let f_high_mhz = freq[3]
+  let f_low_mhz = freq[6]
+  let f_high_mhz = freq[1]
   echo "f_low_mhz = $&f_low_mhz"
   echo "f_high_mhz = $&f_high_mhz"
 
@@ -155,10 +157,10 @@ if vecmin(delay) > 0
   let overlap_pct = 1e3
   let band = 0
   while band < 3
-    let fast_low = freq[4*band]
-    let fast_high = freq[4*band + 3]
-    let slow_low = freq[4*band + 4]
-    let slow_high = freq[4*band + 7]
+    let fast_low = freq[2*band]
+    let fast_high = freq[2*band + 1]
+    let slow_low = freq[2*band + 2]
+    let slow_high = freq[2*band + 3]
     let top = fast_high
     if slow_high < top
       let top = slow_high
@@ -179,9 +181,9 @@ if vecmin(delay) > 0
   end
   echo "overlap_pct = $&overlap_pct"
 
-  * delays, delay gain and lock point per band
+  * delays at the window ends
   let point = 0
-  while point < 4
+  while point < 2
     let value = vpoint[point]
     let icp = current[point]*1e6
     echo vctrl_p{$&point}_v = $&value
@@ -191,25 +193,9 @@ if vecmin(delay) > 0
   let band = 0
   while band < 4
     let point = 0
-    while point < 4
-      let value = delay[4*band + point]*1e12
+    while point < 2
+      let value = delay[2*band + point]*1e12
       echo d_b{$&band}_p{$&point}_ps = $&value
-      let point = point + 1
-    end
-    let point = 0
-    while point < 3
-      let value = 1e9*(delay[4*band + point + 1] - delay[4*band + point])/(vpoint[point + 1] - vpoint[point])
-      echo kdl_b{$&band}_s{$&point}_ns_per_v = $&value
-      let point = point + 1
-    end
-    let point = 0
-    while point < 3
-      let low = freq[4*band + point]
-      let high = freq[4*band + point + 1]
-      if low <= 400 & high >= 400
-        let value = vpoint[point] + (400 - low)/(high - low)*(vpoint[point + 1] - vpoint[point])
-        echo vlock_b{$&band}_v = $&value
-      end
       let point = point + 1
     end
     let band = band + 1

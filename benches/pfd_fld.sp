@@ -56,7 +56,7 @@ Vlock14 slock14 0 PULSE({vdd} 0 {t0+14*tp/32} {edge} {edge} {high50} {tp})
 Xlock4 slock4 lock4 vdd 0 drive
 Xlock14 slock14 lock14 vdd 0 drive
 Vfld_supply vdd vdd_fld 0
-Xfld_lock aligned0b lock4 lock14 acq slow_lock up_acq_lock dn_acq_lock vdd_fld 0 fld
+Xfld_lock aligned0b lock4 lock14 acq slow_lock up_acq_lock vdd_fld 0 fld
 Vclkmon_supply vdd vdd_clkmon 0
 Xclkmon aligned0b ph0_alive vdd_clkmon 0 clkmon
 
@@ -67,14 +67,14 @@ V46ph14 s46ph14 0 PULSE({vdd} 0 {t0+14*tp/32} {edge} {edge} {high46} {tp})
 X46ph0 s46ph0 duty46ph0 vdd 0 drive
 X46ph4 s46ph4 duty46ph4 vdd 0 drive
 X46ph14 s46ph14 duty46ph14 vdd 0 drive
-Xfld_46 duty46ph0 duty46ph4 duty46ph14 acq slow_46 up_acq_46 dn_acq_46 vdd 0 fld
+Xfld_46 duty46ph0 duty46ph4 duty46ph14 acq slow_46 up_acq_46 vdd 0 fld
 V54ph0 s54ph0 0 PULSE({vdd} 0 {t0} {edge} {edge} {high54} {tp})
 V54ph4 s54ph4 0 PULSE({vdd} 0 {t0+4*tp/32} {edge} {edge} {high54} {tp})
 V54ph14 s54ph14 0 PULSE({vdd} 0 {t0+14*tp/32} {edge} {edge} {high54} {tp})
 X54ph0 s54ph0 duty54ph0 vdd 0 drive
 X54ph4 s54ph4 duty54ph4 vdd 0 drive
 X54ph14 s54ph14 duty54ph14 vdd 0 drive
-Xfld_54 duty54ph0 duty54ph4 duty54ph14 acq slow_54 up_acq_54 dn_acq_54 vdd 0 fld
+Xfld_54 duty54ph0 duty54ph4 duty54ph14 acq slow_54 up_acq_54 vdd 0 fld
 
 * fld with D = 1.5 T
 Vslow0 sslow0 0 PULSE({vdd} 0 {t0} {edge} {edge} {high50} {tp})
@@ -83,17 +83,16 @@ Vslow14 sslow14 0 PULSE({vdd} 0 {t0+14*late/32} {edge} {edge} {high50} {tp})
 Xslow0 sslow0 long0 vdd 0 drive
 Xslow4 sslow4 long4 vdd 0 drive
 Xslow14 sslow14 long14 vdd 0 drive
-Xfld_long long0 long4 long14 acq slow_long up_acq_long dn_acq_long vdd 0 fld
+Xfld_long long0 long4 long14 acq slow_long up_acq_long vdd 0 fld
 
 * next stages: pump input gates and logic synchronisers
 Xpump_early pump_early up_early up_acq_lock vdd 0 sg13g2_or2_1
-Xpump_early_dn pump_early_dn dn_early dn_acq_lock vdd 0 sg13g2_or2_1
+Xpump_early_dn pump_early_dn dn_early low vdd 0 sg13g2_or2_1
 Xpump_aligned pump_aligned up_aligned up_acq_46 vdd 0 sg13g2_or2_1
-Xpump_aligned_dn pump_aligned_dn dn_aligned dn_acq_46 vdd 0 sg13g2_or2_1
+Xpump_aligned_dn pump_aligned_dn dn_aligned low vdd 0 sg13g2_or2_1
 Xpump_late pump_late up_late up_acq_54 vdd 0 sg13g2_or2_1
-Xpump_late_dn pump_late_dn dn_late dn_acq_54 vdd 0 sg13g2_or2_1
+Xpump_late_dn pump_late_dn dn_late low vdd 0 sg13g2_or2_1
 Xpump_long pump_long up_acq_long low vdd 0 sg13g2_or2_1
-Xpump_long_dn pump_long_dn dn_acq_long low vdd 0 sg13g2_or2_1
 Xsync1 q1 qn1 low lead_early vdd vdd 0 sg13g2_dfrbp_1
 Xsync2 q2 qn2 low lag_early vdd vdd 0 sg13g2_dfrbp_1
 Xsync3 q3 qn3 low lead_aligned vdd vdd 0 sg13g2_dfrbp_1
@@ -175,20 +174,13 @@ let margin_ps = (clock_rise - data_fall)*1e12
 echo "slow_margin_54_ps = $&margin_ps"
 
 * acquisition pulses
-meas tran dnr when v(dn_acq_lock)=$&half rise=1 td=12.5n
-meas tran dnf when v(dn_acq_lock)=$&half fall=1 td=dnr
 meas tran upr when v(up_acq_long)=$&half rise=1 td=12.5n
 meas tran upf when v(up_acq_long)=$&half fall=1 td=upr
 meas tran up_lock_v max v(up_acq_lock) from=12.5n to=45n
-meas tran dn_long_v max v(dn_acq_long) from=12.5n to=45n
-let dn_acq_ps = (dnf - dnr)*1e12
 let up_acq_ps = (upf - upr)*1e12
 let stray_up = floor(up_lock_v/supply + 0.5)
-let stray_dn = floor(dn_long_v/supply + 0.5)
-echo "dn_acq_lock_ps = $&dn_acq_ps"
 echo "up_acq_long_ps = $&up_acq_ps"
 echo "up_acq_lock_pulses = $&stray_up"
-echo "dn_acq_long_pulses = $&stray_dn"
 
 * clock monitor rate from one half period
 meas tran alive_rise when v(ph0_alive)=$&half rise=1

@@ -1,5 +1,5 @@
 * Whitap charge pump, cascoded current steering with a buffered idle branch
-.subckt cp up dn up_acq dn_acq preset pd ibias vctrl vdd vss
+.subckt cp up dn up_acq preset pd ibias vctrl vdd vss
 
 * input mirror
 XN_INC ibias vcasn nin vss sg13_lv_nmos w=32u l=1u ng=8      ; wide-swing input, same Vds as the sources
@@ -43,7 +43,7 @@ XG_UN up_nor up up_acq vdd vss sg13g2_nor2_1
 XG_UI up_on up_nor vdd vss sg13g2_inv_1
 XN_UT up_nor vdd up_off vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; pass gate matches the inverter delay
 XP_UT up_nor vss up_off vdd sg13_lv_pmos w=0.75u l=0.13u ng=1
-XG_DN dn_or dn dn_acq vdd vss sg13g2_or2_1
+XG_DN dn_or dn vss vdd vss sg13g2_or2_1                      ; second input unused, the gate matches the up side's nor2
 XG_DI dn_off dn_or vdd vss sg13g2_inv_1
 XN_DT dn_or vdd dn_on vss sg13_lv_nmos w=2u l=0.13u ng=1     ; strong pass gate evens the down window with the up window
 XP_DT dn_or vss dn_on vdd sg13_lv_pmos w=3u l=0.13u ng=1

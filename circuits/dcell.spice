@@ -2,29 +2,53 @@
 .subckt dcell in out vcn vcp band0 band1 vdd vss
 
 * first stage
-XMP1 p1 vcp vdd vdd sg13_lv_pmos w=10u l=0.26u   ; 2x Lmin keeps flicker down, matched to the vcp replica
-XMP2 mid in p1 vdd sg13_lv_pmos w=2u l=0.13u      ; switch only, never limits the starved current
-XMN2 mid in n1 vss sg13_lv_nmos w=1u l=0.13u      ; switch only
-XMN1 n1 vcn vss vss sg13_lv_nmos w=10u l=0.26u    ; 2x Lmin keeps flicker down, matched to the vcn diode
+XMP1 p1 vcp vdd vdd sg13_lv_pmos w=16u l=0.26u   ; 2x Lmin keeps flicker down, 4x the vcp replica
+XMP2 mid in p1 vdd sg13_lv_pmos w=4u l=0.13u      ; switch, wide so the fastest band reaches 500 MHz at ss
+XMN2 mid in n1 vss sg13_lv_nmos w=2.5u l=0.13u    ; switch
+XMN1 n1 vcn vss vss sg13_lv_nmos w=16u l=0.26u    ; 2x Lmin keeps flicker down, 4x the vcn diode
 
 * second stage
-XMP3 p2 vcp vdd vdd sg13_lv_pmos w=10u l=0.26u   ; 2x Lmin keeps flicker down
-XMP4 out mid p2 vdd sg13_lv_pmos w=2u l=0.13u     ; switch only
-XMN4 out mid n2 vss sg13_lv_nmos w=1u l=0.13u     ; switch only
-XMN3 n2 vcn vss vss sg13_lv_nmos w=10u l=0.26u    ; 2x Lmin keeps flicker down
+XMP3 p2 vcp vdd vdd sg13_lv_pmos w=16u l=0.26u
+XMP4 out mid p2 vdd sg13_lv_pmos w=4u l=0.13u
+XMN4 out mid n2 vss sg13_lv_nmos w=2.5u l=0.13u
+XMN3 n2 vcn vss vss sg13_lv_nmos w=16u l=0.26u
+
+* balance load
+* The phase node carries two taps, its wire and the averaging resistors, which the
+* internal node lacks. Without this load the cell's rising delay ran about 20 ps
+* longer than its falling delay, and the duty fell by 6% along the line.
+XBL1 vdd mid vdd vdd sg13_lv_pmos w=1u l=0.13u   ; five tap inputs
+XBL2 vss mid vss vss sg13_lv_nmos w=0.5u l=0.13u
+XBL3 vdd mid vdd vdd sg13_lv_pmos w=1u l=0.13u
+XBL4 vss mid vss vss sg13_lv_nmos w=0.5u l=0.13u
+XBL5 vdd mid vdd vdd sg13_lv_pmos w=1u l=0.13u
+XBL6 vss mid vss vss sg13_lv_nmos w=0.5u l=0.13u
+XBL7 vdd mid vdd vdd sg13_lv_pmos w=1u l=0.13u
+XBL8 vss mid vss vss sg13_lv_nmos w=0.5u l=0.13u
+XBL9 vdd mid vdd vdd sg13_lv_pmos w=1u l=0.13u
+XBL10 vss mid vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * band select
-* Each band bit drives the channel side of its load caps through an inverter. A selected cap sees
-* vss and inverts, a deselected one sees vdd and cannot, and no cap node is ever left floating.
-XBP0 x0 band0 vdd vdd sg13_lv_pmos w=1u l=0.13u   ; only holds a deselected cap at vdd
-XBN0 x0 band0 vss vss sg13_lv_nmos w=4u l=0.13u   ; carries the channel current of two 1x caps
+* A band bit drives the channel side of its NMOS caps low and of its PMOS caps high, so a
+* selected cap inverts and a deselected one cannot. No cap node is ever left floating.
+XBP0 x0 band0 vdd vdd sg13_lv_pmos w=1u l=0.13u   ; only holds the NMOS caps off
+XBN0 x0 band0 vss vss sg13_lv_nmos w=4u l=0.13u   ; carries the channel current of the 1x NMOS caps
+XYP0 y0 x0 vdd vdd sg13_lv_pmos w=4u l=0.13u      ; carries the channel current of the 1x PMOS caps
+XYN0 y0 x0 vss vss sg13_lv_nmos w=1u l=0.13u
 XBP1 x1 band1 vdd vdd sg13_lv_pmos w=1u l=0.13u
-XBN1 x1 band1 vss vss sg13_lv_nmos w=8u l=0.13u   ; twice the 1x pull-down for the 2x caps
+XBN1 x1 band1 vss vss sg13_lv_nmos w=8u l=0.13u   ; twice the 1x drive for the 2.5x caps
+XYP1 y1 x1 vdd vdd sg13_lv_pmos w=8u l=0.13u
+XYN1 y1 x1 vss vss sg13_lv_nmos w=1u l=0.13u
 
 * band load
-* The fixed part of the load is the next stage and the parasitics, so band 0 stays fast.
-XCA1 x0 mid x0 vss sg13_lv_nmos w=2u l=0.5u       ; 1x band cap
-XCB1 x1 mid x1 vss sg13_lv_nmos w=4u l=0.5u       ; 2x band cap
-XCA2 x0 out x0 vss sg13_lv_nmos w=2u l=0.5u
-XCB2 x1 out x1 vss sg13_lv_nmos w=4u l=0.5u
+* Half of each cap is NMOS and half PMOS. An NMOS cap alone holds more charge above its
+* threshold than below it, which made band 3 fall faster than it rose.
+XCA1 x0 mid x0 vss sg13_lv_nmos w=1u l=0.5u       ; 1x band cap, NMOS half
+XCA2 y0 mid y0 vdd sg13_lv_pmos w=1u l=0.5u       ; 1x band cap, PMOS half
+XCB1 x1 mid x1 vss sg13_lv_nmos w=2.5u l=0.5u     ; 2.5x band cap, so the slowest band reaches 300 MHz at ff
+XCB2 y1 mid y1 vdd sg13_lv_pmos w=2.5u l=0.5u
+XCA3 x0 out x0 vss sg13_lv_nmos w=1u l=0.5u
+XCA4 y0 out y0 vdd sg13_lv_pmos w=1u l=0.5u
+XCB3 x1 out x1 vss sg13_lv_nmos w=2.5u l=0.5u
+XCB4 y1 out y1 vdd sg13_lv_pmos w=2.5u l=0.5u
 .ends

@@ -12,12 +12,12 @@ xmatrix iclk0 iclk1 iclk2 iclk3 mtap0 mtap1 mtap2 mtap3 mtap4 mtap5 mtap6 mtap7 
 
 * detectors
 xpfd p0a p32a p0 p16 p32 arm up dn lead lag vdd vss pfd
-xfld p0 p4 p14 acq slow up_acq dn_acq vdd vss fld
+xfld p0 p4 p14 acq slow up_acq vdd vss fld
 xclkmon p0 ph0_alive vdd vss clkmon
 xspc p0 p2 p4 spc_rst spc_strobe spc_out vdd vss spc
 
 * pump, filter and bias
-xcp up dn up_acq dn_acq preset pd ibias vctrl vdd vss cp
+xcp up dn up_acq preset pd ibias vctrl vdd vss cp
 xlf vctrl vss lf
 xbias vctrl vcn vcp ibias pd vdd vss bias
 

@@ -1,6 +1,6 @@
 * fld: false-lock detector, phase 14 sampled late on phase 0, with acquisition pulses
 
-.subckt fld ph0 ph4 ph14 acq slow up_acq dn_acq vdd vss
+.subckt fld ph0 ph4 ph14 acq slow up_acq vdd vss
 
 * matched input buffers
 Xdata data14 ph14 vdd vss sg13g2_buf_1  ; same cell as the phase 0 buffer, so both inputs load their phases alike
@@ -19,21 +19,21 @@ XCwait sample_clock vss cparasitic c=1f
 Xslow slow slow_n sample_clock data14 vdd vdd vss sg13g2_dfrbp_1  ; refreshed every cycle, so it needs no reset
 XCslow slow vss cparasitic c=2f
 
-* steering
+* pulse enable
 * slow changes about 380 ps after phase 0 at tt, close to the end of the pulse.
-* It is retimed on the falling edge of phase 0 to avoid splitting a pulse between up_acq and dn_acq.
+* It is retimed on the falling edge of phase 0 so that no pulse is cut short.
 Xfall clock0_n clock0 vdd vss sg13g2_inv_1
-Xsteer steer steer_n clock0_n slow vdd vdd vss sg13g2_dfrbp_1  ; gives both polarities for the gates
+Xsteer steer steer_n clock0_n slow vdd vdd vss sg13g2_dfrbp_1
 XCfall clock0_n vss cparasitic c=1f
 XCsteer steer vss cparasitic c=1f
 XCsteer_n steer_n vss cparasitic c=1f
 
-* acquisition pulses
+* acquisition pulse, up only
+* fld never pumps down. A down pulse while the synchroniser still held an old slow could
+* push the line back to the threshold, where slow toggles and acquisition stalls.
 Xwindow ph4_n ph4 vdd vss sg13g2_inv_1  ; only load on phase 4
 Xup up_acq clock0 ph4_n acq steer vdd vss sg13g2_and4_1  ; phase 0 on the top input for the fastest edge
-Xdn dn_acq clock0 ph4_n acq steer_n vdd vss sg13g2_and4_1  ; same as up
 XCwindow ph4_n vss cparasitic c=1f
 XCup up_acq vss cparasitic c=2f
-XCdn dn_acq vss cparasitic c=2f
 
 .ends

@@ -34,6 +34,8 @@ xte ra nm trim_e0 trim_e1 vdd vss trimbank
 xtl rb nm trim_l0 trim_l1 vdd vss trimbank
 xde rb nde trim_e0 trim_e1 vdd vss trimbank          ; dummy banks keep ra and rb equally loaded
 xdl ra ndl trim_l0 trim_l1 vdd vss trimbank
+XKDE nde vdd vss vss sg13_lv_nmos w=0.15u l=5u       ; weak tie, the dummy outputs float when their code is 0
+XKDL ndl vdd vss vss sg13_lv_nmos w=0.15u l=5u
 
 * edge shaping
 XCNA vss na vss vss sg13_lv_nmos w=4u l=0.5u        ; edges slower than two LSB, so the string averages
@@ -72,6 +74,6 @@ XMN out in vss vss sg13_lv_nmos w=2u l=0.13u
 .ends interp_out
 
 .subckt interp_cellload in vdd vss
-XMN vss in vss vss sg13_lv_nmos w=1u l=0.13u     ; gate of one dcell input
-XMP vdd in vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMN vss in vss vss sg13_lv_nmos w=2u l=0.13u     ; gate of one dcell input
+XMP vdd in vdd vdd sg13_lv_pmos w=3u l=0.13u
 .ends interp_cellload

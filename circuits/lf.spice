@@ -1,7 +1,6 @@
-* Whitap loop filter, 2 pF from vctrl to vss
+* Whitap loop filter, 1.15 pF from vctrl to vss
 .subckt lf vctrl vss
 
-* two 1 pF plates
-XC1 vctrl vss cap_cmim w=25.8u l=25.8u     ; 1 pF each, sized from the measured line gain for beta near 0.1
-XC2 vctrl vss cap_cmim w=25.8u l=25.8u
+* one plate
+XC1 vctrl vss cap_cmim w=27.7u l=27.7u     ; 1.15 pF, sized from the measured line gain for beta 0.09 to 0.19 at the lock points
 .ends lf

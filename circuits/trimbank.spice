@@ -20,4 +20,12 @@ XPE1 out code1b pu1 vdd sg13_lv_pmos w=0.6u l=0.13u
 XNE1 out code1 nd1 vss sg13_lv_nmos w=0.3u l=0.13u
 XND1 nd1 in vss vss sg13_lv_nmos w=0.15u l=0.5u
 XND2 nd1 in vss vss sg13_lv_nmos w=0.15u l=0.5u
+
+* off-state clamps
+* A unit that is switched off would leave its stack node floating, so a small device
+* holds that node at its rail whenever the bit is 0.
+XPC0 pu0 code0 vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+XNC0 nd0 code0b vss vss sg13_lv_nmos w=0.15u l=0.13u
+XPC1 pu1 code1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+XNC1 nd1 code1b vss vss sg13_lv_nmos w=0.15u l=0.13u
 .ends trimbank
