@@ -5,9 +5,13 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_DIR := build/signoff/whitap.sim.loop/spec/loop/tt
 
-.PHONY: all build lock pfdcp line test
+.PHONY: all deps build lock pfdcp line test
 
 all: build
+
+# Python packages the benches, model and plots import
+deps:
+	$(PYTHON) -m pip install -q -r requirements.txt
 
 # generated netlists must match their generator
 build:
@@ -15,7 +19,7 @@ build:
 	git diff --exit-code -- circuits/matrix.spice
 
 # typical closed-loop lock and its plot
-lock: build
+lock: deps build
 	signoff sim signoff/whitap.toml loop --corner tt
 	$(PYTHON) scripts/plot_lock.py $(LOOP_DIR)/lock.csv doc/lock_transient.png
 
@@ -26,7 +30,7 @@ pfdcp:
 line:
 	signoff sim signoff/whitap.toml line
 
-test: build
+test: deps build
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do \
 		signoff run $$config 2>&1 | tee build/signoff-$$(basename $$config .toml).log || status=1; \

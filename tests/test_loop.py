@@ -115,34 +115,35 @@ def test_tap_skew_sign():
     assert loop.tap_skew(time_s, waves, VDD) == pytest.approx(-12, abs=0.01)
 
 
-# band choice
+# duty of the phase nodes
 
-def test_pick_band_takes_the_nearest_fast_start():
-    assert loop.pick_band([1.9e-9, 2.49e-9, 3.09e-9, 3.68e-9]) == 0
-    assert loop.pick_band([1.6e-9, 2.2e-9, 2.6e-9, 3.1e-9]) == 1
-
-
-def test_pick_band_prefers_fast_over_nearer_slow():
-    assert loop.pick_band([2.2e-9, 2.8e-9, 3.3e-9, 3.9e-9]) == 0
+def duty_wave(time_s, duty, delay_s=0.0):
+    phase = np.mod(time_s - delay_s, T)
+    return VDD * ((phase >= 10e-12) & (phase < 10e-12 + duty * T)).astype(float)
 
 
-def test_pick_band_order_does_not_matter():
-    assert loop.pick_band([3.68e-9, 3.09e-9, 2.49e-9, 1.9e-9]) == 3
-    assert loop.pick_band([2.1e-9, 2.2e-9, 3.0e-9, 3.5e-9]) == 1
-    assert loop.pick_band([2.2e-9, 2.1e-9, 3.0e-9, 3.5e-9]) == 0
+def test_duty_range_finds_both_ends():
+    time_s = np.linspace(0, 30 * T, 30 * 1000 + 1)
+    waves = np.zeros((time_s.size, 37))
+    for k in range(33):
+        waves[:, 3 + k] = duty_wave(time_s, 0.5, k * T / 32)
+    waves[:, 3 + 7] = duty_wave(time_s, 0.46, 7 * T / 32)
+    waves[:, 3 + 30] = duty_wave(time_s, 0.53, 30 * T / 32)
+    low, high = loop.duty_range(time_s, waves, VDD)
+    assert low == pytest.approx(46, abs=0.1)
+    assert high == pytest.approx(53, abs=0.1)
+    waves[:, [3 + 7, 3 + 30]] = waves[:, [3 + 30, 3 + 7]]
+    assert loop.duty_range(time_s, waves, VDD) == pytest.approx((46, 53), abs=0.1)
 
 
-def test_pick_band_nearest_when_no_fast_start():
-    assert loop.pick_band([2.45e-9, 2.9e-9, 3.3e-9, np.nan]) == 0
-    assert loop.pick_band([2.6e-9, 3.35e-9, 4.1e-9, np.nan]) == 0
-    assert loop.pick_band([1.2e-9, 2.35e-9, 3.0e-9, np.nan]) == 1
-
-
-def test_pick_band_fails_without_a_start():
+def test_duty_range_fails_on_a_stopped_phase():
+    time_s = np.linspace(0, 30 * T, 30 * 1000 + 1)
+    waves = np.zeros((time_s.size, 37))
+    for k in range(33):
+        waves[:, 3 + k] = duty_wave(time_s, 0.5, k * T / 32)
+    waves[:, 3 + 12] = VDD
     with pytest.raises(loop.SimulationFailed):
-        loop.pick_band([np.nan, np.nan, np.nan, np.nan])
-    with pytest.raises(loop.SimulationFailed):
-        loop.pick_band([0.9e-9, 1.2e-9, 3.9e-9, 5e-9])
+        loop.duty_range(time_s, waves, VDD)
 
 
 # tables

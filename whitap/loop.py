@@ -2,23 +2,21 @@
 
 import os
 import re
-import sys
 import time
 from pathlib import Path
 
 import numpy as np
 
-from whitap import spacing
-from whitap.sim import ROOT, SimulationFailed, read_table, rising_edges, run_deck
+from whitap import model, spacing
+from whitap.sim import ROOT, SimulationFailed, falling_edges, read_table, rising_edges, run_deck
 
 PERIOD_S = 2.5e-9
-RUN_S = 300e-9
 RELEASE_S = 10e-9
 SETTLED_CYCLES = 20
 LOCK_BAND_S = 10e-12
-START_ERROR_S = 250e-12
-BANDS = [0, 1, 2, 3]
-PLATEAU_S = 5 * PERIOD_S
+START_TARGET_S = -375e-12
+HOLD_MARGIN_S = 60e-9
+RUN_MAX_S = 200e-9
 
 
 def line_delays(time_s, start, stop, level):
@@ -39,160 +37,41 @@ def stimulus(vdd):
             "cpad clk_pin 0 50f\n")
 
 
-def line_deck(vdd, band_wave, vctrl_wave, stop_s):
-    taps = " ".join(f"mtap{k}" for k in range(32))
-    return f"""
-.include "{ROOT / 'circuits/interp.spice'}"
-.include "{ROOT / 'circuits/matrix.spice'}"
-{stimulus(vdd)}
-xrx clk_pin clk vdd 0 rx
-xinterp clk iclk0 iclk1 iclk2 iclk3 0 0 0 0 vcn vcp band0 band1 vdd 0 interp
-xmatrix iclk0 iclk1 iclk2 iclk3 {taps} p0a p32a p0 p2 p4 p14 p16 p32 vcn vcp band0 band1 vdd 0 matrix
-xbias vctrl vcn vcp ibias 0 vdd 0 bias
-vsink ibias 0 0.5
-vctrl vctrl 0 pwl({vctrl_wave})
-vband0 band0 0 pwl({band_wave[0]})
-vband1 band1 0 pwl({band_wave[1]})
-.control
-option method=trap
-tran 50p {stop_s:.4g}
-wrdata line.txt v(p0) v(p32)
-.endc
-"""
+# start point
 
+def start_control(params, band):
+    """Control, target error and predicted lock time of the start the bench runs from.
 
-def plateaus(values, length_s):
-    points = []
-    for index, value in enumerate(values):
-        points += [f"{index * length_s + (100e-12 if index else 0):.4g} {value:.4g}", f"{(index + 1) * length_s:.4g} {value:.4g}"]
-    return " ".join(points)
-
-
-def plateau_delays(folder, name, vdd, bands, vctrls):
-    """Line delay at the end of each plateau of (band, vctrl); NaN where the line is too slow to finish a pair."""
-    band_wave = [plateaus([vdd * ((band >> bit) & 1) for band in bands], PLATEAU_S) for bit in (0, 1)]
-    run_deck(folder, name, line_deck(vdd, band_wave, plateaus(vctrls, PLATEAU_S), PLATEAU_S * len(bands)))
-    time_s, waves = read_table(folder / "line.txt", 2)
-    (folder / "line.txt").rename(folder / f"{name}.txt")
-    starts, delays = line_delays(time_s, waves[:, 0], waves[:, 1], vdd / 2)
-    found = []
-    for index in range(len(bands)):
-        begin, end = index * PLATEAU_S, (index + 1) * PLATEAU_S
-        inside = np.flatnonzero((starts > begin + 2 * PERIOD_S) & (starts + delays < end))
-        found.append(float(delays[inside[-1]]) if inside.size else np.nan)
-    return found
-
-
-# block figures
-
-def pick_band(delays_s):
-    """The band to start the loop run in, from the line delays at the preset.
-
-    The nearest band on the fast side that still starts START_ERROR_S or more from lock is taken
-    first, because a line that is fast at the preset locks below it and the floor current always
-    allows that. Failing that, the band nearest lock is taken, and the run shows the smaller error.
+    The line is preset where the kept band sits the target error from lock, rather than at
+    vdd/2, so every corner starts between 300 and 450 ps away. Of the two sides the one with
+    the shorter lock in the model is taken; the fast side lies high in the window, where the
+    delay gain is a third of that at lock. A band that reaches neither side fails the bench.
     """
-    delays = np.asarray(delays_s, dtype=float)
-    errors = np.abs(delays - PERIOD_S)
-    usable = errors <= 0.45 * PERIOD_S
-    fast = np.flatnonzero(usable & (delays < PERIOD_S) & (errors >= START_ERROR_S))
-    if fast.size:
-        return int(fast[np.argmin(errors[fast])])
-    if usable.any():
-        return int(np.nanargmin(np.where(usable, errors, np.nan)))
-    raise SimulationFailed(f"no band starts within {0.45 * PERIOD_S * 1e12:.0f} ps of lock at the preset: "
-                           f"delays {np.round(delays * 1e12)} ps")
+    starts = []
+    for target in (START_TARGET_S, -START_TARGET_S):
+        try:
+            start_v = model.control_for_delay(params, band, PERIOD_S + target)
+        except ValueError:
+            continue
+        errors = model.step_response(params, band, int(RUN_MAX_S / PERIOD_S), PERIOD_S, start_vctrl_v=start_v)
+        starts.append((model.lock_time_s(errors, PERIOD_S), start_v, target))
+    if not starts:
+        raise SimulationFailed(f"band {band} cannot start {abs(START_TARGET_S) * 1e12:.0f} ps from lock on either side")
+    predicted, start_v, target = min(starts)
+    return start_v, target, predicted
 
 
-def choose_band(folder, vdd):
-    delays = plateau_delays(folder, "bands", vdd, BANDS, [vdd / 2] * len(BANDS))
-    band = pick_band(delays)
-    return band, delays[band]
+def run_length_s(predicted_s):
+    """The model's lock time plus the hold margin, within the cap."""
+    if not np.isfinite(predicted_s):
+        return RUN_MAX_S
+    return min(RELEASE_S + predicted_s + HOLD_MARGIN_S, RUN_MAX_S)
 
 
-def line_gain(folder, vdd, band, preset_delay):
-    """Control voltage at lock and the line gain there, from plateaus stepping away from the preset."""
-    step = 0.05 if preset_delay > PERIOD_S else -0.05
-    vctrls = [vdd / 2 + step * k for k in range(1, 6)]
-    vctrls = [v for v in vctrls if 0.35 <= v <= vdd - 0.35]
-    delays = plateau_delays(folder, "gain", vdd, [band] * len(vctrls), vctrls)
-    v, d = np.array([vdd / 2, *vctrls]), np.array([preset_delay, *delays])
-    order = np.argsort(v)
-    v, d = v[order], d[order]
-    if np.isnan(d).any():
-        raise SimulationFailed(f"band {band}: the line finished no edge pair at {v[np.isnan(d)]} V")
-    if not (np.all(np.diff(d) < 0) and d[0] > PERIOD_S > d[-1]):
-        raise SimulationFailed(f"band {band} does not reach one period from the preset: delays {np.round(d * 1e12)} ps at {v} V")
-    lock_v = float(np.interp(PERIOD_S, d[::-1], v[::-1]))
-    k = int(np.flatnonzero(d < PERIOD_S)[0])
-    near = slice(max(k - 2, 0), min(k + 2, len(v)))
-    fit = np.polyfit(v[near], d[near], min(2, len(v[near]) - 1))
-    kdl = float(np.polyval(np.polyder(fit), lock_v))
-    return lock_v, kdl
-
-
-def pump_currents(folder, vdd, lock_v):
-    body = f"""
-vdd vdd 0 {vdd}
-xbias vctrl vcn vcp ibias 0 vdd 0 bias
-xcp up dn 0 0 0 0 ibias vctrl vdd 0 cp
-vctrl vctrl 0 {lock_v:.4f}
-vup up 0 {vdd}
-vdn dn 0 0
-.control
-op
-let icp_up = i(vctrl)
-echo "pump_up_a = $&icp_up"
-alter vup dc=0
-alter vdn dc={vdd}
-op
-let icp_dn = -i(vctrl)
-echo "pump_dn_a = $&icp_dn"
-.endc
-"""
-    text = run_deck(folder, "pump", body)
-    values = {name: float(value) for name, value in re.findall(r"(?m)^(pump_\w+) = (\S+)", text)}
-    if set(values) != {"pump_up_a", "pump_dn_a"}:
-        raise SimulationFailed("pump: currents not printed")
-    return values["pump_up_a"], values["pump_dn_a"]
-
-
-def filter_capacitance(folder):
-    body = """
-xlf vctrl 0 lf
-iload 0 vctrl pulse(0 10u 1n 10p 10p 10n 100n)
-.control
-tran 10p 12n
-meas tran v_start find v(vctrl) at=1n
-meas tran v_stop find v(vctrl) at=11n
-echo "ramp_v = $&v_stop $&v_start"
-.endc
-"""
-    text = run_deck(folder, "filter", body)
-    match = re.search(r"(?m)^ramp_v = (\S+) (\S+)", text)
-    if not match:
-        raise SimulationFailed("filter: ramp not measured")
-    return 10e-6 * 10e-9 / (float(match.group(1)) - float(match.group(2)))
-
-
-def pfd_overlap(folder):
-    """The pfd and cp bench, run on this corner's netlist."""
-    lines = (ROOT / "benches/pfdcp.sp").read_text().splitlines()[1:]
-    body = "\n".join(line for line in lines if line.strip().lower() != ".end")
-    text = run_deck(folder, "pfdcp", body)
-    match = re.search(r"(?m)^overlap_ps\s*=\s*(\S+)", text)
-    if not match:
-        raise SimulationFailed("pfdcp: overlap_ps not printed")
-    return float(match.group(1))
-
-
-# closed loop
-
-def loop_deck(vdd, band):
-    core_ports = ("clk_pin clk_out band0 band1 preset 0 arm 0 0 0 0 0 0 0 0 0 0 0 vdd 0 "
+def loop_deck(vdd, band, start_v, run_s):
+    core_ports = ("clk_pin clk_out band0 band1 0 0 arm 0 0 0 0 0 0 0 0 0 0 0 vdd 0 "
                   "lead lag slow spc_out ph0_alive vdd 0")
     phases = " ".join(f"v(xcore.xmatrix.ph{k})" for k in range(33))
-    ramp = f"{RELEASE_S:.4g} {{level}} {RELEASE_S + 100e-12:.4g} {{other}}"
     return f"""
 .include "{ROOT / 'circuits/interp.spice'}"
 .include "{ROOT / 'circuits/matrix.spice'}"
@@ -202,11 +81,11 @@ xcore {core_ports} dll_core
 cload clk_out 0 100f
 vband0 band0 0 {vdd * (band & 1)}
 vband1 band1 0 {vdd * (band >> 1)}
-vpreset preset 0 pwl(0 {vdd} {ramp.format(level=vdd, other=0)})
-varm arm 0 pwl(0 0 {ramp.format(level=0, other=vdd)})
+varm arm 0 pwl(0 0 {RELEASE_S:.4g} 0 {RELEASE_S + 100e-12:.4g} {vdd})
+.ic v(xcore.vctrl)={start_v:.4f}
 .control
-option method=trap
-tran 50p {RUN_S:.4g}
+option method=trap klu
+tran 50p {run_s:.4g}
 wrdata loop.txt v(xcore.vctrl) v(xcore.p0a) v(xcore.p32a) {phases} i(vdd)
 .endc
 """
@@ -294,9 +173,31 @@ def untrimmed_spacing(time_s, waves, vdd):
     return spacing.measure(edges)
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
+def duty_range(time_s, waves, vdd):
+    """Lowest and highest duty at vdd/2 over phases 0 to 32, last cycles of the run."""
+    duties = []
+    for k in range(33):
+        rises = rising_edges(time_s, waves[:, 3 + k], vdd / 2)
+        falls = falling_edges(time_s, waves[:, 3 + k], vdd / 2)
+        rises = rises[rises > time_s[-1] - SETTLED_CYCLES * PERIOD_S]
+        shares = [(falls[(falls > a) & (falls < b)][0] - a) / (b - a) for a, b in zip(rises[:-1], rises[1:])
+                  if np.any((falls > a) & (falls < b))]
+        if not shares:
+            raise SimulationFailed(f"phase {k} has no whole cycle at the end of the run")
+        duties.append(100 * float(np.mean(shares)))
+    return min(duties), max(duties)
+
+
+def model_error_pct(params, band, start_v, edge_s, error_s):
+    """Largest gap between the model's and the transistors' error over the step, in % of the step."""
+    compared = error_s[edge_s > RELEASE_S + PERIOD_S]
+    predicted = model.step_response(params, band, len(compared), PERIOD_S, start_vctrl_v=start_v)
+    step = abs(compared[0])
+    return 100 * float(np.max(np.abs(predicted[:len(compared)] - compared))) / step
+
+
+def run(folder, vdd, params, record):
+    """The whole transistor loop from the start control, with its figures and their parts."""
     figures = {}
 
     def report(**values):
@@ -304,36 +205,31 @@ def main():
             print(f"{name} = {value:.6g}", flush=True)
         figures.update(values)
 
-    band, preset_delay = choose_band(folder, vdd)
-    report(band=band, preset_delay_ps=preset_delay * 1e12)
-    lock_v, kdl = line_gain(folder, vdd, band, preset_delay)
-    report(lock_vctrl_v=lock_v, kdl_ps_per_mv=kdl * 1e12 / 1e3)
-    icp_up, icp_dn = pump_currents(folder, vdd, lock_v)
-    capacitance = filter_capacitance(folder)
-    report(icp_up_ua=icp_up * 1e6, icp_dn_ua=icp_dn * 1e6,
-           pump_mismatch_pct=200 * (icp_up - icp_dn) / (icp_up + icp_dn), filter_pf=capacitance * 1e12,
-           beta=0.5 * (icp_up + icp_dn) * abs(kdl) / capacitance)
-    report(overlap_ps=pfd_overlap(folder))
+    band, lock_v = record["kept_band"], record["lock_vctrl_v"]
+    start_v, target, predicted_s = start_control(params, band)
+    run_s = run_length_s(predicted_s)
+    up, dn = model.pump_currents_a(params, lock_v)
+    pump_error_s = -model.pump_charge_c(params, 0.0, lock_v) / (0.5 * (up + dn))
+    report(band=band, start_vctrl_v=start_v, start_target_ps=target * 1e12, model_lock_ns=predicted_s * 1e9,
+           run_ns=run_s * 1e9, beta=model.beta(params, band, lock_v), pump_mismatch_pct=200 * (up - dn) / (up + dn))
 
     started = time.monotonic()
-    run_deck(folder, "loop", loop_deck(vdd, band))
+    run_deck(folder, "loop", loop_deck(vdd, band, start_v, run_s))
     wall_s = time.monotonic() - started
-    time_s, waves = read_table(folder / "loop.txt", 37)
+    time_s, waves = read_table(Path(folder) / "loop.txt", 37)
     lock, edge_s, error_s = lock_figures(time_s, waves, vdd)
     settled = time_s >= time_s[-1] - SETTLED_CYCLES * PERIOD_S
     supply_a = -np.trapezoid(waves[settled, 36], time_s[settled]) / (time_s[settled][-1] - time_s[settled][0])
     untrimmed = untrimmed_spacing(time_s, waves, vdd)
-    np.savetxt(folder / "lock.csv", np.column_stack([edge_s * 1e9, error_s * 1e12]), delimiter=",",
+    skew_ps = tap_skew(time_s, waves, vdd)
+    duty_low, duty_high = duty_range(time_s, waves, vdd)
+    np.savetxt(Path(folder) / "lock.csv", np.column_stack([edge_s * 1e9, error_s * 1e12]), delimiter=",",
                header="time_ns,phase_error_ps", comments="")
-    report(**lock, power_mw=supply_a * vdd * 1e3, tap_skew_ps=tap_skew(time_s, waves, vdd),
-           dnl_untrimmed_lsb=untrimmed.dnl_lsb, inl_untrimmed_lsb=untrimmed.inl_lsb, wall_s=wall_s,
+    report(**lock, spe_tap_skew_ps=-skew_ps, spe_pump_ps=pump_error_s * 1e12,
+           spe_rest_ps=lock["final_error_ps"] + skew_ps - pump_error_s * 1e12,
+           model_error_pct=model_error_pct(params, band, start_v, edge_s, error_s),
+           power_mw=supply_a * vdd * 1e3, dnl_untrimmed_lsb=untrimmed.dnl_lsb, inl_untrimmed_lsb=untrimmed.inl_lsb,
+           duty_min_pct=duty_low, duty_max_pct=duty_high, loop_wall_s=wall_s,
            transistors=transistor_count([os.environ["SIGNOFF_NETLIST"], ROOT / "circuits/interp.spice",
                                          ROOT / "circuits/matrix.spice", ROOT / "circuits/dll_core.spice"]))
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationFailed, ValueError) as failure:
-        sys.stderr.write(f"loop bench failed: {failure}\n")
-        sys.exit(1)
+    return figures

@@ -1,0 +1,633 @@
+"""Cases of the logic bench: whitap_logic around the phase-domain model, each checked on its outcome."""
+
+import cocotb
+from cocotb import Param
+
+from harness import (ACQ_TIMEOUT_CYCLES, AUTO_RELOCK, BAND, BAND_OVERRIDE, BYPASS, CAL_DONE, CAL_ENABLE,
+                     CAL_FAIL, CTRL, ENABLE, HOLD, LOCK_LIMIT_S, LOCK_WINDOW_S, LOCKED, LOL, PHASE, STATE,
+                     STATUS, TRIM, TRIM_OVERRIDE, Harness, config, expected_band, field, state_number)
+from whitap.logic_bench import trim_search
+from whitap.model import Core, delay_s, lock_control_v, samplers
+
+NORMAL_PATH = ["RESET", "WAKE", "BAND", "ACQ", "TRACK", "LOCKED"]
+CASE_TIMEOUT_US = 400
+
+
+def parameters(name):
+    return config()["parameters"][name]
+
+
+def typical(dut, name, **settings):
+    return Harness(dut, name, parameters("typical"), **settings)
+
+
+def kept_band_check(harness):
+    kept, readings = expected_band(harness.parameters, harness.frequency_hz, harness.duty)
+    acq = state_number("ACQ")
+    chosen = next((field(observed, "band") for observed in harness.observed
+                   if field(observed, "state") == acq), None)
+    harness.check("kept band", chosen == kept,
+                  f"search kept {chosen}, the model's readings {readings} give {kept}")
+    harness.figures["band"] = chosen
+
+
+def vctrl_window_check(harness):
+    low, high = harness.parameters.window_v
+    vctrl = harness.vctrl[-1]
+    harness.check("lock point inside the control window", low <= vctrl <= high,
+                  f"vctrl {vctrl:.3f} V against {low} to {high} V")
+    harness.figures["vctrl_v"] = vctrl
+
+
+# lock from reset
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+@cocotb.parametrize(frequency_hz=[Param(300e6, "300mhz"), Param(400e6, "400mhz"), Param(500e6, "500mhz")],
+                    duty=[Param(0.46, "46pct"), Param(0.54, "54pct")])
+async def lock_from_reset(dut, frequency_hz, duty):
+    harness = typical(dut, f"lock_from_reset_{frequency_hz / 1e6:.0f}mhz_duty{duty * 100:.0f}",
+                      frequency_hz=frequency_hz, duty=duty)
+    await harness.start()
+    seconds = await harness.lock()
+    if seconds is not None:
+        harness.figures["lock_us"] = seconds * 1e6
+        harness.check("states", harness.state_path() == NORMAL_PATH, harness.state_path())
+        kept_band_check(harness)
+        await harness.run_for(0.5e-6)
+        harness.check("still locked", harness.latest("locked") == 1 and harness.latest("lol") == 0)
+        harness.check_true_lock("model locked")
+        vctrl_window_check(harness)
+    harness.finish()
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def lock_from_reset_100ppm(dut):
+    harness = typical(dut, "lock_from_reset_100ppm", cfg_period_fs=10_001_000)
+    await harness.start()
+    seconds = await harness.lock()
+    if seconds is not None:
+        harness.figures["lock_us"] = seconds * 1e6
+        harness.check("states", harness.state_path() == NORMAL_PATH, harness.state_path())
+        kept_band_check(harness)
+        await harness.run_for(0.5e-6)
+        harness.check_true_lock("model locked")
+    harness.finish()
+
+
+# fastest band already slow at the preset, so ACQ must pump
+
+def acq_rule_checks(harness, stretches):
+    """What every stay in ACQ must show, however it ends."""
+    acq = state_number("ACQ")
+    wrong_pins = [index for index, observed in enumerate(harness.observed)
+                  if field(observed, "acq") != (field(observed, "state") == acq)
+                  or (field(observed, "state") == acq and (field(observed, "preset") or field(observed, "arm")))]
+    harness.check("acq asserted exactly in ACQ, preset and arm off there", not wrong_pins,
+                  f"{len(wrong_pins)} records, first at {harness.times[wrong_pins[0]] * 1e-6:.1f} ns" if wrong_pins else "")
+
+    for begin, end in stretches:
+        end = len(harness.observed) if end is None else end
+        when = f"ACQ from {harness.times[begin] * 1e-6:.1f} ns"
+        falls = [index for index in range(begin, end - 1)
+                 if harness.status[index] & 4 and harness.vctrl[index + 1] < harness.vctrl[index] - 1e-4]
+        harness.check("vctrl never falls while slow reads 1 in ACQ", not falls, f"{when}, {len(falls)} cycles")
+        if end - begin > 8:
+            harness.check("ACQ pumps the line up", harness.vctrl[end - 1] > harness.vctrl[begin] + 0.01
+                          and harness.delays[end - 1] < harness.delays[begin],
+                          f"{when}: vctrl {harness.vctrl[begin]:.3f} to {harness.vctrl[end - 1]:.3f} V")
+
+    track_with_slow = harness.first_time("track_with_slow")
+    harness.check("TRACK never entered while the synchronised slow reads 1", track_with_slow is None,
+                  "" if track_with_slow is None else f"entered at {track_with_slow * 1e-6:.1f} ns")
+
+
+def timeout_checks(harness, begin, end):
+    """A stay in ACQ that ended by the time-out: its length, the lol_event pulse and the sticky lol."""
+    timeout_fs = ACQ_TIMEOUT_CYCLES * harness.cfg_period_fs
+    length_fs = harness.times[end] - harness.times[begin]
+    when = f"ACQ from {harness.times[begin] * 1e-6:.1f} ns, {length_fs * 1e-6:.1f} ns long"
+    harness.figures.setdefault("acq_ns", []).append(length_fs * 1e-6)
+    harness.check("ACQ lasts the time-out", abs(length_fs - timeout_fs) <= harness.period_fs,
+                  f"{when} against {timeout_fs * 1e-6:.1f} ns")
+    harness.check("time-out raises lol_event", field(harness.observed[end], "lol_event") == 1, when)
+    raised = harness.first_time("lol", 1, end)
+    harness.check("lol set after the time-out", raised is not None
+                  and raised - harness.times[end] <= 2 * harness.cfg_period_fs, when)
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+@cocotb.parametrize(parameter_set=[Param("slow_fastest", "2p1t"), Param("slow_reachable", "1p5t")],
+                    cfg_period_fs=[Param(10_000_000, "quarter"), Param(10_001_000, "100ppm")])
+async def slow_fastest_band(dut, parameter_set, cfg_period_fs):
+    name = f"{parameter_set}_band_" + ("quarter" if cfg_period_fs == 10_000_000 else "100ppm")
+    harness = Harness(dut, name, parameters(parameter_set), frequency_hz=400e6, duty=0.46,
+                      cfg_period_fs=cfg_period_fs)
+    await harness.start()
+    _, readings = expected_band(harness.parameters, 400e6, 0.46)
+    harness.check("fastest band reads slow at the preset in the model", readings[0][2] == 1, readings)
+    harness.figures["preset_delay_periods"] = readings[0][3] * harness.frequency_hz
+
+    # What band 0 can do at the top of its window decides the outcome. A band that still reads slow
+    # there can only time out, and one that never reaches one period must never flag lock.
+    period_s = 1 / harness.frequency_hz
+    top_delay = delay_s(harness.parameters, 0, harness.parameters.window_v[1])
+    clears_slow = not samplers(harness.parameters, top_delay, period_s, harness.duty)[2]
+    reachable = lock_control_v(harness.parameters, 0, period_s) is not None
+    harness.figures["band0_top_periods"] = top_delay / period_s
+    harness.figures["band0_clears_slow"] = int(clears_slow)
+    harness.figures["band0_reaches_one_period"] = int(reachable)
+
+    await harness.write(CTRL, ENABLE | AUTO_RELOCK)
+    await harness.run_for(LOCK_LIMIT_S + 0.5e-6)
+    path = harness.state_path()
+    harness.figures["states"] = path
+    harness.check("ACQ reached through the band search", path[:4] == NORMAL_PATH[:4], path)
+
+    stretches = harness.stays("ACQ")
+    acq_rule_checks(harness, stretches)
+    if not stretches:
+        harness.finish()
+        return
+
+    if clears_slow:
+        # ACQ ends at the first synchronised slow 0 and hands over
+        begin, handover = stretches[0]
+        harness.check("states", path[:5] == NORMAL_PATH[:5], path)
+        if handover is None:
+            harness.check("ACQ ends", False, f"still in ACQ at the end of the run, line at "
+                          f"{harness.delays[-1] / period_s:.3f} T")
+            harness.finish()
+            return
+        cleared = harness.first_time("slow_sync", 0, begin)
+        harness.figures["acq_cycles"] = handover - begin
+        harness.figures["handover_delay_periods"] = harness.delays[handover] / period_s
+        harness.figures["end_delay_periods"] = harness.delays[-1] / period_s
+        harness.check("ACQ pumped", handover - begin > 8, f"{handover - begin} reference cycles")
+        harness.check("hand-over at the first synchronised slow 0", cleared is not None
+                      and 0 <= harness.times[handover] - cleared <= cfg_period_fs + harness.period_fs,
+                      f"slow_sync 0 at {cleared * 1e-6 if cleared else 0:.1f} ns, "
+                      f"TRACK at {harness.times[handover] * 1e-6:.1f} ns")
+        harness.check("no time-out and no lol", harness.first_time("lol") is None)
+        harness.check("model slow reads 0 at the hand-over", not harness.status[handover] & 4,
+                      f"line delay {harness.delays[handover] / period_s:.3f} T")
+        harness.check("hand-over inside the PFD's range", harness.delays[handover] < 2 * period_s,
+                      f"line delay {harness.delays[handover] / period_s:.3f} T at the hand-over")
+        harness.check("TRACK pulls the line towards one period", harness.delays[-1] <= harness.delays[handover],
+                      f"{harness.delays[handover] / period_s:.3f} T at the hand-over, "
+                      f"{harness.delays[-1] / period_s:.3f} T at the end")
+    else:
+        # every stay in ACQ ends by the time-out, flags lol and restarts from WAKE
+        timeout_fs = ACQ_TIMEOUT_CYCLES * cfg_period_fs
+        finished = [(begin, end) for begin, end in stretches if end is not None]
+        harness.figures["acq_timeouts"] = len(finished)
+        harness.check("TRACK never entered", "TRACK" not in path, path)
+        harness.check("restarts repeat through WAKE and BAND",
+                      path == (["RESET"] + ["WAKE", "BAND", "ACQ"] * len(stretches))[:len(path)], path)
+        harness.check("two time-outs or more in the run", len(finished) >= 2, f"{len(finished)}")
+        for begin, end in finished:
+            timeout_checks(harness, begin, end)
+        last_begin, last_end = stretches[-1]
+        if last_end is None:
+            length_fs = harness.now_fs() - harness.times[last_begin]
+            harness.check("ACQ no longer than the time-out", length_fs <= timeout_fs + harness.period_fs,
+                          f"still in ACQ after {length_fs * 1e-6:.1f} ns at the end of the run")
+        if finished:
+            early = harness.first_time("lol")
+            harness.check("no lol before the first time-out", early is not None
+                          and early >= harness.times[finished[0][1]], f"lol at {early}")
+
+    locked_at = harness.first_time("locked")
+    if reachable:
+        seconds = None if locked_at is None else (locked_at - harness.reset_release_fs) * 1e-15
+        harness.figures["lock_us"] = None if seconds is None else seconds * 1e6
+        harness.check("lock time", seconds is not None and seconds <= LOCK_LIMIT_S, seconds)
+        harness.check_true_lock("model locked")
+    else:
+        harness.check("no lock flag where the band cannot reach one period", locked_at is None,
+                      f"locked flag at {locked_at}")
+    harness.finish()
+
+
+# ACQ time-out with auto_relock clear: parked, disarmed, until auto_relock is set
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def acq_timeout_parked(dut):
+    harness = Harness(dut, "acq_timeout_parked", parameters("slow_fastest"), frequency_hz=400e6, duty=0.46)
+    await harness.start()
+    await harness.write(CTRL, ENABLE)
+    parked_at = await harness.wait_for(lambda: harness.latest("state") == state_number("LOCKED"), LOCK_LIMIT_S)
+    harness.check("ACQ left", parked_at is not None, "not in LOCKED 2 us after enable")
+    await harness.run_for(0.1e-6)
+    parked_index = len(harness.times)
+    await harness.run_for(1e-6)
+    path = harness.state_path()
+    harness.figures["states"] = path
+    harness.check("parked in LOCKED after the time-out", path == ["RESET", "WAKE", "BAND", "ACQ", "LOCKED"], path)
+    stretches = harness.stays("ACQ")
+    acq_rule_checks(harness, stretches)
+    if stretches and stretches[0][1] is not None:
+        timeout_checks(harness, *stretches[0])
+    parked = harness.observed[parked_index:]
+    moved = [observed for observed in parked
+             if field(observed, "state") != state_number("LOCKED") or observed & 0b111100
+             or field(observed, "locked") or not field(observed, "lol")]
+    harness.check("waits disarmed: no acq, arm, preset or pd, lol up, locked down", not moved,
+                  f"{len(moved)} of {len(parked)} cycles")
+
+    restart_index = len(harness.times)
+    await harness.write(CTRL, ENABLE | AUTO_RELOCK)
+    await harness.run_for(0.3e-6)
+    path = harness.state_path(restart_index)
+    harness.check("auto_relock restarts through WAKE", path[:4] == ["LOCKED", "WAKE", "BAND", "ACQ"], path)
+    harness.finish()
+
+
+# reference stopped in LOCKED
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+@cocotb.parametrize(stop_s=[Param(20e-9, "20ns"), Param(1e-6, "1us")])
+async def clock_stop(dut, stop_s):
+    harness = typical(dut, f"clock_stop_{stop_s * 1e9:.0f}ns")
+    await harness.start()
+    seconds = await harness.lock()
+    if seconds is None:
+        harness.finish()
+    await harness.run_for(0.3e-6)
+
+    stop_index = len(harness.times)
+    stop_fs = harness.now_fs()
+    harness.clock_running = False
+    await harness.run_for(stop_s)
+    harness.clock_running = True
+    back_index = len(harness.times)
+    back_fs = harness.now_fs()
+
+    # the loss rules need a few cycles after the return, so judge the end of a fixed window
+    await harness.run_for(LOCK_LIMIT_S + 0.2e-6)
+    status = await harness.read(STATUS)
+    lol = bool(status & LOL)
+    harness.figures["lol"] = int(lol)
+    path = harness.state_path(stop_index)
+    harness.figures["states"] = path
+
+    if stop_s >= 1e-6:
+        disarmed = next((time for time, observed in zip(harness.times[stop_index:], harness.observed[stop_index:])
+                         if not field(observed, "arm")), None)
+        delay_ns = None if disarmed is None else (disarmed - stop_fs) * 1e-6
+        harness.figures["disarm_ns"] = delay_ns
+        harness.check("disarmed within 12 logic cycles of the stop",
+                      delay_ns is not None and delay_ns <= 12 * harness.cfg_period_fs * 1e-6, delay_ns)
+        harness.check("lol raised", lol)
+        harness.check("restart through WAKE", path[:5] == ["LOCKED", "WAKE", "BAND", "ACQ", "TRACK"], path)
+    if lol:
+        harness.check("a loss restarts through WAKE", "WAKE" in path, path)
+        await harness.write(STATUS, LOL)
+        harness.check("lol cleared by writing 1", not await harness.read(STATUS) & LOL)
+
+    locked = harness.values("locked", back_index)
+    rises = [index for index in range(1, len(locked)) if locked[index] and not locked[index - 1]]
+    relock_fs = harness.times[back_index + rises[-1]] - back_fs if rises else 0
+    harness.figures["relock_us"] = relock_fs * 1e-9
+    harness.check("locked at the end", harness.latest("locked") == 1
+                  and harness.latest("state") == state_number("LOCKED"), path)
+    harness.check("locked within 2 us of the clock's return", relock_fs * 1e-15 <= LOCK_LIMIT_S,
+                  f"{relock_fs * 1e-9:.3f} us")
+    harness.check_true_lock("model locked")
+    harness.finish()
+
+
+# loss of lock with auto_relock clear
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def loss_without_auto_relock(dut):
+    harness = typical(dut, "loss_without_auto_relock")
+    await harness.start()
+    if await harness.lock(control=ENABLE) is None:
+        harness.finish()
+    stop_index = len(harness.times)
+    harness.clock_running = False
+    await harness.run_for(1e-6)
+    harness.clock_running = True
+    await harness.run_for(1e-6)
+    path = harness.state_path(stop_index)
+    harness.check("parked in LOCKED", path == ["LOCKED"], path)
+    harness.check("disarmed and flagged", harness.latest("arm") == 0 and harness.latest("lol") == 1
+                  and harness.latest("locked") == 0)
+
+    restart_index = len(harness.times)
+    await harness.write(CTRL, ENABLE | AUTO_RELOCK)
+    relocked = await harness.wait_for(lambda: harness.latest("locked") == 1, LOCK_LIMIT_S + 0.5e-6)
+    path = harness.state_path(restart_index)
+    harness.check("auto_relock restarts through WAKE", path[:2] == ["LOCKED", "WAKE"], path)
+    harness.check("locked again", relocked is not None)
+    if relocked is not None:
+        await harness.run_for(0.3e-6)
+        harness.check_true_lock("model locked")
+    harness.finish()
+
+
+# hold
+
+async def hold_for(harness, seconds, disturbance=None):
+    """Hold the loop for seconds, check that nothing moved, release, and check the way back."""
+    control = ENABLE | AUTO_RELOCK
+    await harness.write(CTRL, control | HOLD)
+    start = len(harness.times) + 8
+    if disturbance == "clock_stop":
+        await harness.run_for(0.2e-6)
+        harness.clock_running = False
+        await harness.run_for(1e-6)
+        harness.clock_running = True
+        await harness.run_for(seconds - 1.2e-6)
+    elif disturbance == "frequency_step":
+        await harness.run_for(0.2e-6)
+        harness.set_frequency(0.95 * harness.frequency_hz)
+        await harness.run_for(seconds - 0.2e-6)
+    else:
+        await harness.run_for(seconds)
+    stop = len(harness.times)
+    hold_state = state_number("HOLD")
+    moved = [index for index in range(start, stop)
+             if field(harness.observed[index], "state") != hold_state
+             or harness.observed[index] & 0b111100]
+    harness.check("held: state HOLD, no pd, preset, arm or acq", not moved,
+                  f"{len(moved)} cycles, first at {moved[0] - start if moved else 0}")
+    lol = harness.latest("lol") == 1
+    out_of_window = [abs(error) > 2 * LOCK_WINDOW_S for error in harness.errors[start:stop]]
+    harness.figures["hold_error_ps"] = harness.errors[stop - 1] * 1e12
+    harness.figures["lol"] = int(lol)
+    harness.check("lol flagged when the model left the window", lol or not any(out_of_window))
+    harness.check("no lol while the model stayed in the window", not lol or any(out_of_window)
+                  or disturbance == "clock_stop")
+
+    release = len(harness.times)
+    await harness.write(CTRL, control)
+    relocked = await harness.wait_for(lambda: harness.latest("state") == state_number("LOCKED")
+                                      and harness.latest("locked") == 1, LOCK_LIMIT_S + 0.5e-6)
+    path = harness.state_path(release)
+    expected = ["HOLD", "BAND", "ACQ", "TRACK", "LOCKED"] if lol else ["HOLD", "TRACK", "LOCKED"]
+    harness.check("exit path", path == expected, f"{path}, lol {int(lol)}")
+    harness.check("locked after hold", relocked is not None)
+    if relocked is not None:
+        harness.figures["relock_us"] = (relocked - harness.times[release]) * 1e-9
+        await harness.run_for(0.3e-6)
+        harness.check_true_lock("model locked")
+    return lol
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def hold_100us(dut):
+    harness = typical(dut, "hold_100us")
+    await harness.start()
+    if await harness.lock() is not None:
+        await harness.run_for(0.2e-6)
+        await hold_for(harness, 100e-6)
+    harness.finish()
+
+
+# The model's own droop moves the line too slowly for a loss within any hold we can afford to run, so the
+# line is moved during the hold by a reference stop (which the integration notes ask to be done in hold)
+# or by a step of the reference frequency.
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+@cocotb.parametrize(disturbance=[Param("clock_stop", "clock_stop"), Param("frequency_step", "frequency_step")])
+async def hold_with_loss(dut, disturbance):
+    harness = typical(dut, f"hold_with_loss_{disturbance}")
+    await harness.start()
+    if await harness.lock() is not None:
+        await harness.run_for(0.2e-6)
+        lol = await hold_for(harness, 2e-6, disturbance)
+        harness.check("lol flagged in the hold", lol)
+    harness.finish()
+
+
+# bypass
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def bypass(dut):
+    harness = typical(dut, "bypass")
+    await harness.start()
+    if await harness.lock() is None:
+        harness.finish()
+    await harness.run_for(0.2e-6)
+
+    control = ENABLE | AUTO_RELOCK
+    enter = len(harness.times)
+    await harness.write(CTRL, control | BYPASS)
+    await harness.run_for(0.5e-6)
+    switched = harness.first_time("bypass", 1, enter)
+    powered_down = harness.first_time("pd", 1, enter)
+    harness.check("switched to clk_bypass", switched is not None)
+    harness.check("pd only after the switch", powered_down is not None and switched is not None
+                  and powered_down - switched >= 3 * harness.cfg_period_fs,
+                  f"switch at {switched}, pd at {powered_down}")
+    harness.check("in BYPASS with pd, disarmed, not locked",
+                  harness.latest("state") == state_number("BYPASS") and harness.latest("pd") == 1
+                  and harness.latest("arm") == 0 and harness.latest("locked") == 0)
+
+    leave = len(harness.times)
+    await harness.write(CTRL, control)
+    relocked = await harness.wait_for(lambda: harness.latest("locked") == 1, LOCK_LIMIT_S + 0.5e-6)
+    await harness.run_for(0.1e-6)
+    path = harness.state_path(leave)
+    harness.check("restart through WAKE", path == ["BYPASS", "WAKE", "BAND", "ACQ", "TRACK", "LOCKED"], path)
+    locked_at = harness.first_time("locked", 1, leave)
+    switched_back = harness.first_time("bypass", 0, leave)
+    harness.check("switched back only once locked", locked_at is not None and switched_back is not None
+                  and switched_back >= locked_at
+                  and switched_back - locked_at <= harness.cfg_period_fs + harness.period_fs,
+                  f"locked at {locked_at}, switched back at {switched_back}")
+    if relocked is not None:
+        harness.figures["relock_us"] = (locked_at - harness.times[leave]) * 1e-9
+        harness.check("locked within 2 us", locked_at - harness.times[leave] <= LOCK_LIMIT_S * 1e15)
+        await harness.run_for(0.3e-6)
+        harness.check_true_lock("model locked")
+    harness.finish()
+
+
+# phase select
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def phase_select(dut):
+    harness = typical(dut, "phase_select")
+    await harness.start()
+    if await harness.lock() is None:
+        harness.finish()
+    start = len(harness.times)
+
+    # up through every code, then down through every code, then a turn in mid-walk
+    for target in (16, 0, 17, 2, 19):
+        await harness.write(PHASE, target)
+        reached = await harness.wait_for(lambda: harness.latest("sel") == target, 20 * 4 * 10e-9)
+        harness.check(f"target {target} reached", reached is not None)
+    await harness.write(PHASE, 25)
+    await harness.run_for(3 * 4 * 10e-9)
+    await harness.write(PHASE, 12)
+    reached = await harness.wait_for(lambda: harness.latest("sel") == 12, 20 * 4 * 10e-9)
+    harness.check("target 12 reached after the turn", reached is not None)
+    await harness.run_for(0.1e-6)
+
+    steps = []
+    previous = field(harness.observed[start], "sel")
+    for time_fs, observed in zip(harness.times[start:], harness.observed[start:]):
+        sel = field(observed, "sel")
+        if sel != previous:
+            steps.append((time_fs, previous, sel))
+            previous = sel
+    up = {new for _, old, new in steps if new == (old + 1) % 32}
+    down = {new for _, old, new in steps if new == (old - 1) % 32}
+    skipped = [(old, new) for _, old, new in steps if new not in ((old + 1) % 32, (old - 1) % 32)]
+    gray = [(old, new) for _, old, new in steps if bin((old ^ old >> 1) ^ (new ^ new >> 1)).count("1") != 1]
+    step_fs = 4 * harness.cfg_period_fs
+    gaps = [later[0] - earlier[0] for earlier, later in zip(steps, steps[1:])]
+    short = [gap for gap in gaps if gap < step_fs - harness.period_fs]
+    harness.figures["steps"] = len(steps)
+    harness.check("every code walked upwards", len(up) == 32, f"{32 - len(up)} missing")
+    harness.check("every code walked downwards", len(down) == 32, f"{32 - len(down)} missing")
+    harness.check("no skipped code", not skipped, skipped[:4])
+    harness.check("one Gray bit a step", not gray, gray[:4])
+    harness.check("at most one step every 4 logic cycles", not short, short[:4])
+    harness.check("still locked", harness.latest("locked") == 1)
+    harness.finish()
+
+
+# trim calibration
+
+async def calibrate(harness):
+    """Lock with cal_en set and return the record index where CAL ends, or None."""
+    if await harness.lock(control=ENABLE | AUTO_RELOCK | CAL_ENABLE) is None:
+        return None
+    cal = state_number("CAL")
+    done = await harness.wait_for(lambda: harness.latest("state") == state_number("LOCKED"), 2e-6)
+    await harness.run_for(0.1e-6)
+    path = harness.state_path()
+    harness.check("states", path == ["RESET", "WAKE", "BAND", "ACQ", "TRACK", "CAL", "LOCKED"], path)
+    if done is None:
+        harness.check("calibration ends", False, "still in CAL after 2 us")
+        return None
+    states = harness.values("state")
+    cal_start = states.index(cal)
+    cal_stop = len(states) - states[::-1].index(cal)
+    harness.figures["cal_us"] = (harness.times[cal_stop] - harness.times[cal_start]) * 1e-9
+
+    # spc protocol: three strobes, each after at least 16 reference cycles out of reset
+    strobes = []
+    released = None
+    for index in range(max(cal_start, 1), min(cal_stop + 8, len(states))):
+        observed = harness.observed[index]
+        if field(observed, "spc_rst"):
+            released = None
+        elif released is None:
+            released = index
+        rising = field(observed, "spc_strobe") and not field(harness.observed[index - 1], "spc_strobe")
+        if rising:
+            strobes.append(None if released is None else index - released)
+    harness.figures["integration_cycles"] = strobes
+    harness.check("three decisions", len(strobes) == 3, strobes)
+    harness.check("16 reference cycles of integration or more",
+                  all(cycles is not None and cycles >= 16 for cycles in strobes), strobes)
+    return cal_stop
+
+
+def model_search(harness, offset_s):
+    """The same search on a separate model, deciding each setting on its own."""
+    def decide(setting):
+        core = Core(harness.parameters, period_s=1 / harness.frequency_hz, duty=harness.duty,
+                    midpoint_offset_s=offset_s)
+        trim_e, trim_l = max(-setting, 0), max(setting, 0)
+        steps = [(True, False)] * 48 + [(False, False)] * 40 + [(False, True)] * 8
+        for spc_rst, spc_strobe in steps:
+            out = core.cycle(band=0, preset=True, acq=False, arm=False, pd=False, trim_e=trim_e,
+                             trim_l=trim_l, spc_rst=spc_rst, spc_strobe=spc_strobe, clock_running=True)
+        return -1 if out["spc_out"] else 1
+    return trim_search(decide)
+
+
+def trim_pins(setting):
+    return (-setting, 0) if setting < 0 else (0, setting)
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+@cocotb.parametrize(outcome=[Param("done", "done"), Param("fail", "fail")])
+async def calibration(dut, outcome):
+    harness = Harness(dut, f"calibration_{outcome}", parameters("typical"))
+    offset_s = harness.parameters.midpoint_offset_s
+    if outcome == "fail":
+        offset_s = config()["untrimmable_offset_steps"] * harness.parameters.trim_step_s
+    harness.core.midpoint_offset_s = offset_s
+    await harness.start()
+    expected_setting, expected_fail = model_search(harness, offset_s)
+    harness.figures["offset_ps"] = offset_s * 1e12
+    harness.figures["expected_setting"] = expected_setting
+    if await calibrate(harness) is not None:
+        status = await harness.read(STATUS)
+        trim = await harness.read(TRIM)
+        pins = (harness.latest("trim_e"), harness.latest("trim_l"))
+        harness.figures["trim_e"], harness.figures["trim_l"] = pins
+        harness.check("TRIM reads the codes driven", (trim & 3, trim >> 2 & 3) == pins, f"{trim:#04x}, {pins}")
+        harness.check("result matches the search on the model", pins == trim_pins(expected_setting),
+                      f"pins {pins}, search {expected_setting}")
+        if outcome == "done":
+            harness.check("cal_done", status & CAL_DONE and not status & CAL_FAIL, f"STATUS {status:#04x}")
+            harness.check("the model's search succeeds too", not expected_fail)
+        else:
+            harness.check("cal_fail", status & CAL_FAIL and not status & CAL_DONE, f"STATUS {status:#04x}")
+            harness.check("setting at an end of the range", 3 in pins, pins)
+        harness.check("still locked", status & LOCKED)
+    harness.finish()
+
+
+# registers and overrides
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def registers(dut):
+    harness = typical(dut, "registers")
+    await harness.start()
+    readings = [await harness.read(address) for address in range(6)]
+    harness.check("reset values", readings == [0, 0, 0, 0, 0, 0], readings)
+
+    # enable stays clear here, so TRIM reads 0 whatever is written
+    for address, value, expected in ((CTRL, 0x7e, 0x7e), (CTRL, 0xff, 0x7f), (CTRL, 0x00, 0x00),
+                                     (PHASE, 0xff, 0x1f), (PHASE, 0x00, 0x00), (TRIM, 0xff, 0x00),
+                                     (BAND, 0xff, 0x03), (STATUS, 0xff, 0x00)):
+        await harness.write(address, value)
+        reading = await harness.read(address)
+        harness.check(f"register {address} reads back", reading == expected,
+                      f"wrote {value:#04x}, read {reading:#04x}")
+
+    error = False
+    try:
+        await harness.apb.write(6, 0x55, error_expected=True)
+        await harness.apb.read(7, error_expected=True)
+    except Exception as problem:
+        error = problem
+    harness.check("unmapped addresses answer with pslverr", error is False, error)
+
+    # band and trim overrides: no probing, no calibration
+    kept, _ = expected_band(harness.parameters, harness.frequency_hz, harness.duty)
+    await harness.write(BAND, kept)
+    await harness.write(TRIM, 0b1001)
+    start = len(harness.times)
+    seconds = await harness.lock(control=ENABLE | AUTO_RELOCK | CAL_ENABLE | TRIM_OVERRIDE | BAND_OVERRIDE,
+                                 since_fs=harness.now_fs())
+    path = harness.state_path(start)
+    harness.check("no CAL with trim_override", "CAL" not in path, path)
+    band_state = state_number("BAND")
+    bands = {field(observed, "band") for observed in harness.observed[start:]
+             if field(observed, "state") == band_state}
+    harness.check("band override holds in BAND", bands == {kept}, bands)
+    harness.check("trim override drives the pins",
+                  (harness.latest("trim_e"), harness.latest("trim_l")) == (1, 2))
+    harness.check("locked with overrides", seconds is not None)
+    trim = await harness.read(TRIM)
+    harness.check("TRIM reads the override", trim == 0b1001, f"{trim:#04x}")
+    state = await harness.read(STATE)
+    harness.check("STATE reads LOCKED", state == state_number("LOCKED"), state)
+
+    # enable cleared: back to RESET with every code 0
+    await harness.write(CTRL, 0)
+    await harness.run_for(0.1e-6)
+    observed = harness.observed[-1]
+    harness.check("RESET on enable cleared", field(observed, "state") == 0 and field(observed, "pd") == 1
+                  and field(observed, "preset") == 1 and observed & 0b111_1101_1011 == 0,
+                  f"{observed:#x}")
+    harness.finish()

@@ -1,0 +1,159 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+from whitap import logic_bench
+from whitap.logic_bench import BenchError, parse_reset_log, parse_results, run_reset_test, trim_search
+
+sys.path.insert(0, str(Path(__file__).parent / "logic"))
+import harness  # noqa: E402
+
+
+# trim search
+
+def linear_decision(offset_steps, asked=None):
+    """Phase 2 late by offset_steps trim steps at setting 0; each setting step moves it by one."""
+    def decide(setting):
+        if asked is not None:
+            asked.append(setting)
+        return -1 if offset_steps + setting > 0 else 1
+    return decide
+
+
+@pytest.mark.parametrize("offset, expected", [
+    (1.5, (-1, False)), (-1.5, (1, False)), (0.4, (-1, False)), (-0.4, (1, False)),
+    (2.5, (-3, False)), (-2.5, (3, False)), (5.0, (-3, True)), (-5.0, (3, True)),
+])
+def test_trim_search_known_answers(offset, expected):
+    assert trim_search(linear_decision(offset)) == expected
+
+
+def test_trim_search_asks_zero_then_two_then_one():
+    asked = []
+    trim_search(linear_decision(1.5, asked))
+    assert asked == [0, -2, -1]
+
+
+def test_trim_search_rejects_a_garbled_decision():
+    with pytest.raises(ValueError):
+        trim_search(lambda setting: 0)
+
+
+# results files
+
+def write(tmp_path, text):
+    path = tmp_path / "results.xml"
+    path.write_text(text)
+    return path
+
+
+def test_results_pass_and_fail(tmp_path):
+    path = write(tmp_path, """<testsuites><testsuite name="all">
+        <testcase name="a" classname="cases"/>
+        <testcase name="b" classname="cases"><failure message="lock time (2.4 us against 2.0 us)"/></testcase>
+        <testcase name="c" classname="cases"><error message="crashed"/></testcase>
+        </testsuite></testsuites>""")
+    assert parse_results(path) == [("a", True, ""), ("b", False, "lock time (2.4 us against 2.0 us)"),
+                                   ("c", False, "crashed")]
+
+
+@pytest.mark.parametrize("text", [
+    "", "<testsuites><testsuite>", "<testsuites><testsuite/></testsuites>",
+    "<testsuites><testsuite><testcase name='a'><skipped/></testcase></testsuite></testsuites>",
+    "<testsuites><testsuite><testcase/></testsuite></testsuites>",
+])
+def test_results_garbled_or_empty_fail(tmp_path, text):
+    with pytest.raises(BenchError):
+        parse_results(write(tmp_path, text))
+
+
+def test_results_missing_file_fails(tmp_path):
+    with pytest.raises(BenchError):
+        parse_results(tmp_path / "results.xml")
+
+
+# reset test log
+
+def test_reset_log_count():
+    assert parse_reset_log("check after reset: 0 unknown bits\nchecks = 10\nunknown_outputs = 3\n") == 3
+
+
+@pytest.mark.parametrize("text", [
+    "checks = 10\n", "unknown_outputs = 0\n", "checks = 10\nunknown_outputs = x\n",
+    "checks = 0\nunknown_outputs = 0\n", "checks = 1\nunknown_outputs = 0\nunknown_outputs = 0\n",
+])
+def test_reset_log_missing_or_garbled_fails(text):
+    with pytest.raises(BenchError):
+        parse_reset_log(text)
+
+
+def test_reset_test_sees_an_output_left_unreset(tmp_path):
+    sources = []
+    for path in logic_bench.RTL:
+        text = path.read_text()
+        if path.name == "whitap_phase_walker.sv":
+            # the select position loses its reset, so all five sel pins start unknown
+            text = text.replace("            position   <= '0;\n", "", 1)
+            assert "position   <= '0;" not in text
+        copy = tmp_path / path.name
+        copy.write_text(text)
+        sources.append(copy)
+    assert run_reset_test(tmp_path, sources) == 5
+    assert run_reset_test(tmp_path, logic_bench.RTL) == 0
+
+
+# records of a case
+
+def observed(state, locked=0, band=0):
+    return harness.STATES.index(state) << 18 | locked << 22 | band
+
+
+def test_fields_of_the_observed_vector():
+    value = observed("HOLD", locked=1, band=2) | 1 << 23 | 1 << 4 | 0b10110 << 11
+    assert harness.field(value, "state") == harness.STATES.index("HOLD")
+    assert (harness.field(value, "locked"), harness.field(value, "lol"), harness.field(value, "arm")) == (1, 1, 1)
+    assert harness.field(value, "band") == 2
+    assert harness.field(value, "sel") == 0b10110
+    assert harness.field(value, "pd") == 0
+
+
+def test_transitions_and_first_lock():
+    states = ["RESET", "RESET", "WAKE", "BAND", "BAND", "ACQ", "TRACK", "LOCKED", "LOCKED"]
+    values = [observed(state, locked=int(state == "LOCKED")) for state in states]
+    times = [10 * index for index in range(len(values))]
+    assert [name for _, name in harness.transitions(times, values)] == \
+        ["RESET", "WAKE", "BAND", "ACQ", "TRACK", "LOCKED"]
+    assert harness.transitions(times, values, 4)[:2] == [(40, "BAND"), (50, "ACQ")]
+    assert harness.first_time(times, values, "locked") == 70
+    assert harness.first_time(times, values, "locked", 1, 8) == 80
+    assert harness.first_time(times, values, "locked", 1, 9) is None
+
+
+def test_stays_in_a_state():
+    states = ["RESET", "WAKE", "BAND", "ACQ", "ACQ", "WAKE", "BAND", "ACQ", "ACQ", "ACQ"]
+    values = [observed(state) for state in states]
+    assert harness.stays(values, "ACQ") == [(3, 5), (7, None)]
+    assert harness.stays(values, "WAKE") == [(1, 2), (5, 6)]
+    assert harness.stays(values, "TRACK") == []
+
+
+def test_new_fields_of_the_observed_vector():
+    value = observed("ACQ") | 1 << 26 | 1 << 28
+    assert (harness.field(value, "slow_sync"), harness.field(value, "lol_event"),
+            harness.field(value, "track_with_slow")) == (1, 0, 1)
+    assert harness.field(value, "state") == harness.STATES.index("ACQ")
+
+
+# runs that cannot start
+
+def test_lock_from_reset_without_parameters_raises(tmp_path):
+    with pytest.raises(BenchError):
+        logic_bench.lock_from_reset(tmp_path / "absent.json", 400e6, 0.5)
+
+
+def test_bench_exits_non_zero_without_its_parameters(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(logic_bench, "SLOW_FASTEST_PARAMETERS", tmp_path / "absent.json")
+    assert logic_bench.main([]) == 1
+    assert "failures =" not in capsys.readouterr().out
