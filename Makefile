@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_DIR := build/signoff/whitap.sim.loop/spec/loop/tt
 
-.PHONY: all deps build lock pfdcp line test
+.PHONY: all deps build lock pfdcp line matrix mux test
 
 all: build
 
@@ -29,6 +29,13 @@ pfdcp:
 
 line:
 	signoff sim signoff/whitap.toml line
+
+# mismatch benches, every corner and sample, too long for CI (about 25 and 30 core-minutes a sample)
+matrix: deps build
+	signoff sim signoff/long/whitap.toml matrix
+
+mux: deps build
+	signoff sim signoff/long/whitap.toml mux
 
 test: deps build
 	$(PYTHON) -m pytest -q tests

@@ -43,9 +43,9 @@ XG2 gray2 sel2 sel3 vdd vss sg13g2_xor2_1
 XG3 gray3 sel3 sel4 vdd vss sg13g2_xor2_1
 
 * select retiming
-* The second stage is clocked by tree_clock itself, with no added delay, so the tree switches
-* soon after the selected phase falls, while the old and the new phase are both low. The first
-* stage only resolves metastability and runs from a buffered copy to keep tree_clock light.
+* The second stage is clocked by tree_clock, three inverters after the tree, so the tree
+* switches soon after the selected phase falls, while the old and the new phase are both low. The
+* first stage only resolves metastability and runs from a buffered copy to keep tree_clock light.
 XS0 gray_sample0 gray_sample0_n sample_clock gray0 vdd vdd vss sg13g2_dfrbp_1
 XS1 gray_sample1 gray_sample1_n sample_clock gray1 vdd vdd vss sg13g2_dfrbp_1
 XS2 gray_sample2 gray_sample2_n sample_clock gray2 vdd vdd vss sg13g2_dfrbp_1
@@ -97,13 +97,25 @@ XT31 node2_2 node2_3 node3_1 select3 select3_n vdd vss mux32_pair wn=1u wp=1.5u
 XT4 node3_0 node3_1 tree select4 select4_n vdd vss mux32_pair wn=1u wp=1.5u
 
 * tree buffers
-XM1 tree_clock tree vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1         ; clocks 6 flip-flops
-XM2 tree_clock tree vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1       ; p/n of 2 keeps the edges even
-XM3 tree_phase tree_clock vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ; drives one gate input
-XM4 tree_phase tree_clock vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1  ; p/n of 2
+* The tree node rises through three pass gates more slowly than it falls, so its only load is a
+* small inverter that trips low enough to give the high time back. The flip-flop clock is
+* buffered from tree_n rather than hung on the tree node. Each phase reaches the output gate
+* through a nor2 with its own enable, so the idle source never switches a device of that gate.
+XM1 tree_n tree vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1           ; p/n of 1.3 trips low, for the slow rise
+XM2 tree_n tree vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1           ; the tree node's only load
+XM3 tree_gate tree_enable_n vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1       ; nor2 with XM25, XM4 and XM26
+XM25 tree_phase tree_n tree_gate vdd sg13_lv_pmos w=3u l=0.13u ng=1      ; two in series, as a 1.5u pull-up
+XM4 tree_phase tree_n vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1          ; p/n of 2
+XM26 tree_phase tree_enable_n vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1  ; holds tree_phase low while disabled
+XM21 clock_n tree_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1         ; light load on tree_n
+XM22 clock_n tree_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1       ; p/n of 2
+XM23 tree_clock clock_n vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1     ; clocks 6 flip-flops
+XM24 tree_clock clock_n vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1   ; p/n of 2 keeps the edges even
 XCW1 tree vss cparasitic c=1f
 XCW2 tree_clock vss cparasitic c=4f
 XCW3 tree_phase vss cparasitic c=1f
+XCW8 tree_n vss cparasitic c=1f
+XCW9 clock_n vss cparasitic c=1f
 
 * sample clock
 XM17 sample_clock_n tree_clock vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1  ; light load on tree_clock
@@ -115,18 +127,23 @@ XCW7 sample_clock vss cparasitic c=4f
 * bypass buffers
 XM5 bypass_clock_n clk_bypass vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1  ; small load on rx
 XM6 bypass_clock_n clk_bypass vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  ; also clocks 2 flip-flops
-XM7 bypass_phase bypass_clock_n vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1  ; matches tree_phase
-XM8 bypass_phase bypass_clock_n vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1  ; matches tree_phase
+XM7 bypass_gate bypass_enable_n vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1          ; matches the tree_phase nor2
+XM27 bypass_phase bypass_clock_n bypass_gate vdd sg13_lv_pmos w=3u l=0.13u ng=1  ; matches XM25
+XM8 bypass_phase bypass_clock_n vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1        ; matches XM4
+XM28 bypass_phase bypass_enable_n vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1      ; holds bypass_phase low while disabled
 XCW4 bypass_clock_n vss cparasitic c=2f
 XCW5 bypass_phase vss cparasitic c=1f
 
 * clock switch
 * Each enable is set and cleared on the falling edge of its own clock (true polarity), and
-* only after the other side has let go, so neither source can be cut short.
-XQ1 tree_request bypass bypass_enable vdd vss sg13g2_nor2_1
+* only after the other side has let go, so neither source can be cut short. A side asks only
+* while both flip-flops of the other side are clear: with the enable alone, a bypass pulse
+* that ended between the other side's hold and enable flip-flops left both sides enabled.
+XQ0 bypass_n bypass vdd vss sg13g2_inv_1
+XQ1 tree_request bypass bypass_hold bypass_enable vdd vss sg13g2_nor3_1
 XQ2 tree_hold tree_hold_n sample_clock tree_request vdd vdd vss sg13g2_dfrbp_1
 XQ3 tree_enable tree_enable_n tree_clock tree_hold vdd vdd vss sg13g2_dfrbp_1
-XQ4 bypass_request tree_enable bypass vdd vss sg13g2_nor2b_1
+XQ4 bypass_request bypass_n tree_hold tree_enable vdd vss sg13g2_nor3_1
 XQ5 bypass_hold bypass_hold_n bypass_clock_n bypass_request vdd vdd vss sg13g2_dfrbp_1
 XQ6 bypass_enable bypass_enable_n bypass_clock_n bypass_hold vdd vdd vss sg13g2_dfrbp_1
 

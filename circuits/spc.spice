@@ -14,16 +14,14 @@ XCW1 clk_count vss cparasitic c=2f
 
 * integration window
 * The window opens and closes on the falling edge of ph0, half a period away from
-* both pulses, so every integration holds exactly 64 whole pulse pairs.
+* both pulses, so every integration holds exactly 16 whole pulse pairs.
 Xrun run run_n clk_count vdd rst_n vdd vss sg13g2_dfrbp_1
 Xcount0 count0 count0_n clk_count count0_n rst_n vdd vss sg13g2_dfrbp_1
 Xcount1 count1 count1_n count0_n count1_n rst_n vdd vss sg13g2_dfrbp_1
 Xcount2 count2 count2_n count1_n count2_n rst_n vdd vss sg13g2_dfrbp_1
 Xcount3 count3 count3_n count2_n count3_n rst_n vdd vss sg13g2_dfrbp_1
 Xcount4 count4 count4_n count3_n count4_n rst_n vdd vss sg13g2_dfrbp_1
-Xcount5 count5 count5_n count4_n count5_n rst_n vdd vss sg13g2_dfrbp_1
-Xcount6 count6 count6_n count5_n count6_n rst_n vdd vss sg13g2_dfrbp_1
-Xseen seen seen_n count6 vdd rst_n vdd vss sg13g2_dfrbp_1
+Xseen seen seen_n count4 vdd rst_n vdd vss sg13g2_dfrbp_1
 Xstop stop stop_n clk_count seen rst_n vdd vss sg13g2_dfrbp_1
 Xwindow run stop_n window_n vdd vss spc_nand2
 XCW2 window_n vss cparasitic c=2f
@@ -34,21 +32,20 @@ Xleg_b early2 late4 window_n source_b cap_b vdd vss spc_leg
 Xleg_dummy early4 late0 window_n vss vss vdd vss spc_leg
 
 * rppd referenced mirror
-* The reference is cut while spc_rst is high so the block only leaks in reset.
-* The mirror gate then needs 20 to 30 ns to settle, and both legs see the same
-* slow start because they share bias_p.
+* The reference stays on through reset. Cut in reset, the mirror gate took 20 to 30 ns to
+* settle after each release, most of a 16-cycle window, and the rising current gave leg b,
+* which integrates later in every cycle, more charge than leg a.
 XMref bias_p bias_p vdd vdd sg13_lv_pmos w=8u l=4u ng=1     ; same device as the sources
-XRref bias_p ref_low vss rppd w=0.5u l=36u                  ; about 18 kohm sets 20 uA
-XMref_en ref_low rst_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1  ; wide so it drops little
-XMref_off bias_p rst_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; parks the sources off
+XRref bias_p vss vss rppd w=0.5u l=36u                      ; about 18 kohm sets 20 uA
+XCbias vdd bias_p vdd vdd sg13_lv_pmos w=40u l=10u ng=1      ; about 3.2 pF holds bias_p against the legs' switching kicks
 
 * matched sources
 XMsource_a source_a bias_p vdd vdd sg13_lv_pmos w=8u l=4u ng=1  ; 32 um2 holds mismatch near 0.2 percent
 XMsource_b source_b bias_p vdd vdd sg13_lv_pmos w=8u l=4u ng=1  ; 32 um2 holds mismatch near 0.2 percent
 
 * integrating caps
-XCa cap_a vss cap_cmim w=18u l=18u                          ; 0.5 pF, kept large for matching
-XCb cap_b vss cap_cmim w=18u l=18u                          ; 0.5 pF, kept large for matching
+XCa cap_a vss cap_cmim w=8.8u l=8.8u                        ; about 120 fF, sets 1.4 mV/ps over 16 cycles
+XCb cap_b vss cap_cmim w=8.8u l=8.8u                        ; about 120 fF, matched to XCa
 XMclear_a cap_a spc_rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMclear_b cap_b spc_rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XCW3 cap_a vss cparasitic c=2f

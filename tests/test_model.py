@@ -67,6 +67,12 @@ def test_step_decays_by_one_minus_beta_each_cycle():
     assert errors == pytest.approx(300e-12 * 0.9 ** np.arange(30), abs=1e-16)
 
 
+def test_idle_cycles_hold_the_start_error():
+    errors = model.step_response(params(), 0, 10, T, start_error_s=300e-12, idle_cycles=2)
+    assert errors[:3] == pytest.approx([300e-12] * 3, abs=1e-16)
+    assert errors[3:] == pytest.approx(300e-12 * 0.9 ** np.arange(1, 8), abs=1e-16)
+
+
 def test_step_from_the_fast_side_rises_towards_lock():
     errors = model.step_response(params(), 2, 10, T, start_error_s=-200e-12)
     assert errors == pytest.approx(-200e-12 * 0.9 ** np.arange(10), abs=1e-16)

@@ -15,8 +15,11 @@ RELEASE_S = 10e-9
 SETTLED_CYCLES = 20
 LOCK_BAND_S = 10e-12
 START_TARGET_S = -375e-12
-HOLD_MARGIN_S = 60e-9
+HOLD_MARGIN_S = 80e-9
 RUN_MAX_S = 200e-9
+# The PFD arms on the first rising edge of phase 16 after arm rises, so the first compared
+# pair after the release is not pumped.
+ARMING_CYCLES = 1
 
 
 def line_delays(time_s, start, stop, level):
@@ -53,7 +56,8 @@ def start_control(params, band):
             start_v = model.control_for_delay(params, band, PERIOD_S + target)
         except ValueError:
             continue
-        errors = model.step_response(params, band, int(RUN_MAX_S / PERIOD_S), PERIOD_S, start_vctrl_v=start_v)
+        errors = model.step_response(params, band, int(RUN_MAX_S / PERIOD_S), PERIOD_S, start_vctrl_v=start_v,
+                                     idle_cycles=ARMING_CYCLES)
         starts.append((model.lock_time_s(errors, PERIOD_S), start_v, target))
     if not starts:
         raise SimulationFailed(f"band {band} cannot start {abs(START_TARGET_S) * 1e12:.0f} ps from lock on either side")
@@ -62,7 +66,11 @@ def start_control(params, band):
 
 
 def run_length_s(predicted_s):
-    """The model's lock time plus the hold margin, within the cap."""
+    """The model's lock time plus the hold margin, within the cap.
+
+    The margin is 80 ns rather than the 50 ns the hold needs, because the transistor loop at ff
+    settled 20 ns later than the model, with a slow tail of about 10 ps.
+    """
     if not np.isfinite(predicted_s):
         return RUN_MAX_S
     return min(RELEASE_S + predicted_s + HOLD_MARGIN_S, RUN_MAX_S)
@@ -191,7 +199,8 @@ def duty_range(time_s, waves, vdd):
 def model_error_pct(params, band, start_v, edge_s, error_s):
     """Largest gap between the model's and the transistors' error over the step, in % of the step."""
     compared = error_s[edge_s > RELEASE_S + PERIOD_S]
-    predicted = model.step_response(params, band, len(compared), PERIOD_S, start_vctrl_v=start_v)
+    predicted = model.step_response(params, band, len(compared), PERIOD_S, start_vctrl_v=start_v,
+                                    idle_cycles=ARMING_CYCLES)
     step = abs(compared[0])
     return 100 * float(np.max(np.abs(predicted[:len(compared)] - compared))) / step
 

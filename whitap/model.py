@@ -389,8 +389,8 @@ def control_for_delay(params, band, delay):
     return float(optimize.brentq(lambda x: delay_s(params, band, x) - delay, v[0], v[-1], xtol=1e-7))
 
 
-def step_response(params, band, cycles, period_s=PERIOD_S, start_error_s=None, start_vctrl_v=None):
-    """Error D - T of every cycle with the PFD armed, from a settled start."""
+def step_response(params, band, cycles, period_s=PERIOD_S, start_error_s=None, start_vctrl_v=None, idle_cycles=0):
+    """Error D - T of every cycle from a settled start, the PFD pumping after idle_cycles compares."""
     if (start_error_s is None) == (start_vctrl_v is None):
         raise ValueError("give exactly one of start_error_s and start_vctrl_v")
     if start_vctrl_v is None:
@@ -401,7 +401,8 @@ def step_response(params, band, cycles, period_s=PERIOD_S, start_error_s=None, s
         v = loop.transit_v()
         delay = delay_s(params, band, v)
         errors[n] = delay - period_s
-        loop.advance(pump_charge_c(params, compared_error_s(delay, period_s), loop.vctrl_v))
+        charge = pump_charge_c(params, compared_error_s(delay, period_s), loop.vctrl_v) if n >= idle_cycles else 0.0
+        loop.advance(charge)
     return errors
 
 

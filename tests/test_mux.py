@@ -1,0 +1,323 @@
+import numpy as np
+import pytest
+
+from whitap import mux
+from whitap.sim import SimulationFailed
+
+T = mux.PERIOD_S
+VDD = 1.2
+EDGE_S = 40e-12
+CASES = "tests/cases/"
+
+
+def clock(time_s, rise_s, high_s, period_s=T, edge_s=EDGE_S):
+    """Trapezoid clock crossing vdd/2 upward at rise + k period and downward high_s later."""
+    phase = np.mod(time_s - rise_s + edge_s / 2, period_s)
+    up = np.clip(phase / edge_s, 0, 1)
+    down = np.clip((phase - high_s) / edge_s, 0, 1)
+    return VDD * (up - down)
+
+
+def pulse(time_s, start_s, width_s, edge_s=10e-12):
+    """One high pulse crossing vdd/2 at start and start + width."""
+    up = np.clip((time_s - start_s + edge_s / 2) / edge_s, 0, 1)
+    down = np.clip((time_s - start_s - width_s + edge_s / 2) / edge_s, 0, 1)
+    return VDD * (up - down)
+
+
+def axis(stop_s=10 * T, step_s=1e-12):
+    return np.arange(0, stop_s, step_s)
+
+
+# pulses and runts
+
+def test_pulses_of_a_45_percent_clock():
+    time_s = axis()
+    starts, ends, high = mux.pulses(time_s, clock(time_s, 0.3e-9, 0.45 * T), VDD)
+    widths = (ends - starts)[1:-1]
+    assert widths[high[1:-1]] == pytest.approx(0.45 * T, abs=0.01e-12)
+    assert widths[~high[1:-1]] == pytest.approx(0.55 * T, abs=0.01e-12)
+
+
+def test_narrowest_pulse_is_the_shorter_phase_either_way():
+    time_s = axis()
+    assert mux.narrowest_pulse(time_s, clock(time_s, 0.3e-9, 0.45 * T), VDD) == pytest.approx(0.45 * T, abs=0.01e-12)
+    assert mux.narrowest_pulse(time_s, clock(time_s, 0.3e-9, 0.60 * T), VDD) == pytest.approx(0.40 * T, abs=0.01e-12)
+
+
+def test_a_runt_in_the_low_phase_is_found():
+    time_s = axis()
+    wave = clock(time_s, 0.3e-9, 0.5 * T) + pulse(time_s, 4 * T + 0.3e-9 + 0.8 * T, 30e-12)
+    assert mux.narrowest_pulse(time_s, wave, VDD) == pytest.approx(30e-12, abs=0.01e-12)
+
+
+def test_a_dip_in_the_high_phase_is_found():
+    time_s = axis()
+    wave = clock(time_s, 0.3e-9, 0.5 * T) - pulse(time_s, 3 * T + 0.3e-9 + 0.2 * T, 55e-12)
+    assert mux.narrowest_pulse(time_s, wave, VDD) == pytest.approx(55e-12, abs=0.01e-12)
+
+
+@pytest.mark.parametrize("widths", [(30e-12, 55e-12), (55e-12, 30e-12)])
+def test_the_narrower_of_two_runts_in_both_orders(widths):
+    time_s = axis()
+    wave = clock(time_s, 0.3e-9, 0.5 * T)
+    for k, width in enumerate(widths):
+        wave = wave + pulse(time_s, (3 + 3 * k) * T + 0.3e-9 + 0.8 * T, width)
+    assert mux.narrowest_pulse(time_s, wave, VDD) == pytest.approx(30e-12, abs=0.01e-12)
+
+
+def test_the_start_time_leaves_earlier_pulses_out():
+    time_s = axis()
+    wave = clock(time_s, 0.3e-9, 0.5 * T) + pulse(time_s, 0.3e-9 + 0.8 * T, 30e-12)
+    assert mux.narrowest_pulse(time_s, wave, VDD, start_s=2 * T) == pytest.approx(0.5 * T, abs=0.01e-12)
+
+
+def test_a_partial_runt_counts_as_zero():
+    time_s = axis()
+    bump = 0.35 / 1.0 * pulse(time_s, 4 * T + 0.3e-9 + 0.8 * T, 100e-12, edge_s=40e-12)
+    wave = clock(time_s, 0.3e-9, 0.5 * T) + bump
+    assert mux.partial_runts(time_s, wave, VDD) == 1
+    assert mux.narrowest_pulse(time_s, wave, VDD) == 0.0
+
+
+def test_a_small_bump_is_no_runt():
+    time_s = axis()
+    wave = clock(time_s, 0.3e-9, 0.5 * T) + 0.15 * pulse(time_s, 4 * T + 0.3e-9 + 0.8 * T, 100e-12, edge_s=40e-12)
+    assert mux.partial_runts(time_s, wave, VDD) == 0
+    assert mux.narrowest_pulse(time_s, wave, VDD) == pytest.approx(0.5 * T, abs=0.01e-12)
+
+
+def test_a_stalled_output_fails():
+    time_s = axis()
+    with pytest.raises(SimulationFailed):
+        mux.narrowest_pulse(time_s, np.zeros_like(time_s), VDD)
+
+
+@pytest.mark.parametrize("garble", ["short", "nan", "backwards"])
+def test_garbled_waveforms_fail(garble):
+    time_s = axis()
+    wave = clock(time_s, 0.3e-9, 0.5 * T)
+    if garble == "short":
+        wave = wave[:-5]
+    elif garble == "nan":
+        wave[100] = np.nan
+    else:
+        time_s = time_s[::-1].copy()
+    with pytest.raises(SimulationFailed):
+        mux.pulses(time_s, wave, VDD)
+
+
+# duty at each code
+
+def stepped_output(time_s, highs_s, first_rise_s=0.5e-9):
+    """One cycle per code: code k high for highs_s[k], the code changing at the middle of each low phase."""
+    wave = np.zeros_like(time_s)
+    code = np.zeros(len(time_s), dtype=int)
+    for k, high in enumerate(highs_s):
+        rise = first_rise_s + k * T
+        wave += pulse(time_s, rise, high)
+        code[time_s >= rise - 0.5 * (T - high)] = k
+    return wave, code
+
+
+def test_duty_of_each_code():
+    highs = [0.44 * T, 0.50 * T, 0.53 * T]
+    time_s = axis(4 * T)
+    wave, code = stepped_output(time_s, highs)
+    codes, widths = mux.tree_pulses(time_s, wave, code, np.ones(len(time_s), dtype=bool), VDD)
+    duties = mux.code_duties(codes, widths)
+    assert duties == pytest.approx({0: 44.0, 1: 50.0, 2: 53.0}, abs=1e-3)
+
+
+def test_a_pulse_with_a_select_change_inside_is_not_counted():
+    time_s = axis(4 * T)
+    wave, code = stepped_output(time_s, [0.5 * T, 0.5 * T, 0.5 * T])
+    code[(time_s > 0.5e-9 + T + 0.2e-9) & (time_s < 0.5e-9 + T + 0.4e-9)] = 7
+    codes, _ = mux.tree_pulses(time_s, wave, code, np.ones(len(time_s), dtype=bool), VDD)
+    assert list(codes) == [0, 2]
+
+
+def test_a_pulse_while_bypass_is_enabled_is_not_counted():
+    time_s = axis(4 * T)
+    wave, code = stepped_output(time_s, [0.5 * T, 0.5 * T, 0.5 * T])
+    tree_only = time_s < 0.5e-9 + T - 0.3e-9
+    codes, _ = mux.tree_pulses(time_s, wave, code, tree_only, VDD)
+    assert list(codes) == [0]
+
+
+@pytest.mark.parametrize("order", [(44.0, 52.0), (52.0, 44.0)])
+def test_worst_duty_low_side_in_both_orders(order):
+    assert mux.worst_duty(dict(enumerate(order))) == (44.0, 44.0, 52.0)
+
+
+@pytest.mark.parametrize("order", [(47.0, 54.0), (54.0, 47.0)])
+def test_worst_duty_high_side_in_both_orders(order):
+    assert mux.worst_duty(dict(enumerate(order))) == (54.0, 47.0, 54.0)
+
+
+def test_worst_duty_needs_a_code():
+    with pytest.raises(SimulationFailed):
+        mux.worst_duty({})
+
+
+def test_duty_from_edge_phases():
+    assert mux.duty_of(0.3e-9, 1.3e-9, T) == pytest.approx(40.0)
+    assert mux.duty_of(2.0e-9, 0.5e-9, T) == pytest.approx(40.0)
+    assert mux.duty_of(0.5e-9, 2.0e-9, T) == pytest.approx(60.0)
+
+
+# select state
+
+def gray(code):
+    return code ^ (code >> 1)
+
+
+def test_gray_decode_of_every_code():
+    codes = np.arange(32)
+    bits = np.array([[(gray(c) >> b) & 1 for b in range(5)] for c in codes])
+    assert list(mux.gray_to_code(bits)) == list(codes)
+
+
+def test_gray_decode_needs_five_bits():
+    with pytest.raises(SimulationFailed):
+        mux.gray_to_code(np.zeros((3, 4), dtype=int))
+
+
+def sweep_states(skip=None, bypass_codes=range(32)):
+    """Sample-per-event traces of code and enables: a bypass round trip at each code, then both sweeps."""
+    code, tree, bypass = [0], [True], [False]
+
+    def hold(c, t, b, count=3):
+        code.extend([c] * count)
+        tree.extend([t] * count)
+        bypass.extend([b] * count)
+
+    for c in bypass_codes:
+        hold(c, True, False)
+        hold(c, False, False)
+        hold((c + 1) % 32, False, True)
+        hold((c + 1) % 32, False, False)
+        hold((c + 1) % 32, True, False)
+    for c in [*range(1, 32), 0, 31, *range(30, -1, -1)]:
+        if c != skip:
+            hold(c, True, False)
+    time_s = np.arange(len(code)) * 1e-9
+    return time_s, np.array(code), np.array(tree), np.array(bypass)
+
+
+def test_full_coverage_leaves_nothing_out():
+    time_s, code, tree, bypass = sweep_states()
+    assert mux.coverage(time_s, code, tree, bypass, start_s=0.5e-9) == []
+
+
+def test_coverage_names_a_missing_step():
+    time_s, code, tree, bypass = sweep_states(skip=17)
+    missing = mux.coverage(time_s, code, tree, bypass, start_s=0.5e-9)
+    assert "step 16->17" in missing and "step 18->17" in missing
+    assert "step 16->18" not in missing
+
+
+def test_coverage_names_a_code_without_bypass():
+    time_s, code, tree, bypass = sweep_states(bypass_codes=[c for c in range(32) if c != 9])
+    missing = mux.coverage(time_s, code, tree, bypass, start_s=0.5e-9)
+    assert "tree to bypass at 9" in missing and "bypass to tree at 10" in missing
+
+
+def test_coverage_needs_the_bypass_clock_engaged():
+    time_s, code, tree, bypass = sweep_states()
+    bypass[:] = False
+    assert any(item.startswith("bypass not engaged") for item in mux.coverage(time_s, code, tree, bypass, 0.5e-9))
+
+
+@pytest.mark.parametrize("first", [2, 4])
+def test_longest_overlap_in_both_orders(first):
+    time_s = np.arange(20) * 1e-10
+    tree = np.ones(20, dtype=bool)
+    bypass = np.zeros(20, dtype=bool)
+    bypass[2:2 + first] = True
+    bypass[10:10 + 6 - first] = True
+    assert mux.overlap_s(time_s, tree, bypass) == pytest.approx(4e-10)
+
+
+def test_overlap_of_the_enables():
+    time_s = np.arange(10) * 1e-10
+    tree = np.array([1, 1, 1, 1, 0, 0, 0, 0, 0, 0], dtype=bool)
+    bypass = np.array([0, 0, 1, 1, 1, 1, 0, 0, 0, 0], dtype=bool)
+    assert mux.overlap_s(time_s, tree, bypass) == pytest.approx(2e-10)
+    assert mux.overlap_s(time_s, tree, ~tree) == 0.0
+
+
+# walk and logic drivers
+
+def test_walk_plan_steps_by_one_where_bypass_is_off():
+    plan = mux.walk_plan()
+    sweep = [code for code, _ in plan[mux.SETTLE_CYCLES + 32 * (mux.BYPASS_ON_CYCLES + mux.BYPASS_OFF_CYCLES) - 1:]]
+    steps = {(a, b) for a, b in zip(sweep, sweep[1:]) if a != b}
+    assert steps == {(k, (k + s) % 32) for k in range(32) for s in (1, -1)}
+    assert {code for code, bypass in plan if bypass} == set(range(32))
+
+
+def test_sample_edges_follow_the_selected_phase():
+    falls = np.arange(32) * T / 32
+    plan = [(0, 0)] * 4 + [(1, 0), (2, 0), (1, 0)] + [(1, 0)] * 3
+    edges = mux.sample_edges(plan, falls)
+    assert np.all(np.diff(edges) > T / 2)
+    # the tree shows plan[i] between edges i + 1 and i + 2
+    for i, (code, _) in enumerate(plan[:-1]):
+        assert np.mod(edges[i + 2] - falls[code] + T / 2, T) == pytest.approx(T / 2, abs=1e-15)
+
+
+def test_logic_pwl_ramps_at_each_change():
+    points = np.array(mux.logic_pwl([0.0, 1e-9, 2e-9, 3e-9], [0, 1, 1, 0], VDD).split(), dtype=float).reshape(-1, 2)
+    assert points[:, 0] == pytest.approx([0, 1e-9 - 20e-12, 1e-9 + 20e-12, 3e-9 - 20e-12, 3e-9 + 20e-12])
+    assert points[:, 1] == pytest.approx([0, 0, VDD, VDD, 0])
+
+
+# netlist and waveform files
+
+def test_gate_load_copies_the_input_stage():
+    load = mux.gate_load(CASES + "mux_gate_load.spice", "twostage", "clk", "drive", "copy")
+    assert load.splitlines() == [
+        "XP1_copy copy_mid drive vdd vdd sg13_lv_pmos w=2u l=0.13u",
+        "XN1_copy copy_mid drive 0 0 sg13_lv_nmos w=1u l=0.13u",
+    ]
+
+
+def test_gate_load_needs_the_port():
+    with pytest.raises(SimulationFailed):
+        mux.gate_load(CASES + "mux_gate_load.spice", "twostage", "nonet", "drive", "copy")
+
+
+def test_rx_devices_names():
+    assert mux.rx_devices(CASES + "mux_gate_load.spice") == ["n.xrx.xm1.nsg13_lv_pmos", "n.xrx.xm2.nsg13_lv_nmos"]
+
+
+def test_read_pwl_round_trip(tmp_path):
+    time_s = np.linspace(0, T, 11)
+    mux.write_pwl(tmp_path, [(time_s, np.sin(time_s / T))])
+    back = mux.read_pwl(tmp_path / "phase0.pwl")
+    assert back[0] == pytest.approx(time_s) and back[1] == pytest.approx(np.sin(time_s / T), abs=1e-6)
+
+
+def test_read_pwl_missing_and_garbled(tmp_path):
+    with pytest.raises(SimulationFailed):
+        mux.read_pwl(tmp_path / "phase0.pwl")
+    with pytest.raises(SimulationFailed):
+        mux.read_pwl(CASES + "mux_garbled.pwl")
+
+
+def test_last_edges_of_a_steady_clock():
+    time_s = axis(8 * T)
+    rise, fall, moved = mux.last_edges(time_s, clock(time_s, 0.7e-9, 0.42 * T), VDD / 2, T)
+    assert rise == pytest.approx(0.7e-9, abs=0.01e-12)
+    assert fall == pytest.approx(0.7e-9 + 0.42 * T, abs=0.01e-12)
+    assert moved < 0.01e-12
+
+
+def test_two_periods_average_on_a_rising_grid():
+    time_s = np.sort(np.concatenate([np.linspace(0, 3 * T, 301), np.linspace(0, 3 * T, 301) + 1e-15]))
+    wave = clock(time_s, 0.7e-9, 0.42 * T)
+    grid, mean = mux.two_periods(time_s, wave, T, T)
+    assert grid[0] == 0 and grid[-1] == pytest.approx(T)
+    assert np.all(np.diff(grid) > 0)
+    assert mean == pytest.approx(clock(grid + T, 0.7e-9, 0.42 * T), abs=1e-9)

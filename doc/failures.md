@@ -16,7 +16,15 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Floor current 4.5 uA at tt and 7 uA at ff.** The floor device was too short. It is now 24 um long, for about 1.5 uA.
 
-**Fastest band short of 500 MHz.** With the starving devices at twice the V-to-I current, band 0 at the top of the window reached only 439 MHz at tt, and larger switches did not help. The starving current is now five times the V-to-I current, which gives 602 MHz at tt. The slow corner still reaches only 432 MHz, which stays open.
+**Fastest band short of 500 MHz.** With the starving devices at twice the V-to-I current, band 0 at the top of the window reached only 439 MHz at tt, and larger switches did not help. The starving current is now five times the V-to-I current, which gives 602 MHz at tt. The slow corner still reached only 432 MHz.
+
+**Rising delay 19 ps longer than falling delay in every cell.** In the first loop at tt the duty of the phase nodes fell from 47% at phase 0 to 41% at phase 32. The phase node carried two taps, its wire and the averaging resistors that the cell's internal node lacked, so the two stages saw unequal slopes and the trip points turned the difference into a rising-falling skew. Sizing the PMOS starving device up or down only moved it (30 to 40 ps a cell either way). The internal node now carries a balance load of five tap inputs, and each band cap is half NMOS and half PMOS, because an NMOS cap alone holds more charge above its threshold than below and made band 3 fall faster than it rose. The steady-state line bench at 400 MHz (build runs at tt, ss and ss cold, band 0 and 1) then gives 0 to 4 ps a cell and 49.5 to 50.5% duty on every phase.
+
+**Fastest band still 2.3 ns at ss.** The first cell's starving devices sat deep in triode at the top of the window (their drains moved by under 0.1 V), so the switches and the fixed load set about 1.9 ns of the line delay at ss with the starving devices fully on. Wider switches (4u/2.5u), starving devices at 16u (8 I), smaller deselected band caps and a 3.9 kohm converter resistor bring band 0 at the top of the window to 1.92 ns at ss in steady state and 516 MHz on the line bench. The first attempt with 2x switches alone reached only 2.15 ns.
+
+**vcn pole near 17 MHz.** The vcn diode carried 2 I into about 4 pF of starving gates, and a 20 mV step on vctrl took 9 ns to reach 63% on vcn. The diode and the vcp replica now carry the cell's own 8 I, and the PMOS mirror is at 0.26 um. vcn reaches 63% in 4.4 ns and vcp in 6.9 ns (tt, band 1, 0.45 V), so the bias behaves as a pole near 23 MHz.
+
+**Phase 0 path 7.5 ps ahead of phase 32 at the PFD.** Phase 0 was the output of the second cell of its row, and its edges still carried the sharp row clock (20 to 80% in 199 ps against 211 ps at phase 32). Its identical tap and buffer then switched earlier. A third dummy cell now leads every row, and the two edges match within 2 ps, which takes the skew to 0 ps in an open-loop run at tt.
 
 ## Charge pump
 
@@ -40,11 +48,19 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Select switching late in its slot.** An early version hung twelve flip-flop clocks on the tree output and had a slow tree. The first-stage and request flip-flops now run from a buffered copy, and the group inverters were doubled.
 
+**Both sources enabled after a short bypass pulse.** Each side of the clock switch asked for its clock as soon as the other side's enable flip-flop was clear. When bypass fell after the bypass hold flip-flop had taken the request but before the enable flip-flop had, the tree side asked again while the bypass enable was still on its way. A scratch run at tt (nominal devices, code 20 replayed from the line, bypass high for 4.3 ns) left both enables high for 1.13 ns and put a 2.6 ns high pulse on clk_out. Each request now also waits for the other side's hold flip-flop (two nor3 gates), and the same run shows no overlap and a clean 1.25 ns bypass pulse.
+
+**Select path took 1% off the duty.** The tree node rose through three pass gates in 263 ps and fell in 172 ps, and its only load was the 3u/1.5u inverter that also clocked six flip-flops, so the slow rise reached that inverter's trip point late. At code 12 (tt, nominal devices, line taps replayed) the phase node had 49.9% duty, the mux tap 48.5% in phase polarity and clk_out 47.5%. The tree node now drives one small inverter with a low trip point (1.4u/1.1u), and the flip-flop clock is buffered from its output. The same run gives 48.7% at clk_out, 0.3% above the mux tap. The 1.4% lost in the mux tap inverter itself is not in the select mux.
+
+**Duty at clk_out moved with the code.** The first mux bench runs at tt and ss showed the same pattern on different mismatch samples, codes 4 to 18 about 0.8% lower than the rest. The bypass clock kept toggling the idle half of the output AOI, and its pull-up transistor in parallel with the bypass enable changed the strength of the rising output edge depending on where the bypass clock stood when the selected phase fell. A scratch sweep of all 32 codes (tt, nominal devices, line taps replayed) gave a clk_out duty 0.31 to 1.27% below the phase node's. Each phase now reaches the AOI through a nor2 with its own enable, so the idle input stays low, and the same sweep gives 0.89 to 1.19% below the phase node. Most of what remains is the mux tap inverter.
+
 ## Spacing comparator
 
 **Pulse B 9 ps shorter than pulse A.** The late copy of each phase was taken from the early node, and the dummy leg's gate did not switch when phase 4 rose. Each slice now has separate gates for the early and late edges.
 
 **Latch always picked one side.** The latch outputs drove NOR set-reset gates whose load depended on the held state. Equal inverters now sit between the latch and a NAND set-reset pair.
+
+**Offset of 4.8 ps after the cut to 16 cycles.** With the window cut from 64 to 16 cycles and the caps to 0.1 pF, the comparator read 5.7 mV at zero shift (benches/spc_dev.sp, tt, nominal devices), 4.8 ps of interval difference at 1.19 mV/ps. Two things caused it. The mirror reference was cut in reset, so its gate took 20 to 30 ns to settle after each release, and leg b, which integrates later in every cycle, got more of the rising current. Pulse b also starts while pulse a is still on, so each leg's switching kicked the shared mirror gate while the other leg was integrating, in a different order for the two legs. The reference now stays on in reset and the mirror gate has about 0.8 pF of MOS decoupling, which leaves 0.9 ps.
 
 ## Loop bench
 
@@ -52,6 +68,32 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Pump currents not printed.** ngspice drops a vector made with `let` when the next `op` starts a new plot, so the up current was lost. Each current is now printed straight after its own operating point.
 
+**Slow approach from the fast side.** Started with the line 390 ps fast at ss, the loop took over 120 ns to settle, because the start point sits high in the window where the delay gain is a third of that at lock. The loop bench now starts on the side for which the model predicts the shorter lock.
+
+## Matrix bench
+
+**Decks of one sample saw different mismatch.** The first plan found the lock control in a deck of the line alone and ran the spc decisions in a larger deck. With the same seed, one extra spc on unconnected nodes moved the phase 32 edge by 4.4 ps when placed after the line and by 13 ps when placed before it, because the kit's mismatch draws depend on the whole netlist. Every figure of a sample now comes from one ngspice process in pipe mode, which stops the transient, changes the sources and resumes. The same deck run twice with seed 1 gave the same edges, and seed 2 moved them by about 13 ps. Finding 4's select check runs in a second deck with mux32, whose draws are another sample's, because it compares two select codes within one transient.
+
+**Lock control 26 ps off.** Each lock probe starts a fresh transient from its own operating point, because a vctrl step takes the bias tens of ns to follow. The line delay then still grows for about five periods (2499 to 2525 ps at tt), and probes read at the second period locked the line 26 ps slow. Probes now follow the delay until two periods in a row agree within 1 ps, which leaves under 1 ps.
+
+**spc_out read between levels.** The strobe reaches spc_out about 0.7 ns later at tt, and the first bench read it after 0.6 ns. It now waits 1.5 ns and fails if spc_out is not within 10% of a rail.
+
+**p0 fought by its own load.** A kit buf_1 standing in for the fld input was wired with its output on p0, which held p0 low at 0.17 V and shortened pulse a by about 75 ps. The load is now wired input to p0.
+
 ## Spacing measurement
 
 **Worst DNL picked by rounding.** A test with two equal and opposite DNL values left the signed worst to rounding. The test now checks each DNL value and the magnitudes, and the signed worst is tested on unequal values.
+
+## Start-up logic
+
+**ACQ never ends when the fastest band starts at 2.1 T.** The logic bench case with band 0 at 2.1 T at the preset (tests/cases/logic_slow_fastest.json, the typical model parameters with every delay table scaled by 2.74) stayed in ACQ for good. fld pumps vctrl to the top of the window, where band 0 still reaches only 1.80 T, above the 1.3 to 1.39 T slow threshold, so slow never reads 0. In the typical parameters band 0 runs only from 1915 ps at the preset to 1645 ps at 0.85 V (1.16 : 1), so a fastest band that reads slow at the preset can leave ACQ only below about 1.5 T and can never reach T. A line at 2.1 T cannot lock at all, and the plan's ACQ had no other exit. ACQ now times out after 64 logic cycles (640 ns). If the synchronised slow still reads 1 by then, the sequencer drops acq, raises lol and restarts from WAKE when auto_relock is set, or waits disarmed in LOCKED as after any loss. The longest ACQ that does clear slow took 200 ns in the logic bench around the model (band 0 at 1.57 T at the preset, 300 MHz, 46% duty), so the time-out is about three times that. The 2.1 T cases now check the time-out instead of a lock, and the 1.5 T cases (tests/cases/logic_slow_reachable.json) still show ACQ handing over at the first synchronised slow 0.
+
+**Hold exit judged before the hold ended.** The first hold case waited for the locked flag after clearing hold, but the flag stays up in HOLD, so the check passed before the sequencer had left HOLD. The case now waits for the state LOCKED.
+
+## Model bench
+
+**Line plateaus read a bias that had not settled.** The first tuning-curve run stepped vctrl through the real bias on plateaus of five periods. With the bias before its rework, vcn and vcp followed vctrl with time constants of about 9 and 20 ns behind the stopped line's gate load, so each plateau read a delay between two controls. In a scratch run at tt band 0 read 2239 ps at 0.6 V, where the same line with vcn and vcp held at their settled values gives 1901 ps. The model bench now holds vcn and vcp with sources at the bias's DC values for each control, and measures the bias lag apart, from the group delay of vcn and vcp behind a small AC signal on vctrl.
+
+**Plateaus ended before every segment had a clean edge.** Fixed plateaus of 3.4 ns lost points twice in a scratch run at tt. After a step that slows the line, the first edge to reach a deep segment came up to 1.5 periods after the step, and a change from band 2 at 0.35 V to band 3 at 0.85 V swallowed two pulses between phases 12 and 16. The line run now halts every eighth of a period in ngspice's pipe mode and moves on as soon as each of the eight segments has been crossed by an edge launched after the step, or gives up after four periods.
+
+**Charge kicks that delivered almost no charge.** The first ISF run used 10 ps triangles with a 10 ps maximum time step. With 14 kicks on a node the solver stepped over the peak of some triangles, one kick delivered under 1% of its charge, and the ISF showed a notch. The kicks are now 20 ps trapezoids, each kick's charge is read back from a 0 V source in series, and a kick more than 5% off its nominal charge fails the run.
