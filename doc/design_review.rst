@@ -1,7 +1,7 @@
 Design review
 =============
 
-Two reviews read the specification and the plan, worked cases through them and reported the faults they could show. Nothing was simulated for either review. The table keeps each failing case, how severe it is, what was changed, and the run or test that covers it. Status is as of the last landing. "Not built" means the part that carries the fix is not in the project yet, and its row in ``signoff/pending`` carries the rule.
+Three reviews read the specification and the plan, worked cases through them and reported the faults they could show. Nothing was simulated for any review. The tables keep each failing case, how severe it is, what was changed, and the run or test that covers it. Status is as of this landing. "Not built" means the part that carries the fix is not in the project yet, and its row in ``signoff/pending`` carries the rule. "Outside CI" means the bench exists but runs from ``make matrix`` or ``make mux`` because of its run time.
 
 First review of the plan
 ------------------------
@@ -26,8 +26,8 @@ First review of the plan
      - With vcn following vctrl the starving NMOS sits in weak inversion at the bottom of the window, beta reaches 0.55 to 1.2 and the bandwidth 35 to 57 MHz.
      - high
      - ``bias`` is a V-to-I converter with rppd degeneration and the pump current is a fixed copy of its current, so beta = T / (N R C).
-     - ``benches/line.sp`` prints Kdl over the window in every band; the loop bench prints beta from the measured gain and pump current. ``model.bandwidth_mhz`` is not built.
-     - partly run
+     - The model bench measures each band's tuning curve at every corner and prints ``bandwidth_mhz``, the worst closed-loop bandwidth over every band's lock point in the window from 300 to 500 MHz; the loop bench prints beta at lock.
+     - run
    * - 3
      - Phase 0's tap drove the PFD and every other user while phase 32's drove two loads, which lands 25 to 95 ps in the static phase error and pushes the spacing comparator past the trim reach.
      - high
@@ -38,62 +38,62 @@ First review of the plan
      - The mux transmission gates sat on the phase nodes and moved the selected phase by 30 to 40 ps.
      - high
      - ``mux32`` is fed from its own tap on every node.
-     - Matrix bench with sel = 5 against sel = 21 is not built.
-     - not built
+     - Matrix bench prints ``sel_shift_ps`` (1.46 ps at tt, sample 1).
+     - outside CI
    * - 5
      - ACQ ended after four toggles of ``slow``, which a logic clock of exactly clk_ref / 4 can never see.
      - high
      - ACQ ends at the first change of the synchronised ``slow`` (revised again by case 3 of the second review).
-     - Logic bench is not built.
-     - not built
+     - Logic bench at exactly clk_ref / 4 and 100 ppm off (case ``slow_fastest_band``), with the model stepped every reference cycle.
+     - run
    * - 6
      - A stopped clk_ref in LOCKED leaves DN on, the line stalls and ``locked`` stays 1.
      - high
      - ``clkmon`` sends a 25 MHz bit to the logic, which disarms the PFD and restarts when it stands still.
-     - ``benches/pfd_fld.sp`` shows ``ph0_alive`` toggling; the logic bench with a stopped clock is not built.
+     - Logic bench stops clk_ref for 20 ns and for 1 us in LOCKED (case ``clock_stop``): lol, restart through WAKE, relock. The pfd and cp bench with a stopped clock is not built.
      - partly run
    * - 7
      - The select retiming waited 0.4 ns after the output's fall and could reach the rise of the old phase at ss, leaving a runt.
      - medium
      - The retiming flip-flops are clocked by the mux output edge directly.
-     - ``benches/mux_dev.sp`` at tt and ss; the locked mux bench over seeds is not built.
-     - partly run
+     - Mux bench over every code both ways with the line's own edges (tt and ss samples run, ff not finished).
+     - outside CI
    * - 8
      - Hold ran under the LOCKED rules, so droop past the sampler window (lead and lag) restarted the sequence from RESET.
      - medium
      - A HOLD state flags lol but never restarts, and leaving it returns to TRACK (revised by case 4 of the second review).
-     - Logic bench is not built.
-     - not built
+     - Logic bench, 100 us hold with auto_relock (case ``hold_100us``).
+     - run
    * - 9
      - Switching bypass at a fixed delay after the selected phase fell left a runt for sel = 11 to 14.
      - medium
      - A glitch-free clock switch stops the old source low before enabling the new one on its falling edge.
-     - ``benches/mux_dev.sp`` toggles bypass; every code is not yet covered.
-     - partly run
+     - Mux bench toggles bypass at every code (tt and ss samples run, ff not finished).
+     - outside CI
    * - 10
      - About 1500 transistors for 600 ns took 30 minutes a corner, and CI would take 90 to 150 minutes.
      - medium
      - The loop run is 300 ns; dummy taps load with MOS caps; the core-minutes of each bench are recorded in the README.
-     - README run table: 2914 flattened transistors and 43 minutes a corner, past the 30 minutes allowed, so the two-run scheme stays open.
+     - README run table: 3965 flattened transistors; the loop run lasts the model's lock time plus 80 ns, and takes about 20 to 28 core-minutes a corner, so no corner needs the two-run scheme. The ss corner passes the 22 minutes of the plan (``loop-cost`` in ``signoff/pending``).
      - open
    * - 11
      - A swap of the band bits cannot fail ``band_overlap``, so that planned fault would fail CI.
      - medium
      - The planted line fault is a band load width typed a tenth of its value.
-     - ``tests/faults/band_load_tenth.patch`` in the faults check; range_low reads 549 MHz at ff with it.
+     - ``tests/faults/band_load_tenth.patch`` in the faults check.
      - met
    * - 12
      - Arming on a falling edge of phase 0 pairs edges only for D between T/2 and 3T/2, and the hand-over can land at 1.52 T.
      - medium
      - The PFD is armed on a rising edge of phase 16, which pairs edges for any D below 2 T.
-     - ``benches/pfd_fld.sp``; the loop started near 1.5 T at ss is not built.
+     - ``benches/pfd_fld.sp``; the logic bench hands over at the model's threshold. A transistor loop started near 1.5 T at ss is not run.
      - partly run
    * - 13
      - A binary band search on lead and lag reads a line shorter than T/2 as slow because the samplers alias.
      - medium
      - The search walks the bands in order and reads ``slow`` at the preset (direction revised by case 2 of the second review).
-     - Logic bench from reset at 300, 400 and 500 MHz is not built.
-     - not built
+     - Logic bench from reset at 300, 400 and 500 MHz with 46% and 54% duty, and the model bench's ``lock_us`` at every corner.
+     - run
 
 Second review of the plan
 -------------------------
@@ -112,29 +112,79 @@ Second review of the plan
      - RESET waits for ``ph0_alive`` while pd holds the bias off, so the line passes no clock and the sequencer never leaves RESET. A restart after BYPASS hangs the same way.
      - high
      - RESET is left on enable alone. A WAKE state with pd low and preset on waits for ``ph0_alive`` before BAND.
-     - Logic bench from power-up and after bypass, not built.
-     - not built
+     - Logic bench from reset and after bypass (cases ``lock_from_reset``, ``bypass``).
+     - run
    * - 2
      - Above about 2.4 T ``slow`` reads 0 again, so a search from the slowest band can keep a band whose line is 2.6 T at the preset and lock on 3 T.
      - high
-     - The band search starts from the fastest band and keeps the last band in which ``slow`` reads 0 at the preset. The loop bench does not run the search: it picks its start band from measured delays.
-     - A development run of fld alone at tt shows the case: slow reads 0 at D = 2.6 T and 1 at 2.2 T and 1.5 T. The logic bench at 500 MHz and ss is not built.
-     - not built
+     - The band search starts from the fastest band (revised by case 3.1 below). The loop bench keeps the band that the same rule picks from the model's measured tuning curves.
+     - A development run of fld alone at tt shows the case: slow reads 0 at D = 2.6 T and 1 at 2.2 T and 1.5 T. The logic bench checks the kept band against the model's readings in every lock-from-reset case.
+     - run
    * - 3
      - With the logic at clk_ref / 4, ``slow`` can repeat 1, 1, 0, 0 once per logic cycle while ACQ pumps both ways at the threshold, and the synchroniser never sees it change.
      - high
      - ACQ pumps up only while ``slow`` is 1 and never down, and ends when ``slow`` reads 0.
-     - Logic bench at exactly clk_ref / 4, not built.
-     - not built
+     - Logic bench at exactly clk_ref / 4 with the fastest band slow at the preset (case ``slow_fastest_band``); fld has no down output.
+     - run
    * - 4
      - Leaving a long HOLD goes straight to TRACK. With the line drifted past 2 T the PFD pulls to 3 T or never locks.
      - high
      - If lol was flagged during HOLD, clearing hold restarts from BAND.
-     - Logic bench with a 1.5 ms hold, not built.
-     - not built
+     - Logic bench holds while the line is moved, so lol is flagged, and leaves through BAND (case ``hold_with_loss``).
+     - run
    * - 5
      - The planned runs add up to 255 core-minutes against the plan's own cap of 200.
      - medium
      - Each bench gets a time cap in ``signoff/whitap.toml`` and its measured core-minutes go into the README run table. The matrix and mux transients are to be cut to the settled cycles they measure.
-     - README run table.
+     - README run table; the matrix and mux benches exceed their share and run outside CI.
      - open
+
+Review after the first loop
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 20 9
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 3.1
+     - Keeping the slowest band that does not read slow can leave a band that cannot reach T at the top of its window.
+     - high
+     - The search probes from the fastest band, stops at the first that reads slow and keeps the slowest that read fast (lead 1, slow 0), or the fastest.
+     - Logic bench from reset at 300, 400 and 500 MHz with 46% and 54% duty checks the kept band and the lock point inside the window; the model and loop benches keep their band by the same rule at every corner.
+     - run
+   * - 3.2
+     - fld pulsed down while the synchroniser still held an old ``slow``, so ACQ could stall at the threshold, and the planted early-exit fault could not fail.
+     - high
+     - fld and cp have no down acquisition path. ACQ also ends after 64 logic cycles with lol when ``slow`` never clears, and TRACK is never entered while ``slow`` reads 1.
+     - Logic bench with the fastest band at 2.1 T and 1.5 T at the preset, clk_cfg exactly clk_ref / 4 and 100 ppm off; ``tests/faults/acq_exit_early.patch`` fails it.
+     - run
+   * - 3.3
+     - One filter for every corner spread beta 2.2 : 1, and the bandwidth at 500 MHz could pass 20 MHz.
+     - high
+     - The line's fixed delay was cut (band 0 at the top of the window is 1.92 ns at ss), the bias pole raised to about 28 to 41 MHz, and the filter set to 1.7 pF from the model's bandwidth at every lock point. The loop run lasts the model's lock time plus 80 ns.
+     - Model bench ``bandwidth_mhz`` at every corner; loop bench lock and lock_held at every corner.
+     - run
+   * - 3.4
+     - The static phase error budget used parts that the loop had measured larger, and the loop read 43 ps at ss.
+     - high
+     - A third dummy cell leads every row, so phase 0 no longer carries the row clock's sharper edges. The loop bench prints the tap skew, the pump's error at zero error and the rest.
+     - Loop bench ``spe_ps`` with its parts at every corner.
+     - run
+   * - 3.5
+     - The run caps sat below the runs they capped.
+     - high
+     - Caps are set from measured run times; ``option klu`` in transient decks; the spacing comparator decides in 16 cycles.
+     - README run table. The matrix and mux benches take about 25 and 30 core-minutes a sample and run outside CI.
+     - open
+   * - 3.6
+     - The duty of the phase nodes fell from 47% to 41% along the line, so clk_out could not hold 47 to 53%.
+     - high
+     - The cell's internal node carries a balance load equal to the phase node's taps, and each band cap is half NMOS, half PMOS.
+     - Loop bench prints the duty range of phases 0 to 32 at every corner; the matrix bench prints every node's duty; the mux bench drives mux32 from the line's own edges.
+     - run

@@ -1,7 +1,6 @@
 """Model bench: block runs at the corner, the phase-domain model on them, and the logic around it."""
 
 import datetime
-import importlib.util
 import json
 import math
 import os
@@ -13,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from whitap import blocks, loop, model
+from whitap.logic_bench import NoLock, lock_from_reset
 
 PERIOD_S = 2.5e-9
 FREQUENCIES_HZ = (300e6, 400e6, 500e6)
@@ -33,10 +33,7 @@ def core_seconds():
 
 
 def lock_from_reset_s(path):
-    """Worst lock from reset over 300, 400 and 500 MHz, or None while the logic bench is missing."""
-    if importlib.util.find_spec("whitap.logic_bench") is None:
-        return None
-    from whitap.logic_bench import lock_from_reset
+    """Worst lock from reset over 300, 400 and 500 MHz."""
     return max(lock_from_reset(path, frequency, 0.5) for frequency in FREQUENCIES_HZ)
 
 
@@ -99,13 +96,16 @@ def run_model():
     model_figures(params, record)
     report(**{f"time_{name}_s": value for name, value in seconds.items()})
 
+    # A loop that never locks is a result, not a failed run: lock_us stays unprinted, so its row
+    # fails, while the other rows of this corner are still judged.
     logic_started = time.monotonic()
-    lock = lock_from_reset_s(path)
-    report(time_logic_s=time.monotonic() - logic_started)
-    if lock is None:
-        sys.stderr.write("model bench: whitap.logic_bench not found, so lock_us is not printed\n")
+    try:
+        lock = lock_from_reset_s(path)
+    except NoLock as failure:
+        sys.stderr.write(f"model bench: {failure}; lock_us is not printed\n")
+        report(time_logic_s=time.monotonic() - logic_started, lock_from_reset_locked=0)
     else:
-        report(lock_us=lock * 1e6)
+        report(time_logic_s=time.monotonic() - logic_started, lock_us=lock * 1e6)
     report(wall_s=time.monotonic() - started, core_minutes=core_seconds() / 60)
 
 

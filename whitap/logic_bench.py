@@ -22,6 +22,10 @@ TIMESCALE = ("1ns", "1fs")
 CASE_SETTINGS = {"untrimmable_offset_steps": 5.0}
 
 
+class NoLock(RuntimeError):
+    """The run finished, but the logic and the model did not lock."""
+
+
 class BenchError(RuntimeError):
     pass
 
@@ -158,8 +162,8 @@ def case_settings():
 def lock_from_reset(parameters_path, frequency_hz, duty):
     """Seconds from reset release to the locked flag, band search included, for one parameter set.
 
-    Raises BenchError when the simulation fails, the flag never rises, or the model is not locked
-    when the flag is up.
+    Raises NoLock when the run ends without the flag or with the model not locked under it, and
+    BenchError when the simulation itself fails.
     """
     require(parameters_path)
     folder = work_folder("lock_from_reset")
@@ -172,7 +176,7 @@ def lock_from_reset(parameters_path, frequency_hz, duty):
         raise BenchError(f"the lock run wrote no summary; see {folder}")
     summary = json.loads(summary_path.read_text())
     if not all(passed for _, passed, _ in results) or summary["failures"]:
-        raise BenchError(f"lock from reset failed at {frequency_hz / 1e6:g} MHz, duty {duty}: "
+        raise NoLock(f"lock from reset failed at {frequency_hz / 1e6:g} MHz, duty {duty}: "
                          f"{'; '.join(summary['failures']) or results}")
     seconds = summary["figures"].get("lock_s")
     if seconds is None:

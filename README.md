@@ -1,35 +1,81 @@
 # Whitap
 
-Whitap is a 32-phase analog delay-locked loop for the clock and strobe timing of a DRAM interface PHY, built as hard IP on IHP SG13G2 (1.2 V, sg13_lv devices, rppd and cap_cmim). It takes the PHY's 400 MHz clock and returns 32 phases 78.125 ps apart (1 LSB = T/32), and a 32:1 select picks the strobe phase. The phases come from a matrix delay line: four rows of eight current-starved cells with two dummy cells at each end, whose outputs are tied together by rppd averaging resistors. An initial interpolator places the four row inputs one LSB apart, and a charge-pump loop sets the starving current so that phase 32 lands on the next edge of phase 0.
-
-This revision is the first cut of every block in transistors, with the whole loop closed at typical. The start-up logic, the phase-domain model, the matrix, mux and supply benches and the interpolator layout are not built yet and are listed in `signoff/pending`.
-
-## Block diagram
+Whitap is a 32-phase analog delay-locked loop for the clock and strobe timing of a DRAM interface PHY, built as hard IP on IHP SG13G2 (1.2 V, sg13_lv devices, rppd and cap_cmim). It takes the PHY's 400 MHz clock and returns 32 phases 78.125 ps apart (1 LSB = T/32), and a 32:1 select picks the strobe phase. The phases come from a matrix delay line: four rows of eight current-starved cells, led by three dummy cells and closed by two, whose outputs are tied together by rppd averaging resistors. An initial interpolator places the four row inputs one LSB apart, and a charge-pump loop sets the starving current so that phase 32 lands on the next edge of phase 0. Start-up logic in SystemVerilog searches the band, hands the pump from the false-lock detector to the PFD, flags lock and loss of lock, calibrates the interpolator's trim and runs the modes.
 
 ```
-clk_ref -> rx -> interp --iclk0..3--> matrix (4 rows x [2 dummy + 8 + 2 dummy], rppd averaging)
+clk_ref -> rx -> interp --iclk0..3--> matrix (4 rows x [3 dummy + 8 + 2 dummy], rppd averaging)
                  trim_e/trim_l            |  vcn vcp band[1:0]        |                  |
                                         bias <- vctrl <- lf          mux taps 0..31     sense taps 0 2 4 14 16 32
                                           |         ^                  |                  |
-                                          +-ibias-> cp <- up/dn <- pfd (0, 16, 32), fld (0, 4, 14)
+                                          +-ibias-> cp <- up/dn <- pfd (0, 16, 32), up_acq <- fld (0, 4, 14)
                                                                        |                  spc (0, 2, 4), clkmon (0)
-                                              mux32 (Gray select, glitch-free bypass) -> obuf -> clk_out (100 fF)
+                                              mux32 (select retimed, glitch-free bypass) -> obuf -> clk_out (100 fF)
+
+logic (clk_cfg 100 MHz, APB): band, preset, acq, arm, pd, bypass, trim, sel, spc_rst, spc_strobe
+                              reads lead, lag, slow, spc_out, ph0_alive through two-flop synchronisers
 ```
 
-Every phase node from -4 to 43 drives two identical tap inverters and nothing else. The mux taps of phases 0 to 31 feed mux32. The sense taps of phases 0, 2, 4, 14, 16 and 32 drive two identical buffers, one of which (A) clocks only a PFD flip-flop for phases 0 and 32, so both reach the PFD through identical paths.
+## Results
+
+One line for each row of the specification. Every figure is from a schematic simulation (no layout is drawn yet) or from the phase-domain model, and the run that made it is named in the detailed sections below. The tt, ss and ff figures of the line, loop, model and logic benches are from the clean-clone CI run of this landing; the matrix and mux figures are from their own runs outside CI.
+
+| Row | Limit | tt | ss | ff | Source | Status |
+|---|---|---|---|---|---|---|
+| range_low (MHz) | 300 or less | 212.0 | 185.2 | 253.8 | line bench, schematic | met |
+| range_high (MHz) | 500 or more | 711.4 | 515.8 | 964.4 | line bench, schematic | met |
+| band_overlap (%) | 10 or more | 79.7 | 74.0 | 81.2 | line bench, schematic | met |
+| dnl (LSB, after trim, 5 samples) | 0.5 | 0.091 (sample 1) | not run | not run | matrix bench, schematic | pending, outside CI |
+| inl (LSB, after trim, 5 samples) | 0.6 | 0.120 (sample 1) | not run | not run | matrix bench, schematic | pending, outside CI |
+| inl_stretch (LSB) | 0.3 | 0.120 (sample 1) | not run | not run | matrix bench, schematic | stretch |
+| start_error (ps) | 250 or more | 354.6 | 344.5 | 363.2 | loop bench, schematic | met |
+| lock_typical (ns) | 250 | 84.5 | | | loop bench, schematic | met |
+| lock (ns) | 250 | 84.5 | 124.7 | 57.0 | loop bench, schematic | met |
+| lock_held (ns) | 50 or more | 68.0 | 62.8 | 60.5 | loop bench, schematic | met |
+| static_phase_error (ps) | 30 | 15.7 | 0.5 | 12.8 | loop bench, schematic | met |
+| model_agreement (%) | 20 | 6.1 | 29.9 | 6.8 | loop bench against the model | pending at ss |
+| power_analog (mW, stretch) | | 6.79 | | | loop bench, schematic | printed |
+| lock_from_reset (us) | 2 | 0.82 | 0.85 | 0.80 | logic RTL around the model | met |
+| loop_bandwidth (MHz) | 20 | 10.4 | 6.1 | 17.9 | model | met |
+| random_jitter (ps rms) | 5 | 3.32 | | | model, estimate from .noise and simulated sensitivities | met |
+| duty_cycle (%, 5 samples) | 47 to 53 | 48.4 (sample 1) | 47.0 (sample 2, missed) | 48.3 (sample 1) | mux bench, schematic | pending, outside CI |
+| glitch_free (ps, 5 samples) | 1000 or more | 1161 (sample 1) | 1174 (sample 2) | 1180 (sample 1) | mux bench, schematic | pending, outside CI |
+| supply_jitter (ps, stretch) | 15 | not built | | | | pending |
+| logic_bench (failures) | 0 | 0 | | | logic bench, RTL around the model | met |
+| logic_cases | 8 or more | 23 | | | logic bench | met |
+| logic_reset (unknown outputs) | 0 | 0 | | | Icarus reset test | met |
+| power_logic, slacks, route and antenna rows | | not built | | | OpenROAD flow | pending |
+| power_total_mw (goal) | 10 | analog 6.79, logic not built | | | | pending |
 
 ## Getting started
 
-The project needs `signoff` (the project's sign-off tool, on PATH), ngspice 45 with the OSDI models of the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 with NumPy and pytest, and matplotlib for the plots. `signoff` is the only judge of the specification's rows, and only a last line of `SIGNOFF PASS` from `signoff run` is signed off. While rows stay open it ends with `SIGNOFF OPEN`.
+The project needs `signoff` (the project's sign-off tool, on PATH), ngspice 45 with the OSDI models of the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog, and Python 3.11. The Python packages are pinned in `requirements.txt` (NumPy, SciPy, matplotlib, pytest, cocotb 2.1.0 and cocotbext-apb 1.1.0), and every make target that needs them installs them first. `signoff` is the only judge of the specification's rows, and only a last line of `SIGNOFF PASS` from `signoff run` is signed off. While rows stay open it ends with `SIGNOFF OPEN`.
 
-Two commands do all of the work:
+| Command | What it does |
+|---|---|
+| `make test` | installs the Python packages, regenerates `circuits/matrix.spice` and checks it against the committed copy, runs pytest, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
+| `make lock` | runs the loop bench at typical and plots its lock transient into `doc/lock_transient.png` |
+| `make line`, `make pfdcp` | the line bench at every corner, the detector and pump bench at ss |
+| `make matrix`, `make mux` | the mismatch benches of `signoff/long/whitap.toml` at every corner and sample, outside CI (hours each) |
 
-| Command | What it does | Time |
+`.ci/run` installs what it needs (make, git, Icarus when it is missing, the Python packages) and calls `make test`.
+
+### Run times
+
+Core-minutes of each bench, measured on this 8-core machine. CI runs the benches of `signoff/whitap.toml` at three corners and reruns the faulted rows at three corners.
+
+| Bench | One corner or sample | In CI |
 |---|---|---|
-| `make lock` | runs the closed loop on transistors at typical (the loop bench) and writes `doc/lock_transient.png` | about 50 minutes on one core |
-| `make test` | regenerates `circuits/matrix.spice` and checks it against the committed copy, runs the pytest tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` | 48 minutes on 8 cores (clean-clone CI run) |
+| loop | 21.9 to 25.7 | 71.6 |
+| model | 4.0 to 4.5 | 12.7 |
+| line | about 4 | about 12 |
+| pfdcp | about 1 | not run (no row uses it) |
+| logic | 1.3 (no corner) | 1.3 |
+| faults (line, model at three corners, logic) | | about 27 |
+| pytest | under 10 s | |
+| matrix (outside CI) | about 25 | not run, 15 samples would take about 370 |
+| mux (outside CI) | 31 to 40 | not run, 15 samples would take about 530 |
 
-`.ci/run` installs what it needs and calls `make test`. `make pfdcp` runs the detector and pump bench at ss and `make line` the line bench at every corner.
+The clean-clone CI run took 35.5 minutes of wall time on 8 cores.
 
 ## Blocks
 
@@ -38,17 +84,17 @@ One block a file in `circuits/`, hand-written SPICE with the reason for each siz
 | Block | Function | Port list |
 |---|---|---|
 | rx | two-inverter clock receiver | in out |
-| dcell | two current-starved inverters, band load switched by band0 (1x) and band1 (2x) | in out vcn vcp band0 band1 |
-| matrix | 4 rows of 12 dcells, rppd averaging chain from phase -4 to 43, mux and sense taps | iclk0..3 mtap0..31 p0a p32a p0 p2 p4 p14 p16 p32 vcn vcp band0 band1 |
+| dcell | two current-starved inverters at 8 I, balance load on the internal node, band caps half NMOS and half PMOS switched by band0 (1x) and band1 (2.5x) | in out vcn vcp band0 band1 |
+| matrix | 4 rows of 13 dcells, rppd averaging chain from phase -8 to 43, mux and sense taps | iclk0..3 mtap0..31 p0a p32a p0 p2 p4 p14 p16 p32 vcn vcp band0 band1 |
 | interp | row clocks one LSB apart: two reference cells, ramp cells, inverter interpolator for iclk2, rppd string for iclk1 and iclk3 | clk iclk0..3 trim_e0 trim_e1 trim_l0 trim_l1 vcn vcp band0 band1 |
-| trimbank | 2-bit binary tristate inverters beside the midpoint driver | in out code0 code1 |
+| trimbank | 2-bit binary tristate inverters beside the midpoint driver, off-state clamps | in out code0 code1 |
 | pfd | kit flip-flop PFD armed on phase 16, lead and lag samplers | ph0a ph32a ph0 ph16 ph32 arm up dn lead lag |
-| fld | slow sampler on delayed phase 0, acquisition pulses | ph0 ph4 ph14 acq slow up_acq dn_acq |
+| fld | slow sampler on delayed phase 0, up-only acquisition pulse | ph0 ph4 ph14 acq slow up_acq |
 | clkmon | 4-bit ripple counter, 25 MHz ph0_alive | ph0 ph0_alive |
-| cp | cascoded current-steering pump with a unity-gain buffer on the idle branch, gated preset divider | up dn up_acq dn_acq preset pd ibias vctrl |
-| lf | 2 pF of cap_cmim | vctrl |
-| bias | V-to-I converter with rppd degeneration and floor current, vcn diode, vcp replica, pump copy | vctrl vcn vcp ibias pd |
-| spc | spacing comparator: matched currents onto two caps for 64 cycles, strobed latch | ph0 ph2 ph4 spc_rst spc_strobe spc_out |
+| cp | cascoded current-steering pump with a unity-gain buffer on the idle branch, gated preset divider | up dn up_acq preset pd ibias vctrl |
+| lf | 1.7 pF of cap_cmim | vctrl |
+| bias | V-to-I converter with 3.9 kohm rppd degeneration and floor current, vcn diode and vcp replica at the cell's own 8 I, pump copy | vctrl vcn vcp ibias pd |
+| spc | spacing comparator: matched currents onto two caps for 16 cycles, strobed latch | ph0 ph2 ph4 spc_rst spc_strobe spc_out |
 | mux32 | Gray-ordered transmission-gate tree, select retimed on the output edge, glitch-free bypass switch | tap0..31 clk_bypass sel0..4 bypass out |
 | obuf | three tapered inverters into 100 fF | in clk_out |
 | dll_core | the top level | see below |
@@ -61,103 +107,128 @@ Every subcircuit ends with `vdd vss`. The ports of dll_core, in netlist order:
 | clk_out | out | selected phase, 100 fF load |
 | band0, band1 | in | band code, 0 fastest |
 | preset | in | ties vctrl to vdd/2 |
-| acq | in | hands the pump to fld |
+| acq | in | hands the pump to fld, which only pumps up |
 | arm | in | enables the PFD from the next rising edge of phase 16 |
 | pd | in | powers the bias and pump down |
 | bypass | in | selects clk_ref through the glitch-free switch |
 | trim_e0, trim_e1, trim_l0, trim_l1 | in | midpoint trim, early and late |
 | sel0 to sel4 | in | selected phase, binary |
 | spc_rst, spc_strobe | in | spacing comparator reset and decision |
-| lead, lag, slow, spc_out, ph0_alive | out | to the logic |
+| lead, lag, slow, spc_out, ph0_alive | out | to the logic; spc_out is 1 when phase 0 to phase 2 is the longer interval |
 | vdd, vss | supply | one supply |
 
 ## How the loop is set
 
-The line delay D is eight cell delays. The bias makes the starving current rise with vctrl through a 5 kohm rppd, and the pump current is a copy of the bias current, so one pump pulse of width e moves D by beta e with beta = Icp |Kdl| / C. The plan's estimate Kdl = -T / (I R) does not hold for this line, because part of the cell delay does not scale with the starving current. The measured gain at the typical lock point is about -5.4 ps/mV, so the filter was set to 2 pF to bring beta to about 0.05. The loop bench measures the gain, the pump currents and the filter capacitance at its own corner and prints beta before it runs the loop.
+The line delay D is eight cell delays. The bias turns vctrl into a current I through a 3.9 kohm rppd, and every starving device carries 8 I. Part of each cell's delay does not scale with I, so each band follows D = a + b / I closely (a scratch run with three plateaus a band at ss left a fit residual under 0.2%). Adjacent bands differ by 1.1 to 1.2 : 1, and the 2.5x bit makes the slowest band reach 300 MHz at ff while the fastest band reaches 515.8 MHz at ss.
 
-The loop run starts from the preset (vctrl at vdd/2) with the trim codes at 0. It takes the nearest band whose delay at the preset is fast of one period by 250 ps or more, because the floor current always lets the loop slow the line down. Where no band is that far fast of lock, it takes the band nearest lock, and the run then shows the smaller start error. The start-up sequencer's own band search belongs to the logic, which is not built.
+The pump current is a copy of I, so one pump pulse of width e moves D by beta e with beta = Icp |Kdl| / C. At a lock point this is (T - a) over the converter's effective resistance and C, and it is larger at ff than at ss because both the converter and the fixed delay change with the corner. The filter was therefore sized from the model, so that the closed-loop bandwidth at every band's lock point in the window, from 300 to 500 MHz, stays under 20 MHz at ff. That gives 1.7 pF, and beta at the 400 MHz lock point of the band the search keeps runs from 0.064 at ss to 0.160 at ff. vcn and vcp follow vctrl with a pole near 27.5 MHz at ss and 41.3 MHz at ff.
 
-## Results
+The sequencer probes the bands from the fastest at the preset (vdd/2). It stops at the first band that reads slow and keeps the slowest band that read fast, so the lock lies below the preset in every corner (about 0.48 to 0.55 V at 400 MHz). The loop bench keeps its band by the same rule, then presets vctrl where that band sits 375 ps from lock, on the side for which the model predicts the shorter lock. It runs for the model's lock time plus 80 ns.
 
-Every figure below comes from a schematic simulation (no layout is drawn yet) and names its run.
+The static phase error is the skew of the two tap paths into the PFD, the pump's error at zero phase error (mismatch times both-on time) and the rest. A third dummy cell leads every row, so phase 0 no longer carries the row clocks' sharper edges and its tap and buffer switch in step with those of phase 32.
 
-### Closed loop on transistors (loop bench, schematic, tt, 1.2 V, 25 C)
+## Start-up logic
 
-The loop bench (`python3 -m whitap.loop`, run by `signoff` as bench `loop`) first measures the line delay at the preset in every band, the line gain around the lock point, the pump currents, the filter capacitance and the detector overlap, all through the corner's own netlist. It then runs the whole of dll_core, every block in transistors, for 300 ns with trap integration and prints the lock figures. The phase error is phase 32 of each cycle against phase 0 of the next, measured on the line's own nodes.
+`rtl/` holds one module a file: `whitap_sequencer`, `whitap_synchroniser`, `whitap_lock_monitor`, `whitap_trim_calibration`, `whitap_phase_walker`, `whitap_registers` and the top `whitap_logic`. Everything runs on clk_cfg at 100 MHz, which may be exactly a quarter of clk_ref, and lead, lag, slow, spc_out and ph0_alive enter through two-flop synchronisers.
 
-| Figure | Value | Limit |
+| State | Action | Leaves when |
 |---|---|---|
-| band chosen, delay at the preset | 0, 1899 ps | |
-| lock control voltage (gain run) | 0.381 V | window 0.35 to 0.85 V |
-| line gain at lock | -5.57 ps/mV | |
-| pump up and down current | 17.7 and 17.3 uA | |
-| filter capacitance | 2.01 pF | |
-| beta | 0.049 | 0.31 for 20 MHz |
-| start error (first compared edge) | 613 ps | 250 ps or more |
-| lock time | 217 ns | 250 ns |
-| held in lock | 73 ns | 50 ns or more |
-| static phase error (mean of the last 20 cycles) | 11.5 ps | 30 ps |
-| tap skew, phase 32 path less phase 0 path to the PFD | 11.7 ps | |
-| untrimmed DNL and INL at lock | 0.16 and 0.22 LSB | 0.5 and 0.6 LSB after trim |
-| supply power in lock, 100 fF output load | 3.40 mW | 10 mW with the logic |
+| RESET | pd, preset, all codes 0 | enable |
+| WAKE | pd low, preset on, fastest band | ph0_alive toggles |
+| BAND | probes each band at the preset for 10 logic cycles, from the fastest | the first band that reads slow, or the slowest: the slowest band that read fast is kept, or the fastest |
+| ACQ | preset off, acq on, fld pumps up | the synchronised slow reads 0 (TRACK), or after 64 logic cycles with lol |
+| TRACK | acq off, arm on | lead = lag = 0 for 16 cycles |
+| CAL | three spc decisions, binary over the 7 trim settings | cal_done, or cal_fail when the last setting is at an end and still one-sided |
+| LOCKED | loss of lock on lead or lag for 8 cycles, slow for 4, or ph0_alive still for 6 | lol, disarm, restart from WAKE when auto_relock |
+| HOLD | arm and acq off, vctrl held, lol flagged but no restart | hold cleared: TRACK, or BAND if lol was flagged; never TRACK while slow reads 1 |
+| BYPASS | switch to clk_bypass, then pd | bypass cleared: restart from WAKE behind the switch, switch back once locked |
 
-The same bench at ss (1.14 V, 105 C) starts in band 0 only 83 ps slow of lock, because every band is slower than one period at the preset there, and settles in 194 ns with phase 32 43 ps early (beta 0.022, 3.18 mW). At ff (1.26 V, -40 C) it starts in band 1 657 ps from lock, locks in 164 ns and holds for 126 ns, with a static error of 31.4 ps and 4.51 mW. The start error at ss and the static error at ss and ff stay open.
+| Address | Register | Bits |
+|---|---|---|
+| 0 | CTRL | 0 enable, 1 hold, 2 bypass, 3 cal_en, 4 auto_relock, 5 trim_override, 6 band_override |
+| 1 | STATUS | 0 locked, 1 lol (sticky, write 1 to clear), 2 cal_done, 3 cal_fail, 5:4 band in use |
+| 2 | PHASE | 4:0 target |
+| 3 | TRIM | 1:0 trim_e, 3:2 trim_l: the codes driven (result or override); a write sets the override |
+| 4 | BAND | 1:0 band override |
+| 5 | STATE (read only) | 3:0: 0 RESET, 1 WAKE, 2 BAND, 3 ACQ, 4 TRACK, 5 CAL, 6 LOCKED, 7 HOLD, 8 BYPASS |
 
-![Lock transient](doc/lock_transient.png)
+The registers are 8 bits wide with no wait states, and addresses 6 and 7 answer with PSLVERR. The logic bench drives the bus with cocotbext-apb 1.1.0 (`ApbMaster`), which runs with cocotb 2.1.0.
 
-The lock overshoots by about 50 ps before it settles. A run with four times the bias decoupling overshot by about 200 ps, so the lag of the starving bias inside the loop is the likely cause.
+## Detailed results
 
-### Line (line bench, schematic)
+### Closed loop on transistors (loop bench)
+
+`python3 -m whitap.bench loop`, run by `signoff` as bench `loop`, first makes the model's block runs at its corner (tuning curves of every band, pump currents, filter, bias pole, both-on time), keeps its band by the sequencer's rule and picks its start from the model. It then runs the whole of dll_core, every block in transistors, with trap integration and `option klu`. The phase error is phase 32 of each cycle against phase 0 of the next, on the line's own nodes. Figures are from the clean-clone CI run, schematic.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band kept | 2 | 0 | 3 |
+| start control (V) | 0.467 | 0.411 | 0.430 |
+| start error, first compared edge (ps) | 354.6 | 344.5 | 363.2 |
+| model's lock time, run length (ns) | 72.5, 162.5 | 107.5, 197.5 | 37.5, 127.5 |
+| lock, held (ns) | 84.5, 68.0 | 124.7, 62.8 | 57.0, 60.5 |
+| beta at lock | 0.098 | 0.064 | 0.160 |
+| final error, phase 32 against phase 0 (ps) | -15.7 | 0.5 | 12.8 |
+| of it tap skew, pump, rest (ps) | -3.9, -3.0, -8.7 | -5.8, -6.0, 12.3 | -2.7, -3.1, 18.6 |
+| pump mismatch at lock (%) | 0.8 | 1.1 | 1.2 |
+| model against transistors (% of the step) | 6.1 | 29.9 | 6.8 |
+| duty of phases 0 to 32 (%) | 50.1 to 50.3 | 49.4 to 49.7 | 49.7 to 49.9 |
+| untrimmed DNL, INL at lock (LSB) | 0.053, 0.075 | 0.036, 0.058 | 0.051, 0.074 |
+| supply power in lock, 100 fF output load (mW) | 6.79 | 4.75 | 8.37 |
+
+The loop has 3969 flattened transistors. The transistor loop lags the model by about one cycle at the start, because the PFD arms on the first rising edge of phase 16 after arm, and the model now holds its first compared pair unpumped. At ss it also decays more slowly than the model over its first 20 cycles, which keeps model_agreement open there. The rest of the static error (up to 18.6 ps at ff, opposite in sign to the tap skew and pump parts) is not yet traced.
+
+### Phase-domain model (model bench)
+
+`whitap/model.py` steps e[n+1] from the measured tuning curves, pump currents, both-on time, bias pole and droop of its corner, and `python3 -m whitap.bench model` prints its figures. The bandwidth is the sampled loop's closed-loop response with the bias pole, evaluated at every band's lock point in the window for references from 300 to 500 MHz. The jitter is an estimate from .noise of each stage at its bias points weighted by an impulse sensitivity function from charge kicks in one transient, integrated from 10 kHz to 200 MHz. lock_us is the RTL of the logic from reset around the model at this corner, band search included, the worst of 300, 400 and 500 MHz. Figures are from the clean-clone CI run.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| worst bandwidth (MHz) and where | 10.4, band 1 at 300.0 MHz | 6.1, band 0 at 300.0 MHz | 17.9, band 3 at 300.0 MHz |
+| bandwidth at 400 and 500 MHz (MHz) | 9.7, 8.3 | 5.0, 3.3 | 16.9, 16.0 |
+| beta at the kept band's lock point | 0.098 | 0.064 | 0.160 |
+| random jitter, estimate (ps rms) | 3.32 | 3.85 | 3.53 |
+| lock from reset (us) | 0.82 | 0.85 | 0.80 |
+| bias pole (MHz) | 37.8 | 27.5 | 41.3 |
+| both-on time (ps) | 371.1 | 522.5 | 267.2 |
+
+At tt most of the jitter estimate comes from the bias: 3.11 ps of the 3.32.
+
+### Line (line bench)
+
+Each point starts from its own operating point and sends one rising edge through interp and matrix, at the bottom and the top of the window in every band. These are single-edge figures; the model bench measures the tuning curves in 400 MHz steady state. Figures are from the clean-clone CI run, schematic.
 
 | Corner | f_low_mhz (300 or less) | f_high_mhz (500 or more) | overlap_pct (10 or more) |
 |---|---|---|---|
-| tt, 1.2 V, 25 C | 155.8 | 601.9 | 64.2 |
-| ss, 1.14 V, 105 C | 136.6 | 431.8 (missed) | 53.6 |
-| ff, 1.26 V, -40 C | 185.6 | 827.6 | 68.3 |
+| tt, 1.2 V, 25 C | 212.0 | 711.4 | 79.7 |
+| ss, 1.14 V, 105 C | 185.2 | 515.8 | 74.0 |
+| ff, 1.26 V, -40 C | 253.8 | 964.4 | 81.2 |
 
-Each point of the line bench starts from its own operating point and sends one rising edge through interp and matrix, so these delays are single-edge figures rather than the 400 MHz steady state that the loop bench measures. Kdl is printed for three segments of the window in every band. At tt in band 1 it falls from -8.8 to -1.1 ns/V across the window, so the loop gain varies by about eight times with the lock point. The tuning curves are in `doc/tuning_curves.png`.
+The fastest band at the top of the window was also run in 400 MHz steady state at ss cold (1.14 V, -40 C), where it reads 1.86 ns against 1.92 ns at ss hot (development runs, schematic), so ss hot is the slower case. The tuning curves in `doc/tuning_curves.png` are from the first cell and were not redrawn.
 
-![Tuning curves](doc/tuning_curves.png)
+### Matrix and mux benches (outside CI)
 
-### Detector and pump (`make pfdcp`, schematic, ss, 1.14 V, 105 C)
+The matrix bench (`python3 -m whitap.matrix`) runs interp, matrix, bias, spc and mux32 with mismatch, holds the line at the control where it locks on that sample, and lets the transistor spacing comparator choose the trim through the calibration's three decisions. At tt, sample 1 (schematic) it gives DNL 0.091 and INL 0.120 LSB after trim and 0.089 LSB DNL before, with the search ending at setting +3, every phase node between 50.3% and 50.7% duty, and phase 5 moving by 1.46 ps between sel 5 and sel 21. The other samples and corners were not finished.
 
-| Figure | Value |
-|---|---|
-| both-on overlap at zero phase error | 521 ps (plan: under 0.6 ns) |
-| net charge per cycle at zero error | 0.54 fC |
-| static phase error it would cause | 13.5 ps |
-| pump current over the window, up | 40.4 to 40.5 uA |
-| pump current over the window, down | 39.8 to 40.3 uA |
-| up and down mismatch | 0.17 to 1.72% |
+The mux bench (`python3 -m whitap.mux`) records the line's phase nodes on the same mismatch sample and replays them through copies of the matrix's tap inverter into mux32 and obuf, with clk_ref through rx as the bypass clock. One 756 ns transient steps every Gray code both ways and takes a bypass round trip at every code. One sample a corner was run (schematic): at tt, sample 1 the worst duty over the codes is 48.4% (before the last mux32 change) and the narrowest pulse 1161 ps; at ss, sample 2 they are 47.0% and 1174 ps, which misses the duty row; at ff, sample 1 48.3% and 1180 ps (a rerun of its mux transient from the phase tables its own run had recorded). The phase nodes themselves sit between 49.4% and 50.3%, and most of the loss is in the mux tap inverter, which sees the phase nodes' slow edges (about 1.4% at tt, code 12, nominal devices). Both benches take far longer than planned (about 25 core-minutes a matrix sample and 31 to 40 a mux sample), so they live in `signoff/long/whitap.toml`, and their rows stay in `signoff/pending`.
 
-### Other block benches (development decks, schematic, nominal devices)
+### Logic bench
 
-| Bench | Corner | Figures |
-|---|---|---|
-| `benches/pfd_fld.sp` | tt | both-on 372 ps aligned; lead/lag 1/0, 0/0, 0/1 at -100, 0, +100 ps; slow 0 at D = T for 46, 50 and 54% duty and 1 at 1.5 T; ph0_alive 24.98 MHz |
-| `benches/mux_dev.sp` | tt / ss | duty 49.86 / 49.91%; narrowest pulse 1163 / 1169 ps; clk_out rise 64 / 89 ps; rx, mux32 and obuf 0.36 / 0.31 mW |
-| `benches/spc_dev.sp` | tt | right decision at +5, -5, +2 and -2 ps; 1.40 mV/ps; built-in offset about 2.6 ps |
-
-## Run times
-
-Core-minutes of each bench, measured on this 8-core machine. CI runs the line and loop benches at three corners and reruns range_low at three corners for the planted fault.
-
-| Bench | One corner | In CI |
-|---|---|---|
-| line | 4 min | 12 core-minutes |
-| loop | 43 min (36.5 min of it the 300 ns transient of 2914 flattened transistors, at tt) | 135 core-minutes |
-| faults (line at three corners) | | 12 core-minutes |
-| pytest | under 5 s | |
-
-That is about 160 core-minutes, under the 200 that a 2-core machine can finish in 120 minutes. The loop run passes the 30 minutes a corner that the specification allows before the two-run scheme, which is listed in `signoff/pending`.
+`python3 -m whitap.logic_bench` runs 23 cocotb cases on Icarus with the RTL closed around the model, stepped every reference cycle with the typical parameters of `tests/cases/model_tt.json` (whose `source` names the model bench run that made it), and the Icarus reset test. The cases cover lock from reset at 300, 400 and 500 MHz with 46% and 54% duty, the fastest band slow at the preset (2.1 T and 1.5 T) with clk_cfg exactly clk_ref / 4 and 100 ppm off, clk_ref stopped for 20 ns and 1 us, a 100 us hold, a hold that flags lol, bypass, every select code both ways, a calibration that succeeds and one that cannot. It reports 0 failures and 0 unknown outputs after reset.
 
 ## Verification
 
-`signoff/whitap.toml` includes an exact copy of the locked limits in `signoff/whitap.limits.toml`, lists the leaf blocks as cells and defines the benches. Non-leaf levels (interp, matrix, dll_core) are included by the decks. The planted fault `tests/faults/band_load_tenth.patch` types the band load widths of dcell a tenth of their value, which range_low sees at ff (549 MHz against 300).
+`signoff/whitap.toml` includes an exact copy of the locked limits in `signoff/whitap.limits.toml`, lists the leaf blocks as cells and defines the benches that CI runs. Non-leaf levels (interp, matrix, dll_core) are included by the decks. `signoff/interp.limits.toml` is the locked file of the interpolator's own configuration, which comes with its layout. Three planted faults are patches applied to a copy:
 
-Every row not yet met, and every part of the specification not yet built, is in `signoff/pending` with its reason. The pytest tests cover the spacing measurement (`whitap/spacing.py`) and the loop bench's measurements (`whitap/loop.py`) on signals with known answers.
+| Fault | Slip | Row that catches it |
+|---|---|---|
+| `tests/faults/band_load_tenth.patch` | band load caps of dcell typed a tenth of their width | range_low |
+| `tests/faults/pump_current_four.patch` | pump sources typed four times their width | loop_bandwidth |
+| `tests/faults/acq_exit_early.patch` | sequencer leaves ACQ before slow reads 0 | logic_bench |
+
+Every row not yet met, and every part of the specification not yet built, is in `signoff/pending` with its reason. The pytest tests cover the spacing measurement, the loop bench's measurements, the model's equations and parameter files, the block runs' measurements, the logic bench's harness, and the matrix and mux benches' measurements, on signals with known answers.
 
 ## Documents
 
-- `doc/design_review.rst`: the review table, one row for each finding, with its fix and the run that covers it.
+- `doc/design_review.rst`: the review tables, one row for each finding, with its fix and the run that covers it.
 - `doc/failures.md`: the design failures met so far, each with its cause and fix.
