@@ -184,7 +184,7 @@ The loop has 3969 flattened transistors. The transistor loop lags the model by a
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| worst bandwidth (MHz) and where | 10.4, band 1 at 300.0 MHz | 6.1, band 0 at 300.0 MHz | 17.9, band 3 at 300.0 MHz |
+| worst bandwidth (MHz) and where | 10.4, band 1 at 300 MHz | 6.1, band 0 at 300 MHz | 17.9, band 3 at 300 MHz |
 | bandwidth at 400 and 500 MHz (MHz) | 9.7, 8.3 | 5.0, 3.3 | 16.9, 16.0 |
 | beta at the kept band's lock point | 0.098 | 0.064 | 0.160 |
 | random jitter, estimate (ps rms) | 3.32 | 3.85 | 3.53 |
@@ -214,7 +214,7 @@ The mux bench (`python3 -m whitap.mux`) records the line's phase nodes on the sa
 
 ### Logic bench
 
-`python3 -m whitap.logic_bench` runs 23 cocotb cases on Icarus with the RTL closed around the model, stepped every reference cycle with the typical parameters of `tests/cases/model_tt.json` (whose `source` names the model bench run that made it), and the Icarus reset test. The cases cover lock from reset at 300, 400 and 500 MHz with 46% and 54% duty, the fastest band slow at the preset (2.1 T and 1.5 T) with clk_cfg exactly clk_ref / 4 and 100 ppm off, clk_ref stopped for 20 ns and 1 us, a 100 us hold, a hold that flags lol, bypass, every select code both ways, a calibration that succeeds and one that cannot. It reports 0 failures and 0 unknown outputs after reset.
+`python3 -m whitap.logic_bench` runs 23 cocotb cases on Icarus with the RTL closed around the model, stepped every reference cycle, and the Icarus reset test. The model takes the typical parameters of `tests/cases/model_tt.json`, whose `source` names the model bench run that made it. That run was made before the filter reached 1.7 pF, so its loop gain is about 1.5 times that of the circuits now. The cases cover lock from reset at 300, 400 and 500 MHz with 46% and 54% duty, the fastest band slow at the preset (2.1 T and 1.5 T) with clk_cfg exactly clk_ref / 4 and 100 ppm off, clk_ref stopped for 20 ns and 1 us, a 100 us hold, a hold that flags lol, bypass, every select code both ways, a calibration that succeeds and one that cannot. It reports 0 failures and 0 unknown outputs after reset.
 
 ## Verification
 
