@@ -23,7 +23,7 @@ RCK ck clk 200
 XIN clk iclk0 iclk1 iclk2 iclk3 vss vss vss vss vcn vcp band0 band1 vdd vss interp
 XM iclk0 iclk1 iclk2 iclk3 mt0 mt1 mt2 mt3 mt4 mt5 mt6 mt7 mt8 mt9 mt10 mt11 mt12 mt13 mt14 mt15
 + mt16 mt17 mt18 mt19 mt20 mt21 mt22 mt23 mt24 mt25 mt26 mt27 mt28 mt29 mt30 mt31
-+ p0a p32a p0 p2 p4 p14 p16 p32 vcn vcp band0 band1 vdd vss matrix
++ p0a p32a p0 p4 p14 p17 p32 p0s p2s p4s vcn vcp band0 band1 vdd vss matrix
 VSS vss 0 0
 
 * bias and pump input
@@ -37,11 +37,13 @@ XCWP vcp vss cparasitic c=40f
 XFA qa qna p0a vss vdd vdd vss sg13g2_dfrbp_1
 XFB qb qnb p32a vss vdd vdd vss sg13g2_dfrbp_1
 XL0 p0 vss cparasitic c=8f
-XL2 p2 vss cparasitic c=8f
 XL4 p4 vss cparasitic c=8f
 XL14 p14 vss cparasitic c=8f
-XL16 p16 vss cparasitic c=8f
+XL17 p17 vss cparasitic c=8f
 XL32 p32 vss cparasitic c=8f
+XS0 p0s vss cparasitic c=8f
+XS2 p2s vss cparasitic c=8f
+XS4 p4s vss cparasitic c=8f
 
 * mux leaves
 XT0 mt0 vss cparasitic c=4f

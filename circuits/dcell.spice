@@ -17,16 +17,8 @@ XMN3 n2 vcn vss vss sg13_lv_nmos w=16u l=0.26u
 * The phase node carries two taps, its wire and the averaging resistors, which the
 * internal node lacks. Without this load the cell's rising delay ran about 20 ps
 * longer than its falling delay, and the duty fell by 6% along the line.
-XBL1 vdd mid vdd vdd sg13_lv_pmos w=1u l=0.13u   ; five tap inputs
-XBL2 vss mid vss vss sg13_lv_nmos w=0.5u l=0.13u
-XBL3 vdd mid vdd vdd sg13_lv_pmos w=1u l=0.13u
-XBL4 vss mid vss vss sg13_lv_nmos w=0.5u l=0.13u
-XBL5 vdd mid vdd vdd sg13_lv_pmos w=1u l=0.13u
-XBL6 vss mid vss vss sg13_lv_nmos w=0.5u l=0.13u
-XBL7 vdd mid vdd vdd sg13_lv_pmos w=1u l=0.13u
-XBL8 vss mid vss vss sg13_lv_nmos w=0.5u l=0.13u
-XBL9 vdd mid vdd vdd sg13_lv_pmos w=1u l=0.13u
-XBL10 vss mid vss vss sg13_lv_nmos w=0.5u l=0.13u
+XBL1 vdd mid vdd vdd sg13_lv_pmos w=5u l=0.13u ng=5   ; five tap inputs, 1u a finger
+XBL2 vss mid vss vss sg13_lv_nmos w=2.5u l=0.13u ng=5 ; five tap inputs, 0.5u a finger
 
 * band select
 * A band bit drives the channel side of its NMOS caps low and of its PMOS caps high, so a

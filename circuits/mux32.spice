@@ -98,10 +98,13 @@ XT4 node3_0 node3_1 tree select4 select4_n vdd vss mux32_pair wn=1u wp=1.5u
 
 * tree buffers
 * The tree node rises through three pass gates more slowly than it falls, so its only load is a
-* small inverter that trips low enough to give the high time back. The flip-flop clock is
+* small inverter that trips low enough to give the high time back. Its weak pull-up makes it trip
+* lower still and adds about 1.3% of high time at tt (1.8% at ss, 1.0% at ff), which the mux tap
+* inverters lose on the phase nodes' slow edges. Correcting here rather than in obuf leaves the
+* bypass duty alone. The flip-flop clock is
 * buffered from tree_n rather than hung on the tree node. Each phase reaches the output gate
 * through a nor2 with its own enable, so the idle source never switches a device of that gate.
-XM1 tree_n tree vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1           ; p/n of 1.3 trips low, for the slow rise
+XM1 tree_n tree vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1           ; p/n of 0.8 trips low, centres the duty
 XM2 tree_n tree vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1           ; the tree node's only load
 XM3 tree_gate tree_enable_n vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1       ; nor2 with XM25, XM4 and XM26
 XM25 tree_phase tree_n tree_gate vdd sg13_lv_pmos w=3u l=0.13u ng=1      ; two in series, as a 1.5u pull-up

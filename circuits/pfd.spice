@@ -1,9 +1,14 @@
-* pfd: kit-flop phase-frequency detector with phase 16 arming and lead/lag samplers
+* pfd: kit-flop phase-frequency detector with phase 17 arming and lead/lag samplers
 
-.subckt pfd ph0a ph32a ph0 ph16 ph32 arm up dn lead lag vdd vss
+.subckt pfd ph0a ph32a ph0 ph17 ph32 arm up dn lead lag vdd vss
 
-* arming on phase 16
-Xarm armed armed_n ph16 arm reset_n vdd vss sg13g2_dfrbp_1  ; _1 flop, one clock pin on the B buffer of phase 16
+* arming on phase 17
+* The arming edge must come after the last compare's reset has ended, about 1 ns at ss, and
+* early enough for the up flop's setup. Armed on phase 16, the loop at ss pumped only every
+* second cycle once phase 32 was more than 0.12 T off. Phase 17 pumps every cycle from 0.84 T
+* to 1.20 T at ss, at half rate with the right sign up to 1.56 T, above the fld threshold.
+* Phase 18 would pump every cycle up to 1.28 T but turns the sign at 1.47 T at ss.
+Xarm armed armed_n ph17 arm reset_n vdd vss sg13g2_dfrbp_1  ; _1 flop, one clock pin on the B buffer of phase 17
 XCarmed armed vss cparasitic c=2f
 
 * phase flops

@@ -85,8 +85,8 @@ First review of the plan
    * - 12
      - Arming on a falling edge of phase 0 pairs edges only for D between T/2 and 3T/2, and the hand-over can land at 1.52 T.
      - medium
-     - The PFD is armed on a rising edge of phase 16, which pairs edges for any D below 2 T.
-     - ``benches/pfd_fld.sp``; the logic bench hands over at the model's threshold. A transistor loop started near 1.5 T at ss is not run.
+     - The PFD is armed on a rising edge of phase 17, which pairs edges for any D below 1.88 T. Phase 16 lost every second compare at ss once phase 32 was more than 0.12 T off, because the reset outlasted the gap to the next arming edge.
+     - Scratch runs of the PFD alone at tt, ss and ff (D from 0.56 T to 1.64 T, phase sources through inverters): every cycle from 0.84 T to 1.20 T at ss, the right sign up to 1.56 T at ss, above the fld threshold. The logic bench hands over at the model's threshold. A transistor loop started near 1.5 T at ss is not run.
      - partly run
    * - 13
      - A binary band search on lead and lag reads a line shorter than T/2 as slow because the samplers alias.
@@ -167,7 +167,7 @@ Review after the first loop
    * - 3.3
      - One filter for every corner spread beta 2.2 : 1, and the bandwidth at 500 MHz could pass 20 MHz.
      - high
-     - The line's fixed delay was cut (band 0 at the top of the window is 1.92 ns at ss), the bias pole raised to about 28 to 41 MHz, and the filter set to 1.7 pF from the model's bandwidth at every lock point. The loop run lasts the model's lock time plus 80 ns.
+     - The line's fixed delay was cut (band 0 at the top of the window is 1.92 ns at ss), the bias pole raised to about 28 to 41 MHz, and the filter set to 1.7 pF from the model's bandwidth at every lock point. The loop run lasts the model's lock time plus 70 ns.
      - Model bench ``bandwidth_mhz`` at every corner; loop bench lock and lock_held at every corner.
      - run
    * - 3.4

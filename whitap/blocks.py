@@ -290,7 +290,7 @@ vdd vdd 0 {vdd}
 {clock(vdd)}
 xrx clk_pin clk vdd 0 rx
 xinterp clk iclk0 iclk1 iclk2 iclk3 0 0 0 0 vcn vcp band0 band1 vdd 0 interp
-xmatrix iclk0 iclk1 iclk2 iclk3 {taps} p0a p32a p0 p2 p4 p14 p16 p32 vcn vcp band0 band1 vdd 0 matrix
+xmatrix iclk0 iclk1 iclk2 iclk3 {taps} p0a p32a p0 p4 p14 p17 p32 p0s p2s p4s vcn vcp band0 band1 vdd 0 matrix
 vcn vcn 0 {at(transfer, "vcn_v", first):.6g}
 vcp vcp 0 {at(transfer, "vcp_v", first):.6g}
 vband0 band0 0 0
@@ -489,7 +489,7 @@ def bias_pole(folder, vdd, vctrl, band):
 vdd vdd 0 {vdd}
 vclk clk 0 0
 xinterp clk iclk0 iclk1 iclk2 iclk3 0 0 0 0 vcn vcp band0 band1 vdd 0 interp
-xmatrix iclk0 iclk1 iclk2 iclk3 {taps} p0a p32a p0 p2 p4 p14 p16 p32 vcn vcp band0 band1 vdd 0 matrix
+xmatrix iclk0 iclk1 iclk2 iclk3 {taps} p0a p32a p0 p4 p14 p17 p32 p0s p2s p4s vcn vcp band0 band1 vdd 0 matrix
 xbias vctrl vcn vcp ibias 0 vdd 0 bias
 vsink ibias 0 0.5
 xwire_vcn vcn 0 cparasitic c=40f
@@ -524,11 +524,12 @@ echo "gain_p = $&gain_p"
 def pfd_overlap(folder, vdd, cycles=3):
     """up and dn both high at zero phase error, pfd driven as in the pfd and cp bench, each
     output loaded by the pump's input gate."""
-    nets = {"ph0a": "ph0a", "ph32a": "ph32a", "ph0": "ph0", "ph16": "ph16", "ph32": "ph32", "arm": "vdd",
+    nets = {"ph0a": "ph0a", "ph32a": "ph32a", "ph0": "ph0", "ph17": "ph17", "ph32": "ph32", "arm": "vdd",
             "up": "up", "dn": "dn", "lead": "lead", "lag": "lag", "vdd": "vdd", "vss": "0"}
     half = PERIOD_S / 2
     sources = []
-    for name, delay in (("0a", PERIOD_S), ("32a", PERIOD_S), ("0", PERIOD_S), ("32", PERIOD_S), ("16", PERIOD_S + half)):
+    arming = PERIOD_S + model.ARM_TAP * PERIOD_S
+    for name, delay in (("0a", PERIOD_S), ("32a", PERIOD_S), ("0", PERIOD_S), ("32", PERIOD_S), ("17", arming)):
         sources.append(f"vs{name} s{name} 0 pulse({vdd} 0 {delay:.6g} 60p 60p {half - 60e-12:.6g} {PERIOD_S:.6g})")
         sources.append(f"xmp{name} ph{name} s{name} vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1")
         sources.append(f"xmn{name} ph{name} s{name} 0 0 sg13_lv_nmos w=1u l=0.13u ng=1")

@@ -15,9 +15,9 @@ RELEASE_S = 10e-9
 SETTLED_CYCLES = 20
 LOCK_BAND_S = 10e-12
 START_TARGET_S = -375e-12
-HOLD_MARGIN_S = 80e-9
+HOLD_MARGIN_S = 70e-9
 RUN_MAX_S = 200e-9
-# The PFD arms on the first rising edge of phase 16 after arm rises, so the first compared
+# The PFD arms on the first rising edge of phase 17 after arm rises, so the first compared
 # pair after the release is not pumped.
 ARMING_CYCLES = 1
 
@@ -68,8 +68,8 @@ def start_control(params, band):
 def run_length_s(predicted_s):
     """The model's lock time plus the hold margin, within the cap.
 
-    The margin is 80 ns rather than the 50 ns the hold needs, because the transistor loop at ff
-    settled 20 ns later than the model, with a slow tail of about 10 ps.
+    The margin is 70 ns rather than the 50 ns the hold needs, because the transistor loop at tt
+    settles about 10 ns later than the model.
     """
     if not np.isfinite(predicted_s):
         return RUN_MAX_S

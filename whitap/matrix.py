@@ -24,7 +24,7 @@ SEL_PHASE = 5
 SPC_PINS = ["spc_rst", "spc_strobe"]
 SEL_PINS = [f"sel{bit}" for bit in range(5)]
 PHASE_NODES = [f"v(xmatrix.ph{k})" for k in range(PHASES)]
-SENSE_NODES = ["v(p0)", "v(p2)", "v(p4)"]
+SENSE_NODES = ["v(p0s)", "v(p2s)", "v(p4s)"]
 
 
 # the calibration's search, as the logic runs it
@@ -160,10 +160,11 @@ class MatrixSession(TrimmedLine):
     """
 
     def __init__(self, folder, vdd, period_s=lockpoint.PERIOD_S):
-        # Only the buffers that the spc reads carry their next stages (pfd, fld and clkmon
-        # inputs), because their delays set what the spc sees. No figure here reads the others.
+        # Only the taps that the spc reads carry the next stages of their buffers (pfd, fld,
+        # clkmon and spc inputs), because every load on those taps sets what the spc sees.
+        # No figure here reads the others.
         extra = f"""
-xspc p0 p2 p4 spc_rst spc_strobe spc_out vdd 0 spc
+xspc p0s p2s p4s spc_rst spc_strobe spc_out vdd 0 spc
 xwire_out spc_out 0 cparasitic c=5f
 xnext_pfd p0 pfd_data pfd_clock vdd 0 pfd_tap
 xnext_fld fld_clock p0 vdd 0 sg13g2_buf_1

@@ -18,6 +18,7 @@ JITTER_BAND_HZ = (1e4, 2e8)
 
 # fld samples phase 14 on phase 0 delayed, so its sample point sits 14/32 of the line behind
 SLOW_TAP = 14 / 32
+ARM_TAP = 17 / 32
 
 # A starved cell swallows a pulse that is shorter than its own delay, so a line slower than
 # about four periods passes no edges. The figure is a rule of thumb, not a measured one.
@@ -376,8 +377,8 @@ class Filter:
 
 
 def compared_error_s(delay, period_s):
-    """Error the PFD sees: phase 32 against the first phase 0 edge after phase 16 rises."""
-    return delay - (math.floor(delay / (2 * period_s)) + 1) * period_s
+    """Error the PFD sees: phase 32 against the first phase 0 edge after phase 17 rises."""
+    return delay - (math.floor(ARM_TAP * delay / period_s) + 1) * period_s
 
 
 def control_for_delay(params, band, delay):

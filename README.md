@@ -5,9 +5,9 @@ Whitap is a 32-phase analog delay-locked loop for the clock and strobe timing of
 ```
 clk_ref -> rx -> interp --iclk0..3--> matrix (4 rows x [3 dummy + 8 + 2 dummy], rppd averaging)
                  trim_e/trim_l            |  vcn vcp band[1:0]        |                  |
-                                        bias <- vctrl <- lf          mux taps 0..31     sense taps 0 2 4 14 16 32
+                                        bias <- vctrl <- lf          mux taps 0..31     sense taps 0 2 4 14 17 32
                                           |         ^                  |                  |
-                                          +-ibias-> cp <- up/dn <- pfd (0, 16, 32), up_acq <- fld (0, 4, 14)
+                                          +-ibias-> cp <- up/dn <- pfd (0, 17, 32), up_acq <- fld (0, 4, 14)
                                                                        |                  spc (0, 2, 4), clkmon (0)
                                               mux32 (select retimed, glitch-free bypass) -> obuf -> clk_out (100 fF)
 
@@ -85,10 +85,10 @@ One block a file in `circuits/`, hand-written SPICE with the reason for each siz
 |---|---|---|
 | rx | two-inverter clock receiver | in out |
 | dcell | two current-starved inverters at 8 I, balance load on the internal node, band caps half NMOS and half PMOS switched by band0 (1x) and band1 (2.5x) | in out vcn vcp band0 band1 |
-| matrix | 4 rows of 13 dcells, rppd averaging chain from phase -8 to 43, mux and sense taps | iclk0..3 mtap0..31 p0a p32a p0 p2 p4 p14 p16 p32 vcn vcp band0 band1 |
+| matrix | 4 rows of 13 dcells, rppd averaging chain from phase -8 to 43, mux taps, and sense taps that drive three equal buffers each (PFD flop, other users, spc) | iclk0..3 mtap0..31 p0a p32a p0 p4 p14 p17 p32 p0s p2s p4s vcn vcp band0 band1 |
 | interp | row clocks one LSB apart: two reference cells, ramp cells, inverter interpolator for iclk2, rppd string for iclk1 and iclk3 | clk iclk0..3 trim_e0 trim_e1 trim_l0 trim_l1 vcn vcp band0 band1 |
 | trimbank | 2-bit binary tristate inverters beside the midpoint driver, off-state clamps | in out code0 code1 |
-| pfd | kit flip-flop PFD armed on phase 16, lead and lag samplers | ph0a ph32a ph0 ph16 ph32 arm up dn lead lag |
+| pfd | kit flip-flop PFD armed on phase 17, lead and lag samplers | ph0a ph32a ph0 ph17 ph32 arm up dn lead lag |
 | fld | slow sampler on delayed phase 0, up-only acquisition pulse | ph0 ph4 ph14 acq slow up_acq |
 | clkmon | 4-bit ripple counter, 25 MHz ph0_alive | ph0 ph0_alive |
 | cp | cascoded current-steering pump with a unity-gain buffer on the idle branch, gated preset divider | up dn up_acq preset pd ibias vctrl |
@@ -108,7 +108,7 @@ Every subcircuit ends with `vdd vss`. The ports of dll_core, in netlist order:
 | band0, band1 | in | band code, 0 fastest |
 | preset | in | ties vctrl to vdd/2 |
 | acq | in | hands the pump to fld, which only pumps up |
-| arm | in | enables the PFD from the next rising edge of phase 16 |
+| arm | in | enables the PFD from the next rising edge of phase 17 |
 | pd | in | powers the bias and pump down |
 | bypass | in | selects clk_ref through the glitch-free switch |
 | trim_e0, trim_e1, trim_l0, trim_l1 | in | midpoint trim, early and late |
@@ -123,7 +123,7 @@ The line delay D is eight cell delays. The bias turns vctrl into a current I thr
 
 The pump current is a copy of I, so one pump pulse of width e moves D by beta e with beta = Icp |Kdl| / C. At a lock point this is (T - a) over the converter's effective resistance and C, and it is larger at ff than at ss because both the converter and the fixed delay change with the corner. The filter was therefore sized from the model, so that the closed-loop bandwidth at every band's lock point in the window, from 300 to 500 MHz, stays under 20 MHz at ff. That gives 1.7 pF, and beta at the 400 MHz lock point of the band the search keeps runs from 0.064 at ss to 0.160 at ff. vcn and vcp follow vctrl with a pole near 27.5 MHz at ss and 41.3 MHz at ff.
 
-The sequencer probes the bands from the fastest at the preset (vdd/2). It stops at the first band that reads slow and keeps the slowest band that read fast, so the lock lies below the preset in every corner (about 0.48 to 0.55 V at 400 MHz). The loop bench keeps its band by the same rule, then presets vctrl where that band sits 375 ps from lock, on the side for which the model predicts the shorter lock. It runs for the model's lock time plus 80 ns.
+The sequencer probes the bands from the fastest at the preset (vdd/2). It stops at the first band that reads slow and keeps the slowest band that read fast, so the lock lies below the preset in every corner (about 0.48 to 0.55 V at 400 MHz). The loop bench keeps its band by the same rule, then presets vctrl where that band sits 375 ps from lock, on the side for which the model predicts the shorter lock. It runs for the model's lock time plus 70 ns.
 
 The static phase error is the skew of the two tap paths into the PFD, the pump's error at zero phase error (mismatch times both-on time) and the rest. A third dummy cell leads every row, so phase 0 no longer carries the row clocks' sharper edges and its tap and buffer switch in step with those of phase 32.
 

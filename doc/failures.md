@@ -44,6 +44,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Slow threshold above 1.45 T at ss.** A dlygate4sd2_1 plus buf_1 delayed the fld clock too far for 46% duty. Without the buf_1 the threshold is 1.40 to 1.45 T at ss and the lock margin still 203 ps at ff.
 
+**PFD pumped every second cycle at ss.** In the clean-clone loop run at ss the control moved by 3.5 mV on every second cycle for the first 30 ns, while at tt and ff it moved on every cycle. The line started 344 ps slow, and the PFD was armed by phase 16 of each edge. Its reset ends about 1 ns after the later of phase 32 and phase 0 at ss, which was after the next phase 16 edge once phase 32 lagged by more than 0.12 T, so every second compare was lost. The loop then ran at half its gain, and the model, which pumps on every cycle, missed the transistor response by 29.9%. Scratch runs of the PFD alone with phase sources through inverters (D from 0.56 T to 1.64 T) showed that a later arming phase widens the full-rate range, but that an arming edge too late for the up flop's setup turns the sign. Phase 18 turned it at 1.47 T at ss, just above the fld threshold. The PFD is now armed by phase 17, which pumps on every cycle from 0.84 T to 1.20 T at ss and keeps the right sign up to 1.56 T.
+
 ## Select mux
 
 **Select switching late in its slot.** An early version hung twelve flip-flop clocks on the tree output and had a slow tree. The first-stage and request flip-flops now run from a buffered copy, and the group inverters were doubled.
@@ -54,6 +56,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Duty at clk_out moved with the code.** The first mux bench runs at tt and ss showed the same pattern on different mismatch samples, codes 4 to 18 about 0.8% lower than the rest. The bypass clock kept toggling the idle half of the output AOI, and its pull-up transistor in parallel with the bypass enable changed the strength of the rising output edge depending on where the bypass clock stood when the selected phase fell. A scratch sweep of all 32 codes (tt, nominal devices, line taps replayed) gave a clk_out duty 0.31 to 1.27% below the phase node's. Each phase now reaches the AOI through a nor2 with its own enable, so the idle input stays low, and the same sweep gives 0.89 to 1.19% below the phase node. Most of what remains is the mux tap inverter.
 
+**clk_out 1 to 3% low at every code.** The mux tap inverter loses about 1.4% of the phase node's high time on its slow edges, and the output gate another 0.5 to 1% at ss, so ss sample 2 of the mux bench gave 47.0% at its worst code. The tree node's own inverter now has a weaker pull-up (0.9u, was 1.4u, against a 1.1u NMOS), so it trips lower on the tree's slow rise and gives back 1.8% at ss, 1.3% at tt and 1.0% at ff (scratch runs on the recorded phase tables of ss sample 2 and tt and ff sample 1). The fix sits on the tree side, so the bypass clock's duty is unchanged. The mux bench then gives 48.5 to 51.4% over ss samples 1 and 2 and tt samples 1 and 2.
+
 ## Spacing comparator
 
 **Pulse B 9 ps shorter than pulse A.** The late copy of each phase was taken from the early node, and the dummy leg's gate did not switch when phase 4 rose. Each slice now has separate gates for the early and late edges.
@@ -61,6 +65,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 **Latch always picked one side.** The latch outputs drove NOR set-reset gates whose load depended on the held state. Equal inverters now sit between the latch and a NAND set-reset pair.
 
 **Offset of 4.8 ps after the cut to 16 cycles.** With the window cut from 64 to 16 cycles and the caps to 0.1 pF, the comparator read 5.7 mV at zero shift (benches/spc_dev.sp, tt, nominal devices), 4.8 ps of interval difference at 1.19 mV/ps. Two things caused it. The mirror reference was cut in reset, so its gate took 20 to 30 ns to settle after each release, and leg b, which integrates later in every cycle, got more of the rising current. Pulse b also starts while pulse a is still on, so each leg's switching kicked the shared mirror gate while the other leg was integrating, in a different order for the two legs. The reference now stays on in reset and the mirror gate has about 0.8 pF of MOS decoupling, which leaves 0.9 ps.
+
+**spc read its own sense paths.** Phase 0's sense buffer drove the spc, fld, clkmon and the PFD's lead and lag samplers, phase 2's drove the spc alone, so the three paths differed by up to 48 ps and the spc saw 2 d2 - d0 - d4 of about -55 ps (matrix bench, tt sample 1). Four of five tt samples ran the trim to +3 and raised cal_fail. Every sense tap now drives three equal buffers (the PFD flop, the other users and the spc), with dummy loads where a buffer has no user. The load offset is gone, but the sense taps turn their threshold mismatch into delay on the phase nodes' slow edges (about 320 ps, 10 to 90%), which leaves about 18 ps rms on 2 d2 - d0 - d4 in 40-copy scratch runs, against a phase 2 error of 3 to 9 ps. Calibration still fails, and the trim moves phase 2 by under 0.3 ps a setting.
 
 ## Loop bench
 
