@@ -19,6 +19,7 @@ FREQUENCIES_HZ = (300e6, 400e6, 500e6)
 BANDWIDTH_FREQUENCIES_HZ = tuple(np.linspace(300e6, 500e6, 11))
 STEP_S = -375e-12
 STEP_CYCLES = 400
+JITTER_CORNER = "tt"
 
 
 def report(**values):
@@ -37,8 +38,8 @@ def lock_from_reset_s(path):
     return max(lock_from_reset(path, frequency, 0.5) for frequency in FREQUENCIES_HZ)
 
 
-def model_figures(params, record):
-    """Bandwidth, loop gain, step response and jitter of the model at its own corner."""
+def model_figures(params, record, noise=True):
+    """Bandwidth, loop gain, step response and, with the noise runs, jitter of the model at its corner."""
     band, lock_v = record["kept_band"], record["lock_vctrl_v"]
     at = {frequency: model.worst_bandwidth(params, [frequency]) for frequency in (400e6, 500e6)}
     worst = model.worst_bandwidth(params, BANDWIDTH_FREQUENCIES_HZ)
@@ -58,6 +59,9 @@ def model_figures(params, record):
     else:
         print(f"the model's step response has not settled after {STEP_CYCLES} cycles", flush=True)
 
+    if not noise:
+        print("random jitter not estimated at this corner: the .noise and ISF runs are made at tt only", flush=True)
+        return
     terms = model.jitter_terms(params, band, lock_v, PERIOD_S)
     print("random jitter at the kept band's lock point, 400 MHz: an estimate from .noise and simulated "
           "sensitivities, not a transient noise run", flush=True)
@@ -87,13 +91,15 @@ def run_model():
     started = time.monotonic()
     source = f"model bench (python3 -m whitap.bench model) at {corner}, {datetime.date.today().isoformat()}"
 
+    # The jitter row is judged at tt alone, and the noise runs take about a minute.
+    noise = corner == JITTER_CORNER
     print(f"block runs on the schematic netlist of corner {corner}", flush=True)
-    params, record, seconds = blocks.measure(folder, vdd, corner, source)
+    params, record, seconds = blocks.measure(folder, vdd, corner, source, noise=noise)
     path = folder / f"model_{corner}.json"
     model.save_parameters(params, path)
     (folder / f"model_{corner}_record.json").write_text(json.dumps(record, indent=1, default=float) + "\n")
     block_figures(params, record)
-    model_figures(params, record)
+    model_figures(params, record, noise)
     report(**{f"time_{name}_s": value for name, value in seconds.items()})
 
     # A loop that never locks is a result, not a failed run: lock_us stays unprinted, so its row

@@ -208,9 +208,20 @@ The fastest band at the top of the window was also run in 400 MHz steady state a
 
 ### Matrix and mux benches (outside CI)
 
-The matrix bench (`python3 -m whitap.matrix`) runs interp, matrix, bias, spc and mux32 with mismatch, holds the line at the control where it locks on that sample, and lets the transistor spacing comparator choose the trim through the calibration's three decisions. At tt, sample 1 (schematic) it gives DNL 0.091 and INL 0.120 LSB after trim and 0.089 LSB DNL before, with the search ending at setting +3, every phase node between 50.3% and 50.7% duty, and phase 5 moving by 1.46 ps between sel 5 and sel 21. The other samples and corners were not finished.
+The matrix bench (`python3 -m whitap.matrix`) runs interp, matrix, bias and spc with mismatch, holds the line at the control where it locks on that sample, and lets the transistor spacing comparator choose the trim through the calibration's three decisions. Its figures, all schematic:
 
-The mux bench (`python3 -m whitap.mux`) records the line's phase nodes on the same mismatch sample and replays them through copies of the matrix's tap inverter into mux32 and obuf, with clk_ref through rx as the bypass clock. One 756 ns transient steps every Gray code both ways and takes a bypass round trip at every code. One sample a corner was run (schematic): at tt, sample 1 the worst duty over the codes is 48.4% (before the last mux32 change) and the narrowest pulse 1161 ps; at ss, sample 2 they are 47.0% and 1174 ps, which misses the duty row; at ff, sample 1 48.3% and 1180 ps (a rerun of its mux transient from the phase tables its own run had recorded). The phase nodes themselves sit between 49.4% and 50.3%, and most of the loss is in the mux tap inverter, which sees the phase nodes' slow edges (about 1.4% at tt, code 12, nominal devices). Both benches take far longer than planned (about 25 core-minutes a matrix sample and 31 to 40 a mux sample), so they live in `signoff/long/whitap.toml`, and their rows stay in `signoff/pending`.
+| Corner and samples | Run | DNL after trim (LSB) | INL after trim (LSB) | DNL, INL before trim (LSB) | Trim setting, cal_fail |
+|---|---|---|---|---|---|
+| tt, samples 1 to 5 | earlier netlist (spc on shared buffers, PFD armed on phase 16) | 0.073 to 0.099 | 0.079 to 0.123 | 0.067 to 0.101, 0.071 to 0.125 | +3 four times and -1, cal_fail in 4 |
+| tt, samples 1 and 2 | spc on its own buffers, PFD armed on phase 20 | 0.076, 0.087 | 0.112, 0.099 | 0.063 and 0.080, 0.099 and 0.106 | -3 and +3, cal_fail in both |
+| ss, samples 1 to 5 | this netlist | 0.063 to 0.081 | 0.089 to 0.106 | 0.055 to 0.085, 0.072 to 0.104 | +3 or -3, cal_fail in all |
+| ff, samples 2, 3 and 5 | this netlist | 0.079 to 0.097 | 0.090 to 0.094 | 0.077 to 0.096, 0.072 to 0.100 | +3 or -3, cal_fail in all |
+
+ff samples 1 and 4 stopped when ngspice reached its data limit, because five matrix samples and two mux samples shared the machine's 24 GB. Every phase node sits between 48.4% and 50.7% duty, and phase 5 moves by 0.9 to 2.2 ps at ff and 2.0 to 3.9 ps at ss between sel 5 and sel 21, which is above the 2 ps of finding 4's check at ss. DNL and INL meet their rows on every sample without help from the trim. The calibration itself does not work yet: the trim moves phase 2 by only 0.04 to 0.28 ps a setting, and the spc's sense taps carry about 18 ps rms of mismatch on what it compares, so every search runs to an end of its range (see `signoff/pending`, row calibration).
+
+The mux bench (`python3 -m whitap.mux`) records the line's phase nodes on the same mismatch sample and replays them through copies of the matrix's tap inverter into mux32 and obuf, with clk_ref through rx as the bypass clock. One 756 ns transient steps every Gray code both ways and takes a bypass round trip at every code. With the tree inverter's weaker pull-up, ss samples 1 and 2 span 48.5% to 51.2% over every code and tt samples 1 and 2 span 49.3% to 51.4%, and the narrowest pulse is 1139 to 1155 ps (schematic, runs of this netlist). ff has no full sample since the change; a scratch rerun of ff sample 1's recorded phase tables gives 49.2% to 49.9% at codes 2, 11 and 19. Before the change ss sample 2 of the earlier netlist gave 47.0%, which missed the row.
+
+Both benches take far longer than planned, about 20 to 29 core-minutes a matrix sample and 31 to 40 a mux sample, so they live in `signoff/long/whitap.toml`, and their rows stay in `signoff/pending`. The matrix bench's three 16-cycle decisions alone are about 135 ns of transient on about 2400 transistors at about 5 s per simulated ns, so even an ideal lock search leaves over 10 core-minutes a sample, and its 15 samples would take most of CI's 200 core-minutes.
 
 ### Logic bench
 

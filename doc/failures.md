@@ -76,6 +76,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Slow approach from the fast side.** Started with the line 390 ps fast at ss, the loop took over 120 ns to settle, because the start point sits high in the window where the delay gain is a third of that at lock. The loop bench now starts on the side for which the model predicts the shorter lock.
 
+**Looser tolerance rejected.** To cut the loop's run time, the ss loop deck of a clean-clone CI run was rerun with reltol 2e-3. The first 40 ns ran only 12% faster under the same load (4992 against 5612 iterations), and over the whole run the cycle-to-cycle phase error wandered enough that lock read 177 ns against 104.7 ns and the hold 0.3 ns. The loop keeps ngspice's default tolerances.
+
 ## Matrix bench
 
 **Decks of one sample saw different mismatch.** The first plan found the lock control in a deck of the line alone and ran the spc decisions in a larger deck. With the same seed, one extra spc on unconnected nodes moved the phase 32 edge by 4.4 ps when placed after the line and by 13 ps when placed before it, because the kit's mismatch draws depend on the whole netlist. Every figure of a sample now comes from one ngspice process in pipe mode, which stops the transient, changes the sources and resumes. The same deck run twice with seed 1 gave the same edges, and seed 2 moved them by about 13 ps. Finding 4's select check runs in a second deck with mux32, whose draws are another sample's, because it compares two select codes within one transient.
