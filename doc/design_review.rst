@@ -74,8 +74,8 @@ First review of the plan
      - About 1500 transistors for 600 ns took 30 minutes a corner, and CI would take 90 to 150 minutes.
      - medium
      - The loop run is 300 ns; dummy taps load with MOS caps; the core-minutes of each bench are recorded in the README.
-     - README run table: 3965 flattened transistors; the loop run lasts the model's lock time plus 80 ns, and takes about 20 to 28 core-minutes a corner, so no corner needs the two-run scheme. The ss corner passes the 22 minutes of the plan (``loop-cost`` in ``signoff/pending``).
-     - open
+     - README run table: 3541 flattened transistors; the loop run lasts the model's lock time plus 70 ns, and takes 19.1 to 21.6 core-minutes a corner in the clean-clone CI run, so no corner needs the two-run scheme. That CI run took 27.4 minutes on 8 cores.
+     - run
    * - 11
      - A swap of the band bits cannot fail ``band_overlap``, so that planned fault would fail CI.
      - medium
@@ -180,7 +180,7 @@ Review after the first loop
      - The run caps sat below the runs they capped.
      - high
      - Caps are set from measured run times; ``option klu`` in transient decks; the spacing comparator decides in 16 cycles.
-     - README run table. The matrix and mux benches take about 25 and 30 core-minutes a sample and run outside CI.
+     - README run table. The matrix and mux benches take 18 to 29 and 31 to 40 core-minutes a sample and run outside CI.
      - open
    * - 3.6
      - The duty of the phase nodes fell from 47% to 41% along the line, so clk_out could not hold 47 to 53%.

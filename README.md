@@ -17,34 +17,34 @@ logic (clk_cfg 100 MHz, APB): band, preset, acq, arm, pd, bypass, trim, sel, spc
 
 ## Results
 
-One line for each row of the specification. Every figure is from a schematic simulation (no layout is drawn yet) or from the phase-domain model, and the run that made it is named in the detailed sections below. The tt, ss and ff figures of the line, loop, model and logic benches are from the clean-clone CI run of this landing; the matrix and mux figures are from their own runs outside CI.
+One line for each row of the specification. Every figure is from a schematic simulation (no layout is drawn yet) or from the phase-domain model, and the run that made it is named in the detailed sections below. The figures of the line, loop, model and logic benches are from the clean-clone CI run of this landing. The matrix and mux figures are from their own runs outside CI, on this netlist except where the detailed section says otherwise.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| range_low (MHz) | 300 or less | 212.0 | 185.2 | 253.8 | line bench, schematic | met |
-| range_high (MHz) | 500 or more | 711.4 | 515.8 | 964.4 | line bench, schematic | met |
-| band_overlap (%) | 10 or more | 79.7 | 74.0 | 81.2 | line bench, schematic | met |
-| dnl (LSB, after trim, 5 samples) | 0.5 | 0.091 (sample 1) | not run | not run | matrix bench, schematic | pending, outside CI |
-| inl (LSB, after trim, 5 samples) | 0.6 | 0.120 (sample 1) | not run | not run | matrix bench, schematic | pending, outside CI |
-| inl_stretch (LSB) | 0.3 | 0.120 (sample 1) | not run | not run | matrix bench, schematic | stretch |
-| start_error (ps) | 250 or more | 354.6 | 344.5 | 363.2 | loop bench, schematic | met |
-| lock_typical (ns) | 250 | 84.5 | | | loop bench, schematic | met |
-| lock (ns) | 250 | 84.5 | 124.7 | 57.0 | loop bench, schematic | met |
-| lock_held (ns) | 50 or more | 68.0 | 62.8 | 60.5 | loop bench, schematic | met |
-| static_phase_error (ps) | 30 | 15.7 | 0.5 | 12.8 | loop bench, schematic | met |
-| model_agreement (%) | 20 | 6.1 | 29.9 | 6.8 | loop bench against the model | pending at ss |
-| power_analog (mW, stretch) | | 6.79 | | | loop bench, schematic | printed |
-| lock_from_reset (us) | 2 | 0.82 | 0.85 | 0.80 | logic RTL around the model | met |
-| loop_bandwidth (MHz) | 20 | 10.4 | 6.1 | 17.9 | model | met |
-| random_jitter (ps rms) | 5 | 3.32 | | | model, estimate from .noise and simulated sensitivities | met |
-| duty_cycle (%, 5 samples) | 47 to 53 | 48.4 (sample 1) | 47.0 (sample 2, missed) | 48.3 (sample 1) | mux bench, schematic | pending, outside CI |
-| glitch_free (ps, 5 samples) | 1000 or more | 1161 (sample 1) | 1174 (sample 2) | 1180 (sample 1) | mux bench, schematic | pending, outside CI |
+| range_low (MHz) | 300 or less | 214.9 | 187.0 | 257.6 | line bench, schematic | met |
+| range_high (MHz) | 500 or more | 722.3 | 522.9 | 985.0 | line bench, schematic | met |
+| band_overlap (%) | 10 or more | 79.4 | 72.8 | 81.1 | line bench, schematic | met |
+| dnl (LSB, after trim, 5 samples) | 0.5 | 0.076, 0.087 (samples 1, 2) | 0.063 to 0.081 | 0.079 to 0.097 (3 samples) | matrix bench, schematic | pending, outside CI |
+| inl (LSB, after trim, 5 samples) | 0.6 | 0.112, 0.099 (samples 1, 2) | 0.089 to 0.106 | 0.090 to 0.094 (3 samples) | matrix bench, schematic | pending, outside CI |
+| inl_stretch (LSB) | 0.3 | 0.112 | 0.106 | 0.094 | matrix bench, schematic | stretch |
+| start_error (ps) | 250 or more | 357.2 | 347.7 | 365.5 | loop bench, schematic | met |
+| lock_typical (ns) | 250 | 67.0 | | | loop bench, schematic | met |
+| lock (ns) | 250 | 67.0 | 104.7 | 44.5 | loop bench, schematic | met |
+| lock_held (ns) | 50 or more | 73.0 | 72.8 | 63.0 | loop bench, schematic | met |
+| static_phase_error (ps) | 30 | 0.5 | 0.4 | 0.8 | loop bench, schematic | met |
+| model_agreement (%) | 20 | 5.5 | 7.9 | 7.9 | loop bench against the model | met |
+| power_analog (mW, stretch) | | 6.86 | | | loop bench, schematic | printed |
+| lock_from_reset (us) | 2 | 0.82 | 0.86 | 0.80 | logic RTL around the model | met |
+| loop_bandwidth (MHz) | 20 | 10.4 | 6.1 | 18.0 | model | met |
+| random_jitter (ps rms) | 5 | 3.36 | | | model, estimate from .noise and simulated sensitivities | met |
+| duty_cycle (%, 5 samples) | 47 to 53 | 49.3 to 51.4 (samples 1, 2) | 48.5 to 51.2 (samples 1, 2) | no full sample | mux bench, schematic | pending, outside CI |
+| glitch_free (ps, 5 samples) | 1000 or more | 1139 (samples 1, 2) | 1140 (samples 1, 2) | no full sample | mux bench, schematic | pending, outside CI |
 | supply_jitter (ps, stretch) | 15 | not built | | | | pending |
 | logic_bench (failures) | 0 | 0 | | | logic bench, RTL around the model | met |
 | logic_cases | 8 or more | 23 | | | logic bench | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | Icarus reset test | met |
 | power_logic, slacks, route and antenna rows | | not built | | | OpenROAD flow | pending |
-| power_total_mw (goal) | 10 | analog 6.79, logic not built | | | | pending |
+| power_total_mw (goal) | 10 | analog 6.86, logic not built | | | | pending |
 
 ## Getting started
 
@@ -65,17 +65,17 @@ Core-minutes of each bench, measured on this 8-core machine. CI runs the benches
 
 | Bench | One corner or sample | In CI |
 |---|---|---|
-| loop | 21.9 to 25.7 | 71.6 |
-| model | 4.0 to 4.5 | 12.7 |
-| line | about 4 | about 12 |
+| loop | 19.1 to 21.6 | 60.9 |
+| model | 2.9 to 3.9 (noise runs at tt only) | 10.2 |
+| line | 3 to 4 | about 10 |
 | pfdcp | about 1 | not run (no row uses it) |
-| logic | 1.3 (no corner) | 1.3 |
-| faults (line, model at three corners, logic) | | about 27 |
+| logic | 1.4 (no corner) | 1.4 |
+| faults (line and model at three corners, logic) | | about 21 |
 | pytest | under 10 s | |
-| matrix (outside CI) | about 25 | not run, 15 samples would take about 370 |
+| matrix (outside CI) | 18 to 29, about 5 GB of memory | not run, 15 samples would take about 350 |
 | mux (outside CI) | 31 to 40 | not run, 15 samples would take about 530 |
 
-The clean-clone CI run took 35.5 minutes of wall time on 8 cores.
+The clean-clone CI run of this landing took 27.4 minutes of wall time on 8 cores: 21.7 minutes for the benches, which wait for the loop at ss, and 5.4 for the faults, which signoff runs two corners at a time. A clean-clone run of commit e7854e8, whose model bench still made its noise runs at every corner, took 33.3 minutes. The margin is small, and a slower machine can pass 30 minutes.
 
 ## Blocks
 
@@ -119,9 +119,9 @@ Every subcircuit ends with `vdd vss`. The ports of dll_core, in netlist order:
 
 ## How the loop is set
 
-The line delay D is eight cell delays. The bias turns vctrl into a current I through a 3.9 kohm rppd, and every starving device carries 8 I. Part of each cell's delay does not scale with I, so each band follows D = a + b / I closely (a scratch run with three plateaus a band at ss left a fit residual under 0.2%). Adjacent bands differ by 1.1 to 1.2 : 1, and the 2.5x bit makes the slowest band reach 300 MHz at ff while the fastest band reaches 515.8 MHz at ss.
+The line delay D is eight cell delays. The bias turns vctrl into a current I through a 3.9 kohm rppd, and every starving device carries 8 I. Part of each cell's delay does not scale with I, so each band follows D = a + b / I closely (a scratch run with three plateaus a band at ss left a fit residual under 0.2%). Adjacent bands differ by 1.1 to 1.2 : 1, and the 2.5x bit makes the slowest band reach 300 MHz at ff while the fastest band reaches 522.9 MHz at ss.
 
-The pump current is a copy of I, so one pump pulse of width e moves D by beta e with beta = Icp |Kdl| / C. At a lock point this is (T - a) over the converter's effective resistance and C, and it is larger at ff than at ss because both the converter and the fixed delay change with the corner. The filter was therefore sized from the model, so that the closed-loop bandwidth at every band's lock point in the window, from 300 to 500 MHz, stays under 20 MHz at ff. That gives 1.7 pF, and beta at the 400 MHz lock point of the band the search keeps runs from 0.064 at ss to 0.160 at ff. vcn and vcp follow vctrl with a pole near 27.5 MHz at ss and 41.3 MHz at ff.
+The pump current is a copy of I, so one pump pulse of width e moves D by beta e with beta = Icp |Kdl| / C. At a lock point this is (T - a) over the converter's effective resistance and C, and it is larger at ff than at ss because both the converter and the fixed delay change with the corner. The filter was therefore sized from the model, so that the closed-loop bandwidth at every band's lock point in the window, from 300 to 500 MHz, stays under 20 MHz at ff. That gives 1.7 pF, and beta at the 400 MHz lock point of the band the search keeps runs from 0.065 at ss to 0.161 at ff. vcn and vcp follow vctrl with a pole near 26.8 MHz at ss and 40.9 MHz at ff.
 
 The sequencer probes the bands from the fastest at the preset (vdd/2). It stops at the first band that reads slow and keeps the slowest band that read fast, so the lock lies below the preset in every corner (about 0.48 to 0.55 V at 400 MHz). The loop bench keeps its band by the same rule, then presets vctrl where that band sits 375 ps from lock, on the side for which the model predicts the shorter lock. It runs for the model's lock time plus 70 ns.
 
@@ -163,20 +163,21 @@ The registers are 8 bits wide with no wait states, and addresses 6 and 7 answer 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | band kept | 2 | 0 | 3 |
-| start control (V) | 0.467 | 0.411 | 0.430 |
-| start error, first compared edge (ps) | 354.6 | 344.5 | 363.2 |
-| model's lock time, run length (ns) | 72.5, 162.5 | 107.5, 197.5 | 37.5, 127.5 |
-| lock, held (ns) | 84.5, 68.0 | 124.7, 62.8 | 57.0, 60.5 |
-| beta at lock | 0.098 | 0.064 | 0.160 |
-| final error, phase 32 against phase 0 (ps) | -15.7 | 0.5 | 12.8 |
-| of it tap skew, pump, rest (ps) | -3.9, -3.0, -8.7 | -5.8, -6.0, 12.3 | -2.7, -3.1, 18.6 |
-| pump mismatch at lock (%) | 0.8 | 1.1 | 1.2 |
-| model against transistors (% of the step) | 6.1 | 29.9 | 6.8 |
-| duty of phases 0 to 32 (%) | 50.1 to 50.3 | 49.4 to 49.7 | 49.7 to 49.9 |
-| untrimmed DNL, INL at lock (LSB) | 0.053, 0.075 | 0.036, 0.058 | 0.051, 0.074 |
-| supply power in lock, 100 fF output load (mW) | 6.79 | 4.75 | 8.37 |
+| start control (V) | 0.461 | 0.403 | 0.426 |
+| start error, first compared edge (ps) | 357.2 | 347.7 | 365.5 |
+| model's lock time, run length (ns) | 70.0, 150.0 | 107.5, 187.5 | 37.5, 117.5 |
+| lock, held (ns) | 67.0, 73.0 | 104.7, 72.8 | 44.5, 63.0 |
+| beta at lock | 0.099 | 0.065 | 0.161 |
+| final error, phase 32 against phase 0 (ps) | -0.5 | -0.4 | -0.8 |
+| of it tap skew, pump, rest (ps) | -3.3, -3.2, 6.0 | -3.8, -6.4, 9.8 | -2.9, -3.1, 5.3 |
+| pump mismatch at lock (%) | 0.9 | 1.2 | 1.2 |
+| model against transistors (% of the step) | 5.5 | 7.9 | 7.9 |
+| duty of phases 0 to 32 (%) | 49.6 to 49.8 | 48.9 to 49.2 | 49.4 to 49.7 |
+| untrimmed DNL, INL at lock (LSB) | 0.047, 0.078 | 0.044, 0.064 | 0.046, 0.064 |
+| supply power in lock, 100 fF output load (mW) | 6.86 | 4.82 | 8.50 |
+| core-minutes, of which the transistor run | 20.2, 17.5 | 21.6, 18.9 | 19.1, 16.2 |
 
-The loop has 3969 flattened transistors. The transistor loop lags the model by about one cycle at the start, because the PFD arms on the first rising edge of phase 16 after arm, and the model now holds its first compared pair unpumped. At ss it also decays more slowly than the model over its first 20 cycles, which keeps model_agreement open there. The rest of the static error (up to 18.6 ps at ff, opposite in sign to the tap skew and pump parts) is not yet traced.
+The loop has 3541 flattened transistors. The PFD is armed by phase 17, so it pumps on every cycle from the first compare at every corner, and the transistor loop now follows the model within 8% of the step. Armed by phase 16, the ss loop lost every second compare for its first 30 ns and missed the model by 29.9% (see `doc/failures.md`). In the first five cycles after release the error rises by about 40 ps before the pump takes hold (doc/lock_transient.png), because the line's delay still grows for several periods after the operating point (2499 to 2525 ps at tt in the matrix bench's lock probes). The final error moves by a few ps from one run to the next as the run length changes (2.3, 4.1 and 9.0 ps at tt, ss and ff in a development run 10 ns longer), so its parts are a better guide than its last value. The rest, 5 to 10 ps opposite in sign to the tap skew and pump parts, is not yet traced.
 
 ### Phase-domain model (model bench)
 
@@ -184,15 +185,15 @@ The loop has 3969 flattened transistors. The transistor loop lags the model by a
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| worst bandwidth (MHz) and where | 10.4, band 1 at 300 MHz | 6.1, band 0 at 300 MHz | 17.9, band 3 at 300 MHz |
-| bandwidth at 400 and 500 MHz (MHz) | 9.7, 8.3 | 5.0, 3.3 | 16.9, 16.0 |
-| beta at the kept band's lock point | 0.098 | 0.064 | 0.160 |
-| random jitter, estimate (ps rms) | 3.32 | 3.85 | 3.53 |
-| lock from reset (us) | 0.82 | 0.85 | 0.80 |
-| bias pole (MHz) | 37.8 | 27.5 | 41.3 |
-| both-on time (ps) | 371.1 | 522.5 | 267.2 |
+| worst bandwidth (MHz) and where | 10.4, band 1 at 320 MHz | 6.1, band 0 at 300 MHz | 18.0, band 3 at 300 MHz |
+| bandwidth at 400 and 500 MHz (MHz) | 9.7, 8.4 | 5.1, 3.5 | 16.8, 16.0 |
+| beta at the kept band's lock point | 0.099 | 0.065 | 0.161 |
+| random jitter, estimate (ps rms) | 3.36 | 3.96 | 3.53 |
+| lock from reset (us) | 0.82 | 0.86 | 0.80 |
+| bias pole (MHz) | 37.2 | 26.8 | 40.9 |
+| both-on time (ps) | 370.8 | 522.4 | 266.6 |
 
-At tt most of the jitter estimate comes from the bias: 3.11 ps of the 3.32.
+The jitter row is judged at tt, so the model bench runs its .noise and ISF decks at tt alone. The ss and ff jitter figures above are from a clean-clone CI run of commit e7854e8, which still made them at every corner. At tt most of the estimate comes from the bias: 3.15 ps of the 3.36.
 
 ### Line (line bench)
 
@@ -200,9 +201,9 @@ Each point starts from its own operating point and sends one rising edge through
 
 | Corner | f_low_mhz (300 or less) | f_high_mhz (500 or more) | overlap_pct (10 or more) |
 |---|---|---|---|
-| tt, 1.2 V, 25 C | 212.0 | 711.4 | 79.7 |
-| ss, 1.14 V, 105 C | 185.2 | 515.8 | 74.0 |
-| ff, 1.26 V, -40 C | 253.8 | 964.4 | 81.2 |
+| tt, 1.2 V, 25 C | 214.9 | 722.3 | 79.4 |
+| ss, 1.14 V, 105 C | 187.0 | 522.9 | 72.8 |
+| ff, 1.26 V, -40 C | 257.6 | 985.0 | 81.1 |
 
 The fastest band at the top of the window was also run in 400 MHz steady state at ss cold (1.14 V, -40 C), where it reads 1.86 ns against 1.92 ns at ss hot (development runs, schematic), so ss hot is the slower case. The tuning curves in `doc/tuning_curves.png` are from the first cell and were not redrawn.
 
