@@ -151,7 +151,7 @@ class Session:
         if stop_s <= self.time_s:
             raise ValueError(f"{self.name}: run_to {stop_s:.4g} s is not after {self.time_s:.4g} s")
         go = f"tran {self.step_s:.4g} {RUN_LIMIT_S:.4g}" if self.time_s == 0 else "resume"
-        self.command("delete all", f"stop when time > {stop_s:.6g}", go)
+        self.command("delete all", f"stop when time > {stop_s:.12g}", go)
         self.time_s = self.waves(self.saved[:1])[0][-1]
         if self.time_s < stop_s:
             raise SimulationFailed(f"{self.name}: the transient ended at {self.time_s:.4g} s, before {stop_s:.4g} s")

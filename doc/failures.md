@@ -88,6 +88,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **p0 fought by its own load.** A kit buf_1 standing in for the fld input was wired with its output on p0, which held p0 low at 0.17 V and shortened pulse a by about 75 ps. The load is now wired input to p0.
 
+**Stop time cut to six digits.** Both mux samples at ff stopped in the lock search with "the transient ended at 1.25e-08 s, before 1.25e-08 s". The pipe session sent each stop time with six significant digits, so a stop at 12.50065 ns went to ngspice as 12.5006 ns, the transient halted 0.05 ps short, and the check that the run reached its stop time failed. The stop time is now sent with twelve digits.
+
 ## Spacing measurement
 
 **Worst DNL picked by rounding.** A test with two equal and opposite DNL values left the signed worst to rounding. The test now checks each DNL value and the magnitudes, and the signed worst is tested on unequal values.
