@@ -38,7 +38,7 @@ First review of the plan
      - The mux transmission gates sat on the phase nodes and moved the selected phase by 30 to 40 ps.
      - high
      - ``mux32`` is fed from its own tap on every node.
-     - Matrix bench prints ``sel_shift_ps``: 1.46 ps at tt sample 1, 0.9 to 2.2 ps at ff samples 2, 3 and 5, and 2.0 to 3.9 ps at ss samples 1 to 5, above the 2 ps aimed at.
+     - Matrix bench prints ``sel_shift_ps``: 1.46 ps at tt sample 1, 0.9 to 2.5 ps at ff samples 1, 2, 3 and 5, and 2.0 to 3.9 ps at ss samples 1 to 5, above the 2 ps aimed at.
      - open at ss, outside CI
    * - 5
      - ACQ ended after four toggles of ``slow``, which a logic clock of exactly clk_ref / 4 can never see.

@@ -24,9 +24,9 @@ One line for each row of the specification. Every figure is from a schematic sim
 | range_low (MHz) | 300 or less | 214.9 | 187.0 | 257.6 | line bench, schematic | met |
 | range_high (MHz) | 500 or more | 722.3 | 522.9 | 985.0 | line bench, schematic | met |
 | band_overlap (%) | 10 or more | 79.4 | 72.8 | 81.1 | line bench, schematic | met |
-| dnl (LSB, after trim, 5 samples) | 0.5 | 0.076, 0.087 (samples 1, 2) | 0.063 to 0.081 | 0.079 to 0.097 (3 samples) | matrix bench, schematic | pending, outside CI |
-| inl (LSB, after trim, 5 samples) | 0.6 | 0.112, 0.099 (samples 1, 2) | 0.089 to 0.106 | 0.090 to 0.094 (3 samples) | matrix bench, schematic | pending, outside CI |
-| inl_stretch (LSB) | 0.3 | 0.112 | 0.106 | 0.094 | matrix bench, schematic | stretch |
+| dnl (LSB, after trim, 5 samples) | 0.5 | 0.076, 0.087 (samples 1, 2) | 0.063 to 0.081 | 0.079 to 0.097 | matrix bench, schematic | pending, outside CI |
+| inl (LSB, after trim, 5 samples) | 0.6 | 0.112, 0.099 (samples 1, 2) | 0.089 to 0.106 | 0.090 to 0.121 | matrix bench, schematic | pending, outside CI |
+| inl_stretch (LSB) | 0.3 | 0.112 | 0.106 | 0.121 | matrix bench, schematic | stretch |
 | start_error (ps) | 250 or more | 357.2 | 347.7 | 365.5 | loop bench, schematic | met |
 | lock_typical (ns) | 250 | 67.0 | | | loop bench, schematic | met |
 | lock (ns) | 250 | 67.0 | 104.7 | 44.5 | loop bench, schematic | met |
@@ -216,11 +216,11 @@ The matrix bench (`python3 -m whitap.matrix`) runs interp, matrix, bias and spc 
 | tt, samples 1 to 5 | earlier netlist (spc on shared buffers, PFD armed on phase 16) | 0.073 to 0.099 | 0.079 to 0.123 | 0.067 to 0.101, 0.071 to 0.125 | +3 four times and -1, cal_fail in 4 |
 | tt, samples 1 and 2 | spc on its own buffers, PFD armed on phase 20 | 0.076, 0.087 | 0.112, 0.099 | 0.063 and 0.080, 0.099 and 0.106 | -3 and +3, cal_fail in both |
 | ss, samples 1 to 5 | this netlist | 0.063 to 0.081 | 0.089 to 0.106 | 0.055 to 0.085, 0.072 to 0.104 | +3 or -3, cal_fail in all |
-| ff, samples 2, 3 and 5 | this netlist | 0.079 to 0.097 | 0.090 to 0.094 | 0.077 to 0.096, 0.072 to 0.100 | +3 or -3, cal_fail in all |
+| ff, samples 1 to 5 | this netlist | 0.079 to 0.097 | 0.090 to 0.121 | 0.077 to 0.096, 0.072 to 0.128 | +3 or -3 with cal_fail in 4, -1 without it in sample 1 |
 
-ff samples 1 and 4 stopped when ngspice reached its data limit, because five matrix samples and two mux samples shared the machine's 24 GB. Every phase node sits between 48.4% and 50.7% duty, and phase 5 moves by 0.9 to 2.2 ps at ff and 2.0 to 3.9 ps at ss between sel 5 and sel 21, which is above the 2 ps of finding 4's check at ss. DNL and INL meet their rows on every sample without help from the trim. The calibration itself does not work yet: the trim moves phase 2 by only 0.04 to 0.28 ps a setting, and the spc's sense taps carry about 18 ps rms of mismatch on what it compares, so every search runs to an end of its range (see `signoff/pending`, row calibration).
+ff samples 1 and 4 first stopped when ngspice reached its data limit, because five matrix samples and two mux samples shared the machine's 24 GB, and were rerun two at a time. Every phase node sits between 48.4% and 50.7% duty, and phase 5 moves by 0.9 to 2.5 ps at ff and 2.0 to 3.9 ps at ss between sel 5 and sel 21, which is above the 2 ps of finding 4's check at ss. DNL and INL meet their rows on every sample without help from the trim. The calibration itself does not work yet: the trim moves phase 2 by only 0.04 to 0.28 ps a setting, and the spc's sense taps carry about 18 ps rms of mismatch on what it compares, so every search runs to an end of its range (see `signoff/pending`, row calibration).
 
-The mux bench (`python3 -m whitap.mux`) records the line's phase nodes on the same mismatch sample and replays them through copies of the matrix's tap inverter into mux32 and obuf, with clk_ref through rx as the bypass clock. One 756 ns transient steps every Gray code both ways and takes a bypass round trip at every code. With the tree inverter's weaker pull-up, ss samples 1 and 2 span 48.5% to 51.2% over every code and tt samples 1 and 2 span 49.3% to 51.4%, and the narrowest pulse is 1139 to 1155 ps (schematic, runs of this netlist). ff has no full sample since the change; a scratch rerun of ff sample 1's recorded phase tables gives 49.2% to 49.9% at codes 2, 11 and 19. Before the change ss sample 2 of the earlier netlist gave 47.0%, which missed the row.
+The mux bench (`python3 -m whitap.mux`) records the line's phase nodes on the same mismatch sample and replays them through copies of the matrix's tap inverter into mux32 and obuf, with clk_ref through rx as the bypass clock. One 756 ns transient steps every Gray code both ways and takes a bypass round trip at every code. With the tree inverter's weaker pull-up, ss samples 1 and 2 span 48.5% to 51.2% over every code and tt samples 1 and 2 span 49.3% to 51.4%, and the narrowest pulse is 1139 to 1155 ps (schematic, runs of this netlist). ff has no full sample since the change: both ff samples stopped in their lock search on a stop time sent with six digits (fixed, see `doc/failures.md`), and there was no time to rerun them. A scratch rerun of the earlier ff sample 1's recorded phase tables gives 49.2% to 49.9% at codes 2, 11 and 19. Before the change ss sample 2 of the earlier netlist gave 47.0%, which missed the row.
 
 Both benches take far longer than planned, about 20 to 29 core-minutes a matrix sample and 31 to 40 a mux sample, so they live in `signoff/long/whitap.toml`, and their rows stay in `signoff/pending`. The matrix bench's three 16-cycle decisions alone are about 135 ns of transient on about 2400 transistors at about 5 s per simulated ns, so even an ideal lock search leaves over 10 core-minutes a sample, and its 15 samples would take most of CI's 200 core-minutes.
 
