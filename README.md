@@ -75,7 +75,7 @@ Core-minutes of each bench, measured on this 8-core machine. CI runs the benches
 | matrix (outside CI) | 18 to 29, about 5 GB of memory | not run, 15 samples would take about 350 |
 | mux (outside CI) | 31 to 40 | not run, 15 samples would take about 530 |
 
-The clean-clone CI run of this landing took 27.4 minutes of wall time on 8 cores: 21.7 minutes for the benches, which wait for the loop at ss, and 5.4 for the faults, which signoff runs two corners at a time. A clean-clone run of commit e7854e8, whose model bench still made its noise runs at every corner, took 33.3 minutes. The margin is small, and a slower machine can pass 30 minutes.
+The table is from the clean-clone CI run of commit e6b0cdf, which took 27.4 minutes of wall time on 8 cores: 21.7 minutes for the benches, which wait for the loop at ss, and 5.4 for the faults, which signoff runs two corners at a time. A clean-clone run of commit 6c478ed, which changed only the matrix and mux benches, took 28.3 minutes with two matrix samples running beside it (loop 18.1 to 21.3 and model 2.6 to 3.5 core-minutes a corner). A clean-clone run of commit e7854e8, whose model bench still made its noise runs at every corner, took 33.3 minutes. The margin is small, and a slower machine can pass 30 minutes.
 
 ## Blocks
 
