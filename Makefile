@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_DIR := build/signoff/whitap.sim.loop/spec/loop/tt
 
-.PHONY: all deps build lock pfdcp line matrix mux test
+.PHONY: all deps build layout lock pfdcp line matrix mux test
 
 all: build
 
@@ -17,6 +17,10 @@ deps:
 build:
 	$(PYTHON) scripts/gen_matrix.py
 	git diff --exit-code -- circuits/matrix.spice
+
+# drawn interpolator, written to build/interp/interp.gds
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/layout_interp.py
 
 # typical closed-loop lock and its plot
 lock: deps build
@@ -37,11 +41,17 @@ matrix: deps build
 mux: deps build
 	signoff sim signoff/long/whitap.toml mux
 
-test: deps build
+# The block configurations run beside whitap.toml at low priority, on the cores that its
+# long ss loop run leaves idle, so they add little to the wall time.
+test: deps build layout
 	$(PYTHON) -m pytest -q tests
-	@status=0; for config in $(CONFIGS); do \
-		signoff run $$config 2>&1 | tee build/signoff-$$(basename $$config .toml).log || status=1; \
+	@status=0; pids=""; \
+	for config in $(filter-out signoff/whitap.toml,$(CONFIGS)); do \
+		nice -n 19 signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
+	signoff run signoff/whitap.toml 2>&1 | tee build/signoff-whitap.log || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(filter-out signoff/whitap.toml,$(CONFIGS)); do cat build/signoff-$$(basename $$config .toml).log; done; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; echo; \
 	for config in $(CONFIGS); do tail -n 1 build/signoff-$$(basename $$config .toml).log; done; \
 	exit $$status

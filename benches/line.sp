@@ -1,6 +1,5 @@
 Whitap line: delay range and band overlap of the matrix line
 
-.include circuits/interp.spice
 .include circuits/matrix.spice
 
 .csparam vsup={vdd}

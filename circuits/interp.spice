@@ -6,14 +6,11 @@ XPI1 clkb clk vdd vdd sg13_lv_pmos w=2u l=0.13u
 XNI1 clkb clk vss vss sg13_lv_nmos w=1u l=0.13u
 XPI2 a clkb vdd vdd sg13_lv_pmos w=2u l=0.13u      ; one dcell input
 XNI2 a clkb vss vss sg13_lv_nmos w=1u l=0.13u
-XCWA a vss cparasitic c=2f
 
 * reference pair, one cell apart
 xd0 a c0 vcn vcp band0 band1 vdd vss dcell
 xd1 c0 c1 vcn vcp band0 band1 vdd vss dcell
 xl1 c1 vdd vss interp_cellload
-XCW0 c0 vss cparasitic c=2f
-XCW1 c1 vss cparasitic c=2f
 
 * ramps
 xda c0 ra vcn vcp band0 band1 vdd vss dcell
@@ -48,19 +45,17 @@ XR2 n1 nm vss rppd w=0.5u l=20u
 XR3 nm n3 vss rppd w=0.5u l=20u
 XR4 n3 nb vss rppd w=0.5u l=20u
 
-* matched source resistance
-XS0 na s0 vss rppd w=1u l=20u      ; 5 kohm, the string's own at n1 and n3
-XS2 nm s2 vss rppd w=1u l=20u
+* source resistance
+* At 5 kohm, the string's own at n1 and n3, rows 1 and 3 came about 7 ps later than rows 0
+* and 2 (tt), because each string tap also averages two ramps. 5.6 kohm matches that lag.
+XS0 na s0 vss rppd w=0.9u l=20u
+XS2 nm s2 vss rppd w=0.9u l=20u
 
 * row drivers
 xo0 s0 iclk0 vdd vss interp_out
 xo1 n1 iclk1 vdd vss interp_out
 xo2 s2 iclk2 vdd vss interp_out
 xo3 n3 iclk3 vdd vss interp_out
-XCI0 iclk0 vss cparasitic c=4f
-XCI1 iclk1 vss cparasitic c=4f
-XCI2 iclk2 vss cparasitic c=4f
-XCI3 iclk3 vss cparasitic c=4f
 .ends interp
 
 .subckt interp_unit in out vdd vss

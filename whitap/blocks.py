@@ -284,7 +284,6 @@ def line_deck(vdd, transfer):
     taps = " ".join(f"mtap{k}" for k in range(32))
     first = plateau_points(vdd)[0][1]
     return f"""
-.include "{ROOT / 'circuits/interp.spice'}"
 .include "{ROOT / 'circuits/matrix.spice'}"
 vdd vdd 0 {vdd}
 {clock(vdd)}
@@ -484,7 +483,6 @@ def bias_pole(folder, vdd, vctrl, band):
     """
     taps = " ".join(f"mtap{k}" for k in range(32))
     body = f"""
-.include "{ROOT / 'circuits/interp.spice'}"
 .include "{ROOT / 'circuits/matrix.spice'}"
 vdd vdd 0 {vdd}
 vclk clk 0 0

@@ -52,7 +52,6 @@ def line_circuit():
     """
     taps = " ".join(f"mtap{k}" for k in range(32))
     return f"""
-.include "{ROOT / 'circuits/interp.spice'}"
 .include "{ROOT / 'circuits/matrix.spice'}"
 xrx clk_pin clk vdd 0 rx
 xinterp clk iclk0 iclk1 iclk2 iclk3 trim_e0 trim_e1 trim_l0 trim_l1 vcn vcp band0 band1 vdd 0 interp
@@ -263,9 +262,13 @@ class LineSession(Session):
         if self.time_s == 0:
             self.run_to(START_CYCLES * self.period_s)
         begin = self.time_s
+        recent = np.array([])
         for _ in range(STEADY_CYCLES):
             self.run_to(self.time_s + self.period_s)
             time_s, waves = self.waves(self.saved[:2])
+            # a slow line may not have passed its first edge yet
+            if not rising_edges(time_s, waves[:, 1], self.vdd / 2).size:
+                continue
             starts, delays = paired_delays(time_s, waves[:, 0], waves[:, 1], self.vdd / 2)
             recent = delays[starts >= begin - self.period_s]
             if recent.size >= 3 and abs(recent[-1] - recent[-2]) < SETTLED_S:

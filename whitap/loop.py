@@ -81,7 +81,6 @@ def loop_deck(vdd, band, start_v, run_s):
                   "lead lag slow spc_out ph0_alive vdd 0")
     phases = " ".join(f"v(xcore.xmatrix.ph{k})" for k in range(33))
     return f"""
-.include "{ROOT / 'circuits/interp.spice'}"
 .include "{ROOT / 'circuits/matrix.spice'}"
 .include "{ROOT / 'circuits/dll_core.spice'}"
 {stimulus(vdd)}
@@ -239,6 +238,6 @@ def run(folder, vdd, params, record):
            model_error_pct=model_error_pct(params, band, start_v, edge_s, error_s),
            power_mw=supply_a * vdd * 1e3, dnl_untrimmed_lsb=untrimmed.dnl_lsb, inl_untrimmed_lsb=untrimmed.inl_lsb,
            duty_min_pct=duty_low, duty_max_pct=duty_high, loop_wall_s=wall_s,
-           transistors=transistor_count([os.environ["SIGNOFF_NETLIST"], ROOT / "circuits/interp.spice",
+           transistors=transistor_count([os.environ["SIGNOFF_NETLIST"],
                                          ROOT / "circuits/matrix.spice", ROOT / "circuits/dll_core.spice"]))
     return figures

@@ -17,7 +17,7 @@ logic (clk_cfg 100 MHz, APB): band, preset, acq, arm, pd, bypass, trim, sel, spc
 
 ## Results
 
-One line for each row of the specification. Every figure is from a schematic simulation (no layout is drawn yet) or from the phase-domain model, and the run that made it is named in the detailed sections below. The figures of the line, loop, model and logic benches are from the clean-clone CI run of this landing. The matrix and mux figures are from their own runs outside CI, on this netlist except where the detailed section says otherwise.
+One line for each row of the specification. The interpolator is the one drawn block, and its own row is judged on its extracted layout (capacitance only). The loop, line, matrix and mux benches still simulate its schematic, because at ff the loop missed lock_held with the extracted block (see the interpolator section and `signoff/pending`, row interp-in-loop). Every other figure is from a schematic simulation or from the phase-domain model, and the run that made it is named in the detailed sections below. The figures of the line, loop, model and logic benches are from the clean-clone CI run of this landing. The matrix and mux figures are from their own runs outside CI, on this netlist except where the detailed section says otherwise.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -27,6 +27,7 @@ One line for each row of the specification. Every figure is from a schematic sim
 | dnl (LSB, after trim, 5 samples) | 0.5 | 0.076, 0.087 (samples 1, 2) | 0.063 to 0.081 | 0.079 to 0.097 | matrix bench, schematic | pending, outside CI |
 | inl (LSB, after trim, 5 samples) | 0.6 | 0.112, 0.099 (samples 1, 2) | 0.089 to 0.106 | 0.090 to 0.121 | matrix bench, schematic | pending, outside CI |
 | inl_stretch (LSB) | 0.3 | 0.112 | 0.106 | 0.121 | matrix bench, schematic | stretch |
+| interp_residual (ps, signoff/interp.toml) | 10 | 1.51 | 7.16 | 6.03 | interp bench, extracted layout | met |
 | start_error (ps) | 250 or more | 357.2 | 347.7 | 365.5 | loop bench, schematic | met |
 | lock_typical (ns) | 250 | 67.0 | | | loop bench, schematic | met |
 | lock (ns) | 250 | 67.0 | 104.7 | 44.5 | loop bench, schematic | met |
@@ -52,7 +53,8 @@ The project needs `signoff` (the project's sign-off tool, on PATH), ngspice 45 w
 
 | Command | What it does |
 |---|---|
-| `make test` | installs the Python packages, regenerates `circuits/matrix.spice` and checks it against the committed copy, runs pytest, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
+| `make test` | installs the Python packages, regenerates `circuits/matrix.spice` and checks it against the committed copy, draws the interpolator, runs pytest, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
+| `make layout` | draws the interpolator with `scripts/layout_interp.py` (KLayout with the PDK's PCells) into `build/interp/interp.gds` |
 | `make lock` | runs the loop bench at typical and plots its lock transient into `doc/lock_transient.png` |
 | `make line`, `make pfdcp` | the line bench at every corner, the detector and pump bench at ss |
 | `make matrix`, `make mux` | the mismatch benches of `signoff/long/whitap.toml` at every corner and sample, outside CI (hours each) |
@@ -71,6 +73,7 @@ Core-minutes of each bench, measured on this 8-core machine. CI runs the benches
 | pfdcp | about 1 | not run (no row uses it) |
 | logic | 1.4 (no corner) | 1.4 |
 | faults (line and model at three corners, logic) | | about 21 |
+| interp configuration (DRC, LVS, extraction, its bench at three corners, its fault) | bench 1.5 to 2.7 a corner, DRC about 5 | about 14, at low priority beside the loop |
 | pytest | under 10 s | |
 | matrix (outside CI) | 18 to 29, about 5 GB of memory | not run, 15 samples would take about 350 |
 | mux (outside CI) | 31 to 40 | not run, 15 samples would take about 530 |
@@ -207,6 +210,38 @@ Each point starts from its own operating point and sends one rising edge through
 
 The fastest band at the top of the window was also run in 400 MHz steady state at ss cold (1.14 V, -40 C), where it reads 1.86 ns against 1.92 ns at ss hot (development runs, schematic), so ss hot is the slower case. The tuning curves in `doc/tuning_curves.png` are from the first cell and were not redrawn.
 
+### Interpolator layout (interp configuration)
+
+`scripts/layout_interp.py` draws interp in KLayout from the PDK's PCells, one subcell for each subcircuit of the schematic (dcell, trimbank, interp_unit, interp_out, interp_cellload) in six rows: the input buffer with the reference pair, the ramp cells, the trim and dummy banks, the end and midpoint drivers with their caps, the rppd array (string and source resistors between two dummies, in a ring of its own) and the row drivers. Each side of the midpoint mirrors the other, every device group sits in its own tap ring, and iclk0 to iclk3 leave on wires of equal length. Metal plates over vss-tied Metal2 balance na, nm and nb within 0.5 fF, and the ra bus runs on past its ramp cell to shorten the na to nb span (see `doc/failures.md`). The cell is 173.6 by 130.0 um (22,565 um2), and its extracted wiring is 1141 fF, most of it on the supplies. `doc/interp_layout.png` shows it.
+
+`signoff/interp.toml` (kind analog) checks DRC with the PDK's KLayout deck, LVS with Magic and netgen, and the one row interp_residual on the extracted netlist. Its bench, `python3 -m whitap.interp`, drives interp from rx, loads each row clock with a dcell, finds the band by the sequencer's rule, holds the reference pair at T/8 by a secant on vctrl through the bias, and then steps the trim through its seven settings. The residual is the largest |step - T/32| of the four steps (iclk0 to iclk1, iclk1 to iclk2, iclk2 to iclk3, and iclk3 to iclk0 one reference cell later) at the best setting.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band, vctrl with the pair at T/8, extracted (V) | 1, 0.529 | 0, 0.626 | 3, 0.550 |
+| band, vctrl with the pair at T/8, schematic (V) | 2, 0.562 | 0, 0.502 | 3, 0.498 |
+| residual at trim 0, extracted (ps) | 5.17 | 7.16 | 8.45 |
+| residual at the best trim, extracted (ps) | 1.51 (+1) | 7.16 (0) | 6.03 (+1) |
+| residual at the best trim, schematic with estimated wires (ps) | 2.45 | 8.46 | 5.66 |
+| iclk2 moved over the trim range, -3 to +3, extracted (ps) | 29.9 | 27.0 | 35.2 |
+
+The extracted figures are from `signoff run signoff/interp.toml` on the final layout, which ended SIGNOFF PASS (DRC clean, LVS match, the trim_contact fault caught). The schematic figures are development runs with the source resistors at 0.9u and the wire estimates of the schematic before the layout. Lowering the source resistors' width from 1u to 0.9u (5 to 5.6 kohm) removed an alternation of about 7 ps between the string's rows (1 and 3) and the driven rows (0 and 2) at tt. The trim step at iclk2 is 4 to 6 ps, so the trim's reach at the row clock matches the plan; what it does to phase 2, after three cells of averaging, is in the matrix section.
+
+The drawn reference pair is slower than a matrix cell: c0 and c1 carry 17.4 fF of wiring and each dcell's mid 10 fF, where a phase node of the schematic matrix carries an estimated 4 fF. The bench therefore holds the pair at T/8 one band lighter than the schematic at tt and 0.12 V higher at ss. A drawn matrix would carry the same cell parasitics.
+
+With the layout key set for interp in `signoff/whitap.toml`, the loop and the matrix bench were run on the extracted block (development runs, final layout unless noted; every other block schematic):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| loop: lock, held (ns) | 64.7, 75.3 | 105.0, 72.5 | 62.1, 45.4 (misses 50) |
+| loop: static phase error (ps) | 0.9 | 1.0 | 25.4 (18.4 on the first layout) |
+| loop: model against transistors (%) | 12.9 | 13.8 | 9.9 |
+| loop: untrimmed DNL, INL at lock (LSB) | 0.036, 0.052 | | 0.041, 0.046 |
+| matrix: DNL after trim, samples 1 and 2 (LSB) | 0.058, 0.077 (first layout) | 0.047 to 0.069 | running |
+| matrix: INL after trim, samples 1 and 2 (LSB) | 0.060 to 0.074 (first layout) | 0.060 to 0.072 | running |
+
+The averaging takes out most of the row clocks' extra span, and DNL and INL come out lower than with the schematic. At ff, though, the loop's phase error kept climbing after the step had settled, from 11 ps at 55 ns to 32 ps at 105 ns, so lock_held missed its row. The PFD and pump alone, fed ideal edges with vctrl and ibias held by sources, balance only at +20 ps of input offset at ff (+9 ps at ss, +4 ps at tt), so the small error of the schematic loop at ff rests on a shift that the line itself gives the pump, most likely through the ripple of ibias. Until the pump's own offset at ff is cut, `signoff/whitap.toml` keeps the interpolator's schematic, and the extracted block's runs stay outside CI (row interp-in-loop of `signoff/pending`).
+
 ### Matrix and mux benches (outside CI)
 
 The matrix bench (`python3 -m whitap.matrix`) runs interp, matrix, bias and spc with mismatch, holds the line at the control where it locks on that sample, and lets the transistor spacing comparator choose the trim through the calibration's three decisions. Its figures, all schematic:
@@ -230,13 +265,14 @@ Both benches take far longer than planned, about 20 to 29 core-minutes a matrix 
 
 ## Verification
 
-`signoff/whitap.toml` includes an exact copy of the locked limits in `signoff/whitap.limits.toml`, lists the leaf blocks as cells and defines the benches that CI runs. Non-leaf levels (interp, matrix, dll_core) are included by the decks. `signoff/interp.limits.toml` is the locked file of the interpolator's own configuration, which comes with its layout. Three planted faults are patches applied to a copy:
+`signoff/whitap.toml` includes an exact copy of the locked limits in `signoff/whitap.limits.toml`, lists the leaf blocks as cells and defines the benches that CI runs. Non-leaf levels (matrix, dll_core) are included by the decks; interp is listed with its trim banks as one cell. `signoff/interp.toml` is the interpolator's own configuration of kind analog: it includes the locked `signoff/interp.limits.toml`, draws nothing itself (`make layout` does, before `signoff run`), and judges DRC, LVS and interp_residual on the extracted layout. `make test` runs it beside `signoff/whitap.toml` at low priority. Four planted faults are patches applied to a copy:
 
 | Fault | Slip | Row that catches it |
 |---|---|---|
 | `tests/faults/band_load_tenth.patch` | band load caps of dcell typed a tenth of their width | range_low |
 | `tests/faults/pump_current_four.patch` | pump sources typed four times their width | loop_bandwidth |
 | `tests/faults/acq_exit_early.patch` | sequencer leaves ACQ before slow reads 0 | logic_bench |
+| `tests/faults/trim_contact.patch` | gate contact of an enable device left out of the trim bank's layout | lvs (signoff/interp.toml) |
 
 Every row not yet met, and every part of the specification not yet built, is in `signoff/pending` with its reason. The pytest tests cover the spacing measurement, the loop bench's measurements, the model's equations and parameter files, the block runs' measurements, the logic bench's harness, and the matrix and mux benches' measurements, on signals with known answers.
 

@@ -107,3 +107,33 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 **Plateaus ended before every segment had a clean edge.** Fixed plateaus of 3.4 ns lost points twice in a scratch run at tt. After a step that slows the line, the first edge to reach a deep segment came up to 1.5 periods after the step, and a change from band 2 at 0.35 V to band 3 at 0.85 V swallowed two pulses between phases 12 and 16. The line run now halts every eighth of a period in ngspice's pipe mode and moves on as soon as each of the eight segments has been crossed by an edge launched after the step, or gives up after four periods.
 
 **Charge kicks that delivered almost no charge.** The first ISF run used 10 ps triangles with a 10 ps maximum time step. With 14 kicks on a node the solver stepped over the peak of some triangles, one kick delivered under 1% of its charge, and the ISF showed a notch. The kicks are now 20 ps trapezoids, each kick's charge is read back from a 0 V source in series, and a kick more than 5% off its nominal charge fails the run.
+
+## Interpolator layout
+
+**Dummy-bank outputs shorted to vss.** The first match merged nde and ndl into vss. The device groups beside the end drivers took their vss rail from the trim bank row, whose devices are at most 0.6 um wide, while the groups hold 4 um caps, so their first drain track lay under the rail. Each row's rail now comes from its tallest group, and the layout script stops when a rail would cover a track.
+
+**Tap diffusion too far from a contact (LU.d, LU.d1).** The tap rings had contacts on their two short sides only, so that device wires could leave over the long sides, and most of the long sides lay more than 6 um from a contact. A tie contact now sits in every gap between devices on both long sides.
+
+**Contact bars at the resistor ring's corners (CntB.a, CntB.b2).** The array's ring is contacted on all four sides, and the contact rows of two sides met at each corner as bars. The rows on the long sides now stop 0.6 um short of the corners.
+
+**Reference pair not held at T/8.** In the first layout every M2 track ran the full width of its cell, and mid carried 61 fF of wiring and c0 124 fF. The pair reached only 334 ps at 0.9 V at tt, against 312.5 ps. The tracks now end at their last connection, risers and port drops sit near their nets, the switches and band caps meet at the NMOS/PMOS boundary, and mid, out and in keep a free pitch on each side. That brought mid down to 10 fF and c0 to 26 fF.
+
+**Midpoint late and ends misplaced.** With nm carrying about 10 fF more wiring than na and nb, and c0 and c1 as well as ra and rb 2 to 6 fF apart, the best trim was -2 or -3 at tt and ss missed 10 ps (12.4 ps at -3, and in another run 14.7 ps with the na to nb span 34 ps short of one cell). Metal3 plates over Metal2 tied to vss, at the free ends of the resistor row, now balance na, nm and nb within 0.5 fF. Their sizes were set from the extracted netlist, so they must be checked again whenever the routing changes. c1 had a plate as well until the floorplan below made c0 and c1 equal.
+
+**End-to-end span off by band.** With every pair balanced, the na to nb span still differed from one cell delay by an amount that followed the band the bench picked: about 12 ps short at ss (band 0), 10 ps long at tt (band 1) and 21 ps long at ff (band 3), where the residual reached 10.003 ps. The trim moves only nm, so it cannot take this out. The schematic shows the same long span at tt (about 13 ps in band 2). The ra bus therefore runs on past its ramp cell, which shortens the span at every corner. Its length was set with the bench after the floorplan below. It is now 64 um, which leaves ra about 2.6 fF above rb. Shorter stubs left ff as the worst corner (7.6 ps at 48 um and 7.2 ps at 60 um), and a longer one would push ss further out, since the span there is already short. Note that the residual moves in steps with the trim setting that wins, so a few um of stub can change it by a picosecond either way.
+
+**Reference pair slower than a matrix cell.** The second floorplan put the input buffer, xd0, xd1 and xl1 side by side in one row and the ramp cells in a second row of the same orientation. c0 crossed a whole dcell on Metal4 and reached xda through a Metal5 trunk, so it carried 26 fF, c1 the same with its plate, a 10 fF and ra and rb about 34 fF, where a phase node of the matrix carries an estimated 4 fF. The pair was about 1.3 times slower than a matrix cell. The bench held it in band 1 at 0.57 V at tt (band 2 at 0.56 V on the schematic) and in band 0 at 0.75 V at ss (0.50 V on the schematic), close to the 0.84 V top of the control window, and at ss the full matrix bench then found no edge pair.
+
+The ramp row is now flipped, so the inputs of xda and xdr face the outputs of xd0 and xd1 across the gap between the rows, and xd0 and xd1 are mirrored about the middle like the ramps. c0 and c1 each drop to their ramp input on a short Metal5 trunk, and their Metal4 buses in the reference row are alike. The input buffer sits in the gap under xd0's input. xl1 sits flipped in the same gap under the PMOS end of xd1, 20 um further out than the mirror image of xd1's input, because the cell load's own input wiring is about 0.8 fF less than a dcell's. Inside the dcell, in runs between mid and out on the lower tracks, out has a second port on its lower track, the out caps sit next to the switches with the mid caps and balance loads outside them, and the PMOS band selects have a ring of their own at the NMOS end. The table gives the wiring from the extracted netlist.
+
+| Net | Before (fF) | Now (fF) |
+|---|---|---|
+| c0, c1 | 25.8, 26.2 | 17.4, 17.4 |
+| a | 10.0 | 6.9 |
+| ra, rb | 34.6, 33.9 | 35.7, 33.2 |
+| na, nm, nb | 17.9, 17.9, 17.7 | 17.5, 17.5, 17.6 |
+| dcell mid | 9.9 to 10.2 | 10.2 to 10.3 |
+
+The bench now holds the pair in band 1 at 0.53 V at tt, in band 0 at 0.63 V at ss and in band 3 at 0.55 V at ff, and the residual is 1.5 ps at tt, 7.2 ps at ss and 6.0 ps at ff. The pair is still slower than the schematic's. c0 and c1 cannot come down to a matrix node's 4 fF in this cell, because its input and output both sit near the NMOS/PMOS boundary, 18 to 20 um from the PMOS end, and xd0's output reaches xd1's input over about 40 um of Metal4. About 12 fF of each net is the cells' own wiring (8.5 fF on out and 2 fF on each input). mid stays at 10 fF, most of it on the gate track that joins the mid caps and balance loads on both sides of the boundary.
+
+**Bus slots moved with the rows.** When the reference rows grew, the Metal4 slot search picked other slots in the trim row, because it compared unrounded positions, and trim_l0 ended beside nm, which rose by 2 fF. The slots are now rounded, so a row picks the same slots wherever it sits, nm keeps 1.2 um from other buses, and the na and nb plates were set again.
