@@ -41,13 +41,13 @@ matrix: deps build
 mux: deps build
 	signoff sim signoff/long/whitap.toml mux
 
-# The block configurations run beside whitap.toml at low priority, on the cores that its
-# long ss loop run leaves idle, so they add little to the wall time.
+# The block configurations run beside whitap.toml on one core at low priority, so they take
+# only what its long ss loop run leaves idle and add little to the wall time.
 test: deps build layout
 	$(PYTHON) -m pytest -q tests
 	@status=0; pids=""; \
 	for config in $(filter-out signoff/whitap.toml,$(CONFIGS)); do \
-		nice -n 19 signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+		nice -n 19 signoff run $$config -j 1 > build/signoff-$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	signoff run signoff/whitap.toml 2>&1 | tee build/signoff-whitap.log || status=1; \
 	for pid in $$pids; do wait $$pid || status=1; done; \

@@ -15,7 +15,7 @@ RELEASE_S = 10e-9
 SETTLED_CYCLES = 20
 LOCK_BAND_S = 10e-12
 START_TARGET_S = -375e-12
-HOLD_MARGIN_S = 70e-9
+HOLD_MARGIN_S = 64e-9
 RUN_MAX_S = 200e-9
 # The PFD arms on the first rising edge of phase 17 after arm rises, so the first compared
 # pair after the release is not pumped.

@@ -126,7 +126,7 @@ The line delay D is eight cell delays. The bias turns vctrl into a current I thr
 
 The pump current is a copy of I, so one pump pulse of width e moves D by beta e with beta = Icp |Kdl| / C. At a lock point this is (T - a) over the converter's effective resistance and C, and it is larger at ff than at ss because both the converter and the fixed delay change with the corner. The filter was therefore sized from the model, so that the closed-loop bandwidth at every band's lock point in the window, from 300 to 500 MHz, stays under 20 MHz at ff. That gives 1.7 pF, and beta at the 400 MHz lock point of the band the search keeps runs from 0.065 at ss to 0.161 at ff. vcn and vcp follow vctrl with a pole near 26.8 MHz at ss and 40.9 MHz at ff.
 
-The sequencer probes the bands from the fastest at the preset (vdd/2). It stops at the first band that reads slow and keeps the slowest band that read fast, so the lock lies below the preset in every corner (about 0.48 to 0.55 V at 400 MHz). The loop bench keeps its band by the same rule, then presets vctrl where that band sits 375 ps from lock, on the side for which the model predicts the shorter lock. It runs for the model's lock time plus 70 ns.
+The sequencer probes the bands from the fastest at the preset (vdd/2). It stops at the first band that reads slow and keeps the slowest band that read fast, so the lock lies below the preset in every corner (about 0.48 to 0.55 V at 400 MHz). The loop bench keeps its band by the same rule, then presets vctrl where that band sits 375 ps from lock, on the side for which the model predicts the shorter lock. It runs for the model's lock time plus 64 ns.
 
 The static phase error is the skew of the two tap paths into the PFD, the pump's error at zero phase error (mismatch times both-on time) and the rest. A third dummy cell leads every row, so phase 0 no longer carries the row clocks' sharper edges and its tap and buffer switch in step with those of phase 32.
 
