@@ -17,35 +17,35 @@ logic (clk_cfg 100 MHz, APB): band, preset, acq, arm, pd, bypass, trim, sel, spc
 
 ## Results
 
-One line for each row of the specification. The interpolator is the one drawn block, and its own row is judged on its extracted layout (capacitance only). The loop, line, matrix and mux benches still simulate its schematic, because at ff the loop missed lock_held with the extracted block (see the interpolator section and `signoff/pending`, row interp-in-loop). Every other figure is from a schematic simulation or from the phase-domain model, and the run that made it is named in the detailed sections below. The figures of the line, loop, model and logic benches are from the clean-clone CI run of this landing. The matrix and mux figures are from their own runs outside CI, on this netlist except where the detailed section says otherwise.
+One line for each row of the specification. The interpolator is the one drawn block, and its own row is judged on its extracted layout (capacitance only). The loop, line, matrix and mux benches still simulate its schematic, because at ff the loop missed lock_held with the extracted block (see the interpolator section and `signoff/pending`, row interp-in-loop). Every other figure is from a schematic simulation or from the phase-domain model, and the run that made it is named in the detailed sections below. The figures of the line, loop, model, logic and interp benches are from the clean-clone CI run of commit 053c168. The matrix and mux figures are from their own runs outside CI, on the netlist of commit aabc641 (before the interpolator's source resistors went from 1u to 0.9u) except where the detailed section says otherwise.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| range_low (MHz) | 300 or less | 214.9 | 187.0 | 257.6 | line bench, schematic | met |
-| range_high (MHz) | 500 or more | 722.3 | 522.9 | 985.0 | line bench, schematic | met |
-| band_overlap (%) | 10 or more | 79.4 | 72.8 | 81.1 | line bench, schematic | met |
+| range_low (MHz) | 300 or less | 214.4 | 187.0 | 256.7 | line bench, schematic | met |
+| range_high (MHz) | 500 or more | 723.4 | 525.4 | 981.2 | line bench, schematic | met |
+| band_overlap (%) | 10 or more | 79.4 | 72.8 | 80.3 | line bench, schematic | met |
 | dnl (LSB, after trim, 5 samples) | 0.5 | 0.076, 0.087 (samples 1, 2) | 0.063 to 0.081 | 0.079 to 0.097 | matrix bench, schematic | pending, outside CI |
 | inl (LSB, after trim, 5 samples) | 0.6 | 0.112, 0.099 (samples 1, 2) | 0.089 to 0.106 | 0.090 to 0.121 | matrix bench, schematic | pending, outside CI |
 | inl_stretch (LSB) | 0.3 | 0.112 | 0.106 | 0.121 | matrix bench, schematic | stretch |
 | interp_residual (ps, signoff/interp.toml) | 10 | 1.51 | 7.16 | 6.03 | interp bench, extracted layout | met |
-| start_error (ps) | 250 or more | 357.2 | 347.7 | 365.5 | loop bench, schematic | met |
-| lock_typical (ns) | 250 | 67.0 | | | loop bench, schematic | met |
-| lock (ns) | 250 | 67.0 | 104.7 | 44.5 | loop bench, schematic | met |
-| lock_held (ns) | 50 or more | 73.0 | 72.8 | 63.0 | loop bench, schematic | met |
-| static_phase_error (ps) | 30 | 0.5 | 0.4 | 0.8 | loop bench, schematic | met |
-| model_agreement (%) | 20 | 5.5 | 7.9 | 7.9 | loop bench against the model | met |
-| power_analog (mW, stretch) | | 6.86 | | | loop bench, schematic | printed |
+| start_error (ps) | 250 or more | 354.8 | 348.7 | 363.6 | loop bench, schematic | met |
+| lock_typical (ns) | 250 | 64.5 | | | loop bench, schematic | met |
+| lock (ns) | 250 | 64.5 | 109.7 | 39.5 | loop bench, schematic | met |
+| lock_held (ns) | 50 or more | 69.5 | 61.8 | 62.0 | loop bench, schematic | met |
+| static_phase_error (ps) | 30 | 0.5 | 0.1 | 4.0 | loop bench, schematic | met |
+| model_agreement (%) | 20 | 5.7 | 7.5 | 7.7 | loop bench against the model | met |
+| power_analog (mW, stretch) | | 6.85 | | | loop bench, schematic | printed |
 | lock_from_reset (us) | 2 | 0.82 | 0.86 | 0.80 | logic RTL around the model | met |
-| loop_bandwidth (MHz) | 20 | 10.4 | 6.1 | 18.0 | model | met |
-| random_jitter (ps rms) | 5 | 3.36 | | | model, estimate from .noise and simulated sensitivities | met |
-| duty_cycle (%, 5 samples) | 47 to 53 | 49.3 to 51.4 (samples 1, 2) | 48.5 to 51.2 (samples 1, 2) | no full sample | mux bench, schematic | pending, outside CI |
-| glitch_free (ps, 5 samples) | 1000 or more | 1139 (samples 1, 2) | 1140 (samples 1, 2) | no full sample | mux bench, schematic | pending, outside CI |
+| loop_bandwidth (MHz) | 20 | 10.3 | 6.1 | 18.0 | model | met |
+| random_jitter (ps rms) | 5 | 3.37 | | | model, estimate from .noise and simulated sensitivities | met |
+| duty_cycle (%, 5 samples) | 47 to 53 | 49.3 to 51.4 (samples 1, 2) | 48.5 to 51.2 (samples 1, 2) | 49.0 to 51.0 (samples 1, 2) | mux bench, schematic | pending, outside CI |
+| glitch_free (ps, 5 samples) | 1000 or more | 1139 (samples 1, 2) | 1140 (samples 1, 2) | 1150 (samples 1, 2) | mux bench, schematic | pending, outside CI |
 | supply_jitter (ps, stretch) | 15 | not built | | | | pending |
 | logic_bench (failures) | 0 | 0 | | | logic bench, RTL around the model | met |
 | logic_cases | 8 or more | 23 | | | logic bench | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | Icarus reset test | met |
 | power_logic, slacks, route and antenna rows | | not built | | | OpenROAD flow | pending |
-| power_total_mw (goal) | 10 | analog 6.86, logic not built | | | | pending |
+| power_total_mw (goal) | 10 | analog 6.85, logic not built | | | | pending |
 
 ## Getting started
 
@@ -67,8 +67,8 @@ Core-minutes of each bench, measured on this 8-core machine. CI runs the benches
 
 | Bench | One corner or sample | In CI |
 |---|---|---|
-| loop | 19.1 to 21.6 | 60.9 |
-| model | 2.9 to 3.9 (noise runs at tt only) | 10.2 |
+| loop | 18.1 to 21.1 | 58.8 |
+| model | 2.9 to 4.1 (noise runs at tt only) | 10.6 |
 | line | 3 to 4 | about 10 |
 | pfdcp | about 1 | not run (no row uses it) |
 | logic | 1.4 (no corner) | 1.4 |
@@ -78,7 +78,7 @@ Core-minutes of each bench, measured on this 8-core machine. CI runs the benches
 | matrix (outside CI) | 18 to 29, about 5 GB of memory | not run, 15 samples would take about 350 |
 | mux (outside CI) | 31 to 40 | not run, 15 samples would take about 530 |
 
-The table is from the clean-clone CI run of commit e6b0cdf, which took 27.4 minutes of wall time on 8 cores: 21.7 minutes for the benches, which wait for the loop at ss, and 5.4 for the faults, which signoff runs two corners at a time. A clean-clone run of commit 6c478ed, which changed only the matrix and mux benches, took 28.3 minutes with two matrix samples running beside it (loop 18.1 to 21.3 and model 2.6 to 3.5 core-minutes a corner). A clean-clone run of commit e7854e8, whose model bench still made its noise runs at every corner, took 33.3 minutes. The margin is small, and a slower machine can pass 30 minutes.
+The table is from the clean-clone CI run of commit 053c168, which took 26.2 minutes of wall time on 8 cores and about 101 core-minutes: 21.1 minutes for the benches of `signoff/whitap.toml`, which wait for the loop at ss, and 4.7 for its faults, with `signoff/interp.toml` on one core beside them (SIGNOFF PASS). The run before it, of commit 1266e21, let the interpolator's configuration take every idle core and held the loop 70 ns past the model's lock. It took 31.5 minutes: the loop runs were about 11% slower and the faults took 6.9 minutes. Earlier clean-clone runs without the interpolator's configuration took 27.4 and 28.3 minutes. The margin is small, and a slower machine can pass 30 minutes.
 
 ## Blocks
 
@@ -89,7 +89,7 @@ One block a file in `circuits/`, hand-written SPICE with the reason for each siz
 | rx | two-inverter clock receiver | in out |
 | dcell | two current-starved inverters at 8 I, balance load on the internal node, band caps half NMOS and half PMOS switched by band0 (1x) and band1 (2.5x) | in out vcn vcp band0 band1 |
 | matrix | 4 rows of 13 dcells, rppd averaging chain from phase -8 to 43, mux taps, and sense taps that drive three equal buffers each (PFD flop, other users, spc) | iclk0..3 mtap0..31 p0a p32a p0 p4 p14 p17 p32 p0s p2s p4s vcn vcp band0 band1 |
-| interp | row clocks one LSB apart: two reference cells, ramp cells, inverter interpolator for iclk2, rppd string for iclk1 and iclk3 | clk iclk0..3 trim_e0 trim_e1 trim_l0 trim_l1 vcn vcp band0 band1 |
+| interp | row clocks one LSB apart: two reference cells, ramp cells, inverter interpolator for iclk2, rppd string for iclk1 and iclk3; drawn by `scripts/layout_interp.py` | clk iclk0..3 trim_e0 trim_e1 trim_l0 trim_l1 vcn vcp band0 band1 |
 | trimbank | 2-bit binary tristate inverters beside the midpoint driver, off-state clamps | in out code0 code1 |
 | pfd | kit flip-flop PFD armed on phase 17, lead and lag samplers | ph0a ph32a ph0 ph17 ph32 arm up dn lead lag |
 | fld | slow sampler on delayed phase 0, up-only acquisition pulse | ph0 ph4 ph14 acq slow up_acq |
@@ -167,20 +167,20 @@ The registers are 8 bits wide with no wait states, and addresses 6 and 7 answer 
 |---|---|---|---|
 | band kept | 2 | 0 | 3 |
 | start control (V) | 0.461 | 0.403 | 0.426 |
-| start error, first compared edge (ps) | 357.2 | 347.7 | 365.5 |
-| model's lock time, run length (ns) | 70.0, 150.0 | 107.5, 187.5 | 37.5, 117.5 |
-| lock, held (ns) | 67.0, 73.0 | 104.7, 72.8 | 44.5, 63.0 |
+| start error, first compared edge (ps) | 354.8 | 348.7 | 363.6 |
+| model's lock time, run length (ns) | 70.0, 144.0 | 107.5, 181.5 | 37.5, 111.5 |
+| lock, held (ns) | 64.5, 69.5 | 109.7, 61.8 | 39.5, 62.0 |
 | beta at lock | 0.099 | 0.065 | 0.161 |
-| final error, phase 32 against phase 0 (ps) | -0.5 | -0.4 | -0.8 |
-| of it tap skew, pump, rest (ps) | -3.3, -3.2, 6.0 | -3.8, -6.4, 9.8 | -2.9, -3.1, 5.3 |
+| final error, phase 32 against phase 0 (ps) | -0.5 | -0.1 | 4.0 |
+| of it tap skew, pump, rest (ps) | -3.6, -3.2, 6.3 | -4.1, -6.4, 10.4 | -3.3, -3.1, 10.4 |
 | pump mismatch at lock (%) | 0.9 | 1.2 | 1.2 |
-| model against transistors (% of the step) | 5.5 | 7.9 | 7.9 |
-| duty of phases 0 to 32 (%) | 49.6 to 49.8 | 48.9 to 49.2 | 49.4 to 49.7 |
-| untrimmed DNL, INL at lock (LSB) | 0.047, 0.078 | 0.044, 0.064 | 0.046, 0.064 |
-| supply power in lock, 100 fF output load (mW) | 6.86 | 4.82 | 8.50 |
-| core-minutes, of which the transistor run | 20.2, 17.5 | 21.6, 18.9 | 19.1, 16.2 |
+| model against transistors (% of the step) | 5.7 | 7.5 | 7.7 |
+| duty of phases 0 to 32 (%) | 49.5 to 49.8 | 49.0 to 49.3 | 49.5 to 49.8 |
+| untrimmed DNL, INL at lock (LSB) | 0.045, 0.080 | 0.044, 0.068 | 0.044, 0.074 |
+| supply power in lock, 100 fF output load (mW) | 6.85 | 4.81 | 8.48 |
+| core-minutes, of which the transistor run | 19.7, 16.8 | 21.1, 18.4 | 18.1, 15.2 |
 
-The loop has 3541 flattened transistors. The PFD is armed by phase 17, so it pumps on every cycle from the first compare at every corner, and the transistor loop now follows the model within 8% of the step. Armed by phase 16, the ss loop lost every second compare for its first 30 ns and missed the model by 29.9% (see `doc/failures.md`). In the first five cycles after release the error rises by about 40 ps before the pump takes hold (doc/lock_transient.png), because the line's delay still grows for several periods after the operating point (2499 to 2525 ps at tt in the matrix bench's lock probes). The final error moves by a few ps from one run to the next as the run length changes (2.3, 4.1 and 9.0 ps at tt, ss and ff in a development run 10 ns longer), so its parts are a better guide than its last value. The rest, 5 to 10 ps opposite in sign to the tap skew and pump parts, is not yet traced.
+The loop has 3541 flattened transistors (interpolator schematic). The PFD is armed by phase 17, so it pumps on every cycle from the first compare at every corner, and the transistor loop now follows the model within 8% of the step. Armed by phase 16, the ss loop lost every second compare for its first 30 ns and missed the model by 29.9% (see `doc/failures.md`). In the first five cycles after release the error rises by about 40 ps before the pump takes hold (doc/lock_transient.png), because the line's delay still grows for several periods after the operating point (2499 to 2525 ps at tt in the matrix bench's lock probes). The final error moves by a few ps from one run to the next as the run length changes (2.3, 4.1 and 9.0 ps at tt, ss and ff in a development run 10 ns longer), so its parts are a better guide than its last value. The rest, 5 to 10 ps opposite in sign to the tap skew and pump parts, is not yet traced.
 
 ### Phase-domain model (model bench)
 
@@ -188,10 +188,10 @@ The loop has 3541 flattened transistors. The PFD is armed by phase 17, so it pum
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| worst bandwidth (MHz) and where | 10.4, band 1 at 320 MHz | 6.1, band 0 at 300 MHz | 18.0, band 3 at 300 MHz |
-| bandwidth at 400 and 500 MHz (MHz) | 9.7, 8.4 | 5.1, 3.5 | 16.8, 16.0 |
+| worst bandwidth (MHz) and where | 10.3, band 1 at 320 MHz | 6.1, band 0 at 300 MHz | 18.0, band 3 at 300 MHz |
+| bandwidth at 400 and 500 MHz (MHz) | 9.8, 8.4 | 5.1, 3.5 | 16.8, 16.0 |
 | beta at the kept band's lock point | 0.099 | 0.065 | 0.161 |
-| random jitter, estimate (ps rms) | 3.36 | 3.96 | 3.53 |
+| random jitter, estimate (ps rms) | 3.37 | 3.96 | 3.53 |
 | lock from reset (us) | 0.82 | 0.86 | 0.80 |
 | bias pole (MHz) | 37.2 | 26.8 | 40.9 |
 | both-on time (ps) | 370.8 | 522.4 | 266.6 |
@@ -204,9 +204,9 @@ Each point starts from its own operating point and sends one rising edge through
 
 | Corner | f_low_mhz (300 or less) | f_high_mhz (500 or more) | overlap_pct (10 or more) |
 |---|---|---|---|
-| tt, 1.2 V, 25 C | 214.9 | 722.3 | 79.4 |
-| ss, 1.14 V, 105 C | 187.0 | 522.9 | 72.8 |
-| ff, 1.26 V, -40 C | 257.6 | 985.0 | 81.1 |
+| tt, 1.2 V, 25 C | 214.4 | 723.4 | 79.4 |
+| ss, 1.14 V, 105 C | 187.0 | 525.4 | 72.8 |
+| ff, 1.26 V, -40 C | 256.7 | 981.2 | 80.3 |
 
 The fastest band at the top of the window was also run in 400 MHz steady state at ss cold (1.14 V, -40 C), where it reads 1.86 ns against 1.92 ns at ss hot (development runs, schematic), so ss hot is the slower case. The tuning curves in `doc/tuning_curves.png` are from the first cell and were not redrawn.
 
@@ -225,7 +225,7 @@ The fastest band at the top of the window was also run in 400 MHz steady state a
 | residual at the best trim, schematic with estimated wires (ps) | 2.45 | 8.46 | 5.66 |
 | iclk2 moved over the trim range, -3 to +3, extracted (ps) | 29.9 | 27.0 | 35.2 |
 
-The extracted figures are from `signoff run signoff/interp.toml` on the final layout, which ended SIGNOFF PASS (DRC clean, LVS match, the trim_contact fault caught). The schematic figures are development runs with the source resistors at 0.9u and the wire estimates of the schematic before the layout. Lowering the source resistors' width from 1u to 0.9u (5 to 5.6 kohm) removed an alternation of about 7 ps between the string's rows (1 and 3) and the driven rows (0 and 2) at tt. The trim step at iclk2 is 4 to 6 ps, so the trim's reach at the row clock matches the plan; what it does to phase 2, after three cells of averaging, is in the matrix section.
+The extracted figures are from `signoff run signoff/interp.toml` on the final layout, which ended SIGNOFF PASS (DRC clean, LVS match, the trim_contact fault caught), and the clean-clone CI run of commit 053c168 gave the same figures. The schematic figures are development runs with the source resistors at 0.9u and the wire estimates of the schematic before the layout. Lowering the source resistors' width from 1u to 0.9u (5 to 5.6 kohm) removed an alternation of about 7 ps between the string's rows (1 and 3) and the driven rows (0 and 2) at tt. The trim step at iclk2 is 4 to 6 ps, so the trim's reach at the row clock matches the plan; what it does to phase 2, after three cells of averaging, is in the matrix section.
 
 The drawn reference pair is slower than a matrix cell: c0 and c1 carry 17.4 fF of wiring and each dcell's mid 10 fF, where a phase node of the schematic matrix carries an estimated 4 fF. The bench therefore holds the pair at T/8 one band lighter than the schematic at tt and 0.12 V higher at ss. A drawn matrix would carry the same cell parasitics.
 
@@ -237,8 +237,8 @@ With the layout key set for interp in `signoff/whitap.toml`, the loop and the ma
 | loop: static phase error (ps) | 0.9 | 1.0 | 25.4 (18.4 on the first layout) |
 | loop: model against transistors (%) | 12.9 | 13.8 | 9.9 |
 | loop: untrimmed DNL, INL at lock (LSB) | 0.036, 0.052 | | 0.041, 0.046 |
-| matrix: DNL after trim, samples 1 and 2 (LSB) | 0.058, 0.077 (first layout) | 0.047 to 0.069 | running |
-| matrix: INL after trim, samples 1 and 2 (LSB) | 0.060 to 0.074 (first layout) | 0.060 to 0.072 | running |
+| matrix: DNL after trim, samples 1 and 2 (LSB) | 0.058, 0.077 (first layout) | 0.047 to 0.069 | 0.073 to 0.091 |
+| matrix: INL after trim, samples 1 and 2 (LSB) | 0.060 to 0.074 (first layout) | 0.060 to 0.072 | 0.076 to 0.077 |
 
 The averaging takes out most of the row clocks' extra span, and DNL and INL come out lower than with the schematic. At ff, though, the loop's phase error kept climbing after the step had settled, from 11 ps at 55 ns to 32 ps at 105 ns, so lock_held missed its row. The PFD and pump alone, fed ideal edges with vctrl and ibias held by sources, balance only at +20 ps of input offset at ff (+9 ps at ss, +4 ps at tt), so the small error of the schematic loop at ff rests on a shift that the line itself gives the pump, most likely through the ripple of ibias. Until the pump's own offset at ff is cut, `signoff/whitap.toml` keeps the interpolator's schematic, and the extracted block's runs stay outside CI (row interp-in-loop of `signoff/pending`).
 
@@ -250,12 +250,12 @@ The matrix bench (`python3 -m whitap.matrix`) runs interp, matrix, bias and spc 
 |---|---|---|---|---|---|
 | tt, samples 1 to 5 | earlier netlist (spc on shared buffers, PFD armed on phase 16) | 0.073 to 0.099 | 0.079 to 0.123 | 0.067 to 0.101, 0.071 to 0.125 | +3 four times and -1, cal_fail in 4 |
 | tt, samples 1 and 2 | spc on its own buffers, PFD armed on phase 20 | 0.076, 0.087 | 0.112, 0.099 | 0.063 and 0.080, 0.099 and 0.106 | -3 and +3, cal_fail in both |
-| ss, samples 1 to 5 | this netlist | 0.063 to 0.081 | 0.089 to 0.106 | 0.055 to 0.085, 0.072 to 0.104 | +3 or -3, cal_fail in all |
-| ff, samples 1 to 5 | this netlist | 0.079 to 0.097 | 0.090 to 0.121 | 0.077 to 0.096, 0.072 to 0.128 | +3 or -3 with cal_fail in 4, -1 without it in sample 1 |
+| ss, samples 1 to 5 | netlist of commit aabc641 | 0.063 to 0.081 | 0.089 to 0.106 | 0.055 to 0.085, 0.072 to 0.104 | +3 or -3, cal_fail in all |
+| ff, samples 1 to 5 | netlist of commit aabc641 | 0.079 to 0.097 | 0.090 to 0.121 | 0.077 to 0.096, 0.072 to 0.128 | +3 or -3 with cal_fail in 4, -1 without it in sample 1 |
 
-ff samples 1 and 4 first stopped when ngspice reached its data limit, because five matrix samples and two mux samples shared the machine's 24 GB, and were rerun two at a time. Every phase node sits between 48.4% and 50.7% duty, and phase 5 moves by 0.9 to 2.5 ps at ff and 2.0 to 3.9 ps at ss between sel 5 and sel 21, which is above the 2 ps of finding 4's check at ss. DNL and INL meet their rows on every sample without help from the trim. The calibration itself does not work yet: the trim moves phase 2 by only 0.04 to 0.28 ps a setting, and the spc's sense taps carry about 18 ps rms of mismatch on what it compares, so every search runs to an end of its range (see `signoff/pending`, row calibration).
+ff samples 1 and 4 first stopped when ngspice reached its data limit, because five matrix samples and two mux samples shared the machine's 24 GB, and were rerun two at a time. Every phase node sits between 48.4% and 50.7% duty, and phase 5 moves by 0.9 to 2.5 ps at ff and 2.0 to 3.9 ps at ss between sel 5 and sel 21, which is above the 2 ps of finding 4's check at ss. DNL and INL meet their rows on every sample without help from the trim. The calibration itself does not work yet: the trim moves phase 2 by only 0.04 to 0.28 ps a setting, and the spc's sense taps carry about 18 ps rms of mismatch on what it compares, so every search runs to an end of its range (see `signoff/pending`, row calibration). The runs with the extracted interpolator are in the interpolator section; in them phase 5 moved by 2.1 and 3.1 ps at tt samples 1 and 2, and every search but one ended at an end of its range with cal_fail (ff sample 1 kept -1 without it).
 
-The mux bench (`python3 -m whitap.mux`) records the line's phase nodes on the same mismatch sample and replays them through copies of the matrix's tap inverter into mux32 and obuf, with clk_ref through rx as the bypass clock. One 756 ns transient steps every Gray code both ways and takes a bypass round trip at every code. With the tree inverter's weaker pull-up, ss samples 1 and 2 span 48.5% to 51.2% over every code and tt samples 1 and 2 span 49.3% to 51.4%, and the narrowest pulse is 1139 to 1155 ps (schematic, runs of this netlist). ff has no full sample since the change: both ff samples stopped in their lock search on a stop time sent with six digits (fixed, see `doc/failures.md`), and there was no time to rerun them. A scratch rerun of the earlier ff sample 1's recorded phase tables gives 49.2% to 49.9% at codes 2, 11 and 19. Before the change ss sample 2 of the earlier netlist gave 47.0%, which missed the row.
+The mux bench (`python3 -m whitap.mux`) records the line's phase nodes on the same mismatch sample and replays them through copies of the matrix's tap inverter into mux32 and obuf, with clk_ref through rx as the bypass clock. One 756 ns transient steps every Gray code both ways and takes a bypass round trip at every code. With the tree inverter's weaker pull-up, ss samples 1 and 2 span 48.5% to 51.2% over every code and tt samples 1 and 2 span 49.3% to 51.4%, and the narrowest pulse is 1139 to 1155 ps (schematic, runs of the netlist of commit aabc641). ff samples 1 and 2, rerun after the stop-time fix on the netlist of commit aabc641 (interpolator schematic with 1u source resistors), span 49.0% to 51.0% with a narrowest pulse of 1150 ps. Before the change ss sample 2 of the earlier netlist gave 47.0%, which missed the row.
 
 Both benches take far longer than planned, about 20 to 29 core-minutes a matrix sample and 31 to 40 a mux sample, so they live in `signoff/long/whitap.toml`, and their rows stay in `signoff/pending`. The matrix bench's three 16-cycle decisions alone are about 135 ns of transient on about 2400 transistors at about 5 s per simulated ns, so even an ideal lock search leaves over 10 core-minutes a sample, and its 15 samples would take most of CI's 200 core-minutes.
 
