@@ -70,6 +70,7 @@ module whitap_logic (
 
     logic [1:0]        band;
     logic              locked;
+    logic              paused;
     logic              lol_event;
     logic              lol;
     logic [3:0]        state_code;
@@ -126,6 +127,7 @@ module whitap_logic (
         .trim_late_override(trim_late_override),
         .band_override_value(band_override_value),
         .locked(locked),
+        .paused(paused),
         .lol_event(lol_event),
         .cal_done(cal_done),
         .cal_fail(cal_fail),
@@ -180,6 +182,7 @@ module whitap_logic (
         .pd(pd),
         .bypass(bypass),
         .locked(locked),
+        .paused(paused),
         .lol_event(lol_event),
         .state_code(state_code)
     );
@@ -201,11 +204,11 @@ module whitap_logic (
         .fail(cal_fail)
     );
 
-    // trim codes
+    // trim codes, 0 while powered down
     always_comb begin
         trim_early_next = 2'd0;
         trim_late_next  = 2'd0;
-        if (in_reset) begin
+        if (in_reset || pd) begin
             trim_early_next = 2'd0;
             trim_late_next  = 2'd0;
         end else if (trim_override) begin

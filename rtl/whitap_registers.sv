@@ -30,6 +30,7 @@ module whitap_registers (
 
     // status
     input  logic       locked,
+    input  logic       paused,
     input  logic       lol_event,
     input  logic       cal_done,
     input  logic       cal_fail,
@@ -117,7 +118,7 @@ module whitap_registers (
                               bypass_request, hold, enable};
                 end
                 ADDRESS_STATUS: begin
-                    prdata = {2'b00, band, cal_fail, cal_done, lol, locked};
+                    prdata = {1'b0, paused, band, cal_fail, cal_done, lol, locked};
                 end
                 ADDRESS_PHASE: begin
                     prdata = {3'b000, phase_target};

@@ -1,15 +1,14 @@
 // Start-up and mode sequencer of the DLL.
-// After enable we power the line up with vctrl preset, wait for ph0_alive to move, and probe the bands
-// from the fastest, keeping the slowest one that read fast before the first one that reads slow. ACQ lets
-// fld pump the line up while the synchronised slow reads 1 and hands over to TRACK at its first 0, and
-// TRACK is never entered while slow reads 1. If slow still reads 1 after ACQ_CYCLES logic cycles (640 ns)
-// the band cannot reach the threshold, so we drop acq, raise lol and restart from WAKE with auto_relock,
-// or wait disarmed as after any loss. TRACK raises locked after a quiet run, and LOCKED, HOLD and BYPASS
-// then follow the control register.
+// After enable we power the line up with vctrl preset, probe the bands from the fastest and keep the
+// slowest one that read fast. ACQ lets fld pump the line up until slow reads 0, or gives up with lol after
+// ACQ_CYCLES, and TRACK arms the PFD until a quiet run raises locked. A reference that stops in TRACK, CAL
+// or LOCKED pauses the loop with vctrl and the band kept, and the new clock resumes it in TRACK, or in BAND
+// when slow reads 1 on it.
 module whitap_sequencer #(
     parameter int PROBE_CYCLES  = 10,
     parameter int SWITCH_CYCLES = 4,
-    parameter int ACQ_CYCLES    = 64
+    parameter int ACQ_CYCLES    = 64,
+    parameter int RESUME_CYCLES = 3
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -47,6 +46,7 @@ module whitap_sequencer #(
 
     // status
     output logic       locked,
+    output logic       paused,
     output logic       lol_event,
     output logic [3:0] state_code
 );
@@ -60,11 +60,13 @@ module whitap_sequencer #(
         CAL    = 4'd5,
         LOCKED = 4'd6,
         HOLD   = 4'd7,
-        BYPASS = 4'd8
+        BYPASS = 4'd8,
+        PAUSE  = 4'd9
     } state_t;
 
-    localparam int LONGEST_WAIT = ACQ_CYCLES > PROBE_CYCLES ? ACQ_CYCLES : PROBE_CYCLES;
-    localparam int COUNT_BITS   = $clog2((LONGEST_WAIT > SWITCH_CYCLES ? LONGEST_WAIT : SWITCH_CYCLES) + 1);
+    localparam int PROBE_WAIT   = ACQ_CYCLES > PROBE_CYCLES ? ACQ_CYCLES : PROBE_CYCLES;
+    localparam int SHORT_WAIT   = SWITCH_CYCLES > RESUME_CYCLES ? SWITCH_CYCLES : RESUME_CYCLES;
+    localparam int COUNT_BITS   = $clog2((PROBE_WAIT > SHORT_WAIT ? PROBE_WAIT : SHORT_WAIT) + 1);
 
     state_t                state;
     state_t                state_next;
@@ -81,6 +83,8 @@ module whitap_sequencer #(
     logic       lol_in_hold_next;
     logic       parked;
     logic       parked_next;
+    logic       calibrated;
+    logic       calibrated_next;
     logic       bypass_next;
     logic       locked_next;
     logic       lol_event_next;
@@ -89,12 +93,13 @@ module whitap_sequencer #(
     logic       probe_fast;
     logic [1:0] kept_band;
 
-    assign loss       = phase_loss || slow_loss || alive_stall;
+    assign loss       = phase_loss || slow_loss;
     assign probe_done = wait_count == PROBE_CYCLES - 1;
     assign probe_fast = lead && !slow;
     assign kept_band  = probe_fast ? band : (fast_found ? fast_band : 2'd0);
 
     assign state_code      = state;
+    assign paused          = state == PAUSE;
     assign monitor_restart = state_next != state;
 
     // next state
@@ -107,6 +112,7 @@ module whitap_sequencer #(
         band_settling_next = band_settling;
         lol_in_hold_next   = lol_in_hold;
         parked_next        = parked;
+        calibrated_next    = calibrated;
         bypass_next        = bypass;
         locked_next        = locked;
         lol_event_next     = 1'b0;
@@ -177,13 +183,13 @@ module whitap_sequencer #(
 
                 TRACK: begin
                     if (alive_stall) begin
-                        state_next = WAKE;
+                        state_next = PAUSE;
                     end else if (hold) begin
                         state_next = HOLD;
                     end else if (quiet) begin
                         locked_next = 1'b1;
                         bypass_next = 1'b0;
-                        if (cal_enable) begin
+                        if (cal_enable && !calibrated) begin
                             state_next = CAL;
                         end else begin
                             state_next = LOCKED;
@@ -192,7 +198,9 @@ module whitap_sequencer #(
                 end
 
                 CAL: begin
-                    if (loss) begin
+                    if (alive_stall) begin
+                        state_next = PAUSE;
+                    end else if (loss) begin
                         lol_event_next = 1'b1;
                         locked_next    = 1'b0;
                         if (auto_relock) begin
@@ -204,18 +212,21 @@ module whitap_sequencer #(
                     end else if (hold) begin
                         state_next = HOLD;
                     end else if (cal_finished) begin
-                        state_next = LOCKED;
+                        calibrated_next = 1'b1;
+                        state_next      = LOCKED;
                     end
                 end
 
-                // Without auto_relock a loss, or an ACQ time-out, parks the loop here, disarmed,
-                // until auto_relock is set or enable is cleared.
+                // Without auto_relock a loss, an ACQ time-out or a clock that returns far from the old
+                // one parks the loop here, disarmed, until auto_relock is set or enable is cleared.
                 LOCKED: begin
                     if (parked) begin
                         if (auto_relock) begin
                             parked_next = 1'b0;
                             state_next  = WAKE;
                         end
+                    end else if (alive_stall) begin
+                        state_next = PAUSE;
                     end else if (loss) begin
                         lol_event_next = 1'b1;
                         locked_next    = 1'b0;
@@ -230,7 +241,7 @@ module whitap_sequencer #(
                 end
 
                 HOLD: begin
-                    if (loss && !lol_in_hold) begin
+                    if ((loss || alive_stall) && !lol_in_hold) begin
                         lol_event_next   = 1'b1;
                         lol_in_hold_next = 1'b1;
                         locked_next      = 1'b0;
@@ -244,11 +255,37 @@ module whitap_sequencer #(
                     end
                 end
 
+                // slow still holds its value from before the stop when ph0_alive first moves, and the
+                // new clock needs a few edges to fill the line, so we read it RESUME_CYCLES later.
+                // A clock that comes back far from the old one is a loss of lock.
+                PAUSE: begin
+                    if (hold) begin
+                        state_next = HOLD;
+                    end else if (wait_count == RESUME_CYCLES) begin
+                        if (!slow) begin
+                            state_next = TRACK;
+                        end else begin
+                            lol_event_next = 1'b1;
+                            if (auto_relock) begin
+                                state_next = BAND;
+                            end else begin
+                                parked_next = 1'b1;
+                                state_next  = LOCKED;
+                            end
+                        end
+                    end else if (alive_toggled || wait_count != '0) begin
+                        wait_count_next = wait_count + 1'b1;
+                    end
+                end
+
                 BYPASS: begin
                     if (!bypass_request) begin
                         state_next = WAKE;
                     end else if (wait_count != SWITCH_CYCLES) begin
                         wait_count_next = wait_count + 1'b1;
+                        if (wait_count == SWITCH_CYCLES - 1) begin
+                            band_next = 2'd0;
+                        end
                     end
                 end
 
@@ -268,22 +305,28 @@ module whitap_sequencer #(
                     locked_next      = 1'b0;
                     parked_next      = 1'b0;
                     lol_in_hold_next = 1'b0;
+                    calibrated_next  = 1'b0;
                 end
                 WAKE: begin
-                    band_next   = 2'd0;
-                    locked_next = 1'b0;
+                    band_next       = 2'd0;
+                    locked_next     = 1'b0;
+                    calibrated_next = 1'b0;
                 end
                 BAND: begin
                     band_next          = band_override ? band_override_value : 2'd0;
                     band_settling_next = band_override;
                     fast_found_next    = 1'b0;
                     locked_next        = 1'b0;
+                    calibrated_next    = 1'b0;
                 end
                 TRACK: begin
                     locked_next = 1'b0;
                 end
                 HOLD: begin
                     lol_in_hold_next = 1'b0;
+                end
+                PAUSE: begin
+                    locked_next = 1'b0;
                 end
                 BYPASS: begin
                     bypass_next = 1'b1;
@@ -307,11 +350,12 @@ module whitap_sequencer #(
             band_settling <= 1'b0;
             lol_in_hold   <= 1'b0;
             parked        <= 1'b0;
+            calibrated    <= 1'b0;
             bypass        <= 1'b0;
             locked        <= 1'b0;
             lol_event     <= 1'b0;
             pd            <= 1'b1;
-            preset        <= 1'b1;
+            preset        <= 1'b0;
             acq           <= 1'b0;
             arm           <= 1'b0;
             cal_run       <= 1'b0;
@@ -324,13 +368,13 @@ module whitap_sequencer #(
             band_settling <= band_settling_next;
             lol_in_hold   <= lol_in_hold_next;
             parked        <= parked_next;
+            calibrated    <= calibrated_next;
             bypass        <= bypass_next;
             locked        <= locked_next;
             lol_event     <= lol_event_next;
             pd            <= state_next == RESET
                              || (state_next == BYPASS && wait_count_next == SWITCH_CYCLES);
-            preset        <= state_next == RESET || state_next == WAKE || state_next == BAND
-                             || state_next == BYPASS;
+            preset        <= state_next == WAKE || state_next == BAND;
             acq           <= state_next == ACQ;
             arm           <= state_next == TRACK || state_next == CAL
                              || (state_next == LOCKED && !parked_next);

@@ -2,6 +2,7 @@
 // Each decision resets the comparator, lets it integrate, strobes it and reads spc_out (1 means phase 2
 // is late). Three decisions walk the setting 0, then +-2, then +-1 from there, so the result is -3, -1,
 // +1 or +3. If the last decision still points past an end of the range, the search reports cal_fail.
+// A search cut short by a pause or a loss puts back the last finished result, or 0 before the first.
 module whitap_trim_calibration #(
     parameter int RESET_CYCLES     = 2,
     parameter int INTEGRATE_CYCLES = 12,
@@ -35,6 +36,9 @@ module whitap_trim_calibration #(
     logic [1:0]        decision;
     logic signed [2:0] direction;
     logic              past_end;
+    logic signed [2:0] kept_setting;
+    logic              kept_done;
+    logic              kept_fail;
 
     // spc_out = 1: phase 2 late, so move it earlier
     assign direction = spc_out ? -3'sd1 : 3'sd1;
@@ -46,28 +50,39 @@ module whitap_trim_calibration #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            step       <= IDLE;
-            step_count <= '0;
-            decision   <= '0;
-            setting    <= '0;
-            spc_rst    <= 1'b1;
-            spc_strobe <= 1'b0;
-            done       <= 1'b0;
-            fail       <= 1'b0;
+            step         <= IDLE;
+            step_count   <= '0;
+            decision     <= '0;
+            setting      <= '0;
+            spc_rst      <= 1'b1;
+            spc_strobe   <= 1'b0;
+            done         <= 1'b0;
+            fail         <= 1'b0;
+            kept_setting <= '0;
+            kept_done    <= 1'b0;
+            kept_fail    <= 1'b0;
         end else if (clear) begin
-            step       <= IDLE;
-            step_count <= '0;
-            decision   <= '0;
-            setting    <= '0;
-            spc_rst    <= 1'b1;
-            spc_strobe <= 1'b0;
-            done       <= 1'b0;
-            fail       <= 1'b0;
+            step         <= IDLE;
+            step_count   <= '0;
+            decision     <= '0;
+            setting      <= '0;
+            spc_rst      <= 1'b1;
+            spc_strobe   <= 1'b0;
+            done         <= 1'b0;
+            fail         <= 1'b0;
+            kept_setting <= '0;
+            kept_done    <= 1'b0;
+            kept_fail    <= 1'b0;
         end else if (!run) begin
             step       <= IDLE;
             step_count <= '0;
             spc_rst    <= 1'b1;
             spc_strobe <= 1'b0;
+            if (step != IDLE && step != FINISHED) begin
+                setting <= kept_setting;
+                done    <= kept_done;
+                fail    <= kept_fail;
+            end
         end else begin
             case (step)
                 IDLE: begin
@@ -117,9 +132,12 @@ module whitap_trim_calibration #(
                                 step    <= CLEAR;
                             end
                             default: begin
-                                fail <= past_end;
-                                done <= !past_end;
-                                step <= FINISHED;
+                                fail         <= past_end;
+                                done         <= !past_end;
+                                kept_setting <= setting;
+                                kept_fail    <= past_end;
+                                kept_done    <= !past_end;
+                                step         <= FINISHED;
                             end
                         endcase
                     end else begin

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -136,6 +137,13 @@ def test_stays_in_a_state():
     assert harness.stays(values, "ACQ") == [(3, 5), (7, None)]
     assert harness.stays(values, "WAKE") == [(1, 2), (5, 6)]
     assert harness.stays(values, "TRACK") == []
+
+
+def test_state_names_follow_the_rtl_codes():
+    rtl = (logic_bench.ROOT / "rtl" / "whitap_sequencer.sv").read_text()
+    codes = dict((name, int(code)) for name, code in re.findall(r"^\s+([A-Z]+)\s+= 4'd(\d+)", rtl, re.M))
+    assert codes["PAUSE"] == 9
+    assert {name: harness.STATES.index(name) for name in harness.STATES} == codes
 
 
 def test_new_fields_of_the_observed_vector():

@@ -319,14 +319,24 @@ def test_core_acq_pumps_up_only_while_slow():
     assert out[-1]["vctrl_v"] == pytest.approx(out[0]["vctrl_v"], abs=1e-9)
 
 
-def test_core_clock_stop_while_armed_pumps_down():
+@pytest.mark.parametrize("droop", [2e3, -2e3])
+def test_core_stopped_reference_only_droops(droop):
+    core = model.Core(params(droop_v_per_s=droop))
+    run(core, 30, preset=True)
+    run(core, 120, arm=True)
+    out = run(core, 400, arm=True, clock_running=False)
+    assert out[-1]["vctrl_v"] - out[0]["vctrl_v"] == pytest.approx(399 * droop * T, rel=1e-9)
+    assert len({value["ph0_alive"] for value in out}) == 1
+
+
+def test_core_resumes_locked_after_a_stop():
     core = model.Core(params())
     run(core, 30, preset=True)
     run(core, 120, arm=True)
-    before = core.cycle(arm=True)["vctrl_v"]
-    out = run(core, 4, arm=True, clock_running=False)
-    assert out[-1]["vctrl_v"] < before - 3 * 20e-6 * T / 1e-12 * 0.99
-    assert out[-1]["ph0_alive"] == out[0]["ph0_alive"]
+    stopped = run(core, 400, arm=True, clock_running=False)
+    after = core.cycle(arm=True)
+    assert after["vctrl_v"] == pytest.approx(stopped[0]["vctrl_v"], abs=1e-12)
+    assert abs(after["error_s"]) < 1e-12 and after["locked_true"] == 1
 
 
 @pytest.mark.parametrize("setting, late", [(-3, 0), (-2, 0), (-1, 1), (0, 1), (3, 1)])

@@ -490,7 +490,6 @@ class Core:
         self.levels = {"lead": 0, "lag": 0, "slow": 0}
         self.steer = 0
         self.armed = False
-        self.dn_on = False
         self.spc_count = 0
         self.spc_out = 0
         self.spc_valid = False
@@ -513,9 +512,9 @@ class Core:
         running = clock_running and not pd and passes
         if not arm:
             self.armed = False
-            self.dn_on = False
 
-        # detectors on this cycle's edge
+        # Detectors on this cycle's edge. The PFD cuts the last phase 32 pulse of a stopped reference,
+        # so without edges nothing is pumped and only the filter's droop moves vctrl.
         charge = 0.0
         if running:
             self.edges += 1
@@ -523,16 +522,10 @@ class Core:
             self.levels = {"lead": lead, "lag": lag, "slow": slow}
             if self.armed:
                 charge += pump_charge_c(p, compared_error_s(delay, self.period_s), self.filter.vctrl_v)
-                self.dn_on = False
             if acq and self.steer:
                 charge += pump_currents_a(p, self.filter.vctrl_v)[0] * p.acq_pulse_s
             self.steer = slow
             self.spc_count = 0 if spc_rst else self.spc_count + 1
-        elif self.armed and not pd:
-            # clk_ref stopped with the PFD armed: phase 32 has set dn and phase 0 never clears it
-            self.dn_on = self.dn_on or not clock_running
-            if self.dn_on:
-                charge -= pump_currents_a(p, self.filter.vctrl_v)[1] * self.period_s
         if spc_rst and not running:
             self.spc_count = 0
 

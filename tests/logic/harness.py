@@ -13,7 +13,7 @@ from cocotbext.apb import ApbBus, ApbMaster
 
 from whitap.model import Core, load_parameters
 
-STATES = ("RESET", "WAKE", "BAND", "ACQ", "TRACK", "CAL", "LOCKED", "HOLD", "BYPASS")
+STATES = ("RESET", "WAKE", "BAND", "ACQ", "TRACK", "CAL", "LOCKED", "HOLD", "BYPASS", "PAUSE")
 
 # register addresses
 CTRL, STATUS, PHASE, TRIM, BAND, STATE = range(6)
@@ -32,6 +32,7 @@ LOCKED = 0x01
 LOL = 0x02
 CAL_DONE = 0x04
 CAL_FAIL = 0x08
+PAUSED = 0x40
 
 # fields of logic_testbench.observed: name -> (lowest bit, width)
 FIELDS = {
@@ -253,6 +254,10 @@ class Harness:
 
     async def run_for(self, seconds):
         await Timer(round(seconds * 1e15), unit="fs")
+
+    async def run_until(self, time_fs):
+        if time_fs > self.now_fs():
+            await Timer(round(time_fs - self.now_fs()), unit="fs")
 
     # checks
     def check(self, label, ok, detail=""):

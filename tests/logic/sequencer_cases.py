@@ -4,8 +4,8 @@ import cocotb
 from cocotb import Param
 
 from harness import (ACQ_TIMEOUT_CYCLES, AUTO_RELOCK, BAND, BAND_OVERRIDE, BYPASS, CAL_DONE, CAL_ENABLE,
-                     CAL_FAIL, CTRL, ENABLE, HOLD, LOCK_LIMIT_S, LOCK_WINDOW_S, LOCKED, LOL, PHASE, STATE,
-                     STATUS, TRIM, TRIM_OVERRIDE, Harness, config, expected_band, field, state_number)
+                     CAL_FAIL, CTRL, ENABLE, HOLD, LOCK_LIMIT_S, LOCK_WINDOW_S, LOCKED, LOL, PAUSED, PHASE,
+                     STATE, STATUS, TRIM, TRIM_OVERRIDE, Harness, config, expected_band, field, state_number)
 from whitap.logic_bench import trim_search
 from whitap.model import Core, delay_s, lock_control_v, samplers
 
@@ -31,6 +31,14 @@ def kept_band_check(harness):
     harness.figures["band"] = chosen
 
 
+def preset_check(harness):
+    wake, band = state_number("WAKE"), state_number("BAND")
+    wrong = [index for index, observed in enumerate(harness.observed)
+             if field(observed, "preset") != (field(observed, "state") in (wake, band))]
+    harness.check("preset exactly in WAKE and BAND", not wrong,
+                  f"{len(wrong)} records, first at {harness.times[wrong[0]] * 1e-6:.1f} ns" if wrong else "")
+
+
 def vctrl_window_check(harness):
     low, high = harness.parameters.window_v
     vctrl = harness.vctrl[-1]
@@ -53,6 +61,7 @@ async def lock_from_reset(dut, frequency_hz, duty):
         harness.figures["lock_us"] = seconds * 1e6
         harness.check("states", harness.state_path() == NORMAL_PATH, harness.state_path())
         kept_band_check(harness)
+        preset_check(harness)
         await harness.run_for(0.5e-6)
         harness.check("still locked", harness.latest("locked") == 1 and harness.latest("lol") == 0)
         harness.check_true_lock("model locked")
@@ -242,75 +251,179 @@ async def acq_timeout_parked(dut):
     harness.finish()
 
 
-# reference stopped in LOCKED
+# reference stopped
 
-@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
-@cocotb.parametrize(stop_s=[Param(20e-9, "20ns"), Param(1e-6, "1us")])
-async def clock_stop(dut, stop_s):
-    harness = typical(dut, f"clock_stop_{stop_s * 1e9:.0f}ns")
-    await harness.start()
-    seconds = await harness.lock()
-    if seconds is None:
-        harness.finish()
-    await harness.run_for(0.3e-6)
+# Locked again after a pause within eight reference edges to the first ph0_alive toggle, two logic cycles of
+# synchroniser, the three-cycle resume wait and TRACK's 16 quiet cycles, with room for the TRACK pull.
+RESUME_LIMIT_S = 0.3e-6
 
+# a pause is entered within ph0_alive's half period, the six-cycle still rule and the synchroniser
+PAUSE_ENTRY_CYCLES = 12
+
+
+async def stop_reference(harness, stop_s, frequency_hz=None, during=None):
+    """Stop clk_ref for stop_s, run during() while it is stopped, and let it return, at frequency_hz if given.
+
+    Returns the first record of the stop, the first record after it and the time of the return.
+    """
     stop_index = len(harness.times)
     stop_fs = harness.now_fs()
     harness.clock_running = False
-    await harness.run_for(stop_s)
+    if during is not None:
+        await during(harness)
+    await harness.run_until(stop_fs + stop_s * 1e15)
+    if frequency_hz is not None:
+        harness.set_frequency(frequency_hz)
     harness.clock_running = True
-    back_index = len(harness.times)
-    back_fs = harness.now_fs()
+    return stop_index, len(harness.times), harness.now_fs()
 
-    # the loss rules need a few cycles after the return, so judge the end of a fixed window
-    await harness.run_for(LOCK_LIMIT_S + 0.2e-6)
+
+def pause_checks(harness, stop_index, band):
+    """Every record of the pauses from stop_index on: disarmed, band kept, no preset, acq or pd, flags down."""
+    pause = state_number("PAUSE")
+    records = [index for index in range(stop_index, len(harness.observed))
+               if field(harness.observed[index], "state") == pause]
+    harness.check("PAUSE entered", bool(records))
+    if not records:
+        return
+    entered_fs = harness.times[records[0]] - harness.times[stop_index]
+    harness.figures["pause_entry_ns"] = entered_fs * 1e-6
+    harness.check(f"PAUSE within {PAUSE_ENTRY_CYCLES} logic cycles of the stop",
+                  entered_fs <= PAUSE_ENTRY_CYCLES * harness.cfg_period_fs, f"{entered_fs * 1e-6:.1f} ns")
+    wrong = [index for index in records
+             if harness.observed[index] & 0b111100 or field(harness.observed[index], "band") != band
+             or field(harness.observed[index], "locked") or field(harness.observed[index], "lol")]
+    harness.check("in PAUSE: no arm, acq, preset or pd, band kept, locked and lol down", not wrong,
+                  f"{len(wrong)} of {len(records)} records")
+
+
+def held_control_check(harness, stop_index, back_index):
+    """Over the stop vctrl moves by the filter's droop alone."""
+    change = harness.vctrl[back_index] - harness.vctrl[stop_index]
+    droop = harness.parameters.droop_v_per_s * (harness.times[back_index] - harness.times[stop_index]) * 1e-15
+    harness.figures["vctrl_change_uv"] = change * 1e6
+    harness.check("vctrl kept over the stop, droop only", abs(change - droop) <= 1e-6,
+                  f"{change * 1e6:.2f} uV against {droop * 1e6:.2f} uV of droop")
+
+
+async def status_in_pause(harness):
+    """Read STATUS and STATE once the pause must have begun."""
+    await harness.run_for((PAUSE_ENTRY_CYCLES + 2) * harness.cfg_period_fs * 1e-15)
     status = await harness.read(STATUS)
-    lol = bool(status & LOL)
-    harness.figures["lol"] = int(lol)
+    state = await harness.read(STATE)
+    harness.figures["status_in_pause"] = status
+    harness.check("STATUS reads paused, not locked, no lol", status & (PAUSED | LOCKED | LOL) == PAUSED,
+                  f"{status:#04x}")
+    harness.check("STATE reads PAUSE", state == state_number("PAUSE"), state)
+
+
+def relock_time_s(harness, back_index, back_fs):
+    locked_at = harness.first_time("locked", 1, back_index)
+    return None if locked_at is None else (locked_at - back_fs) * 1e-15
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+@cocotb.parametrize(stop_s=[Param(20e-9, "20ns"), Param(200e-9, "200ns"), Param(1e-6, "1us")])
+async def clock_stop(dut, stop_s):
+    harness = typical(dut, f"clock_stop_{stop_s * 1e9:.0f}ns")
+    await harness.start()
+    if await harness.lock() is None:
+        harness.finish()
+    await harness.run_for(0.3e-6)
+    band = harness.latest("band")
+
+    # At 400 MHz ph0_alive toggles every 20 ns, so a 20 ns stop leaves it still for 40 ns at most, under
+    # the monitor's six logic cycles, and the loop must stay locked through it.
+    pauses = stop_s > 0.1e-6
+    during = status_in_pause if pauses else None
+    stop_index, back_index, back_fs = await stop_reference(harness, stop_s, during=during)
+    await harness.run_for(RESUME_LIMIT_S + 0.3e-6)
+    status = await harness.read(STATUS)
     path = harness.state_path(stop_index)
     harness.figures["states"] = path
+    harness.figures["return_error_ps"] = harness.errors[back_index] * 1e12
 
-    if stop_s >= 1e-6:
-        disarmed = next((time for time, observed in zip(harness.times[stop_index:], harness.observed[stop_index:])
-                         if not field(observed, "arm")), None)
-        delay_ns = None if disarmed is None else (disarmed - stop_fs) * 1e-6
-        harness.figures["disarm_ns"] = delay_ns
-        harness.check("disarmed within 12 logic cycles of the stop",
-                      delay_ns is not None and delay_ns <= 12 * harness.cfg_period_fs * 1e-6, delay_ns)
-        harness.check("lol raised", lol)
-        harness.check("restart through WAKE", path[:5] == ["LOCKED", "WAKE", "BAND", "ACQ", "TRACK"], path)
-    if lol:
-        harness.check("a loss restarts through WAKE", "WAKE" in path, path)
-        await harness.write(STATUS, LOL)
-        harness.check("lol cleared by writing 1", not await harness.read(STATUS) & LOL)
-
-    locked = harness.values("locked", back_index)
-    rises = [index for index in range(1, len(locked)) if locked[index] and not locked[index - 1]]
-    relock_fs = harness.times[back_index + rises[-1]] - back_fs if rises else 0
-    harness.figures["relock_us"] = relock_fs * 1e-9
+    held_control_check(harness, stop_index, back_index)
+    harness.check("line within the lock window at the return", abs(harness.errors[back_index]) < LOCK_WINDOW_S,
+                  f"{harness.errors[back_index] * 1e12:.1f} ps")
+    harness.check("no lol", not status & LOL and harness.first_time("lol", 1, stop_index) is None,
+                  f"STATUS {status:#04x}")
+    harness.check("STATUS no longer paused", not status & PAUSED, f"{status:#04x}")
+    if pauses:
+        harness.check("resumed through PAUSE and TRACK, no band search",
+                      path == ["LOCKED", "PAUSE", "TRACK", "LOCKED"], path)
+        pause_checks(harness, stop_index, band)
+        seconds = relock_time_s(harness, back_index, back_fs)
+        harness.figures["relock_us"] = None if seconds is None else seconds * 1e6
+        harness.check(f"locked within {RESUME_LIMIT_S * 1e6:.1f} us of the return",
+                      seconds is not None and seconds <= RESUME_LIMIT_S, seconds)
+    else:
+        harness.check("stays in LOCKED", path == ["LOCKED"], path)
+        dropped = [value for value in harness.values("locked", stop_index) if not value]
+        harness.check("locked never drops", not dropped, f"{len(dropped)} records")
+        disarmed = [value for value in harness.values("arm", stop_index) if not value]
+        harness.check("never disarmed", not disarmed, f"{len(disarmed)} records")
     harness.check("locked at the end", harness.latest("locked") == 1
                   and harness.latest("state") == state_number("LOCKED"), path)
-    harness.check("locked within 2 us of the clock's return", relock_fs * 1e-15 <= LOCK_LIMIT_S,
-                  f"{relock_fs * 1e-9:.3f} us")
     harness.check_true_lock("model locked")
     harness.finish()
 
 
-# loss of lock with auto_relock clear
+# The line locked at 300 MHz is 1.67 periods of a 500 MHz clock, where slow reads 1, so the pause must end
+# with a new band search.
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def clock_stop_new_frequency(dut):
+    harness = typical(dut, "clock_stop_new_frequency", frequency_hz=300e6)
+    await harness.start()
+    if await harness.lock() is None:
+        harness.finish()
+    await harness.run_for(0.3e-6)
+    band = harness.latest("band")
+
+    stop_index, back_index, back_fs = await stop_reference(harness, 1e-6, frequency_hz=500e6,
+                                                           during=status_in_pause)
+    relocked = await harness.wait_for(lambda: harness.latest("locked") == 1, LOCK_LIMIT_S + 0.5e-6)
+    harness.check("slow reads 1 on the new clock", harness.status[back_index] & 4,
+                  f"line at {harness.delays[back_index] * 500e6:.3f} T")
+    await harness.run_for(0.3e-6)
+    status = await harness.read(STATUS)
+    path = harness.state_path(stop_index)
+    harness.figures["states"] = path
+    held_control_check(harness, stop_index, back_index)
+    pause_checks(harness, stop_index, band)
+    harness.check("resumed through a band search", path == ["LOCKED", "PAUSE", "BAND", "ACQ", "TRACK", "LOCKED"],
+                  path)
+    harness.check("lol flagged for the new clock", status & LOL, f"STATUS {status:#04x}")
+
+    kept, readings = expected_band(harness.parameters, 500e6, harness.duty)
+    acq = state_number("ACQ")
+    chosen = next((field(observed, "band") for observed in harness.observed[back_index:]
+                   if field(observed, "state") == acq), None)
+    harness.figures["band"] = chosen
+    harness.check("kept band at the new frequency", chosen == kept,
+                  f"search kept {chosen}, the model's readings {readings} give {kept}")
+    seconds = relock_time_s(harness, back_index, back_fs)
+    harness.figures["relock_us"] = None if seconds is None else seconds * 1e6
+    harness.check("locked within 2 us of the return", relocked is not None and seconds is not None
+                  and seconds <= LOCK_LIMIT_S, seconds)
+    harness.check_true_lock("model locked")
+    vctrl_window_check(harness)
+    harness.finish()
+
+
+# a clock that returns far from the old one, with auto_relock clear
 
 @cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
 async def loss_without_auto_relock(dut):
-    harness = typical(dut, "loss_without_auto_relock")
+    harness = typical(dut, "loss_without_auto_relock", frequency_hz=300e6)
     await harness.start()
     if await harness.lock(control=ENABLE) is None:
         harness.finish()
-    stop_index = len(harness.times)
-    harness.clock_running = False
-    await harness.run_for(1e-6)
-    harness.clock_running = True
+    stop_index, _, _ = await stop_reference(harness, 1e-6, frequency_hz=500e6)
     await harness.run_for(1e-6)
     path = harness.state_path(stop_index)
-    harness.check("parked in LOCKED", path == ["LOCKED"], path)
+    harness.figures["states"] = path
+    harness.check("parked in LOCKED after the pause", path == ["LOCKED", "PAUSE", "LOCKED"], path)
     harness.check("disarmed and flagged", harness.latest("arm") == 0 and harness.latest("lol") == 1
                   and harness.latest("locked") == 0)
 
@@ -423,6 +536,9 @@ async def bypass(dut):
     harness.check("in BYPASS with pd, disarmed, not locked",
                   harness.latest("state") == state_number("BYPASS") and harness.latest("pd") == 1
                   and harness.latest("arm") == 0 and harness.latest("locked") == 0)
+    down = [observed for observed in harness.observed[enter:] if field(observed, "pd")]
+    coded = [observed for observed in down if observed & 0b111_1001_1111]
+    harness.check("with pd every code 0 and preset low", down and not coded, f"{len(coded)} of {len(down)} records")
 
     leave = len(harness.times)
     await harness.write(CTRL, control)
@@ -576,6 +692,65 @@ async def calibration(dut, outcome):
     harness.finish()
 
 
+# A stop in CAL cuts the search short. We expect the last good setting (0 before the first search) on the
+# pins through the pause, a whole new search after it, and no new search after a later pause in LOCKED.
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def calibration_pause(dut):
+    harness = typical(dut, "calibration_pause")
+    await harness.start()
+    expected_setting, _ = model_search(harness, harness.core.midpoint_offset_s)
+    harness.figures["expected_setting"] = expected_setting
+    if await harness.lock(control=ENABLE | AUTO_RELOCK | CAL_ENABLE) is None:
+        harness.finish()
+    cal, locked = state_number("CAL"), state_number("LOCKED")
+    moved = await harness.wait_for(lambda: harness.latest("state") == cal
+                                   and (harness.latest("trim_e") or harness.latest("trim_l")), 1e-6)
+    harness.check("the first decision moves the trim", moved is not None)
+    if moved is None:
+        harness.finish()
+    band = harness.latest("band")
+    harness.figures["trim_at_stop"] = (harness.latest("trim_e"), harness.latest("trim_l"))
+
+    stop_index, back_index, _ = await stop_reference(harness, 1e-6, during=status_in_pause)
+    relocked = await harness.wait_for(lambda: harness.latest("state") == locked, 2e-6)
+    await harness.run_for(0.1e-6)
+    path = harness.state_path(stop_index)
+    harness.figures["states"] = path
+    harness.check("paused in CAL, then a new search", path == ["CAL", "PAUSE", "TRACK", "CAL", "LOCKED"], path)
+    harness.check("locked again", relocked is not None)
+    pause_checks(harness, stop_index, band)
+
+    # the codes settle two logic cycles after the search stops
+    states = harness.values("state")
+    pause_begin = states.index(state_number("PAUSE"), stop_index)
+    search_again = states.index(cal, pause_begin) if cal in states[pause_begin:] else len(states)
+    restored = [(field(observed, "trim_e"), field(observed, "trim_l"), field(observed, "cal_done"),
+                 field(observed, "cal_fail")) for observed in harness.observed[pause_begin + 12:search_again]]
+    harness.check("last good setting and no result flag from the pause to the new search",
+                  restored and set(restored) == {(0, 0, 0, 0)}, sorted(set(restored)))
+
+    pins = (harness.latest("trim_e"), harness.latest("trim_l"))
+    status = await harness.read(STATUS)
+    harness.figures["trim_e"], harness.figures["trim_l"] = pins
+    harness.check("result matches the search on the model", pins == trim_pins(expected_setting),
+                  f"pins {pins}, search {expected_setting}")
+    harness.check("cal_done and locked", status & (CAL_DONE | CAL_FAIL | LOCKED | LOL) == CAL_DONE | LOCKED,
+                  f"STATUS {status:#04x}")
+
+    # a later pause in LOCKED keeps the result and does not search again
+    stop_index, back_index, back_fs = await stop_reference(harness, 0.2e-6)
+    await harness.run_for(RESUME_LIMIT_S + 0.2e-6)
+    path = harness.state_path(stop_index)
+    harness.figures["states_after"] = path
+    harness.check("second pause resumes without a search", path == ["LOCKED", "PAUSE", "TRACK", "LOCKED"], path)
+    kept = {(field(observed, "trim_e"), field(observed, "trim_l")) for observed in harness.observed[stop_index:]}
+    harness.check("trim kept through the second pause", kept == {pins}, sorted(kept))
+    status = await harness.read(STATUS)
+    harness.check("cal_done kept", status & (CAL_DONE | LOCKED) == CAL_DONE | LOCKED, f"STATUS {status:#04x}")
+    harness.check_true_lock("model locked")
+    harness.finish()
+
+
 # registers and overrides
 
 @cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
@@ -627,7 +802,7 @@ async def registers(dut):
     await harness.write(CTRL, 0)
     await harness.run_for(0.1e-6)
     observed = harness.observed[-1]
-    harness.check("RESET on enable cleared", field(observed, "state") == 0 and field(observed, "pd") == 1
-                  and field(observed, "preset") == 1 and observed & 0b111_1101_1011 == 0,
-                  f"{observed:#x}")
+    harness.check("RESET on enable cleared: pd, every code 0, preset low",
+                  field(observed, "state") == 0 and field(observed, "pd") == 1
+                  and observed & 0b111_1101_1111 == 0, f"{observed:#x}")
     harness.finish()
