@@ -253,8 +253,9 @@ async def acq_timeout_parked(dut):
 
 # reference stopped
 
-# Locked again after a pause within eight reference edges to the first ph0_alive toggle, two logic cycles of
-# synchroniser, the three-cycle resume wait and TRACK's 16 quiet cycles, with room for the TRACK pull.
+# After a pause the lock must return within 0.3 us of the clock. That covers up to eight reference edges to
+# the first ph0_alive toggle, about 22 logic cycles of synchroniser, resume wait and TRACK's quiet count, and
+# some room for TRACK's own pull.
 RESUME_LIMIT_S = 0.3e-6
 
 # a pause is entered within ph0_alive's half period, the six-cycle still rule and the synchroniser
