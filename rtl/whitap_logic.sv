@@ -235,6 +235,7 @@ module whitap_logic (
     whitap_phase_walker phase_walker (
         .clk(clk_cfg),
         .rst_n(rst_n),
+        .clear(in_reset),
         .target(phase_target),
         .position(sel)
     );

@@ -1,10 +1,12 @@
 // Walks the selected phase one code at a time towards the target, the short way round the circle.
 // A step of one code is one Gray step inside mux32, which converts the binary select to Gray itself.
+// While clear is high the select holds code 0.
 module whitap_phase_walker #(
     parameter int STEP_CYCLES = 4
 ) (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       clear,
     input  logic [4:0] target,
     output logic [4:0] position
 );
@@ -17,6 +19,9 @@ module whitap_phase_walker #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            step_count <= '0;
+            position   <= '0;
+        end else if (clear) begin
             step_count <= '0;
             position   <= '0;
         end else begin

@@ -95,8 +95,9 @@ def test_reset_test_sees_an_output_left_unreset(tmp_path):
         text = path.read_text()
         if path.name == "whitap_phase_walker.sv":
             # the select position loses its reset, so all five sel pins start unknown
-            text = text.replace("            position   <= '0;\n", "", 1)
-            assert "position   <= '0;" not in text
+            reset = "        if (!rst_n) begin\n            step_count <= '0;\n"
+            assert reset + "            position   <= '0;\n" in text
+            text = text.replace(reset + "            position   <= '0;\n", reset, 1)
         copy = tmp_path / path.name
         copy.write_text(text)
         sources.append(copy)

@@ -799,11 +799,14 @@ async def registers(dut):
     state = await harness.read(STATE)
     harness.check("STATE reads LOCKED", state == state_number("LOCKED"), state)
 
-    # enable cleared: back to RESET with every code 0
+    # enable cleared: back to RESET with every code and the select 0
+    await harness.write(PHASE, 5)
+    await harness.run_for(0.4e-6)
+    harness.check("select walked to 5 before the reset", harness.latest("sel") == 5, harness.latest("sel"))
     await harness.write(CTRL, 0)
     await harness.run_for(0.1e-6)
     observed = harness.observed[-1]
-    harness.check("RESET on enable cleared: pd, every code 0, preset low",
+    harness.check("RESET on enable cleared: pd, every code and sel 0, preset low",
                   field(observed, "state") == 0 and field(observed, "pd") == 1
-                  and observed & 0b111_1101_1111 == 0, f"{observed:#x}")
+                  and observed & 0xffdf == 0, f"{observed:#x}")
     harness.finish()
