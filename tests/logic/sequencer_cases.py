@@ -370,39 +370,48 @@ async def clock_stop(dut, stop_s):
     harness.finish()
 
 
-# The line locked at 300 MHz is 1.67 periods of a 500 MHz clock, where slow reads 1, so the pause must end
-# with a new band search.
+# The line locked at 300 MHz is 1.67 periods of a 500 MHz clock, where slow reads 1, so that pause must end
+# with a new band search and lol. Locked at 500 MHz, the line is 0.6 periods of a 300 MHz clock, slow reads
+# 0, and TRACK must pull the kept band to the new period.
 @cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
-async def clock_stop_new_frequency(dut):
-    harness = typical(dut, "clock_stop_new_frequency", frequency_hz=300e6)
+@cocotb.parametrize(change=[Param((300e6, 500e6), "faster"), Param((500e6, 300e6), "slower")])
+async def clock_stop_new_frequency(dut, change):
+    old_hz, new_hz = change
+    faster = new_hz > old_hz
+    harness = typical(dut, "clock_stop_new_frequency_" + ("faster" if faster else "slower"), frequency_hz=old_hz)
     await harness.start()
     if await harness.lock() is None:
         harness.finish()
     await harness.run_for(0.3e-6)
     band = harness.latest("band")
 
-    stop_index, back_index, back_fs = await stop_reference(harness, 1e-6, frequency_hz=500e6,
+    stop_index, back_index, back_fs = await stop_reference(harness, 1e-6, frequency_hz=new_hz,
                                                            during=status_in_pause)
     relocked = await harness.wait_for(lambda: harness.latest("locked") == 1, LOCK_LIMIT_S + 0.5e-6)
-    harness.check("slow reads 1 on the new clock", harness.status[back_index] & 4,
-                  f"line at {harness.delays[back_index] * 500e6:.3f} T")
+    harness.check(f"slow reads {int(faster)} on the new clock", bool(harness.status[back_index] & 4) == faster,
+                  f"line at {harness.delays[back_index] * new_hz:.3f} T")
     await harness.run_for(0.3e-6)
     status = await harness.read(STATUS)
     path = harness.state_path(stop_index)
     harness.figures["states"] = path
     held_control_check(harness, stop_index, back_index)
     pause_checks(harness, stop_index, band)
-    harness.check("resumed through a band search", path == ["LOCKED", "PAUSE", "BAND", "ACQ", "TRACK", "LOCKED"],
-                  path)
-    harness.check("lol flagged for the new clock", status & LOL, f"STATUS {status:#04x}")
+    if faster:
+        harness.check("resumed through a band search",
+                      path == ["LOCKED", "PAUSE", "BAND", "ACQ", "TRACK", "LOCKED"], path)
+        harness.check("lol flagged for the new clock", status & LOL, f"STATUS {status:#04x}")
+        kept, readings = expected_band(harness.parameters, new_hz, harness.duty)
+        acq = state_number("ACQ")
+        chosen = next((field(observed, "band") for observed in harness.observed[back_index:]
+                       if field(observed, "state") == acq), None)
+        harness.figures["band"] = chosen
+        harness.check("kept band at the new frequency", chosen == kept,
+                      f"search kept {chosen}, the model's readings {readings} give {kept}")
+    else:
+        harness.check("resumed in TRACK with the old band", path == ["LOCKED", "PAUSE", "TRACK", "LOCKED"]
+                      and harness.latest("band") == band, path)
+        harness.check("no lol", not status & LOL, f"STATUS {status:#04x}")
 
-    kept, readings = expected_band(harness.parameters, 500e6, harness.duty)
-    acq = state_number("ACQ")
-    chosen = next((field(observed, "band") for observed in harness.observed[back_index:]
-                   if field(observed, "state") == acq), None)
-    harness.figures["band"] = chosen
-    harness.check("kept band at the new frequency", chosen == kept,
-                  f"search kept {chosen}, the model's readings {readings} give {kept}")
     seconds = relock_time_s(harness, back_index, back_fs)
     harness.figures["relock_us"] = None if seconds is None else seconds * 1e6
     harness.check("locked within 2 us of the return", relocked is not None and seconds is not None
