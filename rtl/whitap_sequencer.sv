@@ -189,6 +189,7 @@ module whitap_sequencer #(
                     end else if (quiet) begin
                         locked_next = 1'b1;
                         bypass_next = 1'b0;
+                        // one search after each band search, so a resume keeps its result
                         if (cal_enable && !calibrated) begin
                             state_next = CAL;
                         end else begin
@@ -240,6 +241,7 @@ module whitap_sequencer #(
                     end
                 end
 
+                // A stop during a hold still counts as a loss, so its release goes through BAND.
                 HOLD: begin
                     if ((loss || alive_stall) && !lol_in_hold) begin
                         lol_event_next   = 1'b1;
