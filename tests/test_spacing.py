@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from whitap.spacing import measure, read_edges
+from whitap import spacing
+from whitap.spacing import read_edges
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -32,6 +33,10 @@ def run_cli(*args):
                           cwd=ROOT, capture_output=True, text=True, timeout=30)
 
 
+def measure(edges_s, period_s=PERIOD_S):
+    return spacing.measure(edges_s, period_s)
+
+
 def figures(stdout):
     pairs = (line.split(" = ") for line in stdout.splitlines())
     return {name: float(value) for name, value in pairs}
@@ -51,12 +56,41 @@ def test_uniform_400mhz_is_flat():
     assert result.dnl_lsb < TIGHT and result.inl_lsb < TIGHT
 
 
-def test_lsb_follows_end_points():
+def test_lsb_follows_the_reference_not_the_span():
     result = measure(edges_from_steps([1.0] * 32, lsb_s=80e-12))
 
-    assert result.lsb_s == pytest.approx(80e-12, rel=1e-12)
-    assert result.period_s == pytest.approx(2.56e-9, rel=1e-12)
-    assert result.dnl_lsb < TIGHT
+    assert result.lsb_s == pytest.approx(78.125e-12, rel=1e-12)
+    assert result.span_s == pytest.approx(2.56e-9, rel=1e-12)
+    assert result.dnl == pytest.approx([80 / 78.125 - 1] * 32, abs=TIGHT)
+    assert result.inl[32] == pytest.approx(32 * (80 / 78.125 - 1), abs=TIGHT)
+
+
+def test_lsb_at_another_reference():
+    result = measure(edges_from_steps([1.0] * 32, lsb_s=62.5e-12), period_s=2e-9)
+
+    assert result.lsb_s == pytest.approx(62.5e-12, rel=1e-12)
+    assert result.dnl_lsb < TIGHT and result.inl_lsb < TIGHT
+
+
+@pytest.mark.parametrize("shift", [0.3, -0.3])
+def test_shifted_phase_32_lands_in_the_last_step(shift):
+    edges = edges_from_steps([1.0] * 32)
+    edges[32] += shift * LSB_S
+    result = measure(edges)
+
+    # an LSB taken from the span would spread the shift and give 0.288 or -0.310 here, and 0 at edge 32
+    expected_dnl = np.zeros(32)
+    expected_dnl[31] = shift
+    assert result.dnl == pytest.approx(expected_dnl.tolist(), abs=TIGHT)
+    assert result.inl[32] == pytest.approx(shift, abs=TIGHT)
+    assert result.inl[:32] == pytest.approx([0.0] * 32, abs=TIGHT)
+    assert result.dnl_worst == pytest.approx(shift, abs=TIGHT)
+
+
+@pytest.mark.parametrize("period", [0.0, -2.5e-9, float("nan")])
+def test_bad_reference_period_is_refused(period):
+    with pytest.raises(ValueError, match="reference period"):
+        measure(edges_from_steps([1.0] * 32), period_s=period)
 
 
 # single steps
@@ -149,7 +183,7 @@ def test_worst_inl_keeps_sign(first, second):
 
     assert result.inl_worst == pytest.approx(expected, abs=TIGHT)
     assert result.inl_lsb == pytest.approx(abs(expected), abs=TIGHT)
-    assert result.inl[0] == 0.0 and result.inl[32] == 0.0
+    assert result.inl[0] == 0.0 and result.inl[32] == pytest.approx(0.0, abs=TIGHT)
 
 
 # measure input checks
@@ -232,12 +266,33 @@ def test_cli_case_file():
     assert result.returncode == 0, result.stderr
     assert result.stderr == ""
     values = figures(result.stdout)
-    assert list(values) == ["dnl_lsb", "inl_lsb", "dnl_worst", "inl_worst", "lsb_ps"]
+    assert list(values) == ["dnl_lsb", "inl_lsb", "dnl_worst", "inl_worst", "lsb_ps", "span_ps"]
     assert values["dnl_lsb"] == pytest.approx(0.4, abs=1e-4)
     assert values["inl_lsb"] == pytest.approx(0.6, abs=1e-4)
     assert values["dnl_worst"] == pytest.approx(-0.4, abs=1e-4)
     assert values["inl_worst"] == pytest.approx(0.6, abs=1e-4)
     assert values["lsb_ps"] == pytest.approx(78.125, abs=1e-3)
+    assert values["span_ps"] == pytest.approx(2500, abs=1e-3)
+
+
+def test_cli_shifted_end():
+    result = run_cli(CASES / "spacing_shifted_end.txt")
+
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["dnl_worst"] == pytest.approx(-0.32, abs=1e-4)
+    assert values["inl_worst"] == pytest.approx(-0.32, abs=1e-4)
+    assert values["span_ps"] == pytest.approx(2500 - 25, abs=1e-3)
+
+
+def test_cli_period_option():
+    result = run_cli(CASES / "spacing_shifted_end.txt", "--period-ps", 2475)
+
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["lsb_ps"] == pytest.approx(2475 / 32, abs=1e-3)
+    # phases 0 to 31 stay one old LSB apart, so phase 31 sits furthest out and phase 32 is on time
+    assert values["inl_worst"] == pytest.approx(31 * (78.125 / (2475 / 32) - 1), abs=1e-4)
 
 
 def test_cli_garbled_file():

@@ -297,9 +297,9 @@ def main():
     level = vdd / 2
     first_close = session.windows[0][2]
     last_close = session.windows[-1][2]
-    untrimmed = spacing.measure(cycle_edges(time_s, phases, level, first_close - 3 * period_s, period_s))
-    trimmed = spacing.measure(cycle_edges(time_s, phases, level, last_close - 3 * period_s, period_s))
-    lock_error_ps = (trimmed.period_s - period_s) * 1e12
+    untrimmed = spacing.measure(cycle_edges(time_s, phases, level, first_close - 3 * period_s, period_s), period_s)
+    trimmed = spacing.measure(cycle_edges(time_s, phases, level, last_close - 3 * period_s, period_s), period_s)
+    lock_error_ps = (trimmed.span_s - period_s) * 1e12
     first_edges = cycle_edges(time_s, phases, level, first_close - 3 * period_s, period_s)
     last_edges = cycle_edges(time_s, phases, level, last_close - 3 * period_s, period_s)
 

@@ -1,4 +1,4 @@
-"""Step spacing, DNL and INL of the 33 line phases over one reference cycle."""
+"""Step spacing, DNL and INL of 33 edges over one reference cycle, 1 LSB = T/32 of the reference."""
 
 import argparse
 import re
@@ -22,6 +22,7 @@ class Spacing:
     inl_worst: float
     lsb_s: float
     period_s: float
+    span_s: float
     mean_step_s: float
 
 
@@ -37,7 +38,14 @@ def worst(values):
     return float(values[np.argmax(np.abs(values))])
 
 
-def measure(edges_s):
+def measure(edges_s, period_s):
+    """Steps between the 33 edges against an LSB of period_s / 32.
+
+    The LSB comes from the reference period, not from the edges' own span, so a span that misses
+    one period (the loop's static error) shows in the last step and in the INL of edge 32.
+    """
+    if not (np.isfinite(period_s) and period_s > 0):
+        raise ValueError(f"reference period {period_s!r} is not a positive number")
     t = np.asarray(edges_s, dtype=float)
     if t.shape != (STEPS + 1,):
         raise ValueError(f"expected {STEPS + 1} edges (phases 0 to {STEPS}), got {t.size}")
@@ -46,7 +54,6 @@ def measure(edges_s):
         raise ValueError(f"edge{bad[0]} is not finite ({t[bad[0]]})")
     check_increasing(t)
 
-    period_s = t[STEPS] - t[0]
     lsb_s = period_s / STEPS
     steps_s = np.diff(t)
     dnl = steps_s / lsb_s - 1
@@ -62,6 +69,7 @@ def measure(edges_s):
         inl_worst=worst(inl),
         lsb_s=float(lsb_s),
         period_s=float(period_s),
+        span_s=float(t[STEPS] - t[0]),
         mean_step_s=float(np.mean(steps_s)),
     )
 
@@ -97,11 +105,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m whitap.spacing",
                                      description="DNL and INL of the line phases from ngspice edge times.")
     parser.add_argument("file", help="ngspice output holding edge0 to edge32 in seconds")
+    parser.add_argument("--period-ps", type=float, default=2500.0,
+                        help="reference period that sets the LSB (default 2500, 400 MHz)")
     args = parser.parse_args(argv)
 
     try:
         with open(args.file, encoding="utf-8") as handle:
-            result = measure(read_edges(handle.read()))
+            result = measure(read_edges(handle.read()), args.period_ps * 1e-12)
     except (OSError, ValueError) as error:
         message = error.strerror if isinstance(error, OSError) and error.strerror else str(error)
         print(f"{parser.prog}: {args.file}: {message}", file=sys.stderr)
@@ -112,6 +122,7 @@ def main(argv=None):
     print(f"dnl_worst = {result.dnl_worst:.6g}")
     print(f"inl_worst = {result.inl_worst:.6g}")
     print(f"lsb_ps = {result.lsb_s * 1e12:.6g}")
+    print(f"span_ps = {result.span_s * 1e12:.6g}")
     return 0
 
 
