@@ -76,31 +76,59 @@ def test_phase_errors_sign_and_size():
     assert measured[10:39] == pytest.approx(30e-12, abs=1e-14)
 
 
+def compares(errors_s, first_s=loop.RELEASE_S + 2 * T):
+    """Compare times one period apart from the first pumped compare, with their errors."""
+    errors = np.asarray(errors_s, dtype=float)
+    return first_s + T * np.arange(errors.size), errors
+
+
 def test_lock_figures_on_a_known_decay():
     cycles = 120
     errors = 600e-12 * 0.9 ** np.arange(cycles)
-    time_s, waves = loop_waves(errors, cycles + 2)
-    figures, _, _ = loop.lock_figures(time_s, waves, VDD)
-    # 600 ps x 0.9^k stays within 10 ps of its final mean (near 0) from k = 39, compared on phase 0 of cycle 40
-    locked_at = FIRST_S + 40 * T
-    assert figures["lock_ns"] == pytest.approx((locked_at - loop.RELEASE_S) * 1e9, abs=0.01)
+    edge_s, error_s = compares(errors)
+    figures = loop.lock_figures(edge_s, error_s, edge_s[-1])
+    # 600 ps x 0.9^k stays within 10 ps of its final mean (near 0) from k = 39
+    assert figures["lock_ns"] == pytest.approx((edge_s[39] - loop.RELEASE_S) * 1e9, abs=1e-6)
     assert figures["spe_ps"] < 0.1
-    assert figures["start_error_ps"] == pytest.approx(600 * 0.9 ** 4, rel=1e-6)
+    assert figures["start_error_ps"] == pytest.approx(600, rel=1e-9)
+    assert figures["held_ns"] >= 50
+
+
+def test_lock_figures_from_the_waves():
+    cycles = 120
+    errors = 600e-12 * 0.9 ** np.arange(cycles)
+    time_s, waves = loop_waves(errors, cycles + 2)
+    edge_s, error_s = loop.phase_errors(time_s, waves, VDD)
+    figures = loop.lock_figures(edge_s, error_s, time_s[-1])
+    first = int(np.flatnonzero(edge_s > loop.RELEASE_S + T)[0])
+    assert figures["start_error_ps"] == pytest.approx(600 * 0.9 ** first, rel=1e-6)
 
 
 def test_lock_figures_keep_the_sign_out_of_spe():
     for offset in (25e-12, -25e-12):
-        time_s, waves = loop_waves(np.full(60, offset), 62)
-        figures, _, _ = loop.lock_figures(time_s, waves, VDD)
-        assert figures["spe_ps"] == pytest.approx(25, abs=1e-3)
-        assert figures["final_error_ps"] == pytest.approx(offset * 1e12, abs=1e-3)
+        edge_s, error_s = compares(np.full(60, offset))
+        figures = loop.lock_figures(edge_s, error_s, edge_s[-1])
+        assert figures["spe_ps"] == pytest.approx(25, abs=1e-9)
+        assert figures["final_error_ps"] == pytest.approx(offset * 1e12, abs=1e-9)
 
 
-def test_lock_figures_never_locked():
-    errors = np.where(np.arange(60) % 2, 50e-12, -50e-12)
-    time_s, waves = loop_waves(errors, 62)
-    figures, _, _ = loop.lock_figures(time_s, waves, VDD)
-    assert figures["held_ns"] == 0
+def test_lock_figures_leave_out_lock_when_unsettled():
+    # a slope of 0.1 ps/ns: twice the limit
+    edge_s, error_s = compares(np.zeros(80))
+    error_s = 1e-4 * (edge_s - edge_s[0])
+    figures = loop.lock_figures(edge_s, error_s, edge_s[-1])
+    assert "lock_ns" not in figures and "held_ns" not in figures
+    assert figures["drift_ps_per_ns"] == pytest.approx(0.1, rel=1e-6)
+    assert figures["wander_ps"] == pytest.approx(0.1 * 19 * 2.5, rel=1e-6)
+    assert figures["spe_ps"] > 0
+
+
+def test_lock_figures_wander_and_drift_signs():
+    edge_s, error_s = compares(np.zeros(60))
+    falling = -2e-5 * (edge_s - edge_s[0])
+    figures = loop.lock_figures(edge_s, falling, edge_s[-1])
+    assert figures["drift_ps_per_ns"] == pytest.approx(-0.02, rel=1e-6)
+    assert figures["wander_ps"] == pytest.approx(0.02 * 19 * 2.5, rel=1e-6)
 
 
 def test_tap_skew_sign():
@@ -110,9 +138,224 @@ def test_tap_skew_sign():
     waves[:, 35] = square(time_s, 0.0)
     waves[:, 1] = square(time_s, 100e-12)
     waves[:, 2] = square(time_s, 112e-12)
-    assert loop.tap_skew(time_s, waves, VDD) == pytest.approx(12, abs=0.01)
+    assert loop.tap_skew(time_s, waves, VDD, 30 * T) == pytest.approx(12e-12, abs=1e-14)
     waves[:, 1], waves[:, 2] = waves[:, 2].copy(), waves[:, 1].copy()
-    assert loop.tap_skew(time_s, waves, VDD) == pytest.approx(-12, abs=0.01)
+    assert loop.tap_skew(time_s, waves, VDD, 30 * T) == pytest.approx(-12e-12, abs=1e-14)
+
+
+# settle test
+
+def settled_exponential(cycles=120, start_s=375e-12, tau_s=26e-9, final_s=-6e-12):
+    edge_s, _ = compares(np.zeros(cycles))
+    return edge_s, final_s + start_s * np.exp(-(edge_s - edge_s[0]) / tau_s)
+
+
+def test_settled_exponential_passes():
+    edge_s, error_s = settled_exponential()
+    done = loop.done_s(edge_s, error_s)
+    assert np.isfinite(done)
+    # the slope of 375 ps e^(-t/26 ns) falls under 0.05 ps/ns near t = 147 ns
+    assert 150e-9 < done - edge_s[0] < 200e-9
+    assert loop.held_s(edge_s, error_s, edge_s[-1]) > 100e-9
+
+
+def test_exponential_not_yet_settled_fails():
+    edge_s, error_s = settled_exponential(cycles=60)
+    assert loop.done_s(edge_s, error_s) == np.inf
+    assert loop.held_s(edge_s, error_s, edge_s[-1]) == 0
+
+
+@pytest.mark.parametrize("slope, settles", [(0.04, True), (-0.04, True), (0.06, False), (-0.06, False),
+                                            (0.1, False)])
+def test_ramp_against_the_drift_limit(slope, settles):
+    edge_s, _ = compares(np.zeros(60))
+    error_s = 3e-12 + slope * 1e-3 * (edge_s - edge_s[0])
+    assert np.isfinite(loop.done_s(edge_s, error_s)) == settles
+
+
+def test_held_counts_from_the_start_of_the_settled_stretch():
+    # a step of 30 ps at compare 40, then flat: the windows ending at 59 and later pass
+    errors = np.where(np.arange(100) < 40, 30e-12, 0.0)
+    edge_s, error_s = compares(errors)
+    assert loop.settled_from(edge_s, error_s) == 40
+    assert loop.held_s(edge_s, error_s, edge_s[-1] + 1e-9) == pytest.approx(edge_s[-1] - edge_s[40] + 1e-9)
+    figures = loop.lock_figures(edge_s, error_s, edge_s[-1] + 1e-9)
+    assert figures["held_ns"] == pytest.approx((edge_s[-1] - edge_s[40] + 1e-9) * 1e9)
+    assert figures["lock_ns"] == pytest.approx((edge_s[40] - loop.RELEASE_S) * 1e9)
+
+
+def sine_wander(period_s, phase, cycles=140, peak_to_peak_s=10e-12):
+    edge_s, _ = compares(np.zeros(cycles))
+    return edge_s, 2e-12 + peak_to_peak_s / 2 * np.sin(2 * np.pi * edge_s / period_s + phase)
+
+
+PHASES = np.linspace(0, 2 * np.pi, 24, endpoint=False)
+
+
+@pytest.mark.parametrize("period_ns", [50, 75, 100, 125, 150, 165])
+def test_sine_wander_never_settles(period_ns):
+    # 140 compares (350 ns) from each of 24 phases: the bench never stops on such a run
+    for phase in PHASES:
+        edge_s, error_s = sine_wander(period_ns * 1e-9, phase)
+        assert loop.done_s(edge_s, error_s) == np.inf, f"{period_ns} ns wander settles from phase {phase:.2f}"
+
+
+@pytest.mark.xfail(strict=True, reason="a 20-cycle window sees a wander slower than about 170 ns as flat near "
+                                       "its turning points; rejecting it takes about 100 ns of settled run")
+@pytest.mark.parametrize("period_ns", [200, 300])
+def test_slow_sine_wander_never_settles(period_ns):
+    for phase in PHASES:
+        edge_s, error_s = sine_wander(period_ns * 1e-9, phase)
+        assert loop.done_s(edge_s, error_s) == np.inf
+
+
+def test_period_two_alternation_settles():
+    # A steady 5 ps alternation on a settled mean counts as settled: it is not drift, and
+    # wander_ps shows it against its own target.
+    errors = 4e-12 + np.where(np.arange(80) % 2, 2.5e-12, -2.5e-12)
+    edge_s, error_s = compares(errors)
+    figures = loop.lock_figures(edge_s, error_s, edge_s[-1])
+    assert figures["held_ns"] > 50
+    assert figures["wander_ps"] == pytest.approx(5, abs=1e-9)
+    assert figures["spe_ps"] == pytest.approx(4, abs=1e-9)
+
+
+def test_bow_sees_a_curve_but_not_a_line():
+    edge_s, _ = compares(np.zeros(20))
+    line = 1e-12 + 1e-5 * (edge_s - edge_s[0])
+    assert loop.bow_s(edge_s, line) < 1e-18
+    middle = edge_s - edge_s[10]
+    curve = 3e-12 * (middle / middle.max()) ** 2
+    assert 1.2e-12 < loop.bow_s(edge_s, curve) < 2.2e-12
+    assert loop.bow_s(edge_s, -curve) == pytest.approx(loop.bow_s(edge_s, curve))
+
+
+def test_window_needs_its_length():
+    edge_s, error_s = compares(np.zeros(19))
+    with pytest.raises(ValueError):
+        loop.window_settled(edge_s, error_s)
+
+
+# static error by parts
+
+def pulse(time_s, rise_s, width_s, edge_s=20e-12):
+    """Pulses of width_s at vdd/2 rising at rise_s + k T."""
+    phase = np.mod(time_s - rise_s + edge_s / 2, T)
+    return VDD * (np.clip(phase / edge_s, 0, 1) - np.clip((phase - width_s) / edge_s, 0, 1))
+
+
+def parts_waves(skew_s=3e-12, pin_error_s=8e-12, up_s=500e-12, dn_s=495e-12, vctrl_slope=0.0, cycles=40):
+    """Line error pin_error_s - skew_s, phase 32's PFD path skew_s longer than phase 0's."""
+    time_s = np.linspace(0, cycles * T, cycles * 4000 + 1)
+    waves = np.zeros((time_s.size, loop.COLUMNS))
+    line_error = pin_error_s - skew_s
+    waves[:, loop.PH0] = square(time_s, 0.3e-9)
+    waves[:, loop.PH0 + 32] = square(time_s, 0.3e-9 + line_error)
+    waves[:, loop.P0A] = square(time_s, 0.4e-9)
+    waves[:, loop.P32A] = square(time_s, 0.4e-9 + line_error + skew_s)
+    waves[:, loop.UP] = pulse(time_s, 0.5e-9, up_s)
+    waves[:, loop.DN] = pulse(time_s, 0.5e-9, dn_s)
+    waves[:, loop.VCTRL] = 0.5 + vctrl_slope * time_s
+    return time_s, waves, line_error
+
+
+@pytest.mark.parametrize("skew, pin, up, dn", [(3e-12, 8e-12, 500e-12, 495e-12), (-3e-12, -8e-12, 495e-12, 500e-12)])
+def test_static_parts_add_up(skew, pin, up, dn):
+    time_s, waves, line_error = parts_waves(skew, pin, up, dn)
+    errors = np.full(20, line_error)
+    parts = loop.static_parts(time_s, waves, VDD, 20 * T, errors, 1.7e-12, 30e-6)
+    assert parts["spe_tap_skew_ps"] == pytest.approx(-skew * 1e12, abs=0.01)
+    assert parts["pfd_pin_error_ps"] == pytest.approx(pin * 1e12, abs=0.01)
+    assert parts["spe_pfd_ps"] == pytest.approx((pin - (up - dn)) * 1e12, abs=0.01)
+    assert parts["spe_pump_ps"] == pytest.approx((up - dn) * 1e12, abs=0.01)
+    assert parts["spe_filter_ps"] == pytest.approx(0, abs=1e-6)
+    assert parts["spe_rest_ps"] == pytest.approx(0, abs=0.02)
+    assert parts["up_width_ps"] == pytest.approx(up * 1e12, abs=0.01)
+
+
+def test_static_parts_book_the_filter_charge():
+    # vctrl rising 1 mV/us on 1.7 pF with 30 uA: 1.7e-12 * 1e3 * 2.5e-9 / 30e-6 = 0.142 ps a cycle
+    time_s, waves, line_error = parts_waves(vctrl_slope=1e3)
+    parts = loop.static_parts(time_s, waves, VDD, 20 * T, np.full(20, line_error), 1.7e-12, 30e-6)
+    assert parts["spe_filter_ps"] == pytest.approx(1.7e-12 * 1e3 * T / 30e-6 * 1e12, rel=1e-3)
+    assert parts["spe_pump_ps"] == pytest.approx(5 - parts["spe_filter_ps"], abs=0.01)
+    assert parts["spe_rest_ps"] == pytest.approx(0, abs=0.02)
+
+
+def test_static_parts_fail_without_pulses():
+    time_s, waves, line_error = parts_waves()
+    waves[:, loop.DN] = 0
+    with pytest.raises(loop.SimulationFailed):
+        loop.static_parts(time_s, waves, VDD, 20 * T, np.full(20, line_error), 1.7e-12, 30e-6)
+
+
+# output steps
+
+def tap_waves(static_s=0.0, moved=None, cycles=30):
+    """Mux taps (inverted phases) 1 LSB apart, the line error static_s spread over the 32 steps."""
+    time_s = np.linspace(0, cycles * T, cycles * 4000 + 1)
+    waves = np.zeros((time_s.size, loop.COLUMNS))
+    step = (T + static_s) / 32
+    for k in range(32):
+        shift = (moved or {}).get(k, 0.0)
+        waves[:, loop.TAP0 + k] = VDD - square(time_s, 0.3e-9 + k * step + shift)
+    return time_s, waves
+
+
+def test_output_steps_flat_line():
+    time_s, waves = tap_waves()
+    steps = loop.output_steps(time_s, waves, VDD, 10 * T)
+    assert steps.dnl_lsb < 1e-3 and steps.inl_lsb < 1e-3
+    assert steps.lsb_s == pytest.approx(T / 32)
+
+
+@pytest.mark.parametrize("static", [25e-12, -25e-12])
+def test_output_steps_carry_the_static_error_in_the_wrap(static):
+    time_s, waves = tap_waves(static)
+    steps = loop.output_steps(time_s, waves, VDD, 10 * T)
+    # each inner step is (T + e) / 32 and the wrap step T - 31 (T + e) / 32, in LSB of T / 32
+    lsb = T / 32
+    assert steps.dnl[:31] == pytest.approx([static / 32 / lsb] * 31, abs=1e-3)
+    assert steps.dnl[31] == pytest.approx(-31 * static / 32 / lsb, abs=1e-3)
+    assert steps.dnl_worst == pytest.approx(-31 * static / 32 / lsb, abs=1e-3)
+
+
+def test_output_steps_see_one_moved_tap():
+    time_s, waves = tap_waves(moved={12: 10e-12})
+    steps = loop.output_steps(time_s, waves, VDD, 10 * T)
+    assert steps.dnl[11] == pytest.approx(0.128, abs=1e-3)
+    assert steps.dnl[12] == pytest.approx(-0.128, abs=1e-3)
+    assert steps.inl_worst == pytest.approx(0.128, abs=1e-3)
+
+
+def test_output_steps_fail_on_a_stopped_tap():
+    time_s, waves = tap_waves()
+    waves[:, loop.TAP0 + 7] = VDD
+    with pytest.raises(loop.SimulationFailed):
+        loop.output_steps(time_s, waves, VDD, 10 * T)
+
+
+# power-down current
+
+def test_power_down_current_settled():
+    time_s = np.linspace(0, 200e-9, 2001)
+    current = np.full_like(time_s, -3.2e-6)
+    value, steady = loop.power_down_current(time_s, current)
+    assert value == pytest.approx(3.2e-6, rel=1e-9)
+    assert steady
+
+
+def test_power_down_current_still_moving():
+    time_s = np.linspace(0, 200e-9, 2001)
+    current = -3e-6 - 300e-6 * np.exp(-time_s / 40e-9)
+    value, steady = loop.power_down_current(time_s, current)
+    assert value > 3e-6
+    assert not steady
+
+
+def test_power_down_current_needs_samples():
+    with pytest.raises(loop.SimulationFailed):
+        loop.power_down_current(np.array([0.0, 1e-9]), np.array([0.0, 0.0]))
 
 
 # duty of the phase nodes
