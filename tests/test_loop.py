@@ -291,19 +291,20 @@ def test_static_parts_fail_without_pulses():
 
 # output steps
 
-def tap_waves(static_s=0.0, moved=None, cycles=30):
-    """Mux taps (inverted phases) 1 LSB apart, the line error static_s spread over the 32 steps."""
+def phase_waves(static_s=0.0, moved=None, cycles=30, first=loop.PH0, invert=False):
+    """Phases 0 to 31 spread evenly over T + static_s, as the line gives them, or their inverted taps."""
     time_s = np.linspace(0, cycles * T, cycles * 4000 + 1)
     waves = np.zeros((time_s.size, loop.COLUMNS))
     step = (T + static_s) / 32
     for k in range(32):
         shift = (moved or {}).get(k, 0.0)
-        waves[:, loop.TAP0 + k] = VDD - square(time_s, 0.3e-9 + k * step + shift)
+        wave = square(time_s, 0.3e-9 + k * step + shift)
+        waves[:, first + k] = VDD - wave if invert else wave
     return time_s, waves
 
 
 def test_output_steps_flat_line():
-    time_s, waves = tap_waves()
+    time_s, waves = phase_waves()
     steps = loop.output_steps(time_s, waves, VDD, 10 * T)
     assert steps.dnl_lsb < 1e-3 and steps.inl_lsb < 1e-3
     assert steps.lsb_s == pytest.approx(T / 32)
@@ -311,7 +312,7 @@ def test_output_steps_flat_line():
 
 @pytest.mark.parametrize("static", [25e-12, -25e-12])
 def test_output_steps_carry_the_static_error_in_the_wrap(static):
-    time_s, waves = tap_waves(static)
+    time_s, waves = phase_waves(static)
     steps = loop.output_steps(time_s, waves, VDD, 10 * T)
     # each inner step is (T + e) / 32 and the wrap step T - 31 (T + e) / 32, in LSB of T / 32
     lsb = T / 32
@@ -320,17 +321,24 @@ def test_output_steps_carry_the_static_error_in_the_wrap(static):
     assert steps.dnl_worst == pytest.approx(-31 * static / 32 / lsb, abs=1e-3)
 
 
-def test_output_steps_see_one_moved_tap():
-    time_s, waves = tap_waves(moved={12: 10e-12})
+def test_output_steps_see_one_moved_phase():
+    time_s, waves = phase_waves(moved={12: 10e-12})
     steps = loop.output_steps(time_s, waves, VDD, 10 * T)
     assert steps.dnl[11] == pytest.approx(0.128, abs=1e-3)
     assert steps.dnl[12] == pytest.approx(-0.128, abs=1e-3)
     assert steps.inl_worst == pytest.approx(0.128, abs=1e-3)
 
 
-def test_output_steps_fail_on_a_stopped_tap():
-    time_s, waves = tap_waves()
-    waves[:, loop.TAP0 + 7] = VDD
+def test_output_steps_on_inverted_taps():
+    time_s, waves = phase_waves(moved={5: -10e-12}, first=loop.TAP0, invert=True)
+    steps = loop.output_steps(time_s, waves, VDD, 10 * T, loop.TAP0, loop.falling_edges)
+    assert steps.dnl[4] == pytest.approx(-0.128, abs=1e-3)
+    assert steps.inl_worst == pytest.approx(-0.128, abs=1e-3)
+
+
+def test_output_steps_fail_on_a_stopped_phase():
+    time_s, waves = phase_waves()
+    waves[:, loop.PH0 + 7] = VDD
     with pytest.raises(loop.SimulationFailed):
         loop.output_steps(time_s, waves, VDD, 10 * T)
 

@@ -359,28 +359,30 @@ def static_parts(time_s, waves, vdd, begin_s, error_s, filter_f, pump_a):
 
 # output steps
 
-def output_steps(time_s, waves, vdd, begin_s):
-    """Spacing of the 32 mux taps with the wrap step, each edge averaged over the settled cycles.
+def output_steps(time_s, waves, vdd, begin_s, first=PH0, edges=rising_edges):
+    """Spacing of 32 phases with the wrap step, each edge averaged over the cycles from begin_s on.
 
-    The taps invert, so each tap's falling edge follows its phase's rising edge. Edge 32 is tap 0
-    one cycle later, so the steps add to the reference period and the static error sits in the
-    wrap step from tap 31 to the next tap 0.
+    By default these are line phases 0 to 31, the phases the mux taps pass on, at their rising
+    edges. Edge 32 is phase 0 one cycle later, so the steps add to the reference period and the
+    static error sits whole in the wrap step from phase 31 to the next phase 0. With first=TAP0 and
+    falling edges the same is read on the mux taps themselves, which invert and which the select
+    tree loads by its present state.
     """
     level = vdd / 2
-    starts = falling_edges(time_s, waves[:, TAP0], level)
+    starts = edges(time_s, waves[:, first], level)
     starts = starts[starts >= begin_s]
     if len(starts) < 3:
-        raise SimulationFailed("tap 0 has under three falling edges in the settled cycles")
+        raise SimulationFailed(f"column {first} has under three edges in the settled cycles")
     cycles = starts[:-1]
     offsets = np.zeros((len(cycles), TAPS + 1))
     for k in range(TAPS):
-        falls = falling_edges(time_s, waves[:, TAP0 + k], level)
-        if not falls.size:
-            raise SimulationFailed(f"mux tap {k} never falls")
+        found = edges(time_s, waves[:, first + k], level)
+        if not found.size:
+            raise SimulationFailed(f"phase {k} (column {first + k}) has no edge")
         nominal = cycles + k * PERIOD_S / TAPS
-        nearest = falls[np.argmin(np.abs(falls[None, :] - nominal[:, None]), axis=1)]
+        nearest = found[np.argmin(np.abs(found[None, :] - nominal[:, None]), axis=1)]
         if np.any(np.abs(nearest - nominal) > PERIOD_S / 4):
-            raise SimulationFailed(f"mux tap {k} has no falling edge near its place in every settled cycle")
+            raise SimulationFailed(f"phase {k} (column {first + k}) has no edge near its place in every settled cycle")
         offsets[:, k] = nearest - cycles
     offsets[:, TAPS] = starts[1:] - cycles
     return spacing.measure(offsets.mean(axis=0), PERIOD_S)
@@ -459,6 +461,38 @@ def settle_run(session, vdd, first_s, cap_s):
         stop = min(stop + STEP_CYCLES * PERIOD_S, cap_s)
 
 
+def loop_figures(time_s, waves, vdd, params, band, start_v, pump_a, cap_s, report, pump_balance_s=None):
+    """Lock, settle, static error by parts, output steps, power and duty from the loop's waves."""
+    edge_s, error_s = phase_errors(time_s, waves, vdd)
+    run_s = time_s[-1]
+    lock = lock_figures(edge_s, error_s, run_s)
+    if "held_ns" not in lock:
+        print(f"the loop did not settle by the cap of {cap_s * 1e9:.1f} ns: lock_ns and held_ns are not printed",
+              flush=True)
+    last_edges, last_errors = (values[-SETTLED_CYCLES:] for values in compared(edge_s, error_s))
+    print("last compares (ps): " + " ".join(f"{value * 1e12:.2f}" for value in last_errors), flush=True)
+    report(**lock)
+
+    # half a period ahead of the first of the last compares, so each part sees those cycles alone
+    begin_s = last_edges[0] - PERIOD_S / 2
+    parts = static_parts(time_s, waves, vdd, begin_s, last_errors, params.filter_f, pump_a)
+    report(**parts)
+    if pump_balance_s is not None:
+        report(pump_balance_ps=pump_balance_s * 1e12, pump_shift_ps=parts["spe_pump_ps"] - pump_balance_s * 1e12)
+
+    steps = output_steps(time_s, waves, vdd, begin_s)
+    taps = output_steps(time_s, waves, vdd, begin_s, TAP0, falling_edges)
+    untrimmed = untrimmed_spacing(time_s, waves, vdd)
+    duty_low, duty_high = duty_range(time_s, waves, vdd)
+    report(out_dnl_lsb=steps.dnl_lsb, out_inl_lsb=steps.inl_lsb, out_dnl_worst_lsb=steps.dnl_worst,
+           out_wrap_dnl_lsb=steps.dnl[-1], out_inl_worst_lsb=steps.inl_worst, tap_dnl_sel0_lsb=taps.dnl_lsb,
+           tap_inl_sel0_lsb=taps.inl_lsb,
+           model_error_pct=model_error_pct(params, band, start_v, edge_s, error_s),
+           power_mw=mean_supply_a(time_s, waves[:, SUPPLY], begin_s, run_s) * vdd * 1e3,
+           dnl_untrimmed_lsb=untrimmed.dnl_lsb, inl_untrimmed_lsb=untrimmed.inl_lsb,
+           duty_min_pct=duty_low, duty_max_pct=duty_high)
+
+
 def run(folder, vdd, params, record, pump_balance_s=None):
     """The whole transistor loop from the start control until it settles, with its figures and their parts.
 
@@ -495,31 +529,9 @@ def run(folder, vdd, params, record, pump_balance_s=None):
     edge_s, error_s = phase_errors(time_s, waves, vdd)
     np.savetxt(Path(folder) / "lock.csv", np.column_stack([edge_s * 1e9, error_s * 1e12]), delimiter=",",
                header="time_ns,phase_error_ps", comments="")
-    lock = lock_figures(edge_s, error_s, run_s)
-    if "held_ns" not in lock:
-        print(f"the loop did not settle by the cap of {cap_s * 1e9:.1f} ns: lock_ns and held_ns are not printed",
-              flush=True)
-    last_errors = compared(edge_s, error_s)[1][-SETTLED_CYCLES:]
-    print("last compares (ps): " + " ".join(f"{value * 1e12:.2f}" for value in last_errors), flush=True)
-    report(**lock)
-
-    begin_s = compared(edge_s, error_s)[0][-SETTLED_CYCLES] - PERIOD_S
-    report(**static_parts(time_s, waves, vdd, begin_s, last_errors, params.filter_f, pump_a))
-    if pump_balance_s is not None:
-        report(pump_balance_ps=pump_balance_s * 1e12,
-               pump_shift_ps=figures["spe_pump_ps"] - pump_balance_s * 1e12)
-
-    steps = output_steps(time_s, waves, vdd, begin_s)
-    untrimmed = untrimmed_spacing(time_s, waves, vdd)
-    duty_low, duty_high = duty_range(time_s, waves, vdd)
-    report(out_dnl_lsb=steps.dnl_lsb, out_inl_lsb=steps.inl_lsb, out_dnl_worst_lsb=steps.dnl_worst,
-           out_wrap_dnl_lsb=steps.dnl[-1], out_inl_worst_lsb=steps.inl_worst,
-           model_error_pct=model_error_pct(params, band, start_v, edge_s, error_s),
-           power_mw=mean_supply_a(time_s, waves[:, SUPPLY], begin_s, run_s) * vdd * 1e3,
-           dnl_untrimmed_lsb=untrimmed.dnl_lsb, inl_untrimmed_lsb=untrimmed.inl_lsb,
-           duty_min_pct=duty_low, duty_max_pct=duty_high,
-           transistors=transistor_count([os.environ["SIGNOFF_NETLIST"],
-                                         ROOT / "circuits/matrix.spice", ROOT / "circuits/dll_core.spice"]))
+    loop_figures(time_s, waves, vdd, params, band, start_v, pump_a, cap_s, report, pump_balance_s)
+    report(transistors=transistor_count([os.environ["SIGNOFF_NETLIST"], ROOT / "circuits/matrix.spice",
+                                         ROOT / "circuits/dll_core.spice"]))
 
     started = time.monotonic()
     run_deck(folder, "power_down", power_down_deck(vdd))
