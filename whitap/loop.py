@@ -21,6 +21,9 @@ START_TARGET_S = -375e-12
 ARMING_CYCLES = 1
 
 # settle test
+# A 10 ps peak-to-peak wander with a period of 50 to about 165 ns fails it at every phase. A
+# slower one looks flat near its turning points over one window, and only a settled stretch of
+# about 100 ns would show it, which the run budget does not allow.
 DRIFT_LIMIT = 0.05e-12 / 1e-9
 BOW_LIMIT_S = 1e-12
 HELD_MIN_S = 50e-9
