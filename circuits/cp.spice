@@ -7,14 +7,16 @@ XN_IN nin ibias vss vss sg13_lv_nmos w=16u l=1u ng=4         ; unit I, keeps ibi
 XCW_IB ibias vss cparasitic c=2f
 
 * cascode bias
-XN_AUX vbpa ibias vss vss sg13_lv_nmos w=2u l=1u ng=1        ; I/8
-XP_AUX vbpa vbpa vdd vdd sg13_lv_pmos w=6u l=1u ng=1         ; I/8 diode, breaks the loop vcasn -> vbp -> vcasn at start
-XP_CN vcasn vbpa vdd vdd sg13_lv_pmos w=6u l=1u ng=1         ; I/8
-XN_CT vcasn vcasn ncb vss sg13_lv_nmos w=4u l=1u ng=1        ; cascode at I/8 density
-XN_CB ncb vcasn vss vss sg13_lv_nmos w=1u l=1u ng=1          ; triode, sets source Vds near 0.15 V
-XN_CP vcasp ibias vss vss sg13_lv_nmos w=2u l=1u ng=1        ; I/8
-XP_CT vcasp vcasp pcb vdd sg13_lv_pmos w=12u l=1u ng=2       ; cascode at I/8 density
-XP_CB pcb vcasp vdd vdd sg13_lv_pmos w=3u l=1u ng=1          ; triode, sets source Vds near 0.15 V
+* The bias branches run at I/4, because at I/8 their diodes took 40 ns at ss to settle the
+* cascode gates after an ibias step, slower than the line's own bias.
+XN_AUX vbpa ibias vss vss sg13_lv_nmos w=4u l=1u ng=1        ; I/4
+XP_AUX vbpa vbpa vdd vdd sg13_lv_pmos w=12u l=1u ng=2         ; I/4 diode, breaks the loop vcasn -> vbp -> vcasn at start
+XP_CN vcasn vbpa vdd vdd sg13_lv_pmos w=12u l=1u ng=2         ; I/4
+XN_CT vcasn vcasn ncb vss sg13_lv_nmos w=8u l=1u ng=2        ; density of the pump cascodes
+XN_CB ncb vcasn vss vss sg13_lv_nmos w=2u l=1u ng=1          ; triode, sets source Vds near 0.15 V
+XN_CP vcasp ibias vss vss sg13_lv_nmos w=4u l=1u ng=1        ; I/4
+XP_CT vcasp vcasp pcb vdd sg13_lv_pmos w=24u l=1u ng=4       ; density of the pump cascodes
+XP_CB pcb vcasp vdd vdd sg13_lv_pmos w=6u l=1u ng=1          ; triode, sets source Vds near 0.15 V
 
 * pmos reference
 XN_R nr1 ibias vss vss sg13_lv_nmos w=8u l=1u ng=2           ; I/2
@@ -32,21 +34,36 @@ XN_SV vctrl dn_on ndn vss sg13_lv_nmos w=4u l=0.13u ng=2     ; steer to vctrl
 XN_SD hold dn_off ndn vss sg13_lv_nmos w=4u l=0.13u ng=2     ; steer to hold, same size
 
 * up source
-XP_U pu1 vbp vdd vdd sg13_lv_pmos w=48u l=1u ng=12           ; unit I, L=1u for matching
+XP_U pu1 vbp vdd vdd sg13_lv_pmos w=47.7u l=1u ng=12         ; unit I less 0.6%, which centres the mismatch over the window
 XP_UC nup vcasp pu1 vdd sg13_lv_pmos w=96u l=1u ng=16        ; wide, stays saturated at vctrl = vdd - 0.35 V
 XP_SV vctrl up_off nup vdd sg13_lv_pmos w=12u l=0.13u ng=4   ; steer to vctrl
 XP_SD hold up_on nup vdd sg13_lv_pmos w=12u l=0.13u ng=4     ; steer to hold, same size
 XCW_VC vctrl vss cparasitic c=2f
 
 * steering drive
-XG_UN up_nor up up_acq vdd vss sg13g2_nor2_1
-XG_UI up_on up_nor vdd vss sg13g2_inv_1
-XN_UT up_nor vdd up_off vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; pass gate matches the inverter delay
-XP_UT up_nor vss up_off vdd sg13_lv_pmos w=0.75u l=0.13u ng=1
-XG_DN dn_or dn vss vdd vss sg13g2_or2_1                      ; second input unused, the gate matches the up side's nor2
-XG_DI dn_off dn_or vdd vss sg13g2_inv_1
-XN_DT dn_or vdd dn_on vss sg13_lv_nmos w=2u l=0.13u ng=1     ; strong pass gate evens the down window with the up window
-XP_DT dn_or vss dn_on vdd sg13_lv_pmos w=3u l=0.13u ng=1
+* Each pump's charge runs from its hold switch turning off to its vctrl switch turning off. The up
+* switches turn off on rising gates and the down switches on falling gates, so the down side has
+* one inverter more, and both of its timing edges then come out of the same kind of front edge as
+* the up side's. The last stages are skewed (fast on, slow off) so that each switch pair makes
+* before it breaks and the source node never floats.
+XG_UN up_c up up_acq vdd vss sg13g2_nor2_1
+XN_UT up_t up_c vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XP_UT up_t up_c vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XN_UON up_on up_c vss vss sg13_lv_nmos w=3u l=0.13u ng=1       ; strong fall, weak rise
+XP_UON up_on up_c vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XN_UOF up_off up_t vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+XP_UOF up_off up_t vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XG_DN dn_c dn vss vdd vss sg13g2_nor2_1                      ; second input tied off, same gate as the up side
+XN_DT dn_t dn_c vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XP_DT dn_t dn_c vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XN_DCB dn_cb dn_c vss vss sg13_lv_nmos w=3u l=0.13u ng=1       ; same load on dn_c and dn_t as on the up side
+XP_DCB dn_cb dn_c vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XN_DTB dn_tb dn_t vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+XP_DTB dn_tb dn_t vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XN_DOF dn_off dn_cb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; strong rise, weak fall
+XP_DOF dn_off dn_cb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1     ; 2u sets the balance, 2.5u gives +6 ps at tt
+XN_DON dn_on dn_tb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XP_DON dn_on dn_tb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * hold buffer, nmos pair
 XN_BT nt ibias vss vss sg13_lv_nmos w=8u l=1u ng=2           ; I/2
@@ -70,11 +87,13 @@ XP_PD vcasp pd_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1       ; cuts every pmos 
 XP_PA vbpa pd_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * preset divider
-XG_PR preset_n preset vdd vss sg13g2_inv_1
+* pd gates the divider, so the powered-down pump draws nothing with preset asserted.
+XG_PR preset_n preset pd_n vdd vss sg13g2_nand2_1
+XG_PO preset_on preset_n vdd vss sg13g2_inv_1
 XP_PS ptop preset_n vdd vdd sg13_lv_pmos w=12u l=0.13u ng=3   ; wider than the nmos so the divider centres on vdd/2
 XR_T ptop mid vss rppd w=1u l=7u                            ; about 1.9 kohm, settles 5 pF within 50 ns
 XR_B mid pbot vss rppd w=1u l=7u
-XN_PS pbot preset vss vss sg13_lv_nmos w=4u l=0.13u ng=1
-XN_PT vctrl preset mid vss sg13_lv_nmos w=4u l=0.13u ng=1
+XN_PS pbot preset_on vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+XN_PT vctrl preset_on mid vss sg13_lv_nmos w=4u l=0.13u ng=1
 XP_PT vctrl preset_n mid vdd sg13_lv_pmos w=8u l=0.13u ng=2
 .ends cp
