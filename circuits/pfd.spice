@@ -25,9 +25,25 @@ XCdn_n dn_n vss cparasitic c=1f
 * outputs on long enough, and a kit buffer more pushes the both-on time at ss past 0.6 ns.
 Xdisarm arm_n arm vdd vss sg13g2_inv_1
 Xboth both up_n dn_n vdd vss sg13g2_nor2_1  ; NAND of up and dn, from the complements
-Xclear reset_n both arm_n vdd vss sg13g2_nor2_2  ; _2 for a sharp edge on three reset pins
+Xclear reset_n both arm_n cut vdd vss sg13g2_nor3_2  ; _2 for a sharp edge on three reset pins
 XCboth both vss cparasitic c=1f
 XCreset reset_n vss cparasitic c=2f
+
+* lone pulse cut
+* When the reference stops, the last phase 32 edge sets dn and no phase 0 edge follows. A timer
+* runs while exactly one output is high and resets the detector, so a lone pulse ends about 1.3 ns
+* after it began at tt (1.0 ns at ff, 1.8 ns at ss). The longest lone part at start, about 450 ps,
+* stays clear of it at ff. The timer is emptied once the outputs agree again, so the few ps of
+* lone time in lock never add up from cycle to cycle.
+Xlone lone_n up_n dn_n vdd vss sg13g2_xnor2_1  ; on the complements, so the pump's inputs carry no extra load
+XPT tcharge lone_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1  ; wide, so the resistor sets the charge time
+XRT tcharge timer vss rppd w=0.5u l=16u    ; about 8.4 kohm
+XNT timer lone_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XCT timer vss cap_cmim w=8u l=8u            ; about 97 fF
+Xsense timer_n timer vdd vss sg13g2_inv_1
+Xcut cut timer_n vdd vss sg13g2_inv_1
+XClone lone_n vss cparasitic c=1f
+XCtimer timer vss cparasitic c=1f
 
 * lead and lag samplers
 Xtap0 ph0 data0 clock0 vdd vss pfd_tap
