@@ -46,24 +46,24 @@ XCW_VC vctrl vss cparasitic c=2f
 * one inverter more, and both of its timing edges then come out of the same kind of front edge as
 * the up side's. The last stages are skewed (fast on, slow off) so that each switch pair makes
 * before it breaks and the source node never floats.
-XG_UN up_c up up_acq vdd vss sg13g2_nor2_1
-XN_UT up_t up_c vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XP_UT up_t up_c vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XG_UN up_t up up_acq vdd vss sg13g2_or2_1
+XN_UI up_c up_t vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XP_UI up_c up_t vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XN_UON up_on up_c vss vss sg13_lv_nmos w=3u l=0.13u ng=1       ; strong fall, weak rise
 XP_UON up_on up_c vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XN_UOF up_off up_t vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 XP_UOF up_off up_t vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XG_DN dn_c dn vss vdd vss sg13g2_nor2_1                      ; second input tied off, same gate as the up side
-XN_DT dn_t dn_c vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XP_DT dn_t dn_c vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XG_DN dn_t dn vss vdd vss sg13g2_or2_1                       ; second input tied off, same gate as the up side
+XN_DI dn_c dn_t vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XP_DI dn_c dn_t vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XN_DCB dn_cb dn_c vss vss sg13_lv_nmos w=3u l=0.13u ng=1       ; same load on dn_c and dn_t as on the up side
 XP_DCB dn_cb dn_c vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XN_DTB dn_tb dn_t vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 XP_DTB dn_tb dn_t vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XN_DOF dn_off dn_cb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; strong rise, weak fall
-XP_DOF dn_off dn_cb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1     ; 2u sets the balance, 2.5u gives +6 ps at tt
+XP_DOF dn_off dn_cb vdd vdd sg13_lv_pmos w=1.55u l=0.13u ng=1  ; sets the balance, 0.1u moves it by about -2 ps
 XN_DON dn_on dn_tb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XP_DON dn_on dn_tb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XP_DON dn_on dn_tb vdd vdd sg13_lv_pmos w=1.55u l=0.13u ng=1
 
 * hold buffer, nmos pair
 XN_BT nt ibias vss vss sg13_lv_nmos w=8u l=1u ng=2           ; I/2
