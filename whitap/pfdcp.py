@@ -477,7 +477,8 @@ def settle_time(time_s, wave, step_s, share=SETTLE_SHARE):
 
 
 def bias_settling(folder, vdd):
-    """Settling of the pump's bias nodes and its up and down currents after a small ibias step."""
+    """Settling to 1% of the move of the pump's bias nodes and its up and down currents after a
+    5% ibias step, with each node's move."""
     nodes = " ".join(f"v(xcp.{node})" for node in BIAS_NODES)
     step = IBIAS_A * (1 + STEP_SHARE)
     body = f"""
@@ -505,6 +506,7 @@ wrdata settle.txt i(vup_ctrl) i(vdn_ctrl) {nodes}
              "settle_dn_ns": settle_time(time_s, waves[:, 1], STEP_AT_S) * 1e9}
     for k, node in enumerate(BIAS_NODES, 2):
         found[f"settle_{node}_ns"] = settle_time(time_s, waves[:, k], STEP_AT_S) * 1e9
+        found[f"move_{node}_mv"] = (waves[-1, k] - np.interp(STEP_AT_S, time_s, waves[:, k])) * 1e3
     return found
 
 
