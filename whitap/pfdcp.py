@@ -393,6 +393,12 @@ def stopped_clock(folder, vdd, balance_s):
         label = f"{stop_s * 1e9:.0f}ns" if stop_s < 1e-6 else f"{stop_s * 1e6:.0f}us"
         found[f"stop_{label}_mv"] = change * 1e3
         found[f"stop_{label}_ps"] = change * 1e3 * DELAY_GAIN_PS_PER_MV
+    # droop over the longest stop, from 100 ns after the cut to just before the reference returns
+    last = marks[-1][1] - 0.45 * PERIOD_S
+    begin, end = last - STOPS_S[-1] + 100e-9, last - 5e-9
+    slope = (np.interp(end, time_s, waves[:, 0]) - np.interp(begin, time_s, waves[:, 0])) / (end - begin)
+    found["stop_droop_mv_per_us"] = slope * 1e3 * 1e-6
+    found["stop_droop_ps_per_us"] = found["stop_droop_mv_per_us"] * DELAY_GAIN_PS_PER_MV
     found["stop_pulse_ps"] = 1e12 * max(longest_pulse(time_s, waves[:, k], vdd, before, after)
                                        for k in (1, 2) for before, after in marks)
     return found
@@ -526,12 +532,9 @@ def run(folder, vdd):
         mismatch_low_pct=currents[points[0]]["mismatch_pct"], mismatch_high_pct=currents[points[-1]]["mismatch_pct"]))
     found = balance(folder, vdd, currents)
     figures.update(report(**found))
-    stopped = stopped_clock(folder, vdd, found["pump_balance_ps"] * 1e-12)
-    stopped["stop_drift_ps_per_us"] = (stopped["stop_1us_ps"] - stopped["stop_100ns_ps"]) / 0.9
-    figures.update(report(**stopped))
+    figures.update(report(**stopped_clock(folder, vdd, found["pump_balance_ps"] * 1e-12)))
     print(f"stop_*_ps are estimates of the line delay change from a delay gain of {DELAY_GAIN_PS_PER_MV:g} "
-          f"ps/mV; stop_drift_ps_per_us (100 ns to 1 us) stands against a hold budget of "
-          f"{HOLD_BUDGET_PS_PER_US:g} ps/us", flush=True)
+          f"ps/mV; stop_droop_ps_per_us stands against a hold budget of {HOLD_BUDGET_PS_PER_US:g} ps/us", flush=True)
     figures.update(report(**power_down(folder, vdd)))
     figures.update(report(**preset_settling(folder, vdd)))
     figures.update(report(**bias_settling(folder, vdd)))
