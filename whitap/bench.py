@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from whitap import blocks, loop, model
+from whitap import blocks, loop, model, pfdcp
 from whitap.logic_bench import NoLock, lock_from_reset
 
 PERIOD_S = 2.5e-9
@@ -101,6 +101,11 @@ def run_model():
     block_figures(params, record)
     model_figures(params, record, noise)
     report(**{f"time_{name}_s": value for name, value in seconds.items()})
+
+    # PFD and pump alone on ideal edges: balance, stopped clock, power-down and bias settling
+    pump_started = time.monotonic()
+    pfdcp.run(folder / "pfdcp", vdd)
+    report(time_pfdcp_s=time.monotonic() - pump_started)
 
     # A loop that never locks is a result, not a failed run: lock_us stays unprinted, so its row
     # fails, while the other rows of this corner are still judged.

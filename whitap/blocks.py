@@ -535,7 +535,7 @@ def pfd_overlap(folder, vdd, cycles=3):
     body = f"""
 vdd vdd 0 {vdd}
 {chr(10).join(sources)}
-{instance("xpfd", "pfd", nets)}xload_up up_nor up 0 vdd 0 sg13g2_nor2_1
+{instance("xpfd", "pfd", nets)}xload_up up_or up 0 vdd 0 sg13g2_or2_1
 xload_dn dn_or dn 0 vdd 0 sg13g2_or2_1
 xload_lead lead_n lead vdd 0 sg13g2_inv_1
 xload_lag lag_n lag vdd 0 sg13g2_inv_1

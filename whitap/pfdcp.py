@@ -526,7 +526,7 @@ def run(folder, vdd):
     currents = pump_currents(folder, vdd)
     points = sorted(currents)
     figures.update(report(
-        icp_up_ua=currents[LOCK_VCTRL_V]["up_a"] * 1e6, icp_dn_ua=currents[LOCK_VCTRL_V]["dn_a"] * 1e6,
+        pump_up_ua=currents[LOCK_VCTRL_V]["up_a"] * 1e6, pump_dn_ua=currents[LOCK_VCTRL_V]["dn_a"] * 1e6,
         mismatch_lock_pct=currents[LOCK_VCTRL_V]["mismatch_pct"],
         mismatch_pct=max(value["mismatch_pct"] for value in currents.values()),
         mismatch_low_pct=currents[points[0]]["mismatch_pct"], mismatch_high_pct=currents[points[-1]]["mismatch_pct"]))

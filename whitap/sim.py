@@ -20,10 +20,14 @@ def run_deck(folder, name, body):
     deck.write_text(f"* Whitap {name} run\n.include \"{os.environ['SIGNOFF_HEADER']}\"\n"
                     f".include \"{os.environ['SIGNOFF_NETLIST']}\"\n{body}\n.end\n")
     log = Path(folder) / f"{name}.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    errors = Path(folder) / f"{name}.err"
+    # stderr goes to a file of its own, because ngspice's block-buffered stdout can otherwise be
+    # split by a note on stderr in the middle of a printed figure
+    with open(log, "w") as out, open(errors, "w") as err:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=err)
     text = log.read_text(errors="replace")
-    trouble = re.search(r"(?m)^\s*(Error|ERROR)\b.*$|simulation\(s\) aborted|Timestep too small|doAnalyses: .*", text)
+    trouble = re.search(r"(?m)^\s*(Error|ERROR)\b.*$|simulation\(s\) aborted|Timestep too small|doAnalyses: .*",
+                        text + "\n" + errors.read_text(errors="replace"))
     if done.returncode or trouble:
         raise SimulationFailed(f"{name}: ngspice {'exit ' + str(done.returncode) if done.returncode else trouble.group(0).strip()}; see {log}")
     return text
