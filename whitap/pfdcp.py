@@ -300,7 +300,7 @@ def balance(folder, vdd, currents):
     return {"pump_balance_ps": crossing * 1e12,
             **{f"balance_{name}_ps": value * 1e12 for name, value in parts.items()},
             "balance_sum_ps": sum(parts.values()) * 1e12,
-            "hold_offset_mv": hold_offset * 1e3, "overlap_ps": overlap * 1e12,
+            "hold_offset_mv": hold_offset * 1e3, "both_on_ps": overlap * 1e12,
             "charge_gain_fc_per_ps": slope * 1e15 / 1e12, "balance_linearity_pct": departure * 100, **steering,
             "lone_up_ps": lone_parts[0] * 1e12, "lone_dn_ps": lone_parts[1] * 1e12}
 
@@ -454,7 +454,7 @@ wrdata preset.txt v(vctrl)
 """
     run_deck(folder, "pfdcp_preset", body)
     time_s, waves = read_table(Path(folder) / "preset.txt", 1)
-    return {"preset_settle_ns": settle_time(time_s, waves[:, 0], PRESET_AT_S) * 1e9,
+    return {"wake_preset_settle_ns": settle_time(time_s, waves[:, 0], PRESET_AT_S) * 1e9,
             "preset_v": float(waves[-1, 0])}
 
 
