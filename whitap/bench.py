@@ -5,13 +5,14 @@ import json
 import math
 import os
 import resource
+import subprocess
 import sys
 import time
 from pathlib import Path
 
 import numpy as np
 
-from whitap import blocks, loop, model, pfdcp
+from whitap import blocks, loop, model
 from whitap.logic_bench import NoLock, lock_from_reset
 
 PERIOD_S = 2.5e-9
@@ -84,6 +85,21 @@ def block_figures(params, record):
                   f"d_b{index}_high_ps": params.delay_s[index][-1] * 1e12})
 
 
+def start_pump_runs(folder):
+    """python3 -m whitap.pfdcp in a folder of its own, started now and read by finish_pump_runs."""
+    pump_folder = Path(folder) / "pfdcp"
+    pump_folder.mkdir(exist_ok=True)
+    return subprocess.Popen([sys.executable, "-m", "whitap.pfdcp"], env={**os.environ, "SIGNOFF_DIR": str(pump_folder)},
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+
+
+def finish_pump_runs(process):
+    output, _ = process.communicate()
+    print(output, end="", flush=True)
+    if process.returncode:
+        raise RuntimeError(f"the PFD and pump runs failed (exit {process.returncode})")
+
+
 def run_model():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -93,8 +109,15 @@ def run_model():
 
     # The jitter row is judged at tt alone, and the noise runs take about a minute.
     noise = corner == JITTER_CORNER
+
+    # The PFD and pump runs on ideal edges go on beside the block runs, so the bench takes no longer.
+    pump = start_pump_runs(folder)
     print(f"block runs on the schematic netlist of corner {corner}", flush=True)
-    params, record, seconds = blocks.measure(folder, vdd, corner, source, noise=noise)
+    try:
+        params, record, seconds = blocks.measure(folder, vdd, corner, source, noise=noise)
+    except Exception:
+        pump.kill()
+        raise
     path = folder / f"model_{corner}.json"
     model.save_parameters(params, path)
     (folder / f"model_{corner}_record.json").write_text(json.dumps(record, indent=1, default=float) + "\n")
@@ -102,10 +125,7 @@ def run_model():
     model_figures(params, record, noise)
     report(**{f"time_{name}_s": value for name, value in seconds.items()})
 
-    # PFD and pump alone on ideal edges: balance, stopped clock, power-down and bias settling
-    pump_started = time.monotonic()
-    pfdcp.run(folder / "pfdcp", vdd)
-    report(time_pfdcp_s=time.monotonic() - pump_started)
+    finish_pump_runs(pump)
 
     # A loop that never locks is a result, not a failed run: lock_us stays unprinted, so its row
     # fails, while the other rows of this corner are still judged.
