@@ -3,6 +3,7 @@
 .param shift=0
 .param period=2.5n
 .param start=1n
+.param pd_level=0
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -20,11 +21,11 @@ XMp4 ph4 s4 vdrive vdrive sg13_lv_pmos w=2u l=0.13u ng=1
 XMn4 ph4 s4 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 
 * controls from the logic: release at 5 ns, the window runs from the ph0 fall at 7.25 ns
-* to 47.25 ns, strobe at 48 ns
-Vrst spc_rst 0 PWL(0 {vdd} 5n {vdd} 5.1n 0)
+* to 47.25 ns, strobe at 48 ns, and in the last run pd and reset from 60 ns
+Vrst spc_rst 0 PWL(0 {vdd} 5n {vdd} 5.1n 0 60n 0 60.1n {pd_level})
 Vstrobe spc_strobe 0 PWL(0 0 48n 0 48.1n {vdd})
-
-Xdut ph0 ph2 ph4 spc_rst spc_strobe spc_out vdd 0 spc
+Vpd pd 0 PWL(0 0 60n 0 60.1n {pd_level})
+Xdut ph0 ph2 ph4 spc_rst spc_strobe spc_out pd vdd 0 spc
 XCout spc_out 0 cparasitic c=5f
 
 .control
@@ -90,6 +91,15 @@ let decision = out gt 0.6
 set spread_m2 = "$&spread"
 set decision_m2 = "$&decision"
 
+* powered down after a decision, phases still running
+alterparam shift=0
+alterparam pd_level={vdd}
+reset
+tran 20p 80n
+meas tran pd_supply avg i(Vdd) from=70n to=80n
+let pd_ua = -pd_supply*1e6
+set pd_ua = "$&pd_ua"
+
 * the interval difference is twice the shift, 20 ps between the two 5 ps runs
 let gain = ($spread_p5 - $spread_m5)/20
 * offset as an interval difference, and as the phase 2 shift that the calibration would leave
@@ -104,6 +114,7 @@ echo "gain_mv_per_ps = $&gain"
 echo "offset_ps = $&offset"
 echo "offset_phase2_ps = $&half"
 echo "power_mw = $power"
+echo "pd_current_ua = $pd_ua"
 echo "spread_0_mv = $spread_0"
 echo "spread_p5_mv = $spread_p5"
 echo "spread_m5_mv = $spread_m5"

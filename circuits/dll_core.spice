@@ -14,7 +14,7 @@ xmatrix iclk0 iclk1 iclk2 iclk3 mtap0 mtap1 mtap2 mtap3 mtap4 mtap5 mtap6 mtap7 
 xpfd p0a p32a p0 p17 p32 arm up dn lead lag vdd vss pfd
 xfld p0 p4 p14 acq slow up_acq vdd vss fld
 xclkmon p0 ph0_alive vdd vss clkmon
-xspc p0s p2s p4s spc_rst spc_strobe spc_out vdd vss spc
+xspc p0s p2s p4s spc_rst spc_strobe spc_out pd vdd vss spc
 
 * pump, filter and bias
 xcp up dn up_acq preset pd ibias vctrl vdd vss cp

@@ -1,9 +1,10 @@
 * spc: spacing comparator, interval ph0-ph2 against ph2-ph4
 
-.subckt spc ph0 ph2 ph4 spc_rst spc_strobe spc_out vdd vss
+.subckt spc ph0 ph2 ph4 spc_rst spc_strobe spc_out pd vdd vss
 
 * reset and enable
 Xrst_inv spc_rst rst_n vdd vss spc_inv
+Xpd_inv pd pd_n vdd vss spc_inv
 
 * phase inputs, one identical slice each
 Xin0 ph0 rst_n early0 late0 vdd vss spc_slice
@@ -32,11 +33,13 @@ Xleg_b early2 late4 window_n source_b cap_b vdd vss spc_leg
 Xleg_dummy early4 late0 window_n vss vss vdd vss spc_leg
 
 * rppd referenced mirror
-* The reference stays on through reset. Cut in reset, the mirror gate took 20 to 30 ns to
-* settle after each release, most of a 16-cycle window, and the rising current gave leg b,
-* which integrates later in every cycle, more charge than leg a.
+* The reference stays on through reset and only pd cuts it. Cut in reset, the mirror gate
+* took 20 to 30 ns to settle after each release, most of a 16-cycle window, and the rising
+* current gave leg b, which integrates later in every cycle, more charge than leg a.
 XMref bias_p bias_p vdd vdd sg13_lv_pmos w=8u l=4u ng=1     ; same device as the sources
-XRref bias_p vss vss rppd w=0.5u l=36u                      ; about 18 kohm sets 20 uA
+XRref bias_p ref_off vss rppd w=0.5u l=36u                  ; about 18 kohm sets 20 uA
+XMref_on ref_off pd_n vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; about 150 ohm in series, under 1 percent of the current
+XMref_off bias_p pd_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; pd: sources off
 XCbias vdd bias_p vdd vdd sg13_lv_pmos w=40u l=10u ng=1      ; about 3.2 pF holds bias_p against the legs' switching kicks
 
 * matched sources

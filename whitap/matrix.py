@@ -164,7 +164,7 @@ class MatrixSession(TrimmedLine):
         # clkmon and spc inputs), because every load on those taps sets what the spc sees.
         # No figure here reads the others.
         extra = f"""
-xspc p0s p2s p4s spc_rst spc_strobe spc_out vdd 0 spc
+xspc p0s p2s p4s spc_rst spc_strobe spc_out 0 vdd 0 spc
 xwire_out spc_out 0 cparasitic c=5f
 xnext_pfd p0 pfd_data pfd_clock vdd 0 pfd_tap
 xnext_fld fld_clock p0 vdd 0 sg13g2_buf_1
