@@ -10,13 +10,16 @@ ROWS = 4
 # row clocks and reached its PFD buffer 5 ps before phase 32 reached its own.
 LEAD = int(sys.argv[1]) if len(sys.argv) > 1 else 3
 CELLS = LEAD + 8 + 2
-# Every sense tap drives three equal buffers: the PFD flop (A), the other users (B) and the spc (C).
-# The spc has buffers of its own because phase 0's shared buffer carried four users and made the
-# spc read its sense paths, about 50 ps, instead of the phase spacing.
+# Every sense tap drives four equal buffers: the PFD flop (A), the other users (B), the spc (C)
+# and the clock monitor (D). The spc has buffers of its own because phase 0's shared buffer
+# carried four users and made the spc read its sense paths, about 50 ps, instead of the phase
+# spacing. The monitor's ripple counter changes state every cycle, so it gets its own buffer
+# and never shares one with a PFD input.
 SENSED = (0, 2, 4, 14, 17, 32)
 PFD = (0, 32)
 USERS = (0, 4, 14, 17, 32)
 SPC = (0, 2, 4)
+MONITOR = (0,)
 FIRST, LAST = -4 * (LEAD - 1), 43
 
 
@@ -33,6 +36,7 @@ def cell_input(row, cell):
 def main():
     ports = ["iclk0", "iclk1", "iclk2", "iclk3", *(f"mtap{k}" for k in range(32)),
              *(f"p{k}a" for k in PFD), *(f"p{k}" for k in USERS), *(f"p{k}s" for k in SPC),
+             *(f"p{k}m" for k in MONITOR),
              "vcn", "vcp", "band0", "band1", "vdd", "vss"]
     lines = [
         f"* Whitap matrix delay line: 4 rows of {CELLS} dcells, rppd averaging, two taps on every node",
@@ -48,7 +52,8 @@ def main():
         "XMN out in vss vss sg13_lv_nmos w=1u l=0.13u",
         ".ends matrix_sbuf",
         "",
-        "* gate load of one mux leaf, for taps whose phase the mux does not use",
+        "* gate load of one mux leaf, for taps whose phase the mux does not use, and of the",
+        "* clock monitor's input inverter, which is sized like a leaf",
         ".subckt matrix_leafload in vdd vss",
         "XMN vss in vss vss sg13_lv_nmos w=0.5u l=0.13u  ; one TG leaf, n side",
         "XMP vdd in vdd vdd sg13_lv_pmos w=1u l=0.13u    ; one TG leaf, p side",
@@ -60,10 +65,10 @@ def main():
         "XMP vdd in vdd vdd sg13_lv_pmos w=2u l=0.13u    ; two spc_nand2 inputs, p side",
         ".ends matrix_spcload",
         "",
-        "* input load of three sense buffers, for sense taps nobody reads",
+        "* input load of four sense buffers, for sense taps nobody reads",
         ".subckt matrix_sbufload in vdd vss",
-        "XMN vss in vss vss sg13_lv_nmos w=3u l=0.13u    ; three buffer inputs, n side",
-        "XMP vdd in vdd vdd sg13_lv_pmos w=6u l=0.13u    ; three buffer inputs, p side",
+        "XMN vss in vss vss sg13_lv_nmos w=4u l=0.13u    ; four buffer inputs, n side",
+        "XMP vdd in vdd vdd sg13_lv_pmos w=8u l=0.13u    ; four buffer inputs, p side",
         ".ends matrix_sbufload",
         "",
         ".subckt matrix " + " ".join(ports),
@@ -98,7 +103,8 @@ def main():
         if phase in SENSED:
             sides = (("a", PFD, f"p{phase}a", "matrix_leafload"),
                      ("b", USERS, f"p{phase}", "matrix_leafload"),
-                     ("c", SPC, f"p{phase}s", "matrix_spcload"))
+                     ("c", SPC, f"p{phase}s", "matrix_spcload"),
+                     ("d", MONITOR, f"p{phase}m", "matrix_leafload"))
             for side, users, port, dummy in sides:
                 out = port if phase in users else f"pdum{phase}{side}"
                 lines.append(f"xs{side}{phase - FIRST} {tap} {out} vdd vss matrix_sbuf")

@@ -169,7 +169,7 @@ xwire_out spc_out 0 cparasitic c=5f
 xnext_pfd p0 pfd_data pfd_clock vdd 0 pfd_tap
 xnext_fld fld_clock p0 vdd 0 sg13g2_buf_1
 xnext_fld_wire fld_clock 0 cparasitic c=2f
-xnext_clkmon alive alive_n p0 alive_n vdd vdd 0 sg13g2_dfrbp_1
+xnext_clkmon p0m alive vdd 0 clkmon
 xnext_fld4 p4_n p4 vdd 0 sg13g2_inv_1
 {lockpoint.code_drivers(SPC_PINS)}"""
         saved = PHASE_NODES[1:32] + ["v(xspc.window_n)", "v(spc_out)"] + SENSE_NODES
