@@ -23,9 +23,9 @@ XCdn_n dn_n vss cparasitic c=1f
 * The reset is taken from Q_N, which moves one stage ahead of Q, and no separate
 * delay cell is placed. The flop's own reset-to-Q (about 380 ps at ss) keeps both
 * outputs on long enough, and a kit buffer more pushes the both-on time at ss past 0.6 ns.
-Xdisarm arm_n arm vdd vss sg13g2_inv_1
+Xdisarm arm_n arm timer_n vdd vss sg13g2_nand2_1  ; a spent timer disarms like arm low
 Xboth both up_n dn_n vdd vss sg13g2_nor2_1  ; NAND of up and dn, from the complements
-Xclear reset_n both arm_n cut vdd vss sg13g2_nor3_2  ; _2 for a sharp edge on three reset pins
+Xclear reset_n both arm_n vdd vss sg13g2_nor2_2  ; _2 for a sharp edge on three reset pins
 XCboth both vss cparasitic c=1f
 XCreset reset_n vss cparasitic c=2f
 
@@ -35,13 +35,15 @@ XCreset reset_n vss cparasitic c=2f
 * after it began at tt (1.0 ns at ff, 1.8 ns at ss). The longest lone part at start, about 450 ps,
 * stays clear of it at ff. The timer is emptied once the outputs agree again, so the few ps of
 * lone time in lock never add up from cycle to cycle.
-Xlone lone_n up_n dn_n vdd vss sg13g2_xnor2_1  ; on the complements, so the pump's inputs carry no extra load
+* The timer reads Q, not Q_N, and acts through the disarm gate rather than a third reset input.
+* Either way round the other put about 50 ps on the reset at ss, and then a line 1.12 T long
+* was pumped only every second cycle.
+Xlone lone_n up dn vdd vss sg13g2_xnor2_1
 XPT tcharge lone_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1  ; wide, so the resistor sets the charge time
 XRT tcharge timer vss rppd w=0.5u l=16u    ; about 8.4 kohm
 XNT timer lone_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XCT timer vss cap_cmim w=8u l=8u            ; about 97 fF
 Xsense timer_n timer vdd vss sg13g2_inv_1
-Xcut cut timer_n vdd vss sg13g2_inv_1
 XClone lone_n vss cparasitic c=1f
 XCtimer timer vss cparasitic c=1f
 

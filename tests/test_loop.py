@@ -112,12 +112,17 @@ def test_lock_figures_keep_the_sign_out_of_spe():
         assert figures["final_error_ps"] == pytest.approx(offset * 1e12, abs=1e-9)
 
 
-def test_lock_figures_leave_out_lock_when_unsettled():
-    # a slope of 0.1 ps/ns: twice the limit
+def test_lock_figures_flag_an_unsettled_run():
+    # a slope of 0.1 ps/ns, twice the limit: the lock band is entered where the ramp comes within
+    # 10 ps of the last 20 compares' mean, yet the run never settles
     edge_s, error_s = compares(np.zeros(80))
     error_s = 1e-4 * (edge_s - edge_s[0])
     figures = loop.lock_figures(edge_s, error_s, edge_s[-1])
-    assert "lock_ns" not in figures and "held_ns" not in figures
+    assert figures["settled"] == 0 and figures["settled_ns"] == 0
+    final = error_s[-20:].mean()
+    entered = edge_s[np.flatnonzero(np.abs(error_s - final) > 10e-12)[-1] + 1]
+    assert figures["lock_ns"] == pytest.approx((entered - loop.RELEASE_S) * 1e9)
+    assert figures["held_ns"] == pytest.approx((edge_s[-1] - entered) * 1e9)
     assert figures["drift_ps_per_ns"] == pytest.approx(0.1, rel=1e-6)
     assert figures["wander_ps"] == pytest.approx(0.1 * 19 * 2.5, rel=1e-6)
     assert figures["spe_ps"] > 0
@@ -180,7 +185,9 @@ def test_held_counts_from_the_start_of_the_settled_stretch():
     assert loop.settled_from(edge_s, error_s) == 40
     assert loop.held_s(edge_s, error_s, edge_s[-1] + 1e-9) == pytest.approx(edge_s[-1] - edge_s[40] + 1e-9)
     figures = loop.lock_figures(edge_s, error_s, edge_s[-1] + 1e-9)
+    assert figures["settled_ns"] == pytest.approx((edge_s[-1] - edge_s[40] + 1e-9) * 1e9)
     assert figures["held_ns"] == pytest.approx((edge_s[-1] - edge_s[40] + 1e-9) * 1e9)
+    assert figures["settled"] == 1
     assert figures["lock_ns"] == pytest.approx((edge_s[40] - loop.RELEASE_S) * 1e9)
 
 

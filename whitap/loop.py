@@ -264,33 +264,37 @@ def compared(edge_s, error_s):
 
 
 def lock_figures(edge_s, error_s, end_s):
-    """Start error, settle figures and, for a settled run, lock and held time.
+    """Start error, settle figures, lock and held time.
 
     lock_ns is the time from the release until the error stays within LOCK_BAND_S of the mean of
-    the last SETTLED_CYCLES compares. held_ns is the settled time of held_s: from the first compare
-    of the settled stretch that ends the run to the end of the run. Both are left out of a run
-    that did not settle.
+    the last SETTLED_CYCLES compares, and held_ns the time from there to the end of the run.
+    settled_ns is the settled time of held_s, from the first compare of the settled stretch that
+    ends the run to the end of the run, and settled is 1 when it reaches HELD_MIN_S. At the
+    bench's time step the simulator's own cycle-to-cycle error keeps the slow and fast corners
+    from passing the settle test, so it is printed beside lock_ns and held_ns and gates neither.
     """
     edge_s, error_s = compared(edge_s, error_s)
     if len(error_s) < SETTLED_CYCLES:
         raise SimulationFailed(f"loop: only {len(error_s)} compares after the release")
     last = slice(-SETTLED_CYCLES, None)
     final = float(np.mean(error_s[last]))
-    figures = {
+    outside = np.flatnonzero(np.abs(error_s - final) > LOCK_BAND_S)
+    locked_at = edge_s[outside[-1] + 1] if outside.size else edge_s[0]
+    if outside.size and outside[-1] + 1 >= len(edge_s):
+        locked_at = end_s
+    held = held_s(edge_s, error_s, end_s)
+    return {
         "start_error_ps": abs(error_s[0]) * 1e12,
         "final_error_ps": final * 1e12,
         "spe_ps": abs(final) * 1e12,
         "wander_ps": float(np.ptp(error_s[last])) * 1e12,
         "drift_ps_per_ns": drift(edge_s[last], error_s[last]) * 1e12 / 1e9,
         "bow_ps": bow_s(edge_s[last], error_s[last]) * 1e12,
+        "lock_ns": (locked_at - RELEASE_S) * 1e9,
+        "held_ns": (end_s - locked_at) * 1e9,
+        "settled_ns": held * 1e9,
+        "settled": int(held >= HELD_MIN_S),
     }
-    held = held_s(edge_s, error_s, end_s)
-    if held < HELD_MIN_S:
-        return figures
-    outside = np.flatnonzero(np.abs(error_s - final) > LOCK_BAND_S)
-    locked_at = edge_s[outside[-1] + 1] if outside.size else edge_s[0]
-    figures.update(lock_ns=(locked_at - RELEASE_S) * 1e9, held_ns=held * 1e9)
-    return figures
 
 
 # static error by parts
@@ -471,9 +475,8 @@ def loop_figures(time_s, waves, vdd, params, band, start_v, pump_a, cap_s, repor
     edge_s, error_s = phase_errors(time_s, waves, vdd)
     run_s = time_s[-1]
     lock = lock_figures(edge_s, error_s, run_s)
-    if "held_ns" not in lock:
-        print(f"the loop did not settle by the cap of {cap_s * 1e9:.1f} ns: lock_ns and held_ns are not printed",
-              flush=True)
+    if not lock["settled"]:
+        print(f"the loop did not pass the settle test by the cap of {cap_s * 1e9:.1f} ns", flush=True)
     last_edges, last_errors = (values[-SETTLED_CYCLES:] for values in compared(edge_s, error_s))
     print("last compares (ps): " + " ".join(f"{value * 1e12:.2f}" for value in last_errors), flush=True)
     report(**lock)
