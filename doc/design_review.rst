@@ -1,7 +1,7 @@
 Design review
 =============
 
-Three reviews read the specification and the plan, worked cases through them and reported the faults they could show. Nothing was simulated for any review. The tables keep each failing case, how severe it is, what was changed, and the run or test that covers it. Status is as of this landing. "Not built" means the part that carries the fix is not in the project yet, and its row in ``signoff/pending`` carries the rule. "Outside CI" means the bench exists but runs from ``make matrix`` or ``make mux`` because of its run time.
+Three reviews read the specification and the plan, worked cases through them and reported the faults they could show, and a fourth read the landed circuits, logic, model and benches. Nothing was simulated for the first three; the fourth's cases were checked on a clean-clone CI run and on matrix bench runs. The tables keep each failing case, how severe it is, what was changed, and the run or test that covers it. Status is as of this landing. "Not built" means the part that carries the fix is not in the project yet, and its row in ``signoff/pending`` carries the rule. "Outside CI" means the bench exists but runs from ``make matrix`` or ``make mux`` because of its run time.
 
 First review of the plan
 ------------------------
@@ -188,3 +188,83 @@ Review after the first loop
      - The cell's internal node carries a balance load equal to the phase node's taps, and each band cap is half NMOS, half PMOS.
      - Loop bench prints the duty range of phases 0 to 32 at every corner; the matrix bench prints every node's duty; the mux bench drives mux32 from the line's own edges.
      - run
+
+Review of the landed design
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 20 9
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 4.1
+     - The calibration cannot converge: the comparator senses phases 0, 2 and 4 after three lead cells and the averaging chain, where a trim step moves phase 2 by 0.04 to 0.28 ps, and its own sense paths differ by about 25 ps.
+     - high
+     - The comparator weighs the interpolator's own intervals through matched sense outputs, and each decision is taken in both orders.
+     - Mismatch bench (calibration row) and the comparator's block run.
+     - not built
+   * - 4.2
+     - The search can only end on -3, -1, +1 or +3.
+     - high
+     - A search that can end on each of the seven settings, one definition in the RTL that the Python copies are tested against.
+     - Logic bench, one case for each setting.
+     - not built
+   * - 4.3
+     - A stopped clk_ref left dn on until the logic disarmed the PFD, so any gap drove vctrl to its floor, raised lol and cost a 0.8 us relock.
+     - high
+     - The PFD cuts a lone pulse after 1.0 to 1.8 ns (an RC timer through the disarm gate). The logic pauses while ph0_alive is still (state PAUSE, status bit paused), keeps vctrl and the band, and resumes in TRACK, or in BAND when slow reads 1. The model pumps nothing while the reference is stopped.
+     - The pump runs of the model bench stop the reference for 5 ns, 100 ns and 1 us in lock at every corner: each stop costs one cut pulse of 27 to 37 mV (about 105 to 150 ps of delay, an estimate from the delay gain), and the control droops by under 1 ps/us during it. Logic bench: 20 ns (too short to pause), 200 ns and 1 us stops resume without a band search.
+     - run; the cut pulse misses the 2 ps/us target (``signoff/pending``)
+   * - 4.4
+     - The loop was not shown settled: its last 20 cycles spanned 12 to 13 ps at ss and ff.
+     - high
+     - The loop bench runs until a settle test passes (straight-line slope under 0.05 ps/ns and two-cycle means within 1 ps of the line over 20 cycles) or a cap, and prints the wander, drift and settled time. The clock monitor has its own sense buffer. Most of the wander traced to the simulator's error at the bench's 50 ps step.
+     - Loop bench at every corner: wander_ps, drift_ps_per_ns, settled.
+     - partly run; the settle test is printed and does not gate lock and held (``signoff/pending``)
+   * - 4.5
+     - The PFD and pump balanced at +4 to +20 ps of input offset, and the extracted interpolator put the ff static error at 25 ps.
+     - high
+     - Identical or2 fronts on both steering drives, with the turn-off edges matched, and cascode bias branches at I/4.
+     - Model bench prints pump_balance_ps and its parts at every corner (+1.0, +5.0 and -2.7 ps); the loop bench prints the static error's parts and runs on the extracted interpolator.
+     - run
+   * - 4.6
+     - DNL and INL took the LSB from each run's own span and skipped the wrap step.
+     - medium
+     - The LSB is T/32 of clk_ref, and the loop bench measures the 32 output steps with the wrap step.
+     - Loop bench out_dnl_lsb, out_inl_lsb, out_wrap_dnl_lsb at every corner; spacing tests with phase 32 shifted by 0.3 LSB.
+     - run
+   * - 4.7
+     - Every bench drives clk_ref at exactly 50%, and nothing corrects the input duty.
+     - medium
+     - The datasheet states the input duty for which the duty row holds.
+     - Mux part at 47% and 53% input duty.
+     - not built
+   * - 4.8
+     - The powered-down IP drew about 0.3 mA through the preset divider and the comparator's reference.
+     - medium
+     - pd gates both, and preset is driven in WAKE and BAND only.
+     - Loop bench pd_current_ua at every corner; logic bench checks preset and every code under pd.
+     - run
+   * - 4.9
+     - TRACK has no time-out, hold is ignored before TRACK, TRACK is entered armed before HOLD, the walker follows PHASE in RESET, and an aborted search leaves its trim.
+     - medium
+     - TRACK time-out with lol, hold in every state after WAKE, sel 0 in RESET, an aborted search restores the last good setting.
+     - Logic bench.
+     - partly built: sel 0 in RESET, and a search cut by a pause restores the last finished setting
+   * - 4.10
+     - mux32 turns the binary select into Gray code behind its sampling flip-flops, so skewed select bits can pick a phase that is not adjacent.
+     - medium
+     - The logic drives Gray code and mux32 samples it directly.
+     - Mux part with select skews up to 100 ps.
+     - not built
+   * - 4.11
+     - The mismatch benches cost 20 to 40 core-minutes a sample and cannot run in CI.
+     - medium
+     - One mismatch bench of about 6 core-minutes a sample.
+     - CI under 200 core-minutes with the mismatch rows judged.
+     - not built

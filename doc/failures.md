@@ -36,6 +36,12 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Preset settled slowly and 10 mV low.** The first divider used 2.6 kohm legs. The legs are now 1.9 kohm with a wider top switch.
 
+**Pump balance at +4 to +20 ps of input offset.** Each side's charge runs from its hold switch turning off to its vctrl switch turning off, and both events fall where the gate first leaves its rail. The up side was driven through a nor2 and a weak pass gate, the down side through an or2 and a strong one, so the two windows differed by up to 13.5 ps at tt, and at ff the net charge did not cross zero within +-10 ps. Matching the gates where they cross each other gave -62 to -71 ps, because that is not where the switches steer. Both sides now have the same or2 front, the up side ends in inverters and the down side in buffers, and the last stages are skewed so each switch pair makes before it breaks. With ideal edges and vctrl held, the balance is +1.0 ps at tt, +5.0 ps at ss and -2.7 ps at ff (model bench, schematic), and the mismatch is under 1% over the window.
+
+**Preset divider drew 0.3 mA in power-down.** The divider (about 3.8 kohm across the supply) was switched by preset alone, and RESET and BYPASS asserted preset with pd. A nand2 of preset and pd_n now drives the divider's switches, so the pump draws 0.003 to 0.065 uA with pd high, and the logic drives preset only in WAKE and BAND.
+
+**Cascode bias nodes settled in 36 to 42 ns.** vcasp and vbp took that long to settle to 1% after a 5% step of ibias at ss. The bias branches now run at I/4 instead of I/8, which brings vcasp to 23 ns at ss and 17 ns at ff. Holding vcasn, vcasp and vbpa with sources in a loop run at ff left its slow approach unchanged, so these nodes were not what moved the locked loop.
+
 ## Detectors
 
 **PFD both-on time 677 ps at ss.** The reset went through nand2, buf_1 and and2. It now comes from the flip-flops' Q_N through nor2_1 and nor2_2 with no delay cell, and the flip-flop's own reset-to-Q keeps the pulses long enough to leave no dead zone. Both-on time is 524 ps at ss.
@@ -45,6 +51,10 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 **Slow threshold above 1.45 T at ss.** A dlygate4sd2_1 plus buf_1 delayed the fld clock too far for 46% duty. Without the buf_1 the threshold is 1.40 to 1.45 T at ss and the lock margin still 203 ps at ff.
 
 **PFD pumped every second cycle at ss.** In the clean-clone loop run at ss the control moved by 3.5 mV on every second cycle for the first 30 ns, while at tt and ff it moved on every cycle. The line started 344 ps slow, and the PFD was armed by phase 16 of each edge. Its reset ends about 1 ns after the later of phase 32 and phase 0 at ss, which was after the next phase 16 edge once phase 32 lagged by more than 0.12 T, so every second compare was lost. The loop then ran at half its gain, and the model, which pumps on every cycle, missed the transistor response by 29.9%. Scratch runs of the PFD alone with phase sources through inverters (D from 0.56 T to 1.64 T) showed that a later arming phase widens the full-rate range, but that an arming edge too late for the up flop's setup turns the sign. Phase 18 turned it at 1.47 T at ss, just above the fld threshold. The PFD is now armed by phase 17, which pumps on every cycle from 0.84 T to 1.20 T at ss and keeps the right sign up to 1.56 T.
+
+**A stopped reference left dn on.** When clk_ref stops, the last phase 32 edge sets dn and no phase 0 edge clears it, so the pump ran until the logic disarmed it 80 to 100 ns later and vctrl went to its floor. An xnor of up and dn now starts an RC timer (rppd and cap_cmim) whenever exactly one output is high, and the spent timer resets the detector through the disarm gate. A lone pulse ends after 1.3 ns at tt, 1.8 ns at ss and 1.0 ns at ff, clear of the 450 ps lone part of a start. Each stop still costs that one pulse, which moves vctrl by 27 to 37 mV (about 105 to 150 ps of line delay), whatever the stop's length. During the stop the control droops by under 1 ps/us.
+
+**The first lone-pulse cut halved the pump rate at ss.** The timer first read Q_N and reset the detector through a third input of the reset gate. The extra load on Q_N and the nor3's slower release put about 55 ps on the reset at ss (both-on time 582 ps against 521 ps), so a line 1.12 T long was pumped only every second cycle. The ss loop then followed the model about three times more slowly, and model_agreement read 36%. The timer now reads Q and acts through the nand2 that disarms the detector, which leaves the reset path as it was. With phase sources through inverters, the PFD alone pumps on every cycle up to 1.18 T at ss again, as before the cut.
 
 ## Select mux
 
@@ -59,6 +69,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 **clk_out 1 to 3% low at every code.** The mux tap inverter loses about 1.4% of the phase node's high time on its slow edges, and the output gate another 0.5 to 1% at ss, so ss sample 2 of the mux bench gave 47.0% at its worst code. The tree node's own inverter now has a weaker pull-up (0.9u, was 1.4u, against a 1.1u NMOS), so it trips lower on the tree's slow rise and gives back 1.8% at ss, 1.3% at tt and 1.0% at ff (scratch runs on the recorded phase tables of ss sample 2 and tt and ff sample 1). The fix sits on the tree side, so the bypass clock's duty is unchanged. The mux bench then gives 48.5 to 51.4% over ss samples 1 and 2 and tt samples 1 and 2.
 
 ## Spacing comparator
+
+**Reference on in power-down.** The comparator's 20 uA reference (58.6 uA for the whole block at tt) had no pd input. A series NMOS under its rppd now opens with pd and bias_p is pulled to vdd, so the block draws 5 nA with pd high. The development deck (benches/spc_dev.sp) still decides every +-2 and +-5 ps case at tt, ss and ff.
 
 **Pulse B 9 ps shorter than pulse A.** The late copy of each phase was taken from the early node, and the dummy leg's gate did not switch when phase 4 rose. Each slice now has separate gates for the early and late edges.
 
@@ -77,6 +89,12 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 **Slow approach from the fast side.** Started with the line 390 ps fast at ss, the loop took over 120 ns to settle, because the start point sits high in the window where the delay gain is a third of that at lock. The loop bench now starts on the side for which the model predicts the shorter lock.
 
 **Looser tolerance rejected.** To cut the loop's run time, the ss loop deck of a clean-clone CI run was rerun with reltol 2e-3. The first 40 ns ran only 12% faster under the same load (4992 against 5612 iterations), and over the whole run the cycle-to-cycle phase error wandered enough that lock read 177 ns against 104.7 ns and the hold 0.3 ns. The loop keeps ngspice's default tolerances.
+
+**A noiseless loop that still wandered.** The clean-clone runs at ss and ff ended with 12 to 13 ps peak-to-peak over the last 20 cycles, alternating from cycle to cycle. With more nodes saved, every phase of the line moved together, and the period of phase 0 itself swung by +-2.5 ps at ff and +-5 ps at ss, so the pattern entered before phase 0. Rerun from near lock with the time step capped at 10 ps instead of the bench's 50 ps, the cycle-to-cycle change of the phase 0 buffer's delay fell from 0.91 to 0.08 ps and the period's from 1.7 to 0.37 ps, and the error approached its final value smoothly. So most of the wander is the simulator's own error at a 50 ps step, which the loop integrates like noise. The clock monitor's ripple counter, the first suspect, changed the buffer's delay by under 0.05 ps between its states. It now has its own sense buffer and an input inverter anyway, and phase 32's user buffer carries the same loads as phase 0's, which cut the tap skew from -3.4 to -1.7 ps at tt. A 10 ps step costs about 15 s per simulated ns against 5 to 7 s, so the bench keeps 50 ps and prints the settle test without gating on it.
+
+**Output steps read on the mux taps.** At one select state the tree loads its taps unequally, which gave a period-8 pattern of 48 to 106 ps steps. The output steps are now read on the line phases that feed the taps.
+
+**The end-point LSB hid the static error.** DNL and INL took the LSB from each run's own phase 0 to phase 32 span, so a loop off by 25 ps spread it over every step. The LSB is now T/32 of clk_ref, and the wrap step from phase 31 to the next phase 0 carries the static error.
 
 ## Matrix bench
 
@@ -99,6 +117,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 **ACQ never ends when the fastest band starts at 2.1 T.** The logic bench case with band 0 at 2.1 T at the preset (tests/cases/logic_slow_fastest.json, the typical model parameters with every delay table scaled by 2.74) stayed in ACQ for good. fld pumps vctrl to the top of the window, where band 0 still reaches only 1.80 T, above the 1.3 to 1.39 T slow threshold, so slow never reads 0. In the typical parameters band 0 runs only from 1915 ps at the preset to 1645 ps at 0.85 V (1.16 : 1), so a fastest band that reads slow at the preset can leave ACQ only below about 1.5 T and can never reach T. A line at 2.1 T cannot lock at all, and the plan's ACQ had no other exit. ACQ now times out after 64 logic cycles (640 ns). If the synchronised slow still reads 1 by then, the sequencer drops acq, raises lol and restarts from WAKE when auto_relock is set, or waits disarmed in LOCKED as after any loss. The longest ACQ that does clear slow took 200 ns in the logic bench around the model (band 0 at 1.57 T at the preset, 300 MHz, 46% duty), so the time-out is about three times that. The 2.1 T cases now check the time-out instead of a lock, and the 1.5 T cases (tests/cases/logic_slow_reachable.json) still show ACQ handing over at the first synchronised slow 0.
 
 **Hold exit judged before the hold ended.** The first hold case waited for the locked flag after clearing hold, but the flag stays up in HOLD, so the check passed before the sequencer had left HOLD. The case now waits for the state LOCKED.
+
+**HOLD forgot the stopped clock.** Taking the stopped-clock rule out of the shared loss term, so that TRACK, CAL and LOCKED pause instead, also dropped HOLD's rule, and the hold case with a clock stop no longer flagged lol. HOLD now tests the stopped clock itself.
 
 ## Model bench
 
