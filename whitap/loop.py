@@ -16,7 +16,7 @@ PERIOD_S = 2.5e-9
 RELEASE_S = 10e-9
 SETTLED_CYCLES = 20
 LOCK_BAND_S = 10e-12
-START_TARGET_S = -300e-12
+START_TARGET_S = -330e-12
 # The PFD arms on the first rising edge of phase 17 after arm rises, so the first compared pair
 # after the release is not pumped.
 ARMING_CYCLES = 1
@@ -112,7 +112,7 @@ def start_control(params, band):
     """Control, target error and predicted lock time of the start the bench runs from.
 
     The line is preset where the kept band sits the target error from lock, rather than at
-    vdd/2, so every corner starts about 300 ps away, clear of the 250 ps that the start error must
+    vdd/2, so every corner starts about 330 ps away, clear of the 250 ps that the start error must
     reach, and no further, because the slow corner needs most of its run to settle. Of the two sides the one with
     the shorter lock in the model is taken; the fast side lies high in the window, where the
     delay gain is a third of that at lock. A band that reaches neither side fails the bench.

@@ -88,16 +88,16 @@ One block a file in `circuits/`, hand-written SPICE with the reason for each siz
 |---|---|---|
 | rx | two-inverter clock receiver | in out |
 | dcell | two current-starved inverters at 8 I, balance load on the internal node, band caps half NMOS and half PMOS switched by band0 (1x) and band1 (2.5x) | in out vcn vcp band0 band1 |
-| matrix | 4 rows of 13 dcells, rppd averaging chain from phase -8 to 43, mux taps, and sense taps that drive three equal buffers each (PFD flop, other users, spc) | iclk0..3 mtap0..31 p0a p32a p0 p4 p14 p17 p32 p0s p2s p4s vcn vcp band0 band1 |
+| matrix | 4 rows of 13 dcells, rppd averaging chain from phase -8 to 43, mux taps, and sense taps that drive four equal buffers each (PFD flop, other users, spc, clock monitor) | iclk0..3 mtap0..31 p0a p32a p0 p4 p14 p17 p32 p0s p2s p4s p0m vcn vcp band0 band1 |
 | interp | row clocks one LSB apart: two reference cells, ramp cells, inverter interpolator for iclk2, rppd string for iclk1 and iclk3; drawn by `scripts/layout_interp.py` | clk iclk0..3 trim_e0 trim_e1 trim_l0 trim_l1 vcn vcp band0 band1 |
 | trimbank | 2-bit binary tristate inverters beside the midpoint driver, off-state clamps | in out code0 code1 |
-| pfd | kit flip-flop PFD armed on phase 17, lead and lag samplers | ph0a ph32a ph0 ph17 ph32 arm up dn lead lag |
+| pfd | kit flip-flop PFD armed on phase 17, lone-pulse cut after 1.0 to 1.8 ns, lead and lag samplers | ph0a ph32a ph0 ph17 ph32 arm up dn lead lag |
 | fld | slow sampler on delayed phase 0, up-only acquisition pulse | ph0 ph4 ph14 acq slow up_acq |
-| clkmon | 4-bit ripple counter, 25 MHz ph0_alive | ph0 ph0_alive |
-| cp | cascoded current-steering pump with a unity-gain buffer on the idle branch, gated preset divider | up dn up_acq preset pd ibias vctrl |
+| clkmon | input inverter and 4-bit ripple counter on phase 0's own sense buffer, 25 MHz ph0_alive | ph0 ph0_alive |
+| cp | cascoded current-steering pump with a unity-gain buffer on the idle branch, identical or2 fronts on both steering drives, preset divider gated by pd | up dn up_acq preset pd ibias vctrl |
 | lf | 1.7 pF of cap_cmim | vctrl |
 | bias | V-to-I converter with 3.9 kohm rppd degeneration and floor current, vcn diode and vcp replica at the cell's own 8 I, pump copy | vctrl vcn vcp ibias pd |
-| spc | spacing comparator: matched currents onto two caps for 16 cycles, strobed latch | ph0 ph2 ph4 spc_rst spc_strobe spc_out |
+| spc | spacing comparator: matched currents onto two caps for 16 cycles, strobed latch, reference cut by pd | ph0 ph2 ph4 spc_rst spc_strobe spc_out pd |
 | mux32 | Gray-ordered transmission-gate tree, select retimed on the output edge, glitch-free bypass switch | tap0..31 clk_bypass sel0..4 bypass out |
 | obuf | three tapered inverters into 100 fF | in clk_out |
 | dll_core | the top level | see below |
@@ -112,7 +112,7 @@ Every subcircuit ends with `vdd vss`. The ports of dll_core, in netlist order:
 | preset | in | ties vctrl to vdd/2 |
 | acq | in | hands the pump to fld, which only pumps up |
 | arm | in | enables the PFD from the next rising edge of phase 17 |
-| pd | in | powers the bias and pump down |
+| pd | in | powers the bias, pump, preset divider and spacing comparator down |
 | bypass | in | selects clk_ref through the glitch-free switch |
 | trim_e0, trim_e1, trim_l0, trim_l1 | in | midpoint trim, early and late |
 | sel0 to sel4 | in | selected phase, binary |
@@ -126,9 +126,15 @@ The line delay D is eight cell delays. The bias turns vctrl into a current I thr
 
 The pump current is a copy of I, so one pump pulse of width e moves D by beta e with beta = Icp |Kdl| / C. At a lock point this is (T - a) over the converter's effective resistance and C, and it is larger at ff than at ss because both the converter and the fixed delay change with the corner. The filter was therefore sized from the model, so that the closed-loop bandwidth at every band's lock point in the window, from 300 to 500 MHz, stays under 20 MHz at ff. That gives 1.7 pF, and beta at the 400 MHz lock point of the band the search keeps runs from 0.065 at ss to 0.161 at ff. vcn and vcp follow vctrl with a pole near 26.8 MHz at ss and 40.9 MHz at ff.
 
-The sequencer probes the bands from the fastest at the preset (vdd/2). It stops at the first band that reads slow and keeps the slowest band that read fast, so the lock lies below the preset in every corner (about 0.48 to 0.55 V at 400 MHz). The loop bench keeps its band by the same rule, then presets vctrl where that band sits 375 ps from lock, on the side for which the model predicts the shorter lock. It runs for the model's lock time plus 64 ns.
+The sequencer probes the bands from the fastest at the preset (vdd/2). It stops at the first band that reads slow and keeps the slowest band that read fast, so the lock lies below the preset in every corner (about 0.48 to 0.55 V at 400 MHz). The loop bench keeps its band by the same rule, then presets vctrl where that band sits 330 ps from lock, on the side for which the model predicts the shorter lock.
 
-The static phase error is the skew of the two tap paths into the PFD, the pump's error at zero phase error (mismatch times both-on time) and the rest. A third dummy cell leads every row, so phase 0 no longer carries the row clocks' sharper edges and its tap and buffer switch in step with those of phase 32.
+A loop is locked when its error has settled. The loop bench therefore runs its transient in steps (ngspice in pipe mode) and stops once a settle test passes over the last 20 reference cycles, or at a cap 20 ns after the model itself would pass the test (235 ns at most). A window passes when the slope of a straight-line fit is under 0.05 ps/ns and every two-cycle mean lies within 1 ps of that line. A 10 ps sine of any period from 50 to 165 ns fails it at every phase tried (tests/test_loop.py), and so does a ramp of 0.06 ps/ns. The run is settled once such windows have passed for 50 ns. lock_ns is the time until the error stays within 10 ps of the mean of the last 20 cycles, and held_ns the time from there to the end of the run.
+
+At the bench's 50 ps time step the simulator itself adds 2 to 5 ps of error from one cycle to the next, and the loop integrates it like noise. With the step held to 12.5 ps (200 steps a cycle) the same ff run settles smoothly, but it costs 10.8 s a simulated ns against 6.7, which the run budget does not allow at ss. So the settle test is printed (settled, settled_ns, wander_ps, drift_ps_per_ns, bow_ps) and does not yet gate lock_ns and held_ns, and `signoff/pending` carries the row loop-settle.
+
+The static phase error is measured by parts in the loop run itself, over the last 20 cycles: the skew of the two buffered paths into the PFD (spe_tap_skew_ps), the PFD's own offset between its clock pins and the width difference of up and dn (spe_pfd_ps), the pump's offset from that width difference to the charge into the filter (spe_pump_ps) and the filter's net charge per cycle (spe_filter_ps). The parts add up to the final error, so what they leave is zero by construction. A third dummy cell leads every row, so phase 0 no longer carries the row clocks' sharper edges, and the sense taps of phases 0 and 32 carry the same buffers and loads. The PFD and pump alone, on ideal edges with vctrl and ibias held, balance within 5 ps at every corner (model bench).
+
+The 32 output steps are read on the line phases that feed the mux taps, phases 0 to 31 and the wrap step from phase 31 to the next phase 0, with the LSB taken as T/32 of clk_ref. The wrap step carries the whole static error.
 
 ## Start-up logic
 
@@ -136,24 +142,27 @@ The static phase error is the skew of the two tap paths into the PFD, the pump's
 
 | State | Action | Leaves when |
 |---|---|---|
-| RESET | pd, preset, all codes 0 | enable |
+| RESET | pd, preset low, band, trim and sel 0 | enable |
 | WAKE | pd low, preset on, fastest band | ph0_alive toggles |
 | BAND | probes each band at the preset for 10 logic cycles, from the fastest | the first band that reads slow, or the slowest: the slowest band that read fast is kept, or the fastest |
 | ACQ | preset off, acq on, fld pumps up | the synchronised slow reads 0 (TRACK), or after 64 logic cycles with lol |
-| TRACK | acq off, arm on | lead = lag = 0 for 16 cycles |
-| CAL | three spc decisions, binary over the 7 trim settings | cal_done, or cal_fail when the last setting is at an end and still one-sided |
-| LOCKED | loss of lock on lead or lag for 8 cycles, slow for 4, or ph0_alive still for 6 | lol, disarm, restart from WAKE when auto_relock |
-| HOLD | arm and acq off, vctrl held, lol flagged but no restart | hold cleared: TRACK, or BAND if lol was flagged; never TRACK while slow reads 1 |
-| BYPASS | switch to clk_bypass, then pd | bypass cleared: restart from WAKE behind the switch, switch back once locked |
+| TRACK | acq off, arm on | lead = lag = 0 for 16 cycles: locked, then CAL if cal_en is set and no search has finished since the last band search, else LOCKED; ph0_alive still for 6 cycles: PAUSE |
+| CAL | three spc decisions, binary over the 7 trim settings | cal_done, or cal_fail when the last setting is at an end and still one-sided; ph0_alive still for 6 cycles: PAUSE with the last finished setting restored; lead, lag or slow loss: lol |
+| LOCKED | loss of lock on lead or lag for 8 cycles or slow for 4 | lol, disarm, restart from WAKE when auto_relock; ph0_alive still for 6 cycles: PAUSE |
+| PAUSE | arm, acq, preset and pd low; vctrl, band and trim kept; locked low, paused high | 3 logic cycles after ph0_alive toggles again: TRACK if slow reads 0, else lol and BAND (without auto_relock, disarmed in LOCKED) |
+| HOLD | arm and acq off, vctrl held, lol flagged (also by a stopped clock) but no restart | hold cleared: TRACK, or BAND if lol was flagged; never TRACK while slow reads 1 |
+| BYPASS | switch to clk_bypass, then pd with band, trim and preset 0 | bypass cleared: restart from WAKE behind the switch, switch back once locked |
 
 | Address | Register | Bits |
 |---|---|---|
 | 0 | CTRL | 0 enable, 1 hold, 2 bypass, 3 cal_en, 4 auto_relock, 5 trim_override, 6 band_override |
-| 1 | STATUS | 0 locked, 1 lol (sticky, write 1 to clear), 2 cal_done, 3 cal_fail, 5:4 band in use |
+| 1 | STATUS | 0 locked, 1 lol (sticky, write 1 to clear), 2 cal_done, 3 cal_fail, 5:4 band in use, 6 paused |
 | 2 | PHASE | 4:0 target |
 | 3 | TRIM | 1:0 trim_e, 3:2 trim_l: the codes driven (result or override); a write sets the override |
 | 4 | BAND | 1:0 band override |
-| 5 | STATE (read only) | 3:0: 0 RESET, 1 WAKE, 2 BAND, 3 ACQ, 4 TRACK, 5 CAL, 6 LOCKED, 7 HOLD, 8 BYPASS |
+| 5 | STATE (read only) | 3:0: 0 RESET, 1 WAKE, 2 BAND, 3 ACQ, 4 TRACK, 5 CAL, 6 LOCKED, 7 HOLD, 8 BYPASS, 9 PAUSE |
+
+A stop of clk_ref shorter than about 40 ns at 400 MHz leaves ph0_alive toggling, and the loop stays LOCKED. A longer one pauses the loop, which then resumes in TRACK and is locked again 0.24 us after the clock returns (logic bench around the model). The PFD ends the one lone pulse of a stop by itself, so vctrl moves by that pulse and the filter's droop alone (see the loop section).
 
 The registers are 8 bits wide with no wait states, and addresses 6 and 7 answer with PSLVERR. The logic bench drives the bus with cocotbext-apb 1.1.0 (`ApbMaster`), which runs with cocotb 2.1.0.
 
