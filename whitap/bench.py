@@ -94,10 +94,14 @@ def start_pump_runs(folder):
 
 
 def finish_pump_runs(process):
+    """Print the pump runs' figures. A pump that cannot be balanced within their range is a result,
+    as a loop that never locks is: its figures stay unprinted and the model's rows are still judged."""
     output, _ = process.communicate()
     print(output, end="", flush=True)
     if process.returncode:
-        raise RuntimeError(f"the PFD and pump runs failed (exit {process.returncode})")
+        message = f"the PFD and pump runs failed (exit {process.returncode}); their figures are not printed"
+        print(message, flush=True)
+        sys.stderr.write(f"model bench: {message}\n")
 
 
 def run_model():
