@@ -17,35 +17,38 @@ logic (clk_cfg 100 MHz, APB): band, preset, acq, arm, pd, bypass, trim, sel, spc
 
 ## Results
 
-One line for each row of the specification. The interpolator is the one drawn block, and its own row is judged on its extracted layout (capacitance only). The loop, line, matrix and mux benches still simulate its schematic, because at ff the loop missed lock_held with the extracted block (see the interpolator section and `signoff/pending`, row interp-in-loop). Every other figure is from a schematic simulation or from the phase-domain model, and the run that made it is named in the detailed sections below. The figures of the line, loop, model, logic and interp benches are from the clean-clone CI run of commit 053c168. The matrix and mux figures are from their own runs outside CI, on the netlist of commit aabc641 (before the interpolator's source resistors went from 1u to 0.9u) except where the detailed section says otherwise.
+One line for each row of the specification. The interpolator is the one drawn block, and every bench of `signoff/whitap.toml` simulates its extracted layout (capacitance only), as its own configuration does. Every other block is a schematic, and the model's figures are marked as such. The run that made each figure is named in the detailed sections below. The figures of the line, loop, model, logic and interp benches are from the clean-clone CI run of commit 1ee624d. The matrix and mux figures are from their own runs outside CI, on the netlist of commit aabc641 (interpolator schematic, before its source resistors went from 1u to 0.9u) except where the detailed section says otherwise.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| range_low (MHz) | 300 or less | 214.4 | 187.0 | 256.7 | line bench, schematic | met |
-| range_high (MHz) | 500 or more | 723.4 | 525.4 | 981.2 | line bench, schematic | met |
-| band_overlap (%) | 10 or more | 79.4 | 72.8 | 80.3 | line bench, schematic | met |
+| range_low (MHz) | 300 or less | 212.6 | 187.2 | 255.3 | line bench, extracted interpolator | met |
+| range_high (MHz) | 500 or more | 720.0 | 525.7 | 980.9 | line bench, extracted interpolator | met |
+| band_overlap (%) | 10 or more | 79.3 | 73.4 | 81.9 | line bench, extracted interpolator | met |
 | dnl (LSB, after trim, 5 samples) | 0.5 | 0.076, 0.087 (samples 1, 2) | 0.063 to 0.081 | 0.079 to 0.097 | matrix bench, schematic | pending, outside CI |
 | inl (LSB, after trim, 5 samples) | 0.6 | 0.112, 0.099 (samples 1, 2) | 0.089 to 0.106 | 0.090 to 0.121 | matrix bench, schematic | pending, outside CI |
 | inl_stretch (LSB) | 0.3 | 0.112 | 0.106 | 0.121 | matrix bench, schematic | stretch |
 | interp_residual (ps, signoff/interp.toml) | 10 | 1.51 | 7.16 | 6.03 | interp bench, extracted layout | met |
-| start_error (ps) | 250 or more | 354.8 | 348.7 | 363.6 | loop bench, schematic | met |
-| lock_typical (ns) | 250 | 64.5 | | | loop bench, schematic | met |
-| lock (ns) | 250 | 64.5 | 109.7 | 39.5 | loop bench, schematic | met |
-| lock_held (ns) | 50 or more | 69.5 | 61.8 | 62.0 | loop bench, schematic | met |
-| static_phase_error (ps) | 30 | 0.5 | 0.1 | 4.0 | loop bench, schematic | met |
-| model_agreement (%) | 20 | 5.7 | 7.5 | 7.7 | loop bench against the model | met |
-| power_analog (mW, stretch) | | 6.85 | | | loop bench, schematic | printed |
+| start_error (ps) | 250 or more | 317.8 | 290.3 | 317.8 | loop bench, extracted interpolator | met |
+| lock_typical (ns) | 250 | 74.7 |  |  | loop bench, extracted interpolator | met |
+| lock (ns) | 250 | 74.7 | 117.5 | 42.1 | loop bench, extracted interpolator (10 ps band) | met |
+| lock_held (ns) | 50 or more | 85.3 | 72.5 | 77.9 | loop bench, extracted interpolator (10 ps band) | met |
+| static_phase_error (ps) | 30 | 2.9 | 1.8 | 6.3 | loop bench, extracted interpolator | met |
+| model_agreement (%) | 20 | 9.0 | 16.4 | 14.9 | loop bench against the model | met |
+| power_analog (mW, stretch) |  | 7.16 |  |  | loop bench, extracted interpolator | printed |
+| lock_wander (ps, stretch) | 5 | 6.2 | 3.3 | 12.3 | loop bench, extracted interpolator, last 20 cycles | printed |
+| pd_current (uA, stretch) | 10 | 0.12 | 0.45 | 0.35 | loop bench, pd and preset high, clk_ref low | printed |
+| calibration (steps, 5 samples) | 1 | not built |  |  |  | pending |
 | lock_from_reset (us) | 2 | 0.82 | 0.86 | 0.80 | logic RTL around the model | met |
-| loop_bandwidth (MHz) | 20 | 10.3 | 6.1 | 18.0 | model | met |
-| random_jitter (ps rms) | 5 | 3.37 | | | model, estimate from .noise and simulated sensitivities | met |
+| loop_bandwidth (MHz) | 20 | 10.3 | 6.1 | 17.8 | model | met |
+| random_jitter (ps rms) | 5 | 3.40 |  |  | model, estimate from .noise and simulated sensitivities | met |
 | duty_cycle (%, 5 samples) | 47 to 53 | 49.3 to 51.4 (samples 1, 2) | 48.5 to 51.2 (samples 1, 2) | 49.0 to 51.0 (samples 1, 2) | mux bench, schematic | pending, outside CI |
 | glitch_free (ps, 5 samples) | 1000 or more | 1139 (samples 1, 2) | 1140 (samples 1, 2) | 1150 (samples 1, 2) | mux bench, schematic | pending, outside CI |
 | supply_jitter (ps, stretch) | 15 | not built | | | | pending |
 | logic_bench (failures) | 0 | 0 | | | logic bench, RTL around the model | met |
-| logic_cases | 8 or more | 23 | | | logic bench | met |
+| logic_cases | 8 or more | 27 | | | logic bench | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | Icarus reset test | met |
 | power_logic, slacks, route and antenna rows | | not built | | | OpenROAD flow | pending |
-| power_total_mw (goal) | 10 | analog 6.85, logic not built | | | | pending |
+| power_total_mw (goal) | 10 | analog 7.16, logic not built | | | | pending |
 
 ## Getting started
 
@@ -67,18 +70,18 @@ Core-minutes of each bench, measured on this 8-core machine. CI runs the benches
 
 | Bench | One corner or sample | In CI |
 |---|---|---|
-| loop | 18.1 to 21.1 | 58.8 |
-| model | 2.9 to 4.1 (noise runs at tt only) | 10.6 |
+| loop (block runs, the transistor loop until settled or its cap, power-down deck beside it) | 17.6 to 21.2 | 58.7 |
+| model (block runs, pump runs beside them, noise runs at tt only, logic around the model) | 3.2 to 4.1 | 11.1 |
 | line | 3 to 4 | about 10 |
-| pfdcp | about 1 | not run (no row uses it) |
-| logic | 1.4 (no corner) | 1.4 |
-| faults (line and model at three corners, logic) | | about 21 |
+| pfdcp deck (`make pfdcp`, outside CI; the pump runs of the model bench replace it in CI) | about 1 | not run |
+| logic | 0.8 (no corner) | 0.8 |
+| faults (line and model at three corners, logic) | | about 22 |
 | interp configuration (DRC, LVS, extraction, its bench at three corners, its fault) | bench 1.5 to 2.7 a corner, DRC about 5 | about 14, at low priority beside the loop |
 | pytest | under 10 s | |
 | matrix (outside CI) | 18 to 29, about 5 GB of memory | not run, 15 samples would take about 350 |
 | mux (outside CI) | 31 to 40 | not run, 15 samples would take about 530 |
 
-The table is from the clean-clone CI run of commit 053c168, which took 26.2 minutes of wall time on 8 cores and about 101 core-minutes: 21.1 minutes for the benches of `signoff/whitap.toml`, which wait for the loop at ss, and 4.7 for its faults, with `signoff/interp.toml` on one core beside them (SIGNOFF PASS). The run before it, of commit 1266e21, let the interpolator's configuration take every idle core and held the loop 70 ns past the model's lock. It took 31.5 minutes: the loop runs were about 11% slower and the faults took 6.9 minutes. Earlier clean-clone runs without the interpolator's configuration took 27.4 and 28.3 minutes. The margin is small, and a slower machine can pass 30 minutes.
+The loop, model and logic figures are each bench's own `core_minutes` in the clean-clone CI run of commit 1ee624d; the line, faults and interp rows are estimates from earlier runs. That run took about 28 minutes of wall time on 8 cores: 20.9 minutes for the benches of `signoff/whitap.toml`, which wait for the loop at ss, and 4.4 for its faults, with `signoff/interp.toml` on one core beside them (SIGNOFF PASS), so about 117 core-minutes in all. Its pump fault was not caught, because the model bench stopped when the pump runs could not balance a pump typed four times its width; the bench now prints the model's figures without the pump's in that case. The loop at ss takes 21.2 of its 22 core-minutes, because beta is 0.065 there and the run must reach the settle test. The margin to 30 minutes is small, and a slower machine can pass it.
 
 ## Blocks
 
@@ -170,52 +173,76 @@ The registers are 8 bits wide with no wait states, and addresses 6 and 7 answer 
 
 ### Closed loop on transistors (loop bench)
 
-`python3 -m whitap.bench loop`, run by `signoff` as bench `loop`, first makes the model's block runs at its corner (tuning curves of every band, pump currents, filter, bias pole, both-on time), keeps its band by the sequencer's rule and picks its start from the model. It then runs the whole of dll_core, every block in transistors, with trap integration and `option klu`. The phase error is phase 32 of each cycle against phase 0 of the next, on the line's own nodes. Figures are from the clean-clone CI run, schematic.
+`python3 -m whitap.bench loop`, run by `signoff` as bench `loop`, first makes the model's block runs at its corner (tuning curves of every band, pump currents, filter, bias pole, both-on time), keeps its band by the sequencer's rule and picks its start from the model. It then runs the whole of dll_core, every block in transistors and the interpolator from its extracted layout, with trap integration, a 50 ps step and `option klu`, until the settle test passes or the cap comes. The phase error is phase 32 of each cycle against phase 0 of the next, on the line's own nodes. A power-down deck (pd and preset high, clk_ref held low, every other code 0) runs beside it. Figures are from the clean-clone CI run of commit 1ee624d.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band kept | 2 | 0 | 3 |
-| start control (V) | 0.461 | 0.403 | 0.426 |
-| start error, first compared edge (ps) | 354.8 | 348.7 | 363.6 |
-| model's lock time, run length (ns) | 70.0, 144.0 | 107.5, 181.5 | 37.5, 111.5 |
-| lock, held (ns) | 64.5, 69.5 | 109.7, 61.8 | 39.5, 62.0 |
-| beta at lock | 0.099 | 0.065 | 0.161 |
-| final error, phase 32 against phase 0 (ps) | -0.5 | -0.1 | 4.0 |
-| of it tap skew, pump, rest (ps) | -3.6, -3.2, 6.3 | -4.1, -6.4, 10.4 | -3.3, -3.1, 10.4 |
-| pump mismatch at lock (%) | 0.9 | 1.2 | 1.2 |
-| model against transistors (% of the step) | 5.7 | 7.5 | 7.7 |
-| duty of phases 0 to 32 (%) | 49.5 to 49.8 | 49.0 to 49.3 | 49.5 to 49.8 |
-| untrimmed DNL, INL at lock (LSB) | 0.045, 0.080 | 0.044, 0.068 | 0.044, 0.074 |
-| supply power in lock, 100 fF output load (mW) | 6.85 | 4.81 | 8.48 |
-| core-minutes, of which the transistor run | 19.7, 16.8 | 21.1, 18.4 | 18.1, 15.2 |
+| band kept, start control (V) | 2, 0.467 | 0, 0.409 | 3, 0.431 |
+| start error, first compared edge (ps) | 317.8 | 290.3 | 317.8 |
+| model's lock, model settled, cap (ns after release) | 67.5, 145.0, 175 | 107.5, 197.5, 227.5 | 37.5, 100.0, 130 |
+| run length (ns) | 170.0 | 200.0 | 130.0 (cap) |
+| lock, held in the 10 ps band (ns) | 74.7, 85.3 | 117.5, 72.5 | 42.1, 77.9 |
+| settle test passed, settled time (ns) | yes, 52.8 | yes, 52.5 | no, 0 |
+| last 20 cycles: peak-to-peak (ps), slope (ps/ns), largest two-cycle bow (ps) | 6.2, 0.016, 0.61 | 3.3, -0.023, 0.71 | 12.3, 0.048, 2.78 |
+| beta at lock | 0.099 | 0.065 | 0.160 |
+| final error, phase 32 against phase 0 (ps) | 2.9 | -1.8 | -6.3 |
+| of it tap skew, PFD, pump, filter (ps) | -1.1, 1.6, 2.6, -0.2 | -1.4, 0.6, -0.9, 0.0 | -1.1, -0.4, -4.3, -0.5 |
+| model against transistors (% of the step) | 9.0 | 16.4 | 14.9 |
+| output steps with the wrap, DNL and INL (LSB of T/32) | 0.051, 0.051 | 0.041, 0.056 | 0.077, 0.095 |
+| wrap step, phase 31 to the next phase 0 (LSB from T/32) | -0.021 | 0.021 | 0.077 |
+| duty of phases 0 to 32 (%) | 50.1 to 50.3 | 50.2 to 50.4 | 50.5 to 50.8 |
+| supply power in lock, 100 fF output load (mW) | 7.16 | 5.09 | 8.85 |
+| supply current in power-down (uA) | 0.12 | 0.45 | 0.35 |
+| seconds a simulated ns, core-minutes of the bench | 6.2, 19.9 | 5.7, 21.2 | 7.0, 17.6 |
 
-The loop has 3541 flattened transistors (interpolator schematic). The PFD is armed by phase 17, so it pumps on every cycle from the first compare at every corner, and the transistor loop now follows the model within 8% of the step. Armed by phase 16, the ss loop lost every second compare for its first 30 ns and missed the model by 29.9% (see `doc/failures.md`). In the first five cycles after release the error rises by about 40 ps before the pump takes hold (doc/lock_transient.png), because the line's delay still grows for several periods after the operating point (2499 to 2525 ps at tt in the matrix bench's lock probes). The final error moves by a few ps from one run to the next as the run length changes (2.3, 4.1 and 9.0 ps at tt, ss and ff in a development run 10 ns longer), so its parts are a better guide than its last value. The rest, 5 to 10 ps opposite in sign to the tap skew and pump parts, is not yet traced.
+The loop has 3691 flattened transistors, and the interpolator's extraction adds its wiring capacitance. With the extracted interpolator the static error at ff is 6.3 ps, where the first loop on the drawn block read 25.4 ps. Between the two runs the pump was rebalanced, the lone-pulse cut was added to the PFD and the sense taps of phases 0 and 32 got equal loads; how much each change took off was not separated. The parts are measured in the run itself and add up to the final error. The ff run shows a cycle-to-cycle pattern of about 5 ps on a slow swing, which is why it does not pass the settle test. Development runs from the same start showed that most of it is the simulator's error at the 50 ps step (see `doc/failures.md` and the row loop-settle of `signoff/pending`): ff at a 25 ps step read 4.3 ps peak-to-peak, and the schematic loop at ff with a 12.5 ps step settled smoothly to 1.8 ps. The ss run settles at 200 ns, close to its cap, because beta at ss is 0.065 and the error decays with a time constant of about 38 ns.
+
+The PFD and pump runs of the model bench give each stop of clk_ref one cut pulse. Turned into line delay with a gain of -4 ps/mV (an estimate), it moves the line by 119, 149 and 107 ps at tt, ss and ff, whatever the stop's length. The logic pauses during the stop, and TRACK pulls the loop back in once the clock returns.
 
 ### Phase-domain model (model bench)
 
-`whitap/model.py` steps e[n+1] from the measured tuning curves, pump currents, both-on time, bias pole and droop of its corner, and `python3 -m whitap.bench model` prints its figures. The bandwidth is the sampled loop's closed-loop response with the bias pole, evaluated at every band's lock point in the window for references from 300 to 500 MHz. The jitter is an estimate from .noise of each stage at its bias points weighted by an impulse sensitivity function from charge kicks in one transient, integrated from 10 kHz to 200 MHz. lock_us is the RTL of the logic from reset around the model at this corner, band search included, the worst of 300, 400 and 500 MHz. Figures are from the clean-clone CI run.
+`whitap/model.py` steps e[n+1] from the measured tuning curves, pump currents, both-on time, bias pole and droop of its corner, and `python3 -m whitap.bench model` prints its figures. The bandwidth is the sampled loop's closed-loop response with the bias pole, evaluated at every band's lock point in the window for references from 300 to 500 MHz. The jitter is an estimate from .noise of each stage at its bias points weighted by an impulse sensitivity function from charge kicks in one transient, integrated from 10 kHz to 200 MHz. lock_us is the RTL of the logic from reset around the model at this corner, band search included, the worst of 300, 400 and 500 MHz. Figures are from the clean-clone CI run of commit 1ee624d, with the extracted interpolator in the line runs.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| worst bandwidth (MHz) and where | 10.3, band 1 at 320 MHz | 6.1, band 0 at 300 MHz | 18.0, band 3 at 300 MHz |
-| bandwidth at 400 and 500 MHz (MHz) | 9.8, 8.4 | 5.1, 3.5 | 16.8, 16.0 |
-| beta at the kept band's lock point | 0.099 | 0.065 | 0.161 |
-| random jitter, estimate (ps rms) | 3.37 | 3.96 | 3.53 |
+| worst bandwidth (MHz) and where | 10.3, band 1 at 320 MHz | 6.1, band 0 at 300 MHz | 17.8, band 3 at 300 MHz |
+| bandwidth at 400 and 500 MHz (MHz) | 9.7, 8.4 | 5.0, 3.5 | 16.7, 15.9 |
+| beta at the kept band's lock point | 0.099 | 0.065 | 0.160 |
+| random jitter, estimate (ps rms) | 3.40 | 3.96 | 3.53 |
 | lock from reset (us) | 0.82 | 0.86 | 0.80 |
-| bias pole (MHz) | 37.2 | 26.8 | 40.9 |
-| both-on time (ps) | 370.8 | 522.4 | 266.6 |
+| bias pole (MHz) | 37.2 | 27.0 | 41.1 |
+| both-on time (ps) | 370.0 | 522.2 | 265.4 |
 
 The jitter row is judged at tt, so the model bench runs its .noise and ISF decks at tt alone. The ss and ff jitter figures above are from a clean-clone CI run of commit e7854e8, which still made them at every corner. At tt most of the estimate comes from the bias: 3.15 ps of the 3.36.
 
+Beside its block runs the model bench runs `python3 -m whitap.pfdcp`, the PFD and pump alone on phase sources through inverters, with vctrl held at 0.5 V and ibias from a 40 uA source. The balance is the input offset (phase 32 after phase 0) at which the net charge of a cycle is zero, found from seven offsets between -10 and +10 ps. Its parts are the up and down mismatch times the both-on time and each switch's own charge window, whose difference is what counts. The stop runs hold the loop's filter at lock and stop the phase sources for 5 ns, 100 ns and 1 us. Figures are from the clean-clone CI run of commit 1ee624d, schematic.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| balance, input offset of zero net charge (ps) | +1.0 | +5.0 | -2.7 |
+| of it mismatch times both-on time (ps) | -1.2 | -1.4 | -1.1 |
+| up and down switch windows (ps) | -28.8, +31.1 | -31.8, +38.4 | -25.4, +22.8 |
+| departure from a straight line, -10 to +10 ps (%) | 0.29 | 0.14 | 0.69 |
+| largest up and down mismatch over the window (%) | 0.93 | 1.00 | 0.94 |
+| hold buffer above vctrl (mV) | 2.7 | 2.2 | 3.6 |
+| lone pulse cut after (ps) | 1292 | 1762 | 1033 |
+| vctrl change over a 5 ns, 100 ns and 1 us stop (mV) | -29.9, -29.8, -29.7 | -37.9, -37.7, -37.3 | -26.1, -26.0, -26.8 |
+| droop during the stop, as line delay (ps/us, estimate) | 0.03 | 0.94 | 0.07 |
+| pump current with pd and preset high (uA) | 0.010 | 0.065 | 0.003 |
+| vctrl preset settled after pd falls (ns) | 14.7 | 22.3 | 9.9 |
+| vcasp, vcasn, hold settled to 1% after a 5% ibias step (ns) | 19.4, 8.9, 39.7 | 22.6, 15.4, 45.5 | 16.9, 8.4, 36.4 |
+
+The ss balance sits at the edge of the +-5 ps target. The hold node moves by only about 0.03 mV after such a step, so its slow settling carries no weight.
+
 ### Line (line bench)
 
-Each point starts from its own operating point and sends one rising edge through interp and matrix, at the bottom and the top of the window in every band. These are single-edge figures; the model bench measures the tuning curves in 400 MHz steady state. Figures are from the clean-clone CI run, schematic.
+Each point starts from its own operating point and sends one rising edge through interp and matrix, at the bottom and the top of the window in every band. These are single-edge figures; the model bench measures the tuning curves in 400 MHz steady state. Figures are from the clean-clone CI run of commit 1ee624d, extracted interpolator.
 
 | Corner | f_low_mhz (300 or less) | f_high_mhz (500 or more) | overlap_pct (10 or more) |
 |---|---|---|---|
-| tt, 1.2 V, 25 C | 214.4 | 723.4 | 79.4 |
-| ss, 1.14 V, 105 C | 187.0 | 525.4 | 72.8 |
-| ff, 1.26 V, -40 C | 256.7 | 981.2 | 80.3 |
+| tt, 1.2 V, 25 C | 212.6 | 720.0 | 79.3 |
+| ss, 1.14 V, 105 C | 187.2 | 525.7 | 73.4 |
+| ff, 1.26 V, -40 C | 255.3 | 980.9 | 81.9 |
 
 The fastest band at the top of the window was also run in 400 MHz steady state at ss cold (1.14 V, -40 C), where it reads 1.86 ns against 1.92 ns at ss hot (development runs, schematic), so ss hot is the slower case. The tuning curves in `doc/tuning_curves.png` are from the first cell and were not redrawn.
 
@@ -238,7 +265,7 @@ The extracted figures are from `signoff run signoff/interp.toml` on the final la
 
 The drawn reference pair is slower than a matrix cell: c0 and c1 carry 17.4 fF of wiring and each dcell's mid 10 fF, where a phase node of the schematic matrix carries an estimated 4 fF. The bench therefore holds the pair at T/8 one band lighter than the schematic at tt and 0.12 V higher at ss. A drawn matrix would carry the same cell parasitics.
 
-With the layout key set for interp in `signoff/whitap.toml`, the loop and the matrix bench were run on the extracted block (development runs, final layout unless noted; every other block schematic):
+Before the pump's rebalance, the loop and the matrix bench were run on the extracted block in development runs (final layout unless noted; every other block schematic, the earlier pump and PFD, a fixed-length loop run):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -249,7 +276,7 @@ With the layout key set for interp in `signoff/whitap.toml`, the loop and the ma
 | matrix: DNL after trim, samples 1 and 2 (LSB) | 0.058, 0.077 (first layout) | 0.047 to 0.069 | 0.073 to 0.091 |
 | matrix: INL after trim, samples 1 and 2 (LSB) | 0.060 to 0.074 (first layout) | 0.060 to 0.072 | 0.076 to 0.077 |
 
-The averaging takes out most of the row clocks' extra span, and DNL and INL come out lower than with the schematic. At ff, though, the loop's phase error kept climbing after the step had settled, from 11 ps at 55 ns to 32 ps at 105 ns, so lock_held missed its row. The PFD and pump alone, fed ideal edges with vctrl and ibias held by sources, balance only at +20 ps of input offset at ff (+9 ps at ss, +4 ps at tt), so the small error of the schematic loop at ff rests on a shift that the line itself gives the pump, most likely through the ripple of ibias. Until the pump's own offset at ff is cut, `signoff/whitap.toml` keeps the interpolator's schematic, and the extracted block's runs stay outside CI (row interp-in-loop of `signoff/pending`).
+The averaging takes out most of the row clocks' extra span, and DNL and INL come out lower than with the schematic. At ff, though, the loop's phase error kept climbing after the step had settled, from 11 ps at 55 ns to 32 ps at 105 ns, so lock_held missed its row, and the PFD and pump alone balanced only at +20 ps of input offset at ff. With the rebalanced pump, the PFD's faster reset and equal sense-tap loads, `signoff/whitap.toml` now simulates the extracted interpolator in every bench, and the loop meets its rows at every corner on it (loop section above).
 
 ### Matrix and mux benches (outside CI)
 
@@ -270,11 +297,11 @@ Both benches take far longer than planned, about 20 to 29 core-minutes a matrix 
 
 ### Logic bench
 
-`python3 -m whitap.logic_bench` runs 23 cocotb cases on Icarus with the RTL closed around the model, stepped every reference cycle, and the Icarus reset test. The model takes the typical parameters of `tests/cases/model_tt.json`, whose `source` names the model bench run that made it. That run was made before the filter reached 1.7 pF, so its loop gain is about 1.5 times that of the circuits now. The cases cover lock from reset at 300, 400 and 500 MHz with 46% and 54% duty, the fastest band slow at the preset (2.1 T and 1.5 T) with clk_cfg exactly clk_ref / 4 and 100 ppm off, clk_ref stopped for 20 ns and 1 us, a 100 us hold, a hold that flags lol, bypass, every select code both ways, a calibration that succeeds and one that cannot. It reports 0 failures and 0 unknown outputs after reset.
+`python3 -m whitap.logic_bench` runs 27 cocotb cases on Icarus with the RTL closed around the model, stepped every reference cycle, and the Icarus reset test. The model takes the typical parameters of `tests/cases/model_tt.json`, whose `source` names the model bench run that made it. That run was made before the filter reached 1.7 pF, so its loop gain is about 1.5 times that of the circuits now. The cases cover lock from reset at 300, 400 and 500 MHz with 46% and 54% duty, the fastest band slow at the preset (2.1 T and 1.5 T) with clk_cfg exactly clk_ref / 4 and 100 ppm off, clk_ref stopped in LOCKED for 20 ns (too short for ph0_alive to stop, so the loop stays LOCKED), 200 ns and 1 us (PAUSE, then TRACK and LOCKED with no band search, locked again 0.24 us after the clock returns), a stop whose clock returns at 500 MHz after 300 MHz (lol and a new band search) and the other way round (TRACK with the old band), a pause during calibration, a 100 us hold, a hold that flags lol, bypass, every select code both ways, a calibration that succeeds and one that cannot. The lock, register and bypass cases also check that preset is driven only in WAKE and BAND and that pd comes with every code 0. It reports 0 failures and 0 unknown outputs after reset (clean-clone CI run of commit 1ee624d).
 
 ## Verification
 
-`signoff/whitap.toml` includes an exact copy of the locked limits in `signoff/whitap.limits.toml`, lists the leaf blocks as cells and defines the benches that CI runs. Non-leaf levels (matrix, dll_core) are included by the decks; interp is listed with its trim banks as one cell. `signoff/interp.toml` is the interpolator's own configuration of kind analog: it includes the locked `signoff/interp.limits.toml`, draws nothing itself (`make layout` does, before `signoff run`), and judges DRC, LVS and interp_residual on the extracted layout. `make test` runs it beside `signoff/whitap.toml` at low priority. Four planted faults are patches applied to a copy:
+`signoff/whitap.toml` includes an exact copy of the locked limits in `signoff/whitap.limits.toml`, lists the leaf blocks as cells and defines the benches that CI runs. Non-leaf levels (matrix, dll_core) are included by the decks; interp is listed with its trim banks as one cell with its layout, so every bench simulates its extraction. `signoff/interp.toml` is the interpolator's own configuration of kind analog: it includes the locked `signoff/interp.limits.toml`, draws nothing itself (`make layout` does, before `signoff run`), and judges DRC, LVS and interp_residual on the extracted layout. `make test` runs it beside `signoff/whitap.toml` at low priority. Four planted faults are patches applied to a copy:
 
 | Fault | Slip | Row that catches it |
 |---|---|---|
@@ -283,7 +310,7 @@ Both benches take far longer than planned, about 20 to 29 core-minutes a matrix 
 | `tests/faults/acq_exit_early.patch` | sequencer leaves ACQ before slow reads 0 | logic_bench |
 | `tests/faults/trim_contact.patch` | gate contact of an enable device left out of the trim bank's layout | lvs (signoff/interp.toml) |
 
-Every row not yet met, and every part of the specification not yet built, is in `signoff/pending` with its reason. The pytest tests cover the spacing measurement, the loop bench's measurements, the model's equations and parameter files, the block runs' measurements, the logic bench's harness, and the matrix and mux benches' measurements, on signals with known answers.
+Every row not yet met, and every part of the specification not yet built, is in `signoff/pending` with its reason. The pytest tests cover the spacing measurement (with phase 32 shifted, so an end-point LSB would fail), the loop bench's measurements and settle test, the model's equations and parameter files, the block runs' measurements, the pump runs' measurements, the logic bench's harness, and the matrix and mux benches' measurements, on signals with known answers.
 
 ## Documents
 
