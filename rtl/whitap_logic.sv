@@ -34,6 +34,7 @@ module whitap_logic (
     output logic       sel4,
     output logic       spc_rst,
     output logic       spc_strobe,
+    output logic       spc_swap,
 
     // dll_core status, asynchronous
     input  logic       lead,
@@ -199,6 +200,7 @@ module whitap_logic (
         .setting(trim_setting),
         .spc_rst(spc_rst),
         .spc_strobe(spc_strobe),
+        .spc_swap(spc_swap),
         .finished(cal_finished),
         .done(cal_done),
         .fail(cal_fail)

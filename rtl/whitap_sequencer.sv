@@ -1,13 +1,15 @@
 // Start-up and mode sequencer of the DLL.
 // After enable we power the line up with vctrl preset, probe the bands from the fastest and keep the
 // slowest one that read fast. ACQ lets fld pump the line up until slow reads 0, or gives up with lol after
-// ACQ_CYCLES, and TRACK arms the PFD until a quiet run raises locked. A reference that stops in TRACK, CAL
-// or LOCKED pauses the loop with vctrl and the band kept, and the new clock resumes it in TRACK, or in BAND
-// when slow reads 1 on it.
+// ACQ_CYCLES, and TRACK arms the PFD until a quiet run raises locked, or gives up with lol after
+// TRACK_CYCLES. A reference that stops in TRACK, CAL or LOCKED pauses the loop with vctrl and the band
+// kept, and the new clock resumes it in TRACK, or in BAND when slow reads 1 on it. From WAKE on, hold
+// parks the loop in HOLD, and its release goes back through BAND unless a lock was held.
 module whitap_sequencer #(
     parameter int PROBE_CYCLES  = 10,
     parameter int SWITCH_CYCLES = 4,
     parameter int ACQ_CYCLES    = 64,
+    parameter int TRACK_CYCLES  = 128,
     parameter int RESUME_CYCLES = 3
 ) (
     input  logic       clk,
@@ -64,7 +66,8 @@ module whitap_sequencer #(
         PAUSE  = 4'd9
     } state_t;
 
-    localparam int PROBE_WAIT   = ACQ_CYCLES > PROBE_CYCLES ? ACQ_CYCLES : PROBE_CYCLES;
+    localparam int SEARCH_WAIT  = ACQ_CYCLES > PROBE_CYCLES ? ACQ_CYCLES : PROBE_CYCLES;
+    localparam int PROBE_WAIT   = TRACK_CYCLES > SEARCH_WAIT ? TRACK_CYCLES : SEARCH_WAIT;
     localparam int SHORT_WAIT   = SWITCH_CYCLES > RESUME_CYCLES ? SWITCH_CYCLES : RESUME_CYCLES;
     localparam int COUNT_BITS   = $clog2((PROBE_WAIT > SHORT_WAIT ? PROBE_WAIT : SHORT_WAIT) + 1);
 
@@ -81,6 +84,8 @@ module whitap_sequencer #(
     logic       band_settling_next;
     logic       lol_in_hold;
     logic       lol_in_hold_next;
+    logic       hold_unlocked;
+    logic       hold_unlocked_next;
     logic       parked;
     logic       parked_next;
     logic       calibrated;
@@ -111,6 +116,7 @@ module whitap_sequencer #(
         fast_found_next    = fast_found;
         band_settling_next = band_settling;
         lol_in_hold_next   = lol_in_hold;
+        hold_unlocked_next = hold_unlocked;
         parked_next        = parked;
         calibrated_next    = calibrated;
         bypass_next        = bypass;
@@ -121,6 +127,8 @@ module whitap_sequencer #(
             state_next = RESET;
         end else if (bypass_request && state != BYPASS && state != RESET) begin
             state_next = BYPASS;
+        end else if (hold && (state == WAKE || state == BAND || state == ACQ)) begin
+            state_next = HOLD;
         end else begin
             case (state)
                 RESET: begin
@@ -181,6 +189,8 @@ module whitap_sequencer #(
                     end
                 end
 
+                // A line that clears slow but cannot reach one period never goes quiet, so TRACK gives
+                // up after TRACK_CYCLES (1.28 us), about five times what a lock from ACQ takes in the model.
                 TRACK: begin
                     if (alive_stall) begin
                         state_next = PAUSE;
@@ -195,6 +205,16 @@ module whitap_sequencer #(
                         end else begin
                             state_next = LOCKED;
                         end
+                    end else if (wait_count == TRACK_CYCLES - 1) begin
+                        lol_event_next = 1'b1;
+                        if (auto_relock) begin
+                            state_next = BAND;
+                        end else begin
+                            parked_next = 1'b1;
+                            state_next  = LOCKED;
+                        end
+                    end else begin
+                        wait_count_next = wait_count + 1'b1;
                     end
                 end
 
@@ -241,16 +261,17 @@ module whitap_sequencer #(
                     end
                 end
 
-                // A stop during a hold still counts as a loss, so its release goes through BAND.
+                // A stop during a hold still counts as a loss, so its release goes through BAND. A hold
+                // taken before TRACK holds no lock, flags none and goes back through BAND as well.
                 HOLD: begin
-                    if ((loss || alive_stall) && !lol_in_hold) begin
+                    if ((loss || alive_stall) && !lol_in_hold && !hold_unlocked) begin
                         lol_event_next   = 1'b1;
                         lol_in_hold_next = 1'b1;
                         locked_next      = 1'b0;
                     end
                     // With slow up at the release we stay here until it clears or the monitor's
                     // four-cycle slow rule flags a loss.
-                    if (!hold && lol_in_hold_next) begin
+                    if (!hold && (lol_in_hold_next || hold_unlocked)) begin
                         state_next = BAND;
                     end else if (!hold && !slow) begin
                         state_next = TRACK;
@@ -325,7 +346,8 @@ module whitap_sequencer #(
                     locked_next = 1'b0;
                 end
                 HOLD: begin
-                    lol_in_hold_next = 1'b0;
+                    lol_in_hold_next   = 1'b0;
+                    hold_unlocked_next = state == WAKE || state == BAND || state == ACQ;
                 end
                 PAUSE: begin
                     locked_next = 1'b0;
@@ -351,6 +373,7 @@ module whitap_sequencer #(
             fast_found    <= 1'b0;
             band_settling <= 1'b0;
             lol_in_hold   <= 1'b0;
+            hold_unlocked <= 1'b0;
             parked        <= 1'b0;
             calibrated    <= 1'b0;
             bypass        <= 1'b0;
@@ -369,6 +392,7 @@ module whitap_sequencer #(
             fast_found    <= fast_found_next;
             band_settling <= band_settling_next;
             lol_in_hold   <= lol_in_hold_next;
+            hold_unlocked <= hold_unlocked_next;
             parked        <= parked_next;
             calibrated    <= calibrated_next;
             bypass        <= bypass_next;

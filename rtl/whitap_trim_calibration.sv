@@ -1,8 +1,11 @@
-// Midpoint trim search on the spacing comparator.
-// Each decision resets the comparator, lets it integrate, strobes it and reads spc_out (1 means phase 2
-// is late). Three decisions walk the setting 0, then +-2, then +-1 from there, so the result is -3, -1,
-// +1 or +3. If the last decision still points past an end of the range, the search reports cal_fail.
-// A search cut short by a pause or a loss puts back the last finished result, or 0 before the first.
+// Midpoint trim search on the spacing comparator, over the settings -3 to +3.
+// Each decision runs two comparator cycles (reset, integrate, strobe), the first with spc_swap 0 and
+// the second with spc_swap 1, and reads late (1 then 0), early (0 then 1) or balanced (the two agree,
+// so the difference is inside the comparator's offset). We decide at 0, move 2 towards the decision,
+// decide, move 1 and decide once more. A balanced decision ends the search where it is taken. After a
+// third one-sided decision the best place lies between the last setting and the neighbour that decision
+// points to, which has already pointed back, and we keep the one of the two nearer 0. A third decision
+// that points past -3 or +3 ends there with fail. A search cut short puts back the last finished result.
 module whitap_trim_calibration #(
     parameter int RESET_CYCLES     = 2,
     parameter int INTEGRATE_CYCLES = 12,
@@ -16,6 +19,7 @@ module whitap_trim_calibration #(
     output logic signed [2:0] setting,
     output logic              spc_rst,
     output logic              spc_strobe,
+    output logic              spc_swap,
     output logic              finished,
     output logic              done,
     output logic              fail
@@ -34,28 +38,42 @@ module whitap_trim_calibration #(
 
     logic [COUNT_WIDTH - 1:0] step_count;
     logic [1:0]        decision;
+    logic              unswapped;
     logic signed [2:0] direction;
+    logic signed [2:0] neighbour;
     logic              past_end;
+    logic              nearer_zero;
     logic signed [2:0] kept_setting;
     logic              kept_done;
     logic              kept_fail;
 
-    // spc_out = 1: phase 2 late, so move it earlier
-    assign direction = spc_out ? -3'sd1 : 3'sd1;
-    assign finished  = step == FINISHED;
+    // late moves the midpoint earlier; spc_out is the reading with spc_swap 1
+    always_comb begin
+        if (unswapped && !spc_out) begin
+            direction = -3'sd1;
+        end else if (!unswapped && spc_out) begin
+            direction = 3'sd1;
+        end else begin
+            direction = 3'sd0;
+        end
+    end
 
-    // still one-sided at an end of the range
-    assign past_end = (setting == 3'sd3 && direction == 3'sd1)
-                      || (setting == -3'sd3 && direction == -3'sd1);
+    assign neighbour   = setting + direction;
+    assign past_end    = (setting == 3'sd3 && direction == 3'sd1)
+                         || (setting == -3'sd3 && direction == -3'sd1);
+    assign nearer_zero = setting[2] != direction[2];
+    assign finished    = step == FINISHED;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             step         <= IDLE;
             step_count   <= '0;
             decision     <= '0;
+            unswapped    <= 1'b0;
             setting      <= '0;
             spc_rst      <= 1'b1;
             spc_strobe   <= 1'b0;
+            spc_swap     <= 1'b0;
             done         <= 1'b0;
             fail         <= 1'b0;
             kept_setting <= '0;
@@ -65,9 +83,11 @@ module whitap_trim_calibration #(
             step         <= IDLE;
             step_count   <= '0;
             decision     <= '0;
+            unswapped    <= 1'b0;
             setting      <= '0;
             spc_rst      <= 1'b1;
             spc_strobe   <= 1'b0;
+            spc_swap     <= 1'b0;
             done         <= 1'b0;
             fail         <= 1'b0;
             kept_setting <= '0;
@@ -78,6 +98,7 @@ module whitap_trim_calibration #(
             step_count <= '0;
             spc_rst    <= 1'b1;
             spc_strobe <= 1'b0;
+            spc_swap   <= 1'b0;
             if (step != IDLE && step != FINISHED) begin
                 setting <= kept_setting;
                 done    <= kept_done;
@@ -93,8 +114,10 @@ module whitap_trim_calibration #(
                     done       <= 1'b0;
                     fail       <= 1'b0;
                     spc_rst    <= 1'b1;
+                    spc_swap   <= 1'b0;
                 end
 
+                // spc_swap changes only here, with the comparator held in reset
                 CLEAR: begin
                     if (step_count == RESET_CYCLES - 1) begin
                         step       <= INTEGRATE;
@@ -121,25 +144,43 @@ module whitap_trim_calibration #(
                         step_count <= '0;
                         spc_strobe <= 1'b0;
                         spc_rst    <= 1'b1;
-                        decision   <= decision + 1'b1;
-                        case (decision)
-                            2'd0: begin
+                        if (!spc_swap) begin
+                            unswapped <= spc_out;
+                            spc_swap  <= 1'b1;
+                            step      <= CLEAR;
+                        end else begin
+                            spc_swap <= 1'b0;
+                            decision <= decision + 1'b1;
+                            step     <= CLEAR;
+                            if (direction == 3'sd0 || decision == 2'd2) begin
+                                step <= FINISHED;
+                                if (direction == 3'sd0) begin
+                                    done         <= 1'b1;
+                                    kept_setting <= setting;
+                                    kept_done    <= 1'b1;
+                                    kept_fail    <= 1'b0;
+                                end else if (past_end) begin
+                                    fail         <= 1'b1;
+                                    kept_setting <= setting;
+                                    kept_done    <= 1'b0;
+                                    kept_fail    <= 1'b1;
+                                end else begin
+                                    done         <= 1'b1;
+                                    kept_done    <= 1'b1;
+                                    kept_fail    <= 1'b0;
+                                    if (nearer_zero) begin
+                                        setting      <= neighbour;
+                                        kept_setting <= neighbour;
+                                    end else begin
+                                        kept_setting <= setting;
+                                    end
+                                end
+                            end else if (decision == 2'd0) begin
                                 setting <= direction <<< 1;
-                                step    <= CLEAR;
+                            end else begin
+                                setting <= neighbour;
                             end
-                            2'd1: begin
-                                setting <= setting + direction;
-                                step    <= CLEAR;
-                            end
-                            default: begin
-                                fail         <= past_end;
-                                done         <= !past_end;
-                                kept_setting <= setting;
-                                kept_fail    <= past_end;
-                                kept_done    <= !past_end;
-                                step         <= FINISHED;
-                            end
-                        endcase
+                        end
                     end else begin
                         step_count <= step_count + 1'b1;
                     end

@@ -5,40 +5,10 @@ from pathlib import Path
 import pytest
 
 from whitap import logic_bench
-from whitap.logic_bench import BenchError, parse_reset_log, parse_results, run_reset_test, trim_search
+from whitap.logic_bench import BenchError, parse_reset_log, parse_results, run_reset_test
 
 sys.path.insert(0, str(Path(__file__).parent / "logic"))
 import harness  # noqa: E402
-
-
-# trim search
-
-def linear_decision(offset_steps, asked=None):
-    """Phase 2 late by offset_steps trim steps at setting 0; each setting step moves it by one."""
-    def decide(setting):
-        if asked is not None:
-            asked.append(setting)
-        return -1 if offset_steps + setting > 0 else 1
-    return decide
-
-
-@pytest.mark.parametrize("offset, expected", [
-    (1.5, (-1, False)), (-1.5, (1, False)), (0.4, (-1, False)), (-0.4, (1, False)),
-    (2.5, (-3, False)), (-2.5, (3, False)), (5.0, (-3, True)), (-5.0, (3, True)),
-])
-def test_trim_search_known_answers(offset, expected):
-    assert trim_search(linear_decision(offset)) == expected
-
-
-def test_trim_search_asks_zero_then_two_then_one():
-    asked = []
-    trim_search(linear_decision(1.5, asked))
-    assert asked == [0, -2, -1]
-
-
-def test_trim_search_rejects_a_garbled_decision():
-    with pytest.raises(ValueError):
-        trim_search(lambda setting: 0)
 
 
 # results files

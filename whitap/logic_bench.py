@@ -30,26 +30,6 @@ class BenchError(RuntimeError):
     pass
 
 
-def trim_search(decide):
-    """Midpoint trim search over the settings -3 to +3, three decisions.
-
-    decide(setting) returns -1 when phase 2 is late at that setting and +1 otherwise. Returns the
-    setting kept and whether the search failed (still one-sided at an end of the range).
-    """
-    def ask(setting):
-        answer = decide(setting)
-        if answer not in (-1, 1):
-            raise ValueError(f"a decision must be -1 or +1, not {answer!r}")
-        return answer
-
-    setting = 0
-    setting = 2 * ask(setting)
-    setting += ask(setting)
-    last = ask(setting)
-    failed = abs(setting) == 3 and last == (1 if setting > 0 else -1)
-    return setting, failed
-
-
 def parse_results(path):
     """(case, passed, message) for every test case in a cocotb results file."""
     path = Path(path)

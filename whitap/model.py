@@ -8,6 +8,8 @@ from pathlib import Path
 import numpy as np
 from scipy import interpolate, optimize
 
+from whitap import trim_search
+
 BANDS = 4
 PERIOD_S = 2.5e-9
 LOCK_BAND_S = 10e-12
@@ -475,6 +477,31 @@ def trim_codes(setting):
     return (-setting, 0) if setting < 0 else (0, setting)
 
 
+def spacing_reading(params, trim_e, trim_l, swap, midpoint_offset_s, comparator_offset_s):
+    """spc_out at a strobe: 1 for a late midpoint without the swap and for an early one with it.
+
+    The swap exchanges the two intervals ahead of the comparator, whose own offset stays where it
+    is, so the offset favours the same output in both orders.
+    """
+    error = phase2_error_s(params, trim_e, trim_l, midpoint_offset_s)
+    return int((-error if swap else error) + comparator_offset_s > 0)
+
+
+def spacing_decision(params, setting, midpoint_offset_s=None, comparator_offset_s=None):
+    """Late, balanced or early at a trim setting, from one reading in each order."""
+    midpoint = params.midpoint_offset_s if midpoint_offset_s is None else midpoint_offset_s
+    offset = params.comparator_offset_s if comparator_offset_s is None else comparator_offset_s
+    trim_e, trim_l = trim_codes(setting)
+    return trim_search.decision(*(spacing_reading(params, trim_e, trim_l, swap, midpoint, offset)
+                                  for swap in (False, True)))
+
+
+def calibration(params, midpoint_offset_s=None, comparator_offset_s=None):
+    """The trim search on the model's comparator."""
+    return trim_search.search(lambda setting: spacing_decision(params, setting, midpoint_offset_s,
+                                                               comparator_offset_s))
+
+
 class Core:
     """dll_core as the logic sees it, one reference cycle a call."""
 
@@ -491,13 +518,14 @@ class Core:
         self.steer = 0
         self.armed = False
         self.spc_count = 0
+        self.spc_swap = False
         self.spc_out = 0
         self.spc_valid = False
         self.strobe_was = False
         self.cycles = 0
 
     def cycle(self, band=0, preset=False, acq=False, arm=False, pd=False, trim_e=0, trim_l=0,
-              spc_rst=False, spc_strobe=False, clock_running=True):
+              spc_rst=False, spc_strobe=False, spc_swap=False, clock_running=True):
         p = self.params
         if not 0 <= band < BANDS:
             raise ValueError(f"band {band} is not 0 to {BANDS - 1}")
@@ -529,11 +557,17 @@ class Core:
         if spc_rst and not running:
             self.spc_count = 0
 
+        # A swap that changes outside reset starts the integration afresh.
+        if bool(spc_swap) != self.spc_swap:
+            self.spc_swap = bool(spc_swap)
+            self.spc_count = 0
+
         # spacing comparator
         if spc_strobe and not self.strobe_was:
             self.spc_valid = self.spc_count >= SPC_CYCLES and not spc_rst
-            late = phase2_error_s(p, trim_e, trim_l, self.midpoint_offset_s) + self.comparator_offset_s > 0
-            self.spc_out = int(late) if self.spc_valid else 0
+            reading = spacing_reading(p, trim_e, trim_l, self.spc_swap, self.midpoint_offset_s,
+                                      self.comparator_offset_s)
+            self.spc_out = reading if self.spc_valid else 0
         self.strobe_was = spc_strobe
 
         # arming takes effect from the next cycle

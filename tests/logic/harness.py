@@ -39,13 +39,14 @@ FIELDS = {
     "band": (0, 2), "preset": (2, 1), "acq": (3, 1), "arm": (4, 1), "pd": (5, 1), "bypass": (6, 1),
     "trim_e": (7, 2), "trim_l": (9, 2), "sel": (11, 5), "spc_rst": (16, 1), "spc_strobe": (17, 1),
     "state": (18, 4), "locked": (22, 1), "lol": (23, 1), "cal_done": (24, 1), "cal_fail": (25, 1),
-    "slow_sync": (26, 1), "lol_event": (27, 1), "track_with_slow": (28, 1),
+    "slow_sync": (26, 1), "lol_event": (27, 1), "track_with_slow": (28, 1), "spc_swap": (29, 1),
 }
 
 CFG_PERIOD_FS = 10_000_000
 LOCK_LIMIT_S = 2e-6
 LOCK_WINDOW_S = 60e-12
 ACQ_TIMEOUT_CYCLES = 64
+TRACK_TIMEOUT_CYCLES = 128
 
 # The first reference edge comes this long after reset is applied, so that at exactly clk_ref / 4
 # the status changes never share a time step with a clk_cfg edge.
@@ -184,6 +185,7 @@ class Harness:
                 trim_l=observed >> 9 & 3,
                 spc_rst=bool(observed >> 16 & 1),
                 spc_strobe=bool(observed >> 17 & 1),
+                spc_swap=bool(observed >> 29 & 1),
                 clock_running=self.clock_running,
             )
             status = (int(out["lead"]) | int(out["lag"]) << 1 | int(out["slow"]) << 2
@@ -281,7 +283,7 @@ class Harness:
     def save_trace(self, path):
         """Every reference cycle of a failed case, for reading beside its failures."""
         names = ["state", "band", "preset", "acq", "arm", "pd", "bypass", "trim_e", "trim_l", "sel",
-                 "spc_rst", "spc_strobe", "locked", "lol"]
+                 "spc_rst", "spc_strobe", "spc_swap", "locked", "lol"]
         with open(path, "w") as out:
             out.write("time_ns," + ",".join(names) + ",lead,lag,slow,spc_out,ph0_alive,delay_ps,error_ps,vctrl_v\n")
             for index, observed in enumerate(self.observed):

@@ -11,13 +11,13 @@ module logic_testbench (
     output logic        pready,
     output logic        pslverr,
     input  logic [4:0]  status,
-    output logic [28:0] observed
+    output logic [29:0] observed
 );
 
     logic band0, band1, preset, acq, arm, pd, bypass;
     logic trim_e0, trim_e1, trim_l0, trim_l1;
     logic sel0, sel1, sel2, sel3, sel4;
-    logic spc_rst, spc_strobe;
+    logic spc_rst, spc_strobe, spc_swap;
     logic track_with_slow;
 
     localparam logic [3:0] TRACK_CODE = 4'd4;
@@ -51,6 +51,7 @@ module logic_testbench (
         .sel4(sel4),
         .spc_rst(spc_rst),
         .spc_strobe(spc_strobe),
+        .spc_swap(spc_swap),
         .lead(status[0]),
         .lag(status[1]),
         .slow(status[2]),
@@ -69,7 +70,7 @@ module logic_testbench (
     end
 
     // bit order is decoded in harness.py
-    assign observed = {track_with_slow, logic_top.lol_event, logic_top.slow_sync,
+    assign observed = {spc_swap, track_with_slow, logic_top.lol_event, logic_top.slow_sync,
                        logic_top.cal_fail, logic_top.cal_done, logic_top.lol, logic_top.locked, logic_top.state_code,
                        spc_strobe, spc_rst, sel4, sel3, sel2, sel1, sel0,
                        trim_l1, trim_l0, trim_e1, trim_e0,

@@ -3,7 +3,7 @@
 
 module reset_test;
 
-    localparam int OUTPUT_BITS = 28;
+    localparam int OUTPUT_BITS = 29;
 
     logic       clk_cfg = 1'b0;
     logic       rst_n = 1'b0;
@@ -24,7 +24,7 @@ module reset_test;
     logic       band0, band1, preset, acq, arm, pd, bypass;
     logic       trim_e0, trim_e1, trim_l0, trim_l1;
     logic       sel0, sel1, sel2, sel3, sel4;
-    logic       spc_rst, spc_strobe;
+    logic       spc_rst, spc_strobe, spc_swap;
 
     logic [OUTPUT_BITS - 1:0] outputs;
     logic [OUTPUT_BITS - 1:0] unknown;
@@ -34,7 +34,7 @@ module reset_test;
 
     assign outputs = {prdata, pready, pslverr, band0, band1, preset, acq, arm, pd, bypass,
                       trim_e0, trim_e1, trim_l0, trim_l1, sel0, sel1, sel2, sel3, sel4,
-                      spc_rst, spc_strobe};
+                      spc_rst, spc_strobe, spc_swap};
 
     always #5 clk_cfg = ~clk_cfg;
 

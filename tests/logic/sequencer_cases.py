@@ -3,11 +3,11 @@
 import cocotb
 from cocotb import Param
 
-from harness import (ACQ_TIMEOUT_CYCLES, AUTO_RELOCK, BAND, BAND_OVERRIDE, BYPASS, CAL_DONE, CAL_ENABLE,
+from harness import (ACQ_TIMEOUT_CYCLES, TRACK_TIMEOUT_CYCLES, AUTO_RELOCK, BAND, BAND_OVERRIDE, BYPASS, CAL_DONE, CAL_ENABLE,
                      CAL_FAIL, CTRL, ENABLE, HOLD, LOCK_LIMIT_S, LOCK_WINDOW_S, LOCKED, LOL, PAUSED, PHASE,
                      STATE, STATUS, TRIM, TRIM_OVERRIDE, Harness, config, expected_band, field, state_number)
-from whitap.logic_bench import trim_search
 from whitap.model import Core, delay_s, lock_control_v, samplers
+from whitap.trim_search import decision, search
 
 NORMAL_PATH = ["RESET", "WAKE", "BAND", "ACQ", "TRACK", "LOCKED"]
 CASE_TIMEOUT_US = 400
@@ -60,6 +60,8 @@ async def lock_from_reset(dut, frequency_hz, duty):
     if seconds is not None:
         harness.figures["lock_us"] = seconds * 1e6
         harness.check("states", harness.state_path() == NORMAL_PATH, harness.state_path())
+        begin, end = harness.stays("TRACK")[0]
+        harness.figures["track_ns"] = (harness.times[end] - harness.times[begin]) * 1e-6 if end else None
         kept_band_check(harness)
         preset_check(harness)
         await harness.run_for(0.5e-6)
@@ -170,20 +172,27 @@ async def slow_fastest_band(dut, parameter_set, cfg_period_fs):
         cleared = harness.first_time("slow_sync", 0, begin)
         harness.figures["acq_cycles"] = handover - begin
         harness.figures["handover_delay_periods"] = harness.delays[handover] / period_s
-        harness.figures["end_delay_periods"] = harness.delays[-1] / period_s
         harness.check("ACQ pumped", handover - begin > 8, f"{handover - begin} reference cycles")
         harness.check("hand-over at the first synchronised slow 0", cleared is not None
                       and 0 <= harness.times[handover] - cleared <= cfg_period_fs + harness.period_fs,
                       f"slow_sync 0 at {cleared * 1e-6 if cleared else 0:.1f} ns, "
                       f"TRACK at {harness.times[handover] * 1e-6:.1f} ns")
-        harness.check("no time-out and no lol", harness.first_time("lol") is None)
+        tracks = harness.stays("TRACK")
+        track_end = len(harness.observed) if tracks[0][1] is None else tracks[0][1]
+        early = harness.first_time("lol")
+        harness.check("no ACQ time-out, no lol before TRACK's own time-out", early is None
+                      or (tracks[0][1] is not None and early >= harness.times[tracks[0][1]]), f"lol at {early}")
         harness.check("model slow reads 0 at the hand-over", not harness.status[handover] & 4,
                       f"line delay {harness.delays[handover] / period_s:.3f} T")
         harness.check("hand-over inside the PFD's range", harness.delays[handover] < 2 * period_s,
                       f"line delay {harness.delays[handover] / period_s:.3f} T at the hand-over")
-        harness.check("TRACK pulls the line towards one period", harness.delays[-1] <= harness.delays[handover],
+        harness.check("TRACK pulls the line towards one period",
+                      harness.delays[track_end - 1] <= harness.delays[handover],
                       f"{harness.delays[handover] / period_s:.3f} T at the hand-over, "
-                      f"{harness.delays[-1] / period_s:.3f} T at the end")
+                      f"{harness.delays[track_end - 1] / period_s:.3f} T at the end of TRACK")
+        harness.figures["end_delay_periods"] = harness.delays[track_end - 1] / period_s
+        if not reachable:
+            track_timeout_checks(harness, tracks, "BAND")
     else:
         # every stay in ACQ ends by the time-out, flags lol and restarts from WAKE
         timeout_fs = ACQ_TIMEOUT_CYCLES * cfg_period_fs
@@ -217,6 +226,27 @@ async def slow_fastest_band(dut, parameter_set, cfg_period_fs):
     harness.finish()
 
 
+def track_timeout_checks(harness, tracks, then):
+    """Every stay in TRACK that ended lasts TRACK's time-out, raises lol and goes on to then."""
+    timeout_fs = TRACK_TIMEOUT_CYCLES * harness.cfg_period_fs
+    finished = [(begin, end) for begin, end in tracks if end is not None]
+    harness.figures["track_timeouts"] = len(finished)
+    harness.check("TRACK times out", bool(finished), "no stay in TRACK ended")
+    for begin, end in finished:
+        length_fs = harness.times[end] - harness.times[begin]
+        when = f"TRACK from {harness.times[begin] * 1e-6:.1f} ns, {length_fs * 1e-6:.1f} ns long"
+        harness.figures.setdefault("track_ns", []).append(length_fs * 1e-6)
+        harness.check("TRACK lasts its time-out", abs(length_fs - timeout_fs) <= harness.period_fs + 1,
+                      f"{when} against {timeout_fs * 1e-6:.1f} ns")
+        harness.check(f"time-out raises lol_event and goes to {then}",
+                      field(harness.observed[end], "lol_event") == 1
+                      and field(harness.observed[end], "state") == state_number(then), when)
+        harness.check("no lock flag in TRACK", not any(harness.values("locked", begin, end)), when)
+        raised = harness.first_time("lol", 1, end)
+        harness.check("lol set after the time-out", raised is not None
+                      and raised - harness.times[end] <= 2 * harness.cfg_period_fs, when)
+
+
 # ACQ time-out with auto_relock clear: parked, disarmed, until auto_relock is set
 
 @cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
@@ -242,6 +272,44 @@ async def acq_timeout_parked(dut):
              or field(observed, "locked") or not field(observed, "lol")]
     harness.check("waits disarmed: no acq, arm, preset or pd, lol up, locked down", not moved,
                   f"{len(moved)} of {len(parked)} cycles")
+
+    restart_index = len(harness.times)
+    await harness.write(CTRL, ENABLE | AUTO_RELOCK)
+    await harness.run_for(0.3e-6)
+    path = harness.state_path(restart_index)
+    harness.check("auto_relock restarts through WAKE", path[:4] == ["LOCKED", "WAKE", "BAND", "ACQ"], path)
+    harness.finish()
+
+
+# A line that clears slow but cannot reach one period, with auto_relock clear: TRACK gives up with lol and
+# parks in LOCKED, and the bus still answers.
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def track_timeout_parked(dut):
+    harness = Harness(dut, "track_timeout_parked", parameters("slow_reachable"), frequency_hz=400e6, duty=0.46)
+    await harness.start()
+    await harness.write(CTRL, ENABLE)
+    tracked = await harness.wait_for(lambda: harness.latest("state") == state_number("TRACK"), LOCK_LIMIT_S)
+    harness.check("TRACK reached", tracked is not None)
+    parked_at = await harness.wait_for(lambda: harness.latest("state") == state_number("LOCKED"), 2e-6)
+    harness.check("TRACK left", parked_at is not None, "not in LOCKED 2 us after TRACK")
+    await harness.run_for(0.1e-6)
+    parked_index = len(harness.times)
+    await harness.run_for(0.5e-6)
+    status = await harness.read(STATUS)
+    state = await harness.read(STATE)
+    path = harness.state_path()
+    harness.figures["states"] = path
+    harness.check("parked in LOCKED after the time-out", path == ["RESET", "WAKE", "BAND", "ACQ", "TRACK", "LOCKED"],
+                  path)
+    track_timeout_checks(harness, harness.stays("TRACK"), "LOCKED")
+    parked = harness.observed[parked_index:]
+    moved = [observed for observed in parked
+             if field(observed, "state") != state_number("LOCKED") or observed & 0b111100
+             or field(observed, "locked") or not field(observed, "lol")]
+    harness.check("waits disarmed: no acq, arm, preset or pd, lol up, locked down", not moved,
+                  f"{len(moved)} of {len(parked)} cycles")
+    harness.check("the bus answers: STATUS lol, not locked", status & (LOL | LOCKED) == LOL, f"{status:#04x}")
+    harness.check("the bus answers: STATE LOCKED", state == state_number("LOCKED"), state)
 
     restart_index = len(harness.times)
     await harness.write(CTRL, ENABLE | AUTO_RELOCK)
@@ -523,6 +591,61 @@ async def hold_with_loss(dut, disturbance):
     harness.finish()
 
 
+# hold taken before any lock: no arm, no lol, and a release through BAND
+
+HOLD_BEFORE_LOCK = {"WAKE": "typical", "BAND": "typical", "ACQ": "slow_reachable"}
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+@cocotb.parametrize(state=[Param(name, name.lower()) for name in HOLD_BEFORE_LOCK])
+async def hold_before_lock(dut, state):
+    harness = Harness(dut, f"hold_in_{state.lower()}", parameters(HOLD_BEFORE_LOCK[state]), duty=0.46)
+    await harness.start()
+    control = ENABLE | AUTO_RELOCK
+    if state == "WAKE":
+        # WAKE lasts a few logic cycles, so hold goes in with enable
+        await harness.write(CTRL, control | HOLD)
+    else:
+        await harness.write(CTRL, control)
+        reached = await harness.wait_for(lambda: harness.latest("state") == state_number(state), LOCK_LIMIT_S)
+        harness.check(f"{state} reached", reached is not None)
+        await harness.write(CTRL, control | HOLD)
+    written = len(harness.times)
+    await harness.run_for(0.5e-6)
+    held = len(harness.times)
+    status = await harness.read(STATUS)
+    path = harness.state_path()
+    harness.figures["states"] = path
+    harness.check(f"HOLD straight from {state}", path[-2:] == [state, "HOLD"], path)
+    entered = harness.first_time("state", state_number("HOLD"), written - 8)
+    harness.check("HOLD within 3 logic cycles of the write", entered is not None
+                  and entered - harness.times[written] <= 3 * harness.cfg_period_fs, entered)
+    hold_records = [observed for observed in harness.observed[written:held]
+                    if field(observed, "state") == state_number("HOLD")]
+    wrong = [observed for observed in hold_records if observed & 0b111100]
+    harness.check("in HOLD: no arm, acq, preset or pd", hold_records and not wrong,
+                  f"{len(wrong)} of {len(hold_records)} records")
+    harness.check("never armed after the write", not any(harness.values("arm", written)))
+    harness.check("TRACK never entered", "TRACK" not in path, path)
+    harness.check("no lol for a hold without a lock", not status & LOL and harness.first_time("lol") is None,
+                  f"STATUS {status:#04x}")
+
+    release = len(harness.times)
+    await harness.write(CTRL, control)
+    if state == "ACQ":
+        await harness.run_for(1e-6)
+    else:
+        relocked = await harness.wait_for(lambda: harness.latest("locked") == 1, LOCK_LIMIT_S)
+        harness.check("locked after the release", relocked is not None)
+        if relocked is not None:
+            await harness.run_for(0.3e-6)
+            harness.check_true_lock("model locked")
+    path = harness.state_path(release)
+    harness.figures["states_after"] = path
+    harness.check("release through BAND", path[:4] == ["HOLD", "BAND", "ACQ", "TRACK"], path)
+    harness.finish()
+
+
 # bypass
 
 @cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
@@ -616,9 +739,37 @@ async def phase_select(dut):
     harness.finish()
 
 
+# The select reads 0 in RESET whatever PHASE holds, and walks from 0 once enabled.
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def select_in_reset(dut):
+    harness = typical(dut, "select_in_reset")
+    await harness.start()
+    await harness.write(PHASE, 9)
+    await harness.run_for(0.3e-6)
+    in_reset = harness.values("sel")
+    harness.check("sel 0 in RESET with PHASE 9", set(in_reset) == {0}, sorted(set(in_reset)))
+    start = len(harness.times)
+    await harness.write(CTRL, ENABLE | AUTO_RELOCK)
+    await harness.run_for(0.5e-6)
+    values = harness.values("sel", start)
+    codes = values[:1] + [later for earlier, later in zip(values, values[1:]) if later != earlier]
+    harness.figures["walk"] = codes
+    harness.check("walk from 0 to 9 one code at a time", codes == list(range(10)), codes)
+
+    # back to RESET from the middle of a walk
+    await harness.write(PHASE, 25)
+    await harness.run_for(0.1e-6)
+    await harness.write(CTRL, 0)
+    cleared = len(harness.times)
+    await harness.run_for(0.2e-6)
+    harness.check("sel 0 from the third logic cycle in RESET",
+                  set(harness.values("sel", cleared + 12)) == {0}, sorted(set(harness.values("sel", cleared + 12))))
+    harness.finish()
+
+
 # trim calibration
 
-async def calibrate(harness):
+async def calibrate(harness, decisions):
     """Lock with cal_en set and return the record index where CAL ends, or None."""
     if await harness.lock(control=ENABLE | AUTO_RELOCK | CAL_ENABLE) is None:
         return None
@@ -635,56 +786,86 @@ async def calibrate(harness):
     cal_stop = len(states) - states[::-1].index(cal)
     harness.figures["cal_us"] = (harness.times[cal_stop] - harness.times[cal_start]) * 1e-9
 
-    # spc protocol: three strobes, each after at least 16 reference cycles out of reset
+    strobe_checks(harness, cal_start, cal_stop, decisions)
+    return cal_stop
+
+
+def strobe_checks(harness, cal_start, cal_stop, decisions):
+    """spc protocol: two strobes a decision, swap 0 then 1, each after 16 reference cycles out of reset
+    or more, and spc_swap steady from the reset to the strobe."""
     strobes = []
+    swaps = []
     released = None
-    for index in range(max(cal_start, 1), min(cal_stop + 8, len(states))):
+    moved = 0
+    for index in range(max(cal_start, 1), min(cal_stop + 8, len(harness.observed))):
         observed = harness.observed[index]
         if field(observed, "spc_rst"):
             released = None
         elif released is None:
             released = index
+        elif field(observed, "spc_swap") != field(harness.observed[index - 1], "spc_swap"):
+            moved += 1
         rising = field(observed, "spc_strobe") and not field(harness.observed[index - 1], "spc_strobe")
         if rising:
             strobes.append(None if released is None else index - released)
+            swaps.append(field(observed, "spc_swap"))
     harness.figures["integration_cycles"] = strobes
-    harness.check("three decisions", len(strobes) == 3, strobes)
+    harness.check(f"{decisions} decisions in two orders", len(strobes) == 2 * decisions
+                  and swaps == [0, 1] * decisions, f"strobes {strobes}, swaps {swaps}")
     harness.check("16 reference cycles of integration or more",
                   all(cycles is not None and cycles >= 16 for cycles in strobes), strobes)
-    return cal_stop
+    harness.check("spc_swap moves only in reset", moved == 0, f"{moved} changes")
 
 
 def model_search(harness, offset_s):
-    """The same search on a separate model, deciding each setting on its own."""
-    def decide(setting):
+    """The same search on a separate model, each setting decided on its own in both orders."""
+    def reading(setting, swap):
         core = Core(harness.parameters, period_s=1 / harness.frequency_hz, duty=harness.duty,
                     midpoint_offset_s=offset_s)
-        trim_e, trim_l = max(-setting, 0), max(setting, 0)
+        trim_e, trim_l = trim_pins(setting)
         steps = [(True, False)] * 48 + [(False, False)] * 40 + [(False, True)] * 8
         for spc_rst, spc_strobe in steps:
             out = core.cycle(band=0, preset=True, acq=False, arm=False, pd=False, trim_e=trim_e,
-                             trim_l=trim_l, spc_rst=spc_rst, spc_strobe=spc_strobe, clock_running=True)
-        return -1 if out["spc_out"] else 1
-    return trim_search(decide)
+                             trim_l=trim_l, spc_rst=spc_rst, spc_strobe=spc_strobe, spc_swap=swap,
+                             clock_running=True)
+        return out["spc_out"]
+    return search(lambda setting: decision(reading(setting, False), reading(setting, True)))
+
+
+def best_offset_s(parameters, setting):
+    """Midpoint offset for which setting is best, a quarter of the comparator's offset from exact."""
+    return -setting * parameters.trim_step_s + 0.25 * abs(parameters.comparator_offset_s)
 
 
 def trim_pins(setting):
     return (-setting, 0) if setting < 0 else (0, setting)
 
 
+# The model's own midpoint, the untrimmable one, and one for which each setting is best
+BEST_SETTINGS = [Param(setting, f"best_{'m' if setting < 0 else 'p'}{abs(setting)}") for setting in range(-3, 4)]
+
+
 @cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
-@cocotb.parametrize(outcome=[Param("done", "done"), Param("fail", "fail")])
+@cocotb.parametrize(outcome=[Param("done", "done"), Param("fail", "fail"), *BEST_SETTINGS])
 async def calibration(dut, outcome):
-    harness = Harness(dut, f"calibration_{outcome}", parameters("typical"))
+    label = outcome if isinstance(outcome, str) else f"best_{outcome:+d}"
+    harness = Harness(dut, f"calibration_{label}", parameters("typical"))
     offset_s = harness.parameters.midpoint_offset_s
     if outcome == "fail":
         offset_s = config()["untrimmable_offset_steps"] * harness.parameters.trim_step_s
+    elif not isinstance(outcome, str):
+        offset_s = best_offset_s(harness.parameters, outcome)
     harness.core.midpoint_offset_s = offset_s
     await harness.start()
-    expected_setting, expected_fail = model_search(harness, offset_s)
+    expected = model_search(harness, offset_s)
+    expected_setting, expected_fail = expected.setting, expected.fail
     harness.figures["offset_ps"] = offset_s * 1e12
     harness.figures["expected_setting"] = expected_setting
-    if await calibrate(harness) is not None:
+    harness.figures["model_decisions"] = [answer for _, answer in expected.tried]
+    if not isinstance(outcome, str):
+        harness.check("the model's search ends on the best setting", expected_setting == outcome and expected.done,
+                      f"{expected_setting}, decisions {expected.tried}")
+    if await calibrate(harness, len(expected.tried)) is not None:
         status = await harness.read(STATUS)
         trim = await harness.read(TRIM)
         pins = (harness.latest("trim_e"), harness.latest("trim_l"))
@@ -692,7 +873,7 @@ async def calibration(dut, outcome):
         harness.check("TRIM reads the codes driven", (trim & 3, trim >> 2 & 3) == pins, f"{trim:#04x}, {pins}")
         harness.check("result matches the search on the model", pins == trim_pins(expected_setting),
                       f"pins {pins}, search {expected_setting}")
-        if outcome == "done":
+        if outcome != "fail":
             harness.check("cal_done", status & CAL_DONE and not status & CAL_FAIL, f"STATUS {status:#04x}")
             harness.check("the model's search succeeds too", not expected_fail)
         else:
@@ -707,8 +888,9 @@ async def calibration(dut, outcome):
 @cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
 async def calibration_pause(dut):
     harness = typical(dut, "calibration_pause")
+    harness.core.midpoint_offset_s = best_offset_s(harness.parameters, 2)
     await harness.start()
-    expected_setting, _ = model_search(harness, harness.core.midpoint_offset_s)
+    expected_setting = model_search(harness, harness.core.midpoint_offset_s).setting
     harness.figures["expected_setting"] = expected_setting
     if await harness.lock(control=ENABLE | AUTO_RELOCK | CAL_ENABLE) is None:
         harness.finish()
@@ -758,6 +940,78 @@ async def calibration_pause(dut):
     status = await harness.read(STATUS)
     harness.check("cal_done kept", status & (CAL_DONE | LOCKED) == CAL_DONE | LOCKED, f"STATUS {status:#04x}")
     harness.check_true_lock("model locked")
+    harness.finish()
+
+
+# A search cut short by bypass or hold puts the last finished result back on the pins at once and keeps it
+# until a new search starts. Bypass cuts the first search, so that is 0; hold cuts a second one, after a
+# bypass round trip, so that is the first one's result.
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+@cocotb.parametrize(cause=[Param("bypass", "bypass"), Param("hold", "hold")])
+async def calibration_abort(dut, cause):
+    harness = typical(dut, f"calibration_abort_{cause}")
+    harness.core.midpoint_offset_s = best_offset_s(harness.parameters, 2)
+    await harness.start()
+    expected_setting = model_search(harness, harness.core.midpoint_offset_s).setting
+    good = trim_pins(expected_setting)
+    control = ENABLE | AUTO_RELOCK | CAL_ENABLE
+    cal, locked = state_number("CAL"), state_number("LOCKED")
+    if await harness.lock(control=control) is None:
+        harness.finish()
+
+    if cause == "hold":
+        finished = await harness.wait_for(lambda: harness.latest("state") == locked, 2e-6)
+        harness.check("first search finished", finished is not None and
+                      (harness.latest("trim_e"), harness.latest("trim_l")) == good,
+                      (harness.latest("trim_e"), harness.latest("trim_l")))
+        await harness.write(CTRL, control | BYPASS)
+        await harness.run_for(0.2e-6)
+        await harness.write(CTRL, control)
+        kept = good
+    else:
+        kept = (0, 0)
+
+    # cut the search while its setting is not the kept one
+    cutting = await harness.wait_for(lambda: harness.latest("state") == cal
+                                     and (harness.latest("trim_e"), harness.latest("trim_l")) != kept, 3e-6)
+    harness.check("a search under way", cutting is not None)
+    if cutting is None:
+        harness.finish()
+    harness.figures["trim_at_cut"] = (harness.latest("trim_e"), harness.latest("trim_l"))
+    cut = len(harness.times)
+    await harness.write(CTRL, control | (BYPASS if cause == "bypass" else HOLD))
+    await harness.run_for(0.3e-6)
+    await harness.write(CTRL, control)
+    relocked = await harness.wait_for(lambda: harness.latest("state") == locked, 4e-6)
+    await harness.run_for(0.1e-6)
+    path = harness.state_path(cut)
+    harness.figures["states"] = path
+    harness.check("locked again", relocked is not None)
+    if cause == "bypass":
+        harness.check("cut by bypass, a new search after the relock",
+                      path == ["CAL", "BYPASS", "WAKE", "BAND", "ACQ", "TRACK", "CAL", "LOCKED"], path)
+    else:
+        harness.check("cut by hold, a new search after it", path == ["CAL", "HOLD", "TRACK", "CAL", "LOCKED"], path)
+
+    # From the abort to the new search the pins show the kept setting, or 0 while pd is up.
+    states = harness.values("state", cut)
+    left = next(index for index, state in enumerate(states) if state != cal) + cut
+    again = states.index(cal, left - cut) + cut if cal in states[left - cut:] else len(harness.observed)
+    flags = (1, 0) if cause == "hold" else (0, 0)
+    wrong = [index for index in range(left + 12, again)
+             if (field(harness.observed[index], "trim_e"), field(harness.observed[index], "trim_l"))
+             != ((0, 0) if field(harness.observed[index], "pd") else kept)
+             or (field(harness.observed[index], "cal_done"), field(harness.observed[index], "cal_fail")) != flags]
+    harness.check("last good setting and its flags from the abort to the new search", not wrong,
+                  f"{len(wrong)} of {again - left - 12} records, first "
+                  f"{harness.observed[wrong[0]] if wrong else 0:#x}")
+
+    pins = (harness.latest("trim_e"), harness.latest("trim_l"))
+    status = await harness.read(STATUS)
+    harness.figures["trim_e"], harness.figures["trim_l"] = pins
+    harness.check("the new search gives the model's result", pins == good, f"pins {pins}, search {expected_setting}")
+    harness.check("cal_done and locked", status & (CAL_DONE | CAL_FAIL | LOCKED) == CAL_DONE | LOCKED,
+                  f"STATUS {status:#04x}")
     harness.finish()
 
 
