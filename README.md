@@ -11,13 +11,13 @@ clk_ref -> rx -> interp --iclk0..3--> matrix (4 rows x [3 dummy + 8 + 2 dummy], 
                                                                        |                  spc (0, 2, 4), clkmon (0)
                                               mux32 (select retimed, glitch-free bypass) -> obuf -> clk_out (100 fF)
 
-logic (clk_cfg 100 MHz, APB): band, preset, acq, arm, pd, bypass, trim, sel, spc_rst, spc_strobe
+logic (clk_cfg 100 MHz, APB): band, preset, acq, arm, pd, bypass, trim, sel, spc_rst, spc_strobe, spc_swap
                               reads lead, lag, slow, spc_out, ph0_alive through two-flop synchronisers
 ```
 
 ## Results
 
-One line for each row of the specification. The interpolator is the one drawn block, and every bench of `signoff/whitap.toml` simulates its extracted layout (capacitance only), as its own configuration does. Every other block is a schematic, and the model's figures are marked as such. The run that made each figure is named in the detailed sections below. The figures of the line, loop, model, logic and interp benches are from the clean-clone CI run of commit 1ee624d. The matrix and mux figures are from their own runs outside CI, on the netlist of commit aabc641 (interpolator schematic, before its source resistors went from 1u to 0.9u) except where the detailed section says otherwise.
+One line for each row of the specification. The interpolator is the one drawn block, and every bench of `signoff/whitap.toml` simulates its extracted layout (capacitance only), as its own configuration does. Every other block is a schematic, and the model's figures are marked as such. The run that made each figure is named in the detailed sections below. The figures of the line, loop, model and interp benches are from the clean-clone CI run of commit 1ee624d, and those of the logic bench from its own run on commit 6c01f7e. The matrix and mux figures are from their own runs outside CI, on the netlist of commit aabc641 (interpolator schematic, before its source resistors went from 1u to 0.9u) except where the detailed section says otherwise.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -44,8 +44,8 @@ One line for each row of the specification. The interpolator is the one drawn bl
 | duty_cycle (%, 5 samples) | 47 to 53 | 49.3 to 51.4 (samples 1, 2) | 48.5 to 51.2 (samples 1, 2) | 49.0 to 51.0 (samples 1, 2) | mux bench, schematic | pending, outside CI |
 | glitch_free (ps, 5 samples) | 1000 or more | 1139 (samples 1, 2) | 1140 (samples 1, 2) | 1150 (samples 1, 2) | mux bench, schematic | pending, outside CI |
 | supply_jitter (ps, stretch) | 15 | not built | | | | pending |
-| logic_bench (failures) | 0 | 0 | | | logic bench, RTL around the model | met |
-| logic_cases | 8 or more | 27 | | | logic bench | met |
+| logic_bench (failures) | 0 | 0 | | | logic bench, RTL around the model (commit 6c01f7e) | met |
+| logic_cases | 8 or more | 41 | | | logic bench (commit 6c01f7e) | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | Icarus reset test | met |
 | power_logic, slacks, route and antenna rows | | not built | | | OpenROAD flow | pending |
 | power_total_mw (goal) | 10 | analog 7.16, logic not built | | | | pending |
@@ -74,14 +74,14 @@ Core-minutes of each bench, measured on this 8-core machine. CI runs the benches
 | model (block runs, pump runs beside them, noise runs at tt only, logic around the model) | 3.2 to 4.1 | 11.1 |
 | line | 3 to 4 | about 10 |
 | pfdcp deck (`make pfdcp`, outside CI; the pump runs of the model bench replace it in CI) | about 1 | not run |
-| logic | 0.8 (no corner) | 0.8 |
+| logic | 0.7 (no corner, commit 6c01f7e) | 0.7 |
 | faults (line and model at three corners, logic) | | about 22 |
 | interp configuration (DRC, LVS, extraction, its bench at three corners, its fault) | bench 1.5 to 2.7 a corner, DRC about 5 | about 14, at low priority beside the loop |
 | pytest | under 10 s | |
 | matrix (outside CI) | 18 to 29, about 5 GB of memory | not run, 15 samples would take about 350 |
 | mux (outside CI) | 31 to 40 | not run, 15 samples would take about 530 |
 
-The loop, model and logic figures are each bench's own `core_minutes` in the clean-clone CI run of commit 1ee624d; the line, faults and interp rows are estimates from earlier runs. That run took about 28 minutes of wall time on 8 cores: 20.9 minutes for the benches of `signoff/whitap.toml`, which wait for the loop at ss, and 4.4 for its faults, with `signoff/interp.toml` on one core beside them (SIGNOFF PASS), so about 117 core-minutes in all. Its pump fault was not caught, because the model bench stopped when the pump runs could not balance a pump typed four times its width; the bench now prints the model's figures without the pump's in that case. The clean-clone CI run of commit 99d5837, with that change, gave the same figures, caught all four faults and took about 25 minutes: 19.6 for the benches of `signoff/whitap.toml` (the loop at 19.2, 19.7 and 17.0 core-minutes), 5.0 for its faults, SIGNOFF OPEN for whitap and SIGNOFF PASS for interp, exit 0. The loop at ss takes 21.2 of its 22 core-minutes, because beta is 0.065 there and the run must reach the settle test. The margin to 30 minutes is small, and a slower machine can pass it.
+The loop and model figures are each bench's own `core_minutes` in the clean-clone CI run of commit 1ee624d, and the logic figure is the user and system time of `signoff sim signoff/whitap.toml logic` on commit 6c01f7e (40.7 s); the line, faults and interp rows are estimates from earlier runs. That run took about 28 minutes of wall time on 8 cores: 20.9 minutes for the benches of `signoff/whitap.toml`, which wait for the loop at ss, and 4.4 for its faults, with `signoff/interp.toml` on one core beside them (SIGNOFF PASS), so about 117 core-minutes in all. Its pump fault was not caught, because the model bench stopped when the pump runs could not balance a pump typed four times its width; the bench now prints the model's figures without the pump's in that case. The clean-clone CI run of commit 99d5837, with that change, gave the same figures, caught all four faults and took about 25 minutes: 19.6 for the benches of `signoff/whitap.toml` (the loop at 19.2, 19.7 and 17.0 core-minutes), 5.0 for its faults, SIGNOFF OPEN for whitap and SIGNOFF PASS for interp, exit 0. The loop at ss takes 21.2 of its 22 core-minutes, because beta is 0.065 there and the run must reach the settle test. The margin to 30 minutes is small, and a slower machine can pass it.
 
 ## Blocks
 
@@ -149,11 +149,11 @@ The 32 output steps are read on the line phases that feed the mux taps, phases 0
 | WAKE | pd low, preset on, fastest band | ph0_alive toggles |
 | BAND | probes each band at the preset for 10 logic cycles, from the fastest | the first band that reads slow, or the slowest: the slowest band that read fast is kept, or the fastest |
 | ACQ | preset off, acq on, fld pumps up | the synchronised slow reads 0 (TRACK), or after 64 logic cycles with lol |
-| TRACK | acq off, arm on | lead = lag = 0 for 16 cycles: locked, then CAL if cal_en is set and no search has finished since the last band search, else LOCKED; ph0_alive still for 6 cycles: PAUSE |
-| CAL | three spc decisions, binary over the 7 trim settings | cal_done, or cal_fail when the last setting is at an end and still one-sided; ph0_alive still for 6 cycles: PAUSE with the last finished setting restored; lead, lag or slow loss: lol |
+| TRACK | acq off, arm on | lead = lag = 0 for 16 cycles: locked, then CAL if cal_en is set and no search has finished since the last band search, else LOCKED; no lock after 128 logic cycles: lol, then BAND with auto_relock, else disarmed in LOCKED; ph0_alive still for 6 cycles: PAUSE |
+| CAL | up to three spc decisions, each in both orders, over the 7 trim settings | cal_done, or cal_fail when the search ends at -3 or +3 still one-sided; ph0_alive still for 6 cycles: PAUSE, and bypass or hold likewise, with the last finished setting restored; lead, lag or slow loss: lol |
 | LOCKED | loss of lock on lead or lag for 8 cycles or slow for 4 | lol, disarm, restart from WAKE when auto_relock; ph0_alive still for 6 cycles: PAUSE |
 | PAUSE | arm, acq, preset and pd low; vctrl, band and trim kept; locked low, paused high | 3 logic cycles after ph0_alive toggles again: TRACK if slow reads 0, else lol and BAND (without auto_relock, disarmed in LOCKED) |
-| HOLD | arm and acq off, vctrl held, lol flagged (also by a stopped clock) but no restart | hold cleared: TRACK, or BAND if lol was flagged; never TRACK while slow reads 1 |
+| HOLD | entered from every state from WAKE on; arm, acq and preset off, vctrl held, lol flagged (also by a stopped clock) but no restart | hold cleared: TRACK, or BAND if lol was flagged or the hold began in WAKE, BAND or ACQ; never TRACK while slow reads 1 |
 | BYPASS | switch to clk_bypass, then pd with band, trim and preset 0 | bypass cleared: restart from WAKE behind the switch, switch back once locked |
 
 | Address | Register | Bits |
@@ -165,9 +165,13 @@ The 32 output steps are read on the line phases that feed the mux taps, phases 0
 | 4 | BAND | 1:0 band override |
 | 5 | STATE (read only) | 3:0: 0 RESET, 1 WAKE, 2 BAND, 3 ACQ, 4 TRACK, 5 CAL, 6 LOCKED, 7 HOLD, 8 BYPASS, 9 PAUSE |
 
+The trim search runs on the spacing comparator, which weighs the interval from the early end to the midpoint against the one from the midpoint to the late end. Each decision takes two comparator cycles (reset, 12 logic cycles of integration, strobe), the first with spc_swap 0 and the second with spc_swap 1, which exchanges the two intervals at the comparator's inputs. spc_out 1 then 0 means the midpoint is late and the setting moves earlier, 0 then 1 means it is early, and two equal readings mean the difference lies inside the comparator's own offset, which we count as balanced. The swap therefore turns that offset into a dead zone instead of a bias. spc_swap is a pin of dll_core, driven straight from the calibration's flip-flop, and changes only while spc_rst is high.
+
+The search decides at 0 and moves 2 towards the decision, decides again and moves 1, then decides once more. A balanced decision ends the search where it is taken, so it can end on each of the seven settings. After a third one-sided decision the best place lies between the last setting and the neighbour it points to, which has already pointed back. The comparator gives no size, so the two are equally good on this evidence, and we keep the one nearer 0. For example, a midpoint 2.7 ps early with a 6 ps step reads early at 0, late at +2 and late at +1, and the search keeps 0. The search therefore ends within one step of the best setting. A third decision that points past -3 or +3 ends there with cal_fail. `whitap/trim_search.py` holds the same search in Python for the model and the benches, and `tests/test_trim_search.py` runs the RTL module in Icarus on every sequence of decisions the search can meet (22 ways of reading 15 sequences) and compares setting, done and fail.
+
 A stop of clk_ref shorter than about 40 ns at 400 MHz leaves ph0_alive toggling, and the loop stays LOCKED. A longer one pauses the loop, which then resumes in TRACK and is locked again 0.24 us after the clock returns (logic bench around the model). The PFD ends the one lone pulse of a stop by itself, so vctrl moves by that pulse and the filter's droop alone (see the loop section).
 
-The registers are 8 bits wide with no wait states, and addresses 6 and 7 answer with PSLVERR. The logic bench drives the bus with cocotbext-apb 1.1.0 (`ApbMaster`), which runs with cocotb 2.1.0.
+TRACK gives up after 128 logic cycles (1.28 us), about five times the 0.21 to 0.24 us that TRACK takes in the lock from reset cases of the logic bench. A line that clears slow but cannot reach one period therefore raises lol and searches the bands again, or waits disarmed without auto_relock. The registers are 8 bits wide with no wait states, and addresses 6 and 7 answer with PSLVERR. The logic bench drives the bus with cocotbext-apb 1.1.0 (`ApbMaster`), which runs with cocotb 2.1.0.
 
 ## Detailed results
 
@@ -297,7 +301,7 @@ Both benches take far longer than planned, about 20 to 29 core-minutes a matrix 
 
 ### Logic bench
 
-`python3 -m whitap.logic_bench` runs 27 cocotb cases on Icarus with the RTL closed around the model, stepped every reference cycle, and the Icarus reset test. The model takes the typical parameters of `tests/cases/model_tt.json`, whose `source` names the model bench run that made it. That run was made before the filter reached 1.7 pF, so its loop gain is about 1.5 times that of the circuits now. The cases cover lock from reset at 300, 400 and 500 MHz with 46% and 54% duty, the fastest band slow at the preset (2.1 T and 1.5 T) with clk_cfg exactly clk_ref / 4 and 100 ppm off, clk_ref stopped in LOCKED for 20 ns (too short for ph0_alive to stop, so the loop stays LOCKED), 200 ns and 1 us (PAUSE, then TRACK and LOCKED with no band search, locked again 0.24 us after the clock returns), a stop whose clock returns at 500 MHz after 300 MHz (lol and a new band search) and the other way round (TRACK with the old band), a pause during calibration, a 100 us hold, a hold that flags lol, bypass, every select code both ways, a calibration that succeeds and one that cannot. The lock, register and bypass cases also check that preset is driven only in WAKE and BAND and that pd comes with every code 0. It reports 0 failures and 0 unknown outputs after reset (clean-clone CI run of commit 1ee624d).
+`python3 -m whitap.logic_bench` runs 41 cocotb cases on Icarus with the RTL closed around the model, stepped every reference cycle, and the Icarus reset test. The model takes the typical parameters of `tests/cases/model_tt.json`, which `scripts/gen_model_cases.py` writes from the folder of a model bench run at tt and whose `source` names that run (`signoff sim signoff/whitap.toml model --corner tt` on commit b1b408d, schematic, 1.7 pF filter). The same script scales its delay tables into the two slow-band sets. The cases cover lock from reset at 300, 400 and 500 MHz with 46% and 54% duty, the fastest band slow at the preset (2.1 T and 1.5 T) with clk_cfg exactly clk_ref / 4 and 100 ppm off, clk_ref stopped in LOCKED for 20 ns (too short for ph0_alive to stop, so the loop stays LOCKED), 200 ns and 1 us (PAUSE, then TRACK and LOCKED with no band search, locked again 0.24 us after the clock returns), a stop whose clock returns at 500 MHz after 300 MHz (lol and a new band search) and the other way round (TRACK with the old band), a line that clears slow but cannot reach one period (TRACK times out, with and without auto_relock), a 100 us hold, a hold that flags lol, a hold taken in WAKE, BAND and ACQ, bypass, every select code both ways, the select held at 0 in RESET, calibration on the model's own midpoint, on a midpoint for which each of the seven settings is best (a quarter of the comparator's offset from exact), and on one that cannot be trimmed (cal_fail at -3), and searches cut by a pause, by bypass and by hold. The calibration cases also check two strobes a decision, swap 0 then 1, with at least 16 reference cycles of integration. The lock, register and bypass cases also check that preset is driven only in WAKE and BAND and that pd comes with every code 0. `signoff sim signoff/whitap.toml logic` on commit 6c01f7e reported 0 failures in 41 cases and 0 unknown outputs after reset, in 0.7 core-minutes.
 
 ## Verification
 
@@ -310,7 +314,7 @@ Both benches take far longer than planned, about 20 to 29 core-minutes a matrix 
 | `tests/faults/acq_exit_early.patch` | sequencer leaves ACQ before slow reads 0 | logic_bench |
 | `tests/faults/trim_contact.patch` | gate contact of an enable device left out of the trim bank's layout | lvs (signoff/interp.toml) |
 
-Every row not yet met, and every part of the specification not yet built, is in `signoff/pending` with its reason. The pytest tests cover the spacing measurement (with phase 32 shifted, so an end-point LSB would fail), the loop bench's measurements and settle test, the model's equations and parameter files, the block runs' measurements, the pump runs' measurements, the logic bench's harness, and the matrix and mux benches' measurements, on signals with known answers.
+Every row not yet met, and every part of the specification not yet built, is in `signoff/pending` with its reason. The pytest tests cover the spacing measurement (with phase 32 shifted, so an end-point LSB would fail), the loop bench's measurements and settle test, the model's equations and parameter files, the block runs' measurements, the pump runs' measurements, the logic bench's harness, the trim search (in Python, and the RTL module against it), and the matrix and mux benches' measurements, on signals with known answers.
 
 ## Documents
 

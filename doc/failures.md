@@ -120,6 +120,12 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **HOLD forgot the stopped clock.** Taking the stopped-clock rule out of the shared loss term, so that TRACK, CAL and LOCKED pause instead, also dropped HOLD's rule, and the hold case with a clock stop no longer flagged lol. HOLD now tests the stopped clock itself.
 
+**Trim search a step off at a midpoint that needs no trim.** The third decision of the search set cal_fail but never moved the setting, so after 0, then +-2, then +-1 it could end only on -3, -1, +1 or +3, and the Python copies in the model and the logic bench did the same, so no case could see it. A midpoint within half a step of 0 ended at -1 or +1, a whole step (4 to 6 ps) off. The comparator's offset also entered as a bias, because every decision read spc_out in one order. Each decision now takes spc_out with spc_swap 0 and with spc_swap 1, so two equal readings mean balanced, and a balanced decision ends the search where it is taken. After three one-sided decisions the search keeps whichever of the last setting and its neighbour lies nearer 0, and the one Python copy in whitap/trim_search.py is run against the RTL module on every decision sequence.
+
+**TRACK held a line that could never lock.** With band 0 at 1.5 T at the preset (tests/cases/logic_slow_reachable.json), ACQ cleared slow at about 1.26 T and handed over, but the band cannot reach T, so TRACK waited for lead = lag = 0 for good, with locked 0 and no lol, auto_relock or not. TRACK now gives up after 128 logic cycles (1.28 us, about five times the 0.21 to 0.24 us of TRACK in the lock from reset cases), raises lol, and searches the bands again with auto_relock or waits disarmed in LOCKED without it.
+
+**hold ignored until TRACK.** WAKE, BAND and ACQ did not look at hold, so a hold written during start-up let the sequencer run on into TRACK, arm the PFD for one logic cycle and only then enter HOLD. The hold rule now sits beside the bypass rule for WAKE, BAND and ACQ. A hold from those states holds no lock, so it flags no lol and its release goes back through BAND. The rule had to stay outside ACQ's own branch, because tests/faults/acq_exit_early.patch edits that branch and needs its lines unchanged.
+
 ## Model bench
 
 **Line plateaus read a bias that had not settled.** The first tuning-curve run stepped vctrl through the real bias on plateaus of five periods. With the bias before its rework, vcn and vcp followed vctrl with time constants of about 9 and 20 ns behind the stopped line's gate load, so each plateau read a delay between two controls. In a scratch run at tt band 0 read 2239 ps at 0.6 V, where the same line with vcn and vcp held at their settled values gives 1901 ps. The model bench now holds vcn and vcp with sources at the bias's DC values for each control, and measures the bias lag apart, from the group delay of vcn and vcp behind a small AC signal on vctrl.
