@@ -1,11 +1,9 @@
 // Midpoint trim search on the spacing comparator, over the settings -3 to +3.
-// Each decision runs two comparator cycles (reset, integrate, strobe), the first with spc_swap 0 and
-// the second with spc_swap 1, and reads late (1 then 0), early (0 then 1) or balanced (the two agree,
-// so the difference is inside the comparator's offset). We decide at 0, move 2 towards the decision,
-// decide, move 1 and decide once more. A balanced decision ends the search where it is taken. After a
-// third one-sided decision the best place lies between the last setting and the neighbour that decision
-// points to, which has already pointed back, and we keep the one of the two nearer 0. A third decision
-// that points past -3 or +3 ends there with fail. A search cut short puts back the last finished result.
+// Each decision runs the comparator with spc_swap 0 and then 1 and reads late (1 then 0), early (0 then 1)
+// or balanced (equal readings, a difference inside the comparator's offset). We decide at 0, move 2 and
+// decide, move 1 and decide again, and a balanced decision ends the search where it is taken. After a third
+// one-sided decision we keep the last setting or the neighbour it points to, whichever is nearer 0, and a
+// decision pointing past -3 or +3 ends there with fail. A search cut short puts back the last finished result.
 module whitap_trim_calibration #(
     parameter int RESET_CYCLES     = 2,
     parameter int INTEGRATE_CYCLES = 12,
@@ -151,7 +149,6 @@ module whitap_trim_calibration #(
                         end else begin
                             spc_swap <= 1'b0;
                             decision <= decision + 1'b1;
-                            step     <= CLEAR;
                             if (direction == 3'sd0 || decision == 2'd2) begin
                                 step <= FINISHED;
                                 if (direction == 3'sd0) begin
@@ -175,10 +172,13 @@ module whitap_trim_calibration #(
                                         kept_setting <= setting;
                                     end
                                 end
-                            end else if (decision == 2'd0) begin
-                                setting <= direction <<< 1;
                             end else begin
-                                setting <= neighbour;
+                                step <= CLEAR;
+                                if (decision == 2'd0) begin
+                                    setting <= direction <<< 1;
+                                end else begin
+                                    setting <= neighbour;
+                                end
                             end
                         end
                     end else begin
