@@ -17,7 +17,7 @@ logic (clk_cfg 100 MHz, APB): band, preset, acq, arm, pd, bypass, trim, sel, spc
 
 ## Results
 
-One line for each row of the specification. The interpolator is the one drawn block, and every bench of `signoff/whitap.toml` simulates its extracted layout (capacitance only), as its own configuration does. Every other block is a schematic, and the model's figures are marked as such. The run that made each figure is named in the detailed sections below. The figures of the line, loop, model and interp benches are from the clean-clone CI run of commit 1ee624d, and those of the logic bench from its own run on commit 6c01f7e. The matrix and mux figures are from their own runs outside CI, on the netlist of commit aabc641 (interpolator schematic, before its source resistors went from 1u to 0.9u) except where the detailed section says otherwise.
+One line for each row of the specification. The interpolator is the one drawn block, and every bench of `signoff/whitap.toml` simulates its extracted layout (capacitance only), as its own configuration does. Every other block is a schematic, and the model's figures are marked as such. The run that made each figure is named in the detailed sections below. The figures of the line, loop, model and interp benches are from the clean-clone CI run of commit 1ee624d, and those of the logic bench from its own run on commit 035bc1b. The matrix and mux figures are from their own runs outside CI, on the netlist of commit aabc641 (interpolator schematic, before its source resistors went from 1u to 0.9u) except where the detailed section says otherwise.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -44,8 +44,8 @@ One line for each row of the specification. The interpolator is the one drawn bl
 | duty_cycle (%, 5 samples) | 47 to 53 | 49.3 to 51.4 (samples 1, 2) | 48.5 to 51.2 (samples 1, 2) | 49.0 to 51.0 (samples 1, 2) | mux bench, schematic | pending, outside CI |
 | glitch_free (ps, 5 samples) | 1000 or more | 1139 (samples 1, 2) | 1140 (samples 1, 2) | 1150 (samples 1, 2) | mux bench, schematic | pending, outside CI |
 | supply_jitter (ps, stretch) | 15 | not built | | | | pending |
-| logic_bench (failures) | 0 | 0 | | | logic bench, RTL around the model (commit 6c01f7e) | met |
-| logic_cases | 8 or more | 41 | | | logic bench (commit 6c01f7e) | met |
+| logic_bench (failures) | 0 | 0 | | | logic bench, RTL around the model (commit 035bc1b) | met |
+| logic_cases | 8 or more | 41 | | | logic bench (commit 035bc1b) | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | Icarus reset test | met |
 | power_logic, slacks, route and antenna rows | | not built | | | OpenROAD flow | pending |
 | power_total_mw (goal) | 10 | analog 7.16, logic not built | | | | pending |
@@ -74,14 +74,14 @@ Core-minutes of each bench, measured on this 8-core machine. CI runs the benches
 | model (block runs, pump runs beside them, noise runs at tt only, logic around the model) | 3.2 to 4.1 | 11.1 |
 | line | 3 to 4 | about 10 |
 | pfdcp deck (`make pfdcp`, outside CI; the pump runs of the model bench replace it in CI) | about 1 | not run |
-| logic | 0.7 (no corner, commit 6c01f7e) | 0.7 |
+| logic | 0.6 (no corner, commit 035bc1b) | 0.6 |
 | faults (line and model at three corners, logic) | | about 22 |
 | interp configuration (DRC, LVS, extraction, its bench at three corners, its fault) | bench 1.5 to 2.7 a corner, DRC about 5 | about 14, at low priority beside the loop |
 | pytest | under 10 s | |
 | matrix (outside CI) | 18 to 29, about 5 GB of memory | not run, 15 samples would take about 350 |
 | mux (outside CI) | 31 to 40 | not run, 15 samples would take about 530 |
 
-The loop and model figures are each bench's own `core_minutes` in the clean-clone CI run of commit 1ee624d, and the logic figure is the user and system time of `signoff sim signoff/whitap.toml logic` on commit 6c01f7e (40.7 s); the line, faults and interp rows are estimates from earlier runs. That run took about 28 minutes of wall time on 8 cores: 20.9 minutes for the benches of `signoff/whitap.toml`, which wait for the loop at ss, and 4.4 for its faults, with `signoff/interp.toml` on one core beside them (SIGNOFF PASS), so about 117 core-minutes in all. Its pump fault was not caught, because the model bench stopped when the pump runs could not balance a pump typed four times its width; the bench now prints the model's figures without the pump's in that case. The clean-clone CI run of commit 99d5837, with that change, gave the same figures, caught all four faults and took about 25 minutes: 19.6 for the benches of `signoff/whitap.toml` (the loop at 19.2, 19.7 and 17.0 core-minutes), 5.0 for its faults, SIGNOFF OPEN for whitap and SIGNOFF PASS for interp, exit 0. The loop at ss takes 21.2 of its 22 core-minutes, because beta is 0.065 there and the run must reach the settle test. The margin to 30 minutes is small, and a slower machine can pass it.
+The loop and model figures are each bench's own `core_minutes` in the clean-clone CI run of commit 1ee624d, and the logic figure is the user and system time of `signoff sim signoff/whitap.toml logic` on commit 035bc1b (35.0 s); the line, faults and interp rows are estimates from earlier runs. That run took about 28 minutes of wall time on 8 cores: 20.9 minutes for the benches of `signoff/whitap.toml`, which wait for the loop at ss, and 4.4 for its faults, with `signoff/interp.toml` on one core beside them (SIGNOFF PASS), so about 117 core-minutes in all. Its pump fault was not caught, because the model bench stopped when the pump runs could not balance a pump typed four times its width; the bench now prints the model's figures without the pump's in that case. The clean-clone CI run of commit 99d5837, with that change, gave the same figures, caught all four faults and took about 25 minutes: 19.6 for the benches of `signoff/whitap.toml` (the loop at 19.2, 19.7 and 17.0 core-minutes), 5.0 for its faults, SIGNOFF OPEN for whitap and SIGNOFF PASS for interp, exit 0. The loop at ss takes 21.2 of its 22 core-minutes, because beta is 0.065 there and the run must reach the settle test. The margin to 30 minutes is small, and a slower machine can pass it.
 
 ## Blocks
 
@@ -301,7 +301,7 @@ Both benches take far longer than planned, about 20 to 29 core-minutes a matrix 
 
 ### Logic bench
 
-`python3 -m whitap.logic_bench` runs 41 cocotb cases on Icarus with the RTL closed around the model, stepped every reference cycle, and the Icarus reset test. The model takes the typical parameters of `tests/cases/model_tt.json`, which `scripts/gen_model_cases.py` writes from the folder of a model bench run at tt and whose `source` names that run (`signoff sim signoff/whitap.toml model --corner tt` on commit b1b408d, schematic, 1.7 pF filter). The same script scales its delay tables into the two slow-band sets. The cases cover lock from reset at 300, 400 and 500 MHz with 46% and 54% duty, the fastest band slow at the preset (2.1 T and 1.5 T) with clk_cfg exactly clk_ref / 4 and 100 ppm off, clk_ref stopped in LOCKED for 20 ns (too short for ph0_alive to stop, so the loop stays LOCKED), 200 ns and 1 us (PAUSE, then TRACK and LOCKED with no band search, locked again 0.24 us after the clock returns), a stop whose clock returns at 500 MHz after 300 MHz (lol and a new band search) and the other way round (TRACK with the old band), a line that clears slow but cannot reach one period (TRACK times out, with and without auto_relock), a 100 us hold, a hold that flags lol, a hold taken in WAKE, BAND and ACQ, bypass, every select code both ways, the select held at 0 in RESET, calibration on the model's own midpoint, on a midpoint for which each of the seven settings is best (a quarter of the comparator's offset from exact), and on one that cannot be trimmed (cal_fail at -3), and searches cut by a pause, by bypass and by hold. The calibration cases also check two strobes a decision, swap 0 then 1, with at least 16 reference cycles of integration. The lock, register and bypass cases also check that preset is driven only in WAKE and BAND and that pd comes with every code 0. `signoff sim signoff/whitap.toml logic` on commit 6c01f7e reported 0 failures in 41 cases and 0 unknown outputs after reset, in 0.7 core-minutes.
+`python3 -m whitap.logic_bench` runs 41 cocotb cases on Icarus with the RTL closed around the model, stepped every reference cycle, and the Icarus reset test. The model takes the typical parameters of `tests/cases/model_tt.json`, which `scripts/gen_model_cases.py` writes from the folder of a model bench run at tt and whose `source` names that run (`signoff sim signoff/whitap.toml model --corner tt` on commit b1b408d, schematic, 1.7 pF filter). The same script scales its delay tables into the two slow-band sets. The cases cover lock from reset at 300, 400 and 500 MHz with 46% and 54% duty, the fastest band slow at the preset (2.1 T and 1.5 T) with clk_cfg exactly clk_ref / 4 and 100 ppm off, clk_ref stopped in LOCKED for 20 ns (too short for ph0_alive to stop, so the loop stays LOCKED), 200 ns and 1 us (PAUSE, then TRACK and LOCKED with no band search, locked again 0.24 us after the clock returns), a stop whose clock returns at 500 MHz after 300 MHz (lol and a new band search) and the other way round (TRACK with the old band), a line that clears slow but cannot reach one period (TRACK times out, with and without auto_relock), a 100 us hold, a hold that flags lol, a hold taken in WAKE, BAND and ACQ, bypass, every select code both ways, the select held at 0 in RESET, calibration on the model's own midpoint, on a midpoint for which each of the seven settings is best (a quarter of the comparator's offset from exact), and on one that cannot be trimmed (cal_fail at -3), and searches cut by a pause, by bypass and by hold. The calibration cases also check two strobes a decision, swap 0 then 1, with at least 16 reference cycles of integration. The lock, register and bypass cases also check that preset is driven only in WAKE and BAND and that pd comes with every code 0. `signoff sim signoff/whitap.toml logic` on commit 035bc1b reported 0 failures in 41 cases and 0 unknown outputs after reset, in 0.6 core-minutes.
 
 ## Verification
 
