@@ -92,6 +92,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **A noiseless loop that still wandered.** The clean-clone runs at ss and ff ended with 12 to 13 ps peak-to-peak over the last 20 cycles, alternating from cycle to cycle. With more nodes saved, every phase of the line moved together, and the period of phase 0 itself swung by +-2.5 ps at ff and +-5 ps at ss, so the pattern entered before phase 0. Rerun from near lock with the time step capped at 10 ps instead of the bench's 50 ps, the cycle-to-cycle change of the phase 0 buffer's delay fell from 0.91 to 0.08 ps and the period's from 1.7 to 0.37 ps, and the error approached its final value smoothly. So most of the wander is the simulator's own error at a 50 ps step, which the loop integrates like noise. The clock monitor's ripple counter, the first suspect, changed the buffer's delay by under 0.05 ps between its states. It now has its own sense buffer and an input inverter anyway, and phase 32's user buffer carries the same loads as phase 0's, which cut the tap skew from -3.4 to -1.7 ps at tt. A 10 ps step costs about 15 s per simulated ns against 5 to 7 s, so the bench keeps 50 ps and prints the settle test without gating on it.
 
+**Settle test against integration method and tolerance.** Two more ways to take the simulator's error out of the ff loop were run on the loop bench with the extracted interpolator. With trap and trtol=1 the period-2 pattern went, but the run reached only 115 ns in 18.5 minutes (about 9.6 s a simulated ns) and undershot to -19.6 ps against -10 ps, so the tighter tolerance changed the response as well as its cost. With gear integration at the same 50 ps step the pattern went at every corner and the runs were no slower (6.7 s a simulated ns at ff, 5.1 at tt, 4.0 at ss). The wander over the last 20 cycles fell to 3.3, 3.6 and 4.7 ps at ff, tt and ss, but no corner passed the settle test by its cap. ff missed the bow limit by 0.06 ps at 130 ns, tt passed it for 47.8 of the 50 ns, and ss still drifted by -0.084 ps/ns at 227.5 ns. model_agreement also rose from 9.0 and 16.4% to 16.5 and 18.4% at tt and ss, so the bench stays on trap. The ss result is the loop's own time constant rather than a slow node. With beta 0.065 the error falls by about 6.5% a cycle, a time constant of about 38 ns, and the slope only drops under 0.05 ps/ns once the error is within about 1.9 ps of its final value, about 200 ns after a 250 ps start. Settling inside the ss budget needs a higher beta at ss, which the bias does not give today.
+
 **Output steps read on the mux taps.** At one select state the tree loads its taps unequally, which gave a period-8 pattern of 48 to 106 ps steps. The output steps are now read on the line phases that feed the taps.
 
 **The end-point LSB hid the static error.** DNL and INL took the LSB from each run's own phase 0 to phase 32 span, so a loop off by 25 ps spread it over every step. The LSB is now T/32 of clk_ref, and the wrap step from phase 31 to the next phase 0 carries the static error.
