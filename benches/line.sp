@@ -22,7 +22,7 @@ RCK ck clk 200
 XIN clk iclk0 iclk1 iclk2 iclk3 vss vss vss vss vcn vcp band0 band1 vdd vss interp
 XM iclk0 iclk1 iclk2 iclk3 mt0 mt1 mt2 mt3 mt4 mt5 mt6 mt7 mt8 mt9 mt10 mt11 mt12 mt13 mt14 mt15
 + mt16 mt17 mt18 mt19 mt20 mt21 mt22 mt23 mt24 mt25 mt26 mt27 mt28 mt29 mt30 mt31
-+ p0a p32a p0 p4 p14 p17 p32 p0s p2s p4s p0m vcn vcp band0 band1 vdd vss matrix
++ p0a p32a p0 p4 p14 p17 p32 p0m vcn vcp band0 band1 vdd vss matrix
 VSS vss 0 0
 
 * bias and pump input
@@ -40,9 +40,6 @@ XL4 p4 vss cparasitic c=8f
 XL14 p14 vss cparasitic c=8f
 XL17 p17 vss cparasitic c=8f
 XL32 p32 vss cparasitic c=8f
-XS0 p0s vss cparasitic c=8f
-XS2 p2s vss cparasitic c=8f
-XS4 p4s vss cparasitic c=8f
 XM0 p0m vss cparasitic c=2f
 
 * mux leaves

@@ -10,15 +10,14 @@ ROWS = 4
 # row clocks and reached its PFD buffer 5 ps before phase 32 reached its own.
 LEAD = int(sys.argv[1]) if len(sys.argv) > 1 else 3
 CELLS = LEAD + 8 + 2
-# Every sense tap drives four equal buffers: the PFD flop (A), the other users (B), the spc (C)
-# and the clock monitor (D). The spc has buffers of its own because phase 0's shared buffer
-# carried four users and made the spc read its sense paths, about 50 ps, instead of the phase
-# spacing. The monitor's ripple counter changes state every cycle, so it gets its own buffer
-# and never shares one with a PFD input.
+# Every sense tap drives four equal buffers: the PFD flop (A), the other users (B), a spare (C)
+# and the clock monitor (D). The monitor's ripple counter changes state every cycle, so it gets
+# its own buffer and never shares one with a PFD input. The spare buffers fed the spacing
+# comparator before it moved to the interpolator's sense outputs; they stay, with the load of
+# an spc input, so the phase nodes keep their loads. Phase 2 keeps its tap for the same reason.
 SENSED = (0, 2, 4, 14, 17, 32)
 PFD = (0, 32)
 USERS = (0, 4, 14, 17, 32)
-SPC = (0, 2, 4)
 MONITOR = (0,)
 FIRST, LAST = -4 * (LEAD - 1), 43
 
@@ -35,7 +34,7 @@ def cell_input(row, cell):
 
 def main():
     ports = ["iclk0", "iclk1", "iclk2", "iclk3", *(f"mtap{k}" for k in range(32)),
-             *(f"p{k}a" for k in PFD), *(f"p{k}" for k in USERS), *(f"p{k}s" for k in SPC),
+             *(f"p{k}a" for k in PFD), *(f"p{k}" for k in USERS),
              *(f"p{k}m" for k in MONITOR),
              "vcn", "vcp", "band0", "band1", "vdd", "vss"]
     lines = [
@@ -59,7 +58,7 @@ def main():
         "XMP vdd in vdd vdd sg13_lv_pmos w=1u l=0.13u    ; one TG leaf, p side",
         ".ends matrix_leafload",
         "",
-        "* gate load of one spc input, for spc buffers of phases the spc does not read",
+        "* gate load of one spc input, on the spare sense buffers",
         ".subckt matrix_spcload in vdd vss",
         "XMN vss in vss vss sg13_lv_nmos w=2u l=0.13u    ; two spc_nand2 inputs, n side",
         "XMP vdd in vdd vdd sg13_lv_pmos w=2u l=0.13u    ; two spc_nand2 inputs, p side",
@@ -103,7 +102,7 @@ def main():
         if phase in SENSED:
             sides = (("a", PFD, f"p{phase}a", "matrix_leafload"),
                      ("b", USERS, f"p{phase}", "matrix_leafload"),
-                     ("c", SPC, f"p{phase}s", "matrix_spcload"),
+                     ("c", (), None, "matrix_spcload"),
                      ("d", MONITOR, f"p{phase}m", "matrix_leafload"))
             for side, users, port, dummy in sides:
                 out = port if phase in users else f"pdum{phase}{side}"

@@ -289,7 +289,7 @@ vdd vdd 0 {vdd}
 {clock(vdd)}
 xrx clk_pin clk vdd 0 rx
 xinterp clk iclk0 iclk1 iclk2 iclk3 0 0 0 0 vcn vcp band0 band1 vdd 0 interp
-xmatrix iclk0 iclk1 iclk2 iclk3 {taps} p0a p32a p0 p4 p14 p17 p32 p0s p2s p4s p0m vcn vcp band0 band1 vdd 0 matrix
+xmatrix iclk0 iclk1 iclk2 iclk3 {taps} p0a p32a p0 p4 p14 p17 p32 p0m vcn vcp band0 band1 vdd 0 matrix
 vcn vcn 0 {at(transfer, "vcn_v", first):.6g}
 vcp vcp 0 {at(transfer, "vcp_v", first):.6g}
 vband0 band0 0 0
@@ -487,7 +487,7 @@ def bias_pole(folder, vdd, vctrl, band):
 vdd vdd 0 {vdd}
 vclk clk 0 0
 xinterp clk iclk0 iclk1 iclk2 iclk3 0 0 0 0 vcn vcp band0 band1 vdd 0 interp
-xmatrix iclk0 iclk1 iclk2 iclk3 {taps} p0a p32a p0 p4 p14 p17 p32 p0s p2s p4s p0m vcn vcp band0 band1 vdd 0 matrix
+xmatrix iclk0 iclk1 iclk2 iclk3 {taps} p0a p32a p0 p4 p14 p17 p32 p0m vcn vcp band0 band1 vdd 0 matrix
 xbias vctrl vcn vcp ibias 0 vdd 0 bias
 vsink ibias 0 0.5
 xwire_vcn vcn 0 cparasitic c=40f

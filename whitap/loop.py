@@ -172,7 +172,7 @@ COLUMNS = len(SAVED)
 def core(vdd, pins):
     """dll_core with its inputs named in pins and every other input at 0."""
     order = ("clk_ref clk_out band0 band1 preset acq arm pd bypass trim_e0 trim_e1 trim_l0 trim_l1 "
-             "sel0 sel1 sel2 sel3 sel4 spc_rst spc_strobe lead lag slow spc_out ph0_alive vdd vss").split()
+             "sel0 sel1 sel2 sel3 sel4 spc_rst spc_strobe spc_swap lead lag slow spc_out ph0_alive vdd vss").split()
     outputs = {"clk_out", "lead", "lag", "slow", "spc_out", "ph0_alive", "vdd"}
     nodes = [pins.get(name, name if name in outputs else "0") for name in order]
     return f"""

@@ -1,0 +1,239 @@
+"""Offset of the spacing comparator in each order and after the swap, on copies of one mismatch sample."""
+
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+
+from whitap.sim import SimulationFailed, read_table, run_deck
+
+PERIOD_S = 2.5e-9
+EDGE_S = 70e-12
+SPAN_S = 312e-12
+FIRST_S = 0.5e-9
+RELEASE_S = 1e-9
+CYCLES = 8
+PULSE_CYCLES = 10
+SWING_S = 10e-12
+COPIES = 2
+WIRE = "10f"
+STEP_S = 20e-12
+
+# The window opens on the first fall of a after release and holds pairs 1 to 8. The caps are
+# read at the falls of a, between pulses.
+FIRST_PAIR = 1
+FALLS_S = FIRST_S + PERIOD_S / 2 + PERIOD_S * np.arange(FIRST_PAIR - 1, FIRST_PAIR + CYCLES)
+MIDDLE_S = FALLS_S[CYCLES // 2]
+END_S = FALLS_S[-1] + 0.4 * PERIOD_S
+STROBE_S = END_S + 0.05e-9
+STOP_S = STROBE_S + 1.0e-9
+
+LATCH_COPIES = 8
+LATCH_RAMP_V = 12e-3
+LATCH_STROBES = 32
+LATCH_STROBE_S = 4e-9
+
+
+def report(**values):
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}", flush=True)
+    return values
+
+
+# sources
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def edge_source(name, rises, vdd):
+    """An inverted clock that falls at each rise time, so the driver inverter rises there."""
+    points = [(0.0, vdd)]
+    for when in rises:
+        start = when - EDGE_S / 2
+        points += [(start, vdd), (start + EDGE_S, 0.0), (start + PERIOD_S / 2, 0.0),
+                   (start + PERIOD_S / 2 + EDGE_S, vdd)]
+    return f"v{name} s_{name} 0 {pwl(points)}\n"
+
+
+def sense_rises(swing_s=SWING_S):
+    """Rising edges of a, m and b; the interval difference is +swing in the first half of the
+    window and -swing in the second."""
+    a = FIRST_S + PERIOD_S * np.arange(PULSE_CYCLES)
+    difference = np.where(np.arange(PULSE_CYCLES) < FIRST_PAIR + CYCLES // 2, swing_s, -swing_s)
+    return {"a": a, "m": a + (SPAN_S + difference) / 2, "b": a + SPAN_S}
+
+
+def drivers(copy):
+    """The sense outputs' 2u/1u inverters and their wires; no mismatch of their own, so what
+    is measured is the comparator's."""
+    lines = []
+    for node in "amb":
+        lines += [f"xmp_{node}{copy} {node}{copy} s_{node} vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 mm_ok=0",
+                  f"xmn_{node}{copy} {node}{copy} s_{node} 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 mm_ok=0",
+                  f"xcw_{node}{copy} {node}{copy} 0 cparasitic c={WIRE}"]
+    return "\n".join(lines) + "\n"
+
+
+# comparator copies
+
+def comparator_deck(vdd, copies=COPIES):
+    rises = sense_rises()
+    lines = [f"vdd vdd 0 {vdd}", "vswap swap 0 dc 0",
+             f"vrst spc_rst 0 {pwl([(0, vdd), (RELEASE_S, vdd), (RELEASE_S + 100e-12, 0)])}",
+             f"vstrobe spc_strobe 0 {pwl([(0, 0), (STROBE_S, 0), (STROBE_S + 100e-12, vdd)])}"]
+    body = "\n".join(lines) + "\n" + "".join(edge_source(node, rises[node], vdd) for node in "amb")
+    saved = []
+    for copy in range(copies):
+        body += drivers(copy)
+        body += f"xspc{copy} a{copy} m{copy} b{copy} swap spc_rst spc_strobe out{copy} 0 vdd 0 spc\n"
+        body += f"xcw_out{copy} out{copy} 0 cparasitic c=5f\n"
+        saved += [f"v(xspc{copy}.cap_a)", f"v(xspc{copy}.cap_b)", f"v(out{copy})"]
+    runs = []
+    for order in (0, 1):
+        runs += [f"alter vswap dc={vdd * order}",
+                 f"tran {STEP_S:.4g} {STOP_S:.6g}",
+                 f"wrdata order{order}.txt {' '.join(saved)}"]
+    return (body + ".control\nset num_threads=1\noption method=trap klu\n" + "\n".join(runs)
+            + "\nrusage time\n.endc\n")
+
+
+def sample_at(time_s, wave, when_s):
+    if not time_s[0] <= when_s <= time_s[-1]:
+        raise SimulationFailed(f"no sample at {when_s * 1e9:.3g} ns")
+    return float(np.interp(when_s, time_s, wave))
+
+
+def retention(common_v):
+    """Share of a cap's voltage that one cycle keeps, from a straight-line fit of each reading of
+    the caps' mean against the one before.
+
+    Each pulse ends with the source node at the cap's voltage, and the dump then takes that charge
+    to ground, so the caps integrate with a small leak and the spread does too.
+    """
+    common_v = np.asarray(common_v, dtype=float)
+    if len(common_v) < 3 or np.ptp(common_v[:-1]) <= 0:
+        raise SimulationFailed("the caps did not charge over the window")
+    return float(np.polyfit(common_v[:-1], common_v[1:], 1)[0])
+
+
+def order_offset(mid_v, end_v, kept, swing_s=SWING_S, cycles=CYCLES):
+    """Interval difference at which the caps end equal, and the gain in V/s of difference.
+
+    The first half of the window runs at +swing and the second at -swing. With the leak, the end
+    spread holds the first half's spread times kept**half plus the second half's own.
+    """
+    decay = kept ** (cycles // 2)
+    offset_part = (mid_v * (decay - 1) - end_v) / 2
+    swing_part = mid_v + offset_part
+    if swing_part == 0:
+        raise SimulationFailed("the caps did not follow the interval difference")
+    return offset_part * swing_s / swing_part, abs(swing_part) * (1 + decay) / swing_s
+
+
+def comparator_offsets(folder, vdd, copies=COPIES):
+    run_deck(folder, "spc_copies", comparator_deck(vdd, copies))
+    found = []
+    for copy in range(copies):
+        found.append({})
+    for order in (0, 1):
+        time_s, waves = read_table(Path(folder) / f"order{order}.txt", 3 * copies)
+        for copy in range(copies):
+            spread = waves[:, 3 * copy] - waves[:, 3 * copy + 1]
+            common = (waves[:, 3 * copy] + waves[:, 3 * copy + 1]) / 2
+            kept = retention([sample_at(time_s, common, when) for when in FALLS_S])
+            offset_s, gain = order_offset(sample_at(time_s, spread, MIDDLE_S), sample_at(time_s, spread, END_S), kept)
+            found[copy][f"kept{order}"] = kept
+            found[copy][f"offset{order}_s"] = offset_s
+            found[copy][f"gain{order}_v_per_s"] = gain
+            found[copy][f"common{order}_v"] = sample_at(time_s, common, END_S)
+            found[copy][f"out{order}"] = int(sample_at(time_s, waves[:, 3 * copy + 2], STOP_S) > vdd / 2)
+    return found
+
+
+# latch copies
+
+def latch_deck(vdd, common_v, copies=LATCH_COPIES):
+    """Latch copies strobed every 4 ns while in_a ramps past in_b; each strobe lasts long enough
+    for the latch to reach the rails."""
+    stop_s = LATCH_STROBES * LATCH_STROBE_S
+    points = [(0, vdd)]
+    for k in range(LATCH_STROBES):
+        start = k * LATCH_STROBE_S + LATCH_STROBE_S / 2
+        points += [(start, vdd), (start + 20e-12, 0), (start + LATCH_STROBE_S * 0.45, 0),
+                   (start + LATCH_STROBE_S * 0.45 + 20e-12, vdd)]
+    lines = [f"vdd vdd 0 {vdd}", f"vclock clock_n 0 {pwl(points)}",
+             f"vin_b in_b 0 {common_v:.6g}",
+             f"vin_a in_a 0 {pwl([(0, common_v - LATCH_RAMP_V), (stop_s, common_v + LATCH_RAMP_V)])}"]
+    saved = []
+    for copy in range(copies):
+        lines.append(f"xlatch{copy} in_a in_b clock_n out_a{copy} out_b{copy} vdd 0 spc_latch")
+        lines += [f"xbuf_a{copy} out_a{copy} set_n{copy} vdd 0 spc_inv", f"xbuf_b{copy} out_b{copy} clear_n{copy} vdd 0 spc_inv"]
+        saved += [f"v(out_a{copy})", f"v(out_b{copy})"]
+    return ("\n".join(lines) + f"\n.control\nset num_threads=1\noption method=trap klu\n"
+            f"tran {STEP_S:.4g} {stop_s:.6g}\nwrdata latch.txt {' '.join(saved)}\n.endc\n")
+
+
+def latch_threshold(time_s, out_a, out_b, vdd, common_v):
+    """in_a - in_b where the decisions turn from one side to the other."""
+    stop_s = LATCH_STROBES * LATCH_STROBE_S
+    decisions = []
+    for k in range(LATCH_STROBES):
+        when = k * LATCH_STROBE_S + LATCH_STROBE_S / 2 + LATCH_STROBE_S * 0.4
+        a, b = sample_at(time_s, out_a, when), sample_at(time_s, out_b, when)
+        if abs(a - b) < vdd / 2:
+            raise SimulationFailed(f"latch strobe {k} did not decide")
+        decisions.append(a > b)
+    flips = [k for k in range(1, LATCH_STROBES) if decisions[k] != decisions[k - 1]]
+    if len(flips) != 1:
+        raise SimulationFailed(f"latch decisions flip {len(flips)} times over the ramp of "
+                               f"+-{LATCH_RAMP_V * 1e3:g} mV")
+    k = flips[0]
+    ramp = lambda when: -LATCH_RAMP_V + 2 * LATCH_RAMP_V * when / stop_s
+    previous = (k - 1) * LATCH_STROBE_S + LATCH_STROBE_S / 2
+    current = k * LATCH_STROBE_S + LATCH_STROBE_S / 2
+    return (ramp(previous) + ramp(current)) / 2
+
+
+def latch_offsets(folder, vdd, common_v, copies=LATCH_COPIES):
+    run_deck(folder, "spc_latch", latch_deck(vdd, common_v, copies))
+    time_s, waves = read_table(Path(folder) / "latch.txt", 2 * copies)
+    return [latch_threshold(time_s, waves[:, 2 * copy], waves[:, 2 * copy + 1], vdd, common_v)
+            for copy in range(copies)]
+
+
+# figures
+
+def summary(copies, latch_v):
+    """Per-copy lines and the corner's figures in ps of interval difference."""
+    order0 = np.array([c["offset0_s"] for c in copies]) * 1e12
+    order1 = np.array([c["offset1_s"] for c in copies]) * 1e12
+    swapped = (order0 + order1) / 2
+    gain = np.mean([c[f"gain{o}_v_per_s"] for c in copies for o in (0, 1)]) * 1e-9
+    latch = np.asarray(latch_v) * 1e3 / gain
+    for k, copy in enumerate(copies):
+        print(f"copy {k}: order 0 {order0[k]:+.2f} ps, order 1 {order1[k]:+.2f} ps, swapped {swapped[k]:+.2f} ps, "
+              f"outputs {copy['out0']} {copy['out1']}", flush=True)
+    figures = report(
+        offset_order0_mean_ps=order0.mean(), offset_order0_sigma_ps=order0.std(ddof=1),
+        offset_order1_mean_ps=order1.mean(), offset_order1_sigma_ps=order1.std(ddof=1),
+        offset_swapped_mean_ps=swapped.mean(), offset_swapped_sigma_ps=swapped.std(ddof=1),
+        offset_swapped_worst_ps=np.abs(swapped).max(),
+        front_end_worst_ps=max(np.abs(order0).max(), np.abs(order1).max()),
+        latch_mean_ps=latch.mean(), latch_sigma_ps=latch.std(ddof=1), latch_worst_ps=np.abs(latch).max(),
+        gain_mv_per_ps=gain, common_mode_v=np.mean([c["common0_v"] for c in copies]))
+    figures.update(report(dead_zone_ps=figures["front_end_worst_ps"] + figures["latch_worst_ps"]))
+    return figures
+
+
+def run(folder, vdd, copies=COPIES):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    found = comparator_offsets(folder, vdd, copies)
+    common_v = float(np.mean([c["common0_v"] for c in found]))
+    return summary(found, latch_offsets(folder, vdd, common_v))
+
+
+if __name__ == "__main__":
+    run(os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]))
