@@ -161,9 +161,7 @@ XMdump source dump vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * PMOS input StrongARM, inputs sit between ground and about 0.5 V
 .subckt spc_latch in_a in_b clock_n out_a out_b vdd vss
-* A weak tail keeps the input pair near threshold, where its gain holds the cross-coupled pairs'
-* mismatch down. With a 4u/0.13u tail the latch read 3 to 4 mV of offset, with this one about 1.5 mV.
-XMtail tail clock_n vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
+XMtail tail clock_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 XMin_a drain_a in_a tail vdd sg13_lv_pmos w=8u l=0.5u ng=2  ; 4 um2 each keeps offset near 1 mV
 XMin_b drain_b in_b tail vdd sg13_lv_pmos w=8u l=0.5u ng=2  ; 4 um2 each keeps offset near 1 mV
 

@@ -29,10 +29,10 @@ END_S = FALLS_S[-1] + 0.4 * PERIOD_S
 STROBE_S = END_S + 0.05e-9
 STOP_S = STROBE_S + 1.0e-9
 
-LATCH_COPIES = 8
-LATCH_RAMP_V = 12e-3
-LATCH_STROBES = 32
-LATCH_STROBE_S = 4e-9
+LATCH_COPIES = 6
+LATCH_RAMP_V = 30e-3
+LATCH_STROBES = 40
+LATCH_STROBE_S = 3e-9
 
 
 def report(**values):
@@ -155,7 +155,7 @@ def comparator_offsets(folder, vdd, copies=COPIES):
 # latch copies
 
 def latch_deck(vdd, common_v, copies=LATCH_COPIES):
-    """Latch copies strobed every 4 ns while in_a ramps past in_b; each strobe lasts long enough
+    """Latch copies strobed every 3 ns while in_a ramps past in_b; each strobe lasts long enough
     for the latch to reach the rails."""
     stop_s = LATCH_STROBES * LATCH_STROBE_S
     points = [(0, vdd)]
@@ -175,31 +175,35 @@ def latch_deck(vdd, common_v, copies=LATCH_COPIES):
             f"tran {STEP_S:.4g} {stop_s:.6g}\nwrdata latch.txt {' '.join(saved)}\n.endc\n")
 
 
-def latch_threshold(time_s, out_a, out_b, vdd, common_v):
-    """in_a - in_b where the decisions turn from one side to the other."""
+def latch_threshold(time_s, out_a, out_b, vdd):
+    """in_a - in_b where the decisions turn from one side to the other.
+
+    Near its threshold the latch may still sit between the rails at the end of a strobe, so such
+    strobes count as undecided. They must lie between the last decision of one side and the first
+    of the other, and there may be four at most.
+    """
     stop_s = LATCH_STROBES * LATCH_STROBE_S
-    decisions = []
+    ramp = lambda when: -LATCH_RAMP_V + 2 * LATCH_RAMP_V * when / stop_s
+    decided = []
     for k in range(LATCH_STROBES):
-        when = k * LATCH_STROBE_S + LATCH_STROBE_S / 2 + LATCH_STROBE_S * 0.4
+        start = k * LATCH_STROBE_S + LATCH_STROBE_S / 2
+        when = start + 0.44 * LATCH_STROBE_S
         a, b = sample_at(time_s, out_a, when), sample_at(time_s, out_b, when)
-        if abs(a - b) < vdd / 2:
-            raise SimulationFailed(f"latch strobe {k} did not decide")
-        decisions.append(a > b)
-    flips = [k for k in range(1, LATCH_STROBES) if decisions[k] != decisions[k - 1]]
+        if abs(a - b) > vdd / 4:
+            decided.append((ramp(start), a > b))
+    if len(decided) < LATCH_STROBES - 4:
+        raise SimulationFailed(f"the latch left {LATCH_STROBES - len(decided)} strobes undecided")
+    flips = [k for k in range(1, len(decided)) if decided[k][1] != decided[k - 1][1]]
     if len(flips) != 1:
         raise SimulationFailed(f"latch decisions flip {len(flips)} times over the ramp of "
                                f"+-{LATCH_RAMP_V * 1e3:g} mV")
-    k = flips[0]
-    ramp = lambda when: -LATCH_RAMP_V + 2 * LATCH_RAMP_V * when / stop_s
-    previous = (k - 1) * LATCH_STROBE_S + LATCH_STROBE_S / 2
-    current = k * LATCH_STROBE_S + LATCH_STROBE_S / 2
-    return (ramp(previous) + ramp(current)) / 2
+    return (decided[flips[0] - 1][0] + decided[flips[0]][0]) / 2
 
 
 def latch_offsets(folder, vdd, common_v, copies=LATCH_COPIES):
     run_deck(folder, "spc_latch", latch_deck(vdd, common_v, copies))
     time_s, waves = read_table(Path(folder) / "latch.txt", 2 * copies)
-    return [latch_threshold(time_s, waves[:, 2 * copy], waves[:, 2 * copy + 1], vdd, common_v)
+    return [latch_threshold(time_s, waves[:, 2 * copy], waves[:, 2 * copy + 1], vdd)
             for copy in range(copies)]
 
 

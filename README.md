@@ -8,10 +8,10 @@ clk_ref -> rx -> interp --iclk0..3--> matrix (4 rows x [3 dummy + 8 + 2 dummy], 
                                         bias <- vctrl <- lf          mux taps 0..31     sense taps 0 2 4 14 17 32
                                           |         ^                  |                  |
                                           +-ibias-> cp <- up/dn <- pfd (0, 17, 32), up_acq <- fld (0, 4, 14)
-                                                                       |                  spc (0, 2, 4), clkmon (0)
+                 sense a, m, b -> spc                                  |                  clkmon (0)
                                               mux32 (select retimed, glitch-free bypass) -> obuf -> clk_out (100 fF)
 
-logic (clk_cfg 100 MHz, APB): band, preset, acq, arm, pd, bypass, trim, sel, spc_rst, spc_strobe
+logic (clk_cfg 100 MHz, APB): band, preset, acq, arm, pd, bypass, trim, sel, spc_rst, spc_strobe, spc_swap
                               reads lead, lag, slow, spc_out, ph0_alive through two-flop synchronisers
 ```
 
@@ -38,6 +38,7 @@ One line for each row of the specification. The interpolator is the one drawn bl
 | lock_wander (ps, stretch) | 5 | 6.2 | 3.3 | 12.3 | loop bench, extracted interpolator, last 20 cycles | printed |
 | pd_current (uA, stretch) | 10 | 0.12 | 0.45 | 0.35 | loop bench, pd and preset high, clk_ref low | printed |
 | calibration (steps, 5 samples) | 1 | not built |  |  |  | pending |
+| spc_resolution (ps of interval difference, project row) | 8 | 9.2 to 20.4 | 11.1 to 16.4 | 6.1 to 15.5 | spc bench, 5 samples of 2 copies, schematic | missed, pending |
 | lock_from_reset (us) | 2 | 0.82 | 0.86 | 0.80 | logic RTL around the model | met |
 | loop_bandwidth (MHz) | 20 | 10.3 | 6.1 | 17.8 | model | met |
 | random_jitter (ps rms) | 5 | 3.40 |  |  | model, estimate from .noise and simulated sensitivities | met |
@@ -73,6 +74,7 @@ Core-minutes of each bench, measured on this 8-core machine. CI runs the benches
 | loop (block runs, the transistor loop until settled or its cap, power-down deck beside it) | 17.6 to 21.2 | 58.7 |
 | model (block runs, pump runs beside them, noise runs at tt only, logic around the model) | 3.2 to 4.1 | 11.1 |
 | line | 3 to 4 | about 10 |
+| spc (two comparator copies and six latch copies a sample) | 0.72 to 0.80 a sample, two samples a corner | about 4.6 |
 | pfdcp deck (`make pfdcp`, outside CI; the pump runs of the model bench replace it in CI) | about 1 | not run |
 | logic | 0.8 (no corner) | 0.8 |
 | faults (line and model at three corners, logic) | | about 22 |
@@ -91,7 +93,7 @@ One block a file in `circuits/`, hand-written SPICE with the reason for each siz
 |---|---|---|
 | rx | two-inverter clock receiver | in out |
 | dcell | two current-starved inverters at 8 I, balance load on the internal node, band caps half NMOS and half PMOS switched by band0 (1x) and band1 (2.5x) | in out vcn vcp band0 band1 |
-| matrix | 4 rows of 13 dcells, rppd averaging chain from phase -8 to 43, mux taps, and sense taps that drive four equal buffers each (PFD flop, other users, spc, clock monitor) | iclk0..3 mtap0..31 p0a p32a p0 p4 p14 p17 p32 p0s p2s p4s p0m vcn vcp band0 band1 |
+| matrix | 4 rows of 13 dcells, rppd averaging chain from phase -8 to 43, mux taps, and sense taps that drive four equal buffers each (PFD flop, other users, a spare with the load of an spc input, clock monitor) | iclk0..3 mtap0..31 p0a p32a p0 p4 p14 p17 p32 p0m vcn vcp band0 band1 |
 | interp | row clocks one LSB apart: two reference cells, ramp cells, inverter interpolator for iclk2, rppd string for iclk1 and iclk3; drawn by `scripts/layout_interp.py` | clk iclk0..3 trim_e0 trim_e1 trim_l0 trim_l1 vcn vcp band0 band1 |
 | trimbank | 2-bit binary tristate inverters beside the midpoint driver, off-state clamps | in out code0 code1 |
 | pfd | kit flip-flop PFD armed on phase 17, lone-pulse cut after 1.0 to 1.8 ns, lead and lag samplers | ph0a ph32a ph0 ph17 ph32 arm up dn lead lag |
@@ -100,7 +102,7 @@ One block a file in `circuits/`, hand-written SPICE with the reason for each siz
 | cp | cascoded current-steering pump with a unity-gain buffer on the idle branch, identical or2 fronts on both steering drives, preset divider gated by pd | up dn up_acq preset pd ibias vctrl |
 | lf | 1.7 pF of cap_cmim | vctrl |
 | bias | V-to-I converter with 3.9 kohm rppd degeneration and floor current, vcn diode and vcp replica at the cell's own 8 I, pump copy | vctrl vcn vcp ibias pd |
-| spc | spacing comparator: matched currents onto two caps for 16 cycles, strobed latch, reference cut by pd | ph0 ph2 ph4 spc_rst spc_strobe spc_out pd |
+| spc | spacing comparator on the interpolator's sense outputs: transmission-gate swap at the inputs, matched currents onto two caps for 8 cycles, strobed latch, reference cut by pd | a m b swap spc_rst spc_strobe spc_out pd |
 | mux32 | Gray-ordered transmission-gate tree, select retimed on the output edge, glitch-free bypass switch | tap0..31 clk_bypass sel0..4 bypass out |
 | obuf | three tapered inverters into 100 fF | in clk_out |
 | dll_core | the top level | see below |
@@ -120,7 +122,8 @@ Every subcircuit ends with `vdd vss`. The ports of dll_core, in netlist order:
 | trim_e0, trim_e1, trim_l0, trim_l1 | in | midpoint trim, early and late |
 | sel0 to sel4 | in | selected phase, binary |
 | spc_rst, spc_strobe | in | spacing comparator reset and decision |
-| lead, lag, slow, spc_out, ph0_alive | out | to the logic; spc_out is 1 when phase 0 to phase 2 is the longer interval |
+| spc_swap | in | spacing comparator order |
+| lead, lag, slow, spc_out, ph0_alive | out | to the logic; with spc_swap low, spc_out is 1 when the interval from sense_a to sense_m is the longer one, and with spc_swap high when it is the shorter one |
 | vdd, vss | supply | one supply |
 
 ## How the loop is set
@@ -245,6 +248,27 @@ Each point starts from its own operating point and sends one rising edge through
 | ff, 1.26 V, -40 C | 255.3 | 980.9 | 81.9 |
 
 The fastest band at the top of the window was also run in 400 MHz steady state at ss cold (1.14 V, -40 C), where it reads 1.86 ns against 1.92 ns at ss hot (development runs, schematic), so ss hot is the slower case. The tuning curves in `doc/tuning_curves.png` are from the first cell and were not redrawn.
+
+### Spacing comparator (spc bench)
+
+spc weighs the interval from sense_a to sense_m against the one from sense_m to sense_b. Each interval becomes a pulse that steers a matched 20 uA source onto its own 80 fF cap for 8 cycles of a, and a StrongARM latch then compares the caps. Four transmission-gate muxes ahead of the slices exchange the two intervals between the legs when swap is high, so every slice, leg, source, cap and the latch sees one interval in one order and the other in the other order, and their mismatch changes sign between the two decisions. Two more muxes give a and b the same four gate inputs and the same two slices that m carries, and the one on a clocks the window counter. The steering pair is driven break-before-make, because with both switches on for an inverter delay the caps lost part of their charge at every pulse.
+
+The logic takes each decision in both orders. Both orders agree when the interval difference D = (m - a) - (b - m) lies outside the band between the two orders' own offsets, and a disagreement counts as balanced. Every mismatch that the swap sees cancels in the middle of that band, and what stays outside it is the transmission gates, the sense outputs and the systematic part of the block.
+
+`python3 -m whitap.spc`, run by `signoff` as bench `spc` with the row spc_resolution (2 samples at each corner), drives two comparator copies from 2u/1u inverters with 10 fF of wire and 70 ps input edges. The drivers carry no mismatch, so what is measured is the comparator's own. D is +10 ps for the first 4 cycles and -10 ps for the last 4, and each order's offset comes from the spread of the caps at the middle and at the end of the window. The caps keep 0.90 to 0.94 of their voltage a cycle (the source node's charge goes to ground after each pulse), and the bench measures that share on the caps' mean and takes it into the calculation. Against two full runs at D = +10 and -10 ps on the same draws this reading was within 0.6 ps on both copies of tt sample 4 and within 1.4 ps on ss sample 4, where one copy reads 13 ps in each order. With the comparator's load the driver gives 20 to 80% edges of 101 ps at tt, 143 ps at ss and 69 ps at ff at the comparator's inputs (nominal devices, scratch deck). The latch is measured on six copies of its own, strobed every 3 ns while one input ramps 60 mV past the other, and its offset is turned into picoseconds with the gain of that sample. The figures below are from `signoff sim signoff/whitap.toml spc --samples 5` at each corner (schematic, 10 comparator copies and 30 latch copies a corner), in picoseconds of D.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| offset, order 0: mean, rms, range | -1.7, 6.9, -11.2 to +11.7 | +0.7, 8.1, -10.8 to +12.4 | -1.5, 4.5, -7.8 to +7.6 |
+| offset, order 1: mean, rms, range | -1.6, 6.4, -14.3 to +9.5 | -1.7, 7.8, -12.9 to +10.4 | -1.1, 4.2, -9.9 to +6.4 |
+| offset after the swap (middle of the band): mean, rms, range | -1.6, 1.2, -3.2 to +0.5 | -0.5, 1.6, -2.9 to +2.6 | -1.3, 0.9, -2.6 to +0.3 |
+| latch offset: rms in a sample, worst | 1.4 to 4.6, 9.8 | 1.1 to 3.2, 6.2 | 1.1 to 3.3, 7.1 |
+| gain (mV/ps of D) | 1.22 to 1.25 | 1.59 to 2.80 | 1.61 to 1.69 |
+| dead_zone_ps: worst order offset plus worst latch offset, per sample | 9.2 to 20.4 | 11.1 to 16.4 | 6.1 to 15.5 |
+
+The swap takes the offset from up to 14 ps in one order to within 3.2 ps of zero, under half the smallest trim step of D (8 ps), on all 30 copies. The band in which the two orders disagree is still wider than a trim step, and spc_resolution is missed at every corner (see `signoff/pending`). Most of each order's offset comes from the timing gates: runs with mismatch on one group of devices at a time put about 5 ps rms in the legs' NOR3 pulse gates, about 5 ps in the slices and the legs' pulse inverters, 3 ps in the break-before-make gates and 1.5 ps in the steering switches, with the sources, caps and transmission gates each under 1 ps (tt, scratch runs, see `doc/failures.md`). On nominal devices at tt the swapped offset is -2 ps, and scratch runs with a 10 nF cap on the sources' shared gate or with ideal drivers each took about 1 ps of it away. At ss the NOR3 pulse peaks below the rail, so on some copies the charge follows the interval far more steeply than the current does. The gain then reads 1.59 to 2.80 mV/ps from sample to sample, and the ss offsets of each order are less certain than those at tt and ff.
+
+In dll_core the comparator takes isense_a, isense_m and isense_b from the interpolator and spc_swap from the logic. The matrix keeps four buffers on each sense tap, the spare one loaded as an spc input was, so the phase nodes carry the loads they had.
 
 ### Interpolator layout (interp configuration)
 

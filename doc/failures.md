@@ -80,6 +80,16 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **spc read its own sense paths.** Phase 0's sense buffer drove the spc, fld, clkmon and the PFD's lead and lag samplers, phase 2's drove the spc alone, so the three paths differed by up to 48 ps and the spc saw 2 d2 - d0 - d4 of about -55 ps (matrix bench, tt sample 1). Four of five tt samples ran the trim to +3 and raised cal_fail. Every sense tap now drives three equal buffers (the PFD flop, the other users and the spc), with dummy loads where a buffer has no user. The load offset is gone, but the sense taps turn their threshold mismatch into delay on the phase nodes' slow edges (about 320 ps, 10 to 90%), which leaves about 18 ps rms on 2 d2 - d0 - d4 in 40-copy scratch runs, against a phase 2 error of 3 to 9 ps. Calibration still fails, and the trim moves phase 2 by under 0.3 ps a setting.
 
+**Caps lost a tenth of their charge at every pulse.** In the first 8-cycle version the steering switch took the pulse and the dump switch its inverse, so both were on for an inverter delay at the start of every pulse and shorted the cap to ground through the source node. The charge per pulse fell from 28 mV to 6 mV over the window, the comparator became a leaky integrator, and its gain differed between the two orders by 25%. Two cross-coupled NOR gates now drive the pair break-before-make. What remains is the source node's own charge (about 7 fF at the cap voltage), which the dump takes to ground after each pulse, so the caps keep about 0.91 to 0.94 of their voltage a cycle. The bench measures that share on the caps' mean and takes it into the offset.
+
+**Offset read 2 ps apart at two time steps.** At a 50 ps maximum step the spread after 8 cycles came out 2.9 mV away from the 20 ps result (about 2 ps of interval difference), and at 100 ps 1.3 mV away. Steps of 20, 10 and 5 ps agree within 0.1 mV, so the bench keeps 20 ps.
+
+**Offset of each order far above one trim step.** With the swap in front of every slice, the two orders cancel each other's offset to within about 3 ps on every copy at tt, ss and ff, but each order alone reads up to about 14 ps before the latch, so the two orders disagree over a band much wider than one trim step. Runs with mismatch on one group of devices at a time (tt, seed 1, 4 to 8 copies each, scratch) put the NOR3 pulse gates first (about 5 ps rms on each order, from their 0.5u/0.13u NMOS), the slice gates and the legs' pulse inverters next (about 5 ps), then the break-before-make NOR gates (about 3 ps) and the steering switches (about 1.5 ps). The sources, caps, reference and transmission gates each move an order by under 1 ps about the systematic offset. Doubling the NOR3 and NOR2 widths left the legs' spread at about 5.5 ps, and a version with 2u/0.26u NMOS in the pulse gates and 0.26u break-before-make gates stopped steering at all, because the 150 to 230 ps pulses no longer reached the steering switch. Both were taken out.
+
+**Pulses that never reach the rail at ss.** The bench at ss reads gains of 1.6 to 2.8 mV/ps from sample to sample, and full runs at D = +10 and -10 ps on the same draws (ss sample 4) gave 1.5 mV/ps on one copy and 4.0 mV/ps on the other. On that copy one cap gained 24 mV a cycle in the first half of the window and 8 mV in the second, for 10 ps less interval. At ss the NOR3's three stacked 3u PMOS give a 190 ps pulse that peaks below the rail, so the steering switch sees a triangle whose height follows the interval. A version with 6u stacked PMOS and two more inverters on each late path gave square pulses of about 370 ps at ss, but at tt its orders read up to 32 ps apart (1u/0.5u delay inverters driving the larger gates) and its gain fell to 1.03 mV/ps, so it was taken out. This is not fixed.
+
+**Latch stuck between the rails at ss.** A weaker latch tail (1u/0.5u) kept the StrongARM's input pair near threshold and cut the latch offset at tt from 3 to 4 mV to about 1.5 mV, but at ss (1.14 V, 105 C) the cross-coupled pairs never regenerated within 1.8 ns and the outputs stayed between the rails in proportion to the input. The tail is back at 4u/0.13u.
+
 ## Loop bench
 
 **No edge pair at the bottom of the window.** The first gain run stepped vctrl from 0.35 V, where only the floor current flows and the line delay passes several periods. The gain plateaus now step from the preset towards the lock point.
