@@ -68,7 +68,7 @@ XMsource_a source_a bias_p vdd vdd sg13_lv_pmos w=8u l=4u ng=1
 XMsource_b source_b bias_p vdd vdd sg13_lv_pmos w=8u l=4u ng=1
 
 * integrating caps
-XCa cap_a vss cap_cmim w=7.2u l=7.2u                        ; about 80 fF, 0.3 V after 8 pulses and 1.5 mV/ps
+XCa cap_a vss cap_cmim w=7.2u l=7.2u                        ; about 80 fF, 0.2 to 0.35 V after 8 pulses
 XCb cap_b vss cap_cmim w=7.2u l=7.2u
 XMclear_a cap_a spc_rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMclear_b cap_b spc_rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1

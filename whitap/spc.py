@@ -1,7 +1,6 @@
 """Offset of the spacing comparator in each order and after the swap, on copies of one mismatch sample."""
 
 import os
-import re
 from pathlib import Path
 
 import numpy as np
@@ -134,9 +133,7 @@ def order_offset(mid_v, end_v, kept, swing_s=SWING_S, cycles=CYCLES):
 
 def comparator_offsets(folder, vdd, copies=COPIES):
     run_deck(folder, "spc_copies", comparator_deck(vdd, copies))
-    found = []
-    for copy in range(copies):
-        found.append({})
+    found = [{} for _ in range(copies)]
     for order in (0, 1):
         time_s, waves = read_table(Path(folder) / f"order{order}.txt", 3 * copies)
         for copy in range(copies):

@@ -253,7 +253,7 @@ The fastest band at the top of the window was also run in 400 MHz steady state a
 
 spc weighs the interval from sense_a to sense_m against the one from sense_m to sense_b. Each interval becomes a pulse that steers a matched 20 uA source onto its own 80 fF cap for 8 cycles of a, and a StrongARM latch then compares the caps. Four transmission-gate muxes ahead of the slices exchange the two intervals between the legs when swap is high, so every slice, leg, source, cap and the latch sees one interval in one order and the other in the other order, and their mismatch changes sign between the two decisions. Two more muxes give a and b the same four gate inputs and the same two slices that m carries, and the one on a clocks the window counter. The steering pair is driven break-before-make, because with both switches on for an inverter delay the caps lost part of their charge at every pulse.
 
-The logic takes each decision in both orders. Both orders agree when the interval difference D = (m - a) - (b - m) lies outside the band between the two orders' own offsets, and a disagreement counts as balanced. Every mismatch that the swap sees cancels in the middle of that band, and what stays outside it is the transmission gates, the sense outputs and the systematic part of the block.
+The logic takes each decision in both orders. Both orders agree when the interval difference D = (m - a) - (b - m) lies outside the band between the two orders' own offsets, and a disagreement counts as balanced. The mismatch of every device behind the swap cancels in the middle of that band. What the swap cannot cancel is the transmission gates themselves, the sense outputs ahead of them and the block's systematic offset.
 
 `python3 -m whitap.spc`, run by `signoff` as bench `spc` with the row spc_resolution (2 samples at each corner), drives two comparator copies from 2u/1u inverters with 10 fF of wire and 70 ps input edges. The drivers carry no mismatch, so what is measured is the comparator's own. D is +10 ps for the first 4 cycles and -10 ps for the last 4, and each order's offset comes from the spread of the caps at the middle and at the end of the window. The caps keep 0.90 to 0.94 of their voltage a cycle (the source node's charge goes to ground after each pulse), and the bench measures that share on the caps' mean and takes it into the calculation. Against two full runs at D = +10 and -10 ps on the same draws this reading was within 0.6 ps on both copies of tt sample 4 and within 1.4 ps on ss sample 4, where one copy reads 13 ps in each order. With the comparator's load the driver gives 20 to 80% edges of 101 ps at tt, 143 ps at ss and 69 ps at ff at the comparator's inputs (nominal devices, scratch deck). The latch is measured on six copies of its own, strobed every 3 ns while one input ramps 60 mV past the other, and its offset is turned into picoseconds with the gain of that sample. The figures below are from `signoff sim signoff/whitap.toml spc --samples 5` at each corner (schematic, 10 comparator copies and 30 latch copies a corner), in picoseconds of D.
 
@@ -266,7 +266,7 @@ The logic takes each decision in both orders. Both orders agree when the interva
 | gain (mV/ps of D) | 1.22 to 1.25 | 1.59 to 2.80 | 1.61 to 1.69 |
 | dead_zone_ps: worst order offset plus worst latch offset, per sample | 9.2 to 20.4 | 11.1 to 16.4 | 6.1 to 15.5 |
 
-The swap takes the offset from up to 14 ps in one order to within 3.2 ps of zero, under half the smallest trim step of D (8 ps), on all 30 copies. The band in which the two orders disagree is still wider than a trim step, and spc_resolution is missed at every corner (see `signoff/pending`). Most of each order's offset comes from the timing gates: runs with mismatch on one group of devices at a time put about 5 ps rms in the legs' NOR3 pulse gates, about 5 ps in the slices and the legs' pulse inverters, 3 ps in the break-before-make gates and 1.5 ps in the steering switches, with the sources, caps and transmission gates each under 1 ps (tt, scratch runs, see `doc/failures.md`). On nominal devices at tt the swapped offset is -2 ps, and scratch runs with a 10 nF cap on the sources' shared gate or with ideal drivers each took about 1 ps of it away. At ss the NOR3 pulse peaks below the rail, so on some copies the charge follows the interval far more steeply than the current does. The gain then reads 1.59 to 2.80 mV/ps from sample to sample, and the ss offsets of each order are less certain than those at tt and ff.
+The swap takes the offset from up to 14 ps in one order to within 3.2 ps of zero, under half the smallest trim step of D (8 ps), on all 30 copies. The band in which the two orders disagree is still wider than a trim step on 13 of the 15 samples, so spc_resolution is missed (see `signoff/pending`). Most of each order's offset comes from the timing gates: runs with mismatch on one group of devices at a time put about 5 ps rms in the legs' NOR3 pulse gates, about 5 ps in the slices and the legs' pulse inverters, 3 ps in the break-before-make gates and 1.5 ps in the steering switches, with the sources, caps and transmission gates each under 1 ps (tt, scratch runs, see `doc/failures.md`). On nominal devices at tt the swapped offset is -2 ps, and scratch runs with a 10 nF cap on the sources' shared gate or with ideal drivers each took about 1 ps of it away. At ss the NOR3 pulse peaks below the rail, so on some copies the charge follows the interval far more steeply than the current does. The gain then reads 1.59 to 2.80 mV/ps from sample to sample, and the ss offsets of each order are less certain than those at tt and ff.
 
 In dll_core the comparator takes isense_a, isense_m and isense_b from the interpolator and spc_swap from the logic. The matrix keeps four buffers on each sense tap, the spare one loaded as an spc input was, so the phase nodes carry the loads they had.
 
