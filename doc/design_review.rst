@@ -206,8 +206,8 @@ Review of the landed design
      - The calibration cannot converge: the comparator senses phases 0, 2 and 4 after three lead cells and the averaging chain, where a trim step moves phase 2 by 0.04 to 0.28 ps, and its own sense paths differ by about 25 ps.
      - high
      - The comparator weighs the interpolator's own intervals through matched sense outputs, and each decision is taken in both orders.
-     - Mismatch bench (calibration row) and the comparator's block run.
-     - not built
+     - Mismatch bench (calibration row) and the comparator's block run (bench spc, row spc_resolution).
+     - comparator built with its input swap and wired to isense_a, isense_m and isense_b in dll_core; the swap holds its offset within 3.2 ps of interval difference on 30 copies at tt, ss and ff, but each order alone reads up to 14 ps, so spc_resolution is missed; interpolator sense outputs, logic order and mismatch bench not built
    * - 4.2
      - The search can only end on -3, -1, +1 or +3.
      - high
