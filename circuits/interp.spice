@@ -1,5 +1,5 @@
 * Whitap initial interpolator: row clocks iclk0..3 one LSB apart, trimmed midpoint
-.subckt interp clk iclk0 iclk1 iclk2 iclk3 trim_e0 trim_e1 trim_l0 trim_l1 vcn vcp band0 band1 vdd vss
+.subckt interp clk iclk0 iclk1 iclk2 iclk3 sense_a sense_m sense_b trim_e0 trim_e1 trim_l0 trim_l1 vcn vcp band0 band1 vdd vss
 
 * input buffer
 XPI1 clkb clk vdd vdd sg13_lv_pmos w=2u l=0.13u
@@ -34,10 +34,16 @@ xdl ra ndl trim_l0 trim_l1 vdd vss trimbank
 XKDE nde vdd vss vss sg13_lv_nmos w=0.15u l=5u       ; weak tie, the dummy outputs float when their code is 0
 XKDL ndl vdd vss vss sg13_lv_nmos w=0.15u l=5u
 
-* edge shaping
-XCNA vss na vss vss sg13_lv_nmos w=4u l=0.5u        ; edges slower than two LSB, so the string averages
-XCNM vss nm vss vss sg13_lv_nmos w=4u l=0.5u
-XCNB vss nb vss vss sg13_lv_nmos w=4u l=0.5u
+* sense outputs for the spacing comparator
+* One identical inverter on each of na, nm and nb, whose gates replace the edge-shaping caps.
+* The pull-up is short, because a slow inverter lags nm's slower edge more than the ends' and
+* that lag lands in 2 m - a - b. The pull-down is long for its threshold match.
+XSPA sense_a na vdd vdd sg13_lv_pmos w=12u l=0.15u
+XSNA sense_a na vss vss sg13_lv_nmos w=2u l=0.3u
+XSPM sense_m nm vdd vdd sg13_lv_pmos w=12u l=0.15u
+XSNM sense_m nm vss vss sg13_lv_nmos w=2u l=0.3u
+XSPB sense_b nb vdd vdd sg13_lv_pmos w=12u l=0.15u
+XSNB sense_b nb vss vss sg13_lv_nmos w=2u l=0.3u
 
 * string for rows 1 and 3
 XR1 na n1 vss rppd w=0.5u l=20u    ; 10 kohm, well above the unit output resistance

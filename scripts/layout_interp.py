@@ -345,20 +345,24 @@ XPI1 pmos 2 0.13 1 clkb clk vdd
 XPI2 pmos 2 0.13 1 a clkb vdd
 """)
 
+# The sense PMOS takes three fingers, so no device is taller than the ramp caps.
 LOADS_RA = devices("""
 XKDL nmos 0.15 5 1 ndl vdd vss
-XCNA nmos 4 0.5 1 vss na vss
+XSNA nmos 2 0.3 1 sense_a na vss
 XCRA nmos 4 0.5 1 vss ra vss
+XSPA pmos 12 0.15 3 sense_a na vdd
 """)
 
 LOADS_NM = devices("""
-XCNM nmos 4 0.5 1 vss nm vss
+XSNM nmos 2 0.3 1 sense_m nm vss
+XSPM pmos 12 0.15 3 sense_m nm vdd
 """)
 
 LOADS_RB = devices("""
 XCRB nmos 4 0.5 1 vss rb vss
-XCNB nmos 4 0.5 1 vss nb vss
+XSNB nmos 2 0.3 1 sense_b nb vss
 XKDE nmos 0.15 5 1 nde vdd vss
+XSPB pmos 12 0.15 3 sense_b nb vdd
 """)
 
 
@@ -438,9 +442,12 @@ def dcell_pins(net_in, net_out, out="out"):
 
 # row widths
 input_width, _ = measure(INPUT, ["clk", "a"])
-loads_ra_width, loads_rail = measure(LOADS_RA, ["ndl", "na", "ra"])
-loads_nm_width, _ = measure(LOADS_NM, ["nm"])
-loads_rb_width, _ = measure(LOADS_RB, ["rb", "nb", "nde"])
+PINS_RA = ["ndl", "na", "ra", "sense_a"]
+PINS_NM = ["nm", "sense_m"]
+PINS_RB = ["rb", "nb", "nde", "sense_b"]
+loads_ra_width, loads_rail = measure(LOADS_RA, PINS_RA)
+loads_nm_width, _ = measure(LOADS_NM, PINS_NM)
+loads_rb_width, _ = measure(LOADS_RB, PINS_RB)
 unit_cell, unit = subcell("interp_unit", UNIT, ["in", "out"], rail_y=loads_rail)
 # xd0 and xd1 are mirrored about the middle, xd0's output above xda's input and xd1's above xdr's.
 # xl1 sits as far right of xd1's output as xd1's input is of xd0's, and 20 um further, because
@@ -458,6 +465,8 @@ widths = [
     4 * output.width + 3 * GAP,
 ]
 CENTER = round(max(widths) / 2, 1)
+LEFT = -6.5
+RIGHT = 2 * CENTER + 6.5
 
 # reference pair over the ramps
 # The input buffer and xl1 sit in the gap below the pair, the buffer under xd0's input and xl1
@@ -516,10 +525,21 @@ for k, (net_in, net_out) in enumerate((("ra", "nm"), ("ra", "na"), ("ra", "na"))
 for k, (net_in, net_out) in enumerate((("rb", "nm"), ("rb", "nb"), ("rb", "nb"))):
     block.put(unit_cell, unit, CENTER + loads_nm_width / 2 + GAP + k * (unit.width + GAP), y,
               {"in": net_in, "out": net_out}, mirror=True, row_index=3)
-loads = [block.group(LOADS_NM, 3, x, y, rail, ["nm"]),
-         block.group(LOADS_RA, 3, x - 3 * (unit.width + GAP) - GAP - loads_ra_width, y, rail, ["ndl", "na", "ra"]),
-         block.group(LOADS_RB, 3, CENTER + loads_nm_width / 2 + 3 * (unit.width + GAP) + GAP, y, rail,
-                     ["rb", "nb", "nde"])]
+loads = [block.group(LOADS_NM, 3, x, y, rail, PINS_NM),
+         block.group(LOADS_RA, 3, x - 3 * (unit.width + GAP) - GAP - loads_ra_width, y, rail, PINS_RA),
+         block.group(LOADS_RB, 3, CENTER + loads_nm_width / 2 + 3 * (unit.width + GAP) + GAP, y, rail, PINS_RB)]
+
+# sense_a and sense_m leave on the left edge, sense_b on the right. This row has no bus slot
+# left, so they drop on Metal3 to buses along the top of the resistor row. The end outputs run
+# on inwards about as far as sense_m runs from the left edge. SENSE_TRIM shortens them so that
+# the three carry the same wiring in the extracted netlist.
+SENSE_TRIM = {"sense_a": 10.0, "sense_b": 2.0}
+for net in ("sense_a", "sense_m", "sense_b"):
+    block.taps[net] = [(4, x, tap_y, level) for (_, x, tap_y, level) in block.taps[net]]
+(_, middle_x, middle_y, _), = block.taps["sense_m"]
+run = middle_x - LEFT
+block.tap("sense_a", 4, round(LEFT + run - SENSE_TRIM["sense_a"], 2), middle_y, level=None)
+block.tap("sense_b", 4, round(RIGHT - run + SENSE_TRIM["sense_b"], 2), middle_y, level=None)
 block.rows.append((min([y + unit.bottom] + [group.bottom for group in loads]), y + unit.top))
 block.rails.append((rail, rail + 1.0))
 
@@ -572,9 +592,11 @@ block.rails.append((y + output.vss_y, y + output.vdd_y))
 
 # load balance plates
 # Metal3 plates over Metal2 tied to vss, in free space at the row ends. Their areas were set
-# from the extracted netlist so that na, nm and nb carry the same wiring
-# capacitance within about 0.5 fF, because a few fF on nm alone moved the midpoint by over
-# 10 ps at ss. Check them again whenever the routing changes.
+# from the extracted netlist so that na, nm and nb carried the same wiring capacitance within
+# about 0.5 fF, because a few fF on nm alone moved the midpoint by over 10 ps at ss. With the
+# sense inverters in place of the edge caps, na and nb now carry 1.2 and 2.2 fF more than nm.
+# Plates that balanced them again (54 and 35 um2) raised the ss residual from 8.6 to 9.6 ps,
+# so these were kept. Check them again whenever the routing changes.
 BALANCE = {"na": (4, 72.0), "nb": (4, 66.0)}
 PLATE_WIDTH = 5.0
 plates = []
@@ -599,8 +621,6 @@ for net, trans in (("ra", ramp_early), ("rb", ramp_late)):
         block.tap(net, 1, round(point.x, 2), point.y, level=None)
 
 # supplies: M2 rails per row, M3 trunks outside both edges
-LEFT = -6.5
-RIGHT = 2 * CENTER + 6.5
 BOTTOM = block.rows[-1][0] - 1.0
 TOP = block.rows[0][1]
 trunks = {"vss": (-2.5, 2 * CENTER + 2.5), "vdd": (-4.5, 2 * CENTER + 4.5)}
@@ -636,12 +656,14 @@ for k in range(4):
 WIDE = {"vcn": 1.0, "vcp": 1.0}
 FAST = {"a", "c0", "c1", "ra", "rb", "nm"}
 PAIR = {"c0", "c1"}
-PORTS_LEFT = ["clk", "vcn", "vcp", "band0", "band1", "trim_e0", "trim_e1"]
-PORTS_RIGHT = ["trim_l0", "trim_l1"]
+PORTS_LEFT = ["clk", "vcn", "vcp", "band0", "band1", "trim_e0", "trim_e1", "sense_a", "sense_m"]
+PORTS_RIGHT = ["trim_l0", "trim_l1", "sense_b"]
 used = {}
 bus_y = {}
-# c0 and c1 go first, so that their slots are alike
-for net in sorted(block.taps, key=lambda net: (net not in PAIR, net)):
+# c0 and c1 go first, so that their slots are alike. The sense outputs come next and take the
+# top of the resistor row, where their drops from the row above stay clear of the resistor taps.
+SENSE = {"sense_a", "sense_m", "sense_b"}
+for net in sorted(block.taps, key=lambda net: (net not in PAIR, net not in SENSE, net)):
     for row in sorted({tap[0] for tap in block.taps[net]}):
         low, high = block.rows[row]
         width = WIDE.get(net, BUS)

@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from whitap import model
+from whitap.lockpoint import sense_loads
 from whitap.sim import ROOT, SimulationFailed, falling_edges, read_table, rising_edges, run_deck
 
 TROUBLE = re.compile(r"(?m)^\s*(Error|ERROR)\b.*$|simulation\(s\) aborted|Timestep too small"
@@ -288,8 +289,8 @@ def line_deck(vdd, transfer):
 vdd vdd 0 {vdd}
 {clock(vdd)}
 xrx clk_pin clk vdd 0 rx
-xinterp clk iclk0 iclk1 iclk2 iclk3 0 0 0 0 vcn vcp band0 band1 vdd 0 interp
-xmatrix iclk0 iclk1 iclk2 iclk3 {taps} p0a p32a p0 p4 p14 p17 p32 p0s p2s p4s p0m vcn vcp band0 band1 vdd 0 matrix
+xinterp clk iclk0 iclk1 iclk2 iclk3 sense_a sense_m sense_b 0 0 0 0 vcn vcp band0 band1 vdd 0 interp
+{sense_loads()}xmatrix iclk0 iclk1 iclk2 iclk3 {taps} p0a p32a p0 p4 p14 p17 p32 p0s p2s p4s p0m vcn vcp band0 band1 vdd 0 matrix
 vcn vcn 0 {at(transfer, "vcn_v", first):.6g}
 vcp vcp 0 {at(transfer, "vcp_v", first):.6g}
 vband0 band0 0 0
@@ -486,8 +487,8 @@ def bias_pole(folder, vdd, vctrl, band):
 .include "{ROOT / 'circuits/matrix.spice'}"
 vdd vdd 0 {vdd}
 vclk clk 0 0
-xinterp clk iclk0 iclk1 iclk2 iclk3 0 0 0 0 vcn vcp band0 band1 vdd 0 interp
-xmatrix iclk0 iclk1 iclk2 iclk3 {taps} p0a p32a p0 p4 p14 p17 p32 p0s p2s p4s p0m vcn vcp band0 band1 vdd 0 matrix
+xinterp clk iclk0 iclk1 iclk2 iclk3 sense_a sense_m sense_b 0 0 0 0 vcn vcp band0 band1 vdd 0 interp
+{sense_loads()}xmatrix iclk0 iclk1 iclk2 iclk3 {taps} p0a p32a p0 p4 p14 p17 p32 p0s p2s p4s p0m vcn vcp band0 band1 vdd 0 matrix
 xbias vctrl vcn vcp ibias 0 vdd 0 bias
 vsink ibias 0 0.5
 xwire_vcn vcn 0 cparasitic c=40f

@@ -15,11 +15,12 @@ ROWS = 4
 REFERENCE_S = PERIOD_S / 8
 LSB_S = PERIOD_S / 32
 TOLERANCE_S = 0.2e-12
-SEARCH_TRIES = 6
+SEARCH_TRIES = 10
 SETTLE_CYCLES = 2
 MEASURE_CYCLES = 3
 ROW_NODES = [f"v(iclk{k})" for k in range(ROWS)]
 REFERENCE_NODES = ["v(xinterp.c0)", "v(xinterp.c1)"]
+SENSE_NODES = [f"v({pin})" for pin in lockpoint.SENSE_PINS]
 
 
 def circuit(netlist_text):
@@ -31,8 +32,8 @@ def circuit(netlist_text):
     rows = "\n".join(f"xrow{k} iclk{k} first{k} vcn vcp band0 band1 vdd 0 dcell" for k in range(ROWS))
     return "\n".join(parts) + f"""
 xrx clk_pin clk vdd 0 rx
-xinterp clk iclk0 iclk1 iclk2 iclk3 trim_e0 trim_e1 trim_l0 trim_l1 vcn vcp band0 band1 vdd 0 interp
-{rows}
+xinterp clk iclk0 iclk1 iclk2 iclk3 sense_a sense_m sense_b trim_e0 trim_e1 trim_l0 trim_l1 vcn vcp band0 band1 vdd 0 interp
+{lockpoint.sense_loads()}{rows}
 xbias vctrl vcn vcp ibias 0 vdd 0 bias
 vsink ibias 0 0.5
 """
@@ -44,7 +45,7 @@ class InterpSession(lockpoint.Session):
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text(errors="replace")
         body = (lockpoint.clock_source(vdd, PERIOD_S) + circuit(netlist)
                 + lockpoint.code_drivers(lockpoint.CODE_PINS) + f"vctrl vctrl 0 {vdd / 2:.6g}\n")
-        super().__init__(folder, "interp", body, REFERENCE_NODES + ROW_NODES)
+        super().__init__(folder, "interp", body, REFERENCE_NODES + ROW_NODES + SENSE_NODES)
         self.vctrl = vdd / 2
 
     def set_band(self, band):
@@ -59,7 +60,7 @@ class InterpSession(lockpoint.Session):
         self.restart()
 
     def edges(self, cycles):
-        """Mean rising edge of c0, c1 and iclk0..3 over the last cycles, each against the clock's own edge."""
+        """Mean rising edge of c0, c1, iclk0..3 and the sense outputs over the last cycles, each against the clock's own edge."""
         time_s, waves = self.waves()
         found = []
         for column in range(waves.shape[1]):
@@ -98,8 +99,14 @@ class InterpSession(lockpoint.Session):
 
 def steps(edges):
     """iclk1 - iclk0, iclk2 - iclk1, iclk3 - iclk2 and the step from iclk3 to iclk0 one reference cell on."""
-    rows = edges[2:]
+    rows = edges[2:2 + ROWS]
     return np.append(np.diff(rows), rows[0] + (edges[1] - edges[0]) - rows[-1])
+
+
+def sense_spacing(edges):
+    """(sense_m - sense_a) - (sense_b - sense_m), the comparator's measure of the midpoint."""
+    early, middle, late = edges[2 + ROWS:]
+    return 2 * middle - early - late
 
 
 def main():
@@ -124,6 +131,7 @@ def main():
         report(band=band, vctrl_v=vctrl, reference_ps=reference * 1e12)
 
         worst = {}
+        spacing = {}
         for setting in SETTINGS:
             session.set_trim(setting)
             session.run_to(session.time_s + (SETTLE_CYCLES + MEASURE_CYCLES) * PERIOD_S)
@@ -133,6 +141,18 @@ def main():
             tag = f"m{-setting}" if setting < 0 else f"p{setting}"
             report(**{f"step{k}_{tag}_ps": step * 1e12 for k, step in enumerate(steps(edges))})
             report(**{f"worst_{tag}_ps": worst[setting] * 1e12, f"iclk2_{tag}_ps": (edges[4] - edges[2]) * 1e12})
+            spacing[setting] = sense_spacing(edges)
+            report(**{f"sense_{tag}_ps": spacing[setting] * 1e12})
+
+    # trim step at the sense outputs
+    settings = sorted(spacing)
+    values = np.array([spacing[setting] for setting in settings])
+    changes = np.diff(values)
+    for setting, change in zip(settings[1:], changes):
+        tag = f"m{-setting}" if setting < 0 else f"p{setting}"
+        report(**{f"sense_step_{tag}_ps": change * 1e12})
+    report(sense_step_ps=np.polyfit(settings, values, 1)[0] * 1e12,
+           sense_step_min_ps=np.min(np.abs(changes)) * 1e12, sense_step_max_ps=np.max(np.abs(changes)) * 1e12)
 
     best = min(worst, key=worst.get)
     report(best_setting=best, residual_untrimmed_ps=worst[0] * 1e12, residual_ps=worst[best] * 1e12)

@@ -54,13 +54,26 @@ def line_circuit():
     return f"""
 .include "{ROOT / 'circuits/matrix.spice'}"
 xrx clk_pin clk vdd 0 rx
-xinterp clk iclk0 iclk1 iclk2 iclk3 trim_e0 trim_e1 trim_l0 trim_l1 vcn vcp band0 band1 vdd 0 interp
-xmatrix iclk0 iclk1 iclk2 iclk3 {taps} p0a p32a p0 p4 p14 p17 p32 p0s p2s p4s p0m vcn vcp band0 band1 vdd 0 matrix
+xinterp clk iclk0 iclk1 iclk2 iclk3 sense_a sense_m sense_b trim_e0 trim_e1 trim_l0 trim_l1 vcn vcp band0 band1 vdd 0 interp
+{sense_loads()}xmatrix iclk0 iclk1 iclk2 iclk3 {taps} p0a p32a p0 p4 p14 p17 p32 p0s p2s p4s p0m vcn vcp band0 band1 vdd 0 matrix
 xbias vctrl vcn vcp ibias 0 vdd 0 bias
 xwire_vctrl vctrl 0 cparasitic c=20f
 xwire_vcn vcn 0 cparasitic c=40f
 xwire_vcp vcp 0 cparasitic c=40f
 """
+
+
+SENSE_PINS = ["sense_a", "sense_m", "sense_b"]
+
+
+def sense_loads():
+    """One comparator input on each sense output: the gates of two small nand2 inputs and their wire."""
+    lines = []
+    for pin in SENSE_PINS:
+        lines += [f"xload_{pin}_p vdd {pin} vdd vdd sg13_lv_pmos w=2u l=0.13u",
+                  f"xload_{pin}_n 0 {pin} 0 0 sg13_lv_nmos w=2u l=0.13u",
+                  f"xwire_{pin} {pin} 0 cparasitic c=3f"]
+    return "\n".join(lines) + "\n"
 
 
 CODE_PINS = ["band0", "band1", "trim_e0", "trim_e1", "trim_l0", "trim_l1"]

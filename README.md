@@ -27,7 +27,7 @@ One line for each row of the specification. The interpolator is the one drawn bl
 | dnl (LSB, after trim, 5 samples) | 0.5 | 0.076, 0.087 (samples 1, 2) | 0.063 to 0.081 | 0.079 to 0.097 | matrix bench, schematic | pending, outside CI |
 | inl (LSB, after trim, 5 samples) | 0.6 | 0.112, 0.099 (samples 1, 2) | 0.089 to 0.106 | 0.090 to 0.121 | matrix bench, schematic | pending, outside CI |
 | inl_stretch (LSB) | 0.3 | 0.112 | 0.106 | 0.121 | matrix bench, schematic | stretch |
-| interp_residual (ps, signoff/interp.toml) | 10 | 1.51 | 7.16 | 6.03 | interp bench, extracted layout | met |
+| interp_residual (ps, signoff/interp.toml) | 10 | 2.35 | 8.72 | 5.32 | interp bench, extracted layout | met |
 | start_error (ps) | 250 or more | 317.8 | 290.3 | 317.8 | loop bench, extracted interpolator | met |
 | lock_typical (ns) | 250 | 74.7 |  |  | loop bench, extracted interpolator | met |
 | lock (ns) | 250 | 74.7 | 117.5 | 42.1 | loop bench, extracted interpolator (10 ps band) | met |
@@ -92,7 +92,7 @@ One block a file in `circuits/`, hand-written SPICE with the reason for each siz
 | rx | two-inverter clock receiver | in out |
 | dcell | two current-starved inverters at 8 I, balance load on the internal node, band caps half NMOS and half PMOS switched by band0 (1x) and band1 (2.5x) | in out vcn vcp band0 band1 |
 | matrix | 4 rows of 13 dcells, rppd averaging chain from phase -8 to 43, mux taps, and sense taps that drive four equal buffers each (PFD flop, other users, spc, clock monitor) | iclk0..3 mtap0..31 p0a p32a p0 p4 p14 p17 p32 p0s p2s p4s p0m vcn vcp band0 band1 |
-| interp | row clocks one LSB apart: two reference cells, ramp cells, inverter interpolator for iclk2, rppd string for iclk1 and iclk3; drawn by `scripts/layout_interp.py` | clk iclk0..3 trim_e0 trim_e1 trim_l0 trim_l1 vcn vcp band0 band1 |
+| interp | row clocks one LSB apart: two reference cells, ramp cells, inverter interpolator for iclk2, rppd string for iclk1 and iclk3, matched sense outputs of the early end, the midpoint and the late end for the spacing comparator; drawn by `scripts/layout_interp.py` | clk iclk0..3 sense_a sense_m sense_b trim_e0 trim_e1 trim_l0 trim_l1 vcn vcp band0 band1 |
 | trimbank | 2-bit binary tristate inverters beside the midpoint driver, off-state clamps | in out code0 code1 |
 | pfd | kit flip-flop PFD armed on phase 17, lone-pulse cut after 1.0 to 1.8 ns, lead and lag samplers | ph0a ph32a ph0 ph17 ph32 arm up dn lead lag |
 | fld | slow sampler on delayed phase 0, up-only acquisition pulse | ph0 ph4 ph14 acq slow up_acq |
@@ -248,20 +248,49 @@ The fastest band at the top of the window was also run in 400 MHz steady state a
 
 ### Interpolator layout (interp configuration)
 
-`scripts/layout_interp.py` draws interp in KLayout from the PDK's PCells, one subcell for each subcircuit of the schematic (dcell, trimbank, interp_unit, interp_out, interp_cellload) in six rows: the input buffer with the reference pair, the ramp cells, the trim and dummy banks, the end and midpoint drivers with their caps, the rppd array (string and source resistors between two dummies, in a ring of its own) and the row drivers. Each side of the midpoint mirrors the other, every device group sits in its own tap ring, and iclk0 to iclk3 leave on wires of equal length. Metal plates over vss-tied Metal2 balance na, nm and nb within 0.5 fF, and the ra bus runs on past its ramp cell to shorten the na to nb span (see `doc/failures.md`). The cell is 173.6 by 130.0 um (22,565 um2), and its extracted wiring is 1141 fF, most of it on the supplies. `doc/interp_layout.png` shows it.
+`scripts/layout_interp.py` draws interp in KLayout from the PDK's PCells, one subcell for each subcircuit of the schematic (dcell, trimbank, interp_unit, interp_out, interp_cellload) in six rows: the input buffer with the reference pair, the ramp cells, the trim and dummy banks, the end and midpoint drivers with their caps, the rppd array (string and source resistors between two dummies, in a ring of its own) and the row drivers. Each side of the midpoint mirrors the other, every device group sits in its own tap ring, and iclk0 to iclk3 leave on wires of equal length. Metal plates over vss-tied Metal2 balance na, nm and nb within 0.5 fF, and the ra bus runs on past its ramp cell to shorten the na to nb span (see `doc/failures.md`). The cell is 173.6 by 130.6 um (22,669 um2), and its extracted wiring is 1186 fF, most of it on the supplies. `doc/interp_layout.png` shows it.
 
 `signoff/interp.toml` (kind analog) checks DRC with the PDK's KLayout deck, LVS with Magic and netgen, and the one row interp_residual on the extracted netlist. Its bench, `python3 -m whitap.interp`, drives interp from rx, loads each row clock with a dcell, finds the band by the sequencer's rule, holds the reference pair at T/8 by a secant on vctrl through the bias, and then steps the trim through its seven settings. The residual is the largest |step - T/32| of the four steps (iclk0 to iclk1, iclk1 to iclk2, iclk2 to iclk3, and iclk3 to iclk0 one reference cell later) at the best setting.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band, vctrl with the pair at T/8, extracted (V) | 1, 0.529 | 0, 0.626 | 3, 0.550 |
-| band, vctrl with the pair at T/8, schematic (V) | 2, 0.562 | 0, 0.502 | 3, 0.498 |
-| residual at trim 0, extracted (ps) | 5.17 | 7.16 | 8.45 |
-| residual at the best trim, extracted (ps) | 1.51 (+1) | 7.16 (0) | 6.03 (+1) |
-| residual at the best trim, schematic with estimated wires (ps) | 2.45 | 8.46 | 5.66 |
-| iclk2 moved over the trim range, -3 to +3, extracted (ps) | 29.9 | 27.0 | 35.2 |
+| band, vctrl with the pair at T/8, extracted (V) | 1, 0.529 | 0, 0.626 | 3, 0.551 |
+| residual at trim 0, extracted (ps) | 5.25 | 8.72 | 8.17 |
+| residual at the best trim, extracted (ps) | 2.35 (+1) | 8.72 (0) | 5.32 (+1) |
+| iclk2 moved over the trim range, -3 to +3, extracted (ps) | 29.8 | 26.9 | 30.1 |
+| before the sense outputs: residual at the best trim, extracted (ps) | 1.51 (+1) | 7.16 (0) | 6.03 (+1) |
+| before the sense outputs: residual at the best trim, schematic with estimated wires (ps) | 2.45 | 8.46 | 5.66 |
 
-The extracted figures are from `signoff run signoff/interp.toml` on the final layout, which ended SIGNOFF PASS (DRC clean, LVS match, the trim_contact fault caught), and the clean-clone CI run of commit 053c168 gave the same figures. The schematic figures are development runs with the source resistors at 0.9u and the wire estimates of the schematic before the layout. Lowering the source resistors' width from 1u to 0.9u (5 to 5.6 kohm) removed an alternation of about 7 ps between the string's rows (1 and 3) and the driven rows (0 and 2) at tt. The trim step at iclk2 is 4 to 6 ps, so the trim's reach at the row clock matches the plan; what it does to phase 2, after three cells of averaging, is in the matrix section.
+The extracted figures are from `signoff run signoff/interp.toml` on the layout with the sense outputs, which ended SIGNOFF PASS (DRC clean, LVS match, the trim_contact fault caught). The rows marked before the sense outputs are the earlier figures of the same configuration (clean-clone CI run of commit 053c168) and of development runs with the wire estimates of the schematic before the layout. Lowering the source resistors' width from 1u to 0.9u (5 to 5.6 kohm) removed an alternation of about 7 ps between the string's rows (1 and 3) and the driven rows (0 and 2) at tt. The trim step at iclk2 is 4 to 6 ps, so the trim's reach at the row clock matches the plan; what it does to phase 2, after three cells of averaging, is in the matrix section.
+
+#### Sense outputs
+
+interp gives the spacing comparator three sense outputs: sense_a on the early end na, sense_m on the midpoint nm and sense_b on the late end nb, one cell delay after na. Each is one inverter (12u/0.15u pull-up, 2u/0.3u pull-down) whose gate takes the place of the 4u/0.5u edge cap that its node carried, so na, nm and nb keep about their former load and edge rate, and each output rises when the row clocks rise. sense_a and sense_m leave on Metal4 at the left edge and sense_b at the right edge, on buses of about equal length, and the extracted wiring is 12.9, 12.9 and 12.6 fF. Until the comparator is wired, every bench loads each output with the gates of two nand2 inputs (2u PMOS and 2u NMOS at 0.13u) and 3 fF, as `lockpoint.sense_loads()` writes them. In dll_core the outputs drive the nets isense_a, isense_m and isense_b.
+
+| Port | Node | Rises with |
+|---|---|---|
+| sense_a | na, the early end | the fall of na |
+| sense_m | nm, the midpoint that the trim moves | the fall of nm |
+| sense_b | nb, the late end | the fall of nb |
+
+The comparator's input swap cancels its own offset but not that of the paths in front of it, so the sense inverters were sized for their mismatch on 2 m - a - b. We estimated it with the PDK's mismatch library (mos_tt_mismatch) in a scratch deck: the na and nm waveforms of a schematic interp run at tt, replayed by PWL sources into 40 copies of the sense inverter each, every copy with the dummy load. The spread of the 0.6 V crossings of the rising outputs gives sigma for an end and for the midpoint, and sigma(2 m - a - b) = sqrt(4 sm^2 + 2 sa^2), with nb taken like na. Three seeds at tt gave 1.36, 1.48 and 1.58 ps, and the ss and ff models on the same tt waveforms gave 1.16 and 1.49 ps. The falling outputs spread more (2.2 to 2.9 ps over the same runs), so the comparator should decide on the rising edges. In the same deck an inverter of 1u and 0.5u at 0.5u length gave 4.6 ps, minimum-length pull-ups of 12u to 16u gave 1.75 to 1.9 ps, and minimum-length inverters behind a source resistor like the rows' gave 2.4 to 2.6 ps, because the PDK's length mismatch does not shrink with width.
+
+The interp bench prints 2 m - a - b from the sense outputs at each of the seven settings (sense_m3_ps to sense_p3_ps), its change from one setting to the next (sense_step_m2_ps for -3 to -2, up to sense_step_p3_ps for +2 to +3), and the slope of a straight line through all seven (sense_step_ps) with the smallest and largest change. These are the figures of the run above (extracted layout).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| 2 m - a - b at -3, -2, -1 (ps) | -25.2, -14.3, -3.8 | 2.3, 11.4, 18.3 | -31.0, -19.7, -10.2 |
+| 2 m - a - b at 0 (ps) | 5.4 | 26.0 | 1.8 |
+| 2 m - a - b at +1, +2, +3 (ps) | 16.9, 23.4, 35.5 | 38.4, 45.5, 57.6 | 15.5, 24.8, 37.2 |
+| trim step at the sense outputs, fit over seven settings (ps) | 9.94 | 9.08 | 11.41 |
+| smallest and largest change between settings (ps) | 6.43, 12.16 | 6.98, 12.45 | 9.27, 13.77 |
+| 2 m - a - b at the rows' best setting (ps) | 16.9 (+1) | 26.0 (0) | 15.5 (+1) |
+| rise and fall of the sense outputs, 10 to 90% (ps) | 69 to 95, 102 to 117 (sense_m's fall not read) | 90 to 105, 137 to 166 (sense_a's fall not read) | 53 to 87, 71 to 112 |
+| duty of the sense outputs (%) | 51.6 to 51.7 | 50.8 to 51.0 | 50.9 to 51.1 |
+
+The step is the midpoint's move counted twice, so one setting moves nm by 4.5 to 5.7 ps on this measure. The edge rates are read from the bench's saved waveforms, which are sampled coarsely, and overshoot and undershoot stay under 40 mV.
+
+Note that the sense outputs do not read zero where the rows are best. They cross zero near -0.6 at tt, -3.3 at ss (beyond the range) and -0.2 at ff, so a comparator that balances them would settle at -1 or 0 at tt, at -3 at ss and at 0 at ff. The residual there is 8.9 or 5.3, 14.9 and 8.2 ps, against 2.4, 8.7 and 5.3 ps at the rows' best setting, so at ss the row would be missed. The offset is systematic, the same on every sample, and has two parts. Each sense inverter crosses about 40 ps after its input, and more on nm's slower edge, which is the sum of two units one cell apart; that lag counts twice in 2 m - a - b. On na, nm and nb waveforms recorded from a schematic run at tt, their own 0.6 V crossings gave 1.3 ps where the sense inverter gave 14 ps. The other part is the span: nb is not exactly one cell after na (at ss it is about 12 ps short, see `doc/failures.md`), while the rows are judged against iclk0 one reference cell later. Taking the offset out needs a fixed offset in the comparator or a calibration target from this bench, and neither is built (`signoff/pending`, row interp-sense-offset).
 
 The drawn reference pair is slower than a matrix cell: c0 and c1 carry 17.4 fF of wiring and each dcell's mid 10 fF, where a phase node of the schematic matrix carries an estimated 4 fF. The bench therefore holds the pair at T/8 one band lighter than the schematic at tt and 0.12 V higher at ss. A drawn matrix would carry the same cell parasitics.
 

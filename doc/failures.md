@@ -8,6 +8,10 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Midpoint early by 0.6 LSB.** The ramp cell of the early side was driven from the sharp input buffer and the late side from a starved cell, so the two ramps differed by more than one cell delay. Both ramp cells are now driven by starved cells (two reference cells in a chain), and the units see ramps longer than the cell spacing.
 
+**Sense outputs read their own lag.** The first sense outputs were one inverter of 5u/3u at 0.3u on each of na, nm and nb, with its gates in place of the edge-shaping caps. In a schematic run at tt the rows were balanced at trim 0 (residual 1.42 ps), and at their 0.6 V crossings na, nm and nb gave 2 m - a - b = 1.3 ps, but the sense outputs gave 36.7 ps. The inverter's output crosses about 85 ps after its input on the ends' 150 ps edges and 16 ps later still on nm's 250 ps edge, which is the sum of two units one cell apart, and that lag counts twice for the midpoint. A faster pull-up (12u at 0.15u) cut the lag to about 40 ps and the offset to 14 ps on the same recorded waveforms. Minimum-length devices cut it further (11 ps at 12u/0.13u) but raised the mismatch to 1.9 ps rms, because the kit's length mismatch does not shrink with width. The 12u/0.15u pull-up with a 2u/0.3u pull-down was kept. On the extracted block the sense outputs still read 15.5 to 26.0 ps at the setting where the rows are best, so the comparator's zero sits one to three settings away from it (README, interpolator section). This is not fixed.
+
+**Row steps counted the sense edges.** When the bench first saved the sense outputs, `steps()` took every column after the reference pair as a row clock and reported a residual of 338 ps. It now takes exactly the four row columns, and a test checks that the sense edges do not enter the steps.
+
 ## Delay cell and bias
 
 **Operating point needed gmin stepping.** The first band caps sat behind NMOS switches, which left their gate nodes driven only in subthreshold. Each band bit now drives the channel side of its caps through an inverter, so a selected cap sees vss and inverts, a deselected one sees vdd, and no cap node floats.
@@ -157,3 +161,9 @@ The ramp row is now flipped, so the inputs of xda and xdr face the outputs of xd
 The bench now holds the pair in band 1 at 0.53 V at tt, in band 0 at 0.63 V at ss and in band 3 at 0.55 V at ff, and the residual is 1.5 ps at tt, 7.2 ps at ss and 6.0 ps at ff. The pair is still slower than the schematic's. c0 and c1 cannot come down to a matrix node's 4 fF in this cell, because its input and output both sit near the NMOS/PMOS boundary, 18 to 20 um from the PMOS end, and xd0's output reaches xd1's input over about 40 um of Metal4. About 12 fF of each net is the cells' own wiring (8.5 fF on out and 2 fF on each input). mid stays at 10 fF, most of it on the gate track that joins the mid caps and balance loads on both sides of the boundary.
 
 **Bus slots moved with the rows.** When the reference rows grew, the Metal4 slot search picked other slots in the trim row, because it compared unrounded positions, and trim_l0 ended beside nm, which rose by 2 fF. The slots are now rounded, so a row picks the same slots wherever it sits, nm keeps 1.2 um from other buses, and the na and nb plates were set again.
+
+**No bus slot for the sense outputs.** The driver row's Metal4 slots were all taken by na, nb, nm, ra, rb and the dummy bank outputs, so the sense outputs could not get a bus there. They now drop on Metal3 to the top slots of the resistor row. The first try let sense_m take a slot lower down, and its drop passed 0.14 um from the Metal3 pad of a source resistor tap (M3.b). The sense outputs now pick their slots before the other nets of that row.
+
+**Plates set again for the sense inverters.** With the sense inverters in place of the edge-shaping caps, na, nm and nb carried 20.9, 19.6 and 21.8 fF of wiring. Smaller plates (54 and 35 um2 instead of 72 and 66, about 0.08 fF per um2) brought them to 19.4, 19.4 and 19.2 fF, but the residual rose to 3.61, 9.62 and 5.74 ps at tt, ss and ff, against 1.99, 8.60 and 5.26 ps with the old plates, because at ss the lighter nb pulls iclk3 early. The old plates were kept. The sense buses of the ends were shortened by 10 and 2 um instead, which leaves the three sense outputs within 0.3 fF of each other, and the residual is 2.35, 8.72 and 5.32 ps.
+
+**Reference search ran out of tries.** With the shortened sense buses the interp bench at ss could not hold the reference pair at T/8 within 0.2 ps in six tries (312.72 ps at 0.6258 V, 312.25 ps at 0.6263 V, 312.06 ps at 0.6274 V), because each point starts from a fresh operating point and its delay scatters by a few tenths of a ps. The search now has ten tries and held the pair at 312.42 ps. The tolerance is unchanged.
