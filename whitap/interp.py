@@ -1,4 +1,4 @@
-"""Interpolator bench: row clock steps at each trim setting, with the reference cells held at T/8."""
+"""Interpolator bench: row clock steps and sense spacing at each trim setting, with the reference cells held at T/8."""
 
 import os
 import sys
@@ -60,7 +60,7 @@ class InterpSession(lockpoint.Session):
         self.restart()
 
     def edges(self, cycles):
-        """Mean rising edge of c0, c1, iclk0..3 and the sense outputs over the last cycles, each against the clock's own edge."""
+        """Mean rising edge of every saved node over the last cycles, each against the clock's own edge."""
         time_s, waves = self.waves()
         found = []
         for column in range(waves.shape[1]):
