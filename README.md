@@ -248,7 +248,7 @@ The fastest band at the top of the window was also run in 400 MHz steady state a
 
 ### Interpolator layout (interp configuration)
 
-`scripts/layout_interp.py` draws interp in KLayout from the PDK's PCells, one subcell for each subcircuit of the schematic (dcell, trimbank, interp_unit, interp_out, interp_cellload) in six rows: the input buffer with the reference pair, the ramp cells, the trim and dummy banks, the end and midpoint drivers with the ramp caps and the sense inverters, the rppd array (string and source resistors between two dummies, in a ring of its own) and the row drivers. Each side of the midpoint mirrors the other, every device group sits in its own tap ring, and iclk0 to iclk3 leave on wires of equal length. Metal plates over vss-tied Metal2 balance na, nm and nb within 0.5 fF, and the ra bus runs on past its ramp cell to shorten the na to nb span (see `doc/failures.md`). The cell is 173.6 by 130.6 um (22,669 um2), and its extracted wiring is 1186 fF, most of it on the supplies. `doc/interp_layout.png` shows it.
+`scripts/layout_interp.py` draws interp in KLayout from the PDK's PCells, one subcell for each subcircuit of the schematic (dcell, trimbank, interp_unit, interp_out, interp_cellload) in six rows: the input buffer with the reference pair, the ramp cells, the trim and dummy banks, the end and midpoint drivers with the ramp caps and the sense inverters, the rppd array (string and source resistors between two dummies, in a ring of its own) and the row drivers. Each side of the midpoint mirrors the other, every device group sits in its own tap ring, and iclk0 to iclk3 leave on wires of equal length. Metal plates over vss-tied Metal2 load na and nb, which carry 1.2 and 2.2 fF more wiring than nm since the sense inverters came in, because that gave the lower residual at ss, and the ra bus runs on past its ramp cell to shorten the na to nb span (see `doc/failures.md`). The cell is 173.6 by 130.6 um (22,669 um2), and its extracted wiring is 1186 fF, most of it on the supplies. `doc/interp_layout.png` shows it before the sense outputs were added.
 
 `signoff/interp.toml` (kind analog) checks DRC with the PDK's KLayout deck, LVS with Magic and netgen, and the one row interp_residual on the extracted netlist. Its bench, `python3 -m whitap.interp`, drives interp from rx, loads each row clock with a dcell, finds the band by the sequencer's rule, holds the reference pair at T/8 by a secant on vctrl through the bias, and then steps the trim through its seven settings. The residual is the largest |step - T/32| of the four steps (iclk0 to iclk1, iclk1 to iclk2, iclk2 to iclk3, and iclk3 to iclk0 one reference cell later) at the best setting.
 
