@@ -35,11 +35,10 @@ XKDE nde vdd vss vss sg13_lv_nmos w=0.15u l=5u       ; weak tie, the dummy outpu
 XKDL ndl vdd vss vss sg13_lv_nmos w=0.15u l=5u
 
 * sense outputs for the spacing comparator
-* One identical inverter on each of na, nm and nb, whose gates replace the edge-shaping caps.
-* The pull-up is short, because a slow inverter lags nm's slower edge more than the ends' and
-* that lag lands in 2 m - a - b. The pull-down is long for its threshold match.
-XSPA sense_a na vdd vdd sg13_lv_pmos w=12u l=0.15u
-XSNA sense_a na vss vss sg13_lv_nmos w=2u l=0.3u
+* One identical inverter on each of na, nm and nb. Their gates also take the place of the edge
+* caps, so the edges stay slower than two LSB and the string averages.
+XSPA sense_a na vdd vdd sg13_lv_pmos w=12u l=0.15u   ; short, a slow pull-up lags nm's slower edge more than the ends'
+XSNA sense_a na vss vss sg13_lv_nmos w=2u l=0.3u     ; long, for threshold match (about 1.5 ps rms on 2 m - a - b)
 XSPM sense_m nm vdd vdd sg13_lv_pmos w=12u l=0.15u
 XSNM sense_m nm vss vss sg13_lv_nmos w=2u l=0.3u
 XSPB sense_b nb vdd vdd sg13_lv_pmos w=12u l=0.15u
