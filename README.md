@@ -292,6 +292,20 @@ The step is the midpoint's move counted twice, so one setting moves nm by 4.5 to
 
 Note that the sense outputs do not read zero where the rows are best. They cross zero near -0.6 at tt, -3.3 at ss (beyond the range) and -0.2 at ff, so a comparator that balances them would settle at -1 or 0 at tt, at -3 at ss and at 0 at ff. The residual there is 8.9 or 5.3, 14.9 and 8.2 ps, against 2.4, 8.7 and 5.3 ps at the rows' best setting, so at ss the row would be missed. The offset is systematic, the same on every sample, and has two parts. Each sense inverter crosses about 40 ps after its input, and more on nm's slower edge, which is the sum of two units one cell apart; that lag counts twice in 2 m - a - b. On na, nm and nb waveforms recorded from a schematic run at tt, their own 0.6 V crossings gave 1.3 ps where the sense inverter gave 14 ps. The other part is the span: nb is not exactly one cell after na (at ss it is about 12 ps short, see `doc/failures.md`), while the rows are judged against iclk0 one reference cell later. Taking the offset out needs a fixed offset in the comparator or a calibration target from this bench, and neither is built (`signoff/pending`, row interp-sense-offset).
 
+The loop bench was run at tt on this layout (`signoff sim signoff/whitap.toml loop --corner tt`, the spacing comparator still on the matrix taps and the sense outputs unloaded in dll_core), and again with each sense output carrying the dummy load in a scratch copy of dll_core. The same bench on the layout before the sense outputs was rerun beside them and gave the figures of the loop section.
+
+| Figure (tt) | before the sense outputs | sense outputs unloaded | sense outputs with dummy loads |
+|---|---|---|---|
+| start error (ps) | 317.8 | 310.2 | 308.5 |
+| lock, held in the 10 ps band (ns) | 74.7, 85.3 | 97.2, 67.8 | 72.2, 92.8 |
+| final error (ps) | 2.9 | -1.3 | 3.8 |
+| last 20 cycles: peak-to-peak (ps), slope (ps/ns) | 6.2, 0.016 | 11.2, 0.100 | 13.0, -0.034 |
+| settle test passed | yes, 52.8 ns | no, 175 ns cap | no, 175 ns cap |
+| model against transistors (%) | 9.0 | 17.2 | 16.7 |
+| supply power (mW) | 7.16 | 7.23 | 7.24 |
+
+Every row of the specification that the loop bench prints is met as before, and lock_wander misses its 5 ps stretch target as before. The error follows the earlier run within about 3 ps for the first 75 ns. After 90 ns the change from one cycle to the next has a median of 2.8 ps unloaded and 4.8 ps loaded, and reaches 9.2 and 12.9 ps, where the earlier run had a median of 2.0 ps and at most 6.2 ps. The 10 ps band is therefore entered earlier or later by chance, and the settle test fails. Whether this is the simulator's own cycle-to-cycle error at the bench's 50 ps step (see the loop section), made larger by the sense outputs' sharper edges, or a real disturbance has not been traced.
+
 The drawn reference pair is slower than a matrix cell: c0 and c1 carry 17.4 fF of wiring and each dcell's mid 10 fF, where a phase node of the schematic matrix carries an estimated 4 fF. The bench therefore holds the pair at T/8 one band lighter than the schematic at tt and 0.12 V higher at ss. A drawn matrix would carry the same cell parasitics.
 
 Before the pump's rebalance, the loop and the matrix bench were run on the extracted block in development runs (final layout unless noted; every other block schematic, the earlier pump and PFD, a fixed-length loop run):
