@@ -212,8 +212,8 @@ Review of the landed design
      - The search can only end on -3, -1, +1 or +3.
      - high
      - A search that can end on each of the seven settings, one definition in the RTL that the Python copies are tested against.
-     - Logic bench, one case for each setting.
-     - not built
+     - Logic bench, one case for each setting and the untrimmable case; tests/test_trim_search.py feeds rtl/whitap_trim_calibration.sv and whitap/trim_search.py every decision sequence and compares them.
+     - run: the logic bench's 41 cases pass, each of the seven settings is reached, and the RTL and Python searches agree on all 15 sequences
    * - 4.3
      - A stopped clk_ref left dn on until the logic disarmed the PFD, so any gap drove vctrl to its floor, raised lol and cost a 0.8 us relock.
      - high
@@ -255,7 +255,7 @@ Review of the landed design
      - medium
      - TRACK time-out with lol, hold in every state after WAKE, sel 0 in RESET, an aborted search restores the last good setting.
      - Logic bench.
-     - partly built: sel 0 in RESET, and a search cut by a pause restores the last finished setting
+     - run: the logic bench has a case for each repair (TRACK time-out with and without auto_relock, hold in WAKE, BAND and ACQ, sel 0 in RESET, a search cut by bypass and by hold)
    * - 4.10
      - mux32 turns the binary select into Gray code behind its sampling flip-flops, so skewed select bits can pick a phase that is not adjacent.
      - medium
