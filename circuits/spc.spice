@@ -7,19 +7,27 @@ Xrst_inv spc_rst rst_n vdd vss spc_inv
 Xpd_inv pd pd_n vdd vss spc_inv
 Xswap_inv swap swap_n vdd vss spc_inv
 
-* input swap
-* The swap sits ahead of every slice, so each slice, leg, source, cap and the latch weighs
-* a to m in one order and m to b in the other, and their mismatch cancels between the two
-* decisions. Only the transmission gates are in one order's path alone.
-Xmux_ae a m swap swap_n in_ae vdd vss spc_mux     ; leg A early: a, or m swapped
-Xmux_al m b swap swap_n in_al vdd vss spc_mux     ; leg A late: m, or b swapped
-Xmux_be m a swap swap_n in_be vdd vss spc_mux     ; leg B early: m, or a swapped
-Xmux_bl b m swap swap_n in_bl vdd vss spc_mux     ; leg B late: b, or m swapped
+* input swap and chop
+* The muxes exchange the two intervals between the legs when cross = swap xor chop is high.
+* chop is the window counter's first bit, so it toggles on every fall of a, after b has fallen
+* and well before the next pulses. The external swap then exchanges what reaches each cap,
+* and the chop exchanges the legs a cap is fed through, cycle by cycle.
+Xmux_ae a m cross cross_n in_ae vdd vss spc_mux     ; leg A early: a, or m crossed
+Xmux_al m b cross cross_n in_al vdd vss spc_mux     ; leg A late: m, or b crossed
+Xmux_be m a cross cross_n in_be vdd vss spc_mux     ; leg B early: m, or a crossed
+Xmux_bl b m cross cross_n in_bl vdd vss spc_mux     ; leg B late: b, or m crossed
 
-* Two more muxes give a and b the load of m in both orders: four gate inputs, two of them
+* Two more muxes give a and b the load and the select kicks of m: four gate inputs, two of them
 * on into one slice each. The one on a clocks the window counter.
-Xmux_clock a a swap swap_n in_clock vdd vss spc_mux
-Xmux_dummy b b swap swap_n in_dummy vdd vss spc_mux
+Xmux_clock a a cross cross_n in_clock vdd vss spc_mux
+Xmux_dummy b b cross cross_n in_dummy vdd vss spc_mux
+
+* cross = swap xor chop, from the counter's two outputs
+Xcross_mux count0_n count0 swap swap_n cross_pre vdd vss spc_mux
+Xcross_inv cross_pre cross vdd vss spc_inv
+Xcross_n_inv cross cross_n vdd vss spc_inv
+Xchop_inv count0_n chop vdd vss spc_inv
+Xchop_n_inv count0 chop_n vdd vss spc_inv
 
 * slices, one NAND input on every mux
 * a always feeds an early slice and b a late one, and m one of each, so the clock slice on a
@@ -51,8 +59,10 @@ Xwindow run stop_n window_n vdd vss spc_nand2
 XCW2 window_n vss cparasitic c=2f
 
 * pulse legs
-Xleg_a early_a late_a window_n source_a cap_a vdd vss spc_leg
-Xleg_b early_b late_b window_n source_b cap_b vdd vss spc_leg
+* Leg A feeds cap_a with chop low and cap_b with chop high, and leg B the other way round, so
+* each cap takes its interval through both legs and both sources in turn.
+Xleg_a early_a late_a window_n source_a chop chop_n cap_a cap_b vdd vss spc_leg
+Xleg_b early_b late_b window_n source_b chop chop_n cap_b cap_a vdd vss spc_leg
 
 * rppd referenced mirror
 * The reference stays on through reset and only pd cuts it. Cut in reset, the mirror gate
@@ -133,7 +143,7 @@ XCW1 out vss cparasitic c=1f
 
 
 * one pulse leg: NOR3 forms the pulse, which steers the source into the cap or to ground
-.subckt spc_leg early late window_n source cap vdd vss
+.subckt spc_leg early late window_n source chop chop_n cap_keep cap_cross vdd vss
 XMpw p1 window_n vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1      ; three in series
 XMpl p2 late p1 vdd sg13_lv_pmos w=3u l=0.13u ng=1
 XMpe pulse early p2 vdd sg13_lv_pmos w=3u l=0.13u ng=1        ; early device next to the output
@@ -154,8 +164,13 @@ Xdump_nor pulse steer dump vdd vss spc_nor2
 * steering pair
 * Both switches work in triode, so the source node follows the cap or ground and
 * the switch threshold mismatch hardly moves the charge per pulse.
-XMsteer source steer cap vss sg13_lv_nmos w=1u l=0.13u ng=1   ; small to keep the source node light
+XMsteer source steer steered vss sg13_lv_nmos w=1u l=0.13u ng=1   ; small to keep the source node light
 XMdump source dump vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* chop pair
+* It switches between pulses only, so it carries no timing and its mismatch adds a series resistance.
+XMkeep steered chop_n cap_keep vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMcross steered chop cap_cross vss sg13_lv_nmos w=1u l=0.13u ng=1
 .ends spc_leg
 
 
