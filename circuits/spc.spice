@@ -26,8 +26,12 @@ Xmux_dummy b b cross cross_n in_dummy vdd vss spc_mux
 Xcross_mux count0_n count0 swap swap_n cross_pre vdd vss spc_mux
 Xcross_inv cross_pre cross vdd vss spc_inv
 Xcross_n_inv cross cross_n vdd vss spc_inv
-Xchop_inv count0_n chop vdd vss spc_inv
-Xchop_n_inv count0 chop_n vdd vss spc_inv
+
+* chop drive, break-before-make
+* With both pairs on at once the two caps were tied together for about 80 ps at every other
+* toggle and lost a third of their spread.
+Xchop_nor count0_n chop_n chop vdd vss spc_nor2
+Xchop_n_nor count0 chop chop_n vdd vss spc_nor2
 
 * slices, one NAND input on every mux
 * a always feeds an early slice and b a late one, and m one of each, so the clock slice on a
@@ -48,9 +52,11 @@ XCW1 clk_count vss cparasitic c=2f
 
 * integration window
 * The window opens and closes on the falling edge of a, half a period away from both
-* pulses, so every integration holds exactly 8 whole pulse pairs.
+* pulses, so every integration holds exactly 8 whole pulse pairs. count0 stops once seen is
+* set, after its eighth toggle, so the chop holds still from the last pair to the strobe.
 Xrun run run_n clk_count vdd rst_n vdd vss sg13g2_dfrbp_1
-Xcount0 count0 count0_n clk_count count0_n rst_n vdd vss sg13g2_dfrbp_1
+Xcount0 count0 count0_n clk_count count0_next rst_n vdd vss sg13g2_dfrbp_1
+Xcount0_hold count0_n count0 seen seen_n count0_next vdd vss spc_mux
 Xcount1 count1 count1_n count0_n count1_n rst_n vdd vss sg13g2_dfrbp_1
 Xcount2 count2 count2_n count1_n count2_n rst_n vdd vss sg13g2_dfrbp_1
 Xseen seen seen_n count2_n vdd rst_n vdd vss sg13g2_dfrbp_1

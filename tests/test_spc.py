@@ -6,45 +6,52 @@ from whitap.sim import SimulationFailed
 
 SWING = spc.SWING_S
 GAIN = 0.2e9            # V/s of interval difference, per cycle
+LEG = 1.5e-3            # V a cycle that the chop moves from one cap to the other
 
 
-def leaky_spreads(offset_s, order, kept):
-    """Spread after 4 and 8 cycles of a leaky integrator whose order flips at offset_s."""
+def chopped_spreads(offset_s, order, kept, differences):
+    """Spread at the start and after each pair of cycles of a leaky integrator whose order flips
+    at offset_s, with a leg error that changes cap every cycle."""
     sign = 1 if order == 0 else -1
-    spread, readings = 0.0, []
-    for cycle in range(spc.CYCLES):
-        difference = SWING if cycle < spc.CYCLES // 2 else -SWING
-        spread = kept * spread + GAIN * sign * (difference - offset_s)
-        readings.append(spread)
-    return readings[spc.CYCLES // 2 - 1], readings[-1]
+    spread, readings = 0.0, [0.0]
+    for cycle, difference in enumerate(differences):
+        spread = kept * spread + GAIN * sign * (difference - offset_s) + LEG * (-1) ** cycle
+        if cycle % 2:
+            readings.append(spread)
+    return readings
 
 
-@pytest.mark.parametrize("kept", [1.0, 0.92])
+def bench_differences():
+    return [SWING if cycle < spc.CYCLES // 2 else -SWING for cycle in range(spc.CYCLES)]
+
+
+def threshold(order, kept, offset_s):
+    """Constant interval difference at which the window ends with equal caps."""
+    end = lambda difference: chopped_spreads(offset_s, order, kept, [difference] * spc.CYCLES)[-1]
+    low, high = end(-SWING), end(SWING)
+    return -SWING + 2 * SWING * low / (low - high)
+
+
+@pytest.mark.parametrize("kept", [1.0, 0.92, 0.8])
 def test_order_offsets_unequal_in_both_orders(kept):
     for order, offset in ((0, 3e-12), (1, -5e-12)):
-        middle, end = leaky_spreads(offset, order, kept)
-        found, gain = spc.order_offset(middle, end, kept)
-        assert found == pytest.approx(offset, abs=1e-16)
+        found, gain, pair_kept, residual = spc.order_offset(chopped_spreads(offset, order, kept, bench_differences()))
+        assert found == pytest.approx(threshold(order, kept, offset), abs=1e-16)
         assert gain == pytest.approx(GAIN * sum(kept ** k for k in range(spc.CYCLES)), rel=1e-9)
+        assert pair_kept == pytest.approx(kept ** 2, rel=1e-9)
+        assert residual < 1e-12
 
 
-def test_leak_left_out_misreads():
-    middle, end = leaky_spreads(0.0, 0, 0.92)
-    assert abs(spc.order_offset(middle, end, 1.0)[0]) > 0.5e-12
+def test_leg_error_moves_the_offset_only_through_the_leak():
+    assert spc.order_offset(chopped_spreads(0.0, 0, 1.0, bench_differences()))[0] == pytest.approx(0, abs=1e-16)
+    assert abs(spc.order_offset(chopped_spreads(0.0, 0, 0.92, bench_differences()))[0]) > 0.1e-12
 
 
 def test_flat_spread_fails():
     with pytest.raises(SimulationFailed):
-        spc.order_offset(0.0, 0.0, 1.0)
-
-
-def test_retention():
-    common = [0.0]
-    for _ in range(8):
-        common.append(0.93 * common[-1] + 0.03)
-    assert spc.retention(common) == pytest.approx(0.93, abs=1e-9)
+        spc.order_offset([0.0] * 5)
     with pytest.raises(SimulationFailed):
-        spc.retention([0.1] * 9)
+        spc.order_offset([0.0] * 9)
 
 
 def test_sense_rises():
@@ -96,13 +103,14 @@ def test_latch_garbled_fails():
 
 def test_summary_takes_the_worst_of_either_order(capsys):
     copies = [{"offset0_s": 2e-12, "offset1_s": -6e-12, "gain0_v_per_s": 1.5e9, "gain1_v_per_s": 1.5e9,
-               "common0_v": 0.3, "out0": 1, "out1": 0},
+               "common0_v": 0.3, "out0": 1, "out1": 0, "kept0": 0.8, "kept1": 0.8, "residual0_v": 1e-5, "residual1_v": 0},
               {"offset0_s": -4e-12, "offset1_s": 1e-12, "gain0_v_per_s": 1.5e9, "gain1_v_per_s": 1.5e9,
-               "common0_v": 0.3, "out0": 0, "out1": 1}]
+               "common0_v": 0.3, "out0": 0, "out1": 1, "kept0": 0.8, "kept1": 0.8, "residual0_v": 0, "residual1_v": 2e-5}]
     figures = spc.summary(copies, [1.5e-3, -3e-3])
     assert figures["front_end_worst_ps"] == pytest.approx(6.0)
     assert figures["offset_swapped_mean_ps"] == pytest.approx(-1.75)
     assert figures["offset_swapped_worst_ps"] == pytest.approx(2.0)
     assert figures["latch_worst_ps"] == pytest.approx(2.0)
     assert figures["dead_zone_ps"] == pytest.approx(8.0)
+    assert figures["fit_residual_mv"] == pytest.approx(0.02)
     assert "dead_zone_ps = 8" in capsys.readouterr().out

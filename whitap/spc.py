@@ -104,31 +104,29 @@ def sample_at(time_s, wave, when_s):
     return float(np.interp(when_s, time_s, wave))
 
 
-def retention(common_v):
-    """Share of a cap's voltage that one cycle keeps, from a straight-line fit of each reading of
-    the caps' mean against the one before.
+def order_offset(spreads_v, swing_s=SWING_S, cycles=CYCLES):
+    """Interval difference at which the caps end equal, the gain in V/s of difference over the
+    window, the spread kept from one pair of cycles to the next and the fit's worst residual.
 
-    Each pulse ends with the source node at the cap's voltage, and the dump then takes that charge
-    to ground, so the caps integrate with a small leak and the spread does too.
+    spreads_v holds the caps' spread at the window's start and after every pair of cycles. The
+    chop feeds each cap through the other leg every second cycle, so the spread follows a leaky
+    integrator from pair to pair: S[k + 1] = kept * S[k] + gain * (D - offset), with D = +swing
+    over the first half of the window and -swing over the second. Each pair ends with a chop
+    toggle that shares the steering node between the caps, so the spread leaks faster than the
+    caps' mean and the leak is fitted here on the spread itself.
     """
-    common_v = np.asarray(common_v, dtype=float)
-    if len(common_v) < 3 or np.ptp(common_v[:-1]) <= 0:
-        raise SimulationFailed("the caps did not charge over the window")
-    return float(np.polyfit(common_v[:-1], common_v[1:], 1)[0])
-
-
-def order_offset(mid_v, end_v, kept, swing_s=SWING_S, cycles=CYCLES):
-    """Interval difference at which the caps end equal, and the gain in V/s of difference.
-
-    The first half of the window runs at +swing and the second at -swing. With the leak, the end
-    spread holds the first half's spread times kept**half plus the second half's own.
-    """
-    decay = kept ** (cycles // 2)
-    offset_part = (mid_v * (decay - 1) - end_v) / 2
-    swing_part = mid_v + offset_part
-    if swing_part == 0:
+    spreads_v = np.asarray(spreads_v, dtype=float)
+    pairs = cycles // 2
+    if len(spreads_v) != pairs + 1:
+        raise SimulationFailed(f"{len(spreads_v)} spread readings for {pairs} pairs of cycles")
+    swings = np.where(np.arange(pairs) < pairs // 2, 1.0, -1.0)
+    terms = np.column_stack([spreads_v[:-1], swings, -np.ones(pairs)])
+    (kept, per_swing, shift), *_ = np.linalg.lstsq(terms, spreads_v[1:], rcond=None)
+    if not 0 < kept < 1.5 or abs(per_swing) < 1e-4 * max(np.abs(spreads_v).max(), 1e-3):
         raise SimulationFailed("the caps did not follow the interval difference")
-    return offset_part * swing_s / swing_part, abs(swing_part) * (1 + decay) / swing_s
+    residual = np.abs(terms @ [kept, per_swing, shift] - spreads_v[1:]).max()
+    gain = abs(per_swing) / swing_s * sum(kept ** k for k in range(pairs))
+    return shift / per_swing * swing_s, gain, kept, residual
 
 
 def comparator_offsets(folder, vdd, copies=COPIES):
@@ -139,9 +137,9 @@ def comparator_offsets(folder, vdd, copies=COPIES):
         for copy in range(copies):
             spread = waves[:, 3 * copy] - waves[:, 3 * copy + 1]
             common = (waves[:, 3 * copy] + waves[:, 3 * copy + 1]) / 2
-            kept = retention([sample_at(time_s, common, when) for when in FALLS_S])
-            offset_s, gain = order_offset(sample_at(time_s, spread, MIDDLE_S), sample_at(time_s, spread, END_S), kept)
+            offset_s, gain, kept, residual = order_offset([sample_at(time_s, spread, when) for when in FALLS_S[::2]])
             found[copy][f"kept{order}"] = kept
+            found[copy][f"residual{order}_v"] = residual
             found[copy][f"offset{order}_s"] = offset_s
             found[copy][f"gain{order}_v_per_s"] = gain
             found[copy][f"common{order}_v"] = sample_at(time_s, common, END_S)
@@ -215,7 +213,8 @@ def summary(copies, latch_v):
     latch = np.asarray(latch_v) * 1e3 / gain
     for k, copy in enumerate(copies):
         print(f"copy {k}: order 0 {order0[k]:+.2f} ps, order 1 {order1[k]:+.2f} ps, swapped {swapped[k]:+.2f} ps, "
-              f"outputs {copy['out0']} {copy['out1']}", flush=True)
+              f"outputs {copy['out0']} {copy['out1']}, spread kept a pair {copy['kept0']:.3f} "
+              f"{copy['kept1']:.3f}", flush=True)
     figures = report(
         offset_order0_mean_ps=order0.mean(), offset_order0_sigma_ps=order0.std(ddof=1),
         offset_order1_mean_ps=order1.mean(), offset_order1_sigma_ps=order1.std(ddof=1),
@@ -223,7 +222,8 @@ def summary(copies, latch_v):
         offset_swapped_worst_ps=np.abs(swapped).max(),
         front_end_worst_ps=max(np.abs(order0).max(), np.abs(order1).max()),
         latch_mean_ps=latch.mean(), latch_sigma_ps=latch.std(ddof=1), latch_worst_ps=np.abs(latch).max(),
-        gain_mv_per_ps=gain, common_mode_v=np.mean([c["common0_v"] for c in copies]))
+        gain_mv_per_ps=gain, common_mode_v=np.mean([c["common0_v"] for c in copies]),
+        fit_residual_mv=max(c[f"residual{o}_v"] for c in copies for o in (0, 1)) * 1e3)
     figures.update(report(dead_zone_ps=figures["front_end_worst_ps"] + figures["latch_worst_ps"]))
     return figures
 
