@@ -80,8 +80,14 @@ XMref_off bias_p pd_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; pd: sources off
 XCbias vdd bias_p vdd vdd sg13_lv_pmos w=40u l=10u ng=1      ; about 3.2 pF holds bias_p against the legs' switching kicks
 
 * matched sources
-XMsource_a source_a bias_p vdd vdd sg13_lv_pmos w=8u l=4u ng=1
-XMsource_b source_b bias_p vdd vdd sg13_lv_pmos w=8u l=4u ng=1
+XMsource_a mirror_a bias_p vdd vdd sg13_lv_pmos w=8u l=4u ng=1
+XMsource_b mirror_b bias_p vdd vdd sg13_lv_pmos w=8u l=4u ng=1
+
+* cascodes, gates on ground
+* They hold the sources' large drains at about 0.55 V, so the steering node that the dump empties
+* after every pulse carries only small junctions and the caps lose less to it.
+XMcascode_a source_a vss mirror_a vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XMcascode_b source_b vss mirror_b vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
 * integrating caps
 XCa cap_a vss cap_cmim w=7.2u l=7.2u                        ; about 80 fF, 0.2 to 0.35 V after 8 pulses
