@@ -70,14 +70,8 @@ XCW2 window_n vss cparasitic c=2f
 Xleg_a early_a late_a window_n source_a chop chop_n cap_a cap_b vdd vss spc_leg
 Xleg_b early_b late_b window_n source_b chop chop_n cap_b cap_a vdd vss spc_leg
 
-* rppd referenced mirror
-* The reference stays on through reset and only pd cuts it. Cut in reset, the mirror gate
-* took 20 to 30 ns to settle after each release and gave the later leg more charge.
-XMref bias_p bias_p vdd vdd sg13_lv_pmos w=8u l=4u ng=1     ; same device as the sources
-XRref bias_p ref_off vss rppd w=0.5u l=36u                  ; about 18 kohm sets 20 uA
-XMref_on ref_off pd_n vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; about 150 ohm in series, under 1 percent of the current
-XMref_off bias_p pd_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; pd: sources off
-XCbias vdd bias_p vdd vdd sg13_lv_pmos w=40u l=10u ng=1      ; about 3.2 pF holds bias_p against the legs' switching kicks
+* mirror reference
+Xbias pd_n bias_p vdd vss spc_bias
 
 * matched sources
 XMsource_a mirror_a bias_p vdd vdd sg13_lv_pmos w=8u l=4u ng=1
@@ -99,7 +93,7 @@ XCW4 cap_b vss cparasitic c=2f
 
 * strobed comparator
 Xstrobe_inv spc_strobe strobe_n vdd vss spc_inv
-Xlatch cap_a cap_b strobe_n decide_a decide_b vdd vss spc_latch
+Xdecide cap_a cap_b strobe_n decide_a decide_b bias_p vdd vss spc_decide
 
 * result hold
 * Inverters sit between the latch and the set-reset pair so the latch outputs
@@ -112,6 +106,32 @@ Xout_inv held_a spc_out vdd vss spc_inv
 XCW5 spc_out vss cparasitic c=2f
 
 .ends spc
+
+
+* rppd referenced mirror, cut by pd only
+.subckt spc_bias pd_n bias_p vdd vss
+* The reference stays on through reset and only pd cuts it. Cut in reset, the mirror gate
+* took 20 to 30 ns to settle after each release and gave the later leg more charge.
+XMref bias_p bias_p vdd vdd sg13_lv_pmos w=8u l=4u ng=1     ; same device as the sources
+XRref bias_p ref_off vss rppd w=0.5u l=36u                  ; about 18 kohm sets 20 uA
+XMref_on ref_off pd_n vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; about 150 ohm in series, under 1 percent of the current
+XMref_off bias_p pd_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; pd: sources off
+XCbias vdd bias_p vdd vdd sg13_lv_pmos w=40u l=10u ng=1      ; about 3.2 pF holds bias_p against the legs' switching kicks
+.ends spc_bias
+
+
+* preamplifier and latch
+* The latch alone read 5 to 7 mV rms from every device group alike, because its input pair
+* runs far above threshold. The preamplifier's gain divides all of that, and its own large
+* pair in weak inversion sets the offset.
+.subckt spc_decide in_a in_b clock_n out_a out_b bias_p vdd vss
+XMtail tail bias_p vdd vdd sg13_lv_pmos w=4u l=4u ng=1          ; 10 uA, half a source
+XMin_a amp_b in_a tail vdd sg13_lv_pmos w=20u l=0.5u ng=4       ; wide, for gain near weak inversion; 10 um2 keeps the offset near 1 mV
+XMin_b amp_a in_b tail vdd sg13_lv_pmos w=20u l=0.5u ng=4
+XRload_a amp_a vss vss rppd w=0.5u l=115u                        ; about 60 kohm, 0.3 V at 5 uA
+XRload_b amp_b vss vss rppd w=0.5u l=115u
+Xlatch amp_a amp_b clock_n out_a out_b vdd vss spc_latch
+.ends spc_decide
 
 
 .subckt spc_inv a y vdd vss
@@ -189,8 +209,8 @@ XMcross steered chop cap_cross vss sg13_lv_nmos w=1u l=0.13u ng=1
 * PMOS input StrongARM, inputs sit between ground and about 0.5 V
 .subckt spc_latch in_a in_b clock_n out_a out_b vdd vss
 XMtail tail clock_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-XMin_a drain_a in_a tail vdd sg13_lv_pmos w=8u l=0.5u ng=2  ; 4 um2 each keeps offset near 1 mV
-XMin_b drain_b in_b tail vdd sg13_lv_pmos w=8u l=0.5u ng=2  ; 4 um2 each keeps offset near 1 mV
+XMin_a drain_a in_a tail vdd sg13_lv_pmos w=2u l=0.26u ng=1  ; small, to keep the kickback on the preamplifier low
+XMin_b drain_b in_b tail vdd sg13_lv_pmos w=2u l=0.26u ng=1
 
 * cross-coupled pair
 XMcp_a out_a out_b drain_a vdd sg13_lv_pmos w=2u l=0.13u ng=1

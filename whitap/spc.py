@@ -29,7 +29,7 @@ STROBE_S = END_S + 0.05e-9
 STOP_S = STROBE_S + 1.0e-9
 
 LATCH_COPIES = 6
-LATCH_RAMP_V = 30e-3
+LATCH_RAMP_V = 12e-3
 LATCH_STROBES = 40
 LATCH_STROBE_S = 3e-9
 
@@ -160,10 +160,11 @@ def latch_deck(vdd, common_v, copies=LATCH_COPIES):
                    (start + LATCH_STROBE_S * 0.45 + 20e-12, vdd)]
     lines = [f"vdd vdd 0 {vdd}", f"vclock clock_n 0 {pwl(points)}",
              f"vin_b in_b 0 {common_v:.6g}",
-             f"vin_a in_a 0 {pwl([(0, common_v - LATCH_RAMP_V), (stop_s, common_v + LATCH_RAMP_V)])}"]
+             f"vin_a in_a 0 {pwl([(0, common_v - LATCH_RAMP_V), (stop_s, common_v + LATCH_RAMP_V)])}",
+             "xbias vdd bias_p vdd 0 spc_bias"]
     saved = []
     for copy in range(copies):
-        lines.append(f"xlatch{copy} in_a in_b clock_n out_a{copy} out_b{copy} vdd 0 spc_latch")
+        lines.append(f"xdecide{copy} in_a in_b clock_n out_a{copy} out_b{copy} bias_p vdd 0 spc_decide")
         lines += [f"xbuf_a{copy} out_a{copy} set_n{copy} vdd 0 spc_inv", f"xbuf_b{copy} out_b{copy} clear_n{copy} vdd 0 spc_inv"]
         saved += [f"v(out_a{copy})", f"v(out_b{copy})"]
     return ("\n".join(lines) + f"\n.control\nset num_threads=1\noption method=trap klu\n"
