@@ -1,4 +1,4 @@
-* spc: spacing comparator, interval a to m against m to b, with an input swap
+* spc: spacing comparator, interval a to m against m to b, chopped, with an input swap
 
 .subckt spc a m b swap spc_rst spc_strobe spc_out pd vdd vss
 
@@ -84,7 +84,7 @@ XMcascode_a source_a vss mirror_a vdd sg13_lv_pmos w=4u l=0.13u ng=2
 XMcascode_b source_b vss mirror_b vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
 * integrating caps
-XCa cap_a vss cap_cmim w=7.2u l=7.2u                        ; about 80 fF, 0.2 to 0.35 V after 8 pulses
+XCa cap_a vss cap_cmim w=7.2u l=7.2u                        ; about 80 fF, 0.15 to 0.35 V after 8 pulses
 XCb cap_b vss cap_cmim w=7.2u l=7.2u
 XMclear_a cap_a spc_rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMclear_b cap_b spc_rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -121,9 +121,8 @@ XCbias vdd bias_p vdd vdd sg13_lv_pmos w=40u l=10u ng=1      ; about 3.2 pF hold
 
 
 * preamplifier and latch
-* The latch alone read 5 to 7 mV rms from every device group alike, because its input pair
-* runs far above threshold. The preamplifier's gain divides all of that, and its own large
-* pair in weak inversion sets the offset.
+* The latch alone read 4 to 7 mV rms, about 5 ps of interval difference. The preamplifier's
+* gain divides the latch's offset, and its own wide pair sets what is left.
 .subckt spc_decide in_a in_b clock_n out_a out_b bias_p vdd vss
 XMtail tail bias_p vdd vdd sg13_lv_pmos w=4u l=4u ng=1          ; 10 uA, half a source
 XMin_a amp_b in_a tail vdd sg13_lv_pmos w=20u l=0.5u ng=4       ; wide, for gain near weak inversion; 10 um2 keeps the offset near 1 mV

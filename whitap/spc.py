@@ -147,11 +147,11 @@ def comparator_offsets(folder, vdd, copies=COPIES):
     return found
 
 
-# latch copies
+# preamplifier and latch copies
 
 def latch_deck(vdd, common_v, copies=LATCH_COPIES):
-    """Latch copies strobed every 3 ns while in_a ramps past in_b; each strobe lasts long enough
-    for the latch to reach the rails."""
+    """Copies of the preamplifier and latch, on a reference of their own, strobed every 3 ns while
+    in_a ramps past in_b; each strobe lasts long enough for the latch to reach the rails."""
     stop_s = LATCH_STROBES * LATCH_STROBE_S
     points = [(0, vdd)]
     for k in range(LATCH_STROBES):

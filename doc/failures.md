@@ -90,6 +90,22 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Latch stuck between the rails at ss.** A weaker latch tail (1u/0.5u) kept the StrongARM's input pair near threshold and cut the latch offset at tt from 3 to 4 mV to about 1.5 mV, but at ss (1.14 V, 105 C) the cross-coupled pairs never regenerated within 1.8 ns and the outputs stayed between the rails in proportion to the input. The tail is back at 4u/0.13u.
 
+**Chop every cycle: front end down to 1.6 ps, latch left.** The muxes now take swap xor chop, where chop is the window counter's first bit, and a pair of switches after each leg's steering switch sends the leg's charge to its own cap or to the other one. Each cap collects its interval through both legs in turn, so the slices, pulse gates, break-before-make gates, steering switches and sources cancel within one decision. In the first version (bench spc, tt, samples 1 and 2, schematic) the worst order offset fell from 11.2 to 1.6 ps, the latch then set the dead zone (5.6 and 10.2 ps), and the gain fell from 1.22 to 1.03 to 1.08 mV/ps.
+
+**Chop pairs on together.** The chop pair's two drives came from the flip-flop's Q and QN through separate inverters, so at every other toggle both pairs were on for about 80 ps and tied the caps together. With D held at +10 ps, the spread fell by about 2.3 mV at each such toggle, about a third of it, and the gain from two full runs at D = +10 and -10 ps was 0.67 mV/ps. Two cross-coupled NOR gates now drive the pair break-before-make.
+
+**Bench reading 0.9 to 2.9 ps off with the chop.** The bench took the leak from the caps' mean and assumed the spread leaks alike. The steering node between a leg's steering switch and its chop pair moves from one cap to the other at every toggle and carries a share of the spread with it, so the spread leaks faster than the mean. Against two full runs at D = +10 and -10 ps on the same draws (tt sample 1) the old reading was 1.6 to 2.9 ps off with the pairs on together and 0.6 to 0.9 ps off after the break-before-make drive. The bench now reads the spread after every pair of cycles and fits the leak, the gain and the offset of a pair-by-pair integrator to it. That reading was within 0.2 ps of the full runs at tt sample 1 and within 0.3 to 1.9 ps at ss sample 1, where the charge follows the interval less linearly.
+
+**Chop toggling after the window.** The counter kept running after the window closed, so the chop would have moved the steering nodes between the caps at every cycle until the strobe, over 40 cycles in the logic's 12-cycle decision. count0 now holds once seen is set, after the eighth toggle.
+
+**Smaller caps and more current.** Caps of 56 fF raised the gain at tt to 1.18 to 1.21 mV/ps and sources of 30 uA to 1.28 to 1.34 mV/ps, but the spread kept only 0.70 and 0.67 to 0.72 of itself a pair of cycles, and the worst latch offset was still 7.6 and 7.0 ps (bench spc, tt, samples 1 and 2, schematic). Both were taken out.
+
+**Cascodes on the sources.** PMOS cascodes with their gates on ground hold the sources' large drains at about 0.55 V, so the steering node that the dump empties carries only small junctions. The caps' mean kept 0.942 of itself a cycle instead of 0.913 and the gain rose to 1.17 to 1.20 mV/ps (tt, samples 1 and 2). Kept.
+
+**Latch offset of 4 to 7 mV.** The latch alone read 4.9 to 6.9 mV rms over 20 copies at tt (scratch runs, seeds 1 and 3), against about 1 mV/ps of gain. A first preamplifier (10u/1u pair on a tail like the sources, 0.5u/30u rppd loads) left 5.6 mV rms over 20 copies (seed 3) and put one bench copy outside the ramp of +-12 mV. We estimate its gain at about 2, because the pair ran well above threshold. A second one with a 20u/0.5u pair on 10 uA and 60 kohm rppd loads, and a 2u/0.26u pair in the latch to keep the kickback small, read 1.6 and 1.7 mV rms over 20 copies at seeds 3 and 4. The gain at tt fell to 0.73 to 0.76 mV/ps, which we put down to the pair's gate capacitance on the caps, but the bench's latch figure still came down to 3.2 and 3.3 ps worst (tt, samples 1 and 2). Kept. A first trial of group-by-group mismatch on the latch was void, because mm_ok=0 was appended after the devices' comments.
+
+**Systematic offset at ss.** With chop, cascodes and preamplifier, both orders read +1.2 to +8.1 ps at ss (samples 1 and 2), so the dead zone is 8.2 and 9.3 ps there, while tt and ff meet 8 ps. The full runs at D = +10 and -10 ps on ss sample 1 agree (+2.2 to +8.7 ps). Without the cascodes the swapped offset at ss was +3.8 and +4.5 ps on the two samples, and without the chop (cascodes and preamplifier kept) +1.0 and +2.6 ps, against -0.5 ps in the unchopped block before. At ss the steering drive rises late and peaks as a triangle, and the increments of the spread fall from pair to pair as the caps charge. The cause is not traced.
+
 ## Loop bench
 
 **No edge pair at the bottom of the window.** The first gain run stepped vctrl from 0.35 V, where only the floor current flows and the line delay passes several periods. The gain plateaus now step from the preset towards the lock point.
