@@ -23,9 +23,13 @@ Xmux_clock a a cross cross_n in_clock vdd vss spc_mux
 Xmux_dummy b b cross cross_n in_dummy vdd vss spc_mux
 
 * cross = swap xor chop, from the counter's two outputs
+* cross and cross_n each have their own mux and strong inverter. Through a chain of small
+* inverters at ss, cross_n settled only 160 ps before the next rise of a, so the leg whose
+* transmission gates had just turned on got a slow early edge and a short pulse.
 Xcross_mux count0_n count0 swap swap_n cross_pre vdd vss spc_mux
-Xcross_inv cross_pre cross vdd vss spc_inv
-Xcross_n_inv cross cross_n vdd vss spc_inv
+Xcross_n_mux count0 count0_n swap swap_n cross_n_pre vdd vss spc_mux
+Xcross_inv cross_pre cross vdd vss spc_inv_strong
+Xcross_n_inv cross_n_pre cross_n vdd vss spc_inv_strong
 
 * chop drive, break-before-make
 * With both pairs on at once the two caps were tied together for about 80 ps at every other
@@ -137,6 +141,12 @@ Xlatch amp_a amp_b clock_n out_a out_b vdd vss spc_latch
 XMp y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1              ; 2:1 for even edges
 XMn y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends spc_inv
+
+
+.subckt spc_inv_strong a y vdd vss
+XMp y a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2              ; drives 18 um of mux gates
+XMn y a vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+.ends spc_inv_strong
 
 
 * gate load of one leg input
