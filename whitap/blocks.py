@@ -42,10 +42,10 @@ TAKEN = {
     "lead_lag_window_s": (65e-12, "pfd sampler window from the pfd design runs at tt (about 100 ps at ss), not "
                                   "rerun by the model bench"),
     "trim_step_s": (6e-12, "the middle of the 4 to 8 ps design range of the midpoint trim step, not simulated"),
-    "comparator_offset_s": (0.28e-12, "spacing comparator offset after the swap, as a phase 2 shift: minus half the "
-                                      "mean swapped offset of -0.57 ps of interval difference, bench spc at tt, "
-                                      "5 samples of 2 copies, schematic, chopped comparator with preamplifier "
-                                      "(commit 6a3aaac); not rerun by the model bench"),
+    "comparator_offset_s": (-0.24e-12, "spacing comparator offset after the swap, as a phase 2 shift: minus half the "
+                                       "mean swapped offset of +0.47 ps of interval difference, bench spc at tt, "
+                                       "5 samples of 2 copies, schematic, chopped comparator with preamplifier "
+                                       "(commit 0032ea0); not rerun by the model bench"),
 }
 
 

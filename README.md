@@ -38,7 +38,7 @@ One line for each row of the specification. The interpolator is the one drawn bl
 | lock_wander (ps, stretch) | 5 | 6.2 | 3.3 | 12.3 | loop bench, extracted interpolator, last 20 cycles | printed |
 | pd_current (uA, stretch) | 10 | 0.12 | 0.45 | 0.35 | loop bench, pd and preset high, clk_ref low | printed |
 | calibration (steps, 5 samples) | 1 | not built |  |  |  | pending |
-| spc_resolution (ps of interval difference, project row) | 8 | 4.0 to 8.3 | 8.2 to 9.9 | 3.7 to 6.4 | spc bench, 5 samples of 2 copies, schematic | met at tt and ff on the row's samples 1 and 2, missed at ss, pending |
+| spc_resolution (ps of interval difference, project row) | 8 | 4.9 to 7.3 | 3.2 to 6.7 | 3.1 to 4.8 | spc bench, 5 samples of 2 copies, schematic | met |
 | lock_from_reset (us) | 2 | 0.82 | 0.86 | 0.80 | logic RTL around the model | met |
 | loop_bandwidth (MHz) | 20 | 10.3 | 6.1 | 17.8 | model | met |
 | random_jitter (ps rms) | 5 | 3.40 |  |  | model, estimate from .noise and simulated sensitivities | met |
@@ -74,7 +74,7 @@ Core-minutes of each bench, measured on this 8-core machine. CI runs the benches
 | loop (block runs, the transistor loop until settled or its cap, power-down deck beside it) | 17.6 to 21.2 | 58.7 |
 | model (block runs, pump runs beside them, noise runs at tt only, logic around the model) | 3.2 to 4.1 | 11.1 |
 | line | 3 to 4 | about 10 |
-| spc (two comparator copies and six preamplifier and latch copies a sample) | about 0.8 a sample, two samples a corner | about 4.8 |
+| spc (two comparator copies and six preamplifier and latch copies a sample) | 0.79 to 0.96 a sample, two samples a corner | about 5.3 |
 | pfdcp deck (`make pfdcp`, outside CI; the pump runs of the model bench replace it in CI) | about 1 | not run |
 | logic | 0.6 (no corner, commit 035bc1b) | 0.6 |
 | faults (line and model at three corners, logic) | | about 22 |
@@ -255,24 +255,24 @@ The fastest band at the top of the window was also run in 400 MHz steady state a
 
 ### Spacing comparator (spc bench)
 
-spc weighs the interval from sense_a to sense_m against the one from sense_m to sense_b. Each interval becomes a pulse that steers a matched 20 uA source onto its own 80 fF cap for 8 cycles of a, and a latch behind a preamplifier then compares the caps. Four transmission-gate muxes ahead of the slices exchange the two intervals between the legs when swap xor chop is high, where chop is the window counter's first bit and toggles on every fall of a. A second pair of switches after each leg's steering switch sends the leg's charge to its own cap with chop low and to the other cap with chop high. With swap low, cap_a therefore collects the interval from a to m in every cycle, through leg A in one cycle and leg B in the next, and with swap high it collects the other interval. The slices, pulse gates, break-before-make gates, steering switches and sources are thus exchanged within one decision, and their mismatch cancels between the cycles. What the chop does not cancel, the caps, the preamplifier and the latch, changes sign with swap. Two more muxes give a and b the same four gate inputs and the same two slices that m carries, and the one on a clocks the window counter.
+spc weighs the interval from sense_a to sense_m against the one from sense_m to sense_b. Each interval becomes a pulse that steers a matched 20 uA source onto its own 80 fF cap for 8 cycles of a, and a latch behind a preamplifier then compares the caps. Four transmission-gate muxes ahead of the slices exchange the two intervals between the legs when cross = swap xor chop is high, where chop is the window counter's first bit and toggles on every fall of a. A second pair of switches after each leg's steering switch sends the leg's charge to its own cap with chop low and to the other cap with chop high. With swap low, cap_a therefore collects the interval from a to m in every cycle, through leg A in one cycle and leg B in the next, and with swap high it collects the other interval. The slices, pulse gates, break-before-make gates, steering switches and sources are thus exchanged within one decision, and their mismatch cancels between the cycles. What the chop does not cancel, the caps, the preamplifier and the latch, changes sign with swap. Two more muxes give a and b the same four gate inputs and the same two slices that m carries, and the one on a clocks the window counter.
 
-The chop toggles about half a period after the pulses and well before the next ones. Its switches are driven break-before-make, because with both pairs on at once the caps were tied together and lost a third of their spread at every other toggle. The counter's first bit holds once the window has seen its eighth cycle, so the chop stays still from the last pulse pair to the strobe, which in the logic comes about 40 cycles later. The sources have PMOS cascodes with their gates on ground, so the steering node that the dump empties after every pulse carries small junctions only. The preamplifier is a PMOS pair of 20u/0.5u on 10 uA with 60 kohm rppd loads, ahead of the StrongARM latch, whose own offset of 4 to 7 mV rms it divides.
+The chop toggles about half a period after the pulses and before the next ones. cross and cross_n each come from a mux of their own through a strong inverter, because through a chain of small inverters they settled at ss only 160 ps before the next pulses and shortened the pulse of the leg whose gates had just turned on. On nominal devices at ss and 400 MHz the selects now settle 0.42 ns and the chop pair 0.31 ns before the next rise of a. At 500 MHz the half period is 0.25 ns shorter, and that case has not been run. The chop's cap switches are driven break-before-make, because with both pairs on at once the caps were tied together and lost a third of their spread at every other toggle. The counter's first bit holds once the window has seen its eighth cycle, so the chop stays still from the last pulse pair to the strobe, which in the logic comes about 40 cycles later. The sources have PMOS cascodes with their gates on ground, so the steering node that the dump empties after every pulse carries small junctions only. The preamplifier is a PMOS pair of 20u/0.5u on 10 uA with 60 kohm rppd loads, ahead of the StrongARM latch, whose own offset of 4 to 7 mV rms it divides.
 
 The logic takes each decision in both orders. Both orders agree when the interval difference D = (m - a) - (b - m) lies outside the band between the two orders' own offsets, and a disagreement counts as balanced.
 
-`python3 -m whitap.spc`, run by `signoff` as bench `spc` with the row spc_resolution (2 samples at each corner), drives two comparator copies from 2u/1u inverters with 10 fF of wire and 70 ps input edges. The drivers carry no mismatch, so what is measured is the comparator's own. D is +10 ps for the first 4 cycles and -10 ps for the last 4. The bench reads the caps' spread at the window's start and after every pair of cycles, and fits a leaky integrator that runs pair by pair, S(k + 1) = kept S(k) + gain (D - offset), to the four steps. The fit takes the leak from the spread itself, because the steering node between a leg's steering switch and its chop pair moves from one cap to the other at every toggle and takes a share of the spread with it, so the spread leaks faster than the caps' mean. Against two full runs at D = +10 and -10 ps on the same draws this reading was within 0.2 ps on both copies of tt sample 1, on the chopped block before the cascodes and the preamplifier went in, and within 0.3 to 1.9 ps on ss sample 1 of the present block. The copies of the preamplifier and latch are measured on their own, six a sample with a reference of their own, strobed every 3 ns while one input ramps 24 mV past the other, and their offset is turned into picoseconds with the gain of that sample. The figures below are from `signoff sim signoff/whitap.toml spc --samples 5` at each corner (schematic, commit 6a3aaac, 10 comparator copies and 30 preamplifier and latch copies a corner), in picoseconds of D. The row itself takes samples 1 and 2.
+`python3 -m whitap.spc`, run by `signoff` as bench `spc` with the row spc_resolution (2 samples at each corner), drives two comparator copies from 2u/1u inverters with 10 fF of wire and 70 ps input edges. The drivers carry no mismatch, so what is measured is the comparator's own. D is +10 ps for the first 4 cycles and -10 ps for the last 4. The bench reads the caps' spread at the window's start and after every pair of cycles, and fits a leaky integrator that runs pair by pair, S(k + 1) = kept S(k) + gain (D - offset), to the four steps. The fit takes the leak from the spread itself, because the steering node between a leg's steering switch and its chop pair moves from one cap to the other at every toggle and takes a share of the spread with it, so the spread leaks faster than the caps' mean. Against two full runs at D = +10 and -10 ps on the same draws this reading was within 0.2 ps on both copies of tt sample 1, on the chopped block before the cascodes and the preamplifier went in, and within 0.3 to 1.9 ps on ss sample 1 of the block before the select drivers below were strengthened (commit 6a3aaac). The copies of the preamplifier and latch are measured on their own, six a sample with a reference of their own, strobed every 3 ns while one input ramps 24 mV past the other, and their offset is turned into picoseconds with the gain of that sample. The figures below are from `signoff sim signoff/whitap.toml spc --samples 5` at each corner (schematic, commit 0032ea0, 10 comparator copies and 30 preamplifier and latch copies a corner), in picoseconds of D. The row itself takes samples 1 and 2.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| offset, order 0: mean, rms, range | -0.5, 0.9, -2.3 to +0.8 | +6.3, 1.3, +3.9 to +8.1 | -1.0, 0.5, -1.9 to -0.3 |
-| offset, order 1: mean, rms, range | -0.6, 1.0, -2.5 to +0.8 | +3.3, 1.4, +1.2 to +5.8 | -1.0, 0.6, -2.1 to +0.1 |
-| offset after the swap (middle of the band): mean, rms, range | -0.6, 0.7, -1.9 to +0.1 | +4.8, 1.2, +2.5 to +7.0 | -1.0, 0.4, -1.6 to -0.4 |
-| preamplifier and latch offset: rms in a sample, worst | 1.3 to 2.9, 5.8 | 0.6 to 1.9, 3.5 | 1.1 to 2.1, 4.4 |
-| gain (mV/ps of D) | 0.71 to 0.76 | 1.37 to 2.54 | 0.80 to 0.88 |
-| dead_zone_ps: worst order offset plus worst latch offset, samples 1 to 5 | 4.0, 5.6, 4.5, 8.3, 5.4 | 9.3, 8.2, 8.5, 9.9, 9.4 | 3.7, 4.7, 3.7, 6.4, 4.1 |
+| offset, order 0: mean, rms, range | +0.3, 1.2, -1.4 to +1.9 | +2.2, 2.0, -1.1 to +5.2 | -0.4, 0.6, -1.4 to +0.4 |
+| offset, order 1: mean, rms, range | +0.6, 1.1, -1.5 to +1.9 | +2.4, 1.9, -0.8 to +4.6 | -0.1, 0.4, -0.9 to +0.3 |
+| offset after the swap (middle of the band): mean, rms, range | +0.5, 0.9, -0.8 to +1.7 | +2.3, 1.8, -0.1 to +4.8 | -0.2, 0.3, -0.8 to +0.3 |
+| preamplifier and latch offset: rms in a sample, worst | 1.3 to 2.9, 5.9 | 0.5 to 0.9, 1.7 | 1.2 to 2.1, 4.3 |
+| gain (mV/ps of D) | 0.69 to 0.73 | 1.82 to 2.88 | 0.83 to 0.91 |
+| dead_zone_ps: worst order offset plus worst latch offset, samples 1 to 5 | 5.4, 5.2, 4.9, 7.3, 5.9 | 6.7, 5.0, 3.2, 6.2, 5.4 | 3.1, 3.4, 3.3, 4.8, 3.7 |
 
-At tt and ff the chop takes each order's offset from up to 14 ps to within 2.5 ps, and the preamplifier and latch then set most of the band. Both samples of the row meet 8 ps there (4.0 and 5.6 ps at tt, 3.7 and 4.7 ps at ff), and tt sample 4 of the longer run reads 8.3 ps. At ss both orders carry a systematic offset of +1.2 to +8.1 ps, which the chop does not cancel because it follows the interval and not the legs, so every ss sample misses (see `signoff/pending`). Runs without the chop put the swapped offset at ss at +1.0 and +2.6 ps on samples 1 and 2, and runs without the cascodes at +3.8 and +4.5 ps, against -0.5 ps in the unchopped block (bench spc, ss, schematic, see `doc/failures.md`). At ss the steering drive rises late and peaks as a triangle, the increments of the spread fall from pair to pair as the caps charge, and the gain reads 1.37 to 2.54 mV/ps from sample to sample. The gain at tt is 0.71 to 0.76 mV/ps, against 1.2 mV/ps before the preamplifier, which we put down to its input pair's load on the caps.
+The chop takes each order's offset from up to 14 ps to within 1.9 ps at tt and ff and 5.2 ps at ss, and spc_resolution is met on every sample at every corner. At tt and ff the preamplifier and latch set most of the band. Their offset is 1 to 3 mV rms, and the gain at tt is 0.69 to 0.73 mV/ps, against 1.2 mV/ps before the preamplifier, which we put down to its input pair's load on the caps. At ss the latch term is small, because the gain is 1.82 to 2.88 mV/ps, and both orders share a systematic offset of about +2.3 ps. That offset follows the interval, so neither the chop nor the swap cancels it. Its cause is not traced. At ss the steering drive rises late and peaks as a triangle, and the spread grows less in each pair of cycles as the caps charge.
 
 In dll_core the comparator takes isense_a, isense_m and isense_b from the interpolator and spc_swap from the logic. The matrix keeps four buffers on each sense tap, the spare one loaded as an spc input was, so the phase nodes carry the loads they had.
 

@@ -104,7 +104,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Latch offset of 4 to 7 mV.** The latch alone read 4.9 to 6.9 mV rms over 20 copies at tt (scratch runs, seeds 1 and 3), against about 1 mV/ps of gain. A first preamplifier (10u/1u pair on a tail like the sources, 0.5u/30u rppd loads) left 5.6 mV rms over 20 copies (seed 3) and put one bench copy outside the ramp of +-12 mV. We estimate its gain at about 2, because the pair ran well above threshold. A second one with a 20u/0.5u pair on 10 uA and 60 kohm rppd loads, and a 2u/0.26u pair in the latch to keep the kickback small, read 1.6 and 1.7 mV rms over 20 copies at seeds 3 and 4. The gain at tt fell to 0.73 to 0.76 mV/ps, which we put down to the pair's gate capacitance on the caps, but the bench's latch figure still came down to 3.2 and 3.3 ps worst (tt, samples 1 and 2). Kept. A first trial of group-by-group mismatch on the latch was void, because mm_ok=0 was appended after the devices' comments.
 
-**Systematic offset at ss.** With chop, cascodes and preamplifier, both orders read +1.2 to +8.1 ps at ss (samples 1 and 2), so the dead zone is 8.2 and 9.3 ps there, while tt and ff meet 8 ps. The full runs at D = +10 and -10 ps on ss sample 1 agree (+2.2 to +8.7 ps). Without the cascodes the swapped offset at ss was +3.8 and +4.5 ps on the two samples, and without the chop (cascodes and preamplifier kept) +1.0 and +2.6 ps, against -0.5 ps in the unchopped block before. At ss the steering drive rises late and peaks as a triangle, and the increments of the spread fall from pair to pair as the caps charge. On nominal devices at ss (two full runs at D = +10 and -10 ps, kit models without mismatch, commit 6a3aaac) order 0 reads +4.9 ps at 1.68 mV/ps and order 1 +0.4 ps at 1.30 mV/ps, so the block is not symmetric between the two orders at ss even without mismatch, although every leg, cap and mux is drawn alike. The cause is not traced.
+**Chop select late at ss.** With chop, cascodes and preamplifier, both orders read +1.2 to +8.1 ps at ss (samples 1 and 2, commit 6a3aaac), so the dead zone was 8.2 and 9.3 ps there while tt and ff met 8 ps. Without the chop the swapped offset at ss was +1.0 and +2.6 ps, and on nominal devices the two orders read +4.9 and +0.4 ps at gains of 1.68 and 1.30 mV/ps, so the chop itself made the block unequal between the orders. In the nominal run leg B's steering pulse was 99 to 103 ps wide and peaked at 0.87 V in every cycle in which it carried the interval from a to m, against 174 to 178 ps and 1.14 V otherwise. cross_n came through two small inverters after cross, 0.24 and 0.19 ns each with the six muxes' gates on them, and crossed half the supply only 160 ps before the next rise of a (1.07 ns after the fall of a, ss, 400 MHz), so the transmission gates just turned on still passed a slow early edge. cross and cross_n now come from muxes of their own through strong inverters (4u/2u). That brought the dead zone at ss to 6.7 and 5.0 ps (bench spc, ss, samples 1 and 2, commit 0032ea0), with the swapped offset still at +4.2 and +2.1 ps.
 
 ## Loop bench
 
