@@ -82,9 +82,9 @@ XMsource_a mirror_a bias_p vdd vdd sg13_lv_pmos w=8u l=4u ng=1
 XMsource_b mirror_b bias_p vdd vdd sg13_lv_pmos w=8u l=4u ng=1
 
 * cascodes, gates on ground
-* They hold the sources' large drains at about 0.55 V, so the steering node that the dump empties
-* after every pulse carries only small junctions and the caps lose less to it.
-XMcascode_a source_a vss mirror_a vdd sg13_lv_pmos w=4u l=0.13u ng=2
+* They hold the sources' large drains one gate-source voltage above ground, so the steering node
+* that the dump empties after every pulse carries only small junctions and the caps lose less to it.
+XMcascode_a source_a vss mirror_a vdd sg13_lv_pmos w=4u l=0.13u ng=2   ; two fingers share one small drain
 XMcascode_b source_b vss mirror_b vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
 * integrating caps

@@ -100,7 +100,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Smaller caps and more current.** Caps of 56 fF raised the gain at tt to 1.18 to 1.21 mV/ps and sources of 30 uA to 1.28 to 1.34 mV/ps, but the spread kept only 0.70 and 0.67 to 0.72 of itself a pair of cycles, and the worst latch offset was still 7.6 and 7.0 ps (bench spc, tt, samples 1 and 2, schematic). Both were taken out.
 
-**Cascodes on the sources.** PMOS cascodes with their gates on ground hold the sources' large drains at about 0.55 V, so the steering node that the dump empties carries only small junctions. The caps' mean kept 0.942 of itself a cycle instead of 0.913 and the gain rose to 1.17 to 1.20 mV/ps (tt, samples 1 and 2). Kept.
+**Cascodes on the sources.** PMOS cascodes with their gates on ground hold the sources' large drains one gate-source voltage above ground, so the steering node that the dump empties carries only small junctions. The caps' mean kept 0.942 of itself a cycle instead of 0.913 and the gain rose to 1.17 to 1.20 mV/ps (tt, samples 1 and 2). Kept.
 
 **Latch offset of 4 to 7 mV.** The latch alone read 4.9 to 6.9 mV rms over 20 copies at tt (scratch runs, seeds 1 and 3), against about 1 mV/ps of gain. A first preamplifier (10u/1u pair on a tail like the sources, 0.5u/30u rppd loads) left 5.6 mV rms over 20 copies (seed 3) and put one bench copy outside the ramp of +-12 mV. We estimate its gain at about 2, because the pair ran well above threshold. A second one with a 20u/0.5u pair on 10 uA and 60 kohm rppd loads, and a 2u/0.26u pair in the latch to keep the kickback small, read 1.6 and 1.7 mV rms over 20 copies at seeds 3 and 4. The gain at tt fell to 0.73 to 0.76 mV/ps, which we put down to the pair's gate capacitance on the caps, but the bench's latch figure still came down to 3.2 and 3.3 ps worst (tt, samples 1 and 2). Kept. A first trial of group-by-group mismatch on the latch was void, because mm_ok=0 was appended after the devices' comments.
 
