@@ -1,4 +1,4 @@
-* spc: spacing comparator, interval a to m against m to b, with an input swap
+* spc: spacing comparator, interval a to m against m to b, chopped, with an input swap
 
 .subckt spc a m b swap spc_rst spc_strobe spc_out pd vdd vss
 
@@ -7,19 +7,35 @@ Xrst_inv spc_rst rst_n vdd vss spc_inv
 Xpd_inv pd pd_n vdd vss spc_inv
 Xswap_inv swap swap_n vdd vss spc_inv
 
-* input swap
-* The swap sits ahead of every slice, so each slice, leg, source, cap and the latch weighs
-* a to m in one order and m to b in the other, and their mismatch cancels between the two
-* decisions. Only the transmission gates are in one order's path alone.
-Xmux_ae a m swap swap_n in_ae vdd vss spc_mux     ; leg A early: a, or m swapped
-Xmux_al m b swap swap_n in_al vdd vss spc_mux     ; leg A late: m, or b swapped
-Xmux_be m a swap swap_n in_be vdd vss spc_mux     ; leg B early: m, or a swapped
-Xmux_bl b m swap swap_n in_bl vdd vss spc_mux     ; leg B late: b, or m swapped
+* input swap and chop
+* The muxes exchange the two intervals between the legs when cross = swap xor chop is high.
+* chop is the window counter's first bit, so it toggles on every fall of a, after b has fallen
+* and well before the next pulses. The external swap then exchanges what reaches each cap,
+* and the chop exchanges the legs a cap is fed through, cycle by cycle.
+Xmux_ae a m cross cross_n in_ae vdd vss spc_mux     ; leg A early: a, or m crossed
+Xmux_al m b cross cross_n in_al vdd vss spc_mux     ; leg A late: m, or b crossed
+Xmux_be m a cross cross_n in_be vdd vss spc_mux     ; leg B early: m, or a crossed
+Xmux_bl b m cross cross_n in_bl vdd vss spc_mux     ; leg B late: b, or m crossed
 
-* Two more muxes give a and b the load of m in both orders: four gate inputs, two of them
+* Two more muxes give a and b the load and the select kicks of m: four gate inputs, two of them
 * on into one slice each. The one on a clocks the window counter.
-Xmux_clock a a swap swap_n in_clock vdd vss spc_mux
-Xmux_dummy b b swap swap_n in_dummy vdd vss spc_mux
+Xmux_clock a a cross cross_n in_clock vdd vss spc_mux
+Xmux_dummy b b cross cross_n in_dummy vdd vss spc_mux
+
+* cross = swap xor chop, from the counter's two outputs
+* cross and cross_n each have their own mux and strong inverter. Through a chain of small
+* inverters at ss, cross_n settled only 160 ps before the next rise of a, so the leg whose
+* transmission gates had just turned on got a slow early edge and a short pulse.
+Xcross_mux count0_n count0 swap swap_n cross_pre vdd vss spc_mux
+Xcross_n_mux count0 count0_n swap swap_n cross_n_pre vdd vss spc_mux
+Xcross_inv cross_pre cross vdd vss spc_inv_strong
+Xcross_n_inv cross_n_pre cross_n vdd vss spc_inv_strong
+
+* chop drive, break-before-make
+* With both pairs on at once the two caps were tied together for about 80 ps at every other
+* toggle and lost a third of their spread.
+Xchop_nor count0_n chop_n chop vdd vss spc_nor2
+Xchop_n_nor count0 chop chop_n vdd vss spc_nor2
 
 * slices, one NAND input on every mux
 * a always feeds an early slice and b a late one, and m one of each, so the clock slice on a
@@ -40,9 +56,11 @@ XCW1 clk_count vss cparasitic c=2f
 
 * integration window
 * The window opens and closes on the falling edge of a, half a period away from both
-* pulses, so every integration holds exactly 8 whole pulse pairs.
+* pulses, so every integration holds exactly 8 whole pulse pairs. count0 stops once seen is
+* set, after its eighth toggle, so the chop holds still from the last pair to the strobe.
 Xrun run run_n clk_count vdd rst_n vdd vss sg13g2_dfrbp_1
-Xcount0 count0 count0_n clk_count count0_n rst_n vdd vss sg13g2_dfrbp_1
+Xcount0 count0 count0_n clk_count count0_next rst_n vdd vss sg13g2_dfrbp_1
+Xcount0_hold count0_n count0 seen seen_n count0_next vdd vss spc_mux
 Xcount1 count1 count1_n count0_n count1_n rst_n vdd vss sg13g2_dfrbp_1
 Xcount2 count2 count2_n count1_n count2_n rst_n vdd vss sg13g2_dfrbp_1
 Xseen seen seen_n count2_n vdd rst_n vdd vss sg13g2_dfrbp_1
@@ -51,24 +69,26 @@ Xwindow run stop_n window_n vdd vss spc_nand2
 XCW2 window_n vss cparasitic c=2f
 
 * pulse legs
-Xleg_a early_a late_a window_n source_a cap_a vdd vss spc_leg
-Xleg_b early_b late_b window_n source_b cap_b vdd vss spc_leg
+* Leg A feeds cap_a with chop low and cap_b with chop high, and leg B the other way round, so
+* each cap takes its interval through both legs and both sources in turn.
+Xleg_a early_a late_a window_n source_a chop chop_n cap_a cap_b vdd vss spc_leg
+Xleg_b early_b late_b window_n source_b chop chop_n cap_b cap_a vdd vss spc_leg
 
-* rppd referenced mirror
-* The reference stays on through reset and only pd cuts it. Cut in reset, the mirror gate
-* took 20 to 30 ns to settle after each release and gave the later leg more charge.
-XMref bias_p bias_p vdd vdd sg13_lv_pmos w=8u l=4u ng=1     ; same device as the sources
-XRref bias_p ref_off vss rppd w=0.5u l=36u                  ; about 18 kohm sets 20 uA
-XMref_on ref_off pd_n vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; about 150 ohm in series, under 1 percent of the current
-XMref_off bias_p pd_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; pd: sources off
-XCbias vdd bias_p vdd vdd sg13_lv_pmos w=40u l=10u ng=1      ; about 3.2 pF holds bias_p against the legs' switching kicks
+* mirror reference
+Xbias pd_n bias_p vdd vss spc_bias
 
 * matched sources
-XMsource_a source_a bias_p vdd vdd sg13_lv_pmos w=8u l=4u ng=1
-XMsource_b source_b bias_p vdd vdd sg13_lv_pmos w=8u l=4u ng=1
+XMsource_a mirror_a bias_p vdd vdd sg13_lv_pmos w=8u l=4u ng=1
+XMsource_b mirror_b bias_p vdd vdd sg13_lv_pmos w=8u l=4u ng=1
+
+* cascodes, gates on ground
+* They hold the sources' large drains one gate-source voltage above ground, so the steering node
+* that the dump empties after every pulse carries only small junctions and the caps lose less to it.
+XMcascode_a source_a vss mirror_a vdd sg13_lv_pmos w=4u l=0.13u ng=2   ; two fingers share one small drain
+XMcascode_b source_b vss mirror_b vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
 * integrating caps
-XCa cap_a vss cap_cmim w=7.2u l=7.2u                        ; about 80 fF, 0.2 to 0.35 V after 8 pulses
+XCa cap_a vss cap_cmim w=7.2u l=7.2u                        ; about 80 fF, 0.15 to 0.35 V after 8 pulses
 XCb cap_b vss cap_cmim w=7.2u l=7.2u
 XMclear_a cap_a spc_rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMclear_b cap_b spc_rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -77,7 +97,7 @@ XCW4 cap_b vss cparasitic c=2f
 
 * strobed comparator
 Xstrobe_inv spc_strobe strobe_n vdd vss spc_inv
-Xlatch cap_a cap_b strobe_n decide_a decide_b vdd vss spc_latch
+Xdecide cap_a cap_b strobe_n decide_a decide_b bias_p vdd vss spc_decide
 
 * result hold
 * Inverters sit between the latch and the set-reset pair so the latch outputs
@@ -92,10 +112,41 @@ XCW5 spc_out vss cparasitic c=2f
 .ends spc
 
 
+* rppd referenced mirror, cut by pd only
+.subckt spc_bias pd_n bias_p vdd vss
+* The reference stays on through reset and only pd cuts it. Cut in reset, the mirror gate
+* took 20 to 30 ns to settle after each release and gave the later leg more charge.
+XMref bias_p bias_p vdd vdd sg13_lv_pmos w=8u l=4u ng=1     ; same device as the sources
+XRref bias_p ref_off vss rppd w=0.5u l=36u                  ; about 18 kohm sets 20 uA
+XMref_on ref_off pd_n vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; about 150 ohm in series, under 1 percent of the current
+XMref_off bias_p pd_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; pd: sources off
+XCbias vdd bias_p vdd vdd sg13_lv_pmos w=40u l=10u ng=1      ; about 3.2 pF holds bias_p against the legs' switching kicks
+.ends spc_bias
+
+
+* preamplifier and latch
+* The latch alone read 4 to 7 mV rms, about 5 ps of interval difference. The preamplifier's
+* gain divides the latch's offset, and its own wide pair sets what is left.
+.subckt spc_decide in_a in_b clock_n out_a out_b bias_p vdd vss
+XMtail tail bias_p vdd vdd sg13_lv_pmos w=4u l=4u ng=1          ; 10 uA, half a source
+XMin_a amp_b in_a tail vdd sg13_lv_pmos w=20u l=0.5u ng=4       ; wide, for gain near weak inversion; 10 um2 keeps the offset near 1 mV
+XMin_b amp_a in_b tail vdd sg13_lv_pmos w=20u l=0.5u ng=4
+XRload_a amp_a vss vss rppd w=0.5u l=115u                        ; about 60 kohm, 0.3 V at 5 uA
+XRload_b amp_b vss vss rppd w=0.5u l=115u
+Xlatch amp_a amp_b clock_n out_a out_b vdd vss spc_latch
+.ends spc_decide
+
+
 .subckt spc_inv a y vdd vss
 XMp y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1              ; 2:1 for even edges
 XMn y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends spc_inv
+
+
+.subckt spc_inv_strong a y vdd vss
+XMp y a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2              ; drives 18 um of mux gates
+XMn y a vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+.ends spc_inv_strong
 
 
 * gate load of one leg input
@@ -133,7 +184,7 @@ XCW1 out vss cparasitic c=1f
 
 
 * one pulse leg: NOR3 forms the pulse, which steers the source into the cap or to ground
-.subckt spc_leg early late window_n source cap vdd vss
+.subckt spc_leg early late window_n source chop chop_n cap_keep cap_cross vdd vss
 XMpw p1 window_n vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1      ; three in series
 XMpl p2 late p1 vdd sg13_lv_pmos w=3u l=0.13u ng=1
 XMpe pulse early p2 vdd sg13_lv_pmos w=3u l=0.13u ng=1        ; early device next to the output
@@ -154,16 +205,21 @@ Xdump_nor pulse steer dump vdd vss spc_nor2
 * steering pair
 * Both switches work in triode, so the source node follows the cap or ground and
 * the switch threshold mismatch hardly moves the charge per pulse.
-XMsteer source steer cap vss sg13_lv_nmos w=1u l=0.13u ng=1   ; small to keep the source node light
+XMsteer source steer steered vss sg13_lv_nmos w=1u l=0.13u ng=1   ; small to keep the source node light
 XMdump source dump vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* chop pair
+* It switches between pulses only, so it carries no timing and its mismatch adds a series resistance.
+XMkeep steered chop_n cap_keep vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMcross steered chop cap_cross vss sg13_lv_nmos w=1u l=0.13u ng=1
 .ends spc_leg
 
 
 * PMOS input StrongARM, inputs sit between ground and about 0.5 V
 .subckt spc_latch in_a in_b clock_n out_a out_b vdd vss
 XMtail tail clock_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-XMin_a drain_a in_a tail vdd sg13_lv_pmos w=8u l=0.5u ng=2  ; 4 um2 each keeps offset near 1 mV
-XMin_b drain_b in_b tail vdd sg13_lv_pmos w=8u l=0.5u ng=2  ; 4 um2 each keeps offset near 1 mV
+XMin_a drain_a in_a tail vdd sg13_lv_pmos w=2u l=0.26u ng=1  ; small, to keep the kickback on the preamplifier low
+XMin_b drain_b in_b tail vdd sg13_lv_pmos w=2u l=0.26u ng=1
 
 * cross-coupled pair
 XMcp_a out_a out_b drain_a vdd sg13_lv_pmos w=2u l=0.13u ng=1
