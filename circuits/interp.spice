@@ -34,15 +34,10 @@ xdl ra ndl trim_l0 trim_l1 vdd vss trimbank
 XKDE nde vdd vss vss sg13_lv_nmos w=0.15u l=5u       ; weak tie, the dummy outputs float when their code is 0
 XKDL ndl vdd vss vss sg13_lv_nmos w=0.15u l=5u
 
-* sense outputs for the spacing comparator
-* One identical inverter on each of na, nm and nb. Their gates also take the place of the edge
-* caps, so the edges stay slower than two LSB and the string averages.
-XSPA sense_a na vdd vdd sg13_lv_pmos w=12u l=0.15u   ; short, a slow pull-up lags nm's slower edge more than the ends'
-XSNA sense_a na vss vss sg13_lv_nmos w=2u l=0.3u     ; long, for threshold match (about 1.5 ps rms on 2 m - a - b)
-XSPM sense_m nm vdd vdd sg13_lv_pmos w=12u l=0.15u
-XSNM sense_m nm vss vss sg13_lv_nmos w=2u l=0.3u
-XSPB sense_b nb vdd vdd sg13_lv_pmos w=12u l=0.15u
-XSNB sense_b nb vss vss sg13_lv_nmos w=2u l=0.3u
+* edge caps
+XCNA vss na vss vss sg13_lv_nmos w=4u l=0.5u       ; edges slower than two LSB, so the string averages
+XCNM vss nm vss vss sg13_lv_nmos w=4u l=0.5u
+XCNB vss nb vss vss sg13_lv_nmos w=4u l=0.5u
 
 * string for rows 1 and 3
 XR1 na n1 vss rppd w=0.5u l=20u    ; 10 kohm, well above the unit output resistance
@@ -52,15 +47,30 @@ XR4 n3 nb vss rppd w=0.5u l=20u
 
 * source resistance
 * At 5 kohm, the string's own at n1 and n3, rows 1 and 3 came about 7 ps later than rows 0
-* and 2 (tt), because each string tap also averages two ramps. 5.6 kohm matches that lag.
-XS0 na s0 vss rppd w=0.9u l=20u
-XS2 nm s2 vss rppd w=0.9u l=20u
+* and 2 (tt), because each string tap also averages two ramps. 6.3 kohm matches that lag with
+* the sense inverters on every row clock and nb driving its own row.
+XS0 na s0 vss rppd w=0.8u l=20u
+XS2 nm s2 vss rppd w=0.8u l=20u
+XSB nb sb vss rppd w=0.8u l=20u
 
 * row drivers
 xo0 s0 iclk0 vdd vss interp_out
 xo1 n1 iclk1 vdd vss interp_out
 xo2 s2 iclk2 vdd vss interp_out
 xo3 n3 iclk3 vdd vss interp_out
+
+* late end row, for sensing only
+* The comparator weighs iclk0 and iclk2 against iclkb, a row clock made from nb as iclk0 is made
+* from na, so all three sense inputs carry the edge and the row driver lag that the matrix sees.
+xob sb iclkb vdd vss interp_out
+xlb iclkb vdd vss interp_rowload
+
+* sense outputs, with dummies on rows 1 and 3 to keep the row loads equal
+xsa iclk0 sense_a vdd vss interp_sense
+xsm iclk2 sense_m vdd vss interp_sense
+xsb iclkb sense_b vdd vss interp_sense
+xs1 iclk1 sd1 vdd vss interp_sense
+xs3 iclk3 sd3 vdd vss interp_sense
 .ends interp
 
 .subckt interp_unit in out vdd vss
@@ -77,3 +87,15 @@ XMN out in vss vss sg13_lv_nmos w=2u l=0.13u
 XMN vss in vss vss sg13_lv_nmos w=2u l=0.13u     ; gate of one dcell input
 XMP vdd in vdd vdd sg13_lv_pmos w=3u l=0.13u
 .ends interp_cellload
+
+.subckt interp_rowload in vdd vss
+XMN vss in vss vss sg13_lv_nmos w=2.5u l=0.13u   ; the switch pair of a row's first cell
+XMP vdd in vdd vdd sg13_lv_pmos w=4u l=0.13u
+.ends interp_rowload
+
+.subckt interp_sense in out vdd vss
+XMN1 mid in vss vss sg13_lv_nmos w=4u l=0.3u      ; wide and long for threshold match, it decides the rising edge
+XMP1 mid in vdd vdd sg13_lv_pmos w=1u l=0.3u      ; weak, the rise of mid is not timed
+XMP2 out mid vdd vdd sg13_lv_pmos w=8u l=0.15u    ; output rises with the row clock
+XMN2 out mid vss vss sg13_lv_nmos w=1u l=0.3u
+.ends interp_sense

@@ -337,6 +337,18 @@ XMN nmos 2 0.13 1 vss in vss
 XMP pmos 3 0.13 1 vdd in vdd
 """)
 
+ROWLOAD = devices("""
+XMN nmos 2.5 0.13 1 vss in vss
+XMP pmos 4 0.13 1 vdd in vdd
+""")
+
+SENSE = devices("""
+XMN1 nmos 4 0.3 1 mid in vss
+XMN2 nmos 1 0.3 1 out mid vss
+XMP1 pmos 1 0.3 1 mid in vdd
+XMP2 pmos 8 0.15 2 out mid vdd
+""")
+
 # top-level device groups
 INPUT = devices("""
 XNI1 nmos 1 0.13 1 clkb clk vss
@@ -345,24 +357,20 @@ XPI1 pmos 2 0.13 1 clkb clk vdd
 XPI2 pmos 2 0.13 1 a clkb vdd
 """)
 
-# The sense PMOS takes three fingers, so no device is taller than the ramp caps.
 LOADS_RA = devices("""
 XKDL nmos 0.15 5 1 ndl vdd vss
-XSNA nmos 2 0.3 1 sense_a na vss
+XCNA nmos 4 0.5 1 vss na vss
 XCRA nmos 4 0.5 1 vss ra vss
-XSPA pmos 12 0.15 3 sense_a na vdd
 """)
 
 LOADS_NM = devices("""
-XSNM nmos 2 0.3 1 sense_m nm vss
-XSPM pmos 12 0.15 3 sense_m nm vdd
+XCNM nmos 4 0.5 1 vss nm vss
 """)
 
 LOADS_RB = devices("""
 XCRB nmos 4 0.5 1 vss rb vss
-XSNB nmos 2 0.3 1 sense_b nb vss
+XCNB nmos 4 0.5 1 vss nb vss
 XKDE nmos 0.15 5 1 nde vdd vss
-XSPB pmos 12 0.15 3 sense_b nb vdd
 """)
 
 
@@ -429,6 +437,8 @@ load_cell, load = subcell("interp_cellload", CELLLOAD, ["in"])
 trim_cell, trim = subcell("trimbank", TRIMBANK, ["in", "out", "code0", "code1"],
                           order=["out", "code0b", "code1b", "pu0", "nd0", "pu1", "nd1", "in"], spread=["out", "in"])
 out_cell, output = subcell("interp_out", OUT, ["in", "out"])
+sense_cell, sense = subcell("interp_sense", SENSE, ["in", "out"], order=["in", "mid", "out"])
+rowload_cell, rowload = subcell("interp_rowload", ROWLOAD, ["in"], rail_y=sense.vss_y)
 
 block = Block()
 top = block.cell
@@ -442,9 +452,9 @@ def dcell_pins(net_in, net_out, out="out"):
 
 # row widths
 input_width, _ = measure(INPUT, ["clk", "a"])
-PINS_RA = ["ndl", "na", "ra", "sense_a"]
-PINS_NM = ["nm", "sense_m"]
-PINS_RB = ["rb", "nb", "nde", "sense_b"]
+PINS_RA = ["ndl", "na", "ra"]
+PINS_NM = ["nm"]
+PINS_RB = ["rb", "nb", "nde"]
 loads_ra_width, loads_rail = measure(LOADS_RA, PINS_RA)
 loads_nm_width, _ = measure(LOADS_NM, PINS_NM)
 loads_rb_width, _ = measure(LOADS_RB, PINS_RB)
@@ -462,7 +472,7 @@ widths = [
     2 * dcell.width + GAP,
     4 * trim.width + 3 * GAP,
     loads_ra_width + loads_rb_width + loads_nm_width + 6 * unit.width + 8 * GAP,
-    4 * output.width + 3 * GAP,
+    2 * (3 * (sense.width + GAP) + rowload.width + GAP),
 ]
 CENTER = round(max(widths) / 2, 1)
 LEFT = -6.5
@@ -529,17 +539,6 @@ loads = [block.group(LOADS_NM, 3, x, y, rail, PINS_NM),
          block.group(LOADS_RA, 3, x - 3 * (unit.width + GAP) - GAP - loads_ra_width, y, rail, PINS_RA),
          block.group(LOADS_RB, 3, CENTER + loads_nm_width / 2 + 3 * (unit.width + GAP) + GAP, y, rail, PINS_RB)]
 
-# sense_a and sense_m leave on the left edge, sense_b on the right. This row has no bus slot
-# left, so they drop on Metal3 to buses along the top of the resistor row. The end outputs run
-# on inwards about as far as sense_m runs from the left edge. SENSE_TRIM shortens them so that
-# the three carry the same wiring in the extracted netlist.
-SENSE_TRIM = {"sense_a": 10.0, "sense_b": 2.0}
-for net in ("sense_a", "sense_m", "sense_b"):
-    block.taps[net] = [(4, x, tap_y, level) for (_, x, tap_y, level) in block.taps[net]]
-(_, middle_x, middle_y, _), = block.taps["sense_m"]
-run = middle_x - LEFT
-block.tap("sense_a", 4, round(LEFT + run - SENSE_TRIM["sense_a"], 2), middle_y, level=None)
-block.tap("sense_b", 4, round(RIGHT - run + SENSE_TRIM["sense_b"], 2), middle_y, level=None)
 block.rows.append((min([y + unit.bottom] + [group.bottom for group in loads]), y + unit.top))
 block.rails.append((rail, rail + 1.0))
 
@@ -547,9 +546,10 @@ block.rails.append((rail, rail + 1.0))
 LENGTH = 20.0
 SOURCE = source_width("XS0")
 assert source_width("XS2") == SOURCE, "XS0 and XS2 are drawn as one matched pair"
+assert source_width("XSB") == SOURCE, "XSB is drawn with XS0 and XS2"
 RESISTORS = [("dummy", 0.5, "vss", "vss"), ("XR1", 0.5, "na", "n1"), ("XR2", 0.5, "nm", "n1"),
-             ("XS0", SOURCE, "na", "s0"), ("XS2", SOURCE, "nm", "s2"), ("XR3", 0.5, "nm", "n3"),
-             ("XR4", 0.5, "nb", "n3"), ("dummy", 0.5, "vss", "vss")]
+             ("XS0", SOURCE, "na", "s0"), ("XS2", SOURCE, "nm", "s2"), ("XSB", SOURCE, "nb", "sb"),
+             ("XR3", 0.5, "nm", "n3"), ("XR4", 0.5, "nb", "n3"), ("dummy", 0.5, "vss", "vss")]
 PITCH = 2.2
 span = PITCH * (len(RESISTORS) - 1) + RESISTORS[-1][1]
 ring_left = CENTER - span / 2 - 1.4 - RING
@@ -579,24 +579,50 @@ for k, (name, width, upper, lower) in enumerate(RESISTORS):
 block.rows.append((ring_bottom, vss_rail + 0.5))
 block.rails.append((vss_rail, None))
 
-# row drivers, iclk0 to iclk3 mirrored about the middle
+# row drivers, iclk0 to iclk3 mirrored about the middle, and the sense row's driver on the right
+# Each driver sits over its sense inverter, so the row clock's own wire down to the bottom edge
+# passes the inverter's input track, and every row clock carries the same wiring.
 y = block.rows[-1][0] - GAP - output.top
-for k, (net_in, net_out) in enumerate((("s0", "iclk0"), ("n1", "iclk1"))):
-    block.put(out_cell, output, CENTER - GAP / 2 - (k + 1) * output.width - k * GAP, y,
-              {"in": net_in, "out": net_out}, row_index=5)
-for k, (net_in, net_out) in enumerate((("s2", "iclk2"), ("n3", "iclk3"))):
-    block.put(out_cell, output, CENTER + GAP / 2 + k * (output.width + GAP), y,
-              {"in": net_in, "out": net_out}, mirror=True, row_index=5)
+PITCH_SENSE = sense.width + GAP
+sense_x = {net: CENTER + (k - 2) * PITCH_SENSE - GAP / 2 + (GAP if k >= 2 else 0)
+           for k, net in enumerate(("iclk1", "iclk0", "iclk2", "iclk3", "iclkb"))}
+for net_in, net_out in (("s0", "iclk0"), ("n1", "iclk1"), ("s2", "iclk2"), ("n3", "iclk3"), ("sb", "iclkb")):
+    mirror = net_out not in ("iclk0", "iclk1")
+    wire_x = sense_x[net_out] + sense.drop_x["in"]
+    x = wire_x - output.right + output.drop_x["out"] if mirror else wire_x - output.drop_x["out"]
+    block.put(out_cell, output, x, y, {"in": net_in, "out": net_out}, mirror=mirror, row_index=5)
 block.rows.append((y + output.bottom, y + output.top))
 block.rails.append((y + output.vss_y, y + output.vdd_y))
+
+# sense inverters, dummies on rows 1 and 3, and the sense row's load beside its inverter
+y = block.rows[-1][0] - GAP - sense.top
+sense_pins = {"iclk0": "sense_a", "iclk2": "sense_m", "iclkb": "sense_b"}
+for net, x in sense_x.items():
+    pins = {"out": sense_pins[net]} if net in sense_pins else {}
+    block.put(sense_cell, sense, x, y, pins, row_index=6)
+rowload_x = sense_x["iclkb"] + PITCH_SENSE
+block.put(rowload_cell, rowload, rowload_x, y, {}, row_index=6)
+in_track = y + sense.track("in")
+assert rowload.track("in") == sense.track("in"), "the row load's input track must meet the inverter's"
+hwire(top, 2, sense_x["iclkb"] + sense.drop_x["in"], rowload_x + rowload.drop_x["in"], in_track)
+block.rows.append((y + sense.bottom, y + sense.top))
+block.rails.append((y + sense.vss_y, y + sense.vdd_y))
+
+# sense_a and sense_m leave on the left edge and sense_b on the right. The bus of sense_b runs
+# on inwards past its tap by SENSE_STUB, set from the extracted netlist, because the buses of
+# sense_a and sense_m lie side by side and load each other. sense_a still carries about 2 fF more
+# than sense_m, from the row clock wires that its bus crosses.
+SENSE_STUB = 40.0
+(_, middle_x, middle_y, _), = block.taps["sense_m"]
+run = middle_x - LEFT
+block.tap("sense_b", 6, round(RIGHT - run - SENSE_STUB, 2), middle_y, level=None)
 
 # load balance plates
 # Metal3 plates over Metal2 tied to vss, in free space at the row ends. Their areas were set
 # from the extracted netlist so that na, nm and nb carried the same wiring capacitance within
 # about 0.5 fF, because a few fF on nm alone moved the midpoint by over 10 ps at ss. With the
-# sense inverters in place of the edge caps, na and nb now carry 1.2 and 2.2 fF more than nm.
-# Plates that balanced them again (54 and 35 um2) raised the ss residual from 8.6 to 9.6 ps,
-# so these were kept. Check them again whenever the routing changes.
+# sense inverters on the row clocks and XSB on nb, na, nm and nb are again within 0.3 fF.
+# Check them again whenever the routing changes.
 BALANCE = {"na": (4, 72.0), "nb": (4, 66.0)}
 PLATE_WIDTH = 5.0
 plates = []
@@ -644,13 +670,15 @@ for vss_y, vdd_y in block.rails:
             for offset in (-0.5, 0.0, 0.5):
                 via(top, 2, x + offset, rail_y)
 
-# row clocks straight down to the bottom edge, all four the same length
-for k in range(4):
-    (row, x, y, level), = block.taps.pop(f"iclk{k}")
+# row clocks straight down to the bottom edge past their sense inputs, all five the same length
+for net in ("iclk0", "iclk1", "iclk2", "iclk3", "iclkb"):
+    (row, x, y, level), = block.taps.pop(net)
     via(top, 2, x, y)
+    via(top, 2, x, in_track)
     vwire(top, 3, x, BOTTOM, y)
-    rect(top, (30, 2), x - WIRE / 2, BOTTOM, x + WIRE / 2, BOTTOM + 0.5)
-    top.shapes(layout.layer(30, 25)).insert(pya.DText(f"iclk{k}", pya.DTrans(x, BOTTOM + 0.25)))
+    if net != "iclkb":
+        rect(top, (30, 2), x - WIRE / 2, BOTTOM, x + WIRE / 2, BOTTOM + 0.5)
+        top.shapes(layout.layer(30, 25)).insert(pya.DText(net, pya.DTrans(x, BOTTOM + 0.25)))
 
 # M4 buses, one slot per net and row, nearest its taps
 WIDE = {"vcn": 1.0, "vcp": 1.0}
@@ -660,10 +688,8 @@ PORTS_LEFT = ["clk", "vcn", "vcp", "band0", "band1", "trim_e0", "trim_e1", "sens
 PORTS_RIGHT = ["trim_l0", "trim_l1", "sense_b"]
 used = {}
 bus_y = {}
-# c0 and c1 go first, so that their slots are alike. The sense outputs come next and take the
-# top of the resistor row, where their drops from the row above stay clear of the resistor taps.
-SENSE = {"sense_a", "sense_m", "sense_b"}
-for net in sorted(block.taps, key=lambda net: (net not in PAIR, net not in SENSE, net)):
+# c0 and c1 go first, so that their slots are alike
+for net in sorted(block.taps, key=lambda net: (net not in PAIR, net)):
     for row in sorted({tap[0] for tap in block.taps[net]}):
         low, high = block.rows[row]
         width = WIDE.get(net, BUS)

@@ -17,7 +17,7 @@ logic (clk_cfg 100 MHz, APB): band, preset, acq, arm, pd, bypass, trim, sel, spc
 
 ## Results
 
-One line for each row of the specification. The interpolator is the one drawn block, and every bench of `signoff/whitap.toml` simulates its extracted layout (capacitance only), as its own configuration does. Every other block is a schematic, and the model's figures are marked as such. The run that made each figure is named in the detailed sections below. The figures of the line, loop, model and interp benches are from the clean-clone CI run of commit 1ee624d, and those of the logic bench from its own run on commit 035bc1b. The matrix and mux figures are from their own runs outside CI, on the netlist of commit aabc641 (interpolator schematic, before its source resistors went from 1u to 0.9u) except where the detailed section says otherwise.
+One line for each row of the specification. The interpolator is the one drawn block, and every bench of `signoff/whitap.toml` simulates its extracted layout (capacitance only), as its own configuration does. Every other block is a schematic, and the model's figures are marked as such. The run that made each figure is named in the detailed sections below. The figures of the line, loop, model and interp benches are from the clean-clone CI run of commit 1ee624d, except interp_residual, which is from `signoff run signoff/interp.toml` on the layout with the sense inverters on the row clocks, and those of the logic bench from its own run on commit 035bc1b. The matrix and mux figures are from their own runs outside CI, on the netlist of commit aabc641 (interpolator schematic, before its source resistors went from 1u to 0.9u) except where the detailed section says otherwise.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -27,7 +27,7 @@ One line for each row of the specification. The interpolator is the one drawn bl
 | dnl (LSB, after trim, 5 samples) | 0.5 | 0.076, 0.087 (samples 1, 2) | 0.063 to 0.081 | 0.079 to 0.097 | matrix bench, schematic | pending, outside CI |
 | inl (LSB, after trim, 5 samples) | 0.6 | 0.112, 0.099 (samples 1, 2) | 0.089 to 0.106 | 0.090 to 0.121 | matrix bench, schematic | pending, outside CI |
 | inl_stretch (LSB) | 0.3 | 0.112 | 0.106 | 0.121 | matrix bench, schematic | stretch |
-| interp_residual (ps, signoff/interp.toml) | 10 | 2.35 | 8.72 | 5.32 | interp bench, extracted layout | met |
+| interp_residual (ps, signoff/interp.toml) | 10 | 4.79 | 1.86 | 6.96 | interp bench, extracted layout | met |
 | start_error (ps) | 250 or more | 317.8 | 290.3 | 317.8 | loop bench, extracted interpolator | met |
 | lock_typical (ns) | 250 | 74.7 |  |  | loop bench, extracted interpolator | met |
 | lock (ns) | 250 | 74.7 | 117.5 | 42.1 | loop bench, extracted interpolator (10 ps band) | met |
@@ -94,7 +94,7 @@ One block a file in `circuits/`, hand-written SPICE with the reason for each siz
 | rx | two-inverter clock receiver | in out |
 | dcell | two current-starved inverters at 8 I, balance load on the internal node, band caps half NMOS and half PMOS switched by band0 (1x) and band1 (2.5x) | in out vcn vcp band0 band1 |
 | matrix | 4 rows of 13 dcells, rppd averaging chain from phase -8 to 43, mux taps, and sense taps that drive four equal buffers each (PFD flop, other users, a spare with the load of an spc input, clock monitor) | iclk0..3 mtap0..31 p0a p32a p0 p4 p14 p17 p32 p0m vcn vcp band0 band1 |
-| interp | row clocks one LSB apart: two reference cells, ramp cells, inverter interpolator for iclk2, rppd string for iclk1 and iclk3, matched sense outputs of the early end, the midpoint and the late end for the spacing comparator; drawn by `scripts/layout_interp.py` | clk iclk0..3 sense_a sense_m sense_b trim_e0 trim_e1 trim_l0 trim_l1 vcn vcp band0 band1 |
+| interp | row clocks one LSB apart: two reference cells, ramp cells, inverter interpolator for iclk2, rppd string for iclk1 and iclk3, matched sense outputs on iclk0, iclk2 and a copy of the row chain on the late end for the spacing comparator; drawn by `scripts/layout_interp.py` | clk iclk0..3 sense_a sense_m sense_b trim_e0 trim_e1 trim_l0 trim_l1 vcn vcp band0 band1 |
 | trimbank | 2-bit binary tristate inverters beside the midpoint driver, off-state clamps | in out code0 code1 |
 | pfd | kit flip-flop PFD armed on phase 17, lone-pulse cut after 1.0 to 1.8 ns, lead and lag samplers | ph0a ph32a ph0 ph17 ph32 arm up dn lead lag |
 | fld | slow sampler on delayed phase 0, up-only acquisition pulse | ph0 ph4 ph14 acq slow up_acq |
@@ -276,49 +276,50 @@ In dll_core the comparator takes isense_a, isense_m and isense_b from the interp
 
 ### Interpolator layout (interp configuration)
 
-`scripts/layout_interp.py` draws interp in KLayout from the PDK's PCells, one subcell for each subcircuit of the schematic (dcell, trimbank, interp_unit, interp_out, interp_cellload) in six rows: the input buffer with the reference pair, the ramp cells, the trim and dummy banks, the end and midpoint drivers with the ramp caps and the sense inverters, the rppd array (string and source resistors between two dummies, in a ring of its own) and the row drivers. Each side of the midpoint mirrors the other, every device group sits in its own tap ring, and iclk0 to iclk3 leave on wires of equal length. Metal plates over vss-tied Metal2 load na and nb, which carry 1.2 and 2.2 fF more wiring than nm since the sense inverters came in, because that gave the lower residual at ss, and the ra bus runs on past its ramp cell to shorten the na to nb span (see `doc/failures.md`). The cell is 173.6 by 130.6 um (22,669 um2), and its extracted wiring is 1186 fF, most of it on the supplies. `doc/interp_layout.png` shows it before the sense outputs were added.
+`scripts/layout_interp.py` draws interp in KLayout from the PDK's PCells, one subcell for each subcircuit of the schematic (dcell, trimbank, interp_unit, interp_out, interp_cellload, interp_rowload, interp_sense) in seven rows: the input buffer with the reference pair, the ramp cells, the trim and dummy banks, the end and midpoint drivers with the ramp and edge caps, the rppd array (string and source resistors between two dummies, in a ring of its own), the row drivers and the sense inverters. Each side of the midpoint mirrors the other, every device group sits in its own tap ring, and iclk0 to iclk3 leave on wires of equal length. Each row driver sits over its sense inverter, so the row clock's wire down to the bottom edge passes the inverter's input. Metal plates over vss-tied Metal2 load na and nb, and the ra bus runs on past its ramp cell to shorten the na to nb span (see `doc/failures.md`). The cell is 173.6 by 142.9 um (24,814 um2 as signoff gives it), and its extracted wiring is 1282 fF, most of it on the supplies. `doc/interp_layout.png` shows it before the sense outputs were added.
 
 `signoff/interp.toml` (kind analog) checks DRC with the PDK's KLayout deck, LVS with Magic and netgen, and the one row interp_residual on the extracted netlist. Its bench, `python3 -m whitap.interp`, drives interp from rx, loads each row clock with a dcell, finds the band by the sequencer's rule, holds the reference pair at T/8 by a secant on vctrl through the bias, and then steps the trim through its seven settings. The residual is the largest |step - T/32| of the four steps (iclk0 to iclk1, iclk1 to iclk2, iclk2 to iclk3, and iclk3 to iclk0 one reference cell later) at the best setting.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | band, vctrl with the pair at T/8, extracted (V) | 1, 0.529 | 0, 0.626 | 3, 0.551 |
-| residual at trim 0, extracted (ps) | 5.25 | 8.72 | 8.17 |
-| residual at the best trim, extracted (ps) | 2.35 (+1) | 8.72 (0) | 5.32 (+1) |
-| iclk2 moved over the trim range, -3 to +3, extracted (ps) | 29.8 | 26.9 | 30.1 |
+| residual at trim 0, extracted (ps) | 5.07 | 6.14 | 6.96 |
+| residual at the best trim, extracted (ps) | 4.79 (+1) | 1.86 (-2) | 6.96 (0) |
+| iclk2 moved over the trim range, -3 to +3, extracted (ps) | 30.7 | 27.8 | 30.9 |
+| sense inverters on na, nm and nb: residual at the best trim, extracted (ps) | 2.35 (+1) | 8.72 (0) | 5.32 (+1) |
 | before the sense outputs: residual at the best trim, extracted (ps) | 1.51 (+1) | 7.16 (0) | 6.03 (+1) |
 | before the sense outputs: residual at the best trim, schematic with estimated wires (ps) | 2.45 | 8.46 | 5.66 |
 
-The extracted figures are from `signoff run signoff/interp.toml` on the layout with the sense outputs, which ended SIGNOFF PASS (DRC clean, LVS match, the trim_contact fault caught). The rows marked before the sense outputs are the earlier figures of the same configuration (clean-clone CI run of commit 053c168) and of development runs with the wire estimates of the schematic before the layout. Lowering the source resistors' width from 1u to 0.9u (5 to 5.6 kohm) removed an alternation of about 7 ps between the string's rows (1 and 3) and the driven rows (0 and 2) at tt. The trim step at iclk2 is 4 to 6 ps, so the trim's reach at the row clock matches the plan; what it does to phase 2, after three cells of averaging, is in the matrix section.
+The extracted figures are from `signoff run signoff/interp.toml` on the layout with the sense inverters on the row clocks, which ended SIGNOFF PASS (DRC clean, LVS match, the trim_contact fault caught). The row with the sense inverters on na, nm and nb is the same configuration on the previous layout, and the rows marked before the sense outputs are its earlier figures (clean-clone CI run of commit 053c168) and development runs with the wire estimates of the schematic before the layout. Lowering the source resistors' width from 1u to 0.9u (5 to 5.6 kohm) removed an alternation of about 7 ps between the string's rows (1 and 3) and the driven rows (0 and 2) at tt, and 0.8u (6.3 kohm) did the same once the row clocks carried the sense inverters. The trim step at iclk2 is 4 to 6 ps, so the trim's reach at the row clock matches the plan; what it does to phase 2, after three cells of averaging, is in the matrix section.
 
 #### Sense outputs
 
-interp gives the spacing comparator three sense outputs: sense_a on the early end na, sense_m on the midpoint nm and sense_b on the late end nb, one cell delay after na. Each is one inverter (12u/0.15u pull-up, 2u/0.3u pull-down) whose gate takes the place of the 4u/0.5u edge cap that its node carried, so na, nm and nb keep about their former load and edge rate, and each output rises when the row clocks rise. sense_a and sense_m leave on Metal4 at the left edge and sense_b at the right edge, on buses of about equal length, and the extracted wiring is 12.9, 12.9 and 12.6 fF. Until the comparator is wired, every bench loads each output with the gates of two nand2 inputs (2u PMOS and 2u NMOS at 0.13u) and 3 fF, as `lockpoint.sense_loads()` writes them. In dll_core the outputs drive the nets isense_a, isense_m and isense_b.
+interp gives the spacing comparator three sense outputs that follow the row clocks themselves: sense_a follows iclk0, sense_m follows iclk2, and sense_b follows iclkb, a row clock that exists only for the comparator. iclkb is made from the late end nb exactly as iclk0 is made from na (a 6.3 kohm source resistor and an interp_out driver), and it drives an interp_rowload, the switch pair of a row's first cell, in place of a row. The comparator therefore weighs the edges that the matrix receives, with the row drivers' lag on nm's slower edge included, and nb carries the same resistor load as na and nm. Each output is an interp_sense, two inverters with a non-inverting output, so it rises when its row clock rises. Its first stage (4u/0.3u pull-down, 1u/0.3u pull-up) times the rising edge and sets the mismatch, and its second stage (8u/0.15u pull-up) drives the comparator input. iclk1 and iclk3 carry a dummy interp_sense each, so the four rows see the same load. sense_a and sense_m leave on Metal4 at the left edge and sense_b at the right edge, and the extracted wiring is 19.8, 17.5 and 18.5 fF. Until the comparator is wired, every bench loads each output with the gates of two nand2 inputs (2u PMOS and 2u NMOS at 0.13u) and 3 fF, as `lockpoint.sense_loads()` writes them. In dll_core the outputs drive the nets isense_a, isense_m and isense_b.
 
-| Port | Node | Rises with |
+| Port | Follows | Rises with |
 |---|---|---|
-| sense_a | na, the early end | the fall of na |
-| sense_m | nm, the midpoint that the trim moves | the fall of nm |
-| sense_b | nb, the late end | the fall of nb |
+| sense_a | iclk0, the early row | the rise of iclk0 |
+| sense_m | iclk2, the row that the trim moves | the rise of iclk2 |
+| sense_b | iclkb, the copy of the row chain on nb | the rise of iclkb |
 
-The comparator's input swap cancels its own offset but not that of the paths in front of it, so the sense inverters were sized for their mismatch on 2 m - a - b. We estimated it with the PDK's mismatch library (mos_tt_mismatch) in a scratch deck: the na and nm waveforms of a schematic interp run at tt, replayed by PWL sources into 40 copies of the sense inverter each, every copy with the dummy load. The spread of the 0.6 V crossings of the rising outputs gives sigma for an end and for the midpoint, and sigma(2 m - a - b) = sqrt(4 sm^2 + 2 sa^2), with nb taken like na. Three seeds at tt gave 1.36, 1.48 and 1.58 ps, and the ss and ff models on the same tt waveforms gave 1.16 and 1.49 ps. The falling outputs spread more (2.2 to 2.9 ps over the same runs), so the comparator should decide on the rising edges. In the same deck an inverter of 1u and 0.5u at 0.5u length gave 4.6 ps, minimum-length pull-ups of 12u to 16u gave 1.75 to 1.9 ps, and minimum-length inverters behind a source resistor like the rows' gave 2.4 to 2.6 ps, because the PDK's length mismatch does not shrink with width.
+The comparator's input swap cancels its own offset but not that of the paths in front of it. We estimated the sense paths' mismatch with the PDK's mismatch library (mos_tt_mismatch) in a scratch deck: the iclk0 and iclk2 waveforms of an extracted interp run at tt (trim +1), replayed by PWL sources into 40 copies of interp_sense each, every copy with the dummy load and 19 fF of wiring. The spread of the 0.6 V crossings of the rising outputs gives sigma for an end and for the midpoint, and sigma(2 m - a - b) = sqrt(4 sm^2 + 2 sa^2), with iclkb taken like iclk0. Two seeds gave 2.17 and 1.88 ps. On the waveforms of an earlier run with lighter rows, the ss and ff models gave 2.68 and 2.46 ps. A first stage of 3u/1.5u at 0.15u gave 4.4 ps, because the rising edge is timed by its small pull-down, and a 6u/0.3u pull-down gave 1.56 ps on one seed at a heavier row load.
 
-The interp bench prints 2 m - a - b from the sense outputs at each of the seven settings (sense_m3_ps to sense_p3_ps), its change from one setting to the next (sense_step_m2_ps for -3 to -2, up to sense_step_p3_ps for +2 to +3), and the slope of a straight line through all seven (sense_step_ps) with the smallest and largest change. These are the figures of the run above (extracted layout).
+The interp bench prints 2 m - a - b from the sense outputs at each of the seven settings (sense_m3_ps to sense_p3_ps), its change from one setting to the next (sense_step_m2_ps for -3 to -2, up to sense_step_p3_ps for +2 to +3), and the slope of a straight line through all seven (sense_step_ps) with the smallest and largest change. These are the figures of `signoff run signoff/interp.toml` (extracted layout).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| 2 m - a - b at -3, -2, -1 (ps) | -25.2, -14.3, -3.8 | 2.3, 11.4, 18.3 | -31.0, -19.7, -10.2 |
-| 2 m - a - b at 0 (ps) | 5.4 | 26.0 | 1.8 |
-| 2 m - a - b at +1, +2, +3 (ps) | 16.9, 23.4, 35.5 | 38.4, 45.5, 57.6 | 15.5, 24.8, 37.2 |
-| trim step at the sense outputs, fit over seven settings (ps) | 9.94 | 9.08 | 11.41 |
-| smallest and largest change between settings (ps) | 6.43, 12.16 | 6.98, 12.45 | 9.27, 13.77 |
-| 2 m - a - b at the rows' best setting (ps) | 16.9 (+1) | 26.0 (0) | 15.5 (+1) |
-| rise and fall of the sense outputs, 10 to 90% (ps) | 69 to 95, 102 to 117 (sense_m's fall not read) | 90 to 105, 137 to 166 (sense_a's fall not read) | 53 to 87, 71 to 112 |
-| duty of the sense outputs (%) | 51.6 to 51.7 | 50.8 to 51.0 | 50.9 to 51.1 |
+| 2 m - a - b at -3, -2, -1 (ps) | -27.3, -19.6, -4.4 | -9.4, -3.8, 2.5 | -37.2, -23.5, -12.3 |
+| 2 m - a - b at 0 (ps) | 1.2 | 6.0 | 1.4 |
+| 2 m - a - b at +1, +2, +3 (ps) | 12.3, 19.1, 32.2 | 18.9, 23.8, 39.9 | 4.9, 15.3, 30.0 |
+| trim step at the sense outputs, fit over seven settings (ps) | 9.73 | 7.84 | 10.58 |
+| smallest and largest change between settings (ps) | 5.56, 15.28 | 3.49, 16.13 | 3.51, 14.68 |
+| 2 m - a - b at the rows' best setting (ps) | 12.3 (+1) | -3.8 (-2) | 1.4 (0) |
+| setting nearest the zero, residual there (ps) | 0, 5.07 | -1, 4.54 | 0, 6.96 |
+| before, sense inverters on na, nm and nb: 2 m - a - b at the rows' best setting (ps) | 16.9 (+1) | 26.0 (0) | 15.5 (+1) |
 
-The step is the midpoint's move counted twice, so one setting moves nm by 4.5 to 5.7 ps on this measure. The edge rates are read from the bench's saved waveforms, which are sampled coarsely, and overshoot and undershoot stay under 40 mV.
+The comparator settles where 2 m - a - b changes sign. At ss and ff that is the rows' best setting or the one beside it, and at tt the sign changes between 0 and +1, where the rows are within 0.3 ps of each other. The residual at the setting nearest the zero is 5.07, 4.54 and 6.96 ps at tt, ss and ff. With the earlier sense outputs on na, nm and nb, a balanced comparator would have settled at -3 at ss (14.9 ps). What is left has two parts. The rows' best setting moves against the ends from corner to corner, because the string taps lag the driven rows by an amount that depends on the corner: at the best setting iclk2 is 3.2 ps past the middle of the reference span at tt, 0.5 ps short of it at ss and 0.0 ps off at ff. And iclkb is not exactly one reference cell after iclk0. In transients of the extracted netlist with every node saved, the string shortened the na to nb span by about 11 ps at tt (trim 0) and 13 ps at ss (trim -2), because it pulls na late and nb early, and rb came 3 and 8 ps less than one reference cell after ra. The sense outputs read 12.3 ps at the rows' best setting at tt, above the quarter step aimed for (`signoff/pending`, row interp-sense-offset).
 
-Note that the sense outputs do not read zero where the rows are best. They cross zero near -0.6 at tt, -3.3 at ss (beyond the range) and -0.2 at ff, so a comparator that balances them would settle at -1 or 0 at tt, at -3 at ss and at 0 at ff. The residual there is 8.9 or 5.3, 14.9 and 8.2 ps, against 2.4, 8.7 and 5.3 ps at the rows' best setting, so at ss the row would be missed. The offset is systematic, the same on every sample, and has two parts. Each sense inverter crosses about 40 ps after its input, and more on nm's slower edge, which is the sum of two units one cell apart; that lag counts twice in 2 m - a - b. On na, nm and nb waveforms recorded from a schematic run at tt, their own 0.6 V crossings gave 1.3 ps where the sense inverter gave 14 ps. The other part is the span: nb is not exactly one cell after na (at ss it is about 12 ps short, see `doc/failures.md`), while the rows are judged against iclk0 one reference cell later. Taking the offset out needs a fixed offset in the comparator or a calibration target from this bench, and neither is built (`signoff/pending`, row interp-sense-offset).
+The sense inverters load each row clock with about 1.5 um2 of gate beside the row's first cell, and the rows' 10 to 90% rise is about 150 to 175 ps (tt, trim +1, extracted). The sense outputs rise in about 42 ps and fall in about 200 to 215 ps, with a duty of about 64%, because the first stage's pull-up is weak. The comparator decides on the rising edges. sense_a reaches 61 mV above vdd and 67 mV below ground on the same run.
 
 The loop bench was run at tt on this layout (`signoff sim signoff/whitap.toml loop --corner tt`, the spacing comparator still on the matrix taps and the sense outputs unloaded in dll_core), and again with each sense output carrying the dummy load in a scratch copy of dll_core. The same bench on the layout before the sense outputs was rerun beside them and gave the figures of the loop section.
 

@@ -8,7 +8,17 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Midpoint early by 0.6 LSB.** The ramp cell of the early side was driven from the sharp input buffer and the late side from a starved cell, so the two ramps differed by more than one cell delay. Both ramp cells are now driven by starved cells (two reference cells in a chain), and the units see ramps longer than the cell spacing.
 
-**Sense outputs read their own lag.** The first sense outputs were one inverter of 5u/3u at 0.3u on each of na, nm and nb, with its gates in place of the edge-shaping caps. In a schematic run at tt the rows were balanced at trim 0 (residual 1.42 ps), and at their 0.6 V crossings na, nm and nb gave 2 m - a - b = 1.3 ps, but the sense outputs gave 36.7 ps. The inverter's output crosses about 85 ps after its input on the ends' 150 ps edges and 16 ps later still on nm's 250 ps edge, which is the sum of two units one cell apart, and that lag counts twice for the midpoint. A faster pull-up (12u at 0.15u) cut the lag to about 40 ps and the offset to 14 ps on the same recorded waveforms. Minimum-length devices cut it further (11 ps at 12u/0.13u) but raised the mismatch to 1.9 ps rms, because the kit's length mismatch does not shrink with width. The 12u/0.15u pull-up with a 2u/0.3u pull-down was kept. On the extracted block the sense outputs still read 15.5 to 26.0 ps at the setting where the rows are best, so the comparator's zero sits one to three settings away from it (README, interpolator section). This is not fixed.
+**Sense outputs read their own lag.** The first sense outputs were one inverter of 5u/3u at 0.3u on each of na, nm and nb, with its gates in place of the edge-shaping caps. In a schematic run at tt the rows were balanced at trim 0 (residual 1.42 ps), and at their 0.6 V crossings na, nm and nb gave 2 m - a - b = 1.3 ps, but the sense outputs gave 36.7 ps. The inverter's output crosses about 85 ps after its input on the ends' 150 ps edges and 16 ps later still on nm's 250 ps edge, which is the sum of two units one cell apart, and that lag counts twice for the midpoint. A faster pull-up (12u at 0.15u) cut the lag to about 40 ps and the offset to 14 ps on the same recorded waveforms. Minimum-length devices cut it further (11 ps at 12u/0.13u) but raised the mismatch to 1.9 ps rms, because the kit's length mismatch does not shrink with width. The 12u/0.15u pull-up with a 2u/0.3u pull-down was kept. On the extracted block the sense outputs still read 15.5 to 26.0 ps at the setting where the rows are best, so the comparator's zero sat one to three settings away from it. The sense inverters now follow the row clocks (next entries).
+
+**Late-end row loaded nb.** The sense outputs were moved to the row clocks: interp_sense on iclk0 and iclk2, and on iclkb, a copy of the row chain (source resistor, interp_out and a row load) on nb, with dummies on iclk1 and iclk3 and the old edge caps back on na, nm and nb. The extra resistor on nb made nb later, iclk3 came 8 to 13 ps late against its neighbours, and the residual rose to 11.8, 7.7 and 13.2 ps at tt, ss and ff (interp bench, extracted). In a copy of that netlist with nb's resistor fed from an ideal buffer, tt read 4.8 ps again. The extra load is now left in place, because na and nm carry the same resistor, and the alternation it showed was taken out by the source resistors below.
+
+**String rows late against the driven rows.** With every row clock loaded by a sense inverter and nb driving its own row, rows 1 and 3 came out 3 to 7 ps late against rows 0 and 2 at 5.6 kohm. Narrower source resistors (0.8u, 6.3 kohm, for XS0, XS2 and XSB alike) bring the residual to 5.0, 4.1 and 6.7 ps at tt, ss and ff (extracted).
+
+**Sense inverter mismatch on the row clocks.** The first interp_sense had a 3u/1.5u first stage at 0.15u. On replayed iclk0 and iclk2 waveforms with the PDK's mismatch library it gave 4.4 ps rms on 2 m - a - b at tt, and 5.0 ps with a wider second stage, because the rising input is timed by the small pull-down. A 4u/0.3u pull-down with a 1u/0.3u pull-up gives 1.8 to 2.2 ps over three seeds, and 6u/0.3u gave 1.56 ps on one seed, at a larger load on each row clock.
+
+**Sense outputs with unequal wiring.** sense_b's bus to the right edge was about 60 um shorter than the buses of sense_a and sense_m, and carried 7.5 fF against 16 fF, so sense_b rose about 7 ps early and 2 m - a - b read that much high. Its bus now runs 40 um inwards past its tap, which brings it to 18.5 fF against 19.8 and 17.5 fF. sense_a stays the heaviest, from the row clock wires that its bus crosses, and a stub on sense_a changed it by under 0.5 fF.
+
+**Sense zero off the rows' best at tt.** With the row clocks sensed, 2 m - a - b at the rows' best setting reads 12.3, -3.8 and 1.4 ps at tt, ss and ff (extracted). A load on the late sense path alone moves all three corners together, by 5 to 7 ps a fF on sb in copies of the netlist at tt and ff, so it cannot take out the tt figure without moving ss as far the other way. At tt the rows' residual at 0 and +1 is within 0.3 ps, and the zero lies between them. The band-dependent na to nb span and the corner-dependent lag of the string rows are not fixed.
 
 **Row steps counted the sense edges.** When the bench first saved the sense outputs, `steps()` took every column after the reference pair as a row clock and reported a residual of 338 ps. It now takes exactly the four row columns, and a test checks that the sense edges do not enter the steps.
 
