@@ -302,7 +302,7 @@ interp gives the spacing comparator three sense outputs that follow the row cloc
 | sense_m | iclk2, the row that the trim moves | the rise of iclk2 |
 | sense_b | iclkb, the copy of the row chain on nb | the rise of iclkb |
 
-The comparator's input swap cancels its own offset but not that of the paths in front of it. We estimated the sense paths' mismatch with the PDK's mismatch library (mos_tt_mismatch) in a scratch deck: the iclk0 and iclk2 waveforms of an extracted interp run at tt (trim +1), replayed by PWL sources into 40 copies of interp_sense each, every copy with the dummy load and 19 fF of wiring. The spread of the 0.6 V crossings of the rising outputs gives sigma for an end and for the midpoint, and sigma(2 m - a - b) = sqrt(4 sm^2 + 2 sa^2), with iclkb taken like iclk0. Two seeds gave 2.17 and 1.88 ps. On the waveforms of an earlier run with lighter rows, the ss and ff models gave 2.68 and 2.46 ps. A first stage of 3u/1.5u at 0.15u gave 4.4 ps, because the rising edge is timed by its small pull-down, and a 6u/0.3u pull-down gave 1.56 ps on one seed at a heavier row load.
+The comparator's input swap cancels its own offset but not that of the paths in front of it. We estimated the sense paths' mismatch with the PDK's mismatch library (mos_tt_mismatch) in a scratch deck: the iclk0 and iclk2 waveforms of an extracted interp run at tt (trim +1), replayed by PWL sources into 40 copies of interp_sense each, every copy with the dummy load and 19 fF of wiring. The spread of the 0.6 V crossings of the rising outputs gives sigma for an end and for the midpoint, and sigma(2 m - a - b) = sqrt(4 sm^2 + 2 sa^2), with iclkb taken like iclk0. Two seeds gave 2.17 and 1.88 ps. The ss model on ss waveforms (trim -2) gave 2.68 ps and the ff model on ff waveforms (trim 0) 1.82 ps, one seed each. On the tt waveforms of an earlier layout, a first stage of 3u/1.5u at 0.15u gave 4.4 ps, because the rising edge is timed by its small pull-down, and a 6u/0.3u pull-down gave 1.56 ps against 1.81 ps for the 4u/0.3u one, at a larger load on each row clock.
 
 The interp bench prints 2 m - a - b from the sense outputs at each of the seven settings (sense_m3_ps to sense_p3_ps), its change from one setting to the next (sense_step_m2_ps for -3 to -2, up to sense_step_p3_ps for +2 to +3), and the slope of a straight line through all seven (sense_step_ps) with the smallest and largest change. These are the figures of `signoff run signoff/interp.toml` (extracted layout).
 
@@ -319,7 +319,7 @@ The interp bench prints 2 m - a - b from the sense outputs at each of the seven 
 
 The comparator settles where 2 m - a - b changes sign. At ss and ff that is the rows' best setting or the one beside it, and at tt the sign changes between 0 and +1, where the rows are within 0.3 ps of each other. The residual at the setting nearest the zero is 5.07, 4.54 and 6.96 ps at tt, ss and ff. With the earlier sense outputs on na, nm and nb, a balanced comparator would have settled at -3 at ss (14.9 ps). What is left has two parts. The rows' best setting moves against the ends from corner to corner, because the string taps lag the driven rows by an amount that depends on the corner: at the best setting iclk2 is 3.2 ps past the middle of the reference span at tt, 0.5 ps short of it at ss and 0.0 ps off at ff. And iclkb is not exactly one reference cell after iclk0. In transients of the extracted netlist with every node saved, the string shortened the na to nb span by about 11 ps at tt (trim 0) and 13 ps at ss (trim -2), because it pulls na late and nb early, and rb came 3 and 8 ps less than one reference cell after ra. The sense outputs read 12.3 ps at the rows' best setting at tt, above the quarter step aimed for (`signoff/pending`, row interp-sense-offset).
 
-The sense inverters load each row clock with about 1.5 um2 of gate beside the row's first cell, and the rows' 10 to 90% rise is about 150 to 175 ps (tt, trim +1, extracted). The sense outputs rise in about 42 ps and fall in about 200 to 215 ps, with a duty of about 64%, because the first stage's pull-up is weak. The comparator decides on the rising edges. sense_a reaches 61 mV above vdd and 67 mV below ground on the same run.
+The sense inverters load each row clock with about 1.5 um2 of gate beside the row's first cell, and the rows' 10 to 90% rise is about 150 to 175 ps (tt, trim +1, extracted). sense_a and sense_b rise in about 42 ps and fall in about 200 to 215 ps (10 to 90%, sense_m not read), with a duty of about 64% on all three, because the first stage's pull-up is weak. The comparator decides on the rising edges. sense_a reaches 61 mV above vdd and 67 mV below ground on the same run.
 
 The loop bench was run at tt on this layout (`signoff sim signoff/whitap.toml loop --corner tt`, the spacing comparator still on the matrix taps and the sense outputs unloaded in dll_core), and again with each sense output carrying the dummy load in a scratch copy of dll_core. The same bench on the layout before the sense outputs was rerun beside them and gave the figures of the loop section.
 

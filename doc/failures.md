@@ -14,11 +14,13 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **String rows late against the driven rows.** With every row clock loaded by a sense inverter and nb driving its own row, rows 1 and 3 came out 3 to 7 ps late against rows 0 and 2 at 5.6 kohm. Narrower source resistors (0.8u, 6.3 kohm, for XS0, XS2 and XSB alike) bring the residual to 5.0, 4.1 and 6.7 ps at tt, ss and ff (extracted).
 
-**Sense inverter mismatch on the row clocks.** The first interp_sense had a 3u/1.5u first stage at 0.15u. On replayed iclk0 and iclk2 waveforms with the PDK's mismatch library it gave 4.4 ps rms on 2 m - a - b at tt, and 5.0 ps with a wider second stage, because the rising input is timed by the small pull-down. A 4u/0.3u pull-down with a 1u/0.3u pull-up gives 1.8 to 2.2 ps over three seeds, and 6u/0.3u gave 1.56 ps on one seed, at a larger load on each row clock.
+**Sense inverter mismatch on the row clocks.** The first interp_sense had a 3u/1.5u first stage at 0.15u. On replayed iclk0 and iclk2 waveforms with the PDK's mismatch library it gave 4.4 ps rms on 2 m - a - b at tt, and 5.0 ps with a wider second stage, because the rising input is timed by the small pull-down. A 4u/0.3u pull-down with a 1u/0.3u pull-up gave 1.81 ps on the same waveforms, and 1.88 to 2.68 ps on the final layout's waveforms at tt, ss and ff. A 6u/0.3u pull-down gave 1.56 ps, at a larger load on each row clock, and was not taken.
 
 **Sense outputs with unequal wiring.** sense_b's bus to the right edge was about 60 um shorter than the buses of sense_a and sense_m, and carried 7.5 fF against 16 fF, so sense_b rose about 7 ps early and 2 m - a - b read that much high. Its bus now runs 40 um inwards past its tap, which brings it to 18.5 fF against 19.8 and 17.5 fF. sense_a stays the heaviest, from the row clock wires that its bus crosses, and a stub on sense_a changed it by under 0.5 fF.
 
 **Sense zero off the rows' best at tt.** With the row clocks sensed, 2 m - a - b at the rows' best setting reads 12.3, -3.8 and 1.4 ps at tt, ss and ff (extracted). A load on the late sense path alone moves all three corners together, by 5 to 7 ps a fF on sb in copies of the netlist at tt and ff, so it cannot take out the tt figure without moving ss as far the other way. At tt the rows' residual at 0 and +1 is within 0.3 ps, and the zero lies between them. The band-dependent na to nb span and the corner-dependent lag of the string rows are not fixed.
+
+**Lighter nb with a heavier sense_b.** A smaller nb plate (41 instead of 66 um2, 2.1 fF less) with sense_b's bus run 25 um further brought the residual to 3.09, 4.68 and 5.03 ps at tt, ss and ff (interp bench, extracted), against 4.79, 1.86 and 6.96 ps. 2 m - a - b at the rows' best setting read 17.4, -3.8 and 1.5 ps, the longer sense_b bus also added 1.7 fF to sense_a, and at ss the sign change sat nearer -1, where the residual is 7.36 ps. The plate and stub went back.
 
 **Row steps counted the sense edges.** When the bench first saved the sense outputs, `steps()` took every column after the reference pair as a row clock and reported a residual of 338 ps. It now takes exactly the four row columns, and a test checks that the sense edges do not enter the steps.
 
