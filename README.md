@@ -17,7 +17,7 @@ logic (clk_cfg 100 MHz, APB): band, preset, acq, arm, pd, bypass, trim, sel, spc
 
 ## Results
 
-One line for each row of the specification. The interpolator is the one drawn block, and every bench of `signoff/whitap.toml` simulates its extracted layout (capacitance only), as its own configuration does. Every other block is a schematic, and the model's figures are marked as such. The run that made each figure is named in the detailed sections below. The figures of the line, loop, model and interp benches are from the clean-clone CI run of commit 1ee624d, except interp_residual, which is from `signoff run signoff/interp.toml` on the layout with the sense inverters on the row clocks, and those of the logic bench from its own run on commit 035bc1b. The matrix and mux figures are from their own runs outside CI, on the netlist of commit aabc641 (interpolator schematic, before its source resistors went from 1u to 0.9u) except where the detailed section says otherwise.
+One line for each row of the specification. The interpolator is the one drawn block, and every bench of `signoff/whitap.toml` simulates its extracted layout (capacitance only), as its own configuration does. Every other block is a schematic, and the model's figures are marked as such. The run that made each figure is named in the detailed sections below. The figures of the line, loop, model and interp benches are from the clean-clone CI run of commit 1ee624d, except interp_residual, which is from `signoff run signoff/interp.toml` on the layout with the sense inverters on the row clocks (the line, loop and model figures were made with the sense inverters on na, nm and nb and have not been rerun on it), and those of the logic bench from its own run on commit 035bc1b. The matrix and mux figures are from their own runs outside CI, on the netlist of commit aabc641 (interpolator schematic, before its source resistors went from 1u to 0.9u) except where the detailed section says otherwise.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -317,11 +317,11 @@ The interp bench prints 2 m - a - b from the sense outputs at each of the seven 
 | setting nearest the zero, residual there (ps) | 0, 5.07 | -1, 4.54 | 0, 6.96 |
 | before, sense inverters on na, nm and nb: 2 m - a - b at the rows' best setting (ps) | 16.9 (+1) | 26.0 (0) | 15.5 (+1) |
 
-The comparator settles where 2 m - a - b changes sign. At ss and ff that is the rows' best setting or the one beside it, and at tt the sign changes between 0 and +1, where the rows are within 0.3 ps of each other. The residual at the setting nearest the zero is 5.07, 4.54 and 6.96 ps at tt, ss and ff. With the earlier sense outputs on na, nm and nb, a balanced comparator would have settled at -3 at ss (14.9 ps). What is left has two parts. The rows' best setting moves against the ends from corner to corner, because the string taps lag the driven rows by an amount that depends on the corner: at the best setting iclk2 is 3.2 ps past the middle of the reference span at tt, 0.5 ps short of it at ss and 0.0 ps off at ff. And iclkb is not exactly one reference cell after iclk0. In transients of the extracted netlist with every node saved, the string shortened the na to nb span by about 11 ps at tt (trim 0) and 13 ps at ss (trim -2), because it pulls na late and nb early, and rb came 3 and 8 ps less than one reference cell after ra. The sense outputs read 12.3 ps at the rows' best setting at tt, above the quarter step aimed for (`signoff/pending`, row interp-sense-offset).
+The comparator settles where 2 m - a - b changes sign. At ss and ff that is the rows' best setting or the one beside it, and at tt the sign changes between 0 and +1, where the rows are within 0.3 ps of each other. The residual at the setting nearest the zero is 5.07, 4.54 and 6.96 ps at tt, ss and ff. With the earlier sense outputs on na, nm and nb, a balanced comparator would have settled at -3 at ss (14.9 ps). What is left has two parts. The rows' best setting moves against the ends from corner to corner, because the string taps lag the driven rows by an amount that depends on the corner: at the best setting iclk2 is 3.2 ps past the middle of the reference span at tt, 0.5 ps short of it at ss and 0.0 ps off at ff. And iclkb is not exactly one reference cell after iclk0. In transients of the extracted netlists of two earlier versions of this layout, with every node saved, the string shortened the na to nb span by about 11 ps at tt (trim 0) and 13 ps at ss (trim -2), because it pulls na late and nb early, and rb came 3 and 8 ps less than one reference cell after ra. The sense outputs read 12.3 ps at the rows' best setting at tt, above the quarter step aimed for (`signoff/pending`, row interp-sense-offset).
 
 The sense inverters load each row clock with about 1.5 um2 of gate beside the row's first cell, and the rows' 10 to 90% rise is about 150 to 175 ps (tt, trim +1, extracted). sense_a and sense_b rise in about 42 ps and fall in about 200 to 215 ps (10 to 90%, sense_m not read), with a duty of about 64% on all three, because the first stage's pull-up is weak. The comparator decides on the rising edges. sense_a reaches 61 mV above vdd and 67 mV below ground on the same run.
 
-The loop bench was run at tt on this layout (`signoff sim signoff/whitap.toml loop --corner tt`, the spacing comparator still on the matrix taps and the sense outputs unloaded in dll_core), and again with each sense output carrying the dummy load in a scratch copy of dll_core. The same bench on the layout before the sense outputs was rerun beside them and gave the figures of the loop section.
+The loop bench was run at tt on the layout with the sense inverters on na, nm and nb (`signoff sim signoff/whitap.toml loop --corner tt`, the spacing comparator still on the matrix taps and the sense outputs unloaded in dll_core), and again with each sense output carrying the dummy load in a scratch copy of dll_core. The same bench on the layout before the sense outputs was rerun beside them and gave the figures of the loop section.
 
 | Figure (tt) | before the sense outputs | sense outputs unloaded | sense outputs with dummy loads |
 |---|---|---|---|
