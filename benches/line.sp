@@ -19,7 +19,13 @@ VCK ck 0 PULSE(0 {vdd} 0.2n 60p 60p 1u 2u)
 RCK ck clk 200
 
 * line
-XIN clk iclk0 iclk1 iclk2 iclk3 vss vss vss vss vcn vcp band0 band1 vdd vss interp
+XIN clk iclk0 iclk1 iclk2 iclk3 sense_a sense_m sense_b vss vss vss vss vcn vcp band0 band1 vdd vss interp
+XLAP vdd sense_a vdd vdd sg13_lv_pmos w=2u l=0.13u   ; one comparator input on each sense output
+XLAN vss sense_a vss vss sg13_lv_nmos w=2u l=0.13u
+XLMP vdd sense_m vdd vdd sg13_lv_pmos w=2u l=0.13u
+XLMN vss sense_m vss vss sg13_lv_nmos w=2u l=0.13u
+XLBP vdd sense_b vdd vdd sg13_lv_pmos w=2u l=0.13u
+XLBN vss sense_b vss vss sg13_lv_nmos w=2u l=0.13u
 XM iclk0 iclk1 iclk2 iclk3 mt0 mt1 mt2 mt3 mt4 mt5 mt6 mt7 mt8 mt9 mt10 mt11 mt12 mt13 mt14 mt15
 + mt16 mt17 mt18 mt19 mt20 mt21 mt22 mt23 mt24 mt25 mt26 mt27 mt28 mt29 mt30 mt31
 + p0a p32a p0 p4 p14 p17 p32 p0m vcn vcp band0 band1 vdd vss matrix
