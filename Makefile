@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_DIR := build/signoff/whitap.sim.loop/spec/loop/tt
 
-.PHONY: all deps build layout lock pfdcp line matrix mux test
+.PHONY: all deps build layout lock pfdcp line mismatch mux test
 
 all: build
 
@@ -35,8 +35,8 @@ line:
 	signoff sim signoff/whitap.toml line
 
 # mismatch benches, every corner and sample, too long for CI (about 25 and 30 core-minutes a sample)
-matrix: deps build
-	signoff sim signoff/long/whitap.toml matrix
+mismatch: deps build
+	signoff sim signoff/long/whitap.toml mismatch
 
 mux: deps build
 	signoff sim signoff/long/whitap.toml mux

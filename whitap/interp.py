@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from whitap import lockpoint
-from whitap.matrix import SETTINGS, trim_codes
+from whitap.mismatch import SETTINGS, trim_codes
 from whitap.sim import ROOT, SimulationFailed, rising_edges
 
 PERIOD_S = lockpoint.PERIOD_S

@@ -43,8 +43,8 @@ def clock_source(vdd, period_s):
             "cpad clk_pin 0 50f\n")
 
 
-def line_circuit():
-    """rx, interp, matrix and bias, wired as in dll_core.
+def line_circuit(sense=None):
+    """rx, interp, matrix and bias, wired as in dll_core, with sense on the sense outputs (sense_loads() if None).
 
     The kit draws every device's mismatch while the netlist is expanded, and adding any instance,
     before or after these, changes the draws of all of them. Two decks are the same mismatch
@@ -55,7 +55,7 @@ def line_circuit():
 .include "{ROOT / 'circuits/matrix.spice'}"
 xrx clk_pin clk vdd 0 rx
 xinterp clk iclk0 iclk1 iclk2 iclk3 sense_a sense_m sense_b trim_e0 trim_e1 trim_l0 trim_l1 vcn vcp band0 band1 vdd 0 interp
-{sense_loads()}xmatrix iclk0 iclk1 iclk2 iclk3 {taps} p0a p32a p0 p4 p14 p17 p32 p0m vcn vcp band0 band1 vdd 0 matrix
+{sense_loads() if sense is None else sense}xmatrix iclk0 iclk1 iclk2 iclk3 {taps} p0a p32a p0 p4 p14 p17 p32 p0m vcn vcp band0 band1 vdd 0 matrix
 xbias vctrl vcn vcp ibias 0 vdd 0 bias
 xwire_vctrl vctrl 0 cparasitic c=20f
 xwire_vcn vcn 0 cparasitic c=40f
@@ -118,6 +118,7 @@ class Session:
         self.saved = list(saved)
         self.step_s = step_s
         self.time_s = 0.0
+        self.simulated_s = 0.0
         self.count = 0
         deck = self.folder / f"{name}.sp"
         deck.write_text(f"* Whitap {name} run\n.include \"{os.environ['SIGNOFF_HEADER']}\"\n"
@@ -164,7 +165,9 @@ class Session:
             raise ValueError(f"{self.name}: run_to {stop_s:.4g} s is not after {self.time_s:.4g} s")
         go = f"tran {self.step_s:.4g} {RUN_LIMIT_S:.4g}" if self.time_s == 0 else "resume"
         self.command("delete all", f"stop when time > {stop_s:.12g}", go)
+        started = self.time_s
         self.time_s = self.waves(self.saved[:1])[0][-1]
+        self.simulated_s += self.time_s - started
         if self.time_s < stop_s:
             raise SimulationFailed(f"{self.name}: the transient ended at {self.time_s:.4g} s, before {stop_s:.4g} s")
 
@@ -226,10 +229,10 @@ def last_delay(starts_s, delays_s, begin_s, end_s):
 class LineSession(Session):
     """The line with its controls held by sources; further blocks may be appended after it."""
 
-    def __init__(self, folder, name, vdd, period_s=PERIOD_S, extra="", saved=()):
+    def __init__(self, folder, name, vdd, period_s=PERIOD_S, extra="", saved=(), sense=None):
         self.vdd = vdd
         self.period_s = period_s
-        body = clock_source(vdd, period_s) + line_circuit() + extra + line_controls(vdd, vdd / 2)
+        body = clock_source(vdd, period_s) + line_circuit(sense) + extra + line_controls(vdd, vdd / 2)
         super().__init__(folder, name, body, ["v(xmatrix.ph0)", "v(xmatrix.ph32)", *saved])
         self.band = 0
         self.vctrl = vdd / 2

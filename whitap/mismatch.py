@@ -1,4 +1,4 @@
-"""Matrix bench: spacing of the 33 phases after the spc's own trim search, one mismatch sample."""
+"""Mismatch bench: the line with the comparator on the interpolator's sense outputs, one mismatch sample."""
 
 import os
 import sys
@@ -7,13 +7,15 @@ from pathlib import Path
 
 import numpy as np
 
-from whitap import lockpoint, spacing
+from whitap import lockpoint, spacing, trim_search
 from whitap.sim import SimulationFailed, falling_edges, rising_edges
 
 PHASES = 33
-WINDOW_CYCLES = 16
-SETTINGS = range(-3, 4)
-SETTLE_CYCLES = 1.0
+SETTINGS = trim_search.SETTINGS
+WINDOW_CYCLES = 8
+RESET_CYCLES = 1
+SETTLE_CYCLES = 2
+MEASURE_CYCLES = 3
 RELEASE_LEAD_S = 0.5e-9
 CLOSE_MARGIN_S = 0.3e-9
 STROBE_S = 1.5e-9
@@ -21,13 +23,12 @@ DUTY_CYCLES = 4
 SEL_LOW, SEL_HIGH = 5, 21
 SEL_PHASE = 5
 
-SPC_PINS = ["spc_rst", "spc_strobe"]
+SPC_PINS = ["spc_swap", "spc_rst", "spc_strobe"]
 SEL_PINS = [f"sel{bit}" for bit in range(5)]
 PHASE_NODES = [f"v(xmatrix.ph{k})" for k in range(PHASES)]
-SENSE_NODES = ["v(p0s)", "v(p2s)", "v(p4s)"]
+INTERP_NODES = ["v(xinterp.na)", "v(xinterp.nm)", "v(xinterp.nb)"]
+SENSE_NODES = [f"v({pin})" for pin in lockpoint.SENSE_PINS]
 
-
-# the calibration's search, as the logic runs it
 
 def trim_codes(setting):
     """trim_e0, trim_e1, trim_l0, trim_l1 for a setting from -3 (earliest) to +3 (latest)."""
@@ -37,31 +38,8 @@ def trim_codes(setting):
     return early & 1, early >> 1, late & 1, late >> 1
 
 
-def direction(spc_out):
-    """spc_out = 1 says phase 2 is late, so the search moves it earlier."""
-    if spc_out not in (0, 1):
-        raise ValueError(f"spc_out must be 0 or 1, not {spc_out!r}")
-    return -1 if spc_out else 1
-
-
-def calibrate(decide):
-    """Three decisions over the seven settings; decide(setting) returns spc_out.
-
-    Returns the setting, cal_fail and the (setting, spc_out) of each decision.
-    """
-    steps = []
-    setting = 0
-    for round_ in range(3):
-        out = decide(setting)
-        steps.append((setting, out))
-        d = direction(out)
-        if round_ == 0:
-            setting = 2 * d
-        elif round_ == 1:
-            setting += d
-    last = direction(steps[-1][1])
-    failed = abs(setting) == 3 and last == np.sign(setting)
-    return setting, bool(failed), steps
+def setting_name(setting):
+    return f"m{-setting}" if setting < 0 else f"p{setting}"
 
 
 # waveform measurements
@@ -101,9 +79,50 @@ def duty_cycle(time_s, wave, level, begin_s, end_s):
     return float(np.mean(shares))
 
 
-def midpoint_error(edges_s):
-    """How far phase 2 sits from midway between phases 0 and 4 (positive is late)."""
-    return float(edges_s[2] - (edges_s[0] + edges_s[4]) / 2)
+def midpoint_errors(early_s, middle_s, late_s, begin_s, end_s):
+    """Middle edge less the mean of the two end edges, for every early edge from begin_s whose late edge comes by end_s.
+
+    This is half of (middle - early) - (late - middle), so positive is a late midpoint.
+    """
+    early_s, middle_s, late_s = (np.asarray(edges, dtype=float) for edges in (early_s, middle_s, late_s))
+    errors = []
+    for early in early_s[early_s >= begin_s]:
+        middle, late = middle_s[middle_s > early], late_s[late_s > early]
+        if not middle.size or not late.size or late[0] > end_s:
+            break
+        if not middle[0] < late[0]:
+            raise SimulationFailed(f"the midpoint edge at {middle[0]:.4g} s is not between the ends at {early:.4g} and {late[0]:.4g} s")
+        errors.append(middle[0] - (early + late[0]) / 2)
+    return np.array(errors)
+
+
+def settled_midpoint(time_s, nodes, level, span, cycles=MEASURE_CYCLES):
+    """Mean midpoint error over the last cycles of a span, from the falling edges of the early end, midpoint and late end.
+
+    Their falls make the rising row clocks and the rising sense outputs on which the comparator decides.
+    """
+    edges = [falling_edges(time_s, nodes[:, k], level) for k in range(3)]
+    errors = midpoint_errors(*edges, *span)
+    if errors.size < cycles:
+        raise SimulationFailed(f"{errors.size} edge triples between {span[0]:.4g} and {span[1]:.4g} s, not {cycles}")
+    return float(np.mean(errors[-cycles:]))
+
+
+def best_setting(errors_s):
+    """The setting with the smallest |midpoint error|; a tie goes to the setting nearer 0."""
+    if sorted(errors_s) != list(SETTINGS):
+        raise ValueError(f"midpoint errors are needed at every setting {list(SETTINGS)}, not {sorted(errors_s)}")
+    values = np.array([errors_s[setting] for setting in SETTINGS], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"midpoint errors are not all finite: {values}")
+    return min(SETTINGS, key=lambda setting: (abs(errors_s[setting]), abs(setting)))
+
+
+def cal_error_steps(picked, best):
+    """Trim steps between the setting the search picked and the best one."""
+    if picked not in SETTINGS or best not in SETTINGS:
+        raise ValueError(f"settings {picked!r} and {best!r} must lie in {list(SETTINGS)}")
+    return abs(picked - best)
 
 
 def duty_extremes(duties):
@@ -152,48 +171,60 @@ class TrimmedLine(lockpoint.LineSession):
         self.set(**{f"vset_{pin}": self.vdd * bit for pin, bit in zip(lockpoint.CODE_PINS[2:], codes)})
 
 
-class MatrixSession(TrimmedLine):
-    """The line with spc and the next stages of the phase buffers, codes stepped between runs.
+class MismatchSession(TrimmedLine):
+    """The line with spc on the interpolator's sense outputs, its inputs stepped between runs.
 
     Every figure but the select check comes from this one deck. The kit's mismatch draws change
     with any instance added to or taken from a netlist, so another deck is another sample.
     """
 
     def __init__(self, folder, vdd, period_s=lockpoint.PERIOD_S):
-        # Only the taps that the spc reads carry the next stages of their buffers (pfd, fld,
-        # clkmon and spc inputs), because every load on those taps sets what the spc sees.
-        # No figure here reads the others.
-        extra = f"""
-xspc p0s p2s p4s spc_rst spc_strobe spc_out 0 vdd 0 spc
-xwire_out spc_out 0 cparasitic c=5f
-xnext_pfd p0 pfd_data pfd_clock vdd 0 pfd_tap
-xnext_fld fld_clock p0 vdd 0 sg13g2_buf_1
-xnext_fld_wire fld_clock 0 cparasitic c=2f
-xnext_clkmon p0m alive vdd 0 clkmon
-xnext_fld4 p4_n p4 vdd 0 sg13g2_inv_1
-{lockpoint.code_drivers(SPC_PINS)}"""
-        saved = PHASE_NODES[1:32] + ["v(xspc.window_n)", "v(spc_out)"] + SENSE_NODES
-        super().__init__(folder, "matrix", vdd, period_s, extra, saved)
+        comparator = ("xspc sense_a sense_m sense_b spc_swap spc_rst spc_strobe spc_out 0 vdd 0 spc\n"
+                      "xwire_out spc_out 0 cparasitic c=5f\n")
+        saved = PHASE_NODES[1:32] + INTERP_NODES + SENSE_NODES + ["v(xspc.window_n)", "v(spc_out)"]
+        super().__init__(folder, "mismatch", vdd, period_s, lockpoint.code_drivers(SPC_PINS), saved, comparator)
         self.set(vset_spc_rst=vdd)
         self.vectors = [PHASE_NODES[0], PHASE_NODES[32]] + saved
+        self.setting = 0
+        self.spans = {}
         self.windows = []
-
+        self.readings = []
 
     def next_fall(self, after_s):
-        """Predicted falling edge of phase 0 at or after after_s, from the edges so far."""
-        time_s, waves = self.waves([PHASE_NODES[0]])
+        """Predicted falling edge of sense_a, which clocks the window, at or after after_s."""
+        time_s, waves = self.waves(["v(sense_a)"])
         falls = falling_edges(time_s, waves[:, 0], self.vdd / 2)
         if not falls.size:
-            raise SimulationFailed("phase 0 has not fallen yet")
+            raise SimulationFailed("sense_a has not fallen yet")
         return falls[-1] + max(np.ceil((after_s - falls[-1]) / self.period_s), 1) * self.period_s
 
-    def decide(self, setting):
-        """One spc decision at this trim: reset, 16 cycles of integration, strobe. Returns spc_out."""
-        self.set(vset_spc_rst=self.vdd, vset_spc_strobe=0)
-        self.set_trim(setting)
+    def move_to(self, setting):
+        """Step the trim, closing the last setting's span; the new one opens once it has settled."""
         if self.time_s == 0:
             self.steady_delay()
-        fall = self.next_fall(self.time_s + SETTLE_CYCLES * self.period_s + RELEASE_LEAD_S)
+        if setting in self.spans:
+            raise ValueError(f"setting {setting} was already measured")
+        if self.setting in self.spans and self.spans[self.setting][1] is None:
+            self.spans[self.setting][1] = self.time_s
+        if setting != self.setting:
+            self.set_trim(setting)
+            self.setting = setting
+        self.spans[setting] = [self.time_s + SETTLE_CYCLES * self.period_s, None]
+
+    def probe(self, setting):
+        """Hold a setting long enough to settle and to read its midpoint over a few cycles."""
+        self.move_to(setting)
+        self.run_to(self.time_s + (SETTLE_CYCLES + MEASURE_CYCLES + 0.5) * self.period_s)
+
+    def finish(self):
+        if self.spans[self.setting][1] is None:
+            self.spans[self.setting][1] = self.time_s
+
+    def compare(self, swap):
+        """One comparator cycle at the present trim: reset, one window of integration, strobe. Returns spc_out."""
+        self.set(vset_spc_rst=self.vdd, vset_spc_strobe=0, vset_spc_swap=self.vdd * swap)
+        hold = SETTLE_CYCLES if self.spans[self.setting][0] > self.time_s else RESET_CYCLES
+        fall = self.next_fall(self.time_s + hold * self.period_s + RELEASE_LEAD_S)
         self.run_to(fall - RELEASE_LEAD_S)
         released = self.time_s
         self.set(vset_spc_rst=0)
@@ -218,13 +249,21 @@ xnext_fld4 p4_n p4 vdd 0 sg13g2_inv_1
         if not (level < 0.1 * self.vdd or level > 0.9 * self.vdd):
             raise SimulationFailed(f"spc_out sits at {level:.3f} V after the strobe")
         self.set(vset_spc_strobe=0, vset_spc_rst=self.vdd)
-        self.windows.append((setting, opened, closed))
+        self.windows.append((self.setting, swap, opened, closed))
         return int(level > self.vdd / 2)
 
-    def phases(self):
+    def decide(self, setting):
+        """One decision of the search: spc_out with spc_swap 0 and then 1, as trim_search.decision reads them."""
+        self.move_to(setting)
+        readings = (self.compare(0), self.compare(1))
+        self.readings.append((setting, *readings))
+        return trim_search.decision(*readings)
+
+    def table(self):
+        """Waves of the whole run: time, phases 0 to 32, na, nm, nb and the three sense outputs."""
         time_s, waves = self.waves(self.vectors)
-        order = [self.vectors.index(node) for node in PHASE_NODES + SENSE_NODES]
-        return time_s, waves[:, order[:PHASES]], waves[:, order[PHASES:]]
+        order = [self.vectors.index(node) for node in PHASE_NODES + INTERP_NODES + SENSE_NODES]
+        return time_s, waves[:, order[:PHASES]], waves[:, order[PHASES:PHASES + 3]], waves[:, order[PHASES + 3:]]
 
 
 class MuxSession(TrimmedLine):
@@ -271,17 +310,19 @@ cload clk_out 0 100f
 
 # bench
 
+def report(**values):
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}", flush=True)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     period_s = lockpoint.PERIOD_S
+    level = vdd / 2
     started = time.monotonic()
 
-    def report(**values):
-        for name, value in values.items():
-            print(f"{name} = {value:.6g}", flush=True)
-
-    with MatrixSession(folder, vdd, period_s) as session:
+    with MismatchSession(folder, vdd, period_s) as session:
         band = session.search_band()
         lock_v = session.lock_control(band)
         if session.band != band or abs(session.vctrl - lock_v) > 1e-6:
@@ -290,54 +331,66 @@ def main():
         for (probed, vctrl), delay in session.probes.items():
             sys.stderr.write(f"probe band {probed} vctrl {vctrl:.4f} V: delay {delay * 1e12:.1f} ps\n")
         report(band=band, lock_vctrl_v=lock_v)
+        locked_s = session.simulated_s
+        locked_wall_s = time.monotonic() - started
 
-        setting, failed, steps = calibrate(session.decide)
-        time_s, phases, sense = session.phases()
+        # The tried settings are measured in their decisions' cycles, the rest in probes of their own.
+        result = trim_search.search(session.decide)
+        searched_s = session.simulated_s
+        for setting in SETTINGS:
+            if setting not in session.spans:
+                session.probe(setting)
+        session.finish()
+        time_s, phases, interp_nodes, sense = session.table()
+        spans, readings, simulated_s = session.spans, session.readings, session.simulated_s
+    line_wall_s = time.monotonic() - started
 
-    level = vdd / 2
-    first_close = session.windows[0][2]
-    last_close = session.windows[-1][2]
-    untrimmed = spacing.measure(cycle_edges(time_s, phases, level, first_close - 3 * period_s, period_s), period_s)
-    trimmed = spacing.measure(cycle_edges(time_s, phases, level, last_close - 3 * period_s, period_s), period_s)
-    lock_error_ps = (trimmed.span_s - period_s) * 1e12
-    first_edges = cycle_edges(time_s, phases, level, first_close - 3 * period_s, period_s)
-    last_edges = cycle_edges(time_s, phases, level, last_close - 3 * period_s, period_s)
+    errors = {setting: settled_midpoint(time_s, interp_nodes, level, spans[setting]) for setting in SETTINGS}
+    sense_errors = {setting: settled_midpoint(time_s, vdd - sense, level, spans[setting])
+                    for setting in SETTINGS}
+    best = best_setting(errors)
+    report(**{f"mid_{setting_name(setting)}_ps": errors[setting] * 1e12 for setting in SETTINGS})
+    report(**{f"sense_mid_{setting_name(setting)}_ps": sense_errors[setting] * 1e12 for setting in SETTINGS})
+    report(best_setting=best, trim_setting=result.setting, cal_error_steps=cal_error_steps(result.setting, best),
+           cal_fail=int(result.fail), cal_done=int(result.done),
+           mid_best_ps=errors[best] * 1e12, mid_trimmed_ps=errors[result.setting] * 1e12,
+           sense_path_error_ps=(sense_errors[result.setting] - errors[result.setting]) * 1e12)
+    for index, ((setting, unswapped, swapped), (_, answer)) in enumerate(zip(readings, result.tried), 1):
+        report(**{f"decision{index}_setting": setting, f"decision{index}_spc_out0": unswapped,
+                  f"decision{index}_spc_out1": swapped, f"decision{index}": answer})
 
+    untrimmed_end, trimmed_end = spans[0][1], spans[result.setting][1]
+    untrimmed = spacing.measure(cycle_edges(time_s, phases, level, untrimmed_end - 3 * period_s, period_s), period_s)
+    trimmed = spacing.measure(cycle_edges(time_s, phases, level, trimmed_end - 3 * period_s, period_s), period_s)
     report(dnl_lsb=trimmed.dnl_lsb, inl_lsb=trimmed.inl_lsb,
            dnl_untrimmed_lsb=untrimmed.dnl_lsb, inl_untrimmed_lsb=untrimmed.inl_lsb,
-           trim_setting=setting, cal_fail=int(failed), lock_error_ps=lock_error_ps)
-    for index, (tried, out) in enumerate(steps, 1):
-        report(**{f"decision{index}_setting": tried, f"decision{index}_spc_out": out})
-    report(phase2_error_untrimmed_ps=midpoint_error(first_edges) * 1e12, phase2_error_ps=midpoint_error(last_edges) * 1e12)
+           lock_error_ps=(trimmed.span_s - period_s) * 1e12)
 
-    duties = [duty_cycle(time_s, phases[:, k], level, last_close - DUTY_CYCLES * period_s - period_s / 2, last_close)
+    duties = [duty_cycle(time_s, phases[:, k], level, trimmed_end - DUTY_CYCLES * period_s - period_s / 2, trimmed_end)
               for k in range(PHASES)]
     report(**{f"duty_ph{k}_pct": 100 * duty for k, duty in enumerate(duties)})
     low, high = duty_extremes(duties)
     report(duty_min_pct=100 * low, duty_max_pct=100 * high)
 
-    # The spc weighs p2 - p0 against p4 - p2, so the sense paths add 2 d2 - d0 - d4 to what it sees.
-    span = (last_close - DUTY_CYCLES * period_s, last_close - period_s)
-    paths = [mean_delay(time_s, sense[:, index], phases[:, 2 * index], level, span) for index in range(3)]
-    report(**{f"sense_delay_p{2 * index}_ps": path * 1e12 for index, path in enumerate(paths)})
-    report(spc_path_error_ps=(2 * paths[1] - paths[0] - paths[2]) * 1e12)
-
     with MuxSession(folder, vdd, period_s) as mux:
         mux.set_band(band)
-        mux.set_trim(setting)
+        mux.set_trim(result.setting)
         mux.set_vctrl(lock_v)
         shift_s, out_move_s = mux.sel_shift()
+        simulated_s += mux.simulated_s
 
     # 16 steps is half a period, so the move is only known modulo T
     expected = (SEL_HIGH - SEL_LOW) * period_s / 32
     if abs(out_move_s - expected) > period_s / 16:
         raise SimulationFailed(f"the mux tree moved {out_move_s * 1e12:.0f} ps for sel 5 to 21, not about {expected * 1e12:.0f} ps")
-    report(sel_shift_ps=abs(shift_s) * 1e12, sel_shift_signed_ps=shift_s * 1e12, wall_s=time.monotonic() - started)
+    report(sel_shift_ps=abs(shift_s) * 1e12, sel_shift_signed_ps=shift_s * 1e12)
+    report(lock_sim_ns=locked_s * 1e9, search_sim_ns=(searched_s - locked_s) * 1e9, sim_ns=simulated_s * 1e9,
+           lock_wall_s=locked_wall_s, line_wall_s=line_wall_s, wall_s=time.monotonic() - started)
 
 
 if __name__ == "__main__":
     try:
         main()
     except (SimulationFailed, ValueError) as failure:
-        sys.stderr.write(f"matrix bench failed: {failure}\n")
+        sys.stderr.write(f"mismatch bench failed: {failure}\n")
         sys.exit(1)
