@@ -1,9 +1,12 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from whitap import matrix
+from whitap import mismatch, trim_search
 from whitap.sim import SimulationFailed
 
+CASES = Path(__file__).parent / "cases"
 T = 2.5e-9
 VDD = 1.2
 
@@ -14,69 +17,20 @@ def pulse_train(time_s, rise_s, duty, edge_s=40e-12, period_s=T):
     return VDD * (np.clip(phase / edge_s, 0, 1) - np.clip((phase - duty * period_s) / edge_s, 0, 1))
 
 
-# trim codes and the search
+# trim codes
 
 @pytest.mark.parametrize("setting, codes", [
     (-3, (1, 1, 0, 0)), (-2, (0, 1, 0, 0)), (-1, (1, 0, 0, 0)), (0, (0, 0, 0, 0)),
     (1, (0, 0, 1, 0)), (2, (0, 0, 0, 1)), (3, (0, 0, 1, 1)),
 ])
 def test_trim_codes(setting, codes):
-    assert matrix.trim_codes(setting) == codes
+    assert mismatch.trim_codes(setting) == codes
 
 
 @pytest.mark.parametrize("setting", [-4, 4, 1.5])
 def test_trim_codes_out_of_range(setting):
     with pytest.raises(ValueError):
-        matrix.trim_codes(setting)
-
-
-def test_direction():
-    assert matrix.direction(1) == -1
-    assert matrix.direction(0) == 1
-    with pytest.raises(ValueError):
-        matrix.direction(2)
-
-
-def comparator(best):
-    """spc_out = 1 (phase 2 late) whenever the setting is past the best place."""
-    tried = []
-
-    def decide(setting):
-        tried.append(setting)
-        return int(setting > best)
-    return decide, tried
-
-
-@pytest.mark.parametrize("best, setting, failed, tried", [
-    (0.5, 1, False, [0, 2, 1]),
-    (-0.5, -1, False, [0, -2, -1]),
-    (1.7, 1, False, [0, 2, 1]),
-    (2.5, 3, False, [0, 2, 3]),
-    (-2.5, -3, False, [0, -2, -3]),
-    (3.5, 3, True, [0, 2, 3]),
-    (-3.5, -3, True, [0, -2, -3]),
-])
-def test_calibrate_follows_the_logic(best, setting, failed, tried):
-    decide, seen = comparator(best)
-    result, cal_fail, steps = matrix.calibrate(decide)
-    assert (result, cal_fail) == (setting, failed)
-    assert seen == tried
-    assert [s for s, _ in steps] == tried
-
-
-def test_calibrate_with_swapped_polarity_runs_away():
-    seen = []
-
-    def swapped(setting):
-        seen.append(setting)
-        return int(setting < 0.5)
-    result, cal_fail, _ = matrix.calibrate(swapped)
-    assert (result, cal_fail) == (-3, True)
-
-
-def test_calibrate_rejects_a_garbled_decision():
-    with pytest.raises(ValueError):
-        matrix.calibrate(lambda setting: 0.6)
+        mismatch.trim_codes(setting)
 
 
 # edges and duty
@@ -92,7 +46,7 @@ def test_cycle_edges_known_answer():
     steps[5] += 10e-12
     steps[6] -= 10e-12
     phases, rises = line_waves(time_s, steps)
-    edges = matrix.cycle_edges(time_s, phases, VDD / 2, 2 * T, T)
+    edges = mismatch.cycle_edges(time_s, phases, VDD / 2, 2 * T, T)
     assert edges == pytest.approx(rises + 2 * T, abs=1e-14)
 
 
@@ -101,7 +55,7 @@ def test_cycle_edges_rejects_a_missing_phase():
     phases, _ = line_waves(time_s, np.full(32, T / 32))
     phases[:, 7] = 0
     with pytest.raises(SimulationFailed):
-        matrix.cycle_edges(time_s, phases, VDD / 2, 2 * T, T)
+        mismatch.cycle_edges(time_s, phases, VDD / 2, 2 * T, T)
 
 
 def test_cycle_edges_rejects_a_phase_far_from_its_place():
@@ -111,21 +65,21 @@ def test_cycle_edges_rejects_a_phase_far_from_its_place():
     steps[10] -= T / 3
     phases, _ = line_waves(time_s, steps)
     with pytest.raises(SimulationFailed):
-        matrix.cycle_edges(time_s, phases, VDD / 2, 2 * T, T)
+        mismatch.cycle_edges(time_s, phases, VDD / 2, 2 * T, T)
 
 
 @pytest.mark.parametrize("duty", [0.41, 0.47, 0.53])
 def test_duty_cycle_known_answer(duty):
     time_s = np.linspace(0, 8 * T, 80001)
     wave = pulse_train(time_s, 0.3e-9, duty)
-    assert matrix.duty_cycle(time_s, wave, VDD / 2, 2 * T, 7 * T) == pytest.approx(duty, abs=1e-4)
-    assert matrix.duty_cycle(time_s, VDD - wave, VDD / 2, 2 * T, 7 * T) == pytest.approx(1 - duty, abs=1e-4)
+    assert mismatch.duty_cycle(time_s, wave, VDD / 2, 2 * T, 7 * T) == pytest.approx(duty, abs=1e-4)
+    assert mismatch.duty_cycle(time_s, VDD - wave, VDD / 2, 2 * T, 7 * T) == pytest.approx(1 - duty, abs=1e-4)
 
 
 def test_duty_cycle_needs_a_whole_period():
     time_s = np.linspace(0, 8 * T, 80001)
     with pytest.raises(SimulationFailed):
-        matrix.duty_cycle(time_s, pulse_train(time_s, 0.3e-9, 0.5), VDD / 2, 2 * T, 2.9 * T)
+        mismatch.duty_cycle(time_s, pulse_train(time_s, 0.3e-9, 0.5), VDD / 2, 2 * T, 2.9 * T)
 
 
 def test_duty_cycle_rejects_a_glitch():
@@ -133,27 +87,90 @@ def test_duty_cycle_rejects_a_glitch():
     wave = pulse_train(time_s, 0.3e-9, 0.5)
     wave[(time_s > 3 * T + 0.3e-9) & (time_s < 3 * T + 0.4e-9)] = 0
     with pytest.raises(SimulationFailed):
-        matrix.duty_cycle(time_s, wave, VDD / 2, 2 * T, 7 * T)
+        mismatch.duty_cycle(time_s, wave, VDD / 2, 2 * T, 7 * T)
 
 
 @pytest.mark.parametrize("duties, low, high", [([0.47, 0.41, 0.52], 0.41, 0.52), ([0.52, 0.41, 0.47], 0.41, 0.52)])
 def test_duty_extremes_either_order(duties, low, high):
-    assert matrix.duty_extremes(duties) == (low, high)
+    assert mismatch.duty_extremes(duties) == (low, high)
 
 
 def test_duty_extremes_rejects_nan():
     with pytest.raises(ValueError):
-        matrix.duty_extremes([0.5, np.nan])
+        mismatch.duty_extremes([0.5, np.nan])
 
 
-def test_midpoint_error_sign():
-    edges = np.arange(33) * T / 32
-    late, early = edges.copy(), edges.copy()
-    late[2] += 5e-12
-    early[2] -= 5e-12
-    assert matrix.midpoint_error(late) == pytest.approx(5e-12)
-    assert matrix.midpoint_error(early) == pytest.approx(-5e-12)
-    assert matrix.midpoint_error(edges) == pytest.approx(0, abs=1e-18)
+# midpoint error, best setting and calibration error
+
+def test_midpoint_errors_sign_and_span():
+    early = 0.4e-9 + T * np.arange(6)
+    late = early + T / 8
+    middle = early + T / 16 + np.array([5e-12, -5e-12, 0, 2e-12, 2e-12, 2e-12])
+    errors = mismatch.midpoint_errors(early, middle, late, 0, early[4] + T / 8)
+    assert errors == pytest.approx([5e-12, -5e-12, 0, 2e-12, 2e-12], abs=1e-18)
+    assert mismatch.midpoint_errors(early, middle, late, early[2], early[4] + T / 8 - 1e-12).size == 2
+
+
+def test_midpoint_errors_rejects_a_middle_past_the_late_end():
+    early = 0.4e-9 + T * np.arange(3)
+    with pytest.raises(SimulationFailed):
+        mismatch.midpoint_errors(early, early + T / 4, early + T / 8, 0, 3 * T)
+
+
+def test_settled_midpoint_from_falling_edges():
+    time_s = np.linspace(0, 8 * T, 160001)
+    fall = 0.4e-9 + T / 2
+    nodes = np.column_stack([VDD - pulse_train(time_s, fall + shift, 0.5)
+                             for shift in (0, T / 16 + 3e-12, T / 8)])
+    assert mismatch.settled_midpoint(time_s, nodes, VDD / 2, (T, 7 * T)) == pytest.approx(3e-12, abs=0.05e-12)
+    with pytest.raises(SimulationFailed):
+        mismatch.settled_midpoint(time_s, nodes, VDD / 2, (5 * T, 7 * T))
+
+
+def read_midpoint_table(name):
+    """Rows of setting and midpoint error in ps; the file's last line names the best setting."""
+    rows = [line.split() for line in (CASES / name).read_text().splitlines() if line.strip() and not line.startswith("#")]
+    errors = {int(setting): float(value) * 1e-12 for setting, value in rows[:-1]}
+    assert rows[-1][0] == "best"
+    return errors, int(rows[-1][1])
+
+
+@pytest.mark.parametrize("name", ["midpoint_rising.txt", "midpoint_past_the_top.txt", "midpoint_tie.txt"])
+def test_best_setting_from_a_table(name):
+    errors, best = read_midpoint_table(name)
+    assert mismatch.best_setting(errors) == best
+
+
+def test_best_setting_needs_every_setting():
+    errors, _ = read_midpoint_table("midpoint_rising.txt")
+    del errors[3]
+    with pytest.raises(ValueError):
+        mismatch.best_setting(errors)
+    errors[3] = np.nan
+    with pytest.raises(ValueError):
+        mismatch.best_setting(errors)
+
+
+@pytest.mark.parametrize("picked, best, steps", [(1, 1, 0), (-1, 1, 2), (3, -3, 6), (0, -2, 2)])
+def test_cal_error_steps(picked, best, steps):
+    assert mismatch.cal_error_steps(picked, best) == steps
+
+
+@pytest.mark.parametrize("picked, best", [(4, 0), (0, -4), (0.5, 0)])
+def test_cal_error_steps_rejects_a_setting_out_of_range(picked, best):
+    with pytest.raises(ValueError):
+        mismatch.cal_error_steps(picked, best)
+
+
+def test_search_and_best_setting_agree_on_a_linear_trim():
+    """A comparator without offset on a midpoint that moves 5 ps a setting from -7 ps at 0 settles on the best setting."""
+    errors = {setting: (-7 + 5 * setting) * 1e-12 for setting in mismatch.SETTINGS}
+
+    def decide(setting):
+        late = errors[setting] > 0
+        return trim_search.decision(int(late), int(not late))
+    result = trim_search.search(decide)
+    assert mismatch.cal_error_steps(result.setting, mismatch.best_setting(errors)) == 0
 
 
 # spc window and the select check
@@ -161,16 +178,16 @@ def test_midpoint_error_sign():
 def test_window_span_known_answer():
     time_s = np.linspace(0, 60e-9, 60001)
     window_n = np.where((time_s > 7.25e-9) & (time_s < 47.25e-9), 0.0, VDD)
-    opened, closed = matrix.window_span(time_s, window_n, VDD / 2, 5e-9)
+    opened, closed = mismatch.window_span(time_s, window_n, VDD / 2, 5e-9)
     assert opened == pytest.approx(7.25e-9, abs=2e-12)
     assert closed == pytest.approx(47.25e-9, abs=2e-12)
-    assert matrix.window_span(time_s, window_n, VDD / 2, 50e-9) == (None, None)
+    assert mismatch.window_span(time_s, window_n, VDD / 2, 50e-9) == (None, None)
 
 
 def test_window_span_still_open():
     time_s = np.linspace(0, 60e-9, 60001)
     window_n = np.where(time_s > 7.25e-9, 0.0, VDD)
-    assert matrix.window_span(time_s, window_n, VDD / 2, 5e-9) == (pytest.approx(7.25e-9, abs=2e-12), None)
+    assert mismatch.window_span(time_s, window_n, VDD / 2, 5e-9) == (pytest.approx(7.25e-9, abs=2e-12), None)
 
 
 @pytest.mark.parametrize("move_s", [3e-12, -3e-12])
@@ -178,17 +195,17 @@ def test_edge_shift_sign(move_s):
     time_s = np.linspace(0, 10 * T, 200001)
     reference = pulse_train(time_s, 0.2e-9, 0.5)
     wave = np.where(time_s < 5 * T, pulse_train(time_s, 0.6e-9, 0.5), pulse_train(time_s, 0.6e-9 + move_s, 0.5))
-    shift = matrix.edge_shift(time_s, wave, reference, VDD / 2, (1 * T, 4 * T), (6 * T, 9 * T))
+    shift = mismatch.edge_shift(time_s, wave, reference, VDD / 2, (1 * T, 4 * T), (6 * T, 9 * T))
     assert shift == pytest.approx(move_s, abs=0.05e-12)
 
 
 def test_mean_delay_known_answer():
     time_s = np.linspace(0, 10 * T, 200001)
     reference = pulse_train(time_s, 0.2e-9, 0.5)
-    assert matrix.mean_delay(time_s, pulse_train(time_s, 0.25e-9, 0.5), reference, VDD / 2, (T, 5 * T)) == \
+    assert mismatch.mean_delay(time_s, pulse_train(time_s, 0.25e-9, 0.5), reference, VDD / 2, (T, 5 * T)) == \
         pytest.approx(50e-12, abs=0.05e-12)
     # a wave just ahead of the reference is a period late, not early
-    assert matrix.mean_delay(time_s, pulse_train(time_s, 0.15e-9, 0.5), reference, VDD / 2, (T, 5 * T)) == \
+    assert mismatch.mean_delay(time_s, pulse_train(time_s, 0.15e-9, 0.5), reference, VDD / 2, (T, 5 * T)) == \
         pytest.approx(T - 50e-12, abs=0.05e-12)
 
 
@@ -196,4 +213,4 @@ def test_edge_shift_needs_reference_edges():
     time_s = np.linspace(0, 10 * T, 20001)
     wave = pulse_train(time_s, 0.6e-9, 0.5)
     with pytest.raises(SimulationFailed):
-        matrix.edge_shift(time_s, wave, np.zeros_like(time_s), VDD / 2, (T, 4 * T), (6 * T, 9 * T))
+        mismatch.edge_shift(time_s, wave, np.zeros_like(time_s), VDD / 2, (T, 4 * T), (6 * T, 9 * T))
