@@ -293,10 +293,12 @@ cload clk_out 0 100f
         after the operating point and moves every phase by a few ps over the run. The select is
         retimed on the tree's own edges, so each span leaves it two periods to act. The tree
         output is checked rather than clk_out, because the clock switch starts from whatever
-        state the operating point gave it and can pass both clocks for a few periods.
+        state the operating point gave it and can pass both clocks for a few periods. The first
+        span starts five periods in, because at ss the tree's first edges after the operating
+        point came up to 0.75 ns late and a span from three periods read a move of 1060 ps.
         """
         self.set_sel(SEL_LOW)
-        first = (3 * self.period_s, 6 * self.period_s)
+        first = (5 * self.period_s, 8 * self.period_s)
         self.run_to(first[1])
         self.set_sel(SEL_HIGH)
         second = (self.time_s + 2 * self.period_s, self.time_s + 5 * self.period_s)
