@@ -186,7 +186,7 @@ Review after the first loop
      - The duty of the phase nodes fell from 47% to 41% along the line, so clk_out could not hold 47 to 53%.
      - high
      - The cell's internal node carries a balance load equal to the phase node's taps, and each band cap is half NMOS, half PMOS.
-     - Loop bench prints the duty range of phases 0 to 32 at every corner; the matrix bench prints every node's duty; the mux bench drives mux32 from the line's own edges.
+     - Loop bench prints the duty range of phases 0 to 32 at every corner; the mismatch bench prints every node's duty; the mux bench drives mux32 from the line's own edges.
      - run
 
 Review of the landed design

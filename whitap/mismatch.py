@@ -19,6 +19,7 @@ MEASURE_CYCLES = 3
 RELEASE_LEAD_S = 0.5e-9
 CLOSE_MARGIN_S = 0.3e-9
 STROBE_S = 1.5e-9
+STEP_S = 20e-12
 DUTY_CYCLES = 4
 SEL_LOW, SEL_HIGH = 5, 21
 SEL_PHASE = 5
@@ -327,14 +328,17 @@ def main():
     with MismatchSession(folder, vdd, period_s) as session:
         band = session.search_band()
         lock_v = session.lock_control(band)
-        if session.band != band or abs(session.vctrl - lock_v) > 1e-6:
-            session.set_band(band)
-            session.set_vctrl(lock_v)
         for (probed, vctrl), delay in session.probes.items():
             sys.stderr.write(f"probe band {probed} vctrl {vctrl:.4f} V: delay {delay * 1e12:.1f} ps\n")
         report(band=band, lock_vctrl_v=lock_v)
         locked_s = session.simulated_s
         locked_wall_s = time.monotonic() - started
+
+        # The comparator's reading moved by about 2 ps of interval difference between 50 and 20 ps
+        # steps on its own bench, so the line starts afresh at the lock control with a 20 ps ceiling.
+        session.step_s = STEP_S
+        session.set_band(band)
+        session.set_vctrl(lock_v)
 
         # The tried settings are measured in their decisions' cycles, the rest in probes of their own.
         result = trim_search.search(session.decide)
@@ -386,7 +390,7 @@ def main():
     if abs(out_move_s - expected) > period_s / 16:
         raise SimulationFailed(f"the mux tree moved {out_move_s * 1e12:.0f} ps for sel 5 to 21, not about {expected * 1e12:.0f} ps")
     report(sel_shift_ps=abs(shift_s) * 1e12, sel_shift_signed_ps=shift_s * 1e12)
-    report(lock_sim_ns=locked_s * 1e9, search_sim_ns=(searched_s - locked_s) * 1e9, sim_ns=simulated_s * 1e9,
+    report(step_ps=STEP_S * 1e12, lock_sim_ns=locked_s * 1e9, search_sim_ns=(searched_s - locked_s) * 1e9, sim_ns=simulated_s * 1e9,
            lock_wall_s=locked_wall_s, line_wall_s=line_wall_s, wall_s=time.monotonic() - started)
 
 

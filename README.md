@@ -61,7 +61,7 @@ The project needs `signoff` (the project's sign-off tool, on PATH), ngspice 45 w
 | `make layout` | draws the interpolator with `scripts/layout_interp.py` (KLayout with the PDK's PCells) into `build/interp/interp.gds` |
 | `make lock` | runs the loop bench at typical and plots its lock transient into `doc/lock_transient.png` |
 | `make line`, `make pfdcp` | the line bench at every corner, the detector and pump bench at ss |
-| `make matrix`, `make mux` | the mismatch benches of `signoff/long/whitap.toml` at every corner and sample, outside CI (hours each) |
+| `make mismatch`, `make mux` | the mismatch benches of `signoff/long/whitap.toml` at every corner and sample, outside CI (hours each) |
 
 `.ci/run` installs what it needs (make, git, Icarus when it is missing, the Python packages) and calls `make test`.
 
