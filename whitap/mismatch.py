@@ -184,6 +184,10 @@ class MismatchSession(TrimmedLine):
                       "xwire_out spc_out 0 cparasitic c=5f\n")
         saved = PHASE_NODES[1:32] + INTERP_NODES + SENSE_NODES + ["v(xspc.window_n)", "v(spc_out)"]
         super().__init__(folder, "mismatch", vdd, period_s, lockpoint.code_drivers(SPC_PINS), saved, comparator)
+        # The comparator's reading moved by about 2 ps of interval difference between 50 and 20 ps
+        # steps on its own bench, and the line delay at one control by about 11 ps here, so every
+        # transient of this deck, the lock search's too, runs at a 20 ps ceiling.
+        self.step_s = STEP_S
         self.set(vset_spc_rst=vdd)
         self.vectors = [PHASE_NODES[0], PHASE_NODES[32]] + saved
         self.setting = 0
@@ -333,12 +337,9 @@ def main():
         report(band=band, lock_vctrl_v=lock_v)
         locked_s = session.simulated_s
         locked_wall_s = time.monotonic() - started
-
-        # The comparator's reading moved by about 2 ps of interval difference between 50 and 20 ps
-        # steps on its own bench, so the line starts afresh at the lock control with a 20 ps ceiling.
-        session.step_s = STEP_S
-        session.set_band(band)
-        session.set_vctrl(lock_v)
+        if session.band != band or abs(session.vctrl - lock_v) > 1e-6:
+            session.set_band(band)
+            session.set_vctrl(lock_v)
 
         # The tried settings are measured in their decisions' cycles, the rest in probes of their own.
         result = trim_search.search(session.decide)
