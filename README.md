@@ -17,16 +17,16 @@ logic (clk_cfg 100 MHz, APB): band, preset, acq, arm, pd, bypass, trim, sel, spc
 
 ## Results
 
-One line for each row of the specification. The interpolator is the one drawn block, and every bench of `signoff/whitap.toml` simulates its extracted layout (capacitance only), as its own configuration does. Every other block is a schematic, and the model's figures are marked as such. The run that made each figure is named in the detailed sections below. The figures of the line, loop, model and interp benches are from the clean-clone CI run of commit 1ee624d, and those of the logic bench from its own run on commit 035bc1b. The matrix and mux figures are from their own runs outside CI, on the netlist of commit aabc641 (interpolator schematic, before its source resistors went from 1u to 0.9u) except where the detailed section says otherwise.
+One line for each row of the specification. The interpolator is the one drawn block, and every bench of `signoff/whitap.toml` simulates its extracted layout (capacitance only), as its own configuration does. Every other block is a schematic, and the model's figures are marked as such. The run that made each figure is named in the detailed sections below. The figures of the line, loop, model and interp benches are from the clean-clone CI run of commit 1ee624d, and those of the logic bench from its own run on commit 035bc1b. The mismatch figures are from its own runs outside CI on commit d3e215f (schematic line with the extracted interpolator, 50 ps step), and the mux figures from runs outside CI on the netlist of commit aabc641 (interpolator schematic, before its source resistors went from 1u to 0.9u) except where the detailed section says otherwise.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
 | range_low (MHz) | 300 or less | 212.6 | 187.2 | 255.3 | line bench, extracted interpolator | met |
 | range_high (MHz) | 500 or more | 720.0 | 525.7 | 980.9 | line bench, extracted interpolator | met |
 | band_overlap (%) | 10 or more | 79.3 | 73.4 | 81.9 | line bench, extracted interpolator | met |
-| dnl (LSB, after trim, 5 samples) | 0.5 | 0.076, 0.087 (samples 1, 2) | 0.063 to 0.081 | 0.079 to 0.097 | matrix bench, schematic | pending, outside CI |
-| inl (LSB, after trim, 5 samples) | 0.6 | 0.112, 0.099 (samples 1, 2) | 0.089 to 0.106 | 0.090 to 0.121 | matrix bench, schematic | pending, outside CI |
-| inl_stretch (LSB) | 0.3 | 0.112 | 0.106 | 0.121 | matrix bench, schematic | stretch |
+| dnl (LSB, after trim, 5 samples) | 0.5 | 0.074, 0.054 (samples 1, 2) | 0.076, 0.065 | 0.070, 0.065 | mismatch bench, extracted interpolator | pending, outside CI |
+| inl (LSB, after trim, 5 samples) | 0.6 | 0.063, 0.059 (samples 1, 2) | 0.074, 0.068 | 0.079, 0.084 | mismatch bench, extracted interpolator | pending, outside CI |
+| inl_stretch (LSB) | 0.3 | 0.063 | 0.074 | 0.084 | mismatch bench, extracted interpolator | stretch |
 | interp_residual (ps, signoff/interp.toml) | 10 | 2.35 | 8.72 | 5.32 | interp bench, extracted layout | met |
 | start_error (ps) | 250 or more | 317.8 | 290.3 | 317.8 | loop bench, extracted interpolator | met |
 | lock_typical (ns) | 250 | 74.7 |  |  | loop bench, extracted interpolator | met |
@@ -37,7 +37,7 @@ One line for each row of the specification. The interpolator is the one drawn bl
 | power_analog (mW, stretch) |  | 7.16 |  |  | loop bench, extracted interpolator | printed |
 | lock_wander (ps, stretch) | 5 | 6.2 | 3.3 | 12.3 | loop bench, extracted interpolator, last 20 cycles | printed |
 | pd_current (uA, stretch) | 10 | 0.12 | 0.45 | 0.35 | loop bench, pd and preset high, clk_ref low | printed |
-| calibration (steps, 5 samples) | 1 | not built |  |  |  | pending |
+| calibration (steps, 5 samples) | 1 | 2, 2 (samples 1, 2) | 3, 0 with cal_fail | 2, 2 | mismatch bench, extracted interpolator | missed, pending, outside CI |
 | spc_resolution (ps of interval difference, project row) | 8 | 9.2 to 20.4 | 11.1 to 16.4 | 6.1 to 15.5 | spc bench, 5 samples of 2 copies, schematic | missed, pending |
 | lock_from_reset (us) | 2 | 0.82 | 0.86 | 0.80 | logic RTL around the model | met |
 | loop_bandwidth (MHz) | 20 | 10.3 | 6.1 | 17.8 | model | met |
@@ -61,7 +61,7 @@ The project needs `signoff` (the project's sign-off tool, on PATH), ngspice 45 w
 | `make layout` | draws the interpolator with `scripts/layout_interp.py` (KLayout with the PDK's PCells) into `build/interp/interp.gds` |
 | `make lock` | runs the loop bench at typical and plots its lock transient into `doc/lock_transient.png` |
 | `make line`, `make pfdcp` | the line bench at every corner, the detector and pump bench at ss |
-| `make mismatch`, `make mux` | the mismatch benches of `signoff/long/whitap.toml` at every corner and sample, outside CI (hours each) |
+| `make mismatch`, `make mux` | the mismatch and mux benches of `signoff/long/whitap.toml` at every corner and sample, outside CI (hours each) |
 
 `.ci/run` installs what it needs (make, git, Icarus when it is missing, the Python packages) and calls `make test`.
 
@@ -80,7 +80,7 @@ Core-minutes of each bench, measured on this 8-core machine. CI runs the benches
 | faults (line and model at three corners, logic) | | about 22 |
 | interp configuration (DRC, LVS, extraction, its bench at three corners, its fault) | bench 1.5 to 2.7 a corner, DRC about 5 | about 14, at low priority beside the loop |
 | pytest | under 10 s | |
-| matrix (outside CI) | 18 to 29, about 5 GB of memory | not run, 15 samples would take about 350 |
+| mismatch (outside CI) | 8.6 to 12.3 at a 50 ps step, 12.9 and 13.7 at 20 ps (tt and ss sample 1), 5 to 6 GB of memory | not run, 15 samples would take about 200 |
 | mux (outside CI) | 31 to 40 | not run, 15 samples would take about 530 |
 
 The loop and model figures are each bench's own `core_minutes` in the clean-clone CI run of commit 1ee624d, and the logic figure is the user and system time of `signoff sim signoff/whitap.toml logic` on commit 035bc1b (35.0 s); the line, faults and interp rows are estimates from earlier runs. That run took about 28 minutes of wall time on 8 cores: 20.9 minutes for the benches of `signoff/whitap.toml`, which wait for the loop at ss, and 4.4 for its faults, with `signoff/interp.toml` on one core beside them (SIGNOFF PASS), so about 117 core-minutes in all. Its pump fault was not caught, because the model bench stopped when the pump runs could not balance a pump typed four times its width; the bench now prints the model's figures without the pump's in that case. The clean-clone CI run of commit 99d5837, with that change, gave the same figures, caught all four faults and took about 25 minutes: 19.6 for the benches of `signoff/whitap.toml` (the loop at 19.2, 19.7 and 17.0 core-minutes), 5.0 for its faults, SIGNOFF OPEN for whitap and SIGNOFF PASS for interp, exit 0. The loop at ss takes 21.2 of its 22 core-minutes, because beta is 0.065 there and the run must reach the settle test. The margin to 30 minutes is small, and a slower machine can pass it.
@@ -293,7 +293,7 @@ The extracted figures are from `signoff run signoff/interp.toml` on the layout w
 
 #### Sense outputs
 
-interp gives the spacing comparator three sense outputs: sense_a on the early end na, sense_m on the midpoint nm and sense_b on the late end nb, one cell delay after na. Each is one inverter (12u/0.15u pull-up, 2u/0.3u pull-down) whose gate takes the place of the 4u/0.5u edge cap that its node carried, so na, nm and nb keep about their former load and edge rate, and each output rises when the row clocks rise. sense_a and sense_m leave on Metal4 at the left edge and sense_b at the right edge, on buses of about equal length, and the extracted wiring is 12.9, 12.9 and 12.6 fF. Until the comparator is wired, every bench loads each output with the gates of two nand2 inputs (2u PMOS and 2u NMOS at 0.13u) and 3 fF, as `lockpoint.sense_loads()` writes them. In dll_core the outputs drive the nets isense_a, isense_m and isense_b.
+interp gives the spacing comparator three sense outputs: sense_a on the early end na, sense_m on the midpoint nm and sense_b on the late end nb, one cell delay after na. Each is one inverter (12u/0.15u pull-up, 2u/0.3u pull-down) whose gate takes the place of the 4u/0.5u edge cap that its node carried, so na, nm and nb keep about their former load and edge rate, and each output rises when the row clocks rise. sense_a and sense_m leave on Metal4 at the left edge and sense_b at the right edge, on buses of about equal length, and the extracted wiring is 12.9, 12.9 and 12.6 fF. The mismatch bench puts the comparator on them. Every other bench loads each output with the gates of two nand2 inputs (2u PMOS and 2u NMOS at 0.13u) and 3 fF, as `lockpoint.sense_loads()` writes them. In dll_core the outputs drive the nets isense_a, isense_m and isense_b.
 
 | Port | Node | Rises with |
 |---|---|---|
@@ -322,7 +322,7 @@ Note that the sense outputs do not read zero where the rows are best. They cross
 
 The drawn reference pair is slower than a matrix cell: c0 and c1 carry 17.4 fF of wiring and each dcell's mid 10 fF, where a phase node of the schematic matrix carries an estimated 4 fF. The bench therefore holds the pair at T/8 one band lighter than the schematic at tt and 0.12 V higher at ss. A drawn matrix would carry the same cell parasitics.
 
-Before the pump's rebalance, the loop and the matrix bench were run on the extracted block in development runs (final layout unless noted; every other block schematic, the earlier pump and PFD, a fixed-length loop run):
+Before the pump's rebalance, the loop and the matrix bench (now the mismatch bench) were run on the extracted block in development runs (final layout unless noted; every other block schematic, the earlier pump and PFD, a fixed-length loop run):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -335,22 +335,45 @@ Before the pump's rebalance, the loop and the matrix bench were run on the extra
 
 The averaging takes out most of the row clocks' extra span, and DNL and INL come out lower than with the schematic. At ff, though, the loop's phase error kept climbing after the step had settled, from 11 ps at 55 ns to 32 ps at 105 ns, so lock_held missed its row, and the PFD and pump alone balanced only at +20 ps of input offset at ff. With the rebalanced pump, the PFD's faster reset and equal sense-tap loads, `signoff/whitap.toml` now simulates the extracted interpolator in every bench, and the loop meets its rows at every corner on it (loop section above).
 
-### Matrix and mux benches (outside CI)
+### Mismatch and mux benches (outside CI)
 
-The matrix bench (`python3 -m whitap.matrix`) runs interp, matrix, bias and spc with mismatch, holds the line at the control where it locks on that sample, and lets the transistor spacing comparator choose the trim through the calibration's three decisions. Its figures, all schematic:
+The mismatch bench (`python3 -m whitap.mismatch`, `make mismatch`) runs the line with mismatch: rx, the extracted interp, the schematic matrix and bias, and the schematic spacing comparator on the interpolator's sense outputs as dll_core wires it (`xspc sense_a sense_m sense_b spc_swap spc_rst spc_strobe spc_out 0 vdd 0 spc`, with sources on spc_swap, spc_rst and spc_strobe). Every figure of a sample comes from this one deck, except the select check. The bench finds the band and the lock control of the sample as the line bench does, then starts the line afresh at the lock control with a 20 ps step ceiling, the step at which the spc bench reads the comparator, and lets the comparator choose the trim through `whitap.trim_search.search`, the Python copy of the calibration logic.
 
-| Corner and samples | Run | DNL after trim (LSB) | INL after trim (LSB) | DNL, INL before trim (LSB) | Trim setting, cal_fail |
-|---|---|---|---|---|---|
-| tt, samples 1 to 5 | earlier netlist (spc on shared buffers, PFD armed on phase 16) | 0.073 to 0.099 | 0.079 to 0.123 | 0.067 to 0.101, 0.071 to 0.125 | +3 four times and -1, cal_fail in 4 |
-| tt, samples 1 and 2 | spc on its own buffers, PFD armed on phase 20 | 0.076, 0.087 | 0.112, 0.099 | 0.063 and 0.080, 0.099 and 0.106 | -3 and +3, cal_fail in both |
-| ss, samples 1 to 5 | netlist of commit aabc641 | 0.063 to 0.081 | 0.089 to 0.106 | 0.055 to 0.085, 0.072 to 0.104 | +3 or -3, cal_fail in all |
-| ff, samples 1 to 5 | netlist of commit aabc641 | 0.079 to 0.097 | 0.090 to 0.121 | 0.077 to 0.096, 0.072 to 0.128 | +3 or -3 with cal_fail in 4, -1 without it in sample 1 |
+Each decision is two comparator cycles, spc_swap 0 and then 1, combined by `trim_search.decision`. A cycle holds spc_rst for one period (two after a trim change, so the trim settles), releases it 0.5 ns ahead of a fall of sense_a, integrates for the comparator's window of 8 cycles, strobes for 1.5 ns and reads spc_out. The bench fails if a window does not hold exactly 8 cycles or if spc_out is not within 10% of a rail. After the search, each setting that the search did not try is held for two periods to settle and three to measure.
 
-ff samples 1 and 4 first stopped when ngspice reached its data limit, because five matrix samples and two mux samples shared the machine's 24 GB, and were rerun two at a time. Every phase node sits between 48.4% and 50.7% duty, and phase 5 moves by 0.9 to 2.5 ps at ff and 2.0 to 3.9 ps at ss between sel 5 and sel 21, which is above the 2 ps of finding 4's check at ss. DNL and INL meet their rows on every sample without help from the trim. The calibration itself does not work yet: the trim moves phase 2 by only 0.04 to 0.28 ps a setting, and the spc's sense taps carry about 18 ps rms of mismatch on what it compares, so every search runs to an end of its range (see `signoff/pending`, row calibration). The runs with the extracted interpolator are in the interpolator section; in them phase 5 moved by 2.1 and 3.1 ps at tt samples 1 and 2, and every search but one ended at an end of its range with cal_fail (ff sample 1 kept -1 without it).
+At every setting we take the midpoint error of the interpolator itself from the falling edges of na, nm and nb inside interp (the extracted netlist keeps these net names). These falls make the rising row clocks and the rising sense outputs. The error is nm less the mean of na and nb, which is half of (nm - na) - (nb - nm), so a positive error means a late midpoint. Settings that the search tried are read in the last three cycles of their decisions, the others in their own probes. The best setting is the one with the smallest error, and cal_error_steps is the distance from it to the setting that the search picked. The same measure on the rising sense outputs (sense_mid) shows what the comparator is given, and its difference from the interpolator's own at the picked setting is sense_path_error_ps. DNL and INL come from the 33 phase nodes in the last cycles at setting 0 (before trim) and at the picked setting, and the duty of every phase node from the last four cycles at the picked setting. Finding 4's select check (phase 5 between sel 5 and sel 21) runs afterwards in a second deck with mux32, whose draws are another sample's.
+
+Every sample was run with `signoff sim signoff/long/whitap.toml mismatch --corner C --samples 2 -j 1` (schematic line with the extracted interpolator). The complete set is from commit d3e215f, whose bench ran every transient at a 50 ps step ceiling. The bench as committed (commit 8cdb787) runs at 20 ps, and its runs finished for tt and ss sample 1 only (see below). Midpoint errors are given at the settings -3 to +3, and a decision as its setting and the two spc_out readings.
+
+At a 50 ps step (commit d3e215f):
+
+| Corner, sample | Band, vctrl (V) | Midpoint error at -3 to +3 (ps) | Same at the sense outputs (ps) | Best | Picked | cal_error_steps | cal_fail | Decisions | Sense paths at the pick (ps) | DNL, INL after trim (LSB) | DNL, INL before trim (LSB) | Duty (%) | Phase 5 move (ps) | Lock error (ps) | Simulated (ns) | Wall (min) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 1 | 2, 0.523 | -27.8, -22.4, -17.9, -13.1, -6.9, -2.6, 3.0 | -18.1, -11.3, -6.2, 0.1, 6.1, 11.8, 16.8 | 2 | 0 | 2 | 0 | 0: 0 0 | 13.1 | 0.074, 0.063 | 0.074, 0.063 | 50.5 to 51.0 | 0.89 | 1.05 | 261 | 8.6 |
+| tt, 2 | 2, 0.534 | -14.3, -8.6, -3.4, 1.9, 8.1, 12.1, 17.8 | -5.0, 2.5, 8.5, 14.8, 21.1, 23.9, 29.0 | 0 | -2 | 2 | 0 | 0: 1 0; -2: 0 0 | 11.1 | 0.054, 0.059 | 0.053, 0.054 | 51.3 to 51.7 | 1.08 | 2.71 | 282 | 9.9 |
+| ss, 1 | 1, 0.567 | -15.5, -11.4, -8.2, -5.2, 1.5, 5.9, 11.9 | -7.2, -2.7, 2.0, 7.0, 14.0, 18.8, 25.2 | 1 | -2 | 3 | 0 | 0: 1 0; -2: 0 0 | 8.7 | 0.076, 0.074 | 0.086, 0.055 | 49.6 to 50.1 | 0.65 | 1.42 | 288 | 9.2 |
+| ss, 2 | 0, 0.469 | -2.1, 2.4, 6.9, 10.2, 17.2, 21.2, 27.3 | 4.4, 10.5, 16.5, 20.7, 28.9, 31.2, 37.4 | -3 | -3 | 0 | 1 | 0: 1 0; -2: 1 0; -3: 1 0 | 6.5 | 0.065, 0.068 | 0.055, 0.056 | 51.3 to 51.7 | 1.68 | -0.05 | 369 | 11.3 |
+| ff, 1 | 3, 0.470 | -28.9, -22.2, -17.1, -10.7, -4.9, -0.7, 4.8 | -22.3, -14.6, -8.9, -2.4, 5.7, 9.1, 14.5 | 2 | 0 | 2 | 0 | 0: 0 0 | 8.3 | 0.070, 0.079 | 0.070, 0.079 | 50.5 to 51.0 | 1.41 | -0.54 | 285 | 10.6 |
+| ff, 2 | 3, 0.480 | -17.3, -10.5, -4.8, 2.0, 8.1, 11.8, 17.4 | -10.5, -3.9, 0.5, 9.7, 14.6, 17.8, 24.5 | 0 | -2 | 2 | 0 | 0: 1 0; -2: 0 0 | 6.6 | 0.065, 0.084 | 0.065, 0.085 | 51.7 to 52.1 | 1.23 | 0.29 | 329 | 12.3 |
+
+At a 20 ps step (commit 8cdb787):
+
+| Corner, sample | Band, vctrl (V) | Midpoint error at -3 to +3 (ps) | Same at the sense outputs (ps) | Best | Picked | cal_error_steps | cal_fail | Decisions | Sense paths at the pick (ps) | DNL, INL after trim (LSB) | DNL, INL before trim (LSB) | Duty (%) | Phase 5 move (ps) | Lock error (ps) | Simulated (ns) | Wall (min) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 1 | 2, 0.520 | -27.6, -22.1, -17.7, -12.8, -6.7, -2.4, 3.3 | -18.0, -11.6, -6.7, -1.1, 5.5, 9.4, 15.1 | 2 | 0 | 2 | 0 | 0: 0 0 | 11.7 | 0.080, 0.055 | 0.080, 0.055 | 50.5 to 51.0 | 0.57 | 1.06 | 266 | 12.9 |
+| ss, 1 | 1, 0.563 | -15.6, -11.6, -8.2, -5.3, 1.4, 5.7, 11.7 | -5.6, -0.2, 3.9, 7.6, 14.7, 18.8, 25.0 | 1 | -2 | 3 | 0 | 0: 1 0; -2: 0 0 | 11.3 | 0.077, 0.066 | 0.080, 0.064 | 49.7 to 50.3 | 1.54 | 0.84 | 295 | 13.7 |
+
+The search picked a setting two or three steps below the best one on every sample but ss sample 2, so the calibration row (at most 1 step) is missed on 5 of the 6 samples at 50 ps and on both samples finished at 20 ps. On ss sample 2 the search ran to -3 and raised cal_fail, although -3 is the best setting there. DNL and INL meet their rows on every sample, before and after trim.
+
+The decisions show the comparator doing its part. It called a sense reading of +4.4 ps late and every reading within 4 ps of zero balanced, so its dead zone is under one trim step, and each search stopped where the sense outputs, not the interpolator, were balanced. The sense paths add 6.5 to 13.1 ps at 50 ps and 11.3 to 11.7 ps at 20 ps to the midpoint error at the picked setting, always late, which is 1.3 to 2.6 of the midpoint's trim steps of about 5 ps, so the search stops two or three settings early. This is the systematic sense offset that the interp bench measures on nominal devices (2 m - a - b of 16.9 ps at tt, 8.5 ps on this measure), with a few ps of mismatch on top. On ss sample 2 the interpolator's own error at 0 is +10.2 ps, and with the sense offset the comparator still reads +4.4 ps late at -3, so the search ends there with cal_fail, although -3 is also the best setting. The interpolator's own midpoint error at setting 0 spreads from -13.1 to +10.2 ps over the six samples, against a trim reach of about 15 ps each way. DNL and INL meet their rows with and without trim on every sample, because the matrix averages the row clocks' errors.
+
+The two steps agree on the interpolator's own midpoint errors within 0.3 ps on tt and ss sample 1, and on every decision, pick and cal_error_steps. The sense outputs' errors differ by up to 2.5 ps, because their edges last about 100 ps and a 50 ps ceiling samples them coarsely, and DNL and INL differ by up to 0.008 LSB. A run that kept the 50 ps lock control and measured at 20 ps found the line 9 to 11 ps short of a period, so the bench now runs its lock search at 20 ps too (see `doc/failures.md`). The line bench and the loop bench still run at their own steps.
+
+A sample takes 8.6 to 12.3 minutes on one core at a 50 ps step and 12.9 and 13.7 minutes at 20 ps (tt and ss sample 1), with 5 to 6 GB of memory. ngspice holds about 3.7 GB once the deck is read, and more after each fresh transient. At 20 ps the lock search takes 76 to 90 ns of simulated time and 4.1 to 4.9 minutes, the search and the probes 59 to 117 ns, and the select check's deck about 34 ns. The bench's cap is 30 minutes. Because of the memory, the corners ran side by side with one sample at a time. The 20 ps runs of tt sample 2 and of both ff samples were ended by the kernel when the machine ran out of memory while other runs shared it (these runs had the highest OOM score, so that a shortage would end them first), and ss sample 2 at 20 ps is not in the table.
 
 The mux bench (`python3 -m whitap.mux`) records the line's phase nodes on the same mismatch sample and replays them through copies of the matrix's tap inverter into mux32 and obuf, with clk_ref through rx as the bypass clock. One 756 ns transient steps every Gray code both ways and takes a bypass round trip at every code. With the tree inverter's weaker pull-up, ss samples 1 and 2 span 48.5% to 51.2% over every code and tt samples 1 and 2 span 49.3% to 51.4%, and the narrowest pulse is 1139 to 1155 ps (schematic, runs of the netlist of commit aabc641). ff samples 1 and 2, rerun after the stop-time fix on the netlist of commit aabc641 (interpolator schematic with 1u source resistors), span 49.0% to 51.0% with a narrowest pulse of 1150 ps. Before the change ss sample 2 of the earlier netlist gave 47.0%, which missed the row.
 
-Both benches take far longer than planned, about 20 to 29 core-minutes a matrix sample and 31 to 40 a mux sample, so they live in `signoff/long/whitap.toml`, and their rows stay in `signoff/pending`. The matrix bench's three 16-cycle decisions alone are about 135 ns of transient on about 2400 transistors at about 5 s per simulated ns, so even an ideal lock search leaves over 10 core-minutes a sample, and its 15 samples would take most of CI's 200 core-minutes.
+Both benches take far longer than CI can afford, about 9 to 14 core-minutes a mismatch sample and 31 to 40 a mux sample, so they live in `signoff/long/whitap.toml`, and their rows stay in `signoff/pending`. CI leaves about 6 core-minutes for a sample, and the 15 mismatch samples alone would take about 200 core-minutes, all of CI's budget.
 
 ### Logic bench
 

@@ -112,7 +112,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **The end-point LSB hid the static error.** DNL and INL took the LSB from each run's own phase 0 to phase 32 span, so a loop off by 25 ps spread it over every step. The LSB is now T/32 of clk_ref, and the wrap step from phase 31 to the next phase 0 carries the static error.
 
-## Matrix bench
+## Mismatch bench
 
 **Decks of one sample saw different mismatch.** The first plan found the lock control in a deck of the line alone and ran the spc decisions in a larger deck. With the same seed, one extra spc on unconnected nodes moved the phase 32 edge by 4.4 ps when placed after the line and by 13 ps when placed before it, because the kit's mismatch draws depend on the whole netlist. Every figure of a sample now comes from one ngspice process in pipe mode, which stops the transient, changes the sources and resumes. The same deck run twice with seed 1 gave the same edges, and seed 2 moved them by about 13 ps. Finding 4's select check runs in a second deck with mux32, whose draws are another sample's, because it compares two select codes within one transient.
 
@@ -123,6 +123,12 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 **p0 fought by its own load.** A kit buf_1 standing in for the fld input was wired with its output on p0, which held p0 low at 0.17 V and shortened pulse a by about 75 ps. The load is now wired input to p0.
 
 **Stop time cut to six digits.** Both mux samples at ff stopped in the lock search with "the transient ended at 1.25e-08 s, before 1.25e-08 s". The pipe session sent each stop time with six significant digits, so a stop at 12.50065 ns went to ngspice as 12.5006 ns, the transient halted 0.05 ps short, and the check that the run reached its stop time failed. The stop time is now sent with twelve digits.
+
+**Select check read a move of 1060 ps.** At ss sample 2 the select check stopped the bench, because the mux tree's output moved 1060 ps between sel 5 and sel 21 instead of about 1250 ps. The tree's first edges after the operating point came up to 0.75 ns late, and the first span began three periods in. It now begins five periods in, and the same sample reads a tree move within range and a phase 5 move of 1.68 ps.
+
+**Line 9 to 11 ps short at a finer step.** The comparator's reading moves by about 2 ps of interval difference between 50 and 20 ps steps, so the bench first restarted the line at the lock control with a 20 ps ceiling for the decisions and edges. The lock control had been found at 50 ps, and at 20 ps the line came out 8.9 ps short of a period at tt sample 2 and 10.9 ps at ff sample 1, which alone took INL to 0.17 and 0.18 LSB. Every transient of the deck, the lock search's too, now runs at the 20 ps ceiling.
+
+**Calibration two or three settings early.** With the comparator on the sense outputs, the search ended two settings below the best one on tt samples 1 and 2 and ff samples 1 and 2, and three below on ss sample 1 (mismatch bench, extracted interpolator, 50 ps step). The comparator did its part. Where a search stopped, the sense outputs read within 4 ps of balance, under one trim step of about 5 ps, and it called +4.4 ps late. The sense paths, though, add 6.5 to 13.1 ps of late midpoint error on every sample, so the search balances the sense outputs two or three settings before the interpolator itself is balanced. On ss sample 2 the same offset ran the search to -3 with cal_fail, where -3 was also the best setting. This is the systematic offset that the interp bench reads on nominal devices, with some mismatch on top. No fix is in yet: a comparator offset or a calibration target that takes out the sense paths' systematic part is not built.
 
 ## Spacing measurement
 
