@@ -34,7 +34,7 @@ pfdcp:
 line:
 	signoff sim signoff/whitap.toml line
 
-# mismatch and mux benches, every corner and sample, too long for CI (about 9 to 14 and 31 to 40 core-minutes a sample)
+# mismatch and mux benches, every corner and sample, too long for CI (about 9 to 18 and 31 to 40 core-minutes a sample)
 mismatch: deps build
 	signoff sim signoff/long/whitap.toml mismatch
 

@@ -80,7 +80,7 @@ Core-minutes of each bench, measured on this 8-core machine. CI runs the benches
 | faults (line and model at three corners, logic) | | about 22 |
 | interp configuration (DRC, LVS, extraction, its bench at three corners, its fault) | bench 1.5 to 2.7 a corner, DRC about 5 | about 14, at low priority beside the loop |
 | pytest | under 10 s | |
-| mismatch (outside CI) | 8.6 to 12.3 at a 50 ps step, 12.9 and 13.7 at 20 ps (tt and ss sample 1), 5 to 6 GB of memory | not run, 15 samples would take about 200 |
+| mismatch (outside CI) | 8.6 to 12.3 at a 50 ps step, 12.9 to 17.4 at 20 ps (tt sample 1, ss samples 1 and 2), 5 to 6 GB of memory | not run, 15 samples would take over 200 |
 | mux (outside CI) | 31 to 40 | not run, 15 samples would take about 530 |
 
 The loop and model figures are each bench's own `core_minutes` in the clean-clone CI run of commit 1ee624d, and the logic figure is the user and system time of `signoff sim signoff/whitap.toml logic` on commit 035bc1b (35.0 s); the line, faults and interp rows are estimates from earlier runs. That run took about 28 minutes of wall time on 8 cores: 20.9 minutes for the benches of `signoff/whitap.toml`, which wait for the loop at ss, and 4.4 for its faults, with `signoff/interp.toml` on one core beside them (SIGNOFF PASS), so about 117 core-minutes in all. Its pump fault was not caught, because the model bench stopped when the pump runs could not balance a pump typed four times its width; the bench now prints the model's figures without the pump's in that case. The clean-clone CI run of commit 99d5837, with that change, gave the same figures, caught all four faults and took about 25 minutes: 19.6 for the benches of `signoff/whitap.toml` (the loop at 19.2, 19.7 and 17.0 core-minutes), 5.0 for its faults, SIGNOFF OPEN for whitap and SIGNOFF PASS for interp, exit 0. The loop at ss takes 21.2 of its 22 core-minutes, because beta is 0.065 there and the run must reach the settle test. The margin to 30 minutes is small, and a slower machine can pass it.
@@ -343,7 +343,7 @@ Each decision is two comparator cycles, spc_swap 0 and then 1, combined by `trim
 
 At every setting we take the midpoint error of the interpolator itself from the falling edges of na, nm and nb inside interp (the extracted netlist keeps these net names). These falls make the rising row clocks and the rising sense outputs. The error is nm less the mean of na and nb, which is half of (nm - na) - (nb - nm), so a positive error means a late midpoint. Settings that the search tried are read in the last three cycles of their decisions, the others in their own probes. The best setting is the one with the smallest error, and cal_error_steps is the distance from it to the setting that the search picked. The same measure on the rising sense outputs (sense_mid) shows what the comparator is given, and its difference from the interpolator's own at the picked setting is sense_path_error_ps. DNL and INL come from the 33 phase nodes in the last cycles at setting 0 (before trim) and at the picked setting, and the duty of every phase node from the last four cycles at the picked setting. Finding 4's select check (phase 5 between sel 5 and sel 21) runs afterwards in a second deck with mux32, whose draws are another sample's.
 
-Every sample was run with `signoff sim signoff/long/whitap.toml mismatch --corner C --samples 2 -j 1` (schematic line with the extracted interpolator). The complete set is from commit d3e215f, whose bench ran every transient at a 50 ps step ceiling. The bench as committed (commit 8cdb787) runs at 20 ps, and its runs finished for tt and ss sample 1 only (see below). Midpoint errors are given at the settings -3 to +3, and a decision as its setting and the two spc_out readings.
+Every sample was run with `signoff sim signoff/long/whitap.toml mismatch --corner C --samples 2 -j 1` (schematic line with the extracted interpolator). The complete set is from commit d3e215f, whose bench ran every transient at a 50 ps step ceiling. The bench as committed (commit 8cdb787) runs at 20 ps, and its runs finished for tt sample 1 and both ss samples only (see below). Midpoint errors are given at the settings -3 to +3, and a decision as its setting and the two spc_out readings.
 
 At a 50 ps step (commit d3e215f):
 
@@ -362,18 +362,19 @@ At a 20 ps step (commit 8cdb787):
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt, 1 | 2, 0.520 | -27.6, -22.1, -17.7, -12.8, -6.7, -2.4, 3.3 | -18.0, -11.6, -6.7, -1.1, 5.5, 9.4, 15.1 | 2 | 0 | 2 | 0 | 0: 0 0 | 11.7 | 0.080, 0.055 | 0.080, 0.055 | 50.5 to 51.0 | 0.57 | 1.06 | 266 | 12.9 |
 | ss, 1 | 1, 0.563 | -15.6, -11.6, -8.2, -5.3, 1.4, 5.7, 11.7 | -5.6, -0.2, 3.9, 7.6, 14.7, 18.8, 25.0 | 1 | -2 | 3 | 0 | 0: 1 0; -2: 0 0 | 11.3 | 0.077, 0.066 | 0.080, 0.064 | 49.7 to 50.3 | 1.54 | 0.84 | 295 | 13.7 |
+| ss, 2 | 0, 0.467 | -2.7, 1.8, 6.2, 9.5, 16.5, 20.7, 26.8 | 5.9, 11.5, 16.8, 20.7, 28.7, 32.0, 38.6 | -2 | -3 | 1 | 1 | 0: 1 0; -2: 1 0; -3: 1 0 | 8.6 | 0.054, 0.065 | 0.051, 0.056 | 51.4 to 51.8 | 0.75 | -0.03 | 372 | 17.4 |
 
-The search picked a setting two or three steps below the best one on every sample but ss sample 2, so the calibration row (at most 1 step) is missed on 5 of the 6 samples at 50 ps and on both samples finished at 20 ps. On ss sample 2 the search ran to -3 and raised cal_fail, although -3 is the best setting there. DNL and INL meet their rows on every sample, before and after trim.
+The search picked a setting two or three steps below the best one on every sample but ss sample 2, so the calibration row (at most 1 step) is missed on 5 of the 6 samples at 50 ps and on tt and ss sample 1 at 20 ps. On ss sample 2 the search ran to -3 and raised cal_fail, although -3 is the best setting there at 50 ps and one step from the best at 20 ps. DNL and INL meet their rows on every sample, before and after trim.
 
-The decisions show the comparator doing its part. It called a sense reading of +4.4 ps late and every reading within 4 ps of zero balanced, so its dead zone is under one trim step, and each search stopped where the sense outputs, not the interpolator, were balanced. The sense paths add 6.5 to 13.1 ps at 50 ps and 11.3 to 11.7 ps at 20 ps to the midpoint error at the picked setting, always late, which is 1.3 to 2.6 of the midpoint's trim steps of about 5 ps, so the search stops two or three settings early. This is the systematic sense offset that the interp bench measures on nominal devices (2 m - a - b of 16.9 ps at tt, 8.5 ps on this measure), with a few ps of mismatch on top. On ss sample 2 the interpolator's own error at 0 is +10.2 ps, and with the sense offset the comparator still reads +4.4 ps late at -3, so the search ends there with cal_fail, although -3 is also the best setting. The interpolator's own midpoint error at setting 0 spreads from -13.1 to +10.2 ps over the six samples, against a trim reach of about 15 ps each way. DNL and INL meet their rows with and without trim on every sample, because the matrix averages the row clocks' errors.
+The decisions show the comparator doing its part. It called a sense reading of +4.4 ps late and every reading within 4 ps of zero balanced, so its dead zone is under one trim step, and each search stopped where the sense outputs, not the interpolator, were balanced. The sense paths add 6.5 to 13.1 ps at 50 ps and 8.6 to 11.7 ps at 20 ps to the midpoint error at the picked setting, always late, which is 1.3 to 2.6 of the midpoint's trim steps of about 5 ps, so the search stops two or three settings early. This is the systematic sense offset that the interp bench measures on nominal devices (2 m - a - b of 16.9 ps at tt, 8.5 ps on this measure), with a few ps of mismatch on top. On ss sample 2 the interpolator's own error at 0 is +10.2 ps, and with the sense offset the comparator still reads +4.4 ps late at -3, so the search ends there with cal_fail, although -3 is also the best setting. The interpolator's own midpoint error at setting 0 spreads from -13.1 to +10.2 ps over the six samples, against a trim reach of about 15 ps each way. DNL and INL meet their rows with and without trim on every sample, because the matrix averages the row clocks' errors.
 
-The two steps agree on the interpolator's own midpoint errors within 0.3 ps on tt and ss sample 1, and on every decision, pick and cal_error_steps. The sense outputs' errors differ by up to 2.5 ps, because their edges last about 100 ps and a 50 ps ceiling samples them coarsely, and DNL and INL differ by up to 0.008 LSB. A run that kept the 50 ps lock control and measured at 20 ps found the line 9 to 11 ps short of a period, so the bench now runs its lock search at 20 ps too (see `doc/failures.md`). The line bench and the loop bench still run at their own steps.
+The two steps agree within 0.7 ps on the interpolator's own midpoint errors of the three samples run at both, and on every decision and pick. On ss sample 2 that is enough to move the best setting from -3 to -2 (-2.7 and +1.8 ps at 20 ps), so cal_error_steps reads 1 there. The sense outputs' errors differ by up to 2.5 ps, because their edges last about 100 ps and a 50 ps ceiling samples them coarsely, and DNL and INL differ by up to 0.008 LSB. A run that kept the 50 ps lock control and measured at 20 ps found the line 9 to 11 ps short of a period, so the bench now runs its lock search at 20 ps too (see `doc/failures.md`). The line bench and the loop bench still run at their own steps.
 
-A sample takes 8.6 to 12.3 minutes on one core at a 50 ps step and 12.9 and 13.7 minutes at 20 ps (tt and ss sample 1), with 5 to 6 GB of memory. ngspice holds about 3.7 GB once the deck is read, and more after each fresh transient. At 20 ps the lock search takes 76 to 90 ns of simulated time and 4.1 to 4.9 minutes, the search and the probes 59 to 117 ns, and the select check's deck about 34 ns. The bench's cap is 30 minutes. Because of the memory, the corners ran side by side with one sample at a time. The 20 ps runs of tt sample 2 and of both ff samples were ended by the kernel when the machine ran out of memory while other runs shared it (these runs had the highest OOM score, so that a shortage would end them first), and ss sample 2 at 20 ps is not in the table.
+A sample takes 8.6 to 12.3 minutes on one core at a 50 ps step and 12.9 to 17.4 minutes at 20 ps (tt sample 1, ss samples 1 and 2), with 5 to 6 GB of memory. ngspice holds about 3.7 GB once the deck is read, and more after each fresh transient. At 20 ps the lock search takes 76 to 109 ns of simulated time and 4.1 to 5.6 minutes, the search and the probes 59 to 175 ns, and the select check's deck about 34 ns. The bench's cap is 30 minutes. Because of the memory, the corners ran side by side with one sample at a time. The 20 ps runs of tt sample 2 and of both ff samples were ended by the kernel when the machine ran out of memory while other runs shared it (these runs had the highest OOM score, so that a shortage would end them first), so they are not in the table.
 
 The mux bench (`python3 -m whitap.mux`) records the line's phase nodes on the same mismatch sample and replays them through copies of the matrix's tap inverter into mux32 and obuf, with clk_ref through rx as the bypass clock. One 756 ns transient steps every Gray code both ways and takes a bypass round trip at every code. With the tree inverter's weaker pull-up, ss samples 1 and 2 span 48.5% to 51.2% over every code and tt samples 1 and 2 span 49.3% to 51.4%, and the narrowest pulse is 1139 to 1155 ps (schematic, runs of the netlist of commit aabc641). ff samples 1 and 2, rerun after the stop-time fix on the netlist of commit aabc641 (interpolator schematic with 1u source resistors), span 49.0% to 51.0% with a narrowest pulse of 1150 ps. Before the change ss sample 2 of the earlier netlist gave 47.0%, which missed the row.
 
-Both benches take far longer than CI can afford, about 9 to 14 core-minutes a mismatch sample and 31 to 40 a mux sample, so they live in `signoff/long/whitap.toml`, and their rows stay in `signoff/pending`. CI leaves about 6 core-minutes for a sample, and the 15 mismatch samples alone would take about 200 core-minutes, all of CI's budget.
+Both benches take far longer than CI can afford, about 9 to 18 core-minutes a mismatch sample and 31 to 40 a mux sample, so they live in `signoff/long/whitap.toml`, and their rows stay in `signoff/pending`. CI leaves about 6 core-minutes for a sample, and the 15 mismatch samples alone would take over 200 core-minutes, more than CI's whole budget.
 
 ### Logic bench
 
