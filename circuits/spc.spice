@@ -9,8 +9,10 @@ Xswap_inv swap swap_n vdd vss spc_inv
 
 * input swap and chop
 * The muxes exchange the two intervals between the legs when cross = swap xor chop is high.
-* chop is the window counter's first bit, so it toggles on every fall of a, after b has fallen
-* and well before the next pulses. The external swap then exchanges what reaches each cap,
+* chop is the window counter's first bit, so it toggles just after every rise of b, once both
+* pulses have ended and while a, m and b are all still high, so a mux that switches passes no
+* edge. Clocked on the fall of a, it switched at ss while the sense outputs were still falling
+* (their high time is about 64% of the period), and the glitches reversed the comparator. The external swap then exchanges what reaches each cap,
 * and the chop exchanges the legs a cap is fed through, cycle by cycle.
 Xmux_ae a m cross cross_n in_ae vdd vss spc_mux     ; leg A early: a, or m crossed
 Xmux_al m b cross cross_n in_al vdd vss spc_mux     ; leg A late: m, or b crossed
@@ -18,9 +20,9 @@ Xmux_be m a cross cross_n in_be vdd vss spc_mux     ; leg B early: m, or a cross
 Xmux_bl b m cross cross_n in_bl vdd vss spc_mux     ; leg B late: b, or m crossed
 
 * Two more muxes give a and b the load and the select kicks of m: four gate inputs, two of them
-* on into one slice each. The one on a clocks the window counter.
-Xmux_clock a a cross cross_n in_clock vdd vss spc_mux
-Xmux_dummy b b cross cross_n in_dummy vdd vss spc_mux
+* on into one slice each. The one on b clocks the window counter.
+Xmux_clock b b cross cross_n in_clock vdd vss spc_mux
+Xmux_dummy a a cross cross_n in_dummy vdd vss spc_mux
 
 * cross = swap xor chop, from the counter's two outputs
 * cross and cross_n each have their own mux and strong inverter. Through a chain of small
@@ -38,9 +40,9 @@ Xchop_nor count0_n chop_n chop vdd vss spc_nor2
 Xchop_n_nor count0 chop chop_n vdd vss spc_nor2
 
 * slices, one NAND input on every mux
-* a always feeds an early slice and b a late one, and m one of each, so the clock slice on a
-* copies a late slice and the dummy slice on b an early one. Every input then carries one early
-* and one late slice in both orders.
+* a always feeds an early slice and b a late one, and m one of each. The clock slice on b and
+* the dummy slice on a are NAND inputs like every other slice, so the four gate inputs on each
+* of a, m and b stay alike.
 Xearly_a in_ae rst_n early_a vdd vss spc_nand2
 Xlate_a in_al rst_n late_a_n vdd vss spc_nand2
 Xlate_a_inv late_a_n late_a vdd vss spc_inv
@@ -49,14 +51,15 @@ Xlate_b in_bl rst_n late_b_n vdd vss spc_nand2
 Xlate_b_inv late_b_n late_b vdd vss spc_inv
 Xclock in_clock rst_n clock_n vdd vss spc_nand2
 Xclock_inv clock_n clock vdd vss spc_inv
-Xclock_buf clock clk_count vdd vss spc_inv
+Xclock_delay clock clock_d_n vdd vss spc_inv               ; one more stage, so clk_count rises with b after leg B's pulse has ended
+Xclock_buf clock_d_n clk_count vdd vss spc_inv
 Xdummy in_dummy rst_n dummy vdd vss spc_nand2
 Xdummy_load dummy vdd vss spc_legload
 XCW1 clk_count vss cparasitic c=2f
 
 * integration window
-* The window opens and closes on the falling edge of a, half a period away from both
-* pulses, so every integration holds exactly 8 whole pulse pairs. count0 stops once seen is
+* The window opens and closes just after the rise of b, when both pulses of the cycle have
+* ended, so every integration holds exactly 8 whole pulse pairs. count0 stops once seen is
 * set, after its eighth toggle, so the chop holds still from the last pair to the strobe.
 Xrun run run_n clk_count vdd rst_n vdd vss sg13g2_dfrbp_1
 Xcount0 count0 count0_n clk_count count0_next rst_n vdd vss sg13g2_dfrbp_1

@@ -11,7 +11,7 @@ PERIOD_S = 2.5e-9
 EDGE_S = 70e-12
 SPAN_S = 312e-12
 FIRST_S = 0.5e-9
-RELEASE_S = 1e-9
+RELEASE_S = 0.2e-9
 CYCLES = 8
 PULSE_CYCLES = 10
 SWING_S = 10e-12
@@ -19,8 +19,8 @@ COPIES = 2
 WIRE = "10f"
 STEP_S = 20e-12
 
-# The window opens on the first fall of a after release and holds pairs 1 to 8. The caps are
-# read at the falls of a, between pulses.
+# The window opens on the first rise of b after release, which comes at the end of pair 0, and
+# holds pairs 1 to 8. The caps are read at the falls of a, between pulses.
 FIRST_PAIR = 1
 FALLS_S = FIRST_S + PERIOD_S / 2 + PERIOD_S * np.arange(FIRST_PAIR - 1, FIRST_PAIR + CYCLES)
 MIDDLE_S = FALLS_S[CYCLES // 2]
