@@ -274,6 +274,8 @@ The logic takes each decision in both orders. Both orders agree when the interva
 
 The chop takes each order's offset from up to 14 ps to within 1.9 ps at tt and ff and 5.2 ps at ss, and spc_resolution is met on every sample at every corner. At tt and ff the preamplifier and latch set most of the band. Their offset is 1 to 3 mV rms, and the gain at tt is 0.69 to 0.73 mV/ps, against 1.2 mV/ps before the preamplifier, which we put down to its input pair's load on the caps. At ss the latch term is small, because the gain is 1.82 to 2.88 mV/ps, and both orders share a systematic offset of about +2.3 ps. That offset follows the interval, so neither the chop nor the swap cancels it. Its cause is not traced. At ss the steering drive rises late and peaks as a triangle, and the spread grows less in each pair of cycles as the caps charge.
 
+The window and the chop move just after each rise of b, when both pulses of the cycle have ended and a, m and b are all still high, so a mux that switches passes no edge. They first moved on the fall of a, which the bench above did not fault, because its inputs run at 50% duty. On the line the sense outputs stay high for about 64% of the period and fall slowly, and at ss sample 2 of the mismatch bench the chop then switched while they were still falling and every decision read the wrong way (cal_error_steps 5). After the change `signoff sim signoff/whitap.toml spc --samples 2` gave dead_zone_ps of 5.0 and 6.0 at tt, 5.6 and 6.9 at ss and 4.8 and 4.9 at ff (schematic, commit e7d90d2), so the table above is from the block before it.
+
 In dll_core the comparator takes isense_a, isense_m and isense_b from the interpolator and spc_swap from the logic. The matrix keeps four buffers on each sense tap, the spare one loaded as an spc input was, so the phase nodes carry the loads they had.
 
 ### Interpolator layout (interp configuration)
@@ -395,7 +397,7 @@ Both benches take far longer than CI can afford, about 9 to 18 core-minutes a mi
 
 ### Logic bench
 
-`python3 -m whitap.logic_bench` runs 41 cocotb cases on Icarus with the RTL closed around the model, stepped every reference cycle, and the Icarus reset test. The model takes the typical parameters of `tests/cases/model_tt.json`, which `scripts/gen_model_cases.py` writes from the folder of a model bench run at tt and whose `source` names that run (`signoff sim signoff/whitap.toml model --corner tt` on commit b1b408d, schematic, 1.7 pF filter). The same script scales its delay tables into the two slow-band sets. The cases cover lock from reset at 300, 400 and 500 MHz with 46% and 54% duty, the fastest band slow at the preset (2.1 T and 1.5 T) with clk_cfg exactly clk_ref / 4 and 100 ppm off, clk_ref stopped in LOCKED for 20 ns (too short for ph0_alive to stop, so the loop stays LOCKED), 200 ns and 1 us (PAUSE, then TRACK and LOCKED with no band search, locked again 0.24 us after the clock returns), a stop whose clock returns at 500 MHz after 300 MHz (lol and a new band search) and the other way round (TRACK with the old band), a line that clears slow but cannot reach one period (TRACK times out, with and without auto_relock), a 100 us hold, a hold that flags lol, a hold taken in WAKE, BAND and ACQ, bypass, every select code both ways, the select held at 0 in RESET, calibration on the model's own midpoint, on a midpoint for which each of the seven settings is best (a quarter of the comparator's offset from exact), and on one that cannot be trimmed (cal_fail at -3), and searches cut by a pause, by bypass and by hold. The calibration cases also check two strobes a decision, swap 0 then 1, with at least 16 reference cycles of integration. The lock, register and bypass cases also check that preset is driven only in WAKE and BAND and that pd comes with every code 0. `signoff sim signoff/whitap.toml logic` on commit 035bc1b reported 0 failures in 41 cases and 0 unknown outputs after reset, in 0.6 core-minutes.
+`python3 -m whitap.logic_bench` runs 41 cocotb cases on Icarus with the RTL closed around the model, stepped every reference cycle, and the Icarus reset test. The model takes the typical parameters of `tests/cases/model_tt.json`, which `scripts/gen_model_cases.py` writes from the folder of a model bench run at tt and whose `source` names that run (`signoff sim signoff/whitap.toml model --corner tt` on commit b1b408d, schematic, 1.7 pF filter). The same script scales its delay tables into the two slow-band sets. The cases cover lock from reset at 300, 400 and 500 MHz with 46% and 54% duty, the fastest band slow at the preset (2.1 T and 1.5 T) with clk_cfg exactly clk_ref / 4 and 100 ppm off, clk_ref stopped in LOCKED for 20 ns (too short for ph0_alive to stop, so the loop stays LOCKED), 200 ns and 1 us (PAUSE, then TRACK and LOCKED with no band search, locked again 0.24 us after the clock returns), a stop whose clock returns at 500 MHz after 300 MHz (lol and a new band search) and the other way round (TRACK with the old band), a line that clears slow but cannot reach one period (TRACK times out, with and without auto_relock), a 100 us hold, a hold that flags lol, a hold taken in WAKE, BAND and ACQ, bypass, every select code both ways, the select held at 0 in RESET, calibration on the model's own midpoint, on a midpoint for which each of the seven settings is best (a quarter of the comparator's offset from exact), and on one that cannot be trimmed (cal_fail at -3), and searches cut by a pause, by bypass and by hold. The calibration cases also check two strobes a decision, swap 0 then 1, with at least 16 reference cycles between the release of spc_rst and the strobe, which covers the comparator's window of 8 cycles and the wait for its first pulse pair. The lock, register and bypass cases also check that preset is driven only in WAKE and BAND and that pd comes with every code 0. `signoff sim signoff/whitap.toml logic` on commit 035bc1b reported 0 failures in 41 cases and 0 unknown outputs after reset, in 0.6 core-minutes.
 
 ## Verification
 
