@@ -219,3 +219,5 @@ The bench now holds the pair in band 1 at 0.53 V at tt, in band 0 at 0.63 V at s
 **Plates set again for the sense inverters.** With the sense inverters in place of the edge-shaping caps, na, nm and nb carried 20.9, 19.6 and 21.8 fF of wiring. Smaller plates (54 and 35 um2 instead of 72 and 66, about 0.08 fF per um2) brought them to 19.4, 19.4 and 19.2 fF, but the residual rose to 3.61, 9.62 and 5.74 ps at tt, ss and ff, against 1.99, 8.60 and 5.26 ps with the old plates, because at ss the lighter nb pulls iclk3 early. The old plates were kept. The sense buses of the ends were shortened by 10 and 2 um instead, which leaves the three sense outputs within 0.3 fF of each other, and the residual is 2.35, 8.72 and 5.32 ps.
 
 **Reference search ran out of tries.** With the shortened sense buses the interp bench at ss could not hold the reference pair at T/8 within 0.2 ps in six tries (312.72 ps at 0.6258 V, 312.25 ps at 0.6263 V, 312.06 ps at 0.6274 V), because each point starts from a fresh operating point and its delay scatters by a few tenths of a ps. The search now has ten tries and held the pair at 312.42 ps. The tolerance is unchanged.
+
+**Comparator reversed at ss on the line.** With the chopped comparator and the sense outputs on the row clocks, the mismatch bench ended ss sample 2 at +3 with cal_fail while the best setting was -2 (cal_error_steps 5). The sense midpoint read 11.6 ps late at setting 0 and 30 ps late at +3, yet every decision said early. The window counter, and with it the chop, was clocked on the fall of a. The spc bench drives its inputs at 50% duty with sharp edges, but on the line the sense outputs stay high for about 64% of the period and fall in about 200 ps, so at ss the input muxes switched while a, m and b were still falling and passed glitches into the slices. The counter now runs on the rise of b, one inverter later, when both pulses of the cycle have ended and all three inputs are high. The spc bench releases its reset before the first pulse pair, so its window still holds pairs 1 to 8.
