@@ -49,9 +49,9 @@ Xlate_a_inv late_a_n late_a vdd vss spc_inv
 Xearly_b in_be rst_n early_b vdd vss spc_nand2
 Xlate_b in_bl rst_n late_b_n vdd vss spc_nand2
 Xlate_b_inv late_b_n late_b vdd vss spc_inv
-Xclock in_clock rst_n clock_n vdd vss spc_nand2
-Xclock_inv clock_n clock vdd vss spc_inv
-Xclock_delay clock clock_d_n vdd vss spc_inv               ; one more stage, so clk_count rises with b after leg B's pulse has ended
+Xclock in_clock vdd clock_n vdd vss spc_nand2
+Xclock_gate clock_n rst_n clock vdd vss spc_nand2           ; clk_count high in reset, so a release while b is high makes no edge
+Xclock_delay clock clock_d_n vdd vss spc_inv
 Xclock_buf clock_d_n clk_count vdd vss spc_inv
 Xdummy in_dummy rst_n dummy vdd vss spc_nand2
 Xdummy_load dummy vdd vss spc_legload

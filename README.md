@@ -274,7 +274,7 @@ The logic takes each decision in both orders. Both orders agree when the interva
 
 The chop takes each order's offset from up to 14 ps to within 1.9 ps at tt and ff and 5.2 ps at ss, and spc_resolution is met on every sample at every corner. At tt and ff the preamplifier and latch set most of the band. Their offset is 1 to 3 mV rms, and the gain at tt is 0.69 to 0.73 mV/ps, against 1.2 mV/ps before the preamplifier, which we put down to its input pair's load on the caps. At ss the latch term is small, because the gain is 1.82 to 2.88 mV/ps, and both orders share a systematic offset of about +2.3 ps. That offset follows the interval, so neither the chop nor the swap cancels it. Its cause is not traced. At ss the steering drive rises late and peaks as a triangle, and the spread grows less in each pair of cycles as the caps charge.
 
-The window and the chop move just after each rise of b, when both pulses of the cycle have ended and a, m and b are all still high, so a mux that switches passes no edge. They first moved on the fall of a, which the bench above did not fault, because its inputs run at 50% duty. On the line the sense outputs stay high for about 64% of the period and fall slowly, and at ss sample 2 of the mismatch bench the chop then switched while they were still falling and every decision read the wrong way (cal_error_steps 5). After the change `signoff sim signoff/whitap.toml spc --samples 2` gave dead_zone_ps of 5.0 and 6.0 at tt, 5.6 and 6.9 at ss and 4.8 and 4.9 at ff (schematic, commit e7d90d2), so the table above is from the block before it.
+The window and the chop move just after each rise of b, when both pulses of the cycle have ended and a, m and b are all still high, so a mux that switches passes no edge. They first moved on the fall of a, which the bench above did not fault, because its inputs run at 50% duty. On the line the sense outputs stay high for about 64% of the period and fall slowly, and at ss sample 2 of the mismatch bench the chop then switched while they were still falling and every decision read the wrong way (cal_error_steps 5). The clock is held high in reset, so that a release while b is high makes no edge. After both changes `signoff sim signoff/whitap.toml spc --samples 2` gave dead_zone_ps of 6.3 and 6.8 at tt, 5.7 and 4.1 at ss and 3.6 and 4.4 at ff (schematic), so the table above is from the block before them.
 
 In dll_core the comparator takes isense_a, isense_m and isense_b from the interpolator and spc_swap from the logic. The matrix keeps four buffers on each sense tap, the spare one loaded as an spc input was, so the phase nodes carry the loads they had.
 
