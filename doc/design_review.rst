@@ -207,7 +207,7 @@ Review of the landed design
      - high
      - The comparator weighs the interpolator's own intervals through matched sense outputs, and each decision is taken in both orders.
      - Mismatch bench (calibration row) and the comparator's block run (bench spc, row spc_resolution).
-     - comparator built with its input swap and wired to isense_a, isense_m and isense_b in dll_core; the swap holds its offset within 3.2 ps of interval difference on 30 copies at tt, ss and ff, but each order alone reads up to 14 ps, so spc_resolution is missed; interpolator sense outputs, logic order and mismatch bench not built
+     - run outside CI: the chopped comparator meets spc_resolution on every sample at every corner in CI, and the mismatch bench gives cal_error_steps of 1 at tt, ss and ff on one sample each (commit b79a1ad); each search ends one setting early because the sense outputs read 12.3, -3.8 and 1.4 ps of 2 m - a - b at the rows' best setting (``signoff/pending``)
    * - 4.2
      - The search can only end on -3, -1, +1 or +3.
      - high

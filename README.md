@@ -24,9 +24,9 @@ One line for each row of the specification. The interpolator is the one drawn bl
 | range_low (MHz) | 300 or less | 212.6 | 187.2 | 255.3 | line bench, extracted interpolator | met |
 | range_high (MHz) | 500 or more | 720.0 | 525.7 | 980.9 | line bench, extracted interpolator | met |
 | band_overlap (%) | 10 or more | 79.3 | 73.4 | 81.9 | line bench, extracted interpolator | met |
-| dnl (LSB, after trim, 5 samples) | 0.5 | 0.074, 0.054 (samples 1, 2) | 0.076, 0.065 | 0.070, 0.065 | mismatch bench, extracted interpolator | pending, outside CI |
-| inl (LSB, after trim, 5 samples) | 0.6 | 0.063, 0.059 (samples 1, 2) | 0.074, 0.068 | 0.079, 0.084 | mismatch bench, extracted interpolator | pending, outside CI |
-| inl_stretch (LSB) | 0.3 | 0.063 | 0.074 | 0.084 | mismatch bench, extracted interpolator | stretch |
+| dnl (LSB, after trim, 5 samples) | 0.5 | 0.066 (sample 2) | 0.056 (sample 2) | 0.059 (sample 1) | mismatch bench on commit b79a1ad, extracted interpolator | pending, outside CI |
+| inl (LSB, after trim, 5 samples) | 0.6 | 0.114 (sample 2) | 0.095 (sample 2) | 0.085 (sample 1) | mismatch bench on commit b79a1ad, extracted interpolator | pending, outside CI |
+| inl_stretch (LSB) | 0.3 | 0.114 | 0.095 | 0.085 | mismatch bench on commit b79a1ad, extracted interpolator | stretch |
 | interp_residual (ps, signoff/interp.toml) | 10 | 4.79 | 1.86 | 6.96 | interp bench, extracted layout | met |
 | start_error (ps) | 250 or more | 317.8 | 290.3 | 317.8 | loop bench, extracted interpolator | met |
 | lock_typical (ns) | 250 | 74.7 |  |  | loop bench, extracted interpolator | met |
@@ -37,7 +37,7 @@ One line for each row of the specification. The interpolator is the one drawn bl
 | power_analog (mW, stretch) |  | 7.16 |  |  | loop bench, extracted interpolator | printed |
 | lock_wander (ps, stretch) | 5 | 6.2 | 3.3 | 12.3 | loop bench, extracted interpolator, last 20 cycles | printed |
 | pd_current (uA, stretch) | 10 | 0.12 | 0.45 | 0.35 | loop bench, pd and preset high, clk_ref low | printed |
-| calibration (steps, 5 samples) | 1 | 2, 2 (samples 1, 2) | 3, 0 with cal_fail | 2, 2 | mismatch bench, extracted interpolator | missed, pending, outside CI |
+| calibration (steps, 5 samples) | 1 | 1 (sample 2) | 1 (sample 2) | 1 (sample 1) | mismatch bench on commit b79a1ad, extracted interpolator | met on the samples run, pending, outside CI |
 | spc_resolution (ps of interval difference, project row) | 8 | 4.9 to 7.3 | 3.2 to 6.7 | 3.1 to 4.8 | spc bench, 5 samples of 2 copies, schematic | met |
 | lock_from_reset (us) | 2 | 0.82 | 0.86 | 0.80 | logic RTL around the model | met |
 | loop_bandwidth (MHz) | 20 | 10.3 | 6.1 | 17.8 | model | met |
@@ -359,6 +359,16 @@ The averaging takes out most of the row clocks' extra span, and DNL and INL come
 The mismatch bench (`python3 -m whitap.mismatch`, `make mismatch`) runs the line with mismatch: rx, the extracted interp, the schematic matrix and bias, and the schematic spacing comparator on the interpolator's sense outputs as dll_core wires it (`xspc sense_a sense_m sense_b spc_swap spc_rst spc_strobe spc_out 0 vdd 0 spc`, with sources on spc_swap, spc_rst and spc_strobe). Every figure of a sample comes from this one deck, except the select check. The bench finds the band and the lock control of the sample as the line bench does, then starts the line afresh at the lock control with a 20 ps step ceiling, the step at which the spc bench reads the comparator, and lets the comparator choose the trim through `whitap.trim_search.search`, the Python copy of the calibration logic.
 
 Each decision is two comparator cycles, spc_swap 0 and then 1, combined by `trim_search.decision`. A cycle holds spc_rst for one period (two after a trim change, so the trim settles), releases it 0.5 ns ahead of a fall of sense_a, integrates for the comparator's window of 8 cycles, strobes for 1.5 ns and reads spc_out. The bench fails if a window does not hold exactly 8 cycles or if spc_out is not within 10% of a rail. After the search, each setting that the search did not try is held for two periods to settle and three to measure.
+
+On the design as it stands (commit b79a1ad: the chopped comparator with its window on the rise of b, the sense outputs on the row clocks) one sample a corner was run, `signoff sim signoff/long/whitap.toml mismatch --corner C --samples 2 -j 1`, stopped after the first sample that finished. Each search ends one setting early, which is the sense outputs' own reading at the rows' best setting (interp-sense-offset in `signoff/pending`), and the calibration row is met on these three samples. tt sample 1, ss sample 1 and ff sample 2 were not run on it.
+
+| Corner, sample | Best setting | Picked | cal_error_steps | cal_fail | DNL before / after trim (LSB) | INL before / after trim (LSB) | Wall (min) |
+|---|---|---|---|---|---|---|---|
+| tt 2 | 1 | 0 | 1 | 0 | 0.066 / 0.066 | 0.114 / 0.114 | 17.1 |
+| ss 2 | -1 | -2 | 1 | 0 | 0.060 / 0.056 | 0.098 / 0.095 | 15.7 |
+| ff 1 | 1 | 0 | 1 | 0 | 0.059 / 0.059 | 0.085 / 0.085 | not read, stopped in the select check |
+
+Three runs came before it, and the figures below are from the first. On the first sense inverters on na, nm and nb with the unchopped comparator, the searches ended two or three settings early. With the chopped comparator clocked on the fall of a, tt and ff sample 2 gave 1 step, but ss sample 2 ended at +3 with cal_fail against a best of -2. With the clock on the rise of b but gated low in reset, every sample stopped on a window of 7.5 to 7.65 cycles. `doc/failures.md` has the causes.
 
 At every setting we take the midpoint error of the interpolator itself from the falling edges of na, nm and nb inside interp (the extracted netlist keeps these net names). These falls make the rising row clocks and the rising sense outputs. The error is nm less the mean of na and nb, which is half of (nm - na) - (nb - nm), so a positive error means a late midpoint. Settings that the search tried are read in the last three cycles of their decisions, the others in their own probes. The best setting is the one with the smallest error, and cal_error_steps is the distance from it to the setting that the search picked. The same measure on the rising sense outputs (sense_mid) shows what the comparator is given, and its difference from the interpolator's own at the picked setting is sense_path_error_ps. DNL and INL come from the 33 phase nodes in the last cycles at setting 0 (before trim) and at the picked setting, and the duty of every phase node from the last four cycles at the picked setting. Finding 4's select check (phase 5 between sel 5 and sel 21) runs afterwards in a second deck with mux32, whose draws are another sample's.
 
