@@ -17,31 +17,31 @@ logic (clk_cfg 100 MHz, APB): band, preset, acq, arm, pd, bypass, trim, sel, spc
 
 ## Results
 
-One line for each row of the specification. The interpolator is the one drawn block, and every bench of `signoff/whitap.toml` simulates its extracted layout (capacitance only), as its own configuration does. Every other block is a schematic, and the model's figures are marked as such. The run that made each figure is named in the detailed sections below. The figures of the line, loop, model and interp benches are from the clean-clone CI run of commit 1ee624d, except interp_residual, which is from `signoff run signoff/interp.toml` on the layout with the sense inverters on the row clocks (the line, loop and model figures were made with the sense inverters on na, nm and nb and have not been rerun on it), and those of the logic bench from its own run on commit 035bc1b. The mismatch figures are from its own runs outside CI on commit d3e215f (schematic line with the interpolator's earlier sense inverters on na, nm and nb and the comparator before its chop, 50 ps step), and the mux figures from runs outside CI on the netlist of commit aabc641 (interpolator schematic, before its source resistors went from 1u to 0.9u) except where the detailed section says otherwise.
+One line for each row of the specification. The interpolator is the one drawn block, and every bench of `signoff/whitap.toml` simulates its extracted layout (capacitance only), as its own configuration does. Every other block is a schematic, and the model's figures are marked as such. The run that made each figure is named in the detailed sections below. The figures of the line, loop, model and spc benches are from the clean-clone CI run of commit 1d43634, interp_residual from `signoff run signoff/interp.toml` on the same layout, and those of the logic bench from its own run on commit 035bc1b. The mismatch figures are from its own runs outside CI on commit d3e215f (schematic line with the interpolator's earlier sense inverters on na, nm and nb and the comparator before its chop, 50 ps step), and the mux figures from runs outside CI on the netlist of commit aabc641 (interpolator schematic, before its source resistors went from 1u to 0.9u) except where the detailed section says otherwise.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| range_low (MHz) | 300 or less | 212.6 | 187.2 | 255.3 | line bench, extracted interpolator | met |
-| range_high (MHz) | 500 or more | 720.0 | 525.7 | 980.9 | line bench, extracted interpolator | met |
-| band_overlap (%) | 10 or more | 79.3 | 73.4 | 81.9 | line bench, extracted interpolator | met |
+| range_low (MHz) | 300 or less | 213.7 | 187.4 | 255.5 | line bench, extracted interpolator | met |
+| range_high (MHz) | 500 or more | 722.4 | 525.5 | 982.5 | line bench, extracted interpolator | met |
+| band_overlap (%) | 10 or more | 80.0 | 72.9 | 81.2 | line bench, extracted interpolator | met |
 | dnl (LSB, after trim, 5 samples) | 0.5 | 0.066 (sample 2) | 0.056 (sample 2) | 0.059 (sample 1) | mismatch bench on commit b79a1ad, extracted interpolator | pending, outside CI |
 | inl (LSB, after trim, 5 samples) | 0.6 | 0.114 (sample 2) | 0.095 (sample 2) | 0.085 (sample 1) | mismatch bench on commit b79a1ad, extracted interpolator | pending, outside CI |
 | inl_stretch (LSB) | 0.3 | 0.114 | 0.095 | 0.085 | mismatch bench on commit b79a1ad, extracted interpolator | stretch |
 | interp_residual (ps, signoff/interp.toml) | 10 | 4.79 | 1.86 | 6.96 | interp bench, extracted layout | met |
-| start_error (ps) | 250 or more | 317.8 | 290.3 | 317.8 | loop bench, extracted interpolator | met |
-| lock_typical (ns) | 250 | 74.7 |  |  | loop bench, extracted interpolator | met |
-| lock (ns) | 250 | 74.7 | 117.5 | 42.1 | loop bench, extracted interpolator (10 ps band) | met |
-| lock_held (ns) | 50 or more | 85.3 | 72.5 | 77.9 | loop bench, extracted interpolator (10 ps band) | met |
-| static_phase_error (ps) | 30 | 2.9 | 1.8 | 6.3 | loop bench, extracted interpolator | met |
-| model_agreement (%) | 20 | 9.0 | 16.4 | 14.9 | loop bench against the model | met |
-| power_analog (mW, stretch) |  | 7.16 |  |  | loop bench, extracted interpolator | printed |
-| lock_wander (ps, stretch) | 5 | 6.2 | 3.3 | 12.3 | loop bench, extracted interpolator, last 20 cycles | printed |
-| pd_current (uA, stretch) | 10 | 0.12 | 0.45 | 0.35 | loop bench, pd and preset high, clk_ref low | printed |
+| start_error (ps) | 250 or more | 315.0 | 285.0 | 314.3 | loop bench, extracted interpolator | met |
+| lock_typical (ns) | 250 | 72.3 |  |  | loop bench, extracted interpolator | met |
+| lock (ns) | 250 | 72.3 | 122.6 | 49.7 | loop bench, extracted interpolator (10 ps band) | met |
+| lock_held (ns) | 50 or more | 92.7 | 95.0 | 70.3 | loop bench, extracted interpolator (10 ps band) | met |
+| static_phase_error (ps) | 30 | 4.8 | 1.2 | 11.7 | loop bench, extracted interpolator | met |
+| model_agreement (%) | 20 | 17.7 | 15.8 | 14.3 | loop bench against the model | met |
+| power_analog (mW, stretch) |  | 7.45 | 5.34 | 9.18 | loop bench, extracted interpolator | printed |
+| lock_wander (ps, stretch) | 5 | 12.4 | 11.4 | 5.7 | loop bench, extracted interpolator, last 20 cycles | printed |
+| pd_current (uA, stretch) | 10 | 0.13 | 0.49 | 0.35 | loop bench, pd and preset high, clk_ref low | printed |
 | calibration (steps, 5 samples) | 1 | 1 (sample 2) | 1 (sample 2) | 1 (sample 1) | mismatch bench on commit b79a1ad, extracted interpolator | met on the samples run, pending, outside CI |
-| spc_resolution (ps of interval difference, project row) | 8 | 4.9 to 7.3 | 3.2 to 6.7 | 3.1 to 4.8 | spc bench, 5 samples of 2 copies, schematic | met |
+| spc_resolution (ps of interval difference, project row) | 8 | 6.3, 6.8 | 4.1, 5.7 | 3.6, 4.4 | spc bench, samples 1 and 2 of 2 copies, schematic | met |
 | lock_from_reset (us) | 2 | 0.82 | 0.86 | 0.80 | logic RTL around the model | met |
 | loop_bandwidth (MHz) | 20 | 10.3 | 6.1 | 17.8 | model | met |
-| random_jitter (ps rms) | 5 | 3.40 |  |  | model, estimate from .noise and simulated sensitivities | met |
+| random_jitter (ps rms) | 5 | 3.41 |  |  | model, estimate from .noise and simulated sensitivities | met |
 | duty_cycle (%, 5 samples) | 47 to 53 | 49.3 to 51.4 (samples 1, 2) | 48.5 to 51.2 (samples 1, 2) | 49.0 to 51.0 (samples 1, 2) | mux bench, schematic | pending, outside CI |
 | glitch_free (ps, 5 samples) | 1000 or more | 1139 (samples 1, 2) | 1140 (samples 1, 2) | 1150 (samples 1, 2) | mux bench, schematic | pending, outside CI |
 | supply_jitter (ps, stretch) | 15 | not built | | | | pending |
@@ -49,7 +49,7 @@ One line for each row of the specification. The interpolator is the one drawn bl
 | logic_cases | 8 or more | 41 | | | logic bench (commit 035bc1b) | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | Icarus reset test | met |
 | power_logic, slacks, route and antenna rows | | not built | | | OpenROAD flow | pending |
-| power_total_mw (goal) | 10 | analog 7.16, logic not built | | | | pending |
+| power_total_mw (goal) | 10 | analog 7.45, logic not built | | | | pending |
 
 ## Getting started
 
@@ -71,8 +71,8 @@ Core-minutes of each bench, measured on this 8-core machine. CI runs the benches
 
 | Bench | One corner or sample | In CI |
 |---|---|---|
-| loop (block runs, the transistor loop until settled or its cap, power-down deck beside it) | 17.6 to 21.2 | 58.7 |
-| model (block runs, pump runs beside them, noise runs at tt only, logic around the model) | 3.2 to 4.1 | 11.1 |
+| loop (block runs, the transistor loop until settled or its cap, power-down deck beside it) | 10.5 to 12.8 | 35.0 |
+| model (block runs, pump runs beside them, noise runs at tt only, logic around the model) | 2.2 to 2.5 | 7.0 |
 | line | 3 to 4 | about 10 |
 | spc (two comparator copies and six preamplifier and latch copies a sample) | 0.79 to 0.96 a sample, two samples a corner | about 5.3 |
 | pfdcp deck (`make pfdcp`, outside CI; the pump runs of the model bench replace it in CI) | about 1 | not run |
@@ -83,7 +83,7 @@ Core-minutes of each bench, measured on this 8-core machine. CI runs the benches
 | mismatch (outside CI) | 8.6 to 12.3 at a 50 ps step, 12.9 to 17.4 at 20 ps (tt sample 1, ss samples 1 and 2), 5 to 6 GB of memory | not run, 15 samples would take over 200 |
 | mux (outside CI) | 31 to 40 | not run, 15 samples would take about 530 |
 
-The loop and model figures are each bench's own `core_minutes` in the clean-clone CI run of commit 1ee624d, and the logic figure is the user and system time of `signoff sim signoff/whitap.toml logic` on commit 035bc1b (35.0 s); the line, faults and interp rows are estimates from earlier runs. That run took about 28 minutes of wall time on 8 cores: 20.9 minutes for the benches of `signoff/whitap.toml`, which wait for the loop at ss, and 4.4 for its faults, with `signoff/interp.toml` on one core beside them (SIGNOFF PASS), so about 117 core-minutes in all. Its pump fault was not caught, because the model bench stopped when the pump runs could not balance a pump typed four times its width; the bench now prints the model's figures without the pump's in that case. The clean-clone CI run of commit 99d5837, with that change, gave the same figures, caught all four faults and took about 25 minutes: 19.6 for the benches of `signoff/whitap.toml` (the loop at 19.2, 19.7 and 17.0 core-minutes), 5.0 for its faults, SIGNOFF OPEN for whitap and SIGNOFF PASS for interp, exit 0. The loop at ss takes 21.2 of its 22 core-minutes, because beta is 0.065 there and the run must reach the settle test. The margin to 30 minutes is small, and a slower machine can pass it.
+The loop and model figures are each bench's own `core_minutes` in the clean-clone CI run of commit 1d43634, and the logic figure is the user and system time of `signoff sim signoff/whitap.toml logic` on commit 035bc1b (35.0 s); the line, faults and interp rows are estimates from earlier runs. That run took about 16 minutes of wall time on 8 cores: 12.7 minutes for the benches of `signoff/whitap.toml`, which wait for the loop at ss, and 3.2 for its faults, with `signoff/interp.toml` on one core beside them. It ended SIGNOFF OPEN for whitap and SIGNOFF PASS for interp, caught all four faults and exited 0. The loop ran at 3.0 to 4.2 s a simulated ns, against 4.5 to 7.3 s in the runs of commit 1ee624d (28 minutes of wall time), and the cause of the change has not been traced. The loop at ss takes 12.8 of its 22 core-minutes.
 
 ## Blocks
 
