@@ -71,19 +71,19 @@ Core-minutes of each bench, measured on this 8-core machine. CI runs the benches
 
 | Bench | One corner or sample | In CI |
 |---|---|---|
-| loop (block runs, the transistor loop until settled or its cap, power-down deck beside it) | 10.5 to 12.8 | 35.0 |
+| loop (block runs, the transistor loop until settled or its cap, power-down deck beside it) | 11.4 to 13.8 | 37.8 |
 | model (block runs, pump runs beside them, noise runs at tt only, logic around the model) | 2.2 to 2.5 | 7.0 |
 | line | 3 to 4 | about 10 |
 | spc (two comparator copies and six preamplifier and latch copies a sample) | 0.79 to 0.96 a sample, two samples a corner | about 5.3 |
 | pfdcp deck (`make pfdcp`, outside CI; the pump runs of the model bench replace it in CI) | about 1 | not run |
 | logic | 0.6 (no corner, commit 035bc1b) | 0.6 |
-| faults (line and model at three corners, logic) | | about 22 |
+| faults (line and model at three corners, logic) | | about 22 (3.5 minutes of wall time) |
 | interp configuration (DRC, LVS, extraction, its bench at three corners, its fault) | bench 1.5 to 2.7 a corner, DRC about 5 | about 14, at low priority beside the loop |
 | pytest | under 10 s | |
-| mismatch (outside CI) | 8.6 to 12.3 at a 50 ps step, 12.9 to 17.4 at 20 ps (tt sample 1, ss samples 1 and 2), 5 to 6 GB of memory | not run, 15 samples would take over 200 |
+| mismatch (outside CI) | 8.6 to 12.3 at a 50 ps step, 12.9 to 17.4 at 20 ps (tt sample 1, ss samples 1 and 2), 15.7 and 17.1 on commit b79a1ad (ss and tt sample 2), 5 to 6 GB of memory | not run, 15 samples would take over 200 |
 | mux (outside CI) | 31 to 40 | not run, 15 samples would take about 530 |
 
-The loop and model figures are each bench's own `core_minutes` in the clean-clone CI run of commit 1d43634, and the logic figure is the user and system time of `signoff sim signoff/whitap.toml logic` on commit 035bc1b (35.0 s); the line, faults and interp rows are estimates from earlier runs. That run took about 16 minutes of wall time on 8 cores: 12.7 minutes for the benches of `signoff/whitap.toml`, which wait for the loop at ss, and 3.2 for its faults, with `signoff/interp.toml` on one core beside them. It ended SIGNOFF OPEN for whitap and SIGNOFF PASS for interp, caught all four faults and exited 0. The loop ran at 3.0 to 4.2 s a simulated ns, against 4.5 to 7.3 s in the runs of commit 1ee624d (28 minutes of wall time), and the cause of the change has not been traced. The loop at ss takes 12.8 of its 22 core-minutes.
+The loop figures are each bench's own `core_minutes` in the clean-clone CI run of commit a74015b, the model figures those of the run of commit 1d43634, and the logic figure is the user and system time of `signoff sim signoff/whitap.toml logic` on commit 035bc1b (35.0 s); the line, spc, faults and interp rows are estimates from earlier runs. The run of a74015b took about 17.5 minutes of wall time on 8 cores: 13.7 minutes for the benches of `signoff/whitap.toml`, which wait for the loop at ss, and 3.5 for its faults, with `signoff/interp.toml` on one core beside them, so about 100 core-minutes in all against 200. It ended SIGNOFF OPEN for whitap and SIGNOFF PASS for interp, caught all four faults and exited 0, as the run of 1d43634 did with the same figures. The loop ran at 3.0 to 4.2 s a simulated ns, against 4.5 to 7.3 s in the runs of commit 1ee624d (28 minutes of wall time), and the cause of the change has not been traced. The loop at ss takes 13.8 of its 22 core-minutes.
 
 ## Blocks
 
