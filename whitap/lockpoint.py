@@ -34,9 +34,9 @@ HALT = re.compile(r"(?m)^doAnalyses: .*$")
 
 # deck parts
 
-def clock_source(vdd, period_s):
-    """The reference clock with 60 ps edges through a 50 ohm source and its pad."""
-    high_s = period_s / 2 - 60e-12
+def clock_source(vdd, period_s, duty=0.5):
+    """The reference clock with 60 ps edges through a 50 ohm source and its pad, high for duty of a period at 50%."""
+    high_s = duty * period_s - 60e-12
     return (f"vdd vdd 0 {vdd}\n"
             f"vclk clk_src 0 pulse(0 {vdd} 0 60p 60p {high_s:.6g} {period_s:.6g})\n"
             "rclk clk_src clk_pin 50\n"
@@ -126,7 +126,10 @@ class Session:
         self.log = open(self.folder / f"{name}.log", "w")
         self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=self.folder, text=True, bufsize=1,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-        self.command("set num_threads=1", "option method=trap klu", "save time " + " ".join(self.saved))
+        self.command("set num_threads=1", "option method=trap klu", self.save_line())
+
+    def save_line(self):
+        return "save time " + " ".join(self.saved)
 
     def command(self, *lines):
         self.count += 1
@@ -163,8 +166,13 @@ class Session:
         """Carry the transient on to stop_s (it halts at the first time point past it)."""
         if stop_s <= self.time_s:
             raise ValueError(f"{self.name}: run_to {stop_s:.4g} s is not after {self.time_s:.4g} s")
-        go = f"tran {self.step_s:.4g} {RUN_LIMIT_S:.4g}" if self.time_s == 0 else "resume"
-        self.command("delete all", f"stop when time > {stop_s:.12g}", go)
+        # ngspice keeps its save list with its stop points, so "delete all" drops it too and a run
+        # left without one keeps every node of the netlist; the list goes back before each run.
+        # A fresh transient also frees the earlier ones' plots, which nothing reads again.
+        fresh = self.time_s == 0
+        go = f"tran {self.step_s:.4g} {RUN_LIMIT_S:.4g}" if fresh else "resume"
+        self.command("delete all", self.save_line(), f"stop when time > {stop_s:.12g}",
+                     *(["destroy all"] if fresh else []), go)
         started = self.time_s
         self.time_s = self.waves(self.saved[:1])[0][-1]
         self.simulated_s += self.time_s - started
@@ -229,10 +237,10 @@ def last_delay(starts_s, delays_s, begin_s, end_s):
 class LineSession(Session):
     """The line with its controls held by sources; further blocks may be appended after it."""
 
-    def __init__(self, folder, name, vdd, period_s=PERIOD_S, extra="", saved=(), sense=None):
+    def __init__(self, folder, name, vdd, period_s=PERIOD_S, extra="", saved=(), sense=None, duty=0.5):
         self.vdd = vdd
         self.period_s = period_s
-        body = clock_source(vdd, period_s) + line_circuit(sense) + extra + line_controls(vdd, vdd / 2)
+        body = clock_source(vdd, period_s, duty) + line_circuit(sense) + extra + line_controls(vdd, vdd / 2)
         super().__init__(folder, name, body, ["v(xmatrix.ph0)", "v(xmatrix.ph32)", *saved])
         self.band = 0
         self.vctrl = vdd / 2
