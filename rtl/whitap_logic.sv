@@ -233,13 +233,13 @@ module whitap_logic (
         end
     end
 
-    // phase select
+    // phase select, Gray code
     whitap_phase_walker phase_walker (
         .clk(clk_cfg),
         .rst_n(rst_n),
         .clear(in_reset),
         .target(phase_target),
-        .position(sel)
+        .select(sel)
     );
 
     assign {band1, band0}           = band;

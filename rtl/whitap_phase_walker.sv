@@ -1,6 +1,7 @@
 // Walks the selected phase one code at a time towards the target, the short way round the circle.
-// A step of one code is one Gray step inside mux32, which converts the binary select to Gray itself.
-// While clear is high the select holds code 0.
+// The select is held in Gray code in its own flops, which drive sel0..sel4 with no gate after them,
+// so every step changes exactly one pin, the wrap between 31 and 0 included, and mux32 samples the
+// pins as Gray code. While clear is high the select holds code 0.
 module whitap_phase_walker #(
     parameter int STEP_CYCLES = 4
 ) (
@@ -8,22 +9,34 @@ module whitap_phase_walker #(
     input  logic       rst_n,
     input  logic       clear,
     input  logic [4:0] target,
-    output logic [4:0] position
+    output logic [4:0] select
 );
 
     logic [$clog2(STEP_CYCLES) - 1:0] step_count;
+    logic [4:0]                       position;
+    logic [4:0]                       position_next;
     logic [4:0]                       distance;
 
-    // target - position modulo 32; up to 16 codes ahead we walk up
-    assign distance = target - position;
+    // Gray to binary
+    always_comb begin
+        for (int index = 0; index < 5; index++) begin
+            position[index] = ^(select >> index);
+        end
+    end
 
+    // target - position modulo 32; up to 16 codes ahead we walk up
+    assign distance      = target - position;
+    assign position_next = distance <= 5'd16 ? position + 1'b1 : position - 1'b1;
+
+    // The jump to 0 on clear can change several pins at once. That is allowed because clear is
+    // high only in RESET, a cycle after pd has been asserted.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             step_count <= '0;
-            position   <= '0;
+            select     <= '0;
         end else if (clear) begin
             step_count <= '0;
-            position   <= '0;
+            select     <= '0;
         end else begin
             if (step_count == STEP_CYCLES - 1) begin
                 step_count <= '0;
@@ -32,11 +45,7 @@ module whitap_phase_walker #(
             end
 
             if (step_count == STEP_CYCLES - 1 && distance != 5'd0) begin
-                if (distance <= 5'd16) begin
-                    position <= position + 1'b1;
-                end else begin
-                    position <= position - 1'b1;
-                end
+                select <= position_next ^ (position_next >> 1);
             end
         end
     end

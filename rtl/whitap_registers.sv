@@ -120,6 +120,7 @@ module whitap_registers (
                 ADDRESS_STATUS: begin
                     prdata = {1'b0, paused, band, cal_fail, cal_done, lol, locked};
                 end
+                // the binary target written, not the Gray code on the sel pins
                 ADDRESS_PHASE: begin
                     prdata = {3'b000, phase_target};
                 end

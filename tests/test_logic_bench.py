@@ -64,10 +64,10 @@ def test_reset_test_sees_an_output_left_unreset(tmp_path):
     for path in logic_bench.RTL:
         text = path.read_text()
         if path.name == "whitap_phase_walker.sv":
-            # the select position loses its reset, so all five sel pins start unknown
+            # the select loses its reset, so all five sel pins start unknown
             reset = "        if (!rst_n) begin\n            step_count <= '0;\n"
-            assert reset + "            position   <= '0;\n" in text
-            text = text.replace(reset + "            position   <= '0;\n", reset, 1)
+            assert reset + "            select     <= '0;\n" in text
+            text = text.replace(reset + "            select     <= '0;\n", reset, 1)
         copy = tmp_path / path.name
         copy.write_text(text)
         sources.append(copy)
@@ -86,8 +86,44 @@ def test_fields_of_the_observed_vector():
     assert harness.field(value, "state") == harness.STATES.index("HOLD")
     assert (harness.field(value, "locked"), harness.field(value, "lol"), harness.field(value, "arm")) == (1, 1, 1)
     assert harness.field(value, "band") == 2
-    assert harness.field(value, "sel") == 0b10110
+    assert harness.field(value, "sel_gray") == 0b10110
+    assert harness.field(value, "sel") == 27
     assert harness.field(value, "pd") == 0
+
+
+def test_gray_code_of_the_carries():
+    assert [harness.gray_code(code) for code in (0, 1, 7, 8, 15, 16, 31)] == \
+        [0b00000, 0b00001, 0b00100, 0b01100, 0b01000, 0b11000, 0b10000]
+    assert all(harness.gray_code(code) >> 4 == code >> 4 for code in range(32))
+
+
+def test_gray_round_trip_and_one_pin_a_step():
+    assert [harness.gray_to_binary(harness.gray_code(code)) for code in range(32)] == list(range(32))
+    for code in range(32):
+        assert bin(harness.gray_code(code) ^ harness.gray_code((code + 1) % 32)).count("1") == 1
+
+
+def test_select_faults_of_a_clean_walk_across_the_wrap():
+    codes = [29, 30, 31, 0, 1, 0, 31]
+    changes = [(40 * index, harness.gray_code(old), harness.gray_code(new))
+               for index, (old, new) in enumerate(zip(codes, codes[1:]))]
+    assert harness.select_faults(changes) == ([], [])
+
+
+def test_select_faults_of_binary_pins():
+    # binary codes on the pins: 7 to 8 flips four pins and 31 to 0 five, while 2 to 3 happens to be
+    # a Gray step (3 to 2)
+    changes = [(0, 7, 8), (40, 31, 0), (80, 2, 3)]
+    flips, jumps = harness.select_faults(changes)
+    assert flips == [(7, 8), (31, 0)]
+    assert jumps == [(5, 15), (21, 0)]
+
+
+def test_select_faults_of_a_skipped_code():
+    changes = [(0, harness.gray_code(3), harness.gray_code(3) ^ 0b01000)]
+    flips, jumps = harness.select_faults(changes)
+    assert flips == []
+    assert jumps == [(3, 12)]
 
 
 def test_transitions_and_first_lock():

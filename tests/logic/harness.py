@@ -7,7 +7,7 @@ from pathlib import Path
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge, Timer
+from cocotb.triggers import FallingEdge, ReadOnly, Timer
 from cocotb.utils import get_sim_time
 from cocotbext.apb import ApbBus, ApbMaster
 
@@ -37,7 +37,7 @@ PAUSED = 0x40
 # fields of logic_testbench.observed: name -> (lowest bit, width)
 FIELDS = {
     "band": (0, 2), "preset": (2, 1), "acq": (3, 1), "arm": (4, 1), "pd": (5, 1), "bypass": (6, 1),
-    "trim_e": (7, 2), "trim_l": (9, 2), "sel": (11, 5), "spc_rst": (16, 1), "spc_strobe": (17, 1),
+    "trim_e": (7, 2), "trim_l": (9, 2), "sel_gray": (11, 5), "spc_rst": (16, 1), "spc_strobe": (17, 1),
     "state": (18, 4), "locked": (22, 1), "lol": (23, 1), "cal_done": (24, 1), "cal_fail": (25, 1),
     "slow_sync": (26, 1), "lol_event": (27, 1), "track_with_slow": (28, 1), "spc_swap": (29, 1),
 }
@@ -53,7 +53,31 @@ TRACK_TIMEOUT_CYCLES = 128
 REFERENCE_PHASE_FS = 1_370_000
 
 
+def gray_code(code):
+    return code ^ code >> 1
+
+
+def gray_to_binary(gray):
+    code = 0
+    while gray:
+        code ^= gray
+        gray >>= 1
+    return code
+
+
+def select_faults(changes):
+    """Of (time, old pins, new pins) changes of the sel pins: those that flip more or less than one
+    pin, and the (old, new) codes of those whose decoded code does not move by one, the wrap included."""
+    flips = [(old, new) for _, old, new in changes if bin(old ^ new).count("1") != 1]
+    moves = [(gray_to_binary(old), gray_to_binary(new)) for _, old, new in changes]
+    jumps = [(old, new) for old, new in moves if (new - old) % 32 not in (1, 31)]
+    return flips, jumps
+
+
 def field(observed, name):
+    """One field of the observed vector; "sel" is the phase code decoded from the Gray pins in "sel_gray"."""
+    if name == "sel":
+        return gray_to_binary(field(observed, "sel_gray"))
     low, width = FIELDS[name]
     return (observed >> low) & ((1 << width) - 1)
 
@@ -254,6 +278,17 @@ class Harness:
             await Timer(step_fs, unit="fs")
         return None
 
+    async def watch_select(self, changes):
+        """Append (time, old pins, new pins) at every time step in which the sel pins change."""
+        previous = field(self.dut.observed.value.to_unsigned(), "sel_gray")
+        while True:
+            await self.dut.observed.value_change
+            await ReadOnly()
+            pins = field(self.dut.observed.value.to_unsigned(), "sel_gray")
+            if pins != previous:
+                changes.append((get_sim_time("fs"), previous, pins))
+                previous = pins
+
     async def run_for(self, seconds):
         await Timer(round(seconds * 1e15), unit="fs")
 
@@ -283,7 +318,7 @@ class Harness:
     def save_trace(self, path):
         """Every reference cycle of a failed case, for reading beside its failures."""
         names = ["state", "band", "preset", "acq", "arm", "pd", "bypass", "trim_e", "trim_l", "sel",
-                 "spc_rst", "spc_strobe", "spc_swap", "locked", "lol"]
+                 "sel_gray", "spc_rst", "spc_strobe", "spc_swap", "locked", "lol"]
         with open(path, "w") as out:
             out.write("time_ns," + ",".join(names) + ",lead,lag,slow,spc_out,ph0_alive,delay_ps,error_ps,vctrl_v\n")
             for index, observed in enumerate(self.observed):

@@ -5,7 +5,8 @@ from cocotb import Param
 
 from harness import (ACQ_TIMEOUT_CYCLES, TRACK_TIMEOUT_CYCLES, AUTO_RELOCK, BAND, BAND_OVERRIDE, BYPASS, CAL_DONE, CAL_ENABLE,
                      CAL_FAIL, CTRL, ENABLE, HOLD, LOCK_LIMIT_S, LOCK_WINDOW_S, LOCKED, LOL, PAUSED, PHASE,
-                     STATE, STATUS, TRIM, TRIM_OVERRIDE, Harness, config, expected_band, field, state_number)
+                     STATE, STATUS, TRIM, TRIM_OVERRIDE, Harness, config, expected_band, field, gray_code,
+                     gray_to_binary, select_faults, state_number)
 from whitap.model import Core, delay_s, lock_control_v, samplers
 from whitap.trim_search import decision, search
 
@@ -725,7 +726,8 @@ async def phase_select(dut):
     up = {new for _, old, new in steps if new == (old + 1) % 32}
     down = {new for _, old, new in steps if new == (old - 1) % 32}
     skipped = [(old, new) for _, old, new in steps if new not in ((old + 1) % 32, (old - 1) % 32)]
-    gray = [(old, new) for _, old, new in steps if bin((old ^ old >> 1) ^ (new ^ new >> 1)).count("1") != 1]
+    pins = harness.values("sel_gray", start)
+    gray = [(old, new) for old, new in zip(pins, pins[1:]) if old != new and bin(old ^ new).count("1") != 1]
     step_fs = 4 * harness.cfg_period_fs
     gaps = [later[0] - earlier[0] for earlier, later in zip(steps, steps[1:])]
     short = [gap for gap in gaps if gap < step_fs - harness.period_fs]
@@ -735,6 +737,44 @@ async def phase_select(dut):
     harness.check("no skipped code", not skipped, skipped[:4])
     harness.check("one Gray bit a step", not gray, gray[:4])
     harness.check("at most one step every 4 logic cycles", not short, short[:4])
+    harness.check("still locked", harness.latest("locked") == 1)
+    harness.finish()
+
+
+# Walks across the carries 7 to 8, 15 to 16 and 31 to 0, upwards and then downwards, each the
+# short way round. The pins are watched at every simulator time step, not only at the records.
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def select_gray_crossings(dut):
+    harness = typical(dut, "select_gray_crossings")
+    await harness.start()
+    if await harness.lock() is None:
+        harness.finish()
+    changes = []
+    watcher = cocotb.start_soon(harness.watch_select(changes))
+    for target in (9, 17, 0, 30, 15, 6):
+        await harness.write(PHASE, target)
+        reached = await harness.wait_for(lambda: harness.latest("sel") == target, 20 * 4 * 10e-9)
+        harness.check(f"target {target} reached", reached is not None)
+    await harness.run_for(0.1e-6)
+    watcher.cancel()
+
+    flips, jumps = select_faults(changes)
+    pins = [changes[0][1]] + [new for _, _, new in changes] if changes else []
+    codes = [gray_to_binary(value) for value in pins]
+    expected = list(range(32)) + [0] + list(range(31, 5, -1))
+    crossings = {(7, 8), (15, 16), (31, 0), (0, 31), (16, 15), (8, 7)}
+    walked = set(zip(codes, codes[1:]))
+    gaps = [later[0] - earlier[0] for earlier, later in zip(changes, changes[1:])]
+    harness.figures["changes"] = len(changes)
+    harness.figures["pins"] = [f"{value:05b}" for value in pins]
+    harness.check("one pin a change", not flips, [f"{old:05b}->{new:05b}" for old, new in flips[:4]])
+    harness.check("decoded code moves by one", not jumps, jumps[:4])
+    harness.check("decoded walk", codes == expected, codes)
+    harness.check("pins carry the reflected Gray code of the walk", pins == [gray_code(code) for code in expected],
+                  harness.figures["pins"][:8])
+    harness.check("every carry crossed both ways", crossings <= walked, sorted(crossings - walked))
+    harness.check("changes 4 logic cycles apart", all(gap >= 4 * harness.cfg_period_fs for gap in gaps),
+                  min(gaps, default=None))
     harness.check("still locked", harness.latest("locked") == 1)
     harness.finish()
 
