@@ -167,6 +167,13 @@ def test_lock_from_reset_without_parameters_raises(tmp_path):
         logic_bench.lock_from_reset(tmp_path / "absent.json", 400e6, 0.5)
 
 
+def test_work_folder_from_a_relative_signoff_dir(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", "relative")
+    folder = logic_bench.work_folder("cases")
+    assert folder.is_absolute() and folder.parent == tmp_path / "relative"
+
+
 def test_bench_exits_non_zero_without_its_parameters(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(logic_bench, "SLOW_FASTEST_PARAMETERS", tmp_path / "absent.json")

@@ -72,7 +72,8 @@ def parse_reset_log(text):
 
 
 def work_folder(name):
-    base = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
+    # The simulator runs in a folder of its own, so a relative path would point elsewhere there.
+    base = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
     base.mkdir(parents=True, exist_ok=True)
     return Path(tempfile.mkdtemp(prefix=f"{name}_", dir=base))
 
