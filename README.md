@@ -17,7 +17,7 @@ logic (clk_cfg 100 MHz, APB): band, preset, acq, arm, pd, bypass, trim, sel, spc
 
 ## Results
 
-One line for each row of the specification. The interpolator is the one drawn block, and every bench of `signoff/whitap.toml` simulates its extracted layout (capacitance only), as its own configuration does. Every other block is a schematic, and the model's figures are marked as such. The run that made each figure is named in the detailed sections below. The figures of the line, loop, model and spc benches are from the clean-clone CI run of commit 1d43634, interp_residual from `signoff run signoff/interp.toml` on the same layout, and those of the logic bench from its own run on commit 035bc1b. The mismatch figures are from its own runs outside CI on commit d3e215f (schematic line with the interpolator's earlier sense inverters on na, nm and nb and the comparator before its chop, 50 ps step), and the mux figures from runs outside CI on the netlist of commit aabc641 (interpolator schematic, before its source resistors went from 1u to 0.9u) except where the detailed section says otherwise.
+One line for each row of the specification. The interpolator is the one drawn block, and every bench of `signoff/whitap.toml` simulates its extracted layout (capacitance only), as its own configuration does. Every other block is a schematic, and the model's figures are marked as such. The run that made each figure is named in the detailed sections below. The figures of the line, loop, model and spc benches are from the clean-clone CI run of commit 1d43634, interp_residual from `signoff run signoff/interp.toml` on the same layout, and those of the logic bench from its own run on commit 2f3a785. The mismatch figures are from its own runs outside CI on commit d3e215f (schematic line with the interpolator's earlier sense inverters on na, nm and nb and the comparator before its chop, 50 ps step), and the mux figures from runs outside CI on the netlist of commit aabc641 (interpolator schematic, before its source resistors went from 1u to 0.9u) except where the detailed section says otherwise.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -45,8 +45,8 @@ One line for each row of the specification. The interpolator is the one drawn bl
 | duty_cycle (%, 5 samples) | 47 to 53 | 49.3 to 51.4 (samples 1, 2) | 48.5 to 51.2 (samples 1, 2) | 49.0 to 51.0 (samples 1, 2) | mux bench, schematic | pending, outside CI |
 | glitch_free (ps, 5 samples) | 1000 or more | 1139 (samples 1, 2) | 1140 (samples 1, 2) | 1150 (samples 1, 2) | mux bench, schematic | pending, outside CI |
 | supply_jitter (ps, stretch) | 15 | not built | | | | pending |
-| logic_bench (failures) | 0 | 0 | | | logic bench, RTL around the model (commit 035bc1b) | met |
-| logic_cases | 8 or more | 41 | | | logic bench (commit 035bc1b) | met |
+| logic_bench (failures) | 0 | 0 | | | logic bench, RTL around the model (commit 2f3a785) | met |
+| logic_cases | 8 or more | 42 | | | logic bench (commit 2f3a785) | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | Icarus reset test | met |
 | power_logic, slacks, route and antenna rows | | not built | | | OpenROAD flow | pending |
 | power_total_mw (goal) | 10 | analog 7.45, logic not built | | | | pending |
@@ -120,7 +120,7 @@ Every subcircuit ends with `vdd vss`. The ports of dll_core, in netlist order:
 | pd | in | powers the bias, pump, preset divider and spacing comparator down |
 | bypass | in | selects clk_ref through the glitch-free switch |
 | trim_e0, trim_e1, trim_l0, trim_l1 | in | midpoint trim, early and late |
-| sel0 to sel4 | in | selected phase, binary |
+| sel0 to sel4 | in | selected phase, reflected Gray code (sel4 is binary bit 4), each from a logic flip-flop, so exactly one changes a step |
 | spc_rst, spc_strobe | in | spacing comparator reset and decision |
 | spc_swap | in | spacing comparator order |
 | lead, lag, slow, spc_out, ph0_alive | out | to the logic; with spc_swap low, spc_out is 1 when the interval from sense_a to sense_m is the longer one, and with spc_swap high when it is the shorter one |
@@ -146,6 +146,8 @@ The 32 output steps are read on the line phases that feed the mux taps, phases 0
 
 `rtl/` holds one module a file: `whitap_sequencer`, `whitap_synchroniser`, `whitap_lock_monitor`, `whitap_trim_calibration`, `whitap_phase_walker`, `whitap_registers` and the top `whitap_logic`. Everything runs on clk_cfg at 100 MHz, which may be exactly a quarter of clk_ref, and lead, lag, slow, spc_out and ph0_alive enter through two-flop synchronisers.
 
+The walker steps the select one code every 4 logic cycles, the short way round, and holds it in Gray code in the flip-flops that drive sel0..sel4, so one pin changes a step and mux32 samples the pins as they are. Entering RESET clears all five at once, a cycle after pd.
+
 | State | Action | Leaves when |
 |---|---|---|
 | RESET | pd, preset low, band, trim and sel 0 | enable |
@@ -163,7 +165,7 @@ The 32 output steps are read on the line phases that feed the mux taps, phases 0
 |---|---|---|
 | 0 | CTRL | 0 enable, 1 hold, 2 bypass, 3 cal_en, 4 auto_relock, 5 trim_override, 6 band_override |
 | 1 | STATUS | 0 locked, 1 lol (sticky, write 1 to clear), 2 cal_done, 3 cal_fail, 5:4 band in use, 6 paused |
-| 2 | PHASE | 4:0 target |
+| 2 | PHASE | 4:0 target, binary (reads back the target written, not the Gray code on the sel pins) |
 | 3 | TRIM | 1:0 trim_e, 3:2 trim_l: the codes driven (result or override); a write sets the override |
 | 4 | BAND | 1:0 band override |
 | 5 | STATE (read only) | 3:0: 0 RESET, 1 WAKE, 2 BAND, 3 ACQ, 4 TRACK, 5 CAL, 6 LOCKED, 7 HOLD, 8 BYPASS, 9 PAUSE |
@@ -407,7 +409,7 @@ Both benches take far longer than CI can afford, about 9 to 18 core-minutes a mi
 
 ### Logic bench
 
-`python3 -m whitap.logic_bench` runs 41 cocotb cases on Icarus with the RTL closed around the model, stepped every reference cycle, and the Icarus reset test. The model takes the typical parameters of `tests/cases/model_tt.json`, which `scripts/gen_model_cases.py` writes from the folder of a model bench run at tt and whose `source` names that run (`signoff sim signoff/whitap.toml model --corner tt` on commit b1b408d, schematic, 1.7 pF filter). The same script scales its delay tables into the two slow-band sets. The cases cover lock from reset at 300, 400 and 500 MHz with 46% and 54% duty, the fastest band slow at the preset (2.1 T and 1.5 T) with clk_cfg exactly clk_ref / 4 and 100 ppm off, clk_ref stopped in LOCKED for 20 ns (too short for ph0_alive to stop, so the loop stays LOCKED), 200 ns and 1 us (PAUSE, then TRACK and LOCKED with no band search, locked again 0.24 us after the clock returns), a stop whose clock returns at 500 MHz after 300 MHz (lol and a new band search) and the other way round (TRACK with the old band), a line that clears slow but cannot reach one period (TRACK times out, with and without auto_relock), a 100 us hold, a hold that flags lol, a hold taken in WAKE, BAND and ACQ, bypass, every select code both ways, the select held at 0 in RESET, calibration on the model's own midpoint, on a midpoint for which each of the seven settings is best (a quarter of the comparator's offset from exact), and on one that cannot be trimmed (cal_fail at -3), and searches cut by a pause, by bypass and by hold. The calibration cases also check two strobes a decision, swap 0 then 1, with at least 16 reference cycles between the release of spc_rst and the strobe, which covers the comparator's window of 8 cycles and the wait for its first pulse pair. The lock, register and bypass cases also check that preset is driven only in WAKE and BAND and that pd comes with every code 0. `signoff sim signoff/whitap.toml logic` on commit 035bc1b reported 0 failures in 41 cases and 0 unknown outputs after reset, in 0.6 core-minutes.
+`python3 -m whitap.logic_bench` runs 42 cocotb cases on Icarus with the RTL closed around the model, stepped every reference cycle, and the Icarus reset test. The model takes the typical parameters of `tests/cases/model_tt.json`, which `scripts/gen_model_cases.py` writes from the folder of a model bench run at tt and whose `source` names that run (`signoff sim signoff/whitap.toml model --corner tt` on commit b1b408d, schematic, 1.7 pF filter). The same script scales its delay tables into the two slow-band sets. The cases cover lock from reset at 300, 400 and 500 MHz with 46% and 54% duty, the fastest band slow at the preset (2.1 T and 1.5 T) with clk_cfg exactly clk_ref / 4 and 100 ppm off, clk_ref stopped in LOCKED for 20 ns (too short for ph0_alive to stop, so the loop stays LOCKED), 200 ns and 1 us (PAUSE, then TRACK and LOCKED with no band search, locked again 0.24 us after the clock returns), a stop whose clock returns at 500 MHz after 300 MHz (lol and a new band search) and the other way round (TRACK with the old band), a line that clears slow but cannot reach one period (TRACK times out, with and without auto_relock), a 100 us hold, a hold that flags lol, a hold taken in WAKE, BAND and ACQ, bypass, every select code both ways, a walk across the carries 7 to 8, 15 to 16 and 31 to 0 both ways with the sel pins watched at every time step (one pin a step), the select held at 0 in RESET, calibration on the model's own midpoint, on a midpoint for which each of the seven settings is best (a quarter of the comparator's offset from exact), and on one that cannot be trimmed (cal_fail at -3), and searches cut by a pause, by bypass and by hold. The calibration cases also check two strobes a decision, swap 0 then 1, with at least 16 reference cycles between the release of spc_rst and the strobe, which covers the comparator's window of 8 cycles and the wait for its first pulse pair. The lock, register and bypass cases also check that preset is driven only in WAKE and BAND and that pd comes with every code 0. `signoff sim signoff/whitap.toml logic` on commit 2f3a785 reported 0 failures in 42 cases and 0 unknown outputs after reset, in 0.5 core-minutes.
 
 ## Verification
 
