@@ -223,3 +223,5 @@ The bench now holds the pair in band 1 at 0.53 V at tt, in band 0 at 0.63 V at s
 **Comparator reversed at ss on the line.** With the chopped comparator and the sense outputs on the row clocks, the mismatch bench ended ss sample 2 at +3 with cal_fail while the best setting was -2 (cal_error_steps 5). The sense midpoint read 11.6 ps late at setting 0 and 30 ps late at +3, yet every decision said early. The window counter, and with it the chop, was clocked on the fall of a. The spc bench drives its inputs at 50% duty with sharp edges, but on the line the sense outputs stay high for about 64% of the period and fall in about 200 ps, so at ss the input muxes switched while a, m and b were still falling and passed glitches into the slices. The counter now runs on the rise of b, one inverter later, when both pulses of the cycle have ended and all three inputs are high. The spc bench releases its reset before the first pulse pair, so its window still holds pairs 1 to 8.
 
 **A clock edge at every release.** Moved to the rise of b, the counter's clock was still gated by rst_n in a NAND, which holds it low in reset. The mismatch bench releases the comparator 0.5 ns ahead of a fall of phase 0, while b is high, so every release made a rising edge and opened the window about 1.1 ns early, and all six samples stopped on a window of 7.5 to 7.65 cycles. The spc bench releases while b is low and did not show it. The clock slice's NAND now has its second input tied high, to keep its load like the other slices', and a second NAND with rst_n holds the clock high in reset, so a release makes at most a falling edge.
+
+**Every node saved after the first probe.** The line sessions halt a transient with `stop when` and clear the old stop with `delete all` before each run. In ngspice that list also holds the `save` lines, so every fresh transient after the first (each band and vctrl probe of the lock search starts one) kept every node of the netlist, and a mismatch run grew to 5 to 6 GB. The save list now goes back before each run, and a fresh transient frees the earlier plots. The figures did not move: tt sample 2 of the mismatch bench on commit faab66b gave the same DNL of 0.0659 LSB and cal_error_steps of 1 as on commit b79a1ad, in 230 MB instead of 5.5 GB, and the loop bench at tt gave the same lock time, static error and wander as the CI run of commit a74015b. The loop bench starts one transient and only resumes it, so it never lost its save list.
