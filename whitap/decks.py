@@ -82,7 +82,7 @@ def clock(vdd, period_s=PERIOD_S):
 class Pipe(Session):
     """A Session whose stop times stay as asked, to six digits, instead of moving to the time point reached.
 
-    The line plateaus are timed from these stops, so the model's figures hold only with them.
+    The line plateaus are timed from these stops, and moving them would move the model's figures.
     """
 
     def run_to(self, stop_s, step_s, limit_s):
