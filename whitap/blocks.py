@@ -8,7 +8,7 @@ import numpy as np
 
 from whitap import model
 from whitap.bias import POLE_PROBE_HZ, at, bias_pole, bias_transfer
-from whitap.decks import PERIOD_S, subckt  # noqa: F401, whitap.pfdcp takes subckt from here
+from whitap.decks import PERIOD_S
 from whitap.isf import impulse_sensitivity
 from whitap.noise import noise_terms, stage_noise
 from whitap.pfd import pfd_overlap

@@ -98,7 +98,7 @@ def balance_plan(offsets_s=OFFSETS_S):
 
 def sensed_cp():
     """A copy of cp whose vctrl switches reach vctrl through their own zero sources."""
-    from whitap.blocks import subckt
+    from whitap.decks import subckt
     ports, body = subckt("cp")
     body, up = re.subn(r"(?im)^(xp_sv\s+)vctrl\b", r"\1vctrl_up", body)
     body, dn = re.subn(r"(?im)^(xn_sv\s+)vctrl\b", r"\1vctrl_dn", body)
