@@ -112,11 +112,11 @@ Xrx clk_ref clk_rx vdd 0 rx
 XMLP interp_in clk_rx vdrv vdrv sg13_lv_pmos w=2u l=0.13u ng=1
 XMLN interp_in clk_rx 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 
-* select walks 12 up to 17 and down to 11, one step each 10 ns
-Vsel0 sel0 0 PWL(0 0 20n 0 20.1n {vdd} 30n {vdd} 30.1n 0 40n 0 40.1n {vdd} 50n {vdd} 50.1n 0 60n 0 60.1n {vdd} 70n {vdd} 70.1n 0 80n 0 80.1n {vdd} 90n {vdd} 90.1n 0 100n 0 100.1n {vdd} 110n {vdd} 110.1n 0 120n 0 120.1n {vdd})
-Vsel1 sel1 0 PWL(0 0 30n 0 30.1n {vdd} 50n {vdd} 50.1n 0 80n 0 80.1n {vdd} 100n {vdd} 100.1n 0 120n 0 120.1n {vdd})
-Vsel2 sel2 0 PWL(0 {vdd} 50n {vdd} 50.1n 0 80n 0 80.1n {vdd} 120n {vdd} 120.1n 0)
-Vsel3 sel3 0 PWL(0 {vdd} 50n {vdd} 50.1n 0 80n 0 80.1n {vdd})
+* select walks 12 up to 17 and down to 11, one step each 10 ns, in Gray code (g = b ^ b/2)
+Vsel0 sel0 0 PWL(0 0 20n 0 20.1n {vdd} 40n {vdd} 40.1n 0 60n 0 60.1n {vdd} 70n {vdd} 70.1n 0 90n 0 90.1n {vdd} 110n {vdd} 110.1n 0)
+Vsel1 sel1 0 PWL(0 {vdd} 30n {vdd} 30.1n 0 100n 0 100.1n {vdd})
+Vsel2 sel2 0 PWL(0 0 120n 0 120.1n {vdd})
+Vsel3 sel3 0 {vdd}
 Vsel4 sel4 0 PWL(0 0 50n 0 50.1n {vdd} 80n {vdd} 80.1n 0)
 
 * bypass on at 130 ns, off at 145 ns

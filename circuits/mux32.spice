@@ -36,21 +36,18 @@ XCT29 tap29 vss cparasitic c=2f
 XCT30 tap30 vss cparasitic c=2f
 XCT31 tap31 vss cparasitic c=2f
 
-* binary to Gray
-XG0 gray0 sel0 sel1 vdd vss sg13g2_xor2_1
-XG1 gray1 sel1 sel2 vdd vss sg13g2_xor2_1
-XG2 gray2 sel2 sel3 vdd vss sg13g2_xor2_1
-XG3 gray3 sel3 sel4 vdd vss sg13g2_xor2_1
-
 * select retiming
+* sel0..sel4 arrive as Gray code from the logic's own flip-flops and are sampled as they are. A
+* decoder here would glitch whenever two sel bits skew, and a sample taken in such a glitch picks
+* a phase that is not adjacent for one cycle.
 * The second stage is clocked by tree_clock, three inverters after the tree, so the tree
 * switches soon after the selected phase falls, while the old and the new phase are both low. The
 * first stage only resolves metastability and runs from a buffered copy to keep tree_clock light.
-XS0 gray_sample0 gray_sample0_n sample_clock gray0 vdd vdd vss sg13g2_dfrbp_1
-XS1 gray_sample1 gray_sample1_n sample_clock gray1 vdd vdd vss sg13g2_dfrbp_1
-XS2 gray_sample2 gray_sample2_n sample_clock gray2 vdd vdd vss sg13g2_dfrbp_1
-XS3 gray_sample3 gray_sample3_n sample_clock gray3 vdd vdd vss sg13g2_dfrbp_1
-XS4 gray_sample4 gray_sample4_n sample_clock sel4 vdd vdd vss sg13g2_dfrbp_1
+XS0 gray_sample0 gray_sample0_n sample_clock sel0 vdd vdd vss sg13g2_dfrbp_1  ; one sel line changes a step
+XS1 gray_sample1 gray_sample1_n sample_clock sel1 vdd vdd vss sg13g2_dfrbp_1
+XS2 gray_sample2 gray_sample2_n sample_clock sel2 vdd vdd vss sg13g2_dfrbp_1
+XS3 gray_sample3 gray_sample3_n sample_clock sel3 vdd vdd vss sg13g2_dfrbp_1
+XS4 gray_sample4 gray_sample4_n sample_clock sel4 vdd vdd vss sg13g2_dfrbp_1  ; Gray and binary bit 4 agree
 XR0 select0 select0_n tree_clock gray_sample0 vdd vdd vss sg13g2_dfrbp_1
 XR1 select1 select1_n tree_clock gray_sample1 vdd vdd vss sg13g2_dfrbp_1
 XR2 select2 select2_n tree_clock gray_sample2 vdd vdd vss sg13g2_dfrbp_1
