@@ -267,10 +267,188 @@ def test_sample_edges_follow_the_selected_phase():
         assert np.mod(edges[i + 2] - falls[code] + T / 2, T) == pytest.approx(T / 2, abs=1e-15)
 
 
-def test_logic_pwl_ramps_at_each_change():
-    points = np.array(mux.logic_pwl([0.0, 1e-9, 2e-9, 3e-9], [0, 1, 1, 0], VDD).split(), dtype=float).reshape(-1, 2)
-    assert points[:, 0] == pytest.approx([0, 1e-9 - 20e-12, 1e-9 + 20e-12, 3e-9 - 20e-12, 3e-9 + 20e-12])
-    assert points[:, 1] == pytest.approx([0, 0, VDD, VDD, 0])
+def enable_states(plan, asked_to_off=1, asked_to_on=2, cleared_to_off=1, cleared_to_on=2):
+    """Code, tree and bypass enables a cycle, with the clock switch's latency in cycles and the select two cycles late."""
+    code = [plan[0][0]] * 2 + [c for c, _ in plan[:-2]]
+    asked = np.array([b for _, b in plan], dtype=bool)
+    changes = []
+    for i in np.flatnonzero(asked[1:] & ~asked[:-1]) + 1:
+        changes += [(i + asked_to_off, "tree", False), (i + asked_to_on, "bypass", True)]
+    for i in np.flatnonzero(asked[:-1] & ~asked[1:]) + 1:
+        changes += [(i + cleared_to_off, "bypass", False), (i + cleared_to_on, "tree", True)]
+    enables = {"tree": np.ones(len(plan), dtype=bool), "bypass": np.zeros(len(plan), dtype=bool)}
+    for at, name, level in sorted(changes):
+        enables[name][at:] = level
+    return np.arange(len(plan)) * T, np.array(code), enables["tree"], enables["bypass"]
+
+
+def test_replay_plan_steps_every_code_both_ways_and_its_trips():
+    up, down = {9, 25}, {8, 24}
+    plan, _ = mux.replay_plan(up, down)
+    time_s, code, tree, bypass = enable_states(plan)
+    exits = sorted(up | down)
+    entries = sorted([(c - 1) % 32 for c in up] + [(c + 1) % 32 for c in down])
+    assert entries == [8, 9, 24, 25]
+    assert mux.coverage(time_s, code, tree, bypass, mux.REPLAY_SETTLE_CYCLES * T, exits=exits, entries=entries) == []
+
+
+def test_replay_plan_missing_a_trip_is_named():
+    plan, _ = mux.replay_plan({9}, {8})
+    time_s, code, tree, bypass = enable_states(plan)
+    missing = mux.coverage(time_s, code, tree, bypass, mux.REPLAY_SETTLE_CYCLES * T, exits=[8, 9, 24], entries=[9])
+    assert missing == ["tree to bypass at 24"]
+
+
+def test_replay_plan_is_far_shorter_than_the_reference():
+    plan, _ = mux.replay_plan({9, 25}, {8, 24})
+    assert len(plan) < len(mux.walk_plan()) / 2
+
+
+@pytest.mark.parametrize("bypass_s", [0.0, 0.31e-9, 1.3e-9, 2.49e-9])
+def test_trip_codes_straddle_the_coincidence(bypass_s):
+    sample = np.mod(0.4e-9 + np.arange(32) * T / 32, T)
+    up, down = mux.trip_codes(sample, bypass_s, spread=(0,))
+    (leave_up,), (leave_down,) = up, down
+    assert leave_up == (leave_down + 1) % 32
+    after = np.mod(bypass_s - sample[leave_down], T)
+    before = np.mod(sample[leave_up] - bypass_s, T)
+    assert 0 <= after < T / 32 and 0 < before <= T / 32
+
+
+def test_trip_codes_spread_wraps():
+    sample = np.mod(0.4e-9 + np.arange(32) * T / 32, T)
+    up, down = mux.trip_codes(sample, 0.4e-9 + 20.5 * T / 32, spread=(0, 16))
+    assert down == {20, 4} and up == {21, 5}
+
+
+def test_trip_codes_need_every_code():
+    with pytest.raises(SimulationFailed):
+        mux.trip_codes(np.zeros(31), 0.0)
+
+
+def test_each_walk_step_is_one_gray_bit():
+    plan, _ = mux.replay_plan({9, 25}, {8, 24})
+    visible = [(a, b) for (a, x), (b, y) in zip(plan, plan[1:]) if a != b and not x and not y]
+    assert all(bin(mux.gray(a) ^ mux.gray(b)).count("1") == 1 for a, b in visible)
+
+
+def test_skewed_steps_change_every_bit_both_ways_in_both_orders():
+    plan, skewed = mux.replay_plan(set(), set())
+    edges = np.arange(len(plan) + 2) * T + 0.3e-9
+    changes = mux.skewed_changes(plan, edges, skewed)
+    seen = set()
+    for (index, delays), (at, pin) in zip(sorted(skewed.items()), changes):
+        bit = int(pin[3])
+        rising = mux.gray(plan[index][0]) >> bit & 1
+        first = "bit 0" if delays[0] == 0 else "bit 4"
+        seen.add((bit, rising, first))
+        assert at - edges[index] == pytest.approx(-mux.SKEW_LEAD_S + delays[bit])
+        assert plan[index + 1] == plan[index]
+    assert {(bit, rising) for bit, rising, _ in seen} == {(bit, level) for bit in range(5) for level in (0, 1)}
+    assert {first for _, _, first in seen} == {"bit 0", "bit 4"}
+
+
+def test_skew_delays_span_100_ps_in_both_orders():
+    assert mux.skew_delays(1) == pytest.approx((0, 25e-12, 50e-12, 75e-12, 100e-12))
+    assert mux.skew_delays(-1) == pytest.approx((100e-12, 75e-12, 50e-12, 25e-12, 0))
+
+
+def test_select_events_change_one_bit_at_the_middle():
+    plan = [(0, 0)] * 4 + [(1, 0), (2, 0), (2, 1), (2, 0)]
+    edges = np.arange(len(plan) + 2) * T
+    times, pins, levels = zip(*mux.select_events(plan, edges))
+    assert times == pytest.approx((3.5 * T, 4.5 * T, 5.5 * T, 6.5 * T))
+    assert pins == ("sel0", "sel1", "bypass", "bypass") and levels == (1, 1, 1, 0)
+
+
+def test_select_events_put_a_skewed_bit_near_the_edge():
+    plan = [(0, 0)] * 4 + [(1, 0), (1, 0)]
+    edges = np.arange(len(plan) + 2) * T
+    events = mux.select_events(plan, edges, {4: mux.skew_delays(-1)})
+    assert events == [(pytest.approx(4 * T - mux.SKEW_LEAD_S + 100e-12), "sel0", 1)]
+
+
+def test_a_skewed_step_of_two_bits_is_refused():
+    plan = [(0, 0)] * 4 + [(2, 0), (2, 0)]
+    with pytest.raises(ValueError):
+        mux.skewed_changes(plan, np.arange(8) * T, {4: mux.skew_delays(1)})
+
+
+# pulses inside windows
+
+def test_window_pulses_see_only_their_windows():
+    time_s = axis(12 * T)
+    wave = clock(time_s, 0.3e-9, 0.5 * T) + pulse(time_s, 2 * T + 0.3e-9 + 0.8 * T, 30e-12)
+    assert mux.window_pulses(time_s, wave, VDD, [(5 * T, 8 * T)]) == (pytest.approx(0.5 * T, abs=0.01e-12), 0)
+    assert mux.window_pulses(time_s, wave, VDD, [(5 * T, 8 * T), (2 * T, 4 * T)])[0] == pytest.approx(30e-12, abs=0.01e-12)
+
+
+def test_window_pulses_count_a_partial_runt():
+    time_s = axis()
+    bump = 0.35 * pulse(time_s, 4 * T + 0.3e-9 + 0.8 * T, 100e-12, edge_s=40e-12)
+    assert mux.window_pulses(time_s, clock(time_s, 0.3e-9, 0.5 * T) + bump, VDD, [(3.5 * T, 6 * T)]) == (0.0, 1)
+
+
+def test_window_pulses_need_pulses():
+    time_s = axis()
+    with pytest.raises(SimulationFailed):
+        mux.window_pulses(time_s, clock(time_s, 0.3e-9, 0.5 * T), VDD, [(20 * T, 21 * T)])
+
+
+# replay inputs and calibration
+
+def periods(count=32, high_s=0.5 * T):
+    grid = np.linspace(0, T, 501)
+    return [(grid, clock(grid, 0.1e-9 + k * T / 32, high_s)) for k in range(count)]
+
+
+def test_check_phases_takes_32_periods():
+    assert len(mux.check_phases(periods(), VDD, T)) == 32
+    with pytest.raises(SimulationFailed):
+        mux.check_phases(periods(31), VDD, T)
+
+
+def test_check_phases_needs_one_whole_period():
+    phases = periods()
+    phases[3] = (phases[3][0] * 0.9, phases[3][1])
+    with pytest.raises(SimulationFailed):
+        mux.check_phases(phases, VDD, T)
+
+
+def test_check_phases_needs_both_crossings():
+    phases = periods()
+    phases[7] = (phases[7][0], np.full_like(phases[7][1], VDD))
+    with pytest.raises(SimulationFailed):
+        mux.check_phases(phases, VDD, T)
+
+
+def test_phase_edges_across_the_seam():
+    grid = np.linspace(0, T, 251)
+    rise, fall = mux.phase_edges(grid, clock(grid, T - 3e-12, 0.45 * T), VDD / 2, T)
+    assert rise == pytest.approx(T - 3e-12, abs=0.01e-12)
+    assert fall == pytest.approx(0.45 * T - 3e-12, abs=0.01e-12)
+
+
+def test_calibrate_reads_the_sampling_delay():
+    time_s = axis(4 * T)
+    waves = np.zeros((len(time_s), len(mux.REPLAY_NODES)))
+    fall0 = 0.1e-9 + 0.5 * T
+    waves[:, mux.SAMPLE_CLOCK] = clock(time_s, fall0 + 0.35e-9, 0.5 * T)
+    waves[:, mux.BYPASS_CLOCK] = clock(time_s, 1.7e-9, 0.5 * T)
+    sample, bypass = mux.calibrate(time_s, waves, periods(), VDD, T)
+    assert sample[0] == pytest.approx(fall0 + 0.35e-9, abs=0.01e-12)
+    assert sample[5] - sample[4] == pytest.approx(T / 32, abs=0.01e-12)
+    assert bypass == pytest.approx(1.7e-9, abs=0.01e-12)
+
+
+def test_calibrate_needs_code_0():
+    time_s = axis(4 * T)
+    waves = np.zeros((len(time_s), len(mux.REPLAY_NODES)))
+    waves[:, mux.SAMPLE_CLOCK] = clock(time_s, 0.6e-9, 0.5 * T)
+    waves[:, mux.BYPASS_CLOCK] = clock(time_s, 1.7e-9, 0.5 * T)
+    waves[:, 3] = VDD
+    with pytest.raises(SimulationFailed):
+        mux.calibrate(time_s, waves, periods(), VDD, T)
 
 
 # netlist and waveform files

@@ -1,5 +1,7 @@
 """Select mux and output buffer on the line's own tap waveforms: duty at every code and the narrowest pulse."""
 
+import argparse
+import json
 import os
 import re
 import sys
@@ -9,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from whitap import lockpoint
-from whitap.sim import ROOT, SimulationFailed, falling_edges, read_table, rising_edges, run_deck
+from whitap.sim import ROOT, SimulationFailed, falling_edges, rising_edges
 
 PERIOD_S = 2.5e-9
 CODES = 32
@@ -22,13 +24,22 @@ PERIODIC_S = 1e-12
 
 # mux run
 STEP_S = 25e-12
+MAX_STEP_S = 25e-12
+RELTOL = 1e-3
 SETTLE_CYCLES = 8
 BYPASS_ON_CYCLES = 3
 BYPASS_OFF_CYCLES = 4
 TAIL_CYCLES = 3
 TREE_DELAY_S = 0.2e-9
-LOGIC_EDGE_S = 40e-12
 LOAD_F = 100e-15
+
+# replay plan
+REPLAY_SETTLE_CYCLES = 4
+REPLAY_TAIL_CYCLES = 2
+TRIP_SPREAD = (0, 16)
+SKEW_STEPS = ((0, 1), (1, 2), (3, 4), (7, 8), (15, 16), (31, 0))
+SKEW_S = 25e-12
+SKEW_LEAD_S = 50e-12
 
 # pulse attribution
 LEAD_S = 0.1e-9
@@ -36,6 +47,10 @@ QUARTER = 0.25
 
 SELECT_NODES = [f"xmux.select{bit}" for bit in range(5)]
 STATE_NODES = ["clk_out", *SELECT_NODES, "xmux.tree_enable", "xmux.bypass_enable"]
+SEL_PINS = [f"sel{bit}" for bit in range(5)]
+DRIVEN_PINS = [*SEL_PINS, "bypass"]
+REPLAY_NODES = [*STATE_NODES, "xmux.sample_clock", "xmux.bypass_clock_n", *SEL_PINS]
+SAMPLE_CLOCK, BYPASS_CLOCK = len(STATE_NODES), len(STATE_NODES) + 1
 
 
 # netlist helpers
@@ -190,6 +205,16 @@ def read_pwl(path):
     return data[:, 0], data[:, 1]
 
 
+def phase_edges(time_s, volts, level, period_s):
+    """First rise and fall (mod period) of one recorded period, read on two copies so an edge at the seam counts."""
+    time_s = np.concatenate([time_s, np.asarray(time_s[1:]) + period_s])
+    volts = np.concatenate([volts, volts[1:]])
+    edges = [rising_edges(time_s, volts, level), falling_edges(time_s, volts, level)]
+    if not len(edges[0]) or not len(edges[1]):
+        raise SimulationFailed("a recorded phase does not cross vdd/2 both ways")
+    return float(np.mod(edges[0][0], period_s)), float(np.mod(edges[1][0], period_s))
+
+
 def duty_of(rise_s, fall_s, period_s):
     """High share of one period from the rising and falling crossing phases, in percent."""
     return 100 * np.mod(fall_s - rise_s, period_s) / period_s
@@ -197,8 +222,12 @@ def duty_of(rise_s, fall_s, period_s):
 
 # select walk
 
+def gray(code):
+    return code ^ (code >> 1)
+
+
 def walk_plan(codes=CODES):
-    """(code, bypass) for each output cycle, in the order the logic would set them.
+    """(code, bypass) for each output cycle of the reference plan, in the order the logic would set them.
 
     Every code is entered and left through the bypass switch, with the Gray step made while the
     bypass clock is out. Then the select walks up through every code and down again, one step an
@@ -210,6 +239,58 @@ def walk_plan(codes=CODES):
         plan += [(code, 1)] + [(after, 1)] * (BYPASS_ON_CYCLES - 1) + [(after, 0)] * BYPASS_OFF_CYCLES
     plan += [(code, 0) for code in [*range(1, codes), 0, codes - 1, *range(codes - 2, -1, -1)]]
     return plan + [(0, 0)] * TAIL_CYCLES
+
+
+def skew_delays(order):
+    """Delay of each sel bit in a skewed step: bit 0 first for order 1, bit 4 first for order -1."""
+    return tuple(SKEW_S * (bit if order > 0 else 4 - bit) for bit in range(5))
+
+
+def replay_plan(up_trips, down_trips, skew_steps=SKEW_STEPS, codes=CODES):
+    """(code, bypass) for each output cycle, and the skewed steps as {plan index: bit delays}.
+
+    The select walks up from 0 through every code back to 0, then down the same way, one step an
+    output cycle. At a code of up_trips the walk makes a bypass round trip: bypass is asked, the
+    select steps back one code while the bypass clock is out, the tree returns there, and the walk
+    makes its last step again. down_trips do the same on the way down. A step in skew_steps (either
+    way) changes its bit near the sampling edge and holds for a second cycle, so a late sample has
+    settled before the next step.
+    """
+    plan = [(0, 0)] * REPLAY_SETTLE_CYCLES
+    skewed = {}
+    pairs = {frozenset(step) for step in skew_steps}
+    for direction, trips in ((1, up_trips), (-1, down_trips)):
+        code = 0
+        for _ in range(codes):
+            after = (code + direction) % codes
+            if frozenset((code, after)) in pairs:
+                skewed[len(plan)] = skew_delays(direction)
+                plan += [(after, 0)] * 2
+            else:
+                plan.append((after, 0))
+            code = after
+            if code in trips:
+                back = (code - direction) % codes
+                plan += [(code, 1)] + [(back, 1)] * (BYPASS_ON_CYCLES - 1) + [(back, 0)] * BYPASS_OFF_CYCLES
+                plan.append((code, 0))
+    return plan + [(0, 0)] * REPLAY_TAIL_CYCLES, skewed
+
+
+def trip_codes(sample_s, bypass_s, period_s=PERIOD_S, spread=TRIP_SPREAD, codes=CODES):
+    """Exit codes of the up and down walks' bypass round trips.
+
+    sample_s holds the phase of the select sampling edge with each code selected, and bypass_s
+    that of the bypass side's flip-flop clock. Code a is the one whose sampling edge comes last
+    before the bypass clock, so a and a + 1 straddle the two clocks' coincidence. An up trip leaves
+    at a + 1 and returns at a, a down trip leaves at a and returns at a + 1, and spread repeats the
+    pair that many codes further on.
+    """
+    lag = np.mod(bypass_s - np.asarray(sample_s, dtype=float), period_s)
+    if lag.shape != (codes,) or not np.all(np.isfinite(lag)):
+        raise SimulationFailed(f"trip codes need {codes} finite sampling phases")
+    first = int(np.argmin(lag))
+    return ({(first + offset + 1) % codes for offset in spread},
+            {(first + offset) % codes for offset in spread})
 
 
 def sample_edges(plan, falls_s, period_s=PERIOD_S):
@@ -225,29 +306,44 @@ def sample_edges(plan, falls_s, period_s=PERIOD_S):
     return np.array(edges)
 
 
-def logic_pwl(times_s, levels, vdd):
-    """A PWL of logic levels that change at the given times with LOGIC_EDGE_S ramps."""
-    points = [(0.0, levels[0])]
-    for at, level, before in zip(times_s[1:], levels[1:], levels[:-1]):
-        if level != before:
-            points += [(at - LOGIC_EDGE_S / 2, before), (at + LOGIC_EDGE_S / 2, level)]
-    return " ".join(f"{t:.9g} {vdd * v:.4g}" for t, v in points)
+def skewed_changes(plan, edges_s, skewed, lead_s=SKEW_LEAD_S):
+    """(time, pin) of the bit that changes in each skewed step.
+
+    The bit changes lead_s before the step's sampling edge plus its own delay, so the five delays
+    straddle the edge.
+    """
+    changes = []
+    for index, delays in sorted(skewed.items()):
+        (code, bypass), (before, bypass_before) = plan[index], plan[index - 1]
+        moved = gray(code) ^ gray(before)
+        if bypass != bypass_before or moved == 0 or moved & (moved - 1):
+            raise ValueError(f"plan step {index} from {before} to {code} is not one Gray step")
+        bit = moved.bit_length() - 1
+        changes.append((float(edges_s[index] - lead_s + delays[bit]), f"sel{bit}"))
+    return changes
 
 
-def logic_drivers(plan, edges_s, vdd):
-    """Select bits and bypass from the logic, each changed halfway between two retiming edges."""
-    times = np.concatenate([[0.0], (edges_s[:len(plan) - 1] + edges_s[1:len(plan)]) / 2])
-    signals = {f"sel{bit}": [(code >> bit) & 1 for code, _ in plan] for bit in range(5)}
-    signals["bypass"] = [bypass for _, bypass in plan]
-    lines = []
-    for name, levels in signals.items():
-        lines += [f"v{name} {name}_drive 0 pwl({logic_pwl(times, levels, vdd)})",
-                  f"r{name} {name}_drive {name} 2k",
-                  f"c{name} {name} 0 10f"]
-    return "\n".join(lines) + "\n"
+def select_events(plan, edges_s, skewed=None):
+    """(time, pin, level) for each change of sel0..sel4 and bypass, in time order.
+
+    A change comes halfway between the sampling edges around it, apart from the skewed steps.
+    """
+    skewed = skewed or {}
+    early = dict(zip(sorted(skewed), skewed_changes(plan, edges_s, skewed)))
+    events = []
+    for index in range(1, len(plan)):
+        (code, bypass), (before, bypass_before) = plan[index], plan[index - 1]
+        middle = (edges_s[index - 1] + edges_s[index]) / 2
+        for bit in range(5):
+            level = gray(code) >> bit & 1
+            if level != gray(before) >> bit & 1:
+                events.append((early[index][0] if index in early else float(middle), f"sel{bit}", level))
+        if bypass != bypass_before:
+            events.append((float(middle), "bypass", bypass))
+    return sorted(events)
 
 
-# mux run
+# replay run
 
 def phase_source(k, time_s, volts, period_s):
     pairs = [f"{t:.9g}, {v:.5g}" for t, v in zip(time_s, volts)]
@@ -256,10 +352,15 @@ def phase_source(k, time_s, volts, period_s):
     return f"bph{k} ph{k} 0 v = pwl(time - {period_s:.6g} * floor(time / {period_s:.6g}),\n+ {body})\n"
 
 
-def mux_deck(vdd, phases, plan, edges_s, devices, stop_s, period_s=PERIOD_S):
+def line_extra(netlist):
+    """mux32's clk_bypass input on rx's output, for the line deck that records the phases."""
+    return gate_load(netlist, "mux32", "clk_bypass", "clk", "bypass_load")
+
+
+def replay_body(vdd, phases, period_s, duty):
     taps = " ".join(f"mtap{k}" for k in range(CODES))
     lines = [f'.include "{ROOT / "circuits/matrix.spice"}"',
-             lockpoint.clock_source(vdd, period_s),
+             lockpoint.clock_source(vdd, period_s, duty),
              "* rx first, so it draws the same mismatch as in the line run",
              "xrx clk_pin clk vdd 0 rx",
              gate_load(ROOT / "circuits/interp.spice", "interp", "clk", "clk", "interp_load")]
@@ -271,15 +372,59 @@ def mux_deck(vdd, phases, plan, edges_s, devices, stop_s, period_s=PERIOD_S):
     lines += [f"xmux {taps} clk sel0 sel1 sel2 sel3 sel4 bypass mux_out vdd 0 mux32",
               "xobuf mux_out clk_out vdd 0 obuf",
               f"cload clk_out 0 {LOAD_F:.4g}",
-              logic_drivers(plan, edges_s, vdd),
-              ".control",
-              "set num_threads=1",
-              "option klu method=trap",
-              *mismatch_prints(devices),
-              f"tran {STEP_S:.4g} {stop_s:.6g}",
-              "wrdata mux.txt " + " ".join(f"v({node})" for node in STATE_NODES),
-              ".endc"]
+              lockpoint.code_drivers(DRIVEN_PINS)]
     return "\n".join(lines)
+
+
+def check_phases(phases, vdd, period_s):
+    """The 32 recorded periods as float arrays, each from 0 to period_s and crossing vdd/2 both ways."""
+    if len(phases) != CODES:
+        raise SimulationFailed(f"the replay needs {CODES} phase waveforms, not {len(phases)}")
+    checked = []
+    for k, (time_s, volts) in enumerate(phases):
+        time_s, volts = np.asarray(time_s, dtype=float), np.asarray(volts, dtype=float)
+        if (time_s.ndim != 1 or time_s.shape != volts.shape or len(time_s) < 4
+                or not (np.all(np.isfinite(time_s)) and np.all(np.isfinite(volts))) or np.any(np.diff(time_s) <= 0)):
+            raise SimulationFailed(f"phase {k} is not a time and voltage table rising in time")
+        if abs(time_s[0]) > 1e-15 or abs(time_s[-1] - period_s) > 1e-15:
+            raise SimulationFailed(f"phase {k} does not span one period from 0")
+        phase_edges(time_s, volts, vdd / 2, period_s)
+        checked.append((time_s, volts))
+    return checked
+
+
+class ReplaySession(lockpoint.Session):
+    """The replay deck in pipe mode, so each select change is made at its own time."""
+
+    def run_to(self, stop_s):
+        # Unlike the line session this reads nothing back at each stop, because the run makes one
+        # stop a select change and the saved vectors grow with it; the end is checked once.
+        if stop_s <= self.time_s:
+            raise ValueError(f"{self.name}: run_to {stop_s:.4g} s is not after {self.time_s:.4g} s")
+        fresh = self.time_s == 0
+        go = f"tran {self.step_s:.4g} {lockpoint.RUN_LIMIT_S:.4g} 0 {MAX_STEP_S:.4g}" if fresh else "resume"
+        self.command("delete all", self.save_line(), f"stop when time > {stop_s:.12g}",
+                     *([f"option reltol={RELTOL:.4g}"] if fresh else []), go)
+        self.time_s = stop_s
+
+
+def calibrate(time_s, waves, phases, vdd, period_s, code=0):
+    """Phases (mod period) of the sampling edge with each code selected, and of the bypass flip-flop clock.
+
+    The sampling clock's last rise with code selected gives its delay after that phase node's
+    fall, and every code is taken to have the same delay.
+    """
+    sample = rising_edges(time_s, waves[:, SAMPLE_CLOCK], vdd / 2)
+    bypass = rising_edges(time_s, waves[:, BYPASS_CLOCK], vdd / 2)
+    if len(sample) < 2 or len(bypass) < 2:
+        raise SimulationFailed("the sampling or bypass clock made fewer than two edges while settling")
+    logic = waves[:, 1:6] >= vdd / 2
+    shown = gray_to_code(logic[np.searchsorted(time_s, sample[-1]) - 1][None, :])[0]
+    if shown != code:
+        raise SimulationFailed(f"the select shows code {shown}, not {code}, after settling")
+    falls = np.array([phase_edges(t, v, vdd / 2, period_s)[1] for t, v in phases])
+    delay = np.mod(sample[-1] - falls[code], period_s)
+    return np.mod(falls + delay, period_s), float(np.mod(bypass[-1], period_s))
 
 
 # measurement
@@ -304,21 +449,23 @@ def pulses(time_s, wave, vdd, start_s=-np.inf):
     return times[:-1][keep], times[1:][keep], rising[:-1][keep]
 
 
-def partial_runts(time_s, wave, vdd, start_s=-np.inf):
-    """Pulses that dip back past the quarter level without crossing vdd/2.
+def runt_flags(time_s, wave, vdd, starts, ends, high):
+    """For each pulse, whether it dips back past the quarter level without crossing vdd/2.
 
     A clean high pulse crosses 3/4 of the supply at most twice (once up, once down), and a clean
     low pulse crosses 1/4 at most twice. More crossings mean a glitch inside the pulse that a
     measurement at vdd/2 alone would not see.
     """
-    starts, ends, high = pulses(time_s, wave, vdd, start_s)
     upper, _ = crossings(time_s, wave, (1 - QUARTER) * vdd)
     lower, _ = crossings(time_s, wave, QUARTER * vdd)
-    count = 0
-    for begin, end, is_high in zip(starts, ends, high):
-        marks = upper if is_high else lower
-        count += int(np.count_nonzero((marks > begin) & (marks < end)) > 2)
-    return count
+    flags = [np.count_nonzero(((upper if is_high else lower) > begin) & ((upper if is_high else lower) < end)) > 2
+             for begin, end, is_high in zip(starts, ends, high)]
+    return np.array(flags, dtype=bool)
+
+
+def partial_runts(time_s, wave, vdd, start_s=-np.inf):
+    """Pulses from start_s with a glitch inside them (see runt_flags)."""
+    return int(np.count_nonzero(runt_flags(time_s, wave, vdd, *pulses(time_s, wave, vdd, start_s))))
 
 
 def narrowest_pulse(time_s, wave, vdd, start_s=-np.inf):
@@ -329,6 +476,18 @@ def narrowest_pulse(time_s, wave, vdd, start_s=-np.inf):
     if partial_runts(time_s, wave, vdd, start_s):
         return 0.0
     return float(np.min(ends - starts))
+
+
+def window_pulses(time_s, wave, vdd, spans):
+    """Narrowest pulse and partial runts among the pulses that start inside any of spans."""
+    starts, ends, high = pulses(time_s, wave, vdd)
+    inside = np.zeros(len(starts), dtype=bool)
+    for begin, end in spans:
+        inside |= (starts >= begin) & (starts < end)
+    if np.count_nonzero(inside) < 2:
+        raise SimulationFailed("fewer than two output pulses started inside the skewed steps")
+    runts = int(np.count_nonzero(runt_flags(time_s, wave, vdd, starts[inside], ends[inside], high[inside])))
+    return (0.0 if runts else float(np.min((ends - starts)[inside]))), runts
 
 
 def state_at(time_s, values, at_s):
@@ -386,8 +545,14 @@ def rises(flags):
     return np.flatnonzero(~flags[:-1] & flags[1:]) + 1
 
 
-def coverage(time_s, code, tree_enable, bypass_enable, start_s, codes=CODES):
-    """What the run left out: visible steps, bypass hand-overs at each code, engaged bypass."""
+def coverage(time_s, code, tree_enable, bypass_enable, start_s, codes=CODES, exits=None, entries=None):
+    """What the run left out: visible steps, the bypass hand-overs asked for, engaged bypass.
+
+    exits and entries name the codes the tree must hand over to the bypass clock at and take it
+    back at (every code if None).
+    """
+    exits = range(codes) if exits is None else exits
+    entries = range(codes) if entries is None else entries
     after = time_s >= start_s
     visible = tree_enable & ~bypass_enable
     changes = np.flatnonzero(code[:-1] != code[1:]) + 1
@@ -396,13 +561,15 @@ def coverage(time_s, code, tree_enable, bypass_enable, start_s, codes=CODES):
     off = [i for i in rises(~tree_enable) if after[i]]
     on = [i for i in rises(tree_enable) if after[i]]
     missing = [f"step {a}->{b}" for a, b in sorted(wanted - steps)]
-    missing += [f"tree to bypass at {k}" for k in sorted(set(range(codes)) - {int(code[i - 1]) for i in off})]
-    missing += [f"bypass to tree at {k}" for k in sorted(set(range(codes)) - {int(code[i]) for i in on})]
+    missing += [f"tree to bypass at {k}" for k in sorted(set(exits) - {int(code[i - 1]) for i in off})]
+    missing += [f"bypass to tree at {k}" for k in sorted(set(entries) - {int(code[i]) for i in on})]
     bypass_on = rises(bypass_enable)
     for i in off:
         later = [j for j in on if j > i]
         if not np.any((bypass_on > i) & (bypass_on < (later[0] if later else len(time_s)))):
             missing.append(f"bypass not engaged after {time_s[i] * 1e9:.2f} ns")
+    if not len(off):
+        missing.append("bypass never engaged")
     return missing
 
 
@@ -430,13 +597,13 @@ def edge_times(time_s, wave, vdd, start_s):
     return result
 
 
-def measure(time_s, states, vdd, start_s, period_s=PERIOD_S):
+def measure(time_s, states, vdd, start_s, period_s=PERIOD_S, exits=None, entries=None):
     """Figures of one mux run from its clk_out and select and enable states."""
-    logic = states[:, 1:] >= vdd / 2
+    logic = states[:, 1:8] >= vdd / 2
     clk_out = states[:, 0]
     code = gray_to_code(logic[:, :5])
     tree_enable, bypass_enable = logic[:, 5], logic[:, 6]
-    missing = coverage(time_s, code, tree_enable, bypass_enable, start_s)
+    missing = coverage(time_s, code, tree_enable, bypass_enable, start_s, exits=exits, entries=entries)
     if missing:
         raise SimulationFailed(f"the run missed {len(missing)} of its cases: " + ", ".join(missing[:12]))
     codes, widths = tree_pulses(time_s, clk_out, code, tree_enable & ~bypass_enable, vdd, start_s)
@@ -450,6 +617,8 @@ def measure(time_s, states, vdd, start_s, period_s=PERIOD_S):
     mid = (starts + ends) / 2
     bypass_high = high_pulse & state_at(time_s, bypass_alone, starts - LEAD_S) & state_at(time_s, bypass_alone, mid)
     rise_s, fall_s = edge_times(time_s, clk_out, vdd, start_s)
+    # the operating point can leave both sides enabled for the first cycles, before any hand-over
+    after = time_s >= start_s
     return {
         "duty_pct": worst,
         "duty_min_pct": low,
@@ -458,50 +627,154 @@ def measure(time_s, states, vdd, start_s, period_s=PERIOD_S):
         "partial_runts": partial_runts(time_s, clk_out, vdd, start_s),
         "clean_pulses": len(widths),
         "bypass_duty_pct": 100 * float(np.mean((ends - starts)[bypass_high])) / period_s if bypass_high.any() else np.nan,
-        "enable_overlap_ps": overlap_s(time_s, tree_enable, bypass_enable) * 1e12,
+        "enable_overlap_ps": overlap_s(time_s[after], tree_enable[after], bypass_enable[after]) * 1e12,
         "rise_ps": rise_s * 1e12,
         "fall_ps": fall_s * 1e12,
     }, duties
 
 
+def skew_figures(time_s, waves, vdd, changes, period_s=PERIOD_S):
+    """Pulses after the skewed steps, and where their sel changes fell against the sampling edges.
+
+    Each window runs from half a period before the change to two and a half after, which holds
+    the step's own two output cycles. The offset is the sel node's crossing less the nearest
+    sampling edge, positive when the change came after it.
+    """
+    spans = [(at - period_s / 2, at + 2.5 * period_s) for at, _ in changes]
+    narrowest, runts = window_pulses(time_s, waves[:, 0], vdd, spans)
+    sample = rising_edges(time_s, waves[:, SAMPLE_CLOCK], vdd / 2)
+    offsets = []
+    for at, pin in changes:
+        moved = crossings(time_s, waves[:, REPLAY_NODES.index(pin)], vdd / 2)[0]
+        moved = moved[(moved > at - period_s / 4) & (moved < at + period_s / 4)]
+        if len(moved) != 1 or not len(sample):
+            raise SimulationFailed(f"the skewed change of {pin} at {at * 1e9:.3f} ns was not seen once")
+        offsets.append(moved[0] - sample[np.argmin(np.abs(sample - moved[0]))])
+    return {"skew_min_pulse_ps": narrowest * 1e12, "skew_partial_runts": runts, "skew_steps": len(changes),
+            "skew_offset_min_ps": min(offsets) * 1e12, "skew_offset_max_ps": max(offsets) * 1e12}
+
+
+def run_plan(folder, vdd, phases, rx_values, plan_for, period_s=PERIOD_S, duty=0.5, name="mux",
+             settle_cycles=REPLAY_SETTLE_CYCLES):
+    """Replay the phases into mux32 and obuf and walk the select as plan_for lays out.
+
+    plan_for(sample_s, bypass_s) gets the phases of the sampling edge for each code and of the
+    bypass flip-flop clock, read in the settle cycles, and returns (plan, skewed, exits, entries).
+    """
+    phases = check_phases(phases, vdd, period_s)
+    devices = rx_devices(os.environ["SIGNOFF_NETLIST"])
+    started = time.monotonic()
+    vectors = [f"v({node})" for node in REPLAY_NODES]
+    with ReplaySession(folder, name, replay_body(vdd, phases, period_s, duty), vectors, STEP_S) as session:
+        if read_prints(session.command(*mismatch_prints(devices)), devices) != rx_values:
+            raise SimulationFailed("rx drew different mismatch in the line run and the mux run")
+        session.run_to(REPLAY_SETTLE_CYCLES * period_s)
+        sample_s, bypass_s = calibrate(*session.waves(), phases, vdd, period_s)
+        plan, skewed, exits, entries = plan_for(sample_s, bypass_s)
+        if any(step != (0, 0) for step in plan[:settle_cycles]) or settle_cycles < REPLAY_SETTLE_CYCLES:
+            raise SimulationFailed("a plan must hold code 0 without bypass through the settle cycles")
+        edges = sample_edges(plan, sample_s, period_s)
+        events = select_events(plan, edges, skewed)
+        if events and events[0][0] <= session.time_s:
+            raise SimulationFailed("the first select change comes before the settle cycles end")
+        for at in sorted({at for at, _, _ in events}):
+            session.run_to(at)
+            session.set(**{f"vset_{pin}": vdd * level for when, pin, level in events if when == at})
+        stop_s = edges[-1] + period_s
+        session.run_to(stop_s)
+        time_s, waves = session.waves()
+    if time_s[-1] < stop_s:
+        raise SimulationFailed(f"the mux run ended at {time_s[-1]:.4g} s, before {stop_s:.4g} s")
+    figures, duties = measure(time_s, waves, vdd, edges[settle_cycles - 1], period_s, exits, entries)
+    if skewed:
+        figures.update(skew_figures(time_s, waves, vdd, skewed_changes(plan, edges, skewed), period_s))
+    figures.update(mux_ns=stop_s * 1e9, mux_s=time.monotonic() - started, cycles=len(plan))
+    return figures, duties
+
+
+def replay(folder, vdd, phases, rx_values, period_s=PERIOD_S, duty=0.5):
+    """Duty at every code and the narrowest pulse of mux32 and obuf fed with one steady period of the line's phases.
+
+    The select walks every code both ways, makes bypass round trips where the bypass clock and
+    the select sampling edge come closest and half a period away, and changes a few steps' sel bits
+    around the sampling edge with the bits skewed. Raises SimulationFailed if a case is missing.
+    """
+    def plan_for(sample_s, bypass_s):
+        up, down = trip_codes(sample_s, bypass_s, period_s)
+        plan, skewed = replay_plan(up, down)
+        back = [(code - 1) % CODES for code in sorted(up)] + [(code + 1) % CODES for code in sorted(down)]
+        return plan, skewed, sorted(up | down), sorted(back)
+
+    figures, duties = run_plan(folder, vdd, phases, rx_values, plan_for, period_s, duty)
+    figures["code_duty_pct"] = duties
+    return figures
+
+
+def reference(folder, vdd, phases, rx_values, period_s=PERIOD_S, duty=0.5):
+    """The long plan: a bypass round trip at every code, eight settle cycles, then both walks."""
+    figures, duties = run_plan(folder, vdd, phases, rx_values, lambda *_: (walk_plan(), {}, None, None), period_s,
+                               duty, name="mux_reference", settle_cycles=SETTLE_CYCLES)
+    figures["code_duty_pct"] = duties
+    return figures
+
+
+def save_recording(folder, phases, rx_values):
+    write_pwl(folder, phases)
+    rows = [[device, name, value] for (device, name), value in rx_values.items()]
+    (Path(folder) / "rx.json").write_text(json.dumps(rows))
+
+
+def load_recording(folder):
+    """Phases and rx mismatch values that an earlier run of this bench recorded in folder."""
+    path = Path(folder) / "rx.json"
+    if not path.exists():
+        raise SimulationFailed(f"{path} was not written")
+    rx_values = {(device, name): float(value) for device, name, value in json.loads(path.read_text())}
+    return [read_pwl(Path(folder) / f"phase{k}.pwl") for k in range(CODES)], rx_values
+
+
+def report(figures):
+    for name, value in figures.items():
+        if not isinstance(value, dict):
+            print(f"{name} = {value:.6g}", flush=True)
+
+
+def write_duties(folder, duties, phase_duty):
+    with open(Path(folder) / "duty.csv", "w") as out:
+        out.write("code,duty_pct,phase_duty_pct\n")
+        for code in range(CODES):
+            out.write(f"{code},{duties[code]:.4f},{phase_duty[code]:.4f}\n")
+
+
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--recorded", help="replay the phases recorded in this folder instead of running the line")
+    parser.add_argument("--reference", action="store_true", help="the long plan with a round trip at every code")
+    parser.add_argument("--duty", type=float, default=0.5, help="reference clock duty")
+    options = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     started = time.monotonic()
 
-    def report(**values):
-        for name, value in values.items():
-            print(f"{name} = {value:.6g}", flush=True)
-
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    extra = gate_load(netlist, "mux32", "clk_bypass", "clk", "bypass_load")
-    band = lockpoint.search_band(folder, vdd, PERIOD_S, extra)
-    vctrl = lockpoint.find_lock_control(folder, vdd, band, PERIOD_S, extra)
-    report(band=band, lock_vctrl_v=vctrl)
-
-    phases, edges, line_rx = record_phases(folder, vdd, band, vctrl, extra)
-    write_pwl(folder, phases)
-    phases = [read_pwl(folder / f"phase{k}.pwl") for k in range(CODES)]
+    if options.recorded:
+        phases, rx_values = load_recording(options.recorded)
+    else:
+        extra = line_extra(os.environ["SIGNOFF_NETLIST"])
+        band = lockpoint.search_band(folder, vdd, PERIOD_S, extra)
+        vctrl = lockpoint.find_lock_control(folder, vdd, band, PERIOD_S, extra)
+        report({"band": band, "lock_vctrl_v": vctrl})
+        phases, _, rx_values = record_phases(folder, vdd, band, vctrl, extra)
+        save_recording(folder, phases, rx_values)
+        phases, rx_values = load_recording(folder)
+    edges = np.array([phase_edges(t, v, vdd / 2, PERIOD_S) for t, v in phases])
     phase_duty = duty_of(edges[:, 0], edges[:, 1], PERIOD_S)
-    report(phase_duty_min_pct=phase_duty.min(), phase_duty_max_pct=phase_duty.max(),
-           line_s=time.monotonic() - started)
+    report({"phase_duty_min_pct": phase_duty.min(), "phase_duty_max_pct": phase_duty.max(),
+            "line_s": time.monotonic() - started})
 
-    plan = walk_plan()
-    retime = sample_edges(plan, np.mod(edges[:, 1] + TREE_DELAY_S, PERIOD_S))
-    devices = rx_devices(os.environ["SIGNOFF_NETLIST"])
-    stop_s = retime[-1] + PERIOD_S
-    mux_started = time.monotonic()
-    log = run_deck(folder, "mux", mux_deck(vdd, phases, plan, retime, devices, stop_s))
-    mux_s = time.monotonic() - mux_started
-    if read_prints(log, devices) != line_rx:
-        raise SimulationFailed("rx drew different mismatch in the line run and the mux run")
-    time_s, states = read_table(folder / "mux.txt", len(STATE_NODES))
-    figures, duties = measure(time_s, states, vdd, retime[SETTLE_CYCLES - 1])
-    with open(folder / "duty.csv", "w") as out:
-        out.write("code,duty_pct,phase_duty_pct\n")
-        for code in range(CODES):
-            out.write(f"{code},{duties[code]:.4f},{phase_duty[code]:.4f}\n")
-    report(**figures, mux_ns=stop_s * 1e9, mux_s=mux_s, wall_s=time.monotonic() - started)
+    run = reference if options.reference else replay
+    figures = run(folder, vdd, phases, rx_values, PERIOD_S, options.duty)
+    write_duties(folder, figures["code_duty_pct"], phase_duty)
+    report({**figures, "wall_s": time.monotonic() - started})
 
 
 if __name__ == "__main__":
