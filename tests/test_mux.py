@@ -267,9 +267,13 @@ def test_sample_edges_follow_the_selected_phase():
         assert np.mod(edges[i + 2] - falls[code] + T / 2, T) == pytest.approx(T / 2, abs=1e-15)
 
 
-def enable_states(plan, asked_to_off=1, asked_to_on=2, cleared_to_off=1, cleared_to_on=2):
-    """Code, tree and bypass enables a cycle, with the clock switch's latency in cycles and the select two cycles late."""
-    code = [plan[0][0]] * 2 + [c for c, _ in plan[:-2]]
+def enable_states(plan, asked_to_off=1, asked_to_on=3, cleared_to_off=2, cleared_to_on=3):
+    """Code, tree and bypass enables a cycle, as the run showed them: index k is the cycle from sampling edge k.
+
+    A plan entry is sampled at its own edge and shown from the next, and the clock switch's
+    latencies are in cycles from the edge that samples bypass.
+    """
+    code = [plan[0][0]] + [c for c, _ in plan[:-1]]
     asked = np.array([b for _, b in plan], dtype=bool)
     changes = []
     for i in np.flatnonzero(asked[1:] & ~asked[:-1]) + 1:
@@ -283,57 +287,116 @@ def enable_states(plan, asked_to_off=1, asked_to_on=2, cleared_to_off=1, cleared
 
 
 def test_replay_plan_steps_every_code_both_ways_and_its_trips():
-    up, down = {9, 25}, {8, 24}
-    plan, _ = mux.replay_plan(up, down)
+    plan, _, _ = mux.replay_plan({25}, {8, 11})
     time_s, code, tree, bypass = enable_states(plan)
-    exits = sorted(up | down)
-    entries = sorted([(c - 1) % 32 for c in up] + [(c + 1) % 32 for c in down])
-    assert entries == [8, 9, 24, 25]
+    exits, entries = mux.plan_trips(plan)
+    assert (exits, entries) == ([8, 11, 25], [9, 12, 24])
     assert mux.coverage(time_s, code, tree, bypass, mux.REPLAY_SETTLE_CYCLES * T, exits=exits, entries=entries) == []
 
 
 def test_replay_plan_missing_a_trip_is_named():
-    plan, _ = mux.replay_plan({9}, {8})
+    plan, _, _ = mux.replay_plan({25}, {8})
     time_s, code, tree, bypass = enable_states(plan)
-    missing = mux.coverage(time_s, code, tree, bypass, mux.REPLAY_SETTLE_CYCLES * T, exits=[8, 9, 24], entries=[9])
-    assert missing == ["tree to bypass at 24"]
+    missing = mux.coverage(time_s, code, tree, bypass, mux.REPLAY_SETTLE_CYCLES * T, exits=[8, 11, 25], entries=[9])
+    assert missing == ["tree to bypass at 11"]
+
+
+def test_a_plan_without_trips_fails_coverage():
+    plan, _, _ = mux.replay_plan(set(), set())
+    time_s, code, tree, bypass = enable_states(plan)
+    assert "bypass never engaged" in mux.coverage(time_s, code, tree, bypass, 0.0, exits=[], entries=[])
+
+
+def test_replay_plan_turns_after_the_up_walk():
+    plan, skewed, turn = mux.replay_plan({25}, {8, 11})
+    first, first_skewed, first_turn = mux.replay_plan({25}, set())
+    assert turn == first_turn and plan[:turn] == first[:turn]
+    assert {i: d for i, d in skewed.items() if i < turn} == {i: d for i, d in first_skewed.items() if i < turn}
+    assert [code for code, _ in plan[turn - 2:turn]] == [0, 0] and plan[turn][0] == 31
 
 
 def test_replay_plan_is_far_shorter_than_the_reference():
-    plan, _ = mux.replay_plan({9, 25}, {8, 24})
+    plan, _, _ = mux.replay_plan({25}, {8, 11})
     assert len(plan) < len(mux.walk_plan()) / 2
 
 
-@pytest.mark.parametrize("bypass_s", [0.0, 0.31e-9, 1.3e-9, 2.49e-9])
-def test_trip_codes_straddle_the_coincidence(bypass_s):
-    sample = np.mod(0.4e-9 + np.arange(32) * T / 32, T)
-    up, down = mux.trip_codes(sample, bypass_s, spread=(0,))
-    (leave_up,), (leave_down,) = up, down
-    assert leave_up == (leave_down + 1) % 32
-    after = np.mod(bypass_s - sample[leave_down], T)
-    before = np.mod(sample[leave_up] - bypass_s, T)
-    assert 0 <= after < T / 32 and 0 < before <= T / 32
+def test_plan_trips_of_the_reference_plan_are_every_code():
+    assert mux.plan_trips(mux.walk_plan()) == (list(range(32)), list(range(32)))
 
 
-def test_trip_codes_spread_wraps():
-    sample = np.mod(0.4e-9 + np.arange(32) * T / 32, T)
-    up, down = mux.trip_codes(sample, 0.4e-9 + 20.5 * T / 32, spread=(0, 16))
-    assert down == {20, 4} and up == {21, 5}
+def test_spread_trip_is_half_a_period_from_the_bypass_clock():
+    sample = np.mod(0.3e-9 + np.arange(32) * T / 32, T)
+    code = mux.spread_trip(sample, 1.0e-9)
+    assert code == 25
+    assert abs(mux.wrapped(sample[code] - 1.0e-9 - T / 2)) <= T / 64
 
 
-def test_trip_codes_need_every_code():
+def test_spread_trip_needs_every_code():
     with pytest.raises(SimulationFailed):
-        mux.trip_codes(np.zeros(31), 0.0)
+        mux.spread_trip(np.zeros(31), 0.0)
+
+
+@pytest.mark.parametrize("bypass_s", [0.0, 1.0e-9, 2.45e-9])
+def test_hazard_trips_bring_each_race_within_half_a_step(bypass_s):
+    sample = np.mod(0.3e-9 + np.arange(32) * T / 32, T)
+    exit_delay, entry_delay = 60e-12, 218e-12
+    trips = mux.hazard_trips(sample, bypass_s, exit_delay, entry_delay)
+    plan, _, _ = mux.replay_plan(set(), trips)
+    exits, entries = mux.plan_trips(plan)
+    assert min(abs(mux.wrapped(sample[c] + exit_delay - bypass_s)) for c in exits) <= T / 64 + 1e-15
+    assert min(abs(mux.wrapped(sample[c] - bypass_s - entry_delay)) for c in entries) <= T / 64 + 1e-15
+
+
+def test_hazard_trips_can_share_one_trip():
+    sample = np.mod(np.arange(32) * T / 32, T)
+    trips = mux.hazard_trips(sample, 0.0, 0.0, T / 32)
+    assert trips == {0}
+
+
+def test_wrapped_folds_into_half_periods():
+    assert mux.wrapped([0.0, 0.4 * T, 0.6 * T, -0.6 * T, T]) == pytest.approx([0.0, 0.4 * T, -0.4 * T, 0.4 * T, 0.0])
+
+
+def enable_waves(time_s, tree_falls, bypass_falls, sample_rise=0.3e-9, bypass_rise=1.6e-9):
+    """Saved vectors with the two enables falling once each and both flip-flop clocks running."""
+    waves = np.zeros((len(time_s), len(mux.REPLAY_NODES)))
+    waves[:, mux.SAMPLE_CLOCK] = clock(time_s, sample_rise, 0.5 * T)
+    waves[:, mux.BYPASS_CLOCK] = clock(time_s, bypass_rise, 0.5 * T)
+    waves[:, mux.TREE_ENABLE] = VDD * (time_s < tree_falls)
+    waves[:, mux.BYPASS_ENABLE] = VDD * ((time_s > 2 * T) & (time_s < bypass_falls))
+    return waves
+
+
+def test_switch_delays_from_the_enable_falls():
+    time_s = axis(10 * T)
+    waves = enable_waves(time_s, 4 * T + 0.3e-9 + 60e-12, 7 * T + 1.6e-9 + 218e-12)
+    delays = mux.switch_delays(time_s, waves, VDD)
+    assert delays == pytest.approx((60e-12, 218e-12), abs=1e-12)
+
+
+def test_switch_delays_need_a_hand_over():
+    time_s = axis(10 * T)
+    waves = enable_waves(time_s, 20 * T, 20 * T)
+    with pytest.raises(SimulationFailed):
+        mux.switch_delays(time_s, waves, VDD)
+
+
+def test_race_margins_are_signed():
+    time_s = axis(10 * T)
+    waves = enable_waves(time_s, 4 * T + 1.6e-9 + 30e-12, 7 * T + 0.3e-9 - 45e-12)
+    exit_margin, entry_margin = mux.race_margins(time_s, waves, VDD, 0.0)
+    assert exit_margin == pytest.approx(-30e-12, abs=1e-12)
+    assert entry_margin == pytest.approx(45e-12, abs=1e-12)
 
 
 def test_each_walk_step_is_one_gray_bit():
-    plan, _ = mux.replay_plan({9, 25}, {8, 24})
+    plan, _, _ = mux.replay_plan({25}, {8, 11})
     visible = [(a, b) for (a, x), (b, y) in zip(plan, plan[1:]) if a != b and not x and not y]
     assert all(bin(mux.gray(a) ^ mux.gray(b)).count("1") == 1 for a, b in visible)
 
 
 def test_skewed_steps_change_every_bit_both_ways_in_both_orders():
-    plan, skewed = mux.replay_plan(set(), set())
+    plan, skewed, _ = mux.replay_plan(set(), set())
     edges = np.arange(len(plan) + 2) * T + 0.3e-9
     changes = mux.skewed_changes(plan, edges, skewed)
     seen = set()
@@ -499,3 +562,10 @@ def test_two_periods_average_on_a_rising_grid():
     assert grid[0] == 0 and grid[-1] == pytest.approx(T)
     assert np.all(np.diff(grid) > 0)
     assert mean == pytest.approx(clock(grid + T, 0.7e-9, 0.42 * T), abs=1e-9)
+
+
+def test_run_effort_from_rusage():
+    text = "Total iterations = 5266\nTransient iterations = 4861\nTransient timepoints = 1220\n"
+    assert mux.run_effort(text) == {"mux_points": 1220, "mux_iterations": 4861}
+    with pytest.raises(SimulationFailed):
+        mux.run_effort("Transient iterations = 4861\n")

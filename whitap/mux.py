@@ -30,13 +30,12 @@ SETTLE_CYCLES = 8
 BYPASS_ON_CYCLES = 3
 BYPASS_OFF_CYCLES = 4
 TAIL_CYCLES = 3
-TREE_DELAY_S = 0.2e-9
+REPLAY_OFF_CYCLES = 3
 LOAD_F = 100e-15
 
 # replay plan
 REPLAY_SETTLE_CYCLES = 4
 REPLAY_TAIL_CYCLES = 2
-TRIP_SPREAD = (0, 16)
 SKEW_STEPS = ((0, 1), (1, 2), (3, 4), (7, 8), (15, 16), (31, 0))
 SKEW_S = 25e-12
 SKEW_LEAD_S = 50e-12
@@ -50,6 +49,7 @@ STATE_NODES = ["clk_out", *SELECT_NODES, "xmux.tree_enable", "xmux.bypass_enable
 SEL_PINS = [f"sel{bit}" for bit in range(5)]
 DRIVEN_PINS = [*SEL_PINS, "bypass"]
 REPLAY_NODES = [*STATE_NODES, "xmux.sample_clock", "xmux.bypass_clock_n", *SEL_PINS]
+TREE_ENABLE, BYPASS_ENABLE = 6, 7
 SAMPLE_CLOCK, BYPASS_CLOCK = len(STATE_NODES), len(STATE_NODES) + 1
 
 
@@ -247,7 +247,7 @@ def skew_delays(order):
 
 
 def replay_plan(up_trips, down_trips, skew_steps=SKEW_STEPS, codes=CODES):
-    """(code, bypass) for each output cycle, and the skewed steps as {plan index: bit delays}.
+    """(code, bypass) for each output cycle, the skewed steps as {plan index: bit delays}, and where the down walk starts.
 
     The select walks up from 0 through every code back to 0, then down the same way, one step an
     output cycle. At a code of up_trips the walk makes a bypass round trip: bypass is asked, the
@@ -261,6 +261,7 @@ def replay_plan(up_trips, down_trips, skew_steps=SKEW_STEPS, codes=CODES):
     pairs = {frozenset(step) for step in skew_steps}
     for direction, trips in ((1, up_trips), (-1, down_trips)):
         code = 0
+        turn = len(plan)
         for _ in range(codes):
             after = (code + direction) % codes
             if frozenset((code, after)) in pairs:
@@ -271,26 +272,77 @@ def replay_plan(up_trips, down_trips, skew_steps=SKEW_STEPS, codes=CODES):
             code = after
             if code in trips:
                 back = (code - direction) % codes
-                plan += [(code, 1)] + [(back, 1)] * (BYPASS_ON_CYCLES - 1) + [(back, 0)] * BYPASS_OFF_CYCLES
+                plan += [(code, 1)] + [(back, 1)] * (BYPASS_ON_CYCLES - 1) + [(back, 0)] * REPLAY_OFF_CYCLES
                 plan.append((code, 0))
-    return plan + [(0, 0)] * REPLAY_TAIL_CYCLES, skewed
+    return plan + [(0, 0)] * REPLAY_TAIL_CYCLES, skewed, turn
 
 
-def trip_codes(sample_s, bypass_s, period_s=PERIOD_S, spread=TRIP_SPREAD, codes=CODES):
-    """Exit codes of the up and down walks' bypass round trips.
+def plan_trips(plan):
+    """Codes at which the plan hands the tree over to the bypass clock, and codes at which it takes it back."""
+    exits = {before for (before, asked_before), (_, asked) in zip(plan, plan[1:]) if asked and not asked_before}
+    entries = {code for (_, asked_before), (code, asked) in zip(plan, plan[1:]) if asked_before and not asked}
+    return sorted(exits), sorted(entries)
 
-    sample_s holds the phase of the select sampling edge with each code selected, and bypass_s
-    that of the bypass side's flip-flop clock. Code a is the one whose sampling edge comes last
-    before the bypass clock, so a and a + 1 straddle the two clocks' coincidence. An up trip leaves
-    at a + 1 and returns at a, a down trip leaves at a and returns at a + 1, and spread repeats the
-    pair that many codes further on.
+
+def wrapped(time_s, period_s=PERIOD_S):
+    """Time folded into [-period/2, period/2)."""
+    return np.mod(np.asarray(time_s, dtype=float) + period_s / 2, period_s) - period_s / 2
+
+
+def spread_trip(sample_s, bypass_s, period_s=PERIOD_S, codes=CODES):
+    """Exit code of the up walk's round trip, half a period away from the bypass clock.
+
+    The exit is the code whose sampling edge comes about half a period after the bypass side's
+    flip-flop clock, so both hand-overs of this trip have about T/2 of margin.
     """
-    lag = np.mod(bypass_s - np.asarray(sample_s, dtype=float), period_s)
-    if lag.shape != (codes,) or not np.all(np.isfinite(lag)):
+    lag = np.asarray(sample_s, dtype=float)
+    if lag.shape != (codes,) or not np.all(np.isfinite(lag)) or not np.isfinite(bypass_s):
         raise SimulationFailed(f"trip codes need {codes} finite sampling phases")
-    first = int(np.argmin(lag))
-    return ({(first + offset + 1) % codes for offset in spread},
-            {(first + offset) % codes for offset in spread})
+    return int(np.argmin(np.abs(wrapped(lag - bypass_s - period_s / 2, period_s))))
+
+
+def hazard_trips(sample_s, bypass_s, exit_delay_s, entry_delay_s, period_s=PERIOD_S, codes=CODES):
+    """Exit codes of the down walk's round trips, one at each of the clock switch's closest races.
+
+    Leaving the tree, tree_enable falls exit_delay_s after the sampling edge and the bypass side
+    samples it on its own clock, so the exit is the code that brings the two closest. Coming back,
+    bypass_enable falls entry_delay_s after the bypass clock and the tree side samples it on the
+    sampling edge, so the entry is the code whose edge comes closest to that fall. A down trip
+    leaves at c and comes back at c + 1.
+    """
+    sample_s = np.asarray(sample_s, dtype=float)
+    exit_code = int(np.argmin(np.abs(wrapped(sample_s + exit_delay_s - bypass_s, period_s))))
+    entry_code = int(np.argmin(np.abs(wrapped(sample_s - bypass_s - entry_delay_s, period_s))))
+    return {exit_code, (entry_code - 1) % codes}
+
+
+def switch_delays(time_s, waves, vdd):
+    """Mean delay of tree_enable's fall after the sampling edge and of bypass_enable's fall after the bypass clock."""
+    sample = rising_edges(time_s, waves[:, SAMPLE_CLOCK], vdd / 2)
+    bypass = rising_edges(time_s, waves[:, BYPASS_CLOCK], vdd / 2)
+    found = []
+    for column, clock in ((TREE_ENABLE, sample), (BYPASS_ENABLE, bypass)):
+        delays = [fall - clock[clock < fall][-1] for fall in falling_edges(time_s, waves[:, column], vdd / 2)
+                  if fall > time_s[0] + 2 * PERIOD_S and np.any(clock < fall)]
+        if not delays:
+            raise SimulationFailed("the first round trip made no hand-over to time the clock switch by")
+        found.append(float(np.mean(delays)))
+    return tuple(found)
+
+
+def race_margins(time_s, waves, vdd, start_s):
+    """Closest approach of each hand-over's enable fall to the other side's sampling clock, over the run.
+
+    exit: bypass clock rise less tree_enable fall; entry: sampling edge less bypass_enable fall.
+    """
+    sample = rising_edges(time_s, waves[:, SAMPLE_CLOCK], vdd / 2)
+    bypass = rising_edges(time_s, waves[:, BYPASS_CLOCK], vdd / 2)
+    margins = []
+    for column, clock in ((TREE_ENABLE, bypass), (BYPASS_ENABLE, sample)):
+        falls = falling_edges(time_s, waves[:, column], vdd / 2)
+        gaps = [clock[np.argmin(np.abs(clock - fall))] - fall for fall in falls[falls >= start_s]]
+        margins.append(min(gaps, key=abs) if gaps else np.nan)
+    return tuple(margins)
 
 
 def sample_edges(plan, falls_s, period_s=PERIOD_S):
@@ -654,12 +706,14 @@ def skew_figures(time_s, waves, vdd, changes, period_s=PERIOD_S):
             "skew_offset_min_ps": min(offsets) * 1e12, "skew_offset_max_ps": max(offsets) * 1e12}
 
 
-def run_plan(folder, vdd, phases, rx_values, plan_for, period_s=PERIOD_S, duty=0.5, name="mux",
+def run_plan(folder, vdd, phases, rx_values, planner, period_s=PERIOD_S, duty=0.5, name="mux",
              settle_cycles=REPLAY_SETTLE_CYCLES):
-    """Replay the phases into mux32 and obuf and walk the select as plan_for lays out.
+    """Replay the phases into mux32 and obuf and walk the select as planner lays out.
 
-    plan_for(sample_s, bypass_s) gets the phases of the sampling edge for each code and of the
-    bypass flip-flop clock, read in the settle cycles, and returns (plan, skewed, exits, entries).
+    planner(sample_s, bypass_s, delays) returns (plan, skewed, turn). It is asked first with the
+    sampling and bypass clock phases read in the settle cycles and delays None, and the run goes as
+    far as plan index turn. If that is not the end, it is asked again with the clock switch's
+    delays measured so far, and must keep the plan up to turn.
     """
     phases = check_phases(phases, vdd, period_s)
     devices = rx_devices(os.environ["SIGNOFF_NETLIST"])
@@ -670,52 +724,85 @@ def run_plan(folder, vdd, phases, rx_values, plan_for, period_s=PERIOD_S, duty=0
             raise SimulationFailed("rx drew different mismatch in the line run and the mux run")
         session.run_to(REPLAY_SETTLE_CYCLES * period_s)
         sample_s, bypass_s = calibrate(*session.waves(), phases, vdd, period_s)
-        plan, skewed, exits, entries = plan_for(sample_s, bypass_s)
-        if any(step != (0, 0) for step in plan[:settle_cycles]) or settle_cycles < REPLAY_SETTLE_CYCLES:
+        plan, skewed, turn = planner(sample_s, bypass_s, None)
+        if settle_cycles < REPLAY_SETTLE_CYCLES or any(step != (0, 0) for step in plan[:settle_cycles]):
             raise SimulationFailed("a plan must hold code 0 without bypass through the settle cycles")
         edges = sample_edges(plan, sample_s, period_s)
         events = select_events(plan, edges, skewed)
         if events and events[0][0] <= session.time_s:
             raise SimulationFailed("the first select change comes before the settle cycles end")
-        for at in sorted({at for at, _, _ in events}):
-            session.run_to(at)
-            session.set(**{f"vset_{pin}": vdd * level for when, pin, level in events if when == at})
+        if turn < len(plan):
+            middle_s = edges[turn - 1] + period_s / 4
+            play(session, [event for event in events if event[0] < middle_s], vdd)
+            session.run_to(middle_s)
+            delays = switch_delays(*session.waves(), vdd)
+            whole, skewed, _ = planner(sample_s, bypass_s, delays)
+            if whole[:turn] != plan[:turn]:
+                raise SimulationFailed("the second half of the plan changed its first half")
+            plan = whole
+            edges = sample_edges(plan, sample_s, period_s)
+            events = [event for event in select_events(plan, edges, skewed) if event[0] >= middle_s]
+        play(session, events, vdd)
         stop_s = edges[-1] + period_s
         session.run_to(stop_s)
         time_s, waves = session.waves()
+        effort = run_effort(session.command("rusage all"))
     if time_s[-1] < stop_s:
         raise SimulationFailed(f"the mux run ended at {time_s[-1]:.4g} s, before {stop_s:.4g} s")
-    figures, duties = measure(time_s, waves, vdd, edges[settle_cycles - 1], period_s, exits, entries)
+    start_s = edges[settle_cycles - 1]
+    exits, entries = plan_trips(plan)
+    figures, duties = measure(time_s, waves, vdd, start_s, period_s, exits, entries)
+    figures["exit_margin_ps"], figures["entry_margin_ps"] = np.array(race_margins(time_s, waves, vdd, start_s)) * 1e12
     if skewed:
         figures.update(skew_figures(time_s, waves, vdd, skewed_changes(plan, edges, skewed), period_s))
-    figures.update(mux_ns=stop_s * 1e9, mux_s=time.monotonic() - started, cycles=len(plan))
-    return figures, duties
+    figures.update(trips=len(exits), cycles=len(plan), mux_ns=stop_s * 1e9, mux_s=time.monotonic() - started, **effort)
+    return figures, duties, (exits, entries)
+
+
+def run_effort(text):
+    """Time points and Newton iterations of the transient, from ngspice's rusage, which wall time on a shared machine is not."""
+    counts = {}
+    for name, label in (("mux_points", "Transient timepoints"), ("mux_iterations", "Transient iterations")):
+        match = re.search(rf"(?m)^{label}\s*=\s*(\d+)", text)
+        if not match:
+            raise SimulationFailed(f"rusage printed no {label.lower()}")
+        counts[name] = int(match.group(1))
+    return counts
+
+
+def play(session, events, vdd):
+    """Run to each change time in turn and set its pins."""
+    for at in sorted({at for at, _, _ in events}):
+        session.run_to(at)
+        session.set(**{f"vset_{pin}": vdd * level for when, pin, level in events if when == at})
 
 
 def replay(folder, vdd, phases, rx_values, period_s=PERIOD_S, duty=0.5):
     """Duty at every code and the narrowest pulse of mux32 and obuf fed with one steady period of the line's phases.
 
-    The select walks every code both ways, makes bypass round trips where the bypass clock and
-    the select sampling edge come closest and half a period away, and changes a few steps' sel bits
-    around the sampling edge with the bits skewed. Raises SimulationFailed if a case is missing.
+    The select walks every code both ways. The up walk makes one bypass round trip half a period
+    away from the bypass clock, which also times the clock switch, and the down walk makes one at
+    each of the switch's two closest races. A few steps change their sel bit at the sampling edge
+    with the bits skewed. Raises SimulationFailed if a case is missing or a simulation fails.
     """
-    def plan_for(sample_s, bypass_s):
-        up, down = trip_codes(sample_s, bypass_s, period_s)
-        plan, skewed = replay_plan(up, down)
-        back = [(code - 1) % CODES for code in sorted(up)] + [(code + 1) % CODES for code in sorted(down)]
-        return plan, skewed, sorted(up | down), sorted(back)
+    def planner(sample_s, bypass_s, delays):
+        up = {spread_trip(sample_s, bypass_s, period_s)}
+        down = set() if delays is None else hazard_trips(sample_s, bypass_s, *delays, period_s)
+        return replay_plan(up, down)
 
-    figures, duties = run_plan(folder, vdd, phases, rx_values, plan_for, period_s, duty)
-    figures["code_duty_pct"] = duties
-    return figures
+    figures, duties, (exits, entries) = run_plan(folder, vdd, phases, rx_values, planner, period_s, duty)
+    return {**figures, "code_duty_pct": duties, "exit_codes": exits, "entry_codes": entries}
 
 
 def reference(folder, vdd, phases, rx_values, period_s=PERIOD_S, duty=0.5):
     """The long plan: a bypass round trip at every code, eight settle cycles, then both walks."""
-    figures, duties = run_plan(folder, vdd, phases, rx_values, lambda *_: (walk_plan(), {}, None, None), period_s,
-                               duty, name="mux_reference", settle_cycles=SETTLE_CYCLES)
-    figures["code_duty_pct"] = duties
-    return figures
+    def planner(*_):
+        plan = walk_plan()
+        return plan, {}, len(plan)
+
+    figures, duties, _ = run_plan(folder, vdd, phases, rx_values, planner, period_s, duty, name="mux_reference",
+                                  settle_cycles=SETTLE_CYCLES)
+    return {**figures, "code_duty_pct": duties}
 
 
 def save_recording(folder, phases, rx_values):
@@ -735,7 +822,9 @@ def load_recording(folder):
 
 def report(figures):
     for name, value in figures.items():
-        if not isinstance(value, dict):
+        if isinstance(value, (list, tuple)):
+            sys.stderr.write(f"{name}: {' '.join(map(str, value))}\n")
+        elif not isinstance(value, dict):
             print(f"{name} = {value:.6g}", flush=True)
 
 
