@@ -345,10 +345,10 @@ def race_margins(time_s, waves, vdd, start_s):
     return tuple(margins)
 
 
-def sample_edges(plan, falls_s, period_s=PERIOD_S):
-    """Estimated retiming edges: each is a fall of the code the tree shows, which lags the plan by two."""
+def sample_edges(plan, edges_s, period_s=PERIOD_S):
+    """Estimated sampling edges, one a cycle, from each code's edge phase in edges_s; the tree shows the plan two edges late."""
     def next_fall(code, after_s):
-        fall = falls_s[code]
+        fall = edges_s[code]
         return fall + np.ceil((after_s - fall) / period_s) * period_s
 
     edges = [next_fall(plan[0][0], period_s)]
@@ -706,7 +706,7 @@ def skew_figures(time_s, waves, vdd, changes, period_s=PERIOD_S):
             "skew_offset_min_ps": min(offsets) * 1e12, "skew_offset_max_ps": max(offsets) * 1e12}
 
 
-def run_plan(folder, vdd, phases, rx_values, planner, period_s=PERIOD_S, duty=0.5, name="mux",
+def run_plan(folder, vdd, phases, rx_values, planner, period_s=PERIOD_S, duty=0.5, name="mux_replay",
              settle_cycles=REPLAY_SETTLE_CYCLES):
     """Replay the phases into mux32 and obuf and walk the select as planner lays out.
 
@@ -791,7 +791,9 @@ def replay(folder, vdd, phases, rx_values, period_s=PERIOD_S, duty=0.5):
         return replay_plan(up, down)
 
     figures, duties, (exits, entries) = run_plan(folder, vdd, phases, rx_values, planner, period_s, duty)
-    return {**figures, "code_duty_pct": duties, "exit_codes": exits, "entry_codes": entries}
+    write_duties(Path(folder) / "mux_replay_duty.csv", duties)
+    sys.stderr.write(f"mux replay: round trips leave the tree at codes {exits} and take it back at {entries}\n")
+    return figures
 
 
 def reference(folder, vdd, phases, rx_values, period_s=PERIOD_S, duty=0.5):
@@ -802,7 +804,8 @@ def reference(folder, vdd, phases, rx_values, period_s=PERIOD_S, duty=0.5):
 
     figures, duties, _ = run_plan(folder, vdd, phases, rx_values, planner, period_s, duty, name="mux_reference",
                                   settle_cycles=SETTLE_CYCLES)
-    return {**figures, "code_duty_pct": duties}
+    write_duties(Path(folder) / "mux_reference_duty.csv", duties)
+    return figures
 
 
 def save_recording(folder, phases, rx_values):
@@ -822,17 +825,14 @@ def load_recording(folder):
 
 def report(figures):
     for name, value in figures.items():
-        if isinstance(value, (list, tuple)):
-            sys.stderr.write(f"{name}: {' '.join(map(str, value))}\n")
-        elif not isinstance(value, dict):
-            print(f"{name} = {value:.6g}", flush=True)
+        print(f"{name} = {value:.6g}", flush=True)
 
 
-def write_duties(folder, duties, phase_duty):
-    with open(Path(folder) / "duty.csv", "w") as out:
-        out.write("code,duty_pct,phase_duty_pct\n")
+def write_duties(path, duties):
+    with open(path, "w") as out:
+        out.write("code,duty_pct\n")
         for code in range(CODES):
-            out.write(f"{code},{duties[code]:.4f},{phase_duty[code]:.4f}\n")
+            out.write(f"{code},{duties[code]:.4f}\n")
 
 
 def main():
@@ -862,7 +862,9 @@ def main():
 
     run = reference if options.reference else replay
     figures = run(folder, vdd, phases, rx_values, PERIOD_S, options.duty)
-    write_duties(folder, figures["code_duty_pct"], phase_duty)
+    duties = np.loadtxt(folder / f"mux_{run.__name__}_duty.csv", delimiter=",", skiprows=1, ndmin=2)
+    np.savetxt(folder / "duty.csv", np.column_stack([duties, phase_duty]), fmt=["%d", "%.4f", "%.4f"],
+               delimiter=",", header="code,duty_pct,phase_duty_pct", comments="")
     report({**figures, "wall_s": time.monotonic() - started})
 
 
