@@ -23,9 +23,9 @@ LINE_CYCLE_LIMIT = 20
 PERIODIC_S = 1e-12
 
 # mux run
+# The output edges need the 25 ps step ceiling: at 35 ps the narrowest pulse moved by 1.6 ps.
 STEP_S = 25e-12
 MAX_STEP_S = 25e-12
-RELTOL = 1e-3
 SETTLE_CYCLES = 8
 BYPASS_ON_CYCLES = 3
 BYPASS_OFF_CYCLES = 4
@@ -295,10 +295,10 @@ def spread_trip(sample_s, bypass_s, period_s=PERIOD_S, codes=CODES):
     The exit is the code whose sampling edge comes about half a period after the bypass side's
     flip-flop clock, so both hand-overs of this trip have about T/2 of margin.
     """
-    lag = np.asarray(sample_s, dtype=float)
-    if lag.shape != (codes,) or not np.all(np.isfinite(lag)) or not np.isfinite(bypass_s):
+    sample_s = np.asarray(sample_s, dtype=float)
+    if sample_s.shape != (codes,) or not np.all(np.isfinite(sample_s)) or not np.isfinite(bypass_s):
         raise SimulationFailed(f"trip codes need {codes} finite sampling phases")
-    return int(np.argmin(np.abs(wrapped(lag - bypass_s - period_s / 2, period_s))))
+    return int(np.argmin(np.abs(wrapped(sample_s - bypass_s - period_s / 2, period_s))))
 
 
 def hazard_trips(sample_s, bypass_s, exit_delay_s, entry_delay_s, period_s=PERIOD_S, codes=CODES):
@@ -455,8 +455,7 @@ class ReplaySession(lockpoint.Session):
             raise ValueError(f"{self.name}: run_to {stop_s:.4g} s is not after {self.time_s:.4g} s")
         fresh = self.time_s == 0
         go = f"tran {self.step_s:.4g} {lockpoint.RUN_LIMIT_S:.4g} 0 {MAX_STEP_S:.4g}" if fresh else "resume"
-        self.command("delete all", self.save_line(), f"stop when time > {stop_s:.12g}",
-                     *([f"option reltol={RELTOL:.4g}"] if fresh else []), go)
+        self.command("delete all", self.save_line(), f"stop when time > {stop_s:.12g}", go)
         self.time_s = stop_s
 
 
@@ -839,7 +838,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--recorded", help="replay the phases recorded in this folder instead of running the line")
     parser.add_argument("--reference", action="store_true", help="the long plan with a round trip at every code")
-    parser.add_argument("--duty", type=float, default=0.5, help="reference clock duty")
+    parser.add_argument("--duty", type=float, default=0.5, help="reference clock duty in the replay (the line runs at 0.5)")
     options = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
