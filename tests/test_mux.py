@@ -124,7 +124,7 @@ def test_duty_of_each_code():
     highs = [0.44 * T, 0.50 * T, 0.53 * T]
     time_s = axis(4 * T)
     wave, code = stepped_output(time_s, highs)
-    codes, widths = mux.tree_pulses(time_s, wave, code, np.ones(len(time_s), dtype=bool), VDD)
+    codes, widths, _ = mux.tree_pulses(time_s, wave, code, np.ones(len(time_s), dtype=bool), VDD)
     duties = mux.code_duties(codes, widths)
     assert duties == pytest.approx({0: 44.0, 1: 50.0, 2: 53.0}, abs=1e-3)
 
@@ -133,7 +133,7 @@ def test_a_pulse_with_a_select_change_inside_is_not_counted():
     time_s = axis(4 * T)
     wave, code = stepped_output(time_s, [0.5 * T, 0.5 * T, 0.5 * T])
     code[(time_s > 0.5e-9 + T + 0.2e-9) & (time_s < 0.5e-9 + T + 0.4e-9)] = 7
-    codes, _ = mux.tree_pulses(time_s, wave, code, np.ones(len(time_s), dtype=bool), VDD)
+    codes, _, _ = mux.tree_pulses(time_s, wave, code, np.ones(len(time_s), dtype=bool), VDD)
     assert list(codes) == [0, 2]
 
 
@@ -141,8 +141,18 @@ def test_a_pulse_while_bypass_is_enabled_is_not_counted():
     time_s = axis(4 * T)
     wave, code = stepped_output(time_s, [0.5 * T, 0.5 * T, 0.5 * T])
     tree_only = time_s < 0.5e-9 + T - 0.3e-9
-    codes, _ = mux.tree_pulses(time_s, wave, code, tree_only, VDD)
+    codes, _, _ = mux.tree_pulses(time_s, wave, code, tree_only, VDD)
     assert list(codes) == [0]
+
+
+def test_only_a_pulse_a_period_after_its_step_is_settled():
+    highs = [0.5 * T, 0.48 * T, 0.5 * T, 0.5 * T]
+    time_s = axis(5 * T)
+    wave, code = stepped_output(time_s, highs)
+    code[time_s >= 0.5e-9 + 2 * T - 0.25 * T] = 2
+    codes, widths, settled = mux.tree_pulses(time_s, wave, code, np.ones(len(time_s), dtype=bool), VDD, 0.0, T)
+    assert list(codes) == [0, 1, 2, 2] and list(settled) == [True, False, False, True]
+    assert widths[1] == pytest.approx(0.48 * T, abs=0.01e-12)
 
 
 @pytest.mark.parametrize("order", [(44.0, 52.0), (52.0, 44.0)])

@@ -35,6 +35,7 @@ LOAD_F = 100e-15
 
 # replay plan
 REPLAY_SETTLE_CYCLES = 4
+STEP_CYCLES = {1: 1, -1: 2}
 REPLAY_TAIL_CYCLES = 2
 SKEW_STEPS = ((0, 1), (1, 2), (3, 4), (7, 8), (15, 16), (31, 0))
 SKEW_S = 25e-12
@@ -249,10 +250,11 @@ def skew_delays(order):
 def replay_plan(up_trips, down_trips, skew_steps=SKEW_STEPS, codes=CODES):
     """(code, bypass) for each output cycle, the skewed steps as {plan index: bit delays}, and where the down walk starts.
 
-    The select walks up from 0 through every code back to 0, then down the same way, one step an
-    output cycle. At a code of up_trips the walk makes a bypass round trip: bypass is asked, the
-    select steps back one code while the bypass clock is out, the tree returns there, and the walk
-    makes its last step again. down_trips do the same on the way down. A step in skew_steps (either
+    The select walks up from 0 through every code back to 0, one step an output cycle, then down
+    the same way, one step every STEP_CYCLES[-1] cycles, so every code shows a settled pulse. At a
+    code of up_trips the walk makes a bypass round trip: bypass is asked, the select steps back one
+    code while the bypass clock is out, the tree returns there, and the walk makes its last step
+    again. down_trips do the same on the way down. A step in skew_steps (either
     way) changes its bit near the sampling edge and holds for a second cycle, so a late sample has
     settled before the next step.
     """
@@ -266,9 +268,7 @@ def replay_plan(up_trips, down_trips, skew_steps=SKEW_STEPS, codes=CODES):
             after = (code + direction) % codes
             if frozenset((code, after)) in pairs:
                 skewed[len(plan)] = skew_delays(direction)
-                plan += [(after, 0)] * 2
-            else:
-                plan.append((after, 0))
+            plan += [(after, 0)] * max(STEP_CYCLES[direction], 2 if frozenset((code, after)) in pairs else 1)
             code = after
             if code in trips:
                 back = (code - direction) % codes
@@ -560,20 +560,25 @@ def gray_to_code(bits):
     return code
 
 
-def tree_pulses(time_s, clk_out, code, tree_only, vdd, start_s=-np.inf):
-    """High pulses at clk_out made by one code with the tree alone enabled: (code, width).
+def tree_pulses(time_s, clk_out, code, tree_only, vdd, start_s=-np.inf, settled_s=0.0):
+    """High pulses at clk_out made by one code with the tree alone enabled: (code, width, settled).
 
     A pulse counts when neither the code nor the enables changed from LEAD_S before its rise to
     its middle. The select may change just before the fall reaches clk_out, so the second half is
-    left to the runt checks.
+    left to the runt checks. A pulse is settled when the code also held from settled_s before
+    that.
     """
     starts, ends, high = pulses(time_s, clk_out, vdd, start_s)
     starts, ends = starts[high], ends[high]
     first, middle = starts - LEAD_S, (starts + ends) / 2
-    changes = time_s[np.flatnonzero((code[:-1] != code[1:]) | (tree_only[:-1] != tree_only[1:])) + 1]
-    steady = np.searchsorted(changes, first, side="right") == np.searchsorted(changes, middle, side="right")
-    clean = steady & state_at(time_s, tree_only, middle).astype(bool)
-    return state_at(time_s, code, middle)[clean], (ends - starts)[clean]
+
+    def steady_from(moves, begin):
+        changes = time_s[np.flatnonzero(moves[:-1] != moves[1:]) + 1]
+        return np.searchsorted(changes, begin, side="right") == np.searchsorted(changes, middle, side="right")
+
+    clean = steady_from(code, first) & steady_from(tree_only, first) & state_at(time_s, tree_only, middle).astype(bool)
+    settled = steady_from(code, first - settled_s)[clean]
+    return state_at(time_s, code, middle)[clean], (ends - starts)[clean], settled
 
 
 def code_duties(codes, widths_s, period_s=PERIOD_S):
@@ -657,12 +662,16 @@ def measure(time_s, states, vdd, start_s, period_s=PERIOD_S, exits=None, entries
     missing = coverage(time_s, code, tree_enable, bypass_enable, start_s, exits=exits, entries=entries)
     if missing:
         raise SimulationFailed(f"the run missed {len(missing)} of its cases: " + ", ".join(missing[:12]))
-    codes, widths = tree_pulses(time_s, clk_out, code, tree_enable & ~bypass_enable, vdd, start_s)
-    duties = code_duties(codes, widths, period_s)
+    # The first pulse after a step can differ from the code's own duty (at ss, 1.2% narrower
+    # after some down steps), so the duty is read on pulses a period after the step and the first
+    # pulses are given apart.
+    codes, widths, settled = tree_pulses(time_s, clk_out, code, tree_enable & ~bypass_enable, vdd, start_s, period_s)
+    duties = code_duties(codes[settled], widths[settled], period_s)
     absent = sorted(set(range(CODES)) - set(duties))
     if absent:
-        raise SimulationFailed(f"no clean pulse at codes {absent}")
+        raise SimulationFailed(f"no settled pulse at codes {absent}")
     worst, low, high = worst_duty(duties)
+    stepped = 100 * widths[~settled] / period_s if np.any(~settled) else np.array([np.nan])
     starts, ends, high_pulse = pulses(time_s, clk_out, vdd, start_s)
     bypass_alone = bypass_enable & ~tree_enable
     mid = (starts + ends) / 2
@@ -676,6 +685,8 @@ def measure(time_s, states, vdd, start_s, period_s=PERIOD_S, exits=None, entries
         "duty_max_pct": high,
         "min_pulse_ps": narrowest_pulse(time_s, clk_out, vdd, start_s) * 1e12,
         "partial_runts": partial_runts(time_s, clk_out, vdd, start_s),
+        "step_duty_min_pct": float(np.min(stepped)),
+        "step_duty_max_pct": float(np.max(stepped)),
         "clean_pulses": len(widths),
         "bypass_duty_pct": 100 * float(np.mean((ends - starts)[bypass_high])) / period_s if bypass_high.any() else np.nan,
         "enable_overlap_ps": overlap_s(time_s[after], tree_enable[after], bypass_enable[after]) * 1e12,
