@@ -124,7 +124,7 @@ def test_duty_of_each_code():
     highs = [0.44 * T, 0.50 * T, 0.53 * T]
     time_s = axis(4 * T)
     wave, code = stepped_output(time_s, highs)
-    codes, widths = mux.tree_pulses(time_s, wave, code, np.ones(len(time_s), dtype=bool), VDD)
+    codes, widths, _ = mux.tree_pulses(time_s, wave, code, np.ones(len(time_s), dtype=bool), VDD)
     duties = mux.code_duties(codes, widths)
     assert duties == pytest.approx({0: 44.0, 1: 50.0, 2: 53.0}, abs=1e-3)
 
@@ -133,7 +133,7 @@ def test_a_pulse_with_a_select_change_inside_is_not_counted():
     time_s = axis(4 * T)
     wave, code = stepped_output(time_s, [0.5 * T, 0.5 * T, 0.5 * T])
     code[(time_s > 0.5e-9 + T + 0.2e-9) & (time_s < 0.5e-9 + T + 0.4e-9)] = 7
-    codes, _ = mux.tree_pulses(time_s, wave, code, np.ones(len(time_s), dtype=bool), VDD)
+    codes, _, _ = mux.tree_pulses(time_s, wave, code, np.ones(len(time_s), dtype=bool), VDD)
     assert list(codes) == [0, 2]
 
 
@@ -141,8 +141,18 @@ def test_a_pulse_while_bypass_is_enabled_is_not_counted():
     time_s = axis(4 * T)
     wave, code = stepped_output(time_s, [0.5 * T, 0.5 * T, 0.5 * T])
     tree_only = time_s < 0.5e-9 + T - 0.3e-9
-    codes, _ = mux.tree_pulses(time_s, wave, code, tree_only, VDD)
+    codes, _, _ = mux.tree_pulses(time_s, wave, code, tree_only, VDD)
     assert list(codes) == [0]
+
+
+def test_only_a_pulse_a_period_after_its_step_is_settled():
+    highs = [0.5 * T, 0.48 * T, 0.5 * T, 0.5 * T]
+    time_s = axis(5 * T)
+    wave, code = stepped_output(time_s, highs)
+    code[time_s >= 0.5e-9 + 2 * T - 0.25 * T] = 2
+    codes, widths, settled = mux.tree_pulses(time_s, wave, code, np.ones(len(time_s), dtype=bool), VDD, 0.0, T)
+    assert list(codes) == [0, 1, 2, 2] and list(settled) == [True, False, False, True]
+    assert widths[1] == pytest.approx(0.48 * T, abs=0.01e-12)
 
 
 @pytest.mark.parametrize("order", [(44.0, 52.0), (52.0, 44.0)])
@@ -267,10 +277,251 @@ def test_sample_edges_follow_the_selected_phase():
         assert np.mod(edges[i + 2] - falls[code] + T / 2, T) == pytest.approx(T / 2, abs=1e-15)
 
 
-def test_logic_pwl_ramps_at_each_change():
-    points = np.array(mux.logic_pwl([0.0, 1e-9, 2e-9, 3e-9], [0, 1, 1, 0], VDD).split(), dtype=float).reshape(-1, 2)
-    assert points[:, 0] == pytest.approx([0, 1e-9 - 20e-12, 1e-9 + 20e-12, 3e-9 - 20e-12, 3e-9 + 20e-12])
-    assert points[:, 1] == pytest.approx([0, 0, VDD, VDD, 0])
+def enable_states(plan, asked_to_off=1, asked_to_on=3, cleared_to_off=2, cleared_to_on=3):
+    """Code, tree and bypass enables a cycle, as the run showed them: index k is the cycle from sampling edge k.
+
+    A plan entry is sampled at its own edge and shown from the next, and the clock switch's
+    latencies are in cycles from the edge that samples bypass.
+    """
+    code = [plan[0][0]] + [c for c, _ in plan[:-1]]
+    asked = np.array([b for _, b in plan], dtype=bool)
+    changes = []
+    for i in np.flatnonzero(asked[1:] & ~asked[:-1]) + 1:
+        changes += [(i + asked_to_off, "tree", False), (i + asked_to_on, "bypass", True)]
+    for i in np.flatnonzero(asked[:-1] & ~asked[1:]) + 1:
+        changes += [(i + cleared_to_off, "bypass", False), (i + cleared_to_on, "tree", True)]
+    enables = {"tree": np.ones(len(plan), dtype=bool), "bypass": np.zeros(len(plan), dtype=bool)}
+    for at, name, level in sorted(changes):
+        enables[name][at:] = level
+    return np.arange(len(plan)) * T, np.array(code), enables["tree"], enables["bypass"]
+
+
+def test_replay_plan_steps_every_code_both_ways_and_its_trips():
+    plan, _, _ = mux.replay_plan({25}, {8, 11})
+    time_s, code, tree, bypass = enable_states(plan)
+    exits, entries = mux.plan_trips(plan)
+    assert (exits, entries) == ([8, 11, 25], [9, 12, 24])
+    assert mux.coverage(time_s, code, tree, bypass, mux.REPLAY_SETTLE_CYCLES * T, exits=exits, entries=entries) == []
+
+
+def test_replay_plan_missing_a_trip_is_named():
+    plan, _, _ = mux.replay_plan({25}, {8})
+    time_s, code, tree, bypass = enable_states(plan)
+    missing = mux.coverage(time_s, code, tree, bypass, mux.REPLAY_SETTLE_CYCLES * T, exits=[8, 11, 25], entries=[9])
+    assert missing == ["tree to bypass at 11"]
+
+
+def test_a_plan_without_trips_fails_coverage():
+    plan, _, _ = mux.replay_plan(set(), set())
+    time_s, code, tree, bypass = enable_states(plan)
+    assert "bypass never engaged" in mux.coverage(time_s, code, tree, bypass, 0.0, exits=[], entries=[])
+
+
+def test_replay_plan_turns_after_the_up_walk():
+    plan, skewed, turn = mux.replay_plan({25}, {8, 11})
+    first, first_skewed, first_turn = mux.replay_plan({25}, set())
+    assert turn == first_turn and plan[:turn] == first[:turn]
+    assert {i: d for i, d in skewed.items() if i < turn} == {i: d for i, d in first_skewed.items() if i < turn}
+    assert [code for code, _ in plan[turn - 2:turn]] == [0, 0] and plan[turn][0] == 31
+
+
+def test_replay_plan_is_far_shorter_than_the_reference():
+    plan, _, _ = mux.replay_plan({25}, {8, 11})
+    assert len(plan) < len(mux.walk_plan()) / 2
+
+
+def test_plan_trips_of_the_reference_plan_are_every_code():
+    assert mux.plan_trips(mux.walk_plan()) == (list(range(32)), list(range(32)))
+
+
+def test_spread_trip_is_half_a_period_from_the_bypass_clock():
+    sample = np.mod(0.3e-9 + np.arange(32) * T / 32, T)
+    code = mux.spread_trip(sample, 1.0e-9)
+    assert code == 25
+    assert abs(mux.wrapped(sample[code] - 1.0e-9 - T / 2)) <= T / 64
+
+
+def test_spread_trip_needs_every_code():
+    with pytest.raises(SimulationFailed):
+        mux.spread_trip(np.zeros(31), 0.0)
+
+
+@pytest.mark.parametrize("bypass_s", [0.0, 1.0e-9, 2.45e-9])
+def test_hazard_trips_bring_each_race_within_half_a_step(bypass_s):
+    sample = np.mod(0.3e-9 + np.arange(32) * T / 32, T)
+    exit_delay, entry_delay = 60e-12, 218e-12
+    trips = mux.hazard_trips(sample, bypass_s, exit_delay, entry_delay)
+    plan, _, _ = mux.replay_plan(set(), trips)
+    exits, entries = mux.plan_trips(plan)
+    assert min(abs(mux.wrapped(sample[c] + exit_delay - bypass_s)) for c in exits) <= T / 64 + 1e-15
+    assert min(abs(mux.wrapped(sample[c] - bypass_s - entry_delay)) for c in entries) <= T / 64 + 1e-15
+
+
+def test_hazard_trips_can_share_one_trip():
+    sample = np.mod(np.arange(32) * T / 32, T)
+    trips = mux.hazard_trips(sample, 0.0, 0.0, T / 32)
+    assert trips == {0}
+
+
+def test_wrapped_folds_into_half_periods():
+    assert mux.wrapped([0.0, 0.4 * T, 0.6 * T, -0.6 * T, T]) == pytest.approx([0.0, 0.4 * T, -0.4 * T, 0.4 * T, 0.0])
+
+
+def enable_waves(time_s, tree_falls, bypass_falls, sample_rise=0.3e-9, bypass_rise=1.6e-9):
+    """Saved vectors with the two enables falling once each and both flip-flop clocks running."""
+    waves = np.zeros((len(time_s), len(mux.REPLAY_NODES)))
+    waves[:, mux.SAMPLE_CLOCK] = clock(time_s, sample_rise, 0.5 * T)
+    waves[:, mux.BYPASS_CLOCK] = clock(time_s, bypass_rise, 0.5 * T)
+    waves[:, mux.TREE_ENABLE] = VDD * (time_s < tree_falls)
+    waves[:, mux.BYPASS_ENABLE] = VDD * ((time_s > 2 * T) & (time_s < bypass_falls))
+    return waves
+
+
+def test_switch_delays_from_the_enable_falls():
+    time_s = axis(10 * T)
+    waves = enable_waves(time_s, 4 * T + 0.3e-9 + 60e-12, 7 * T + 1.6e-9 + 218e-12)
+    delays = mux.switch_delays(time_s, waves, VDD)
+    assert delays == pytest.approx((60e-12, 218e-12), abs=1e-12)
+
+
+def test_switch_delays_need_a_hand_over():
+    time_s = axis(10 * T)
+    waves = enable_waves(time_s, 20 * T, 20 * T)
+    with pytest.raises(SimulationFailed):
+        mux.switch_delays(time_s, waves, VDD)
+
+
+def test_race_margins_are_signed():
+    time_s = axis(10 * T)
+    waves = enable_waves(time_s, 4 * T + 1.6e-9 + 30e-12, 7 * T + 0.3e-9 - 45e-12)
+    exit_margin, entry_margin = mux.race_margins(time_s, waves, VDD, 0.0)
+    assert exit_margin == pytest.approx(-30e-12, abs=1e-12)
+    assert entry_margin == pytest.approx(45e-12, abs=1e-12)
+
+
+def test_each_walk_step_is_one_gray_bit():
+    plan, _, _ = mux.replay_plan({25}, {8, 11})
+    visible = [(a, b) for (a, x), (b, y) in zip(plan, plan[1:]) if a != b and not x and not y]
+    assert all(bin(mux.gray(a) ^ mux.gray(b)).count("1") == 1 for a, b in visible)
+
+
+def test_skewed_steps_change_every_bit_both_ways_in_both_orders():
+    plan, skewed, _ = mux.replay_plan(set(), set())
+    edges = np.arange(len(plan) + 2) * T + 0.3e-9
+    changes = mux.skewed_changes(plan, edges, skewed)
+    seen = set()
+    for (index, delays), (at, pin) in zip(sorted(skewed.items()), changes):
+        bit = int(pin[3])
+        rising = mux.gray(plan[index][0]) >> bit & 1
+        first = "bit 0" if delays[0] == 0 else "bit 4"
+        seen.add((bit, rising, first))
+        assert at - edges[index] == pytest.approx(-mux.SKEW_LEAD_S + delays[bit])
+        assert plan[index + 1] == plan[index]
+    assert {(bit, rising) for bit, rising, _ in seen} == {(bit, level) for bit in range(5) for level in (0, 1)}
+    assert {first for _, _, first in seen} == {"bit 0", "bit 4"}
+
+
+def test_skew_delays_span_100_ps_in_both_orders():
+    assert mux.skew_delays(1) == pytest.approx((0, 25e-12, 50e-12, 75e-12, 100e-12))
+    assert mux.skew_delays(-1) == pytest.approx((100e-12, 75e-12, 50e-12, 25e-12, 0))
+
+
+def test_select_events_change_one_bit_at_the_middle():
+    plan = [(0, 0)] * 4 + [(1, 0), (2, 0), (2, 1), (2, 0)]
+    edges = np.arange(len(plan) + 2) * T
+    times, pins, levels = zip(*mux.select_events(plan, edges))
+    assert times == pytest.approx((3.5 * T, 4.5 * T, 5.5 * T, 6.5 * T))
+    assert pins == ("sel0", "sel1", "bypass", "bypass") and levels == (1, 1, 1, 0)
+
+
+def test_select_events_put_a_skewed_bit_near_the_edge():
+    plan = [(0, 0)] * 4 + [(1, 0), (1, 0)]
+    edges = np.arange(len(plan) + 2) * T
+    events = mux.select_events(plan, edges, {4: mux.skew_delays(-1)})
+    assert events == [(pytest.approx(4 * T - mux.SKEW_LEAD_S + 100e-12), "sel0", 1)]
+
+
+def test_a_skewed_step_of_two_bits_is_refused():
+    plan = [(0, 0)] * 4 + [(2, 0), (2, 0)]
+    with pytest.raises(ValueError):
+        mux.skewed_changes(plan, np.arange(8) * T, {4: mux.skew_delays(1)})
+
+
+# pulses inside windows
+
+def test_window_pulses_see_only_their_windows():
+    time_s = axis(12 * T)
+    wave = clock(time_s, 0.3e-9, 0.5 * T) + pulse(time_s, 2 * T + 0.3e-9 + 0.8 * T, 30e-12)
+    assert mux.window_pulses(time_s, wave, VDD, [(5 * T, 8 * T)]) == (pytest.approx(0.5 * T, abs=0.01e-12), 0)
+    assert mux.window_pulses(time_s, wave, VDD, [(5 * T, 8 * T), (2 * T, 4 * T)])[0] == pytest.approx(30e-12, abs=0.01e-12)
+
+
+def test_window_pulses_count_a_partial_runt():
+    time_s = axis()
+    bump = 0.35 * pulse(time_s, 4 * T + 0.3e-9 + 0.8 * T, 100e-12, edge_s=40e-12)
+    assert mux.window_pulses(time_s, clock(time_s, 0.3e-9, 0.5 * T) + bump, VDD, [(3.5 * T, 6 * T)]) == (0.0, 1)
+
+
+def test_window_pulses_need_pulses():
+    time_s = axis()
+    with pytest.raises(SimulationFailed):
+        mux.window_pulses(time_s, clock(time_s, 0.3e-9, 0.5 * T), VDD, [(20 * T, 21 * T)])
+
+
+# replay inputs and calibration
+
+def periods(count=32, high_s=0.5 * T):
+    grid = np.linspace(0, T, 501)
+    return [(grid, clock(grid, 0.1e-9 + k * T / 32, high_s)) for k in range(count)]
+
+
+def test_check_phases_takes_32_periods():
+    assert len(mux.check_phases(periods(), VDD, T)) == 32
+    with pytest.raises(SimulationFailed):
+        mux.check_phases(periods(31), VDD, T)
+
+
+def test_check_phases_needs_one_whole_period():
+    phases = periods()
+    phases[3] = (phases[3][0] * 0.9, phases[3][1])
+    with pytest.raises(SimulationFailed):
+        mux.check_phases(phases, VDD, T)
+
+
+def test_check_phases_needs_both_crossings():
+    phases = periods()
+    phases[7] = (phases[7][0], np.full_like(phases[7][1], VDD))
+    with pytest.raises(SimulationFailed):
+        mux.check_phases(phases, VDD, T)
+
+
+def test_phase_edges_across_the_seam():
+    grid = np.linspace(0, T, 251)
+    rise, fall = mux.phase_edges(grid, clock(grid, T - 3e-12, 0.45 * T), VDD / 2, T)
+    assert rise == pytest.approx(T - 3e-12, abs=0.01e-12)
+    assert fall == pytest.approx(0.45 * T - 3e-12, abs=0.01e-12)
+
+
+def test_calibrate_reads_the_sampling_delay():
+    time_s = axis(4 * T)
+    waves = np.zeros((len(time_s), len(mux.REPLAY_NODES)))
+    fall0 = 0.1e-9 + 0.5 * T
+    waves[:, mux.SAMPLE_CLOCK] = clock(time_s, fall0 + 0.35e-9, 0.5 * T)
+    waves[:, mux.BYPASS_CLOCK] = clock(time_s, 1.7e-9, 0.5 * T)
+    sample, bypass = mux.calibrate(time_s, waves, periods(), VDD, T)
+    assert sample[0] == pytest.approx(fall0 + 0.35e-9, abs=0.01e-12)
+    assert sample[5] - sample[4] == pytest.approx(T / 32, abs=0.01e-12)
+    assert bypass == pytest.approx(1.7e-9, abs=0.01e-12)
+
+
+def test_calibrate_needs_code_0():
+    time_s = axis(4 * T)
+    waves = np.zeros((len(time_s), len(mux.REPLAY_NODES)))
+    waves[:, mux.SAMPLE_CLOCK] = clock(time_s, 0.6e-9, 0.5 * T)
+    waves[:, mux.BYPASS_CLOCK] = clock(time_s, 1.7e-9, 0.5 * T)
+    waves[:, 3] = VDD
+    with pytest.raises(SimulationFailed):
+        mux.calibrate(time_s, waves, periods(), VDD, T)
 
 
 # netlist and waveform files
@@ -321,3 +572,10 @@ def test_two_periods_average_on_a_rising_grid():
     assert grid[0] == 0 and grid[-1] == pytest.approx(T)
     assert np.all(np.diff(grid) > 0)
     assert mean == pytest.approx(clock(grid + T, 0.7e-9, 0.42 * T), abs=1e-9)
+
+
+def test_run_effort_from_rusage():
+    text = "Total iterations = 5266\nTransient iterations = 4861\nTransient timepoints = 1220\n"
+    assert mux.run_effort(text) == {"mux_points": 1220, "mux_iterations": 4861}
+    with pytest.raises(SimulationFailed):
+        mux.run_effort("Transient iterations = 4861\n")

@@ -1,5 +1,7 @@
 """Select mux and output buffer on the line's own tap waveforms: duty at every code and the narrowest pulse."""
 
+import argparse
+import json
 import os
 import re
 import sys
@@ -9,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from whitap import lockpoint
-from whitap.sim import ROOT, SimulationFailed, falling_edges, read_table, rising_edges, run_deck
+from whitap.sim import ROOT, SimulationFailed, falling_edges, rising_edges
 
 PERIOD_S = 2.5e-9
 CODES = 32
@@ -21,14 +23,23 @@ LINE_CYCLE_LIMIT = 20
 PERIODIC_S = 1e-12
 
 # mux run
+# The output edges need the 25 ps step ceiling: at 35 ps the narrowest pulse moved by 1.6 ps.
 STEP_S = 25e-12
+MAX_STEP_S = 25e-12
 SETTLE_CYCLES = 8
 BYPASS_ON_CYCLES = 3
 BYPASS_OFF_CYCLES = 4
 TAIL_CYCLES = 3
-TREE_DELAY_S = 0.2e-9
-LOGIC_EDGE_S = 40e-12
+REPLAY_OFF_CYCLES = 3
 LOAD_F = 100e-15
+
+# replay plan
+REPLAY_SETTLE_CYCLES = 4
+STEP_CYCLES = {1: 1, -1: 2}
+REPLAY_TAIL_CYCLES = 2
+SKEW_STEPS = ((0, 1), (1, 2), (3, 4), (7, 8), (15, 16), (31, 0))
+SKEW_S = 25e-12
+SKEW_LEAD_S = 50e-12
 
 # pulse attribution
 LEAD_S = 0.1e-9
@@ -36,6 +47,11 @@ QUARTER = 0.25
 
 SELECT_NODES = [f"xmux.select{bit}" for bit in range(5)]
 STATE_NODES = ["clk_out", *SELECT_NODES, "xmux.tree_enable", "xmux.bypass_enable"]
+SEL_PINS = [f"sel{bit}" for bit in range(5)]
+DRIVEN_PINS = [*SEL_PINS, "bypass"]
+REPLAY_NODES = [*STATE_NODES, "xmux.sample_clock", "xmux.bypass_clock_n", *SEL_PINS]
+TREE_ENABLE, BYPASS_ENABLE = 6, 7
+SAMPLE_CLOCK, BYPASS_CLOCK = len(STATE_NODES), len(STATE_NODES) + 1
 
 
 # netlist helpers
@@ -190,6 +206,16 @@ def read_pwl(path):
     return data[:, 0], data[:, 1]
 
 
+def phase_edges(time_s, volts, level, period_s):
+    """First rise and fall (mod period) of one recorded period, read on two copies so an edge at the seam counts."""
+    time_s = np.concatenate([time_s, np.asarray(time_s[1:]) + period_s])
+    volts = np.concatenate([volts, volts[1:]])
+    edges = [rising_edges(time_s, volts, level), falling_edges(time_s, volts, level)]
+    if not len(edges[0]) or not len(edges[1]):
+        raise SimulationFailed("a recorded phase does not cross vdd/2 both ways")
+    return float(np.mod(edges[0][0], period_s)), float(np.mod(edges[1][0], period_s))
+
+
 def duty_of(rise_s, fall_s, period_s):
     """High share of one period from the rising and falling crossing phases, in percent."""
     return 100 * np.mod(fall_s - rise_s, period_s) / period_s
@@ -197,8 +223,12 @@ def duty_of(rise_s, fall_s, period_s):
 
 # select walk
 
+def gray(code):
+    return code ^ (code >> 1)
+
+
 def walk_plan(codes=CODES):
-    """(code, bypass) for each output cycle, in the order the logic would set them.
+    """(code, bypass) for each output cycle of the reference plan, in the order the logic would set them.
 
     Every code is entered and left through the bypass switch, with the Gray step made while the
     bypass clock is out. Then the select walks up through every code and down again, one step an
@@ -212,10 +242,113 @@ def walk_plan(codes=CODES):
     return plan + [(0, 0)] * TAIL_CYCLES
 
 
-def sample_edges(plan, falls_s, period_s=PERIOD_S):
-    """Estimated retiming edges: each is a fall of the code the tree shows, which lags the plan by two."""
+def skew_delays(order):
+    """Delay of each sel bit in a skewed step: bit 0 first for order 1, bit 4 first for order -1."""
+    return tuple(SKEW_S * (bit if order > 0 else 4 - bit) for bit in range(5))
+
+
+def replay_plan(up_trips, down_trips, skew_steps=SKEW_STEPS, codes=CODES):
+    """(code, bypass) for each output cycle, the skewed steps as {plan index: bit delays}, and where the down walk starts.
+
+    The select walks up from 0 through every code back to 0, one step an output cycle, then down
+    the same way, one step every STEP_CYCLES[-1] cycles, so every code shows a settled pulse. At a
+    code of up_trips the walk makes a bypass round trip: bypass is asked, the select steps back one
+    code while the bypass clock is out, the tree returns there, and the walk makes its last step
+    again. down_trips do the same on the way down. A step in skew_steps (either
+    way) changes its bit near the sampling edge and holds for a second cycle, so a late sample has
+    settled before the next step.
+    """
+    plan = [(0, 0)] * REPLAY_SETTLE_CYCLES
+    skewed = {}
+    pairs = {frozenset(step) for step in skew_steps}
+    for direction, trips in ((1, up_trips), (-1, down_trips)):
+        code = 0
+        turn = len(plan)
+        for _ in range(codes):
+            after = (code + direction) % codes
+            if frozenset((code, after)) in pairs:
+                skewed[len(plan)] = skew_delays(direction)
+            plan += [(after, 0)] * max(STEP_CYCLES[direction], 2 if frozenset((code, after)) in pairs else 1)
+            code = after
+            if code in trips:
+                back = (code - direction) % codes
+                plan += [(code, 1)] + [(back, 1)] * (BYPASS_ON_CYCLES - 1) + [(back, 0)] * REPLAY_OFF_CYCLES
+                plan.append((code, 0))
+    return plan + [(0, 0)] * REPLAY_TAIL_CYCLES, skewed, turn
+
+
+def plan_trips(plan):
+    """Codes at which the plan hands the tree over to the bypass clock, and codes at which it takes it back."""
+    exits = {before for (before, asked_before), (_, asked) in zip(plan, plan[1:]) if asked and not asked_before}
+    entries = {code for (_, asked_before), (code, asked) in zip(plan, plan[1:]) if asked_before and not asked}
+    return sorted(exits), sorted(entries)
+
+
+def wrapped(time_s, period_s=PERIOD_S):
+    """Time folded into [-period/2, period/2)."""
+    return np.mod(np.asarray(time_s, dtype=float) + period_s / 2, period_s) - period_s / 2
+
+
+def spread_trip(sample_s, bypass_s, period_s=PERIOD_S, codes=CODES):
+    """Exit code of the up walk's round trip, half a period away from the bypass clock.
+
+    The exit is the code whose sampling edge comes about half a period after the bypass side's
+    flip-flop clock, so both hand-overs of this trip have about T/2 of margin.
+    """
+    sample_s = np.asarray(sample_s, dtype=float)
+    if sample_s.shape != (codes,) or not np.all(np.isfinite(sample_s)) or not np.isfinite(bypass_s):
+        raise SimulationFailed(f"trip codes need {codes} finite sampling phases")
+    return int(np.argmin(np.abs(wrapped(sample_s - bypass_s - period_s / 2, period_s))))
+
+
+def hazard_trips(sample_s, bypass_s, exit_delay_s, entry_delay_s, period_s=PERIOD_S, codes=CODES):
+    """Exit codes of the down walk's round trips, one at each of the clock switch's closest races.
+
+    Leaving the tree, tree_enable falls exit_delay_s after the sampling edge and the bypass side
+    samples it on its own clock, so the exit is the code that brings the two closest. Coming back,
+    bypass_enable falls entry_delay_s after the bypass clock and the tree side samples it on the
+    sampling edge, so the entry is the code whose edge comes closest to that fall. A down trip
+    leaves at c and comes back at c + 1.
+    """
+    sample_s = np.asarray(sample_s, dtype=float)
+    exit_code = int(np.argmin(np.abs(wrapped(sample_s + exit_delay_s - bypass_s, period_s))))
+    entry_code = int(np.argmin(np.abs(wrapped(sample_s - bypass_s - entry_delay_s, period_s))))
+    return {exit_code, (entry_code - 1) % codes}
+
+
+def switch_delays(time_s, waves, vdd):
+    """Mean delay of tree_enable's fall after the sampling edge and of bypass_enable's fall after the bypass clock."""
+    sample = rising_edges(time_s, waves[:, SAMPLE_CLOCK], vdd / 2)
+    bypass = rising_edges(time_s, waves[:, BYPASS_CLOCK], vdd / 2)
+    found = []
+    for column, clock in ((TREE_ENABLE, sample), (BYPASS_ENABLE, bypass)):
+        delays = [fall - clock[clock < fall][-1] for fall in falling_edges(time_s, waves[:, column], vdd / 2)
+                  if fall > time_s[0] + 2 * PERIOD_S and np.any(clock < fall)]
+        if not delays:
+            raise SimulationFailed("the first round trip made no hand-over to time the clock switch by")
+        found.append(float(np.mean(delays)))
+    return tuple(found)
+
+
+def race_margins(time_s, waves, vdd, start_s):
+    """Closest approach of each hand-over's enable fall to the other side's sampling clock, over the run.
+
+    exit: bypass clock rise less tree_enable fall; entry: sampling edge less bypass_enable fall.
+    """
+    sample = rising_edges(time_s, waves[:, SAMPLE_CLOCK], vdd / 2)
+    bypass = rising_edges(time_s, waves[:, BYPASS_CLOCK], vdd / 2)
+    margins = []
+    for column, clock in ((TREE_ENABLE, bypass), (BYPASS_ENABLE, sample)):
+        falls = falling_edges(time_s, waves[:, column], vdd / 2)
+        gaps = [clock[np.argmin(np.abs(clock - fall))] - fall for fall in falls[falls >= start_s]]
+        margins.append(min(gaps, key=abs) if gaps else np.nan)
+    return tuple(margins)
+
+
+def sample_edges(plan, edges_s, period_s=PERIOD_S):
+    """Estimated sampling edges, one a cycle, from each code's edge phase in edges_s; the tree shows the plan two edges late."""
     def next_fall(code, after_s):
-        fall = falls_s[code]
+        fall = edges_s[code]
         return fall + np.ceil((after_s - fall) / period_s) * period_s
 
     edges = [next_fall(plan[0][0], period_s)]
@@ -225,29 +358,44 @@ def sample_edges(plan, falls_s, period_s=PERIOD_S):
     return np.array(edges)
 
 
-def logic_pwl(times_s, levels, vdd):
-    """A PWL of logic levels that change at the given times with LOGIC_EDGE_S ramps."""
-    points = [(0.0, levels[0])]
-    for at, level, before in zip(times_s[1:], levels[1:], levels[:-1]):
-        if level != before:
-            points += [(at - LOGIC_EDGE_S / 2, before), (at + LOGIC_EDGE_S / 2, level)]
-    return " ".join(f"{t:.9g} {vdd * v:.4g}" for t, v in points)
+def skewed_changes(plan, edges_s, skewed, lead_s=SKEW_LEAD_S):
+    """(time, pin) of the bit that changes in each skewed step.
+
+    The bit changes lead_s before the step's sampling edge plus its own delay, so the five delays
+    straddle the edge.
+    """
+    changes = []
+    for index, delays in sorted(skewed.items()):
+        (code, bypass), (before, bypass_before) = plan[index], plan[index - 1]
+        moved = gray(code) ^ gray(before)
+        if bypass != bypass_before or moved == 0 or moved & (moved - 1):
+            raise ValueError(f"plan step {index} from {before} to {code} is not one Gray step")
+        bit = moved.bit_length() - 1
+        changes.append((float(edges_s[index] - lead_s + delays[bit]), f"sel{bit}"))
+    return changes
 
 
-def logic_drivers(plan, edges_s, vdd):
-    """Select bits and bypass from the logic, each changed halfway between two retiming edges."""
-    times = np.concatenate([[0.0], (edges_s[:len(plan) - 1] + edges_s[1:len(plan)]) / 2])
-    signals = {f"sel{bit}": [(code >> bit) & 1 for code, _ in plan] for bit in range(5)}
-    signals["bypass"] = [bypass for _, bypass in plan]
-    lines = []
-    for name, levels in signals.items():
-        lines += [f"v{name} {name}_drive 0 pwl({logic_pwl(times, levels, vdd)})",
-                  f"r{name} {name}_drive {name} 2k",
-                  f"c{name} {name} 0 10f"]
-    return "\n".join(lines) + "\n"
+def select_events(plan, edges_s, skewed=None):
+    """(time, pin, level) for each change of sel0..sel4 and bypass, in time order.
+
+    A change comes halfway between the sampling edges around it, apart from the skewed steps.
+    """
+    skewed = skewed or {}
+    early = dict(zip(sorted(skewed), skewed_changes(plan, edges_s, skewed)))
+    events = []
+    for index in range(1, len(plan)):
+        (code, bypass), (before, bypass_before) = plan[index], plan[index - 1]
+        middle = (edges_s[index - 1] + edges_s[index]) / 2
+        for bit in range(5):
+            level = gray(code) >> bit & 1
+            if level != gray(before) >> bit & 1:
+                events.append((early[index][0] if index in early else float(middle), f"sel{bit}", level))
+        if bypass != bypass_before:
+            events.append((float(middle), "bypass", bypass))
+    return sorted(events)
 
 
-# mux run
+# replay run
 
 def phase_source(k, time_s, volts, period_s):
     pairs = [f"{t:.9g}, {v:.5g}" for t, v in zip(time_s, volts)]
@@ -256,10 +404,15 @@ def phase_source(k, time_s, volts, period_s):
     return f"bph{k} ph{k} 0 v = pwl(time - {period_s:.6g} * floor(time / {period_s:.6g}),\n+ {body})\n"
 
 
-def mux_deck(vdd, phases, plan, edges_s, devices, stop_s, period_s=PERIOD_S):
+def line_extra(netlist):
+    """mux32's clk_bypass input on rx's output, for the line deck that records the phases."""
+    return gate_load(netlist, "mux32", "clk_bypass", "clk", "bypass_load")
+
+
+def replay_body(vdd, phases, period_s, duty):
     taps = " ".join(f"mtap{k}" for k in range(CODES))
     lines = [f'.include "{ROOT / "circuits/matrix.spice"}"',
-             lockpoint.clock_source(vdd, period_s),
+             lockpoint.clock_source(vdd, period_s, duty),
              "* rx first, so it draws the same mismatch as in the line run",
              "xrx clk_pin clk vdd 0 rx",
              gate_load(ROOT / "circuits/interp.spice", "interp", "clk", "clk", "interp_load")]
@@ -271,15 +424,58 @@ def mux_deck(vdd, phases, plan, edges_s, devices, stop_s, period_s=PERIOD_S):
     lines += [f"xmux {taps} clk sel0 sel1 sel2 sel3 sel4 bypass mux_out vdd 0 mux32",
               "xobuf mux_out clk_out vdd 0 obuf",
               f"cload clk_out 0 {LOAD_F:.4g}",
-              logic_drivers(plan, edges_s, vdd),
-              ".control",
-              "set num_threads=1",
-              "option klu method=trap",
-              *mismatch_prints(devices),
-              f"tran {STEP_S:.4g} {stop_s:.6g}",
-              "wrdata mux.txt " + " ".join(f"v({node})" for node in STATE_NODES),
-              ".endc"]
+              lockpoint.code_drivers(DRIVEN_PINS)]
     return "\n".join(lines)
+
+
+def check_phases(phases, vdd, period_s):
+    """The 32 recorded periods as float arrays, each from 0 to period_s and crossing vdd/2 both ways."""
+    if len(phases) != CODES:
+        raise SimulationFailed(f"the replay needs {CODES} phase waveforms, not {len(phases)}")
+    checked = []
+    for k, (time_s, volts) in enumerate(phases):
+        time_s, volts = np.asarray(time_s, dtype=float), np.asarray(volts, dtype=float)
+        if (time_s.ndim != 1 or time_s.shape != volts.shape or len(time_s) < 4
+                or not (np.all(np.isfinite(time_s)) and np.all(np.isfinite(volts))) or np.any(np.diff(time_s) <= 0)):
+            raise SimulationFailed(f"phase {k} is not a time and voltage table rising in time")
+        if abs(time_s[0]) > 1e-15 or abs(time_s[-1] - period_s) > 1e-15:
+            raise SimulationFailed(f"phase {k} does not span one period from 0")
+        phase_edges(time_s, volts, vdd / 2, period_s)
+        checked.append((time_s, volts))
+    return checked
+
+
+class ReplaySession(lockpoint.Session):
+    """The replay deck in pipe mode, so each select change is made at its own time."""
+
+    def run_to(self, stop_s):
+        # Unlike the line session this reads nothing back at each stop, because the run makes one
+        # stop a select change and the saved vectors grow with it; the end is checked once.
+        if stop_s <= self.time_s:
+            raise ValueError(f"{self.name}: run_to {stop_s:.4g} s is not after {self.time_s:.4g} s")
+        fresh = self.time_s == 0
+        go = f"tran {self.step_s:.4g} {lockpoint.RUN_LIMIT_S:.4g} 0 {MAX_STEP_S:.4g}" if fresh else "resume"
+        self.command("delete all", self.save_line(), f"stop when time > {stop_s:.12g}", go)
+        self.time_s = stop_s
+
+
+def calibrate(time_s, waves, phases, vdd, period_s, code=0):
+    """Phases (mod period) of the sampling edge with each code selected, and of the bypass flip-flop clock.
+
+    The sampling clock's last rise with code selected gives its delay after that phase node's
+    fall, and every code is taken to have the same delay.
+    """
+    sample = rising_edges(time_s, waves[:, SAMPLE_CLOCK], vdd / 2)
+    bypass = rising_edges(time_s, waves[:, BYPASS_CLOCK], vdd / 2)
+    if len(sample) < 2 or len(bypass) < 2:
+        raise SimulationFailed("the sampling or bypass clock made fewer than two edges while settling")
+    logic = waves[:, 1:6] >= vdd / 2
+    shown = gray_to_code(logic[np.searchsorted(time_s, sample[-1]) - 1][None, :])[0]
+    if shown != code:
+        raise SimulationFailed(f"the select shows code {shown}, not {code}, after settling")
+    falls = np.array([phase_edges(t, v, vdd / 2, period_s)[1] for t, v in phases])
+    delay = np.mod(sample[-1] - falls[code], period_s)
+    return np.mod(falls + delay, period_s), float(np.mod(bypass[-1], period_s))
 
 
 # measurement
@@ -304,21 +500,23 @@ def pulses(time_s, wave, vdd, start_s=-np.inf):
     return times[:-1][keep], times[1:][keep], rising[:-1][keep]
 
 
-def partial_runts(time_s, wave, vdd, start_s=-np.inf):
-    """Pulses that dip back past the quarter level without crossing vdd/2.
+def runt_flags(time_s, wave, vdd, starts, ends, high):
+    """For each pulse, whether it dips back past the quarter level without crossing vdd/2.
 
     A clean high pulse crosses 3/4 of the supply at most twice (once up, once down), and a clean
     low pulse crosses 1/4 at most twice. More crossings mean a glitch inside the pulse that a
     measurement at vdd/2 alone would not see.
     """
-    starts, ends, high = pulses(time_s, wave, vdd, start_s)
     upper, _ = crossings(time_s, wave, (1 - QUARTER) * vdd)
     lower, _ = crossings(time_s, wave, QUARTER * vdd)
-    count = 0
-    for begin, end, is_high in zip(starts, ends, high):
-        marks = upper if is_high else lower
-        count += int(np.count_nonzero((marks > begin) & (marks < end)) > 2)
-    return count
+    flags = [np.count_nonzero(((upper if is_high else lower) > begin) & ((upper if is_high else lower) < end)) > 2
+             for begin, end, is_high in zip(starts, ends, high)]
+    return np.array(flags, dtype=bool)
+
+
+def partial_runts(time_s, wave, vdd, start_s=-np.inf):
+    """Pulses from start_s with a glitch inside them (see runt_flags)."""
+    return int(np.count_nonzero(runt_flags(time_s, wave, vdd, *pulses(time_s, wave, vdd, start_s))))
 
 
 def narrowest_pulse(time_s, wave, vdd, start_s=-np.inf):
@@ -329,6 +527,18 @@ def narrowest_pulse(time_s, wave, vdd, start_s=-np.inf):
     if partial_runts(time_s, wave, vdd, start_s):
         return 0.0
     return float(np.min(ends - starts))
+
+
+def window_pulses(time_s, wave, vdd, spans):
+    """Narrowest pulse and partial runts among the pulses that start inside any of spans."""
+    starts, ends, high = pulses(time_s, wave, vdd)
+    inside = np.zeros(len(starts), dtype=bool)
+    for begin, end in spans:
+        inside |= (starts >= begin) & (starts < end)
+    if np.count_nonzero(inside) < 2:
+        raise SimulationFailed("fewer than two output pulses started inside the skewed steps")
+    runts = int(np.count_nonzero(runt_flags(time_s, wave, vdd, starts[inside], ends[inside], high[inside])))
+    return (0.0 if runts else float(np.min((ends - starts)[inside]))), runts
 
 
 def state_at(time_s, values, at_s):
@@ -350,20 +560,25 @@ def gray_to_code(bits):
     return code
 
 
-def tree_pulses(time_s, clk_out, code, tree_only, vdd, start_s=-np.inf):
-    """High pulses at clk_out made by one code with the tree alone enabled: (code, width).
+def tree_pulses(time_s, clk_out, code, tree_only, vdd, start_s=-np.inf, settled_s=0.0):
+    """High pulses at clk_out made by one code with the tree alone enabled: (code, width, settled).
 
     A pulse counts when neither the code nor the enables changed from LEAD_S before its rise to
     its middle. The select may change just before the fall reaches clk_out, so the second half is
-    left to the runt checks.
+    left to the runt checks. A pulse is settled when the code also held from settled_s before
+    that.
     """
     starts, ends, high = pulses(time_s, clk_out, vdd, start_s)
     starts, ends = starts[high], ends[high]
     first, middle = starts - LEAD_S, (starts + ends) / 2
-    changes = time_s[np.flatnonzero((code[:-1] != code[1:]) | (tree_only[:-1] != tree_only[1:])) + 1]
-    steady = np.searchsorted(changes, first, side="right") == np.searchsorted(changes, middle, side="right")
-    clean = steady & state_at(time_s, tree_only, middle).astype(bool)
-    return state_at(time_s, code, middle)[clean], (ends - starts)[clean]
+
+    def steady_from(moves, begin):
+        changes = time_s[np.flatnonzero(moves[:-1] != moves[1:]) + 1]
+        return np.searchsorted(changes, begin, side="right") == np.searchsorted(changes, middle, side="right")
+
+    clean = steady_from(code, first) & steady_from(tree_only, first) & state_at(time_s, tree_only, middle).astype(bool)
+    settled = steady_from(code, first - settled_s)[clean]
+    return state_at(time_s, code, middle)[clean], (ends - starts)[clean], settled
 
 
 def code_duties(codes, widths_s, period_s=PERIOD_S):
@@ -386,8 +601,14 @@ def rises(flags):
     return np.flatnonzero(~flags[:-1] & flags[1:]) + 1
 
 
-def coverage(time_s, code, tree_enable, bypass_enable, start_s, codes=CODES):
-    """What the run left out: visible steps, bypass hand-overs at each code, engaged bypass."""
+def coverage(time_s, code, tree_enable, bypass_enable, start_s, codes=CODES, exits=None, entries=None):
+    """What the run left out: visible steps, the bypass hand-overs asked for, engaged bypass.
+
+    exits and entries name the codes the tree must hand over to the bypass clock at and take it
+    back at (every code if None).
+    """
+    exits = range(codes) if exits is None else exits
+    entries = range(codes) if entries is None else entries
     after = time_s >= start_s
     visible = tree_enable & ~bypass_enable
     changes = np.flatnonzero(code[:-1] != code[1:]) + 1
@@ -396,13 +617,15 @@ def coverage(time_s, code, tree_enable, bypass_enable, start_s, codes=CODES):
     off = [i for i in rises(~tree_enable) if after[i]]
     on = [i for i in rises(tree_enable) if after[i]]
     missing = [f"step {a}->{b}" for a, b in sorted(wanted - steps)]
-    missing += [f"tree to bypass at {k}" for k in sorted(set(range(codes)) - {int(code[i - 1]) for i in off})]
-    missing += [f"bypass to tree at {k}" for k in sorted(set(range(codes)) - {int(code[i]) for i in on})]
+    missing += [f"tree to bypass at {k}" for k in sorted(set(exits) - {int(code[i - 1]) for i in off})]
+    missing += [f"bypass to tree at {k}" for k in sorted(set(entries) - {int(code[i]) for i in on})]
     bypass_on = rises(bypass_enable)
     for i in off:
         later = [j for j in on if j > i]
         if not np.any((bypass_on > i) & (bypass_on < (later[0] if later else len(time_s)))):
             missing.append(f"bypass not engaged after {time_s[i] * 1e9:.2f} ns")
+    if not len(off):
+        missing.append("bypass never engaged")
     return missing
 
 
@@ -430,78 +653,229 @@ def edge_times(time_s, wave, vdd, start_s):
     return result
 
 
-def measure(time_s, states, vdd, start_s, period_s=PERIOD_S):
+def measure(time_s, states, vdd, start_s, period_s=PERIOD_S, exits=None, entries=None):
     """Figures of one mux run from its clk_out and select and enable states."""
-    logic = states[:, 1:] >= vdd / 2
+    logic = states[:, 1:8] >= vdd / 2
     clk_out = states[:, 0]
     code = gray_to_code(logic[:, :5])
     tree_enable, bypass_enable = logic[:, 5], logic[:, 6]
-    missing = coverage(time_s, code, tree_enable, bypass_enable, start_s)
+    missing = coverage(time_s, code, tree_enable, bypass_enable, start_s, exits=exits, entries=entries)
     if missing:
         raise SimulationFailed(f"the run missed {len(missing)} of its cases: " + ", ".join(missing[:12]))
-    codes, widths = tree_pulses(time_s, clk_out, code, tree_enable & ~bypass_enable, vdd, start_s)
-    duties = code_duties(codes, widths, period_s)
+    # The first pulse after a step can differ from the code's own duty (at ss, 1.2% narrower
+    # after some down steps), so the duty is read on pulses a period after the step and the first
+    # pulses are given apart.
+    codes, widths, settled = tree_pulses(time_s, clk_out, code, tree_enable & ~bypass_enable, vdd, start_s, period_s)
+    duties = code_duties(codes[settled], widths[settled], period_s)
     absent = sorted(set(range(CODES)) - set(duties))
     if absent:
-        raise SimulationFailed(f"no clean pulse at codes {absent}")
+        raise SimulationFailed(f"no settled pulse at codes {absent}")
     worst, low, high = worst_duty(duties)
+    stepped = 100 * widths[~settled] / period_s if np.any(~settled) else np.array([np.nan])
     starts, ends, high_pulse = pulses(time_s, clk_out, vdd, start_s)
     bypass_alone = bypass_enable & ~tree_enable
     mid = (starts + ends) / 2
     bypass_high = high_pulse & state_at(time_s, bypass_alone, starts - LEAD_S) & state_at(time_s, bypass_alone, mid)
     rise_s, fall_s = edge_times(time_s, clk_out, vdd, start_s)
+    # the operating point can leave both sides enabled for the first cycles, before any hand-over
+    after = time_s >= start_s
     return {
         "duty_pct": worst,
         "duty_min_pct": low,
         "duty_max_pct": high,
         "min_pulse_ps": narrowest_pulse(time_s, clk_out, vdd, start_s) * 1e12,
         "partial_runts": partial_runts(time_s, clk_out, vdd, start_s),
+        "step_duty_min_pct": float(np.min(stepped)),
+        "step_duty_max_pct": float(np.max(stepped)),
         "clean_pulses": len(widths),
         "bypass_duty_pct": 100 * float(np.mean((ends - starts)[bypass_high])) / period_s if bypass_high.any() else np.nan,
-        "enable_overlap_ps": overlap_s(time_s, tree_enable, bypass_enable) * 1e12,
+        "enable_overlap_ps": overlap_s(time_s[after], tree_enable[after], bypass_enable[after]) * 1e12,
         "rise_ps": rise_s * 1e12,
         "fall_ps": fall_s * 1e12,
     }, duties
 
 
+def skew_figures(time_s, waves, vdd, changes, period_s=PERIOD_S):
+    """Pulses after the skewed steps, and where their sel changes fell against the sampling edges.
+
+    Each window runs from half a period before the change to two and a half after, which holds
+    the step's own two output cycles. The offset is the sel node's crossing less the nearest
+    sampling edge, positive when the change came after it.
+    """
+    spans = [(at - period_s / 2, at + 2.5 * period_s) for at, _ in changes]
+    narrowest, runts = window_pulses(time_s, waves[:, 0], vdd, spans)
+    sample = rising_edges(time_s, waves[:, SAMPLE_CLOCK], vdd / 2)
+    offsets = []
+    for at, pin in changes:
+        moved = crossings(time_s, waves[:, REPLAY_NODES.index(pin)], vdd / 2)[0]
+        moved = moved[(moved > at - period_s / 4) & (moved < at + period_s / 4)]
+        if len(moved) != 1 or not len(sample):
+            raise SimulationFailed(f"the skewed change of {pin} at {at * 1e9:.3f} ns was not seen once")
+        offsets.append(moved[0] - sample[np.argmin(np.abs(sample - moved[0]))])
+    return {"skew_min_pulse_ps": narrowest * 1e12, "skew_partial_runts": runts, "skew_steps": len(changes),
+            "skew_offset_min_ps": min(offsets) * 1e12, "skew_offset_max_ps": max(offsets) * 1e12}
+
+
+def run_plan(folder, vdd, phases, rx_values, planner, period_s=PERIOD_S, duty=0.5, name="mux_replay",
+             settle_cycles=REPLAY_SETTLE_CYCLES):
+    """Replay the phases into mux32 and obuf and walk the select as planner lays out.
+
+    planner(sample_s, bypass_s, delays) returns (plan, skewed, turn). It is asked first with the
+    sampling and bypass clock phases read in the settle cycles and delays None, and the run goes as
+    far as plan index turn. If that is not the end, it is asked again with the clock switch's
+    delays measured so far, and must keep the plan up to turn.
+    """
+    phases = check_phases(phases, vdd, period_s)
+    devices = rx_devices(os.environ["SIGNOFF_NETLIST"])
+    started = time.monotonic()
+    vectors = [f"v({node})" for node in REPLAY_NODES]
+    with ReplaySession(folder, name, replay_body(vdd, phases, period_s, duty), vectors, STEP_S) as session:
+        if read_prints(session.command(*mismatch_prints(devices)), devices) != rx_values:
+            raise SimulationFailed("rx drew different mismatch in the line run and the mux run")
+        session.run_to(REPLAY_SETTLE_CYCLES * period_s)
+        sample_s, bypass_s = calibrate(*session.waves(), phases, vdd, period_s)
+        plan, skewed, turn = planner(sample_s, bypass_s, None)
+        if settle_cycles < REPLAY_SETTLE_CYCLES or any(step != (0, 0) for step in plan[:settle_cycles]):
+            raise SimulationFailed("a plan must hold code 0 without bypass through the settle cycles")
+        edges = sample_edges(plan, sample_s, period_s)
+        events = select_events(plan, edges, skewed)
+        if events and events[0][0] <= session.time_s:
+            raise SimulationFailed("the first select change comes before the settle cycles end")
+        if turn < len(plan):
+            middle_s = edges[turn - 1] + period_s / 4
+            play(session, [event for event in events if event[0] < middle_s], vdd)
+            session.run_to(middle_s)
+            delays = switch_delays(*session.waves(), vdd)
+            whole, skewed, _ = planner(sample_s, bypass_s, delays)
+            if whole[:turn] != plan[:turn]:
+                raise SimulationFailed("the second half of the plan changed its first half")
+            plan = whole
+            edges = sample_edges(plan, sample_s, period_s)
+            events = [event for event in select_events(plan, edges, skewed) if event[0] >= middle_s]
+        play(session, events, vdd)
+        stop_s = edges[-1] + period_s
+        session.run_to(stop_s)
+        time_s, waves = session.waves()
+        effort = run_effort(session.command("rusage all"))
+    if time_s[-1] < stop_s:
+        raise SimulationFailed(f"the mux run ended at {time_s[-1]:.4g} s, before {stop_s:.4g} s")
+    start_s = edges[settle_cycles - 1]
+    exits, entries = plan_trips(plan)
+    figures, duties = measure(time_s, waves, vdd, start_s, period_s, exits, entries)
+    figures["exit_margin_ps"], figures["entry_margin_ps"] = np.array(race_margins(time_s, waves, vdd, start_s)) * 1e12
+    if skewed:
+        figures.update(skew_figures(time_s, waves, vdd, skewed_changes(plan, edges, skewed), period_s))
+    figures.update(trips=len(exits), cycles=len(plan), mux_ns=stop_s * 1e9, mux_s=time.monotonic() - started, **effort)
+    return figures, duties, (exits, entries)
+
+
+def run_effort(text):
+    """Time points and Newton iterations of the transient, from ngspice's rusage, which wall time on a shared machine is not."""
+    counts = {}
+    for name, label in (("mux_points", "Transient timepoints"), ("mux_iterations", "Transient iterations")):
+        match = re.search(rf"(?m)^{label}\s*=\s*(\d+)", text)
+        if not match:
+            raise SimulationFailed(f"rusage printed no {label.lower()}")
+        counts[name] = int(match.group(1))
+    return counts
+
+
+def play(session, events, vdd):
+    """Run to each change time in turn and set its pins."""
+    for at in sorted({at for at, _, _ in events}):
+        session.run_to(at)
+        session.set(**{f"vset_{pin}": vdd * level for when, pin, level in events if when == at})
+
+
+def replay(folder, vdd, phases, rx_values, period_s=PERIOD_S, duty=0.5):
+    """Duty at every code and the narrowest pulse of mux32 and obuf fed with one steady period of the line's phases.
+
+    The select walks every code both ways. The up walk makes one bypass round trip half a period
+    away from the bypass clock, which also times the clock switch, and the down walk makes one at
+    each of the switch's two closest races. A few steps change their sel bit at the sampling edge
+    with the bits skewed. Raises SimulationFailed if a case is missing or a simulation fails.
+    """
+    def planner(sample_s, bypass_s, delays):
+        up = {spread_trip(sample_s, bypass_s, period_s)}
+        down = set() if delays is None else hazard_trips(sample_s, bypass_s, *delays, period_s)
+        return replay_plan(up, down)
+
+    figures, duties, (exits, entries) = run_plan(folder, vdd, phases, rx_values, planner, period_s, duty)
+    write_duties(Path(folder) / "mux_replay_duty.csv", duties)
+    sys.stderr.write(f"mux replay: round trips leave the tree at codes {exits} and take it back at {entries}\n")
+    return figures
+
+
+def reference(folder, vdd, phases, rx_values, period_s=PERIOD_S, duty=0.5):
+    """The long plan: a bypass round trip at every code, eight settle cycles, then both walks."""
+    def planner(*_):
+        plan = walk_plan()
+        return plan, {}, len(plan)
+
+    figures, duties, _ = run_plan(folder, vdd, phases, rx_values, planner, period_s, duty, name="mux_reference",
+                                  settle_cycles=SETTLE_CYCLES)
+    write_duties(Path(folder) / "mux_reference_duty.csv", duties)
+    return figures
+
+
+def save_recording(folder, phases, rx_values):
+    write_pwl(folder, phases)
+    rows = [[device, name, value] for (device, name), value in rx_values.items()]
+    (Path(folder) / "rx.json").write_text(json.dumps(rows))
+
+
+def load_recording(folder):
+    """Phases and rx mismatch values that an earlier run of this bench recorded in folder."""
+    path = Path(folder) / "rx.json"
+    if not path.exists():
+        raise SimulationFailed(f"{path} was not written")
+    rx_values = {(device, name): float(value) for device, name, value in json.loads(path.read_text())}
+    return [read_pwl(Path(folder) / f"phase{k}.pwl") for k in range(CODES)], rx_values
+
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)
+
+
+def write_duties(path, duties):
+    with open(path, "w") as out:
+        out.write("code,duty_pct\n")
+        for code in range(CODES):
+            out.write(f"{code},{duties[code]:.4f}\n")
+
+
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--recorded", help="replay the phases recorded in this folder instead of running the line")
+    parser.add_argument("--reference", action="store_true", help="the long plan with a round trip at every code")
+    parser.add_argument("--duty", type=float, default=0.5, help="reference clock duty in the replay (the line runs at 0.5)")
+    options = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     started = time.monotonic()
 
-    def report(**values):
-        for name, value in values.items():
-            print(f"{name} = {value:.6g}", flush=True)
-
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    extra = gate_load(netlist, "mux32", "clk_bypass", "clk", "bypass_load")
-    band = lockpoint.search_band(folder, vdd, PERIOD_S, extra)
-    vctrl = lockpoint.find_lock_control(folder, vdd, band, PERIOD_S, extra)
-    report(band=band, lock_vctrl_v=vctrl)
-
-    phases, edges, line_rx = record_phases(folder, vdd, band, vctrl, extra)
-    write_pwl(folder, phases)
-    phases = [read_pwl(folder / f"phase{k}.pwl") for k in range(CODES)]
+    if options.recorded:
+        phases, rx_values = load_recording(options.recorded)
+    else:
+        extra = line_extra(os.environ["SIGNOFF_NETLIST"])
+        band = lockpoint.search_band(folder, vdd, PERIOD_S, extra)
+        vctrl = lockpoint.find_lock_control(folder, vdd, band, PERIOD_S, extra)
+        report({"band": band, "lock_vctrl_v": vctrl})
+        phases, _, rx_values = record_phases(folder, vdd, band, vctrl, extra)
+        save_recording(folder, phases, rx_values)
+        phases, rx_values = load_recording(folder)
+    edges = np.array([phase_edges(t, v, vdd / 2, PERIOD_S) for t, v in phases])
     phase_duty = duty_of(edges[:, 0], edges[:, 1], PERIOD_S)
-    report(phase_duty_min_pct=phase_duty.min(), phase_duty_max_pct=phase_duty.max(),
-           line_s=time.monotonic() - started)
+    report({"phase_duty_min_pct": phase_duty.min(), "phase_duty_max_pct": phase_duty.max(),
+            "line_s": time.monotonic() - started})
 
-    plan = walk_plan()
-    retime = sample_edges(plan, np.mod(edges[:, 1] + TREE_DELAY_S, PERIOD_S))
-    devices = rx_devices(os.environ["SIGNOFF_NETLIST"])
-    stop_s = retime[-1] + PERIOD_S
-    mux_started = time.monotonic()
-    log = run_deck(folder, "mux", mux_deck(vdd, phases, plan, retime, devices, stop_s))
-    mux_s = time.monotonic() - mux_started
-    if read_prints(log, devices) != line_rx:
-        raise SimulationFailed("rx drew different mismatch in the line run and the mux run")
-    time_s, states = read_table(folder / "mux.txt", len(STATE_NODES))
-    figures, duties = measure(time_s, states, vdd, retime[SETTLE_CYCLES - 1])
-    with open(folder / "duty.csv", "w") as out:
-        out.write("code,duty_pct,phase_duty_pct\n")
-        for code in range(CODES):
-            out.write(f"{code},{duties[code]:.4f},{phase_duty[code]:.4f}\n")
-    report(**figures, mux_ns=stop_s * 1e9, mux_s=mux_s, wall_s=time.monotonic() - started)
+    run = reference if options.reference else replay
+    figures = run(folder, vdd, phases, rx_values, PERIOD_S, options.duty)
+    duties = np.loadtxt(folder / f"mux_{run.__name__}_duty.csv", delimiter=",", skiprows=1, ndmin=2)
+    np.savetxt(folder / "duty.csv", np.column_stack([duties, phase_duty]), fmt=["%d", "%.4f", "%.4f"],
+               delimiter=",", header="code,duty_pct,phase_duty_pct", comments="")
+    report({**figures, "wall_s": time.monotonic() - started})
 
 
 if __name__ == "__main__":
