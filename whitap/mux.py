@@ -464,6 +464,67 @@ def measure(time_s, states, vdd, start_s, period_s=PERIOD_S):
     }, duties
 
 
+# mismatch bench's mux part
+
+REPLAY_CODES = 6
+
+
+def replay(folder, vdd, phases, rx_values, period_s=PERIOD_S, duty=0.5):
+    """Stand-in for the mismatch bench's mux part: the recorded taps through mux32 and obuf on a short walk.
+
+    The select walks from code 0 up to REPLAY_CODES and back, one step an output cycle, without
+    bypass, so only duty and narrowest-pulse figures over those codes come out. rx's draws are
+    put back from the line run before the transient.
+    """
+    folder = Path(folder)
+    write_pwl(folder, phases)
+    phases = [read_pwl(folder / f"phase{k}.pwl") for k in range(CODES)]
+    falls = []
+    for time_s, volts in phases:
+        edges = falling_edges(time_s, volts, vdd / 2)
+        if not edges.size:
+            raise SimulationFailed("a recorded phase node does not fall")
+        falls.append(edges[0])
+    falls = np.mod(np.array(falls) + TREE_DELAY_S, period_s)
+
+    codes = [*range(REPLAY_CODES + 1), *range(REPLAY_CODES - 1, -1, -1)]
+    plan = [(0, 0)] * (SETTLE_CYCLES // 2) + [(code, 0) for code in codes] + [(0, 0)] * TAIL_CYCLES
+    retime = sample_edges(plan, falls, period_s)
+    devices = rx_devices(os.environ["SIGNOFF_NETLIST"])
+    stop_s = retime[-1] + period_s
+    deck = mux_deck(vdd, phases, plan, retime, devices, stop_s, period_s)
+    deck = deck.replace(lockpoint.clock_source(vdd, period_s), lockpoint.clock_source(vdd, period_s, duty))
+    alters = [f"alter @{device}[{name}] = {value:.9g}" for (device, name), value in rx_values.items()]
+    first_print = deck.index("print @")
+    deck = deck[:first_print] + "\n".join(alters) + "\n" + deck[first_print:]
+    log = run_deck(folder, "mux", deck)
+    found = read_prints(log, devices)
+    if any(abs(found[key] - value) > 1e-6 * max(abs(value), 1e-9) for key, value in rx_values.items()):
+        raise SimulationFailed("rx in the mux run does not hold the line run's draws")
+
+    time_s, states = read_table(folder / "mux.txt", len(STATE_NODES))
+    start = retime[SETTLE_CYCLES // 2 - 1]
+    logic = states[:, 1:] >= vdd / 2
+    code = gray_to_code(logic[:, :5])
+    tree_only = logic[:, 5] & ~logic[:, 6]
+    pulse_codes, widths = tree_pulses(time_s, states[:, 0], code, tree_only, vdd, start)
+    duties = code_duties(pulse_codes, widths, period_s)
+    absent = sorted(set(codes) - set(duties))
+    if absent:
+        raise SimulationFailed(f"no clean pulse at codes {absent}")
+    worst, low, high = worst_duty(duties)
+    return {
+        "duty_pct": worst,
+        "duty_min_pct": low,
+        "duty_max_pct": high,
+        "min_pulse_ps": narrowest_pulse(time_s, states[:, 0], vdd, start) * 1e12,
+        "partial_runts": partial_runts(time_s, states[:, 0], vdd, start),
+        "clean_pulses": len(widths),
+        "replay_codes": len(duties),
+        "mux_sim_ns": stop_s * 1e9,
+    }
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
