@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from whitap import mismatch, trim_search
+from whitap import lockpoint, mismatch, trim_search
 from whitap.sim import SimulationFailed
 
 CASES = Path(__file__).parent / "cases"
@@ -214,3 +214,127 @@ def test_edge_shift_needs_reference_edges():
     wave = pulse_train(time_s, 0.6e-9, 0.5)
     with pytest.raises(SimulationFailed):
         mismatch.edge_shift(time_s, wave, np.zeros_like(time_s), VDD / 2, (T, 4 * T), (6 * T, 9 * T))
+
+
+# band probe verdict
+
+@pytest.mark.parametrize("delays, taken", [
+    ([0.80 * T], None),                          # one edge says nothing of the drift
+    ([0.80 * T, 0.81 * T], 0.81 * T),            # far from both limits
+    ([0.99 * T, 0.995 * T], None),               # drifting toward T
+    ([0.99 * T, 0.99 * T + 0.5e-12], 0.99 * T + 0.5e-12),   # settled, however close
+    ([1.28 * T, 1.285 * T], None),               # drifting toward 1.3 T
+    ([1.15 * T, 1.15 * T + 5e-12], 1.15 * T + 5e-12),
+])
+def test_band_verdict(delays, taken):
+    found = mismatch.band_verdict(delays, T)
+    assert found == (None if taken is None else pytest.approx(taken, abs=1e-15))
+
+
+def test_band_verdict_takes_a_missing_edge_as_slow():
+    assert np.isnan(mismatch.band_verdict([0.9 * T, np.nan], T))
+    assert mismatch.band_verdict([], T) is None
+
+
+@pytest.mark.parametrize("delays", [[0.70, 0.75], [0.98, 0.99, 0.995, 0.9952], [1.10, 1.101], [1.45, 1.46]])
+def test_band_verdict_agrees_with_the_settled_pick(delays):
+    """Where the verdict is given early, pick_band on it agrees with pick_band on the settled delay."""
+    settled = delays[-1] * T
+    taken = mismatch.band_verdict([d * T for d in delays], T)
+    assert taken is not None
+    for before in ([], [0.5 * T]):
+        assert lockpoint.pick_band(before + [taken], T) == lockpoint.pick_band(before + [settled], T)
+
+
+# lock guess
+
+def test_lock_guess_known_answer():
+    slope = -1.5
+    assert mismatch.lock_guess(0.6, T * np.exp(slope * 0.05), T, slope) == pytest.approx(0.55, abs=1e-9)
+    assert mismatch.lock_guess(0.6, T, T, slope) == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("delay, slope", [(np.nan, -1.5), (0.0, -1.5), (T, 1.5)])
+def test_lock_guess_rejects(delay, slope):
+    with pytest.raises(ValueError):
+        mismatch.lock_guess(0.6, delay, T, slope)
+
+
+# comparator timing
+
+def test_next_edge_from_the_last_seen():
+    edges = np.array([0.3e-9, 0.3e-9 + T])
+    assert mismatch.next_edge(edges, 2 * T, T) == pytest.approx(0.3e-9 + 2 * T)
+    assert mismatch.next_edge(edges, 0.3e-9 + 2 * T, T) == pytest.approx(0.3e-9 + 2 * T)
+    assert mismatch.next_edge(edges, 0.0, T) == pytest.approx(0.3e-9 + T)
+    with pytest.raises(SimulationFailed):
+        mismatch.next_edge([], 0.0, T)
+
+
+def test_window_plan_waits_for_reset_and_trim():
+    rises = np.array([1.0e-9, 1.0e-9 + T])
+    # reset long enough at 4.0 ns: the release must lead a rise by 0.5 ns, so 6.0 ns opens
+    assert mismatch.window_plan(rises, 4.0e-9, 0.0, T) == (pytest.approx(5.5e-9), pytest.approx(6.0e-9))
+    assert mismatch.window_plan(rises, 3.0e-9, 0.0, T) == (pytest.approx(3.0e-9), pytest.approx(3.5e-9))
+    # a trim that settles at 6.5 ns pushes the window a period on
+    assert mismatch.window_plan(rises, 3.0e-9, 6.5e-9, T)[1] == pytest.approx(8.5e-9)
+
+
+# settle check on the tried settings
+
+def midpoint_nodes(time_s, errors_at):
+    """Falling na, nm and nb with the midpoint error errors_at(t) at each cycle."""
+    fall = 0.4e-9 + T / 2
+    early = VDD - pulse_train(time_s, fall, 0.5)
+    late = VDD - pulse_train(time_s, fall + T / 8, 0.5)
+    shift = np.array([errors_at(t) for t in time_s])
+    middle = VDD - pulse_train(time_s - shift, fall + T / 16, 0.5)
+    return np.column_stack([early, middle, late])
+
+
+def test_settle_spread_known_answer():
+    time_s = np.linspace(0, 14 * T, 280001)
+    # the midpoint error steps at 4 T to 2 ps and then 1 ps more two cycles later
+    nodes = midpoint_nodes(time_s, lambda t: 0.0 if t < 4 * T else (2e-12 if t < 6 * T else 3e-12))
+    spans = {1: [5 * T, 14 * T]}
+    spread = mismatch.settle_spread(time_s, nodes, VDD / 2, spans, {1: 4 * T}, T)
+    assert spread == pytest.approx(0.5e-12, abs=0.05e-12)
+
+
+# untrimmed taps for the mux part
+
+def test_steady_phases_on_the_clock_grid():
+    time_s = np.linspace(0, 8 * T, 16001)
+    steps = np.full(31, T / 32)
+    waves, rises = line_waves(time_s, steps, 0.48)
+    phases, edges, moving = mismatch.steady_phases(time_s, waves, VDD / 2, 7.3 * T, T)
+    assert len(phases) == 32
+    assert phases[0][0][0] == 0 and phases[0][0][-1] == pytest.approx(T)
+    assert edges[:, 0] == pytest.approx(np.mod(rises, T), abs=0.05e-12)
+    assert mismatch.mux.duty_of(edges[:, 0], edges[:, 1], T) == pytest.approx(np.full(32, 48.0), abs=0.01)
+    assert moving < 0.05e-12
+
+
+def test_steady_phases_needs_three_periods():
+    time_s = np.linspace(0, 8 * T, 16001)
+    waves, _ = line_waves(time_s, np.full(31, T / 32))
+    with pytest.raises(SimulationFailed):
+        mismatch.steady_phases(time_s, waves, VDD / 2, 2.5 * T, T)
+
+
+def test_sel_settling_sees_a_drift_of_phase_five():
+    time_s = np.linspace(0, 10 * T, 200001)
+    drift = np.clip(time_s / (6 * T), 0, 1) * 4e-12
+    phases = np.column_stack([pulse_train(time_s, 0.5e-9, 0.5), pulse_train(time_s - drift, 0.58e-9, 0.5),
+                              pulse_train(time_s, 0.66e-9, 0.5)])
+    moved = mismatch.sel_settling(time_s, phases, VDD / 2, (3 * T, 6 * T), (6.5 * T, 9.5 * T), T)
+    assert moved == pytest.approx(4e-12 - np.mean([4, 5]) / 6 * 4e-12, abs=0.2e-12)
+
+
+# options
+
+def test_options_duty():
+    assert mismatch.options(["--duty", "0.47"]).duty == 0.47
+    assert mismatch.options([]).duty == 0.5
+    with pytest.raises(SystemExit):
+        mismatch.options(["--duty", "47"])

@@ -1,5 +1,6 @@
 """Mismatch bench: the line with the comparator on the interpolator's sense outputs, one mismatch sample."""
 
+import argparse
 import os
 import sys
 import time
@@ -7,22 +8,40 @@ from pathlib import Path
 
 import numpy as np
 
-from whitap import lockpoint, spacing, trim_search
+from whitap import lockpoint, mux, spacing, trim_search
 from whitap.sim import SimulationFailed, falling_edges, rising_edges
 
 PHASES = 33
 SETTINGS = trim_search.SETTINGS
-WINDOW_CYCLES = 8
-RESET_CYCLES = 1
-SETTLE_CYCLES = 2
-MEASURE_CYCLES = 3
-RELEASE_LEAD_S = 0.5e-9
-CLOSE_MARGIN_S = 0.3e-9
-STROBE_S = 1.5e-9
 STEP_S = 20e-12
 DUTY_CYCLES = 4
+
+# band search
+BAND_MARGIN_S = 10e-12
+DRIFT_FACTOR = 4
+BAND_CYCLES = 12
+
+# lock: d(ln D)/d(vctrl) near the lock, per process, for the first guess
+LOCK_LOG_SLOPE_PER_V = {"tt": -1.45, "ss": -1.45, "ff": -1.45}
+
+# comparator cycle
+WINDOW_CYCLES = 8
+RESET_S = 0.6e-9
+RELEASE_LEAD_S = 0.5e-9
+CLOSE_MARGIN_S = 0.4e-9
+STROBE_S = 0.8e-9
+
+# trim settings
+TRIM_SETTLE_CYCLES = 1
+MEASURE_CYCLES = 3
+PROBE_CYCLES = 2
+
+# select check
 SEL_LOW, SEL_HIGH = 5, 21
 SEL_PHASE = 5
+SEL_START_CYCLES = 5
+SEL_SPAN_CYCLES = 3
+SEL_ACT_CYCLES = 2
 
 SPC_PINS = ["spc_swap", "spc_rst", "spc_strobe"]
 SEL_PINS = [f"sel{bit}" for bit in range(5)]
@@ -164,6 +183,93 @@ def edge_shift(time_s, wave, reference, level, first_span, second_span):
             - mean_delay(time_s, wave, reference, level, first_span))
 
 
+def band_verdict(delays_s, period_s, margin_s=BAND_MARGIN_S):
+    """The delay to hand to pick_band once the edges followed so far fix its side of T and 1.3 T, else None.
+
+    After the operating point the delay drifts by a few tens of ps over about five periods, by less
+    each period. A delay is taken once the last change is under SETTLED_S, or once both limits lie
+    further away than the margin plus a few times the last change. NaN (no edge within 1.3 T) is
+    taken as it comes, because the drift only makes the line slower.
+    """
+    delays = np.asarray(delays_s, dtype=float)
+    if not delays.size:
+        return None
+    last = delays[-1]
+    if np.isnan(last):
+        return last
+    if delays.size < 2:
+        return None
+    change = abs(last - delays[-2])
+    if change < lockpoint.SETTLED_S:
+        return float(last)
+    distance = min(abs(last - period_s), abs(last - lockpoint.SLOW_LIMIT * period_s))
+    return float(last) if distance > margin_s + DRIFT_FACTOR * change else None
+
+
+def lock_guess(vctrl_v, delay_s, period_s, log_slope_per_v):
+    """vctrl for a delay of one period, with ln D taken as linear in vctrl at the given slope."""
+    if not (np.isfinite(delay_s) and delay_s > 0 and log_slope_per_v < 0):
+        raise ValueError(f"no guess from a delay of {delay_s!r} s and a slope of {log_slope_per_v!r} per V")
+    return vctrl_v + np.log(period_s / delay_s) / log_slope_per_v
+
+
+def next_edge(edges_s, after_s, period_s):
+    """The first edge at or after after_s, predicted from the last edge seen one period apart."""
+    edges = np.asarray(edges_s, dtype=float)
+    if not edges.size:
+        raise SimulationFailed("no edge to predict from")
+    last = edges[-1]
+    return last + max(np.ceil((after_s - last) / period_s - 1e-9), 0) * period_s
+
+
+def window_plan(b_rises_s, earliest_s, settled_s, period_s, lead_s=RELEASE_LEAD_S):
+    """Release time and predicted opening of the next comparator window.
+
+    The window opens on the first rise of b after the release. The release comes lead_s ahead of
+    that rise, no earlier than earliest_s (reset long enough), and the rise no earlier than
+    settled_s (the trim settled).
+    """
+    opening = next_edge(b_rises_s, max(earliest_s + lead_s, settled_s), period_s)
+    return opening - lead_s, opening
+
+
+def settle_spread(time_s, nodes, level, spans, moves, period_s, cycles=PROBE_CYCLES):
+    """Largest difference between the midpoint error read as an untried setting is read and the settled one.
+
+    For each setting the search moved to, the error over the cycles a probe would read (from one
+    period after the move) is set against the last MEASURE_CYCLES of the setting's span.
+    """
+    spread = 0.0
+    for setting, moved_s in moves.items():
+        early = (moved_s + TRIM_SETTLE_CYCLES * period_s,
+                 moved_s + (TRIM_SETTLE_CYCLES + cycles + 0.5) * period_s)
+        short = settled_midpoint(time_s, nodes, level, early, cycles)
+        spread = max(spread, abs(short - settled_midpoint(time_s, nodes, level, spans[setting])))
+    return spread
+
+
+def steady_phases(time_s, waves, level, end_s, period_s):
+    """Phases 0 to 31 over two periods ending by end_s, on the clock's own period grid, for the mux part.
+
+    Returns the mean period of each node as mux.two_periods gives it, the rising and falling
+    phases from mux.last_edges, and how far the edges moved in a period.
+    """
+    inside = time_s <= end_s
+    time_s, waves = time_s[inside], waves[inside]
+    start = (np.floor(end_s / period_s) - 2) * period_s
+    if start < period_s:
+        raise SimulationFailed(f"under three periods of line before {end_s:.4g} s")
+    edges = np.array([mux.last_edges(time_s, waves[:, k], level, period_s) for k in range(waves.shape[1])])
+    phases = [mux.two_periods(time_s, waves[:, k], start, period_s) for k in range(waves.shape[1])]
+    return phases, edges[:, :2], float(edges[:, 2].max())
+
+
+def sel_settling(time_s, phases, level, first_span, second_span, period_s):
+    """Move of phase 5 against the mean of phases 4 and 6 between two spans with the select held."""
+    shifts = [edge_shift(time_s, phases[:, 1], phases[:, k], level, first_span, second_span) for k in (0, 2)]
+    return float(np.mean(shifts))
+
+
 # the sample's decks
 
 class TrimmedLine(lockpoint.LineSession):
@@ -173,67 +279,147 @@ class TrimmedLine(lockpoint.LineSession):
 
 
 class MismatchSession(TrimmedLine):
-    """The line with spc on the interpolator's sense outputs, its inputs stepped between runs.
+    """The line with spc on the interpolator's sense outputs and rx's bypass load, its inputs stepped between runs.
 
     Every figure but the select check comes from this one deck. The kit's mismatch draws change
     with any instance added to or taken from a netlist, so another deck is another sample.
     """
 
-    def __init__(self, folder, vdd, period_s=lockpoint.PERIOD_S):
+    def __init__(self, folder, vdd, period_s=lockpoint.PERIOD_S, duty=0.5, step_s=STEP_S, extra=""):
         comparator = ("xspc sense_a sense_m sense_b spc_swap spc_rst spc_strobe spc_out 0 vdd 0 spc\n"
                       "xwire_out spc_out 0 cparasitic c=5f\n")
         saved = PHASE_NODES[1:32] + INTERP_NODES + SENSE_NODES + ["v(xspc.window_n)", "v(spc_out)"]
-        super().__init__(folder, "mismatch", vdd, period_s, lockpoint.code_drivers(SPC_PINS), saved, comparator)
-        # The comparator's reading moved by about 2 ps of interval difference between 50 and 20 ps
-        # steps on its own bench, and the line delay at one control by about 11 ps here, so every
-        # transient of this deck, the lock search's too, runs at a 20 ps ceiling.
-        self.step_s = STEP_S
+        super().__init__(folder, "mismatch", vdd, period_s, lockpoint.code_drivers(SPC_PINS) + extra, saved,
+                         comparator, duty)
+        # The lock search runs at the measuring step too, because the line delay at one control
+        # moved by about 11 ps between 50 and 20 ps ceilings.
+        self.step_s = step_s
         self.set(vset_spc_rst=vdd)
         self.vectors = [PHASE_NODES[0], PHASE_NODES[32]] + saved
         self.setting = 0
         self.spans = {}
+        self.moves = {}
         self.windows = []
         self.readings = []
+        self.reset_s = 0.0
 
-    def next_fall(self, after_s):
-        """Predicted falling edge of sense_a, which clocks the window, at or after after_s."""
-        time_s, waves = self.waves(["v(sense_a)"])
-        falls = falling_edges(time_s, waves[:, 0], self.vdd / 2)
-        if not falls.size:
-            raise SimulationFailed("sense_a has not fallen yet")
-        return falls[-1] + max(np.ceil((after_s - falls[-1]) / self.period_s), 1) * self.period_s
+    # band and lock
+
+    def band_delay(self, settle_cycles):
+        """Line delay at the present band, followed edge by edge until band_verdict takes it."""
+        if self.time_s == 0:
+            self.run_to(lockpoint.START_CYCLES * self.period_s)
+        begin = self.time_s + settle_cycles * self.period_s
+        for _ in range(BAND_CYCLES):
+            self.run_to(self.time_s + self.period_s)
+            time_s, waves = self.waves(self.saved[:2])
+            level = self.vdd / 2
+            launched = rising_edges(time_s, waves[:, 0], level)
+            launched = launched[launched >= begin]
+            if not rising_edges(time_s, waves[:, 1], level).size:
+                if launched.size and self.time_s > launched[0] + lockpoint.SLOW_LIMIT * self.period_s + BAND_MARGIN_S:
+                    found = np.nan
+                    break
+                continue
+            starts, delays = lockpoint.paired_delays(time_s, waves[:, 0], waves[:, 1], level)
+            finished = delays[starts >= begin]
+            pending = launched[launched > (starts[starts >= begin][-1] if finished.size else -1)]
+            late = pending.size and self.time_s > pending[0] + lockpoint.SLOW_LIMIT * self.period_s + BAND_MARGIN_S
+            found = band_verdict(np.append(finished, np.nan) if late else finished, self.period_s)
+            if found is not None:
+                break
+        else:
+            raise SimulationFailed(f"the delay at band {self.band} was not settled after {BAND_CYCLES} periods")
+        self.probes[(self.band, round(self.vctrl, 6))] = found
+        return found
+
+    def find_band(self):
+        """The sequencer's band search at the preset, each probe as long as its verdict needs."""
+        self.set_vctrl(self.vdd / 2)
+        delays = []
+        for band in lockpoint.BANDS:
+            self.set_band(band)
+            delays.append(self.band_delay(0 if band == lockpoint.BANDS[0] else lockpoint.BAND_SETTLE_CYCLES))
+            if not delays[-1] <= lockpoint.SLOW_LIMIT * self.period_s:
+                break
+        return lockpoint.pick_band(delays, self.period_s)
+
+    def lock(self, band, log_slope_per_v):
+        """Settled line at the control where its delay is one period within LOCK_TOLERANCE_S.
+
+        The first probe goes where the band probe's delay puts the lock at the corner's usual
+        slope of ln D, and further probes use the secant on 1/D through the probes made. The
+        transient is left running at the last probe.
+        """
+        self.set_band(band)
+        preset = self.probes.get((band, round(self.vdd / 2, 6)), np.nan)
+        points = {self.vdd / 2: preset} if np.isfinite(preset) else {}
+        low, high = lockpoint.WINDOW_V, self.vdd - lockpoint.WINDOW_V
+        for _ in range(lockpoint.LOCK_TRIES + 1):
+            if len(points) < 2:
+                (v, d), = points.items() if points else ((self.vdd / 2, np.nan),)
+                target = lock_guess(v, d, self.period_s, log_slope_per_v) if np.isfinite(d) else v
+            else:
+                target = lockpoint.lock_estimate(list(points), list(points.values()), self.period_s)
+            target = float(np.clip(target, low, high))
+            if any(abs(target - v) < 1e-4 for v in points):
+                target += 2e-3 if points[min(points, key=lambda v: abs(v - target))] > self.period_s else -2e-3
+            self.set_vctrl(target)
+            points[target] = self.steady_delay()
+            if abs(points[target] - self.period_s) < lockpoint.LOCK_TOLERANCE_S:
+                return target, points[target], len(points) - int(np.isfinite(preset))
+        raise SimulationFailed(f"no lock within {lockpoint.LOCK_TOLERANCE_S * 1e12:.0f} ps after "
+                               f"{len(points)} probes: {[(round(v, 4), round(d * 1e12, 1)) for v, d in points.items()]}")
+
+    # trim and comparator
 
     def move_to(self, setting):
         """Step the trim, closing the last setting's span; the new one opens once it has settled."""
         if self.time_s == 0:
-            self.steady_delay()
+            raise SimulationFailed("the line must be locked before the trim moves")
         if setting in self.spans:
             raise ValueError(f"setting {setting} was already measured")
         if self.setting in self.spans and self.spans[self.setting][1] is None:
             self.spans[self.setting][1] = self.time_s
+        settle = 0
         if setting != self.setting:
             self.set_trim(setting)
             self.setting = setting
-        self.spans[setting] = [self.time_s + SETTLE_CYCLES * self.period_s, None]
+            self.moves[setting] = self.time_s
+            settle = TRIM_SETTLE_CYCLES
+        self.spans[setting] = [self.time_s + settle * self.period_s, None]
 
-    def probe(self, setting):
-        """Hold a setting long enough to settle and to read its midpoint over a few cycles."""
+    def probe(self, setting, cycles=PROBE_CYCLES):
+        """Hold a setting for a period to settle and a few cycles to read its midpoint."""
         self.move_to(setting)
-        self.run_to(self.time_s + (SETTLE_CYCLES + MEASURE_CYCLES + 0.5) * self.period_s)
+        self.run_to(self.time_s + (TRIM_SETTLE_CYCLES + cycles + 0.5) * self.period_s)
 
     def finish(self):
         if self.spans[self.setting][1] is None:
             self.spans[self.setting][1] = self.time_s
 
+    def b_rises(self):
+        time_s, waves = self.waves(["v(sense_b)"])
+        rises = rising_edges(time_s, waves[:, 0], self.vdd / 2)
+        if not rises.size:
+            raise SimulationFailed("sense_b has not risen yet")
+        return rises
+
     def compare(self, swap):
-        """One comparator cycle at the present trim: reset, one window of integration, strobe. Returns spc_out."""
-        self.set(vset_spc_rst=self.vdd, vset_spc_strobe=0, vset_spc_swap=self.vdd * swap)
-        hold = SETTLE_CYCLES if self.spans[self.setting][0] > self.time_s else RESET_CYCLES
-        fall = self.next_fall(self.time_s + hold * self.period_s + RELEASE_LEAD_S)
-        self.run_to(fall - RELEASE_LEAD_S)
+        """One comparator cycle at the present trim: reset, one window of integration, strobe. Returns spc_out.
+
+        spc_rst has been high since the last strobe ended (or since the start). The release comes
+        RELEASE_LEAD_S ahead of a rise of b, which opens the window, once the reset has lasted
+        RESET_S and the trim has settled.
+        """
+        self.set(vset_spc_swap=self.vdd * swap)
+        release, opening = window_plan(self.b_rises(), max(self.time_s, self.reset_s + RESET_S),
+                                       self.spans[self.setting][0], self.period_s)
+        if release > self.time_s:
+            self.run_to(release)
         released = self.time_s
         self.set(vset_spc_rst=0)
-        self.run_to(fall + WINDOW_CYCLES * self.period_s + CLOSE_MARGIN_S)
+        self.run_to(opening + WINDOW_CYCLES * self.period_s + CLOSE_MARGIN_S)
 
         time_s, waves = self.waves(["v(xspc.window_n)"])
         opened, closed = window_span(time_s, waves[:, 0], self.vdd / 2, released)
@@ -254,6 +440,7 @@ class MismatchSession(TrimmedLine):
         if not (level < 0.1 * self.vdd or level > 0.9 * self.vdd):
             raise SimulationFailed(f"spc_out sits at {level:.3f} V after the strobe")
         self.set(vset_spc_strobe=0, vset_spc_rst=self.vdd)
+        self.reset_s = self.time_s
         self.windows.append((self.setting, swap, opened, closed))
         return int(level > self.vdd / 2)
 
@@ -278,7 +465,7 @@ class MuxSession(TrimmedLine):
     The check is a load effect within one transient and needs no particular sample.
     """
 
-    def __init__(self, folder, vdd, period_s=lockpoint.PERIOD_S):
+    def __init__(self, folder, vdd, period_s=lockpoint.PERIOD_S, duty=0.5):
         taps = " ".join(f"mtap{k}" for k in range(32))
         extra = f"""
 xmux32 {taps} clk sel0 sel1 sel2 sel3 sel4 0 mux_out vdd 0 mux32
@@ -286,13 +473,13 @@ xobuf mux_out clk_out vdd 0 obuf
 cload clk_out 0 100f
 {lockpoint.code_drivers(SEL_PINS)}"""
         nodes = [PHASE_NODES[SEL_PHASE - 1], PHASE_NODES[SEL_PHASE], PHASE_NODES[SEL_PHASE + 1], "v(xmux32.tree)"]
-        super().__init__(folder, "mux", vdd, period_s, extra, nodes)
+        super().__init__(folder, "mux", vdd, period_s, extra, nodes, duty=duty)
 
     def set_sel(self, sel):
         self.set(**{f"vset_sel{bit}": self.vdd * (sel >> bit & 1) for bit in range(5)})
 
     def sel_shift(self):
-        """Phase 5's edge with sel = 21 less with sel = 5, and the tree output's move as a check.
+        """Phase 5's edge with sel = 21 less with sel = 5, the tree output's move, and the settling the old spans saw.
 
         Phase 5 is taken against the mean of phases 4 and 6, because the line is still settling
         after the operating point and moves every phase by a few ps over the run. The select is
@@ -300,19 +487,23 @@ cload clk_out 0 100f
         output is checked rather than clk_out, because the clock switch starts from whatever
         state the operating point gave it and can pass both clocks for a few periods. The first
         span starts five periods in, because at ss the tree's first edges after the operating
-        point came up to 0.75 ns late and a span from three periods read a move of 1060 ps.
+        point came up to 0.75 ns late. The same measure between the span from three periods in
+        and the first span, both at sel 5, is what a check from three periods would have added.
         """
         self.set_sel(SEL_LOW)
-        first = (5 * self.period_s, 8 * self.period_s)
+        first = (SEL_START_CYCLES * self.period_s, (SEL_START_CYCLES + SEL_SPAN_CYCLES) * self.period_s)
         self.run_to(first[1])
         self.set_sel(SEL_HIGH)
-        second = (self.time_s + 2 * self.period_s, self.time_s + 5 * self.period_s)
+        second = (self.time_s + SEL_ACT_CYCLES * self.period_s,
+                  self.time_s + (SEL_ACT_CYCLES + SEL_SPAN_CYCLES) * self.period_s)
         self.run_to(second[1] + self.period_s / 2)
         time_s, waves = self.waves([PHASE_NODES[0]] + PHASE_NODES[SEL_PHASE - 1:SEL_PHASE + 2] + ["v(xmux32.tree)"])
         level = self.vdd / 2
         shift = np.mean([edge_shift(time_s, waves[:, 2], waves[:, k], level, first, second) for k in (1, 3)])
         out_move = edge_shift(time_s, waves[:, 4], waves[:, 0], level, first, second) % self.period_s
-        return shift, out_move
+        early = (3 * self.period_s, (3 + SEL_SPAN_CYCLES) * self.period_s)
+        settling = sel_settling(time_s, waves[:, 1:4], level, early, first, self.period_s)
+        return shift, out_move, settling
 
 
 # bench
@@ -322,38 +513,62 @@ def report(**values):
         print(f"{name} = {value:.6g}", flush=True)
 
 
-def main():
+def options(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m whitap.mismatch")
+    parser.add_argument("--duty", type=float, default=0.5, help="reference clock's high share (default 0.5)")
+    parser.add_argument("--step-ps", type=float, default=STEP_S * 1e12, help="transient step ceiling")
+    parser.add_argument("--no-bypass-load", action="store_true",
+                        help="leave mux32's bypass gates off rx's output, which gives the deck of the bench "
+                             "before its mux part and so that bench's draws")
+    parser.add_argument("--no-mux", action="store_true", help="stop after the line part")
+    args = parser.parse_args(argv)
+    if not 0.3 < args.duty < 0.7:
+        parser.error(f"reference duty {args.duty} is outside 0.3 to 0.7")
+    return args
+
+
+def main(argv=None):
+    args = options(argv)
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    process = os.environ.get("SIGNOFF_PROCESS", "tt")
+    netlist = os.environ["SIGNOFF_NETLIST"]
     period_s = lockpoint.PERIOD_S
     level = vdd / 2
     started = time.monotonic()
+    extra = "" if args.no_bypass_load else mux.gate_load(netlist, "mux32", "clk_bypass", "clk", "bypass_load")
+    devices = mux.rx_devices(netlist)
 
-    with MismatchSession(folder, vdd, period_s) as session:
-        band = session.search_band()
-        lock_v = session.lock_control(band)
+    with MismatchSession(folder, vdd, period_s, args.duty, args.step_ps * 1e-12, extra) as session:
+        rx_values = mux.read_prints(session.command(*mux.mismatch_prints(devices)), devices)
+        band = session.find_band()
+        banded_s = session.simulated_s
+        lock_v, lock_delay, lock_probes = session.lock(band, LOCK_LOG_SLOPE_PER_V.get(process, LOCK_LOG_SLOPE_PER_V["tt"]))
         for (probed, vctrl), delay in session.probes.items():
             sys.stderr.write(f"probe band {probed} vctrl {vctrl:.4f} V: delay {delay * 1e12:.1f} ps\n")
-        report(band=band, lock_vctrl_v=lock_v)
+        report(band=band, lock_vctrl_v=lock_v, lock_probes=lock_probes,
+               lock_delay_error_ps=(lock_delay - period_s) * 1e12)
         locked_s = session.simulated_s
         locked_wall_s = time.monotonic() - started
-        if session.band != band or abs(session.vctrl - lock_v) > 1e-6:
-            session.set_band(band)
-            session.set_vctrl(lock_v)
 
         # The tried settings are measured in their decisions' cycles, the rest in probes of their own.
         result = trim_search.search(session.decide)
         searched_s = session.simulated_s
+        searched_wall_s = time.monotonic() - started
         for setting in SETTINGS:
             if setting not in session.spans:
                 session.probe(setting)
         session.finish()
         time_s, phases, interp_nodes, sense = session.table()
-        spans, readings, simulated_s = session.spans, session.readings, session.simulated_s
+        spans, readings, moves, simulated_s = session.spans, session.readings, session.moves, session.simulated_s
     line_wall_s = time.monotonic() - started
 
-    errors = {setting: settled_midpoint(time_s, interp_nodes, level, spans[setting]) for setting in SETTINGS}
-    sense_errors = {setting: settled_midpoint(time_s, vdd - sense, level, spans[setting])
+    tried = {setting for setting, *_ in readings}
+    errors = {setting: settled_midpoint(time_s, interp_nodes, level, spans[setting],
+                                        MEASURE_CYCLES if setting in tried else PROBE_CYCLES)
+              for setting in SETTINGS}
+    sense_errors = {setting: settled_midpoint(time_s, vdd - sense, level, spans[setting],
+                                              MEASURE_CYCLES if setting in tried else PROBE_CYCLES)
                     for setting in SETTINGS}
     best = best_setting(errors)
     report(**{f"mid_{setting_name(setting)}_ps": errors[setting] * 1e12 for setting in SETTINGS})
@@ -362,6 +577,9 @@ def main():
            cal_fail=int(result.fail), cal_done=int(result.done),
            mid_best_ps=errors[best] * 1e12, mid_trimmed_ps=errors[result.setting] * 1e12,
            sense_path_error_ps=(sense_errors[result.setting] - errors[result.setting]) * 1e12)
+    moved = {setting: moves[setting] for setting in tried if setting in moves}
+    if moved:
+        report(probe_settle_ps=settle_spread(time_s, interp_nodes, level, spans, moved, period_s) * 1e12)
     for index, ((setting, unswapped, swapped), (_, answer)) in enumerate(zip(readings, result.tried), 1):
         report(**{f"decision{index}_setting": setting, f"decision{index}_spc_out0": unswapped,
                   f"decision{index}_spc_out1": swapped, f"decision{index}": answer})
@@ -377,22 +595,43 @@ def main():
               for k in range(PHASES)]
     report(**{f"duty_ph{k}_pct": 100 * duty for k, duty in enumerate(duties)})
     low, high = duty_extremes(duties)
-    report(duty_min_pct=100 * low, duty_max_pct=100 * high)
+    report(phase_duty_min_pct=100 * low, phase_duty_max_pct=100 * high)
 
-    with MuxSession(folder, vdd, period_s) as mux:
-        mux.set_band(band)
-        mux.set_trim(result.setting)
-        mux.set_vctrl(lock_v)
-        shift_s, out_move_s = mux.sel_shift()
-        simulated_s += mux.simulated_s
+    # the untrimmed line for the mux part
+    taps, tap_edges, moving_s = steady_phases(time_s, phases[:, :32], level, untrimmed_end, period_s)
+    if moving_s > mux.PERIODIC_S:
+        raise SimulationFailed(f"the phase edges still moved by {moving_s * 1e12:.2f} ps a period at setting 0")
+    tap_duty = mux.duty_of(tap_edges[:, 0], tap_edges[:, 1], period_s)
+    report(tap_duty_min_pct=tap_duty.min(), tap_duty_max_pct=tap_duty.max(), tap_moving_ps=moving_s * 1e12)
+
+    sel_started = time.monotonic()
+    with MuxSession(folder, vdd, period_s, args.duty) as check:
+        check.set_band(band)
+        check.set_trim(result.setting)
+        check.set_vctrl(lock_v)
+        shift_s, out_move_s, settling_s = check.sel_shift()
+        sel_sim_s = check.simulated_s
 
     # 16 steps is half a period, so the move is only known modulo T
     expected = (SEL_HIGH - SEL_LOW) * period_s / 32
     if abs(out_move_s - expected) > period_s / 16:
         raise SimulationFailed(f"the mux tree moved {out_move_s * 1e12:.0f} ps for sel 5 to 21, not about {expected * 1e12:.0f} ps")
-    report(sel_shift_ps=abs(shift_s) * 1e12, sel_shift_signed_ps=shift_s * 1e12)
-    report(step_ps=STEP_S * 1e12, lock_sim_ns=locked_s * 1e9, search_sim_ns=(searched_s - locked_s) * 1e9, sim_ns=simulated_s * 1e9,
-           lock_wall_s=locked_wall_s, line_wall_s=line_wall_s, wall_s=time.monotonic() - started)
+    report(sel_shift_ps=abs(shift_s) * 1e12, sel_shift_signed_ps=shift_s * 1e12, sel_settling_ps=settling_s * 1e12)
+    sel_wall_s = time.monotonic() - sel_started
+
+    mux_wall_s = 0.0
+    if not args.no_mux:
+        mux_started = time.monotonic()
+        figures = mux.replay(folder, vdd, taps, rx_values, period_s, args.duty)
+        report(**figures)
+        mux_wall_s = time.monotonic() - mux_started
+
+    report(duty_in_pct=100 * args.duty, step_ps=args.step_ps,
+           band_sim_ns=banded_s * 1e9, lock_sim_ns=(locked_s - banded_s) * 1e9,
+           search_sim_ns=(searched_s - locked_s) * 1e9, probe_sim_ns=(simulated_s - searched_s) * 1e9,
+           line_sim_ns=simulated_s * 1e9, sel_sim_ns=sel_sim_s * 1e9,
+           lock_wall_s=locked_wall_s, search_wall_s=searched_wall_s - locked_wall_s, line_wall_s=line_wall_s,
+           sel_wall_s=sel_wall_s, mux_wall_s=mux_wall_s, wall_s=time.monotonic() - started)
 
 
 if __name__ == "__main__":
