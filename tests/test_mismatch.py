@@ -274,10 +274,10 @@ def test_next_edge_from_the_last_seen():
 def test_window_plan_waits_for_reset_and_trim():
     rises = np.array([1.0e-9, 1.0e-9 + T])
     # reset long enough at 4.0 ns: the release must lead a rise by 0.5 ns, so 6.0 ns opens
-    assert mismatch.window_plan(rises, 4.0e-9, 0.0, T) == (pytest.approx(5.5e-9), pytest.approx(6.0e-9))
-    assert mismatch.window_plan(rises, 3.0e-9, 0.0, T) == (pytest.approx(3.0e-9), pytest.approx(3.5e-9))
+    assert mismatch.window_plan(rises, 4.0e-9, 0.0, T, 0.5e-9) == (pytest.approx(5.5e-9), pytest.approx(6.0e-9))
+    assert mismatch.window_plan(rises, 3.0e-9, 0.0, T, 0.5e-9) == (pytest.approx(3.0e-9), pytest.approx(3.5e-9))
     # a trim that settles at 6.5 ns pushes the window a period on
-    assert mismatch.window_plan(rises, 3.0e-9, 6.5e-9, T)[1] == pytest.approx(8.5e-9)
+    assert mismatch.window_plan(rises, 3.0e-9, 6.5e-9, T, 0.5e-9)[1] == pytest.approx(8.5e-9)
 
 
 # settle check on the tried settings
@@ -338,3 +338,9 @@ def test_options_duty():
     assert mismatch.options([]).duty == 0.5
     with pytest.raises(SystemExit):
         mismatch.options(["--duty", "47"])
+
+
+def test_band_verdict_takes_a_lone_delay_against_a_known_drift():
+    assert mismatch.band_verdict([0.80 * T], T, drift_s=2e-12) == pytest.approx(0.80 * T)
+    assert mismatch.band_verdict([0.995 * T], T, drift_s=2e-12) is None
+    assert mismatch.band_verdict([0.80 * T], T, drift_s=200e-12) is None

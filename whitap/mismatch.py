@@ -26,9 +26,10 @@ LOCK_LOG_SLOPE_PER_V = {"tt": -1.45, "ss": -1.45, "ff": -1.45}
 
 # comparator cycle
 WINDOW_CYCLES = 8
-RESET_S = 0.6e-9
-RELEASE_LEAD_S = 0.5e-9
-CLOSE_MARGIN_S = 0.4e-9
+RESET_S = 0.5e-9
+RELEASE_LEAD_S = 0.4e-9
+CLOSE_MARGIN_S = 0.6e-9
+CLOSE_STEP_S = 0.25e-9
 STROBE_S = 0.8e-9
 
 # trim settings
@@ -40,7 +41,7 @@ PROBE_CYCLES = 2
 SEL_LOW, SEL_HIGH = 5, 21
 SEL_PHASE = 5
 SEL_START_CYCLES = 5
-SEL_SPAN_CYCLES = 3
+SEL_SPAN_CYCLES = 2
 SEL_ACT_CYCLES = 2
 
 SPC_PINS = ["spc_swap", "spc_rst", "spc_strobe"]
@@ -183,13 +184,14 @@ def edge_shift(time_s, wave, reference, level, first_span, second_span):
             - mean_delay(time_s, wave, reference, level, first_span))
 
 
-def band_verdict(delays_s, period_s, margin_s=BAND_MARGIN_S):
+def band_verdict(delays_s, period_s, drift_s=None, margin_s=BAND_MARGIN_S):
     """The delay to hand to pick_band once the edges followed so far fix its side of T and 1.3 T, else None.
 
     After the operating point the delay drifts by a few tens of ps over about five periods, by less
     each period. A delay is taken once the last change is under SETTLED_S, or once both limits lie
-    further away than the margin plus a few times the last change. NaN (no edge within 1.3 T) is
-    taken as it comes, because the drift only makes the line slower.
+    further away than the margin plus a few times the last change. A lone delay is weighed against
+    drift_s, the last change seen at the band before, and needs a second one if that is not known.
+    NaN (no edge within 1.3 T) is taken as it comes, because the drift only makes the line slower.
     """
     delays = np.asarray(delays_s, dtype=float)
     if not delays.size:
@@ -197,9 +199,9 @@ def band_verdict(delays_s, period_s, margin_s=BAND_MARGIN_S):
     last = delays[-1]
     if np.isnan(last):
         return last
-    if delays.size < 2:
+    if delays.size < 2 and drift_s is None:
         return None
-    change = abs(last - delays[-2])
+    change = abs(last - delays[-2]) if delays.size > 1 else drift_s
     if change < lockpoint.SETTLED_S:
         return float(last)
     distance = min(abs(last - period_s), abs(last - lockpoint.SLOW_LIMIT * period_s))
@@ -305,11 +307,12 @@ class MismatchSession(TrimmedLine):
 
     # band and lock
 
-    def band_delay(self, settle_cycles):
-        """Line delay at the present band, followed edge by edge until band_verdict takes it."""
+    def band_delay(self, settle_cycles, drift_s=None):
+        """Line delay at the present band and its last change, followed edge by edge until band_verdict takes it."""
         if self.time_s == 0:
             self.run_to(lockpoint.START_CYCLES * self.period_s)
         begin = self.time_s + settle_cycles * self.period_s
+        finished = np.array([])
         for _ in range(BAND_CYCLES):
             self.run_to(self.time_s + self.period_s)
             time_s, waves = self.waves(self.saved[:2])
@@ -325,22 +328,23 @@ class MismatchSession(TrimmedLine):
             finished = delays[starts >= begin]
             pending = launched[launched > (starts[starts >= begin][-1] if finished.size else -1)]
             late = pending.size and self.time_s > pending[0] + lockpoint.SLOW_LIMIT * self.period_s + BAND_MARGIN_S
-            found = band_verdict(np.append(finished, np.nan) if late else finished, self.period_s)
+            found = band_verdict(np.append(finished, np.nan) if late else finished, self.period_s, drift_s)
             if found is not None:
                 break
         else:
             raise SimulationFailed(f"the delay at band {self.band} was not settled after {BAND_CYCLES} periods")
         self.probes[(self.band, round(self.vctrl, 6))] = found
-        return found
+        return found, (abs(finished[-1] - finished[-2]) if finished.size > 1 else drift_s)
 
     def find_band(self):
         """The sequencer's band search at the preset, each probe as long as its verdict needs."""
         self.set_vctrl(self.vdd / 2)
-        delays = []
+        delays, drift = [], None
         for band in lockpoint.BANDS:
             self.set_band(band)
-            delays.append(self.band_delay(0 if band == lockpoint.BANDS[0] else lockpoint.BAND_SETTLE_CYCLES))
-            if not delays[-1] <= lockpoint.SLOW_LIMIT * self.period_s:
+            found, drift = self.band_delay(0 if band == lockpoint.BANDS[0] else lockpoint.BAND_SETTLE_CYCLES, drift)
+            delays.append(found)
+            if not found <= lockpoint.SLOW_LIMIT * self.period_s:
                 break
         return lockpoint.pick_band(delays, self.period_s)
 
@@ -421,12 +425,13 @@ class MismatchSession(TrimmedLine):
         self.set(vset_spc_rst=0)
         self.run_to(opening + WINDOW_CYCLES * self.period_s + CLOSE_MARGIN_S)
 
-        time_s, waves = self.waves(["v(xspc.window_n)"])
-        opened, closed = window_span(time_s, waves[:, 0], self.vdd / 2, released)
-        if closed is None:
-            self.run_to(self.time_s + self.period_s)
+        # the window closes a few gate delays after the rise of b, more at ss
+        for _ in range(int(self.period_s / CLOSE_STEP_S)):
             time_s, waves = self.waves(["v(xspc.window_n)"])
             opened, closed = window_span(time_s, waves[:, 0], self.vdd / 2, released)
+            if closed is not None:
+                break
+            self.run_to(self.time_s + CLOSE_STEP_S)
         if opened is None or closed is None:
             raise SimulationFailed(f"spc window did not open and close after the release at {released:.4g} s")
         cycles = (closed - opened) / self.period_s
@@ -441,7 +446,7 @@ class MismatchSession(TrimmedLine):
             raise SimulationFailed(f"spc_out sits at {level:.3f} V after the strobe")
         self.set(vset_spc_strobe=0, vset_spc_rst=self.vdd)
         self.reset_s = self.time_s
-        self.windows.append((self.setting, swap, opened, closed))
+        self.windows.append((self.setting, swap, opened, closed, opening))
         return int(level > self.vdd / 2)
 
     def decide(self, setting):
@@ -502,6 +507,8 @@ cload clk_out 0 100f
         shift = np.mean([edge_shift(time_s, waves[:, 2], waves[:, k], level, first, second) for k in (1, 3)])
         out_move = edge_shift(time_s, waves[:, 4], waves[:, 0], level, first, second) % self.period_s
         early = (3 * self.period_s, (3 + SEL_SPAN_CYCLES) * self.period_s)
+        if early[1] > first[0]:
+            raise ValueError("the span from three periods in must end before the first span")
         settling = sel_settling(time_s, waves[:, 1:4], level, early, first, self.period_s)
         return shift, out_move, settling
 
@@ -561,6 +568,8 @@ def main(argv=None):
         session.finish()
         time_s, phases, interp_nodes, sense = session.table()
         spans, readings, moves, simulated_s = session.spans, session.readings, session.moves, session.simulated_s
+        lags = [(opened - opening, closed - opening - WINDOW_CYCLES * period_s)
+                for *_, opened, closed, opening in session.windows]
     line_wall_s = time.monotonic() - started
 
     tried = {setting for setting, *_ in readings}
@@ -580,6 +589,7 @@ def main(argv=None):
     moved = {setting: moves[setting] for setting in tried if setting in moves}
     if moved:
         report(probe_settle_ps=settle_spread(time_s, interp_nodes, level, spans, moved, period_s) * 1e12)
+    report(window_open_lag_ps=max(lag for lag, _ in lags) * 1e12, window_close_lag_ps=max(lag for _, lag in lags) * 1e12)
     for index, ((setting, unswapped, swapped), (_, answer)) in enumerate(zip(readings, result.tried), 1):
         report(**{f"decision{index}_setting": setting, f"decision{index}_spc_out0": unswapped,
                   f"decision{index}_spc_out1": swapped, f"decision{index}": answer})
