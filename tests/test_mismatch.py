@@ -344,3 +344,19 @@ def test_band_verdict_takes_a_lone_delay_against_a_known_drift():
     assert mismatch.band_verdict([0.80 * T], T, drift_s=2e-12) == pytest.approx(0.80 * T)
     assert mismatch.band_verdict([0.995 * T], T, drift_s=2e-12) is None
     assert mismatch.band_verdict([0.80 * T], T, drift_s=200e-12) is None
+
+
+# settled delay
+
+def test_settled_estimate_on_a_tt_lock_probe():
+    """Delays after the operating point at tt sample 2, settling at 2502.3 ps."""
+    delays = np.array([2474.44, 2475.1, 2488.71, 2495.47, 2498.93, 2500.64, 2501.44]) * 1e-12
+    assert mismatch.settled_estimate(delays[:4]) is None
+    assert mismatch.settled_estimate(delays[:5]) == pytest.approx(2502.33e-12, abs=0.3e-12)
+    assert mismatch.settled_estimate(delays) == pytest.approx(2502.33e-12, abs=0.3e-12)
+
+
+def test_settled_estimate_waits_on_a_turn():
+    assert mismatch.settled_estimate(np.array([2490, 2493, 2491]) * 1e-12) is None
+    assert mismatch.settled_estimate(np.array([2490, 2490.5]) * 1e-12) == pytest.approx(2490.5e-12)
+    assert mismatch.settled_estimate([2490e-12]) is None

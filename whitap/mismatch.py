@@ -22,7 +22,8 @@ DRIFT_FACTOR = 4
 BAND_CYCLES = 12
 
 # lock: d(ln D)/d(vctrl) near the lock, per process, for the first guess
-LOCK_LOG_SLOPE_PER_V = {"tt": -1.45, "ss": -1.45, "ff": -1.45}
+LOCK_LOG_SLOPE_PER_V = {"tt": -1.40, "ss": -1.40, "ff": -1.40}
+EXTRAPOLATE_S = 4e-12
 
 # comparator cycle
 WINDOW_CYCLES = 8
@@ -215,6 +216,25 @@ def lock_guess(vctrl_v, delay_s, period_s, log_slope_per_v):
     return vctrl_v + np.log(period_s / delay_s) / log_slope_per_v
 
 
+def settled_estimate(delays_s, largest_s=EXTRAPOLATE_S):
+    """Settled line delay from the delays after the operating point, or None while they move too much.
+
+    The delay closes in on its settled value by about half the remaining gap each period, so once
+    the last two changes have the same sign, shrink, and the last is under largest_s, the rest of
+    the approach is added as a geometric series (Aitken's extrapolation). Otherwise a change under
+    SETTLED_S is taken as settled.
+    """
+    delays = np.asarray(delays_s, dtype=float)
+    if delays.size < 2 or not np.all(np.isfinite(delays[-3:])):
+        return None
+    last = delays[-1] - delays[-2]
+    if delays.size > 2:
+        before = delays[-2] - delays[-3]
+        if abs(last) < largest_s and last * before > 0 and abs(last) < 0.8 * abs(before):
+            return float(delays[-1] + last * last / (before - last))
+    return float(delays[-1]) if abs(last) < lockpoint.SETTLED_S else None
+
+
 def next_edge(edges_s, after_s, period_s):
     """The first edge at or after after_s, predicted from the last edge seen one period apart."""
     edges = np.asarray(edges_s, dtype=float)
@@ -348,6 +368,24 @@ class MismatchSession(TrimmedLine):
                 break
         return lockpoint.pick_band(delays, self.period_s)
 
+    def lock_delay(self):
+        """Settled line delay at the present control from the first edges after the operating point."""
+        if self.time_s == 0:
+            self.run_to(lockpoint.START_CYCLES * self.period_s)
+        for _ in range(lockpoint.STEADY_CYCLES):
+            self.run_to(self.time_s + self.period_s)
+            time_s, waves = self.waves(self.saved[:2])
+            if not rising_edges(time_s, waves[:, 1], self.vdd / 2).size:
+                continue
+            _, delays = lockpoint.paired_delays(time_s, waves[:, 0], waves[:, 1], self.vdd / 2)
+            found = settled_estimate(delays)
+            if found is not None:
+                break
+        else:
+            raise SimulationFailed(f"the line delay was still moving after {lockpoint.STEADY_CYCLES} periods")
+        self.probes[(self.band, round(self.vctrl, 6))] = found
+        return found
+
     def lock(self, band, log_slope_per_v):
         """Settled line at the control where its delay is one period within LOCK_TOLERANCE_S.
 
@@ -369,7 +407,7 @@ class MismatchSession(TrimmedLine):
             if any(abs(target - v) < 1e-4 for v in points):
                 target += 2e-3 if points[min(points, key=lambda v: abs(v - target))] > self.period_s else -2e-3
             self.set_vctrl(target)
-            points[target] = self.steady_delay()
+            points[target] = self.lock_delay()
             if abs(points[target] - self.period_s) < lockpoint.LOCK_TOLERANCE_S:
                 return target, points[target], len(points) - int(np.isfinite(preset))
         raise SimulationFailed(f"no lock within {lockpoint.LOCK_TOLERANCE_S * 1e12:.0f} ps after "
