@@ -360,3 +360,53 @@ def test_settled_estimate_waits_on_a_turn():
     assert mismatch.settled_estimate(np.array([2490, 2493, 2491]) * 1e-12) is None
     assert mismatch.settled_estimate(np.array([2490, 2490.5]) * 1e-12) == pytest.approx(2490.5e-12)
     assert mismatch.settled_estimate([2490e-12]) is None
+
+
+# lock search on a stand-in line
+
+class FakeLine(mismatch.MismatchSession):
+    """The lock search's own steps on a line whose settled delay is known, with no simulator."""
+
+    def __init__(self, delay_at, band_step_s, step_s=20e-12):
+        self.vdd, self.period_s, self.step_s, self.band_step_s = VDD, T, step_s, band_step_s
+        self.delay_at, self.probes, self.band, self.vctrl, self.tried = delay_at, {}, 0, VDD / 2, []
+
+    def set_band(self, band):
+        self.band = band
+
+    def set_vctrl(self, vctrl):
+        self.vctrl = vctrl
+
+    def lock_delay(self):
+        self.tried.append(self.vctrl)
+        return self.delay_at(self.vctrl)
+
+
+def log_line(v):
+    """ln D falling 1.6 per volt, locking at 0.53 V."""
+    return T * np.exp(-1.6 * (v - 0.53))
+
+
+def test_lock_on_a_line_off_the_guessed_slope():
+    line = FakeLine(log_line, 20e-12)
+    line.probes[(2, 0.6)] = log_line(0.6)
+    vctrl, delay, probes = line.lock(2, -1.4)
+    assert abs(delay - T) < lockpoint.LOCK_TOLERANCE_S
+    assert vctrl == pytest.approx(0.53, abs=1e-3)
+    assert probes == len(line.tried) <= 3
+
+
+def test_lock_takes_a_coarse_band_probe_only_as_a_seed():
+    """A band probe 12 ps fast at its coarser step must not enter the secant."""
+    line = FakeLine(log_line, 50e-12)
+    line.probes[(2, 0.6)] = log_line(0.6) - 12e-12
+    vctrl, delay, _ = line.lock(2, -1.4)
+    assert abs(delay - T) < lockpoint.LOCK_TOLERANCE_S
+    assert 0.6 not in line.tried
+
+
+def test_lock_gives_up_on_a_line_that_never_reaches_a_period():
+    line = FakeLine(lambda v: 0.8 * T, 20e-12)
+    line.probes[(0, 0.6)] = 0.8 * T
+    with pytest.raises((SimulationFailed, ValueError)):
+        line.lock(0, -1.4)

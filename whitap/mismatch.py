@@ -16,7 +16,9 @@ SETTINGS = trim_search.SETTINGS
 STEP_S = 20e-12
 DUTY_CYCLES = 4
 
-# band search
+# band search, at a coarser step than the measuring one
+BAND_STEP_S = 50e-12
+BAND_STEP_BIAS_S = 15e-12
 BAND_MARGIN_S = 10e-12
 DRIFT_FACTOR = 4
 BAND_CYCLES = 12
@@ -324,10 +326,11 @@ class MismatchSession(TrimmedLine):
         self.windows = []
         self.readings = []
         self.reset_s = 0.0
+        self.band_step_s = step_s
 
     # band and lock
 
-    def band_delay(self, settle_cycles, drift_s=None):
+    def band_delay(self, settle_cycles, drift_s=None, margin_s=BAND_MARGIN_S):
         """Line delay at the present band and its last change, followed edge by edge until band_verdict takes it."""
         if self.time_s == 0:
             self.run_to(lockpoint.START_CYCLES * self.period_s)
@@ -340,15 +343,15 @@ class MismatchSession(TrimmedLine):
             launched = rising_edges(time_s, waves[:, 0], level)
             launched = launched[launched >= begin]
             if not rising_edges(time_s, waves[:, 1], level).size:
-                if launched.size and self.time_s > launched[0] + lockpoint.SLOW_LIMIT * self.period_s + BAND_MARGIN_S:
+                if launched.size and self.time_s > launched[0] + lockpoint.SLOW_LIMIT * self.period_s + margin_s:
                     found = np.nan
                     break
                 continue
             starts, delays = lockpoint.paired_delays(time_s, waves[:, 0], waves[:, 1], level)
             finished = delays[starts >= begin]
             pending = launched[launched > (starts[starts >= begin][-1] if finished.size else -1)]
-            late = pending.size and self.time_s > pending[0] + lockpoint.SLOW_LIMIT * self.period_s + BAND_MARGIN_S
-            found = band_verdict(np.append(finished, np.nan) if late else finished, self.period_s, drift_s)
+            late = pending.size and self.time_s > pending[0] + lockpoint.SLOW_LIMIT * self.period_s + margin_s
+            found = band_verdict(np.append(finished, np.nan) if late else finished, self.period_s, drift_s, margin_s)
             if found is not None:
                 break
         else:
@@ -356,16 +359,33 @@ class MismatchSession(TrimmedLine):
         self.probes[(self.band, round(self.vctrl, 6))] = found
         return found, (abs(finished[-1] - finished[-2]) if finished.size > 1 else drift_s)
 
-    def find_band(self):
-        """The sequencer's band search at the preset, each probe as long as its verdict needs."""
-        self.set_vctrl(self.vdd / 2)
-        delays, drift = [], None
-        for band in lockpoint.BANDS:
-            self.set_band(band)
-            found, drift = self.band_delay(0 if band == lockpoint.BANDS[0] else lockpoint.BAND_SETTLE_CYCLES, drift)
-            delays.append(found)
-            if not found <= lockpoint.SLOW_LIMIT * self.period_s:
-                break
+    def find_band(self, band_step_s, bias_s):
+        """The sequencer's band search at the preset, each probe as long as its verdict needs.
+
+        The search runs at band_step_s, which puts the delay up to bias_s off the one at the
+        measuring step, so a verdict also keeps bias_s clear of T and 1.3 T. A delay that
+        settles closer than that to either sends the search back to the measuring step.
+        """
+        measuring = self.step_s
+        self.step_s = band_step_s
+        try:
+            self.set_vctrl(self.vdd / 2)
+            delays, drift = [], None
+            for band in lockpoint.BANDS:
+                self.set_band(band)
+                found, drift = self.band_delay(0 if band == lockpoint.BANDS[0] else lockpoint.BAND_SETTLE_CYCLES,
+                                               drift, BAND_MARGIN_S + bias_s)
+                delays.append(found)
+                if not found <= lockpoint.SLOW_LIMIT * self.period_s:
+                    break
+        finally:
+            self.step_s = measuring
+        limits = np.array([1, lockpoint.SLOW_LIMIT]) * self.period_s
+        near = [d for d in delays if np.isfinite(d) and np.min(np.abs(limits - d)) < bias_s]
+        if near and band_step_s != measuring:
+            self.probes.clear()
+            return self.find_band(measuring, 0.0)
+        self.band_step_s = band_step_s
         return lockpoint.pick_band(delays, self.period_s)
 
     def lock_delay(self):
@@ -390,26 +410,29 @@ class MismatchSession(TrimmedLine):
         """Settled line at the control where its delay is one period within LOCK_TOLERANCE_S.
 
         The first probe goes where the band probe's delay puts the lock at the corner's usual
-        slope of ln D, and further probes use the secant on 1/D through the probes made. The
-        transient is left running at the last probe.
+        slope of ln D. The next goes from that probe at the same slope, and later ones use the
+        secant on 1/D through the probes at the measuring step. A band probe at another step only
+        seeds the first guess. The transient is left running at the last probe.
         """
         self.set_band(band)
         preset = self.probes.get((band, round(self.vdd / 2, 6)), np.nan)
-        points = {self.vdd / 2: preset} if np.isfinite(preset) else {}
+        anchor = {self.vdd / 2: preset} if np.isfinite(preset) else {self.vdd / 2: np.nan}
+        points = dict(anchor) if np.isfinite(preset) and self.band_step_s == self.step_s else {}
         low, high = lockpoint.WINDOW_V, self.vdd - lockpoint.WINDOW_V
-        for _ in range(lockpoint.LOCK_TRIES + 1):
-            if len(points) < 2:
-                (v, d), = points.items() if points else ((self.vdd / 2, np.nan),)
+        for probes in range(1, lockpoint.LOCK_TRIES + 2):
+            seen = points or anchor
+            if len(seen) < 2:
+                (v, d), = seen.items()
                 target = lock_guess(v, d, self.period_s, log_slope_per_v) if np.isfinite(d) else v
             else:
-                target = lockpoint.lock_estimate(list(points), list(points.values()), self.period_s)
+                target = lockpoint.lock_estimate(list(seen), list(seen.values()), self.period_s)
             target = float(np.clip(target, low, high))
             if any(abs(target - v) < 1e-4 for v in points):
                 target += 2e-3 if points[min(points, key=lambda v: abs(v - target))] > self.period_s else -2e-3
             self.set_vctrl(target)
             points[target] = self.lock_delay()
             if abs(points[target] - self.period_s) < lockpoint.LOCK_TOLERANCE_S:
-                return target, points[target], len(points) - int(np.isfinite(preset))
+                return target, points[target], probes
         raise SimulationFailed(f"no lock within {lockpoint.LOCK_TOLERANCE_S * 1e12:.0f} ps after "
                                f"{len(points)} probes: {[(round(v, 4), round(d * 1e12, 1)) for v, d in points.items()]}")
 
@@ -562,6 +585,8 @@ def options(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m whitap.mismatch")
     parser.add_argument("--duty", type=float, default=0.5, help="reference clock's high share (default 0.5)")
     parser.add_argument("--step-ps", type=float, default=STEP_S * 1e12, help="transient step ceiling")
+    parser.add_argument("--band-step-ps", type=float, default=BAND_STEP_S * 1e12,
+                        help="step ceiling of the band search")
     parser.add_argument("--no-bypass-load", action="store_true",
                         help="leave mux32's bypass gates off rx's output, which gives the deck of the bench "
                              "before its mux part and so that bench's draws")
@@ -586,8 +611,8 @@ def main(argv=None):
 
     with MismatchSession(folder, vdd, period_s, args.duty, args.step_ps * 1e-12, extra) as session:
         rx_values = mux.read_prints(session.command(*mux.mismatch_prints(devices)), devices)
-        band = session.find_band()
-        banded_s = session.simulated_s
+        band = session.find_band(args.band_step_ps * 1e-12, BAND_STEP_BIAS_S if args.band_step_ps != args.step_ps else 0.0)
+        banded_s, band_step_s = session.simulated_s, session.band_step_s
         lock_v, lock_delay, lock_probes = session.lock(band, LOCK_LOG_SLOPE_PER_V.get(process, LOCK_LOG_SLOPE_PER_V["tt"]))
         for (probed, vctrl), delay in session.probes.items():
             sys.stderr.write(f"probe band {probed} vctrl {vctrl:.4f} V: delay {delay * 1e12:.1f} ps\n")
@@ -674,7 +699,7 @@ def main(argv=None):
         report(**figures)
         mux_wall_s = time.monotonic() - mux_started
 
-    report(duty_in_pct=100 * args.duty, step_ps=args.step_ps,
+    report(duty_in_pct=100 * args.duty, step_ps=args.step_ps, band_step_ps=band_step_s * 1e12,
            band_sim_ns=banded_s * 1e9, lock_sim_ns=(locked_s - banded_s) * 1e9,
            search_sim_ns=(searched_s - locked_s) * 1e9, probe_sim_ns=(simulated_s - searched_s) * 1e9,
            line_sim_ns=simulated_s * 1e9, sel_sim_ns=sel_sim_s * 1e9,
