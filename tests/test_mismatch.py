@@ -297,8 +297,8 @@ def test_settle_spread_known_answer():
     # the midpoint error steps at 4 T to 2 ps and then 1 ps more two cycles later
     nodes = midpoint_nodes(time_s, lambda t: 0.0 if t < 4 * T else (2e-12 if t < 6 * T else 3e-12))
     spans = {1: [5 * T, 14 * T]}
-    spread = mismatch.settle_spread(time_s, nodes, VDD / 2, spans, {1: 4 * T}, T)
-    assert spread == pytest.approx(0.5e-12, abs=0.05e-12)
+    assert mismatch.settle_spread(time_s, nodes, VDD / 2, spans, {1: 4 * T}, T, 2) == pytest.approx(0.5e-12, abs=0.05e-12)
+    assert mismatch.settle_spread(time_s, nodes, VDD / 2, spans, {1: 4 * T}, T, 1) == pytest.approx(1e-12, abs=0.05e-12)
 
 
 # untrimmed taps for the mux part

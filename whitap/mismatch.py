@@ -18,6 +18,7 @@ DUTY_CYCLES = 4
 
 # band search, at a coarser step than the measuring one
 BAND_STEP_S = 50e-12
+BAND_STEP_SHIFT_S = -10e-12
 BAND_STEP_BIAS_S = 15e-12
 BAND_MARGIN_S = 10e-12
 DRIFT_FACTOR = 4
@@ -38,7 +39,7 @@ STROBE_S = 0.8e-9
 # trim settings
 TRIM_SETTLE_CYCLES = 1
 MEASURE_CYCLES = 3
-PROBE_CYCLES = 2
+PROBE_CYCLES = 1
 
 # select check
 SEL_LOW, SEL_HIGH = 5, 21
@@ -416,8 +417,10 @@ class MismatchSession(TrimmedLine):
         """
         self.set_band(band)
         preset = self.probes.get((band, round(self.vdd / 2, 6)), np.nan)
-        anchor = {self.vdd / 2: preset} if np.isfinite(preset) else {self.vdd / 2: np.nan}
-        points = dict(anchor) if np.isfinite(preset) and self.band_step_s == self.step_s else {}
+        coarse = self.band_step_s != self.step_s
+        # the line runs about 10 ps faster at the measuring step than at the band search's 50 ps
+        anchor = {self.vdd / 2: preset + (BAND_STEP_SHIFT_S if coarse else 0.0)}
+        points = {} if coarse or not np.isfinite(preset) else dict(anchor)
         low, high = lockpoint.WINDOW_V, self.vdd - lockpoint.WINDOW_V
         for probes in range(1, lockpoint.LOCK_TRIES + 2):
             seen = points or anchor
