@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_DIR := build/signoff/whitap.sim.loop/spec/loop/tt
 
-.PHONY: all deps build layout lock pfdcp line mismatch mux test
+.PHONY: all deps build layout lock pfdcp line mismatch input-duty mux test
 
 all: build
 
@@ -34,10 +34,15 @@ pfdcp:
 line:
 	signoff sim signoff/whitap.toml line
 
-# mismatch and mux benches, every corner and sample, too long for CI (about 9 to 18 and 31 to 40 core-minutes a sample)
+# the mismatch bench of CI, every corner and sample
 mismatch: deps build
-	signoff sim signoff/long/whitap.toml mismatch
+	signoff sim signoff/whitap.toml mismatch
 
+# the mismatch bench at 47% and 53% reference duty, two samples a corner, outside CI
+input-duty: deps build
+	signoff sim signoff/long/whitap.toml duty47 duty53 --samples 2
+
+# the mux development bench, every corner and sample, outside CI (31 to 40 core-minutes a sample)
 mux: deps build
 	signoff sim signoff/long/whitap.toml mux
 
