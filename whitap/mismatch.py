@@ -542,39 +542,41 @@ xobuf mux_out clk_out vdd 0 obuf
 cload clk_out 0 100f
 {lockpoint.code_drivers(SEL_PINS)}"""
         nodes = [PHASE_NODES[SEL_PHASE - 1], PHASE_NODES[SEL_PHASE], PHASE_NODES[SEL_PHASE + 1], "v(xmux32.tree)"]
-        super().__init__(folder, "mux", vdd, period_s, extra, nodes, duty=duty)
+        super().__init__(folder, "select", vdd, period_s, extra, nodes, duty=duty)
 
     def set_sel(self, sel):
         self.set(**{f"vset_sel{bit}": self.vdd * (sel >> bit & 1) for bit in range(5)})
 
     def sel_shift(self):
-        """Phase 5's edge with sel = 21 less with sel = 5, the tree output's move, and the settling the old spans saw.
+        """Phase 5's edge with sel = 21 less with sel = 5, the tree output's move, and what settling adds.
 
-        Phase 5 is taken against the mean of phases 4 and 6, because the line is still settling
-        after the operating point and moves every phase by a few ps over the run. The select is
-        retimed on the tree's own edges, so each span leaves it two periods to act. The tree
-        output is checked rather than clk_out, because the clock switch starts from whatever
-        state the operating point gave it and can pass both clocks for a few periods. The first
-        span starts five periods in, because at ss the tree's first edges after the operating
-        point came up to 0.75 ns late. The same measure between the span from three periods in
-        and the first span, both at sel 5, is what a check from three periods would have added.
+        Phase 5 is taken against the mean of phases 4 and 6, and the select goes from 5 to 21 and
+        back to 5, so the move is the middle span against the mean of the two outer ones. The line
+        is still settling after the operating point (phase 5 moves by 2 to 5 ps against its
+        neighbours between three and five periods in at tt), and the return cancels what of that
+        is linear. The select is retimed on the tree's own edges, so each span leaves it two
+        periods to act. The tree output is checked rather than clk_out, because the clock switch
+        starts from whatever state the operating point gave it and can pass both clocks for a few
+        periods. The first span starts five periods in, because at ss the tree's first edges after
+        the operating point came up to 0.75 ns late.
         """
-        self.set_sel(SEL_LOW)
-        first = (SEL_START_CYCLES * self.period_s, (SEL_START_CYCLES + SEL_SPAN_CYCLES) * self.period_s)
-        self.run_to(first[1])
-        self.set_sel(SEL_HIGH)
-        second = (self.time_s + SEL_ACT_CYCLES * self.period_s,
-                  self.time_s + (SEL_ACT_CYCLES + SEL_SPAN_CYCLES) * self.period_s)
-        self.run_to(second[1] + self.period_s / 2)
+        spans = []
+        for sel in (SEL_LOW, SEL_HIGH, SEL_LOW):
+            self.set_sel(sel)
+            begin = SEL_START_CYCLES * self.period_s if not spans else self.time_s + SEL_ACT_CYCLES * self.period_s
+            spans.append((begin, begin + SEL_SPAN_CYCLES * self.period_s))
+            self.run_to(spans[-1][1])
+        self.run_to(self.time_s + self.period_s / 2)
         time_s, waves = self.waves([PHASE_NODES[0]] + PHASE_NODES[SEL_PHASE - 1:SEL_PHASE + 2] + ["v(xmux32.tree)"])
         level = self.vdd / 2
-        shift = np.mean([edge_shift(time_s, waves[:, 2], waves[:, k], level, first, second) for k in (1, 3)])
+        first, second, third = spans
+        delays = np.array([[mean_delay(time_s, waves[:, 2], waves[:, k], level, span) for span in spans]
+                           for k in (1, 3)]).mean(axis=0)
+        shift = delays[1] - (delays[0] + delays[2]) / 2
         out_move = edge_shift(time_s, waves[:, 4], waves[:, 0], level, first, second) % self.period_s
         early = (3 * self.period_s, (3 + SEL_SPAN_CYCLES) * self.period_s)
-        if early[1] > first[0]:
-            raise ValueError("the span from three periods in must end before the first span")
         settling = sel_settling(time_s, waves[:, 1:4], level, early, first, self.period_s)
-        return shift, out_move, settling
+        return shift, out_move, settling, delays[1] - delays[0]
 
 
 # bench
@@ -685,14 +687,15 @@ def main(argv=None):
         check.set_band(band)
         check.set_trim(result.setting)
         check.set_vctrl(lock_v)
-        shift_s, out_move_s, settling_s = check.sel_shift()
+        shift_s, out_move_s, settling_s, one_way_s = check.sel_shift()
         sel_sim_s = check.simulated_s
 
     # 16 steps is half a period, so the move is only known modulo T
     expected = (SEL_HIGH - SEL_LOW) * period_s / 32
     if abs(out_move_s - expected) > period_s / 16:
         raise SimulationFailed(f"the mux tree moved {out_move_s * 1e12:.0f} ps for sel 5 to 21, not about {expected * 1e12:.0f} ps")
-    report(sel_shift_ps=abs(shift_s) * 1e12, sel_shift_signed_ps=shift_s * 1e12, sel_settling_ps=settling_s * 1e12)
+    report(sel_shift_ps=abs(shift_s) * 1e12, sel_shift_signed_ps=shift_s * 1e12, sel_one_way_ps=one_way_s * 1e12,
+           sel_settling_ps=settling_s * 1e12)
     sel_wall_s = time.monotonic() - sel_started
 
     mux_wall_s = 0.0
