@@ -220,11 +220,12 @@ def test_edge_shift_needs_reference_edges():
 
 @pytest.mark.parametrize("delays, taken", [
     ([0.80 * T], None),                          # one edge says nothing of the drift
-    ([0.80 * T, 0.81 * T], 0.81 * T),            # far from both limits
-    ([0.99 * T, 0.995 * T], None),               # drifting toward T
-    ([0.99 * T, 0.99 * T + 0.5e-12], 0.99 * T + 0.5e-12),   # settled, however close
-    ([1.28 * T, 1.285 * T], None),               # drifting toward 1.3 T
-    ([1.15 * T, 1.15 * T + 5e-12], 1.15 * T + 5e-12),
+    ([0.80 * T, 0.80 * T], None),                # nor do the first two, which pass before the drift starts
+    ([0.80 * T, 0.80 * T, 0.81 * T], 0.81 * T),  # far from both limits
+    ([0.98 * T, 0.99 * T, 0.995 * T], None),     # drifting toward T
+    ([0.99 * T, 0.99 * T + 0.5e-12, 0.99 * T + 0.8e-12], 0.99 * T + 0.8e-12),   # settled, however close
+    ([1.27 * T, 1.28 * T, 1.285 * T], None),     # drifting toward 1.3 T
+    ([1.15 * T, 1.15 * T, 1.15 * T + 5e-12], 1.15 * T + 5e-12),
 ])
 def test_band_verdict(delays, taken):
     found = mismatch.band_verdict(delays, T)
@@ -233,10 +234,12 @@ def test_band_verdict(delays, taken):
 
 def test_band_verdict_takes_a_missing_edge_as_slow():
     assert np.isnan(mismatch.band_verdict([0.9 * T, np.nan], T))
+    assert np.isnan(mismatch.band_verdict([np.nan], T))
     assert mismatch.band_verdict([], T) is None
 
 
-@pytest.mark.parametrize("delays", [[0.70, 0.75], [0.98, 0.99, 0.995, 0.9952], [1.10, 1.101], [1.45, 1.46]])
+@pytest.mark.parametrize("delays", [[0.70, 0.70, 0.75], [0.98, 0.99, 0.995, 0.9952, 0.9953], [1.10, 1.10, 1.101],
+                                    [1.45, 1.45, 1.46]])
 def test_band_verdict_agrees_with_the_settled_pick(delays):
     """Where the verdict is given early, pick_band on it agrees with pick_band on the settled delay."""
     settled = delays[-1] * T
@@ -357,9 +360,9 @@ def test_settled_estimate_on_a_tt_lock_probe():
 
 
 def test_settled_estimate_waits_on_a_turn():
-    assert mismatch.settled_estimate(np.array([2490, 2493, 2491]) * 1e-12) is None
-    assert mismatch.settled_estimate(np.array([2490, 2490.5]) * 1e-12) == pytest.approx(2490.5e-12)
-    assert mismatch.settled_estimate([2490e-12]) is None
+    assert mismatch.settled_estimate(np.array([2480, 2481, 2490, 2493, 2491]) * 1e-12) is None
+    assert mismatch.settled_estimate(np.array([2480, 2481, 2490, 2490.5, 2490.3]) * 1e-12) == pytest.approx(2490.3e-12)
+    assert mismatch.settled_estimate(np.array([2474.4, 2475.1]) * 1e-12) is None
 
 
 # lock search on a stand-in line

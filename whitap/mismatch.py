@@ -27,12 +27,14 @@ BAND_CYCLES = 12
 # lock: d(ln D)/d(vctrl) near the lock, per process, for the first guess
 LOCK_LOG_SLOPE_PER_V = {"tt": -1.40, "ss": -1.40, "ff": -1.40}
 EXTRAPOLATE_S = 4e-12
+SETTLE_EDGES = 5
+LOCK_CYCLES = 16
 
 # comparator cycle
 WINDOW_CYCLES = 8
-RESET_S = 0.5e-9
-RELEASE_LEAD_S = 0.4e-9
-CLOSE_MARGIN_S = 0.6e-9
+RESET_S = 1.0e-9
+RELEASE_LEAD_S = 0.9e-9
+CLOSE_MARGIN_S = 0.7e-9
 CLOSE_STEP_S = 0.25e-9
 STROBE_S = 0.8e-9
 
@@ -192,9 +194,11 @@ def band_verdict(delays_s, period_s, drift_s=None, margin_s=BAND_MARGIN_S):
     """The delay to hand to pick_band once the edges followed so far fix its side of T and 1.3 T, else None.
 
     After the operating point the delay drifts by a few tens of ps over about five periods, by less
-    each period. A delay is taken once the last change is under SETTLED_S, or once both limits lie
-    further away than the margin plus a few times the last change. A lone delay is weighed against
-    drift_s, the last change seen at the band before, and needs a second one if that is not known.
+    each period, but the first two edges after the operating point pass at nearly the same delay
+    before it starts to grow. A delay is taken once the last two changes are under SETTLED_S, or
+    once both limits lie further away than the margin plus a few times the larger of them. A lone
+    delay is weighed against drift_s, the last change seen at the band before, and without it
+    three are needed.
     NaN (no edge within 1.3 T) is taken as it comes, because the drift only makes the line slower.
     """
     delays = np.asarray(delays_s, dtype=float)
@@ -203,9 +207,9 @@ def band_verdict(delays_s, period_s, drift_s=None, margin_s=BAND_MARGIN_S):
     last = delays[-1]
     if np.isnan(last):
         return last
-    if delays.size < 2 and drift_s is None:
+    if delays.size < 3 and drift_s is None:
         return None
-    change = abs(last - delays[-2]) if delays.size > 1 else drift_s
+    change = np.max(np.abs(np.diff(delays[-3:]))) if delays.size > 1 else drift_s
     if change < lockpoint.SETTLED_S:
         return float(last)
     distance = min(abs(last - period_s), abs(last - lockpoint.SLOW_LIMIT * period_s))
@@ -222,20 +226,20 @@ def lock_guess(vctrl_v, delay_s, period_s, log_slope_per_v):
 def settled_estimate(delays_s, largest_s=EXTRAPOLATE_S):
     """Settled line delay from the delays after the operating point, or None while they move too much.
 
-    The delay closes in on its settled value by about half the remaining gap each period, so once
-    the last two changes have the same sign, shrink, and the last is under largest_s, the rest of
-    the approach is added as a geometric series (Aitken's extrapolation). Otherwise a change under
-    SETTLED_S is taken as settled.
+    The first two edges after the operating point pass at nearly the same delay, and only then
+    does the delay start to grow (2474, 2475, 2489, 2495 ps at tt), so nothing is taken before the
+    fifth. The delay then closes in on its settled value by about half the remaining gap each
+    period, so once the last two changes have the same sign, shrink, and the last is under
+    largest_s, the rest of the approach is added as a geometric series (Aitken's extrapolation).
+    Otherwise two changes in a row under SETTLED_S are taken as settled.
     """
     delays = np.asarray(delays_s, dtype=float)
-    if delays.size < 2 or not np.all(np.isfinite(delays[-3:])):
+    if delays.size < SETTLE_EDGES or not np.all(np.isfinite(delays[-3:])):
         return None
-    last = delays[-1] - delays[-2]
-    if delays.size > 2:
-        before = delays[-2] - delays[-3]
-        if abs(last) < largest_s and last * before > 0 and abs(last) < 0.8 * abs(before):
-            return float(delays[-1] + last * last / (before - last))
-    return float(delays[-1]) if abs(last) < lockpoint.SETTLED_S else None
+    last, before = delays[-1] - delays[-2], delays[-2] - delays[-3]
+    if abs(last) < largest_s and last * before > 0 and abs(last) < 0.8 * abs(before):
+        return float(delays[-1] + last * last / (before - last))
+    return float(delays[-1]) if max(abs(last), abs(before)) < lockpoint.SETTLED_S else None
 
 
 def next_edge(edges_s, after_s, period_s):
@@ -358,7 +362,7 @@ class MismatchSession(TrimmedLine):
         else:
             raise SimulationFailed(f"the delay at band {self.band} was not settled after {BAND_CYCLES} periods")
         self.probes[(self.band, round(self.vctrl, 6))] = found
-        return found, (abs(finished[-1] - finished[-2]) if finished.size > 1 else drift_s)
+        return found, (np.max(np.abs(np.diff(finished[-3:]))) if finished.size > 1 else drift_s)
 
     def find_band(self, band_step_s, bias_s):
         """The sequencer's band search at the preset, each probe as long as its verdict needs.
@@ -393,7 +397,7 @@ class MismatchSession(TrimmedLine):
         """Settled line delay at the present control from the first edges after the operating point."""
         if self.time_s == 0:
             self.run_to(lockpoint.START_CYCLES * self.period_s)
-        for _ in range(lockpoint.STEADY_CYCLES):
+        for _ in range(LOCK_CYCLES):
             self.run_to(self.time_s + self.period_s)
             time_s, waves = self.waves(self.saved[:2])
             if not rising_edges(time_s, waves[:, 1], self.vdd / 2).size:
@@ -403,7 +407,8 @@ class MismatchSession(TrimmedLine):
             if found is not None:
                 break
         else:
-            raise SimulationFailed(f"the line delay was still moving after {lockpoint.STEADY_CYCLES} periods")
+            raise SimulationFailed(f"the line delay was still moving after {LOCK_CYCLES} periods: "
+                                   f"{np.round(delays * 1e12, 1)} ps")
         self.probes[(self.band, round(self.vctrl, 6))] = found
         return found
 
@@ -478,7 +483,9 @@ class MismatchSession(TrimmedLine):
 
         spc_rst has been high since the last strobe ended (or since the start). The release comes
         RELEASE_LEAD_S ahead of a rise of b, which opens the window, once the reset has lasted
-        RESET_S and the trim has settled.
+        RESET_S and the trim has settled. rst_n reaches the clock gate about 0.45 ns after the
+        release at ss, so a release 0.4 ns ahead of b left clk_count low for only 144 ps there,
+        and the window's first flip-flop missed that edge.
         """
         self.set(vset_spc_swap=self.vdd * swap)
         release, opening = window_plan(self.b_rises(), max(self.time_s, self.reset_s + RESET_S),
