@@ -41,7 +41,7 @@ STROBE_S = 1.5e-9
 # trim settings
 TRIM_SETTLE_CYCLES = 1
 MEASURE_CYCLES = 3
-PROBE_CYCLES = 1
+PROBE_CYCLES = 2
 
 # select check
 SEL_LOW, SEL_HIGH = 5, 21
