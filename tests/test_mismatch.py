@@ -330,7 +330,7 @@ def test_sel_settling_sees_a_drift_of_phase_five():
     drift = np.clip(time_s / (6 * T), 0, 1) * 4e-12
     phases = np.column_stack([pulse_train(time_s, 0.5e-9, 0.5), pulse_train(time_s - drift, 0.58e-9, 0.5),
                               pulse_train(time_s, 0.66e-9, 0.5)])
-    moved = mismatch.sel_settling(time_s, phases, VDD / 2, (3 * T, 6 * T), (6.5 * T, 9.5 * T), T)
+    moved = mismatch.sel_settling(time_s, phases, VDD / 2, (3 * T, 6 * T), (6.5 * T, 9.5 * T))
     assert moved == pytest.approx(4e-12 - np.mean([4, 5]) / 6 * 4e-12, abs=0.2e-12)
 
 

@@ -198,8 +198,8 @@ def band_verdict(delays_s, period_s, drift_s=None, margin_s=BAND_MARGIN_S):
     before it starts to grow. A delay is taken once the last two changes are under SETTLED_S, or
     once both limits lie further away than the margin plus a few times the larger of them. A lone
     delay is weighed against drift_s, the last change seen at the band before, and without it
-    three are needed.
-    NaN (no edge within 1.3 T) is taken as it comes, because the drift only makes the line slower.
+    three are needed. NaN (no edge within 1.3 T) is taken as it comes, because the drift only
+    makes the line slower.
     """
     delays = np.asarray(delays_s, dtype=float)
     if not delays.size:
@@ -293,7 +293,7 @@ def steady_phases(time_s, waves, level, end_s, period_s):
     return phases, edges[:, :2], float(edges[:, 2].max())
 
 
-def sel_settling(time_s, phases, level, first_span, second_span, period_s):
+def sel_settling(time_s, phases, level, first_span, second_span):
     """Move of phase 5 against the mean of phases 4 and 6 between two spans with the select held."""
     shifts = [edge_shift(time_s, phases[:, 1], phases[:, k], level, first_span, second_span) for k in (0, 2)]
     return float(np.mean(shifts))
@@ -582,7 +582,7 @@ cload clk_out 0 100f
         shift = delays[1] - (delays[0] + delays[2]) / 2
         out_move = edge_shift(time_s, waves[:, 4], waves[:, 0], level, first, second) % self.period_s
         early = (3 * self.period_s, (3 + SEL_SPAN_CYCLES) * self.period_s)
-        settling = sel_settling(time_s, waves[:, 1:4], level, early, first, self.period_s)
+        settling = sel_settling(time_s, waves[:, 1:4], level, early, first)
         return shift, out_move, settling, delays[1] - delays[0]
 
 
