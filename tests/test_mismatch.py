@@ -393,7 +393,7 @@ def log_line(v):
 def test_lock_on_a_line_off_the_guessed_slope():
     line = FakeLine(log_line, 20e-12)
     line.probes[(2, 0.6)] = log_line(0.6)
-    vctrl, delay, probes = line.lock(2, -1.4)
+    vctrl, delay, probes = line.lock(2, (-1.4, -1.4))
     assert abs(delay - T) < lockpoint.LOCK_TOLERANCE_S
     assert vctrl == pytest.approx(0.53, abs=1e-3)
     assert probes == len(line.tried) <= 3
@@ -403,7 +403,7 @@ def test_lock_takes_a_coarse_band_probe_only_as_a_seed():
     """A band probe 12 ps fast at its coarser step must not enter the secant."""
     line = FakeLine(log_line, 50e-12)
     line.probes[(2, 0.6)] = log_line(0.6) - 12e-12
-    vctrl, delay, _ = line.lock(2, -1.4)
+    vctrl, delay, _ = line.lock(2, (-1.4, -1.4))
     assert abs(delay - T) < lockpoint.LOCK_TOLERANCE_S
     assert 0.6 not in line.tried
 
@@ -412,4 +412,15 @@ def test_lock_gives_up_on_a_line_that_never_reaches_a_period():
     line = FakeLine(lambda v: 0.8 * T, 20e-12)
     line.probes[(0, 0.6)] = 0.8 * T
     with pytest.raises((SimulationFailed, ValueError)):
-        line.lock(0, -1.4)
+        line.lock(0, (-1.4, -1.4))
+
+
+def test_lock_in_two_probes_with_the_slope_at_the_lock():
+    """A curved ln D, 1.65 per volt on average from the preset and 2.2 at the lock, as at ff."""
+    def curved(v):
+        return T * np.exp(-2.2 * (v - 0.487) + 2.0 * (v - 0.487) ** 2)
+    line = FakeLine(curved, 20e-12)
+    line.probes[(3, 0.6)] = curved(0.6)
+    _, delay, probes = line.lock(3, (-1.65, -2.2))
+    assert abs(delay - T) < lockpoint.LOCK_TOLERANCE_S
+    assert probes <= 2

@@ -24,8 +24,9 @@ BAND_MARGIN_S = 10e-12
 DRIFT_FACTOR = 4
 BAND_CYCLES = 12
 
-# lock: d(ln D)/d(vctrl) near the lock, per process, for the first guess
-LOCK_LOG_SLOPE_PER_V = {"tt": -1.40, "ss": -1.40, "ff": -1.40}
+# lock: d(ln D)/d(vctrl) per process, from the preset to the lock for the first guess and at the
+# lock for the second (tt samples 1 and 2, ss sample 1, ff samples 1 and 2)
+LOCK_LOG_SLOPE_PER_V = {"tt": (-1.40, -1.57), "ss": (-1.37, -1.63), "ff": (-1.65, -2.2)}
 EXTRAPOLATE_S = 4e-12
 SETTLE_EDGES = 5
 LOCK_CYCLES = 16
@@ -412,13 +413,14 @@ class MismatchSession(TrimmedLine):
         self.probes[(self.band, round(self.vctrl, 6))] = found
         return found
 
-    def lock(self, band, log_slope_per_v):
+    def lock(self, band, log_slopes_per_v):
         """Settled line at the control where its delay is one period within LOCK_TOLERANCE_S.
 
         The first probe goes where the band probe's delay puts the lock at the corner's usual
-        slope of ln D. The next goes from that probe at the same slope, and later ones use the
-        secant on 1/D through the probes at the measuring step. A band probe at another step only
-        seeds the first guess. The transient is left running at the last probe.
+        slope of ln D between the preset and the lock, the next goes from that probe at the
+        corner's slope at the lock, and later ones use the secant on 1/D through the probes at the
+        measuring step. A band probe at another step only seeds the first guess. The transient is
+        left running at the last probe.
         """
         self.set_band(band)
         preset = self.probes.get((band, round(self.vdd / 2, 6)), np.nan)
@@ -431,7 +433,8 @@ class MismatchSession(TrimmedLine):
             seen = points or anchor
             if len(seen) < 2:
                 (v, d), = seen.items()
-                target = lock_guess(v, d, self.period_s, log_slope_per_v) if np.isfinite(d) else v
+                slope = log_slopes_per_v[1] if points else log_slopes_per_v[0]
+                target = lock_guess(v, d, self.period_s, slope) if np.isfinite(d) else v
             else:
                 target = lockpoint.lock_estimate(list(seen), list(seen.values()), self.period_s)
             target = float(np.clip(target, low, high))
