@@ -225,3 +225,23 @@ The bench now holds the pair in band 1 at 0.53 V at tt, in band 0 at 0.63 V at s
 **A clock edge at every release.** Moved to the rise of b, the counter's clock was still gated by rst_n in a NAND, which holds it low in reset. The mismatch bench releases the comparator 0.5 ns ahead of a fall of phase 0, while b is high, so every release made a rising edge and opened the window about 1.1 ns early, and all six samples stopped on a window of 7.5 to 7.65 cycles. The spc bench releases while b is low and did not show it. The clock slice's NAND now has its second input tied high, to keep its load like the other slices', and a second NAND with rst_n holds the clock high in reset, so a release makes at most a falling edge.
 
 **Every node saved after the first probe.** The line sessions halt a transient with `stop when` and clear the old stop with `delete all` before each run. In ngspice that list also holds the `save` lines, so every fresh transient after the first (each band and vctrl probe of the lock search starts one) kept every node of the netlist, and a mismatch run grew to 5 to 6 GB. The save list now goes back before each run, and a fresh transient frees the earlier plots. The figures did not move: tt sample 2 of the mismatch bench on commit faab66b gave the same DNL of 0.0659 LSB and cal_error_steps of 1 as on commit b79a1ad, in 230 MB instead of 5.5 GB, and the loop bench at tt gave the same lock time, static error and wander as the CI run of commit a74015b. The loop bench starts one transient and only resumes it, so it never lost its save list.
+
+**Mux run kept every node.** The mux deck had no save line and ran at about 1.9 s per simulated ns. Saving only the measured vectors gave 0.61 s per ns with the same plan (tt sample 1, 756 ns in 458 s).
+
+**Mux duty read on the first pulse after a step.** At ss some down steps give a first pulse up to 1.2 points narrower than the settled one (code 26 of ss sample 2 read 49.44% right after its step against 50.61% settled). The duty is now read a period after the step, the down walk holds each code two cycles, and the first pulses are printed apart (step_duty_min_pct, step_duty_max_pct).
+
+**Bypass round trips aimed at the wrong race.** bypass_enable falls about 218 ps after its clock, so trips placed where the bypass clock meets the sampling edge came no closer than 219 ps to the entry race. The first trip of the replay now times the clock switch, and the down walk's trips are placed from those delays at its two closest races (exit_margin_ps and entry_margin_ps, 0.3 to 31.5 ps on six samples).
+
+**Enable overlap read from the operating point.** Both enables start high for 2.7 ns after the operating point, which printed as 2745 ps of overlap. The overlap is now read from the end of the settle cycles.
+
+**Mux step ceiling.** Ceilings of 35, 50 and 100 ps cut the replay from 153 to 120 s, but moved the narrowest pulse by 1.6 ps, the duty by 0.2 points and the output rise from 66 to 113 ps. The replay stays at 25 ps.
+
+**Lock probe taken on the plateau after the operating point.** The first two edges after the operating point pass at nearly the same delay (2474.4 and 2475.1 ps at tt sample 2), and only then does the delay grow by 13.6, 6.8 and 3.5 ps towards 2502.3 ps. The rebuilt mismatch bench took two changes under 1 ps as settled and locked 30.8 ps long, which put INL at 0.415 LSB. A lock probe now waits for the fifth edge and extrapolates the rest of the settling, which lands within 0.3 ps. On that sample INL moves 0.011 LSB and DNL 0.0004 LSB per ps of lock error.
+
+**Comparator window missed at ss.** rst_n reaches the comparator's clock gate about 0.47 ns after the release at ss. A release 0.4 ns before the rise of b left the gated clock low for only 144 ps, so the window's run flip-flop missed it and the window opened a period late. The bench now releases 0.9 ns ahead, which makes a comparator cycle 10 periods.
+
+**Comparator strobe too short.** spc_out stood at 1.051 V after a 0.8 ns strobe. The strobe is 1.5 ns again.
+
+**One-cycle trim reads.** A single-cycle read of an untried setting after a jump of five settings was 0.12 ps off the two-cycle read, so the untried settings are read over two cycles after one period of settling.
+
+**Select check read on a settling line.** With sel held at 5, phase 5 moves 1.6 to 5.7 ps against its neighbours between three and five periods after the operating point, at every corner. A one-way reading from three periods in carries that settling, which is where the earlier 2.0 to 3.9 ps at ss came from, and even from five periods in a one-way reading reached 3.2 ps at tt sample 2. The check now goes sel 5, 21 and back to 5 and takes the middle span against the two outer ones, so a linear settling cancels.
