@@ -243,7 +243,7 @@ Review of the landed design
      - medium
      - The datasheet states the input duty for which the duty row holds.
      - Mux part at 47% and 53% input duty.
-     - not built
+     - run: the mismatch bench at 47% and 53% reference duty on nominal devices at each corner gives 47.3 to 47.9% and 53.5 to 54.3% at the output (``make input-duty``); the README states that the row holds for a 50% reference
    * - 4.8
      - The powered-down IP drew about 0.3 mA through the preset divider and the comparator's reference.
      - medium
@@ -261,10 +261,10 @@ Review of the landed design
      - medium
      - The logic drives Gray code and mux32 samples it directly.
      - Mux part with select skews up to 100 ps.
-     - not built
+     - run: the logic drives sel0..sel4 in Gray code from its flip-flops (logic bench case across 7 to 8, 15 to 16 and 31 to 0), mux32 samples them without the xor stage, and the mux replay skews the bits by 0 to 100 ps in both orders at twelve steps with no runt on 15 samples
    * - 4.11
      - The mismatch benches cost 20 to 40 core-minutes a sample and cannot run in CI.
      - medium
      - One mismatch bench of about 6 core-minutes a sample.
      - CI under 200 core-minutes with the mismatch rows judged.
-     - not built
+     - open: one mismatch bench runs the line, the calibration and the mux replay, but a sample costs 11.6 to 17.7 core-minutes, so it runs outside CI with three recorded attempts (signoff/pending)

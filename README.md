@@ -9,7 +9,7 @@ clk_ref -> rx -> interp --iclk0..3--> matrix (4 rows x [3 dummy + 8 + 2 dummy], 
                                           |         ^                  |                  |
                                           +-ibias-> cp <- up/dn <- pfd (0, 17, 32), up_acq <- fld (0, 4, 14)
                  sense a, m, b -> spc                                  |                  clkmon (0)
-                                              mux32 (select retimed, glitch-free bypass) -> obuf -> clk_out (100 fF)
+                                              mux32 (Gray select retimed, glitch-free bypass) -> obuf -> clk_out (100 fF)
 
 logic (clk_cfg 100 MHz, APB): band, preset, acq, arm, pd, bypass, trim, sel, spc_rst, spc_strobe, spc_swap
                               reads lead, lag, slow, spc_out, ph0_alive through two-flop synchronisers
@@ -17,16 +17,16 @@ logic (clk_cfg 100 MHz, APB): band, preset, acq, arm, pd, bypass, trim, sel, spc
 
 ## Results
 
-One line for each row of the specification. The interpolator is the one drawn block, and every bench of `signoff/whitap.toml` simulates its extracted layout (capacitance only), as its own configuration does. Every other block is a schematic, and the model's figures are marked as such. The run that made each figure is named in the detailed sections below. The figures of the line, loop, model and spc benches are from the clean-clone CI run of commit 1d43634, interp_residual from `signoff run signoff/interp.toml` on the same layout, and those of the logic bench from its own run on commit 2f3a785. The mismatch figures are from its own runs outside CI on commit d3e215f (schematic line with the interpolator's earlier sense inverters on na, nm and nb and the comparator before its chop, 50 ps step), and the mux figures from runs outside CI on the netlist of commit aabc641 (interpolator schematic, before its source resistors went from 1u to 0.9u) except where the detailed section says otherwise.
+One line for each row of the specification. The interpolator is the one drawn block, and every bench of `signoff/whitap.toml` simulates its extracted layout (capacitance only), as its own configuration does. Every other block is a schematic, and the model's figures are marked as such. The run that made each figure is named in the detailed sections below. The figures of the line, loop, model and spc benches are from the clean-clone CI run of commit 1d43634, interp_residual from `signoff run signoff/interp.toml` on the same layout, and those of the logic bench from its own run on commit 2f3a785. The mismatch figures, output duty and narrowest pulse included, are from `make mismatch` outside CI on commit 79a182b (samples 1 to 5 at each corner, schematic line with the extracted interpolator, its taps replayed into the schematic mux32 and obuf).
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
 | range_low (MHz) | 300 or less | 213.7 | 187.4 | 255.5 | line bench, extracted interpolator | met |
 | range_high (MHz) | 500 or more | 722.4 | 525.5 | 982.5 | line bench, extracted interpolator | met |
 | band_overlap (%) | 10 or more | 80.0 | 72.9 | 81.2 | line bench, extracted interpolator | met |
-| dnl (LSB, after trim, 5 samples) | 0.5 | 0.066 (sample 2) | 0.056 (sample 2) | 0.059 (sample 1) | mismatch bench on commit b79a1ad, extracted interpolator | pending, outside CI |
-| inl (LSB, after trim, 5 samples) | 0.6 | 0.114 (sample 2) | 0.095 (sample 2) | 0.085 (sample 1) | mismatch bench on commit b79a1ad, extracted interpolator | pending, outside CI |
-| inl_stretch (LSB) | 0.3 | 0.114 | 0.095 | 0.085 | mismatch bench on commit b79a1ad, extracted interpolator | stretch |
+| dnl (LSB, after trim, 5 samples) | 0.5 | 0.070 | 0.063 | 0.087 | mismatch bench on commit 79a182b, samples 1 to 5, extracted interpolator | met on 15 samples, pending, outside CI |
+| inl (LSB, after trim, 5 samples) | 0.6 | 0.110 | 0.085 | 0.119 | mismatch bench on commit 79a182b, samples 1 to 5, extracted interpolator | met on 15 samples, pending, outside CI |
+| inl_stretch (LSB) | 0.3 | 0.110 | 0.085 | 0.119 | mismatch bench on commit 79a182b, samples 1 to 5, extracted interpolator | stretch |
 | interp_residual (ps, signoff/interp.toml) | 10 | 4.79 | 1.86 | 6.96 | interp bench, extracted layout | met |
 | start_error (ps) | 250 or more | 315.0 | 285.0 | 314.3 | loop bench, extracted interpolator | met |
 | lock_typical (ns) | 250 | 72.3 |  |  | loop bench, extracted interpolator | met |
@@ -37,13 +37,13 @@ One line for each row of the specification. The interpolator is the one drawn bl
 | power_analog (mW, stretch) |  | 7.45 | 5.34 | 9.18 | loop bench, extracted interpolator | printed |
 | lock_wander (ps, stretch) | 5 | 12.4 | 11.4 | 5.7 | loop bench, extracted interpolator, last 20 cycles | printed |
 | pd_current (uA, stretch) | 10 | 0.13 | 0.49 | 0.35 | loop bench, pd and preset high, clk_ref low | printed |
-| calibration (steps, 5 samples) | 1 | 1 (sample 2) | 1 (sample 2) | 1 (sample 1) | mismatch bench on commit b79a1ad, extracted interpolator | met on the samples run, pending, outside CI |
+| calibration (steps, 5 samples) | 1 | 2 (3 of 5 over 1) | 3 (2 of 5 over 1) | 3 (3 of 5 over 1) | mismatch bench on commit 79a182b, samples 1 to 5, extracted interpolator | missed, pending |
 | spc_resolution (ps of interval difference, project row) | 8 | 6.3, 6.8 | 4.1, 5.7 | 3.6, 4.4 | spc bench, samples 1 and 2 of 2 copies, schematic | met |
 | lock_from_reset (us) | 2 | 0.82 | 0.86 | 0.80 | logic RTL around the model | met |
 | loop_bandwidth (MHz) | 20 | 10.3 | 6.1 | 17.8 | model | met |
 | random_jitter (ps rms) | 5 | 3.41 |  |  | model, estimate from .noise and simulated sensitivities | met |
-| duty_cycle (%, 5 samples) | 47 to 53 | 49.3 to 51.4 (samples 1, 2) | 48.5 to 51.2 (samples 1, 2) | 49.0 to 51.0 (samples 1, 2) | mux bench, schematic | pending, outside CI |
-| glitch_free (ps, 5 samples) | 1000 or more | 1139 (samples 1, 2) | 1140 (samples 1, 2) | 1150 (samples 1, 2) | mux bench, schematic | pending, outside CI |
+| duty_cycle (%, 5 samples) | 47 to 53 | 49.19 to 52.00 | 49.18 to 52.94 | 49.50 to 51.81 | mux replay of the mismatch bench on commit 79a182b, samples 1 to 5, 50% reference | met on 15 samples, pending, outside CI |
+| glitch_free (ps, 5 samples) | 1000 or more | 1122 | 1105 | 1126 | mux replay of the mismatch bench on commit 79a182b, samples 1 to 5 | met on 15 samples, pending, outside CI |
 | supply_jitter (ps, stretch) | 15 | not built | | | | pending |
 | logic_bench (failures) | 0 | 0 | | | logic bench, RTL around the model (commit 2f3a785) | met |
 | logic_cases | 8 or more | 42 | | | logic bench (commit 2f3a785) | met |
@@ -61,7 +61,7 @@ The project needs `signoff` (the project's sign-off tool, on PATH), ngspice 45 w
 | `make layout` | draws the interpolator with `scripts/layout_interp.py` (KLayout with the PDK's PCells) into `build/interp/interp.gds` |
 | `make lock` | runs the loop bench at typical and plots its lock transient into `doc/lock_transient.png` |
 | `make line`, `make pfdcp` | the line bench at every corner, the detector and pump bench at ss |
-| `make mismatch`, `make mux` | the mismatch and mux benches of `signoff/long/whitap.toml` at every corner and sample, outside CI (hours each) |
+| `make mismatch`, `make input-duty`, `make mux` | the mismatch bench of `signoff/long/whitap.toml` at every corner and its 5 samples, the same at 47% and 53% reference duty, and the mux development bench, outside CI (about 30 minutes of wall time each on 8 cores) |
 
 `.ci/run` installs what it needs (make, git, Icarus when it is missing, the Python packages) and calls `make test`.
 
@@ -80,8 +80,8 @@ Core-minutes of each bench, measured on this 8-core machine. CI runs the benches
 | faults (line and model at three corners, logic) | | about 22 (3.5 minutes of wall time) |
 | interp configuration (DRC, LVS, extraction, its bench at three corners, its fault) | bench 1.5 to 2.7 a corner, DRC about 5 | about 14, at low priority beside the loop |
 | pytest | under 10 s | |
-| mismatch (outside CI) | 8.6 to 12.3 at a 50 ps step, 12.9 to 17.4 at 20 ps (tt sample 1, ss samples 1 and 2), 15.7 and 17.1 on commit b79a1ad (ss and tt sample 2), 5 to 6 GB of memory | not run, 15 samples would take over 200 |
-| mux (outside CI) | 31 to 40 | not run, 15 samples would take about 530 |
+| mismatch (outside CI; line deck, select deck, mux replay) | 11.6 to 17.7 a sample on commit 79a182b (6.6 to 14.1, 1.3 to 1.9, 3.1 to 3.9), about 0.3 GB | not run, its 15 samples take about 210 |
+| mux development bench (outside CI; its own line run and the replay) | 4 to 5 and 3.1 to 3.4 a sample (commit 5a5954c) | not run |
 
 The loop figures are each bench's own `core_minutes` in the clean-clone CI run of commit a74015b, the model figures those of the run of commit 1d43634, and the logic figure is the user and system time of `signoff sim signoff/whitap.toml logic` on commit 035bc1b (35.0 s); the line, spc, faults and interp rows are estimates from earlier runs. The run of a74015b took about 17.5 minutes of wall time on 8 cores: 13.7 minutes for the benches of `signoff/whitap.toml`, which wait for the loop at ss, and 3.5 for its faults, with `signoff/interp.toml` on one core beside them, so about 100 core-minutes in all against 200. It ended SIGNOFF OPEN for whitap and SIGNOFF PASS for interp, caught all four faults and exited 0, as the run of 1d43634 did with the same figures. The loop ran at 3.0 to 4.2 s a simulated ns, against 4.5 to 7.3 s in the runs of commit 1ee624d (28 minutes of wall time), and the cause of the change has not been traced. The loop at ss takes 13.8 of its 22 core-minutes.
 
@@ -103,7 +103,7 @@ One block a file in `circuits/`, hand-written SPICE with the reason for each siz
 | lf | 1.7 pF of cap_cmim | vctrl |
 | bias | V-to-I converter with 3.9 kohm rppd degeneration and floor current, vcn diode and vcp replica at the cell's own 8 I, pump copy | vctrl vcn vcp ibias pd |
 | spc | spacing comparator on the interpolator's sense outputs: transmission-gate swap and chop at the inputs, cascoded matched currents onto two caps for 8 cycles with the legs exchanged every cycle, preamplifier and strobed latch, reference cut by pd | a m b swap spc_rst spc_strobe spc_out pd |
-| mux32 | Gray-ordered transmission-gate tree, select retimed on the output edge, glitch-free bypass switch | tap0..31 clk_bypass sel0..4 bypass out |
+| mux32 | Gray-ordered transmission-gate tree, Gray select from the logic sampled as it is and retimed on the output edge, glitch-free bypass switch | tap0..31 clk_bypass sel0..4 bypass out |
 | obuf | three tapered inverters into 100 fF | in clk_out |
 | dll_core | the top level | see below |
 
@@ -257,7 +257,7 @@ The fastest band at the top of the window was also run in 400 MHz steady state a
 
 ### Spacing comparator (spc bench)
 
-spc weighs the interval from sense_a to sense_m against the one from sense_m to sense_b. Each interval becomes a pulse that steers a matched 20 uA source onto its own 80 fF cap for 8 cycles of a, and a latch behind a preamplifier then compares the caps. Four transmission-gate muxes ahead of the slices exchange the two intervals between the legs when cross = swap xor chop is high, where chop is the window counter's first bit and toggles on every fall of a. A second pair of switches after each leg's steering switch sends the leg's charge to its own cap with chop low and to the other cap with chop high. With swap low, cap_a therefore collects the interval from a to m in every cycle, through leg A in one cycle and leg B in the next, and with swap high it collects the other interval. The slices, pulse gates, break-before-make gates, steering switches and sources are thus exchanged within one decision, and their mismatch cancels between the cycles. What the chop does not cancel, the caps, the preamplifier and the latch, changes sign with swap. Two more muxes give a and b the same four gate inputs and the same two slices that m carries, and the one on a clocks the window counter.
+spc weighs the interval from sense_a to sense_m against the one from sense_m to sense_b. Each interval becomes a pulse that steers a matched 20 uA source onto its own 80 fF cap for 8 cycles of a, and a latch behind a preamplifier then compares the caps. Four transmission-gate muxes ahead of the slices exchange the two intervals between the legs when cross = swap xor chop is high, where chop is the window counter's first bit and toggles just after every rise of b. A second pair of switches after each leg's steering switch sends the leg's charge to its own cap with chop low and to the other cap with chop high. With swap low, cap_a therefore collects the interval from a to m in every cycle, through leg A in one cycle and leg B in the next, and with swap high it collects the other interval. The slices, pulse gates, break-before-make gates, steering switches and sources are thus exchanged within one decision, and their mismatch cancels between the cycles. What the chop does not cancel, the caps, the preamplifier and the latch, changes sign with swap. Two more muxes give a and b the same four gate inputs and the same two slices that m carries, and the one on b clocks the window counter through one more inverter.
 
 The chop toggles about half a period after the pulses and before the next ones. cross and cross_n each come from a mux of their own through a strong inverter, because through a chain of small inverters they settled at ss only 160 ps before the next pulses and shortened the pulse of the leg whose gates had just turned on. On nominal devices at ss and 400 MHz the selects now settle 0.42 ns and the chop pair 0.31 ns before the next rise of a. At 500 MHz the half period is 0.25 ns shorter, and that case has not been run. The chop's cap switches are driven break-before-make, because with both pairs on at once the caps were tied together and lost a third of their spread at every other toggle. The counter's first bit holds once the window has seen its eighth cycle, so the chop stays still from the last pulse pair to the strobe, which in the logic comes about 40 cycles later. The sources have PMOS cascodes with their gates on ground, so the steering node that the dump empties after every pulse carries small junctions only. The preamplifier is a PMOS pair of 20u/0.5u on 10 uA with 60 kohm rppd loads, ahead of the StrongARM latch, whose own offset of 4 to 7 mV rms it divides.
 
@@ -356,56 +356,62 @@ Before the pump's rebalance, the loop and the matrix bench (now the mismatch ben
 
 The averaging takes out most of the row clocks' extra span, and DNL and INL come out lower than with the schematic. At ff, though, the loop's phase error kept climbing after the step had settled, from 11 ps at 55 ns to 32 ps at 105 ns, so lock_held missed its row, and the PFD and pump alone balanced only at +20 ps of input offset at ff. With the rebalanced pump, the PFD's faster reset and equal sense-tap loads, `signoff/whitap.toml` now simulates the extracted interpolator in every bench, and the loop meets its rows at every corner on it (loop section above).
 
-### Mismatch and mux benches (outside CI)
+### Mismatch bench (outside CI)
 
-The mismatch bench (`python3 -m whitap.mismatch`, `make mismatch`) runs the line with mismatch: rx, the extracted interp, the schematic matrix and bias, and the schematic spacing comparator on the interpolator's sense outputs as dll_core wires it (`xspc sense_a sense_m sense_b spc_swap spc_rst spc_strobe spc_out 0 vdd 0 spc`, with sources on spc_swap, spc_rst and spc_strobe). Every figure of a sample comes from this one deck, except the select check. The bench finds the band and the lock control of the sample as the line bench does, then starts the line afresh at the lock control with a 20 ps step ceiling, the step at which the spc bench reads the comparator, and lets the comparator choose the trim through `whitap.trim_search.search`, the Python copy of the calibration logic.
+The mismatch bench (`python3 -m whitap.mismatch`, `make mismatch`) runs one mismatch sample of the line as dll_core wires it: rx, the extracted interp, the schematic matrix and bias, the spacing comparator on the interpolator's sense outputs, and the gates of mux32's bypass input on rx's output. It searches the band and the lock control, lets the transistor comparator pick the trim, and hands the untrimmed taps to the mux part. Every figure but the select check's comes from this one deck.
 
-Each decision is two comparator cycles, spc_swap 0 and then 1, combined by `trim_search.decision`. A cycle holds spc_rst for one period (two after a trim change, so the trim settles), releases it 0.5 ns ahead of a fall of sense_a, integrates for the comparator's window of 8 cycles, strobes for 1.5 ns and reads spc_out. The bench fails if a window does not hold exactly 8 cycles or if spc_out is not within 10% of a rail. After the search, each setting that the search did not try is held for two periods to settle and three to measure.
+The band search runs at a 50 ps step, and each band probe follows edges only until its side of T and 1.3 T is certain. The first lock probe is guessed from the band probe with a slope of ln D for the corner, and each probe ends at the fifth edge after its operating point, with the rest of the settling extrapolated, because the first two edges pass before the delay starts to grow. The lock tolerance is 3 ps, and on tt sample 1 INL moved 0.011 LSB per ps of lock error. From the lock on, the line runs at a 20 ps step. The comparator's decisions are taken through `whitap.trim_search.search`, the Python copy of the calibration logic, two comparator cycles a decision (spc_swap 0, then 1). A cycle releases spc_rst 0.9 ns ahead of a rise of sense_b, integrates for the comparator's window of 8 cycles, strobes for 1.5 ns and reads spc_out, 10 periods in all. The settings that the search did not try are held for one period and read over two. The midpoint error at every setting is nm less the mean of na and nb, from the falling edges inside interp that make the rising row clocks, so a positive error is a late midpoint. The best setting has the smallest error, and cal_error_steps is its distance from the setting that the search picked. DNL and INL come from the 33 phase nodes at setting 0 and at the picked setting.
 
-On the design as it stands (commit b79a1ad: the chopped comparator with its window on the rise of b, the sense outputs on the row clocks) one sample a corner was run, `signoff sim signoff/long/whitap.toml mismatch --corner C --samples 2 -j 1`, stopped after the first sample that finished. Each search ends one setting early, which is the sense outputs' own reading at the rows' best setting (interp-sense-offset in `signoff/pending`), and the calibration row is met on these three samples. tt sample 1, ss sample 1 and ff sample 2 were not run on it.
+The taps of phases 0 to 31 are recorded over two steady periods at setting 0 and replayed by `mux.replay` through copies of the matrix's tap inverter into mux32 and obuf with 100 fF, with clk_ref through rx as the bypass clock. The replay deck checks that rx draws the same mismatch as in the line deck. Its 129 output cycles hold 4 settle cycles, a walk up through every code at one cycle a step and down at two cycles a step (31 to 0 and back included), and three bypass round trips. The first trip sits half a period from the bypass clock and times the clock switch, and the other two are placed at the switch's two closest races. Twelve steps (0 to 1, 1 to 2, 3 to 4, 7 to 8, 15 to 16 and 31 to 0, each both ways) change their sel bit near the sampling edge, with the bits delayed by 0 to 100 ps, bit 0 first on the way up and bit 4 first on the way down. The duty of each code is read a period after its step, and the narrowest pulse and partial runts over the whole walk. The replay leaves out jitter, the supply, the tree's kickback onto the line and the logic's own flip-flops on sel. The select check (phase 5 between sel 5 and sel 21) runs in a second deck with mux32 on the taps, whose draws are another sample's. It goes 5, 21 and back to 5 and reads the middle span against the outer ones, because phase 5 still moves by 1.6 to 5.7 ps against its neighbours between three and five periods after the operating point.
 
-| Corner, sample | Best setting | Picked | cal_error_steps | cal_fail | DNL before / after trim (LSB) | INL before / after trim (LSB) | Wall (min) |
-|---|---|---|---|---|---|---|---|
-| tt 2 | 1 | 0 | 1 | 0 | 0.066 / 0.066 | 0.114 / 0.114 | 17.1 |
-| ss 2 | -1 | -2 | 1 | 0 | 0.060 / 0.056 | 0.098 / 0.095 | 15.7 |
-| ff 1 | 1 | 0 | 1 | 0 | 0.059 / 0.059 | 0.085 / 0.085 | not read, stopped in the select check |
+`signoff sim signoff/long/whitap.toml mismatch -j 7` on commit 79a182b gave the table below (schematic line with the extracted interpolator, samples 1 to 5 at each corner). Output duty is the lowest and highest code, and the narrowest pulse is given for the whole walk and for the skewed steps. Every sample had no partial runt and no enable overlap.
 
-Three runs came before it, and the figures below are from the first. On the first sense inverters on na, nm and nb with the unchopped comparator, the searches ended two or three settings early. With the chopped comparator clocked on the fall of a, tt and ff sample 2 gave 1 step, but ss sample 2 ended at +3 with cal_fail against a best of -2. With the clock on the rise of b but gated low in reset, every sample stopped on a window of 7.5 to 7.65 cycles. `doc/failures.md` has the causes.
+| Corner, sample | Best, picked, steps | Sense path at the pick (ps) | DNL before / after (LSB) | INL before / after (LSB) | Lock error (ps) | Phase duty (%) | Output duty (%) | Narrowest pulse, skewed (ps) | Phase 5 move (ps) | Line, select, mux (min) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt 1 | 1, 0, 1 | 4.7 | 0.058 / 0.058 | 0.087 / 0.087 | 0.39 | 49.6 to 50.4 | 49.19 to 51.15 | 1152, 1152 | 0.38 | 6.6, 1.6, 3.3 |
+| tt 2 | 1, 0, 1 | 6.7 | 0.065 / 0.065 | 0.110 / 0.110 | 0.79 | 50.2 to 50.9 | 49.82 to 51.63 | 1133, 1143 | 1.68 | 10.7, 1.5, 3.3 |
+| tt 3 | 3, 1, 2 | 9.9 | 0.075 / 0.070 | 0.101 / 0.106 | 2.92 | 50.0 to 51.0 | 49.96 to 52.00 | 1122, 1126 | 1.07 | 10.5, 1.5, 3.3 |
+| tt 4 | 3, 1, 2 | 6.8 | 0.058 / 0.052 | 0.065 / 0.059 | 1.03 | 50.4 to 50.9 | 50.04 to 51.42 | 1134, 1134 | 0.95 | 11.1, 1.5, 3.3 |
+| tt 5 | 1, -1, 2 | 11.1 | 0.054 / 0.054 | 0.068 / 0.071 | 2.09 | 50.2 to 50.8 | 49.74 to 51.52 | 1131, 1131 | 0.69 | 10.6, 1.5, 3.2 |
+| ss 1 | 0, -1, 1 | 3.0 | 0.062 / 0.063 | 0.084 / 0.085 | -0.10 | 49.8 to 50.5 | 49.18 to 51.62 | 1140, 1142 | 1.20 | 10.6, 1.3, 3.1 |
+| ss 2 | -1, -2, 1 | 4.5 | 0.058 / 0.060 | 0.087 / 0.085 | -1.09 | 50.7 to 51.3 | 49.83 to 52.32 | 1118, 1129 | 0.06 | 10.6, 1.4, 3.1 |
+| ss 3 | 2, 1, 1 | 8.5 | 0.058 / 0.055 | 0.077 / 0.071 | -1.87 | 50.4 to 51.3 | 50.33 to 52.94 | 1105, 1106 | 1.90 | 10.1, 1.4, 3.1 |
+| ss 4 | 2, 0, 2 | 3.6 | 0.040 / 0.040 | 0.066 / 0.066 | -1.15 | 50.5 to 50.9 | 50.01 to 51.91 | 1117, 1117 | 0.69 | 14.1, 1.4, 3.6 |
+| ss 5 | 0, -3, 3 | 9.0 | 0.050 / 0.047 | 0.074 / 0.077 | -1.32 | 50.4 to 51.0 | 49.74 to 52.40 | 1111, 1111 | 0.98 | 11.4, 1.6, 3.1 |
+| ff 1 | 1, 0, 1 | 6.0 | 0.059 / 0.059 | 0.080 / 0.080 | 2.83 | 50.0 to 50.8 | 49.50 to 51.21 | 1150, 1150 | 1.25 | 10.6, 1.9, 3.5 |
+| ff 2 | 1, 0, 1 | 7.1 | 0.077 / 0.077 | 0.119 / 0.119 | -0.13 | 50.4 to 51.2 | 49.93 to 51.38 | 1141, 1143 | 1.07 | 11.8, 1.8, 3.8 |
+| ff 3 | 3, 0, 3 | 8.8 | 0.073 / 0.073 | 0.083 / 0.083 | -1.81 | 50.3 to 51.3 | 50.06 to 51.81 | 1126, 1129 | 1.26 | 11.7, 1.9, 3.8 |
+| ff 4 | 2, 0, 2 | 7.9 | 0.087 / 0.087 | 0.087 / 0.087 | 0.64 | 50.7 to 51.3 | 50.40 to 51.55 | 1132, 1132 | 0.96 | 11.7, 1.9, 3.9 |
+| ff 5 | 1, -1, 2 | 11.2 | 0.055 / 0.060 | 0.074 / 0.079 | -0.88 | 50.6 to 51.4 | 49.96 to 51.50 | 1127, 1127 | 1.34 | 12.2, 1.7, 3.3 |
 
-At every setting we take the midpoint error of the interpolator itself from the falling edges of na, nm and nb inside interp (the extracted netlist keeps these net names). These falls make the rising row clocks and the rising sense outputs. The error is nm less the mean of na and nb, which is half of (nm - na) - (nb - nm), so a positive error means a late midpoint. Settings that the search tried are read in the last three cycles of their decisions, the others in their own probes. The best setting is the one with the smallest error, and cal_error_steps is the distance from it to the setting that the search picked. The same measure on the rising sense outputs (sense_mid) shows what the comparator is given, and its difference from the interpolator's own at the picked setting is sense_path_error_ps. DNL and INL come from the 33 phase nodes in the last cycles at setting 0 (before trim) and at the picked setting, and the duty of every phase node from the last four cycles at the picked setting. Finding 4's select check (phase 5 between sel 5 and sel 21) runs afterwards in a second deck with mux32, whose draws are another sample's.
+dnl, inl, inl_stretch, duty_cycle and glitch_free are met on all 15 samples. The calibration row is missed on 8 of them, by up to 3 steps, and every search ended early. At the picked setting the sense outputs read the midpoint 3.0 to 11.2 ps later than the interpolator's own nodes, against trim steps of about 5.5 ps, and the comparator balances the sense outputs. This is the systematic offset of the sense paths that the interp bench measures on nominal devices (2 m - a - b of 12.3 ps at tt), with a few ps of mismatch on top, and it is the row interp-sense-offset of `signoff/pending`. The nominal runs at 47% and 53% below ended 2 steps early at tt.
 
-Every sample was run with `signoff sim signoff/long/whitap.toml mismatch --corner C --samples 2 -j 1` (schematic line with the extracted interpolator). The complete set is from commit d3e215f, whose bench ran every transient at a 50 ps step ceiling. The bench as committed (commit 8cdb787) runs at 20 ps, and its runs finished for tt sample 1 and both ss samples only (see below). Midpoint errors are given at the settings -3 to +3, and a decision as its setting and the two spc_out readings.
+The bench takes 11.6 to 17.7 core-minutes a sample: 6.6 to 14.1 for the line deck, 1.3 to 1.9 for the select deck and 3.1 to 3.9 for the replay. These are wall times on one core each, with 7 to 11 runs sharing the 8 cores, so the longer ones carry some of that load. The 15 samples take about 210 core-minutes, while CI's other benches take about 100 of its 200, so the bench stays in `signoff/long/whitap.toml` and its rows in `signoff/pending`. The six comparator cycles of a three-decision search are 149 ns of line and about 7 core-minutes by themselves. Three attempts at a cheaper sample are recorded:
 
-At a 50 ps step (commit d3e215f):
+| Attempt | Commit | Cost a sample (core-minutes) | What it gave |
+|---|---|---|---|
+| Save list kept in the line sessions, bench unchanged | faab66b | 11.1 and 16.2 (tt samples 1 and 2) | same figures as commit b79a1ad, 230 MB instead of 5 to 6 GB |
+| Band probes only as long as their verdict, lock guessed from the band probe, probes ending at the fifth edge, comparator cycles timed on the rise of b, untried settings read over two cycles, a short stand-in for the mux part | a2a5a6e | 8.8 to 15.5 (line deck 6.7 to 13.2) | midpoint errors within 0.11 ps of the old bench on tt samples 1 and 2, same decisions |
+| The same at a 30 ps step | 8dc5839 | the line deck 1.38 times faster | midpoint errors moved by 0.15 to 0.26 ps and the sense outputs' by up to 4 ps, rejected |
+| Mux replay: one run, every code both ways, bypass trips at the races, saved vectors only | 5a5954c | 3.1 to 3.4 (the plan was 1.5) | within 0.023 points of duty and 0.8 ps of narrowest pulse of the full 756 ns plan on the same taps |
+| Mux replay at 35, 50 and 100 ps steps | 48b814b | 2.3 to 2.0 | narrowest pulse moved 1.6 ps, duty 0.2 points, output rise 66 to 113 ps, rejected |
 
-| Corner, sample | Band, vctrl (V) | Midpoint error at -3 to +3 (ps) | Same at the sense outputs (ps) | Best | Picked | cal_error_steps | cal_fail | Decisions | Sense paths at the pick (ps) | DNL, INL after trim (LSB) | DNL, INL before trim (LSB) | Duty (%) | Phase 5 move (ps) | Lock error (ps) | Simulated (ns) | Wall (min) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 1 | 2, 0.523 | -27.8, -22.4, -17.9, -13.1, -6.9, -2.6, 3.0 | -18.1, -11.3, -6.2, 0.1, 6.1, 11.8, 16.8 | 2 | 0 | 2 | 0 | 0: 0 0 | 13.1 | 0.074, 0.063 | 0.074, 0.063 | 50.5 to 51.0 | 0.89 | 1.05 | 261 | 8.6 |
-| tt, 2 | 2, 0.534 | -14.3, -8.6, -3.4, 1.9, 8.1, 12.1, 17.8 | -5.0, 2.5, 8.5, 14.8, 21.1, 23.9, 29.0 | 0 | -2 | 2 | 0 | 0: 1 0; -2: 0 0 | 11.1 | 0.054, 0.059 | 0.053, 0.054 | 51.3 to 51.7 | 1.08 | 2.71 | 282 | 9.9 |
-| ss, 1 | 1, 0.567 | -15.5, -11.4, -8.2, -5.2, 1.5, 5.9, 11.9 | -7.2, -2.7, 2.0, 7.0, 14.0, 18.8, 25.2 | 1 | -2 | 3 | 0 | 0: 1 0; -2: 0 0 | 8.7 | 0.076, 0.074 | 0.086, 0.055 | 49.6 to 50.1 | 0.65 | 1.42 | 288 | 9.2 |
-| ss, 2 | 0, 0.469 | -2.1, 2.4, 6.9, 10.2, 17.2, 21.2, 27.3 | 4.4, 10.5, 16.5, 20.7, 28.9, 31.2, 37.4 | -3 | -3 | 0 | 1 | 0: 1 0; -2: 1 0; -3: 1 0 | 6.5 | 0.065, 0.068 | 0.055, 0.056 | 51.3 to 51.7 | 1.68 | -0.05 | 369 | 11.3 |
-| ff, 1 | 3, 0.470 | -28.9, -22.2, -17.1, -10.7, -4.9, -0.7, 4.8 | -22.3, -14.6, -8.9, -2.4, 5.7, 9.1, 14.5 | 2 | 0 | 2 | 0 | 0: 0 0 | 8.3 | 0.070, 0.079 | 0.070, 0.079 | 50.5 to 51.0 | 1.41 | -0.54 | 285 | 10.6 |
-| ff, 2 | 3, 0.480 | -17.3, -10.5, -4.8, 2.0, 8.1, 11.8, 17.4 | -10.5, -3.9, 0.5, 9.7, 14.6, 17.8, 24.5 | 0 | -2 | 2 | 0 | 0: 1 0; -2: 0 0 | 6.6 | 0.065, 0.084 | 0.065, 0.085 | 51.7 to 52.1 | 1.23 | 0.29 | 329 | 12.3 |
+The next lever is the comparator itself: its six windows could run on the sense outputs of each setting replayed into a deck of the comparator alone, with its inputs' load left in the line deck, which would leave the line deck about 7 core-minutes shorter. That is not built.
 
-At a 20 ps step (commit 8cdb787):
+### Reference duty
 
-| Corner, sample | Band, vctrl (V) | Midpoint error at -3 to +3 (ps) | Same at the sense outputs (ps) | Best | Picked | cal_error_steps | cal_fail | Decisions | Sense paths at the pick (ps) | DNL, INL after trim (LSB) | DNL, INL before trim (LSB) | Duty (%) | Phase 5 move (ps) | Lock error (ps) | Simulated (ns) | Wall (min) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 1 | 2, 0.520 | -27.6, -22.1, -17.7, -12.8, -6.7, -2.4, 3.3 | -18.0, -11.6, -6.7, -1.1, 5.5, 9.4, 15.1 | 2 | 0 | 2 | 0 | 0: 0 0 | 11.7 | 0.080, 0.055 | 0.080, 0.055 | 50.5 to 51.0 | 0.57 | 1.06 | 266 | 12.9 |
-| ss, 1 | 1, 0.563 | -15.6, -11.6, -8.2, -5.3, 1.4, 5.7, 11.7 | -5.6, -0.2, 3.9, 7.6, 14.7, 18.8, 25.0 | 1 | -2 | 3 | 0 | 0: 1 0; -2: 0 0 | 11.3 | 0.077, 0.066 | 0.080, 0.064 | 49.7 to 50.3 | 1.54 | 0.84 | 295 | 13.7 |
-| ss, 2 | 0, 0.467 | -2.7, 1.8, 6.2, 9.5, 16.5, 20.7, 26.8 | 5.9, 11.5, 16.8, 20.7, 28.7, 32.0, 38.6 | -2 | -3 | 1 | 1 | 0: 1 0; -2: 1 0; -3: 1 0 | 8.6 | 0.054, 0.065 | 0.051, 0.056 | 51.4 to 51.8 | 0.75 | -0.03 | 372 | 17.4 |
+Every other bench drives clk_ref at 50%. `make input-duty` runs the mismatch bench with the reference at 47% and 53% (`--duty`, both the line and the replay), and `signoff sim signoff/long/whitap.toml duty47 duty53 --samples 0 -j 6` on commit 4e0b934 ran it on nominal devices at each corner:
 
-The search picked a setting two or three steps below the best one on every sample but ss sample 2, so the calibration row (at most 1 step) is missed on 5 of the 6 samples at 50 ps and on tt and ss sample 1 at 20 ps. On ss sample 2 the search ran to -3 and raised cal_fail, although -3 is the best setting there at 50 ps and one step from the best at 20 ps. DNL and INL meet their rows on every sample, before and after trim.
+| Reference duty, corner | Phase nodes (%) | Output, lowest and highest code (%) | Bypass output (%) | Narrowest pulse (ps) | cal_error_steps |
+|---|---|---|---|---|---|
+| 47%, tt | 47.1 to 47.4 | 47.30 to 47.64 | 47.25 | 1181 | 2 |
+| 47%, ss | 47.3 to 47.6 | 47.53 to 47.86 | 47.28 | 1181 | 2 |
+| 47%, ff | 47.5 to 47.9 | 47.45 to 47.80 | 47.01 | 1175 | 2 |
+| 53%, tt | 53.1 to 53.5 | 53.50 to 53.85 | 53.25 | 1075 | 2 |
+| 53%, ss | 53.4 to 53.7 | 53.93 to 54.30 | 53.27 | 1060 | 1 |
+| 53%, ff | 53.5 to 53.9 | 53.52 to 53.92 | 53.00 | 1074 | 2 |
 
-The decisions show the comparator doing its part. It called a sense reading of +4.4 ps late and every reading within 4 ps of zero balanced, so its dead zone is under one trim step, and each search stopped where the sense outputs, not the interpolator, were balanced. The sense paths add 6.5 to 13.1 ps at 50 ps and 8.6 to 11.7 ps at 20 ps to the midpoint error at the picked setting, always late, which is 1.3 to 2.6 of the midpoint's trim steps of about 5 ps, so the search stops two or three settings early. This is the systematic sense offset that the interp bench measures on nominal devices (2 m - a - b of 16.9 ps at tt, 8.5 ps on this measure), with a few ps of mismatch on top. On ss sample 2 the interpolator's own error at 0 is +10.2 ps, and with the sense offset the comparator still reads +4.4 ps late at -3, so the search ends there with cal_fail, although -3 is also the best setting. The interpolator's own midpoint error at setting 0 spreads from -13.1 to +10.2 ps over the six samples, against a trim reach of about 15 ps each way. DNL and INL meet their rows with and without trim on every sample, because the matrix averages the row clocks' errors.
-
-The two steps agree within 0.7 ps on the interpolator's own midpoint errors of the three samples run at both, and on every decision and pick. On ss sample 2 that is enough to move the best setting from -3 to -2 (-2.7 and +1.8 ps at 20 ps), so cal_error_steps reads 1 there. The sense outputs' errors differ by up to 2.5 ps, because their edges last about 100 ps and a 50 ps ceiling samples them coarsely, and DNL and INL differ by up to 0.008 LSB. A run that kept the 50 ps lock control and measured at 20 ps found the line 9 to 11 ps short of a period, so the bench now runs its lock search at 20 ps too (see `doc/failures.md`). The line bench and the loop bench still run at their own steps.
-
-A sample takes 8.6 to 12.3 minutes on one core at a 50 ps step and 12.9 to 17.4 minutes at 20 ps (tt sample 1, ss samples 1 and 2), with 5 to 6 GB of memory. ngspice holds about 3.7 GB once the deck is read, and more after each fresh transient. At 20 ps the lock search takes 76 to 109 ns of simulated time and 4.1 to 5.6 minutes, the search and the probes 59 to 175 ns, and the select check's deck about 34 ns. The bench's cap is 30 minutes. Because of the memory, the corners ran side by side with one sample at a time. The 20 ps runs of tt sample 2 and of both ff samples were ended by the kernel when the machine ran out of memory while other runs shared it (these runs had the highest OOM score, so that a shortage would end them first), so they are not in the table.
-
-The mux bench (`python3 -m whitap.mux`) records the line's phase nodes on the same mismatch sample and replays them through copies of the matrix's tap inverter into mux32 and obuf, with clk_ref through rx as the bypass clock. One 756 ns transient steps every Gray code both ways and takes a bypass round trip at every code. With the tree inverter's weaker pull-up, ss samples 1 and 2 span 48.5% to 51.2% over every code and tt samples 1 and 2 span 49.3% to 51.4%, and the narrowest pulse is 1139 to 1155 ps (schematic, runs of the netlist of commit aabc641). ff samples 1 and 2, rerun after the stop-time fix on the netlist of commit aabc641 (interpolator schematic with 1u source resistors), span 49.0% to 51.0% with a narrowest pulse of 1150 ps. Before the change ss sample 2 of the earlier netlist gave 47.0%, which missed the row.
-
-Both benches take far longer than CI can afford, about 9 to 18 core-minutes a mismatch sample and 31 to 40 a mux sample, so they live in `signoff/long/whitap.toml`, and their rows stay in `signoff/pending`. CI leaves about 6 core-minutes for a sample, and the 15 mismatch samples alone would take over 200 core-minutes, more than CI's whole budget.
+The output duty follows the reference point for point, with the line and the tree adding 0.3 to 1.3 points. On the 15 mismatch samples at 50% the worst code spans 49.2 to 52.9%, and ss sample 3 reads 52.94%. The duty row therefore holds on every sample for a reference of 50%. A reference above 50% by more than 0.06 points (ss sample 3) to 1.7 points (nominal devices) takes the output past 53%, while on nominal devices a reference down to about 46.7% still keeps it above 47%. Nothing in the line or the mux corrects the input duty, and the duty-cycle corrector after the select that the specification leaves to later work is the cure. Earlier runs at 47% with samples 1 and 2 at tt and ff (a2a5a6e, with the short stand-in for the mux part) gave 46.5 to 47.7% at the output, and 53% at tt samples 1 and 2 gave 54.1 and 54.2%.
 
 ### Logic bench
 
