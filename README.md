@@ -17,7 +17,7 @@ logic (clk_cfg 100 MHz, APB): band, preset, acq, arm, pd, bypass, trim, sel, spc
 
 ## Results
 
-One line for each row of the specification. The interpolator is the one drawn block, and every bench of `signoff/whitap.toml` simulates its extracted layout (capacitance only), as its own configuration does. Every other block is a schematic, and the model's figures are marked as such. The run that made each figure is named in the detailed sections below. The figures of the line, loop, model and spc benches are from the clean-clone CI run of commit 1d43634, interp_residual from `signoff run signoff/interp.toml` on the same layout, and those of the logic bench from its own run on commit 2f3a785. The mismatch figures, output duty and narrowest pulse included, are from `make mismatch` outside CI on commit 79a182b (samples 1 to 5 at each corner, schematic line with the extracted interpolator, its taps replayed into the schematic mux32 and obuf).
+One line for each row of the specification. The interpolator is the one drawn block, and every bench of `signoff/whitap.toml` simulates its extracted layout (capacitance only), as its own configuration does. Every other block is a schematic, and the model's figures are marked as such. The run that made each figure is named in the detailed sections below. The figures of the line, loop, model and spc benches are from the clean-clone CI run of commit c0fe2d4, interp_residual from `signoff run signoff/interp.toml` on the same layout, and those of the logic bench from its own run on commit 2f3a785. The mismatch figures, output duty and narrowest pulse included, are from `make mismatch` outside CI on commit 79a182b (samples 1 to 5 at each corner, schematic line with the extracted interpolator, its taps replayed into the schematic mux32 and obuf).
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -28,14 +28,14 @@ One line for each row of the specification. The interpolator is the one drawn bl
 | inl (LSB, after trim, 5 samples) | 0.6 | 0.110 | 0.085 | 0.119 | mismatch bench on commit 79a182b, samples 1 to 5, extracted interpolator | met on 15 samples, pending, outside CI |
 | inl_stretch (LSB) | 0.3 | 0.110 | 0.085 | 0.119 | mismatch bench on commit 79a182b, samples 1 to 5, extracted interpolator | stretch |
 | interp_residual (ps, signoff/interp.toml) | 10 | 4.79 | 1.86 | 6.96 | interp bench, extracted layout | met |
-| start_error (ps) | 250 or more | 315.0 | 285.0 | 314.3 | loop bench, extracted interpolator | met |
-| lock_typical (ns) | 250 | 72.3 |  |  | loop bench, extracted interpolator | met |
-| lock (ns) | 250 | 72.3 | 122.6 | 49.7 | loop bench, extracted interpolator (10 ps band) | met |
-| lock_held (ns) | 50 or more | 92.7 | 95.0 | 70.3 | loop bench, extracted interpolator (10 ps band) | met |
-| static_phase_error (ps) | 30 | 4.8 | 1.2 | 11.7 | loop bench, extracted interpolator | met |
-| model_agreement (%) | 20 | 17.7 | 15.8 | 14.3 | loop bench against the model | met |
-| power_analog (mW, stretch) |  | 7.45 | 5.34 | 9.18 | loop bench, extracted interpolator | printed |
-| lock_wander (ps, stretch) | 5 | 12.4 | 11.4 | 5.7 | loop bench, extracted interpolator, last 20 cycles | printed |
+| start_error (ps) | 250 or more | 315.1 | 285.0 | 314.3 | loop bench, extracted interpolator | met |
+| lock_typical (ns) | 250 | 69.8 |  |  | loop bench, extracted interpolator | met |
+| lock (ns) | 250 | 69.8 | 107.6 | 67.2 | loop bench, extracted interpolator (10 ps band) | met |
+| lock_held (ns) | 50 or more | 95.2 | 110.0 | 52.8 | loop bench, extracted interpolator (10 ps band) | met |
+| static_phase_error (ps) | 30 | 1.7 | 1.6 | 0.6 | loop bench, extracted interpolator, last 20 cycles not settled | met |
+| model_agreement (%) | 20 | 18.9 | 15.8 | 13.5 | loop bench against the model | met |
+| power_analog (mW, stretch) |  | 7.45 | 5.34 | 9.17 | loop bench, extracted interpolator | printed |
+| lock_wander (ps, stretch) | 5 | 13.8 | 7.8 | 11.6 | loop bench, extracted interpolator, last 20 cycles | printed |
 | pd_current (uA, stretch) | 10 | 0.13 | 0.49 | 0.35 | loop bench, pd and preset high, clk_ref low | printed |
 | calibration (steps, 5 samples) | 1 | 2 (3 of 5 over 1) | 3 (2 of 5 over 1) | 3 (3 of 5 over 1) | mismatch bench on commit 79a182b, samples 1 to 5, extracted interpolator | missed, pending |
 | spc_resolution (ps of interval difference, project row) | 8 | 6.3, 6.8 | 4.1, 5.7 | 3.6, 4.4 | spc bench, samples 1 and 2 of 2 copies, schematic | met |
@@ -71,19 +71,19 @@ Core-minutes of each bench, measured on this 8-core machine. CI runs the benches
 
 | Bench | One corner or sample | In CI |
 |---|---|---|
-| loop (block runs, the transistor loop until settled or its cap, power-down deck beside it) | 11.4 to 13.8 | 37.8 |
-| model (block runs, pump runs beside them, noise runs at tt only, logic around the model) | 2.2 to 2.5 | 7.0 |
+| loop (block runs, the transistor loop until settled or its cap, power-down deck beside it) | 10.9 to 13.2 | 36.0 |
+| model (block runs, pump runs beside them, noise runs at tt only, logic around the model) | 2.2 to 2.5 | 7.2 |
 | line | 3 to 4 | about 10 |
 | spc (two comparator copies and six preamplifier and latch copies a sample) | 0.79 to 0.96 a sample, two samples a corner | about 5.3 |
 | pfdcp deck (`make pfdcp`, outside CI; the pump runs of the model bench replace it in CI) | about 1 | not run |
-| logic | 0.6 (no corner, commit 035bc1b) | 0.6 |
+| logic | 0.5 (no corner, commit 2f3a785) | 0.5 |
 | faults (line and model at three corners, logic) | | about 22 (3.5 minutes of wall time) |
 | interp configuration (DRC, LVS, extraction, its bench at three corners, its fault) | bench 1.5 to 2.7 a corner, DRC about 5 | about 14, at low priority beside the loop |
 | pytest | under 10 s | |
 | mismatch (outside CI; line deck, select deck, mux replay) | 11.6 to 17.7 a sample on commit 79a182b (6.6 to 14.1, 1.3 to 1.9, 3.1 to 3.9), about 0.3 GB | not run, its 15 samples take about 210 |
 | mux development bench (outside CI; its own line run and the replay) | 4 to 5 and 3.1 to 3.4 a sample (commit 5a5954c) | not run |
 
-The loop figures are each bench's own `core_minutes` in the clean-clone CI run of commit a74015b, the model figures those of the run of commit 1d43634, and the logic figure is the user and system time of `signoff sim signoff/whitap.toml logic` on commit 035bc1b (35.0 s); the line, spc, faults and interp rows are estimates from earlier runs. The run of a74015b took about 17.5 minutes of wall time on 8 cores: 13.7 minutes for the benches of `signoff/whitap.toml`, which wait for the loop at ss, and 3.5 for its faults, with `signoff/interp.toml` on one core beside them, so about 100 core-minutes in all against 200. It ended SIGNOFF OPEN for whitap and SIGNOFF PASS for interp, caught all four faults and exited 0, as the run of 1d43634 did with the same figures. The loop ran at 3.0 to 4.2 s a simulated ns, against 4.5 to 7.3 s in the runs of commit 1ee624d (28 minutes of wall time), and the cause of the change has not been traced. The loop at ss takes 13.8 of its 22 core-minutes.
+The loop and model figures are each bench's own `core_minutes` in the clean-clone CI run of commit c0fe2d4, and the logic figure is the core time of `signoff sim signoff/whitap.toml logic` on commit 2f3a785 (0.53 core-minutes); the line, spc, faults and interp rows are estimates from earlier runs. The run of c0fe2d4 took about 20 minutes of wall time on 8 cores: 13.1 minutes for the benches of `signoff/whitap.toml`, which wait for the loop at ss, and 3.0 for its faults, with `signoff/interp.toml` on one core beside them, so about 100 core-minutes in all against 200. It ended SIGNOFF OPEN for whitap and SIGNOFF PASS for interp, caught all four faults and exited 0. The loop ran at 3.1 to 4.4 s a simulated ns. The loop at ss takes 13.2 of its 22 core-minutes.
 
 ## Blocks
 
@@ -205,6 +205,8 @@ TRACK gives up after 128 logic cycles (1.28 us), about five times the 0.21 to 0.
 | seconds a simulated ns, core-minutes of the bench | 6.2, 19.9 | 5.7, 21.2 | 7.0, 17.6 |
 
 The loop has 3691 flattened transistors, and the interpolator's extraction adds its wiring capacitance. With the extracted interpolator the static error at ff is 6.3 ps, where the first loop on the drawn block read 25.4 ps. Between the two runs the pump was rebalanced, the lone-pulse cut was added to the PFD and the sense taps of phases 0 and 32 got equal loads; how much each change took off was not separated. The parts are measured in the run itself and add up to the final error. The ff run shows a cycle-to-cycle pattern of about 5 ps on a slow swing, which is why it does not pass the settle test. Development runs from the same start showed that most of it is the simulator's error at the 50 ps step (see `doc/failures.md` and the row loop-settle of `signoff/pending`): ff at a 25 ps step read 4.3 ps peak-to-peak, and the schematic loop at ff with a 12.5 ps step settled smoothly to 1.8 ps. The ss run settles at 200 ns, close to its cap, because beta at ss is 0.065 and the error decays with a time constant of about 38 ns.
+
+In the clean-clone CI run of commit c0fe2d4, after mux32 lost its xor stage, the loop read lock at 69.8, 107.6 and 67.2 ns, held 95.2, 110.0 and 52.8 ns, and a final error of 1.7, 1.6 and -0.6 ps at tt, ss and ff (tap skew -1.4, -1.7 and -1.4 ps, PFD -0.4, 0.2 and 0.4, pump 2.8, 2.7 and 1.7, filter 0.6, 0.3 and -1.3). The run of commit a74015b had read -11.7 ps at ff. None of its last 20 cycles settled (peak-to-peak 13.8, 7.8 and 11.6 ps, slope -0.043, 0.009 and 0.165 ps/ns), so the final error of one run moves by several ps with any change to the netlist, and lock_held at ff is 2.8 ns from its limit.
 
 The PFD and pump runs of the model bench give each stop of clk_ref one cut pulse. Turned into line delay with a gain of -4 ps/mV (an estimate), it moves the line by 119, 149 and 107 ps at tt, ss and ff, whatever the stop's length. The logic pauses during the stop, and TRACK pulls the loop back in once the clock returns.
 
