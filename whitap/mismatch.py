@@ -601,13 +601,6 @@ def report(**values):
 def options(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m whitap.mismatch")
     parser.add_argument("--duty", type=float, default=0.5, help="reference clock's high share (default 0.5)")
-    parser.add_argument("--step-ps", type=float, default=STEP_S * 1e12, help="transient step ceiling")
-    parser.add_argument("--band-step-ps", type=float, default=BAND_STEP_S * 1e12,
-                        help="step ceiling of the band search")
-    parser.add_argument("--no-bypass-load", action="store_true",
-                        help="leave mux32's bypass gates off rx's output, which gives the deck of the bench "
-                             "before its mux part and so that bench's draws")
-    parser.add_argument("--no-mux", action="store_true", help="stop after the line part")
     args = parser.parse_args(argv)
     if not 0.3 < args.duty < 0.7:
         parser.error(f"reference duty {args.duty} is outside 0.3 to 0.7")
@@ -623,12 +616,12 @@ def main(argv=None):
     period_s = lockpoint.PERIOD_S
     level = vdd / 2
     started = time.monotonic()
-    extra = "" if args.no_bypass_load else mux.gate_load(netlist, "mux32", "clk_bypass", "clk", "bypass_load")
+    extra = mux.gate_load(netlist, "mux32", "clk_bypass", "clk", "bypass_load")
     devices = mux.rx_devices(netlist)
 
-    with MismatchSession(folder, vdd, period_s, args.duty, args.step_ps * 1e-12, extra) as session:
+    with MismatchSession(folder, vdd, period_s, args.duty, STEP_S, extra) as session:
         rx_values = mux.read_prints(session.command(*mux.mismatch_prints(devices)), devices)
-        band = session.find_band(args.band_step_ps * 1e-12, BAND_STEP_BIAS_S if args.band_step_ps != args.step_ps else 0.0)
+        band = session.find_band(BAND_STEP_S, BAND_STEP_BIAS_S)
         banded_s, band_step_s = session.simulated_s, session.band_step_s
         lock_v, lock_delay, lock_probes = session.lock(band, LOCK_LOG_SLOPE_PER_V.get(process, LOCK_LOG_SLOPE_PER_V["tt"]))
         for (probed, vctrl), delay in session.probes.items():
@@ -710,14 +703,11 @@ def main(argv=None):
            sel_settling_ps=settling_s * 1e12)
     sel_wall_s = time.monotonic() - sel_started
 
-    mux_wall_s = 0.0
-    if not args.no_mux:
-        mux_started = time.monotonic()
-        figures = mux.replay(folder, vdd, taps, rx_values, period_s, args.duty)
-        report(**figures)
-        mux_wall_s = time.monotonic() - mux_started
+    mux_started = time.monotonic()
+    report(**mux.replay(folder, vdd, taps, rx_values, period_s, args.duty))
+    mux_wall_s = time.monotonic() - mux_started
 
-    report(duty_in_pct=100 * args.duty, step_ps=args.step_ps, band_step_ps=band_step_s * 1e12,
+    report(duty_in_pct=100 * args.duty, step_ps=STEP_S * 1e12, band_step_ps=band_step_s * 1e12,
            band_sim_ns=banded_s * 1e9, lock_sim_ns=(locked_s - banded_s) * 1e9,
            search_sim_ns=(searched_s - locked_s) * 1e9, probe_sim_ns=(simulated_s - searched_s) * 1e9,
            line_sim_ns=simulated_s * 1e9, sel_sim_ns=sel_sim_s * 1e9,
