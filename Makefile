@@ -2,10 +2,12 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 PYTHON ?= python3
+# a Python with the klayout module
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_DIR := build/signoff/whitap.sim.loop/spec/loop/tt
 
-.PHONY: all deps build layout lock pfdcp line mismatch input-duty mux test
+.PHONY: all deps build layout layout-plot lock pfdcp line mismatch input-duty mux test
 
 all: build
 
@@ -21,6 +23,10 @@ build:
 # drawn interpolator, written to build/interp/interp.gds
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/layout_interp.py
+
+# picture of the drawn interpolator for doc/
+layout-plot: layout
+	$(LAYOUT_PYTHON) scripts/plot_layout.py build/interp/interp.gds doc/interp_layout.png
 
 # typical closed-loop lock and its plot
 lock: deps build
