@@ -233,11 +233,13 @@ module whitap_logic (
         end
     end
 
-    // phase select, Gray code
+    // phase select, Gray code, still in PAUSE and with pd
     whitap_phase_walker phase_walker (
         .clk(clk_cfg),
         .rst_n(rst_n),
         .clear(in_reset),
+        .run(!pd && !paused),
+        .alive_toggled(alive_toggled),
         .target(phase_target),
         .select(sel)
     );
