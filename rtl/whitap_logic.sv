@@ -86,6 +86,7 @@ module whitap_logic (
     logic [1:0]        trim_late_next;
     logic [4:0]        sel;
     logic              in_reset;
+    logic              in_bypass;
 
     // status synchronisers
     whitap_synchroniser lead_synchroniser (
@@ -188,7 +189,8 @@ module whitap_logic (
         .state_code(state_code)
     );
 
-    assign in_reset = state_code == 4'd0;
+    assign in_reset  = state_code == 4'd0;
+    assign in_bypass = state_code == 4'd8;
 
     // trim calibration
     whitap_trim_calibration trim_calibration (
@@ -233,12 +235,13 @@ module whitap_logic (
         end
     end
 
-    // phase select, Gray code, still in PAUSE and with pd
+    // Phase select, Gray code. pd is high only in RESET and BYPASS, and the walker stands still from the
+    // entry into BYPASS, so no step comes with the edge that raises pd.
     whitap_phase_walker phase_walker (
         .clk(clk_cfg),
         .rst_n(rst_n),
         .clear(in_reset),
-        .run(!pd && !paused),
+        .run(!paused && !in_bypass),
         .alive_toggled(alive_toggled),
         .target(phase_target),
         .select(sel)

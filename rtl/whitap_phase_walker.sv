@@ -36,7 +36,7 @@ module whitap_phase_walker #(
     // mux32 retimes the select on its own output edges, so codes walked while the line is stopped
     // would reach it as one jump of several pins when the clock returns. A step therefore also needs
     // a toggle of the synchronised ph0_alive within its own step period. The sequencer sees a stop
-    // only 8 to 10 logic cycles after it begins, and this rule lets at most one step through that gap.
+    // only 7 to 10 logic cycles after it begins, and this rule lets at most one step through that gap.
     assign last_cycle = step_count == STEP_CYCLES - 1;
     assign step       = last_cycle && run && (alive_seen || alive_toggled) && distance != 5'd0;
 

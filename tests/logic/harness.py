@@ -74,6 +74,19 @@ def select_faults(changes):
     return flips, jumps
 
 
+def field_changes(vectors, name, start_fs=0, stop_fs=None):
+    """(time, old, new) at every change of one field in watched (time, vector) pairs within start_fs to stop_fs."""
+    result = []
+    previous = None
+    for time_fs, observed in vectors:
+        value = field(observed, name)
+        if previous is not None and value != previous and time_fs >= start_fs \
+                and (stop_fs is None or time_fs <= stop_fs):
+            result.append((time_fs, previous, value))
+        previous = value
+    return result
+
+
 def field(observed, name):
     """One field of the observed vector; "sel" is the phase code decoded from the Gray pins in "sel_gray"."""
     if name == "sel":
@@ -162,6 +175,7 @@ class Harness:
         self.period_fs = 1e15 / frequency_hz
         self.cfg_period_fs = cfg_period_fs
         self.clock_running = True
+        self.edge_shift_fs = 0
         self.reset_release_fs = None
         self.failures = []
         self.figures = {}
@@ -224,7 +238,8 @@ class Harness:
             self.errors.append(float(out["error_s"]))
             self.vctrl.append(float(out["vctrl_v"]))
             self.true_lock.append(bool(out["locked_true"]))
-            next_edge += self.period_fs
+            next_edge += self.period_fs + self.edge_shift_fs
+            self.edge_shift_fs = 0
 
     def set_frequency(self, frequency_hz):
         self.frequency_hz = frequency_hz
@@ -288,6 +303,18 @@ class Harness:
             if pins != previous:
                 changes.append((get_sim_time("fs"), previous, pins))
                 previous = pins
+
+    async def watch(self, vectors):
+        """Append (time, observed vector) now and at every time step in which the vector changes."""
+        previous = self.dut.observed.value.to_unsigned()
+        vectors.append((get_sim_time("fs"), previous))
+        while True:
+            await self.dut.observed.value_change
+            await ReadOnly()
+            observed = self.dut.observed.value.to_unsigned()
+            if observed != previous:
+                vectors.append((get_sim_time("fs"), observed))
+                previous = observed
 
     async def run_for(self, seconds):
         await Timer(round(seconds * 1e15), unit="fs")

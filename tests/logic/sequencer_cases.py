@@ -5,8 +5,8 @@ from cocotb import Param
 
 from harness import (ACQ_TIMEOUT_CYCLES, TRACK_TIMEOUT_CYCLES, AUTO_RELOCK, BAND, BAND_OVERRIDE, BYPASS, CAL_DONE, CAL_ENABLE,
                      CAL_FAIL, CTRL, ENABLE, HOLD, LOCK_LIMIT_S, LOCK_WINDOW_S, LOCKED, LOL, PAUSED, PHASE,
-                     STATE, STATUS, TRIM, TRIM_OVERRIDE, Harness, config, expected_band, field, gray_code,
-                     gray_to_binary, select_faults, state_number)
+                     STATE, STATUS, TRIM, TRIM_OVERRIDE, Harness, config, expected_band, field, field_changes,
+                     gray_code, gray_to_binary, select_faults, state_number)
 from whitap.model import Core, delay_s, lock_control_v, samplers
 from whitap.trim_search import decision, search
 
@@ -331,14 +331,17 @@ RESUME_LIMIT_S = 0.3e-6
 PAUSE_ENTRY_CYCLES = 12
 
 
-async def stop_reference(harness, stop_s, frequency_hz=None, during=None):
+async def stop_reference(harness, stop_s, frequency_hz=None, during=None, off_grid=False):
     """Stop clk_ref for stop_s, run during() while it is stopped, and let it return, at frequency_hz if given.
+    With off_grid the edges after the stop are delayed by the part of stop_s that is not a whole period.
 
     Returns the first record of the stop, the first record after it and the time of the return.
     """
     stop_index = len(harness.times)
     stop_fs = harness.now_fs()
     harness.clock_running = False
+    if off_grid:
+        harness.edge_shift_fs = (stop_s * 1e15) % harness.period_fs
     if during is not None:
         await during(harness)
     await harness.run_until(stop_fs + stop_s * 1e15)
@@ -346,6 +349,34 @@ async def stop_reference(harness, stop_s, frequency_hz=None, during=None):
         harness.set_frequency(frequency_hz)
     harness.clock_running = True
     return stop_index, len(harness.times), harness.now_fs()
+
+
+async def align_to_edge(harness, alive_phase):
+    """Wait until half a period before the next reference edge that finds ph0_alive's counter at alive_phase
+    (edges since its last toggle, modulo 8), so that a stop begun now begins with that edge."""
+    ahead = 2 + (alive_phase - harness.core.edges - 2) % 8
+    edge_fs = harness.times[-1] + ahead * harness.period_fs
+    await harness.run_until(edge_fs - harness.period_fs / 2)
+
+
+async def align_to_clk_cfg(harness, quarter):
+    """Wait until half a period before the next reference edge in the given quarter of a clk_cfg cycle."""
+    for ahead in range(2, 34):
+        edge_fs = harness.times[-1] + ahead * harness.period_fs
+        if int((edge_fs % harness.cfg_period_fs) * 4 // harness.cfg_period_fs) == quarter:
+            await harness.run_until(edge_fs - harness.period_fs / 2)
+            return
+    raise ValueError(f"no reference edge in quarter {quarter} of clk_cfg")
+
+
+def entries(vectors, name, start_fs=0):
+    """Times at which the state becomes name, from start_fs on."""
+    number = state_number(name)
+    return [time_fs for time_fs, _, new in field_changes(vectors, "state", start_fs) if new == number]
+
+
+def rises(vectors, name, value=1, start_fs=0):
+    return [time_fs for time_fs, _, new in field_changes(vectors, name, start_fs) if new == value]
 
 
 def pause_checks(harness, stop_index, band):
@@ -487,6 +518,76 @@ async def clock_stop_new_frequency(dut, change):
                   and seconds <= LOCK_LIMIT_S, seconds)
     harness.check_true_lock("model locked")
     vctrl_window_check(harness)
+    harness.finish()
+
+
+# ph0_alive toggles every 8 reference edges, so a stop of length S leaves it still for 8 periods plus S. The loop
+# pauses once two synchronised toggles come 7 logic cycles apart, so a still time of 60 ns or less must never
+# pause it and one of 70 ns or more must always do so. Each stop length is tried at the 8 phases of ph0_alive's
+# counter, and the edges come back off the old grid, so the phase against clk_cfg moves from trial to trial.
+STOP_LENGTHS_NS = {300e6: range(30, 51, 2), 400e6: range(40, 61), 500e6: [40 + 1.5 * step for step in range(14)]}
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+@cocotb.parametrize(frequency_hz=[Param(300e6, "300mhz"), Param(400e6, "400mhz"), Param(500e6, "500mhz")])
+async def stop_threshold(dut, frequency_hz):
+    harness = typical(dut, f"stop_threshold_{frequency_hz / 1e6:.0f}mhz", frequency_hz=frequency_hz)
+    await harness.start()
+    if await harness.lock() is None:
+        harness.finish()
+    await harness.run_for(0.3e-6)
+    vectors = []
+    watcher = cocotb.start_soon(harness.watch(vectors))
+    locked_state = state_number("LOCKED")
+    paused = {}
+    delays = []
+    phases = set()
+
+    for stop_ns in STOP_LENGTHS_NS[frequency_hz]:
+        paused[stop_ns] = [0, 0]
+        for alive_phase in range(8):
+            await align_to_edge(harness, alive_phase)
+            stop_index, back_index, _ = await stop_reference(harness, stop_ns * 1e-9, off_grid=True)
+            await harness.run_for(0.15e-6)
+            await harness.wait_for(lambda: harness.latest("state") == locked_state
+                                   and harness.latest("locked") == 1, 1e-6)
+            await harness.run_for(0.05e-6)
+
+            start_fs = harness.times[stop_index]
+            length_fs = harness.times[back_index] - start_fs
+            still_ns = (length_fs + 8 * harness.period_fs) * 1e-6
+            phases.add(round((start_fs % harness.cfg_period_fs) * 1e-6, 2))
+            label = f"{length_fs * 1e-6:.2f} ns stop from {start_fs * 1e-6:.2f} ns"
+            path = harness.state_path(stop_index)
+            pauses = entries(vectors, "PAUSE", start_fs)
+            drops = rises(vectors, "locked", 0, start_fs)
+            harness.check(f"{label}: stop length", abs(length_fs - stop_ns * 1e6) < 1e3)
+            paused[stop_ns][1] += 1
+            if pauses:
+                paused[stop_ns][0] += 1
+                delays.append((pauses[0] - start_fs) * 1e-6)
+                harness.check(f"{label}: paused and resumed", path == ["LOCKED", "PAUSE", "TRACK", "LOCKED"], path)
+                harness.check(f"{label}: locked falls as PAUSE begins", drops[:1] == pauses[:1], drops[:1])
+                harness.check(f"{label}: PAUSE within {PAUSE_ENTRY_CYCLES} logic cycles",
+                              pauses[0] - start_fs <= PAUSE_ENTRY_CYCLES * harness.cfg_period_fs,
+                              f"{delays[-1]:.1f} ns")
+            else:
+                harness.check(f"{label}: stays LOCKED, locked kept", path == ["LOCKED"] and not drops, path)
+            if still_ns <= 60.01:
+                harness.check(f"{label}: no pause with ph0_alive still for {still_ns:.1f} ns", not pauses)
+            if still_ns >= 69.99:
+                harness.check(f"{label}: pause with ph0_alive still for {still_ns:.1f} ns", bool(pauses))
+            harness.check(f"{label}: locked again", harness.latest("locked") == 1, path)
+    watcher.cancel()
+
+    harness.figures["paused_of_tried"] = {f"{stop_ns} ns": counts for stop_ns, counts in paused.items()}
+    harness.figures["pause_entry_ns"] = [round(min(delays), 2), round(max(delays), 2)] if delays else None
+    harness.figures["start_phases_against_clk_cfg"] = len(phases)
+    never = [stop_ns for stop_ns, (count, _) in paused.items() if count == 0]
+    always = [stop_ns for stop_ns, (count, tried) in paused.items() if count == tried]
+    harness.figures["longest_stop_never_paused_ns"] = max(never, default=None)
+    harness.figures["shortest_stop_always_paused_ns"] = min(always, default=None)
+    harness.check_true_lock("model locked")
     harness.finish()
 
 
@@ -694,6 +795,99 @@ async def bypass(dut):
     harness.finish()
 
 
+# Bypass requested in PAUSE. The switch and then pd come while clk_ref is stopped, the clock returns at
+# times swept from the request to after the clear, and the loop relocks behind the switch, which drops
+# only with locked. The request comes 0 or 3 logic cycles into PAUSE, and the stops begin at 4 phases
+# against clk_cfg.
+BYPASS_RETURNS_NS = (0, 30, 60, 300, 600)
+BYPASS_CLEAR_NS = 400
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def bypass_in_pause(dut):
+    harness = typical(dut, "bypass_in_pause")
+    await harness.start()
+    control = ENABLE | AUTO_RELOCK
+    if await harness.lock(control=control) is None:
+        harness.finish()
+    await harness.run_for(0.2e-6)
+    vectors = []
+    watcher = cocotb.start_soon(harness.watch(vectors))
+    pause, locked_state = state_number("PAUSE"), state_number("LOCKED")
+    cycle = harness.cfg_period_fs
+    switch_cycles = set()
+    relock_us = []
+    phases = set()
+    trial = 0
+
+    for wait_cycles in (0, 3):
+        for return_ns in BYPASS_RETURNS_NS:
+            await align_to_clk_cfg(harness, trial % 4)
+            trial += 1
+            stop_index = len(harness.times)
+            harness.clock_running = False
+            await harness.wait_for(lambda: harness.latest("state") == pause, 0.3e-6)
+            if wait_cycles:
+                await harness.run_for(wait_cycles * cycle * 1e-15)
+            request_fs = harness.now_fs()
+            request = cocotb.start_soon(harness.write(CTRL, control | BYPASS))
+            for event_fs, event in sorted([(request_fs + return_ns * 1e6, "return"),
+                                           (request_fs + BYPASS_CLEAR_NS * 1e6, "clear")]):
+                await harness.run_until(event_fs)
+                if event == "return":
+                    harness.clock_running = True
+                else:
+                    await request
+                    await harness.write(CTRL, control)
+            await harness.wait_for(lambda: harness.latest("locked") == 1 and harness.latest("state") == locked_state,
+                                   LOCK_LIMIT_S + 0.5e-6)
+            await harness.run_for(0.2e-6)
+
+            start_fs = harness.times[stop_index]
+            phases.add(round((start_fs % cycle) * 1e-6, 2))
+            label = f"request {wait_cycles} cycles into PAUSE, clock back {return_ns} ns after it"
+            path = harness.state_path(stop_index)
+            harness.check(f"{label}: PAUSE, BYPASS and a restart from WAKE",
+                          path == ["LOCKED", "PAUSE", "BYPASS", "WAKE", "BAND", "ACQ", "TRACK", "LOCKED"], path)
+            bypass_up = rises(vectors, "bypass", 1, start_fs)
+            bypass_down = rises(vectors, "bypass", 0, start_fs)
+            pd_up = rises(vectors, "pd", 1, start_fs)
+            pd_down = rises(vectors, "pd", 0, start_fs)
+            bypass_entries = entries(vectors, "BYPASS", start_fs)
+            wake_entries = entries(vectors, "WAKE", start_fs)
+            locked_up = rises(vectors, "locked", 1, start_fs)
+            if not harness.check(f"{label}: bypass, pd and locked each change once each way",
+                                 len(bypass_up) == len(bypass_down) == len(pd_up) == len(pd_down)
+                                 == len(locked_up) == 1, (bypass_up, bypass_down, pd_up, pd_down, locked_up)):
+                continue
+            switch_cycles.add((pd_up[0] - bypass_up[0]) / cycle)
+            harness.check(f"{label}: bypass rises as BYPASS begins", bypass_up == bypass_entries[:1])
+            harness.check(f"{label}: pd only after the switch", pd_up[0] - bypass_up[0] >= 3 * cycle,
+                          (pd_up[0] - bypass_up[0]) / cycle)
+            harness.check(f"{label}: in BYPASS until the clear", wake_entries[:1] == pd_down
+                          and pd_down[0] >= request_fs + BYPASS_CLEAR_NS * 1e6,
+                          (pd_down[0] - request_fs) * 1e-6)
+            harness.check(f"{label}: bypass drops with locked", bypass_down == locked_up,
+                          (bypass_down[0] - locked_up[0]) * 1e-6)
+            down = [observed for index, observed in enumerate(harness.observed[stop_index:], stop_index)
+                    if field(observed, "pd")]
+            coded = [observed for observed in down if observed & 0b111_1001_1111]
+            harness.check(f"{label}: with pd every code 0 and preset low", down and not coded,
+                          f"{len(coded)} of {len(down)} records")
+            harness.check(f"{label}: sel still", not field_changes(vectors, "sel_gray", start_fs))
+            back_fs = max(request_fs + return_ns * 1e6, pd_down[0])
+            relock_us.append(round((locked_up[0] - back_fs) * 1e-9, 3))
+            harness.check(f"{label}: locked within 2 us of the line's restart",
+                          locked_up[0] - back_fs <= LOCK_LIMIT_S * 1e15, relock_us[-1])
+            harness.check_true_lock(f"{label}: model locked")
+    watcher.cancel()
+
+    harness.figures["bypass_to_pd_cycles"] = sorted(switch_cycles)
+    harness.figures["relock_us"] = relock_us
+    harness.figures["start_phases_against_clk_cfg"] = sorted(phases)
+    harness.finish()
+
+
 # phase select
 
 @cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
@@ -804,6 +998,167 @@ async def select_in_reset(dut):
     await harness.run_for(0.2e-6)
     harness.check("sel 0 from the third logic cycle in RESET",
                   set(harness.values("sel", cleared + 12)) == {0}, sorted(set(harness.values("sel", cleared + 12))))
+    harness.finish()
+
+
+# the select while the line is stopped
+
+def walk_codes(start, target):
+    """Codes the walker passes from start to target, the short way round."""
+    step = 1 if (target - start) % 32 <= 16 else -1
+    codes = [start]
+    while codes[-1] != target:
+        codes.append((codes[-1] + step) % 32)
+    return codes
+
+
+def walk_checks(harness, label, steps, start, target):
+    """steps: (time, old pins, new pins) of one walk. One pin a step and the codes of the short way round."""
+    flips, _ = select_faults(steps)
+    codes = [start] + [gray_to_binary(new) for _, _, new in steps]
+    harness.check(f"{label}: one pin a step", not flips, [f"{old:05b}->{new:05b}" for old, new in flips[:4]])
+    harness.check(f"{label}: walk", codes == walk_codes(start, target), codes)
+
+
+def step_gaps(harness, steps):
+    """Gaps between steps in logic cycles."""
+    return [(later[0] - earlier[0]) / harness.cfg_period_fs for earlier, later in zip(steps, steps[1:])]
+
+
+# PHASE written while clk_ref is stopped, from the first missing edge into PAUSE, with the stop begun at 4
+# phases against clk_cfg. The sequencer sees the stop 7 to 10 logic cycles late, and the walker may take one
+# step in that time. After that the pins must hold until TRACK and then walk a step every 4 logic cycles.
+# 5 and 21 alternate, both walks 16 codes up, the second across 31 to 0; 28 and 3 cross it up and down.
+WRITE_DELAYS_NS = (0, 10, 20, 30, 40, 50, 60, 70, 80, 90, 100, 300)
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+@cocotb.parametrize(codes=[Param((5, 21), "5_21"), Param((28, 3), "28_3")])
+async def select_in_pause(dut, codes):
+    first, second = codes
+    harness = typical(dut, f"select_in_pause_{first}_{second}")
+    await harness.start()
+    if await harness.lock() is None:
+        harness.finish()
+    await harness.write(PHASE, first)
+    await harness.wait_for(lambda: harness.latest("sel") == first, 20 * 4 * 10e-9)
+    vectors = []
+    watcher = cocotb.start_soon(harness.watch(vectors))
+    locked_state = state_number("LOCKED")
+    cycle = harness.cfg_period_fs
+    early = []
+    phases = set()
+
+    for trial in range(4 * len(WRITE_DELAYS_NS)):
+        delay_ns = WRITE_DELAYS_NS[trial % len(WRITE_DELAYS_NS)]
+        start = harness.latest("sel")
+        target = second if start == first else first
+
+        async def write_late(harness, delay_ns=delay_ns, target=target):
+            if delay_ns:
+                await harness.run_for(delay_ns * 1e-9)
+            await harness.write(PHASE, target)
+
+        await align_to_edge(harness, trial // len(WRITE_DELAYS_NS))
+        stop_index, back_index, _ = await stop_reference(harness, 0.5e-6, during=write_late)
+        await harness.wait_for(lambda: harness.latest("sel") == target and harness.latest("locked") == 1
+                               and harness.latest("state") == locked_state, 2e-6)
+        await harness.run_for(0.05e-6)
+
+        start_fs = harness.times[stop_index]
+        phases.add(round((start_fs % cycle) * 1e-6, 2))
+        label = f"{start} to {target}, written {delay_ns} ns into a stop at {start_fs * 1e-6:.1f} ns"
+        path = harness.state_path(stop_index)
+        pauses = entries(vectors, "PAUSE", start_fs)
+        tracks = entries(vectors, "TRACK", start_fs)
+        harness.check(f"{label}: paused and resumed", path == ["LOCKED", "PAUSE", "TRACK", "LOCKED"], path)
+        if not pauses or not tracks:
+            continue
+        steps = field_changes(vectors, "sel_gray", start_fs)
+        before = [step for step in steps if step[0] <= tracks[0]]
+        after = [step for step in steps if step[0] > tracks[0]]
+        harness.check(f"{label}: at most one step before PAUSE and none in it",
+                      len(before) <= 1 and all(time_fs < pauses[0] for time_fs, _, _ in before),
+                      [(round((time_fs - start_fs) * 1e-6, 1), gray_to_binary(new)) for time_fs, _, new in before])
+        if before:
+            early.append((delay_ns, round((before[0][0] - start_fs) * 1e-6, 1)))
+        harness.check(f"{label}: first step within 4 logic cycles of TRACK",
+                      bool(after) and after[0][0] - tracks[0] <= 4 * cycle,
+                      (after[0][0] - tracks[0]) / cycle if after else None)
+        gaps = step_gaps(harness, after)
+        harness.check(f"{label}: a step every 4 logic cycles", all(abs(gap - 4) < 1e-6 for gap in gaps),
+                      sorted(set(gaps)))
+        walk_checks(harness, label, steps, start, target)
+        harness.check(f"{label}: target reached and locked", harness.latest("sel") == target
+                      and harness.latest("locked") == 1)
+    watcher.cancel()
+
+    harness.figures["trials"] = 4 * len(WRITE_DELAYS_NS)
+    harness.figures["start_phases_against_clk_cfg"] = sorted(phases)
+    harness.figures["one_step_before_pause"] = early
+    harness.check_true_lock("model locked")
+    harness.finish()
+
+
+# PHASE written from the bypass request on, with the line running. From the entry into BYPASS, 4 logic
+# cycles ahead of pd, the pins must hold, and the walk goes on once bypass is cleared and WAKE drops pd.
+PHASE_AFTER_BYPASS_NS = (0, 10, 20, 30, 50, 300)
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def select_in_bypass(dut):
+    harness = typical(dut, "select_in_bypass")
+    await harness.start()
+    control = ENABLE | AUTO_RELOCK
+    if await harness.lock(control=control) is None:
+        harness.finish()
+    await harness.write(PHASE, 5)
+    await harness.wait_for(lambda: harness.latest("sel") == 5, 20 * 4 * 10e-9)
+    vectors = []
+    watcher = cocotb.start_soon(harness.watch(vectors))
+    locked_state = state_number("LOCKED")
+    before_pd = []
+
+    for delay_ns in PHASE_AFTER_BYPASS_NS:
+        start = harness.latest("sel")
+        target = 21 if start == 5 else 5
+        begin_fs = harness.now_fs()
+        begin_index = len(harness.times)
+        await harness.write(CTRL, control | BYPASS)
+        if delay_ns:
+            await harness.run_for(delay_ns * 1e-9)
+        await harness.write(PHASE, target)
+        await harness.run_until(begin_fs + 0.5e-6 * 1e15)
+        await harness.write(CTRL, control)
+        await harness.wait_for(lambda: harness.latest("sel") == target and harness.latest("locked") == 1
+                               and harness.latest("state") == locked_state, LOCK_LIMIT_S + 0.5e-6)
+        await harness.run_for(0.05e-6)
+
+        label = f"{start} to {target}, written {delay_ns} ns after the bypass write"
+        path = harness.state_path(begin_index)
+        harness.check(f"{label}: through BYPASS and WAKE",
+                      path == ["LOCKED", "BYPASS", "WAKE", "BAND", "ACQ", "TRACK", "LOCKED"], path)
+        bypass_entries = entries(vectors, "BYPASS", begin_fs)
+        wake_entries = entries(vectors, "WAKE", begin_fs)
+        pd_up = rises(vectors, "pd", 1, begin_fs)
+        pd_down = rises(vectors, "pd", 0, begin_fs)
+        if not harness.check(f"{label}: pd raised in BYPASS and dropped as WAKE begins",
+                             bypass_entries and wake_entries and pd_up and pd_down[:1] == wake_entries[:1]
+                             and bypass_entries[0] < pd_up[0] < wake_entries[0]):
+            continue
+        steps = field_changes(vectors, "sel_gray", begin_fs)
+        held = [step for step in steps if bypass_entries[0] <= step[0] <= wake_entries[0]]
+        harness.check(f"{label}: pins still from BYPASS to WAKE", not held,
+                      [round((time_fs - pd_up[0]) * 1e-6, 1) for time_fs, _, _ in held])
+        before_pd.append((pd_up[0] - bypass_entries[0]) / harness.cfg_period_fs)
+        gaps = step_gaps(harness, steps)
+        harness.check(f"{label}: at least 4 logic cycles a step", all(gap >= 4 - 1e-6 for gap in gaps),
+                      min(gaps, default=None))
+        walk_checks(harness, label, steps, start, target)
+    watcher.cancel()
+
+    harness.figures["bypass_to_pd_cycles"] = sorted(set(before_pd))
+    harness.check_true_lock("model locked")
     harness.finish()
 
 
