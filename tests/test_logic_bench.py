@@ -65,7 +65,7 @@ def test_reset_test_sees_an_output_left_unreset(tmp_path):
         text = path.read_text()
         if path.name == "whitap_phase_walker.sv":
             # the select loses its reset, so all five sel pins start unknown
-            reset = "        if (!rst_n) begin\n            step_count <= '0;\n"
+            reset = "        if (!rst_n) begin\n            step_count <= '0;\n            alive_seen <= 1'b0;\n"
             assert reset + "            select     <= '0;\n" in text
             text = text.replace(reset + "            select     <= '0;\n", reset, 1)
         copy = tmp_path / path.name
@@ -144,6 +144,16 @@ def test_stays_in_a_state():
     assert harness.stays(values, "ACQ") == [(3, 5), (7, None)]
     assert harness.stays(values, "WAKE") == [(1, 2), (5, 6)]
     assert harness.stays(values, "TRACK") == []
+
+
+def test_field_changes_of_watched_vectors():
+    vectors = [(0, observed("LOCKED", locked=1)), (95, observed("PAUSE")), (130, observed("PAUSE") | 1 << 5),
+               (200, observed("TRACK")), (250, observed("LOCKED", locked=1))]
+    assert harness.field_changes(vectors, "state") == [
+        (95, 6, 9), (200, 9, 4), (250, 4, 6)]
+    assert harness.field_changes(vectors, "locked", 100) == [(250, 0, 1)]
+    assert harness.field_changes(vectors, "pd", 0, 199) == [(130, 0, 1)]
+    assert harness.field_changes(vectors[:1], "state") == []
 
 
 def test_state_names_follow_the_rtl_codes():
