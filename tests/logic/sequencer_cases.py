@@ -1100,6 +1100,67 @@ async def select_in_pause(dut, codes):
     harness.finish()
 
 
+# HOLD does not pause, so with clk_ref stopped in HOLD only ph0_alive's toggles keep the walker still. A
+# PHASE write during the stop may take one step, and the rest of the walk waits for the clock.
+HOLD_WRITE_DELAYS_NS = (0, 20, 40, 80, 200)
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def select_stopped_in_hold(dut):
+    harness = typical(dut, "select_stopped_in_hold")
+    await harness.start()
+    control = ENABLE | AUTO_RELOCK
+    if await harness.lock(control=control) is None:
+        harness.finish()
+    await harness.write(PHASE, 5)
+    await harness.wait_for(lambda: harness.latest("sel") == 5, 20 * 4 * 10e-9)
+    vectors = []
+    watcher = cocotb.start_soon(harness.watch(vectors))
+    hold, locked_state = state_number("HOLD"), state_number("LOCKED")
+    early = []
+
+    for trial in range(2 * len(HOLD_WRITE_DELAYS_NS)):
+        delay_ns = HOLD_WRITE_DELAYS_NS[trial % len(HOLD_WRITE_DELAYS_NS)]
+        start = harness.latest("sel")
+        target = 21 if start == 5 else 5
+        await harness.write(CTRL, control | HOLD)
+        await harness.wait_for(lambda: harness.latest("state") == hold, 0.1e-6)
+
+        async def write_late(harness, delay_ns=delay_ns, target=target):
+            if delay_ns:
+                await harness.run_for(delay_ns * 1e-9)
+            await harness.write(PHASE, target)
+
+        await align_to_clk_cfg(harness, trial // len(HOLD_WRITE_DELAYS_NS) * 2)
+        stop_index, back_index, back_fs = await stop_reference(harness, 0.5e-6, during=write_late)
+        await harness.wait_for(lambda: harness.latest("sel") == target, 1e-6)
+        await harness.write(CTRL, control)
+        await harness.wait_for(lambda: harness.latest("locked") == 1 and harness.latest("state") == locked_state,
+                               LOCK_LIMIT_S + 0.5e-6)
+        await harness.run_for(0.05e-6)
+
+        start_fs = harness.times[stop_index]
+        label = f"{start} to {target}, written {delay_ns} ns into a stop in HOLD at {start_fs * 1e-6:.1f} ns"
+        path = harness.state_path(stop_index)
+        harness.check(f"{label}: held through the stop, released through BAND",
+                      path[:3] == ["HOLD", "BAND", "ACQ"] and path[-1] == "LOCKED", path)
+        steps = field_changes(vectors, "sel_gray", start_fs)
+        stopped = [step for step in steps if step[0] < harness.times[back_index]]
+        harness.check(f"{label}: at most one step while the clock is stopped", len(stopped) <= 1,
+                      [round((time_fs - start_fs) * 1e-6, 1) for time_fs, _, _ in stopped])
+        if stopped:
+            early.append((delay_ns, round((stopped[0][0] - start_fs) * 1e-6, 1)))
+        gaps = step_gaps(harness, steps)
+        harness.check(f"{label}: at least 4 logic cycles a step", all(gap >= 4 - 1e-6 for gap in gaps),
+                      min(gaps, default=None))
+        walk_checks(harness, label, steps, start, target)
+    watcher.cancel()
+
+    harness.figures["one_step_while_stopped"] = early
+    harness.check_true_lock("model locked")
+    harness.finish()
+
+
 # PHASE written from the bypass request on, with the line running. From the entry into BYPASS, 4 logic
 # cycles ahead of pd, the pins must hold, and the walk goes on once bypass is cleared and WAKE drops pd.
 PHASE_AFTER_BYPASS_NS = (0, 10, 20, 30, 50, 300)
