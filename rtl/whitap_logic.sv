@@ -235,8 +235,8 @@ module whitap_logic (
         end
     end
 
-    // Phase select, Gray code. pd is high only in RESET and BYPASS, and the walker stands still from the
-    // entry into BYPASS, so no step comes with the edge that raises pd.
+    // Phase select, Gray code, still in PAUSE and BYPASS. pd is high only in RESET and BYPASS, and
+    // BYPASS stops the walker 4 cycles ahead of pd, so no step comes with the edge that raises it.
     whitap_phase_walker phase_walker (
         .clk(clk_cfg),
         .rst_n(rst_n),

@@ -34,9 +34,10 @@ module whitap_phase_walker #(
     assign position_next = distance <= 5'd16 ? position + 1'b1 : position - 1'b1;
 
     // mux32 retimes the select on its own output edges, so codes walked while the line is stopped
-    // would reach it as one jump of several pins when the clock returns. A step therefore also needs
-    // a toggle of the synchronised ph0_alive within its own step period. The sequencer sees a stop
-    // only 7 to 10 logic cycles after it begins, and this rule lets at most one step through that gap.
+    // would reach it in one jump of several pins once the clock returns. A step therefore also needs
+    // a toggle of the synchronised ph0_alive within its step period, which a running line gives every
+    // 16 to 27 ns from 500 down to 300 MHz. The sequencer sees a stop 65 to 97 ns late, and this rule
+    // lets at most one step through in that time.
     assign last_cycle = step_count == STEP_CYCLES - 1;
     assign step       = last_cycle && run && (alive_seen || alive_toggled) && distance != 5'd0;
 
