@@ -17,7 +17,7 @@ logic (clk_cfg 100 MHz, APB): band, preset, acq, arm, pd, bypass, trim, sel, spc
 
 ## Results
 
-One line for each row of the specification. The interpolator is the one drawn block, and every bench of `signoff/whitap.toml` simulates its extracted layout (capacitance only), as its own configuration does. Every other block is a schematic, and the model's figures are marked as such. The run that made each figure is named in the detailed sections below. The figures of the line, loop, model and spc benches are from the clean-clone CI run of commit c0fe2d4, interp_residual from `signoff run signoff/interp.toml` on the same layout, and those of the logic bench from its own run on commit 2f3a785. The mismatch figures, output duty and narrowest pulse included, are from `make mismatch` outside CI on commit 79a182b (samples 1 to 5 at each corner, schematic line with the extracted interpolator, its taps replayed into the schematic mux32 and obuf).
+One line for each row of the specification. The interpolator is the one drawn block, and every bench of `signoff/whitap.toml` simulates its extracted layout (capacitance only), as its own configuration does. Every other block is a schematic, and the model's figures are marked as such. The run that made each figure is named in the detailed sections below. The figures of the line, loop, model and spc benches are from the clean-clone CI run of commit c0fe2d4, interp_residual from `signoff run signoff/interp.toml` on the same layout, and those of the logic bench from its own run on commit 6843987. The mismatch figures, output duty and narrowest pulse included, are from `make mismatch` outside CI on commit 79a182b (samples 1 to 5 at each corner, schematic line with the extracted interpolator, its taps replayed into the schematic mux32 and obuf).
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -45,8 +45,8 @@ One line for each row of the specification. The interpolator is the one drawn bl
 | duty_cycle (%, 5 samples) | 47 to 53 | 49.19 to 52.00 | 49.18 to 52.94 | 49.50 to 51.81 | mux replay of the mismatch bench on commit 79a182b, samples 1 to 5, 50% reference | met on 15 samples, pending, outside CI |
 | glitch_free (ps, 5 samples) | 1000 or more | 1122 | 1105 | 1126 | mux replay of the mismatch bench on commit 79a182b, samples 1 to 5 | met on 15 samples, pending, outside CI |
 | supply_jitter (ps, stretch) | 15 | not built | | | | pending |
-| logic_bench (failures) | 0 | 0 | | | logic bench, RTL around the model (commit 2f3a785) | met |
-| logic_cases | 8 or more | 42 | | | logic bench (commit 2f3a785) | met |
+| logic_bench (failures) | 0 | 0 | | | logic bench, RTL around the model (commit 6843987) | met |
+| logic_cases | 8 or more | 50 | | | logic bench (commit 6843987) | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | Icarus reset test | met |
 | power_logic, slacks, route and antenna rows | | not built | | | OpenROAD flow | pending |
 | power_total_mw (goal) | 10 | analog 7.45, logic not built | | | | pending |
@@ -76,14 +76,14 @@ Core-minutes of each bench, measured on this 8-core machine. CI runs the benches
 | line | 3 to 4 | about 10 |
 | spc (two comparator copies and six preamplifier and latch copies a sample) | 0.79 to 0.96 a sample, two samples a corner | about 5.3 |
 | pfdcp deck (`make pfdcp`, outside CI; the pump runs of the model bench replace it in CI) | about 1 | not run |
-| logic | 0.5 (no corner, commit 2f3a785) | 0.5 |
+| logic | 1.2 (no corner, commit 6843987) | 1.2 |
 | faults (line and model at three corners, logic) | | about 22 (3.5 minutes of wall time) |
 | interp configuration (DRC, LVS, extraction, its bench at three corners, its fault) | bench 1.5 to 2.7 a corner, DRC about 5 | about 14, at low priority beside the loop |
 | pytest | under 10 s | |
 | mismatch (outside CI; line deck, select deck, mux replay) | 11.6 to 17.7 a sample on commit 79a182b (6.6 to 14.1, 1.3 to 1.9, 3.1 to 3.9), about 0.3 GB | not run, its 15 samples take about 210 |
 | mux development bench (outside CI; its own line run and the replay) | 4 to 5 and 3.1 to 3.4 a sample (commit 5a5954c) | not run |
 
-The loop and model figures are each bench's own `core_minutes` in the clean-clone CI run of commit c0fe2d4, and the logic figure is the core time of `signoff sim signoff/whitap.toml logic` on commit 2f3a785 (0.53 core-minutes); the line, spc, faults and interp rows are estimates from earlier runs. The run of c0fe2d4 took about 20 minutes of wall time on 8 cores: 13.1 minutes for the benches of `signoff/whitap.toml`, which wait for the loop at ss, and 3.0 for its faults, with `signoff/interp.toml` on one core beside them, so about 100 core-minutes in all against 200. It ended SIGNOFF OPEN for whitap and SIGNOFF PASS for interp, caught all four faults and exited 0. The loop ran at 3.1 to 4.4 s a simulated ns. The loop at ss takes 13.2 of its 22 core-minutes.
+The loop and model figures are each bench's own `core_minutes` in the clean-clone CI run of commit c0fe2d4, and the logic figure is the core time of `signoff sim signoff/whitap.toml logic` on commit 6843987 (1.2 core-minutes); the line, spc, faults and interp rows are estimates from earlier runs. The run of c0fe2d4 took about 20 minutes of wall time on 8 cores: 13.1 minutes for the benches of `signoff/whitap.toml`, which wait for the loop at ss, and 3.0 for its faults, with `signoff/interp.toml` on one core beside them, so about 100 core-minutes in all against 200. It ended SIGNOFF OPEN for whitap and SIGNOFF PASS for interp, caught all four faults and exited 0. The loop ran at 3.1 to 4.4 s a simulated ns. The loop at ss takes 13.2 of its 22 core-minutes.
 
 ## Blocks
 
@@ -146,7 +146,7 @@ The 32 output steps are read on the line phases that feed the mux taps, phases 0
 
 `rtl/` holds one module a file: `whitap_sequencer`, `whitap_synchroniser`, `whitap_lock_monitor`, `whitap_trim_calibration`, `whitap_phase_walker`, `whitap_registers` and the top `whitap_logic`. Everything runs on clk_cfg at 100 MHz, which may be exactly a quarter of clk_ref, and lead, lag, slow, spc_out and ph0_alive enter through two-flop synchronisers.
 
-The walker steps the select one code every 4 logic cycles, the short way round, and holds it in Gray code in the flip-flops that drive sel0..sel4, so one pin changes a step and mux32 samples the pins as they are. Entering RESET clears all five at once, a cycle after pd.
+The walker steps the select one code every 4 logic cycles, the short way round, and holds it in Gray code in the flip-flops that drive sel0..sel4, so one pin changes a step and mux32 samples the pins as they are. It steps only while the line runs. It stands still in PAUSE and from the entry into BYPASS (4 cycles ahead of pd), and every step also needs a toggle of the synchronised ph0_alive within its own 4 cycles, which a running line gives every 16 to 27 ns from 500 to 300 MHz. This matters because mux32 retimes the select on its own output edges, so codes walked during a stop would reach clk_out in one jump once the clock returned. The sequencer sees a stop only 65 to 97 ns after it begins, and in that time the ph0_alive rule lets at most one step through, a one-pin change that mux32 takes as an ordinary step. A PHASE written during a stop therefore walks from TRACK on. Entering RESET clears all five pins at once, a cycle after pd.
 
 | State | Action | Leaves when |
 |---|---|---|
@@ -174,7 +174,7 @@ The trim search runs on the spacing comparator, which weighs the interval from t
 
 The search decides at 0 and moves 2 towards the decision, decides again and moves 1, then decides once more. A balanced decision ends the search where it is taken, so it can end on each of the seven settings. After a third one-sided decision the best place lies between the last setting and the neighbour it points to, which has already pointed back. The comparator gives no size, so the two are equally good on this evidence, and we keep the one nearer 0. For example, a midpoint 2.7 ps early with a 6 ps step reads early at 0, late at +2 and late at +1, and the search keeps 0. The search therefore ends within one step of the best setting. A third decision that points past -3 or +3 ends there with cal_fail. `whitap/trim_search.py` holds the same search in Python for the model and the benches, and `tests/test_trim_search.py` runs the RTL module in Icarus on every sequence of decisions the search can meet (22 ways of reading 15 sequences) and compares setting, done and fail.
 
-A stop of clk_ref shorter than about 40 ns at 400 MHz leaves ph0_alive toggling, and the loop stays LOCKED. A longer one pauses the loop, which then resumes in TRACK and is locked again 0.24 us after the clock returns (logic bench around the model). The PFD ends the one lone pulse of a stop by itself, so vctrl moves by that pulse and the filter's droop alone (see the loop section).
+ph0_alive toggles every 8 reference edges, and the loop pauses once its synchronised toggles come 7 logic cycles apart, so whether a stop pauses the loop depends on whether ph0_alive stands still for less than 60 ns or more than 70 ns (8 periods plus the stop). At 400 MHz a stop of 40 ns or less leaves the loop LOCKED and one of 50 ns or more always pauses it. In between it depends on where the edges fall against clk_cfg (4 of 8 tries paused at 45 ns). At 300 MHz the two figures are 32 and 44 ns, and at 500 MHz 44.5 and 53.5 ns. PAUSE, with locked falling, comes 65 to 97 ns after the first missing edge. The loop then resumes in TRACK and is locked again 0.24 us after the clock returns (logic bench around the model, `signoff sim signoff/whitap.toml logic` on commit 6843987). The PFD ends the one lone pulse of a stop by itself, so vctrl moves by that pulse and the filter's droop alone (see the loop section).
 
 TRACK gives up after 128 logic cycles (1.28 us), about five times the 0.21 to 0.24 us that TRACK takes in the lock from reset cases of the logic bench. A line that clears slow but cannot reach one period therefore raises lol and searches the bands again, or waits disarmed without auto_relock. The registers are 8 bits wide with no wait states, and addresses 6 and 7 answer with PSLVERR. The logic bench drives the bus with cocotbext-apb 1.1.0 (`ApbMaster`), which runs with cocotb 2.1.0.
 
@@ -284,7 +284,7 @@ In dll_core the comparator takes isense_a, isense_m and isense_b from the interp
 
 ### Interpolator layout (interp configuration)
 
-`scripts/layout_interp.py` draws interp in KLayout from the PDK's PCells, one subcell for each subcircuit of the schematic (dcell, trimbank, interp_unit, interp_out, interp_cellload, interp_rowload, interp_sense) in seven rows: the input buffer with the reference pair, the ramp cells, the trim and dummy banks, the end and midpoint drivers with the ramp and edge caps, the rppd array (string and source resistors between two dummies, in a ring of its own), the row drivers and the sense inverters. Each side of the midpoint mirrors the other, every device group sits in its own tap ring, and iclk0 to iclk3 leave on wires of equal length. Each row driver sits over its sense inverter, so the row clock's wire down to the bottom edge passes the inverter's input. Metal plates over vss-tied Metal2 load na and nb, and the ra bus runs on past its ramp cell to shorten the na to nb span (see `doc/failures.md`). The cell is 173.6 by 142.9 um (24,814 um2 as signoff gives it), and its extracted wiring is 1282 fF, most of it on the supplies. `doc/interp_layout.png` shows it before the sense outputs were added.
+`scripts/layout_interp.py` draws interp in KLayout from the PDK's PCells, one subcell for each subcircuit of the schematic (dcell, trimbank, interp_unit, interp_out, interp_cellload, interp_rowload, interp_sense) in seven rows: the input buffer with the reference pair, the ramp cells, the trim and dummy banks, the end and midpoint drivers with the ramp and edge caps, the rppd array (string and source resistors between two dummies, in a ring of its own), the row drivers and the sense inverters. Each side of the midpoint mirrors the other, every device group sits in its own tap ring, and iclk0 to iclk3 leave on wires of equal length. Each row driver sits over its sense inverter, so the row clock's wire down to the bottom edge passes the inverter's input. Metal plates over vss-tied Metal2 load na and nb, and the ra bus runs on past its ramp cell to shorten the na to nb span (see `doc/failures.md`). The cell is 173.6 by 142.9 um (24,814 um2 as signoff gives it), and its extracted wiring is 1282 fF, most of it on the supplies. `doc/interp_layout.png` shows the current layout, drawn by `make layout-plot` (`scripts/plot_layout.py`).
 
 `signoff/interp.toml` (kind analog) checks DRC with the PDK's KLayout deck, LVS with Magic and netgen, and the one row interp_residual on the extracted netlist. Its bench, `python3 -m whitap.interp`, drives interp from rx, loads each row clock with a dcell, finds the band by the sequencer's rule, holds the reference pair at T/8 by a secant on vctrl through the bias, and then steps the trim through its seven settings. The residual is the largest |step - T/32| of the four steps (iclk0 to iclk1, iclk1 to iclk2, iclk2 to iclk3, and iclk3 to iclk0 one reference cell later) at the best setting.
 
@@ -417,7 +417,7 @@ The output duty follows the reference point for point, with the line and the tre
 
 ### Logic bench
 
-`python3 -m whitap.logic_bench` runs 42 cocotb cases on Icarus with the RTL closed around the model, stepped every reference cycle, and the Icarus reset test. The model takes the typical parameters of `tests/cases/model_tt.json`, which `scripts/gen_model_cases.py` writes from the folder of a model bench run at tt and whose `source` names that run (`signoff sim signoff/whitap.toml model --corner tt` on commit b1b408d, schematic, 1.7 pF filter). The same script scales its delay tables into the two slow-band sets. The cases cover lock from reset at 300, 400 and 500 MHz with 46% and 54% duty, the fastest band slow at the preset (2.1 T and 1.5 T) with clk_cfg exactly clk_ref / 4 and 100 ppm off, clk_ref stopped in LOCKED for 20 ns (too short for ph0_alive to stop, so the loop stays LOCKED), 200 ns and 1 us (PAUSE, then TRACK and LOCKED with no band search, locked again 0.24 us after the clock returns), a stop whose clock returns at 500 MHz after 300 MHz (lol and a new band search) and the other way round (TRACK with the old band), a line that clears slow but cannot reach one period (TRACK times out, with and without auto_relock), a 100 us hold, a hold that flags lol, a hold taken in WAKE, BAND and ACQ, bypass, every select code both ways, a walk across the carries 7 to 8, 15 to 16 and 31 to 0 both ways with the sel pins watched at every time step (one pin a step), the select held at 0 in RESET, calibration on the model's own midpoint, on a midpoint for which each of the seven settings is best (a quarter of the comparator's offset from exact), and on one that cannot be trimmed (cal_fail at -3), and searches cut by a pause, by bypass and by hold. The calibration cases also check two strobes a decision, swap 0 then 1, with at least 16 reference cycles between the release of spc_rst and the strobe, which covers the comparator's window of 8 cycles and the wait for its first pulse pair. The lock, register and bypass cases also check that preset is driven only in WAKE and BAND and that pd comes with every code 0. `signoff sim signoff/whitap.toml logic` on commit 2f3a785 reported 0 failures in 42 cases and 0 unknown outputs after reset, in 0.5 core-minutes.
+`python3 -m whitap.logic_bench` runs 50 cocotb cases on Icarus with the RTL closed around the model, stepped every reference cycle, and the Icarus reset test. The model takes the typical parameters of `tests/cases/model_tt.json`, which `scripts/gen_model_cases.py` writes from the folder of a model bench run at tt and whose `source` names that run (`signoff sim signoff/whitap.toml model --corner tt` on commit b1b408d, schematic, 1.7 pF filter). The same script scales its delay tables into the two slow-band sets. The cases cover lock from reset at 300, 400 and 500 MHz with 46% and 54% duty, the fastest band slow at the preset (2.1 T and 1.5 T) with clk_cfg exactly clk_ref / 4 and 100 ppm off, clk_ref stopped in LOCKED for 20 ns (too short for ph0_alive to stop, so the loop stays LOCKED), 200 ns and 1 us (PAUSE, then TRACK and LOCKED with no band search, locked again 0.24 us after the clock returns), a stop whose clock returns at 500 MHz after 300 MHz (lol and a new band search) and the other way round (TRACK with the old band), a line that clears slow but cannot reach one period (TRACK times out, with and without auto_relock), a 100 us hold, a hold that flags lol, a hold taken in WAKE, BAND and ACQ, bypass, every select code both ways, a walk across the carries 7 to 8, 15 to 16 and 31 to 0 both ways with the sel pins watched at every time step (one pin a step), the select held at 0 in RESET, calibration on the model's own midpoint, on a midpoint for which each of the seven settings is best (a quarter of the comparator's offset from exact), and on one that cannot be trimmed (cal_fail at -3), searches cut by a pause, by bypass and by hold, stops of 30 to 60 ns at 300, 400 and 500 MHz around the pause threshold, each at 8 phases of ph0_alive with the clock returning off its old grid, PHASE written during a stop (from the first missing edge into PAUSE, 5 to 21 and 28 to 3 both ways round, at four phases of clk_cfg), in HOLD with the clock stopped and in BYPASS, and bypass requested in PAUSE with the clock back before pd, after pd and after the clear. The calibration cases also check two strobes a decision, swap 0 then 1, with at least 16 reference cycles between the release of spc_rst and the strobe, which covers the comparator's window of 8 cycles and the wait for its first pulse pair. The lock, register and bypass cases also check that preset is driven only in WAKE and BAND and that pd comes with every code 0. `signoff sim signoff/whitap.toml logic` on commit 6843987 reported 0 failures in 50 cases and 0 unknown outputs after reset, in 1.2 core-minutes.
 
 ## Verification
 

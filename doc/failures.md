@@ -176,6 +176,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **hold ignored until TRACK.** WAKE, BAND and ACQ did not look at hold, so a hold written during start-up let the sequencer run on into TRACK, arm the PFD for one logic cycle and only then enter HOLD. The hold rule now sits beside the bypass rule for WAKE, BAND and ACQ. A hold from those states holds no lock, so it flags no lol and its release goes back through BAND. The rule had to stay outside ACQ's own branch, because tests/faults/acq_exit_early.patch edits that branch and needs its lines unchanged.
 
+**Walker stepped while the line was stopped.** Nothing tied the walker's 40 ns step to a running line, so a PHASE write from 5 to 21 in PAUSE walked the pins 16 codes before the clock returned, and mux32, which retimes the select on its own output edges, took the whole jump in one switch. Stopping the walker in PAUSE alone was too late, because PAUSE comes 65 to 97 ns after a stop begins and two steps passed before it in the logic case. Stopping it on pd missed the edge that raises pd, because pd is a registered output and the walker still saw it low on that edge. The walker now stands still in PAUSE and from the entry into BYPASS, and each step also needs a toggle of the synchronised ph0_alive within its step period.
+
 ## Model bench
 
 **Line plateaus read a bias that had not settled.** The first tuning-curve run stepped vctrl through the real bias on plateaus of five periods. With the bias before its rework, vcn and vcp followed vctrl with time constants of about 9 and 20 ns behind the stopped line's gate load, so each plateau read a delay between two controls. In a scratch run at tt band 0 read 2239 ps at 0.6 V, where the same line with vcn and vcp held at their settled values gives 1901 ps. The model bench now holds vcn and vcp with sources at the bias's DC values for each control, and measures the bias lag apart, from the group delay of vcn and vcp behind a small AC signal on vctrl.
