@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_DIR := build/signoff/whitap.sim.loop/spec/loop/tt
 
-.PHONY: all deps build layout lock pfdcp line mismatch input-duty mux test
+.PHONY: all deps build layout lock pfdcp line mismatch input-duty mux flow test
 
 all: build
 
@@ -45,6 +45,10 @@ input-duty: deps build
 # the mux development bench, every corner and sample, outside CI (a line run of 4 to 5 and a replay of about 3.3 core-minutes a sample)
 mux: deps build
 	signoff sim signoff/long/whitap.toml mux
+
+# the logic through the stock ORFS flow, routed block in build/flow/results/ihp-sg13g2/whitap_logic/base/6_final.gds
+flow:
+	$(PYTHON) -m whitap.flow
 
 # The block configurations run beside whitap.toml on one core at low priority, so they take
 # only what its long ss loop run leaves idle and add little to the wall time.
