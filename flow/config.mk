@@ -17,7 +17,9 @@ export PLACE_DENSITY = 0.6
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
-export HOLD_SLACK_MARGIN = 0.05
+# Hold is repaired on placement estimates, 100 ps past zero, so routing and small RTL changes
+# keep it clear. With 50 ps the routed block's fast corner ended only 56 ps clear.
+export HOLD_SLACK_MARGIN = 0.1
 
 # The Liberty's fanout limit of 8 holds on the clock tree too, so leaves are clustered by 8
 # and the root is buffered every 100 um.
