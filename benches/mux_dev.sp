@@ -124,7 +124,7 @@ Vbypass bypass 0 PWL(0 0 130n 0 130.1n {vdd} 145n {vdd} 145.1n 0)
 
 * device under test
 Xmux tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31
-+ clk_rx sel0 sel1 sel2 sel3 sel4 bypass mux_out vdd 0 mux32
++ clk_rx sel0 sel1 sel2 sel3 sel4 bypass 0 mux_out vdd 0 mux32
 Xobuf mux_out clk_out vdd 0 obuf
 Cload clk_out 0 100f
 

@@ -30,6 +30,6 @@ XCWP vcp vss cparasitic c=40f
 
 * select and output
 xmux32 mtap0 mtap1 mtap2 mtap3 mtap4 mtap5 mtap6 mtap7 mtap8 mtap9 mtap10 mtap11 mtap12 mtap13 mtap14 mtap15 mtap16 mtap17 mtap18 mtap19 mtap20 mtap21 mtap22 mtap23 mtap24 mtap25 mtap26 mtap27 mtap28 mtap29 mtap30 mtap31
-+ clk_in sel0 sel1 sel2 sel3 sel4 bypass mux_out vdd vss mux32
++ clk_in sel0 sel1 sel2 sel3 sel4 bypass pd mux_out vdd vss mux32
 xobuf mux_out clk_out vdd vss obuf
 .ends dll_core

@@ -1,6 +1,6 @@
 * mux32: 32:1 phase select with glitch-free bypass switch
 .subckt mux32 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31
-+ clk_bypass sel0 sel1 sel2 sel3 sel4 bypass out vdd vss
++ clk_bypass sel0 sel1 sel2 sel3 sel4 bypass pd out vdd vss
 
 * tap routes
 XCT0 tap0 vss cparasitic c=2f
@@ -43,16 +43,16 @@ XCT31 tap31 vss cparasitic c=2f
 * The second stage is clocked by tree_clock, three inverters after the tree, so the tree
 * switches soon after the selected phase falls, while the old and the new phase are both low. The
 * first stage only resolves metastability and runs from a buffered copy to keep tree_clock light.
-XS0 gray_sample0 gray_sample0_n sample_clock sel0 vdd vdd vss sg13g2_dfrbp_1  ; one sel line changes a step
-XS1 gray_sample1 gray_sample1_n sample_clock sel1 vdd vdd vss sg13g2_dfrbp_1
-XS2 gray_sample2 gray_sample2_n sample_clock sel2 vdd vdd vss sg13g2_dfrbp_1
-XS3 gray_sample3 gray_sample3_n sample_clock sel3 vdd vdd vss sg13g2_dfrbp_1
-XS4 gray_sample4 gray_sample4_n sample_clock sel4 vdd vdd vss sg13g2_dfrbp_1  ; Gray and binary bit 4 agree
-XR0 select0 select0_n tree_clock gray_sample0 vdd vdd vss sg13g2_dfrbp_1
-XR1 select1 select1_n tree_clock gray_sample1 vdd vdd vss sg13g2_dfrbp_1
-XR2 select2 select2_n tree_clock gray_sample2 vdd vdd vss sg13g2_dfrbp_1
-XR3 select3 select3_n tree_clock gray_sample3 vdd vdd vss sg13g2_dfrbp_1
-XR4 select4 select4_n tree_clock gray_sample4 vdd vdd vss sg13g2_dfrbp_1
+XS0 gray_sample0 gray_sample0_n sample_clock sel0 select_clear_n vdd vss sg13g2_dfrbp_1  ; one sel line changes a step
+XS1 gray_sample1 gray_sample1_n sample_clock sel1 select_clear_n vdd vss sg13g2_dfrbp_1
+XS2 gray_sample2 gray_sample2_n sample_clock sel2 select_clear_n vdd vss sg13g2_dfrbp_1
+XS3 gray_sample3 gray_sample3_n sample_clock sel3 select_clear_n vdd vss sg13g2_dfrbp_1
+XS4 gray_sample4 gray_sample4_n sample_clock sel4 select_clear_n vdd vss sg13g2_dfrbp_1  ; Gray and binary bit 4 agree
+XR0 select0 select0_n tree_clock gray_sample0 select_clear_n vdd vss sg13g2_dfrbp_1
+XR1 select1 select1_n tree_clock gray_sample1 select_clear_n vdd vss sg13g2_dfrbp_1
+XR2 select2 select2_n tree_clock gray_sample2 select_clear_n vdd vss sg13g2_dfrbp_1
+XR3 select3 select3_n tree_clock gray_sample3 select_clear_n vdd vss sg13g2_dfrbp_1
+XR4 select4 select4_n tree_clock gray_sample4 select_clear_n vdd vss sg13g2_dfrbp_1
 XCS0 select0 vss cparasitic c=4f
 XCN0 select0_n vss cparasitic c=4f
 XCS1 select1 vss cparasitic c=4f
@@ -141,11 +141,30 @@ XCW5 bypass_phase vss cparasitic c=1f
 * that ended between the other side's hold and enable flip-flops left both sides enabled.
 XQ0 bypass_n bypass vdd vss sg13g2_inv_1
 XQ1 tree_request bypass bypass_hold bypass_enable vdd vss sg13g2_nor3_1
-XQ2 tree_hold tree_hold_n sample_clock tree_request vdd vdd vss sg13g2_dfrbp_1
-XQ3 tree_enable tree_enable_n tree_clock tree_hold vdd vdd vss sg13g2_dfrbp_1
+XQ2 tree_hold tree_hold_n sample_clock tree_request pd_n vdd vss sg13g2_dfrbp_1
+XQ3 tree_enable tree_enable_n tree_clock tree_hold tree_clear_n vdd vss sg13g2_dfrbp_1
 XQ4 bypass_request bypass_n tree_hold tree_enable vdd vss sg13g2_nor3_1
-XQ5 bypass_hold bypass_hold_n bypass_clock_n bypass_request vdd vdd vss sg13g2_dfrbp_1
-XQ6 bypass_enable bypass_enable_n bypass_clock_n bypass_hold vdd vdd vss sg13g2_dfrbp_1
+XQ5 bypass_hold bypass_hold_n bypass_clock_n bypass_request reset_n vdd vss sg13g2_dfrbp_1
+XQ6 bypass_enable bypass_enable_n bypass_clock_n bypass_hold bypass_clear_n vdd vss sg13g2_dfrbp_1
+
+* clears
+* A powered-down line makes no edge to hand over on, so pd clears the tree side and the bypass
+* side takes over on its own clock. tree_hold clears at once, and a line that still runs lets
+* tree_enable go on its next fall. tree_enable is cleared by pd only once tree_clock has held
+* still for about 27 ns (19 at ff, 42 at ss), because a line powered down while running keeps
+* passing slow edges for up to 21 ns, up to 12 ns apart, and an earlier clear could cut one of
+* them short at clk_out. A line that stopped with clk_ref has been still for longer than that.
+* The select clears only once tree_enable is clear, so the tree never moves while enabled.
+* The bypass side clears in the logic's reset alone (pd high, bypass low), in the same way.
+* Each clear releases at once, with the enable flip-flop's D still clear behind it.
+XC1 pd_n pd vdd vss sg13g2_inv_1
+XC2 reset pd_n bypass vdd vss sg13g2_nor2_1  ; pd and not bypass
+XC3 reset_n reset vdd vss sg13g2_inv_1
+XC4 tree_quiet_n tree_clock vdd vss mux32_quiet
+XC5 tree_clear_n pd_n tree_quiet_n vdd vss sg13g2_or2_1
+XC6 select_clear_n pd tree_enable_n vdd vss sg13g2_nand2_1
+XC7 bypass_quiet_n bypass_clock_n vdd vss mux32_quiet
+XC8 bypass_clear_n reset_n bypass_quiet_n vdd vss sg13g2_or2_1
 
 * output gate (AOI22)
 XM9  out tree_phase pull_tree vss sg13_lv_nmos w=1u l=0.13u ng=1  ; two in series
@@ -159,6 +178,24 @@ XM16 out bypass_enable pull_up vdd sg13_lv_pmos w=2u l=0.13u ng=1  ; two in seri
 XCW6 out vss cparasitic c=2f
 
 .ends mux32
+
+* quiet_n low once the clock has held either level for the wait
+.subckt mux32_quiet clock quiet_n vdd vss
+X1 clock_n clock vdd vss sg13g2_inv_1
+XW1 clock high_n vdd vss mux32_wait
+XW2 clock_n low_n vdd vss mux32_wait
+X2 quiet_n high_n low_n vdd vss sg13g2_and2_1
+.ends mux32_quiet
+
+* held_n low once the input has been high for the wait, high again at once when it falls
+.subckt mux32_wait in held_n vdd vss
+X1 in_n in vdd vss sg13g2_inv_1
+X2 in_b in_n vdd vss sg13g2_inv_1                       ; keeps the long gate off the clock
+XM1 wait_n in_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1  ; recharges the wait node within a ns
+XM2 wait_n in_b vss vss sg13_lv_nmos w=0.15u l=10u ng=1  ; long and narrow, a small current sets the wait
+XM3 vss wait_n vss vss sg13_lv_nmos w=3.5u l=2u ng=1     ; gate as the wait capacitor
+X3 held_n in_n wait_n vdd vss sg13g2_or2_1
+.ends mux32_wait
 
 * 4:1 on four taps and an inverter
 .subckt mux32_group in0 in1 in2 in3 out s0 s0_n s1 s1_n vdd vss

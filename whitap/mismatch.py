@@ -547,7 +547,7 @@ class MuxSession(TrimmedLine):
     def __init__(self, folder, vdd, period_s=lockpoint.PERIOD_S, duty=0.5):
         taps = " ".join(f"mtap{k}" for k in range(32))
         extra = f"""
-xmux32 {taps} clk sel0 sel1 sel2 sel3 sel4 0 mux_out vdd 0 mux32
+xmux32 {taps} clk sel0 sel1 sel2 sel3 sel4 0 0 mux_out vdd 0 mux32
 xobuf mux_out clk_out vdd 0 obuf
 cload clk_out 0 100f
 {lockpoint.code_drivers(SEL_PINS)}"""

@@ -421,7 +421,7 @@ def replay_body(vdd, phases, period_s, duty):
         lines.append(phase_source(k, time_s, volts, period_s))
         lines.append(f"xmt{k} ph{k} mtap{k} vdd 0 matrix_tap")
         lines.append(f"xmw{k} mtap{k} 0 cparasitic c=5f")
-    lines += [f"xmux {taps} clk sel0 sel1 sel2 sel3 sel4 bypass mux_out vdd 0 mux32",
+    lines += [f"xmux {taps} clk sel0 sel1 sel2 sel3 sel4 bypass 0 mux_out vdd 0 mux32",
               "xobuf mux_out clk_out vdd 0 obuf",
               f"cload clk_out 0 {LOAD_F:.4g}",
               lockpoint.code_drivers(DRIVEN_PINS)]
