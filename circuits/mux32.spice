@@ -160,10 +160,10 @@ XQ6 bypass_enable bypass_enable_n bypass_clock_n bypass_hold bypass_clear_n vdd 
 XC1 pd_n pd vdd vss sg13g2_inv_1
 XC2 reset pd_n bypass vdd vss sg13g2_nor2_1  ; pd and not bypass
 XC3 reset_n reset vdd vss sg13g2_inv_1
-XC4 tree_quiet_n tree_clock vdd vss mux32_quiet
+XC4 tree_clock tree_quiet_n vdd vss mux32_quiet
 XC5 tree_clear_n pd_n tree_quiet_n vdd vss sg13g2_or2_1
 XC6 select_clear_n pd tree_enable_n vdd vss sg13g2_nand2_1
-XC7 bypass_quiet_n bypass_clock_n vdd vss mux32_quiet
+XC7 bypass_clock_n bypass_quiet_n vdd vss mux32_quiet
 XC8 bypass_clear_n reset_n bypass_quiet_n vdd vss sg13g2_or2_1
 
 * output gate (AOI22)
