@@ -48,8 +48,11 @@ One line for each row of the specification. The interpolator is the one drawn bl
 | logic_bench (failures) | 0 | 0 | | | logic bench, RTL around the model (commit 6843987) | met |
 | logic_cases | 8 or more | 50 | | | logic bench (commit 6843987) | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | Icarus reset test | met |
-| power_logic, slacks, route and antenna rows | | not built | | | OpenROAD flow | pending |
-| power_total_mw (goal) | 10 | analog 7.45, logic not built | | | | pending |
+| power_logic (mW, stretch) | | 0.99 | | | flow bench, routed logic at typical, gate-level activity of a locked run (commit 4788716) | printed |
+| setup_slack_slow, setup_slack_fast (ns) | 0 or more | 1.71, 1.88 | | | flow bench, routed logic with its extracted parasitics, 5% derate (commit 4788716) | met |
+| hold_slack_slow, hold_slack_fast (ns) | 0 or more | 0.31, 0.097 | | | flow bench, routed logic with its extracted parasitics, 5% derate (commit 4788716) | met |
+| route_violations, antenna_violations | 0 | 0, 0 | | | flow bench, routed logic (commit 4788716) | met |
+| power_total_mw (goal) | 10 | 8.44 (7.45 analog, 0.99 logic) | | | loop bench (commit c0fe2d4) and flow bench (commit 4788716) | met |
 
 ## Getting started
 
@@ -59,6 +62,8 @@ The project needs `signoff` (the project's sign-off tool, on PATH), ngspice 45 w
 |---|---|
 | `make test` | installs the Python packages, regenerates `circuits/matrix.spice` and checks it against the committed copy, draws the interpolator, runs pytest, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 | `make layout` | draws the interpolator with `scripts/layout_interp.py` (KLayout with the PDK's PCells) into `build/interp/interp.gds` |
+| `make flow` | runs the logic through the stock OpenROAD flow for ihp-sg13g2 into `build/flow` and prints its timing, rule and power figures |
+| `make layout-plot` | redraws `doc/interp_layout.png` from the drawn interpolator |
 | `make lock` | runs the loop bench at typical and plots its lock transient into `doc/lock_transient.png` |
 | `make line`, `make pfdcp` | the line bench at every corner, the detector and pump bench at ss |
 | `make mismatch`, `make input-duty`, `make mux` | the mismatch bench of `signoff/long/whitap.toml` at every corner and its 5 samples, the same at 47% and 53% reference duty, and the mux development bench, outside CI (about 30 minutes of wall time each on 8 cores) |
@@ -79,6 +84,7 @@ Core-minutes of each bench, measured on this 8-core machine. CI runs the benches
 | logic | 1.2 (no corner, commit 6843987) | 1.2 |
 | faults (line and model at three corners, logic) | | about 22 (3.5 minutes of wall time) |
 | interp configuration (DRC, LVS, extraction, its bench at three corners, its fault) | bench 1.5 to 2.7 a corner, DRC about 5 | about 14, at low priority beside the loop |
+| flow (synthesis, place, route, timing at slow and fast, power run) | 4.0 to 5.2 (no corner, commit 4788716) | about 5 |
 | pytest | under 10 s | |
 | mismatch (outside CI; line deck, select deck, mux replay) | 11.6 to 17.7 a sample on commit 79a182b (6.6 to 14.1, 1.3 to 1.9, 3.1 to 3.9), about 0.3 GB | not run, its 15 samples take about 210 |
 | mux development bench (outside CI; its own line run and the replay) | 4 to 5 and 3.1 to 3.4 a sample (commit 5a5954c) | not run |
@@ -103,7 +109,7 @@ One block a file in `circuits/`, hand-written SPICE with the reason for each siz
 | lf | 1.7 pF of cap_cmim | vctrl |
 | bias | V-to-I converter with 3.9 kohm rppd degeneration and floor current, vcn diode and vcp replica at the cell's own 8 I, pump copy | vctrl vcn vcp ibias pd |
 | spc | spacing comparator on the interpolator's sense outputs: transmission-gate swap and chop at the inputs, cascoded matched currents onto two caps for 8 cycles with the legs exchanged every cycle, preamplifier and strobed latch, reference cut by pd | a m b swap spc_rst spc_strobe spc_out pd |
-| mux32 | Gray-ordered transmission-gate tree, Gray select from the logic sampled as it is and retimed on the output edge, glitch-free bypass switch | tap0..31 clk_bypass sel0..4 bypass out |
+| mux32 | Gray-ordered transmission-gate tree, Gray select from the logic sampled as it is and retimed on the output edge, glitch-free bypass switch whose tree side pd clears once the line is still | tap0..31 clk_bypass sel0..4 bypass pd out |
 | obuf | three tapered inverters into 100 fF | in clk_out |
 | dll_core | the top level | see below |
 
@@ -117,7 +123,7 @@ Every subcircuit ends with `vdd vss`. The ports of dll_core, in netlist order:
 | preset | in | ties vctrl to vdd/2 |
 | acq | in | hands the pump to fld, which only pumps up |
 | arm | in | enables the PFD from the next rising edge of phase 17 |
-| pd | in | powers the bias, pump, preset divider and spacing comparator down |
+| pd | in | powers the bias, pump, preset divider and spacing comparator down, and clears mux32's tree side so that bypass completes with the line stopped |
 | bypass | in | selects clk_ref through the glitch-free switch |
 | trim_e0, trim_e1, trim_l0, trim_l1 | in | midpoint trim, early and late |
 | sel0 to sel4 | in | selected phase, reflected Gray code (sel4 is binary bit 4), each from a logic flip-flop, so exactly one changes a step |
@@ -418,6 +424,10 @@ The output duty follows the reference point for point, with the line and the tre
 ### Logic bench
 
 `python3 -m whitap.logic_bench` runs 50 cocotb cases on Icarus with the RTL closed around the model, stepped every reference cycle, and the Icarus reset test. The model takes the typical parameters of `tests/cases/model_tt.json`, which `scripts/gen_model_cases.py` writes from the folder of a model bench run at tt and whose `source` names that run (`signoff sim signoff/whitap.toml model --corner tt` on commit b1b408d, schematic, 1.7 pF filter). The same script scales its delay tables into the two slow-band sets. The cases cover lock from reset at 300, 400 and 500 MHz with 46% and 54% duty, the fastest band slow at the preset (2.1 T and 1.5 T) with clk_cfg exactly clk_ref / 4 and 100 ppm off, clk_ref stopped in LOCKED for 20 ns (too short for ph0_alive to stop, so the loop stays LOCKED), 200 ns and 1 us (PAUSE, then TRACK and LOCKED with no band search, locked again 0.24 us after the clock returns), a stop whose clock returns at 500 MHz after 300 MHz (lol and a new band search) and the other way round (TRACK with the old band), a line that clears slow but cannot reach one period (TRACK times out, with and without auto_relock), a 100 us hold, a hold that flags lol, a hold taken in WAKE, BAND and ACQ, bypass, every select code both ways, a walk across the carries 7 to 8, 15 to 16 and 31 to 0 both ways with the sel pins watched at every time step (one pin a step), the select held at 0 in RESET, calibration on the model's own midpoint, on a midpoint for which each of the seven settings is best (a quarter of the comparator's offset from exact), and on one that cannot be trimmed (cal_fail at -3), searches cut by a pause, by bypass and by hold, stops of 30 to 60 ns at 300, 400 and 500 MHz around the pause threshold, each at 8 phases of ph0_alive with the clock returning off its old grid, PHASE written during a stop (from the first missing edge into PAUSE, 5 to 21 and 28 to 3 both ways round, at four phases of clk_cfg), in HOLD with the clock stopped and in BYPASS, and bypass requested in PAUSE with the clock back before pd, after pd and after the clear. The calibration cases also check two strobes a decision, swap 0 then 1, with at least 16 reference cycles between the release of spc_rst and the strobe, which covers the comparator's window of 8 cycles and the wait for its first pulse pair. The lock, register and bypass cases also check that preset is driven only in WAKE and BAND and that pd comes with every code 0. `signoff sim signoff/whitap.toml logic` on commit 6843987 reported 0 failures in 50 cases and 0 unknown outputs after reset, in 1.2 core-minutes.
+
+### Logic flow (flow bench)
+
+The logic goes through the stock OpenROAD flow with one script (`whitap/flow.py`, with `flow/config.mk` and `flow/whitap_logic.sdc`). Yosys reads the SystemVerilog with slang. The flow repairs against the kit's slow and fast libraries together, and the routed block is then timed with one corner loaded at a time on its own extracted parasitics, with a 5% derate. lead, lag, slow, spc_out and ph0_alive come from dll_core with no clock relation, so they are asynchronous and only bounded to 2 ns into their synchronisers. The controls to dll_core are bounded to 3 ns from their flip-flops, because the analog blocks use them as levels. The SDC assumes that the host releases rst_n on clk_cfg, as an APB reset, and times recovery and removal. The logic's power is read at typical from a zero-delay gate-level run of the locked state in Icarus (`flow/power_testbench.sv`, ph0_alive at 25 MHz, the bus idle), so start-up, calibration, bus traffic and glitches are not in it. On commit 4788716 (`signoff sim signoff/whitap.toml flow`, routed layout) synthesis gave 969 cells, 110 of them flip-flops, in 14,662 um2, and the figures in the results table. The worst setup path is the 2 ns bound on the status inputs, and the worst hold path an APB input at the fast corner. That run was made before the walker change of commit 6843987, and the CI run of the merged tree gives the current figures (see Run times).
 
 ## Verification
 
