@@ -268,3 +268,59 @@ Review of the landed design
      - One mismatch bench of about 6 core-minutes a sample.
      - CI under 200 core-minutes with the mismatch rows judged.
      - open: one mismatch bench runs the line, the calibration and the mux replay, but a sample costs 11.6 to 17.7 core-minutes, so it runs outside CI with three recorded attempts (signoff/pending)
+
+Review after the loop, calibration and mismatch work
+----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 20 9
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 5.1
+     - Bypass set while clk_ref is stopped never reaches clk_out. In PAUSE the logic raises pd 40 ns after bypass with no reference edge between, and mux32's tree-side flip-flops let go only on the line's own edges, with their resets tied off, so the switch never hands over. The same flip-flops have no defined state at power-up.
+     - high
+     - mux32 takes pd. pd clears tree_hold at once and tree_enable once the tree clock has held still for about 27 ns (19 at ff, 42 at ss), so a line that is still passing slow edges after pd is not cut. The select flip-flops clear once tree_enable is clear, and the bypass side clears in the logic's reset (pd high, bypass low).
+     - Switch bench (tt, ss, ff): clk_ref stopped in tree mode, bypass and pd, then the restart, and bypass from the logic's reset, judged by the project rows bypass_stopped_pulse and bypass_stopped_missing. Logic case bypass_in_pause.
+     - run
+   * - 5.2
+     - A stop shorter than the monitor's detection leaves the logic LOCKED while the one lone PFD pulse has moved the delay by 105 to 150 ps.
+     - high
+     - A flag set by row 0's first cell and cleared by phase 17 enables the pump's down drive, so a lone phase 32 edge pumps nothing.
+     - pfdcp stop runs at every corner.
+     - not built (stop-step)
+   * - 5.3
+     - The logic releases spc_rst on clk_cfg with no relation to sense_b, so a release near the rise of b splits the comparator's window unevenly.
+     - medium
+     - The comparator retimes the release on the fall of b.
+     - spc bench with the release swept across a period of b.
+     - not built
+   * - 5.4
+     - The walker kept stepping while the line was stopped, so a PHASE write in PAUSE reached mux32 as one jump of 16 codes with a pulse of 0.35 to 0.95 ns at clk_out.
+     - medium
+     - The walker stands still in PAUSE and from the entry into BYPASS, and each step needs a toggle of the synchronised ph0_alive within its step period, so at most one one-pin step passes before the sequencer sees a stop.
+     - Logic cases select_in_pause (96 trials), select_in_bypass and select_stopped_in_hold. The walker of the earlier logic fails all three.
+     - run: the logic bench on commit 6843987, 50 cases, 0 failures
+   * - 5.5
+     - The calibration ends 1 to 3 steps off on 8 of 15 samples, because the three sense paths are not copies of one path.
+     - high
+     - The late sense input is row 0's first cell output through an identical sense inverter, judged at the loop's own band and bias.
+     - interp bench at the lock point, mismatch bench on 15 samples.
+     - not built (interp-sense-offset, calibration)
+   * - 5.6
+     - The loop never settles within its run: the 50 ps step adds 2 to 5 ps of error a cycle, and beta at ss is only 0.065.
+     - high
+     - Pump current scaled with the band code, and the settle test judged at 200 steps a cycle.
+     - Loop bench at every corner.
+     - not built (loop-settle)
+   * - 5.7
+     - DNL and INL are read on the line's phase nodes only, not at clk_out.
+     - medium
+     - The mux replay prints the 32 steps at clk_out with the wrap step.
+     - Mismatch bench.
+     - not built
