@@ -1,4 +1,4 @@
-"""Supply bench: jitter of the selected output for 20 mV peak-to-peak of 50 MHz ripple on vdd, at the lock point."""
+"""Supply bench: jitter of the selected output for 20 mV peak-to-peak of 50 MHz ripple on vdd, in lock."""
 
 import argparse
 import os
@@ -21,12 +21,12 @@ SELECT = 31
 STEP_S = 50e-12
 
 # run plan
-# The line's delay grows for about five periods after the operating point, so the quiet
-# stretch starts at 5 ns and the ripple only after it. The response repeats one ripple period
-# after the ripple starts, and three more show the whole pattern.
-QUIET_START_S = 12.5e-9
+# clk_out creeps by about 35 ps over the first 20 ns after the operating point, so the quiet
+# stretch starts at 20 ns and the ripple only after it. Two ripple periods let the pump's answer
+# to the ripple settle before the three that are measured.
+QUIET_START_S = 20e-9
 RIPPLE_START_S = QUIET_START_S + RIPPLE_PERIOD_S
-SETTLE_PERIODS = 1
+SETTLE_PERIODS = 2
 WINDOW_PERIODS = 3
 MEASURE_START_S = RIPPLE_START_S + SETTLE_PERIODS * RIPPLE_PERIOD_S
 END_S = MEASURE_START_S + WINDOW_PERIODS * RIPPLE_PERIOD_S + PERIOD_S
@@ -121,7 +121,8 @@ def supply_deck(vdd, band, vctrl, ripple_v, hold):
     """dll_core from the lock control, with the ripple on vdd from RIPPLE_START_S.
 
     The reference comes from its own clean source, so only the IP's vdd carries the ripple.
-    Held, arm stays low and the pump never fires, so vctrl rests on the filter.
+    Held, arm stays low and the pump never fires, so vctrl rests on the filter. Closed, arm is
+    high from the start and the loop takes out the lock point's offset during the quiet stretch.
     """
     pins = {"clk_ref": "clk_pin", "band0": "band0", "band1": "band1", "spc_rst": "vdd", **select_pins(SELECT)}
     if not hold:
@@ -167,7 +168,7 @@ def figures(time_s, waves, vdd):
 
 # run
 
-def run(folder, vdd, hold=True, step_s=STEP_S):
+def run(folder, vdd, hold=False, step_s=STEP_S):
     started = time.monotonic()
     with lockpoint.LineSession(folder, "lock_point", vdd, PERIOD_S) as line:
         band = line.search_band()
@@ -198,10 +199,10 @@ def run(folder, vdd, hold=True, step_s=STEP_S):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--closed", action="store_true", help="run the loop closed instead of holding vctrl")
+    parser.add_argument("--hold", action="store_true", help="hold vctrl on the filter with the pump disarmed")
     parser.add_argument("--step", type=float, default=STEP_S, help="time step in s")
     options = parser.parse_args()
-    run(Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]), not options.closed, options.step)
+    run(Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]), options.hold, options.step)
 
 
 if __name__ == "__main__":
