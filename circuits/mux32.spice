@@ -150,21 +150,26 @@ XQ6 bypass_enable bypass_enable_n bypass_clock_n bypass_hold bypass_clear_n vdd 
 * clears
 * A powered-down line makes no edge to hand over on, so pd clears the tree side and the bypass
 * side takes over on its own clock. tree_hold clears at once, and a line that still runs lets
-* tree_enable go on its next fall. tree_enable is cleared by pd only once tree_clock has held
-* still for about 27 ns (19 at ff, 42 at ss), because a line powered down while running keeps
-* passing slow edges for up to 21 ns, up to 12 ns apart, and an earlier clear could cut one of
-* them short at clk_out. A line that stopped with clk_ref has been still for longer than that.
+* tree_enable go on its next fall. pd clears tree_enable itself only once pd has been high for
+* the wait (about 27 ns; 19 at ff, 42 at ss) and tree_clock has held still for as long. A clear
+* at the rise of pd raced the line: clk_ref restarting about 3 ns before pd sent its first edge
+* through the tree as pd rose, and the clear cut that pulse to 142 ps at clk_out (ff). A line
+* powered down passes its last slow edges within about 21 ns, up to 12 ns apart, so once pd has
+* waited and the tree is still, no edge is left to cut.
 * The select clears only once tree_enable is clear, so the tree never moves while enabled.
-* The bypass side clears in the logic's reset alone (pd high, bypass low), in the same way.
+* The bypass side clears in the logic's reset (pd high, bypass low) in the same way: once the
+* reset has lasted the wait and clk_bypass has held still for as long.
 * Each clear releases at once, with the enable flip-flop's D still clear behind it.
 XC1 pd_n pd vdd vss sg13g2_inv_1
 XC2 reset pd_n bypass vdd vss sg13g2_nor2_1  ; pd and not bypass
 XC3 reset_n reset vdd vss sg13g2_inv_1
 XC4 tree_clock tree_quiet_n vdd vss mux32_quiet
-XC5 tree_clear_n pd_n tree_quiet_n vdd vss sg13g2_or2_1
+XC9 pd pd_held_n vdd vss mux32_wait                       ; pd high for the wait
+XC5 tree_clear_n pd_held_n tree_quiet_n vdd vss sg13g2_or2_1
 XC6 select_clear_n pd tree_enable_n vdd vss sg13g2_nand2_1
 XC7 bypass_clock_n bypass_quiet_n vdd vss mux32_quiet
-XC8 bypass_clear_n reset_n bypass_quiet_n vdd vss sg13g2_or2_1
+XC10 reset reset_held_n vdd vss mux32_wait                ; reset held for the wait
+XC8 bypass_clear_n reset_held_n bypass_quiet_n vdd vss sg13g2_or2_1
 
 * output gate (AOI22)
 XM9  out tree_phase pull_tree vss sg13_lv_nmos w=1u l=0.13u ng=1  ; two in series

@@ -285,7 +285,7 @@ Review after the loop, calibration and mismatch work
    * - 5.1
      - Bypass set while clk_ref is stopped never reaches clk_out. In PAUSE the logic raises pd 40 ns after bypass with no reference edge between, and mux32's tree-side flip-flops let go only on the line's own edges, with their resets tied off, so the switch never hands over. The same flip-flops have no defined state at power-up.
      - high
-     - mux32 takes pd. pd clears tree_hold at once and tree_enable once the tree clock has held still for about 27 ns (19 at ff, 42 at ss), so a line that is still passing slow edges after pd is not cut. The select flip-flops clear once tree_enable is clear, and the bypass side clears in the logic's reset (pd high, bypass low).
+     - mux32 takes pd. pd clears tree_hold at once, and tree_enable once pd has been high for about 27 ns (19 at ff, 42 at ss) and the tree clock has held still as long, so neither a line that still passes slow edges after pd nor one whose clock restarts as pd rises is cut. The select flip-flops clear once tree_enable is clear, and the bypass side clears once the logic's reset (pd high, bypass low) and a still clk_bypass have lasted the same wait.
      - Switch bench (tt, ss, ff): clk_ref stopped in tree mode, bypass and pd, then the restart, and bypass from the logic's reset, judged by the project rows bypass_stopped_pulse and bypass_stopped_missing. Logic case bypass_in_pause.
      - run
    * - 5.2

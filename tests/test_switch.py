@@ -139,3 +139,38 @@ def test_the_line_holds_while_powered_down_and_catches_up():
     assert times.min() >= 10e-9 + switch.LINE_START_S
     assert not np.any((times > 30e-9) & (times < 50e-9 + switch.LINE_START_S))
     assert all(new != old for (_, old), (_, new) in zip(line, line[1:]))
+
+
+# the output is on the tree at each stop
+
+def enables(time_s, tree_v, bypass_v):
+    columns = [np.zeros_like(time_s)] * len(switch.SAVED)
+    columns[switch.SAVED.index("xmux.tree_enable")] = np.full_like(time_s, tree_v)
+    columns[switch.SAVED.index("xmux.bypass_enable")] = np.full_like(time_s, bypass_v)
+    return np.column_stack(columns)
+
+
+def test_tree_mode_at_the_stop_passes():
+    time_s = axis()
+    switch.check_tree_mode(time_s, enables(time_s, VDD, 0.0), VDD, [("code 5", 10 * T)])
+
+
+@pytest.mark.parametrize("tree_v, bypass_v", [(0.0, 0.0), (VDD, VDD), (0.0, VDD)])
+def test_stop_off_the_tree_fails(tree_v, bypass_v):
+    time_s = axis()
+    with pytest.raises(SimulationFailed, match="not on the tree"):
+        switch.check_tree_mode(time_s, enables(time_s, tree_v, bypass_v), VDD, [("code 5", 10 * T)])
+
+
+def test_stop_after_the_run_fails():
+    time_s = axis()
+    with pytest.raises(SimulationFailed, match="ended before"):
+        switch.check_tree_mode(time_s, enables(time_s, VDD, 0.0), VDD, [("code 5", 50 * T)])
+
+
+def test_only_the_selected_taps_move():
+    schedule, _ = switch.plan(VDD)
+    body = switch.deck_body(VDD, schedule)
+    moving = {k for k in range(32) if f"vph{k} ph{k} 0 pwl(" in body}
+    assert moving == {0} | {stop.code for stop in switch.STOPS}
+    assert all(f"vph{k} ph{k} 0 0\n" in body for k in set(range(32)) - moving)

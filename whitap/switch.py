@@ -22,16 +22,27 @@ MAX_STEP_S = PERIOD_S / 50
 # line stand-in
 LINE_DELAY_S = 0.4e-9
 LINE_START_S = 2e-9
+# Only the taps that the bench selects carry edges and the others rest low. 32 moving taps put a
+# breakpoint every 20 ps into the run, and the stretches with the line running then cost 174
+# time points a simulated ns against 26 with it still (tt, 1032 ns in 845 s); what the other 31
+# taps add is the charge they couple through the tree's open switches.
 
 # logic timing
 LOGIC_CYCLE_S = 10e-9
 SWITCH_WAIT_S = 4 * LOGIC_CYCLE_S
 RAMP_S = 20e-9
+# back in tree mode: bypass clears this long after WAKE, and the clock stops no sooner than
+# TREE_RUN_S after WAKE, once the switch has handed the output to the tree
+BYPASS_CLEAR_S = 10e-9
+TREE_RUN_S = 22e-9
 
 # judging
 # The switch needs two falls of each side's clock to hand over, so five clk_bypass cycles
-# after the later of bypass and the restart are left to it.
+# after the later of bypass and the restart are left to it. With the line stopped, pd clears the
+# tree side only once it has been high for mux32's wait (about 27 ns, 42 at ss), so the count
+# starts no earlier than PD_RELEASE_S after pd.
 ALLOW_CYCLES = 5
+PD_RELEASE_S = 45e-9
 FOLLOW_CYCLES = 10
 
 SAVED = ["clk", "clk_out", "pd", "bypass", "xmux.tree", "xmux.tree_hold", "xmux.tree_enable", "xmux.bypass_hold",
@@ -64,6 +75,8 @@ class Schedule:
 
     def __init__(self):
         self.runs = []
+        self.codes = {0}
+        self.stops = []
         self.pins = {"pd": [(0.0, 1)], "bypass": [(0.0, 0)], **{f"sel{bit}": [(0.0, 0)] for bit in range(5)}}
         self.windows = []
 
@@ -166,12 +179,14 @@ def plan(vdd):
         wake = end + 0.37e-9
         schedule.set(wake, "pd", 0)
         schedule.select(wake + 1e-9, stop.code)
-        schedule.set(wake + 15e-9, "bypass", 0)
+        schedule.codes.add(stop.code)
+        schedule.set(wake + BYPASS_CLEAR_S, "bypass", 0)
 
         # stop in tree mode
-        last_rise = start + np.ceil((wake + 30e-9 - start) / PERIOD_S) * PERIOD_S
+        last_rise = start + np.ceil((wake + TREE_RUN_S - start) / PERIOD_S) * PERIOD_S
         stop_at = last_rise + (0.25 if stop.high else 0.75) * PERIOD_S
         schedule.runs.append((start, stop_at))
+        schedule.stops.append((f"code {stop.code}", stop_at))
         bypass_at = stop_at + stop.bypass_s
         pd_at = bypass_at + SWITCH_WAIT_S
         schedule.set(bypass_at, "bypass", 1)
@@ -180,9 +195,10 @@ def plan(vdd):
         # restart on the level the clock stopped at, so the first edge is a whole one
         restart = pd_at + stop.restart_s
         start = restart - (PERIOD_S / 2 if stop.high else 0.0)
-        end = restart + (ALLOW_CYCLES + FOLLOW_CYCLES) * PERIOD_S
+        follow_from = max(bypass_at, restart, pd_at + PD_RELEASE_S)
+        end = follow_from + (ALLOW_CYCLES + FOLLOW_CYCLES) * PERIOD_S
         name = f"code {stop.code}, stopped {'high' if stop.high else 'low'}"
-        schedule.windows.append((name, stop_at, max(bypass_at, restart), end))
+        schedule.windows.append((name, stop_at, follow_from, end))
     schedule.runs.append((start, end + PERIOD_S))
     return schedule, end + 2 * PERIOD_S
 
@@ -203,7 +219,8 @@ def deck_body(vdd, schedule):
              f'.include "{ROOT / "circuits/matrix.spice"}"']
     for k in range(32):
         delayed = [(at + LINE_DELAY_S + k * LSB_S, level) for at, level in line]
-        lines += [f"vph{k} ph{k} 0 pwl({wrapped(pwl(delayed, vdd, PHASE_EDGE_S))})",
+        source = f"pwl({wrapped(pwl(delayed, vdd, PHASE_EDGE_S))})" if k in schedule.codes else "0"
+        lines += [f"vph{k} ph{k} 0 {source}",
                   f"xmt{k} ph{k} mtap{k} vdd 0 matrix_tap",
                   f"xmw{k} mtap{k} 0 cparasitic c=5f"]
     lines.append("* logic pins behind 2 kohm and 10 fF")
@@ -259,6 +276,19 @@ def judge(time_s, waves, vdd, windows):
     return rows
 
 
+def check_tree_mode(time_s, waves, vdd, stops):
+    """Each stop must find the output on the tree: tree_enable high and bypass_enable low."""
+    tree = waves[:, SAVED.index("xmux.tree_enable")]
+    bypass = waves[:, SAVED.index("xmux.bypass_enable")]
+    for name, at_s in stops:
+        index = int(np.searchsorted(time_s, at_s))
+        if index >= len(time_s):
+            raise SimulationFailed(f"the run ended before the stop at {name}")
+        if tree[index] < 0.8 * vdd or bypass[index] > 0.2 * vdd:
+            raise SimulationFailed(f"at the stop of {name} ({at_s * 1e9:.1f} ns) the output is not on the tree: "
+                                   f"tree_enable {tree[index]:.2f} V, bypass_enable {bypass[index]:.2f} V")
+
+
 def run_effort(text):
     match = re.search(r"(?m)^Total analysis time \(seconds\) = ([\d.]+)", text)
     if not match:
@@ -273,6 +303,7 @@ def main():
     schedule, stop_s = plan(vdd)
     text = run_deck(folder, "switch", deck_body(vdd, schedule) + "\n" + control(stop_s))
     time_s, waves = read_table(folder / "switch_waves.txt", len(SAVED))
+    check_tree_mode(time_s, waves, vdd, schedule.stops)
     rows = judge(time_s, waves, vdd, schedule.windows)
     for row in rows:
         sys.stderr.write(f"{row['name']}: narrowest {row['min_pulse_ps']:.0f} ps, partial runts {row['partial_runts']}, "

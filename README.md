@@ -109,7 +109,7 @@ One block a file in `circuits/`, hand-written SPICE with the reason for each siz
 | lf | 1.7 pF of cap_cmim | vctrl |
 | bias | V-to-I converter with 3.9 kohm rppd degeneration and floor current, vcn diode and vcp replica at the cell's own 8 I, pump copy | vctrl vcn vcp ibias pd |
 | spc | spacing comparator on the interpolator's sense outputs: transmission-gate swap and chop at the inputs, cascoded matched currents onto two caps for 8 cycles with the legs exchanged every cycle, preamplifier and strobed latch, reference cut by pd | a m b swap spc_rst spc_strobe spc_out pd |
-| mux32 | Gray-ordered transmission-gate tree, Gray select from the logic sampled as it is and retimed on the output edge, glitch-free bypass switch whose tree side pd clears once the line is still | tap0..31 clk_bypass sel0..4 bypass pd out |
+| mux32 | Gray-ordered transmission-gate tree, Gray select from the logic sampled as it is and retimed on the output edge, glitch-free bypass switch whose tree side pd clears once pd has lasted about 27 ns with the line still | tap0..31 clk_bypass sel0..4 bypass pd out |
 | obuf | three tapered inverters into 100 fF | in clk_out |
 | dll_core | the top level | see below |
 

@@ -84,6 +84,10 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **clk_out 1 to 3% low at every code.** The mux tap inverter loses about 1.4% of the phase node's high time on its slow edges, and the output gate another 0.5 to 1% at ss, so ss sample 2 of the mux bench gave 47.0% at its worst code. The tree node's own inverter now has a weaker pull-up (0.9u, was 1.4u, against a 1.1u NMOS), so it trips lower on the tree's slow rise and gives back 1.8% at ss, 1.3% at tt and 1.0% at ff (scratch runs on the recorded phase tables of ss sample 2 and tt and ff sample 1). The fix sits on the tree side, so the bypass clock's duty is unchanged. The mux bench then gives 48.5 to 51.4% over ss samples 1 and 2 and tt samples 1 and 2.
 
+**Quiet detectors wired backwards.** The first version of mux32's pd clear instanced both quiet detectors with their two ports swapped, so each detector's output was tied to the clock node it was meant to watch. The ports were put right (clock in, quiet_n out) in the commit that added the switch bench (ca065ec).
+
+**The pd clear cut the first pulse of a restarting line.** pd cleared tree_enable at the rise of pd whenever the tree clock had already held still for mux32's wait. In the clean-clone CI run of commit a88557f the switch bench's stop at code 31 restarts clk_ref 3.0 ns before pd, and at ff the restarted line's first edge reached the tree as pd rose: tree_clear_n went low for about 300 ps before the tree clock's edge reset the quiet detector, and the clear ended that pulse after 142 ps at clk_out (bypass_stopped_pulse 142.21 ps at ff, against 1000). Any clear taken at an instant of its own can meet a restarting edge this way. pd now clears tree_enable only once pd itself has been high for the wait (19 to 42 ns over the corners) and the tree clock has held still as long, because a powered-down line passes its last slow edges within about 21 ns. The logic's reset clears the bypass side in the same way, once it has lasted the wait. With the line stopped, clk_out now follows clk_bypass 20 to 45 ns after pd instead of a few ns, and the switch bench counts missing cycles from five cycles after the later of bypass, the restart and 45 ns after pd.
+
 ## Spacing comparator
 
 **Reference on in power-down.** The comparator's 20 uA reference (58.6 uA for the whole block at tt) had no pd input. A series NMOS under its rppd now opens with pd and bias_p is pulled to vdd, so the block draws 5 nA with pd high. The development deck (benches/spc_dev.sp) still decides every +-2 and +-5 ps case at tt, ss and ff.
@@ -185,6 +189,12 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 **Plateaus ended before every segment had a clean edge.** Fixed plateaus of 3.4 ns lost points twice in a scratch run at tt. After a step that slows the line, the first edge to reach a deep segment came up to 1.5 periods after the step, and a change from band 2 at 0.35 V to band 3 at 0.85 V swallowed two pulses between phases 12 and 16. The line run now halts every eighth of a period in ngspice's pipe mode and moves on as soon as each of the eight segments has been crossed by an edge launched after the step, or gives up after four periods.
 
 **Charge kicks that delivered almost no charge.** The first ISF run used 10 ps triangles with a 10 ps maximum time step. With 14 kicks on a node the solver stepped over the peak of some triangles, one kick delivered under 1% of its charge, and the ISF showed a notch. The kicks are now 20 ps trapezoids, each kick's charge is read back from a 0 V source in series, and a kick more than 5% off its nominal charge fails the run.
+
+## Supply bench
+
+**Supply jitter six times the stretch limit.** With 20 mV peak-to-peak of 50 MHz on vdd the locked core's clk_out moves 91.0 ps peak-to-peak against the reference grid (supply bench at tt on commit 2e96e15, loop closed), against 15 ps, while the same window without ripple reads 10.8 ps. vcp follows vdd almost point for point (20.8 mV peak-to-peak), so the PMOS sources of the delay cells keep their current, but each cell swings from rail to rail, so its delay moves with vdd: about 3 to 4 ps per mV over the line. vctrl moves only 5 mV. Holding the control (pump disarmed) gave 84.5 ps in an earlier plan of the bench (commit f0e4564), so the loop adds a little and is not the cause. A supply of its own for the line, or cells whose swing does not follow vdd, would be needed. Not fixed: supply_jitter is a stretch row and stays in signoff/pending with its figure.
+
+**Supply bench stopped at its cap in CI.** The clean-clone CI run of commit a88557f stopped the supply bench at its 15-minute cap. Alone it takes 11.9 core-minutes (lock point 2.9, then the core deck at about 3.9 s a simulated ns over 142.5 ns), and beside the other benches on 8 cores it ran slower. One settle period instead of two saved 0.7 core-minutes but left the response changing by 7.8 ps from one ripple period to the next (repeat_ps, private run on the same tree), so the bench keeps two, and its cap is 20 minutes. It stays over the 8 core-minutes planned for it.
 
 ## Interpolator layout
 
