@@ -7,7 +7,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_DIR := build/signoff/whitap.sim.loop/spec/loop/tt
 
-.PHONY: all deps build layout layout-plot lock pfdcp line mismatch input-duty mux flow test
+.PHONY: all deps build layout layout-plot lock pfdcp line mismatch input-duty mux flow flow-plot test
 
 all: build
 
@@ -55,6 +55,10 @@ mux: deps build
 # the logic through the stock ORFS flow, routed block in build/flow/results/ihp-sg13g2/whitap_logic/base/6_final.gds
 flow:
 	$(PYTHON) -m whitap.flow
+
+# picture of the routed logic for doc/
+flow-plot: flow
+	$(LAYOUT_PYTHON) scripts/plot_layout.py build/flow/results/ihp-sg13g2/whitap_logic/base/6_final.gds doc/logic_layout.png --width 600
 
 # The block configurations run beside whitap.toml on one core at low priority, so they take
 # only what its long ss loop run leaves idle and add little to the wall time.
