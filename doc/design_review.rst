@@ -287,7 +287,7 @@ Review after the loop, calibration and mismatch work
      - high
      - mux32 takes pd. pd clears tree_hold at once, and tree_enable once pd has been high for about 27 ns (19 at ff, 42 at ss) and the tree clock has held still as long, so neither a line that still passes slow edges after pd nor one whose clock restarts as pd rises is cut. The select flip-flops clear once tree_enable is clear, and the bypass side clears once the logic's reset (pd high, bypass low) and a still clk_bypass have lasted the same wait.
      - Switch bench (tt, ss, ff): clk_ref stopped in tree mode, bypass and pd, then the restart, and bypass from the logic's reset, judged by the project rows bypass_stopped_pulse and bypass_stopped_missing. Logic case bypass_in_pause.
-     - run
+     - run: the switch bench on commit 0b17b99 at tt, ss and ff, narrowest pulse 1198, 1190 and 1210 ps, no missing cycle; the first clear, at the rise of pd, gave 142 ps at ff in the CI run of commit a88557f
    * - 5.2
      - A stop shorter than the monitor's detection leaves the logic LOCKED while the one lone PFD pulse has moved the delay by 105 to 150 ps.
      - high

@@ -17,7 +17,7 @@ logic (clk_cfg 100 MHz, APB): band, preset, acq, arm, pd, bypass, trim, sel, spc
 
 ## Results
 
-One line for each row of the specification. The interpolator is the one drawn block, and every bench of `signoff/whitap.toml` simulates its extracted layout (capacitance only), as its own configuration does. Every other block is a schematic, and the model's figures are marked as such. The run that made each figure is named in the detailed sections below. The figures of the line, loop, model and spc benches are from the clean-clone CI run of commit c0fe2d4, interp_residual from `signoff run signoff/interp.toml` on the same layout, and those of the logic bench from its own run on commit 6843987. The mismatch figures, output duty and narrowest pulse included, are from `make mismatch` outside CI on commit 79a182b (samples 1 to 5 at each corner, schematic line with the extracted interpolator, its taps replayed into the schematic mux32 and obuf).
+One line for each row of the specification. The interpolator is the one drawn block, and every bench of `signoff/whitap.toml` simulates its extracted layout (capacitance only), as its own configuration does. Every other block is a schematic, and the model's figures are marked as such. The run that made each figure is named in the detailed sections below. The figures of the line, loop, model and spc benches are from the clean-clone CI run of commit c0fe2d4, interp_residual from `signoff run signoff/interp.toml` on the same layout, those of the logic bench from its own run on commit 6843987, those of the flow bench from `make flow` on commit a88557f, those of the switch bench from `signoff sim signoff/whitap.toml switch --corner tt` (and ss, ff) on commit 0b17b99, and supply_jitter from `signoff sim signoff/whitap.toml supply --corner tt` on commit 2e96e15. The mismatch figures, output duty and narrowest pulse included, are from `make mismatch` outside CI on commit 79a182b (samples 1 to 5 at each corner, schematic line with the extracted interpolator, its taps replayed into the schematic mux32 and obuf).
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -44,15 +44,17 @@ One line for each row of the specification. The interpolator is the one drawn bl
 | random_jitter (ps rms) | 5 | 3.41 |  |  | model, estimate from .noise and simulated sensitivities | met |
 | duty_cycle (%, 5 samples) | 47 to 53 | 49.19 to 52.00 | 49.18 to 52.94 | 49.50 to 51.81 | mux replay of the mismatch bench on commit 79a182b, samples 1 to 5, 50% reference | met on 15 samples, pending, outside CI |
 | glitch_free (ps, 5 samples) | 1000 or more | 1122 | 1105 | 1126 | mux replay of the mismatch bench on commit 79a182b, samples 1 to 5 | met on 15 samples, pending, outside CI |
-| supply_jitter (ps, stretch) | 15 | not built | | | | pending |
+| supply_jitter (ps, stretch) | 15 | 91.0 | | | supply bench, loop closed, 20 mV peak-to-peak of 50 MHz on vdd (10.8 without ripple), extracted interpolator | missed, pending (supply-jitter) |
+| bypass_stopped_pulse (ps, project row) | 1000 or more | 1198 | 1190 | 1210 | switch bench, mux32 and obuf on tap stand-ins, schematic | met |
+| bypass_stopped_missing (cycles, project row) | 0 | 0 | 0 | 0 | switch bench, mux32 and obuf on tap stand-ins, schematic | met |
 | logic_bench (failures) | 0 | 0 | | | logic bench, RTL around the model (commit 6843987) | met |
 | logic_cases | 8 or more | 50 | | | logic bench (commit 6843987) | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | Icarus reset test | met |
-| power_logic (mW, stretch) | | 0.99 | | | flow bench, routed logic at typical, gate-level activity of a locked run (commit 4788716) | printed |
-| setup_slack_slow, setup_slack_fast (ns) | 0 or more | 1.71, 1.88 | | | flow bench, routed logic with its extracted parasitics, 5% derate (commit 4788716) | met |
-| hold_slack_slow, hold_slack_fast (ns) | 0 or more | 0.31, 0.097 | | | flow bench, routed logic with its extracted parasitics, 5% derate (commit 4788716) | met |
-| route_violations, antenna_violations | 0 | 0, 0 | | | flow bench, routed logic (commit 4788716) | met |
-| power_total_mw (goal) | 10 | 8.44 (7.45 analog, 0.99 logic) | | | loop bench (commit c0fe2d4) and flow bench (commit 4788716) | met |
+| power_logic (mW, stretch) | | 1.00 | | | flow bench, routed logic at typical, gate-level activity of a locked run (commit a88557f) | printed |
+| setup_slack_slow, setup_slack_fast (ns) | 0 or more | 1.70, 1.88 | | | flow bench, routed logic with its extracted parasitics, 5% derate (commit a88557f) | met |
+| hold_slack_slow, hold_slack_fast (ns) | 0 or more | 0.34, 0.110 | | | flow bench, routed logic with its extracted parasitics, 5% derate (commit a88557f) | met |
+| route_violations, antenna_violations | 0 | 0, 0 | | | flow bench, routed logic (commit a88557f) | met |
+| power_total_mw (goal) | 10 | 8.45 (7.45 analog, 1.00 logic) | | | loop bench (commit c0fe2d4) and flow bench (commit a88557f) | met |
 
 ## Getting started
 
@@ -64,6 +66,7 @@ The project needs `signoff` (the project's sign-off tool, on PATH), ngspice 45 w
 | `make layout` | draws the interpolator with `scripts/layout_interp.py` (KLayout with the PDK's PCells) into `build/interp/interp.gds` |
 | `make flow` | runs the logic through the stock OpenROAD flow for ihp-sg13g2 into `build/flow` and prints its timing, rule and power figures |
 | `make layout-plot` | redraws `doc/interp_layout.png` from the drawn interpolator |
+| `make flow-plot` | runs the flow and redraws `doc/logic_layout.png` from the routed logic |
 | `make lock` | runs the loop bench at typical and plots its lock transient into `doc/lock_transient.png` |
 | `make line`, `make pfdcp` | the line bench at every corner, the detector and pump bench at ss |
 | `make mismatch`, `make input-duty`, `make mux` | the mismatch bench of `signoff/long/whitap.toml` at every corner and its 5 samples, the same at 47% and 53% reference duty, and the mux development bench, outside CI (about 30 minutes of wall time each on 8 cores) |
@@ -84,12 +87,16 @@ Core-minutes of each bench, measured on this 8-core machine. CI runs the benches
 | logic | 1.2 (no corner, commit 6843987) | 1.2 |
 | faults (line and model at three corners, logic) | | about 22 (3.5 minutes of wall time) |
 | interp configuration (DRC, LVS, extraction, its bench at three corners, its fault) | bench 1.5 to 2.7 a corner, DRC about 5 | about 14, at low priority beside the loop |
-| flow (synthesis, place, route, timing at slow and fast, power run) | 4.0 to 5.2 (no corner, commit 4788716) | about 5 |
+| flow (synthesis, place, route, timing at slow and fast, power run) | 4.5 (no corner, commit a88557f; 4.0 to 5.2 on commit 4788716) | about 5 |
+| switch (mux32 and obuf on tap stand-ins, 992 simulated ns) | 7.5, 7.1 and 8.0 at tt, ss and ff (commit 0b17b99) | about 23 |
+| supply (lock point on the line deck, then dll_core over 142.5 simulated ns, tt only) | 11.9 (commit 2e96e15), against 8 planned | about 12 |
 | pytest | under 10 s | |
 | mismatch (outside CI; line deck, select deck, mux replay) | 11.6 to 17.7 a sample on commit 79a182b (6.6 to 14.1, 1.3 to 1.9, 3.1 to 3.9), about 0.3 GB | not run, its 15 samples take about 210 |
 | mux development bench (outside CI; its own line run and the replay) | 4 to 5 and 3.1 to 3.4 a sample (commit 5a5954c) | not run |
 
 The loop and model figures are each bench's own `core_minutes` in the clean-clone CI run of commit c0fe2d4, and the logic figure is the core time of `signoff sim signoff/whitap.toml logic` on commit 6843987 (1.2 core-minutes); the line, spc, faults and interp rows are estimates from earlier runs. The run of c0fe2d4 took about 20 minutes of wall time on 8 cores: 13.1 minutes for the benches of `signoff/whitap.toml`, which wait for the loop at ss, and 3.0 for its faults, with `signoff/interp.toml` on one core beside them, so about 100 core-minutes in all against 200. It ended SIGNOFF OPEN for whitap and SIGNOFF PASS for interp, caught all four faults and exited 0. The loop ran at 3.1 to 4.4 s a simulated ns. The loop at ss takes 13.2 of its 22 core-minutes.
+
+The clean-clone CI run of commit a88557f, the first with the switch, supply and flow benches, failed after 1481 s: the switch bench found a 142 ps pulse at ff, and the supply bench passed its 15-minute cap (both in `doc/failures.md`). The switch, supply and flow figures above are from single-bench runs on an idle machine, and with them CI comes to about 140 core-minutes (a sum of the figures in this table, not a measured CI total). The switch bench first drove all 32 taps and cost 14.1 and 13.5 core-minutes at tt and ss over 1032 simulated ns (ff passed its 15-minute cap), because with the line running the taps' breakpoints took 174 time points a simulated ns against 26 with the line still; it now moves only the five taps it selects.
 
 ## Blocks
 
@@ -213,6 +220,8 @@ TRACK gives up after 128 logic cycles (1.28 us), about five times the 0.21 to 0.
 The loop has 3691 flattened transistors, and the interpolator's extraction adds its wiring capacitance. With the extracted interpolator the static error at ff is 6.3 ps, where the first loop on the drawn block read 25.4 ps. Between the two runs the pump was rebalanced, the lone-pulse cut was added to the PFD and the sense taps of phases 0 and 32 got equal loads; how much each change took off was not separated. The parts are measured in the run itself and add up to the final error. The ff run shows a cycle-to-cycle pattern of about 5 ps on a slow swing, which is why it does not pass the settle test. Development runs from the same start showed that most of it is the simulator's error at the 50 ps step (see `doc/failures.md` and the row loop-settle of `signoff/pending`): ff at a 25 ps step read 4.3 ps peak-to-peak, and the schematic loop at ff with a 12.5 ps step settled smoothly to 1.8 ps. The ss run settles at 200 ns, close to its cap, because beta at ss is 0.065 and the error decays with a time constant of about 38 ns.
 
 In the clean-clone CI run of commit c0fe2d4, after mux32 lost its xor stage, the loop read lock at 69.8, 107.6 and 67.2 ns, held 95.2, 110.0 and 52.8 ns, and a final error of 1.7, 1.6 and -0.6 ps at tt, ss and ff (tap skew -1.4, -1.7 and -1.4 ps, PFD -0.4, 0.2 and 0.4, pump 2.8, 2.7 and 1.7, filter 0.6, 0.3 and -1.3). The run of commit a74015b had read -11.7 ps at ff. None of its last 20 cycles settled (peak-to-peak 13.8, 7.8 and 11.6 ps, slope -0.043, 0.009 and 0.165 ps/ns), so the final error of one run moves by several ps with any change to the netlist, and lock_held at ff is 2.8 ns from its limit.
+
+`doc/lock_transient.png` is from `make lock` on commit a88557f (loop bench at tt, extracted interpolator, schematic elsewhere), which read lock at 74.8 ns, held 90.2 ns, a static error of 0.56 ps, a wander of 15.6 ps over the last 20 cycles and 7.52 mW.
 
 The PFD and pump runs of the model bench give each stop of clk_ref one cut pulse. Turned into line delay with a gain of -4 ps/mV (an estimate), it moves the line by 119, 149 and 107 ps at tt, ss and ff, whatever the stop's length. The logic pauses during the stop, and TRACK pulls the loop back in once the clock returns.
 
@@ -421,13 +430,35 @@ Every other bench drives clk_ref at 50%. `make input-duty` runs the mismatch ben
 
 The output duty follows the reference point for point, with the line and the tree adding 0.3 to 1.3 points. On the 15 mismatch samples at 50% the worst code spans 49.2 to 52.9%, and ss sample 3 reads 52.94%. The duty row therefore holds on every sample for a reference of 50%. A reference above 50% by more than 0.06 points (ss sample 3) to 1.7 points (nominal devices) takes the output past 53%, while on nominal devices a reference down to about 46.7% still keeps it above 47%. Nothing in the line or the mux corrects the input duty, and the duty-cycle corrector after the select that the specification leaves to later work is the cure. Earlier runs at 47% with samples 1 and 2 at tt and ff (a2a5a6e, with the short stand-in for the mux part) gave 46.5 to 47.7% at the output, and 53% at tt samples 1 and 2 gave 54.1 and 54.2%.
 
+### Clock switch with clk_ref stopped (switch bench)
+
+mux32's switch hands clk_out from one clock to the other on two falls of each side's own clock, so a side whose clock has stopped cannot let go by itself. pd therefore clears the tree side: tree_hold at once, and tree_enable on the line's next fall while the line still runs, or, with the line still, once pd has been high for mux32's wait (about 27 ns, 19 at ff and 42 at ss, an RC of a long narrow NMOS on a gate capacitor) and the tree clock has held still as long. A powered-down line passes its last slow edges within about 21 ns, so by then no edge is left to cut. The select flip-flops clear once tree_enable is clear, and the bypass side clears in the logic's reset (pd high, bypass low) once the reset and a still clk_bypass have lasted the same wait. Every flip-flop of the switch is therefore cleared after reset whether or not either clock runs.
+
+`python3 -m whitap.switch`, bench `switch` at every corner, drives mux32 and obuf (100 fF) from tap stand-ins: clk_ref through rx, 0.4 ns plus k T/32 later at the matrix tap inverter of tap k, passing edges only while pd is low (from 2 ns after its fall) and stopping with clk_ref. Only the five taps that the bench selects (0, 7, 13, 21 and 31) move, and the other 27 rest low, so the charge that moving taps couple through the tree's open switches is left out. rx's output is the bypass clock, as in dll_core, and sel, bypass and pd come through 2 kohm and 10 fF at the logic's timing, pd 40 ns after bypass. The run starts from power-up with bypass asked (RESET, one cycle of WAKE, then BYPASS), and then stops clk_ref five times in tree mode: at codes 0, 21, 13, 31 and 7, stopped low, high, high, low and high, with bypass 45 ns after the stop, 45 ns after, 1.3 periods before it, 0.3 and 0.45 periods after it, and clk_ref back 2.1 ns, 0.35 ns and 1.0 ns after pd, 3.0 ns before it and 5.3 ns after it. Each stop first returns to tree mode as the logic leaves BYPASS (pd low, bypass low 10 ns later), and the bench fails if the output is not on the tree when the clock stops. It reads the narrowest clk_out pulse of each case from the stop on (a partial runt counts as 0) and counts the clk_bypass cycles that do not reach clk_out from five cycles after the later of bypass, the restart and 45 ns after pd. Figures from `signoff sim signoff/whitap.toml switch --corner tt` (and ss, ff) on commit 0b17b99, schematic:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| narrowest clk_out pulse, any case (ps) | 1198 | 1190 | 1210 |
+| partial runts, missing clk_bypass cycles | 0, 0 | 0, 0 | 0, 0 |
+| bypass_enable high after pd, stops at codes 0 and 21 (ns) | 31.2, 33.3 | 46.4, 48.4 | 23.6, 23.2 |
+| cycles after the start of the count before clk_out follows, largest | 0 | 3 | 0 |
+| analysis time (s), simulated ns | 448, 992 | 423, 992 | 481, 992 |
+
+With the line stopped, clk_out thus follows clk_bypass 23 to 49 ns after pd. The case that restarts clk_ref 3.0 ns before pd found the first version of the clear, which acted at the rise of pd once the tree had been still: at ff the restarted line's first edge reached the tree as pd rose and the clear cut it to 142 ps (clean-clone CI run of commit a88557f, `doc/failures.md`).
+
+### Supply ripple (supply bench)
+
+`python3 -m whitap.supply`, bench `supply` at tt for the stretch row supply_jitter, finds the band and the lock control on the line deck (2.9 core-minutes) and then starts dll_core there, with sel at 31, clk_ref at 400 MHz from its own clean source, and 20 mV peak-to-peak of 50 MHz on the IP's vdd from 40 ns. A ripple period is exactly 8 reference cycles. clk_out creeps by about 35 ps over the first 20 ns while the loop takes out the lock point's offset, so the figure without ripple is read from 20 to 40 ns, the ripple's first two periods settle, and the next three (24 cycles) are measured: the peak-to-peak of clk_out's rising edges against the reference grid. The figure without ripple is printed beside it because at 50 steps a cycle the simulator's own timing error is a few ps.
+
+The loop runs closed (arm high from the start), because that is how the IP meets ripple in use: the pump answers the rippled line delay and moves vctrl. An earlier plan of the bench held vctrl on the filter with the pump disarmed and read 84.5 ps (commit f0e4564), so the loop adds a few ps and does not cause the jitter. On commit 2e96e15 (`signoff sim signoff/whitap.toml supply --corner tt`, extracted interpolator, schematic elsewhere) clk_out moved 91.0 ps peak-to-peak with ripple and 10.8 ps without, against the stretch limit of 15 ps. vctrl moved 4.96 mV and vcp 20.8 mV peak-to-peak: vcp follows vdd, so the delay cells' PMOS sources keep their current, but each cell swings from rail to rail and its delay follows vdd, about 3 to 4 ps per mV over the line. Meeting the row would take a supply of its own for the line or cells whose swing does not follow vdd; neither is built, and the row stays in `signoff/pending` (supply-jitter). The bench costs 11.9 core-minutes against the 8 planned (`doc/failures.md`).
+
 ### Logic bench
 
 `python3 -m whitap.logic_bench` runs 50 cocotb cases on Icarus with the RTL closed around the model, stepped every reference cycle, and the Icarus reset test. The model takes the typical parameters of `tests/cases/model_tt.json`, which `scripts/gen_model_cases.py` writes from the folder of a model bench run at tt and whose `source` names that run (`signoff sim signoff/whitap.toml model --corner tt` on commit b1b408d, schematic, 1.7 pF filter). The same script scales its delay tables into the two slow-band sets. The cases cover lock from reset at 300, 400 and 500 MHz with 46% and 54% duty, the fastest band slow at the preset (2.1 T and 1.5 T) with clk_cfg exactly clk_ref / 4 and 100 ppm off, clk_ref stopped in LOCKED for 20 ns (too short for ph0_alive to stop, so the loop stays LOCKED), 200 ns and 1 us (PAUSE, then TRACK and LOCKED with no band search, locked again 0.24 us after the clock returns), a stop whose clock returns at 500 MHz after 300 MHz (lol and a new band search) and the other way round (TRACK with the old band), a line that clears slow but cannot reach one period (TRACK times out, with and without auto_relock), a 100 us hold, a hold that flags lol, a hold taken in WAKE, BAND and ACQ, bypass, every select code both ways, a walk across the carries 7 to 8, 15 to 16 and 31 to 0 both ways with the sel pins watched at every time step (one pin a step), the select held at 0 in RESET, calibration on the model's own midpoint, on a midpoint for which each of the seven settings is best (a quarter of the comparator's offset from exact), and on one that cannot be trimmed (cal_fail at -3), searches cut by a pause, by bypass and by hold, stops of 30 to 60 ns at 300, 400 and 500 MHz around the pause threshold, each at 8 phases of ph0_alive with the clock returning off its old grid, PHASE written during a stop (from the first missing edge into PAUSE, 5 to 21 and 28 to 3 both ways round, at four phases of clk_cfg), in HOLD with the clock stopped and in BYPASS, and bypass requested in PAUSE with the clock back before pd, after pd and after the clear. The calibration cases also check two strobes a decision, swap 0 then 1, with at least 16 reference cycles between the release of spc_rst and the strobe, which covers the comparator's window of 8 cycles and the wait for its first pulse pair. The lock, register and bypass cases also check that preset is driven only in WAKE and BAND and that pd comes with every code 0. `signoff sim signoff/whitap.toml logic` on commit 6843987 reported 0 failures in 50 cases and 0 unknown outputs after reset, in 1.2 core-minutes.
 
 ### Logic flow (flow bench)
 
-The logic goes through the stock OpenROAD flow with one script (`whitap/flow.py`, with `flow/config.mk` and `flow/whitap_logic.sdc`). Yosys reads the SystemVerilog with slang. The flow repairs against the kit's slow and fast libraries together, and the routed block is then timed with one corner loaded at a time on its own extracted parasitics, with a 5% derate. lead, lag, slow, spc_out and ph0_alive come from dll_core with no clock relation, so they are asynchronous and only bounded to 2 ns into their synchronisers. The controls to dll_core are bounded to 3 ns from their flip-flops, because the analog blocks use them as levels. The SDC assumes that the host releases rst_n on clk_cfg, as an APB reset, and times recovery and removal. The logic's power is read at typical from a zero-delay gate-level run of the locked state in Icarus (`flow/power_testbench.sv`, ph0_alive at 25 MHz, the bus idle), so start-up, calibration, bus traffic and glitches are not in it. On commit 4788716 (`signoff sim signoff/whitap.toml flow`, routed layout) synthesis gave 969 cells, 110 of them flip-flops, in 14,662 um2, and the figures in the results table. The worst setup path is the 2 ns bound on the status inputs, and the worst hold path an APB input at the fast corner. That run was made before the walker change of commit 6843987, and the CI run of the merged tree gives the current figures (see Run times).
+The logic goes through the stock OpenROAD flow with one script (`whitap/flow.py`, with `flow/config.mk` and `flow/whitap_logic.sdc`). Yosys reads the SystemVerilog with slang. The flow repairs against the kit's slow and fast libraries together, and the routed block is then timed with one corner loaded at a time on its own extracted parasitics, with a 5% derate. lead, lag, slow, spc_out and ph0_alive come from dll_core with no clock relation, so they are asynchronous and only bounded to 2 ns into their synchronisers. The controls to dll_core are bounded to 3 ns from their flip-flops, because the analog blocks use them as levels. The SDC assumes that the host releases rst_n on clk_cfg, as an APB reset, and times recovery and removal. The logic's power is read at typical from a zero-delay gate-level run of the locked state in Icarus (`flow/power_testbench.sv`, ph0_alive at 25 MHz, the bus idle), so start-up, calibration, bus traffic and glitches are not in it. On commit 4788716 (`signoff sim signoff/whitap.toml flow`, routed layout) synthesis gave 969 cells, 110 of them flip-flops, in 14,662 um2, and the figures in the results table. The worst setup path is the 2 ns bound on the status inputs, and the worst hold path an APB input at the fast corner. That run was made before the walker change of commit 6843987. `make flow` on commit a88557f, with that change, gave 1.70 and 1.88 ns of setup slack at slow and fast, 0.34 and 0.110 ns of hold slack, no route or antenna violation and 1.00 mW, in 4.5 core-minutes, and `doc/logic_layout.png` is that routed block (`make flow-plot`, 221 by 221 um).
 
 ## Verification
 
@@ -440,9 +471,13 @@ The logic goes through the stock OpenROAD flow with one script (`whitap/flow.py`
 | `tests/faults/acq_exit_early.patch` | sequencer leaves ACQ before slow reads 0 | logic_bench |
 | `tests/faults/trim_contact.patch` | gate contact of an enable device left out of the trim bank's layout | lvs (signoff/interp.toml) |
 
-Every row not yet met, and every part of the specification not yet built, is in `signoff/pending` with its reason. The pytest tests cover the spacing measurement (with phase 32 shifted, so an end-point LSB would fail), the loop bench's measurements and settle test, the model's equations and parameter files, the block runs' measurements, the pump runs' measurements, the logic bench's harness, the trim search (in Python, and the RTL module against it), and the matrix and mux benches' measurements, on signals with known answers.
+Every row not yet met, and every part of the specification not yet built, is in `signoff/pending` with its reason. The pytest tests cover the spacing measurement (with phase 32 shifted, so an end-point LSB would fail), the loop bench's measurements and settle test, the model's equations and parameter files, the block runs' measurements, the pump runs' measurements, the logic bench's harness, the trim search (in Python, and the RTL module against it), the matrix and mux benches' measurements, and the readings of the switch, supply and flow benches, on signals and reports with known answers.
 
 ## Documents
 
 - `doc/design_review.rst`: the review tables, one row for each finding, with its fix and the run that covers it.
 - `doc/failures.md`: the design failures met so far, each with its cause and fix.
+- `doc/interp_layout.png`: the drawn interpolator, from `make layout-plot` on commit 36806bf (`scripts/plot_layout.py`).
+- `doc/logic_layout.png`: the routed logic, from `make flow-plot` on commit a88557f (`scripts/plot_layout.py`).
+- `doc/lock_transient.png`: the lock at tt, from `make lock` on commit a88557f (`scripts/plot_lock.py`).
+- `doc/tuning_curves.png`: tuning curves of the first cell, not redrawn since.
