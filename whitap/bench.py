@@ -4,7 +4,6 @@ import datetime
 import json
 import math
 import os
-import resource
 import subprocess
 import sys
 import time
@@ -14,6 +13,7 @@ import numpy as np
 
 from whitap import blocks, loop, model
 from whitap.logic_bench import NoLock, lock_from_reset
+from whitap.sim import core_seconds, report
 
 PERIOD_S = 2.5e-9
 FREQUENCIES_HZ = (300e6, 400e6, 500e6)
@@ -21,17 +21,6 @@ BANDWIDTH_FREQUENCIES_HZ = tuple(np.linspace(300e6, 500e6, 11))
 STEP_S = -375e-12
 STEP_CYCLES = 400
 JITTER_CORNER = "tt"
-
-
-def report(**values):
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}", flush=True)
-
-
-def core_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def lock_from_reset_s(path):

@@ -3,12 +3,13 @@
 import math
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
 import time
 from pathlib import Path
+
+from whitap.sim import core_seconds, report
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
@@ -28,17 +29,6 @@ SESSION_MINUTES = 5
 
 class FlowError(RuntimeError):
     pass
-
-
-def report(**values):
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}", flush=True)
-
-
-def core_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 # report parsing

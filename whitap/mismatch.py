@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from whitap import lockpoint, mux, spacing, trim_search
-from whitap.sim import SimulationFailed, falling_edges, rising_edges
+from whitap.sim import SimulationFailed, falling_edges, report, rising_edges
 
 PHASES = 33
 SETTINGS = trim_search.SETTINGS
@@ -592,11 +592,6 @@ cload clk_out 0 100f
 
 
 # bench
-
-def report(**values):
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}", flush=True)
-
 
 def options(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m whitap.mismatch")

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from whitap.sim import SimulationFailed, falling_edges, read_table, rising_edges, run_deck
+from whitap.sim import SimulationFailed, falling_edges, read_table, report, rising_edges, run_deck
 
 PERIOD_S = 2.5e-9
 EDGE_S = 60e-12
@@ -33,12 +33,6 @@ STEP_AT_S = 10e-9
 STEP_STOP_S = 200e-9
 PRESET_AT_S = 5e-9
 PRESET_STOP_S = 80e-9
-
-
-def report(**values):
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}", flush=True)
-    return values
 
 
 # phase sources

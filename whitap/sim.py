@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -12,6 +13,20 @@ ROOT = Path.cwd()
 
 class SimulationFailed(RuntimeError):
     pass
+
+
+def report(**values):
+    """Print each figure as NAME = VALUE, the form signoff reads, and hand them back."""
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}", flush=True)
+    return values
+
+
+def core_seconds():
+    """CPU seconds of this process and its finished children."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def run_deck(folder, name, body):

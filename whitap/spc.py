@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from whitap.sim import SimulationFailed, read_table, run_deck
+from whitap.sim import SimulationFailed, read_table, report, run_deck
 
 PERIOD_S = 2.5e-9
 EDGE_S = 70e-12
@@ -32,12 +32,6 @@ LATCH_COPIES = 6
 LATCH_RAMP_V = 12e-3
 LATCH_STROBES = 40
 LATCH_STROBE_S = 3e-9
-
-
-def report(**values):
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}", flush=True)
-    return values
 
 
 # sources

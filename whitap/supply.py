@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import resource
 import sys
 import time
 from pathlib import Path
@@ -10,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from whitap import decks, lockpoint, loop
-from whitap.sim import SimulationFailed, rising_edges
+from whitap.sim import SimulationFailed, core_seconds, report, rising_edges
 
 PERIOD_S = 2.5e-9
 RIPPLE_V = 20e-3
@@ -35,17 +34,6 @@ TAPS = 32
 SAVED = ["v(clk_out)", "v(xcore.vctrl)", "v(xcore.vcn)", "v(xcore.vcp)", "v(vdd)", "v(xcore.up)", "v(xcore.dn)",
          *[f"v(xcore.mtap{k})" for k in range(TAPS)]]
 CLK_OUT, VCTRL, VCN, VCP, SUPPLY, UP, DN, TAP0 = 0, 1, 2, 3, 4, 5, 6, 7
-
-
-def report(**values):
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}", flush=True)
-
-
-def core_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 # jitter

@@ -1100,6 +1100,17 @@ async def select_in_pause(dut, codes):
     harness.finish()
 
 
+async def locked_at_phase(harness, control, code):
+    """Start, lock with control and walk the select to code, then watch the sel pins from there."""
+    await harness.start()
+    if await harness.lock(control=control) is None:
+        harness.finish()
+    await harness.write(PHASE, code)
+    await harness.wait_for(lambda: harness.latest("sel") == code, 20 * 4 * 10e-9)
+    vectors = []
+    return vectors, cocotb.start_soon(harness.watch(vectors))
+
+
 # HOLD does not pause, so with clk_ref stopped in HOLD only ph0_alive's toggles keep the walker still. A
 # PHASE write during the stop may take one step, and the rest of the walk waits for the clock.
 HOLD_WRITE_DELAYS_NS = (0, 20, 40, 80, 200)
@@ -1108,14 +1119,8 @@ HOLD_WRITE_DELAYS_NS = (0, 20, 40, 80, 200)
 @cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
 async def select_stopped_in_hold(dut):
     harness = typical(dut, "select_stopped_in_hold")
-    await harness.start()
     control = ENABLE | AUTO_RELOCK
-    if await harness.lock(control=control) is None:
-        harness.finish()
-    await harness.write(PHASE, 5)
-    await harness.wait_for(lambda: harness.latest("sel") == 5, 20 * 4 * 10e-9)
-    vectors = []
-    watcher = cocotb.start_soon(harness.watch(vectors))
+    vectors, watcher = await locked_at_phase(harness, control, 5)
     hold, locked_state = state_number("HOLD"), state_number("LOCKED")
     early = []
 
@@ -1169,14 +1174,8 @@ PHASE_AFTER_BYPASS_NS = (0, 10, 20, 30, 50, 300)
 @cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
 async def select_in_bypass(dut):
     harness = typical(dut, "select_in_bypass")
-    await harness.start()
     control = ENABLE | AUTO_RELOCK
-    if await harness.lock(control=control) is None:
-        harness.finish()
-    await harness.write(PHASE, 5)
-    await harness.wait_for(lambda: harness.latest("sel") == 5, 20 * 4 * 10e-9)
-    vectors = []
-    watcher = cocotb.start_soon(harness.watch(vectors))
+    vectors, watcher = await locked_at_phase(harness, control, 5)
     locked_state = state_number("LOCKED")
     before_pd = []
 
