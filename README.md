@@ -17,7 +17,7 @@ logic (clk_cfg 100 MHz, APB): band, preset, acq, arm, pd, bypass, trim, sel, spc
 
 ## Results
 
-One line for each row of the specification. The interpolator is the one drawn block, and every bench of `signoff/whitap.toml` simulates its extracted layout (capacitance only), as its own configuration does. Every other block is a schematic, and the model's figures are marked as such. The run that made each figure is named in the detailed sections below. The figures of the line, loop, model and spc benches are from the clean-clone CI run of commit c0fe2d4, interp_residual from `signoff run signoff/interp.toml` on the same layout, those of the logic bench from its own run on commit 6843987, those of the flow bench from `make flow` on commit a88557f, those of the switch bench from `signoff sim signoff/whitap.toml switch --corner tt` (and ss, ff) on commit 0b17b99, and supply_jitter from `signoff sim signoff/whitap.toml supply --corner tt` on commit 2e96e15. The mismatch figures, output duty and narrowest pulse included, are from `make mismatch` outside CI on commit 79a182b (samples 1 to 5 at each corner, schematic line with the extracted interpolator, its taps replayed into the schematic mux32 and obuf).
+One line for each row of the specification. The interpolator is the one drawn block, and every bench of `signoff/whitap.toml` simulates its extracted layout (capacitance only), as its own configuration does. Every other block is a schematic, and the model's figures are marked as such. The run that made each figure is named in the detailed sections below. The figures of the line, loop, model and spc benches are from the clean-clone CI run of commit c0fe2d4, interp_residual from `signoff run signoff/interp.toml` on the same layout, those of the logic bench from its own run on commit 6843987, those of the flow bench from `make flow` on commit a88557f, those of the switch bench from `signoff sim signoff/whitap.toml switch --corner tt` (and ss, ff) on commit 0b17b99, and supply_jitter from the clean-clone CI run of commit 0117e8d. The mismatch figures, output duty and narrowest pulse included, are from `make mismatch` outside CI on commit 79a182b (samples 1 to 5 at each corner, schematic line with the extracted interpolator, its taps replayed into the schematic mux32 and obuf).
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -44,7 +44,7 @@ One line for each row of the specification. The interpolator is the one drawn bl
 | random_jitter (ps rms) | 5 | 3.41 |  |  | model, estimate from .noise and simulated sensitivities | met |
 | duty_cycle (%, 5 samples) | 47 to 53 | 49.19 to 52.00 | 49.18 to 52.94 | 49.50 to 51.81 | mux replay of the mismatch bench on commit 79a182b, samples 1 to 5, 50% reference | met on 15 samples, pending, outside CI |
 | glitch_free (ps, 5 samples) | 1000 or more | 1122 | 1105 | 1126 | mux replay of the mismatch bench on commit 79a182b, samples 1 to 5 | met on 15 samples, pending, outside CI |
-| supply_jitter (ps, stretch) | 15 | 91.0 | | | supply bench, loop closed, 20 mV peak-to-peak of 50 MHz on vdd (10.8 without ripple), extracted interpolator | missed, pending (supply-jitter) |
+| supply_jitter (ps, stretch) | 15 | 96.1 | | | supply bench, loop closed, 20 mV peak-to-peak of 50 MHz on vdd (9.6 without ripple), extracted interpolator, clean-clone CI run of commit 0117e8d | missed, pending (supply-jitter) |
 | bypass_stopped_pulse (ps, project row) | 1000 or more | 1198 | 1190 | 1210 | switch bench, mux32 and obuf on tap stand-ins, schematic | met |
 | bypass_stopped_missing (cycles, project row) | 0 | 0 | 0 | 0 | switch bench, mux32 and obuf on tap stand-ins, schematic | met |
 | logic_bench (failures) | 0 | 0 | | | logic bench, RTL around the model (commit 6843987) | met |
@@ -79,24 +79,24 @@ Core-minutes of each bench, measured on this 8-core machine. CI runs the benches
 
 | Bench | One corner or sample | In CI |
 |---|---|---|
-| loop (block runs, the transistor loop until settled or its cap, power-down deck beside it) | 10.9 to 13.2 | 36.0 |
-| model (block runs, pump runs beside them, noise runs at tt only, logic around the model) | 2.2 to 2.5 | 7.2 |
+| loop (block runs, the transistor loop until settled or its cap, power-down deck beside it) | 10.9 to 13.2 (commit c0fe2d4); 12.6 to 15.7 in the CI run of commit 0117e8d | 43.4 |
+| model (block runs, pump runs beside them, noise runs at tt only, logic around the model) | 2.2 to 2.5 (commit c0fe2d4); 2.6 to 3.0 in the CI run of commit 0117e8d | 8.2 |
 | line | 3 to 4 | about 10 |
 | spc (two comparator copies and six preamplifier and latch copies a sample) | 0.79 to 0.96 a sample, two samples a corner | about 5.3 |
 | pfdcp deck (`make pfdcp`, outside CI; the pump runs of the model bench replace it in CI) | about 1 | not run |
 | logic | 1.2 (no corner, commit 6843987) | 1.2 |
 | faults (line and model at three corners, logic) | | about 22 (3.5 minutes of wall time) |
 | interp configuration (DRC, LVS, extraction, its bench at three corners, its fault) | bench 1.5 to 2.7 a corner, DRC about 5 | about 14, at low priority beside the loop |
-| flow (synthesis, place, route, timing at slow and fast, power run) | 4.5 (no corner, commit a88557f; 4.0 to 5.2 on commit 4788716) | about 5 |
-| switch (mux32 and obuf on tap stand-ins, 992 simulated ns) | 7.5, 7.1 and 8.0 at tt, ss and ff (commit 0b17b99) | about 23 |
-| supply (lock point on the line deck, then dll_core over 142.5 simulated ns, tt only) | 11.9 (commit 2e96e15), against 8 planned | about 12 |
+| flow (synthesis, place, route, timing at slow and fast, power run) | 4.5 (no corner, commit a88557f; 4.0 to 5.2 on commit 4788716); 4.4 in the CI run of commit 0117e8d | 4.4 |
+| switch (mux32 and obuf on tap stand-ins, 992 simulated ns) | 7.5, 7.1 and 8.0 at tt, ss and ff alone (commit 0b17b99); 8.3, 7.9 and 9.3 in the CI run of commit 0117e8d | 25.5 |
+| supply (lock point on the line deck, then dll_core over 142.5 simulated ns, tt only) | 11.9 alone (commit 2e96e15); 13.8 in the CI run of commit 0117e8d; 8 planned | 13.8 |
 | pytest | under 10 s | |
 | mismatch (outside CI; line deck, select deck, mux replay) | 11.6 to 17.7 a sample on commit 79a182b (6.6 to 14.1, 1.3 to 1.9, 3.1 to 3.9), about 0.3 GB | not run, its 15 samples take about 210 |
 | mux development bench (outside CI; its own line run and the replay) | 4 to 5 and 3.1 to 3.4 a sample (commit 5a5954c) | not run |
 
 The loop and model figures are each bench's own `core_minutes` in the clean-clone CI run of commit c0fe2d4, and the logic figure is the core time of `signoff sim signoff/whitap.toml logic` on commit 6843987 (1.2 core-minutes); the line, spc, faults and interp rows are estimates from earlier runs. The run of c0fe2d4 took about 20 minutes of wall time on 8 cores: 13.1 minutes for the benches of `signoff/whitap.toml`, which wait for the loop at ss, and 3.0 for its faults, with `signoff/interp.toml` on one core beside them, so about 100 core-minutes in all against 200. It ended SIGNOFF OPEN for whitap and SIGNOFF PASS for interp, caught all four faults and exited 0. The loop ran at 3.1 to 4.4 s a simulated ns. The loop at ss takes 13.2 of its 22 core-minutes.
 
-The clean-clone CI run of commit a88557f, the first with the switch, supply and flow benches, failed after 1481 s: the switch bench found a 142 ps pulse at ff, and the supply bench passed its 15-minute cap (both in `doc/failures.md`). The switch, supply and flow figures above are from single-bench runs on an idle machine, and with them CI comes to about 140 core-minutes (a sum of the figures in this table, not a measured CI total). The switch bench first drove all 32 taps and cost 14.1 and 13.5 core-minutes at tt and ss over 1032 simulated ns (ff passed its 15-minute cap), because with the line running the taps' breakpoints took 174 time points a simulated ns against 26 with the line still; it now moves only the five taps it selects.
+The clean-clone CI run of commit a88557f, the first with the switch, supply and flow benches, failed after 1481 s: the switch bench found a 142 ps pulse at ff, and the supply bench passed its 15-minute cap (both in `doc/failures.md`). The clean-clone CI run of commit 0117e8d exited 0 after 1277 s (21.3 minutes) on 8 cores: 978 s for the benches of `signoff/whitap.toml`, 283 s for its faults, SIGNOFF OPEN for whitap with only rows of `signoff/pending` open, SIGNOFF PASS for interp, and all four faults caught. The loop, model, supply, switch and flow figures of that run in the table above are each bench's own core-minutes or, for the single-threaded switch, its wall time; with the line, spc, logic, faults and interp estimates the run comes to about 150 core-minutes, a sum and not a measured total. The switch bench first drove all 32 taps and cost 14.1 and 13.5 core-minutes at tt and ss over 1032 simulated ns (ff passed its 15-minute cap), because with the line running the taps' breakpoints took 174 time points a simulated ns against 26 with the line still; it now moves only the five taps it selects.
 
 ## Blocks
 
@@ -450,7 +450,7 @@ With the line stopped, clk_out thus follows clk_bypass 23 to 49 ns after pd. The
 
 `python3 -m whitap.supply`, bench `supply` at tt for the stretch row supply_jitter, finds the band and the lock control on the line deck (2.9 core-minutes) and then starts dll_core there, with sel at 31, clk_ref at 400 MHz from its own clean source, and 20 mV peak-to-peak of 50 MHz on the IP's vdd from 40 ns. A ripple period is exactly 8 reference cycles. clk_out creeps by about 35 ps over the first 20 ns while the loop takes out the lock point's offset, so the figure without ripple is read from 20 to 40 ns, the ripple's first two periods settle, and the next three (24 cycles) are measured: the peak-to-peak of clk_out's rising edges against the reference grid. The figure without ripple is printed beside it because at 50 steps a cycle the simulator's own timing error is a few ps.
 
-The loop runs closed (arm high from the start), because that is how the IP meets ripple in use: the pump answers the rippled line delay and moves vctrl. An earlier plan of the bench held vctrl on the filter with the pump disarmed and read 84.5 ps (commit f0e4564), so the loop adds a few ps and does not cause the jitter. On commit 2e96e15 (`signoff sim signoff/whitap.toml supply --corner tt`, extracted interpolator, schematic elsewhere) clk_out moved 91.0 ps peak-to-peak with ripple and 10.8 ps without, against the stretch limit of 15 ps. vctrl moved 4.96 mV and vcp 20.8 mV peak-to-peak: vcp follows vdd, so the delay cells' PMOS sources keep their current, but each cell swings from rail to rail and its delay follows vdd, about 3 to 4 ps per mV over the line. Meeting the row would take a supply of its own for the line or cells whose swing does not follow vdd; neither is built, and the row stays in `signoff/pending` (supply-jitter). The bench costs 11.9 core-minutes against the 8 planned (`doc/failures.md`).
+The loop runs closed (arm high from the start), because that is how the IP meets ripple in use: the pump answers the rippled line delay and moves vctrl. An earlier plan of the bench held vctrl on the filter with the pump disarmed and read 84.5 ps (commit f0e4564), so the loop adds a few ps and does not cause the jitter. On commit 2e96e15 (`signoff sim signoff/whitap.toml supply --corner tt`, extracted interpolator, schematic elsewhere) clk_out moved 91.0 ps peak-to-peak with ripple and 10.8 ps without, against the stretch limit of 15 ps, and in the clean-clone CI run of commit 0117e8d 96.1 ps with ripple and 9.6 ps without. vctrl moved 4.96 mV and vcp 20.8 mV peak-to-peak (5.09 and 21.1 mV in the CI run): vcp follows vdd, so the delay cells' PMOS sources keep their current, but each cell swings from rail to rail and its delay follows vdd, about 3 to 4 ps per mV over the line. Meeting the row would take a supply of its own for the line or cells whose swing does not follow vdd; neither is built, and the row stays in `signoff/pending` (supply-jitter). The bench costs 11.9 core-minutes against the 8 planned (`doc/failures.md`).
 
 ### Logic bench
 

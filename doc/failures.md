@@ -194,7 +194,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Supply jitter six times the stretch limit.** With 20 mV peak-to-peak of 50 MHz on vdd the locked core's clk_out moves 91.0 ps peak-to-peak against the reference grid (supply bench at tt on commit 2e96e15, loop closed), against 15 ps, while the same window without ripple reads 10.8 ps. vcp follows vdd almost point for point (20.8 mV peak-to-peak), so the PMOS sources of the delay cells keep their current, but each cell swings from rail to rail, so its delay moves with vdd: about 3 to 4 ps per mV over the line. vctrl moves only 5 mV. Holding the control (pump disarmed) gave 84.5 ps in an earlier plan of the bench (commit f0e4564), so the loop adds a little and is not the cause. A supply of its own for the line, or cells whose swing does not follow vdd, would be needed. Not fixed: supply_jitter is a stretch row and stays in signoff/pending with its figure.
 
-**Supply bench stopped at its cap in CI.** The clean-clone CI run of commit a88557f stopped the supply bench at its 15-minute cap. Alone it takes 11.9 core-minutes (lock point 2.9, then the core deck at about 3.9 s a simulated ns over 142.5 ns), and beside the other benches on 8 cores it ran slower. One settle period instead of two saved 0.7 core-minutes but left the response changing by 7.8 ps from one ripple period to the next (repeat_ps, private run on the same tree), so the bench keeps two, and its cap is 20 minutes. It stays over the 8 core-minutes planned for it.
+**Supply bench stopped at its cap in CI.** The clean-clone CI run of commit a88557f stopped the supply bench at its 15-minute cap. Alone it takes 11.9 core-minutes (lock point 2.9, then the core deck at about 3.9 s a simulated ns over 142.5 ns), and beside the other benches on 8 cores it ran slower. One settle period instead of two saved 0.7 core-minutes, with the response changing by up to 7.8 ps from one ripple period to the next (repeat_ps, private run on the same tree), but with two the clean-clone CI run of commit 0117e8d read 20.1 ps, so the loop's own wander (9.6 ps peak-to-peak without ripple in that run) hides how far the response has settled, and this figure cannot choose between them. The bench keeps two periods, and its cap is 20 minutes. It stays over the 8 core-minutes planned for it (13.8 in that CI run).
 
 ## Interpolator layout
 
