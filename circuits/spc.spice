@@ -3,7 +3,7 @@
 .subckt spc a m b swap spc_rst spc_strobe spc_out pd vdd vss
 
 * reset, enable and order
-Xrst_inv spc_rst rst_n vdd vss spc_inv
+Xrequest_inv spc_rst request_n vdd vss spc_inv
 Xpd_inv pd pd_n vdd vss spc_inv
 Xswap_inv swap swap_n vdd vss spc_inv
 
@@ -50,12 +50,23 @@ Xearly_b in_be rst_n early_b vdd vss spc_nand2
 Xlate_b in_bl rst_n late_b_n vdd vss spc_nand2
 Xlate_b_inv late_b_n late_b vdd vss spc_inv
 Xclock in_clock vdd clock_n vdd vss spc_nand2
-Xclock_gate clock_n rst_n clock vdd vss spc_nand2           ; clk_count high in reset, so a release while b is high makes no edge
+Xclock_rise clock_n rise_clock vdd vss spc_inv
+Xclock_gate clock_n vdd clock vdd vss spc_nand2
 Xclock_delay clock clock_d_n vdd vss spc_inv
 Xclock_buf clock_d_n clk_count vdd vss spc_inv
 Xdummy in_dummy rst_n dummy vdd vss spc_nand2
 Xdummy_load dummy vdd vss spc_legload
 XCW1 clk_count vss cparasitic c=2f
+
+* release retiming
+* spc_rst comes from the logic's clock and may fall at any point of b's period. A release close
+* to a rise of b once gave clk_count a runt that some window flops took and others missed, so the
+* internal reset rst_n now lets go only at a fall of b. The first flop samples on the rise of b and
+* has the whole high time of b to settle before the second samples it on the fall. The next rise
+* of b then opens the window, one period later than an unretimed release would.
+Xsync_rise armed armed_n rise_clock vdd request_n vdd vss sg13g2_dfrbp_1
+Xsync_fall released hold clock_n armed request_n vdd vss sg13g2_dfrbp_1
+Xhold_inv hold rst_n vdd vss spc_inv_strong                  ; 12 loads, and it must rise well before the next rise of b
 
 * integration window
 * The window opens and closes just after the rise of b, when both pulses of the cycle have
@@ -93,8 +104,8 @@ XMcascode_b source_b vss mirror_b vdd sg13_lv_pmos w=4u l=0.13u ng=2
 * integrating caps
 XCa cap_a vss cap_cmim w=7.2u l=7.2u                        ; about 80 fF, 0.15 to 0.35 V after 8 pulses
 XCb cap_b vss cap_cmim w=7.2u l=7.2u
-XMclear_a cap_a spc_rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMclear_b cap_b spc_rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMclear_a cap_a hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMclear_b cap_b hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XCW3 cap_a vss cparasitic c=2f
 XCW4 cap_b vss cparasitic c=2f
 

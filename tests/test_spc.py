@@ -103,9 +103,11 @@ def test_latch_garbled_fails():
 
 def test_summary_takes_the_worst_of_either_order(capsys):
     copies = [{"offset0_s": 2e-12, "offset1_s": -6e-12, "gain0_v_per_s": 1.5e9, "gain1_v_per_s": 1.5e9,
-               "common0_v": 0.3, "out0": 1, "out1": 0, "kept0": 0.8, "kept1": 0.8, "residual0_v": 1e-5, "residual1_v": 0},
+               "common0_v": 0.3, "out0": 1, "out1": 0, "kept0": 0.8, "kept1": 0.8, "residual0_v": 1e-5, "residual1_v": 0,
+               "window0": {"pairs": 8, "cut": 0, "chop_high": 4}, "window1": {"pairs": 9, "cut": 0, "chop_high": 5}},
               {"offset0_s": -4e-12, "offset1_s": 1e-12, "gain0_v_per_s": 1.5e9, "gain1_v_per_s": 1.5e9,
-               "common0_v": 0.3, "out0": 0, "out1": 1, "kept0": 0.8, "kept1": 0.8, "residual0_v": 0, "residual1_v": 2e-5}]
+               "common0_v": 0.3, "out0": 0, "out1": 1, "kept0": 0.8, "kept1": 0.8, "residual0_v": 0, "residual1_v": 2e-5,
+               "window0": {"pairs": 7, "cut": 1, "chop_high": 3}, "window1": {"pairs": 8, "cut": 0, "chop_high": 4}}]
     figures = spc.summary(copies, [1.5e-3, -3e-3])
     assert figures["front_end_worst_ps"] == pytest.approx(6.0)
     assert figures["offset_swapped_mean_ps"] == pytest.approx(-1.75)
@@ -113,4 +115,125 @@ def test_summary_takes_the_worst_of_either_order(capsys):
     assert figures["latch_worst_ps"] == pytest.approx(2.0)
     assert figures["dead_zone_ps"] == pytest.approx(8.0)
     assert figures["fit_residual_mv"] == pytest.approx(0.02)
+    assert (figures["window_pairs_min"], figures["window_pairs_max"], figures["window_cut_pairs"]) == (7, 9, 1)
+    assert (figures["window_chop_high_min"], figures["window_chop_high_max"]) == (3, 5)
     assert "dead_zone_ps = 8" in capsys.readouterr().out
+
+
+# integration window and release sweep
+
+VDD = 1.2
+T = spc.PERIOD_S
+
+
+def square(time_s, rises, high_s=T / 2):
+    """Rail-to-rail wave, high from each rise for high_s, with 20 ps linear edges."""
+    wave = np.zeros_like(time_s)
+    for rise in rises:
+        wave = np.maximum(wave, np.clip(np.minimum(time_s - rise + 10e-12, rise + high_s + 10e-12 - time_s) / 20e-12, 0, 1))
+    return VDD * wave
+
+
+def step(time_s, when, rising=True):
+    wave = np.clip((time_s - when + 10e-12) / 20e-12, 0, 1)
+    return VDD * (wave if rising else 1 - wave)
+
+
+def window_waves(opened_s, closed_s, pairs=12):
+    time_s = np.arange(0, (pairs + 1) * T, 1e-12)
+    a = 0.5e-9 + T * np.arange(pairs)
+    window_n = VDD - square(time_s, [opened_s], closed_s - opened_s)
+    chop = square(time_s, opened_s + 2 * T * np.arange(4), T)
+    return time_s, square(time_s, a), square(time_s, a + spc.SPAN_S), window_n, chop
+
+
+def test_window_pairs_counts_whole_pairs_and_chop():
+    b_rise = 0.5e-9 + spc.SPAN_S
+    time_s, a, b, window_n, chop = window_waves(b_rise + T + 0.2e-9, b_rise + 9 * T + 0.2e-9)
+    assert spc.window_pairs(time_s, a, b, window_n, chop, VDD / 2, 0.0) == {"pairs": 8, "cut": 0, "chop_high": 4}
+
+
+def test_window_pairs_sees_a_cut_and_a_short_window():
+    b_rise = 0.5e-9 + spc.SPAN_S
+    time_s, a, b, window_n, chop = window_waves(b_rise + T - 0.1e-9, b_rise + 8 * T + 0.2e-9)
+    assert spc.window_pairs(time_s, a, b, window_n, chop, VDD / 2, 0.0) == {"pairs": 7, "cut": 1, "chop_high": 4}
+
+
+def test_window_that_never_closes_fails():
+    time_s, a, b, window_n, chop = window_waves(3e-9, 40e-9)
+    with pytest.raises(SimulationFailed):
+        spc.window_pairs(time_s, a, b, window_n, chop, VDD / 2, 0.0)
+    with pytest.raises(SimulationFailed):
+        spc.window_pairs(time_s, a, b, window_n, chop, VDD / 2, 4e-9)
+
+
+def test_edge_points_start_from_the_level_at_time_zero():
+    assert spc.edge_points([1e-9], VDD)[0] == (0.0, VDD)
+    points = spc.edge_points([-T / 2 + 1e-9, T / 2 + 1e-9], VDD)
+    assert points[0] == (0.0, 0.0)
+    assert all(later[0] > earlier[0] for earlier, later in zip(points, points[1:]))
+    assert spc.edge_points([-T / 2 + 0.5 * spc.EDGE_S / 2], VDD)[0][1] == pytest.approx(VDD / 4)
+
+
+@pytest.mark.parametrize("offset_s", spc.SWEEP_RELEASES_S)
+def test_sweep_timing_puts_the_release_offset_after_a_rise(offset_s):
+    rises, stop = spc.sweep_timing(offset_s)
+    assert np.any(np.isclose(spc.SWEEP_RELEASE_S - rises, offset_s))
+    after = rises[rises > spc.SWEEP_RELEASE_S - spc.SWEEP_NEAR_S][0]
+    periods = 2 if abs(after - spc.SWEEP_RELEASE_S) < spc.SWEEP_NEAR_S else 1
+    assert stop == pytest.approx(after + periods * T + spc.SWEEP_MARGIN_S)
+    assert rises[-1] > stop and rises[0] < -T / 2
+
+
+def release_nodes(time_s, released_s, opened_s, b_rises, spread_v=1e-4, wrong=()):
+    nodes = {"b": square(time_s, b_rises), "clk_count": square(time_s, b_rises),
+             "cap_a": np.full_like(time_s, 0.1 + spread_v), "cap_b": np.full_like(time_s, 0.1)}
+    for name, level in spc.OPENED_STATE.items():
+        when = released_s if name in ("armed", "rst_n") else opened_s
+        nodes[name] = step(time_s, when, rising=bool(level) != (name in wrong))
+    nodes["window_n"] = step(time_s, opened_s, rising=False)
+    return nodes
+
+
+def test_release_reading():
+    time_s = np.arange(0, 8e-9, 1e-12)
+    rises = np.array([0.9e-9, 0.9e-9 + T, 0.9e-9 + 2 * T])
+    nodes = release_nodes(time_s, rises[1] + T / 2 + 0.4e-9, rises[2] + 0.5e-9, rises)
+    found = spc.release_reading(time_s, nodes, VDD / 2, 1.0e-9)
+    assert found["rise_offset_s"] == pytest.approx(0.1e-9, abs=2e-12)
+    assert found["release_lag_s"] == pytest.approx(0.4e-9, abs=2e-12)
+    assert found["open_lag_s"] == pytest.approx(0.5e-9, abs=2e-12)
+    assert found["latency_s"] == pytest.approx(rises[2] + 0.5e-9 - 1.0e-9, abs=2e-12)
+    assert found["rises_between"] == 1
+    assert found["narrowest_s"] == pytest.approx(T / 2, abs=2e-12)
+    assert found["spread_v"] == pytest.approx(1e-4)
+    assert found["state"] == spc.OPENED_STATE
+
+
+def test_release_without_opening_fails():
+    time_s = np.arange(0, 8e-9, 1e-12)
+    rises = np.array([0.9e-9, 0.9e-9 + T, 0.9e-9 + 2 * T])
+    nodes = release_nodes(time_s, rises[1] + T / 2 + 0.4e-9, rises[2] + 0.5e-9, rises)
+    nodes["window_n"] = np.full_like(time_s, VDD)
+    with pytest.raises(SimulationFailed):
+        spc.release_reading(time_s, nodes, VDD / 2, 1.0e-9)
+    nodes = release_nodes(time_s, rises[1] + T / 2 + 0.4e-9, rises[2] + 0.5e-9, rises)
+    with pytest.raises(SimulationFailed):
+        spc.release_reading(time_s[time_s < rises[2] + 0.6e-9], {k: v[time_s < rises[2] + 0.6e-9] for k, v in nodes.items()},
+                            VDD / 2, 1.0e-9)
+
+
+def test_sweep_summary_counts_misses_and_spread(capsys):
+    time_s = np.arange(0, 8e-9, 1e-12)
+    rises = np.array([0.9e-9, 0.9e-9 + T, 0.9e-9 + 2 * T])
+    late = rises[1] + T / 2 + 0.4e-9
+    readings = [spc.release_reading(time_s, release_nodes(time_s, late, rises[2] + 0.5e-9, rises), VDD / 2, 1.0e-9),
+                spc.release_reading(time_s, release_nodes(time_s, late, rises[2] + 0.5e-9, rises, spread_v=-0.6e-3,
+                                                          wrong=("count1",)), VDD / 2, 1.0e-9),
+                spc.release_reading(time_s, release_nodes(time_s, late - T, rises[2] + 0.5e-9, rises), VDD / 2, 1.0e-9)]
+    figures = spc.sweep_summary(readings, 0.7)
+    assert figures["release_sweep_points"] == 3
+    assert figures["release_misses"] == 2
+    assert figures["release_spread_range_uv"] == pytest.approx(700.0)
+    assert figures["release_offset_spread_ps"] == pytest.approx(1.0)
+    assert "count1" in capsys.readouterr().out
