@@ -15,7 +15,9 @@ PERIOD_S = 2.5e-9
 LOCK_BAND_S = 10e-12
 SETTLED_CYCLES = 20
 LOCKED_S = 30e-12
-SPC_CYCLES = 8
+# The comparator retimes its release to a fall of b, so its window of 8 cycles opens one to two
+# cycles after the release and closes a few gate delays after a rise of b.
+SPC_CYCLES = 11
 JITTER_BAND_HZ = (1e4, 2e8)
 
 # fld samples phase 14 on phase 0 delayed, so its sample point sits 14/32 of the line behind
