@@ -51,7 +51,7 @@ Xlate_b in_bl rst_n late_b_n vdd vss spc_nand2
 Xlate_b_inv late_b_n late_b vdd vss spc_inv
 Xclock in_clock vdd clock_n vdd vss spc_nand2
 Xclock_rise clock_n rise_clock vdd vss spc_inv
-Xclock_gate clock_n vdd clock vdd vss spc_nand2
+Xclock_gate clock_n vdd clock vdd vss spc_nand2                 ; no longer gated, so clk_count follows b in reset too
 Xclock_delay clock clock_d_n vdd vss spc_inv
 Xclock_buf clock_d_n clk_count vdd vss spc_inv
 Xdummy in_dummy rst_n dummy vdd vss spc_nand2

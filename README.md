@@ -17,7 +17,7 @@ logic (clk_cfg 100 MHz, APB): band, preset, acq, arm, pd, bypass, trim, sel, spc
 
 ## Results
 
-One line for each row of the specification. The interpolator is the one drawn block, and every bench of `signoff/whitap.toml` simulates its extracted layout (capacitance only), as its own configuration does. Every other block is a schematic, and the model's figures are marked as such. The run that made each figure is named in the detailed sections below. The figures of the line, loop, model and spc benches are from the clean-clone CI run of commit c0fe2d4, interp_residual from `signoff run signoff/interp.toml` on the same layout, those of the logic bench from its own run on commit 6843987, those of the flow bench from `make flow` on commit a88557f, those of the switch bench from `signoff sim signoff/whitap.toml switch --corner tt` (and ss, ff) on commit 0b17b99, and supply_jitter from the clean-clone CI run of commit 0117e8d. The mismatch figures, output duty and narrowest pulse included, are from `make mismatch` outside CI on commit 79a182b (samples 1 to 5 at each corner, schematic line with the extracted interpolator, its taps replayed into the schematic mux32 and obuf).
+One line for each row of the specification. The interpolator is the one drawn block, and every bench of `signoff/whitap.toml` simulates its extracted layout (capacitance only), as its own configuration does. Every other block is a schematic, and the model's figures are marked as such. The run that made each figure is named in the detailed sections below. The figures of the line, loop and model benches are from the clean-clone CI run of commit c0fe2d4, spc_resolution from `signoff sim signoff/whitap.toml spc --samples 2` at each corner on commit bc3cfef, interp_residual from `signoff run signoff/interp.toml` on the same layout, those of the logic bench from its own run on commit 6843987, those of the flow bench from `make flow` on commit a88557f, those of the switch bench from `signoff sim signoff/whitap.toml switch --corner tt` (and ss, ff) on commit 0b17b99, and supply_jitter from the clean-clone CI run of commit 0117e8d. The mismatch figures, output duty and narrowest pulse included, are from `make mismatch` outside CI on commit 79a182b (samples 1 to 5 at each corner, schematic line with the extracted interpolator, its taps replayed into the schematic mux32 and obuf).
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -38,7 +38,7 @@ One line for each row of the specification. The interpolator is the one drawn bl
 | lock_wander (ps, stretch) | 5 | 13.8 | 7.8 | 11.6 | loop bench, extracted interpolator, last 20 cycles | printed |
 | pd_current (uA, stretch) | 10 | 0.13 | 0.49 | 0.35 | loop bench, pd and preset high, clk_ref low | printed |
 | calibration (steps, 5 samples) | 1 | 2 (3 of 5 over 1) | 3 (2 of 5 over 1) | 3 (3 of 5 over 1) | mismatch bench on commit 79a182b, samples 1 to 5, extracted interpolator | missed, pending |
-| spc_resolution (ps of interval difference, project row) | 8 | 6.3, 6.8 | 4.1, 5.7 | 3.6, 4.4 | spc bench, samples 1 and 2 of 2 copies, schematic | met |
+| spc_resolution (ps of interval difference, project row) | 8 | 6.0, 5.7 | 5.4, 6.0 | 4.6, 4.8 | spc bench, samples 1 and 2 of 2 copies, schematic | met |
 | lock_from_reset (us) | 2 | 0.82 | 0.86 | 0.80 | logic RTL around the model | met |
 | loop_bandwidth (MHz) | 20 | 10.3 | 6.1 | 17.8 | model | met |
 | random_jitter (ps rms) | 5 | 3.41 |  |  | model, estimate from .noise and simulated sensitivities | met |
@@ -82,9 +82,9 @@ Core-minutes of each bench, measured on this 8-core machine. CI runs the benches
 | loop (block runs, the transistor loop until settled or its cap, power-down deck beside it) | 10.9 to 13.2 (commit c0fe2d4); 12.6 to 15.7 in the CI run of commit 0117e8d | 43.4 |
 | model (block runs, pump runs beside them, noise runs at tt only, logic around the model) | 2.2 to 2.5 (commit c0fe2d4); 2.6 to 3.0 in the CI run of commit 0117e8d | 8.2 |
 | line | 3 to 4 | about 10 |
-| spc (two comparator copies and six preamplifier and latch copies a sample) | 0.79 to 0.96 a sample, two samples a corner | about 5.3 |
+| spc (two comparator copies, the release sweep on one copy, six preamplifier and latch copies a sample) | 1.6 to 1.9 a sample (commit bc3cfef), of which the sweep 0.5 to 0.75; two samples a corner | about 11 |
 | pfdcp deck (`make pfdcp`, outside CI; the pump runs of the model bench replace it in CI) | about 1 | not run |
-| logic | 1.2 (no corner, commit 6843987) | 1.2 |
+| logic | 1.2 (no corner, commit 40ec549) | 1.2 |
 | faults (line and model at three corners, logic) | | about 22 (3.5 minutes of wall time) |
 | interp configuration (DRC, LVS, extraction, its bench at three corners, its fault) | bench 1.5 to 2.7 a corner, DRC about 5 | about 14, at low priority beside the loop |
 | flow (synthesis, place, route, timing at slow and fast, power run) | 4.5 (no corner, commit a88557f; 4.0 to 5.2 on commit 4788716); 4.4 in the CI run of commit 0117e8d | 4.4 |
@@ -94,7 +94,7 @@ Core-minutes of each bench, measured on this 8-core machine. CI runs the benches
 | mismatch (outside CI; line deck, select deck, mux replay) | 11.6 to 17.7 a sample on commit 79a182b (6.6 to 14.1, 1.3 to 1.9, 3.1 to 3.9), about 0.3 GB | not run, its 15 samples take about 210 |
 | mux development bench (outside CI; its own line run and the replay) | 4 to 5 and 3.1 to 3.4 a sample (commit 5a5954c) | not run |
 
-The loop and model figures are each bench's own `core_minutes` in the clean-clone CI run of commit c0fe2d4, and the logic figure is the core time of `signoff sim signoff/whitap.toml logic` on commit 6843987 (1.2 core-minutes); the line, spc, faults and interp rows are estimates from earlier runs. The run of c0fe2d4 took about 20 minutes of wall time on 8 cores: 13.1 minutes for the benches of `signoff/whitap.toml`, which wait for the loop at ss, and 3.0 for its faults, with `signoff/interp.toml` on one core beside them, so about 100 core-minutes in all against 200. It ended SIGNOFF OPEN for whitap and SIGNOFF PASS for interp, caught all four faults and exited 0. The loop ran at 3.1 to 4.4 s a simulated ns. The loop at ss takes 13.2 of its 22 core-minutes.
+The loop and model figures are each bench's own `core_minutes` in the clean-clone CI run of commit c0fe2d4, the logic figure is the core time of `signoff sim signoff/whitap.toml logic` on commit 40ec549 (1.2 core-minutes), and the spc figure is the user time of `signoff sim signoff/whitap.toml spc --samples 2 -j 2` at each corner on commit bc3cfef (3.8, 3.7 and 3.1 core-minutes at tt, ss and ff); the line, faults and interp rows are estimates from earlier runs. The run of c0fe2d4 took about 20 minutes of wall time on 8 cores: 13.1 minutes for the benches of `signoff/whitap.toml`, which wait for the loop at ss, and 3.0 for its faults, with `signoff/interp.toml` on one core beside them, so about 100 core-minutes in all against 200. It ended SIGNOFF OPEN for whitap and SIGNOFF PASS for interp, caught all four faults and exited 0. The loop ran at 3.1 to 4.4 s a simulated ns. The loop at ss takes 13.2 of its 22 core-minutes.
 
 The clean-clone CI run of commit a88557f, the first with the switch, supply and flow benches, failed after 1481 s: the switch bench found a 142 ps pulse at ff, and the supply bench passed its 15-minute cap (both in `doc/failures.md`). The clean-clone CI run of commit 0117e8d exited 0 after 1277 s (21.3 minutes) on 8 cores: 978 s for the benches of `signoff/whitap.toml`, 283 s for its faults, SIGNOFF OPEN for whitap with only rows of `signoff/pending` open, SIGNOFF PASS for interp, and all four faults caught. The loop, model, supply, switch and flow figures of that run in the table above are each bench's own core-minutes or, for the single-threaded switch, its wall time; with the line, spc, logic, faults and interp estimates the run comes to about 150 core-minutes, a sum and not a measured total. The switch bench first drove all 32 taps and cost 14.1 and 13.5 core-minutes at tt and ss over 1032 simulated ns (ff passed its 15-minute cap), because with the line running the taps' breakpoints took 174 time points a simulated ns against 26 with the line still; it now moves only the five taps it selects.
 
@@ -115,7 +115,7 @@ One block a file in `circuits/`, hand-written SPICE with the reason for each siz
 | cp | cascoded current-steering pump with a unity-gain buffer on the idle branch, identical or2 fronts on both steering drives, preset divider gated by pd | up dn up_acq preset pd ibias vctrl |
 | lf | 1.7 pF of cap_cmim | vctrl |
 | bias | V-to-I converter with 3.9 kohm rppd degeneration and floor current, vcn diode and vcp replica at the cell's own 8 I, pump copy | vctrl vcn vcp ibias pd |
-| spc | spacing comparator on the interpolator's sense outputs: transmission-gate swap and chop at the inputs, cascoded matched currents onto two caps for 8 cycles with the legs exchanged every cycle, preamplifier and strobed latch, reference cut by pd | a m b swap spc_rst spc_strobe spc_out pd |
+| spc | spacing comparator on the interpolator's sense outputs: transmission-gate swap and chop at the inputs, cascoded matched currents onto two caps for 8 cycles with the legs exchanged every cycle, preamplifier and strobed latch, reset release retimed on the fall of b, reference cut by pd | a m b swap spc_rst spc_strobe spc_out pd |
 | mux32 | Gray-ordered transmission-gate tree, Gray select from the logic sampled as it is and retimed on the output edge, glitch-free bypass switch whose tree side pd clears once pd has lasted about 27 ns with the line still | tap0..31 clk_bypass sel0..4 bypass pd out |
 | obuf | three tapered inverters into 100 fF | in clk_out |
 | dll_core | the top level | see below |
@@ -183,7 +183,7 @@ The walker steps the select one code every 4 logic cycles, the short way round, 
 | 4 | BAND | 1:0 band override |
 | 5 | STATE (read only) | 3:0: 0 RESET, 1 WAKE, 2 BAND, 3 ACQ, 4 TRACK, 5 CAL, 6 LOCKED, 7 HOLD, 8 BYPASS, 9 PAUSE |
 
-The trim search runs on the spacing comparator, which weighs the interval from the early end to the midpoint against the one from the midpoint to the late end. Each decision takes two comparator cycles (reset, 12 logic cycles of integration, strobe), the first with spc_swap 0 and the second with spc_swap 1, which exchanges the two intervals at the comparator's inputs. spc_out 1 then 0 means the midpoint is late and the setting moves earlier, 0 then 1 means it is early, and two equal readings mean the difference lies inside the comparator's own offset, which we count as balanced. The swap therefore turns that offset into a dead zone instead of a bias. spc_swap is a pin of dll_core, driven straight from the calibration's flip-flop, and changes only while spc_rst is high.
+The trim search runs on the spacing comparator, which weighs the interval from the early end to the midpoint against the one from the midpoint to the late end. Each decision takes two comparator cycles (reset, 12 logic cycles of integration, strobe), the first with spc_swap 0 and the second with spc_swap 1, which exchanges the two intervals at the comparator's inputs. spc_out 1 then 0 means the midpoint is late and the setting moves earlier, 0 then 1 means it is early, and two equal readings mean the difference lies inside the comparator's own offset, which we count as balanced. The swap therefore turns that offset into a dead zone instead of a bias. spc_swap is a pin of dll_core, driven straight from the calibration's flip-flop, and changes only while spc_rst is high. The 12 logic cycles of integration are 36 reference cycles at 300 MHz, the slowest reference, and the comparator needs at most 11 of them from the release to the close of its window (its own release retiming included), so the wait was left as it is.
 
 The search decides at 0 and moves 2 towards the decision, decides again and moves 1, then decides once more. A balanced decision ends the search where it is taken, so it can end on each of the seven settings. After a third one-sided decision the best place lies between the last setting and the neighbour it points to, which has already pointed back. The comparator gives no size, so the two are equally good on this evidence, and we keep the one nearer 0. For example, a midpoint 2.7 ps early with a 6 ps step reads early at 0, late at +2 and late at +1, and the search keeps 0. The search therefore ends within one step of the best setting. A third decision that points past -3 or +3 ends there with cal_fail. `whitap/trim_search.py` holds the same search in Python for the model and the benches, and `tests/test_trim_search.py` runs the RTL module in Icarus on every sequence of decisions the search can meet (22 ways of reading 15 sequences) and compares setting, done and fail.
 
@@ -293,7 +293,28 @@ The logic takes each decision in both orders. Both orders agree when the interva
 
 The chop takes each order's offset from up to 14 ps to within 1.9 ps at tt and ff and 5.2 ps at ss, and spc_resolution is met on every sample at every corner. At tt and ff the preamplifier and latch set most of the band. Their offset is 1 to 3 mV rms, and the gain at tt is 0.69 to 0.73 mV/ps, against 1.2 mV/ps before the preamplifier, which we put down to its input pair's load on the caps. At ss the latch term is small, because the gain is 1.82 to 2.88 mV/ps, and both orders share a systematic offset of about +2.3 ps. That offset follows the interval, so neither the chop nor the swap cancels it. Its cause is not traced. At ss the steering drive rises late and peaks as a triangle, and the spread grows less in each pair of cycles as the caps charge.
 
-The window and the chop move just after each rise of b, when both pulses of the cycle have ended and a, m and b are all still high, so a mux that switches passes no edge. They first moved on the fall of a, which the bench above did not fault, because its inputs run at 50% duty. On the line the sense outputs stay high for about 64% of the period and fall slowly, and at ss sample 2 of the mismatch bench the chop then switched while they were still falling and every decision read the wrong way (cal_error_steps 5). The clock is held high in reset, so that a release while b is high makes no edge. After both changes `signoff sim signoff/whitap.toml spc --samples 2` gave dead_zone_ps of 6.3 and 6.8 at tt, 5.7 and 4.1 at ss and 3.6 and 4.4 at ff (schematic), so the table above is from the block before them.
+The window and the chop move just after each rise of b, when both pulses of the cycle have ended and a, m and b are all still high, so a mux that switches passes no edge. They first moved on the fall of a, which the bench above did not fault, because its inputs run at 50% duty. On the line the sense outputs stay high for about 64% of the period and fall slowly, and at ss sample 2 of the mismatch bench the chop then switched while they were still falling and every decision read the wrong way (cal_error_steps 5). After that change `signoff sim signoff/whitap.toml spc --samples 2` gave dead_zone_ps of 6.3 and 6.8 at tt, 5.7 and 4.1 at ss and 3.6 and 4.4 at ff (schematic), so the table above is from the block before it and before the release retiming below.
+
+#### Release retiming
+
+spc_rst comes from the logic's 100 MHz clock and has no fixed phase to b. Taken straight into the window flops, a release within about 0.4 ns of a rise of b gave clk_count a short pulse that some flops took and others missed, so a window held 7 or 9 pairs with the chop split unevenly and about 2 ps of leg offset that differed between the orders. The comparator now retimes the release on b. spc_rst clears two flops at once. The first (sync_rise, output armed) sets on the next rise of b, and the second (sync_fall) takes armed over on the following fall of b. Its inverted output clears the caps, and through a strong inverter it becomes rst_n, the reset of the slices and of the run, counter, seen and stop flops. The first flop has the whole high time of b to settle before the second samples it. rst_n rises 0.29, 0.40 and 0.56 ns after the fall of b at ff, tt and ss, while a, m and b are all low, so the slices pass no edge and the next rise of b is the counter's first clock. clk_count now follows b in reset too, because the gate that held it high there could itself cut a runt once rst_n came late in the low time of b. The window opens at the second or third rise of b after the release, one period later than before, which the logic's wait covers.
+
+In a development run on ss sample 1 a release was bisected to 0.5 ps around the point where the first flop's recovery is violated. armed then rose up to 0.61 ns late, against the 1.19 ns until the fall of b samples it, and rst_n rose at the same instant as for every other release. The latest release of the sweep below was run at ss through its whole window (same sample): the window opens 2.30 periods after the release and lasts 7.99 periods, holds 8 whole pairs with the chop high on 4 of them, count0 toggles 8 times and then holds, and clk_count has no pulse under 1.24 ns. rst_n and clk_count have 10 to 90% edges of 132 and 150 ps and overshoot by at most 39 mV. On the line at 500 MHz, where b is low for about 0.72 ns, rst_n at ss comes about 0.16 ns before the next rise of b and about 0.55 ns before that rise reaches clk_count, against a recovery time of about 0.25 ns in the kit's slow library at these edges. The bench runs at 400 MHz only, so that margin is an estimate.
+
+The bench's offset runs release spc_rst at 0.2 ns and take the window from the rise of b that ends pair 1, and they count each window's whole pairs and the pairs with the chop high. The release sweep then runs one more copy, which takes the same mismatch draws as the first (its spread at the opening matched that copy's within 3 uV in both tt samples), on inputs with no interval difference. The release comes at 10 instants about a rise of b, from -2.1 to +0.04 ns with four or five of them within 0.4 ns of the rise, measured from b itself. Each run starts just before its release, because the inputs move instead, and stops 1.3 ns after the latest rise of b at which the window can open. The bench reads the internal release against the last fall of b, the opening against the last rise of b, the narrowest clk_count pulse after the release, and, 0.3 ns after the opening, the caps' spread and the levels of armed, rst_n, run, the counter bits, seen, stop, chop and window_n. A release misses if the window does not open at the first rise of b after rst_n or a flop is not where the first count puts it. A run through the whole window cost 14.5 s a release at tt, so each run stops after the opening. Because the copy's state after the opening is the same for every release and the inputs repeat, the rest of the window is the same too, and the offset runs count the pairs of whole windows. The figures below are from `signoff sim signoff/whitap.toml spc --corner tt --samples 2` (and ss, ff) on commit bc3cfef (schematic), samples 1 and 2.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| release instants, misses | 10, 0 | 10, 0 | 10, 0 |
+| rst_n after the fall of b (ps) | 401, 402 | 563, 564 | 289, 290 |
+| opening after the rise of b (ps) | 531, 522 | 748, 732 | 382, 377 |
+| opening after the release (periods of b) | 1.24 to 2.20 | 1.34 to 2.30 | 1.17 to 2.14 |
+| narrowest clk_count pulse after the release (ps) | 1239 | 1229 | 1238 |
+| range of the caps' spread at the opening over the sweep (uV) | 0.016, 0.006 | 0.006, 0.014 | 0.012, 0.005 |
+| offset runs: whole pairs in a window, pairs with the chop high, cut pairs | 8, 4, 0 | 8, 4, 0 | 8, 4, 0 |
+| dead_zone_ps | 6.0, 5.7 | 5.4, 6.0 | 4.6, 4.8 |
+
+The bench prints the range of the caps' spread also in picoseconds of D (release_offset_spread_ps, under 0.0001 ps at every corner), as the most an initial spread can move the decision. The sweep costs 0.50 to 0.75 core-minutes a sample, and the offset runs cost about 0.3 core-minutes more than before, because the window opens a period later and the copies carry two more flops that now clock in reset.
 
 In dll_core the comparator takes isense_a, isense_m and isense_b from the interpolator and spc_swap from the logic. The matrix keeps four buffers on each sense tap, the spare one loaded as an spc input was, so the phase nodes carry the loads they had.
 
@@ -454,7 +475,7 @@ The loop runs closed (arm high from the start), because that is how the IP meets
 
 ### Logic bench
 
-`python3 -m whitap.logic_bench` runs 50 cocotb cases on Icarus with the RTL closed around the model, stepped every reference cycle, and the Icarus reset test. The model takes the typical parameters of `tests/cases/model_tt.json`, which `scripts/gen_model_cases.py` writes from the folder of a model bench run at tt and whose `source` names that run (`signoff sim signoff/whitap.toml model --corner tt` on commit b1b408d, schematic, 1.7 pF filter). The same script scales its delay tables into the two slow-band sets. The cases cover lock from reset at 300, 400 and 500 MHz with 46% and 54% duty, the fastest band slow at the preset (2.1 T and 1.5 T) with clk_cfg exactly clk_ref / 4 and 100 ppm off, clk_ref stopped in LOCKED for 20 ns (too short for ph0_alive to stop, so the loop stays LOCKED), 200 ns and 1 us (PAUSE, then TRACK and LOCKED with no band search, locked again 0.24 us after the clock returns), a stop whose clock returns at 500 MHz after 300 MHz (lol and a new band search) and the other way round (TRACK with the old band), a line that clears slow but cannot reach one period (TRACK times out, with and without auto_relock), a 100 us hold, a hold that flags lol, a hold taken in WAKE, BAND and ACQ, bypass, every select code both ways, a walk across the carries 7 to 8, 15 to 16 and 31 to 0 both ways with the sel pins watched at every time step (one pin a step), the select held at 0 in RESET, calibration on the model's own midpoint, on a midpoint for which each of the seven settings is best (a quarter of the comparator's offset from exact), and on one that cannot be trimmed (cal_fail at -3), searches cut by a pause, by bypass and by hold, stops of 30 to 60 ns at 300, 400 and 500 MHz around the pause threshold, each at 8 phases of ph0_alive with the clock returning off its old grid, PHASE written during a stop (from the first missing edge into PAUSE, 5 to 21 and 28 to 3 both ways round, at four phases of clk_cfg), in HOLD with the clock stopped and in BYPASS, and bypass requested in PAUSE with the clock back before pd, after pd and after the clear. The calibration cases also check two strobes a decision, swap 0 then 1, with at least 16 reference cycles between the release of spc_rst and the strobe, which covers the comparator's window of 8 cycles and the wait for its first pulse pair. The lock, register and bypass cases also check that preset is driven only in WAKE and BAND and that pd comes with every code 0. `signoff sim signoff/whitap.toml logic` on commit 6843987 reported 0 failures in 50 cases and 0 unknown outputs after reset, in 1.2 core-minutes.
+`python3 -m whitap.logic_bench` runs 50 cocotb cases on Icarus with the RTL closed around the model, stepped every reference cycle, and the Icarus reset test. The model takes the typical parameters of `tests/cases/model_tt.json`, which `scripts/gen_model_cases.py` writes from the folder of a model bench run at tt and whose `source` names that run (`signoff sim signoff/whitap.toml model --corner tt` on commit b1b408d, schematic, 1.7 pF filter). The same script scales its delay tables into the two slow-band sets. The cases cover lock from reset at 300, 400 and 500 MHz with 46% and 54% duty, the fastest band slow at the preset (2.1 T and 1.5 T) with clk_cfg exactly clk_ref / 4 and 100 ppm off, clk_ref stopped in LOCKED for 20 ns (too short for ph0_alive to stop, so the loop stays LOCKED), 200 ns and 1 us (PAUSE, then TRACK and LOCKED with no band search, locked again 0.24 us after the clock returns), a stop whose clock returns at 500 MHz after 300 MHz (lol and a new band search) and the other way round (TRACK with the old band), a line that clears slow but cannot reach one period (TRACK times out, with and without auto_relock), a 100 us hold, a hold that flags lol, a hold taken in WAKE, BAND and ACQ, bypass, every select code both ways, a walk across the carries 7 to 8, 15 to 16 and 31 to 0 both ways with the sel pins watched at every time step (one pin a step), the select held at 0 in RESET, calibration on the model's own midpoint, on a midpoint for which each of the seven settings is best (a quarter of the comparator's offset from exact), and on one that cannot be trimmed (cal_fail at -3), searches cut by a pause, by bypass and by hold, stops of 30 to 60 ns at 300, 400 and 500 MHz around the pause threshold, each at 8 phases of ph0_alive with the clock returning off its old grid, PHASE written during a stop (from the first missing edge into PAUSE, 5 to 21 and 28 to 3 both ways round, at four phases of clk_cfg), in HOLD with the clock stopped and in BYPASS, and bypass requested in PAUSE with the clock back before pd, after pd and after the clear. The calibration cases also check two strobes a decision, swap 0 then 1, with at least 16 reference cycles between the release of spc_rst and the strobe, which covers the comparator's retimed release, its window of 8 cycles and its close. The model counts a strobe once 11 reference cycles follow the release. The lock, register and bypass cases also check that preset is driven only in WAKE and BAND and that pd comes with every code 0. `signoff sim signoff/whitap.toml logic` on commit 40ec549 reported 0 failures in 50 cases and 0 unknown outputs after reset, in 1.2 core-minutes.
 
 ### Logic flow (flow bench)
 
