@@ -297,7 +297,7 @@ The window and the chop move just after each rise of b, when both pulses of the 
 
 #### Release retiming
 
-spc_rst comes from the logic's 100 MHz clock and has no fixed phase to b. Taken straight into the window flops, a release within about 0.4 ns of a rise of b gave clk_count a short pulse that some flops took and others missed, so a window held 7 or 9 pairs with the chop split unevenly and about 2 ps of leg offset that differed between the orders. The comparator now retimes the release on b. spc_rst clears two flops at once. The first (sync_rise, output armed) sets on the next rise of b, and the second (sync_fall) takes armed over on the following fall of b. Its inverted output clears the caps, and through a strong inverter it becomes rst_n, the reset of the slices and of the run, counter, seen and stop flops. The first flop has the whole high time of b to settle before the second samples it. rst_n rises 0.29, 0.40 and 0.56 ns after the fall of b at ff, tt and ss, while a, m and b are all low, so the slices pass no edge and the next rise of b is the counter's first clock. clk_count now follows b in reset too, because the gate that held it high there could itself cut a runt once rst_n came late in the low time of b. The window opens at the second or third rise of b after the release, one period later than before, which the logic's wait covers.
+spc_rst comes from the logic's 100 MHz clock and has no fixed phase to b. The Design review of the Whitap plan (fifth table) estimated on paper that, taken straight into the window flops, a release within about 0.4 ns of a rise of b gives clk_count a short pulse that some flops take and others miss, so a window holds 7 or 9 pairs with the chop split unevenly and about 2 ps of leg offset that differs between the orders. The benches released at a safe point, and that case was not simulated on the old block. The comparator now retimes the release on b. spc_rst clears two flops at once. The first (sync_rise, output armed) sets on the next rise of b, and the second (sync_fall) takes armed over on the following fall of b. Its inverted output clears the caps, and through a strong inverter it becomes rst_n, the reset of the slices and of the run, counter, seen and stop flops. The first flop has the whole high time of b to settle before the second samples it. rst_n rises 0.29, 0.40 and 0.56 ns after the fall of b at ff, tt and ss, while a, m and b are all low, so the slices pass no edge and the next rise of b is the counter's first clock. clk_count now follows b in reset too, because the gate that held it high there could itself cut a runt once rst_n came late in the low time of b. The window opens at the second or third rise of b after the release, one period later than before, which the logic's wait covers.
 
 In a development run on ss sample 1 a release was bisected to 0.5 ps around the point where the first flop's recovery is violated. armed then rose up to 0.61 ns late, against the 1.19 ns until the fall of b samples it, and rst_n rose at the same instant as for every other release. The latest release of the sweep below was run at ss through its whole window (same sample): the window opens 2.30 periods after the release and lasts 7.99 periods, holds 8 whole pairs with the chop high on 4 of them, count0 toggles 8 times and then holds, and clk_count has no pulse under 1.24 ns. rst_n and clk_count have 10 to 90% edges of 132 and 150 ps and overshoot by at most 39 mV. On the line at 500 MHz, where b is low for about 0.72 ns, rst_n at ss comes about 0.16 ns before the next rise of b and about 0.55 ns before that rise reaches clk_count, against a recovery time of about 0.25 ns in the kit's slow library at these edges. The bench runs at 400 MHz only, so that margin is an estimate.
 

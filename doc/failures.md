@@ -126,7 +126,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Chop select late at ss.** With chop, cascodes and preamplifier, both orders read +1.2 to +8.1 ps at ss (samples 1 and 2, commit 6a3aaac), so the dead zone was 8.2 and 9.3 ps there while tt and ff met 8 ps. Without the chop the swapped offset at ss was +1.0 and +2.6 ps, and on nominal devices the two orders read +4.9 and +0.4 ps at gains of 1.68 and 1.30 mV/ps, so the chop itself made the block unequal between the orders. In the nominal run leg B's steering pulse was 99 to 103 ps wide and peaked at 0.87 V in every cycle in which it carried the interval from a to m, against 174 to 178 ps and 1.14 V otherwise. cross_n came through two small inverters after cross, 0.24 and 0.19 ns each with the six muxes' gates on them, and crossed half the supply only 160 ps before the next rise of a (1.07 ns after the fall of a, ss, 400 MHz), so the transmission gates just turned on still passed a slow early edge. cross and cross_n now come from muxes of their own through strong inverters (4u/2u). That brought the dead zone at ss to 6.7 and 5.0 ps (bench spc, ss, samples 1 and 2, commit 0032ea0), with the swapped offset still at +4.2 and +2.1 ps.
 
-**Release on the logic's clock.** spc_rst reached the window flops straight from the logic, whose clock has no fixed phase to b, and a release within about 0.4 ns of a rise of b gave clk_count a short pulse that some flops took and others missed: windows of 7 or 9 pairs with the chop split unevenly. The benches released at a safe point and never showed it. Two flops now retime the release, one on the rise of b and one on the following fall, and the bench sweeps the release over a period of b (no misses at tt, ss or ff, commit bc3cfef).
+**Release on the logic's clock.** spc_rst reached the window flops straight from the logic, whose clock has no fixed phase to b. The Design review of the Whitap plan (fifth table) estimated on paper that a release within about 0.4 ns of a rise of b gives clk_count a short pulse that some flops take and others miss, so windows of 7 or 9 pairs with the chop split unevenly. The benches released at a safe point and never showed it, and the case was not simulated on the old block. Two flops now retime the release, one on the rise of b and one on the following fall, and the bench sweeps the release over a period of b (no misses at tt, ss or ff, commit bc3cfef).
 
 **Clock gate late in the low time of b.** The first retimed version kept clk_count held high in reset. rst_n came 0.45 ns after the fall of b at tt through a small inverter, and at ss and 500 MHz, where b is low for about 0.72 ns, the gate would have let go close to the next rise of b and cut a runt again. clk_count now follows b in reset, and rst_n comes from a strong inverter (0.40 ns at tt, 0.56 ns at ss).
 
