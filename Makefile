@@ -7,7 +7,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_DIR := build/signoff/whitap.sim.loop/spec/loop/tt
 
-.PHONY: all deps build layout layout-plot lock pfdcp line mismatch input-duty mux flow flow-plot test
+.PHONY: all deps build layout layout-plot lock pfdcp line mismatch select input-duty mux flow flow-plot test
 
 all: build
 
@@ -40,9 +40,13 @@ pfdcp:
 line:
 	signoff sim signoff/whitap.toml line
 
-# the mismatch bench, every corner and its five samples, outside CI (about 12 to 19 core-minutes a sample)
+# the mismatch bench of CI alone, every corner and its five samples
 mismatch: deps build
-	signoff sim signoff/long/whitap.toml mismatch -j 4
+	signoff sim signoff/whitap.toml mismatch -j 4
+
+# the select check (phase 5 between sel 5 and sel 21), every corner and its five samples, outside CI
+select: deps build
+	signoff sim signoff/long/whitap.toml select -j 4
 
 # the mismatch bench at 47% and 53% reference duty, two samples a corner, outside CI
 input-duty: deps build

@@ -1,3 +1,4 @@
+import os
 from pathlib import Path
 
 import numpy as np
@@ -124,7 +125,7 @@ def test_settled_midpoint_from_falling_edges():
                              for shift in (0, T / 16 + 3e-12, T / 8)])
     assert mismatch.settled_midpoint(time_s, nodes, VDD / 2, (T, 7 * T)) == pytest.approx(3e-12, abs=0.05e-12)
     with pytest.raises(SimulationFailed):
-        mismatch.settled_midpoint(time_s, nodes, VDD / 2, (5 * T, 7 * T))
+        mismatch.settled_midpoint(time_s, nodes, VDD / 2, (5 * T, 7 * T), 3)
 
 
 def read_midpoint_table(name):
@@ -283,7 +284,7 @@ def test_window_plan_waits_for_reset_and_trim():
     assert mismatch.window_plan(rises, 3.0e-9, 6.5e-9, T, 0.5e-9)[1] == pytest.approx(8.5e-9)
 
 
-# settle check on the tried settings
+# trim settling within a recorded setting
 
 def midpoint_nodes(time_s, errors_at):
     """Falling na, nm and nb with the midpoint error errors_at(t) at each cycle."""
@@ -296,12 +297,14 @@ def midpoint_nodes(time_s, errors_at):
 
 
 def test_settle_spread_known_answer():
-    time_s = np.linspace(0, 14 * T, 280001)
-    # the midpoint error steps at 4 T to 2 ps and then 1 ps more two cycles later
-    nodes = midpoint_nodes(time_s, lambda t: 0.0 if t < 4 * T else (2e-12 if t < 6 * T else 3e-12))
-    spans = {1: [5 * T, 14 * T]}
-    assert mismatch.settle_spread(time_s, nodes, VDD / 2, spans, {1: 4 * T}, T, 2) == pytest.approx(0.5e-12, abs=0.05e-12)
-    assert mismatch.settle_spread(time_s, nodes, VDD / 2, spans, {1: 4 * T}, T, 1) == pytest.approx(1e-12, abs=0.05e-12)
+    time_s = np.linspace(0, 10 * T, 200001)
+    # the midpoint error is 2 ps until 6 T and 3 ps after
+    nodes = midpoint_nodes(time_s, lambda t: 2e-12 if t < 6 * T else 3e-12)
+    spans = {1: [4 * T, 8.5 * T]}
+    assert mismatch.settle_spread(time_s, nodes, VDD / 2, spans, T, 3) == pytest.approx(1e-12, abs=0.05e-12)
+    assert mismatch.settle_spread(time_s, nodes, VDD / 2, spans, T, 2) == pytest.approx(0.0, abs=0.05e-12)
+    with pytest.raises(SimulationFailed):
+        mismatch.settle_spread(time_s, nodes, VDD / 2, spans, T, 5)
 
 
 # untrimmed taps for the mux part
@@ -424,3 +427,117 @@ def test_lock_in_two_probes_with_the_slope_at_the_lock():
     _, delay, probes = line.lock(3, (-1.65, -2.2))
     assert abs(delay - T) < lockpoint.LOCK_TOLERANCE_S
     assert probes <= 2
+
+
+# recorded sense outputs and their replay
+
+def sense_waves(time_s, rises_s, duty=0.64):
+    return np.column_stack([pulse_train(time_s, rise, duty) for rise in rises_s])
+
+
+def test_quiet_phase_lies_between_the_falls_and_the_rises():
+    time_s = np.linspace(0, 6 * T, 60001)
+    rises = [0.5e-9, 0.66e-9, 0.8e-9]
+    waves = sense_waves(time_s, rises)
+    seam = mismatch.quiet_phase(time_s, waves, VDD / 2, (T, 5 * T), T)
+    # high for 0.64 T, so the widest gap runs from the last rise to the first fall
+    first_fall = rises[0] + 0.64 * T
+    assert seam == pytest.approx((rises[2] + first_fall) / 2, abs=1e-12)
+    with pytest.raises(SimulationFailed):
+        mismatch.quiet_phase(time_s, np.zeros_like(waves), VDD / 2, (T, 5 * T), T)
+
+
+def test_recorded_start_on_the_seam_grid():
+    assert mismatch.recorded_start((4.0e-9, 13.0e-9), 0.3e-9, T) == pytest.approx(0.3e-9 + 4 * T)
+    assert mismatch.recorded_start((4.0e-9, 13.0e-9), 0.3e-9, T, 3) == pytest.approx(0.3e-9 + 2 * T)
+    with pytest.raises(SimulationFailed):
+        mismatch.recorded_start((4.0e-9, 9.0e-9), 0.3e-9, T, 2)
+
+
+def recorded(rises_s, errors_s=(0.0,), start_s=0.3e-9):
+    """Periods of three sense outputs as the bench records them, the midpoint moved by errors_s."""
+    time_s = np.linspace(0, 8 * T, 80001)
+    waves = sense_waves(time_s, rises_s)
+    return mismatch.sense_periods(time_s, waves, start_s + 4 * T, T)
+
+
+def test_cycle_start_waits_for_the_trim():
+    assert mismatch.cycle_start((10e-9, 30e-9), T) == pytest.approx(22.5e-9)
+    assert mismatch.cycle_start((10e-9, 15.75e-9), T) == pytest.approx(10e-9)
+
+
+def test_sense_periods_mean_of_cycles():
+    time_s = np.linspace(0, 6 * T, 6001)
+    drift = np.clip(time_s / (4 * T), 0, 1) * 2e-12
+    waves = np.column_stack([pulse_train(time_s - drift, 0.5e-9, 0.64)])
+    (one_t, one_v), = mismatch.sense_periods(time_s, waves, 2 * T, T, 1)
+    (two_t, two_v), = mismatch.sense_periods(time_s, waves, 2 * T, T, 2)
+    assert one_t[0] == 0 and one_t[-1] == pytest.approx(T) and two_t[-1] == pytest.approx(T)
+    rise = lambda t, v: mismatch.rising_edges(t, v, VDD / 2)[0]
+    # the edges drift by 1.1 ps at 2.2 T and 1.6 ps at 3.2 T, and two periods average them
+    assert rise(one_t, one_v) - 0.5e-9 == pytest.approx(1.1e-12, abs=0.05e-12)
+    assert rise(two_t, two_v) - 0.5e-9 == pytest.approx(1.35e-12, abs=0.05e-12)
+
+
+def test_table_midpoint_known_answer():
+    a, b = 0.5e-9, 0.8e-9
+    tables = recorded([a, (a + b) / 2 + 3e-12, b])
+    assert mismatch.table_midpoint(tables, VDD / 2, T) == pytest.approx(3e-12, abs=0.02e-12)
+    # a seam inside the edges moves nothing either
+    tables = recorded([a, (a + b) / 2 - 2e-12, b], start_s=0.6e-9)
+    assert mismatch.table_midpoint(tables, VDD / 2, T) == pytest.approx(-2e-12, abs=0.02e-12)
+
+
+def test_check_recording():
+    tables = {0: recorded([0.5e-9, 0.65e-9, 0.8e-9])}
+    mismatch.check_recording(tables, VDD, T)
+    with pytest.raises(SimulationFailed):
+        mismatch.check_recording({0: tables[0][:2]}, VDD, T)
+    # a seam through an edge jumps
+    with pytest.raises(SimulationFailed):
+        mismatch.check_recording({0: recorded([0.5e-9, 0.65e-9, 0.8e-9], start_s=0.66e-9)}, VDD, T)
+    short = [(t[:-1], v[:-1]) for t, v in tables[0]]
+    with pytest.raises(SimulationFailed):
+        mismatch.check_recording({0: short}, VDD, T)
+
+
+def pwl_points(text):
+    """Time and voltage pairs of one source that pwl_source wrote."""
+    body = text.split("),", 1)[1].replace("\n+", " ").rstrip(")\n ")
+    values = np.array([float(word) for word in body.replace(",", " ").split()])
+    return values[0::2], values[1::2]
+
+
+def test_pwl_source_round_trip():
+    time_s = np.linspace(0, T, 41)
+    volts = VDD * (time_s > T / 3)
+    text = mismatch.pwl_source("sense_a_p0", "sense_a_p0", time_s, volts, T)
+    assert text.startswith("bsense_a_p0 sense_a_p0 0 v = pwl(time - 2.5e-09 * floor(time / 2.5e-09),")
+    points = pwl_points(text)
+    assert points[0] == pytest.approx(time_s, abs=1e-18)
+    assert points[1] == pytest.approx(volts)
+
+
+def test_replay_body_gates_one_setting():
+    tables = {setting: recorded([0.5e-9, 0.65e-9 + setting * 5e-12, 0.8e-9]) for setting in trim_search.SETTINGS}
+    body = mismatch.replay_body(VDD, tables, T, 0)
+    assert "vgate_p0 gate_p0 0 1" in body and "vgate_m1 gate_m1 0 0" in body
+    assert body.count("vgate_") == 7 and body.count(" = pwl(") == 21
+    summed = [line for line in body.splitlines() if line.startswith("bsense_m ")]
+    assert summed == ["bsense_m sense_m 0 v = " + " + ".join(
+        f"v(gate_{mismatch.setting_name(s)}) * v(sense_m_{mismatch.setting_name(s)})" for s in trim_search.SETTINGS)]
+    assert f"xspc {' '.join(lockpoint.SENSE_PINS)} spc_swap spc_rst spc_strobe spc_out 0 vdd 0 spc" in body
+
+
+@pytest.mark.parametrize("level, reading", [(0.02, 0), (1.19, 1)])
+def test_spc_reading(level, reading):
+    assert mismatch.spc_reading(level, VDD) == reading
+
+
+def test_spc_reading_between_the_rails():
+    with pytest.raises(SimulationFailed):
+        mismatch.spc_reading(0.6, VDD)
+
+
+def test_process_seconds_of_this_process():
+    assert mismatch.process_seconds(os.getpid()) >= 0

@@ -9,12 +9,12 @@ from pathlib import Path
 import numpy as np
 
 from whitap import lockpoint, mux, spacing, trim_search
-from whitap.sim import SimulationFailed, falling_edges, report, rising_edges
+from whitap.sim import SimulationFailed, core_seconds, falling_edges, report, rising_edges
 
 PHASES = 33
 SETTINGS = trim_search.SETTINGS
 STEP_S = 20e-12
-DUTY_CYCLES = 4
+DUTY_CYCLES = 3
 
 # band search, at a coarser step than the measuring one
 BAND_STEP_S = 50e-12
@@ -39,10 +39,20 @@ CLOSE_MARGIN_S = 0.7e-9
 CLOSE_STEP_S = 0.25e-9
 STROBE_S = 1.5e-9
 
-# trim settings
+# trim settings, 0 first and held until the taps are steady
+RECORD_ORDER = (0, 1, 2, 3, -1, -2, -3)
 TRIM_SETTLE_CYCLES = 1
-MEASURE_CYCLES = 3
-PROBE_CYCLES = 2
+MEASURE_CYCLES = 2
+RECORD_CYCLES = 1
+PROBE_MARGIN_CYCLES = 0.3
+HOLD_CYCLES = 4
+HOLD_CYCLE_LIMIT = 16
+
+# comparator replay
+REPLAY_STEP_S = 10e-12
+REPLAY_START_CYCLES = 2
+REPLAY_FIDELITY_S = 0.5e-12
+SEAM_JUMP = 0.01
 
 # select check
 SEL_LOW, SEL_HIGH = 5, 21
@@ -134,6 +144,11 @@ def settled_midpoint(time_s, nodes, level, span, cycles=MEASURE_CYCLES):
     if errors.size < cycles:
         raise SimulationFailed(f"{errors.size} edge triples between {span[0]:.4g} and {span[1]:.4g} s, not {cycles}")
     return float(np.mean(errors[-cycles:]))
+
+
+def cycle_start(span, period_s):
+    """Where the cycle of edges for DNL and INL may start: three periods before the span ends, once the trim has settled."""
+    return max(span[0], span[1] - 3 * period_s)
 
 
 def best_setting(errors_s):
@@ -263,19 +278,114 @@ def window_plan(b_rises_s, earliest_s, settled_s, period_s, lead_s=RELEASE_LEAD_
     return opening - lead_s, opening
 
 
-def settle_spread(time_s, nodes, level, spans, moves, period_s, cycles=PROBE_CYCLES):
-    """Largest difference between the midpoint error read as an untried setting is read and the settled one.
-
-    For each setting the search moved to, the error over the cycles a probe would read (from one
-    period after the move) is set against the last MEASURE_CYCLES of the setting's span.
-    """
+def settle_spread(time_s, nodes, level, spans, period_s, cycles=MEASURE_CYCLES):
+    """Largest change of the midpoint error over the cycles read at each setting, a check that one period settles the trim."""
     spread = 0.0
-    for setting, moved_s in moves.items():
-        early = (moved_s + TRIM_SETTLE_CYCLES * period_s,
-                 moved_s + (TRIM_SETTLE_CYCLES + cycles + 0.5) * period_s)
-        short = settled_midpoint(time_s, nodes, level, early, cycles)
-        spread = max(spread, abs(short - settled_midpoint(time_s, nodes, level, spans[setting])))
+    for setting, span in spans.items():
+        edges = [falling_edges(time_s, nodes[:, k], level) for k in range(3)]
+        errors = midpoint_errors(*edges, *span)[-cycles:]
+        if errors.size < cycles:
+            raise SimulationFailed(f"{errors.size} edge triples at setting {setting}, not {cycles}")
+        spread = max(spread, float(np.ptp(errors)))
     return spread
+
+
+# recorded sense outputs
+
+def quiet_phase(time_s, waves, level, span, period_s):
+    """Phase (mod period) farthest from every crossing of the waves inside span.
+
+    The recorded periods start there, so the replay's seam and its setting changes fall where
+    every sense output sits at a rail.
+    """
+    crossings = []
+    for k in range(waves.shape[1]):
+        for edges in (rising_edges(time_s, waves[:, k], level), falling_edges(time_s, waves[:, k], level)):
+            crossings.extend(edges[(edges >= span[0]) & (edges <= span[1])])
+    if not crossings:
+        raise SimulationFailed(f"no sense output crosses {level:.3g} V between {span[0]:.4g} and {span[1]:.4g} s")
+    phases = np.sort(np.mod(crossings, period_s))
+    gaps = np.diff(np.append(phases, phases[0] + period_s))
+    widest = int(np.argmax(gaps))
+    return float(np.mod(phases[widest] + gaps[widest] / 2, period_s))
+
+
+def recorded_start(span, seam_s, period_s, cycles=RECORD_CYCLES):
+    """Start of the last cycles whole periods of span on the grid seam_s + k T."""
+    start = seam_s + (np.floor((span[1] - seam_s) / period_s) - cycles) * period_s
+    if start < span[0]:
+        raise SimulationFailed(f"under {cycles} whole periods between {span[0]:.4g} and {span[1]:.4g} s")
+    return float(start)
+
+
+def sense_periods(time_s, waves, start_s, period_s, cycles=RECORD_CYCLES):
+    """One period of each sense output, the mean of the cycles periods from start_s on the union of their time points."""
+    tables = []
+    for k in range(waves.shape[1]):
+        periods = [mux.one_period(time_s, waves[:, k], start_s + n * period_s, period_s) for n in range(cycles)]
+        grid = np.unique(np.round(np.concatenate([points for points, _ in periods]), 14))
+        tables.append((grid, np.mean([np.interp(grid, *period) for period in periods], axis=0)))
+    return tables
+
+
+def check_recording(tables, vdd, period_s):
+    """Each recorded period spans 0 to period_s, rises in time, crosses vdd/2 both ways, starts at a rail and meets its own start."""
+    for setting, waves in tables.items():
+        if len(waves) != len(lockpoint.SENSE_PINS):
+            raise SimulationFailed(f"setting {setting} holds {len(waves)} waves, not {len(lockpoint.SENSE_PINS)}")
+        for pin, (time_s, volts) in zip(lockpoint.SENSE_PINS, waves):
+            if (len(time_s) < 4 or np.any(np.diff(time_s) <= 0) or abs(time_s[0]) > 1e-15
+                    or abs(time_s[-1] - period_s) > 1e-15 or not np.all(np.isfinite(volts))):
+                raise SimulationFailed(f"{pin} at setting {setting} is not one period of time and voltage")
+            if SEAM_JUMP * vdd < volts[0] < (1 - SEAM_JUMP) * vdd:
+                raise SimulationFailed(f"{pin} at setting {setting} starts at {volts[0]:.3f} V, inside an edge")
+            if abs(volts[-1] - volts[0]) > SEAM_JUMP * vdd:
+                raise SimulationFailed(f"{pin} at setting {setting} jumps {abs(volts[-1] - volts[0]) * 1e3:.1f} mV at the seam")
+            mux.phase_edges(time_s, volts, vdd / 2, period_s)
+
+
+def table_midpoint(waves, level, period_s):
+    """Midpoint error of the rising sense outputs in one recorded period, read on three copies of it."""
+    edges = []
+    for time_s, volts in waves:
+        repeated = np.concatenate([time_s[:-1] + k * period_s for k in range(3)] + [[3 * period_s]])
+        values = np.concatenate([volts[:-1]] * 3 + [[volts[-1]]])
+        edges.append(rising_edges(repeated, values, level))
+    errors = midpoint_errors(*edges, 0.0, 3 * period_s)
+    if not errors.size:
+        raise SimulationFailed("no whole edge triple in a recorded period")
+    return float(np.mean(errors))
+
+
+def pwl_source(name, node, time_s, volts, period_s):
+    """A behavioural source that repeats one recorded period, as mux.phase_source writes them."""
+    pairs = [f"{t:.9g}, {v:.5g}" for t, v in zip(time_s, volts)]
+    rows = ",\n+ ".join(", ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6))
+    return f"b{name} {node} 0 v = pwl(time - {period_s:.6g} * floor(time / {period_s:.6g}),\n+ {rows})\n"
+
+
+def replay_body(vdd, tables, period_s, first):
+    """spc alone on the recorded sense outputs, one source a pin and setting, gated by vgate_NAME (0 or 1)."""
+    lines = [f"vdd vdd 0 {vdd}",
+             f"xspc {' '.join(lockpoint.SENSE_PINS)} spc_swap spc_rst spc_strobe spc_out 0 vdd 0 spc",
+             "xwire_out spc_out 0 cparasitic c=5f",
+             lockpoint.code_drivers(SPC_PINS)]
+    for setting in sorted(tables):
+        name = setting_name(setting)
+        lines.append(f"vgate_{name} gate_{name} 0 {int(setting == first)}")
+        for pin, (time_s, volts) in zip(lockpoint.SENSE_PINS, tables[setting]):
+            lines.append(pwl_source(f"{pin}_{name}", f"{pin}_{name}", time_s, volts, period_s))
+    for pin in lockpoint.SENSE_PINS:
+        terms = " + ".join(f"v(gate_{setting_name(s)}) * v({pin}_{setting_name(s)})" for s in sorted(tables))
+        lines.append(f"b{pin} {pin} 0 v = {terms}")
+    return "\n".join(lines) + "\n"
+
+
+def spc_reading(level_v, vdd):
+    """spc_out after the strobe as 0 or 1; a level between the rails is a failure."""
+    if not (level_v < 0.1 * vdd or level_v > 0.9 * vdd):
+        raise SimulationFailed(f"spc_out sits at {level_v:.3f} V after the strobe")
+    return int(level_v > vdd / 2)
 
 
 def steady_phases(time_s, waves, level, end_s, period_s):
@@ -306,33 +416,6 @@ class TrimmedLine(lockpoint.LineSession):
     def set_trim(self, setting):
         codes = trim_codes(setting)
         self.set(**{f"vset_{pin}": self.vdd * bit for pin, bit in zip(lockpoint.CODE_PINS[2:], codes)})
-
-
-class MismatchSession(TrimmedLine):
-    """The line with spc on the interpolator's sense outputs and rx's bypass load, its inputs stepped between runs.
-
-    Every figure but the select check comes from this one deck. The kit's mismatch draws change
-    with any instance added to or taken from a netlist, so another deck is another sample.
-    """
-
-    def __init__(self, folder, vdd, period_s=lockpoint.PERIOD_S, duty=0.5, step_s=STEP_S, extra=""):
-        comparator = ("xspc sense_a sense_m sense_b spc_swap spc_rst spc_strobe spc_out 0 vdd 0 spc\n"
-                      "xwire_out spc_out 0 cparasitic c=5f\n")
-        saved = PHASE_NODES[1:32] + INTERP_NODES + SENSE_NODES + ["v(xspc.window_n)", "v(spc_out)"]
-        super().__init__(folder, "mismatch", vdd, period_s, lockpoint.code_drivers(SPC_PINS) + extra, saved,
-                         comparator, duty)
-        # The lock search runs at the measuring step too, because the line delay at one control
-        # moved by about 11 ps between 50 and 20 ps ceilings.
-        self.step_s = step_s
-        self.set(vset_spc_rst=vdd)
-        self.vectors = [PHASE_NODES[0], PHASE_NODES[32]] + saved
-        self.setting = 0
-        self.spans = {}
-        self.moves = {}
-        self.windows = []
-        self.readings = []
-        self.reset_s = 0.0
-        self.band_step_s = step_s
 
     # band and lock
 
@@ -447,7 +530,32 @@ class MismatchSession(TrimmedLine):
         raise SimulationFailed(f"no lock within {lockpoint.LOCK_TOLERANCE_S * 1e12:.0f} ps after "
                                f"{len(points)} probes: {[(round(v, 4), round(d * 1e12, 1)) for v, d in points.items()]}")
 
-    # trim and comparator
+
+class MismatchSession(TrimmedLine):
+    """The line with spc on the interpolator's sense outputs and rx's bypass load, its inputs stepped between runs.
+
+    Every figure of the line comes from this one deck. The kit's mismatch draws change with any
+    instance added to or taken from a netlist, so another deck is another sample. spc stays in
+    the deck, held in reset, as the sense outputs' load and so that the draws stay those of the
+    sample; its decisions are taken in ComparatorReplay.
+    """
+
+    def __init__(self, folder, vdd, period_s=lockpoint.PERIOD_S, duty=0.5, step_s=STEP_S, extra=""):
+        comparator = (f"xspc {' '.join(lockpoint.SENSE_PINS)} spc_swap spc_rst spc_strobe spc_out 0 vdd 0 spc\n"
+                      "xwire_out spc_out 0 cparasitic c=5f\n")
+        saved = PHASE_NODES[1:32] + INTERP_NODES + SENSE_NODES
+        super().__init__(folder, "mismatch", vdd, period_s, lockpoint.code_drivers(SPC_PINS) + extra, saved,
+                         comparator, duty)
+        # The lock search runs at the measuring step too, because the line delay at one control
+        # moved by about 11 ps between 50 and 20 ps ceilings.
+        self.step_s = step_s
+        self.set(vset_spc_rst=vdd)
+        self.vectors = [PHASE_NODES[0], PHASE_NODES[32]] + saved
+        self.setting = 0
+        self.spans = {}
+        self.moves = {}
+
+    # trim
 
     def move_to(self, setting):
         """Step the trim, closing the last setting's span; the new one opens once it has settled."""
@@ -465,34 +573,104 @@ class MismatchSession(TrimmedLine):
             settle = TRIM_SETTLE_CYCLES
         self.spans[setting] = [self.time_s + settle * self.period_s, None]
 
-    def probe(self, setting, cycles=PROBE_CYCLES):
-        """Hold a setting for a period to settle and a few cycles to read its midpoint."""
+    def probe(self, setting, cycles=MEASURE_CYCLES):
+        """Hold a setting for a period to settle and a few cycles to read its midpoint and record its sense outputs."""
         self.move_to(setting)
-        self.run_to(self.time_s + (TRIM_SETTLE_CYCLES + cycles + 0.5) * self.period_s)
+        self.run_to(self.time_s + (TRIM_SETTLE_CYCLES + cycles + PROBE_MARGIN_CYCLES) * self.period_s)
+
+    def hold_steady(self):
+        """Setting 0 from the lock on, until no tap moves by more than mux.PERIODIC_S a period.
+
+        Returns the number of periods held.
+        """
+        self.move_to(0)
+        begin = self.time_s
+        for cycles in range(HOLD_CYCLES, HOLD_CYCLE_LIMIT + 1):
+            self.run_to(begin + cycles * self.period_s)
+            time_s, waves = self.waves(PHASE_NODES[:32])
+            *_, moving_s = steady_phases(time_s, waves, self.vdd / 2, self.time_s, self.period_s)
+            if moving_s < mux.PERIODIC_S:
+                return cycles
+        raise SimulationFailed(f"the taps still moved by {moving_s * 1e12:.2f} ps a period "
+                               f"{HOLD_CYCLE_LIMIT} periods after the lock")
+
+    def record(self, order=RECORD_ORDER):
+        """Setting 0 until the taps are steady, then every other setting for MEASURE_CYCLES."""
+        if order[0] != 0 or sorted(order) != list(SETTINGS):
+            raise ValueError(f"the settings must be recorded from 0, each once, not {order}")
+        held = self.hold_steady()
+        for setting in order[1:]:
+            self.probe(setting)
+        self.finish()
+        return held
 
     def finish(self):
         if self.spans[self.setting][1] is None:
             self.spans[self.setting][1] = self.time_s
 
+    def table(self):
+        """Waves of the whole run: time, phases 0 to 32, na, nm, nb and the three sense outputs."""
+        time_s, waves = self.waves(self.vectors)
+        order = [self.vectors.index(node) for node in PHASE_NODES + INTERP_NODES + SENSE_NODES]
+        return time_s, waves[:, order[:PHASES]], waves[:, order[PHASES:PHASES + 3]], waves[:, order[PHASES + 3:]]
+
+
+class ComparatorReplay(lockpoint.Session):
+    """spc alone, fed with one recorded period of the sense outputs at each trim setting, repeated.
+
+    Its netlist is not the line deck's, so the comparator draws its own mismatch, which the input
+    swap cancels. A setting is switched at the seam of the recorded periods, where every sense
+    output sits at a rail, and only while spc is in reset.
+    """
+
+    def __init__(self, folder, vdd, tables, period_s=lockpoint.PERIOD_S, step_s=REPLAY_STEP_S, first=0):
+        check_recording(tables, vdd, period_s)
+        self.vdd = vdd
+        self.period_s = period_s
+        self.tables = tables
+        saved = SENSE_NODES + ["v(xspc.window_n)", "v(spc_out)"]
+        super().__init__(folder, "spc_replay", replay_body(vdd, tables, period_s, first), saved, step_s)
+        # KLU finds no operating point for spc alone (every gmin and source step fails), Sparse does
+        self.command("option sparse")
+        self.set(vset_spc_rst=vdd)
+        self.setting = first
+        self.selected_s = 0.0
+        self.reset_s = 0.0
+        self.windows = []
+        self.readings = []
+
+    def select(self, setting):
+        """Switch the sources to a setting at the next seam."""
+        if setting == self.setting:
+            return
+        if setting not in self.tables:
+            raise ValueError(f"setting {setting} was not recorded")
+        if self.time_s > 0:
+            self.run_to((np.floor(self.time_s / self.period_s) + 1) * self.period_s)
+        self.set(**{f"vgate_{setting_name(other)}": int(other == setting) for other in self.tables})
+        self.setting = setting
+        self.selected_s = self.time_s
+
     def b_rises(self):
-        time_s, waves = self.waves(["v(sense_b)"])
+        if self.time_s == 0:
+            self.run_to(REPLAY_START_CYCLES * self.period_s)
+        time_s, waves = self.waves([SENSE_NODES[-1]])
         rises = rising_edges(time_s, waves[:, 0], self.vdd / 2)
         if not rises.size:
-            raise SimulationFailed("sense_b has not risen yet")
+            raise SimulationFailed(f"{lockpoint.SENSE_PINS[-1]} has not risen in the replay")
         return rises
 
     def compare(self, swap):
-        """One comparator cycle at the present trim: reset, one window of integration, strobe. Returns spc_out.
+        """One comparator cycle: reset, one window of integration, strobe. Returns spc_out.
 
         spc_rst has been high since the last strobe ended (or since the start). The release comes
-        RELEASE_LEAD_S ahead of a rise of b, which opens the window, once the reset has lasted
-        RESET_S and the trim has settled. rst_n reaches the clock gate about 0.45 ns after the
-        release at ss, so a release 0.4 ns ahead of b left clk_count low for only 144 ps there,
-        and the window's first flip-flop missed that edge.
+        RELEASE_LEAD_S ahead of a rise of b, once the reset has lasted RESET_S and the setting has
+        been switched. rst_n reaches the clock gate about 0.45 ns after the release at ss. The
+        window may open a period later than that rise, so its length is checked from window_n.
         """
         self.set(vset_spc_swap=self.vdd * swap)
         release, opening = window_plan(self.b_rises(), max(self.time_s, self.reset_s + RESET_S),
-                                       self.spans[self.setting][0], self.period_s)
+                                       self.selected_s, self.period_s)
         if release > self.time_s:
             self.run_to(release)
         released = self.time_s
@@ -500,7 +678,7 @@ class MismatchSession(TrimmedLine):
         self.run_to(opening + WINDOW_CYCLES * self.period_s + CLOSE_MARGIN_S)
 
         # the window closes a few gate delays after the rise of b, more at ss
-        for _ in range(int(self.period_s / CLOSE_STEP_S)):
+        for _ in range(2 * int(self.period_s / CLOSE_STEP_S)):
             time_s, waves = self.waves(["v(xspc.window_n)"])
             opened, closed = window_span(time_s, waves[:, 0], self.vdd / 2, released)
             if closed is not None:
@@ -515,26 +693,32 @@ class MismatchSession(TrimmedLine):
         self.set(vset_spc_strobe=self.vdd)
         self.run_to(self.time_s + STROBE_S)
         time_s, waves = self.waves(["v(spc_out)"])
-        level = waves[-1, 0]
-        if not (level < 0.1 * self.vdd or level > 0.9 * self.vdd):
-            raise SimulationFailed(f"spc_out sits at {level:.3f} V after the strobe")
+        reading = spc_reading(waves[-1, 0], self.vdd)
         self.set(vset_spc_strobe=0, vset_spc_rst=self.vdd)
         self.reset_s = self.time_s
         self.windows.append((self.setting, swap, opened, closed, opening))
-        return int(level > self.vdd / 2)
+        return reading
 
     def decide(self, setting):
         """One decision of the search: spc_out with spc_swap 0 and then 1, as trim_search.decision reads them."""
-        self.move_to(setting)
+        self.select(setting)
         readings = (self.compare(0), self.compare(1))
         self.readings.append((setting, *readings))
         return trim_search.decision(*readings)
 
-    def table(self):
-        """Waves of the whole run: time, phases 0 to 32, na, nm, nb and the three sense outputs."""
-        time_s, waves = self.waves(self.vectors)
-        order = [self.vectors.index(node) for node in PHASE_NODES + INTERP_NODES + SENSE_NODES]
-        return time_s, waves[:, order[:PHASES]], waves[:, order[PHASES:PHASES + 3]], waves[:, order[PHASES + 3:]]
+    def fidelity(self):
+        """Largest difference between the midpoint error of the replayed inputs in each window and of its recording."""
+        time_s, waves = self.waves(SENSE_NODES)
+        level = self.vdd / 2
+        worst = 0.0
+        for setting, _, opened, closed, _ in self.windows:
+            edges = [rising_edges(time_s, waves[:, k], level) for k in range(3)]
+            replayed = midpoint_errors(*edges, opened, closed)
+            if replayed.size < WINDOW_CYCLES - 1:
+                raise SimulationFailed(f"{replayed.size} replayed edge triples in a window at setting {setting}")
+            recorded = table_midpoint(self.tables[setting], level, self.period_s)
+            worst = max(worst, float(np.max(np.abs(replayed - recorded))))
+        return worst
 
 
 class MuxSession(TrimmedLine):
@@ -596,10 +780,34 @@ cload clk_out 0 100f
 def options(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m whitap.mismatch")
     parser.add_argument("--duty", type=float, default=0.5, help="reference clock's high share (default 0.5)")
+    parser.add_argument("--select", action="store_true", help="the select check alone, in a deck of its own")
     args = parser.parse_args(argv)
     if not 0.3 < args.duty < 0.7:
         parser.error(f"reference duty {args.duty} is outside 0.3 to 0.7")
     return args
+
+
+def process_seconds(pid):
+    """CPU seconds that a running process has used so far, from /proc."""
+    fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
+def select_check(folder, vdd, process, period_s, duty):
+    """Phase 5's move between sel 5 and sel 21, with mux32 on the taps of a line locked in the same deck."""
+    with MuxSession(folder, vdd, period_s, duty) as check:
+        band = check.find_band(BAND_STEP_S, BAND_STEP_BIAS_S)
+        lock_v, _, _ = check.lock(band, LOCK_LOG_SLOPE_PER_V.get(process, LOCK_LOG_SLOPE_PER_V["tt"]))
+        check.set_vctrl(lock_v)
+        shift_s, out_move_s, settling_s, one_way_s = check.sel_shift()
+        sel_sim_s = check.simulated_s
+
+    # 16 steps is half a period, so the move is only known modulo T
+    expected = (SEL_HIGH - SEL_LOW) * period_s / 32
+    if abs(out_move_s - expected) > period_s / 16:
+        raise SimulationFailed(f"the mux tree moved {out_move_s * 1e12:.0f} ps for sel 5 to 21, not about {expected * 1e12:.0f} ps")
+    report(band=band, lock_vctrl_v=lock_v, sel_shift_ps=abs(shift_s) * 1e12, sel_shift_signed_ps=shift_s * 1e12,
+           sel_one_way_ps=one_way_s * 1e12, sel_settling_ps=settling_s * 1e12, sel_sim_ns=sel_sim_s * 1e9)
 
 
 def main(argv=None):
@@ -610,43 +818,47 @@ def main(argv=None):
     netlist = os.environ["SIGNOFF_NETLIST"]
     period_s = lockpoint.PERIOD_S
     level = vdd / 2
+    if args.select:
+        select_check(folder, vdd, process, period_s, args.duty)
+        return
     started = time.monotonic()
     extra = mux.gate_load(netlist, "mux32", "clk_bypass", "clk", "bypass_load")
     devices = mux.rx_devices(netlist)
 
+    # line deck: band, lock, then every setting recorded
     with MismatchSession(folder, vdd, period_s, args.duty, STEP_S, extra) as session:
+        pid = session.process.pid
         rx_values = mux.read_prints(session.command(*mux.mismatch_prints(devices)), devices)
         band = session.find_band(BAND_STEP_S, BAND_STEP_BIAS_S)
-        banded_s, band_step_s = session.simulated_s, session.band_step_s
+        banded_s, band_step_s, band_core_s = session.simulated_s, session.band_step_s, process_seconds(pid)
         lock_v, lock_delay, lock_probes = session.lock(band, LOCK_LOG_SLOPE_PER_V.get(process, LOCK_LOG_SLOPE_PER_V["tt"]))
         for (probed, vctrl), delay in session.probes.items():
             sys.stderr.write(f"probe band {probed} vctrl {vctrl:.4f} V: delay {delay * 1e12:.1f} ps\n")
         report(band=band, lock_vctrl_v=lock_v, lock_probes=lock_probes,
                lock_delay_error_ps=(lock_delay - period_s) * 1e12)
-        locked_s = session.simulated_s
-        locked_wall_s = time.monotonic() - started
-
-        # The tried settings are measured in their decisions' cycles, the rest in probes of their own.
-        result = trim_search.search(session.decide)
-        searched_s = session.simulated_s
-        searched_wall_s = time.monotonic() - started
-        for setting in SETTINGS:
-            if setting not in session.spans:
-                session.probe(setting)
-        session.finish()
+        locked_s, lock_core_s = session.simulated_s, process_seconds(pid)
+        held = session.record()
         time_s, phases, interp_nodes, sense = session.table()
-        spans, readings, moves, simulated_s = session.spans, session.readings, session.moves, session.simulated_s
-        lags = [(opened - opening, closed - opening - WINDOW_CYCLES * period_s)
-                for *_, opened, closed, opening in session.windows]
+        spans, moves, simulated_s = session.spans, session.moves, session.simulated_s
+        line_core_s = process_seconds(pid)
     line_wall_s = time.monotonic() - started
 
-    tried = {setting for setting, *_ in readings}
-    errors = {setting: settled_midpoint(time_s, interp_nodes, level, spans[setting],
-                                        MEASURE_CYCLES if setting in tried else PROBE_CYCLES)
-              for setting in SETTINGS}
-    sense_errors = {setting: settled_midpoint(time_s, vdd - sense, level, spans[setting],
-                                              MEASURE_CYCLES if setting in tried else PROBE_CYCLES)
-                    for setting in SETTINGS}
+    # comparator decks on the recorded sense outputs
+    seam_s = quiet_phase(time_s, sense, level, spans[0], period_s)
+    starts = {setting: recorded_start(spans[setting], seam_s, period_s) for setting in SETTINGS}
+    tables = {setting: sense_periods(time_s, sense, starts[setting], period_s) for setting in SETTINGS}
+    replay_started = core_seconds()
+    with ComparatorReplay(folder, vdd, tables, period_s) as replay:
+        result = trim_search.search(replay.decide)
+        readings, windows, replay_sim_s = replay.readings, replay.windows, replay.simulated_s
+        fidelity_s = replay.fidelity()
+    replay_core_s = core_seconds() - replay_started
+    if fidelity_s > REPLAY_FIDELITY_S:
+        raise SimulationFailed(f"the replayed sense outputs read {fidelity_s * 1e12:.2f} ps off their recording")
+
+    errors = {setting: settled_midpoint(time_s, interp_nodes, level, spans[setting]) for setting in SETTINGS}
+    sense_errors = {setting: settled_midpoint(time_s, vdd - sense, level, spans[setting]) for setting in SETTINGS}
+    recorded = {setting: table_midpoint(tables[setting], level, period_s) for setting in SETTINGS}
     best = best_setting(errors)
     report(**{f"mid_{setting_name(setting)}_ps": errors[setting] * 1e12 for setting in SETTINGS})
     report(**{f"sense_mid_{setting_name(setting)}_ps": sense_errors[setting] * 1e12 for setting in SETTINGS})
@@ -654,23 +866,25 @@ def main(argv=None):
            cal_fail=int(result.fail), cal_done=int(result.done),
            mid_best_ps=errors[best] * 1e12, mid_trimmed_ps=errors[result.setting] * 1e12,
            sense_path_error_ps=(sense_errors[result.setting] - errors[result.setting]) * 1e12)
-    moved = {setting: moves[setting] for setting in tried if setting in moves}
-    if moved:
-        report(probe_settle_ps=settle_spread(time_s, interp_nodes, level, spans, moved, period_s) * 1e12)
+    report(trim_settle_ps=settle_spread(time_s, interp_nodes, level, {s: spans[s] for s in moves}, period_s) * 1e12,
+           recorded_steady_ps=max(abs(recorded[s] - sense_errors[s]) for s in SETTINGS) * 1e12,
+           replay_fidelity_ps=fidelity_s * 1e12, hold_cycles=held)
+    lags = [(opened - opening, closed - opening - WINDOW_CYCLES * period_s) for *_, opened, closed, opening in windows]
     report(window_open_lag_ps=max(lag for lag, _ in lags) * 1e12, window_close_lag_ps=max(lag for _, lag in lags) * 1e12)
     for index, ((setting, unswapped, swapped), (_, answer)) in enumerate(zip(readings, result.tried), 1):
         report(**{f"decision{index}_setting": setting, f"decision{index}_spc_out0": unswapped,
                   f"decision{index}_spc_out1": swapped, f"decision{index}": answer})
 
     untrimmed_end, trimmed_end = spans[0][1], spans[result.setting][1]
-    untrimmed = spacing.measure(cycle_edges(time_s, phases, level, untrimmed_end - 3 * period_s, period_s), period_s)
-    trimmed = spacing.measure(cycle_edges(time_s, phases, level, trimmed_end - 3 * period_s, period_s), period_s)
+    untrimmed = spacing.measure(cycle_edges(time_s, phases, level, cycle_start(spans[0], period_s), period_s), period_s)
+    trimmed = spacing.measure(cycle_edges(time_s, phases, level, cycle_start(spans[result.setting], period_s), period_s),
+                              period_s)
     report(dnl_lsb=trimmed.dnl_lsb, inl_lsb=trimmed.inl_lsb,
            dnl_untrimmed_lsb=untrimmed.dnl_lsb, inl_untrimmed_lsb=untrimmed.inl_lsb,
            lock_error_ps=(trimmed.span_s - period_s) * 1e12)
 
-    duties = [duty_cycle(time_s, phases[:, k], level, trimmed_end - DUTY_CYCLES * period_s - period_s / 2, trimmed_end)
-              for k in range(PHASES)]
+    duty_begin = max(spans[result.setting][0], trimmed_end - DUTY_CYCLES * period_s - period_s / 2)
+    duties = [duty_cycle(time_s, phases[:, k], level, duty_begin, trimmed_end) for k in range(PHASES)]
     report(**{f"duty_ph{k}_pct": 100 * duty for k, duty in enumerate(duties)})
     low, high = duty_extremes(duties)
     report(phase_duty_min_pct=100 * low, phase_duty_max_pct=100 * high)
@@ -682,32 +896,18 @@ def main(argv=None):
     tap_duty = mux.duty_of(tap_edges[:, 0], tap_edges[:, 1], period_s)
     report(tap_duty_min_pct=tap_duty.min(), tap_duty_max_pct=tap_duty.max(), tap_moving_ps=moving_s * 1e12)
 
-    sel_started = time.monotonic()
-    with MuxSession(folder, vdd, period_s, args.duty) as check:
-        check.set_band(band)
-        check.set_trim(result.setting)
-        check.set_vctrl(lock_v)
-        shift_s, out_move_s, settling_s, one_way_s = check.sel_shift()
-        sel_sim_s = check.simulated_s
-
-    # 16 steps is half a period, so the move is only known modulo T
-    expected = (SEL_HIGH - SEL_LOW) * period_s / 32
-    if abs(out_move_s - expected) > period_s / 16:
-        raise SimulationFailed(f"the mux tree moved {out_move_s * 1e12:.0f} ps for sel 5 to 21, not about {expected * 1e12:.0f} ps")
-    report(sel_shift_ps=abs(shift_s) * 1e12, sel_shift_signed_ps=shift_s * 1e12, sel_one_way_ps=one_way_s * 1e12,
-           sel_settling_ps=settling_s * 1e12)
-    sel_wall_s = time.monotonic() - sel_started
-
-    mux_started = time.monotonic()
+    mux_started, mux_core_started = time.monotonic(), core_seconds()
     report(**mux.replay(folder, vdd, taps, rx_values, period_s, args.duty))
-    mux_wall_s = time.monotonic() - mux_started
+    mux_wall_s, mux_core_s = time.monotonic() - mux_started, core_seconds() - mux_core_started
 
     report(duty_in_pct=100 * args.duty, step_ps=STEP_S * 1e12, band_step_ps=band_step_s * 1e12,
            band_sim_ns=banded_s * 1e9, lock_sim_ns=(locked_s - banded_s) * 1e9,
-           search_sim_ns=(searched_s - locked_s) * 1e9, probe_sim_ns=(simulated_s - searched_s) * 1e9,
-           line_sim_ns=simulated_s * 1e9, sel_sim_ns=sel_sim_s * 1e9,
-           lock_wall_s=locked_wall_s, search_wall_s=searched_wall_s - locked_wall_s, line_wall_s=line_wall_s,
-           sel_wall_s=sel_wall_s, mux_wall_s=mux_wall_s, wall_s=time.monotonic() - started)
+           record_sim_ns=(simulated_s - locked_s) * 1e9, line_sim_ns=simulated_s * 1e9,
+           replay_sim_ns=replay_sim_s * 1e9,
+           band_core_s=band_core_s, lock_core_s=lock_core_s - band_core_s, record_core_s=line_core_s - lock_core_s,
+           line_core_s=line_core_s, replay_core_s=replay_core_s, mux_core_s=mux_core_s,
+           line_wall_s=line_wall_s, mux_wall_s=mux_wall_s, wall_s=time.monotonic() - started,
+           core_s=core_seconds())
 
 
 if __name__ == "__main__":
