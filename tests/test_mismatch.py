@@ -448,7 +448,7 @@ def test_quiet_phase_lies_between_the_falls_and_the_rises():
 
 
 def test_recorded_start_on_the_seam_grid():
-    assert mismatch.recorded_start((4.0e-9, 13.0e-9), 0.3e-9, T) == pytest.approx(0.3e-9 + 4 * T)
+    assert mismatch.recorded_start((4.0e-9, 13.0e-9), 0.3e-9, T, 1) == pytest.approx(0.3e-9 + 4 * T)
     assert mismatch.recorded_start((4.0e-9, 13.0e-9), 0.3e-9, T, 3) == pytest.approx(0.3e-9 + 2 * T)
     with pytest.raises(SimulationFailed):
         mismatch.recorded_start((4.0e-9, 9.0e-9), 0.3e-9, T, 2)

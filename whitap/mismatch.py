@@ -43,8 +43,8 @@ STROBE_S = 1.5e-9
 RECORD_ORDER = (0, 1, 2, 3, -1, -2, -3)
 TRIM_SETTLE_CYCLES = 1
 MEASURE_CYCLES = 2
-RECORD_CYCLES = 1
-PROBE_MARGIN_CYCLES = 0.3
+RECORD_CYCLES = 2
+PROBE_MARGIN_CYCLES = 0.05
 HOLD_CYCLES = 4
 HOLD_CYCLE_LIMIT = 16
 
@@ -554,6 +554,7 @@ class MismatchSession(TrimmedLine):
         self.setting = 0
         self.spans = {}
         self.moves = {}
+        self.seam_s = 0.0
 
     # trim
 
@@ -573,10 +574,11 @@ class MismatchSession(TrimmedLine):
             settle = TRIM_SETTLE_CYCLES
         self.spans[setting] = [self.time_s + settle * self.period_s, None]
 
-    def probe(self, setting, cycles=MEASURE_CYCLES):
-        """Hold a setting for a period to settle and a few cycles to read its midpoint and record its sense outputs."""
+    def probe(self, setting, cycles=RECORD_CYCLES):
+        """Hold a setting for a period to settle and then for whole periods on the seam grid, to read and record it."""
         self.move_to(setting)
-        self.run_to(self.time_s + (TRIM_SETTLE_CYCLES + cycles + PROBE_MARGIN_CYCLES) * self.period_s)
+        start = self.seam_s + np.ceil((self.spans[setting][0] - self.seam_s) / self.period_s) * self.period_s
+        self.run_to(start + (cycles + PROBE_MARGIN_CYCLES) * self.period_s)
 
     def hold_steady(self):
         """Setting 0 from the lock on, until no tap moves by more than mux.PERIODIC_S a period.
@@ -595,10 +597,12 @@ class MismatchSession(TrimmedLine):
                                f"{HOLD_CYCLE_LIMIT} periods after the lock")
 
     def record(self, order=RECORD_ORDER):
-        """Setting 0 until the taps are steady, then every other setting for MEASURE_CYCLES."""
+        """Setting 0 until the taps are steady, then every other setting for RECORD_CYCLES on the grid of the quiet phase."""
         if order[0] != 0 or sorted(order) != list(SETTINGS):
             raise ValueError(f"the settings must be recorded from 0, each once, not {order}")
         held = self.hold_steady()
+        time_s, waves = self.waves(SENSE_NODES)
+        self.seam_s = quiet_phase(time_s, waves, self.vdd / 2, (self.spans[0][0], self.time_s), self.period_s)
         for setting in order[1:]:
             self.probe(setting)
         self.finish()
@@ -844,7 +848,7 @@ def main(argv=None):
     line_wall_s = time.monotonic() - started
 
     # comparator decks on the recorded sense outputs
-    seam_s = quiet_phase(time_s, sense, level, spans[0], period_s)
+    seam_s = session.seam_s
     starts = {setting: recorded_start(spans[setting], seam_s, period_s) for setting in SETTINGS}
     tables = {setting: sense_periods(time_s, sense, starts[setting], period_s) for setting in SETTINGS}
     replay_started = core_seconds()
