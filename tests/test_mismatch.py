@@ -454,9 +454,9 @@ def test_recorded_start_on_the_seam_grid():
         mismatch.recorded_start((4.0e-9, 9.0e-9), 0.3e-9, T, 2)
 
 
-def recorded(rises_s, errors_s=(0.0,), start_s=0.3e-9):
-    """Periods of three sense outputs as the bench records them, the midpoint moved by errors_s."""
-    time_s = np.linspace(0, 8 * T, 80001)
+def recorded(rises_s, start_s=0.3e-9):
+    """Two periods of sense outputs rising at rises_s, recorded as the bench records them."""
+    time_s = np.linspace(0, 8 * T, 16001)
     waves = sense_waves(time_s, rises_s)
     return mismatch.sense_periods(time_s, waves, start_s + 4 * T, T)
 
