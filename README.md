@@ -17,15 +17,15 @@ logic (clk_cfg 100 MHz, APB): band, preset, acq, arm, pd, bypass, trim, sel, spc
 
 ## Results
 
-One line for each row of the specification. The interpolator is the one drawn block, and every bench of `signoff/whitap.toml` simulates its extracted layout (capacitance only), as its own configuration does. Every other block is a schematic, and the model's figures are marked as such. The run that made each figure is named in the detailed sections below. The figures of the line, loop, model and spc benches are from the clean-clone CI run of commit c0fe2d4, interp_residual from `signoff run signoff/interp.toml` on the same layout, those of the logic bench from its own run on commit 6843987, those of the flow bench from `make flow` on commit a88557f, those of the switch bench from `signoff sim signoff/whitap.toml switch --corner tt` (and ss, ff) on commit 0b17b99, and supply_jitter from the clean-clone CI run of commit 0117e8d. The mismatch figures, output duty and narrowest pulse included, are from `make mismatch` outside CI on commit 79a182b (samples 1 to 5 at each corner, schematic line with the extracted interpolator, its taps replayed into the schematic mux32 and obuf).
+One line for each row of the specification. The interpolator is the one drawn block, and every bench of `signoff/whitap.toml` simulates its extracted layout (capacitance only), as its own configuration does. Every other block is a schematic, and the model's figures are marked as such. The run that made each figure is named in the detailed sections below. The figures of the line, loop, model and spc benches are from the clean-clone CI run of commit c0fe2d4, interp_residual from `signoff run signoff/interp.toml` on the same layout, those of the logic bench from its own run on commit 6843987, those of the flow bench from `make flow` on commit a88557f, those of the switch bench from `signoff sim signoff/whitap.toml switch --corner tt` (and ss, ff) on commit 0b17b99, and supply_jitter from the clean-clone CI run of commit 0117e8d. The mismatch figures, output duty and narrowest pulse included, are from the last run of all 15 samples, `make mismatch` on commit 79a182b, when the bench still ran outside CI with the comparator on the line (samples 1 to 5 at each corner, schematic line with the extracted interpolator, its taps replayed into the schematic mux32 and obuf). The bench is in `signoff/whitap.toml` from commit 76c9030, and the samples run since are in the mismatch section.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
 | range_low (MHz) | 300 or less | 213.7 | 187.4 | 255.5 | line bench, extracted interpolator | met |
 | range_high (MHz) | 500 or more | 722.4 | 525.5 | 982.5 | line bench, extracted interpolator | met |
 | band_overlap (%) | 10 or more | 80.0 | 72.9 | 81.2 | line bench, extracted interpolator | met |
-| dnl (LSB, after trim, 5 samples) | 0.5 | 0.070 | 0.063 | 0.087 | mismatch bench on commit 79a182b, samples 1 to 5, extracted interpolator | met on 15 samples, pending, outside CI |
-| inl (LSB, after trim, 5 samples) | 0.6 | 0.110 | 0.085 | 0.119 | mismatch bench on commit 79a182b, samples 1 to 5, extracted interpolator | met on 15 samples, pending, outside CI |
+| dnl (LSB, after trim, 5 samples) | 0.5 | 0.070 | 0.063 | 0.087 | mismatch bench on commit 79a182b, samples 1 to 5, extracted interpolator | met on 15 samples, pending (CI cost) |
+| inl (LSB, after trim, 5 samples) | 0.6 | 0.110 | 0.085 | 0.119 | mismatch bench on commit 79a182b, samples 1 to 5, extracted interpolator | met on 15 samples, pending (CI cost) |
 | inl_stretch (LSB) | 0.3 | 0.110 | 0.085 | 0.119 | mismatch bench on commit 79a182b, samples 1 to 5, extracted interpolator | stretch |
 | interp_residual (ps, signoff/interp.toml) | 10 | 4.79 | 1.86 | 6.96 | interp bench, extracted layout | met |
 | start_error (ps) | 250 or more | 315.1 | 285.0 | 314.3 | loop bench, extracted interpolator | met |
@@ -42,8 +42,8 @@ One line for each row of the specification. The interpolator is the one drawn bl
 | lock_from_reset (us) | 2 | 0.82 | 0.86 | 0.80 | logic RTL around the model | met |
 | loop_bandwidth (MHz) | 20 | 10.3 | 6.1 | 17.8 | model | met |
 | random_jitter (ps rms) | 5 | 3.41 |  |  | model, estimate from .noise and simulated sensitivities | met |
-| duty_cycle (%, 5 samples) | 47 to 53 | 49.19 to 52.00 | 49.18 to 52.94 | 49.50 to 51.81 | mux replay of the mismatch bench on commit 79a182b, samples 1 to 5, 50% reference | met on 15 samples, pending, outside CI |
-| glitch_free (ps, 5 samples) | 1000 or more | 1122 | 1105 | 1126 | mux replay of the mismatch bench on commit 79a182b, samples 1 to 5 | met on 15 samples, pending, outside CI |
+| duty_cycle (%, 5 samples) | 47 to 53 | 49.19 to 52.00 | 49.18 to 52.94 | 49.50 to 51.81 | mux replay of the mismatch bench on commit 79a182b, samples 1 to 5, 50% reference | met on 15 samples, pending (CI cost) |
+| glitch_free (ps, 5 samples) | 1000 or more | 1122 | 1105 | 1126 | mux replay of the mismatch bench on commit 79a182b, samples 1 to 5 | met on 15 samples, pending (CI cost) |
 | supply_jitter (ps, stretch) | 15 | 96.1 | | | supply bench, loop closed, 20 mV peak-to-peak of 50 MHz on vdd (9.6 without ripple), extracted interpolator, clean-clone CI run of commit 0117e8d | missed, pending (supply-jitter) |
 | bypass_stopped_pulse (ps, project row) | 1000 or more | 1198 | 1190 | 1210 | switch bench, mux32 and obuf on tap stand-ins, schematic | met |
 | bypass_stopped_missing (cycles, project row) | 0 | 0 | 0 | 0 | switch bench, mux32 and obuf on tap stand-ins, schematic | met |
@@ -69,7 +69,8 @@ The project needs `signoff` (the project's sign-off tool, on PATH), ngspice 45 w
 | `make flow-plot` | runs the flow and redraws `doc/logic_layout.png` from the routed logic |
 | `make lock` | runs the loop bench at typical and plots its lock transient into `doc/lock_transient.png` |
 | `make line`, `make pfdcp` | the line bench at every corner, the detector and pump bench at ss |
-| `make mismatch`, `make input-duty`, `make mux` | the mismatch bench of `signoff/long/whitap.toml` at every corner and its 5 samples, the same at 47% and 53% reference duty, and the mux development bench, outside CI (about 30 minutes of wall time each on 8 cores) |
+| `make mismatch` | the mismatch bench of `signoff/whitap.toml` alone, every corner and its 5 samples (about 11 to 12 core-minutes a sample at tt) |
+| `make select`, `make input-duty`, `make mux` | the select check, the mismatch bench at 47% and 53% reference duty, and the mux development bench, all from `signoff/long/whitap.toml` and outside CI |
 
 `.ci/run` installs what it needs (make, git, Icarus when it is missing, the Python packages) and calls `make test`.
 
@@ -91,7 +92,8 @@ Core-minutes of each bench, measured on this 8-core machine. CI runs the benches
 | switch (mux32 and obuf on tap stand-ins, 992 simulated ns) | 7.5, 7.1 and 8.0 at tt, ss and ff alone (commit 0b17b99); 8.3, 7.9 and 9.3 in the CI run of commit 0117e8d | 25.5 |
 | supply (lock point on the line deck, then dll_core over 142.5 simulated ns, tt only) | 11.9 alone (commit 2e96e15); 13.8 in the CI run of commit 0117e8d; 8 planned | 13.8 |
 | pytest | under 10 s | |
-| mismatch (outside CI; line deck, select deck, mux replay) | 11.6 to 17.7 a sample on commit 79a182b (6.6 to 14.1, 1.3 to 1.9, 3.1 to 3.9), about 0.3 GB | not run, its 15 samples take about 210 |
+| mismatch (line deck, comparator replay, mux replay) | 11.2 and 12.1 at tt samples 1 and 2 on commit 54f4817 (6.2, 0.5 to 1.5, 4.4 to 4.5); 11.0 to 13.3 at samples 1 and 2 of ss and ff | about 180 for its 15 samples, so CI would take about 330 |
+| select (outside CI; band search, lock and the select check in the mux32 deck) | 1.3 to 1.9 for the check alone on commit 79a182b | not run |
 | mux development bench (outside CI; its own line run and the replay) | 4 to 5 and 3.1 to 3.4 a sample (commit 5a5954c) | not run |
 
 The loop and model figures are each bench's own `core_minutes` in the clean-clone CI run of commit c0fe2d4, and the logic figure is the core time of `signoff sim signoff/whitap.toml logic` on commit 6843987 (1.2 core-minutes); the line, spc, faults and interp rows are estimates from earlier runs. The run of c0fe2d4 took about 20 minutes of wall time on 8 cores: 13.1 minutes for the benches of `signoff/whitap.toml`, which wait for the loop at ss, and 3.0 for its faults, with `signoff/interp.toml` on one core beside them, so about 100 core-minutes in all against 200. It ended SIGNOFF OPEN for whitap and SIGNOFF PASS for interp, caught all four faults and exited 0. The loop ran at 3.1 to 4.4 s a simulated ns. The loop at ss takes 13.2 of its 22 core-minutes.
@@ -373,15 +375,74 @@ Before the pump's rebalance, the loop and the matrix bench (now the mismatch ben
 
 The averaging takes out most of the row clocks' extra span, and DNL and INL come out lower than with the schematic. At ff, though, the loop's phase error kept climbing after the step had settled, from 11 ps at 55 ns to 32 ps at 105 ns, so lock_held missed its row, and the PFD and pump alone balanced only at +20 ps of input offset at ff. With the rebalanced pump, the PFD's faster reset and equal sense-tap loads, `signoff/whitap.toml` now simulates the extracted interpolator in every bench, and the loop meets its rows at every corner on it (loop section above).
 
-### Mismatch bench (outside CI)
+### Mismatch bench
 
-The mismatch bench (`python3 -m whitap.mismatch`, `make mismatch`) runs one mismatch sample of the line as dll_core wires it: rx, the extracted interp, the schematic matrix and bias, the spacing comparator on the interpolator's sense outputs, and the gates of mux32's bypass input on rx's output. It searches the band and the lock control, lets the transistor comparator pick the trim, and hands the untrimmed taps to the mux part. Every figure but the select check's comes from this one deck.
+The mismatch bench (`python3 -m whitap.mismatch`, bench `mismatch` of `signoff/whitap.toml`, `make mismatch`) runs one mismatch sample of the line as dll_core wires it: rx, the extracted interp, the schematic matrix and bias, the spacing comparator on the interpolator's sense outputs, and the gates of mux32's bypass input on rx's output. It searches the band and the lock control, records the line at every trim setting, takes the comparator's decisions in a deck of the comparator alone on the recorded sense outputs, and hands the untrimmed taps to the mux part. The samples come from the rows, 5 at each corner.
 
-The band search runs at a 50 ps step, and each band probe follows edges only until its side of T and 1.3 T is certain. The first lock probe is guessed from the band probe with a slope of ln D for the corner, and each probe ends at the fifth edge after its operating point, with the rest of the settling extrapolated, because the first two edges pass before the delay starts to grow. The lock tolerance is 3 ps, and on tt sample 1 INL moved 0.011 LSB per ps of lock error. From the lock on, the line runs at a 20 ps step. The comparator's decisions are taken through `whitap.trim_search.search`, the Python copy of the calibration logic, two comparator cycles a decision (spc_swap 0, then 1). A cycle releases spc_rst 0.9 ns ahead of a rise of sense_b, integrates for the comparator's window of 8 cycles, strobes for 1.5 ns and reads spc_out, 10 periods in all. The settings that the search did not try are held for one period and read over two. The midpoint error at every setting is nm less the mean of na and nb, from the falling edges inside interp that make the rising row clocks, so a positive error is a late midpoint. The best setting has the smallest error, and cal_error_steps is its distance from the setting that the search picked. DNL and INL come from the 33 phase nodes at setting 0 and at the picked setting.
+The band search runs at a 50 ps step, and each band probe follows edges only until its side of T and 1.3 T is certain. The first lock probe is guessed from the band probe with a slope of ln D for the corner, and each probe ends at the fifth edge after its operating point, with the rest of the settling extrapolated, because the first two edges pass before the delay starts to grow. The lock tolerance is 3 ps, and on tt sample 1 INL moved 0.011 LSB per ps of lock error. From the lock on, the line runs at a 20 ps step.
 
-The taps of phases 0 to 31 are recorded over two steady periods at setting 0 and replayed by `mux.replay` through copies of the matrix's tap inverter into mux32 and obuf with 100 fF, with clk_ref through rx as the bypass clock. The replay deck checks that rx draws the same mismatch as in the line deck. Its 129 output cycles hold 4 settle cycles, a walk up through every code at one cycle a step and down at two cycles a step (31 to 0 and back included), and three bypass round trips. The first trip sits half a period from the bypass clock and times the clock switch, and the other two are placed at the switch's two closest races. Twelve steps (0 to 1, 1 to 2, 3 to 4, 7 to 8, 15 to 16 and 31 to 0, each both ways) change their sel bit near the sampling edge, with the bits delayed by 0 to 100 ps, bit 0 first on the way up and bit 4 first on the way down. The duty of each code is read a period after its step, and the narrowest pulse and partial runts over the whole walk. The replay leaves out jitter, the supply, the tree's kickback onto the line and the logic's own flip-flops on sel. The select check (phase 5 between sel 5 and sel 21) runs in a second deck with mux32 on the taps, whose draws are another sample's. It goes 5, 21 and back to 5 and reads the middle span against the outer ones, because phase 5 still moves by 1.6 to 5.7 ps against its neighbours between three and five periods after the operating point.
+The line deck then holds setting 0 until no tap moves by more than 1 ps a period (5 or 6 periods on every sample run so far). The seam of the recording is the phase of the period farthest from every crossing of the sense outputs, where all three sit high. Each other setting follows in the order 1, 2, 3, -1, -2, -3. The trim moves just after a seam, settles for a period and is held for two whole periods between seams. The midpoint error at every setting is nm less the mean of na and nb over those two periods, from the falling edges inside interp that make the rising row clocks, so a positive error is a late midpoint. The best setting has the smallest error, and cal_error_steps is its distance from the setting that the search picked. DNL and INL come from the 33 phase nodes at setting 0 and at the picked setting. The midpoint error moves by at most 0.08 ps over the two periods read (trim_settle_ps), and the sense outputs' own midpoint in the mean recorded period lies within 0.05 ps of the two periods' edges (recorded_steady_ps).
 
-`signoff sim signoff/long/whitap.toml mismatch -j 7` on commit 79a182b gave the table below (schematic line with the extracted interpolator, samples 1 to 5 at each corner). Output duty is the lowest and highest code, and the narrowest pulse is given for the whole walk and for the skewed steps. Every sample had no partial runt and no enable overlap.
+spc stays in the line deck, held in reset, as the real load of the sense outputs. It also keeps the line deck's netlist, and so its mismatch draws, exactly those of the bench before the replay. The decisions are taken in `spc_replay`, a deck of spc alone with its 5 fF output wire. Each input is the mean recorded period of its sense output at each of the seven settings, repeated by a behavioural PWL source, and a 0 or 1 gate picks the setting. The gates switch at a seam while spc is in reset. This deck is another netlist, so its comparator draws mismatch of its own, and the input swap cancels that offset as it does on the chip. `whitap.trim_search.search`, the Python copy of the calibration logic, picks each setting, and a decision is two comparator cycles (spc_swap 0, then 1). A cycle releases spc_rst 0.9 ns ahead of a rise of sense_b once the reset has lasted 1 ns, integrates for one window, strobes for 1.5 ns and reads spc_out, which must lie within 10% of a rail. The window's length is checked as 8 periods from window_n, because it may open a period after that rise. The deck runs at a 10 ps step with the Sparse solver, because KLU found no operating point for spc alone. The sense outputs read back from the replay deck have the recorded midpoint within 0.004 to 0.26 ps (replay_fidelity_ps, and the bench fails above 0.5 ps). The replay leaves out what the comparator's own switching does to the sense outputs. On tt sample 2 of the earlier bench the sense outputs' midpoint inside the windows was -2.70 ps at setting -1 (alternating by 0.1 ps with the chop), and the recording in reset at the same setting reads -2.59 ps.
+
+The taps of phases 0 to 31 are recorded over two steady periods at setting 0 and replayed by `mux.replay` through copies of the matrix's tap inverter into mux32 and obuf with 100 fF, with clk_ref through rx as the bypass clock. The replay deck checks that rx draws the same mismatch as in the line deck. Its 129 output cycles hold 4 settle cycles, a walk up through every code at one cycle a step and down at two cycles a step (31 to 0 and back included), and three bypass round trips. The first trip sits half a period from the bypass clock and times the clock switch, and the other two are placed at the switch's two closest races. Twelve steps (0 to 1, 1 to 2, 3 to 4, 7 to 8, 15 to 16 and 31 to 0, each both ways) change their sel bit near the sampling edge, with the bits delayed by 0 to 100 ps, bit 0 first on the way up and bit 4 first on the way down. The duty of each code is read a period after its step, and the narrowest pulse and partial runts over the whole walk. The replay leaves out jitter, the supply, the tree's kickback onto the line and the logic's own flip-flops on sel.
+
+The select check (phase 5 between sel 5 and sel 21) is no row's figure and is now bench `select` of `signoff/long/whitap.toml` (`make select`, `python3 -m whitap.mismatch --select`). Its deck has mux32 on the taps, searches its own band and lock control at a 50 ps step, holds the trim at 0, and goes 5, 21 and back to 5, reading the middle span against the outer ones, because phase 5 still moves by 1.6 to 5.7 ps against its neighbours between three and five periods after the operating point. It has not been run since it moved.
+
+#### Replayed decisions against the comparator on the line
+
+Both benches ran on the same line deck and the same samples: `signoff sim signoff/long/whitap.toml mismatch --corner tt --samples 2` on commit 9b6d57a (comparator on the line) and `signoff sim signoff/whitap.toml mismatch --corner tt --samples 2` on commit 54f4817 (replay), and the same pair with `--samples 0` on commits 9b6d57a and 76c9030. Readings are spc_out with spc_swap 0 and 1.
+
+| Case | Comparator on the line: setting (readings) | Replay: setting (readings) | Picked, line / replay | Best |
+|---|---|---|---|---|
+| tt sample 1 | 0 (0, 0) | 0 (0, 0) | 0 / 0 | 1 |
+| tt sample 2 | 0 (1, 0), -2 (0, 1), -1 (0, 1) | 0 (1, 0), -2 (0, 1), -1 (1, 1) | 0 / -1 | 1 |
+| tt, nominal devices | 0 (0, 1), 2 (1, 0), 1 (1, 0) | 0 (0, 1), 2 (1, 0), 1 (1, 0) | 0 / 0 | 2 |
+
+On nominal devices both comparators are the same circuit, and all six readings agree. On tt sample 2 the last decision differs, and the replayed comparator's own draws account for it. At setting -1 the sense outputs put the midpoint 2.6 to 2.7 ps early (an interval difference of about -5.3 ps), at the edge of the band that the replay comparator calls balanced. We moved sense_m of the recording at setting -1 in steps and took the decision again in one replay deck. Order 0 turns from 0 to 1 between midpoint errors of -2.88 and -2.69 ps, and order 1 from 1 to 0 between -1.01 and -0.56 ps, so with the midpoint that the comparator on the line saw (-2.70 ps) the replay still reads balanced. The replay at 5, 10 and 20 ps steps gave the same six readings on this sample (fidelity 0.03, 0.17 and 0.32 ps, 163, 92 and 60 s). The line deck's own midpoint errors moved by at most 0.06 ps from those of the earlier bench on both samples, so both benches measured the same line. Every setting's midpoint error is now the mean of two cycles, where a setting that the search tried was read over three before. DNL and INL at setting 0 are read at the end of its 6-period hold rather than after about 20 periods of comparator windows, and on tt sample 1 they moved from 0.058 to 0.060 LSB and from 0.087 to 0.089 LSB, with the lock error from 0.39 to 0.10 ps. The duty of the phase nodes, a printed figure, is read over the whole periods of the picked setting's span, two or three instead of four.
+
+#### Samples
+
+`signoff sim signoff/whitap.toml mismatch --corner C --samples 2` at tt, ss and ff on commit 54f4817 gave the table below (schematic line with the extracted interpolator). Output duty is the lowest and highest code, and the narrowest pulse is given for the whole walk and for the skewed steps. Costs are each sample's own CPU time (line deck, comparator replay, mux replay).
+
+| Corner, sample | Best, picked, steps | Sense path at the pick (ps) | DNL before / after (LSB) | INL before / after (LSB) | Lock error (ps) | Output duty (%) | Narrowest pulse, skewed (ps) | Line, replay, mux (core-minutes) |
+|---|---|---|---|---|---|---|---|---|
+| tt 1 | 1, 0, 1 | 5.1 | 0.060 / 0.060 | 0.089 / 0.089 | 0.10 | 49.42 to 51.36 | 1147, 1147 | 6.2, 0.5, 4.5 |
+| tt 2 | 1, -1, 2 | 6.3 | 0.066 / 0.066 | 0.108 / 0.109 | 0.64 | 49.49 to 51.28 | 1141, 1152 | 6.2, 1.5, 4.4 |
+| ss 1 | 0, -1, 1 | 3.2 | 0.062 / 0.062 | 0.085 / 0.084 | 0.10 | 49.48 to 51.91 | 1133, 1135 | 6.0, 1.4, 4.2 |
+| ss 2 | -1, -2, 1 | 4.6 | 0.058 / 0.060 | 0.085 / 0.085 | -1.10 | 49.31 to 51.82 | 1133, 1142 | 5.8, 0.9, 4.2 |
+| ff 1 | 1, 0, 1 | 6.7 | 0.058 / 0.058 | 0.080 / 0.080 | 2.63 | 49.67 to 51.40 | 1146, 1146 | 5.8, 1.5, 4.5 |
+| ff 2 | 1, 0, 1 | 7.8 | 0.077 / 0.077 | 0.118 / 0.118 | -0.19 | 49.70 to 51.14 | 1147, 1149 | 6.7, 1.5, 5.1 |
+
+Every sample had no partial runt and no enable overlap. The picks at ss and ff are those of the comparator on the line on commit 79a182b (table below), and tt sample 2 is the case above. The calibration row is missed on tt sample 2, as it was on 8 of the 15 samples before, because the sense paths read the midpoint 5 to 11 ps later than the interpolator's own nodes (interp-sense-offset).
+
+#### Cost
+
+Where a tt sample's time goes on commit 54f4817:
+
+| Part | Simulated | Core-minutes |
+|---|---|---|
+| band search (line deck, 4 probes) | 27.5 ns | 1.2 |
+| lock (one probe) | 15.0 ns | 0.8 to 0.9 |
+| setting 0 held until the taps are steady (6 periods), then 6 settings of about 4 periods | 75.0 ns | 4.1 |
+| comparator replay, one or three decisions | 54 or 154 ns | 0.5 or 1.5 |
+| mux replay | 329 ns | 4.4 to 4.5 |
+
+The comparator's windows no longer run on the line, and the select check has left the sample, but a sample still costs 11.0 to 13.3 core-minutes against the 6 planned. The 15 samples would take about 180 core-minutes, and with the 150 of CI's other benches CI would need about 330 of its 200. The recording itself costs more line than the probes it replaced: setting 0 must be held 6 periods before the taps are steady for the mux part, which the comparator's windows used to cover, and every setting is now held two whole periods on the seam grid. The mux replay ran at 4.2 to 5.1 core-minutes beside 8 to 10 other simulations on the machine, against 3.1 to 3.9 in earlier runs. The longest run took 13.3 minutes (ff sample 2), and the bench's cap is 20 minutes a run. Attempts at a cheaper sample:
+
+| Attempt | Commit | Cost a sample (core-minutes) | What it gave |
+|---|---|---|---|
+| Save list kept in the line sessions, bench unchanged | faab66b | 11.1 and 16.2 (tt samples 1 and 2) | same figures as commit b79a1ad, 230 MB instead of 5 to 6 GB |
+| Band probes only as long as their verdict, lock guessed from the band probe, probes ending at the fifth edge, comparator cycles timed on the rise of b, untried settings read over two cycles, a short stand-in for the mux part | a2a5a6e | 8.8 to 15.5 (line deck 6.7 to 13.2) | midpoint errors within 0.11 ps of the old bench on tt samples 1 and 2, same decisions |
+| The same at a 30 ps step | 8dc5839 | the line deck 1.38 times faster | midpoint errors moved by 0.15 to 0.26 ps and the sense outputs' by up to 4 ps, rejected |
+| Mux replay: one run, every code both ways, bypass trips at the races, saved vectors only | 5a5954c | 3.1 to 3.4 (the plan was 1.5) | within 0.023 points of duty and 0.8 ps of narrowest pulse of the full 756 ns plan on the same taps |
+| Mux replay at 35, 50 and 100 ps steps | 48b814b | 2.3 to 2.0 | narrowest pulse moved 1.6 ps, duty 0.2 points, output rise 66 to 113 ps, rejected |
+| Comparator decisions on the recorded sense outputs, every setting recorded, the select check a bench of its own | 54f4817 | 11.2 and 12.1 (tt samples 1 and 2) | same line figures, the same picks but on tt sample 2 (see above) |
+
+#### Samples of the comparator on the line (commit 79a182b)
+
+
+Before the replay, `signoff sim signoff/long/whitap.toml mismatch -j 7` on commit 79a182b gave the table below (schematic line with the extracted interpolator, samples 1 to 5 at each corner). Output duty is the lowest and highest code, and the narrowest pulse is given for the whole walk and for the skewed steps. Every sample had no partial runt and no enable overlap.
 
 | Corner, sample | Best, picked, steps | Sense path at the pick (ps) | DNL before / after (LSB) | INL before / after (LSB) | Lock error (ps) | Phase duty (%) | Output duty (%) | Narrowest pulse, skewed (ps) | Phase 5 move (ps) | Line, select, mux (min) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -402,18 +463,6 @@ The taps of phases 0 to 31 are recorded over two steady periods at setting 0 and
 | ff 5 | 1, -1, 2 | 11.2 | 0.055 / 0.060 | 0.074 / 0.079 | -0.88 | 50.6 to 51.4 | 49.96 to 51.50 | 1127, 1127 | 1.34 | 12.2, 1.7, 3.3 |
 
 dnl, inl, inl_stretch, duty_cycle and glitch_free are met on all 15 samples. The calibration row is missed on 8 of them, by up to 3 steps, and every search ended early. At the picked setting the sense outputs read the midpoint 3.0 to 11.2 ps later than the interpolator's own nodes, against trim steps of about 5.5 ps, and the comparator balances the sense outputs. This is the systematic offset of the sense paths that the interp bench measures on nominal devices (2 m - a - b of 12.3 ps at tt), with a few ps of mismatch on top, and it is the row interp-sense-offset of `signoff/pending`. The nominal runs at 47% and 53% below ended 2 steps early at tt.
-
-The bench takes 11.6 to 17.7 core-minutes a sample: 6.6 to 14.1 for the line deck, 1.3 to 1.9 for the select deck and 3.1 to 3.9 for the replay. These are wall times on one core each, with 7 to 11 runs sharing the 8 cores, so the longer ones carry some of that load. The 15 samples take about 210 core-minutes, while CI's other benches take about 100 of its 200, so the bench stays in `signoff/long/whitap.toml` and its rows in `signoff/pending`. The six comparator cycles of a three-decision search are 149 ns of line and about 7 core-minutes by themselves. Three attempts at a cheaper sample are recorded:
-
-| Attempt | Commit | Cost a sample (core-minutes) | What it gave |
-|---|---|---|---|
-| Save list kept in the line sessions, bench unchanged | faab66b | 11.1 and 16.2 (tt samples 1 and 2) | same figures as commit b79a1ad, 230 MB instead of 5 to 6 GB |
-| Band probes only as long as their verdict, lock guessed from the band probe, probes ending at the fifth edge, comparator cycles timed on the rise of b, untried settings read over two cycles, a short stand-in for the mux part | a2a5a6e | 8.8 to 15.5 (line deck 6.7 to 13.2) | midpoint errors within 0.11 ps of the old bench on tt samples 1 and 2, same decisions |
-| The same at a 30 ps step | 8dc5839 | the line deck 1.38 times faster | midpoint errors moved by 0.15 to 0.26 ps and the sense outputs' by up to 4 ps, rejected |
-| Mux replay: one run, every code both ways, bypass trips at the races, saved vectors only | 5a5954c | 3.1 to 3.4 (the plan was 1.5) | within 0.023 points of duty and 0.8 ps of narrowest pulse of the full 756 ns plan on the same taps |
-| Mux replay at 35, 50 and 100 ps steps | 48b814b | 2.3 to 2.0 | narrowest pulse moved 1.6 ps, duty 0.2 points, output rise 66 to 113 ps, rejected |
-
-The next lever is the comparator itself: its six windows could run on the sense outputs of each setting replayed into a deck of the comparator alone, with its inputs' load left in the line deck, which would leave the line deck about 7 core-minutes shorter. That is not built.
 
 ### Reference duty
 

@@ -162,6 +162,12 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Calibration two or three settings early.** With the comparator on the sense outputs, the search ended two settings below the best one on tt samples 1 and 2 and ff samples 1 and 2, and three below on ss sample 1 (mismatch bench, extracted interpolator, 50 ps step). The comparator did its part. Where a search stopped, the sense outputs read within 4 ps of balance, under one trim step of about 5 ps, and it called +4.4 ps late. The sense paths, though, add 6.5 to 13.1 ps of late midpoint error on every sample, so the search balances the sense outputs two or three settings before the interpolator itself is balanced. On ss sample 2 the same offset ran the search to -3 with cal_fail, where -3 was also the best setting. This is the systematic offset that the interp bench reads on nominal devices, with some mismatch on top. No fix is in yet: a comparator offset or a calibration target that takes out the sense paths' systematic part is not built.
 
+**No operating point for spc alone.** The first comparator replay deck stopped at its operating point ("Transient op failed, timestep too small" at xspc.rst_n), after gmin and source stepping had both failed with KLU. The same deck finds its operating point with the Sparse solver, so the replay deck switches back to it after the session's common options.
+
+**Sense outputs jitter with spc in reset.** With spc held in reset on the line, the sense outputs' midpoint moved from cycle to cycle by up to 1 ps at one setting (for example -7.04, -8.06 and -7.08 ps at setting -1, nominal devices), while the interpolator's own nodes held within 0.05 ps. The first recording took one period after the trim had settled, and on nominal devices it lay up to 0.49 ps from the two periods' mean. Each setting is now recorded over two whole periods between seams and replayed as their mean, which leaves 0.02 to 0.07 ps.
+
+**One replayed decision differs on tt sample 2.** The replay took the third decision (setting -1) as balanced, where the comparator on the line had read early, so the search picked -1 instead of 0 and cal_error_steps went from 1 to 2. The recorded waveforms were not the cause: the sense midpoint inside the line's windows was -2.70 ps against -2.59 ps in the recording, and with sense_m moved to -2.69 ps the replay still read balanced. Its order 0 turns between -2.88 and -2.69 ps, so this comparator sample's band reaches just past the input. On nominal devices, where both comparators are the same circuit, all six readings agree.
+
 ## Spacing measurement
 
 **Worst DNL picked by rounding.** A test with two equal and opposite DNL values left the signed worst to rounding. The test now checks each DNL value and the magnitudes, and the signed worst is tested on unequal values.
