@@ -44,9 +44,9 @@ line:
 mismatch: deps build
 	signoff sim signoff/whitap.toml mismatch -j 4
 
-# the select check (phase 5 between sel 5 and sel 21), every corner and its five samples, outside CI
+# the select check (phase 5 between sel 5 and sel 21), every corner and five samples, outside CI (about 5 core-minutes a run)
 select: deps build
-	signoff sim signoff/long/whitap.toml select -j 4
+	signoff sim signoff/long/whitap.toml select --samples 5 -j 4
 
 # the mismatch bench at 47% and 53% reference duty, two samples a corner, outside CI
 input-duty: deps build

@@ -93,7 +93,7 @@ Core-minutes of each bench, measured on this 8-core machine. CI runs the benches
 | supply (lock point on the line deck, then dll_core over 142.5 simulated ns, tt only) | 11.9 alone (commit 2e96e15); 13.8 in the CI run of commit 0117e8d; 8 planned | 13.8 |
 | pytest | under 10 s | |
 | mismatch (line deck, comparator replay, mux replay) | 11.2 and 12.1 at tt samples 1 and 2 on commit 54f4817 (6.2, 0.5 to 1.5, 4.4 to 4.5); 11.0 to 13.3 at samples 1 and 2 of ss and ff | about 180 for its 15 samples, so CI would take about 330 |
-| select (outside CI; band search, lock and the select check in the mux32 deck) | 1.3 to 1.9 for the check alone on commit 79a182b | not run |
+| select (outside CI; band search, lock and the select check in the mux32 deck) | 4.7 at tt on nominal devices (commit 319ecef); the check alone took 1.3 to 1.9 on commit 79a182b | not run |
 | mux development bench (outside CI; its own line run and the replay) | 4 to 5 and 3.1 to 3.4 a sample (commit 5a5954c) | not run |
 
 The loop and model figures are each bench's own `core_minutes` in the clean-clone CI run of commit c0fe2d4, and the logic figure is the core time of `signoff sim signoff/whitap.toml logic` on commit 6843987 (1.2 core-minutes); the line, spc, faults and interp rows are estimates from earlier runs. The run of c0fe2d4 took about 20 minutes of wall time on 8 cores: 13.1 minutes for the benches of `signoff/whitap.toml`, which wait for the loop at ss, and 3.0 for its faults, with `signoff/interp.toml` on one core beside them, so about 100 core-minutes in all against 200. It ended SIGNOFF OPEN for whitap and SIGNOFF PASS for interp, caught all four faults and exited 0. The loop ran at 3.1 to 4.4 s a simulated ns. The loop at ss takes 13.2 of its 22 core-minutes.
@@ -387,7 +387,7 @@ spc stays in the line deck, held in reset, as the real load of the sense outputs
 
 The taps of phases 0 to 31 are recorded over two steady periods at setting 0 and replayed by `mux.replay` through copies of the matrix's tap inverter into mux32 and obuf with 100 fF, with clk_ref through rx as the bypass clock. The replay deck checks that rx draws the same mismatch as in the line deck. Its 129 output cycles hold 4 settle cycles, a walk up through every code at one cycle a step and down at two cycles a step (31 to 0 and back included), and three bypass round trips. The first trip sits half a period from the bypass clock and times the clock switch, and the other two are placed at the switch's two closest races. Twelve steps (0 to 1, 1 to 2, 3 to 4, 7 to 8, 15 to 16 and 31 to 0, each both ways) change their sel bit near the sampling edge, with the bits delayed by 0 to 100 ps, bit 0 first on the way up and bit 4 first on the way down. The duty of each code is read a period after its step, and the narrowest pulse and partial runts over the whole walk. The replay leaves out jitter, the supply, the tree's kickback onto the line and the logic's own flip-flops on sel.
 
-The select check (phase 5 between sel 5 and sel 21) is no row's figure and is now bench `select` of `signoff/long/whitap.toml` (`make select`, `python3 -m whitap.mismatch --select`). Its deck has mux32 on the taps, searches its own band and lock control at a 50 ps step, holds the trim at 0, and goes 5, 21 and back to 5, reading the middle span against the outer ones, because phase 5 still moves by 1.6 to 5.7 ps against its neighbours between three and five periods after the operating point. It has not been run since it moved.
+The select check (phase 5 between sel 5 and sel 21) is no row's figure and is now bench `select` of `signoff/long/whitap.toml` (`make select`, `python3 -m whitap.mismatch --select`). Its deck has mux32 on the taps, searches its own band and lock control at a 50 ps step, holds the trim at 0, and goes 5, 21 and back to 5, reading the middle span against the outer ones, because phase 5 still moves by 1.6 to 5.7 ps against its neighbours between three and five periods after the operating point. `signoff sim signoff/long/whitap.toml select --corner tt` on commit 319ecef (nominal devices, 4.7 core-minutes, 98.8 ns of line) read a move of 1.30 ps, and `make select` runs five samples at each corner. No sample has been run since it moved.
 
 #### Replayed decisions against the comparator on the line
 
