@@ -124,7 +124,7 @@ def test_duty_of_each_code():
     highs = [0.44 * T, 0.50 * T, 0.53 * T]
     time_s = axis(4 * T)
     wave, code = stepped_output(time_s, highs)
-    codes, widths, _ = mux.tree_pulses(time_s, wave, code, np.ones(len(time_s), dtype=bool), VDD)
+    codes, widths, _, _ = mux.tree_pulses(time_s, wave, code, np.ones(len(time_s), dtype=bool), VDD)
     duties = mux.code_duties(codes, widths)
     assert duties == pytest.approx({0: 44.0, 1: 50.0, 2: 53.0}, abs=1e-3)
 
@@ -133,7 +133,7 @@ def test_a_pulse_with_a_select_change_inside_is_not_counted():
     time_s = axis(4 * T)
     wave, code = stepped_output(time_s, [0.5 * T, 0.5 * T, 0.5 * T])
     code[(time_s > 0.5e-9 + T + 0.2e-9) & (time_s < 0.5e-9 + T + 0.4e-9)] = 7
-    codes, _, _ = mux.tree_pulses(time_s, wave, code, np.ones(len(time_s), dtype=bool), VDD)
+    codes, _, _, _ = mux.tree_pulses(time_s, wave, code, np.ones(len(time_s), dtype=bool), VDD)
     assert list(codes) == [0, 2]
 
 
@@ -141,7 +141,7 @@ def test_a_pulse_while_bypass_is_enabled_is_not_counted():
     time_s = axis(4 * T)
     wave, code = stepped_output(time_s, [0.5 * T, 0.5 * T, 0.5 * T])
     tree_only = time_s < 0.5e-9 + T - 0.3e-9
-    codes, _, _ = mux.tree_pulses(time_s, wave, code, tree_only, VDD)
+    codes, _, _, _ = mux.tree_pulses(time_s, wave, code, tree_only, VDD)
     assert list(codes) == [0]
 
 
@@ -150,9 +150,95 @@ def test_only_a_pulse_a_period_after_its_step_is_settled():
     time_s = axis(5 * T)
     wave, code = stepped_output(time_s, highs)
     code[time_s >= 0.5e-9 + 2 * T - 0.25 * T] = 2
-    codes, widths, settled = mux.tree_pulses(time_s, wave, code, np.ones(len(time_s), dtype=bool), VDD, 0.0, T)
+    codes, widths, settled, _ = mux.tree_pulses(time_s, wave, code, np.ones(len(time_s), dtype=bool), VDD, 0.0, T)
     assert list(codes) == [0, 1, 2, 2] and list(settled) == [True, False, False, True]
     assert widths[1] == pytest.approx(0.48 * T, abs=0.01e-12)
+
+
+def test_tree_pulses_give_the_rise_of_each_clean_pulse():
+    time_s = axis(4 * T)
+    wave, code = stepped_output(time_s, [0.5 * T, 0.5 * T, 0.5 * T])
+    *_, rises = mux.tree_pulses(time_s, wave, code, np.ones(len(time_s), dtype=bool), VDD)
+    assert rises == pytest.approx(0.5e-9 + np.arange(3) * T, abs=0.01e-12)
+
+
+# steps at clk_out
+
+LSB = T / 32
+
+
+def even_phases(first_s=0.3e-9):
+    """Phase node rises modulo the period, T/32 apart from first_s, so the later codes wrap past T."""
+    return np.mod(first_s + np.arange(32) * LSB, T)
+
+
+def replayed_rises(phases, delays, cycles=(3, 7)):
+    """clk_out rises of every code in the given output cycles, each its phase rise plus its delay."""
+    codes = np.repeat(np.arange(32), len(cycles))
+    rises = np.array([phases[k] + delays[k] + cycle * T for k in range(32) for cycle in cycles])
+    return codes, rises
+
+
+def test_even_steps_have_no_dnl_or_inl():
+    phases = even_phases(1.9e-9)
+    delays = mux.code_delays(*replayed_rises(phases, np.full(32, 420e-12)), phases)
+    assert delays[0] == pytest.approx(420e-12, abs=1e-16) and delays[31] == pytest.approx(420e-12, abs=1e-16)
+    steps = mux.output_steps(delays, phases)
+    assert steps.dnl_lsb == pytest.approx(0, abs=1e-9) and steps.inl_lsb == pytest.approx(0, abs=1e-9)
+    assert steps.steps_s[31] == pytest.approx(LSB, abs=1e-16)
+
+
+def test_a_late_code_shows_in_both_its_steps():
+    phases = even_phases(1.9e-9)
+    path = np.full(32, 420e-12)
+    path[9] += 7.81e-12
+    steps = mux.output_steps(mux.code_delays(*replayed_rises(phases, path), phases), phases)
+    assert steps.dnl[8] == pytest.approx(0.1, abs=1e-3) and steps.dnl[9] == pytest.approx(-0.1, abs=1e-3)
+    assert steps.inl[9] == pytest.approx(0.1, abs=1e-3) and steps.inl_lsb == pytest.approx(0.1, abs=1e-3)
+
+
+def test_a_short_span_lands_in_the_wrap_step():
+    phases = np.mod(0.3e-9 + np.arange(32) * (LSB - 0.5e-12), T)
+    steps = mux.output_steps(mux.code_delays(*replayed_rises(phases, np.full(32, 420e-12)), phases), phases)
+    assert steps.steps_s[31] == pytest.approx(LSB + 31 * 0.5e-12, abs=1e-16)
+    assert steps.dnl_worst == pytest.approx(31 * 0.5e-12 / LSB, abs=1e-6)
+    assert steps.inl[31] == pytest.approx(-31 * 0.5e-12 / LSB, abs=1e-6)
+
+
+@pytest.mark.parametrize("late", [5, 30])
+def test_worst_dnl_in_both_orders(late):
+    phases = even_phases()
+    path = np.full(32, 420e-12)
+    path[late] += 15.6e-12
+    path[35 - late] -= 7.8e-12
+    steps = mux.output_steps(mux.code_delays(*replayed_rises(phases, path), phases), phases)
+    assert abs(steps.dnl_worst) == pytest.approx(0.2, abs=1e-3) and steps.dnl_lsb == pytest.approx(0.2, abs=1e-3)
+    assert steps.inl_lsb == pytest.approx(0.2, abs=1e-3)
+
+
+def test_delays_average_across_the_period_seam():
+    phases = even_phases()
+    codes, rises = replayed_rises(phases, np.full(32, T - 1e-12))
+    rises[codes == 4] += np.array([3e-12, 1e-12])
+    delays = mux.code_delays(codes, rises, phases)
+    assert delays[4] == pytest.approx(1e-12, abs=1e-16)
+    assert delays[5] == pytest.approx(T - 1e-12, abs=1e-16)
+
+
+def test_a_code_without_an_edge_fails():
+    phases = even_phases()
+    codes, rises = replayed_rises(phases, np.full(32, 420e-12))
+    delays = mux.code_delays(codes[codes != 17], rises[codes != 17], phases)
+    with pytest.raises(SimulationFailed, match="17"):
+        mux.output_steps(delays, phases)
+
+
+def test_steps_that_go_backwards_fail():
+    phases = even_phases()
+    path = np.full(32, 420e-12)
+    path[12] += 1.2 * LSB
+    with pytest.raises(SimulationFailed):
+        mux.output_steps(mux.code_delays(*replayed_rises(phases, path), phases), phases)
 
 
 @pytest.mark.parametrize("order", [(44.0, 52.0), (52.0, 44.0)])

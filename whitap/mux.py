@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from whitap import lockpoint
+from whitap import lockpoint, spacing
 from whitap.sim import ROOT, SimulationFailed, falling_edges, rising_edges
 
 PERIOD_S = 2.5e-9
@@ -560,8 +560,14 @@ def gray_to_code(bits):
     return code
 
 
+def steady(time_s, moves, begin_s, end_s):
+    """Whether moves holds its value from each begin_s to the matching end_s."""
+    changes = time_s[np.flatnonzero(moves[:-1] != moves[1:]) + 1]
+    return np.searchsorted(changes, begin_s, side="right") == np.searchsorted(changes, end_s, side="right")
+
+
 def tree_pulses(time_s, clk_out, code, tree_only, vdd, start_s=-np.inf, settled_s=0.0):
-    """High pulses at clk_out made by one code with the tree alone enabled: (code, width, settled).
+    """High pulses at clk_out made by one code with the tree alone enabled: (code, width, settled, rise).
 
     A pulse counts when neither the code nor the enables changed from LEAD_S before its rise to
     its middle. The select may change just before the fall reaches clk_out, so the second half is
@@ -571,14 +577,10 @@ def tree_pulses(time_s, clk_out, code, tree_only, vdd, start_s=-np.inf, settled_
     starts, ends, high = pulses(time_s, clk_out, vdd, start_s)
     starts, ends = starts[high], ends[high]
     first, middle = starts - LEAD_S, (starts + ends) / 2
-
-    def steady_from(moves, begin):
-        changes = time_s[np.flatnonzero(moves[:-1] != moves[1:]) + 1]
-        return np.searchsorted(changes, begin, side="right") == np.searchsorted(changes, middle, side="right")
-
-    clean = steady_from(code, first) & steady_from(tree_only, first) & state_at(time_s, tree_only, middle).astype(bool)
-    settled = steady_from(code, first - settled_s)[clean]
-    return state_at(time_s, code, middle)[clean], (ends - starts)[clean], settled
+    clean = (steady(time_s, code, first, middle) & steady(time_s, tree_only, first, middle)
+             & state_at(time_s, tree_only, middle).astype(bool))
+    settled = steady(time_s, code, first - settled_s, middle)[clean]
+    return state_at(time_s, code, middle)[clean], (ends - starts)[clean], settled, starts[clean]
 
 
 def code_duties(codes, widths_s, period_s=PERIOD_S):
@@ -595,6 +597,42 @@ def worst_duty(duties):
         raise SimulationFailed("no code made a clean pulse")
     values = np.array(list(duties.values()), dtype=float)
     return float(values[np.argmax(np.abs(values - 50))]), float(values.min()), float(values.max())
+
+
+# steps at clk_out
+
+def code_delays(codes, rises_s, phase_rises_s, period_s=PERIOD_S):
+    """Mean delay of each code's clk_out rises after its own phase node's rise, modulo the period.
+
+    The replayed phase sources repeat every period from time 0, so phase_rises_s (one a code,
+    modulo the period) place every cycle's phase edge.
+    """
+    codes, rises_s = np.asarray(codes, dtype=int), np.asarray(rises_s, dtype=float)
+    phase_rises_s = np.asarray(phase_rises_s, dtype=float)
+    delays = {}
+    for code in np.unique(codes):
+        found = np.mod(rises_s[codes == code] - phase_rises_s[code], period_s)
+        delays[int(code)] = float(np.mod(found[0] + np.mean(wrapped(found - found[0], period_s)), period_s))
+    return delays
+
+
+def output_steps(delays_s, phase_rises_s, period_s=PERIOD_S, codes=CODES):
+    """DNL and INL of clk_out over codes 0 to 31 and the wrap to the next period's code 0.
+
+    Code k's edge is its phase node's rise plus its delay, placed within half a step of k LSB
+    after code 0, and edge 32 is code 0's edge a period later. The LSB is the reference period
+    over 32, as for the phase nodes, so the loop's static error shows in the wrap step.
+    """
+    absent = sorted(set(range(codes)) - set(delays_s))
+    if absent:
+        raise SimulationFailed(f"no settled clk_out edge at codes {absent}")
+    outputs = np.array([phase_rises_s[k] + delays_s[k] for k in range(codes)], dtype=float)
+    nominal = outputs[0] + np.arange(codes) * period_s / codes
+    edges = np.append(nominal + wrapped(outputs - nominal, period_s), outputs[0] + period_s)
+    try:
+        return spacing.measure(edges, period_s)
+    except ValueError as error:
+        raise SimulationFailed(f"the clk_out steps are not monotonic: {error}") from None
 
 
 def rises(flags):
@@ -653,8 +691,11 @@ def edge_times(time_s, wave, vdd, start_s):
     return result
 
 
-def measure(time_s, states, vdd, start_s, period_s=PERIOD_S, exits=None, entries=None):
-    """Figures of one mux run from its clk_out and select and enable states."""
+def measure(time_s, states, vdd, start_s, phase_rises_s, period_s=PERIOD_S, exits=None, entries=None):
+    """Figures of one mux run from its clk_out and select and enable states, duty and delay by code.
+
+    phase_rises_s are the replayed phase nodes' rises, modulo the period.
+    """
     logic = states[:, 1:8] >= vdd / 2
     clk_out = states[:, 0]
     code = gray_to_code(logic[:, :5])
@@ -665,12 +706,24 @@ def measure(time_s, states, vdd, start_s, period_s=PERIOD_S, exits=None, entries
     # The first pulse after a step can differ from the code's own duty (at ss, 1.2% narrower
     # after some down steps), so the duty is read on pulses a period after the step and the first
     # pulses are given apart.
-    codes, widths, settled = tree_pulses(time_s, clk_out, code, tree_enable & ~bypass_enable, vdd, start_s, period_s)
+    tree_only = tree_enable & ~bypass_enable
+    codes, widths, settled, rises_s = tree_pulses(time_s, clk_out, code, tree_only, vdd, start_s, period_s)
     duties = code_duties(codes[settled], widths[settled], period_s)
     absent = sorted(set(range(CODES)) - set(duties))
     if absent:
         raise SimulationFailed(f"no settled pulse at codes {absent}")
     worst, low, high = worst_duty(duties)
+
+    # steps at clk_out
+    # A step's edge is read where the code and the enables have both held for a period (the down
+    # walk's second cycle, the settle cycles, the second cycle of a skewed step), and the first
+    # edge after each step is only compared with it.
+    held = settled & steady(time_s, tree_only, rises_s - LEAD_S - period_s, rises_s)
+    delays = code_delays(codes[held], rises_s[held], phase_rises_s, period_s)
+    steps = output_steps(delays, phase_rises_s, period_s)
+    fresh = ~settled
+    shifts = wrapped(rises_s[fresh] - np.asarray(phase_rises_s)[codes[fresh]]
+                     - np.array([delays[code] for code in codes[fresh]]), period_s)
     stepped = 100 * widths[~settled] / period_s if np.any(~settled) else np.array([np.nan])
     starts, ends, high_pulse = pulses(time_s, clk_out, vdd, start_s)
     bypass_alone = bypass_enable & ~tree_enable
@@ -692,7 +745,12 @@ def measure(time_s, states, vdd, start_s, period_s=PERIOD_S, exits=None, entries
         "enable_overlap_ps": overlap_s(time_s[after], tree_enable[after], bypass_enable[after]) * 1e12,
         "rise_ps": rise_s * 1e12,
         "fall_ps": fall_s * 1e12,
-    }, duties
+        "out_dnl_lsb": steps.dnl_lsb,
+        "out_inl_lsb": steps.inl_lsb,
+        "out_delay_min_ps": min(delays.values()) * 1e12,
+        "out_delay_max_ps": max(delays.values()) * 1e12,
+        "out_first_shift_ps": float(np.max(np.abs(shifts))) * 1e12 if len(shifts) else np.nan,
+    }, duties, (delays, steps)
 
 
 def skew_figures(time_s, waves, vdd, changes, period_s=PERIOD_S):
@@ -761,12 +819,13 @@ def run_plan(folder, vdd, phases, rx_values, planner, period_s=PERIOD_S, duty=0.
         raise SimulationFailed(f"the mux run ended at {time_s[-1]:.4g} s, before {stop_s:.4g} s")
     start_s = edges[settle_cycles - 1]
     exits, entries = plan_trips(plan)
-    figures, duties = measure(time_s, waves, vdd, start_s, period_s, exits, entries)
+    phase_rises = [phase_edges(t, v, vdd / 2, period_s)[0] for t, v in phases]
+    figures, duties, steps = measure(time_s, waves, vdd, start_s, phase_rises, period_s, exits, entries)
     figures["exit_margin_ps"], figures["entry_margin_ps"] = np.array(race_margins(time_s, waves, vdd, start_s)) * 1e12
     if skewed:
         figures.update(skew_figures(time_s, waves, vdd, skewed_changes(plan, edges, skewed), period_s))
     figures.update(trips=len(exits), cycles=len(plan), mux_ns=stop_s * 1e9, mux_s=time.monotonic() - started, **effort)
-    return figures, duties, (exits, entries)
+    return figures, duties, steps, (exits, entries)
 
 
 def run_effort(text):
@@ -800,9 +859,11 @@ def replay(folder, vdd, phases, rx_values, period_s=PERIOD_S, duty=0.5):
         down = set() if delays is None else hazard_trips(sample_s, bypass_s, *delays, period_s)
         return replay_plan(up, down)
 
-    figures, duties, (exits, entries) = run_plan(folder, vdd, phases, rx_values, planner, period_s, duty)
+    figures, duties, steps, (exits, entries) = run_plan(folder, vdd, phases, rx_values, planner, period_s, duty)
     write_duties(Path(folder) / "mux_replay_duty.csv", duties)
+    write_steps(Path(folder) / "mux_replay_steps.csv", *steps)
     sys.stderr.write(f"mux replay: round trips leave the tree at codes {exits} and take it back at {entries}\n")
+    print_delays(steps[0])
     return figures
 
 
@@ -812,9 +873,11 @@ def reference(folder, vdd, phases, rx_values, period_s=PERIOD_S, duty=0.5):
         plan = walk_plan()
         return plan, {}, len(plan)
 
-    figures, duties, _ = run_plan(folder, vdd, phases, rx_values, planner, period_s, duty, name="mux_reference",
-                                  settle_cycles=SETTLE_CYCLES)
+    figures, duties, steps, _ = run_plan(folder, vdd, phases, rx_values, planner, period_s, duty, name="mux_reference",
+                                         settle_cycles=SETTLE_CYCLES)
     write_duties(Path(folder) / "mux_reference_duty.csv", duties)
+    write_steps(Path(folder) / "mux_reference_steps.csv", *steps)
+    print_delays(steps[0])
     return figures
 
 
@@ -843,6 +906,20 @@ def write_duties(path, duties):
         out.write("code,duty_pct\n")
         for code in range(CODES):
             out.write(f"{code},{duties[code]:.4f}\n")
+
+
+def write_steps(path, delays, steps):
+    with open(path, "w") as out:
+        out.write("code,delay_ps,step_to_next_ps,dnl_lsb,inl_lsb\n")
+        for code in range(CODES):
+            out.write(f"{code},{delays[code] * 1e12:.3f},{steps.steps_s[code] * 1e12:.3f},"
+                      f"{steps.dnl[code]:.4f},{steps.inl[code]:.4f}\n")
+
+
+def print_delays(delays):
+    """Delay of every code from its phase node to clk_out, on stderr beside the round trips."""
+    listed = " ".join(f"{delays[code] * 1e12:.1f}" for code in range(CODES))
+    sys.stderr.write(f"mux replay: delay from phase node to clk_out by code (ps): {listed}\n")
 
 
 def main():
