@@ -944,7 +944,10 @@ def main():
         phases, rx_values = load_recording(folder)
     edges = np.array([phase_edges(t, v, vdd / 2, PERIOD_S) for t, v in phases])
     phase_duty = duty_of(edges[:, 0], edges[:, 1], PERIOD_S)
+    # the phase nodes' own steps, read as the replay reads clk_out's
+    phase_steps = output_steps(dict.fromkeys(range(CODES), 0.0), edges[:, 0], PERIOD_S)
     report({"phase_duty_min_pct": phase_duty.min(), "phase_duty_max_pct": phase_duty.max(),
+            "phase_dnl_lsb": phase_steps.dnl_lsb, "phase_inl_lsb": phase_steps.inl_lsb,
             "line_s": time.monotonic() - started})
 
     run = reference if options.reference else replay
