@@ -621,7 +621,7 @@ def output_steps(delays_s, phase_rises_s, period_s=PERIOD_S, codes=CODES):
 
     Code k's edge is its phase node's rise plus its delay, placed within half a step of k LSB
     after code 0, and edge 32 is code 0's edge a period later. The LSB is the reference period
-    over 32, as for the phase nodes, so the loop's static error shows in the wrap step.
+    over 32, as for the phase nodes, so the line's static error shows in the wrap step.
     """
     absent = sorted(set(range(codes)) - set(delays_s))
     if absent:
@@ -919,7 +919,7 @@ def write_steps(path, delays, steps):
 def print_delays(delays):
     """Delay of every code from its phase node to clk_out, on stderr beside the round trips."""
     listed = " ".join(f"{delays[code] * 1e12:.1f}" for code in range(CODES))
-    sys.stderr.write(f"mux replay: delay from phase node to clk_out by code (ps): {listed}\n")
+    sys.stderr.write(f"mux: delay from phase node to clk_out by code (ps): {listed}\n")
 
 
 def main():

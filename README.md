@@ -92,7 +92,7 @@ Core-minutes of each bench, measured on this 8-core machine. CI runs the benches
 | supply (lock point on the line deck, then dll_core over 142.5 simulated ns, tt only) | 11.9 alone (commit 2e96e15); 13.8 in the CI run of commit 0117e8d; 8 planned | 13.8 |
 | pytest | under 10 s | |
 | mismatch (outside CI; line deck, select deck, mux replay) | 11.6 to 17.7 a sample on commit 79a182b (6.6 to 14.1, 1.3 to 1.9, 3.1 to 3.9), about 0.3 GB | not run, its 15 samples take about 210 |
-| mux development bench (outside CI; its own line run and the replay) | 4 to 5 and 3.1 to 3.4 a sample (commit 5a5954c) | not run |
+| mux development bench (outside CI; its own line run and the replay) | 4 to 5 and 3.1 to 3.4 a sample (commit 5a5954c); 4.5 to 5.5 and 3.9 to 4.8 on commit 4db8ca6, wall minutes with other runs sharing the machine, 15,900 to 16,600 time points a replay (the step reading adds no simulated time: 16,383 on tt sample 2 before and after it) | not run |
 
 The loop and model figures are each bench's own `core_minutes` in the clean-clone CI run of commit c0fe2d4, and the logic figure is the core time of `signoff sim signoff/whitap.toml logic` on commit 6843987 (1.2 core-minutes); the line, spc, faults and interp rows are estimates from earlier runs. The run of c0fe2d4 took about 20 minutes of wall time on 8 cores: 13.1 minutes for the benches of `signoff/whitap.toml`, which wait for the loop at ss, and 3.0 for its faults, with `signoff/interp.toml` on one core beside them, so about 100 core-minutes in all against 200. It ended SIGNOFF OPEN for whitap and SIGNOFF PASS for interp, caught all four faults and exited 0. The loop ran at 3.1 to 4.4 s a simulated ns. The loop at ss takes 13.2 of its 22 core-minutes.
 
@@ -379,7 +379,7 @@ The mismatch bench (`python3 -m whitap.mismatch`, `make mismatch`) runs one mism
 
 The band search runs at a 50 ps step, and each band probe follows edges only until its side of T and 1.3 T is certain. The first lock probe is guessed from the band probe with a slope of ln D for the corner, and each probe ends at the fifth edge after its operating point, with the rest of the settling extrapolated, because the first two edges pass before the delay starts to grow. The lock tolerance is 3 ps, and on tt sample 1 INL moved 0.011 LSB per ps of lock error. From the lock on, the line runs at a 20 ps step. The comparator's decisions are taken through `whitap.trim_search.search`, the Python copy of the calibration logic, two comparator cycles a decision (spc_swap 0, then 1). A cycle releases spc_rst 0.9 ns ahead of a rise of sense_b, integrates for the comparator's window of 8 cycles, strobes for 1.5 ns and reads spc_out, 10 periods in all. The settings that the search did not try are held for one period and read over two. The midpoint error at every setting is nm less the mean of na and nb, from the falling edges inside interp that make the rising row clocks, so a positive error is a late midpoint. The best setting has the smallest error, and cal_error_steps is its distance from the setting that the search picked. DNL and INL come from the 33 phase nodes at setting 0 and at the picked setting.
 
-The taps of phases 0 to 31 are recorded over two steady periods at setting 0 and replayed by `mux.replay` through copies of the matrix's tap inverter into mux32 and obuf with 100 fF, with clk_ref through rx as the bypass clock. The replay deck checks that rx draws the same mismatch as in the line deck. Its 129 output cycles hold 4 settle cycles, a walk up through every code at one cycle a step and down at two cycles a step (31 to 0 and back included), and three bypass round trips. The first trip sits half a period from the bypass clock and times the clock switch, and the other two are placed at the switch's two closest races. Twelve steps (0 to 1, 1 to 2, 3 to 4, 7 to 8, 15 to 16 and 31 to 0, each both ways) change their sel bit near the sampling edge, with the bits delayed by 0 to 100 ps, bit 0 first on the way up and bit 4 first on the way down. The duty of each code is read a period after its step, and the narrowest pulse and partial runts over the whole walk. The replay leaves out jitter, the supply, the tree's kickback onto the line and the logic's own flip-flops on sel. The select check (phase 5 between sel 5 and sel 21) runs in a second deck with mux32 on the taps, whose draws are another sample's. It goes 5, 21 and back to 5 and reads the middle span against the outer ones, because phase 5 still moves by 1.6 to 5.7 ps against its neighbours between three and five periods after the operating point.
+The taps of phases 0 to 31 are recorded over two steady periods at setting 0 and replayed by `mux.replay` through copies of the matrix's tap inverter into mux32 and obuf with 100 fF, with clk_ref through rx as the bypass clock. The replay deck checks that rx draws the same mismatch as in the line deck. Its 129 output cycles hold 4 settle cycles, a walk up through every code at one cycle a step and down at two cycles a step (31 to 0 and back included), and three bypass round trips. The first trip sits half a period from the bypass clock and times the clock switch, and the other two are placed at the switch's two closest races. Twelve steps (0 to 1, 1 to 2, 3 to 4, 7 to 8, 15 to 16 and 31 to 0, each both ways) change their sel bit near the sampling edge, with the bits delayed by 0 to 100 ps, bit 0 first on the way up and bit 4 first on the way down. The duty of each code is read a period after its step, and the narrowest pulse and partial runts over the whole walk. The same walk gives the 32 steps at clk_out (below). The replay leaves out jitter, the supply, the tree's kickback onto the line and the logic's own flip-flops on sel. The select check (phase 5 between sel 5 and sel 21) runs in a second deck with mux32 on the taps, whose draws are another sample's. It goes 5, 21 and back to 5 and reads the middle span against the outer ones, because phase 5 still moves by 1.6 to 5.7 ps against its neighbours between three and five periods after the operating point.
 
 `signoff sim signoff/long/whitap.toml mismatch -j 7` on commit 79a182b gave the table below (schematic line with the extracted interpolator, samples 1 to 5 at each corner). Output duty is the lowest and highest code, and the narrowest pulse is given for the whole walk and for the skewed steps. Every sample had no partial runt and no enable overlap.
 
@@ -414,6 +414,25 @@ The bench takes 11.6 to 17.7 core-minutes a sample: 6.6 to 14.1 for the line dec
 | Mux replay at 35, 50 and 100 ps steps | 48b814b | 2.3 to 2.0 | narrowest pulse moved 1.6 ps, duty 0.2 points, output rise 66 to 113 ps, rejected |
 
 The next lever is the comparator itself: its six windows could run on the sense outputs of each setting replayed into a deck of the comparator alone, with its inputs' load left in the line deck, which would leave the line deck about 7 core-minutes shorter. That is not built.
+
+#### Steps at clk_out
+
+The product's steps are at clk_out, where each phase arrives through its own tap inverter, its own path through the tree and obuf, so the replay reads them there as well. A code's edge is the clk_out rise at vdd/2 in a cycle where the code and the enables have held for a whole period. That is the second cycle of the down walk, and for a few codes also a settle cycle or the second cycle of a skewed step. The replayed phases repeat every period from time 0, so each rise gives the code's delay from its own phase node, and edge k is phase node k's rise plus that delay. Edge 32 is code 0 a period later, so the wrap step from code 31 to code 0 carries the line's static error. The LSB is T/32 of clk_ref and DNL and INL are taken as for the phase nodes (`whitap.spacing`), and out_dnl_lsb and out_inl_lsb are the largest magnitudes. The first rise after each step, on the up walk (one cycle a step) and on the down walk, is only compared with the settled one, and the largest difference is printed as out_first_shift_ps. No simulated time was added for this. The run folder gets each code's delay, step, DNL and INL in `mux_replay_steps.csv`, and the bench's log lists the delays. The mux bench also prints phase_dnl_lsb and phase_inl_lsb, the same reading on the replayed phase nodes themselves. Both benches replay the taps at trim setting 0, so out_dnl_lsb compares with the DNL before trim.
+
+`signoff sim signoff/long/whitap.toml mux --corner tt --samples 2 -j 1` (and ss, ff) on commit 4db8ca6 gave the table below (schematic line with the extracted interpolator, its taps at setting 0 replayed into the schematic mux32 and obuf). The times are wall minutes of one core each, with other runs sharing the machine. The readings of each rise that the text below gives were taken afterwards from the same runs' saved vectors, with the bench's own functions. The settled readings of one code agree within 1.5 ps.
+
+| Corner, sample | Phase nodes DNL / INL (LSB) | clk_out DNL / INL (LSB) | Delay by code (ps) | First edge shift (ps) | Line, replay (min) |
+|---|---|---|---|---|---|
+| tt 1 | 0.061 / 0.116 | 0.364 / 0.205 | 812.0 to 846.5 | 1.6 | 4.6, 4.6 |
+| tt 2 | 0.074 / 0.061 | 0.250 / 0.241 | 825.2 to 857.6 | 1.5 | 4.9, 4.6 |
+| ss 1 | 0.052 / 0.131 | 0.552 / 0.280 | 1144.0 to 1193.2 | 28.8 | 4.5, 4.5 |
+| ss 2 | 0.059 / 0.056 | 0.360 / 0.329 | 1164.4 to 1210.1 | 37.8 | 4.8, 3.9 |
+| ff 1 | 0.084 / 0.100 | 0.249 / 0.159 | 597.6 to 623.6 | 1.9 | 5.2, 4.8 |
+| ff 2 | 0.064 / 0.056 | 0.188 / 0.168 | 607.1 to 629.9 | 1.7 | 5.5, 4.7 |
+
+The delay from a phase node to clk_out differs by 23 to 49 ps between codes, and the worst step of sample 1 is the same pair at every corner (code 6 to 7: 49.7, 35.0 and 58.6 ps at tt, ss and ff). Codes of one leaf group share everything after their leaf gates and still differ by up to 45 ps (ss sample 1), so most of the spread is in each code's own tap inverter and leaf gates. On nominal devices (the same command with `--corner tt,ss --samples 0`, same commit) the delays lie within 3.4 ps at tt and 2.9 ps at ss, and clk_out's DNL is 0.032 and 0.022 LSB, so the spread is mismatch. It raises the DNL at clk_out to 0.19 to 0.55 LSB, against 0.05 to 0.08 on the same phase nodes. ss sample 1 is over 0.5 LSB at clk_out, although the dnl row of the specification is judged on the phase nodes.
+
+At tt and ff the first rise after any step is within 1.9 ps of the settled one. At ss the up walk is within 3.0 ps, but the first rise after a down step into an even code comes 7 to 38 ps late, and 37.9 ps on nominal devices. mux32 is meant to switch the tree while the old and the new phase are both low. At ss, though, select0 (the slowest select line, because it drives all 16 leaf pairs) crosses vdd/2 1.28 to 1.34 ns after the old phase falls, which is 90 to 150 ps after the new phase, one step earlier, has risen (ss sample 1, the first four such steps of the down walk). At tt it crosses 240 to 270 ps before that rise. The late edge is clean, and it belongs to the narrower first pulses after a down step that the duty reading already leaves out.
 
 ### Reference duty
 

@@ -88,6 +88,10 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **The pd clear cut the first pulse of a restarting line.** pd cleared tree_enable at the rise of pd whenever the tree clock had already held still for mux32's wait. In the clean-clone CI run of commit a88557f the switch bench's stop at code 31 restarts clk_ref 3.0 ns before pd, and at ff the restarted line's first edge reached the tree as pd rose: tree_clear_n went low for about 300 ps before the tree clock's edge reset the quiet detector, and the clear ended that pulse after 142 ps at clk_out (bypass_stopped_pulse 142.21 ps at ff, against 1000). Any clear taken at an instant of its own can meet a restarting edge this way. pd now clears tree_enable only once pd itself has been high for the wait (19 to 42 ns over the corners) and the tree clock has held still as long, because a powered-down line passes its last slow edges within about 21 ns. The logic's reset clears the bypass side in the same way, once it has lasted the wait. With the line stopped, clk_out now follows clk_bypass 20 to 45 ns after pd instead of a few ns, and the switch bench counts missing cycles from five cycles after the later of bypass, the restart and 45 ns after pd.
 
+**Path spread at clk_out.** The steps at clk_out, read by the mux replay since commit 257bd1d, gave DNL of 0.19 to 0.55 LSB on samples 1 and 2 at each corner, against 0.05 to 0.08 on the same replayed phase nodes (mux bench, commit 4db8ca6). The delay from phase node to clk_out differs by 23 to 49 ps between codes, and by up to 45 ps inside one leaf group, so each code's own tap inverter and leaf gates carry most of it. On nominal devices the delays lie within 3.4 ps (tt) and 2.9 ps (ss), so it is mismatch. Not fixed.
+
+**Leaf switched on a rising phase at ss.** In the same runs at ss, the first clk_out rise after a down step into an even code came 7 to 38 ps late (37.9 ps on nominal devices). select0 drives all 16 leaf pairs and crosses 1.28 to 1.34 ns after the old phase's fall there, when the new phase, one step earlier, has already risen. The steps are read on settled cycles, and the duty reading already leaves those pulses out. Not fixed.
+
 ## Spacing comparator
 
 **Reference on in power-down.** The comparator's 20 uA reference (58.6 uA for the whole block at tt) had no pd input. A series NMOS under its rppd now opens with pd and bias_p is pulled to vdd, so the block draws 5 nA with pd high. The development deck (benches/spc_dev.sp) still decides every +-2 and +-5 ps case at tt, ss and ff.
