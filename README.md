@@ -94,7 +94,7 @@ Core-minutes of each bench, measured on this 8-core machine. CI runs the benches
 | pytest | under 10 s | |
 | mismatch (line deck, comparator replay, mux replay) | 11.2 and 12.1 at tt samples 1 and 2 on commit 54f4817 (6.2, 0.5 to 1.5, 4.4 to 4.5); 11.0 to 13.3 at samples 1 and 2 of ss and ff | about 180 for its 15 samples, so CI would take about 330 |
 | select (outside CI; band search, lock and the select check in the mux32 deck) | 4.7 at tt on nominal devices (commit 319ecef); the check alone took 1.3 to 1.9 on commit 79a182b | not run |
-| mux development bench (outside CI; its own line run and the replay) | 4 to 5 and 3.1 to 3.4 a sample (commit 5a5954c) | not run |
+| mux development bench (outside CI; its own line run and the replay) | 4 to 5 and 3.1 to 3.4 a sample (commit 5a5954c); 4.5 to 5.5 and 3.9 to 4.8 on commit 4db8ca6, wall minutes with other runs sharing the machine, 15,900 to 16,600 time points a replay (the step reading adds no simulated time: 16,383 on tt sample 2 before and after it) | not run |
 
 The loop and model figures are each bench's own `core_minutes` in the clean-clone CI run of commit c0fe2d4, the logic figure is the core time of `signoff sim signoff/whitap.toml logic` on commit 40ec549 (1.2 core-minutes), and the spc figure is the user time of `signoff sim signoff/whitap.toml spc --samples 2 -j 2` at each corner on commit bc3cfef (3.8, 3.7 and 3.1 core-minutes at tt, ss and ff); the line, faults and interp rows are estimates from earlier runs. The run of c0fe2d4 took about 20 minutes of wall time on 8 cores: 13.1 minutes for the benches of `signoff/whitap.toml`, which wait for the loop at ss, and 3.0 for its faults, with `signoff/interp.toml` on one core beside them, so about 100 core-minutes in all against 200. It ended SIGNOFF OPEN for whitap and SIGNOFF PASS for interp, caught all four faults and exited 0. The loop ran at 3.1 to 4.4 s a simulated ns. The loop at ss takes 13.2 of its 22 core-minutes.
 
@@ -406,7 +406,7 @@ The line deck then holds setting 0 until no tap moves by more than 1 ps a period
 
 spc stays in the line deck, held in reset, as the real load of the sense outputs. It also keeps the line deck's netlist, and so its mismatch draws, exactly those of the bench before the replay. The decisions are taken in `spc_replay`, a deck of spc alone with its 5 fF output wire. Each input is the mean recorded period of its sense output at each of the seven settings, repeated by a behavioural PWL source, and a 0 or 1 gate picks the setting. The gates switch at a seam while spc is in reset. This deck is another netlist, so its comparator draws mismatch of its own, and the input swap cancels that offset as it does on the chip. `whitap.trim_search.search`, the Python copy of the calibration logic, picks each setting, and a decision is two comparator cycles (spc_swap 0, then 1). A cycle releases spc_rst 0.9 ns ahead of a rise of sense_b once the reset has lasted 1 ns, integrates for one window, strobes for 1.5 ns and reads spc_out, which must lie within 10% of a rail. The window's length is checked as 8 periods from window_n, because it may open a period after that rise. The deck runs at a 10 ps step with the Sparse solver, because KLU found no operating point for spc alone. The sense outputs read back from the replay deck have the recorded midpoint within 0.004 to 0.26 ps (replay_fidelity_ps, and the bench fails above 0.5 ps). The replay leaves out what the comparator's own switching does to the sense outputs. On tt sample 2 of the earlier bench the sense outputs' midpoint inside the windows was -2.70 ps at setting -1 (alternating by 0.1 ps with the chop), and the recording in reset at the same setting reads -2.59 ps.
 
-The taps of phases 0 to 31 are recorded over two steady periods at setting 0 and replayed by `mux.replay` through copies of the matrix's tap inverter into mux32 and obuf with 100 fF, with clk_ref through rx as the bypass clock. The replay deck checks that rx draws the same mismatch as in the line deck. Its 129 output cycles hold 4 settle cycles, a walk up through every code at one cycle a step and down at two cycles a step (31 to 0 and back included), and three bypass round trips. The first trip sits half a period from the bypass clock and times the clock switch, and the other two are placed at the switch's two closest races. Twelve steps (0 to 1, 1 to 2, 3 to 4, 7 to 8, 15 to 16 and 31 to 0, each both ways) change their sel bit near the sampling edge, with the bits delayed by 0 to 100 ps, bit 0 first on the way up and bit 4 first on the way down. The duty of each code is read a period after its step, and the narrowest pulse and partial runts over the whole walk. The replay leaves out jitter, the supply, the tree's kickback onto the line and the logic's own flip-flops on sel.
+The taps of phases 0 to 31 are recorded over two steady periods at setting 0 and replayed by `mux.replay` through copies of the matrix's tap inverter into mux32 and obuf with 100 fF, with clk_ref through rx as the bypass clock. The replay deck checks that rx draws the same mismatch as in the line deck. Its 129 output cycles hold 4 settle cycles, a walk up through every code at one cycle a step and down at two cycles a step (31 to 0 and back included), and three bypass round trips. The first trip sits half a period from the bypass clock and times the clock switch, and the other two are placed at the switch's two closest races. Twelve steps (0 to 1, 1 to 2, 3 to 4, 7 to 8, 15 to 16 and 31 to 0, each both ways) change their sel bit near the sampling edge, with the bits delayed by 0 to 100 ps, bit 0 first on the way up and bit 4 first on the way down. The duty of each code is read a period after its step, and the narrowest pulse and partial runts over the whole walk. The same walk gives the 32 steps at clk_out (below). The replay leaves out jitter, the supply, the tree's kickback onto the line and the logic's own flip-flops on sel.
 
 The select check (phase 5 between sel 5 and sel 21) is no row's figure and is now bench `select` of `signoff/long/whitap.toml` (`make select`, `python3 -m whitap.mismatch --select`). Its deck has mux32 on the taps, searches its own band and lock control at a 50 ps step, holds the trim at 0, and goes 5, 21 and back to 5, reading the middle span against the outer ones, because phase 5 still moves by 1.6 to 5.7 ps against its neighbours between three and five periods after the operating point. `signoff sim signoff/long/whitap.toml select --corner tt` on commit 319ecef (nominal devices, 4.7 core-minutes, 98.8 ns of line) read a move of 1.30 ps, and `make select` runs five samples at each corner. No sample has been run since it moved.
 
@@ -484,6 +484,25 @@ Before the replay, `signoff sim signoff/long/whitap.toml mismatch -j 7` on commi
 | ff 5 | 1, -1, 2 | 11.2 | 0.055 / 0.060 | 0.074 / 0.079 | -0.88 | 50.6 to 51.4 | 49.96 to 51.50 | 1127, 1127 | 1.34 | 12.2, 1.7, 3.3 |
 
 dnl, inl, inl_stretch, duty_cycle and glitch_free are met on all 15 samples. The calibration row is missed on 8 of them, by up to 3 steps, and every search ended early. At the picked setting the sense outputs read the midpoint 3.0 to 11.2 ps later than the interpolator's own nodes, against trim steps of about 5.5 ps, and the comparator balances the sense outputs. This is the systematic offset of the sense paths that the interp bench measures on nominal devices (2 m - a - b of 12.3 ps at tt), with a few ps of mismatch on top, and it is the row interp-sense-offset of `signoff/pending`. The nominal runs at 47% and 53% below ended 2 steps early at tt.
+
+#### Steps at clk_out
+
+The product's steps are at clk_out, where each phase arrives through its own tap inverter, its own path through the tree and obuf, so the replay reads them there as well. A code's edge is the clk_out rise at vdd/2 in a cycle where the code and the enables have held for a whole period. That is the second cycle of the down walk, and for a few codes also a settle cycle or the second cycle of a skewed step. The replayed phases repeat every period from time 0, so each rise gives the code's delay from its own phase node, and edge k is phase node k's rise plus that delay. Edge 32 is code 0 a period later, so the wrap step from code 31 to code 0 carries the line's static error. The LSB is T/32 of clk_ref and DNL and INL are taken as for the phase nodes (`whitap.spacing`), and out_dnl_lsb and out_inl_lsb are the largest magnitudes. The first rise after each step, on the up walk (one cycle a step) and on the down walk, is only compared with the settled one, and the largest difference is printed as out_first_shift_ps. No simulated time was added for this. The run folder gets each code's delay, step, DNL and INL in `mux_replay_steps.csv`, and the bench's log lists the delays. The mux bench also prints phase_dnl_lsb and phase_inl_lsb, the same reading on the replayed phase nodes themselves. Both benches replay the taps at trim setting 0, so out_dnl_lsb compares with the DNL before trim.
+
+`signoff sim signoff/long/whitap.toml mux --corner tt --samples 2 -j 1` (and ss, ff) on commit 4db8ca6 gave the table below (schematic line with the extracted interpolator, its taps at setting 0 replayed into the schematic mux32 and obuf). The times are wall minutes of one core each, with other runs sharing the machine. The readings of each rise that the text below gives were taken afterwards from the same runs' saved vectors, with the bench's own functions. The settled readings of one code agree within 1.5 ps.
+
+| Corner, sample | Phase nodes DNL / INL (LSB) | clk_out DNL / INL (LSB) | Delay by code (ps) | First edge shift (ps) | Line, replay (min) |
+|---|---|---|---|---|---|
+| tt 1 | 0.061 / 0.116 | 0.364 / 0.205 | 812.0 to 846.5 | 1.6 | 4.6, 4.6 |
+| tt 2 | 0.074 / 0.061 | 0.250 / 0.241 | 825.2 to 857.6 | 1.5 | 4.9, 4.6 |
+| ss 1 | 0.052 / 0.131 | 0.552 / 0.280 | 1144.0 to 1193.2 | 28.8 | 4.5, 4.5 |
+| ss 2 | 0.059 / 0.056 | 0.360 / 0.329 | 1164.4 to 1210.1 | 37.8 | 4.8, 3.9 |
+| ff 1 | 0.084 / 0.100 | 0.249 / 0.159 | 597.6 to 623.6 | 1.9 | 5.2, 4.8 |
+| ff 2 | 0.064 / 0.056 | 0.188 / 0.168 | 607.1 to 629.9 | 1.7 | 5.5, 4.7 |
+
+The delay from a phase node to clk_out differs by 23 to 49 ps between codes, and the worst step of sample 1 is the same pair at every corner (code 6 to 7: 49.7, 35.0 and 58.6 ps at tt, ss and ff). Codes of one leaf group share everything after their leaf gates and still differ by up to 45 ps (ss sample 1), so most of the spread is in each code's own tap inverter and leaf gates. On nominal devices (the same command with `--corner tt,ss --samples 0`, same commit) the delays lie within 3.4 ps at tt and 2.9 ps at ss, and clk_out's DNL is 0.032 and 0.022 LSB, so the spread is mismatch. It raises the DNL at clk_out to 0.19 to 0.55 LSB, against 0.05 to 0.08 on the same phase nodes. ss sample 1 is over 0.5 LSB at clk_out, although the dnl row of the specification is judged on the phase nodes.
+
+At tt and ff the first rise after any step is within 1.9 ps of the settled one. At ss the up walk is within 3.0 ps, but the first rise after a down step into an even code comes 7 to 38 ps late, and 37.9 ps on nominal devices. mux32 is meant to switch the tree while the old and the new phase are both low. At ss, though, select0 (the slowest select line, because it drives all 16 leaf pairs) crosses vdd/2 1.28 to 1.34 ns after the old phase falls, which is 90 to 150 ps after the new phase, one step earlier, has risen (ss sample 1, the first four such steps of the down walk). At tt it crosses 240 to 270 ps before that rise. The late edge is clean, and it belongs to the narrower first pulses after a down step that the duty reading already leaves out.
 
 ### Reference duty
 
