@@ -40,9 +40,9 @@ pfdcp:
 line:
 	signoff sim signoff/whitap.toml line
 
-# the mismatch bench of CI alone, every corner and its five samples
+# the mismatch bench, every corner and its five samples, outside CI (11 to 14 core-minutes a sample)
 mismatch: deps build
-	signoff sim signoff/whitap.toml mismatch -j 4
+	signoff sim signoff/long/whitap.toml mismatch -j 7
 
 # the select check (phase 5 between sel 5 and sel 21), every corner and five samples, outside CI (about 5 core-minutes a run)
 select: deps build
