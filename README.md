@@ -24,9 +24,9 @@ One line for each row of the specification. The interpolator is the one drawn bl
 | range_low (MHz) | 300 or less | 213.7 | 187.4 | 255.5 | line bench, extracted interpolator | met |
 | range_high (MHz) | 500 or more | 722.4 | 525.5 | 982.5 | line bench, extracted interpolator | met |
 | band_overlap (%) | 10 or more | 80.0 | 72.9 | 81.2 | line bench, extracted interpolator | met |
-| dnl (LSB, after trim, 5 samples) | 0.5 | 0.070 | 0.063 | 0.087 | mismatch bench on commit 79a182b, samples 1 to 5, extracted interpolator | met on 15 samples, pending (CI cost) |
-| inl (LSB, after trim, 5 samples) | 0.6 | 0.110 | 0.085 | 0.119 | mismatch bench on commit 79a182b, samples 1 to 5, extracted interpolator | met on 15 samples, pending (CI cost) |
-| inl_stretch (LSB) | 0.3 | 0.110 | 0.085 | 0.119 | mismatch bench on commit 79a182b, samples 1 to 5, extracted interpolator | stretch |
+| dnl (LSB, after trim, 5 samples) | 0.5 | 0.082 | 0.077 | 0.090 | mismatch bench on commit 9181328, samples 1 to 5, extracted interpolator | met on 15 samples, pending (outside CI) |
+| inl (LSB, after trim, 5 samples) | 0.6 | 0.085 | 0.075 | 0.101 | mismatch bench on commit 9181328, samples 1 to 5, extracted interpolator | met on 15 samples, pending (outside CI) |
+| inl_stretch (LSB) | 0.3 | 0.085 | 0.075 | 0.101 | mismatch bench on commit 9181328, samples 1 to 5, extracted interpolator | stretch, met on 15 samples |
 | interp_residual (ps, signoff/interp.toml) | 10 | 4.79 | 1.86 | 6.96 | interp bench, extracted layout | met |
 | start_error (ps) | 250 or more | 315.1 | 285.0 | 314.3 | loop bench, extracted interpolator | met |
 | lock_typical (ns) | 250 | 69.8 |  |  | loop bench, extracted interpolator | met |
@@ -37,13 +37,13 @@ One line for each row of the specification. The interpolator is the one drawn bl
 | power_analog (mW, stretch) |  | 7.45 | 5.34 | 9.17 | loop bench, extracted interpolator | printed |
 | lock_wander (ps, stretch) | 5 | 13.8 | 7.8 | 11.6 | loop bench, extracted interpolator, last 20 cycles | printed |
 | pd_current (uA, stretch) | 10 | 0.13 | 0.49 | 0.35 | loop bench, pd and preset high, clk_ref low | printed |
-| calibration (steps, 5 samples) | 1 | 2 (3 of 5 over 1) | 3 (2 of 5 over 1) | 3 (3 of 5 over 1) | mismatch bench on commit 79a182b, samples 1 to 5, extracted interpolator | missed, pending |
+| calibration (steps, 5 samples) | 1 | 3 (4 of 5 over 1) | 2 (2 of 5 over 1) | 3 (3 of 5 over 1) | mismatch bench on commit 9181328, samples 1 to 5, extracted interpolator | missed, pending |
 | spc_resolution (ps of interval difference, project row) | 8 | 6.0, 5.7 | 5.4, 6.0 | 4.6, 4.8 | spc bench, samples 1 and 2 of 2 copies, schematic | met |
 | lock_from_reset (us) | 2 | 0.82 | 0.86 | 0.80 | logic RTL around the model | met |
 | loop_bandwidth (MHz) | 20 | 10.3 | 6.1 | 17.8 | model | met |
 | random_jitter (ps rms) | 5 | 3.41 |  |  | model, estimate from .noise and simulated sensitivities | met |
-| duty_cycle (%, 5 samples) | 47 to 53 | 49.19 to 52.00 | 49.18 to 52.94 | 49.50 to 51.81 | mux replay of the mismatch bench on commit 79a182b, samples 1 to 5, 50% reference | met on 15 samples, pending (CI cost) |
-| glitch_free (ps, 5 samples) | 1000 or more | 1122 | 1105 | 1126 | mux replay of the mismatch bench on commit 79a182b, samples 1 to 5 | met on 15 samples, pending (CI cost) |
+| duty_cycle (%, 5 samples) | 47 to 53 | 48.71 to 51.65 | 48.06 to 52.44 | 49.37 to 51.74 | mux replay of the mismatch bench on commit 9181328, samples 1 to 5, 50% reference | met on 15 samples, pending (outside CI) |
+| glitch_free (ps, 5 samples) | 1000 or more | 1127 | 1112 | 1120 | mux replay of the mismatch bench on commit 9181328, samples 1 to 5 | met on 15 samples, pending (outside CI) |
 | supply_jitter (ps, stretch) | 15 | 96.1 | | | supply bench, loop closed, 20 mV peak-to-peak of 50 MHz on vdd (9.6 without ripple), extracted interpolator, clean-clone CI run of commit 0117e8d | missed, pending (supply-jitter) |
 | bypass_stopped_pulse (ps, project row) | 1000 or more | 1198 | 1190 | 1210 | switch bench, mux32 and obuf on tap stand-ins, schematic | met |
 | bypass_stopped_missing (cycles, project row) | 0 | 0 | 0 | 0 | switch bench, mux32 and obuf on tap stand-ins, schematic | met |
@@ -69,7 +69,7 @@ The project needs `signoff` (the project's sign-off tool, on PATH), ngspice 45 w
 | `make flow-plot` | runs the flow and redraws `doc/logic_layout.png` from the routed logic |
 | `make lock` | runs the loop bench at typical and plots its lock transient into `doc/lock_transient.png` |
 | `make line`, `make pfdcp` | the line bench at every corner, the detector and pump bench at ss |
-| `make mismatch` | the mismatch bench of `signoff/whitap.toml` alone, every corner and its 5 samples (about 11 to 12 core-minutes a sample at tt) |
+| `make mismatch` | the mismatch bench of `signoff/long/whitap.toml`, every corner and its 5 samples, outside CI (11 to 15 core-minutes a sample, about 30 minutes of wall time on 7 cores) |
 | `make select`, `make input-duty`, `make mux` | the select check, the mismatch bench at 47% and 53% reference duty, and the mux development bench, all from `signoff/long/whitap.toml` and outside CI |
 
 `.ci/run` installs what it needs (make, git, Icarus when it is missing, the Python packages) and calls `make test`.
@@ -92,7 +92,7 @@ Core-minutes of each bench, measured on this 8-core machine. CI runs the benches
 | switch (mux32 and obuf on tap stand-ins, 992 simulated ns) | 7.5, 7.1 and 8.0 at tt, ss and ff alone (commit 0b17b99); 8.3, 7.9 and 9.3 in the CI run of commit 0117e8d | 25.5 |
 | supply (lock point on the line deck, then dll_core over 142.5 simulated ns, tt only) | 11.9 alone (commit 2e96e15); 13.8 in the CI run of commit 0117e8d; 8 planned | 13.8 |
 | pytest | under 10 s | |
-| mismatch (line deck, comparator replay, mux replay) | 11.2 and 12.1 at tt samples 1 and 2 on commit 54f4817 (6.2, 0.5 to 1.5, 4.4 to 4.5); 11.0 to 13.3 at samples 1 and 2 of ss and ff | about 180 for its 15 samples, so CI would take about 330 |
+| mismatch (outside CI; line deck, comparator replay, mux replay) | 11.2 to 15.0 a sample on commit 9181328 (band search 1.0 to 3.5, lock 0.8 to 2.4, recording 3.6 to 4.1, comparator replay 0.7 to 2.3, mux replay 4.3 to 4.7), 5 runs sharing the machine | not run, its 15 samples took 194 |
 | select (outside CI; band search, lock and the select check in the mux32 deck) | 4.7 at tt on nominal devices (commit 319ecef); the check alone took 1.3 to 1.9 on commit 79a182b | not run |
 | mux development bench (outside CI; its own line run and the replay) | 4 to 5 and 3.1 to 3.4 a sample (commit 5a5954c); 4.5 to 5.5 and 3.9 to 4.8 on commit 4db8ca6, wall minutes with other runs sharing the machine, 15,900 to 16,600 time points a replay (the step reading adds no simulated time: 16,383 on tt sample 2 before and after it) | not run |
 
@@ -398,7 +398,7 @@ The averaging takes out most of the row clocks' extra span, and DNL and INL come
 
 ### Mismatch bench
 
-The mismatch bench (`python3 -m whitap.mismatch`, bench `mismatch` of `signoff/whitap.toml`, `make mismatch`) runs one mismatch sample of the line as dll_core wires it: rx, the extracted interp, the schematic matrix and bias, the spacing comparator on the interpolator's sense outputs, and the gates of mux32's bypass input on rx's output. It searches the band and the lock control, records the line at every trim setting, takes the comparator's decisions in a deck of the comparator alone on the recorded sense outputs, and hands the untrimmed taps to the mux part. The samples come from the rows, 5 at each corner.
+The mismatch bench (`python3 -m whitap.mismatch`, bench `mismatch` of `signoff/long/whitap.toml`, `make mismatch`, outside CI) runs one mismatch sample of the line as dll_core wires it: rx, the extracted interp, the schematic matrix and bias, the spacing comparator on the interpolator's sense outputs, and the gates of mux32's bypass input on rx's output. It searches the band and the lock control, records the line at every trim setting, takes the comparator's decisions in a deck of the comparator alone on the recorded sense outputs, and hands the untrimmed taps to the mux part. The samples come from the rows, 5 at each corner.
 
 The band search runs at a 50 ps step, and each band probe follows edges only until its side of T and 1.3 T is certain. The first lock probe is guessed from the band probe with a slope of ln D for the corner, and each probe ends at the fifth edge after its operating point, with the rest of the settling extrapolated, because the first two edges pass before the delay starts to grow. The lock tolerance is 3 ps, and on tt sample 1 INL moved 0.011 LSB per ps of lock error. From the lock on, the line runs at a 20 ps step.
 
@@ -424,18 +424,27 @@ On nominal devices both comparators are the same circuit, and all six readings a
 
 #### Samples
 
-`signoff sim signoff/whitap.toml mismatch --corner C --samples 2` at tt, ss and ff on commit 54f4817 gave the table below (schematic line with the extracted interpolator). Output duty is the lowest and highest code, and the narrowest pulse is given for the whole walk and for the skewed steps. Costs are each sample's own CPU time (line deck, comparator replay, mux replay).
+`signoff sim signoff/long/whitap.toml mismatch -j 5` on commit 9181328 gave the table below (samples 1 to 5 at each corner, schematic line with the extracted interpolator, the comparator's decisions replayed and taken by the comparator that retimes its own release, its taps replayed into the schematic mux32 and obuf). Output duty is the lowest and highest code, the narrowest pulse is given for the whole walk and for the skewed steps, and the clk_out steps are those of the untrimmed taps (below). Costs are each sample's own CPU time, with five samples sharing the machine.
 
-| Corner, sample | Best, picked, steps | Sense path at the pick (ps) | DNL before / after (LSB) | INL before / after (LSB) | Lock error (ps) | Output duty (%) | Narrowest pulse, skewed (ps) | Line, replay, mux (core-minutes) |
-|---|---|---|---|---|---|---|---|---|
-| tt 1 | 1, 0, 1 | 5.1 | 0.060 / 0.060 | 0.089 / 0.089 | 0.10 | 49.42 to 51.36 | 1147, 1147 | 6.2, 0.5, 4.5 |
-| tt 2 | 1, -1, 2 | 6.3 | 0.066 / 0.066 | 0.108 / 0.109 | 0.64 | 49.49 to 51.28 | 1141, 1152 | 6.2, 1.5, 4.4 |
-| ss 1 | 0, -1, 1 | 3.2 | 0.062 / 0.062 | 0.085 / 0.084 | 0.10 | 49.48 to 51.91 | 1133, 1135 | 6.0, 1.4, 4.2 |
-| ss 2 | -1, -2, 1 | 4.6 | 0.058 / 0.060 | 0.085 / 0.085 | -1.10 | 49.31 to 51.82 | 1133, 1142 | 5.8, 0.9, 4.2 |
-| ff 1 | 1, 0, 1 | 6.7 | 0.058 / 0.058 | 0.080 / 0.080 | 2.63 | 49.67 to 51.40 | 1146, 1146 | 5.8, 1.5, 4.5 |
-| ff 2 | 1, 0, 1 | 7.8 | 0.077 / 0.077 | 0.118 / 0.118 | -0.19 | 49.70 to 51.14 | 1147, 1149 | 6.7, 1.5, 5.1 |
+| Corner, sample | Best, picked, steps | Sense path at the pick (ps) | DNL before / after (LSB) | INL before / after (LSB) | Lock error (ps) | Output duty (%) | Narrowest pulse, skewed (ps) | clk_out DNL / INL (LSB) | Line, replay, mux (core-minutes) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt 1 | 1, 0, 1 | 5.3 | 0.082 / 0.082 | 0.085 / 0.085 | 0.99 | 49.69 to 51.65 | 1131, 1135 | 0.438 / 0.253 | 6.0, 0.7, 4.5 |
+| tt 2 | 1, -1, 2 | 6.3 | 0.055 / 0.056 | 0.063 / 0.067 | -1.03 | 49.28 to 50.79 | 1157, 1163 | 0.231 / 0.205 | 5.8, 1.9, 4.6 |
+| tt 3 | 3, 0, 3 | 8.8 | 0.072 / 0.072 | 0.072 / 0.072 | -1.08 | 48.71 to 50.58 | 1156, 1165 | 0.376 / 0.296 | 8.1, 2.3, 4.5 |
+| tt 4 | 3, 1, 2 | 6.5 | 0.068 / 0.067 | 0.082 / 0.078 | -1.04 | 50.10 to 51.65 | 1127, 1127 | 0.274 / 0.343 | 5.9, 1.9, 4.7 |
+| tt 5 | 1, -1, 2 | 11.1 | 0.075 / 0.078 | 0.077 / 0.078 | -0.18 | 49.87 to 51.40 | 1127, 1127 | 0.341 / 0.430 | 6.0, 2.0, 4.7 |
+| ss 1 | 0, -1, 1 | 3.7 | 0.077 / 0.076 | 0.074 / 0.075 | 0.33 | 50.03 to 52.44 | 1112, 1115 | 0.630 / 0.373 | 6.1, 2.3, 4.6 |
+| ss 2 | -1, -2, 1 | 4.6 | 0.047 / 0.047 | 0.057 / 0.059 | -2.74 | 49.32 to 51.49 | 1143, 1150 | 0.343 / 0.318 | 6.2, 1.5, 4.4 |
+| ss 3 | 2, 0, 2 | 6.4 | 0.055 / 0.055 | 0.057 / 0.057 | -2.04 | 48.06 to 50.50 | 1167, 1168 | 0.535 / 0.387 | 6.8, 2.1, 4.6 |
+| ss 4 | 2, 1, 1 | 4.6 | 0.059 / 0.059 | 0.080 / 0.076 | -3.18 | 49.98 to 52.03 | 1112, 1112 | 0.408 / 0.459 | 6.1, 2.2, 4.6 |
+| ss 5 | 0, -2, 2 | 9.6 | 0.060 / 0.061 | 0.070 / 0.069 | -0.13 | 49.65 to 52.06 | 1114, 1114 | 0.505 / 0.561 | 7.7, 2.1, 4.3 |
+| ff 1 | 1, 0, 1 | 7.7 | 0.085 / 0.085 | 0.092 / 0.092 | -2.72 | 50.01 to 51.74 | 1131, 1133 | 0.318 / 0.182 | 6.2, 1.8, 4.5 |
+| ff 2 | 1, 0, 1 | 7.6 | 0.053 / 0.053 | 0.058 / 0.058 | -0.04 | 49.37 to 50.60 | 1160, 1164 | 0.172 / 0.162 | 7.1, 1.8, 4.4 |
+| ff 3 | 3, 0, 3 | 8.3 | 0.063 / 0.063 | 0.093 / 0.093 | 1.67 | 49.50 to 51.00 | 1146, 1151 | 0.268 / 0.218 | 7.0, 2.0, 4.3 |
+| ff 4 | 2, 0, 2 | 7.6 | 0.067 / 0.067 | 0.101 / 0.101 | -2.76 | 50.36 to 51.72 | 1123, 1123 | 0.202 / 0.269 | 6.0, 1.9, 4.3 |
+| ff 5 | 1, -1, 2 | 11.0 | 0.084 / 0.090 | 0.084 / 0.090 | 0.02 | 50.44 to 51.58 | 1120, 1120 | 0.264 / 0.306 | 6.9, 1.9, 4.5 |
 
-Every sample had no partial runt and no enable overlap. The picks at ss and ff are those of the comparator on the line on commit 79a182b (table below), and tt sample 2 is the case above. The calibration row is missed on tt sample 2, as it was on 8 of the 15 samples before, because the sense paths read the midpoint 5 to 11 ps later than the interpolator's own nodes (interp-sense-offset).
+Every sample had no partial runt and no enable overlap. dnl, inl, inl_stretch, duty_cycle and glitch_free are met on all 15 samples. The calibration row is missed on 9 of them, by up to 3 steps, and every search that missed ended early, because the sense paths read the midpoint 3.7 to 11.1 ps later than the interpolator's own nodes (interp-sense-offset). Against the comparator on the line (commit 79a182b, table below, the same best setting on every sample) the picks agree on 10 samples. They are one setting lower on tt samples 2 and 3 and ss sample 3 and one higher on ss samples 4 and 5, so cal_error_steps rose by one on three samples and fell by one on two. The replay deck's comparator carries draws of its own, and its release is now retimed, so the two runs differ in the comparator as well as in how its inputs reach it. The 15 samples took 194 core-minutes.
 
 #### Cost
 
