@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from whitap import lockpoint
-from whitap.mismatch import LOCK_LOG_SLOPE_PER_V, SETTINGS, TrimmedLine, setting_name, trim_codes
+from whitap.mismatch import SETTINGS, TrimmedLine, setting_name, trim_codes
 from whitap.sim import ROOT, SimulationFailed, core_seconds, report, rising_edges
 
 PERIOD_S = lockpoint.PERIOD_S
@@ -22,6 +22,10 @@ MEASURE_CYCLES = 3
 # within a cycle there.
 LOCK_SETTLE_CYCLES = 1
 LOCK_MEASURE_CYCLES = 2
+# Lock seeds: d(ln D)/d(vctrl) from the preset to the lock in this deck at its 50 ps step (commit
+# 570b078). The band probe runs at the measuring step, so the lock takes its first probe from it at
+# the second slope. A design that moves the lock costs probes, not accuracy.
+LOCK_LOG_SLOPE_PER_V = {"tt": (-1.376, -1.376), "ss": (-1.340, -1.340), "ff": (-1.621, -1.621)}
 ROW_NODES = [f"v(iclk{k})" for k in range(ROWS)]
 REFERENCE_NODES = ["v(xinterp.c0)", "v(xinterp.c1)"]
 SENSE_NODES = [f"v({pin})" for pin in lockpoint.SENSE_PINS]
