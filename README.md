@@ -87,7 +87,7 @@ Core-minutes of each bench, measured on this 8-core machine. CI runs the benches
 | pfdcp deck (`make pfdcp`, outside CI; the pump runs of the model bench replace it in CI) | about 1 | not run |
 | logic | 1.2 (no corner, commit 40ec549) | 1.2 |
 | faults (line and model at three corners, logic) | | about 22 (3.5 minutes of wall time) |
-| interp configuration (DRC, LVS, extraction, its bench at three corners, its fault) | bench 1.5 to 2.7 a corner, DRC about 5 | about 14, at low priority beside the loop |
+| interp configuration (DRC, LVS, extraction, its bench at three corners, its fault) | bench 3.0 to 3.5 a corner (commit 4a8fce6, 2.1 to 2.5 of it the line at its lock point), DRC about 5 | about 19, at low priority beside the loop |
 | flow (synthesis, place, route, timing at slow and fast, power run) | 4.5 (no corner, commit a88557f; 4.0 to 5.2 on commit 4788716); 4.4 in the CI run of commit 0117e8d | 4.4 |
 | switch (mux32 and obuf on tap stand-ins, 992 simulated ns) | 7.5, 7.1 and 8.0 at tt, ss and ff alone (commit 0b17b99); 8.3, 7.9 and 9.3 in the CI run of commit 0117e8d | 25.5 |
 | supply (lock point on the line deck, then dll_core over 142.5 simulated ns, tt only) | 11.9 alone (commit 2e96e15); 13.8 in the CI run of commit 0117e8d; 8 planned | 13.8 |
@@ -324,7 +324,7 @@ In dll_core the comparator takes isense_a, isense_m and isense_b from the interp
 
 `scripts/layout_interp.py` draws interp in KLayout from the PDK's PCells, one subcell for each subcircuit of the schematic (dcell, trimbank, interp_unit, interp_out, interp_cellload, interp_rowload, interp_sense) in seven rows: the input buffer with the reference pair, the ramp cells, the trim and dummy banks, the end and midpoint drivers with the ramp and edge caps, the rppd array (string and source resistors between two dummies, in a ring of its own), the row drivers and the sense inverters. Each side of the midpoint mirrors the other, every device group sits in its own tap ring, and iclk0 to iclk3 leave on wires of equal length. Each row driver sits over its sense inverter, so the row clock's wire down to the bottom edge passes the inverter's input. Metal plates over vss-tied Metal2 load na and nb, and the ra bus runs on past its ramp cell to shorten the na to nb span (see `doc/failures.md`). The cell is 173.6 by 142.9 um (24,814 um2 as signoff gives it), and its extracted wiring is 1282 fF, most of it on the supplies. `doc/interp_layout.png` shows the current layout, drawn by `make layout-plot` (`scripts/plot_layout.py`).
 
-`signoff/interp.toml` (kind analog) checks DRC with the PDK's KLayout deck, LVS with Magic and netgen, and the one row interp_residual on the extracted netlist. Its bench, `python3 -m whitap.interp`, drives interp from rx, loads each row clock with a dcell, finds the band by the sequencer's rule, holds the reference pair at T/8 by a secant on vctrl through the bias, and then steps the trim through its seven settings. The residual is the largest |step - T/32| of the four steps (iclk0 to iclk1, iclk1 to iclk2, iclk2 to iclk3, and iclk3 to iclk0 one reference cell later) at the best setting.
+`signoff/interp.toml` (kind analog) checks DRC with the PDK's KLayout deck, LVS with Magic and netgen, and the one row interp_residual on the extracted netlist. Its bench, `python3 -m whitap.interp`, drives interp from rx, loads each row clock with a dcell, finds the band by the sequencer's rule, holds the reference pair at T/8 by a secant on vctrl through the bias, and then steps the trim through its seven settings. The residual is the largest |step - T/32| of the four steps (iclk0 to iclk1, iclk1 to iclk2, iclk2 to iclk3, and iclk3 to iclk0 one reference cell later) at the best setting. A second deck then runs the whole line (rx, the extracted interp, the schematic matrix and bias, as `lockpoint.line_circuit()` wires them) at its own lock point, for the sense figures below. It finds the band by the sequencer's rule and the vctrl at which phase 32 lands one period after phase 0 (within 3 ps), lets the line settle there, and walks the trim from 0 toward the rows' best setting, reading each setting for one settling and two measured cycles, until the best has both neighbours read.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -350,7 +350,7 @@ interp gives the spacing comparator three sense outputs that follow the row cloc
 
 The comparator's input swap cancels its own offset but not that of the paths in front of it. We estimated the sense paths' mismatch with the PDK's mismatch library (mos_tt_mismatch) in a scratch deck: the iclk0 and iclk2 waveforms of an extracted interp run at tt (trim +1), replayed by PWL sources into 40 copies of interp_sense each, every copy with the dummy load and 19 fF of wiring. The spread of the 0.6 V crossings of the rising outputs gives sigma for an end and for the midpoint, and sigma(2 m - a - b) = sqrt(4 sm^2 + 2 sa^2), with iclkb taken like iclk0. Two seeds gave 2.17 and 1.88 ps. The ss model on ss waveforms (trim -2) gave 2.68 ps and the ff model on ff waveforms (trim 0) 1.82 ps, one seed each. On the tt waveforms of an earlier layout, a first stage of 3u/1.5u at 0.15u gave 4.4 ps, because the rising edge is timed by its small pull-down, and a 6u/0.3u pull-down gave 1.56 ps against 1.81 ps for the 4u/0.3u one, at a larger load on each row clock.
 
-The interp bench prints 2 m - a - b from the sense outputs at each of the seven settings (sense_m3_ps to sense_p3_ps), its change from one setting to the next (sense_step_m2_ps for -3 to -2, up to sense_step_p3_ps for +2 to +3), and the slope of a straight line through all seven (sense_step_ps) with the smallest and largest change. These are the figures of `signoff run signoff/interp.toml` (extracted layout).
+With the reference pair held at T/8, the interp bench before commit 570b078 printed 2 m - a - b from the sense outputs at each of the seven settings (sense_m3_ps to sense_p3_ps), its change from one setting to the next (sense_step_m2_ps for -3 to -2, up to sense_step_p3_ps for +2 to +3), and the slope of a straight line through all seven (sense_step_ps) with the smallest and largest change. These are the figures of `signoff run signoff/interp.toml` on that bench (extracted layout). The loop does not run the interpolator there, and the lock-point figures further down replace them.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -363,7 +363,27 @@ The interp bench prints 2 m - a - b from the sense outputs at each of the seven 
 | setting nearest the zero, residual there (ps) | 0, 5.07 | -1, 4.54 | 0, 6.96 |
 | before, sense inverters on na, nm and nb: 2 m - a - b at the rows' best setting (ps) | 16.9 (+1) | 26.0 (0) | 15.5 (+1) |
 
-The comparator settles where 2 m - a - b changes sign. At ss and ff that is the rows' best setting or the one beside it, and at tt the sign changes between 0 and +1, where the rows are within 0.3 ps of each other. The residual at the setting nearest the zero is 5.07, 4.54 and 6.96 ps at tt, ss and ff. With the earlier sense outputs on na, nm and nb, a balanced comparator would have settled at -3 at ss (14.9 ps). What is left has two parts. The rows' best setting moves against the ends from corner to corner, because the string taps lag the driven rows by an amount that depends on the corner: at the best setting iclk2 is 3.2 ps past the middle of the reference span at tt, 0.5 ps short of it at ss and 0.0 ps off at ff. And iclkb is not exactly one reference cell after iclk0. In transients of the extracted netlists of two earlier versions of this layout, with every node saved, the string shortened the na to nb span by about 11 ps at tt (trim 0) and 13 ps at ss (trim -2), because it pulls na late and nb early, and rb came 3 and 8 ps less than one reference cell after ra. The sense outputs read 12.3 ps at the rows' best setting at tt, above the quarter step aimed for (`signoff/pending`, row interp-sense-offset).
+With the pair held at T/8 the comparator settles where 2 m - a - b changes sign. At ss and ff that is the rows' best setting or the one beside it, and at tt the sign changes between 0 and +1, where the rows are within 0.3 ps of each other. The residual at the setting nearest the zero is 5.07, 4.54 and 6.96 ps at tt, ss and ff. With the earlier sense outputs on na, nm and nb, a balanced comparator would have settled at -3 at ss (14.9 ps). What is left has two parts. The rows' best setting moves against the ends from corner to corner, because the string taps lag the driven rows by an amount that depends on the corner: at the best setting iclk2 is 3.2 ps past the middle of the reference span at tt, 0.5 ps short of it at ss and 0.0 ps off at ff. And iclkb is not exactly one reference cell after iclk0. In transients of the extracted netlists of two earlier versions of this layout, with every node saved, the string shortened the na to nb span by about 11 ps at tt (trim 0) and 13 ps at ss (trim -2), because it pulls na late and nb early, and rb came 3 and 8 ps less than one reference cell after ra. The sense outputs read 12.3 ps at the rows' best setting at tt, above a quarter of a trim step.
+
+#### Sense offset at the lock point
+
+The loop runs the interpolator at the line's own band and vctrl, where the reference pair spans 368 to 392 ps rather than T/8, so the row clocks arrive about 92 ps apart and the lead cells of the matrix take them to T/32. The second deck of the interp bench reads the sense outputs there. The rows' best setting is the one with the least worst step error against a quarter of the pair's own span, and the sense offset is 2 m - a - b of the sense outputs at that setting. The trim step is the slope of 2 m - a - b through the best setting and its neighbours in the same run, and the offset is given in those steps. The figures are from `signoff run signoff/interp.toml -j 3` on commit 4a8fce6 (SIGNOFF PASS), with the extracted interpolator in the schematic line.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| line's own lock: band, vctrl (V), delay error (ps) | 2, 0.5332, +1.9 | 0, 0.4686, -2.2 | 3, 0.4790, +0.2 |
+| rows' worst step error at -1, 0, +1 (ps) | 14.5, 10.5, 11.8 | 3.7, 1.2, 4.2 | 19.5, 14.8, 11.4 (+2: 11.6) |
+| rows' best setting | 0 | 0 | +1 |
+| row clocks, 2 m - a - b at the best setting (ps) | -5.1 | -2.2 | +2.9 |
+| sense outputs, 2 m - a - b at -1, 0, +1 (ps) | -14.2, -1.4, 17.8 | 0.4, 5.6, 21.2 | -16.8, -2.1, 14.3 (+2: 20.5) |
+| trim step at the sense outputs, and its two changes (ps) | 16.0 (12.8, 19.3) | 10.4 (5.1, 15.6) | 11.3 (6.2, 16.5) |
+| sense offset at the best setting (ps, steps) | -1.4, -0.09 | +5.6, 0.54 | +14.3, 1.27 |
+
+A quarter of a trim step is met at tt and missed at ss and ff (`signoff/pending`, row interp-sense-offset). Two parts make up the offset. Against the row clocks with iclkb as the late end, the sense paths add +1.1, -3.7 and +6.4 ps at tt, ss and ff (mean over the best setting and its neighbours). And iclkb comes 3.1, 12.2 and 4.4 ps earlier than one reference cell after iclk0, which counts once in 2 m - a - b, while the rows themselves sit -5.1, -2.2 and +2.9 ps off the middle of the pair's span. At ff the rows' worst step error at +1 and +2 differs by 0.1 to 0.4 ps between runs, so the best setting there is not firm. Scratch runs of the line part of commit 2cb4169's bench on this layout, with every setting read in order, gave -3.2, +5.5 and +20.7 ps at the rows' best of 0, 0 and +2.
+
+At ss the sense outputs move from one cycle to the next at settings above 0. In a scratch run at ss with each cycle read alone, 2 m - a - b held within 0.4 ps at 0 and -1 but ranged from 17.6 to 28.6 ps at +1 and from 23.4 to 34.9 ps at +2, and the row clocks moved by 1 to 2 ps. The two-cycle mean at +1 read 19.4, 21.2 and 25.8 ps in three runs, so the step at ss is uncertain by a few ps. tt and ff were not read cycle by cycle, and the cause was not traced.
+
+The bench costs 3.0, 3.0 and 3.5 core-minutes at tt, ss and ff, of which 0.8 to 1.0 go to the held pair. The line deck runs 75 to 85 simulated ns at 1.5 to 1.9 s each: 42.5 to 55 ns for the band search and a lock in one probe, 7.5 to 10 ns for the line to settle, and 7.5 ns a setting for three or four settings. The lock probe is seeded from slopes of this deck's own runs, and without them (the mismatch bench's slopes, commit 570b078) the lock took two to four probes and the bench 3.8, 4.1 and 5.5 core-minutes. Reading all seven settings and the unseeded search of the earlier bench cost 6.0, 5.3 and 7.1.
 
 The sense inverters load each row clock with about 1.5 um2 of gate beside the row's first cell, and the rows' 10 to 90% rise is about 150 to 175 ps (tt, trim +1, extracted). sense_a and sense_b rise in about 42 ps and fall in about 200 to 215 ps (10 to 90%, sense_m not read), with a duty of about 64% on all three, because the first stage's pull-up is weak. The comparator decides on the rising edges. sense_a reaches 61 mV above vdd and 67 mV below ground on the same run.
 

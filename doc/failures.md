@@ -24,6 +24,10 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Row steps counted the sense edges.** When the bench first saved the sense outputs, `steps()` took every column after the reference pair as a row clock and reported a residual of 338 ps. It now takes exactly the four row columns, and a test checks that the sense edges do not enter the steps.
 
+**Late sense input from the matrix read its slow edge.** On commit 2cb4169 the late sense input was taken from row 0's first cell output in the matrix (port phm8) instead of iclkb, so that the span would be the one row 0 sees. At the line's own lock point (interp bench, extracted interp, schematic matrix) that node rose in 460 to 530 ps (10 to 90%) against 130 to 220 ps on the row clocks, and the sense inverter's first stage read it as if it crossed at about 50% of vdd at tt, 55% at ss and 46% at ff. 2 m - a - b at the rows' best setting came to -4.6, -31.4 and +24.9 ps at tt, ss and ff against trim steps of 12.1, 9.3 and 11.6 ps, where iclkb in the same line deck had read -3.2, +5.5 and +20.7 ps. The circuit was not kept, and sense_b stays on iclkb.
+
+**First read at the lock point off by 6 ps.** The corner-seeded lock leaves the transient at its last probe, whose delay is extrapolated while the line still drifts after its operating point. Read there at once, 2 m - a - b of the sense outputs at trim 0 came to +3.1 ps at tt against -2.1 ps once the line had settled, while the row clocks moved by under 0.1 ps. The bench now follows the line edge by edge until two delays agree within 1 ps (10 simulated ns at tt) before the first read.
+
 ## Delay cell and bias
 
 **Operating point needed gmin stepping.** The first band caps sat behind NMOS switches, which left their gate nodes driven only in subthreshold. Each band bit now drives the channel side of its caps through an inverter, so a selected cap sees vss and inverts, a deselected one sees vdd, and no cap node floats.
