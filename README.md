@@ -478,7 +478,7 @@ Where a tt sample's time goes on commit 54f4817:
 | comparator replay, one or three decisions | 54 or 154 ns | 0.5 or 1.5 |
 | mux replay | 329 ns | 4.4 to 4.5 |
 
-The comparator's windows no longer run on the line, and the select check has left the sample, but a sample still costs 11.0 to 13.3 core-minutes against the 6 planned. The 15 samples would take about 180 core-minutes, and with the 150 of CI's other benches CI would need about 330 of its 200. The recording itself costs more line than the probes it replaced: setting 0 must be held 6 periods before the taps are steady for the mux part, which the comparator's windows used to cover, and every setting is now held two whole periods on the seam grid. The mux replay ran at 4.2 to 5.1 core-minutes beside 8 to 10 other simulations on the machine, against 3.1 to 3.9 in earlier runs. The longest run took 13.3 minutes (ff sample 2), and the bench's cap is 20 minutes a run. Attempts at a cheaper sample:
+The comparator's windows no longer run on the line, and the select check has left the sample, but a sample still costs 11.2 to 15.0 core-minutes against the 6 planned, and the 15 samples of commit 9181328 took 194 core-minutes. With the 150 or so of CI's other benches and faults, CI would need about 345 of its 200 and well over its 30 minutes, so the bench stays in `signoff/long/whitap.toml` and its rows in `signoff/pending`. The recording itself costs more line than the probes it replaced: setting 0 must be held 6 periods before the taps are steady for the mux part, which the comparator's windows used to cover, and every setting is now held two whole periods on the seam grid. The mux replay (4.3 to 4.7 core-minutes) is now the largest part, against 3.1 to 3.9 in earlier runs on a quieter machine. The bench's cap is 20 minutes a run. Attempts at a cheaper sample:
 
 | Attempt | Commit | Cost a sample (core-minutes) | What it gave |
 |---|---|---|---|

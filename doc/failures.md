@@ -182,6 +182,20 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **One replayed decision differs on tt sample 2.** The replay took the third decision (setting -1) as balanced, where the comparator on the line had read early, so the search picked -1 instead of 0 and cal_error_steps went from 1 to 2. The recorded waveforms were not the cause: the sense midpoint inside the line's windows was -2.70 ps against -2.59 ps in the recording, and with sense_m moved to -2.69 ps the replay still read balanced. Its order 0 turns between -2.88 and -2.69 ps, so this comparator sample's band reaches just past the input. On nominal devices, where both comparators are the same circuit, all six readings agree.
 
+## Calibration
+
+The calibration row asks for the search to end within one trim step of the setting that best balances the interpolator's own midpoint, on every mismatch sample. Each attempt below is a change and what the mismatch bench gave (extracted interpolator, schematic elsewhere, cal_error_steps at tt, ss and ff).
+
+| Attempt | What changed | What it gave |
+|---|---|---|
+| 1 | Sense inverters on na, nm and nb, comparator without chop (commit d3e215f, 2 samples a corner) | 2 and 2, 3 and 0 (cal_fail), 2 and 2 |
+| 2 | Chop clocked on the fall of a | 5 with cal_fail on ss sample 2, the chop switching while the sense outputs fell |
+| 3 | Sense outputs on the row clocks iclk0, iclk2 and iclkb, chop on the rise of b (commit 79a182b, 5 samples a corner) | 1, 1, 2, 2, 2; 1, 1, 1, 2, 3; 1, 1, 3, 2, 2 (8 of 15 over 1) |
+| 4 | Comparator release retimed on b, decisions taken on the recorded sense outputs (commit 9181328, 5 samples a corner) | 1, 2, 3, 2, 2; 1, 1, 2, 1, 2; 1, 1, 3, 2, 2 (9 of 15 over 1) |
+| 5 | Late sense input from row 0's first cell output (commit 2cb4169, interp bench at the lock point only) | 2 m - a - b of -4.6, -31.4 and +24.9 ps against steps of 12.1, 9.3 and 11.6 ps, worse than the landed -1.4, +5.6 and +14.3 ps at ss and ff, so not kept and not run on the mismatch bench |
+
+Every search that misses ends early, because the sense paths read the midpoint 3.7 to 11.1 ps later than na, nm and nb at the pick (attempt 4). The comparator itself resolves under one step (spc_resolution), so the fix belongs in front of it: three sense inputs whose edges are alike at every corner. A scratch run with delay cell copies on all three inputs brought the sense path within 3.0 ps at ss and 1.5 ps at ff, but the copies span 349 and 343 ps against the reference pair's 391 and 366 ps and need the pair's load and a layout before they can be judged.
+
 ## Spacing measurement
 
 **Worst DNL picked by rounding.** A test with two equal and opposite DNL values left the signed worst to rounding. The test now checks each DNL value and the magnitudes, and the signed worst is tested on unequal values.
