@@ -381,7 +381,7 @@ The loop runs the interpolator at the line's own band and vctrl, where the refer
 | trim step at the sense outputs, and its two changes (ps) | 16.0 (12.8, 19.3) | 10.4 (5.1, 15.6) | 11.3 (6.2, 16.5) |
 | sense offset at the best setting (ps, steps) | -1.4, -0.09 | +5.6, 0.54 | +14.3, 1.27 |
 
-A quarter of a trim step is met at tt and missed at ss and ff (`signoff/pending`, row interp-sense-offset). Two parts make up the offset. Against the row clocks with iclkb as the late end, the sense paths add +1.1, -3.7 and +6.4 ps at tt, ss and ff (mean over the best setting and its neighbours). And iclkb comes 3.1, 12.2 and 4.4 ps earlier than one reference cell after iclk0, which counts once in 2 m - a - b, while the rows themselves sit -5.1, -2.2 and +2.9 ps off the middle of the pair's span. At ff the rows' worst step error at +1 and +2 differs by 0.1 to 0.4 ps between runs, so the best setting there is not firm. Scratch runs of the line part of commit 2cb4169's bench on this layout, with every setting read in order, gave -3.2, +5.5 and +20.7 ps at the rows' best of 0, 0 and +2.
+A quarter of a trim step is met at tt and missed at ss and ff (`signoff/pending`, row interp-sense-offset). Two parts make up the offset. Against the row clocks with iclkb as the late end, the sense paths add +1.1, -3.7 and +6.4 ps at tt, ss and ff (mean over the best setting and its neighbours). And iclkb comes 3.1, 12.2 and 4.4 ps earlier than one reference cell after iclk0, which counts once in 2 m - a - b, while the rows themselves sit -5.1, -2.2 and +2.9 ps off the middle of the pair's span. At ff the rows' worst step error at +1 and +2 differs by 0.1 to 0.4 ps between runs, so the best setting there is not firm. Scratch runs of the line part of the bench of commit 2cb4169 (a branch that was not merged) on this layout, with every setting read in order, gave -3.2, +5.5 and +20.7 ps at the rows' best of 0, 0 and +2.
 
 At ss the sense outputs move from one cycle to the next at settings above 0. In a scratch run at ss with each cycle read alone, 2 m - a - b held within 0.4 ps at 0 and -1 but ranged from 17.6 to 28.6 ps at +1 and from 23.4 to 34.9 ps at +2, and the row clocks moved by 1 to 2 ps. The two-cycle mean at +1 read 19.4, 21.2 and 25.8 ps in three runs, so the step at ss is uncertain by a few ps. tt and ff were not read cycle by cycle, and the cause was not traced.
 

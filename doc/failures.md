@@ -24,7 +24,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Row steps counted the sense edges.** When the bench first saved the sense outputs, `steps()` took every column after the reference pair as a row clock and reported a residual of 338 ps. It now takes exactly the four row columns, and a test checks that the sense edges do not enter the steps.
 
-**Late sense input from the matrix read its slow edge.** On commit 2cb4169 the late sense input was taken from row 0's first cell output in the matrix (port phm8) instead of iclkb, so that the span would be the one row 0 sees. At the line's own lock point (interp bench, extracted interp, schematic matrix) that node rose in 460 to 530 ps (10 to 90%) against 130 to 220 ps on the row clocks, and the sense inverter's first stage read it as if it crossed at about 50% of vdd at tt, 55% at ss and 46% at ff. 2 m - a - b at the rows' best setting came to -4.6, -31.4 and +24.9 ps at tt, ss and ff against trim steps of 12.1, 9.3 and 11.6 ps, where iclkb in the same line deck had read -3.2, +5.5 and +20.7 ps. The circuit was not kept, and sense_b stays on iclkb.
+**Late sense input from the matrix read its slow edge.** On commit 2cb4169 (a branch that was not merged) the late sense input was taken from row 0's first cell output in the matrix (port phm8) instead of iclkb, so that the span would be the one row 0 sees. At the line's own lock point (interp bench, extracted interp, schematic matrix) that node rose in 460 to 530 ps (10 to 90%) against 130 to 220 ps on the row clocks, and the sense inverter's first stage read it as if it crossed at about 50% of vdd at tt, 55% at ss and 46% at ff. 2 m - a - b at the rows' best setting came to -4.6, -31.4 and +24.9 ps at tt, ss and ff against trim steps of 12.1, 9.3 and 11.6 ps, where iclkb in the same line deck had read -3.2, +5.5 and +20.7 ps. The circuit was not kept, and sense_b stays on iclkb.
 
 **First read at the lock point off by 6 ps.** The corner-seeded lock leaves the transient at its last probe, whose delay is extrapolated while the line still drifts after its operating point. Read there at once, 2 m - a - b of the sense outputs at trim 0 came to +3.1 ps at tt against -2.1 ps once the line had settled, while the row clocks moved by under 0.1 ps. The bench now follows the line edge by edge until two delays agree within 1 ps (10 simulated ns at tt) before the first read.
 
@@ -192,7 +192,7 @@ The calibration row asks for the search to end within one trim step of the setti
 | 2 | Chop clocked on the fall of a | 5 with cal_fail on ss sample 2, the chop switching while the sense outputs fell |
 | 3 | Sense outputs on the row clocks iclk0, iclk2 and iclkb, chop on the rise of b (commit 79a182b, 5 samples a corner) | 1, 1, 2, 2, 2; 1, 1, 1, 2, 3; 1, 1, 3, 2, 2 (8 of 15 over 1) |
 | 4 | Comparator release retimed on b, decisions taken on the recorded sense outputs (commit 9181328, 5 samples a corner) | 1, 2, 3, 2, 2; 1, 1, 2, 1, 2; 1, 1, 3, 2, 2 (9 of 15 over 1) |
-| 5 | Late sense input from row 0's first cell output (commit 2cb4169, interp bench at the lock point only) | 2 m - a - b of -4.6, -31.4 and +24.9 ps against steps of 12.1, 9.3 and 11.6 ps, worse than the landed -1.4, +5.6 and +14.3 ps at ss and ff, so not kept and not run on the mismatch bench |
+| 5 | Late sense input from row 0's first cell output (commit 2cb4169, on a branch that was not merged, interp bench at the lock point only) | 2 m - a - b of -4.6, -31.4 and +24.9 ps against steps of 12.1, 9.3 and 11.6 ps, worse than the landed -1.4, +5.6 and +14.3 ps at ss and ff, so not kept and not run on the mismatch bench |
 
 Every search that misses ends early, because the sense paths read the midpoint 3.7 to 11.1 ps later than na, nm and nb at the pick (attempt 4). The comparator itself resolves under one step (spc_resolution), so the fix belongs in front of it: three sense inputs whose edges are alike at every corner. A scratch run with delay cell copies on all three inputs brought the sense path within 3.0 ps at ss and 1.5 ps at ff, but the copies span 349 and 343 ps against the reference pair's 391 and 366 ps and need the pair's load and a layout before they can be judged.
 
