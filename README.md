@@ -80,17 +80,17 @@ Core-minutes of each bench, measured on this 8-core machine. CI runs the benches
 
 | Bench | One corner or sample | In CI |
 |---|---|---|
-| loop (block runs, the transistor loop until settled or its cap, power-down deck beside it) | 10.9 to 13.2 (commit c0fe2d4); 12.6 to 15.7 in the CI run of commit 0117e8d | 43.4 |
-| model (block runs, pump runs beside them, noise runs at tt only, logic around the model) | 2.2 to 2.5 (commit c0fe2d4); 2.6 to 3.0 in the CI run of commit 0117e8d | 8.2 |
+| loop (block runs, the transistor loop until settled or its cap, power-down deck beside it) | 10.9 to 13.2 (commit c0fe2d4); 15.4, 15.9 and 13.4 at tt, ss and ff in the CI run of commit e65665a | 44.6 |
+| model (block runs, pump runs beside them, noise runs at tt only, logic around the model) | 2.2 to 2.5 (commit c0fe2d4); 2.8, 2.4 and 3.2 in the CI run of commit e65665a | 8.4 |
 | line | 3 to 4 | about 10 |
 | spc (two comparator copies, the release sweep on one copy, six preamplifier and latch copies a sample) | 1.6 to 1.9 a sample (commit bc3cfef), of which the sweep 0.5 to 0.75; two samples a corner | about 11 |
 | pfdcp deck (`make pfdcp`, outside CI; the pump runs of the model bench replace it in CI) | about 1 | not run |
 | logic | 1.2 (no corner, commit 40ec549) | 1.2 |
-| faults (line and model at three corners, logic) | | about 22 (3.5 minutes of wall time) |
+| faults (line and model at three corners, logic) | | about 22 (3.3 minutes of wall time in the CI run of commit e65665a) |
 | interp configuration (DRC, LVS, extraction, its bench at three corners, its fault) | bench 3.0 to 3.5 a corner (commit 4a8fce6, 2.1 to 2.5 of it the line at its lock point), DRC about 5 | about 19, at low priority beside the loop |
-| flow (synthesis, place, route, timing at slow and fast, power run) | 4.5 (no corner, commit a88557f; 4.0 to 5.2 on commit 4788716); 4.4 in the CI run of commit 0117e8d | 4.4 |
-| switch (mux32 and obuf on tap stand-ins, 992 simulated ns) | 7.5, 7.1 and 8.0 at tt, ss and ff alone (commit 0b17b99); 8.3, 7.9 and 9.3 in the CI run of commit 0117e8d | 25.5 |
-| supply (lock point on the line deck, then dll_core over 142.5 simulated ns, tt only) | 11.9 alone (commit 2e96e15); 13.8 in the CI run of commit 0117e8d; 8 planned | 13.8 |
+| flow (synthesis, place, route, timing at slow and fast, power run) | 4.5 (no corner, commit a88557f; 4.0 to 5.2 on commit 4788716); 4.8 in the CI run of commit e65665a | 4.8 |
+| switch (mux32 and obuf on tap stand-ins, 992 simulated ns) | 7.5, 7.1 and 8.0 at tt, ss and ff alone (commit 0b17b99); 7.9, 7.2 and 8.4 (wall time of one core) in the CI run of commit e65665a | 23.5 |
+| supply (lock point on the line deck, then dll_core over 142.5 simulated ns, tt only) | 11.9 alone (commit 2e96e15); 13.4 in the CI run of commit e65665a; 8 planned | 13.4 |
 | pytest | under 10 s | |
 | mismatch (outside CI; line deck, comparator replay, mux replay) | 11.2 to 15.0 a sample on commit 9181328 (band search 1.0 to 3.5, lock 0.8 to 2.4, recording 3.6 to 4.1, comparator replay 0.7 to 2.3, mux replay 4.3 to 4.7), 5 runs sharing the machine | not run, its 15 samples took 194 |
 | select (outside CI; band search, lock and the select check in the mux32 deck) | 4.7 at tt on nominal devices (commit 319ecef); the check alone took 1.3 to 1.9 on commit 79a182b | not run |
@@ -100,7 +100,7 @@ The loop and model figures are each bench's own `core_minutes` in the clean-clon
 
 The clean-clone CI run of commit a88557f, the first with the switch, supply and flow benches, failed after 1481 s: the switch bench found a 142 ps pulse at ff, and the supply bench passed its 15-minute cap (both in `doc/failures.md`). The clean-clone CI run of commit 0117e8d exited 0 after 1277 s (21.3 minutes) on 8 cores: 978 s for the benches of `signoff/whitap.toml`, 283 s for its faults, SIGNOFF OPEN for whitap with only rows of `signoff/pending` open, SIGNOFF PASS for interp, and all four faults caught. The loop, model, supply, switch and flow figures of that run in the table above are each bench's own core-minutes or, for the single-threaded switch, its wall time; with the line, spc, logic, faults and interp estimates the run comes to about 150 core-minutes, a sum and not a measured total. The switch bench first drove all 32 taps and cost 14.1 and 13.5 core-minutes at tt and ss over 1032 simulated ns (ff passed its 15-minute cap), because with the line running the taps' breakpoints took 174 time points a simulated ns against 26 with the line still; it now moves only the five taps it selects.
 
-The clean-clone CI run of commit 276b124 (`git clone`, empty HOME, `CI=true bash .ci/run` under `/usr/bin/time`) exited 0 after 1215 s (20.3 minutes) on 8 cores: 968 s for the benches of `signoff/whitap.toml` and 232 s for its faults, with `signoff/interp.toml` beside them. It ended SIGNOFF OPEN for whitap with only rows of `signoff/pending` open, SIGNOFF PASS for interp, and caught all four faults. Its user and system time together came to 135.8 core-minutes, the first measured total, against the sum of about 150 estimated before. The loop took 14.9, 15.5 and 13.0 core-minutes at tt, ss and ff, the model 2.7, 2.3 and 2.7, supply 13.3 and flow 4.5. The interp bench printed sense_offset_steps of -0.09, 0.54 and 1.27 at tt, ss and ff, as in its own run of commit 4a8fce6.
+The clean-clone CI run of commit 276b124 (`git clone`, empty HOME, `CI=true bash .ci/run` under `/usr/bin/time`) exited 0 after 1215 s (20.3 minutes) on 8 cores: 968 s for the benches of `signoff/whitap.toml` and 232 s for its faults, with `signoff/interp.toml` beside them. It ended SIGNOFF OPEN for whitap with only rows of `signoff/pending` open, SIGNOFF PASS for interp, and caught all four faults. Its user and system time together came to 135.8 core-minutes, the first measured total, against the sum of about 150 estimated before. The loop took 14.9, 15.5 and 13.0 core-minutes at tt, ss and ff, the model 2.7, 2.3 and 2.7, supply 13.3 and flow 4.5. The interp bench printed sense_offset_steps of -0.09, 0.54 and 1.27 at tt, ss and ff, as in its own run of commit 4a8fce6. The run of commit e65665a, which added these figures, exited 0 after 1190 s (977 s for the benches, 198 s for the faults) with the same verdicts and 136.0 core-minutes; the run table above takes its per-bench figures, and the line, spc, logic and interp rows remain estimates.
 
 ## Blocks
 
