@@ -31,7 +31,7 @@ XD17 s17 ph17 vdd 0 pfdcp_drive
 Vpreset preset 0 PULSE({vdd} 0 20n {edge} {edge} 1 2)
 Ibias vdd ibias 40u
 XPFD ph0a ph32a ph0 ph17 ph32 arm up dn lead lag vdd 0 pfd
-XCP up dn acq preset pd ibias vctrl vdd 0 cp
+XCP up dn acq preset pd 0 0 ibias vctrl vdd 0 cp
 Vsense vctrl vfilter 0
 XLF vfilter 0 lf
 
@@ -44,7 +44,7 @@ Istatic vdd sbias 40u
 Vsup sup 0 0
 Vsdn sdn 0 0
 Vsctrl sctrl 0 {vdd/2}
-XSTATIC sup sdn acq acq pd sbias sctrl vdd 0 cp
+XSTATIC sup sdn acq acq pd 0 0 sbias sctrl vdd 0 cp
 
 .control
 set num_threads=1

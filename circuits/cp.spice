@@ -1,10 +1,22 @@
 * Whitap charge pump, cascoded current steering with a buffered idle branch
-.subckt cp up dn up_acq preset pd ibias vctrl vdd vss
+.subckt cp up dn up_acq preset pd band0 band1 ibias vctrl vdd vss
 
 * input mirror
 XN_INC ibias vcasn nin vss sg13_lv_nmos w=32u l=1u ng=8      ; wide-swing input, same Vds as the sources
-XN_IN nin ibias vss vss sg13_lv_nmos w=16u l=1u ng=4         ; unit I, keeps ibias near 0.4 V at 100 uA
+XN_IN nin ibias vss vss sg13_lv_nmos w=14.6u l=1u ng=4       ; band 0, about 1.1x the bias copy into a 16u source
 XCW_IB ibias vss cparasitic c=2f
+
+* band legs
+* Each leg widens the input diode, so every current in the pump falls with the band code. The corner
+* picks the band, so this holds beta close over the corners. Bands 1 to 3 run at 0.95, 0.85 and 0.59
+* of band 0. I in the labels below is the current of a 16u device at ibias.
+XN_LA nin ibias nla vss sg13_lv_nmos w=1u l=1u ng=1
+XN_SA nla band0 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+XN_LB nin ibias nlb vss sg13_lv_nmos w=3u l=1u ng=1
+XN_SB nlb band1 vss vss sg13_lv_nmos w=8u l=0.13u ng=2
+XN_LC nin ibias nlc vss sg13_lv_nmos w=8u l=1u ng=2
+XN_SC0 nlc band0 nlc1 vss sg13_lv_nmos w=16u l=0.13u ng=4      ; band 3 only, two switches in series
+XN_SC1 nlc1 band1 vss vss sg13_lv_nmos w=16u l=0.13u ng=4
 
 * cascode bias
 * The bias branches run at I/4, because at I/8 their diodes took 40 ns at ss to settle the

@@ -19,7 +19,7 @@ xclkmon p0m ph0_alive vdd vss clkmon
 xspc isense_a isense_m isense_b spc_swap spc_rst spc_strobe spc_out pd vdd vss spc
 
 * pump, filter and bias
-xcp up dn up_acq preset pd ibias vctrl vdd vss cp
+xcp up dn up_acq preset pd band0 band1 ibias vctrl vdd vss cp
 xlf vctrl vss lf
 xbias vctrl vcn vcp ibias pd vdd vss bias
 

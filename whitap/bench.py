@@ -61,17 +61,31 @@ def model_figures(params, record, noise=True):
 
 def block_figures(params, record):
     band, lock_v = record["kept_band"], record["lock_vctrl_v"]
-    up, dn = model.pump_currents_a(params, lock_v)
+    up, dn = model.pump_currents_a(params, band, lock_v)
     report(preset_delay_ps=model.delay_s(params, band, params.preset_v) * 1e12,
            kdl_ps_per_mv=model.kdl_s_per_v(params, band, lock_v) * 1e12 / 1e3,
            icp_up_ua=up * 1e6, icp_dn_ua=dn * 1e6, filter_pf=params.filter_f * 1e12, overlap_ps=params.overlap_s * 1e12,
            bias_pole_mhz=params.bias_pole_hz / 1e6, droop_mv_per_us=params.droop_v_per_s * 1e3 / 1e6,
            preset_settle_ns=params.preset_settle_s * 1e9, midpoint_offset_ps=params.midpoint_offset_s * 1e12)
+    pump_figures(params, lock_v)
     if record["line_fit_residual_pct"] is not None:
         report(line_fit_residual_pct=record["line_fit_residual_pct"])
     for index, vctrl in enumerate(params.delay_vctrl_v):
         report(**{f"stall_b{index}_v": params.stall_v[index], f"d_b{index}_low_ps": params.delay_s[index][0] * 1e12,
                   f"d_b{index}_high_ps": params.delay_s[index][-1] * 1e12})
+
+
+def pump_figures(params, lock_v):
+    """Each band's pump currents at the kept band's lock control, as a share of band 0, and the
+    largest up and down mismatch over every band and the window."""
+    base = sum(model.pump_currents_a(params, 0, lock_v))
+    for band in range(model.BANDS):
+        up, dn = model.pump_currents_a(params, band, lock_v)
+        report(**{f"icp_b{band}_up_ua": up * 1e6, f"icp_b{band}_dn_ua": dn * 1e6,
+                  f"icp_b{band}_share": (up + dn) / base})
+    up, dn = np.asarray(params.icp_up_a), np.asarray(params.icp_dn_a)
+    mismatch = 200 * (up - dn) / (up + dn)
+    report(icp_window_mismatch_min_pct=float(mismatch.min()), icp_window_mismatch_max_pct=float(mismatch.max()))
 
 
 def start_pump_runs(folder):

@@ -68,7 +68,7 @@ def measure(folder, vdd, corner, source, period_s=PERIOD_S, noise=True):
         "corner": corner, "source": source, "notes": {}, "vdd_v": vdd, "window_v": [low, high], "preset_v": vdd / 2,
         "preset_settle_s": 1e-9, "delay_basis": "line plateaus", "delay_vctrl_v": [t[0] for t in tables],
         "delay_s": [t[1] for t in tables], "stall_v": stall, "pump_vctrl_v": pump_points,
-        "icp_up_a": [1.0] * 5, "icp_dn_a": [1.0] * 5, "filter_f": 1.0, "overlap_s": 1.0, "bias_pole_hz": 1.0,
+        "icp_up_a": [[1.0] * 5] * model.BANDS, "icp_dn_a": [[1.0] * 5] * model.BANDS, "filter_f": 1.0, "overlap_s": 1.0, "bias_pole_hz": 1.0,
         "droop_v_per_s": 0.0, "midpoint_offset_s": 0.0, "front_share": FRONT_CELLS / SEGMENTS,
         "line_white_s2": 0.0, "line_flicker_s2": 0.0, "bias_white_s2_per_hz": 0.0, "bias_flicker_s2": 0.0,
         "pump_white_a2_per_hz": 0.0, "pump_flicker_a2": 0.0, "rx_jitter_s": 0.0, "obuf_jitter_s": 0.0,
@@ -81,7 +81,7 @@ def measure(folder, vdd, corner, source, period_s=PERIOD_S, noise=True):
     record["kept_band"], record["lock_vctrl_v"] = band, lock_v
 
     with timed("pump", seconds):
-        pump = pump_and_hold(folder, vdd, pump_points, lock_v)
+        pump = pump_and_hold(folder, vdd, pump_points, lock_v, band)
     with timed("filter", seconds):
         capacitance = filter_capacitance(folder)
     with timed("pole", seconds):

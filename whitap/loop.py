@@ -517,12 +517,12 @@ def run(folder, vdd, params, record, pump_balance_s=None):
     band, lock_v = record["kept_band"], record["lock_vctrl_v"]
     start_v, target, predicted_s = start_control(params, band)
     first_s, cap_s, model_done = run_plan(params, band, start_v, predicted_s)
-    up, dn = model.pump_currents_a(params, lock_v)
+    up, dn = model.pump_currents_a(params, band, lock_v)
     pump_a = 0.5 * (up + dn)
     report(band=band, start_vctrl_v=start_v, start_target_ps=target * 1e12, model_lock_ns=predicted_s * 1e9,
            model_settled_ns=(model_done - RELEASE_S) * 1e9, first_stop_ns=first_s * 1e9, cap_ns=cap_s * 1e9,
            beta=model.beta(params, band, lock_v), pump_mismatch_pct=200 * (up - dn) / (up + dn),
-           pump_model_ps=-model.pump_charge_c(params, 0.0, lock_v) / pump_a * 1e12)
+           pump_model_ps=-model.pump_charge_c(params, band, 0.0, lock_v) / pump_a * 1e12)
 
     # The power-down deck runs beside the loop, so it adds nothing to the bench's wall time.
     background = ThreadPoolExecutor(max_workers=1)

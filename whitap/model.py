@@ -168,8 +168,14 @@ def parameters_from_dict(data):
 
     values["pump_vctrl_v"] = _numbers("pump_vctrl_v", data["pump_vctrl_v"])
     for name in ("icp_up_a", "icp_dn_a"):
-        values[name] = _numbers(name, data[name])
-        _table(name, values["pump_vctrl_v"], values[name])
+        if not isinstance(data[name], (list, tuple)) or len(data[name]) != BANDS:
+            raise ValueError(f"{name}: expected {BANDS} bands")
+        tables = []
+        for band in range(BANDS):
+            table = _numbers(f"{name}[{band}]", data[name][band])
+            _table(f"{name}[{band}]", values["pump_vctrl_v"], table)
+            tables.append(table)
+        values[name] = tuple(tables)
     return Parameters(**values)
 
 
@@ -188,7 +194,7 @@ def parameters_to_dict(params):
     data = {}
     for field in fields(Parameters):
         value = getattr(params, field.name)
-        if field.name in ("delay_vctrl_v", "delay_s"):
+        if field.name in ("delay_vctrl_v", "delay_s", "icp_up_a", "icp_dn_a"):
             value = [list(table) for table in value]
         elif isinstance(value, tuple):
             value = list(value)
@@ -224,26 +230,29 @@ def kdl_s_per_v(params, band, vctrl_v):
     return float(slope) if slope.ndim == 0 else slope
 
 
-def pump_currents_a(params, vctrl_v):
-    """Up and down currents; outside the measured window each falls linearly to zero at its rail."""
+def pump_currents_a(params, band, vctrl_v):
+    """Up and down currents of the band; outside the measured window each falls linearly to zero at its rail."""
+    if not 0 <= band < BANDS:
+        raise ValueError(f"band {band} is not 0 to {BANDS - 1}")
     v = np.asarray(vctrl_v, dtype=float)
     table = params.pump_vctrl_v
-    up = np.interp(v, table, params.icp_up_a)
-    dn = np.interp(v, table, params.icp_dn_a)
-    up = np.where(v > table[-1], params.icp_up_a[-1] * np.clip((params.vdd_v - v) / (params.vdd_v - table[-1]), 0, 1), up)
-    dn = np.where(v < table[0], params.icp_dn_a[0] * np.clip(v / table[0], 0, 1), dn)
+    up_table, dn_table = params.icp_up_a[band], params.icp_dn_a[band]
+    up = np.interp(v, table, up_table)
+    dn = np.interp(v, table, dn_table)
+    up = np.where(v > table[-1], up_table[-1] * np.clip((params.vdd_v - v) / (params.vdd_v - table[-1]), 0, 1), up)
+    dn = np.where(v < table[0], dn_table[0] * np.clip(v / table[0], 0, 1), dn)
     if v.ndim == 0:
         return float(up), float(dn)
     return up, dn
 
 
-def pump_charge_c(params, error_s, vctrl_v=None):
+def pump_charge_c(params, band, error_s, vctrl_v=None):
     """Net charge into the filter for one compared pair.
 
     A positive error (phase 32 late, line slow) holds up on for the error plus the both-on time and
     down for the both-on time alone, so at zero error the mismatch times the overlap remains.
     """
-    up, dn = pump_currents_a(params, params.preset_v if vctrl_v is None else vctrl_v)
+    up, dn = pump_currents_a(params, band, params.preset_v if vctrl_v is None else vctrl_v)
     error = np.asarray(error_s, dtype=float)
     charge = up * (params.overlap_s + np.maximum(error, 0)) - dn * (params.overlap_s + np.maximum(-error, 0))
     return float(charge) if charge.ndim == 0 else charge
@@ -251,7 +260,7 @@ def pump_charge_c(params, error_s, vctrl_v=None):
 
 def beta(params, band, vctrl_v):
     """Fraction of the error the pump removes in one cycle, Icp |Kdl| / C."""
-    up, dn = pump_currents_a(params, vctrl_v)
+    up, dn = pump_currents_a(params, band, vctrl_v)
     return 0.5 * (np.asarray(up) + np.asarray(dn)) * np.abs(kdl_s_per_v(params, band, vctrl_v)) / params.filter_f
 
 
@@ -406,7 +415,7 @@ def step_response(params, band, cycles, period_s=PERIOD_S, start_error_s=None, s
         v = loop.transit_v()
         delay = delay_s(params, band, v)
         errors[n] = delay - period_s
-        charge = pump_charge_c(params, compared_error_s(delay, period_s), loop.vctrl_v) if n >= idle_cycles else 0.0
+        charge = pump_charge_c(params, band, compared_error_s(delay, period_s), loop.vctrl_v) if n >= idle_cycles else 0.0
         loop.advance(charge)
     return errors
 
@@ -551,9 +560,9 @@ class Core:
             lead, lag, slow = samplers(p, delay, self.period_s, self.duty)
             self.levels = {"lead": lead, "lag": lag, "slow": slow}
             if self.armed:
-                charge += pump_charge_c(p, compared_error_s(delay, self.period_s), self.filter.vctrl_v)
+                charge += pump_charge_c(p, band, compared_error_s(delay, self.period_s), self.filter.vctrl_v)
             if acq and self.steer:
-                charge += pump_currents_a(p, self.filter.vctrl_v)[0] * p.acq_pulse_s
+                charge += pump_currents_a(p, band, self.filter.vctrl_v)[0] * p.acq_pulse_s
             self.steer = slow
             self.spc_count = 0 if spc_rst else self.spc_count + 1
         if spc_rst and not running:

@@ -66,7 +66,7 @@ def noise_decks(vdd, vctrl, band, vcn, vcp):
             loop.append(forced_stage(f"xcell_{sense}", sense, "dcell_probe", nets, sense, half, dcell_ports))
             loop.append(f"xnext_{sense} {nets['out']} {sense}_next {n} {p} band0 band1 vdd 0 dcell\n")
             loop_senses.append(sense)
-    pump = {**supply, "up_acq": "0", "dn_acq": "0", "preset": "0", "pd": "0"}
+    pump = {**supply, "up_acq": "0", "dn_acq": "0", "preset": "0", "pd": "0", "band0": "band0", "band1": "band1"}
     for direction, bias_out in (("up", "ibias"), ("dn", "ibias2")):
         sense = f"pump_{direction}"
         nets = {**pump, "ibias": bias_out, "up": "high" if direction == "up" else "0",

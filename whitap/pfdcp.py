@@ -115,7 +115,7 @@ vdd vdd 0 {vdd}
 ibias vdd ibias {IBIAS_A:.6g}
 vctrl vctrl 0 {LOCK_VCTRL_V}
 vzero zero 0 0
-{sensed_cp()}{phase_sources(vdd, edges)}{PFD}xcp up dn zero zero zero ibias vctrl vdd 0 cp_sensed
+{sensed_cp()}{phase_sources(vdd, edges)}{PFD}xcp up dn zero zero zero zero zero ibias vctrl vdd 0 cp_sensed
 .control
 set num_threads=1
 option method=trap
@@ -194,7 +194,7 @@ ibias vdd ibias {IBIAS_A:.6g}
 vctrl vctrl 0 {LOCK_VCTRL_V}
 vup up 0 0
 vdn dn 0 0
-xcp up dn 0 0 0 ibias vctrl vdd 0 cp
+xcp up dn 0 0 0 0 0 ibias vctrl vdd 0 cp
 .control
 set num_threads=1
 option klu
@@ -337,7 +337,7 @@ def stop_deck(vdd, edges, stop_s):
 vdd vdd 0 {vdd}
 ibias vdd ibias {IBIAS_A:.6g}
 vzero zero 0 0
-{phase_sources(vdd, edges)}{PFD}xcp up dn zero zero zero ibias vctrl vdd 0 cp
+{phase_sources(vdd, edges)}{PFD}xcp up dn zero zero zero zero zero ibias vctrl vdd 0 cp
 xlf vctrl 0 lf
 .ic v(vctrl)={LOCK_VCTRL_V}
 .control
@@ -409,7 +409,7 @@ vpd pd 0 {vdd}
 vpreset preset 0 {vdd}
 vctrl vctrl 0 {LOCK_VCTRL_V}
 xbias vctrl vcn vcp ibias pd vdd 0 bias
-xcp 0 0 0 preset pd ibias vctrl vddcp 0 cp
+xcp 0 0 0 preset pd 0 0 ibias vctrl vddcp 0 cp
 .control
 set num_threads=1
 op
@@ -436,7 +436,7 @@ vdd vdd 0 {vdd}
 ibias vdd ibias {IBIAS_A:.6g}
 vpd pd 0 pwl(0 {vdd} {PRESET_AT_S:.6g} {vdd} {PRESET_AT_S + 60e-12:.6g} 0)
 vpreset preset 0 {vdd}
-xcp 0 0 0 preset pd ibias vctrl vdd 0 cp
+xcp 0 0 0 preset pd 0 0 ibias vctrl vdd 0 cp
 xlf vctrl 0 lf
 .ic v(vctrl)=0
 .control
@@ -486,10 +486,10 @@ vdd vdd 0 {vdd}
 ibias vdd ibias pwl(0 {IBIAS_A:.6g} {STEP_AT_S:.6g} {IBIAS_A:.6g} {STEP_AT_S + 100e-12:.6g} {step:.6g})
 vup_ctrl vup 0 {LOCK_VCTRL_V}
 vdn_ctrl vdn 0 {LOCK_VCTRL_V}
-xup vdd 0 0 0 0 ibias vup vdd 0 cp
-xdn 0 vdd 0 0 0 ibias2 vdn vdd 0 cp
+xup vdd 0 0 0 0 0 0 ibias vup vdd 0 cp
+xdn 0 vdd 0 0 0 0 0 ibias2 vdn vdd 0 cp
 ibias2 vdd ibias2 pwl(0 {IBIAS_A:.6g} {STEP_AT_S:.6g} {IBIAS_A:.6g} {STEP_AT_S + 100e-12:.6g} {step:.6g})
-xcp 0 0 0 0 0 ibias3 vctrl vdd 0 cp
+xcp 0 0 0 0 0 0 0 ibias3 vctrl vdd 0 cp
 vctrl vctrl 0 {LOCK_VCTRL_V}
 ibias3 vdd ibias3 pwl(0 {IBIAS_A:.6g} {STEP_AT_S:.6g} {IBIAS_A:.6g} {STEP_AT_S + 100e-12:.6g} {step:.6g})
 .control

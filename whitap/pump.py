@@ -6,10 +6,38 @@ from whitap.decks import echoed, instance
 from whitap.sim import SimulationFailed, run_deck
 
 
-def pump_deck(vdd, vctrls, lock_v):
+BANDS = 4
+
+
+def band_levels(vdd, band):
+    return vdd * (band & 1), vdd * (band >> 1 & 1)
+
+
+def pump_deck(vdd, vctrls, lock_v, band):
+    """Up and down currents of every band over the window, then leakage and preset at the kept band."""
     nets = {"up": "up", "dn": "dn", "up_acq": "0", "dn_acq": "0", "preset": "preset", "pd": "0",
-            "ibias": "ibias", "vctrl": "vctrl", "vdd": "vdd", "vss": "0"}
+            "band0": "band0", "band1": "band1", "ibias": "ibias", "vctrl": "vctrl", "vdd": "vdd", "vss": "0"}
     points = " ".join(f"{v:.6g}" for v in vctrls)
+    sweeps = ""
+    for code in range(BANDS):
+        low, high = band_levels(vdd, code)
+        sweeps += f"""alter vband0 dc={low}
+alter vband1 dc={high}
+foreach point {points}
+  alter vctrl dc=$point
+  alter vup dc={vdd}
+  alter vdn dc=0
+  op
+  let current = i(vctrl)
+  echo "up {code} $point $&current"
+  alter vup dc=0
+  alter vdn dc={vdd}
+  op
+  let current = -i(vctrl)
+  echo "dn {code} $point $&current"
+end
+"""
+    low, high = band_levels(vdd, band)
     return f"""
 vdd vdd 0 {vdd}
 xbias vctrl vcn vcp ibias 0 vdd 0 bias
@@ -18,22 +46,13 @@ vctrl vctrl 0 {lock_v:.6g}
 vup up 0 0
 vdn dn 0 0
 vpreset preset 0 0
+vband0 band0 0 0
+vband1 band1 0 0
 .control
 set num_threads=1
 option klu
-foreach point {points}
-  alter vctrl dc=$point
-  alter vup dc={vdd}
-  alter vdn dc=0
-  op
-  let current = i(vctrl)
-  echo "up $point $&current"
-  alter vup dc=0
-  alter vdn dc={vdd}
-  op
-  let current = -i(vctrl)
-  echo "dn $point $&current"
-end
+{sweeps}alter vband0 dc={low}
+alter vband1 dc={high}
 alter vdn dc=0
 alter vctrl dc={lock_v:.6g}
 op
@@ -53,23 +72,29 @@ echo "preset_high_a = $&current"
 
 
 def read_pump_log(text, count):
-    """Currents from the pump deck's log: i(vctrl) is what the circuit pushes into the node, so
-    the filter would charge at i / C."""
-    rows = re.findall(r"(?m)^(up|dn) (\S+) (\S+)$", text)
-    up = [float(value) for kind, _, value in rows if kind == "up"]
-    dn = [float(value) for kind, _, value in rows if kind == "dn"]
-    if len(up) != count or len(dn) != count:
-        raise SimulationFailed(f"pump: {len(up)} up and {len(dn)} down currents in the log, expected {count} each")
-    if min(up + dn) <= 0:
+    """Currents of each band from the pump deck's log: i(vctrl) is what the circuit pushes into the
+    node, so the filter would charge at i / C."""
+    rows = re.findall(r"(?m)^(up|dn) (\d) (\S+) (\S+)$", text)
+    found = {}
+    for kind in ("up", "dn"):
+        tables = [[float(value) for name, code, _, value in rows if name == kind and int(code) == band]
+                  for band in range(BANDS)]
+        short = [band for band, table in enumerate(tables) if len(table) != count]
+        if short:
+            raise SimulationFailed(f"pump: band {short[0]} has {len(tables[short[0]])} {kind} currents in the log, "
+                                   f"expected {count}")
+        found[f"{kind}_a"] = tables
+    if min(value for kind in ("up_a", "dn_a") for table in found[kind] for value in table) <= 0:
         raise SimulationFailed("pump: a current has the wrong sign")
     values = echoed(text, ["leak_a", "preset_low_a", "preset_high_a"])
     resistance = 0.1 / abs(values["preset_low_a"] - values["preset_high_a"])
-    return {"up_a": up, "dn_a": dn, "leak_a": values["leak_a"], "preset_ohm": resistance}
+    return {**found, "leak_a": values["leak_a"], "preset_ohm": resistance}
 
 
-def pump_and_hold(folder, vdd, vctrls, lock_v):
-    """Up and down currents over the window, hold leakage at lock and the preset's source resistance."""
-    return read_pump_log(run_deck(folder, "pump", pump_deck(vdd, vctrls, lock_v)), len(vctrls))
+def pump_and_hold(folder, vdd, vctrls, lock_v, band):
+    """Up and down currents of every band over the window, and hold leakage and the preset's source
+    resistance at the kept band's lock control."""
+    return read_pump_log(run_deck(folder, "pump", pump_deck(vdd, vctrls, lock_v, band)), len(vctrls))
 
 
 # filter
