@@ -11,9 +11,9 @@ CASES = Path(__file__).resolve().parent / "cases"
 T = 2.5e-9
 
 
-def linear_parameters(kdl=(-5e-9, -5e-9, -5e-9, -5e-9), icp=20e-6, filter_f=1e-12, **changes):
+def linear_parameters(kdl=(-5e-9, -5e-9, -5e-9, -5e-9), icp=20e-6, filter_f=1e-12, shares=(1, 1, 1, 1), **changes):
     """A loop with straight tuning lines through D = T at 0.5 V, equal pump currents and a bias
-    pole far above the reference, so beta = icp |kdl| / C exactly."""
+    pole far above the reference, so beta = icp |kdl| / C exactly at a share of 1."""
     vctrl = [0.3, 0.5, 0.7]
     data = {
         "corner": "tt",
@@ -27,8 +27,8 @@ def linear_parameters(kdl=(-5e-9, -5e-9, -5e-9, -5e-9), icp=20e-6, filter_f=1e-1
         "delay_vctrl_v": [vctrl] * 4,
         "delay_s": [[T + k * (v - 0.5) for v in vctrl] for k in kdl],
         "pump_vctrl_v": [0.35, 0.85],
-        "icp_up_a": [icp, icp],
-        "icp_dn_a": [icp, icp],
+        "icp_up_a": [[icp * share] * 2 for share in shares],
+        "icp_dn_a": [[icp * share] * 2 for share in shares],
         "filter_f": filter_f,
         "overlap_s": 370e-12,
         "bias_pole_hz": 1e15,
@@ -79,14 +79,14 @@ def test_step_from_the_fast_side_rises_towards_lock():
 
 
 def test_pump_charge_sign_and_overlap():
-    p = params(icp_up_a=[21e-6, 21e-6])
-    assert model.pump_charge_c(p, 100e-12, 0.5) == pytest.approx(21e-6 * 470e-12 - 20e-6 * 370e-12)
-    assert model.pump_charge_c(p, -100e-12, 0.5) == pytest.approx(21e-6 * 370e-12 - 20e-6 * 470e-12)
-    assert model.pump_charge_c(p, 0.0, 0.5) == pytest.approx(1e-6 * 370e-12)
+    p = params(icp_up_a=[[21e-6, 21e-6]] * 4)
+    assert model.pump_charge_c(p, 0, 100e-12, 0.5) == pytest.approx(21e-6 * 470e-12 - 20e-6 * 370e-12)
+    assert model.pump_charge_c(p, 0, -100e-12, 0.5) == pytest.approx(21e-6 * 370e-12 - 20e-6 * 470e-12)
+    assert model.pump_charge_c(p, 0, 0.0, 0.5) == pytest.approx(1e-6 * 370e-12)
 
 
 def test_mismatch_leaves_a_static_error():
-    p = params(icp_up_a=[21e-6, 21e-6])
+    p = params(icp_up_a=[[21e-6, 21e-6]] * 4)
     errors = model.step_response(p, 0, 300, T, start_error_s=100e-12)
     # the loop settles where the error pulse cancels the net charge at zero error: e = -dI t_on / I
     assert errors[-1] == pytest.approx(-1e-6 * 370e-12 / 21e-6, rel=1e-3)
@@ -153,6 +153,30 @@ def test_worst_bandwidth_skips_points_outside_the_window():
         model.worst_bandwidth(p, [1 / 1.2e-9])
 
 
+def test_each_band_uses_its_own_pump_current():
+    p = params(shares=(1.1, 1.0, 0.85, 0.6))
+    assert model.pump_currents_a(p, 3, 0.5) == pytest.approx((12e-6, 12e-6))
+    assert [float(model.beta(p, band, 0.5)) for band in range(4)] == pytest.approx([0.11, 0.1, 0.085, 0.06])
+    errors = model.step_response(p, 3, 10, T, start_error_s=300e-12)
+    assert errors == pytest.approx(300e-12 * 0.94 ** np.arange(10), abs=1e-16)
+    assert model.pump_charge_c(p, 2, 100e-12, 0.5) == pytest.approx(17e-6 * 100e-12)
+    with pytest.raises(ValueError, match="band 4"):
+        model.pump_currents_a(p, 4, 0.5)
+
+
+def test_acquisition_pulse_charge_follows_the_band():
+    p = params(shares=(1.1, 1.0, 0.85, 0.6))
+    steps = []
+    for band in (0, 3):
+        core = model.Core(p)
+        core.filter.vctrl_v = core.filter.bias_v = 0.5
+        core.steer = 1
+        before = core.filter.vctrl_v
+        core.cycle(band=band, acq=True)
+        steps.append(core.filter.vctrl_v - before)
+    assert steps == pytest.approx([22e-6 * 185e-12 / 1e-12, 12e-6 * 185e-12 / 1e-12])
+
+
 def test_pump_current_sets_the_bandwidth():
     low = model.bandwidth_hz(params(icp=20e-6), [1 / T])
     high = model.bandwidth_hz(params(icp=80e-6), [1 / T])
@@ -196,7 +220,8 @@ def test_missing_field_is_named(tmp_path, name):
 
 @pytest.mark.parametrize("name, value", [
     ("filter_f", "2p"), ("filter_f", -2e-12), ("filter_f", True), ("bias_pole_hz", 0),
-    ("window_v", [0.85, 0.35]), ("window_v", [0.35, 1.5]), ("preset_v", 1.3), ("icp_up_a", [1e-5]),
+    ("window_v", [0.85, 0.35]), ("window_v", [0.35, 1.5]), ("preset_v", 1.3), ("icp_up_a", [1e-5]), ("icp_up_a", [[1e-5, 1e-5]] * 3),
+    ("icp_dn_a", [[1e-5, -1e-5]] * 4),
     ("droop_v_per_s", None), ("slow_threshold", 2.4), ("corner", ""), ("line_white_s2", -1e-24),
 ])
 def test_garbled_field_is_named(tmp_path, name, value):

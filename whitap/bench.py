@@ -76,8 +76,8 @@ def block_figures(params, record):
 
 
 def pump_figures(params, lock_v):
-    """Each band's pump currents at the kept band's lock control, as a share of band 0, and the
-    largest up and down mismatch over every band and the window."""
+    """Each band's pump currents at the kept band's lock control, as a share of band 0, and the up
+    and down mismatch over every band and the window, and at every band's lock point in it."""
     base = sum(model.pump_currents_a(params, 0, lock_v))
     for band in range(model.BANDS):
         up, dn = model.pump_currents_a(params, band, lock_v)
@@ -86,6 +86,11 @@ def pump_figures(params, lock_v):
     up, dn = np.asarray(params.icp_up_a), np.asarray(params.icp_dn_a)
     mismatch = 200 * (up - dn) / (up + dn)
     report(icp_window_mismatch_min_pct=float(mismatch.min()), icp_window_mismatch_max_pct=float(mismatch.max()))
+    at_lock = []
+    for _, band, v in model.lock_points(params, BANDWIDTH_FREQUENCIES_HZ):
+        up, dn = model.pump_currents_a(params, band, v)
+        at_lock.append(200 * (up - dn) / (up + dn))
+    report(icp_lock_mismatch_min_pct=min(at_lock), icp_lock_mismatch_max_pct=max(at_lock))
 
 
 def start_pump_runs(folder):
