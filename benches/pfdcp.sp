@@ -28,6 +28,7 @@ XD17 s17 ph17 vdd 0 pfdcp_drive
 
 * detector, pump and filter
 * Vpreset holds vctrl at mid-window for the first 20 ns. Vsense carries the filter current for the charge figure.
+* Both pumps run at band 0, the highest current for their ibias.
 Vpreset preset 0 PULSE({vdd} 0 20n {edge} {edge} 1 2)
 Ibias vdd ibias 40u
 XPFD ph0a ph32a ph0 ph17 ph32 arm up dn lead lag vdd 0 pfd

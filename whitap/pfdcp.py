@@ -12,6 +12,7 @@ PERIOD_S = 2.5e-9
 EDGE_S = 60e-12
 ARM_SHARE = 17 / 32
 LOCK_VCTRL_V = 0.5
+# Every cp here has band0 and band1 tied low: band 0 carries the highest current for a given ibias.
 IBIAS_A = 40e-6
 OFFSETS_S = (-10e-12, -5e-12, -2e-12, 0.0, 2e-12, 5e-12, 10e-12)
 WARMUP_CYCLES = 3

@@ -116,7 +116,7 @@ One block a file in `circuits/`, hand-written SPICE with the reason for each siz
 | pfd | kit flip-flop PFD armed on phase 17, lone-pulse cut after 1.0 to 1.8 ns, lead and lag samplers | ph0a ph32a ph0 ph17 ph32 arm up dn lead lag |
 | fld | slow sampler on delayed phase 0, up-only acquisition pulse | ph0 ph4 ph14 acq slow up_acq |
 | clkmon | input inverter and 4-bit ripple counter on phase 0's own sense buffer, 25 MHz ph0_alive | ph0 ph0_alive |
-| cp | cascoded current-steering pump with a unity-gain buffer on the idle branch, identical or2 fronts on both steering drives, preset divider gated by pd | up dn up_acq preset pd ibias vctrl |
+| cp | cascoded current-steering pump with a unity-gain buffer on the idle branch, identical or2 fronts on both steering drives, input diode widened by band legs so the current falls with the band code, preset divider gated by pd | up dn up_acq preset pd band0 band1 ibias vctrl |
 | lf | 1.7 pF of cap_cmim | vctrl |
 | bias | V-to-I converter with 3.9 kohm rppd degeneration and floor current, vcn diode and vcp replica at the cell's own 8 I, pump copy | vctrl vcn vcp ibias pd |
 | spc | spacing comparator on the interpolator's sense outputs: transmission-gate swap and chop at the inputs, cascoded matched currents onto two caps for 8 cycles with the legs exchanged every cycle, preamplifier and strobed latch, reset release retimed on the fall of b, reference cut by pd | a m b swap spc_rst spc_strobe spc_out pd |
@@ -147,7 +147,26 @@ Every subcircuit ends with `vdd vss`. The ports of dll_core, in netlist order:
 
 The line delay D is eight cell delays. The bias turns vctrl into a current I through a 3.9 kohm rppd, and every starving device carries 8 I. Part of each cell's delay does not scale with I, so each band follows D = a + b / I closely (a scratch run with three plateaus a band at ss left a fit residual under 0.2%). Adjacent bands differ by 1.1 to 1.2 : 1, and the 2.5x bit makes the slowest band reach 300 MHz at ff while the fastest band reaches 522.9 MHz at ss.
 
-The pump current is a copy of I, so one pump pulse of width e moves D by beta e with beta = Icp |Kdl| / C. At a lock point this is (T - a) over the converter's effective resistance and C, and it is larger at ff than at ss because both the converter and the fixed delay change with the corner. The filter was therefore sized from the model, so that the closed-loop bandwidth at every band's lock point in the window, from 300 to 500 MHz, stays under 20 MHz at ff. That gives 1.7 pF, and beta at the 400 MHz lock point of the band the search keeps runs from 0.065 at ss to 0.161 at ff. vcn and vcp follow vctrl with a pole near 26.8 MHz at ss and 40.9 MHz at ff.
+One pump pulse of width e moves D by beta e with beta = Icp |Kdl| / C. With D = a + b / I, |Kdl| is (T - a) / I times the converter's transconductance, so at a lock point beta is (Icp / I) (T - a) over the converter's effective resistance and C. It hardly depends on the band at a given reference, but it is larger at ff than at ss, because the converter, the fixed delay a and the filter's MIM capacitance all move with the corner. The filter was sized from the model, so that the closed-loop bandwidth at every band's lock point in the window, from 300 to 500 MHz, stays under 20 MHz at ff. That gives 1.7 pF. vcn and vcp follow vctrl with a pole near 27.0 MHz at ss and 41.0 MHz at ff.
+
+At 400 MHz the corner picks the band (band 0 at ss, 2 at tt, 3 at ff), so the pump current is scaled with the band code to hold beta close over the corners. Three legs switched by band0 and band1 widen cp's input diode, and every current in the pump, its cascode and hold-buffer bias included, follows the diode. The model bench measures each band's currents over the window in its pump deck and runs the model on them. Band 0 runs at about 1.1 times the bias copy, and bands 1, 2 and 3 at 0.95, 0.85 and 0.59 of band 0 (0.588 at tt, 0.594 at ss, 0.580 at ff at the kept band's lock control).
+
+Band 0 cannot be raised much further. The figures below are from `signoff sim signoff/whitap.toml model --corner tt --out build/signoff/model_tt` (and ss, ff) on commit e34fab8, model on block runs of the schematic with the extracted interpolator in the line runs, and those of the plain copy from the model bench of a signoff run in a clean clone of commit f2cd77b. On the plain copy band 0 locks at ff at 450 to 500 MHz with a beta of 0.14 to 0.15, 2.3 times what it has at ss at 400 MHz, so a band 0 current that brought ss up to 0.1 would put the ff bandwidth near 26 MHz (the model on that run's parameter files with band 0's currents scaled). The spread is therefore mostly taken out of bands 2 and 3, and beta at ss only rises from 0.065 to 0.071, short of the 0.1 to 0.13 that would let the ss loop settle within its run.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| kept band and its lock control at 400 MHz (V) | 2, 0.531 | 0, 0.470 | 3, 0.478 |
+| pump current at that point (uA) | 39.7 | 31.3 | 27.6 |
+| beta at that point | 0.094 | 0.071 | 0.103 |
+| beta there with the plain copy | 0.100 | 0.065 | 0.160 |
+| bandwidth at that point (MHz) | 7.6 | 5.7 | 8.3 |
+| worst bandwidth over every band's lock point (MHz) and where | 11.4, band 0 at 360 MHz | 6.9, band 0 at 300 MHz | 18.3, band 0 at 480 MHz |
+| the same with the plain copy | 10.3, band 1 at 320 MHz | 6.1, band 0 at 300 MHz | 17.8, band 3 at 300 MHz |
+| model step from -375 ps: lock (ns), overshoot (ps) | 87.5, 0 | 115, 0 | 77.5, 0 |
+| largest up and down mismatch at any band's lock point (%) | +1.22 | +1.37 | +1.07 |
+| lock from reset (us) | 0.82 | 0.87 | 0.81 |
+
+The kept betas now lie within 1.44 to 1. The error's time constant T / beta at ss falls from 38 to 35 ns, and ff locks more slowly than before (77.5 against 42.5 ns in the model), with its bandwidth at lock now a fifth of the bias pole instead of a third. The acquisition pulses go through the same pump, so each ACQ cycle moves vctrl by Icp times the fld pulse over C: at the kept band's lock control 4.3 mV at tt, 3.1 mV at ss and 3.3 mV at ff, against 4.6, 2.8 and 5.2 mV with the plain copy. Lock from reset is unchanged within 10 ns. The PFD and pump runs beside the model bench hold ibias at 40 uA and tie the band pins to band 0, the highest current (44.8 uA at tt); in the runs above their balance reads +1.0, +5.4 and -2.6 ps at tt, ss and ff, against +1.0, +5.0 and -2.7 ps on the plain copy.
 
 The sequencer probes the bands from the fastest at the preset (vdd/2). It stops at the first band that reads slow and keeps the slowest band that read fast, so the lock lies below the preset in every corner (about 0.48 to 0.55 V at 400 MHz). The loop bench keeps its band by the same rule, then presets vctrl where that band sits 330 ps from lock, on the side for which the model predicts the shorter lock.
 

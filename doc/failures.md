@@ -62,6 +62,12 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Cascode bias nodes settled in 36 to 42 ns.** vcasp and vbp took that long to settle to 1% after a 5% step of ibias at ss. The bias branches now run at I/4 instead of I/8, which brings vcasp to 23 ns at ss and 17 ns at ff. Holding vcasn, vcasp and vbpa with sources in a loop run at ff left its slow approach unchanged, so these nodes were not what moved the locked loop.
 
+**Band legs on narrow fingers.** The first band 0 diode was 14u in seven 2u fingers against the sources' 4u fingers. Narrow fingers carry less current per width, so band 0 ran at 1.32 times the bias copy instead of 1.14, and at ss the up and down currents parted by -1.9% at the top of the window. The diode is now 14.6u in four fingers, which gives 1.10 to 1.12 (scratch runs of the model bench's pump deck at tt and ss).
+
+**Beta at ss stays near 0.07.** At a given reference beta hardly depends on the band, and band 0 locks at ff too (at 450 to 500 MHz, beta 0.14 to 0.15 on the plain copy). Raising band 0 far enough to bring ss to 0.1 would put the ff bandwidth near 26 MHz (the model on the parameter files of a signoff run in a clean clone of commit f2cd77b, with band 0's currents scaled), so band 0 runs at only 1.1 times the copy and bands 2 and 3 carry the rest of the scaling. The kept betas are 0.071 to 0.103 at 400 MHz. Getting ss higher needs a pump current that follows the corner itself, which is not built.
+
+**Mismatch at the window ends.** With band 3 at the bottom of the window at ss (about 11 uA) up runs 1.72% above down, and band 0 at the top runs 1.39% below. Neither is a lock point. At every band's lock point from 300 to 500 MHz the mismatch stays within -1.0 to +1.37% (model bench parameter files at commit e34fab8).
+
 ## Detectors
 
 **PFD both-on time 677 ps at ss.** The reset went through nand2, buf_1 and and2. It now comes from the flip-flops' Q_N through nor2_1 and nor2_2 with no delay cell, and the flip-flop's own reset-to-Q keeps the pulses long enough to leave no dead zone. Both-on time is 524 ps at ss.
