@@ -3,10 +3,8 @@
 import re
 
 from whitap.decks import echoed, instance
+from whitap.model import BANDS
 from whitap.sim import SimulationFailed, run_deck
-
-
-BANDS = 4
 
 
 def band_levels(vdd, band):
