@@ -317,7 +317,7 @@ Review after the loop, calibration and mismatch work
      - high
      - Pump current scaled with the band code, and the settle test judged at 200 steps a cycle.
      - Loop bench at every corner; model bench beta and bandwidth_mhz at every corner.
-     - pump scaling built: beta at the kept band's 400 MHz lock point 0.094, 0.071 and 0.103 at tt, ss and ff (model bench on commit e34fab8), within 1.44 to 1 but ss short of 0.1; settle test not built (loop-settle)
+     - pump scaling built: beta at the kept band's 400 MHz lock point 0.094, 0.071 and 0.103 at tt, ss and ff (model bench on commit b4f39f8), within 1.44 to 1 but ss short of 0.1; settle test not built (loop-settle)
    * - 5.7
      - DNL and INL are read on the line's phase nodes only, not at clk_out.
      - medium

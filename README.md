@@ -151,7 +151,7 @@ One pump pulse of width e moves D by beta e with beta = Icp |Kdl| / C. With D = 
 
 At 400 MHz the corner picks the band (band 0 at ss, 2 at tt, 3 at ff), so the pump current is scaled with the band code to hold beta close over the corners. Three legs switched by band0 and band1 widen cp's input diode, and every current in the pump, its cascode and hold-buffer bias included, follows the diode. The model bench measures each band's currents over the window in its pump deck and runs the model on them. Band 0 runs at about 1.1 times the bias copy, and bands 1, 2 and 3 at 0.95, 0.85 and 0.59 of band 0 (0.588 at tt, 0.594 at ss, 0.580 at ff at the kept band's lock control).
 
-Band 0 cannot be raised much further. The figures below are from `signoff sim signoff/whitap.toml model --corner tt --out build/signoff/model_tt` (and ss, ff) on commit e34fab8, model on block runs of the schematic with the extracted interpolator in the line runs, and those of the plain copy from the model bench of a signoff run in a clean clone of commit f2cd77b. On the plain copy band 0 locks at ff at 450 to 500 MHz with a beta of 0.14 to 0.15, 2.3 times what it has at ss at 400 MHz, so a band 0 current that brought ss up to 0.1 would put the ff bandwidth near 26 MHz (the model on that run's parameter files with band 0's currents scaled). The spread is therefore mostly taken out of bands 2 and 3, and beta at ss only rises from 0.065 to 0.071, short of the 0.1 to 0.13 that would let the ss loop settle within its run.
+Band 0 cannot be raised much further. The figures below are from `signoff sim signoff/whitap.toml model --corner tt --out build/signoff/final_model_tt` (and ss, ff) on commit b4f39f8, model on block runs of the schematic with the extracted interpolator in the line runs, and those of the plain copy from the model bench of a signoff run in a clean clone of commit f2cd77b. On the plain copy band 0 locks at ff at 450 to 500 MHz with a beta of 0.14 to 0.15, 2.3 times what it has at ss at 400 MHz, so a band 0 current that brought ss up to 0.1 would put the ff bandwidth near 26 MHz (the model on that run's parameter files with band 0's currents scaled). The spread is therefore mostly taken out of bands 2 and 3, and beta at ss only rises from 0.065 to 0.071, short of the 0.1 to 0.13 that would let the ss loop settle within its run.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -166,7 +166,7 @@ Band 0 cannot be raised much further. The figures below are from `signoff sim si
 | largest up and down mismatch at any band's lock point (%) | +1.22 | +1.37 | +1.07 |
 | lock from reset (us) | 0.82 | 0.87 | 0.81 |
 
-The kept betas now lie within 1.44 to 1. The error's time constant T / beta at ss falls from 38 to 35 ns, and ff locks more slowly than before (77.5 against 42.5 ns in the model), with its bandwidth at lock now a fifth of the bias pole instead of a third. The acquisition pulses go through the same pump, so each ACQ cycle moves vctrl by Icp times the fld pulse over C: at the kept band's lock control 4.3 mV at tt, 3.1 mV at ss and 3.3 mV at ff, against 4.6, 2.8 and 5.2 mV with the plain copy. Lock from reset is unchanged within 10 ns. The PFD and pump runs beside the model bench hold ibias at 40 uA and tie the band pins to band 0, the highest current (44.8 uA at tt); in the runs above their balance reads +1.0, +5.4 and -2.6 ps at tt, ss and ff, against +1.0, +5.0 and -2.7 ps on the plain copy.
+The kept betas now lie within 1.44 to 1. The error's time constant T / beta at ss falls from 38 to 35 ns, and ff locks more slowly than before (77.5 against 42.5 ns in the model), with its bandwidth at lock now a fifth of the bias pole instead of a third. The acquisition pulses go through the same pump, so each ACQ cycle moves vctrl by Icp times the fld pulse over C: at the kept band's lock control 4.3 mV at tt, 3.1 mV at ss and 3.3 mV at ff, against 4.6, 2.8 and 5.2 mV with the plain copy. Lock from reset is unchanged within 10 ns. On transistors (`signoff sim signoff/whitap.toml loop --corner ss --out build/signoff/loop_ss`, and ff, on commit 448bc41, extracted interpolator, schematic elsewhere) the ss error falls from 285 ps to within 10 ps in 107.5 ns against 122.6 ns on the plain copy, and the ff error undershoots to -16.4 ps from 316 ps against -21.0 ps. Neither run passes the settle test by its cap (wander 9.6 and 14.3 ps), because the 50 ps time step still adds several ps of error a cycle. The PFD and pump runs beside the model bench hold ibias at 40 uA and tie the band pins to band 0, the highest current (44.8 uA at tt); in the runs above their balance reads +1.0, +5.4 and -2.6 ps at tt, ss and ff, against +1.0, +5.0 and -2.7 ps on the plain copy.
 
 The sequencer probes the bands from the fastest at the preset (vdd/2). It stops at the first band that reads slow and keeps the slowest band that read fast, so the lock lies below the preset in every corner (about 0.48 to 0.55 V at 400 MHz). The loop bench keeps its band by the same rule, then presets vctrl where that band sits 330 ps from lock, on the side for which the model predicts the shorter lock.
 

@@ -66,7 +66,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Beta at ss stays near 0.07.** At a given reference beta hardly depends on the band, and band 0 locks at ff too (at 450 to 500 MHz, beta 0.14 to 0.15 on the plain copy). Raising band 0 far enough to bring ss to 0.1 would put the ff bandwidth near 26 MHz (the model on the parameter files of a signoff run in a clean clone of commit f2cd77b, with band 0's currents scaled), so band 0 runs at only 1.1 times the copy and bands 2 and 3 carry the rest of the scaling. The kept betas are 0.071 to 0.103 at 400 MHz. Getting ss higher needs a pump current that follows the corner itself, which is not built.
 
-**Mismatch at the window ends.** With band 3 at the bottom of the window at ss (about 11 uA) up runs 1.72% above down, and band 0 at the top runs 1.39% below. Neither is a lock point. At every band's lock point from 300 to 500 MHz the mismatch stays within -1.0 to +1.37% (model bench parameter files at commit e34fab8).
+**Mismatch at the window ends.** With band 3 at the bottom of the window at ss (about 11 uA) up runs 1.72% above down, and band 0 at the top runs 1.39% below. Neither is a lock point. At every band's lock point from 300 to 500 MHz the mismatch stays within -1.0 to +1.37% (model bench on commit b4f39f8).
 
 ## Detectors
 
