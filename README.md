@@ -166,7 +166,7 @@ Band 0 cannot be raised much further. The figures below are from `signoff sim si
 | largest up and down mismatch at any band's lock point (%) | +1.22 | +1.37 | +1.07 |
 | lock from reset (us) | 0.82 | 0.87 | 0.81 |
 
-The kept betas now lie within 1.44 to 1. The error's time constant T / beta at ss falls from 38 to 35 ns, and ff locks more slowly than before (77.5 against 42.5 ns in the model), with its bandwidth at lock now a fifth of the bias pole instead of a third. The acquisition pulses go through the same pump, so each ACQ cycle moves vctrl by Icp times the fld pulse over C: at the kept band's lock control 4.3 mV at tt, 3.1 mV at ss and 3.3 mV at ff, against 4.6, 2.8 and 5.2 mV with the plain copy. Lock from reset is unchanged within 10 ns. On transistors (`signoff sim signoff/whitap.toml loop --corner ss --out build/signoff/loop_ss`, and ff, on commit 448bc41, extracted interpolator, schematic elsewhere) the ss error falls from 285 ps to within 10 ps in 107.5 ns against 122.6 ns on the plain copy, and the ff error undershoots to -16.4 ps from 316 ps against -21.0 ps. Neither run passes the settle test by its cap (wander 9.6 and 14.3 ps), which stays open as loop-settle. The PFD and pump runs beside the model bench hold ibias at 40 uA and tie the band pins to band 0, the highest current (44.8 uA at tt); in the runs above their balance reads +1.0, +5.4 and -2.6 ps at tt, ss and ff, against +1.0, +5.0 and -2.7 ps on the plain copy.
+The kept betas now lie within 1.44 to 1. The error's time constant T / beta at ss falls from 38 to 35 ns, and ff locks more slowly than before (77.5 against 42.5 ns in the model), with its bandwidth at lock now a fifth of the bias pole instead of a third. The acquisition pulses go through the same pump, so each ACQ cycle moves vctrl by Icp times the fld pulse over C: at the kept band's lock control 4.3 mV at tt, 3.1 mV at ss and 3.3 mV at ff, against 4.6, 2.8 and 5.2 mV with the plain copy. Lock from reset is unchanged within 10 ns. On transistors (`signoff sim signoff/whitap.toml loop --corner ss --out build/signoff/loop_ss`, and ff, on commit 448bc41, and tt on commit ceb766b, extracted interpolator, schematic elsewhere) the ss error falls from 285 ps to within 10 ps in 107.5 ns against 122.6 ns on the plain copy, tt takes 84.8 against 69.8 ns, and the ff error undershoots to -16.4 ps from 316 ps against -21.0 ps. No run passes the settle test by its cap (wander 16.4, 9.6 and 14.3 ps at tt, ss and ff), which stays open as loop-settle. The PFD and pump runs beside the model bench hold ibias at 40 uA and tie the band pins to band 0, the highest current (44.8 uA at tt); in the runs above their balance reads +1.0, +5.4 and -2.6 ps at tt, ss and ff, against +1.0, +5.0 and -2.7 ps on the plain copy.
 
 The sequencer probes the bands from the fastest at the preset (vdd/2). It stops at the first band that reads slow and keeps the slowest band that read fast, so the lock lies below the preset in every corner (about 0.48 to 0.55 V at 400 MHz). The loop bench keeps its band by the same rule, then presets vctrl where that band sits 330 ps from lock, on the side for which the model predicts the shorter lock.
 
