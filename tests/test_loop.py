@@ -459,3 +459,60 @@ XR y z vss rppd w=1u l=2u
 .ends dll_core
 """)
     assert loop.transistor_count([netlist]) == 2 * (2 + 2 + 1) + 2
+
+
+# withheld figures
+
+def test_unsettled_run_withholds_its_rows():
+    edge_s, error_s = compares(np.zeros(80))
+    error_s = 1e-4 * (edge_s - edge_s[0])
+    shown = loop.withheld(loop.lock_figures(edge_s, error_s, edge_s[-1]))
+    assert not set(loop.WITHHELD) & set(shown)
+    assert shown["settled"] == 0 and "start_error_ps" in shown and "drift_ps_per_ns" in shown
+
+
+def test_settled_run_keeps_every_figure():
+    edge_s, error_s = settled_exponential()
+    figures = loop.lock_figures(edge_s, error_s, edge_s[-1])
+    assert figures["settled"] == 1
+    assert loop.withheld(figures) == figures
+
+
+# pull-in and join
+
+def test_join_ready_on_the_mean_of_the_last_compares():
+    edge_s, _ = compares(np.zeros(10))
+    assert loop.join_ready(edge_s, np.array([-40, -20, -8, 2, -6, 4]) * 1e-12)
+    assert not loop.join_ready(edge_s, np.array([-40, -20, -12, -8, -6, -4]) * 1e-12)
+    assert not loop.join_ready(edge_s[:3], np.zeros(3))
+
+
+def test_join_continues_the_time_line():
+    coarse_edge, coarse_error = compares(np.linspace(-300e-12, -5e-12, 30))
+    # the fine run's own compares start a few periods after its release, on the same clock grid
+    fine_edge = loop.RELEASE_S + 0.4e-9 + T * np.arange(40)
+    fine_error = np.full(40, -4e-12)
+    edge_s, error_s, fine_from, shift = loop.join(coarse_edge, coarse_error, fine_edge, fine_error)
+    assert shift == pytest.approx(T * round(shift / T))
+    assert fine_from == pytest.approx(coarse_edge[-1] + T, abs=0.5 * T)
+    assert np.all(np.diff(edge_s) > 0.5 * T) and np.all(np.diff(edge_s) < 1.5 * T)
+    assert error_s[:30] == pytest.approx(coarse_error) and error_s[30:] == pytest.approx(fine_error)
+
+
+def test_join_steps():
+    coarse = np.array([0, 3, -3, 3, -3] * 4 + [2, 4]) * 1e-12
+    fine = np.array([-1, 1, 0, 0]) * 1e-12
+    step, cycle = loop.join_steps(coarse, fine)
+    assert step == pytest.approx(-3e-12)
+    assert cycle == pytest.approx(6e-12)
+
+
+def test_only_the_fine_part_counts_as_settled():
+    edge_s, error_s = settled_exponential()
+    whole = loop.lock_figures(edge_s, error_s, edge_s[-1])
+    late = loop.lock_figures(edge_s, error_s, edge_s[-1], fine_from_s=edge_s[-10])
+    assert whole["settled"] == 1 and late["settled"] == 0
+    assert late["lock_ns"] == whole["lock_ns"]
+    start = loop.settled_from(edge_s, error_s)
+    later = loop.lock_figures(edge_s, error_s, edge_s[-1], fine_from_s=edge_s[start + 4])
+    assert later["settled_ns"] == pytest.approx(whole["settled_ns"] - 4 * T * 1e9)
