@@ -16,7 +16,7 @@ def main(source, target):
     axes.axhline(0, color="grey", linewidth=0.5)
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("phase 32 - next phase 0 (ps)")
-    axes.set_title("Whitap lock at tt, 400 MHz (schematic, loop bench)")
+    axes.set_title("Whitap lock at tt, 400 MHz (loop bench, 12.5 ps step)")
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(target)

@@ -33,17 +33,9 @@ CAP_MARGIN_S = 20e-9
 RUN_MAX_S = 235e-9
 WITHHELD = ("lock_ns", "held_ns", "spe_ps", "wander_ps")
 
-# time steps
 # At 50 steps a cycle the simulator adds 2 to 5 ps of error each cycle, which the loop integrates
-# into a wander of 8 to 14 ps, so the settle test is judged at 200 steps a cycle.
-FINE_STEP_S = 12.5e-12
-COARSE_STEP_S = 50e-12
-PULL_IN = os.environ.get("WHITAP_LOOP_PULL_IN", "0") == "1"
-JOIN_ERROR_S = 5e-12
-JOIN_COMPARES = 4
-JOIN_CYCLES = 2
-FINE_SPAN_S = 80e-9
-PULL_IN_CAP_MARGIN_S = 50e-9
+# into a wander of 8 to 14 ps, so the whole run is made at 200 steps a cycle.
+STEP_S = 12.5e-12
 
 TAPS = 32
 PD_RUN_S = 200e-9
@@ -276,14 +268,13 @@ def compared(edge_s, error_s):
     return edge_s[after], error_s[after]
 
 
-def lock_figures(edge_s, error_s, end_s, fine_from_s=0.0):
+def lock_figures(edge_s, error_s, end_s):
     """Start error, settle figures, lock and held time.
 
     lock_ns is the time from the release until the error stays within LOCK_BAND_S of the mean of
     the last SETTLED_CYCLES compares, and held_ns the time from there to the end of the run.
     settled_ns is the settled time of held_s, from the first compare of the settled stretch that
-    ends the run to the end of the run, and settled is 1 when it reaches HELD_MIN_S. Only the
-    compares from fine_from_s on, those simulated at the fine step, count towards it.
+    ends the run to the end of the run, and settled is 1 when it reaches HELD_MIN_S.
     """
     edge_s, error_s = compared(edge_s, error_s)
     if len(error_s) < SETTLED_CYCLES:
@@ -294,8 +285,7 @@ def lock_figures(edge_s, error_s, end_s, fine_from_s=0.0):
     locked_at = edge_s[outside[-1] + 1] if outside.size else edge_s[0]
     if outside.size and outside[-1] + 1 >= len(edge_s):
         locked_at = end_s
-    fine = edge_s >= fine_from_s
-    held = held_s(edge_s[fine], error_s[fine], end_s) if np.count_nonzero(fine) >= SETTLED_CYCLES else 0.0
+    held = held_s(edge_s, error_s, end_s)
     return {
         "start_error_ps": abs(error_s[0]) * 1e12,
         "final_error_ps": final * 1e12,
@@ -315,37 +305,6 @@ def withheld(figures):
     if figures["settled"]:
         return dict(figures)
     return {name: value for name, value in figures.items() if name not in WITHHELD}
-
-
-# pull-in and join
-
-def join_ready(edge_s, error_s):
-    """The mean of the last JOIN_COMPARES compares lies within JOIN_ERROR_S of zero."""
-    return len(error_s) >= JOIN_COMPARES and abs(float(np.mean(error_s[-JOIN_COMPARES:]))) < JOIN_ERROR_S
-
-
-def join_shift(coarse_edge_s, fine_edge_s):
-    """Whole periods to add to the fine run's times so its first compare follows the last coarse one."""
-    return PERIOD_S * round((coarse_edge_s[-1] + PERIOD_S - fine_edge_s[0]) / PERIOD_S)
-
-
-def join(coarse_edge_s, coarse_error_s, fine_edge_s, fine_error_s):
-    """One error trace: the pull-in's compares, then the fine run's shifted onto the same time line.
-
-    The fine compares are those after the fine run's release. Returns the joined times and
-    errors, the time of the first fine compare on the joined line and the shift.
-    """
-    shift = join_shift(coarse_edge_s, fine_edge_s)
-    edge_s = np.concatenate([coarse_edge_s, np.asarray(fine_edge_s) + shift])
-    if np.any(np.diff(edge_s) <= 0):
-        raise SimulationFailed("the fine run's compares do not follow the pull-in's")
-    return edge_s, np.concatenate([coarse_error_s, fine_error_s]), float(fine_edge_s[0] + shift), shift
-
-
-def join_steps(coarse_error_s, fine_error_s):
-    """Step of the two-cycle mean across the join, and the largest cycle-to-cycle change before it."""
-    step = float(np.mean(fine_error_s[:2]) - np.mean(coarse_error_s[-2:]))
-    return step, float(np.max(np.abs(np.diff(coarse_error_s[-SETTLED_CYCLES:]))))
 
 
 # static error by parts
@@ -504,18 +463,16 @@ def power_down_current(time_s, current_a):
 
 # runs
 
-def session_compares(session, vdd):
-    """Compares after the release so far; only phases 0 and 32 are read, which keeps a look short."""
-    time_s, waves = session.waves([f"v(xcore.xmatrix.ph{k})" for k in (0, 32)])
-    return compared(*paired_errors(time_s, waves[:, 0], waves[:, 1], vdd / 2))
-
-
 def settle_run(session, vdd, first_s, cap_s):
-    """Run to first_s, then on in steps of STEP_CYCLES until the run has settled or reaches cap_s."""
-    stop = max(first_s, session.time_s + PERIOD_S)
+    """Run to first_s, then on in steps of STEP_CYCLES until the run has settled or reaches cap_s.
+
+    Only phases 0 and 32 are read between steps, which keeps each look at the run short.
+    """
+    stop = first_s
     while True:
         session.run_to(stop)
-        edge_s, error_s = session_compares(session, vdd)
+        time_s, waves = session.waves([f"v(xcore.xmatrix.ph{k})" for k in (0, 32)])
+        edge_s, error_s = compared(*paired_errors(time_s, waves[:, 0], waves[:, 1], vdd / 2))
         if len(error_s) >= SETTLED_CYCLES and held_s(edge_s, error_s, session.time_s) >= HELD_MIN_S:
             return True
         if stop >= cap_s:
@@ -523,40 +480,15 @@ def settle_run(session, vdd, first_s, cap_s):
         stop = min(stop + STEP_CYCLES * PERIOD_S, cap_s)
 
 
-def pull_in(session, vdd, first_s, latest_s):
-    """Coarse run until join_ready or latest_s, ended half a period after its last compare.
-
-    Returns the compares and the vctrl that the fine run starts from. The coarse step leaves a
-    period-2 pattern on vctrl, so the mean of its last JOIN_CYCLES mid-cycle values is carried
-    over rather than the last one.
-    """
-    stop = first_s
-    while True:
-        session.run_to(stop)
-        edge_s, error_s = session_compares(session, vdd)
-        if join_ready(edge_s, error_s) or stop >= latest_s:
-            break
-        stop = min(stop + STEP_CYCLES * PERIOD_S, latest_s)
-    end = edge_s[-1] + PERIOD_S / 2
-    while end <= session.time_s:
-        end += PERIOD_S
-    session.run_to(end)
-    edge_s, error_s = session_compares(session, vdd)
-    time_s, waves = session.waves(["v(xcore.vctrl)"])
-    middles = edge_s[-1] + PERIOD_S / 2 - PERIOD_S * np.arange(JOIN_CYCLES)
-    return edge_s, error_s, float(np.mean(np.interp(middles, time_s, waves[:, 0])))
-
-
-def loop_figures(time_s, waves, vdd, params, band, start_v, pump_a, cap_s, report, pump_balance_s=None,
-                 trace=None):
+def loop_figures(time_s, waves, vdd, params, band, start_v, pump_a, cap_s, report, pump_balance_s=None):
     """Lock, settle, static error by parts, output steps, power and duty from the loop's waves.
 
-    trace, for a run joined from a pull-in, is the joined error trace, the time of its first fine
-    compare and the shift from the waves' time line to the joined one.
+    A run that has not passed the settle test by its cap prints its figures without those of
+    WITHHELD, so their rows fail.
     """
     edge_s, error_s = phase_errors(time_s, waves, vdd)
-    joined_edge_s, joined_error_s, fine_from_s, shift_s = trace or (edge_s, error_s, 0.0, 0.0)
-    lock = lock_figures(joined_edge_s, joined_error_s, time_s[-1] + shift_s, fine_from_s)
+    run_s = time_s[-1]
+    lock = lock_figures(edge_s, error_s, run_s)
     if not lock["settled"]:
         print(f"the loop did not pass the settle test by the cap of {cap_s * 1e9:.1f} ns, so "
               + ", ".join(WITHHELD) + " are withheld", flush=True)
@@ -578,8 +510,8 @@ def loop_figures(time_s, waves, vdd, params, band, start_v, pump_a, cap_s, repor
     report(out_dnl_lsb=steps.dnl_lsb, out_inl_lsb=steps.inl_lsb, out_dnl_worst_lsb=steps.dnl_worst,
            out_wrap_dnl_lsb=steps.dnl[-1], out_inl_worst_lsb=steps.inl_worst, tap_dnl_sel0_lsb=taps.dnl_lsb,
            tap_inl_sel0_lsb=taps.inl_lsb,
-           model_error_pct=model_error_pct(params, band, start_v, joined_edge_s, joined_error_s),
-           power_mw=mean_supply_a(time_s, waves[:, SUPPLY], begin_s, time_s[-1]) * vdd * 1e3,
+           model_error_pct=model_error_pct(params, band, start_v, edge_s, error_s),
+           power_mw=mean_supply_a(time_s, waves[:, SUPPLY], begin_s, run_s) * vdd * 1e3,
            dnl_untrimmed_lsb=untrimmed.dnl_lsb, inl_untrimmed_lsb=untrimmed.inl_lsb,
            duty_min_pct=duty_low, duty_max_pct=duty_high)
 
@@ -600,8 +532,6 @@ def run(folder, vdd, params, record, pump_balance_s=None):
     band, lock_v = record["kept_band"], record["lock_vctrl_v"]
     start_v, target, predicted_s = start_control(params, band)
     first_s, cap_s, model_done = run_plan(params, band, start_v, predicted_s)
-    if PULL_IN:
-        cap_s = min(model_done + PULL_IN_CAP_MARGIN_S, RUN_MAX_S)
     up, dn = model.pump_currents_a(params, lock_v)
     pump_a = 0.5 * (up + dn)
     report(band=band, start_vctrl_v=start_v, start_target_ps=target * 1e12, model_lock_ns=predicted_s * 1e9,
@@ -614,52 +544,19 @@ def run(folder, vdd, params, record, pump_balance_s=None):
     power_down = background.submit(run_deck, folder, "power_down", power_down_deck(vdd))
 
     started = time.monotonic()
-    trace = None
-    if PULL_IN:
-        with Session(folder, "loop_pull_in", loop_deck(vdd, band, start_v), SAVED[:1] + [PHASES[0], PHASES[32]],
-                     step_s=COARSE_STEP_S) as coarse:
-            latest_s = cap_s - FINE_SPAN_S
-            pull_in_first_s = min(RELEASE_S + predicted_s, latest_s) if np.isfinite(predicted_s) else latest_s
-            coarse_edge_s, coarse_error_s, join_v = pull_in(coarse, vdd, pull_in_first_s, latest_s)
-            coarse_ns = coarse.time_s * 1e9
-        pull_in_wall_s = time.monotonic() - started
-        report(join_ns=(coarse_edge_s[-1] - RELEASE_S) * 1e9, join_vctrl_v=join_v, pull_in_ns=coarse_ns,
-               pull_in_wall_s=pull_in_wall_s, pull_in_seconds_per_ns=pull_in_wall_s / coarse_ns)
-        with Session(folder, "loop", loop_deck(vdd, band, join_v), SAVED, step_s=FINE_STEP_S) as session:
-            session.run_to(RELEASE_S + 3 * PERIOD_S)
-            fine_edge_s, _ = session_compares(session, vdd)
-            shift_s = join_shift(coarse_edge_s, fine_edge_s)
-            settle_run(session, vdd, RELEASE_S + HELD_MIN_S, cap_s - shift_s)
-            time_s, waves = session.waves()
-    else:
-        with Session(folder, "loop", loop_deck(vdd, band, start_v), SAVED, step_s=FINE_STEP_S) as session:
-            settle_run(session, vdd, first_s, cap_s)
-            time_s, waves = session.waves()
+    with Session(folder, "loop", loop_deck(vdd, band, start_v), SAVED, step_s=STEP_S) as session:
+        settle_run(session, vdd, first_s, cap_s)
+        time_s, waves = session.waves()
     wall_s = time.monotonic() - started
     if waves.shape[1] != COLUMNS:
         raise SimulationFailed(f"loop: {waves.shape[1]} saved vectors, expected {COLUMNS}")
-
-    edge_s, error_s = phase_errors(time_s, waves, vdd)
-    step_ps = np.full(len(edge_s), FINE_STEP_S * 1e12)
-    if PULL_IN:
-        after = edge_s > RELEASE_S
-        print("fine run before its release (ps): " + " ".join(f"{value * 1e12:.2f}" for value in error_s[~after]),
-              flush=True)
-        trace = join(coarse_edge_s, coarse_error_s, edge_s[after], error_s[after])
-        join_step, cycle_step = join_steps(coarse_error_s, error_s[after])
-        fine_wall_s = wall_s - pull_in_wall_s
-        report(join_step_ps=join_step * 1e12, cycle_step_ps=cycle_step * 1e12, fine_ns=time_s[-1] * 1e9,
-               fine_wall_s=fine_wall_s, fine_seconds_per_ns=fine_wall_s / (time_s[-1] * 1e9))
-        edge_s, error_s = trace[0], trace[1]
-        step_ps = np.where(edge_s >= trace[2], FINE_STEP_S * 1e12, COARSE_STEP_S * 1e12)
-        run_s = time_s[-1] + trace[3]
-    else:
-        run_s = time_s[-1]
+    run_s = time_s[-1]
     report(run_ns=run_s * 1e9, loop_wall_s=wall_s, seconds_per_ns=wall_s / (run_s * 1e9))
 
-    np.savetxt(Path(folder) / "lock.csv", np.column_stack([edge_s * 1e9, error_s * 1e12, step_ps]), delimiter=",",
-               header="time_ns,phase_error_ps,step_ps", comments="")
-    loop_figures(time_s, waves, vdd, params, band, start_v, pump_a, cap_s, report, pump_balance_s, trace)
+    edge_s, error_s = phase_errors(time_s, waves, vdd)
+    np.savetxt(Path(folder) / "lock.csv", np.column_stack([edge_s * 1e9, error_s * 1e12]), delimiter=",",
+               header="time_ns,phase_error_ps", comments="")
+    loop_figures(time_s, waves, vdd, params, band, start_v, pump_a, cap_s, report, pump_balance_s)
     report(transistors=transistor_count([os.environ["SIGNOFF_NETLIST"], ROOT / "circuits/matrix.spice",
                                          ROOT / "circuits/dll_core.spice"]))
 
