@@ -29,7 +29,7 @@ DRIFT_LIMIT = 0.05e-12 / 1e-9
 BOW_LIMIT_S = 1e-12
 HELD_MIN_S = 50e-9
 STEP_CYCLES = 2
-CAP_MARGIN_S = 20e-9
+CAP_MARGIN_S = 30e-9
 RUN_MAX_S = 235e-9
 WITHHELD = ("lock_ns", "held_ns", "spe_ps", "wander_ps")
 
