@@ -225,7 +225,7 @@ Review of the landed design
      - high
      - The loop bench runs until a settle test passes (straight-line slope under 0.05 ps/ns and two-cycle means within 1 ps of the line over 20 cycles) or a cap, and prints the wander, drift and settled time. The clock monitor has its own sense buffer. Most of the wander traced to the simulator's error at the bench's 50 ps step.
      - Loop bench at every corner: wander_ps, drift_ps_per_ns, settled.
-     - partly run; the settle test is printed and does not gate lock and held (``signoff/pending``)
+     - run: the whole loop run is made at a 12.5 ps step, a run unsettled at its cap withholds lock_ns, held_ns, spe_ps and wander_ps, and tt, ss and ff settle (commit 9017050)
    * - 4.5
      - The PFD and pump balanced at +4 to +20 ps of input offset, and the extracted interpolator put the ff static error at 25 ps.
      - high
@@ -317,7 +317,7 @@ Review after the loop, calibration and mismatch work
      - high
      - Pump current scaled with the band code, and the settle test judged at 200 steps a cycle.
      - Loop bench at every corner.
-     - not built (loop-settle)
+     - partly built: the whole run is made at 200 steps a cycle, and tt, ss and ff settle at 145, 195 and 130 ns with 1.5 to 2.6 ps of wander (commit 9017050); the pump current is not yet scaled with the band, so ss costs 25.6 to 27.0 core-minutes against 22 (loop-settle)
    * - 5.7
      - DNL and INL are read on the line's phase nodes only, not at clk_out.
      - medium

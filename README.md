@@ -17,7 +17,7 @@ logic (clk_cfg 100 MHz, APB): band, preset, acq, arm, pd, bypass, trim, sel, spc
 
 ## Results
 
-One line for each row of the specification. The interpolator is the one drawn block, and every bench of `signoff/whitap.toml` simulates its extracted layout (capacitance only), as its own configuration does. Every other block is a schematic, and the model's figures are marked as such. The run that made each figure is named in the detailed sections below. The figures of the line, loop and model benches are from the clean-clone CI run of commit c0fe2d4, spc_resolution from `signoff sim signoff/whitap.toml spc --samples 2` at each corner on commit bc3cfef, interp_residual from `signoff run signoff/interp.toml` on the same layout, those of the logic bench from its own run on commit 6843987, those of the flow bench from `make flow` on commit a88557f, those of the switch bench from `signoff sim signoff/whitap.toml switch --corner tt` (and ss, ff) on commit 0b17b99, and supply_jitter from the clean-clone CI run of commit 0117e8d. The mismatch figures, output duty and narrowest pulse included, are from the last run of all 15 samples, `make mismatch` on commit 79a182b, when the bench still ran outside CI with the comparator on the line (samples 1 to 5 at each corner, schematic line with the extracted interpolator, its taps replayed into the schematic mux32 and obuf). The bench is in `signoff/whitap.toml` from commit 76c9030, and the samples run since are in the mismatch section.
+One line for each row of the specification. The interpolator is the one drawn block, and every bench of `signoff/whitap.toml` simulates its extracted layout (capacitance only), as its own configuration does. Every other block is a schematic, and the model's figures are marked as such. The run that made each figure is named in the detailed sections below. The figures of the line and model benches are from the clean-clone CI run of commit c0fe2d4, those of the loop bench from `signoff sim signoff/whitap.toml loop --corner tt` (and ss, ff) on commit 9017050, spc_resolution from `signoff sim signoff/whitap.toml spc --samples 2` at each corner on commit bc3cfef, interp_residual from `signoff run signoff/interp.toml` on the same layout, those of the logic bench from its own run on commit 6843987, those of the flow bench from `make flow` on commit a88557f, those of the switch bench from `signoff sim signoff/whitap.toml switch --corner tt` (and ss, ff) on commit 0b17b99, and supply_jitter from the clean-clone CI run of commit 0117e8d. The mismatch figures, output duty and narrowest pulse included, are from the last run of all 15 samples, `make mismatch` on commit 79a182b, when the bench still ran outside CI with the comparator on the line (samples 1 to 5 at each corner, schematic line with the extracted interpolator, its taps replayed into the schematic mux32 and obuf). The bench is in `signoff/whitap.toml` from commit 76c9030, and the samples run since are in the mismatch section.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -28,15 +28,15 @@ One line for each row of the specification. The interpolator is the one drawn bl
 | inl (LSB, after trim, 5 samples) | 0.6 | 0.085 | 0.075 | 0.101 | mismatch bench on commit 9181328, samples 1 to 5, extracted interpolator | met on 15 samples, pending (outside CI) |
 | inl_stretch (LSB) | 0.3 | 0.085 | 0.075 | 0.101 | mismatch bench on commit 9181328, samples 1 to 5, extracted interpolator | stretch, met on 15 samples |
 | interp_residual (ps, signoff/interp.toml) | 10 | 4.79 | 1.86 | 6.96 | interp bench, extracted layout | met |
-| start_error (ps) | 250 or more | 315.1 | 285.0 | 314.3 | loop bench, extracted interpolator | met |
-| lock_typical (ns) | 250 | 69.8 |  |  | loop bench, extracted interpolator | met |
-| lock (ns) | 250 | 69.8 | 107.6 | 67.2 | loop bench, extracted interpolator (10 ps band) | met |
-| lock_held (ns) | 50 or more | 95.2 | 110.0 | 52.8 | loop bench, extracted interpolator (10 ps band) | met |
-| static_phase_error (ps) | 30 | 1.7 | 1.6 | 0.6 | loop bench, extracted interpolator, last 20 cycles not settled | met |
-| model_agreement (%) | 20 | 18.9 | 15.8 | 13.5 | loop bench against the model | met |
-| power_analog (mW, stretch) |  | 7.45 | 5.34 | 9.17 | loop bench, extracted interpolator | printed |
-| lock_wander (ps, stretch) | 5 | 13.8 | 7.8 | 11.6 | loop bench, extracted interpolator, last 20 cycles | printed |
-| pd_current (uA, stretch) | 10 | 0.13 | 0.49 | 0.35 | loop bench, pd and preset high, clk_ref low | printed |
+| start_error (ps) | 250 or more | 302.7 | 276.1 | 313.6 | loop bench, extracted interpolator | met |
+| lock_typical (ns) | 250 | 67.3 |  |  | loop bench, extracted interpolator, settled run | met |
+| lock (ns) | 250 | 67.3 | 100.0 | 54.7 | loop bench, extracted interpolator, settled run (10 ps band) | met |
+| lock_held (ns) | 50 or more | 67.7 | 85.0 | 65.3 | loop bench, extracted interpolator, settled run (10 ps band) | met |
+| static_phase_error (ps) | 30 | 1.1 | 1.0 | 7.6 | loop bench, extracted interpolator, last 20 cycles of the settled run | met |
+| model_agreement (%) | 20 | 14.2 | 19.5 | 7.2 | loop bench against the model | met |
+| power_analog (mW, stretch) |  | 7.56 | 5.44 | 9.29 | loop bench, extracted interpolator | printed |
+| lock_wander (ps, stretch) | 5 | 1.54 | 1.88 | 2.62 | loop bench, extracted interpolator, last 20 cycles of the settled run | stretch, met |
+| pd_current (uA, stretch) | 10 | 0.14 | 0.50 | 0.39 | loop bench, pd and preset high, clk_ref low | printed |
 | calibration (steps, 5 samples) | 1 | 3 (4 of 5 over 1) | 2 (2 of 5 over 1) | 3 (3 of 5 over 1) | mismatch bench on commit 9181328, samples 1 to 5, extracted interpolator | missed, pending |
 | spc_resolution (ps of interval difference, project row) | 8 | 6.0, 5.7 | 5.4, 6.0 | 4.6, 4.8 | spc bench, samples 1 and 2 of 2 copies, schematic | met |
 | lock_from_reset (us) | 2 | 0.82 | 0.86 | 0.80 | logic RTL around the model | met |
@@ -80,7 +80,7 @@ Core-minutes of each bench, measured on this 8-core machine. CI runs the benches
 
 | Bench | One corner or sample | In CI |
 |---|---|---|
-| loop (block runs, the transistor loop until settled or its cap, power-down deck beside it) | 10.9 to 13.2 (commit c0fe2d4); 15.4, 15.9 and 13.4 at tt, ss and ff in the CI run of commit e65665a | 44.6 |
+| loop (block runs, the transistor loop at a 12.5 ps step until settled or its cap, power-down deck beside it) | 20.2 to 21.9, 25.6 to 27.0 and 18.7 to 20.8 at tt, ss and ff, single-threaded (commit 9017050 and the two before it); 22 planned | about 65 to 70, not yet run in CI (44.6 at the 50 ps step in the CI run of commit e65665a) |
 | model (block runs, pump runs beside them, noise runs at tt only, logic around the model) | 2.2 to 2.5 (commit c0fe2d4); 2.8, 2.4 and 3.2 in the CI run of commit e65665a | 8.4 |
 | line | 3 to 4 | about 10 |
 | spc (two comparator copies, the release sweep on one copy, six preamplifier and latch copies a sample) | 1.6 to 1.9 a sample (commit bc3cfef), of which the sweep 0.5 to 0.75; two samples a corner | about 11 |
@@ -96,7 +96,7 @@ Core-minutes of each bench, measured on this 8-core machine. CI runs the benches
 | select (outside CI; band search, lock and the select check in the mux32 deck) | 4.7 at tt on nominal devices (commit 319ecef); the check alone took 1.3 to 1.9 on commit 79a182b | not run |
 | mux development bench (outside CI; its own line run and the replay) | 4 to 5 and 3.1 to 3.4 a sample (commit 5a5954c); 4.5 to 5.5 and 3.9 to 4.8 on commit 4db8ca6, wall minutes with other runs sharing the machine, 15,900 to 16,600 time points a replay (the step reading adds no simulated time: 16,383 on tt sample 2 before and after it) | not run |
 
-The loop and model figures are each bench's own `core_minutes` in the clean-clone CI run of commit c0fe2d4, the logic figure is the core time of `signoff sim signoff/whitap.toml logic` on commit 40ec549 (1.2 core-minutes), and the spc figure is the user time of `signoff sim signoff/whitap.toml spc --samples 2 -j 2` at each corner on commit bc3cfef (3.8, 3.7 and 3.1 core-minutes at tt, ss and ff); the line, faults and interp rows are estimates from earlier runs. The run of c0fe2d4 took about 20 minutes of wall time on 8 cores: 13.1 minutes for the benches of `signoff/whitap.toml`, which wait for the loop at ss, and 3.0 for its faults, with `signoff/interp.toml` on one core beside them, so about 100 core-minutes in all against 200. It ended SIGNOFF OPEN for whitap and SIGNOFF PASS for interp, caught all four faults and exited 0. The loop ran at 3.1 to 4.4 s a simulated ns. The loop at ss takes 13.2 of its 22 core-minutes.
+The loop and model figures are each bench's own `core_minutes` in the clean-clone CI run of commit c0fe2d4, the logic figure is the core time of `signoff sim signoff/whitap.toml logic` on commit 40ec549 (1.2 core-minutes), and the spc figure is the user time of `signoff sim signoff/whitap.toml spc --samples 2 -j 2` at each corner on commit bc3cfef (3.8, 3.7 and 3.1 core-minutes at tt, ss and ff); the line, faults and interp rows are estimates from earlier runs. The run of c0fe2d4 took about 20 minutes of wall time on 8 cores: 13.1 minutes for the benches of `signoff/whitap.toml`, which wait for the loop at ss, and 3.0 for its faults, with `signoff/interp.toml` on one core beside them, so about 100 core-minutes in all against 200. It ended SIGNOFF OPEN for whitap and SIGNOFF PASS for interp, caught all four faults and exited 0. The loop ran at 3.1 to 4.4 s a simulated ns. The loop at ss takes 13.2 of its 22 core-minutes. At its 12.5 ps step (commit 9017050) the loop runs at 7.2 to 8.6 s a simulated ns, and its ss corner takes 25 to 26 minutes of wall time, which will set the length of a CI run; none has been made on it yet.
 
 The clean-clone CI run of commit a88557f, the first with the switch, supply and flow benches, failed after 1481 s: the switch bench found a 142 ps pulse at ff, and the supply bench passed its 15-minute cap (both in `doc/failures.md`). The clean-clone CI run of commit 0117e8d exited 0 after 1277 s (21.3 minutes) on 8 cores: 978 s for the benches of `signoff/whitap.toml`, 283 s for its faults, SIGNOFF OPEN for whitap with only rows of `signoff/pending` open, SIGNOFF PASS for interp, and all four faults caught. The loop, model, supply, switch and flow figures of that run in the table above are each bench's own core-minutes or, for the single-threaded switch, its wall time; with the line, spc, logic, faults and interp estimates the run comes to about 150 core-minutes, a sum and not a measured total. The switch bench first drove all 32 taps and cost 14.1 and 13.5 core-minutes at tt and ss over 1032 simulated ns (ff passed its 15-minute cap), because with the line running the taps' breakpoints took 174 time points a simulated ns against 26 with the line still; it now moves only the five taps it selects.
 
@@ -151,9 +151,9 @@ The pump current is a copy of I, so one pump pulse of width e moves D by beta e 
 
 The sequencer probes the bands from the fastest at the preset (vdd/2). It stops at the first band that reads slow and keeps the slowest band that read fast, so the lock lies below the preset in every corner (about 0.48 to 0.55 V at 400 MHz). The loop bench keeps its band by the same rule, then presets vctrl where that band sits 330 ps from lock, on the side for which the model predicts the shorter lock.
 
-A loop is locked when its error has settled. The loop bench therefore runs its transient in steps (ngspice in pipe mode) and stops once a settle test passes over the last 20 reference cycles, or at a cap 20 ns after the model itself would pass the test (235 ns at most). A window passes when the slope of a straight-line fit is under 0.05 ps/ns and every two-cycle mean lies within 1 ps of that line. A 10 ps sine of any period from 50 to 165 ns fails it at every phase tried (tests/test_loop.py), and so does a ramp of 0.06 ps/ns. The run is settled once such windows have passed for 50 ns. lock_ns is the time until the error stays within 10 ps of the mean of the last 20 cycles, and held_ns the time from there to the end of the run.
+A loop is locked when its error has settled. The loop bench therefore runs its transient in steps (ngspice in pipe mode) and stops once a settle test passes over the last 20 reference cycles, or at a cap 30 ns after the model itself would pass the test (235 ns at most). A window passes when the slope of a straight-line fit is under 0.05 ps/ns and every two-cycle mean lies within 1 ps of that line. A 10 ps sine of any period from 50 to 165 ns fails it at every phase tried (tests/test_loop.py), and so does a ramp of 0.06 ps/ns. The run is settled once such windows have passed for 50 ns. lock_ns is the time until the error stays within 10 ps of the mean of the last 20 cycles, and held_ns the time from there to the end of the run, both on the one error trace from the release of the preset. A run that reaches its cap unsettled says so and prints neither lock_ns, held_ns, spe_ps nor wander_ps, so their rows fail.
 
-At the bench's 50 ps time step the simulator itself adds 2 to 5 ps of error from one cycle to the next, and the loop integrates it like noise. With the step held to 12.5 ps (200 steps a cycle) the same ff run settles smoothly, but it costs 10.8 s a simulated ns against 6.7, which the run budget does not allow at ss. So the settle test is printed (settled, settled_ns, wander_ps, drift_ps_per_ns, bow_ps) and does not yet gate lock_ns and held_ns, and `signoff/pending` carries the row loop-settle.
+At a 50 ps time step (50 steps a cycle) the simulator itself adds 2 to 5 ps of error from one cycle to the next, and the loop integrates it like noise into 8 to 14 ps of wander, so no corner passed the test. The whole run is therefore made at a 12.5 ps step (200 steps a cycle), which costs 7.2 to 8.6 s a simulated ns against 4.6 and 5.5 at 50 ps at tt and ff in the pull-in described next. We also tried a pull-in at 50 ps followed by a fresh transient at 12.5 ps from the pull-in's vctrl (commit 6b40996). It cost as much, because the fine part still needs its own start, the join's transient and the 50 settled ns, and the fresh line started 15 to 35 ps away from where the pull-in had left it, so the join put a step into the error (`doc/failures.md`).
 
 The static phase error is measured by parts in the loop run itself, over the last 20 cycles: the skew of the two buffered paths into the PFD (spe_tap_skew_ps), the PFD's own offset between its clock pins and the width difference of up and dn (spe_pfd_ps), the pump's offset from that width difference to the charge into the filter (spe_pump_ps) and the filter's net charge per cycle (spe_filter_ps). The parts add up to the final error, so what they leave is zero by construction. A third dummy cell leads every row, so phase 0 no longer carries the row clocks' sharper edges, and the sense taps of phases 0 and 32 carry the same buffers and loads. The PFD and pump alone, on ideal edges with vctrl and ibias held, balance within 5 ps at every corner (model bench).
 
@@ -199,33 +199,33 @@ TRACK gives up after 128 logic cycles (1.28 us), about five times the 0.21 to 0.
 
 ### Closed loop on transistors (loop bench)
 
-`python3 -m whitap.bench loop`, run by `signoff` as bench `loop`, first makes the model's block runs at its corner (tuning curves of every band, pump currents, filter, bias pole, both-on time), keeps its band by the sequencer's rule and picks its start from the model. It then runs the whole of dll_core, every block in transistors and the interpolator from its extracted layout, with trap integration, a 50 ps step and `option klu`, until the settle test passes or the cap comes. The phase error is phase 32 of each cycle against phase 0 of the next, on the line's own nodes. A power-down deck (pd and preset high, clk_ref held low, every other code 0) runs beside it. Figures are from the clean-clone CI run of commit 1ee624d.
+`python3 -m whitap.bench loop`, run by `signoff` as bench `loop`, first makes the model's block runs at its corner (tuning curves of every band, pump currents, filter, bias pole, both-on time), keeps its band by the sequencer's rule and picks its start from the model. It then runs the whole of dll_core, every block in transistors and the interpolator from its extracted layout, with trap integration, a 12.5 ps step and `option klu`, until the settle test passes or the cap comes. The phase error is phase 32 of each cycle against phase 0 of the next, on the line's own nodes. A power-down deck (pd and preset high, clk_ref held low, every other code 0) runs beside it. Figures are from `signoff sim signoff/whitap.toml loop --corner tt --out build/signoff/loop_tt` (and ss, ff) on commit 9017050, single-threaded, three at once. The same runs on commit 607f1b3 at tt and 03ace69 at ss and ff gave the same figures, and only their cost differs with the machine's load.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band kept, start control (V) | 2, 0.467 | 0, 0.409 | 3, 0.431 |
-| start error, first compared edge (ps) | 317.8 | 290.3 | 317.8 |
-| model's lock, model settled, cap (ns after release) | 67.5, 145.0, 175 | 107.5, 197.5, 227.5 | 37.5, 100.0, 130 |
-| run length (ns) | 170.0 | 200.0 | 130.0 (cap) |
-| lock, held in the 10 ps band (ns) | 74.7, 85.3 | 117.5, 72.5 | 42.1, 77.9 |
-| settle test passed, settled time (ns) | yes, 52.8 | yes, 52.5 | no, 0 |
-| last 20 cycles: peak-to-peak (ps), slope (ps/ns), largest two-cycle bow (ps) | 6.2, 0.016, 0.61 | 3.3, -0.023, 0.71 | 12.3, 0.048, 2.78 |
-| beta at lock | 0.099 | 0.065 | 0.160 |
-| final error, phase 32 against phase 0 (ps) | 2.9 | -1.8 | -6.3 |
-| of it tap skew, PFD, pump, filter (ps) | -1.1, 1.6, 2.6, -0.2 | -1.4, 0.6, -0.9, 0.0 | -1.1, -0.4, -4.3, -0.5 |
-| model against transistors (% of the step) | 9.0 | 16.4 | 14.9 |
-| output steps with the wrap, DNL and INL (LSB of T/32) | 0.051, 0.051 | 0.041, 0.056 | 0.077, 0.095 |
-| wrap step, phase 31 to the next phase 0 (LSB from T/32) | -0.021 | 0.021 | 0.077 |
-| duty of phases 0 to 32 (%) | 50.1 to 50.3 | 50.2 to 50.4 | 50.5 to 50.8 |
-| supply power in lock, 100 fF output load (mW) | 7.16 | 5.09 | 8.85 |
-| supply current in power-down (uA) | 0.12 | 0.45 | 0.35 |
-| seconds a simulated ns, core-minutes of the bench | 6.2, 19.9 | 5.7, 21.2 | 7.0, 17.6 |
+| band kept, start control (V) | 2, 0.466 | 0, 0.409 | 3, 0.431 |
+| start error, first compared edge (ps) | 302.7 | 276.1 | 313.6 |
+| model's lock and settle test after the release, cap of the run (ns) | 67.5, 145.0, 185 | 107.5, 197.5, 235 | 37.5, 100.0, 140 |
+| run length, settle test passed (ns) | 145.0 | 195.0 | 130.0 |
+| lock, held in the 10 ps band (ns) | 67.3, 67.7 | 100.0, 85.0 | 54.7, 65.3 |
+| settled time (ns) | 52.7 | 55.0 | 52.8 |
+| last 20 cycles: peak-to-peak (ps), slope (ps/ns), largest two-cycle bow (ps) | 1.54, -0.024, 0.53 | 1.88, -0.037, 0.27 | 2.62, -0.044, 0.88 |
+| beta at lock | 0.100 | 0.065 | 0.160 |
+| final error, phase 32 against phase 0 (ps) | -1.1 | -1.0 | -7.6 |
+| of it tap skew, PFD, pump, filter (ps) | -1.55, 0.15, 0.07, 0.19 | -1.61, 0.18, -0.47, 0.91 | -1.44, 0.28, -6.76, 0.30 |
+| model against transistors (% of the step) | 14.2 | 19.5 | 7.2 |
+| output steps with the wrap, DNL and INL (LSB of T/32) | 0.039, 0.043 | 0.027, 0.030 | 0.095, 0.100 |
+| wrap step, phase 31 to the next phase 0 (LSB from T/32) | 0.014 | 0.014 | 0.095 |
+| duty of phases 0 to 32 (%) | 50.2 to 50.5 | 50.4 to 50.6 | 50.5 to 50.9 |
+| supply power in lock, 100 fF output load (mW) | 7.56 | 5.44 | 9.29 |
+| supply current in power-down (uA) | 0.14 | 0.50 | 0.39 |
+| seconds a simulated ns, core-minutes of the bench | 7.5 to 8.1, 20.2 to 21.9 | 7.2 to 7.5, 25.6 to 27.0 | 7.6 to 8.6, 18.7 to 20.8 |
 
-The loop has 3691 flattened transistors, and the interpolator's extraction adds its wiring capacitance. With the extracted interpolator the static error at ff is 6.3 ps, where the first loop on the drawn block read 25.4 ps. Between the two runs the pump was rebalanced, the lone-pulse cut was added to the PFD and the sense taps of phases 0 and 32 got equal loads; how much each change took off was not separated. The parts are measured in the run itself and add up to the final error. The ff run shows a cycle-to-cycle pattern of about 5 ps on a slow swing, which is why it does not pass the settle test. Development runs from the same start showed that most of it is the simulator's error at the 50 ps step (see `doc/failures.md` and the row loop-settle of `signoff/pending`): ff at a 25 ps step read 4.3 ps peak-to-peak, and the schematic loop at ff with a 12.5 ps step settled smoothly to 1.8 ps. The ss run settles at 200 ns, close to its cap, because beta at ss is 0.065 and the error decays with a time constant of about 38 ns.
+The loop has 3879 flattened transistors, and the interpolator's extraction adds its wiring capacitance. At every corner the error falls smoothly from the preset, and the last 20 cycles lie on a slow tail with no cycle-to-cycle pattern. At tt it passes its final value by 0.3 ps, and vctrl comes to 0.530 V without overshoot. At ff it undershoots to -20.5 ps against a final -7.6 ps (4% of the step, vctrl 2.5 mV past its final 0.478 V) and then rings about its final value, +1.7 ps at 85 ns and -0.9 ps at 105 ns, which leaves 2.6 ps peak-to-peak in the last 20 cycles and a slope 0.006 ps/ns inside the limit. That fits a bias pole only 2.3 times the loop's bandwidth at ff, and it was not traced further. vctrl ripples by 2.2 to 2.6 mV within a cycle, during the up and dn pulses of about 370 ps at tt and 265 ps at ff. At ss the error decays with a time constant of about 38 ns (beta 0.065), so the settle test passes only at 195 ns and the run costs 25.6 to 27.0 core-minutes against the 22 planned. At 7.2 to 7.5 s a simulated ns the 22 core-minutes allow a run of about 160 ns, so ss needs a beta near tt's 0.1, which would settle it near tt's 145 ns for about 20 core-minutes.
 
-In the clean-clone CI run of commit c0fe2d4, after mux32 lost its xor stage, the loop read lock at 69.8, 107.6 and 67.2 ns, held 95.2, 110.0 and 52.8 ns, and a final error of 1.7, 1.6 and -0.6 ps at tt, ss and ff (tap skew -1.4, -1.7 and -1.4 ps, PFD -0.4, 0.2 and 0.4, pump 2.8, 2.7 and 1.7, filter 0.6, 0.3 and -1.3). The run of commit a74015b had read -11.7 ps at ff. None of its last 20 cycles settled (peak-to-peak 13.8, 7.8 and 11.6 ps, slope -0.043, 0.009 and 0.165 ps/ns), so the final error of one run moves by several ps with any change to the netlist, and lock_held at ff is 2.8 ns from its limit.
+The static error at ff is the pump's (-6.8 of -7.6 ps). At the 50 ps step the same bench had read between -11.7 and -0.6 ps at ff from one netlist change to the next (clean-clone CI runs of commits a74015b and c0fe2d4), because those runs never settled.
 
-`doc/lock_transient.png` is from `make lock` on commit a88557f (loop bench at tt, extracted interpolator, schematic elsewhere), which read lock at 74.8 ns, held 90.2 ns, a static error of 0.56 ps, a wander of 15.6 ps over the last 20 cycles and 7.52 mW.
+`doc/lock_transient.png` is from the tt run above (`scripts/plot_lock.py` on its `lock.csv`).
 
 The PFD and pump runs of the model bench give each stop of clk_ref one cut pulse. Turned into line delay with a gain of -4 ps/mV (an estimate), it moves the line by 119, 149 and 107 ps at tt, ss and ff, whatever the stop's length. The logic pauses during the stop, and TRACK pulls the loop back in once the clock returns.
 
@@ -599,5 +599,5 @@ Every row not yet met, and every part of the specification not yet built, is in 
 - `doc/failures.md`: the design failures met so far, each with its cause and fix.
 - `doc/interp_layout.png`: the drawn interpolator, from `make layout-plot` on commit 36806bf (`scripts/plot_layout.py`).
 - `doc/logic_layout.png`: the routed logic, from `make flow-plot` on commit a88557f (`scripts/plot_layout.py`).
-- `doc/lock_transient.png`: the lock at tt, from `make lock` on commit a88557f (`scripts/plot_lock.py`).
+- `doc/lock_transient.png`: the lock at tt, from the loop bench on commit 9017050 (`scripts/plot_lock.py`).
 - `doc/tuning_curves.png`: tuning curves of the first cell, not redrawn since.

@@ -154,6 +154,10 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Settle test against integration method and tolerance.** Two more ways to take the simulator's error out of the ff loop were run on the loop bench with the extracted interpolator. With trap and trtol=1 the period-2 pattern went, but the run reached only 115 ns in 18.5 minutes (about 9.6 s a simulated ns) and undershot to -19.6 ps against -10 ps, so the tighter tolerance changed the response as well as its cost. With gear integration at the same 50 ps step the pattern went at every corner and the runs were no slower (6.7 s a simulated ns at ff, 5.1 at tt, 4.0 at ss). The wander over the last 20 cycles fell to 3.3, 3.6 and 4.7 ps at ff, tt and ss, but no corner passed the settle test by its cap. ff missed the bow limit by 0.06 ps at 130 ns, tt passed it for 47.8 of the 50 ns, and ss still drifted by -0.084 ps/ns at 227.5 ns. model_agreement also rose from 9.0 and 16.4% to 16.5 and 18.4% at tt and ss, so the bench stays on trap. The ss result is the loop's own time constant rather than a slow node. With beta 0.065 the error falls by about 6.5% a cycle, a time constant of about 38 ns, and the slope only drops under 0.05 ps/ns once the error is within about 1.9 ps of its final value, about 200 ns after a 250 ps start. Settling inside the ss budget needs a higher beta at ss, which the bias does not give today.
 
+**A coarse pull-in joined to a fine run.** To pay for the 12.5 ps step only where the settle test looks, we pulled the loop in at 50 ps until the mean of its last four compares lay within 5 ps of zero, then started a fresh transient at 12.5 ps from the pull-in's vctrl (the mean of its last two mid-cycle values) and joined the two error traces on whole periods (commit 6b40996, `signoff sim signoff/whitap.toml loop --corner tt` and ff with `WHITAP_LOOP_PULL_IN=1`). The fresh line did not start where the pull-in had left it. Before its release, with vctrl held, it read -19 to -38 ps at tt and -52 to -82 ps at ff, where the pull-in's last compares had read -2.0 and -13.3 ps (at ff the error was still falling by about 10 ps a cycle). The two-cycle mean stepped by -15.9 and -34.7 ps across the join, the ff error dipped to -47 ps, and lock_ns at tt read 104.8 ns against 67.3 ns for the same loop run whole at 12.5 ps. Both runs then settled, at 20.9 and 21.8 core-minutes, against 21.3 at tt for the whole run, because the fine part still needs the join's own transient, its 10 ns before the release and 50 settled ns. The join was dropped and the whole run is made at 12.5 ps. We carried only vctrl over, and which other node holds the offset (the bias, the pump's hold buffer or the line's own start-up) was not traced.
+
+**ff settled at its cap.** At the 12.5 ps step the ff run passed the settle test at 130 ns, exactly its cap of 20 ns past the model's own settle time, because after a 4% undershoot it rings about its final value for some 60 ns (slope 0.044 against 0.05 ps/ns). The cap is now 30 ns past the model's time, which only costs a run that fails.
+
 **Output steps read on the mux taps.** At one select state the tree loads its taps unequally, which gave a period-8 pattern of 48 to 106 ps steps. The output steps are now read on the line phases that feed the taps.
 
 **The end-point LSB hid the static error.** DNL and INL took the LSB from each run's own phase 0 to phase 32 span, so a loop off by 25 ps spread it over every step. The LSB is now T/32 of clk_ref, and the wrap step from phase 31 to the next phase 0 carries the static error.
