@@ -459,3 +459,20 @@ XR y z vss rppd w=1u l=2u
 .ends dll_core
 """)
     assert loop.transistor_count([netlist]) == 2 * (2 + 2 + 1) + 2
+
+
+# withheld figures
+
+def test_unsettled_run_withholds_its_rows():
+    edge_s, error_s = compares(np.zeros(80))
+    error_s = 1e-4 * (edge_s - edge_s[0])
+    shown = loop.withheld(loop.lock_figures(edge_s, error_s, edge_s[-1]))
+    assert not set(loop.WITHHELD) & set(shown)
+    assert shown["settled"] == 0 and "start_error_ps" in shown and "drift_ps_per_ns" in shown
+
+
+def test_settled_run_keeps_every_figure():
+    edge_s, error_s = settled_exponential()
+    figures = loop.lock_figures(edge_s, error_s, edge_s[-1])
+    assert figures["settled"] == 1
+    assert loop.withheld(figures) == figures

@@ -29,8 +29,13 @@ DRIFT_LIMIT = 0.05e-12 / 1e-9
 BOW_LIMIT_S = 1e-12
 HELD_MIN_S = 50e-9
 STEP_CYCLES = 2
-CAP_MARGIN_S = 20e-9
+CAP_MARGIN_S = 30e-9
 RUN_MAX_S = 235e-9
+WITHHELD = ("lock_ns", "held_ns", "spe_ps", "wander_ps")
+
+# At 50 steps a cycle the simulator adds 2 to 5 ps of error each cycle, which the loop integrates
+# into a wander of 8 to 14 ps, so the whole run is made at 200 steps a cycle.
+STEP_S = 12.5e-12
 
 TAPS = 32
 PD_RUN_S = 200e-9
@@ -269,9 +274,7 @@ def lock_figures(edge_s, error_s, end_s):
     lock_ns is the time from the release until the error stays within LOCK_BAND_S of the mean of
     the last SETTLED_CYCLES compares, and held_ns the time from there to the end of the run.
     settled_ns is the settled time of held_s, from the first compare of the settled stretch that
-    ends the run to the end of the run, and settled is 1 when it reaches HELD_MIN_S. At the
-    bench's time step the simulator's own cycle-to-cycle error keeps the slow and fast corners
-    from passing the settle test, so it is printed beside lock_ns and held_ns and gates neither.
+    ends the run to the end of the run, and settled is 1 when it reaches HELD_MIN_S.
     """
     edge_s, error_s = compared(edge_s, error_s)
     if len(error_s) < SETTLED_CYCLES:
@@ -295,6 +298,13 @@ def lock_figures(edge_s, error_s, end_s):
         "settled_ns": held * 1e9,
         "settled": int(held >= HELD_MIN_S),
     }
+
+
+def withheld(figures):
+    """The figures with those of WITHHELD taken out when the run has not settled."""
+    if figures["settled"]:
+        return dict(figures)
+    return {name: value for name, value in figures.items() if name not in WITHHELD}
 
 
 # static error by parts
@@ -471,15 +481,20 @@ def settle_run(session, vdd, first_s, cap_s):
 
 
 def loop_figures(time_s, waves, vdd, params, band, start_v, pump_a, cap_s, report, pump_balance_s=None):
-    """Lock, settle, static error by parts, output steps, power and duty from the loop's waves."""
+    """Lock, settle, static error by parts, output steps, power and duty from the loop's waves.
+
+    A run that has not passed the settle test by its cap prints its figures without those of
+    WITHHELD, so their rows fail.
+    """
     edge_s, error_s = phase_errors(time_s, waves, vdd)
     run_s = time_s[-1]
     lock = lock_figures(edge_s, error_s, run_s)
     if not lock["settled"]:
-        print(f"the loop did not pass the settle test by the cap of {cap_s * 1e9:.1f} ns", flush=True)
+        print(f"the loop did not pass the settle test by the cap of {cap_s * 1e9:.1f} ns, so "
+              + ", ".join(WITHHELD) + " are withheld", flush=True)
     last_edges, last_errors = (values[-SETTLED_CYCLES:] for values in compared(edge_s, error_s))
     print("last compares (ps): " + " ".join(f"{value * 1e12:.2f}" for value in last_errors), flush=True)
-    report(**lock)
+    report(**withheld(lock))
 
     # half a period ahead of the first of the last compares, so each part sees those cycles alone
     begin_s = last_edges[0] - PERIOD_S / 2
@@ -529,7 +544,7 @@ def run(folder, vdd, params, record, pump_balance_s=None):
     power_down = background.submit(run_deck, folder, "power_down", power_down_deck(vdd))
 
     started = time.monotonic()
-    with Session(folder, "loop", loop_deck(vdd, band, start_v), SAVED) as session:
+    with Session(folder, "loop", loop_deck(vdd, band, start_v), SAVED, step_s=STEP_S) as session:
         settle_run(session, vdd, first_s, cap_s)
         time_s, waves = session.waves()
     wall_s = time.monotonic() - started
