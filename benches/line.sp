@@ -28,7 +28,7 @@ XLBP vdd sense_b vdd vdd sg13_lv_pmos w=2u l=0.13u
 XLBN vss sense_b vss vss sg13_lv_nmos w=2u l=0.13u
 XM iclk0 iclk1 iclk2 iclk3 mt0 mt1 mt2 mt3 mt4 mt5 mt6 mt7 mt8 mt9 mt10 mt11 mt12 mt13 mt14 mt15
 + mt16 mt17 mt18 mt19 mt20 mt21 mt22 mt23 mt24 mt25 mt26 mt27 mt28 mt29 mt30 mt31
-+ p0a p32a p0 p4 p14 p17 p32 p0m vcn vcp band0 band1 vdd vss matrix
++ p0a p32a p0 p4 p14 p17 p32 pm8 p0m vcn vcp band0 band1 vdd vss matrix
 VSS vss 0 0
 
 * bias and pump input
@@ -47,6 +47,7 @@ XL14 p14 vss cparasitic c=8f
 XL17 p17 vss cparasitic c=8f
 XL32 p32 vss cparasitic c=8f
 XM0 p0m vss cparasitic c=2f
+XLM8 pm8 vss cparasitic c=4f
 
 * mux leaves
 XT0 mt0 vss cparasitic c=4f

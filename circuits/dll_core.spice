@@ -8,10 +8,10 @@ xrx clk_ref clk_in vdd vss rx
 * line
 xinterp clk_in iclk0 iclk1 iclk2 iclk3 isense_a isense_m isense_b trim_e0 trim_e1 trim_l0 trim_l1 vcn vcp band0 band1 vdd vss interp
 xmatrix iclk0 iclk1 iclk2 iclk3 mtap0 mtap1 mtap2 mtap3 mtap4 mtap5 mtap6 mtap7 mtap8 mtap9 mtap10 mtap11 mtap12 mtap13 mtap14 mtap15 mtap16 mtap17 mtap18 mtap19 mtap20 mtap21 mtap22 mtap23 mtap24 mtap25 mtap26 mtap27 mtap28 mtap29 mtap30 mtap31
-+ p0a p32a p0 p4 p14 p17 p32 p0m vcn vcp band0 band1 vdd vss matrix
++ p0a p32a p0 p4 p14 p17 p32 pm8 p0m vcn vcp band0 band1 vdd vss matrix
 
 * detectors
-xpfd p0a p32a p0 p17 p32 arm up dn lead lag vdd vss pfd
+xpfd p0a p32a p0 p17 p32 pm8 arm up dn lead lag vdd vss pfd
 xfld p0 p4 p14 acq slow up_acq vdd vss fld
 xfld_dummy fld_dummy p32 vdd vss sg13g2_buf_1  ; phase 32's user buffer gets the load fld puts on phase 0's
 XCfld_dummy fld_dummy vss cparasitic c=2f

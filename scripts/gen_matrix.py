@@ -15,9 +15,10 @@ CELLS = LEAD + 8 + 2
 # its own buffer and never shares one with a PFD input. The spare buffers fed the spacing
 # comparator before it moved to the interpolator's sense outputs; they stay, with the load of
 # an spc input, so the phase nodes keep their loads. Phase 2 keeps its tap for the same reason.
-SENSED = (0, 2, 4, 14, 17, 32)
+# Phase -8, row 0's first cell, is the PFD's early tap.
+SENSED = (-8, 0, 2, 4, 14, 17, 32)
 PFD = (0, 32)
-USERS = (0, 4, 14, 17, 32)
+USERS = (0, 4, 14, 17, 32, -8)
 MONITOR = (0,)
 FIRST, LAST = -4 * (LEAD - 1), 43
 
@@ -28,14 +29,18 @@ def node(phase):
     return f"ph{phase}" if phase >= 0 else f"phm{-phase}"
 
 
+def port(phase, suffix=""):
+    return f"p{phase}{suffix}" if phase >= 0 else f"pm{-phase}{suffix}"
+
+
 def cell_input(row, cell):
     return 4 * (cell - LEAD) + row
 
 
 def main():
     ports = ["iclk0", "iclk1", "iclk2", "iclk3", *(f"mtap{k}" for k in range(32)),
-             *(f"p{k}a" for k in PFD), *(f"p{k}" for k in USERS),
-             *(f"p{k}m" for k in MONITOR),
+             *(port(k, "a") for k in PFD), *(port(k) for k in USERS),
+             *(port(k, "m") for k in MONITOR),
              "vcn", "vcp", "band0", "band1", "vdd", "vss"]
     lines = [
         f"* Whitap matrix delay line: 4 rows of {CELLS} dcells, rppd averaging, two taps on every node",
@@ -100,12 +105,12 @@ def main():
         tap = f"s{phase - FIRST}"
         lines.append(f"xst{phase - FIRST} {node(phase)} {tap} vdd vss matrix_tap")
         if phase in SENSED:
-            sides = (("a", PFD, f"p{phase}a", "matrix_leafload"),
-                     ("b", USERS, f"p{phase}", "matrix_leafload"),
+            sides = (("a", PFD, port(phase, "a"), "matrix_leafload"),
+                     ("b", USERS, port(phase), "matrix_leafload"),
                      ("c", (), None, "matrix_spcload"),
-                     ("d", MONITOR, f"p{phase}m", "matrix_leafload"))
-            for side, users, port, dummy in sides:
-                out = port if phase in users else f"pdum{phase}{side}"
+                     ("d", MONITOR, port(phase, "m"), "matrix_leafload"))
+            for side, users, name, dummy in sides:
+                out = name if phase in users else port(phase, side).replace("p", "pdum", 1)
                 lines.append(f"xs{side}{phase - FIRST} {tap} {out} vdd vss matrix_sbuf")
                 if phase not in users:
                     lines.append(f"xsd{side}{phase - FIRST} {out} vdd vss {dummy}")

@@ -55,7 +55,7 @@ def line_circuit(sense=None):
 .include "{ROOT / 'circuits/matrix.spice'}"
 xrx clk_pin clk vdd 0 rx
 xinterp clk iclk0 iclk1 iclk2 iclk3 sense_a sense_m sense_b trim_e0 trim_e1 trim_l0 trim_l1 vcn vcp band0 band1 vdd 0 interp
-{sense_loads() if sense is None else sense}xmatrix iclk0 iclk1 iclk2 iclk3 {taps} p0a p32a p0 p4 p14 p17 p32 p0m vcn vcp band0 band1 vdd 0 matrix
+{sense_loads() if sense is None else sense}xmatrix iclk0 iclk1 iclk2 iclk3 {taps} p0a p32a p0 p4 p14 p17 p32 pm8 p0m vcn vcp band0 band1 vdd 0 matrix
 xbias vctrl vcn vcp ibias 0 vdd 0 bias
 xwire_vctrl vctrl 0 cparasitic c=20f
 xwire_vcn vcn 0 cparasitic c=40f

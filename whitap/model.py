@@ -23,6 +23,7 @@ JITTER_BAND_HZ = (1e4, 2e8)
 # fld samples phase 14 on phase 0 delayed, so its sample point sits 14/32 of the line behind
 SLOW_TAP = 14 / 32
 ARM_TAP = 17 / 32
+EARLY_TAP = 8 / 32
 
 # A starved cell swallows a pulse that is shorter than its own delay, so a line slower than
 # about four periods passes no edges. The figure is a rule of thumb, not a measured one.

@@ -10,12 +10,15 @@ from whitap.sim import SimulationFailed, run_deck
 def pfd_overlap(folder, vdd, cycles=3):
     """up and dn both high at zero phase error, pfd driven as in the pfd and cp bench, each
     output loaded by the pump's input gate."""
-    nets = {"ph0a": "ph0a", "ph32a": "ph32a", "ph0": "ph0", "ph17": "ph17", "ph32": "ph32", "arm": "vdd",
+    nets = {"ph0a": "ph0a", "ph32a": "ph32a", "ph0": "ph0", "ph17": "ph17", "ph32": "ph32", "ph_early": "ph_early",
+            "arm": "vdd",
             "up": "up", "dn": "dn", "lead": "lead", "lag": "lag", "vdd": "vdd", "vss": "0"}
     half = PERIOD_S / 2
     sources = []
     arming = PERIOD_S + model.ARM_TAP * PERIOD_S
-    for name, delay in (("0a", PERIOD_S), ("32a", PERIOD_S), ("0", PERIOD_S), ("32", PERIOD_S), ("17", arming)):
+    early = PERIOD_S - model.EARLY_TAP * PERIOD_S
+    for name, delay in (("0a", PERIOD_S), ("32a", PERIOD_S), ("0", PERIOD_S), ("32", PERIOD_S), ("17", arming),
+                        ("_early", early)):
         sources.append(f"vs{name} s{name} 0 pulse({vdd} 0 {delay:.6g} 60p 60p {half - 60e-12:.6g} {PERIOD_S:.6g})")
         sources.append(f"xmp{name} ph{name} s{name} vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1")
         sources.append(f"xmn{name} ph{name} s{name} 0 0 sg13_lv_nmos w=1u l=0.13u ng=1")

@@ -76,7 +76,7 @@ vdd vdd 0 {vdd}
 {clock(vdd)}
 xrx clk_pin clk vdd 0 rx
 xinterp clk iclk0 iclk1 iclk2 iclk3 sense_a sense_m sense_b 0 0 0 0 vcn vcp band0 band1 vdd 0 interp
-{sense_loads()}xmatrix iclk0 iclk1 iclk2 iclk3 {taps} p0a p32a p0 p4 p14 p17 p32 p0m vcn vcp band0 band1 vdd 0 matrix
+{sense_loads()}xmatrix iclk0 iclk1 iclk2 iclk3 {taps} p0a p32a p0 p4 p14 p17 p32 pm8 p0m vcn vcp band0 band1 vdd 0 matrix
 vcn vcn 0 {at(transfer, "vcn_v", first):.6g}
 vcp vcp 0 {at(transfer, "vcp_v", first):.6g}
 vband0 band0 0 0

@@ -110,7 +110,7 @@ One block a file in `circuits/`, hand-written SPICE with the reason for each siz
 |---|---|---|
 | rx | two-inverter clock receiver | in out |
 | dcell | two current-starved inverters at 8 I, balance load on the internal node, band caps half NMOS and half PMOS switched by band0 (1x) and band1 (2.5x) | in out vcn vcp band0 band1 |
-| matrix | 4 rows of 13 dcells, rppd averaging chain from phase -8 to 43, mux taps, and sense taps that drive four equal buffers each (PFD flop, other users, a spare with the load of an spc input, clock monitor) | iclk0..3 mtap0..31 p0a p32a p0 p4 p14 p17 p32 p0m vcn vcp band0 band1 |
+| matrix | 4 rows of 13 dcells, rppd averaging chain from phase -8 to 43, mux taps, and sense taps that drive four equal buffers each (PFD flop, other users, a spare with the load of an spc input, clock monitor) | iclk0..3 mtap0..31 p0a p32a p0 p4 p14 p17 p32 pm8 p0m vcn vcp band0 band1 |
 | interp | row clocks one LSB apart: two reference cells, ramp cells, inverter interpolator for iclk2, rppd string for iclk1 and iclk3, matched sense outputs on iclk0, iclk2 and a copy of the row chain on the late end for the spacing comparator; drawn by `scripts/layout_interp.py` | clk iclk0..3 sense_a sense_m sense_b trim_e0 trim_e1 trim_l0 trim_l1 vcn vcp band0 band1 |
 | trimbank | 2-bit binary tristate inverters beside the midpoint driver, off-state clamps | in out code0 code1 |
 | pfd | kit flip-flop PFD armed on phase 17, lone-pulse cut after 1.0 to 1.8 ns, lead and lag samplers | ph0a ph32a ph0 ph17 ph32 arm up dn lead lag |
