@@ -131,6 +131,20 @@ def test_stop_plan_leaves_one_unmatched_phase_32_edge_per_stop():
     assert end > marks[-1][1]
 
 
+def test_stop_plan_stops_the_early_tap_with_the_reference():
+    edges, marks, end = pfdcp.stop_plan(0.0, (30e-9,))
+    assert len(edges["ph_early"]) == len(edges["ph0"])
+    assert edges["ph0"] - edges["ph_early"] == pytest.approx(np.full(len(edges["ph0"]), 0.25 * T))
+    lone = edges["ph32a"][pfdcp.LOCK_CYCLES]
+    # no early edge between the last full compare and the lone phase 32 edge
+    assert not np.any((edges["ph_early"] > lone - T + 1e-12) & (edges["ph_early"] < lone))
+
+
+def test_compare_edges_put_the_early_tap_a_quarter_period_ahead():
+    edges = pfdcp.compare_edges([0.0, 5e-12])
+    assert edges["ph0"] - edges["ph_early"] == pytest.approx([0.25 * T, 0.25 * T])
+
+
 def test_stop_changes_of_known_steps():
     time_s = np.linspace(0, 100e-9, 1001)
     vctrl = 0.5 - 0.02 * (time_s > 20e-9) + 0.005 * (time_s > 60e-9)
@@ -138,6 +152,37 @@ def test_stop_changes_of_known_steps():
     assert changes == pytest.approx([-0.02, 0.005], abs=1e-9)
     with pytest.raises(SimulationFailed):
         pfdcp.stop_changes(time_s, vctrl, [(90e-9, 120e-9)])
+
+
+def test_delay_changes_use_the_gain_given():
+    text = "stop_5ns_mv = 0.1\nstop_1us_mv = -0.5\nstop_5ns_estimate_ps = -0.4\nstop_droop_mv_per_us = -0.2\n"
+    changes = pfdcp.delay_changes(text, -3.0)
+    assert changes == pytest.approx({"stop_5ns_ps": -0.3, "stop_1us_ps": 1.5, "stop_droop_ps_per_us": 0.6})
+
+
+def test_delay_changes_fail_without_stop_figures():
+    with pytest.raises(SimulationFailed):
+        pfdcp.delay_changes("pump_balance_ps = 1.0\n", -4.0)
+    with pytest.raises(SimulationFailed):
+        pfdcp.delay_changes("stop_5ns_mv = 0.1\n", -4.0)
+
+
+# flag range
+
+def test_line_edges_follow_the_delay_of_each_share():
+    period = 2e-9
+    edges, centres, end = pfdcp.line_edges((0.84, 1.2), period, warmup=2, cycles=3)
+    assert len(centres) == 2 and end > edges["ph32"][-1]
+    for centre, share in zip(centres, (0.84, 1.2)):
+        k = int(np.argmin(np.abs(edges["ph0"] - centre)))
+        assert edges["ph32"][k - 1] - centre == pytest.approx((share - 1) * period)
+        assert centre - edges["ph_early"][k] == pytest.approx(0.25 * share * period)
+        assert edges["ph17"][k - 1] - edges["ph0"][k - 1] == pytest.approx(17 / 32 * share * period)
+
+
+def test_wrong_signs_count_charge_against_the_error():
+    assert pfdcp.wrong_signs((0.84, 0.92, 1.08, 1.2), (-3e-15, -1e-15, 2e-15, 4e-15)) == 0
+    assert pfdcp.wrong_signs((0.84, 0.92, 1.08, 1.2), (1e-15, 0.0, 2e-15, -4e-15)) == 3
 
 
 # settling

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from whitap import blocks, loop, model
+from whitap import blocks, loop, model, pfdcp
 from whitap.logic_bench import NoLock, lock_from_reset
 from whitap.sim import core_seconds, report
 
@@ -91,6 +91,8 @@ def finish_pump_runs(process):
         message = f"the PFD and pump runs failed (exit {process.returncode}); their figures are not printed"
         print(message, flush=True)
         sys.stderr.write(f"model bench: {message}\n")
+        return None
+    return output
 
 
 def run_model():
@@ -118,7 +120,11 @@ def run_model():
     model_figures(params, record, noise)
     report(**{f"time_{name}_s": value for name, value in seconds.items()})
 
-    finish_pump_runs(pump)
+    pump_log = finish_pump_runs(pump)
+    if pump_log is not None:
+        # stop figures in line delay, from this corner's own delay gain at its lock point
+        kdl = model.kdl_s_per_v(params, record["kept_band"], record["lock_vctrl_v"]) * 1e12 / 1e3
+        report(**pfdcp.delay_changes(pump_log, kdl))
 
     # A loop that never locks is a result, not a failed run: lock_us stays unprinted, so its row
     # fails, while the other rows of this corner are still judged.

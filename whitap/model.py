@@ -544,8 +544,9 @@ class Core:
         if not arm:
             self.armed = False
 
-        # Detectors on this cycle's edge. The PFD cuts the last phase 32 pulse of a stopped reference,
-        # so without edges nothing is pumped and only the filter's droop moves vctrl.
+        # Detectors on this cycle's edge. The PFD's flag keeps the last phase 32 edge of a stopped
+        # reference off the pump, so without edges nothing is pumped and only the filter's droop moves
+        # vctrl. The cut of that edge disarms the PFD until phase 17 arms it again.
         charge = 0.0
         if running:
             self.edges += 1
@@ -576,6 +577,8 @@ class Core:
         # arming takes effect from the next cycle
         if arm and running:
             self.armed = True
+        elif not running:
+            self.armed = False
 
         vctrl = self.filter.vctrl_v
         self.filter.advance(charge, preset=preset, pd=pd)

@@ -11,6 +11,7 @@ from whitap.sim import SimulationFailed, falling_edges, read_table, report, risi
 PERIOD_S = 2.5e-9
 EDGE_S = 60e-12
 ARM_SHARE = 17 / 32
+EARLY_SHARE = 8 / 32
 LOCK_VCTRL_V = 0.5
 IBIAS_A = 40e-6
 OFFSETS_S = (-10e-12, -5e-12, -2e-12, 0.0, 2e-12, 5e-12, 10e-12)
@@ -20,12 +21,14 @@ LONE_S = 450e-12
 STEP_S = 5e-12
 STOP_STEP_S = 50e-12
 STOP_MAX_STEP_S = 1e-9
+FLAG_FREQUENCIES_HZ = (300e6, 500e6)
+FLAG_SHARES = (0.84, 0.92, 1.08, 1.2)
+FLAG_CYCLES = 3
 SWITCH_GATES = "v(xcp.up_off) v(xcp.up_on) v(xcp.dn_on) v(xcp.dn_off)"
 WINDOW_MARGIN_V = 0.35
-STOPS_S = (5e-9, 100e-9, 1e-6)
+STOPS_S = (5e-9, 30e-9, 100e-9, 1e-6)
 LOCK_CYCLES = 4
 DELAY_GAIN_PS_PER_MV = -4.0
-HOLD_BUDGET_PS_PER_US = 2.0
 STEP_SHARE = 0.05
 SETTLE_SHARE = 0.01
 BIAS_NODES = ("vcasn", "vcasp", "vbp", "vbpa", "hold")
@@ -37,7 +40,7 @@ PRESET_STOP_S = 80e-9
 
 # phase sources
 
-def phase_sources(vdd, rises):
+def phase_sources(vdd, rises, period_s=PERIOD_S):
     """One PWL source and a 2u/1u inverter for every phase, as in the pfd and cp bench.
 
     rises maps a phase node to the times its rising edge should reach the inverter's input
@@ -48,8 +51,8 @@ def phase_sources(vdd, rises):
         points = [(0.0, vdd)]
         for when in sorted(times):
             start = when - EDGE_S / 2
-            points += [(start, vdd), (start + EDGE_S, 0.0), (start + PERIOD_S / 2, 0.0),
-                       (start + PERIOD_S / 2 + EDGE_S, vdd)]
+            points += [(start, vdd), (start + EDGE_S, 0.0), (start + period_s / 2, 0.0),
+                       (start + period_s / 2 + EDGE_S, vdd)]
         text = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
         lines += [f"vs_{node} s_{node} 0 pwl({text})",
                   f"xmp_{node} {node} s_{node} vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1",
@@ -58,17 +61,19 @@ def phase_sources(vdd, rises):
 
 
 def compare_edges(offsets_s, first_s=PERIOD_S):
-    """Edges of phases 0, 17 and 32 for one compare a period, phase 32 offset_s after phase 0.
+    """Edges of phases 0, 17 and 32 and of the early tap for one compare a period, phase 32
+    offset_s after phase 0.
 
-    Phase 17 arms each compare from the cycle before it.
+    Phase 17 arms each compare from the cycle before it, and the early tap of the reference edge
+    that becomes phase 0 comes a quarter period ahead of it.
     """
     ph0 = first_s + PERIOD_S * np.arange(len(offsets_s))
     ph32 = ph0 + np.asarray(offsets_s, dtype=float)
     ph17 = ph0 - PERIOD_S + ARM_SHARE * PERIOD_S
-    return {"ph0a": ph0, "ph0": ph0, "ph32a": ph32, "ph32": ph32, "ph17": ph17}
+    return {"ph0a": ph0, "ph0": ph0, "ph32a": ph32, "ph32": ph32, "ph17": ph17, "ph_early": ph0 - EARLY_SHARE * PERIOD_S}
 
 
-PFD = "xpfd ph0a ph32a ph0 ph17 ph32 vdd up dn lead lag vdd 0 pfd\n" \
+PFD = "xpfd ph0a ph32a ph0 ph17 ph32 ph_early vdd up dn lead lag vdd 0 pfd\n" \
       "xlead lead_n lead vdd 0 sg13g2_inv_1\nxlag lag_n lag vdd 0 sg13g2_inv_1\n"
 
 
@@ -305,8 +310,9 @@ def stop_plan(balance_s, stops_s=STOPS_S):
     """Phase edges in lock with the reference stopped for each of stops_s in turn.
 
     Compares come a period apart, phase 32 balance_s after phase 0, each armed by phase 17 from
-    the cycle before. When the reference stops after the phase 0 edge at c, that edge still comes
-    out of the line as phase 32 one period later with no phase 0 edge to meet it. The reference
+    the cycle before, and every reference edge passes the early tap a quarter period ahead of its
+    phase 0. When the reference stops after the phase 0 edge at c, that edge still comes out of the
+    line as phase 32 one period later with no phase 0 edge to meet it. The reference
     comes back stop_s after its first missing edge, and that edge reaches phase 32 a period later.
     Returns the edges, per stop the time after the last full compare and the time after the first
     edge back (before it is armed again), and the end of the run.
@@ -327,8 +333,9 @@ def stop_plan(balance_s, stops_s=STOPS_S):
         ph0.append(t)
         marks.append((before, t + 0.45 * PERIOD_S))
         t += PERIOD_S
-    edges = {"ph0a": np.asarray(ph0), "ph0": np.asarray(ph0), "ph32a": np.asarray(ph32), "ph32": np.asarray(ph32),
-             "ph17": np.asarray(ph17)}
+    ph0 = np.asarray(ph0)
+    edges = {"ph0a": ph0, "ph0": ph0, "ph32a": np.asarray(ph32), "ph32": np.asarray(ph32), "ph17": np.asarray(ph17),
+             "ph_early": ph0 - EARLY_SHARE * PERIOD_S}
     return edges, marks, t
 
 
@@ -344,9 +351,9 @@ xlf vctrl 0 lf
 set num_threads=1
 option method=trap
 option klu
-save v(vctrl) v(up) v(dn) v(xpfd.timer) v(xpfd.reset_n)
+save v(vctrl) v(up) v(dn) v(xpfd.up_q) v(xpfd.dn_q) v(xpfd.flag)
 tran {STOP_STEP_S:.6g} {stop_s:.6g} 0 {STOP_MAX_STEP_S:.6g}
-wrdata stop.txt v(vctrl) v(up) v(dn) v(xpfd.timer) v(xpfd.reset_n)
+wrdata stop.txt v(vctrl) v(up) v(dn) v(xpfd.up_q) v(xpfd.dn_q) v(xpfd.flag)
 .endc
 """
 
@@ -364,6 +371,17 @@ def stop_changes(time_s, vctrl_v, marks):
     return changes
 
 
+def delay_changes(text, kdl_ps_per_mv):
+    """The stop figures of a pfdcp log in ps of line delay, from a delay gain in ps/mV."""
+    changes = {f"stop_{label}_ps": float(value) * kdl_ps_per_mv
+               for label, value in re.findall(r"(?m)^stop_(\w+)_mv = (\S+)$", text)}
+    droop = re.search(r"(?m)^stop_droop_mv_per_us = (\S+)$", text)
+    if not changes or not droop:
+        raise SimulationFailed("stop: no stop figures in the pump runs' log")
+    changes["stop_droop_ps_per_us"] = float(droop.group(1)) * kdl_ps_per_mv
+    return changes
+
+
 def longest_pulse(time_s, wave, vdd, begin_s, end_s):
     """The longest high time of a wave between two times, an open pulse counting to end_s."""
     rise = rising_edges(time_s, wave, vdd / 2)
@@ -378,7 +396,7 @@ def longest_pulse(time_s, wave, vdd, begin_s, end_s):
 def stopped_clock(folder, vdd, balance_s):
     edges, marks, stop = stop_plan(balance_s)
     run_deck(folder, "pfdcp_stop", stop_deck(vdd, edges, stop))
-    time_s, waves = read_table(Path(folder) / "stop.txt", 5)
+    time_s, waves = read_table(Path(folder) / "stop.txt", 6)
     if time_s[-1] < stop * 0.999:
         raise SimulationFailed(f"stop: the transient ended at {time_s[-1]:.4g} s")
     changes = stop_changes(time_s, waves[:, 0], marks)
@@ -386,15 +404,92 @@ def stopped_clock(folder, vdd, balance_s):
     for stop_s, change in zip(STOPS_S, changes):
         label = f"{stop_s * 1e9:.0f}ns" if stop_s < 1e-6 else f"{stop_s * 1e6:.0f}us"
         found[f"stop_{label}_mv"] = change * 1e3
-        found[f"stop_{label}_ps"] = change * 1e3 * DELAY_GAIN_PS_PER_MV
+        found[f"stop_{label}_estimate_ps"] = change * 1e3 * DELAY_GAIN_PS_PER_MV
     # droop over the longest stop, from 100 ns after the cut to just before the reference returns
     last = marks[-1][1] - 0.45 * PERIOD_S
     begin, end = last - STOPS_S[-1] + 100e-9, last - 5e-9
     slope = (np.interp(end, time_s, waves[:, 0]) - np.interp(begin, time_s, waves[:, 0])) / (end - begin)
     found["stop_droop_mv_per_us"] = slope * 1e3 * 1e-6
-    found["stop_droop_ps_per_us"] = found["stop_droop_mv_per_us"] * DELAY_GAIN_PS_PER_MV
+    found["stop_droop_estimate_ps_per_us"] = found["stop_droop_mv_per_us"] * DELAY_GAIN_PS_PER_MV
     found["stop_pulse_ps"] = 1e12 * max(longest_pulse(time_s, waves[:, k], vdd, before, after)
                                        for k in (1, 2) for before, after in marks)
+    found["stop_cut_ps"] = 1e12 * max(longest_pulse(time_s, waves[:, k], vdd, before, after)
+                                     for k in (3, 4) for before, after in marks)
+    return found
+
+
+# flag at the ends of the detector's range
+
+def line_edges(shares, period_s, warmup=WARMUP_CYCLES, cycles=FLAG_CYCLES):
+    """Phase and early-tap edges of a line whose delay is share x period_s, each share held for
+    cycles reference edges after warmup edges at one period.
+
+    Reference edge k reaches phase 0 at (k + 1) period_s; the early tap is two cells (a quarter
+    of the delay) ahead of it, phase 17 follows at 17/32 and phase 32 at the whole delay. The
+    compare at reference edge k pairs its phase 0 with phase 32 of edge k - 1. Returns the edges
+    and, for the last edge of each share, its phase 0 time, when the same delay has held since
+    the edge before.
+    """
+    plan = [1.0] * warmup
+    counted = []
+    for share in shares:
+        plan += [float(share)] * cycles
+        counted.append(len(plan) - 1)
+    ph0 = period_s * (np.arange(len(plan)) + 1)
+    delay = np.asarray(plan) * period_s
+    edges = {"ph0a": ph0, "ph0": ph0, "ph32a": ph0 + delay, "ph32": ph0 + delay, "ph17": ph0 + ARM_SHARE * delay,
+             "ph_early": ph0 - EARLY_SHARE * delay}
+    return edges, ph0[counted], ph0[-1] + 2 * period_s
+
+
+def wrong_signs(shares, charges_c):
+    """Compares whose net charge does not follow the sign of the delay's error (share - 1)."""
+    return sum(1 for share, charge in zip(shares, charges_c) if (share - 1) * charge <= 0)
+
+
+def flag_range(folder, vdd, currents):
+    """Net charge at the short and long ends of the detector's range at 300 and 500 MHz.
+
+    At the short end phase 32 comes early and its flop is set before the early tap sets the flag,
+    so the down pulse loses the flag's lateness. The charge must keep the sign of the error.
+    Each compare is shown as the input offset that a pulse pair of the mean pump current would
+    need for the same charge, beside the real offset, (share - 1) x period, and with the part of
+    the down pulse that the flag took off (beyond what the output gate takes off the up pulse).
+    """
+    lock = currents[LOCK_VCTRL_V]
+    mean = 0.5 * (lock["up_a"] + lock["dn_a"])
+    found, wrong = {}, 0
+    for frequency in FLAG_FREQUENCIES_HZ:
+        period = 1 / frequency
+        edges, centres, stop = line_edges(FLAG_SHARES, period)
+        name = f"pfdcp_flag_{frequency / 1e6:.0f}"
+        body = f"""
+vdd vdd 0 {vdd}
+ibias vdd ibias {IBIAS_A:.6g}
+vctrl vctrl 0 {LOCK_VCTRL_V}
+vzero zero 0 0
+{phase_sources(vdd, edges, period)}{PFD}xcp up dn zero zero zero ibias vctrl vdd 0 cp
+.control
+set num_threads=1
+option method=trap
+option klu
+save i(vctrl) v(up) v(xpfd.up_q) v(dn) v(xpfd.dn_q)
+tran {STEP_S:.6g} {stop:.6g}
+wrdata flag.txt i(vctrl) v(up) v(xpfd.up_q) v(dn) v(xpfd.dn_q)
+.endc
+"""
+        run_deck(folder, name, body)
+        time_s, waves = read_table(Path(folder) / "flag.txt", 5)
+        charges = cycle_charges(time_s, waves[:, 0], centres, 0.3 * period, 0.7 * period)
+        wrong += wrong_signs(FLAG_SHARES, charges)
+        for share, centre, charge in zip(FLAG_SHARES, centres, charges):
+            label = f"{frequency / 1e6:.0f}mhz_{share * 100:.0f}"
+            found[f"flag_{label}_offset_ps"] = (share - 1) * period * 1e12
+            found[f"flag_{label}_charge_ps"] = charge / mean * 1e12
+            begin, end = centre - 0.3 * period, centre + 0.7 * period
+            up, up_flop, dn, dn_flop = (longest_pulse(time_s, waves[:, k], vdd, begin, end) for k in range(1, 5))
+            found[f"flag_{label}_dn_cut_ps"] = ((dn_flop - dn) - (up_flop - up)) * 1e12
+    found["flag_wrong_sign"] = wrong
     return found
 
 
@@ -527,8 +622,9 @@ def run(folder, vdd):
     found = balance(folder, vdd, currents)
     figures.update(report(**found))
     figures.update(report(**stopped_clock(folder, vdd, found["pump_balance_ps"] * 1e-12)))
-    print(f"stop_*_ps are estimates of the line delay change from a delay gain of {DELAY_GAIN_PS_PER_MV:g} "
-          f"ps/mV; stop_droop_ps_per_us stands against a hold budget of {HOLD_BUDGET_PS_PER_US:g} ps/us", flush=True)
+    print(f"stop_*_estimate_ps take a delay gain of {DELAY_GAIN_PS_PER_MV:g} ps/mV; the model bench converts "
+          f"stop_*_mv with its own corner's gain at lock", flush=True)
+    figures.update(report(**flag_range(folder, vdd, currents)))
     figures.update(report(**power_down(folder, vdd)))
     figures.update(report(**preset_settling(folder, vdd)))
     figures.update(report(**bias_settling(folder, vdd)))

@@ -424,7 +424,7 @@ def relock_time_s(harness, back_index, back_fs):
 
 
 @cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
-@cocotb.parametrize(stop_s=[Param(20e-9, "20ns"), Param(200e-9, "200ns"), Param(1e-6, "1us")])
+@cocotb.parametrize(stop_s=[Param(20e-9, "20ns"), Param(30e-9, "30ns"), Param(200e-9, "200ns"), Param(1e-6, "1us")])
 async def clock_stop(dut, stop_s):
     harness = typical(dut, f"clock_stop_{stop_s * 1e9:.0f}ns")
     await harness.start()
@@ -433,8 +433,8 @@ async def clock_stop(dut, stop_s):
     await harness.run_for(0.3e-6)
     band = harness.latest("band")
 
-    # At 400 MHz ph0_alive toggles every 20 ns, so a 20 ns stop leaves it still for 40 ns at most, under
-    # the monitor's six logic cycles, and the loop must stay locked through it.
+    # At 400 MHz ph0_alive toggles every 20 ns, so a 20 or 30 ns stop leaves it still for 50 ns at most,
+    # under the monitor's six logic cycles, and the loop must stay locked through it.
     pauses = stop_s > 0.1e-6
     during = status_in_pause if pauses else None
     stop_index, back_index, back_fs = await stop_reference(harness, stop_s, during=during)
