@@ -16,8 +16,9 @@ Varm arm 0 PWL(0 0 4n 0 4.06n {vdd})
 Vacq acq 0 PWL(0 0 4n 0 4.06n {vdd})
 Vlow low 0 0
 
-* phase 0, shared by the 50% cases
+* phase 0 and the early tap a quarter period ahead of it, shared by the 50% cases
 Vph0 s0 0 PULSE({vdd} 0 {t0} {edge} {edge} {high50} {tp})
+Vphm8 sm8 0 PULSE({vdd} 0 {t0-tp/4} {edge} {edge} {high50} {tp})
 
 * pfd, phase 32 early by 100 ps
 Vearly16 searly16 0 PULSE({vdd} 0 {t0+(tp-100p)/2} {edge} {edge} {high50} {tp})
@@ -27,7 +28,8 @@ Xearly0b s0 early0b vdd 0 drive
 Xearly16 searly16 early16 vdd 0 drive
 Xearly32a searly32 early32a vdd 0 drive
 Xearly32b searly32 early32b vdd 0 drive
-Xpfd_early early0a early32a early0b early16 early32b arm up_early dn_early lead_early lag_early vdd 0 pfd
+Xearlym8 sm8 earlym8 vdd 0 drive
+Xpfd_early early0a early32a early0b early16 early32b earlym8 arm up_early dn_early lead_early lag_early vdd 0 pfd
 
 * pfd, aligned, with the fld and clkmon sharing its phase 0 B buffer
 Valigned16 saligned16 0 PULSE({vdd} 0 {t0+tp/2} {edge} {edge} {high50} {tp})
@@ -37,8 +39,9 @@ Xaligned0b s0 aligned0b vdd 0 drive
 Xaligned16 saligned16 aligned16 vdd 0 drive
 Xaligned32a saligned32 aligned32a vdd 0 drive
 Xaligned32b saligned32 aligned32b vdd 0 drive
+Xalignedm8 sm8 alignedm8 vdd 0 drive
 Vpfd_supply vdd vdd_pfd 0
-Xpfd_aligned aligned0a aligned32a aligned0b aligned16 aligned32b arm up_aligned dn_aligned lead_aligned lag_aligned vdd_pfd 0 pfd
+Xpfd_aligned aligned0a aligned32a aligned0b aligned16 aligned32b alignedm8 arm up_aligned dn_aligned lead_aligned lag_aligned vdd_pfd 0 pfd
 
 * pfd, phase 32 late by 100 ps
 Vlate16 slate16 0 PULSE({vdd} 0 {t0+(tp+100p)/2} {edge} {edge} {high50} {tp})
@@ -48,7 +51,8 @@ Xlate0b s0 late0b vdd 0 drive
 Xlate16 slate16 late16 vdd 0 drive
 Xlate32a slate32 late32a vdd 0 drive
 Xlate32b slate32 late32b vdd 0 drive
-Xpfd_late late0a late32a late0b late16 late32b arm up_late dn_late lead_late lag_late vdd 0 pfd
+Xlatem8 sm8 latem8 vdd 0 drive
+Xpfd_late late0a late32a late0b late16 late32b latem8 arm up_late dn_late lead_late lag_late vdd 0 pfd
 
 * fld in lock at 50% duty, and clkmon
 Vlock4 slock4 0 PULSE({vdd} 0 {t0+4*tp/32} {edge} {edge} {high50} {tp})

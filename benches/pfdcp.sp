@@ -20,17 +20,19 @@ V32a s32a 0 PULSE({vdd} 0 {period} {edge} {edge} {half-edge} {period})
 V0 s0 0 PULSE({vdd} 0 {period} {edge} {edge} {half-edge} {period})
 V32 s32 0 PULSE({vdd} 0 {period} {edge} {edge} {half-edge} {period})
 V17 s17 0 PULSE({vdd} 0 {period+0.53125*period} {edge} {edge} {half-edge} {period})
+Vearly searly 0 PULSE({vdd} 0 {period-0.25*period} {edge} {edge} {half-edge} {period})
 XD0a s0a ph0a vdd 0 pfdcp_drive
 XD32a s32a ph32a vdd 0 pfdcp_drive
 XD0 s0 ph0 vdd 0 pfdcp_drive
 XD32 s32 ph32 vdd 0 pfdcp_drive
 XD17 s17 ph17 vdd 0 pfdcp_drive
+XDearly searly ph_early vdd 0 pfdcp_drive
 
 * detector, pump and filter
 * Vpreset holds vctrl at mid-window for the first 20 ns. Vsense carries the filter current for the charge figure.
 Vpreset preset 0 PULSE({vdd} 0 20n {edge} {edge} 1 2)
 Ibias vdd ibias 40u
-XPFD ph0a ph32a ph0 ph17 ph32 arm up dn lead lag vdd 0 pfd
+XPFD ph0a ph32a ph0 ph17 ph32 ph_early arm up dn lead lag vdd 0 pfd
 XCP up dn acq preset pd ibias vctrl vdd 0 cp
 Vsense vctrl vfilter 0
 XLF vfilter 0 lf
