@@ -181,8 +181,9 @@ def test_line_edges_follow_the_delay_of_each_share():
 
 
 def test_wrong_signs_count_charge_against_the_error():
-    assert pfdcp.wrong_signs((0.84, 0.92, 1.08, 1.2), (-3e-15, -1e-15, 2e-15, 4e-15)) == 0
-    assert pfdcp.wrong_signs((0.84, 0.92, 1.08, 1.2), (1e-15, 0.0, 2e-15, -4e-15)) == 3
+    shares = (0.84, 0.92, 1.08, 1.2)
+    assert pfdcp.wrong_signs(shares, (-300e-12, -150e-12, 1e-12, 300e-12)) == 0
+    assert pfdcp.wrong_signs(shares, (30e-12, -1e-12, -0.5e-12, -40e-12)) == 2
 
 
 # settling

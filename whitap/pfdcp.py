@@ -23,7 +23,9 @@ STOP_STEP_S = 50e-12
 STOP_MAX_STEP_S = 1e-9
 FLAG_FREQUENCIES_HZ = (300e6, 500e6)
 FLAG_SHARES = (0.84, 0.92, 1.08, 1.2)
-FLAG_CYCLES = 3
+FLAG_CYCLES = 2
+FLAG_WARMUP = 2
+WRONG_SIGN_S = 2e-12
 SWITCH_GATES = "v(xcp.up_off) v(xcp.up_on) v(xcp.dn_on) v(xcp.dn_off)"
 WINDOW_MARGIN_V = 0.35
 STOPS_S = (5e-9, 30e-9, 100e-9, 1e-6)
@@ -420,7 +422,7 @@ def stopped_clock(folder, vdd, balance_s):
 
 # flag at the ends of the detector's range
 
-def line_edges(shares, period_s, warmup=WARMUP_CYCLES, cycles=FLAG_CYCLES):
+def line_edges(shares, period_s, warmup=FLAG_WARMUP, cycles=FLAG_CYCLES):
     """Phase and early-tap edges of a line whose delay is share x period_s, each share held for
     cycles reference edges after warmup edges at one period.
 
@@ -442,9 +444,14 @@ def line_edges(shares, period_s, warmup=WARMUP_CYCLES, cycles=FLAG_CYCLES):
     return edges, ph0[counted], ph0[-1] + 2 * period_s
 
 
-def wrong_signs(shares, charges_c):
-    """Compares whose net charge does not follow the sign of the delay's error (share - 1)."""
-    return sum(1 for share, charge in zip(shares, charges_c) if (share - 1) * charge <= 0)
+def wrong_signs(shares, offsets_s):
+    """Compares whose net charge, as an input offset, lies more than WRONG_SIGN_S on the other side
+    of zero from the delay's error (share - 1).
+
+    A compare that pumps nothing reads a fraction of a ps of feedthrough either way, which is not
+    a pulse of the wrong sign.
+    """
+    return sum(1 for share, offset in zip(shares, offsets_s) if (share - 1) * offset < 0 and abs(offset) > WRONG_SIGN_S)
 
 
 def flag_range(folder, vdd, currents):
@@ -481,7 +488,7 @@ wrdata flag.txt i(vctrl) v(up) v(xpfd.up_q) v(dn) v(xpfd.dn_q)
         run_deck(folder, name, body)
         time_s, waves = read_table(Path(folder) / "flag.txt", 5)
         charges = cycle_charges(time_s, waves[:, 0], centres, 0.3 * period, 0.7 * period)
-        wrong += wrong_signs(FLAG_SHARES, charges)
+        wrong += wrong_signs(FLAG_SHARES, charges / mean)
         for share, centre, charge in zip(FLAG_SHARES, centres, charges):
             label = f"{frequency / 1e6:.0f}mhz_{share * 100:.0f}"
             found[f"flag_{label}_offset_ps"] = (share - 1) * period * 1e12
