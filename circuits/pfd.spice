@@ -54,7 +54,9 @@ XCtimer timer vss cparasitic c=1f
 * phase 32 edge has no partner in the line and the down output stays low. The timer above still
 * sees the flop and cuts the lone pulse, which disarms the detector, so the first phase 0 edge
 * after a stop is not a lone up pulse either.
-Xflag_set set set_n ph_early clear_n arm vdd vss sg13g2_dfrbp_1   ; takes the complement of clear
+* The set flop toggles on its own output. Taking the complement of clear instead left it only
+* T - 0.78 D after phase 17 to settle, and at ss and 500 MHz the flag stayed low from D = 1.08 T.
+Xflag_set set set_n ph_early set_n arm vdd vss sg13g2_dfrbp_1     ; toggles
 Xflag_clear clear clear_n ph17 set arm vdd vss sg13g2_dfrbp_1     ; copies set
 Xflag flag set clear vdd vss sg13g2_xor2_1                        ; high while the two differ
 XCset set vss cparasitic c=1f
