@@ -66,8 +66,8 @@ XCflag flag vss cparasitic c=1f
 * output gates
 * Up goes through a copy of the down gate with its second input tied high, so both outputs
 * see the same gate delay. The pump's switch windows follow the edge rate at its inputs, and
-* with and2_1 the balance moved by about +0.7 ps at tt and ss against the flop outputs alone;
-* and2_2 keeps the edges nearer to those of the flops.
+* with and2_1 the balance moved by about +0.7 ps at tt and ss against the flop outputs alone,
+* and with and2_2 by +0.35 ps.
 Xtie tie vdd vss sg13g2_tiehi
 Xup_gate up up_q tie vdd vss sg13g2_and2_2
 Xdn_gate dn dn_q flag vdd vss sg13g2_and2_2

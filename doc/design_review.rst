@@ -218,8 +218,8 @@ Review of the landed design
      - A stopped clk_ref left dn on until the logic disarmed the PFD, so any gap drove vctrl to its floor, raised lol and cost a 0.8 us relock.
      - high
      - The PFD cuts a lone pulse after 1.0 to 1.8 ns (an RC timer through the disarm gate). The logic pauses while ph0_alive is still (state PAUSE, status bit paused), keeps vctrl and the band, and resumes in TRACK, or in BAND when slow reads 1. The model pumps nothing while the reference is stopped.
-     - The pump runs of the model bench stop the reference for 5 ns, 100 ns and 1 us in lock at every corner: each stop costs one cut pulse of 27 to 37 mV (about 105 to 150 ps of delay, an estimate from the delay gain), and the control droops by under 1 ps/us during it. Logic bench: 20 ns (too short to pause), 200 ns and 1 us stops resume without a band search.
-     - run; the cut pulse misses the 2 ps/us target (``signoff/pending``)
+     - The pump runs of the model bench stop the reference for 5 ns, 30 ns, 100 ns and 1 us in lock at every corner: each stop cost one cut pulse of 27 to 37 mV (about 105 to 150 ps of delay) until the flag of row 5.2, and the control droops by under 1 ps/us during it. Logic bench: 20 ns and 30 ns (too short to pause), 200 ns and 1 us stops resume without a band search.
+     - run; the lone pulse is kept off the pump since row 5.2
    * - 4.4
      - The loop was not shown settled: its last 20 cycles spanned 12 to 13 ps at ss and ff.
      - high
@@ -291,9 +291,9 @@ Review after the loop, calibration and mismatch work
    * - 5.2
      - A stop shorter than the monitor's detection leaves the logic LOCKED while the one lone PFD pulse has moved the delay by 105 to 150 ps.
      - high
-     - A flag set by row 0's first cell and cleared by phase 17 enables the pump's down drive, so a lone phase 32 edge pumps nothing.
-     - pfdcp stop runs at every corner.
-     - not built (stop-step)
+     - A flag set by row 0's first cell (phase -8) and cleared by phase 17 gates the down output, with a matching gate tied high on the up output, so a lone phase 32 edge pumps nothing. The cut timer reads the flops ahead of the gates and still disarms the detector.
+     - Model bench pump runs at tt, ss and ff: stops of 5 ns, 30 ns, 100 ns and 1 us in lock, turned into delay with the corner's own Kdl, and the flag's compares at 0.84 to 1.2 T at 300 and 500 MHz. Logic case clock_stop at 30 ns. Loop bench at tt with the flag.
+     - run: every stop within 1 ps at tt, ss and ff and at ss -40 C (commit d86492f), no compare of the wrong sign; the pump balance at ss moved from 4.95 to 5.32 ps, over its 5 ps target, and at ff, 105 C and 1.14 V the filter's droop (13.3 ps/us) moves a 1 us stop by 13.4 ps
    * - 5.3
      - The logic releases spc_rst on clk_cfg with no relation to sense_b, so a release near the rise of b splits the comparator's window unevenly.
      - medium

@@ -5,9 +5,9 @@ Whitap is a 32-phase analog delay-locked loop for the clock and strobe timing of
 ```
 clk_ref -> rx -> interp --iclk0..3--> matrix (4 rows x [3 dummy + 8 + 2 dummy], rppd averaging)
                  trim_e/trim_l            |  vcn vcp band[1:0]        |                  |
-                                        bias <- vctrl <- lf          mux taps 0..31     sense taps 0 2 4 14 17 32
+                                        bias <- vctrl <- lf          mux taps 0..31     sense taps -8 0 2 4 14 17 32
                                           |         ^                  |                  |
-                                          +-ibias-> cp <- up/dn <- pfd (0, 17, 32), up_acq <- fld (0, 4, 14)
+                                          +-ibias-> cp <- up/dn <- pfd (-8, 0, 17, 32), up_acq <- fld (0, 4, 14)
                  sense a, m, b -> spc                                  |                  clkmon (0)
                                               mux32 (Gray select retimed, glitch-free bypass) -> obuf -> clk_out (100 fF)
 
@@ -81,7 +81,7 @@ Core-minutes of each bench, measured on this 8-core machine. CI runs the benches
 | Bench | One corner or sample | In CI |
 |---|---|---|
 | loop (block runs, the transistor loop until settled or its cap, power-down deck beside it) | 10.9 to 13.2 (commit c0fe2d4); 15.4, 15.9 and 13.4 at tt, ss and ff in the CI run of commit e65665a | 44.6 |
-| model (block runs, pump runs beside them, noise runs at tt only, logic around the model) | 2.2 to 2.5 (commit c0fe2d4); 2.8, 2.4 and 3.2 in the CI run of commit e65665a | 8.4 |
+| model (block runs, pump runs beside them, noise runs at tt only, logic around the model) | 2.2 to 2.5 (commit c0fe2d4); 2.8, 2.4 and 3.2 in the CI run of commit e65665a; 4.6, 4.5 and 4.4 at tt, ss and ff on commit d86492f with other runs sharing the machine, of which the PFD's flag runs take about 1.3 | 8.4 |
 | line | 3 to 4 | about 10 |
 | spc (two comparator copies, the release sweep on one copy, six preamplifier and latch copies a sample) | 1.6 to 1.9 a sample (commit bc3cfef), of which the sweep 0.5 to 0.75; two samples a corner | about 11 |
 | pfdcp deck (`make pfdcp`, outside CI; the pump runs of the model bench replace it in CI) | about 1 | not run |
@@ -113,7 +113,7 @@ One block a file in `circuits/`, hand-written SPICE with the reason for each siz
 | matrix | 4 rows of 13 dcells, rppd averaging chain from phase -8 to 43, mux taps, and sense taps that drive four equal buffers each (PFD flop, other users, a spare with the load of an spc input, clock monitor) | iclk0..3 mtap0..31 p0a p32a p0 p4 p14 p17 p32 pm8 p0m vcn vcp band0 band1 |
 | interp | row clocks one LSB apart: two reference cells, ramp cells, inverter interpolator for iclk2, rppd string for iclk1 and iclk3, matched sense outputs on iclk0, iclk2 and a copy of the row chain on the late end for the spacing comparator; drawn by `scripts/layout_interp.py` | clk iclk0..3 sense_a sense_m sense_b trim_e0 trim_e1 trim_l0 trim_l1 vcn vcp band0 band1 |
 | trimbank | 2-bit binary tristate inverters beside the midpoint driver, off-state clamps | in out code0 code1 |
-| pfd | kit flip-flop PFD armed on phase 17, lone-pulse cut after 1.0 to 1.8 ns, lead and lag samplers | ph0a ph32a ph0 ph17 ph32 arm up dn lead lag |
+| pfd | kit flip-flop PFD armed on phase 17, down output gated by a flag that the early tap (phase -8) sets and phase 17 clears, up output through a matching gate tied high, lone-pulse cut after 1.0 to 1.8 ns, lead and lag samplers | ph0a ph32a ph0 ph17 ph32 ph_early arm up dn lead lag |
 | fld | slow sampler on delayed phase 0, up-only acquisition pulse | ph0 ph4 ph14 acq slow up_acq |
 | clkmon | input inverter and 4-bit ripple counter on phase 0's own sense buffer, 25 MHz ph0_alive | ph0 ph0_alive |
 | cp | cascoded current-steering pump with a unity-gain buffer on the idle branch, identical or2 fronts on both steering drives, preset divider gated by pd | up dn up_acq preset pd ibias vctrl |
@@ -155,7 +155,7 @@ A loop is locked when its error has settled. The loop bench therefore runs its t
 
 At the bench's 50 ps time step the simulator itself adds 2 to 5 ps of error from one cycle to the next, and the loop integrates it like noise. With the step held to 12.5 ps (200 steps a cycle) the same ff run settles smoothly, but it costs 10.8 s a simulated ns against 6.7, which the run budget does not allow at ss. So the settle test is printed (settled, settled_ns, wander_ps, drift_ps_per_ns, bow_ps) and does not yet gate lock_ns and held_ns, and `signoff/pending` carries the row loop-settle.
 
-The static phase error is measured by parts in the loop run itself, over the last 20 cycles: the skew of the two buffered paths into the PFD (spe_tap_skew_ps), the PFD's own offset between its clock pins and the width difference of up and dn (spe_pfd_ps), the pump's offset from that width difference to the charge into the filter (spe_pump_ps) and the filter's net charge per cycle (spe_filter_ps). The parts add up to the final error, so what they leave is zero by construction. A third dummy cell leads every row, so phase 0 no longer carries the row clocks' sharper edges, and the sense taps of phases 0 and 32 carry the same buffers and loads. The PFD and pump alone, on ideal edges with vctrl and ibias held, balance within 5 ps at every corner (model bench).
+The static phase error is measured by parts in the loop run itself, over the last 20 cycles: the skew of the two buffered paths into the PFD (spe_tap_skew_ps), the PFD's own offset between its clock pins and the width difference of up and dn (spe_pfd_ps), the pump's offset from that width difference to the charge into the filter (spe_pump_ps) and the filter's net charge per cycle (spe_filter_ps). The parts add up to the final error, so what they leave is zero by construction. A third dummy cell leads every row, so phase 0 no longer carries the row clocks' sharper edges, and the sense taps of phases 0 and 32 carry the same buffers and loads. The PFD and pump alone, on ideal edges with vctrl and ibias held, balance within 5 ps at tt and ff and at 5.3 ps at ss (model bench).
 
 The 32 output steps are read on the line phases that feed the mux taps, phases 0 to 31 and the wrap step from phase 31 to the next phase 0, with the LSB taken as T/32 of clk_ref. The wrap step carries the whole static error.
 
@@ -191,7 +191,7 @@ The trim search runs on the spacing comparator, which weighs the interval from t
 
 The search decides at 0 and moves 2 towards the decision, decides again and moves 1, then decides once more. A balanced decision ends the search where it is taken, so it can end on each of the seven settings. After a third one-sided decision the best place lies between the last setting and the neighbour it points to, which has already pointed back. The comparator gives no size, so the two are equally good on this evidence, and we keep the one nearer 0. For example, a midpoint 2.7 ps early with a 6 ps step reads early at 0, late at +2 and late at +1, and the search keeps 0. The search therefore ends within one step of the best setting. A third decision that points past -3 or +3 ends there with cal_fail. `whitap/trim_search.py` holds the same search in Python for the model and the benches, and `tests/test_trim_search.py` runs the RTL module in Icarus on every sequence of decisions the search can meet (22 ways of reading 15 sequences) and compares setting, done and fail.
 
-ph0_alive toggles every 8 reference edges, and the loop pauses once its synchronised toggles come 7 logic cycles apart, so whether a stop pauses the loop depends on whether ph0_alive stands still for less than 60 ns or more than 70 ns (8 periods plus the stop). At 400 MHz a stop of 40 ns or less leaves the loop LOCKED and one of 50 ns or more always pauses it. In between it depends on where the edges fall against clk_cfg (4 of 8 tries paused at 45 ns). At 300 MHz the two figures are 32 and 44 ns, and at 500 MHz 44.5 and 53.5 ns. PAUSE, with locked falling, comes 65 to 97 ns after the first missing edge. The loop then resumes in TRACK and is locked again 0.24 us after the clock returns (logic bench around the model, `signoff sim signoff/whitap.toml logic` on commit 6843987). The PFD ends the one lone pulse of a stop by itself, so vctrl moves by that pulse and the filter's droop alone (see the loop section).
+ph0_alive toggles every 8 reference edges, and the loop pauses once its synchronised toggles come 7 logic cycles apart, so whether a stop pauses the loop depends on whether ph0_alive stands still for less than 60 ns or more than 70 ns (8 periods plus the stop). At 400 MHz a stop of 40 ns or less leaves the loop LOCKED and one of 50 ns or more always pauses it. In between it depends on where the edges fall against clk_cfg (4 of 8 tries paused at 45 ns). At 300 MHz the two figures are 32 and 44 ns, and at 500 MHz 44.5 and 53.5 ns. PAUSE, with locked falling, comes 65 to 97 ns after the first missing edge. The loop then resumes in TRACK and is locked again 0.24 us after the clock returns (logic bench around the model, `signoff sim signoff/whitap.toml logic` on commit 6843987). A stop shorter than that leaves the loop LOCKED, so the line must not move while the clock is away. The PFD keeps the last phase 32 edge of a stop off the pump (see the loop section), and vctrl moves by the filter's droop alone.
 
 TRACK gives up after 128 logic cycles (1.28 us), about five times the 0.21 to 0.24 us that TRACK takes in the lock from reset cases of the logic bench. A line that clears slow but cannot reach one period therefore raises lol and searches the bands again, or waits disarmed without auto_relock. The registers are 8 bits wide with no wait states, and addresses 6 and 7 answer with PSLVERR. The logic bench drives the bus with cocotbext-apb 1.1.0 (`ApbMaster`), which runs with cocotb 2.1.0.
 
@@ -227,7 +227,11 @@ In the clean-clone CI run of commit c0fe2d4, after mux32 lost its xor stage, the
 
 `doc/lock_transient.png` is from `make lock` on commit a88557f (loop bench at tt, extracted interpolator, schematic elsewhere), which read lock at 74.8 ns, held 90.2 ns, a static error of 0.56 ps, a wander of 15.6 ps over the last 20 cycles and 7.52 mW.
 
-The PFD and pump runs of the model bench give each stop of clk_ref one cut pulse. Turned into line delay with a gain of -4 ps/mV (an estimate), it moves the line by 119, 149 and 107 ps at tt, ss and ff, whatever the stop's length. The logic pauses during the stop, and TRACK pulls the loop back in once the clock returns.
+When clk_ref stops, the last reference edge still comes out of the line as phase 32, and no phase 0 edge follows it. In lock every reference edge passes row 0's first cell (phase -8, the PFD's early tap) a quarter period before its own phase 0 meets phase 32 of the edge before, so the PFD sets a flag on that tap's rising edge and clears it on the rising edge of phase 17. The down output is the down flop gated by the flag, and the up output passes the same gate with its second input tied high, so both see the same delay. A phase 32 edge whose partner never entered the line therefore pumps nothing. The cut timer still reads the flops ahead of the gates, so it ends the lone flop state after 1.0 to 1.8 ns and disarms the detector, and the first phase 0 edge after the stop is not pumped alone either. The flag's two flip-flops are cleared by arm and change only on rising edges, so a clock stopped high or low leaves them in a known state.
+
+The PFD and pump runs of the model bench stop the phase sources, the early tap included, for 5 ns, 30 ns, 100 ns and 1 us in lock, and the model bench turns the change of vctrl into line delay with its corner's own Kdl at the lock point. No pump pulse comes out during a stop, and every stop moves the delay by under 1 ps at tt, ss and ff (table below). Before the flag each stop cost one cut pulse of 27 to 37 mV, about 105 to 150 ps. A stop too short for the logic to pause it (under about 50 ns at 400 MHz) therefore returns to the same phases, and a longer one is paused and resumed in TRACK as before.
+
+The loop bench at tt on commit d86492f, with the flag, the flops' outputs, the timer and the early tap added to a save list of its own (a development run, not the committed bench), locked at 64.8 ns, held 100.2 ns and ended with a static error of 3.6 ps (tap skew -1.2, PFD -0.3, pump 6.2, filter -0.9 ps), a wander of 12.2 ps over the last 20 cycles and a model agreement of 18.0%, in 15.3 core-minutes. From the release of arm to the end of the run the flag rose 487 to 946 ps ahead of every rise of the down flop, every flop pulse reached the pump, and the timer never fired. The pump's part of the error is larger than the 2.6 ps of the table above, which comes from an older netlist, and the two were not separated.
 
 ### Phase-domain model (model bench)
 
@@ -245,24 +249,32 @@ The PFD and pump runs of the model bench give each stop of clk_ref one cut pulse
 
 The jitter row is judged at tt, so the model bench runs its .noise and ISF decks at tt alone. The ss and ff jitter figures above are from a clean-clone CI run of commit e7854e8, which still made them at every corner. At tt most of the estimate comes from the bias: 3.15 ps of the 3.36.
 
-Beside its block runs the model bench runs `python3 -m whitap.pfdcp`, the PFD and pump alone on phase sources through inverters, with vctrl held at 0.5 V and ibias from a 40 uA source. The balance is the input offset (phase 32 after phase 0) at which the net charge of a cycle is zero, found from seven offsets between -10 and +10 ps. Its parts are the up and down mismatch times the both-on time and each switch's own charge window, whose difference is what counts. The stop runs hold the loop's filter at lock and stop the phase sources for 5 ns, 100 ns and 1 us. Figures are from the clean-clone CI run of commit 1ee624d, schematic.
+Beside its block runs the model bench runs `python3 -m whitap.pfdcp`, the PFD and pump alone on phase sources through inverters, with vctrl held at 0.5 V and ibias from a 40 uA source. The balance is the input offset (phase 32 after phase 0) at which the net charge of a cycle is zero, found from seven offsets between -10 and +10 ps. Its parts are the up and down mismatch times the both-on time and each switch's own charge window, whose difference is what counts. The stop runs hold the loop's filter at lock and stop the phase sources, the early tap among them, for 5 ns, 30 ns, 100 ns and 1 us. The flag runs hold a line of 0.84, 0.92, 1.08 and 1.2 T for two reference edges each at 300 and 500 MHz and read the net charge of the second compare, with the early tap, phase 17 and phase 32 placed as such a line places them. Phase 32 comes ahead of the early tap at the short end, so the flag may take a few ps off the down pulse there, but a compare must never pump the wrong way (more than 2 ps of charge, as input offset, on the wrong side). Figures are from `signoff sim signoff/whitap.toml model --corner tt` (and ss, ff) on commit d86492f, schematic.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| balance, input offset of zero net charge (ps) | +1.0 | +5.0 | -2.7 |
-| of it mismatch times both-on time (ps) | -1.2 | -1.4 | -1.1 |
-| up and down switch windows (ps) | -28.8, +31.1 | -31.8, +38.4 | -25.4, +22.8 |
-| departure from a straight line, -10 to +10 ps (%) | 0.29 | 0.14 | 0.69 |
+| balance, input offset of zero net charge (ps) | +1.33 | +5.32 | -2.16 |
+| of it mismatch times both-on time (ps) | -1.1 | -1.4 | -1.0 |
+| up and down switch windows (ps) | -36.0, +38.8 | -41.0, +48.1 | -29.0, +27.1 |
+| both-on time (ps) | 350 | 495 | 249 |
+| departure from a straight line, -10 to +10 ps (%) | 0.33 | 0.21 | 1.02 |
 | largest up and down mismatch over the window (%) | 0.93 | 1.00 | 0.94 |
 | hold buffer above vctrl (mV) | 2.7 | 2.2 | 3.6 |
-| lone pulse cut after (ps) | 1292 | 1762 | 1033 |
-| vctrl change over a 5 ns, 100 ns and 1 us stop (mV) | -29.9, -29.8, -29.7 | -37.9, -37.7, -37.3 | -26.1, -26.0, -26.8 |
-| droop during the stop, as line delay (ps/us, estimate) | 0.03 | 0.94 | 0.07 |
+| Kdl at the lock point (ps/mV) | -4.07 | -4.31 | -5.76 |
+| delay change over a 5 ns, 30 ns, 100 ns and 1 us stop (ps) | +0.02, +0.02, +0.01, -0.07 | -0.01, -0.02, -0.10, -0.84 | -0.03, -0.03, -0.04, -0.11 |
+| droop during the stop (ps/us) | -0.03 | -0.88 | -0.09 |
+| pump pulse during a stop, lone flop state cut after (ps) | 0, 1296 | 0, 1768 | 0, 993 |
+| 300 MHz, D of 0.84, 0.92, 1.08 and 1.2 T (offsets -533, -267, +267, +667 ps): charge as input offset (ps) | -496, -256, +232, +562 | -501, -262, +233, +568 | -488, -250, +231, +560 |
+| 500 MHz, the same (offsets -320, -160, +160, +400 ps) | -300, -157, +145, +330 | -299, -161, +130, +309 | -296, -154, +151, +331 |
+| down pulse taken off by the flag at 0.84 T, 300 and 500 MHz (ps) | -2.4, 0.2 | -1.5, 9.3 | -2.0, -1.5 |
+| compares of the wrong sign | 0 | 0 | 0 |
 | pump current with pd and preset high (uA) | 0.010 | 0.065 | 0.003 |
 | vctrl preset settled after pd falls (ns) | 14.7 | 22.3 | 9.9 |
 | vcasp, vcasn, hold settled to 1% after a 5% ibias step (ns) | 19.4, 8.9, 39.7 | 22.6, 15.4, 45.5 | 16.9, 8.4, 36.4 |
 
-The ss balance sits at the edge of the +-5 ps target. The hold node moves by only about 0.03 mV after such a step, so its slow settling carries no weight.
+The ss balance misses the +-5 ps target by 0.32 ps. Before the flag it read 4.95 ps on the same pump (scratch run of the balance plan with the PFD of commit f2cd77b), and the output gates moved it by +0.35 ps (`doc/failures.md`). The hold node moves by only about 0.03 mV after such a step, so its slow settling carries no weight. At ss and 500 MHz the compares from 0.92 T to 1.2 T alternate between a full pulse pair and little or none, with the PFD before the flag as well (scratch run of the flag plan with three edges a line on the PFD of commit f2cd77b), so near the ends of its range the detector there pumps on every second cycle only. The arming at phase 17 was set at 400 MHz, and this was not traced further.
+
+The same bench was run at two crossings, `--corner ss --at temp=-40` (ss, 1.14 V, -40 C) and `--corner ff --at temp=105 --at vdd=1.14` (ff, 1.14 V, 105 C), on commit d86492f. At ss and -40 C the balance is +0.54 ps, the four stops move the delay by +0.00, -0.06, -0.01 and -0.07 ps (Kdl -5.73 ps/mV) and no flag compare has the wrong sign. At ff, 105 C and 1.14 V the net charge does not cross zero between -10 and +10 ps, so the pump runs stop and print nothing. Scratch runs of the balance plan put that crossing's balance at -19.7 ps with the flag and at -20.1 ps with the PFD of commit f2cd77b, so the pump itself is that far off there. A scratch run of the stop and flag plans at a balance of -19.4 ps (same netlist, Kdl -3.00 ps/mV) gave no pump pulse during any stop and no compare of the wrong sign, but the four stops moved the delay by -0.14, -0.47, -1.41 and -13.4 ps. That is the filter's droop, 13.3 ps/us at 105 C against 0.03 to 0.9 ps/us at the corners, so a stop of about 150 ns or more there leaves the line more than 2 ps off.
 
 ### Line (line bench)
 
@@ -574,7 +586,7 @@ The loop runs closed (arm high from the start), because that is how the IP meets
 
 ### Logic bench
 
-`python3 -m whitap.logic_bench` runs 50 cocotb cases on Icarus with the RTL closed around the model, stepped every reference cycle, and the Icarus reset test. The model takes the typical parameters of `tests/cases/model_tt.json`, which `scripts/gen_model_cases.py` writes from the folder of a model bench run at tt and whose `source` names that run (`signoff sim signoff/whitap.toml model --corner tt` on commit b1b408d, schematic, 1.7 pF filter). The same script scales its delay tables into the two slow-band sets. The cases cover lock from reset at 300, 400 and 500 MHz with 46% and 54% duty, the fastest band slow at the preset (2.1 T and 1.5 T) with clk_cfg exactly clk_ref / 4 and 100 ppm off, clk_ref stopped in LOCKED for 20 ns (too short for ph0_alive to stop, so the loop stays LOCKED), 200 ns and 1 us (PAUSE, then TRACK and LOCKED with no band search, locked again 0.24 us after the clock returns), a stop whose clock returns at 500 MHz after 300 MHz (lol and a new band search) and the other way round (TRACK with the old band), a line that clears slow but cannot reach one period (TRACK times out, with and without auto_relock), a 100 us hold, a hold that flags lol, a hold taken in WAKE, BAND and ACQ, bypass, every select code both ways, a walk across the carries 7 to 8, 15 to 16 and 31 to 0 both ways with the sel pins watched at every time step (one pin a step), the select held at 0 in RESET, calibration on the model's own midpoint, on a midpoint for which each of the seven settings is best (a quarter of the comparator's offset from exact), and on one that cannot be trimmed (cal_fail at -3), searches cut by a pause, by bypass and by hold, stops of 30 to 60 ns at 300, 400 and 500 MHz around the pause threshold, each at 8 phases of ph0_alive with the clock returning off its old grid, PHASE written during a stop (from the first missing edge into PAUSE, 5 to 21 and 28 to 3 both ways round, at four phases of clk_cfg), in HOLD with the clock stopped and in BYPASS, and bypass requested in PAUSE with the clock back before pd, after pd and after the clear. The calibration cases also check two strobes a decision, swap 0 then 1, with at least 16 reference cycles between the release of spc_rst and the strobe, which covers the comparator's retimed release, its window of 8 cycles and its close. The model counts a strobe once 11 reference cycles follow the release. The lock, register and bypass cases also check that preset is driven only in WAKE and BAND and that pd comes with every code 0. `signoff sim signoff/whitap.toml logic` on commit 40ec549 reported 0 failures in 50 cases and 0 unknown outputs after reset, in 1.2 core-minutes.
+`python3 -m whitap.logic_bench` runs 51 cocotb cases on Icarus with the RTL closed around the model, stepped every reference cycle, and the Icarus reset test. The model takes the typical parameters of `tests/cases/model_tt.json`, which `scripts/gen_model_cases.py` writes from the folder of a model bench run at tt and whose `source` names that run (`signoff sim signoff/whitap.toml model --corner tt` on commit b1b408d, schematic, 1.7 pF filter). The same script scales its delay tables into the two slow-band sets. The cases cover lock from reset at 300, 400 and 500 MHz with 46% and 54% duty, the fastest band slow at the preset (2.1 T and 1.5 T) with clk_cfg exactly clk_ref / 4 and 100 ppm off, clk_ref stopped in LOCKED for 20 ns and 30 ns (too short for ph0_alive to stop, so the loop stays LOCKED with vctrl moved by the droop alone), 200 ns and 1 us (PAUSE, then TRACK and LOCKED with no band search, locked again 0.24 us after the clock returns), a stop whose clock returns at 500 MHz after 300 MHz (lol and a new band search) and the other way round (TRACK with the old band), a line that clears slow but cannot reach one period (TRACK times out, with and without auto_relock), a 100 us hold, a hold that flags lol, a hold taken in WAKE, BAND and ACQ, bypass, every select code both ways, a walk across the carries 7 to 8, 15 to 16 and 31 to 0 both ways with the sel pins watched at every time step (one pin a step), the select held at 0 in RESET, calibration on the model's own midpoint, on a midpoint for which each of the seven settings is best (a quarter of the comparator's offset from exact), and on one that cannot be trimmed (cal_fail at -3), searches cut by a pause, by bypass and by hold, stops of 30 to 60 ns at 300, 400 and 500 MHz around the pause threshold, each at 8 phases of ph0_alive with the clock returning off its old grid, PHASE written during a stop (from the first missing edge into PAUSE, 5 to 21 and 28 to 3 both ways round, at four phases of clk_cfg), in HOLD with the clock stopped and in BYPASS, and bypass requested in PAUSE with the clock back before pd, after pd and after the clear. The calibration cases also check two strobes a decision, swap 0 then 1, with at least 16 reference cycles between the release of spc_rst and the strobe, which covers the comparator's retimed release, its window of 8 cycles and its close. The model counts a strobe once 11 reference cycles follow the release. The lock, register and bypass cases also check that preset is driven only in WAKE and BAND and that pd comes with every code 0. `signoff sim signoff/whitap.toml logic` on commit d86492f reported 0 failures in 51 cases and 0 unknown outputs after reset (on commit 40ec549, with 50 cases, it took 1.2 core-minutes). In the 30 ns stop vctrl moved by 0.08 uV, the model's droop, and locked stayed high.
 
 ### Logic flow (flow bench)
 

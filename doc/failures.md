@@ -76,6 +76,12 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **The first lone-pulse cut halved the pump rate at ss.** The timer first read Q_N and reset the detector through a third input of the reset gate. The extra load on Q_N and the nor3's slower release put about 55 ps on the reset at ss (both-on time 582 ps against 521 ps), so a line 1.12 T long was pumped only every second cycle. The ss loop then followed the model about three times more slowly, and model_agreement read 36%. The timer now reads Q and acts through the nand2 that disarms the detector, which leaves the reset path as it was. With phase sources through inverters, the PFD alone pumps on every cycle up to 1.18 T at ss again, as before the cut.
 
+**Every stop of the reference moved the delay by 105 to 150 ps.** The cut timer ended the lone down pulse of a stopped clk_ref after 1.0 to 1.8 ns, but that one pulse still moved vctrl by 27 to 37 mV whatever the stop's length. A stop shorter than the clock monitor can see (about 50 ns at 400 MHz) left the logic LOCKED with locked high while every phase had moved by up to 3 LSB. The down output now needs a flag that the newest reference edge sets at the early tap (phase -8, row 0's first cell, a quarter period ahead of phase 0) and that phase 17 clears, and the up output passes a matching gate tied high. A phase 32 edge whose partner never entered the line pumps nothing. The timer still reads the flops and disarms the detector, so the first phase 0 edge after the stop is not pumped alone. In the model bench's pump runs every stop from 5 ns to 1 us now moves the delay by under 1 ps at every corner.
+
+**The flag stayed low at 500 MHz and ss.** The first flag took the complement of the phase 17 flop's output into the early tap's flop. That left the phase 17 flop only T - 0.78 D (0.22 T in lock) to settle before the early tap sampled it, and in the model bench's flag runs at ss and 500 MHz the flag stayed low from D = 1.08 T, so the down output was dropped and up pumped alone (the right sign, at several times the gain). The early tap's flop now toggles on its own output and the phase 17 flop copies it, which leaves 0.78 D for the copy.
+
+**The output gates moved the pump balance.** With and2_1 gates between the flops and the pump, the balance moved by +0.7 ps (0.96 to 1.64 ps at tt, 4.95 to 5.66 ps at ss, and -20.1 to -19.4 ps at ff, 105 C and 1.14 V, in scratch runs of the balance plan with the PFD before and after the flag on the same pump). The pulse widths did not change, but the switch windows grew by 5 to 6 ps on both sides, and the pump's two sides do not follow the edge at its inputs equally. and2_2 gates took the shift down to +0.35 ps (1.33 ps at tt, 5.32 ps at ss), which leaves ss 0.32 ps over the 5 ps target.
+
 ## Select mux
 
 **Select switching late in its slot.** An early version hung twelve flip-flop clocks on the tree output and had a slow tree. The first-stage and request flip-flops now run from a buffered copy, and the group inverters were doubled.
