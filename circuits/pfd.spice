@@ -64,14 +64,13 @@ XCclear clear vss cparasitic c=1f
 XCflag flag vss cparasitic c=1f
 
 * output gates
-* Up goes through a copy of the down gate with its other input tied high, so both outputs see
-* the same gate delay. The pump's two switch windows do not follow the edge at its inputs
-* equally. With the flops on the A pins the balance moved by +0.7 ps (and2_1) and +0.35 ps
-* (and2_2) against the flop outputs alone, 5.3 ps at ss, and on the B pins of and2_2 by -0.5
-* to -0.7 ps, 4.3 ps at ss.
+* Up goes through a copy of the down gate with its second input tied high, so both outputs
+* see the same gate delay. The pump's switch windows follow the edge rate at its inputs, and
+* with and2_1 the balance moved by about +0.7 ps at tt and ss against the flop outputs alone,
+* and with and2_2 by +0.35 ps.
 Xtie tie vdd vss sg13g2_tiehi
-Xup_gate up tie up_q vdd vss sg13g2_and2_2
-Xdn_gate dn flag dn_q vdd vss sg13g2_and2_2
+Xup_gate up up_q tie vdd vss sg13g2_and2_2
+Xdn_gate dn dn_q flag vdd vss sg13g2_and2_2
 XCup up vss cparasitic c=2f
 XCdn dn vss cparasitic c=2f
 
