@@ -80,7 +80,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **The flag stayed low at 500 MHz and ss.** The first flag took the complement of the phase 17 flop's output into the early tap's flop. That left the phase 17 flop only T - 0.78 D (0.22 T in lock) to settle before the early tap sampled it, and in the model bench's flag runs at ss and 500 MHz the flag stayed low from D = 1.08 T, so the down output was dropped and up pumped alone (the right sign, at several times the gain). The early tap's flop now toggles on its own output and the phase 17 flop copies it, which leaves 0.78 D for the copy.
 
-**The output gates moved the pump balance.** With and2_1 gates between the flops and the pump, the balance moved by +0.7 ps (0.96 to 1.64 ps at tt, 4.95 to 5.66 ps at ss, and -20.1 to -19.4 ps at ff, 105 C and 1.14 V, in scratch runs of the balance plan with the PFD before and after the flag on the same pump). The pulse widths did not change, but the switch windows grew by 5 to 6 ps on both sides, and the pump's two sides do not follow the edge at its inputs equally. and2_2 gates took the shift down to +0.35 ps (1.33 ps at tt, 5.32 ps at ss), which still left ss 0.32 ps over the 5 ps target. With the flops on the B pins of the and2_2 gates, the lower NMOS of the stack, the balance moved the other way, by -0.5 to -0.7 ps (0.47 ps at tt and 4.26 ps at ss in the same scratch runs, +4.32 ps in the model bench at ss), but the model bench's stop run at ff then stopped with a time step too small where the timer fires, after the 5 ns and 30 ns stops. With a 20 ps largest step the same deck ran through and showed a clean reset, so the failure is the simulator's, but there was no time to rerun every corner on a changed bench, and the gates stay on the A pins.
+**The output gates moved the pump balance.** With and2_1 gates between the flops and the pump, the balance moved by +0.7 ps (0.96 to 1.64 ps at tt, 4.95 to 5.66 ps at ss, and -20.1 to -19.4 ps at ff, 105 C and 1.14 V, in scratch runs of the balance plan with the PFD before and after the flag on the same pump). The pulse widths did not change, but the switch windows grew by 5 to 6 ps on both sides, and the pump's two sides do not follow the edge at its inputs equally. and2_2 gates took the shift down to +0.35 ps (1.33 ps at tt, 5.32 ps at ss), which still left ss 0.32 ps over the 5 ps target. With the flops on the B pins of the and2_2 gates, the lower NMOS of the stack, the balance moved the other way, by -0.5 to -0.7 ps (0.47 ps at tt and 4.26 ps at ss in the same scratch runs, +4.32 ps in the model bench at ss), but the model bench's stop run at ff then stopped with a time step too small where the timer fires, after the 5 ns and 30 ns stops. With a 20 ps largest step the same deck ran through and showed a clean reset, so the failure is the simulator's. The bench's step was not changed for it, so the gates stay on the A pins and ss keeps its 5.32 ps.
 
 ## Select mux
 
