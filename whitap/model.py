@@ -23,6 +23,7 @@ JITTER_BAND_HZ = (1e4, 2e8)
 # fld samples phase 14 on phase 0 delayed, so its sample point sits 14/32 of the line behind
 SLOW_TAP = 14 / 32
 ARM_TAP = 17 / 32
+EARLY_TAP = 8 / 32
 
 # A starved cell swallows a pulse that is shorter than its own delay, so a line slower than
 # about four periods passes no edges. The figure is a rule of thumb, not a measured one.
@@ -552,8 +553,9 @@ class Core:
         if not arm:
             self.armed = False
 
-        # Detectors on this cycle's edge. The PFD cuts the last phase 32 pulse of a stopped reference,
-        # so without edges nothing is pumped and only the filter's droop moves vctrl.
+        # Detectors on this cycle's edge. The PFD's flag keeps the last phase 32 edge of a stopped
+        # reference off the pump, so without edges nothing is pumped and only the filter's droop moves
+        # vctrl. The cut of that edge disarms the PFD until phase 17 arms it again.
         charge = 0.0
         if running:
             self.edges += 1
@@ -584,6 +586,8 @@ class Core:
         # arming takes effect from the next cycle
         if arm and running:
             self.armed = True
+        elif not running:
+            self.armed = False
 
         vctrl = self.filter.vctrl_v
         self.filter.advance(charge, preset=preset, pd=pd)
