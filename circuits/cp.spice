@@ -73,7 +73,7 @@ XP_DCB dn_cb dn_c vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XN_DTB dn_tb dn_t vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 XP_DTB dn_tb dn_t vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XN_DOF dn_off dn_cb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; strong rise, weak fall
-XP_DOF dn_off dn_cb vdd vdd sg13_lv_pmos w=1.55u l=0.13u ng=1  ; sets the balance, 0.1u moves it by about -2 ps
+XP_DOF dn_off dn_cb vdd vdd sg13_lv_pmos w=1.62u l=0.13u ng=1  ; sets the balance, 0.1u moves it by about -2 ps
 XN_DON dn_on dn_tb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XP_DON dn_on dn_tb vdd vdd sg13_lv_pmos w=1.55u l=0.13u ng=1
 
