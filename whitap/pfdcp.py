@@ -2,6 +2,7 @@
 
 import os
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -629,13 +630,20 @@ def run(folder, vdd):
         mismatch_low_pct=currents[points[0]]["mismatch_pct"], mismatch_high_pct=currents[points[-1]]["mismatch_pct"]))
     found = balance(folder, vdd, currents)
     figures.update(report(**found))
-    figures.update(report(**stopped_clock(folder, vdd, found["pump_balance_ps"] * 1e-12)))
-    print(f"stop_*_estimate_ps take a delay gain of {DELAY_GAIN_PS_PER_MV:g} ps/mV; the model bench converts "
-          f"stop_*_mv with its own corner's gain at lock", flush=True)
-    figures.update(report(**flag_range(folder, vdd, currents)))
-    figures.update(report(**power_down(folder, vdd)))
-    figures.update(report(**preset_settling(folder, vdd)))
-    figures.update(report(**bias_settling(folder, vdd)))
+
+    # The stop deck is the longest, so it runs beside the others, which take about as long in turn.
+    def the_rest():
+        return [flag_range(folder, vdd, currents), power_down(folder, vdd), preset_settling(folder, vdd),
+                bias_settling(folder, vdd)]
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        stop = pool.submit(stopped_clock, folder, vdd, found["pump_balance_ps"] * 1e-12)
+        rest = pool.submit(the_rest)
+        figures.update(report(**stop.result()))
+        print(f"stop_*_estimate_ps take a delay gain of {DELAY_GAIN_PS_PER_MV:g} ps/mV; the model bench converts "
+              f"stop_*_mv with its own corner's gain at lock", flush=True)
+        for part in rest.result():
+            figures.update(report(**part))
     return figures
 
 
