@@ -293,13 +293,13 @@ Review after the loop, calibration and mismatch work
      - high
      - A flag set by row 0's first cell (phase -8) and cleared by phase 17 gates the down output, with a matching gate tied high on the up output, so a lone phase 32 edge pumps nothing. The cut timer reads the flops ahead of the gates and still disarms the detector.
      - Model bench pump runs at tt, ss and ff: stops of 5 ns, 30 ns, 100 ns and 1 us in lock, turned into delay with the corner's own Kdl, and the flag's compares at 0.84 to 1.2 T at 300 and 500 MHz. Logic case clock_stop at 30 ns. Loop bench at tt with the flag.
-     - run: every stop within 1 ps at tt, ss and ff and at ss -40 C (commit d86492f), no compare of the wrong sign; the pump balance at ss moved from 4.95 to 5.32 ps, over its 5 ps target, and at ff, 105 C and 1.14 V the filter's droop (13.3 ps/us) moves a 1 us stop by 13.4 ps
+     - run: every stop within 1 ps at tt, ss and ff and at ss -40 C (commit 83d0253), no compare of the wrong sign, balance +0.57, +4.85 and -2.96 ps after the pump's down-off driver was widened; at ff, 105 C and 1.14 V the balance is about -20 ps and the filter's droop (13.3 ps/us) moves a 1 us stop by 13.4 ps (pump-balance-hot)
    * - 5.3
      - The logic releases spc_rst on clk_cfg with no relation to sense_b, so a release near the rise of b splits the comparator's window unevenly.
      - medium
      - The comparator retimes the release on the fall of b.
      - spc bench with the release swept across a period of b.
-     - not built
+     - run: spc bench at tt, ss and ff, two samples each (commit bc3cfef), ten release instants over a period of b with no miss, dead_zone 4.6 to 6.0 ps
    * - 5.4
      - The walker kept stepping while the line was stopped, so a PHASE write in PAUSE reached mux32 as one jump of 16 codes with a pulse of 0.35 to 0.95 ns at clk_out.
      - medium
@@ -311,16 +311,16 @@ Review after the loop, calibration and mismatch work
      - high
      - The late sense input is row 0's first cell output through an identical sense inverter, judged at the loop's own band and bias.
      - interp bench at the lock point, mismatch bench on 15 samples.
-     - not built (interp-sense-offset, calibration)
+     - open: the interp bench reads the sense offset at the line's own lock point (commit 4a8fce6); the late input from row 0's first cell read worse at ss and ff and was not kept (interp-sense-offset, calibration)
    * - 5.6
      - The loop never settles within its run: the 50 ps step adds 2 to 5 ps of error a cycle, and beta at ss is only 0.065.
      - high
      - Pump current scaled with the band code, and the settle test judged at 200 steps a cycle.
      - Loop bench at every corner; model bench beta and bandwidth_mhz at every corner.
-     - partly built: the pump current falls with the band code (beta 0.094, 0.071 and 0.103 at tt, ss and ff, model bench on commit b4f39f8), and the whole loop run is made at 200 steps a cycle; figures of the merged design in the loop section of the README (loop-settle)
+     - run: the pump current falls with the band code (beta 0.094, 0.071 and 0.103 at tt, ss and ff, within 1.44 to 1, but ss short of 0.1 because band 0 also locks at ff at 480 MHz), the whole loop run is made at 200 steps a cycle, and tt, ss and ff settle at 150, 177.5 and 130 ns with 1.6 to 2.6 ps of wander and 0.8% undershoot at most (commit 5442556); ss costs 25.5 core-minutes against 22 (loop-cost)
    * - 5.7
      - DNL and INL are read on the line's phase nodes only, not at clk_out.
      - medium
      - The mux replay prints the 32 steps at clk_out with the wrap step.
      - Mismatch bench.
-     - not built
+     - run: out_dnl_lsb and out_inl_lsb on all 15 samples (commit 9181328), DNL 0.23 to 0.63 LSB at clk_out (out-steps)

@@ -17,7 +17,7 @@ logic (clk_cfg 100 MHz, APB): band, preset, acq, arm, pd, bypass, trim, sel, spc
 
 ## Results
 
-One line for each row of the specification. The interpolator is the one drawn block, and every bench of `signoff/whitap.toml` simulates its extracted layout (capacitance only), as its own configuration does. Every other block is a schematic, and the model's figures are marked as such. The run that made each figure is named in the detailed sections below. The figures of the line and model benches are from the clean-clone CI run of commit c0fe2d4, those of the loop bench from `signoff sim signoff/whitap.toml loop --corner tt` (and ss, ff) on commit 9017050, spc_resolution from `signoff sim signoff/whitap.toml spc --samples 2` at each corner on commit bc3cfef, interp_residual from `signoff run signoff/interp.toml` on the same layout, those of the logic bench from its own run on commit 6843987, those of the flow bench from `make flow` on commit a88557f, those of the switch bench from `signoff sim signoff/whitap.toml switch --corner tt` (and ss, ff) on commit 0b17b99, and supply_jitter from the clean-clone CI run of commit 0117e8d. The mismatch figures, output duty and narrowest pulse included, are from the last run of all 15 samples, `make mismatch` on commit 79a182b, when the bench still ran outside CI with the comparator on the line (samples 1 to 5 at each corner, schematic line with the extracted interpolator, its taps replayed into the schematic mux32 and obuf). The bench is in `signoff/whitap.toml` from commit 76c9030, and the samples run since are in the mismatch section.
+One line for each row of the specification. The interpolator is the one drawn block, and every bench of `signoff/whitap.toml` simulates its extracted layout (capacitance only), as its own configuration does. Every other block is a schematic, and the model's figures are marked as such. The run that made each figure is named in the detailed sections below. The figures of the line and model benches are from the clean-clone CI run of commit c0fe2d4, those of the loop bench from `signoff sim signoff/whitap.toml loop --corner tt` (and ss, ff) on commit 5442556, loop_bandwidth, random_jitter and lock_from_reset from `signoff sim signoff/whitap.toml model --corner tt` (and ss, ff) on commit 83d0253, spc_resolution from `signoff sim signoff/whitap.toml spc --samples 2` at each corner on commit bc3cfef, interp_residual from `signoff run signoff/interp.toml` on the same layout, those of the logic bench from its own run on commit 6843987, those of the flow bench from `make flow` on commit a88557f, those of the switch bench from `signoff sim signoff/whitap.toml switch --corner tt` (and ss, ff) on commit 0b17b99, and supply_jitter from the clean-clone CI run of commit 0117e8d. The mismatch figures, output duty and narrowest pulse included, are from the last run of all 15 samples, `make mismatch` on commit 79a182b, when the bench still ran outside CI with the comparator on the line (samples 1 to 5 at each corner, schematic line with the extracted interpolator, its taps replayed into the schematic mux32 and obuf). The bench is in `signoff/whitap.toml` from commit 76c9030, and the samples run since are in the mismatch section.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -28,19 +28,19 @@ One line for each row of the specification. The interpolator is the one drawn bl
 | inl (LSB, after trim, 5 samples) | 0.6 | 0.085 | 0.075 | 0.101 | mismatch bench on commit 9181328, samples 1 to 5, extracted interpolator | met on 15 samples, pending (outside CI) |
 | inl_stretch (LSB) | 0.3 | 0.085 | 0.075 | 0.101 | mismatch bench on commit 9181328, samples 1 to 5, extracted interpolator | stretch, met on 15 samples |
 | interp_residual (ps, signoff/interp.toml) | 10 | 4.79 | 1.86 | 6.96 | interp bench, extracted layout | met |
-| start_error (ps) | 250 or more | 302.7 | 276.1 | 313.6 | loop bench, extracted interpolator | met |
-| lock_typical (ns) | 250 | 67.3 |  |  | loop bench, extracted interpolator, settled run | met |
-| lock (ns) | 250 | 67.3 | 100.0 | 54.7 | loop bench, extracted interpolator, settled run (10 ps band) | met |
-| lock_held (ns) | 50 or more | 67.7 | 85.0 | 65.3 | loop bench, extracted interpolator, settled run (10 ps band) | met |
-| static_phase_error (ps) | 30 | 1.1 | 1.0 | 7.6 | loop bench, extracted interpolator, last 20 cycles of the settled run | met |
-| model_agreement (%) | 20 | 14.2 | 19.5 | 7.2 | loop bench against the model | met |
-| power_analog (mW, stretch) |  | 7.56 | 5.44 | 9.29 | loop bench, extracted interpolator | printed |
-| lock_wander (ps, stretch) | 5 | 1.54 | 1.88 | 2.62 | loop bench, extracted interpolator, last 20 cycles of the settled run | stretch, met |
+| start_error (ps) | 250 or more | 302.7 | 276.1 | 314.1 | loop bench, extracted interpolator | met |
+| lock_typical (ns) | 250 | 72.3 |  |  | loop bench, extracted interpolator, settled run | met |
+| lock (ns) | 250 | 72.3 | 90.0 | 52.2 | loop bench, extracted interpolator, settled run (10 ps band) | met |
+| lock_held (ns) | 50 or more | 67.7 | 77.5 | 67.8 | loop bench, extracted interpolator, settled run (10 ps band) | met |
+| static_phase_error (ps) | 30 | 1.4 | 2.0 | 8.6 | loop bench, extracted interpolator, last 20 cycles of the settled run | met |
+| model_agreement (%) | 20 | 13.8 | 19.5 | 9.0 | loop bench against the model | met |
+| power_analog (mW, stretch) |  | 7.64 | 5.53 | 9.33 | loop bench, extracted interpolator | printed |
+| lock_wander (ps, stretch) | 5 | 1.59 | 2.02 | 2.60 | loop bench, extracted interpolator, last 20 cycles of the settled run | stretch, met |
 | pd_current (uA, stretch) | 10 | 0.14 | 0.50 | 0.39 | loop bench, pd and preset high, clk_ref low | printed |
 | calibration (steps, 5 samples) | 1 | 3 (4 of 5 over 1) | 2 (2 of 5 over 1) | 3 (3 of 5 over 1) | mismatch bench on commit 9181328, samples 1 to 5, extracted interpolator | missed, pending |
 | spc_resolution (ps of interval difference, project row) | 8 | 6.0, 5.7 | 5.4, 6.0 | 4.6, 4.8 | spc bench, samples 1 and 2 of 2 copies, schematic | met |
-| lock_from_reset (us) | 2 | 0.82 | 0.86 | 0.80 | logic RTL around the model | met |
-| loop_bandwidth (MHz) | 20 | 10.3 | 6.1 | 17.8 | model | met |
+| lock_from_reset (us) | 2 | 0.82 | 0.87 | 0.81 | logic RTL around the model | met |
+| loop_bandwidth (MHz) | 20 | 11.4 | 6.9 | 18.3 | model | met |
 | random_jitter (ps rms) | 5 | 3.41 |  |  | model, estimate from .noise and simulated sensitivities | met |
 | duty_cycle (%, 5 samples) | 47 to 53 | 48.71 to 51.65 | 48.06 to 52.44 | 49.37 to 51.74 | mux replay of the mismatch bench on commit 9181328, samples 1 to 5, 50% reference | met on 15 samples, pending (outside CI) |
 | glitch_free (ps, 5 samples) | 1000 or more | 1127 | 1112 | 1120 | mux replay of the mismatch bench on commit 9181328, samples 1 to 5 | met on 15 samples, pending (outside CI) |
@@ -54,7 +54,7 @@ One line for each row of the specification. The interpolator is the one drawn bl
 | setup_slack_slow, setup_slack_fast (ns) | 0 or more | 1.70, 1.88 | | | flow bench, routed logic with its extracted parasitics, 5% derate (commit a88557f) | met |
 | hold_slack_slow, hold_slack_fast (ns) | 0 or more | 0.34, 0.110 | | | flow bench, routed logic with its extracted parasitics, 5% derate (commit a88557f) | met |
 | route_violations, antenna_violations | 0 | 0, 0 | | | flow bench, routed logic (commit a88557f) | met |
-| power_total_mw (goal) | 10 | 8.45 (7.45 analog, 1.00 logic) | | | loop bench (commit c0fe2d4) and flow bench (commit a88557f) | met |
+| power_total_mw (goal) | 10 | 8.64 (7.64 analog, 1.00 logic) | | | loop bench (commit 5442556) and flow bench (commit a88557f) | met |
 
 ## Getting started
 
@@ -80,13 +80,13 @@ Core-minutes of each bench, measured on this 8-core machine. CI runs the benches
 
 | Bench | One corner or sample | In CI |
 |---|---|---|
-| loop (block runs, the transistor loop at a 12.5 ps step until settled or its cap, power-down deck beside it) | 20.2 to 21.9, 25.6 to 27.0 and 18.7 to 20.8 at tt, ss and ff, single-threaded (commit 9017050 and the two before it); 22 planned | about 65 to 70, not yet run in CI (44.6 at the 50 ps step in the CI run of commit e65665a) |
-| model (block runs, pump runs beside them, noise runs at tt only, logic around the model) | 2.2 to 2.5 (commit c0fe2d4); 2.8, 2.4 and 3.2 in the CI run of commit e65665a; 4.6, 4.5 and 4.4 at tt, ss and ff on commit d86492f with other runs sharing the machine, of which the PFD's flag runs take about 1.3 | 8.4 |
+| loop (block runs, the transistor loop at a 12.5 ps step until settled or its cap, power-down deck beside it) | 23.3, 25.5 and 20.8 at tt, ss and ff on commit 5442556 with the machine fully loaded; 20.2, 25.6 and 18.7 on commit 9017050 (plain pump) on a lighter machine; 22 planned | about 70 (44.6 at the 50 ps step in the CI run of commit e65665a) |
+| model (block runs, pump runs beside them in two threads, noise runs at tt only, logic around the model) | 5.5 at tt on commit cb5d01f (148 s of wall time); 5.3, 5.0 and 5.0 at tt, ss and ff on commit 83d0253, with the pump runs in one thread (260 to 272 s); 2.8, 2.4 and 3.2 in the CI run of commit e65665a, before the flag runs and the finer stop deck | about 16 |
 | line | 3 to 4 | about 10 |
 | spc (two comparator copies, the release sweep on one copy, six preamplifier and latch copies a sample) | 1.6 to 1.9 a sample (commit bc3cfef), of which the sweep 0.5 to 0.75; two samples a corner | about 11 |
 | pfdcp deck (`make pfdcp`, outside CI; the pump runs of the model bench replace it in CI) | about 1 | not run |
 | logic | 1.2 (no corner, commit 40ec549) | 1.2 |
-| faults (line and model at three corners, logic) | | about 22 (3.3 minutes of wall time in the CI run of commit e65665a) |
+| faults (line and model at three corners, logic) | | about 30 (3.3 minutes of wall time in the CI run of commit e65665a, before the model bench's flag runs) |
 | interp configuration (DRC, LVS, extraction, its bench at three corners, its fault) | bench 3.0 to 3.5 a corner (commit 4a8fce6, 2.1 to 2.5 of it the line at its lock point), DRC about 5 | about 19, at low priority beside the loop |
 | flow (synthesis, place, route, timing at slow and fast, power run) | 4.5 (no corner, commit a88557f; 4.0 to 5.2 on commit 4788716); 4.8 in the CI run of commit e65665a | 4.8 |
 | switch (mux32 and obuf on tap stand-ins, 992 simulated ns) | 7.5, 7.1 and 8.0 at tt, ss and ff alone (commit 0b17b99); 7.9, 7.2 and 8.4 (wall time of one core) in the CI run of commit e65665a | 23.5 |
@@ -101,6 +101,8 @@ The loop and model figures are each bench's own `core_minutes` in the clean-clon
 The clean-clone CI run of commit a88557f, the first with the switch, supply and flow benches, failed after 1481 s: the switch bench found a 142 ps pulse at ff, and the supply bench passed its 15-minute cap (both in `doc/failures.md`). The clean-clone CI run of commit 0117e8d exited 0 after 1277 s (21.3 minutes) on 8 cores: 978 s for the benches of `signoff/whitap.toml`, 283 s for its faults, SIGNOFF OPEN for whitap with only rows of `signoff/pending` open, SIGNOFF PASS for interp, and all four faults caught. The loop, model, supply, switch and flow figures of that run in the table above are each bench's own core-minutes or, for the single-threaded switch, its wall time; with the line, spc, logic, faults and interp estimates the run comes to about 150 core-minutes, a sum and not a measured total. The switch bench first drove all 32 taps and cost 14.1 and 13.5 core-minutes at tt and ss over 1032 simulated ns (ff passed its 15-minute cap), because with the line running the taps' breakpoints took 174 time points a simulated ns against 26 with the line still; it now moves only the five taps it selects.
 
 The clean-clone CI run of commit 276b124 (`git clone`, empty HOME, `CI=true bash .ci/run` under `/usr/bin/time`) exited 0 after 1215 s (20.3 minutes) on 8 cores: 968 s for the benches of `signoff/whitap.toml` and 232 s for its faults, with `signoff/interp.toml` beside them. It ended SIGNOFF OPEN for whitap with only rows of `signoff/pending` open, SIGNOFF PASS for interp, and caught all four faults. Its user and system time together came to 135.8 core-minutes, the first measured total, against the sum of about 150 estimated before. The loop took 14.9, 15.5 and 13.0 core-minutes at tt, ss and ff, the model 2.7, 2.3 and 2.7, supply 13.3 and flow 4.5. The interp bench printed sense_offset_steps of -0.09, 0.54 and 1.27 at tt, ss and ff, as in its own run of commit 4a8fce6. The run of commit e65665a, which added these figures, exited 0 after 1190 s (977 s for the benches, 198 s for the faults) with the same verdicts and 136.0 core-minutes; the run table above takes its per-bench figures, and the line, spc, logic and interp rows remain estimates.
+
+With the whole loop run at a 12.5 ps step, the three loop corners take about 70 core-minutes against 44.6, and the model bench about 16 against 8.4, so CI comes to an estimated 165 core-minutes. Its wall time is set by the ss loop, about 25 minutes on a loaded machine, followed by the faults, so a CI run now takes close to its 30 minutes. No clean-clone CI run of this version is recorded here yet.
 
 ## Blocks
 
@@ -166,7 +168,7 @@ Band 0 cannot be raised much further. The figures below are from `signoff sim si
 | largest up and down mismatch at any band's lock point (%) | +1.22 | +1.37 | +1.07 |
 | lock from reset (us) | 0.82 | 0.87 | 0.81 |
 
-The kept betas now lie within 1.44 to 1. The error's time constant T / beta at ss falls from 38 to 35 ns, and ff locks more slowly than before (77.5 against 42.5 ns in the model), with its bandwidth at lock now a fifth of the bias pole instead of a third. The acquisition pulses go through the same pump, so each ACQ cycle moves vctrl by Icp times the fld pulse over C: at the kept band's lock control 4.3 mV at tt, 3.1 mV at ss and 3.3 mV at ff, against 4.6, 2.8 and 5.2 mV with the plain copy. Lock from reset is unchanged within 10 ns. On transistors (`signoff sim signoff/whitap.toml loop --corner ss --out build/signoff/loop_ss`, and ff, on commit 448bc41, and tt on commit ceb766b, extracted interpolator, schematic elsewhere) the ss error falls from 285 ps to within 10 ps in 107.5 ns against 122.6 ns on the plain copy, tt takes 84.8 against 69.8 ns, and the ff error undershoots to -16.4 ps from 316 ps against -21.0 ps. No run passes the settle test by its cap (wander 16.4, 9.6 and 14.3 ps at tt, ss and ff), which stays open as loop-settle. The PFD and pump runs beside the model bench hold ibias at 40 uA and tie the band pins to band 0, the highest current (44.8 uA at tt); in the runs above their balance reads +1.0, +5.4 and -2.6 ps at tt, ss and ff, against +1.0, +5.0 and -2.7 ps on the plain copy.
+The kept betas now lie within 1.44 to 1. The error's time constant T / beta at ss falls from 38 to 35 ns in the model, and ff locks more slowly than before (77.5 against 42.5 ns in the model), with its bandwidth at lock now a fifth of the bias pole instead of a third. The acquisition pulses go through the same pump, so each ACQ cycle moves vctrl by Icp times the fld pulse over C: at the kept band's lock control 4.3 mV at tt, 3.1 mV at ss and 3.3 mV at ff, against 4.6, 2.8 and 5.2 mV with the plain copy. Lock from reset is unchanged within 10 ns. On transistors (loop section below) the ss run settles at 177.5 ns against 195 ns on the plain copy, and the ff lock no longer rings: it passes its final value by 2.4 ps (0.8% of the step) where the plain copy undershot by 12.9 ps (4%). The PFD and pump runs beside the model bench hold ibias at 40 uA and tie the band pins to band 0, the highest current (44.8 uA at tt). With the flag's output gates (next section) the balance read +5.3 to +5.7 ps at ss, so the down-off driver of the steering, whose width sets the balance, went from 1.55 to 1.62 um. The balance now reads +0.57, +4.85 and -2.96 ps at tt, ss and ff (model bench on commit 83d0253).
 
 The sequencer probes the bands from the fastest at the preset (vdd/2). It stops at the first band that reads slow and keeps the slowest band that read fast, so the lock lies below the preset in every corner (about 0.48 to 0.55 V at 400 MHz). The loop bench keeps its band by the same rule, then presets vctrl where that band sits 330 ps from lock, on the side for which the model predicts the shorter lock.
 
@@ -174,7 +176,7 @@ A loop is locked when its error has settled. The loop bench therefore runs its t
 
 At a 50 ps time step (50 steps a cycle) the simulator itself adds 2 to 5 ps of error from one cycle to the next, and the loop integrates it like noise into 8 to 14 ps of wander, so no corner passed the test. The whole run is therefore made at a 12.5 ps step (200 steps a cycle), which costs 7.2 to 8.6 s a simulated ns against 4.6 and 5.5 at 50 ps at tt and ff in the pull-in described next. We also tried a pull-in at 50 ps followed by a fresh transient at 12.5 ps from the pull-in's vctrl (commit 6b40996). It cost as much, because the fine part still needs its own start, the join's transient and the 50 settled ns, and the fresh line started 15 to 35 ps away from where the pull-in had left it, so the join put a step into the error (`doc/failures.md`).
 
-The static phase error is measured by parts in the loop run itself, over the last 20 cycles: the skew of the two buffered paths into the PFD (spe_tap_skew_ps), the PFD's own offset between its clock pins and the width difference of up and dn (spe_pfd_ps), the pump's offset from that width difference to the charge into the filter (spe_pump_ps) and the filter's net charge per cycle (spe_filter_ps). The parts add up to the final error, so what they leave is zero by construction. A third dummy cell leads every row, so phase 0 no longer carries the row clocks' sharper edges, and the sense taps of phases 0 and 32 carry the same buffers and loads. The PFD and pump alone, on ideal edges with vctrl and ibias held, balance within 5 ps at tt and ff and at 5.3 ps at ss (model bench).
+The static phase error is measured by parts in the loop run itself, over the last 20 cycles: the skew of the two buffered paths into the PFD (spe_tap_skew_ps), the PFD's own offset between its clock pins and the width difference of up and dn (spe_pfd_ps), the pump's offset from that width difference to the charge into the filter (spe_pump_ps) and the filter's net charge per cycle (spe_filter_ps). The parts add up to the final error, so what they leave is zero by construction. A third dummy cell leads every row, so phase 0 no longer carries the row clocks' sharper edges, and the sense taps of phases 0 and 32 carry the same buffers and loads. The PFD and pump alone, on ideal edges with vctrl and ibias held, balance within 5 ps at every corner (+0.57, +4.85 and -2.96 ps at tt, ss and ff, model bench on commit 83d0253).
 
 The 32 output steps are read on the line phases that feed the mux taps, phases 0 to 31 and the wrap step from phase 31 to the next phase 0, with the LSB taken as T/32 of clk_ref. The wrap step carries the whole static error.
 
@@ -218,82 +220,82 @@ TRACK gives up after 128 logic cycles (1.28 us), about five times the 0.21 to 0.
 
 ### Closed loop on transistors (loop bench)
 
-`python3 -m whitap.bench loop`, run by `signoff` as bench `loop`, first makes the model's block runs at its corner (tuning curves of every band, pump currents, filter, bias pole, both-on time), keeps its band by the sequencer's rule and picks its start from the model. It then runs the whole of dll_core, every block in transistors and the interpolator from its extracted layout, with trap integration, a 12.5 ps step and `option klu`, until the settle test passes or the cap comes. The phase error is phase 32 of each cycle against phase 0 of the next, on the line's own nodes. A power-down deck (pd and preset high, clk_ref held low, every other code 0) runs beside it. Figures are from `signoff sim signoff/whitap.toml loop --corner tt --out build/signoff/loop_tt` (and ss, ff) on commit 9017050, single-threaded, three at once. The same runs on commit 607f1b3 at tt and 03ace69 at ss and ff gave the same figures, and only their cost differs with the machine's load.
+`python3 -m whitap.bench loop`, run by `signoff` as bench `loop`, first makes the model's block runs at its corner (tuning curves of every band, pump currents, filter, bias pole, both-on time), keeps its band by the sequencer's rule and picks its start from the model. It then runs the whole of dll_core, every block in transistors and the interpolator from its extracted layout, with trap integration, a 12.5 ps step and `option klu`, until the settle test passes or the cap comes. The phase error is phase 32 of each cycle against phase 0 of the next, on the line's own nodes. A power-down deck (pd and preset high, clk_ref held low, every other code 0) runs beside it. Figures are from `signoff sim signoff/whitap.toml loop --corner tt --out build/signoff/loop_tt` (and ss, ff) on commit 5442556, with the band-scaled pump and the PFD's early-tap flag, single-threaded, three at once beside five model benches, so the machine was fully loaded.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | band kept, start control (V) | 2, 0.466 | 0, 0.409 | 3, 0.431 |
-| start error, first compared edge (ps) | 302.7 | 276.1 | 313.6 |
-| model's lock and settle test after the release, cap of the run (ns) | 67.5, 145.0, 185 | 107.5, 197.5, 235 | 37.5, 100.0, 140 |
-| run length, settle test passed (ns) | 145.0 | 195.0 | 130.0 |
-| lock, held in the 10 ps band (ns) | 67.3, 67.7 | 100.0, 85.0 | 54.7, 65.3 |
-| settled time (ns) | 52.7 | 55.0 | 52.8 |
-| last 20 cycles: peak-to-peak (ps), slope (ps/ns), largest two-cycle bow (ps) | 1.54, -0.024, 0.53 | 1.88, -0.037, 0.27 | 2.62, -0.044, 0.88 |
-| beta at lock | 0.100 | 0.065 | 0.160 |
-| final error, phase 32 against phase 0 (ps) | -1.1 | -1.0 | -7.6 |
-| of it tap skew, PFD, pump, filter (ps) | -1.55, 0.15, 0.07, 0.19 | -1.61, 0.18, -0.47, 0.91 | -1.44, 0.28, -6.76, 0.30 |
-| model against transistors (% of the step) | 14.2 | 19.5 | 7.2 |
-| output steps with the wrap, DNL and INL (LSB of T/32) | 0.039, 0.043 | 0.027, 0.030 | 0.095, 0.100 |
-| wrap step, phase 31 to the next phase 0 (LSB from T/32) | 0.014 | 0.014 | 0.095 |
+| start error, first compared edge (ps) | 302.7 | 276.1 | 314.1 |
+| model's lock and settle test after the release, cap of the run (ns) | 72.5, 152.5, 192.5 | 95.0, 182.5, 222.5 | 67.5, 145.0, 185 |
+| run length, settle test passed (ns) | 150.0 | 177.5 | 130.0 |
+| lock, held in the 10 ps band (ns) | 72.3, 67.7 | 90.0, 77.5 | 52.2, 67.8 |
+| settled time (ns) | 52.7 | 52.5 | 50.3 |
+| last 20 cycles: peak-to-peak (ps), slope (ps/ns), largest two-cycle bow (ps) | 1.59, -0.024, 0.57 | 2.02, -0.039, 0.36 | 2.60, 0.038, 0.96 |
+| beta at lock (model) | 0.094 | 0.071 | 0.103 |
+| final error, phase 32 against phase 0 (ps) | -1.4 | -2.0 | -8.6 |
+| of it tap skew, PFD, pump, filter (ps) | -1.54, -0.19, 0.15, 0.16 | -1.57, 0.00, -1.22, 0.80 | -1.40, 1.15, -8.13, -0.19 |
+| model against transistors (% of the step) | 13.8 | 19.5 | 9.0 |
+| output steps with the wrap, DNL and INL (LSB of T/32) | 0.039, 0.043 | 0.027, 0.030 | 0.105, 0.108 |
+| wrap step, phase 31 to the next phase 0 (LSB from T/32) | 0.018 | 0.027 | 0.105 |
 | duty of phases 0 to 32 (%) | 50.2 to 50.5 | 50.4 to 50.6 | 50.5 to 50.9 |
-| supply power in lock, 100 fF output load (mW) | 7.56 | 5.44 | 9.29 |
+| supply power in lock, 100 fF output load (mW) | 7.64 | 5.53 | 9.33 |
 | supply current in power-down (uA) | 0.14 | 0.50 | 0.39 |
-| seconds a simulated ns, core-minutes of the bench | 7.5 to 8.1, 20.2 to 21.9 | 7.2 to 7.5, 25.6 to 27.0 | 7.6 to 8.6, 18.7 to 20.8 |
+| seconds a simulated ns, core-minutes of the bench | 8.8, 23.3 | 8.3, 25.5 | 9.0, 20.8 |
 
-The loop has 3879 flattened transistors, and the interpolator's extraction adds its wiring capacitance. At every corner the error falls smoothly from the preset, and the last 20 cycles lie on a slow tail with no cycle-to-cycle pattern. At tt it passes its final value by 0.3 ps, and vctrl comes to 0.530 V without overshoot. At ff it undershoots to -20.5 ps against a final -7.6 ps (4% of the step, vctrl 2.5 mV past its final 0.478 V) and then rings about its final value, +1.7 ps at 85 ns and -0.9 ps at 105 ns, which leaves 2.6 ps peak-to-peak in the last 20 cycles and a slope 0.006 ps/ns inside the limit. That fits a bias pole only 2.3 times the loop's bandwidth at ff, and it was not traced further. vctrl ripples by 2.2 to 2.6 mV within a cycle, during the up and dn pulses of about 370 ps at tt and 265 ps at ff. At ss the error decays with a time constant of about 38 ns (beta 0.065), so the settle test passes only at 195 ns and the run costs 25.6 to 27.0 core-minutes against the 22 planned. At 7.2 to 7.5 s a simulated ns the 22 core-minutes allow a run of about 160 ns, so ss needs a beta near tt's 0.1, which would settle it near tt's 145 ns for about 20 core-minutes.
+The loop has 3992 flattened transistors, and the interpolator's extraction adds its wiring capacitance. At every corner the error falls smoothly from the preset, and the last 20 cycles lie on a slow tail with no cycle-to-cycle pattern. tt and ss pass their final values by under 1 ps, and ff by 2.4 ps (0.8% of the step), so the undershoot is under 5% at every corner. The settle test passes with the slope near its limit (0.024 to 0.039 ps/ns against 0.05), because the test ends the run at the first window that passes. At ss the error decays with a time constant of about 25 ns, and the test passes at 177.5 ns, which costs 25.5 core-minutes on the loaded machine against the 22 planned a corner. The same bench on the plain pump (commit 9017050, a lighter machine) settled ss at 195 ns in 25.6 core-minutes and tt and ff at 145 and 130 ns in 20.2 and 18.7, so the cost of a run moves by 10 to 15% with the machine's load.
 
-The static error at ff is the pump's (-6.8 of -7.6 ps). At the 50 ps step the same bench had read between -11.7 and -0.6 ps at ff from one netlist change to the next (clean-clone CI runs of commits a74015b and c0fe2d4), because those runs never settled.
+The static error stays within the 10 ps that the select's wrap step allows at every corner. At ff it is the pump's (-8.1 of -8.6 ps), although the PFD and pump alone balance at -3.0 ps on ideal edges. The 5 ps between the two was not traced. At the 50 ps step the same bench had read between -11.7 and -0.6 ps at ff from one netlist change to the next (clean-clone CI runs of commits a74015b and c0fe2d4), because those runs never settled.
 
-`doc/lock_transient.png` is from the tt run above (`scripts/plot_lock.py` on its `lock.csv`).
+`doc/lock_transient.png` is from the tt run above (`scripts/plot_lock.py` on its `lock.csv`). The error moves by about 40 ps over the first cycles, before and just after the release of arm at 10 ns, while the line and its bias settle from their operating point.
 
 When clk_ref stops, the last reference edge still comes out of the line as phase 32, and no phase 0 edge follows it. In lock every reference edge passes row 0's first cell (phase -8, the PFD's early tap) a quarter period before its own phase 0 meets phase 32 of the edge before, so the PFD sets a flag on that tap's rising edge and clears it on the rising edge of phase 17. The down output is the down flop gated by the flag, and the up output passes the same gate with its second input tied high, so both see the same delay. A phase 32 edge whose partner never entered the line therefore pumps nothing. The cut timer still reads the flops ahead of the gates, so it ends the lone flop state after 1.0 to 1.8 ns and disarms the detector, and the first phase 0 edge after the stop is not pumped alone either. The flag's two flip-flops are cleared by arm and change only on rising edges, so a clock stopped high or low leaves them in a known state.
 
 The PFD and pump runs of the model bench stop the phase sources, the early tap included, for 5 ns, 30 ns, 100 ns and 1 us in lock, and the model bench turns the change of vctrl into line delay with its corner's own Kdl at the lock point. No pump pulse comes out during a stop, and every stop moves the delay by under 1 ps at tt, ss and ff (table below). Before the flag each stop cost one cut pulse of 27 to 37 mV, about 105 to 150 ps. A stop too short for the logic to pause it (under about 50 ns at 400 MHz) therefore returns to the same phases, and a longer one is paused and resumed in TRACK as before.
 
-The loop bench at tt on commit d86492f, with the flag, the flops' outputs, the timer and the early tap added to a save list of its own (a development run, not the committed bench), locked at 64.8 ns, held 100.2 ns and ended with a static error of 3.6 ps (tap skew -1.2, PFD -0.3, pump 6.2, filter -0.9 ps), a wander of 12.2 ps over the last 20 cycles and a model agreement of 18.0%, in 15.3 core-minutes. From the release of arm to the end of the run the flag rose 487 to 946 ps ahead of every rise of the down flop, every flop pulse reached the pump, and the timer never fired. The pump's part of the error is larger than the 2.6 ps of the table above, which comes from an older netlist, and the two were not separated.
+The loop bench at tt on commit d86492f, still at the 50 ps step of that time and on the plain pump, with the flag, the flops' outputs, the timer and the early tap added to a save list of its own (a development run, not the committed bench), locked at 64.8 ns, held 100.2 ns and ended with a static error of 3.6 ps (tap skew -1.2, PFD -0.3, pump 6.2, filter -0.9 ps), a wander of 12.2 ps over the last 20 cycles and a model agreement of 18.0%, in 15.3 core-minutes. From the release of arm to the end of the run the flag rose 487 to 946 ps ahead of every rise of the down flop, every flop pulse reached the pump, and the timer never fired. The pump's part of the error is larger than the 2.6 ps of the table above, which comes from an older netlist, and the two were not separated.
 
 ### Phase-domain model (model bench)
 
-`whitap/model.py` steps e[n+1] from the measured tuning curves, pump currents, both-on time, bias pole and droop of its corner, and `python3 -m whitap.bench model` prints its figures. The bandwidth is the sampled loop's closed-loop response with the bias pole, evaluated at every band's lock point in the window for references from 300 to 500 MHz. The jitter is an estimate from .noise of each stage at its bias points weighted by an impulse sensitivity function from charge kicks in one transient, integrated from 10 kHz to 200 MHz. lock_us is the RTL of the logic from reset around the model at this corner, band search included, the worst of 300, 400 and 500 MHz. Figures are from the clean-clone CI run of commit 1ee624d, with the extracted interpolator in the line runs.
+`whitap/model.py` steps e[n+1] from the measured tuning curves, pump currents, both-on time, bias pole and droop of its corner, and `python3 -m whitap.bench model` prints its figures. The bandwidth is the sampled loop's closed-loop response with the bias pole, evaluated at every band's lock point in the window for references from 300 to 500 MHz. The jitter is an estimate from .noise of each stage at its bias points weighted by an impulse sensitivity function from charge kicks in one transient, integrated from 10 kHz to 200 MHz. lock_us is the RTL of the logic from reset around the model at this corner, band search included, the worst of 300, 400 and 500 MHz. Figures are from `signoff sim signoff/whitap.toml model --corner tt` (and ss, ff) on commit 83d0253, with the extracted interpolator in the line runs.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| worst bandwidth (MHz) and where | 10.3, band 1 at 320 MHz | 6.1, band 0 at 300 MHz | 17.8, band 3 at 300 MHz |
-| bandwidth at 400 and 500 MHz (MHz) | 9.7, 8.4 | 5.0, 3.5 | 16.7, 15.9 |
-| beta at the kept band's lock point | 0.099 | 0.065 | 0.160 |
-| random jitter, estimate (ps rms) | 3.40 | 3.96 | 3.53 |
-| lock from reset (us) | 0.82 | 0.86 | 0.80 |
-| bias pole (MHz) | 37.2 | 27.0 | 41.1 |
-| both-on time (ps) | 370.0 | 522.2 | 265.4 |
+| worst bandwidth (MHz) and where | 11.4, band 0 at 360 MHz | 6.9, band 0 at 300 MHz | 18.3, band 0 at 480 MHz |
+| bandwidth at 400 and 500 MHz (MHz) | 11.2, 9.6 | 5.7, 3.9 | 17.9, 18.2 |
+| beta at the kept band's lock point | 0.094 | 0.071 | 0.103 |
+| random jitter, estimate (ps rms) | 3.41 | 3.96 | 3.53 |
+| lock from reset (us) | 0.82 | 0.87 | 0.81 |
+| bias pole (MHz) | 37.1 | 27.0 | 41.0 |
+| both-on time (ps) | 352.0 | 496.8 | 250.6 |
 
-The jitter row is judged at tt, so the model bench runs its .noise and ISF decks at tt alone. The ss and ff jitter figures above are from a clean-clone CI run of commit e7854e8, which still made them at every corner. At tt most of the estimate comes from the bias: 3.15 ps of the 3.36.
+The jitter row is judged at tt, so the model bench runs its .noise and ISF decks at tt alone. The ss and ff jitter figures above are from a clean-clone CI run of commit e7854e8, which still made them at every corner, on the plain pump. At tt most of the estimate comes from the bias: 3.19 ps of the 3.41.
 
-Beside its block runs the model bench runs `python3 -m whitap.pfdcp`, the PFD and pump alone on phase sources through inverters, with vctrl held at 0.5 V and ibias from a 40 uA source. The balance is the input offset (phase 32 after phase 0) at which the net charge of a cycle is zero, found from seven offsets between -10 and +10 ps. Its parts are the up and down mismatch times the both-on time and each switch's own charge window, whose difference is what counts. The stop runs hold the loop's filter at lock and stop the phase sources, the early tap among them, for 5 ns, 30 ns, 100 ns and 1 us. The flag runs hold a line of 0.84, 0.92, 1.08 and 1.2 T for two reference edges each at 300 and 500 MHz and read the net charge of the second compare, with the early tap, phase 17 and phase 32 placed as such a line places them. Phase 32 comes ahead of the early tap at the short end, so the flag may take a few ps off the down pulse there, but a compare must never pump the wrong way (more than 2 ps of charge, as input offset, on the wrong side). Figures are from `signoff sim signoff/whitap.toml model --corner tt` (and ss, ff) on commit d86492f, schematic.
+Beside its block runs the model bench runs `python3 -m whitap.pfdcp`, the PFD and pump alone on phase sources through inverters, with vctrl held at 0.5 V and ibias from a 40 uA source. The balance is the input offset (phase 32 after phase 0) at which the net charge of a cycle is zero, found from seven offsets between -10 and +10 ps. Its parts are the up and down mismatch times the both-on time and each switch's own charge window, whose difference is what counts. The stop runs hold the loop's filter at lock and stop the phase sources, the early tap among them, for 5 ns, 30 ns, 100 ns and 1 us. The flag runs hold a line of 0.84, 0.92, 1.08 and 1.2 T for two reference edges each at 300 and 500 MHz and read the net charge of the second compare, with the early tap, phase 17 and phase 32 placed as such a line places them. Phase 32 comes ahead of the early tap at the short end, so the flag may take a few ps off the down pulse there, but a compare must never pump the wrong way (more than 2 ps of charge, as input offset, on the wrong side). Figures are from `signoff sim signoff/whitap.toml model --corner tt` (and ss, ff) on commit 83d0253, schematic.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| balance, input offset of zero net charge (ps) | +1.33 | +5.32 | -2.16 |
-| of it mismatch times both-on time (ps) | -1.1 | -1.4 | -1.0 |
-| up and down switch windows (ps) | -36.0, +38.8 | -41.0, +48.1 | -29.0, +27.1 |
+| balance, input offset of zero net charge (ps) | +0.57 | +4.85 | -2.96 |
+| of it mismatch times both-on time (ps) | -1.0 | -1.2 | -1.0 |
+| up and down switch windows (ps) | -34.4, +36.2 | -38.8, +45.2 | -27.9, +25.1 |
 | both-on time (ps) | 350 | 495 | 249 |
-| departure from a straight line, -10 to +10 ps (%) | 0.33 | 0.21 | 1.02 |
-| largest up and down mismatch over the window (%) | 0.93 | 1.00 | 0.94 |
-| hold buffer above vctrl (mV) | 2.7 | 2.2 | 3.6 |
+| departure from a straight line, -10 to +10 ps (%) | 0.24 | 0.19 | 0.91 |
+| largest up and down mismatch over the window (%) | 0.88 | 0.98 | 0.91 |
+| hold buffer above vctrl (mV) | 2.8 | 2.4 | 3.6 |
 | Kdl at the lock point (ps/mV) | -4.07 | -4.31 | -5.76 |
-| delay change over a 5 ns, 30 ns, 100 ns and 1 us stop (ps) | +0.02, +0.02, +0.01, -0.07 | -0.01, -0.02, -0.10, -0.84 | -0.03, -0.03, -0.04, -0.11 |
+| delay change over a 5 ns, 30 ns, 100 ns and 1 us stop (ps) | +0.00, +0.00, +0.00, -0.05 | +0.00, -0.04, -0.05, -0.79 | -0.03, -0.03, -0.04, -0.11 |
 | droop during the stop (ps/us) | -0.03 | -0.88 | -0.09 |
-| pump pulse during a stop, lone flop state cut after (ps) | 0, 1296 | 0, 1768 | 0, 993 |
-| 300 MHz, D of 0.84, 0.92, 1.08 and 1.2 T (offsets -533, -267, +267, +667 ps): charge as input offset (ps) | -496, -256, +232, +562 | -501, -262, +233, +568 | -488, -250, +231, +560 |
-| 500 MHz, the same (offsets -320, -160, +160, +400 ps) | -300, -157, +145, +330 | -299, -161, +130, +309 | -296, -154, +151, +331 |
+| pump pulse during a stop, lone flop state cut after (ps) | 0, 1298 | 0, 1773 | 0, 1019 |
+| 300 MHz, D of 0.84, 0.92, 1.08 and 1.2 T (offsets -533, -267, +267, +667 ps): charge as input offset (ps) | -496, -254, +230, +562 | -501, -261, +232, +567 | -488, -248, +229, +561 |
+| 500 MHz, the same (offsets -320, -160, +160, +400 ps) | -299, -156, +144, +329 | -298, -160, +130, +315 | -294, -152, +149, +330 |
 | down pulse taken off by the flag at 0.84 T, 300 and 500 MHz (ps) | -2.4, 0.2 | -1.5, 9.3 | -2.0, -1.5 |
 | compares of the wrong sign | 0 | 0 | 0 |
 | pump current with pd and preset high (uA) | 0.010 | 0.065 | 0.003 |
-| vctrl preset settled after pd falls (ns) | 14.7 | 22.3 | 9.9 |
-| vcasp, vcasn, hold settled to 1% after a 5% ibias step (ns) | 19.4, 8.9, 39.7 | 22.6, 15.4, 45.5 | 16.9, 8.4, 36.4 |
+| vctrl preset settled after pd falls (ns) | 14.5 | 22.2 | 9.8 |
+| vcasp, vcasn, hold settled to 1% after a 5% ibias step (ns) | 19.1, 9.1, 37.6 | 22.3, 10.8, 43.8 | 16.5, 9.4, 38.2 |
 
-The ss balance misses the +-5 ps target by 0.32 ps. Before the flag it read 4.95 ps on the same pump (scratch run of the balance plan with the PFD of commit f2cd77b), and the output gates moved it by +0.35 ps (`doc/failures.md`). The hold node moves by only about 0.03 mV after such a step, so its slow settling carries no weight. At ss and 500 MHz the compares from 0.92 T to 1.2 T alternate between a full pulse pair and little or none, with the PFD before the flag as well (scratch run of the flag plan with three edges a line on the PFD of commit f2cd77b), so near the ends of its range the detector there pumps on every second cycle only. The arming at phase 17 was set at 400 MHz, and this was not traced further.
+With the flag's output gates the ss balance read +5.32 ps on the plain pump (commit d86492f) and +5.68 ps on the band-scaled one (commit 7103140), past the +-5 ps target, because the gates moved it by about +0.35 ps (`doc/failures.md`). The down-off driver of the pump's steering went from 1.55 to 1.62 um, which took 0.8 ps off at ss. The stop deck runs at a 100 ps largest step, because at 1 ns ngspice lost the timer's edge on some netlists (timestep too small). The hold node moves by only about 0.03 mV after such a step, so its slow settling carries no weight. At ss and 500 MHz the compares from 0.92 T to 1.2 T alternate between a full pulse pair and little or none, with the PFD before the flag as well (scratch run of the flag plan with three edges a line on the PFD of commit f2cd77b), so near the ends of its range the detector there pumps on every second cycle only. The arming at phase 17 was set at 400 MHz, and this was not traced further.
 
-The same bench was run at two crossings, `--corner ss --at temp=-40` (ss, 1.14 V, -40 C) and `--corner ff --at temp=105 --at vdd=1.14` (ff, 1.14 V, 105 C), on commit d86492f. At ss and -40 C the balance is +0.54 ps, the four stops move the delay by +0.00, -0.06, -0.01 and -0.07 ps (Kdl -5.73 ps/mV) and no flag compare has the wrong sign. At ff, 105 C and 1.14 V the net charge does not cross zero between -10 and +10 ps, so the pump runs stop and print nothing. Scratch runs of the balance plan put that crossing's balance at -19.7 ps with the flag and at -20.1 ps with the PFD of commit f2cd77b, so the pump itself is that far off there. A scratch run of the stop and flag plans at a balance of -19.4 ps (same netlist, Kdl -3.00 ps/mV) gave no pump pulse during any stop and no compare of the wrong sign, but the four stops moved the delay by -0.14, -0.47, -1.41 and -13.4 ps. That is the filter's droop, 13.3 ps/us at 105 C against 0.03 to 0.9 ps/us at the corners, so a stop of about 150 ns or more there leaves the line more than 2 ps off.
+The same bench was run at two crossings, `--corner ss --at temp=-40` (ss, 1.14 V, -40 C) and `--corner ff --at temp=105 --at vdd=1.14` (ff, 1.14 V, 105 C), on commit 83d0253. At ss and -40 C the balance is -0.12 ps, the four stops move the delay by +0.18, +0.18, +0.01 and +0.18 ps (Kdl -5.73 ps/mV) and no flag compare has the wrong sign. At ff, 105 C and 1.14 V the net charge does not cross zero between -10 and +10 ps, so the pump runs stop and print nothing (as on commit d86492f). Scratch runs on commit d86492f of the balance plan put that crossing's balance at -19.7 ps with the flag and at -20.1 ps with the PFD of commit f2cd77b, so the pump itself is that far off there. A scratch run of the stop and flag plans at a balance of -19.4 ps (same netlist, Kdl -3.00 ps/mV) gave no pump pulse during any stop and no compare of the wrong sign, but the four stops moved the delay by -0.14, -0.47, -1.41 and -13.4 ps. That is the filter's droop, 13.3 ps/us at 105 C against 0.03 to 0.9 ps/us at the corners, so a stop of about 150 ns or more there leaves the line more than 2 ps off. Both stay open as pump-balance-hot in `signoff/pending`.
 
 ### Line (line bench)
 
@@ -630,5 +632,5 @@ Every row not yet met, and every part of the specification not yet built, is in 
 - `doc/failures.md`: the design failures met so far, each with its cause and fix.
 - `doc/interp_layout.png`: the drawn interpolator, from `make layout-plot` on commit 36806bf (`scripts/plot_layout.py`).
 - `doc/logic_layout.png`: the routed logic, from `make flow-plot` on commit a88557f (`scripts/plot_layout.py`).
-- `doc/lock_transient.png`: the lock at tt, from the loop bench on commit 9017050 (`scripts/plot_lock.py`).
+- `doc/lock_transient.png`: the lock at tt, from the loop bench on commit 5442556 (`scripts/plot_lock.py`).
 - `doc/tuning_curves.png`: tuning curves of the first cell, not redrawn since.

@@ -68,6 +68,10 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Mismatch at the window ends.** With band 3 at the bottom of the window at ss (about 11 uA) up runs 1.72% above down, and band 0 at the top runs 1.39% below. Neither is a lock point. At every band's lock point from 300 to 500 MHz the mismatch stays within -1.0 to +1.37% (model bench on commit b4f39f8).
 
+**Balance past 5 ps at ss after the flag.** With the flag's output gates on the band-scaled pump the PFD and pump balanced at +5.68 ps at ss (model bench on commit 7103140). The down-off driver of the steering (XP_DOF) went from 1.55 to 1.62 um, which gives +0.57, +4.85 and -2.96 ps at tt, ss and ff (commit 83d0253). At ff, 105 C and 1.14 V the balance is still about -20 ps, and that stays open.
+
+**Stop deck lost the timer's edge.** With the wider driver the stop deck at tt stopped with "timestep too small" at 30.8 ns, where the cut timer fires after the first stop, with its largest step at 1 ns. The same had happened at ff with the PFD's flops on the other pins of its output gates. At a 20 ps largest step the deck took several minutes a corner, and at 100 ps it runs through in about 64 s, so the deck now uses 100 ps.
+
 ## Detectors
 
 **PFD both-on time 677 ps at ss.** The reset went through nand2, buf_1 and and2. It now comes from the flip-flops' Q_N through nor2_1 and nor2_2 with no delay cell, and the flip-flop's own reset-to-Q keeps the pulses long enough to leave no dead zone. Both-on time is 524 ps at ss.
@@ -169,6 +173,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 **A coarse pull-in joined to a fine run.** To pay for the 12.5 ps step only where the settle test looks, we pulled the loop in at 50 ps until the mean of its last four compares lay within 5 ps of zero, then started a fresh transient at 12.5 ps from the pull-in's vctrl (the mean of its last two mid-cycle values) and joined the two error traces on whole periods (commit 6b40996, `signoff sim signoff/whitap.toml loop --corner tt` and ff with `WHITAP_LOOP_PULL_IN=1`). The fresh line did not start where the pull-in had left it. Before its release, with vctrl held, it read -19 to -38 ps at tt and -52 to -82 ps at ff, where the pull-in's last compares had read -2.0 and -13.3 ps (at ff the error was still falling by about 10 ps a cycle). The two-cycle mean stepped by -15.9 and -34.7 ps across the join, the ff error dipped to -47 ps, and lock_ns at tt read 104.8 ns against 67.3 ns for the same loop run whole at 12.5 ps. Both runs then settled, at 20.9 and 21.8 core-minutes, against 21.3 at tt for the whole run, because the fine part still needs the join's own transient, its 10 ns before the release and 50 settled ns. The join was dropped and the whole run is made at 12.5 ps. We carried only vctrl over, and which other node holds the offset (the bias, the pump's hold buffer or the line's own start-up) was not traced.
 
 **ff settled at its cap.** At the 12.5 ps step the ff run passed the settle test at 130 ns, exactly its cap of 20 ns past the model's own settle time, because after a 4% undershoot it rings about its final value for some 60 ns (slope 0.044 against 0.05 ps/ns). The cap is now 30 ns past the model's time, which only costs a run that fails.
+
+**ss over its 22 core-minutes.** With the band-scaled pump beta at ss rose only from 0.065 to 0.071, so the ss run settles at 177.5 ns instead of 195 ns and costs 25.5 core-minutes on a loaded machine (commit 5442556) against 25.6 on the plain pump on a lighter one. The join of a 50 ps pull-in and a 12.5 ps run was as dear, and a pump current that follows the corner is not built (loop-cost).
 
 **Output steps read on the mux taps.** At one select state the tree loads its taps unequally, which gave a period-8 pattern of 48 to 106 ps steps. The output steps are now read on the line phases that feed the taps.
 
