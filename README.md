@@ -80,13 +80,13 @@ Core-minutes of each bench, measured on this 8-core machine. CI runs the benches
 
 | Bench | One corner or sample | In CI |
 |---|---|---|
-| loop (block runs, the transistor loop at a 12.5 ps step until settled or its cap, power-down deck beside it) | 23.3, 25.5 and 20.8 at tt, ss and ff on commit 5442556 with the machine fully loaded; 20.2, 25.6 and 18.7 on commit 9017050 (plain pump) on a lighter machine; 22 planned | about 70 (44.6 at the 50 ps step in the CI run of commit e65665a) |
-| model (block runs, pump runs beside them in two threads, noise runs at tt only, logic around the model) | 5.5 at tt on commit cb5d01f (148 s of wall time); 5.3, 5.0 and 5.0 at tt, ss and ff on commit 83d0253, with the pump runs in one thread (260 to 272 s); 2.8, 2.4 and 3.2 in the CI run of commit e65665a, before the flag runs and the finer stop deck | about 16 |
+| loop (block runs, the transistor loop at a 12.5 ps step until settled or its cap, power-down deck beside it) | 21.9, 24.6 and 19.8 at tt, ss and ff in the CI run of commit f02d807; 23.3, 25.5 and 20.8 on commit 5442556 with the machine fully loaded; 22 planned | 66.3 |
+| model (block runs, pump runs beside them in two threads, noise runs at tt only, logic around the model) | 5.1, 4.9 and 5.4 at tt, ss and ff in the CI run of commit f02d807 (186 to 219 s of wall time); 5.3, 5.0 and 5.0 on commit 83d0253 with the pump runs in one thread | 15.4 |
 | line | 3 to 4 | about 10 |
 | spc (two comparator copies, the release sweep on one copy, six preamplifier and latch copies a sample) | 1.6 to 1.9 a sample (commit bc3cfef), of which the sweep 0.5 to 0.75; two samples a corner | about 11 |
 | pfdcp deck (`make pfdcp`, outside CI; the pump runs of the model bench replace it in CI) | about 1 | not run |
 | logic | 1.2 (no corner, commit 40ec549) | 1.2 |
-| faults (line and model at three corners, logic) | | about 30 (3.3 minutes of wall time in the CI run of commit e65665a, before the model bench's flag runs) |
+| faults (line and model at three corners, logic) | | about 30 (191 s of wall time in the CI run of commit f02d807) |
 | interp configuration (DRC, LVS, extraction, its bench at three corners, its fault) | bench 3.0 to 3.5 a corner (commit 4a8fce6, 2.1 to 2.5 of it the line at its lock point), DRC about 5 | about 19, at low priority beside the loop |
 | flow (synthesis, place, route, timing at slow and fast, power run) | 4.5 (no corner, commit a88557f; 4.0 to 5.2 on commit 4788716); 4.8 in the CI run of commit e65665a | 4.8 |
 | switch (mux32 and obuf on tap stand-ins, 992 simulated ns) | 7.5, 7.1 and 8.0 at tt, ss and ff alone (commit 0b17b99); 7.9, 7.2 and 8.4 (wall time of one core) in the CI run of commit e65665a | 23.5 |
@@ -102,7 +102,7 @@ The clean-clone CI run of commit a88557f, the first with the switch, supply and 
 
 The clean-clone CI run of commit 276b124 (`git clone`, empty HOME, `CI=true bash .ci/run` under `/usr/bin/time`) exited 0 after 1215 s (20.3 minutes) on 8 cores: 968 s for the benches of `signoff/whitap.toml` and 232 s for its faults, with `signoff/interp.toml` beside them. It ended SIGNOFF OPEN for whitap with only rows of `signoff/pending` open, SIGNOFF PASS for interp, and caught all four faults. Its user and system time together came to 135.8 core-minutes, the first measured total, against the sum of about 150 estimated before. The loop took 14.9, 15.5 and 13.0 core-minutes at tt, ss and ff, the model 2.7, 2.3 and 2.7, supply 13.3 and flow 4.5. The interp bench printed sense_offset_steps of -0.09, 0.54 and 1.27 at tt, ss and ff, as in its own run of commit 4a8fce6. The run of commit e65665a, which added these figures, exited 0 after 1190 s (977 s for the benches, 198 s for the faults) with the same verdicts and 136.0 core-minutes; the run table above takes its per-bench figures, and the line, spc, logic and interp rows remain estimates.
 
-With the whole loop run at a 12.5 ps step, the three loop corners take about 70 core-minutes against 44.6, and the model bench about 16 against 8.4, so CI comes to an estimated 165 core-minutes. Its wall time is set by the ss loop, about 25 minutes on a loaded machine, followed by the faults, so a CI run now takes close to its 30 minutes. No clean-clone CI run of this version is recorded here yet.
+The clean-clone CI run of commit f02d807, the first with the whole loop run at a 12.5 ps step, the band-scaled pump and the PFD's flag, exited 0 after 1726 s (28.8 minutes) on 8 cores: 1518 s for the benches of `signoff/whitap.toml` and 191 s for its faults. It ended SIGNOFF OPEN for whitap with only rows of `signoff/pending` open, SIGNOFF PASS for interp, and caught all four faults, in 162.2 core-minutes of user and system time. The three loop corners took 66.3 core-minutes against 44.6 at the 50 ps step and settled at 150, 177.5 and 130 ns, the model bench 15.4 against 8.4, supply 12.7 and flow 4.4. The ss loop sets the wall time, so a CI run now ends within about a minute of its 30, and on 2 cores it would take about 85 to 90 minutes.
 
 ## Blocks
 
