@@ -39,17 +39,23 @@ XP_R pr1 vbp vdd vdd sg13_lv_pmos w=24u l=1u ng=6            ; I/2
 * The up mirror is a plain cascoded diode reference. A replica with a slow trim amplifier held the
 * currents within 0.12%, but its pole sat inside the DLL loop and rang the lock for 200 ns.
 
+* steering switches
+* Each switch moves its channel charge and the charge of its source node when it turns, and how
+* that charge splits between vctrl and hold follows the corner, the temperature and the hold
+* buffer's offset, so the switches are kept small. The PMOS pair only just turns on at the bottom
+* of the window, so it stays wider than the NMOS pair.
+
 * down source
 XN_D nd1 ibias vss vss sg13_lv_nmos w=16u l=1u ng=4          ; unit I, L=1u for matching
 XN_DC ndn vcasn nd1 vss sg13_lv_nmos w=32u l=1u ng=8         ; wide, stays saturated at vctrl = 0.35 V
-XN_SV vctrl dn_on ndn vss sg13_lv_nmos w=4u l=0.13u ng=2     ; steer to vctrl
-XN_SD hold dn_off ndn vss sg13_lv_nmos w=4u l=0.13u ng=2     ; steer to hold, same size
+XN_SV vctrl dn_on ndn vss sg13_lv_nmos w=1u l=0.13u ng=1     ; steer to vctrl, small channel charge
+XN_SD hold dn_off ndn vss sg13_lv_nmos w=1u l=0.13u ng=1     ; steer to hold, same size
 
 * up source
 XP_U pu1 vbp vdd vdd sg13_lv_pmos w=47.7u l=1u ng=12         ; unit I less 0.6%, which centres the mismatch over the window
 XP_UC nup vcasp pu1 vdd sg13_lv_pmos w=96u l=1u ng=16        ; wide, stays saturated at vctrl = vdd - 0.35 V
-XP_SV vctrl up_off nup vdd sg13_lv_pmos w=12u l=0.13u ng=4   ; steer to vctrl
-XP_SD hold up_on nup vdd sg13_lv_pmos w=12u l=0.13u ng=4     ; steer to hold, same size
+XP_SV vctrl up_off nup vdd sg13_lv_pmos w=7.5u l=0.13u ng=2  ; steer to vctrl, width sets the balance
+XP_SD hold up_on nup vdd sg13_lv_pmos w=7.5u l=0.13u ng=2    ; steer to hold, same size
 XCW_VC vctrl vss cparasitic c=2f
 
 * steering drive
@@ -73,7 +79,7 @@ XP_DCB dn_cb dn_c vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XN_DTB dn_tb dn_t vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 XP_DTB dn_tb dn_t vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XN_DOF dn_off dn_cb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; strong rise, weak fall
-XP_DOF dn_off dn_cb vdd vdd sg13_lv_pmos w=1.62u l=0.13u ng=1  ; sets the balance, 0.1u moves it by about -2 ps
+XP_DOF dn_off dn_cb vdd vdd sg13_lv_pmos w=1.62u l=0.13u ng=1  ; trims the balance
 XN_DON dn_on dn_tb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XP_DON dn_on dn_tb vdd vdd sg13_lv_pmos w=1.55u l=0.13u ng=1
 
