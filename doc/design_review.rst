@@ -293,7 +293,7 @@ Review after the loop, calibration and mismatch work
      - high
      - A flag set by row 0's first cell (phase -8) and cleared by phase 17 gates the down output, with a matching gate tied high on the up output, so a lone phase 32 edge pumps nothing. The cut timer reads the flops ahead of the gates and still disarms the detector.
      - Model bench pump runs at tt, ss and ff: stops of 5 ns, 30 ns, 100 ns and 1 us in lock, turned into delay with the corner's own Kdl, and the flag's compares at 0.84 to 1.2 T at 300 and 500 MHz. Logic case clock_stop at 30 ns. Loop bench at tt with the flag.
-     - run: every stop within 1 ps at tt, ss and ff and at ss -40 C (commit 83d0253), no compare of the wrong sign, balance +0.57, +4.85 and -2.96 ps after the pump's down-off driver was widened; at ff, 105 C and 1.14 V the balance is about -20 ps and the filter's droop (13.3 ps/us) moves a 1 us stop by 13.4 ps (pump-balance-hot)
+     - run: every stop within 1 ps at tt, ss and ff (commit 6e01fde) and at ss -40 C (commit 83d0253), no compare of the wrong sign; at ff, 105 C and 1.14 V the filter's droop (13.2 ps/us) moves a 1 us stop by 13.2 ps (filter-droop-hot)
    * - 5.3
      - The logic releases spc_rst on clk_cfg with no relation to sense_b, so a release near the rise of b splits the comparator's window unevenly.
      - medium
@@ -324,3 +324,9 @@ Review after the loop, calibration and mismatch work
      - The mux replay prints the 32 steps at clk_out with the wrap step.
      - Mismatch bench.
      - run: out_dnl_lsb and out_inl_lsb on all 15 samples (commit 9181328), DNL 0.23 to 0.63 LSB at clk_out (out-steps)
+   * - 5.8
+     - At ff, 1.26 V and 105 C the loop settles 46.6 ps off.
+     - high
+     - Smaller steering switches (7.5u, 1u).
+     - Project row static_phase_error_hot.
+     - run: 17.4 and 16.7 ps at 1.14 and 1.26 V (commit 6e01fde)

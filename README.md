@@ -17,7 +17,7 @@ logic (clk_cfg 100 MHz, APB): band, preset, acq, arm, pd, bypass, trim, sel, spc
 
 ## Results
 
-One line for each row of the specification. The interpolator is the one drawn block, and every bench of `signoff/whitap.toml` simulates its extracted layout (capacitance only), as its own configuration does. Every other block is a schematic, and the model's figures are marked as such. The run that made each figure is named in the detailed sections below. The figures of the line and model benches are from the clean-clone CI run of commit c0fe2d4, those of the loop bench from `signoff sim signoff/whitap.toml loop --corner tt` (and ss, ff) on commit 5442556, loop_bandwidth, random_jitter and lock_from_reset from `signoff sim signoff/whitap.toml model --corner tt` (and ss, ff) on commit 83d0253, spc_resolution from `signoff sim signoff/whitap.toml spc --samples 2` at each corner on commit bc3cfef, interp_residual from `signoff run signoff/interp.toml` on the same layout, those of the logic bench from its own run on commit 6843987, those of the flow bench from `make flow` on commit a88557f, those of the switch bench from `signoff sim signoff/whitap.toml switch --corner tt` (and ss, ff) on commit 0b17b99, and supply_jitter from the clean-clone CI run of commit 0117e8d. The mismatch figures, output duty and narrowest pulse included, are from the last run of all 15 samples, `make mismatch` on commit 79a182b, when the bench still ran outside CI with the comparator on the line (samples 1 to 5 at each corner, schematic line with the extracted interpolator, its taps replayed into the schematic mux32 and obuf). The bench is in `signoff/whitap.toml` from commit 76c9030, and the samples run since are in the mismatch section.
+One line for each row of the specification. The interpolator is the one drawn block, and every bench of `signoff/whitap.toml` simulates its extracted layout (capacitance only), as its own configuration does. Every other block is a schematic, and the model's figures are marked as such. The run that made each figure is named in the detailed sections below. The figures of the line and model benches are from the clean-clone CI run of commit c0fe2d4, those of the loop bench from `signoff sim signoff/whitap.toml loop --corner tt` (and ss, ff, and ff with `--at temp=105 --at vdd=1.14` and `--at vdd=1.26`) on commit 6e01fde, loop_bandwidth, random_jitter and lock_from_reset from `signoff sim signoff/whitap.toml model --corner tt` (and ss, ff) on commit 6e01fde, spc_resolution from `signoff sim signoff/whitap.toml spc --samples 2` at each corner on commit bc3cfef, interp_residual from `signoff run signoff/interp.toml` on the same layout, those of the logic bench from its own run on commit 6843987, those of the flow bench from `make flow` on commit a88557f, those of the switch bench from `signoff sim signoff/whitap.toml switch --corner tt` (and ss, ff) on commit 0b17b99, and supply_jitter from the clean-clone CI run of commit 0117e8d. The mismatch figures, output duty and narrowest pulse included, are from the last run of all 15 samples, `make mismatch` on commit 79a182b, when the bench still ran outside CI with the comparator on the line (samples 1 to 5 at each corner, schematic line with the extracted interpolator, its taps replayed into the schematic mux32 and obuf). The bench is in `signoff/whitap.toml` from commit 76c9030, and the samples run since are in the mismatch section.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -28,18 +28,19 @@ One line for each row of the specification. The interpolator is the one drawn bl
 | inl (LSB, after trim, 5 samples) | 0.6 | 0.085 | 0.075 | 0.101 | mismatch bench on commit 9181328, samples 1 to 5, extracted interpolator | met on 15 samples, pending (outside CI) |
 | inl_stretch (LSB) | 0.3 | 0.085 | 0.075 | 0.101 | mismatch bench on commit 9181328, samples 1 to 5, extracted interpolator | stretch, met on 15 samples |
 | interp_residual (ps, signoff/interp.toml) | 10 | 4.79 | 1.86 | 6.96 | interp bench, extracted layout | met |
-| start_error (ps) | 250 or more | 302.7 | 276.1 | 314.1 | loop bench, extracted interpolator | met |
-| lock_typical (ns) | 250 | 72.3 |  |  | loop bench, extracted interpolator, settled run | met |
-| lock (ns) | 250 | 72.3 | 90.0 | 52.2 | loop bench, extracted interpolator, settled run (10 ps band) | met |
-| lock_held (ns) | 50 or more | 67.7 | 77.5 | 67.8 | loop bench, extracted interpolator, settled run (10 ps band) | met |
-| static_phase_error (ps) | 30 | 1.4 | 2.0 | 8.6 | loop bench, extracted interpolator, last 20 cycles of the settled run | met |
-| model_agreement (%) | 20 | 13.8 | 19.5 | 9.0 | loop bench against the model | met |
-| power_analog (mW, stretch) |  | 7.64 | 5.53 | 9.33 | loop bench, extracted interpolator | printed |
-| lock_wander (ps, stretch) | 5 | 1.59 | 2.02 | 2.60 | loop bench, extracted interpolator, last 20 cycles of the settled run | stretch, met |
+| start_error (ps) | 250 or more | 302.7 | 276.1 | 314.0 | loop bench, extracted interpolator | met |
+| lock_typical (ns) | 250 | 67.3 |  |  | loop bench, extracted interpolator, settled run | met |
+| lock (ns) | 250 | 67.3 | 87.5 | 57.2 | loop bench, extracted interpolator, settled run (10 ps band) | met |
+| lock_held (ns) | 50 or more | 72.7 | 80.0 | 62.8 | loop bench, extracted interpolator, settled run (10 ps band) | met |
+| static_phase_error (ps) | 30 | 4.4 | 2.8 | 4.2 | loop bench, extracted interpolator, last 20 cycles of the settled run | met |
+| static_phase_error_hot (ps, project row) | 30 | | | 17.4 at 1.14 V, 16.7 at 1.26 V | loop bench at ff and 105 C, extracted interpolator, last 20 cycles of the settled run | met |
+| model_agreement (%) | 20 | 9.9 | 19.5 | 5.4 | loop bench against the model | met |
+| power_analog (mW, stretch) |  | 7.63 | 5.53 | 9.32 | loop bench, extracted interpolator | printed |
+| lock_wander (ps, stretch) | 5 | 1.82 | 1.76 | 0.86 | loop bench, extracted interpolator, last 20 cycles of the settled run | stretch, met |
 | pd_current (uA, stretch) | 10 | 0.14 | 0.50 | 0.39 | loop bench, pd and preset high, clk_ref low | printed |
 | calibration (steps, 5 samples) | 1 | 3 (4 of 5 over 1) | 2 (2 of 5 over 1) | 3 (3 of 5 over 1) | mismatch bench on commit 9181328, samples 1 to 5, extracted interpolator | missed, pending |
 | spc_resolution (ps of interval difference, project row) | 8 | 6.0, 5.7 | 5.4, 6.0 | 4.6, 4.8 | spc bench, samples 1 and 2 of 2 copies, schematic | met |
-| lock_from_reset (us) | 2 | 0.82 | 0.87 | 0.81 | logic RTL around the model | met |
+| lock_from_reset (us) | 2 | 0.83 | 0.87 | 0.81 | logic RTL around the model | met |
 | loop_bandwidth (MHz) | 20 | 11.4 | 6.9 | 18.3 | model | met |
 | random_jitter (ps rms) | 5 | 3.41 |  |  | model, estimate from .noise and simulated sensitivities | met |
 | duty_cycle (%, 5 samples) | 47 to 53 | 48.71 to 51.65 | 48.06 to 52.44 | 49.37 to 51.74 | mux replay of the mismatch bench on commit 9181328, samples 1 to 5, 50% reference | met on 15 samples, pending (outside CI) |
@@ -54,7 +55,7 @@ One line for each row of the specification. The interpolator is the one drawn bl
 | setup_slack_slow, setup_slack_fast (ns) | 0 or more | 1.70, 1.88 | | | flow bench, routed logic with its extracted parasitics, 5% derate (commit a88557f) | met |
 | hold_slack_slow, hold_slack_fast (ns) | 0 or more | 0.34, 0.110 | | | flow bench, routed logic with its extracted parasitics, 5% derate (commit a88557f) | met |
 | route_violations, antenna_violations | 0 | 0, 0 | | | flow bench, routed logic (commit a88557f) | met |
-| power_total_mw (goal) | 10 | 8.64 (7.64 analog, 1.00 logic) | | | loop bench (commit 5442556) and flow bench (commit a88557f) | met |
+| power_total_mw (goal) | 10 | 8.63 (7.63 analog, 1.00 logic) | | | loop bench (commit 6e01fde) and flow bench (commit a88557f) | met |
 
 ## Getting started
 
@@ -80,7 +81,7 @@ Core-minutes of each bench, measured on this 8-core machine. CI runs the benches
 
 | Bench | One corner or sample | In CI |
 |---|---|---|
-| loop (block runs, the transistor loop at a 12.5 ps step until settled or its cap, power-down deck beside it) | 21.9, 24.6 and 19.8 at tt, ss and ff in the CI run of commit f02d807; 23.3, 25.5 and 20.8 on commit 5442556 with the machine fully loaded; 22 planned | 66.3 |
+| loop (block runs, the transistor loop at a 12.5 ps step until settled or its cap, power-down deck beside it; tt, ss, ff and ff at 105 C with 1.14 and 1.26 V) | 27.8, 31.3 and 24.8 at tt, ss and ff, 38.6 and 30.6 at the two hot crossings, on commit 6e01fde with the machine fully loaded; 22 planned | about 153 |
 | model (block runs, pump runs beside them in two threads, noise runs at tt only, logic around the model) | 5.1, 4.9 and 5.4 at tt, ss and ff in the CI run of commit f02d807 (186 to 219 s of wall time); 5.3, 5.0 and 5.0 on commit 83d0253 with the pump runs in one thread | 15.4 |
 | line | 3 to 4 | about 10 |
 | spc (two comparator copies, the release sweep on one copy, six preamplifier and latch copies a sample) | 1.6 to 1.9 a sample (commit bc3cfef), of which the sweep 0.5 to 0.75; two samples a corner | about 11 |
@@ -168,7 +169,7 @@ Band 0 cannot be raised much further. The figures below are from `signoff sim si
 | largest up and down mismatch at any band's lock point (%) | +1.22 | +1.37 | +1.07 |
 | lock from reset (us) | 0.82 | 0.87 | 0.81 |
 
-The kept betas now lie within 1.44 to 1. The error's time constant T / beta at ss falls from 38 to 35 ns in the model, and ff locks more slowly than before (77.5 against 42.5 ns in the model), with its bandwidth at lock now a fifth of the bias pole instead of a third. The acquisition pulses go through the same pump, so each ACQ cycle moves vctrl by Icp times the fld pulse over C: at the kept band's lock control 4.3 mV at tt, 3.1 mV at ss and 3.3 mV at ff, against 4.6, 2.8 and 5.2 mV with the plain copy. Lock from reset is unchanged within 10 ns. On transistors (loop section below) the ss run settles at 177.5 ns against 195 ns on the plain copy, and the ff lock no longer rings: it passes its final value by 2.4 ps (0.8% of the step) where the plain copy undershot by 12.9 ps (4%). The PFD and pump runs beside the model bench hold ibias at 40 uA and tie the band pins to band 0, the highest current (44.8 uA at tt). With the flag's output gates (next section) the balance read +5.3 to +5.7 ps at ss, so the down-off driver of the steering, whose width sets the balance, went from 1.55 to 1.62 um. The balance now reads +0.57, +4.85 and -2.96 ps at tt, ss and ff (model bench on commit 83d0253).
+The kept betas now lie within 1.44 to 1. The error's time constant T / beta at ss falls from 38 to 35 ns in the model, and ff locks more slowly than before (77.5 against 42.5 ns in the model), with its bandwidth at lock now a fifth of the bias pole instead of a third. The acquisition pulses go through the same pump, so each ACQ cycle moves vctrl by Icp times the fld pulse over C: at the kept band's lock control 4.3 mV at tt, 3.1 mV at ss and 3.3 mV at ff, against 4.6, 2.8 and 5.2 mV with the plain copy. Lock from reset is unchanged within 10 ns. On transistors (loop section below) the ss run settles at 177.5 ns against 195 ns on the plain copy, and the ff lock no longer rings: it passes its final value by 2.4 ps (0.8% of the step) where the plain copy undershot by 12.9 ps (4%). The PFD and pump runs beside the model bench hold ibias at 40 uA and tie the band pins to band 0, the highest current (44.8 uA at tt). There the balance reads +0.72, +3.33 and -0.53 ps at tt, ss and ff (model bench on commit 6e01fde).
 
 The sequencer probes the bands from the fastest at the preset (vdd/2). It stops at the first band that reads slow and keeps the slowest band that read fast, so the lock lies below the preset in every corner (about 0.48 to 0.55 V at 400 MHz). The loop bench keeps its band by the same rule, then presets vctrl where that band sits 330 ps from lock, on the side for which the model predicts the shorter lock.
 
@@ -176,7 +177,9 @@ A loop is locked when its error has settled. The loop bench therefore runs its t
 
 At a 50 ps time step (50 steps a cycle) the simulator itself adds 2 to 5 ps of error from one cycle to the next, and the loop integrates it like noise into 8 to 14 ps of wander, so no corner passed the test. The whole run is therefore made at a 12.5 ps step (200 steps a cycle), which costs 7.2 to 8.6 s a simulated ns against 4.6 and 5.5 at 50 ps at tt and ff in the pull-in described next. We also tried a pull-in at 50 ps followed by a fresh transient at 12.5 ps from the pull-in's vctrl (commit 6b40996). It cost as much, because the fine part still needs its own start, the join's transient and the 50 settled ns, and the fresh line started 15 to 35 ps away from where the pull-in had left it, so the join put a step into the error (`doc/failures.md`).
 
-The static phase error is measured by parts in the loop run itself, over the last 20 cycles: the skew of the two buffered paths into the PFD (spe_tap_skew_ps), the PFD's own offset between its clock pins and the width difference of up and dn (spe_pfd_ps), the pump's offset from that width difference to the charge into the filter (spe_pump_ps) and the filter's net charge per cycle (spe_filter_ps). The parts add up to the final error, so what they leave is zero by construction. A third dummy cell leads every row, so phase 0 no longer carries the row clocks' sharper edges, and the sense taps of phases 0 and 32 carry the same buffers and loads. The PFD and pump alone, on ideal edges with vctrl and ibias held, balance within 5 ps at every corner (+0.57, +4.85 and -2.96 ps at tt, ss and ff, model bench on commit 83d0253).
+The static phase error is measured by parts in the loop run itself, over the last 20 cycles: the skew of the two buffered paths into the PFD (spe_tap_skew_ps), the PFD's own offset between its clock pins and the width difference of up and dn (spe_pfd_ps), the pump's offset from that width difference to the charge into the filter (spe_pump_ps) and the filter's net charge per cycle (spe_filter_ps). The parts add up to the final error, so what they leave is zero by construction. A third dummy cell leads every row, so phase 0 no longer carries the row clocks' sharper edges, and the sense taps of phases 0 and 32 carry the same buffers and loads. The PFD and pump alone, on ideal edges with vctrl and ibias held, balance within 5 ps at every corner (+0.72, +3.33 and -0.53 ps at tt, ss and ff, model bench on commit 6e01fde).
+
+The pump's steering switches set most of the pump's part. Each switch carries its channel charge and its source node's charge between hold and vctrl as it turns, and how that charge splits follows the corner, the temperature and the hold buffer's offset, which runs from about +12 to -25 mV over the window and is 3 to 5 mV higher hot than cold at ff. The switches are therefore small (7.5u PMOS, 1u NMOS). The PMOS width centres the balance, about -4 ps a um, and the NMOS width sets its spread over corners and temperature. In scratch runs of the model bench's balance plan at each corner's kept band and lock control, with ibias from the bias, the balance is -1.2, +0.6 and -0.8 ps at tt, ss and ff, -14.8 and -13.6 ps at ff and 105 C at 1.14 and 1.26 V, and -9.6 ps at ss and -40 C. The hot fast crossing is the far end, and the project row static_phase_error_hot holds the loop there to the same 30 ps.
 
 The 32 output steps are read on the line phases that feed the mux taps, phases 0 to 31 and the wrap step from phase 31 to the next phase 0, with the LSB taken as T/32 of clk_ref. The wrap step carries the whole static error.
 
@@ -220,31 +223,30 @@ TRACK gives up after 128 logic cycles (1.28 us), about five times the 0.21 to 0.
 
 ### Closed loop on transistors (loop bench)
 
-`python3 -m whitap.bench loop`, run by `signoff` as bench `loop`, first makes the model's block runs at its corner (tuning curves of every band, pump currents, filter, bias pole, both-on time), keeps its band by the sequencer's rule and picks its start from the model. It then runs the whole of dll_core, every block in transistors and the interpolator from its extracted layout, with trap integration, a 12.5 ps step and `option klu`, until the settle test passes or the cap comes. The phase error is phase 32 of each cycle against phase 0 of the next, on the line's own nodes. A power-down deck (pd and preset high, clk_ref held low, every other code 0) runs beside it. Figures are from `signoff sim signoff/whitap.toml loop --corner tt --out build/signoff/loop_tt` (and ss, ff) on commit 5442556, with the band-scaled pump and the PFD's early-tap flag, single-threaded, three at once beside five model benches, so the machine was fully loaded.
+`python3 -m whitap.bench loop`, run by `signoff` as bench `loop`, first makes the model's block runs at its corner (tuning curves of every band, pump currents, filter, bias pole, both-on time), keeps its band by the sequencer's rule and picks its start from the model. It then runs the whole of dll_core, every block in transistors and the interpolator from its extracted layout, with trap integration, a 12.5 ps step and `option klu`, until the settle test passes or the cap comes. The phase error is phase 32 of each cycle against phase 0 of the next, on the line's own nodes. A power-down deck (pd and preset high, clk_ref held low, every other code 0) runs beside it. Figures are from `signoff sim signoff/whitap.toml loop --corner tt` (and ss, ff, and ff with `--at temp=105` and `--at vdd=1.14` or `--at vdd=1.26`, the two columns on the right) on commit 6e01fde, single-threaded, five at once beside the model benches, so the machine was fully loaded.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| band kept, start control (V) | 2, 0.466 | 0, 0.409 | 3, 0.431 |
-| start error, first compared edge (ps) | 302.7 | 276.1 | 314.1 |
-| model's lock and settle test after the release, cap of the run (ns) | 72.5, 152.5, 192.5 | 95.0, 182.5, 222.5 | 67.5, 145.0, 185 |
-| run length, settle test passed (ns) | 150.0 | 177.5 | 130.0 |
-| lock, held in the 10 ps band (ns) | 72.3, 67.7 | 90.0, 77.5 | 52.2, 67.8 |
-| settled time (ns) | 52.7 | 52.5 | 50.3 |
-| last 20 cycles: peak-to-peak (ps), slope (ps/ns), largest two-cycle bow (ps) | 1.59, -0.024, 0.57 | 2.02, -0.039, 0.36 | 2.60, 0.038, 0.96 |
-| beta at lock (model) | 0.094 | 0.071 | 0.103 |
-| final error, phase 32 against phase 0 (ps) | -1.4 | -2.0 | -8.6 |
-| of it tap skew, PFD, pump, filter (ps) | -1.54, -0.19, 0.15, 0.16 | -1.57, 0.00, -1.22, 0.80 | -1.40, 1.15, -8.13, -0.19 |
-| model against transistors (% of the step) | 13.8 | 19.5 | 9.0 |
-| output steps with the wrap, DNL and INL (LSB of T/32) | 0.039, 0.043 | 0.027, 0.030 | 0.105, 0.108 |
-| wrap step, phase 31 to the next phase 0 (LSB from T/32) | 0.018 | 0.027 | 0.105 |
-| duty of phases 0 to 32 (%) | 50.2 to 50.5 | 50.4 to 50.6 | 50.5 to 50.9 |
-| supply power in lock, 100 fF output load (mW) | 7.64 | 5.53 | 9.33 |
-| supply current in power-down (uA) | 0.14 | 0.50 | 0.39 |
-| seconds a simulated ns, core-minutes of the bench | 8.8, 23.3 | 8.3, 25.5 | 9.0, 20.8 |
+| Figure | tt | ss | ff | ff, 105 C, 1.14 V | ff, 105 C, 1.26 V |
+|---|---|---|---|---|---|
+| band kept, start control (V) | 2, 0.466 | 0, 0.409 | 3, 0.431 | 3, 0.405 | 3, 0.380 |
+| start error, first compared edge (ps) | 302.7 | 276.1 | 314.0 | 300.3 | 292.7 |
+| model's lock and settle test after the release, cap of the run (ns) | 72.5, 152.5, 192.5 | 95.0, 182.5, 222.5 | 67.5, 145.0, 185 | 115, 210, 235 | 90.0, 177.5, 217.5 |
+| run length, settle test passed (ns) | 150.0 | 177.5 | 130.0 | 222.5 | 167.5 |
+| lock, held in the 10 ps band (ns) | 67.3, 72.7 | 87.5, 80.0 | 57.2, 62.8 | 117.2, 95.4 | 82.1, 75.4 |
+| settled time (ns) | 52.7 | 55.0 | 52.8 | 50.4 | 52.9 |
+| last 20 cycles: peak-to-peak (ps), slope (ps/ns), largest two-cycle bow (ps) | 1.82, -0.035, 0.42 | 1.76, -0.034, 0.32 | 0.86, 0.019, 0.29 | 2.16, -0.045, 0.17 | 1.83, -0.035, 0.35 |
+| beta at lock (model) | 0.094 | 0.071 | 0.103 | 0.062 | 0.077 |
+| final error, phase 32 against phase 0 (ps) | -4.4 | -2.8 | -4.2 | -17.4 | -16.7 |
+| of it tap skew, PFD, pump, filter (ps) | -1.54, 0.22, -3.56, 0.49 | -1.54, 0.05, -1.90, 0.63 | -1.43, 0.29, -2.62, -0.48 | -1.13, 1.78, -19.56, 1.49 | -1.03, 1.57, -17.89, 0.67 |
+| model against transistors (% of the step) | 9.9 | 19.5 | 5.4 | 9.9 | 12.8 |
+| output steps with the wrap, DNL and INL (LSB of T/32) | 0.055, 0.059 | 0.037, 0.039 | 0.053, 0.061 | 0.218, 0.219 | 0.209, 0.210 |
+| duty of phases 0 to 32 (%) | 50.2 to 50.4 | 50.4 to 50.6 | 50.5 to 50.9 | 49.5 to 49.6 | 49.7 to 49.9 |
+| supply power in lock, 100 fF output load (mW) | 7.63 | 5.53 | 9.32 | 7.95 | 9.86 |
+| supply current in power-down (uA) | 0.14 | 0.50 | 0.39 | 13.9 | 15.2 |
+| seconds a simulated ns, core-minutes of the bench | 10.3, 27.8 | 9.9, 31.3 | 10.4, 24.8 | 9.9, 38.6 | 10.3, 30.6 |
 
-The loop has 3992 flattened transistors, and the interpolator's extraction adds its wiring capacitance. At every corner the error falls smoothly from the preset, and the last 20 cycles lie on a slow tail with no cycle-to-cycle pattern. tt and ss pass their final values by under 1 ps, and ff by 2.4 ps (0.8% of the step), so the undershoot is under 5% at every corner. The settle test passes with the slope near its limit (0.024 to 0.039 ps/ns against 0.05), because the test ends the run at the first window that passes. At ss the error decays with a time constant of about 25 ns, and the test passes at 177.5 ns, which costs 25.5 core-minutes on the loaded machine against the 22 planned a corner. The same bench on the plain pump (commit 9017050, a lighter machine) settled ss at 195 ns in 25.6 core-minutes and tt and ff at 145 and 130 ns in 20.2 and 18.7, so the cost of a run moves by 10 to 15% with the machine's load.
+The loop has 3992 flattened transistors, and the interpolator's extraction adds its wiring capacitance. At every corner the error falls smoothly from the preset, and the last 20 cycles lie on a slow tail with no cycle-to-cycle pattern. The settle test passes with the slope near its limit (0.019 to 0.045 ps/ns against 0.05), because the test ends the run at the first window that passes. At ff, 105 C and 1.14 V the error was still moving by 0.045 ps/ns, so its settled value lies a few ps past the -17.4 ps read there. At ss the error decays with a time constant of about 25 ns, and the test passes at 177.5 ns. The hot crossing at 1.14 V has the lowest beta (0.062) and needs 222.5 ns, which makes it the longest run of the bench. In power-down the line draws 14 to 15 uA at ff and 105 C, which is leakage, against 0.14 to 0.50 uA at the corners. The same bench on the plain pump (commit 9017050, a lighter machine) settled ss at 195 ns in 25.6 core-minutes and tt and ff at 145 and 130 ns in 20.2 and 18.7, so the cost of a run moves by 10 to 15% with the machine's load.
 
-The static error stays within the 10 ps that the select's wrap step allows at every corner. At ff it is the pump's (-8.1 of -8.6 ps), although the PFD and pump alone balance at -3.0 ps on ideal edges. The 5 ps between the two was not traced. At the 50 ps step the same bench had read between -11.7 and -0.6 ps at ff from one netlist change to the next (clean-clone CI runs of commits a74015b and c0fe2d4), because those runs never settled.
+The static error stays within the 10 ps that the select's wrap step allows at tt, ss and ff, and within 30 ps at the hot fast crossings, where the pump's part is -17.9 to -19.6 ps. That matches the balance of the PFD and pump alone at those lock points (-13.6 and -14.8 ps) to within 5 ps. At the hot crossings the wrap step therefore carries 0.21 to 0.22 LSB.
 
 `doc/lock_transient.png` is from the tt run above (`scripts/plot_lock.py` on its `lock.csv`). The error moves by about 40 ps over the first cycles, before and just after the release of arm at 10 ns, while the line and its bias settle from their operating point.
 
@@ -256,46 +258,46 @@ The loop bench at tt on commit d86492f, still at the 50 ps step of that time and
 
 ### Phase-domain model (model bench)
 
-`whitap/model.py` steps e[n+1] from the measured tuning curves, pump currents, both-on time, bias pole and droop of its corner, and `python3 -m whitap.bench model` prints its figures. The bandwidth is the sampled loop's closed-loop response with the bias pole, evaluated at every band's lock point in the window for references from 300 to 500 MHz. The jitter is an estimate from .noise of each stage at its bias points weighted by an impulse sensitivity function from charge kicks in one transient, integrated from 10 kHz to 200 MHz. lock_us is the RTL of the logic from reset around the model at this corner, band search included, the worst of 300, 400 and 500 MHz. Figures are from `signoff sim signoff/whitap.toml model --corner tt` (and ss, ff) on commit 83d0253, with the extracted interpolator in the line runs.
+`whitap/model.py` steps e[n+1] from the measured tuning curves, pump currents, both-on time, bias pole and droop of its corner, and `python3 -m whitap.bench model` prints its figures. The bandwidth is the sampled loop's closed-loop response with the bias pole, evaluated at every band's lock point in the window for references from 300 to 500 MHz. The jitter is an estimate from .noise of each stage at its bias points weighted by an impulse sensitivity function from charge kicks in one transient, integrated from 10 kHz to 200 MHz. lock_us is the RTL of the logic from reset around the model at this corner, band search included, the worst of 300, 400 and 500 MHz. Figures are from `signoff sim signoff/whitap.toml model --corner tt` (and ss, ff) on commit 6e01fde, with the extracted interpolator in the line runs.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| worst bandwidth (MHz) and where | 11.4, band 0 at 360 MHz | 6.9, band 0 at 300 MHz | 18.3, band 0 at 480 MHz |
-| bandwidth at 400 and 500 MHz (MHz) | 11.2, 9.6 | 5.7, 3.9 | 17.9, 18.2 |
+| worst bandwidth (MHz) and where | 11.4, band 0 at 360 MHz | 6.9, band 0 at 300 MHz | 18.3, band 0 at 460 MHz |
+| bandwidth at 400 and 500 MHz (MHz) | 11.2, 9.6 | 5.7, 3.8 | 17.9, 18.1 |
 | beta at the kept band's lock point | 0.094 | 0.071 | 0.103 |
 | random jitter, estimate (ps rms) | 3.41 | 3.96 | 3.53 |
-| lock from reset (us) | 0.82 | 0.87 | 0.81 |
+| lock from reset (us) | 0.83 | 0.87 | 0.81 |
 | bias pole (MHz) | 37.1 | 27.0 | 41.0 |
 | both-on time (ps) | 352.0 | 496.8 | 250.6 |
 
 The jitter row is judged at tt, so the model bench runs its .noise and ISF decks at tt alone. The ss and ff jitter figures above are from a clean-clone CI run of commit e7854e8, which still made them at every corner, on the plain pump. At tt most of the estimate comes from the bias: 3.19 ps of the 3.41.
 
-Beside its block runs the model bench runs `python3 -m whitap.pfdcp`, the PFD and pump alone on phase sources through inverters, with vctrl held at 0.5 V and ibias from a 40 uA source. The balance is the input offset (phase 32 after phase 0) at which the net charge of a cycle is zero, found from seven offsets between -10 and +10 ps. Its parts are the up and down mismatch times the both-on time and each switch's own charge window, whose difference is what counts. The stop runs hold the loop's filter at lock and stop the phase sources, the early tap among them, for 5 ns, 30 ns, 100 ns and 1 us. The flag runs hold a line of 0.84, 0.92, 1.08 and 1.2 T for two reference edges each at 300 and 500 MHz and read the net charge of the second compare, with the early tap, phase 17 and phase 32 placed as such a line places them. Phase 32 comes ahead of the early tap at the short end, so the flag may take a few ps off the down pulse there, but a compare must never pump the wrong way (more than 2 ps of charge, as input offset, on the wrong side). Figures are from `signoff sim signoff/whitap.toml model --corner tt` (and ss, ff) on commit 83d0253, schematic.
+Beside its block runs the model bench runs `python3 -m whitap.pfdcp`, the PFD and pump alone on phase sources through inverters, with vctrl held at 0.5 V and ibias from a 40 uA source. The balance is the input offset (phase 32 after phase 0) at which the net charge of a cycle is zero, found from seven offsets between -10 and +10 ps. Its parts are the up and down mismatch times the both-on time and each switch's own charge window, whose difference is what counts. The stop runs hold the loop's filter at lock and stop the phase sources, the early tap among them, for 5 ns, 30 ns, 100 ns and 1 us. The flag runs hold a line of 0.84, 0.92, 1.08 and 1.2 T for two reference edges each at 300 and 500 MHz and read the net charge of the second compare, with the early tap, phase 17 and phase 32 placed as such a line places them. Phase 32 comes ahead of the early tap at the short end, so the flag may take a few ps off the down pulse there, but a compare must never pump the wrong way (more than 2 ps of charge, as input offset, on the wrong side). Figures are from `signoff sim signoff/whitap.toml model --corner tt` (and ss, ff) on commit 6e01fde, schematic, and from the same bench at ff with `--at temp=105 --at vdd=1.14` (right-hand column).
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| balance, input offset of zero net charge (ps) | +0.57 | +4.85 | -2.96 |
-| of it mismatch times both-on time (ps) | -1.0 | -1.2 | -1.0 |
-| up and down switch windows (ps) | -34.4, +36.2 | -38.8, +45.2 | -27.9, +25.1 |
-| both-on time (ps) | 350 | 495 | 249 |
-| departure from a straight line, -10 to +10 ps (%) | 0.24 | 0.19 | 0.91 |
-| largest up and down mismatch over the window (%) | 0.88 | 0.98 | 0.91 |
-| hold buffer above vctrl (mV) | 2.8 | 2.4 | 3.6 |
-| Kdl at the lock point (ps/mV) | -4.07 | -4.31 | -5.76 |
-| delay change over a 5 ns, 30 ns, 100 ns and 1 us stop (ps) | +0.00, +0.00, +0.00, -0.05 | +0.00, -0.04, -0.05, -0.79 | -0.03, -0.03, -0.04, -0.11 |
-| droop during the stop (ps/us) | -0.03 | -0.88 | -0.09 |
-| pump pulse during a stop, lone flop state cut after (ps) | 0, 1298 | 0, 1773 | 0, 1019 |
-| 300 MHz, D of 0.84, 0.92, 1.08 and 1.2 T (offsets -533, -267, +267, +667 ps): charge as input offset (ps) | -496, -254, +230, +562 | -501, -261, +232, +567 | -488, -248, +229, +561 |
-| 500 MHz, the same (offsets -320, -160, +160, +400 ps) | -299, -156, +144, +329 | -298, -160, +130, +315 | -294, -152, +149, +330 |
-| down pulse taken off by the flag at 0.84 T, 300 and 500 MHz (ps) | -2.4, 0.2 | -1.5, 9.3 | -2.0, -1.5 |
-| compares of the wrong sign | 0 | 0 | 0 |
-| pump current with pd and preset high (uA) | 0.010 | 0.065 | 0.003 |
-| vctrl preset settled after pd falls (ns) | 14.5 | 22.2 | 9.8 |
-| vcasp, vcasn, hold settled to 1% after a 5% ibias step (ns) | 19.1, 9.1, 37.6 | 22.3, 10.8, 43.8 | 16.5, 9.4, 38.2 |
+| Figure | tt | ss | ff | ff, 105 C, 1.14 V |
+|---|---|---|---|---|
+| balance, input offset of zero net charge (ps) | +0.72 | +3.33 | -0.53 | -8.16 |
+| of it mismatch times both-on time (ps) | -2.3 | -5.0 | -1.5 | -3.0 |
+| up and down switch windows (ps) | -19.5, +22.7 | -21.5, +30.3 | -15.6, +16.4 | -23.8, +18.4 |
+| both-on time (ps) | 350 | 495 | 249 | 312 |
+| departure from a straight line, -10 to +10 ps (%) | 0.13 | 0.24 | 0.33 | 0.15 |
+| largest up and down mismatch over the window at 40 uA (%) | 1.16 | 2.72 | 1.05 | 2.11 |
+| hold buffer above vctrl (mV) | 3.3 | 3.9 | 3.9 | 3.1 |
+| Kdl at the lock point (ps/mV) | -4.07 | -4.31 | -5.76 | -3.00 |
+| delay change over a 5 ns, 30 ns, 100 ns and 1 us stop (ps) | +0.03, +0.03, +0.03, -0.02 | +0.12, +0.09, +0.05, -0.67 | -0.01, -0.02, -0.02, -0.09 | -0.09, -0.43, -1.35, -13.2 |
+| droop during the stop (ps/us) | -0.02 | -0.73 | -0.08 | -13.2 |
+| pump pulse during a stop, lone flop state cut after (ps) | 0, 1297 | 0, 1771 | 0, 1030 | 0, 1128 |
+| 300 MHz, D of 0.84, 0.92, 1.08 and 1.2 T (offsets -533, -267, +267, +667 ps): charge as input offset (ps) | -506, -259, +251, +625 | -508, -263, +252, +625 | -501, -254, +249, +622 | -449, -225, +259, +626 |
+| 500 MHz, the same (offsets -320, -160, +160, +400 ps) | -303, -159, +151, +367 | -299, -161, +135, +356 | -302, -155, +152, +368 | -265, -138, +159, +373 |
+| down pulse taken off by the flag at 0.84 T, 300 and 500 MHz (ps) | -2.4, 0.2 | -1.5, 9.3 | -2.0, -1.5 | -2.1, 0.3 |
+| compares of the wrong sign | 0 | 0 | 0 | 0 |
+| pump current with pd and preset high (uA) | 0.010 | 0.065 | 0.003 | 0.69 |
+| vctrl preset settled after pd falls (ns) | 14.5 | 22.2 | 9.8 | 10.6 |
+| vcasp, vcasn, hold settled to 1% after a 5% ibias step (ns) | 19.1, 9.3, 42.2 | 22.2, 11.6, 40.5 | 16.5, 9.3, 33.5 | 21.6, 17.1, 45.0 |
 
-With the flag's output gates the ss balance read +5.32 ps on the plain pump (commit d86492f) and +5.68 ps on the band-scaled one (commit 7103140), past the +-5 ps target, because the gates moved it by about +0.35 ps (`doc/failures.md`). The down-off driver of the pump's steering went from 1.55 to 1.62 um, which took 0.8 ps off at ss. The stop deck runs at a 100 ps largest step, because at 1 ns ngspice lost the timer's edge on some netlists (timestep too small). The hold node moves by only about 0.03 mV after such a step, so its slow settling carries no weight. At ss and 500 MHz the compares from 0.92 T to 1.2 T alternate between a full pulse pair and little or none, with the PFD before the flag as well (scratch run of the flag plan with three edges a line on the PFD of commit f2cd77b), so near the ends of its range the detector there pumps on every second cycle only. The arming at phase 17 was set at 400 MHz, and this was not traced further.
+The stop deck runs at a 100 ps largest step, because at 1 ns ngspice lost the timer's edge on some netlists (timestep too small). The hold node moves by only about 0.03 mV after such a step, so its slow settling carries no weight. At ss and 500 MHz the compares from 0.92 T to 1.2 T alternate between a full pulse pair and little or none, with the PFD before the flag as well (scratch run of the flag plan with three edges a line on the PFD of commit f2cd77b), so near the ends of its range the detector there pumps on every second cycle only. The arming at phase 17 was set at 400 MHz, and this was not traced further.
 
-The same bench was run at two crossings, `--corner ss --at temp=-40` (ss, 1.14 V, -40 C) and `--corner ff --at temp=105 --at vdd=1.14` (ff, 1.14 V, 105 C), on commit 83d0253. At ss and -40 C the balance is -0.12 ps, the four stops move the delay by +0.18, +0.18, +0.01 and +0.18 ps (Kdl -5.73 ps/mV) and no flag compare has the wrong sign. At ff, 105 C and 1.14 V the net charge does not cross zero between -10 and +10 ps, so the pump runs stop and print nothing (as on commit d86492f). Scratch runs on commit d86492f of the balance plan put that crossing's balance at -19.7 ps with the flag and at -20.1 ps with the PFD of commit f2cd77b, so the pump itself is that far off there. A scratch run of the stop and flag plans at a balance of -19.4 ps (same netlist, Kdl -3.00 ps/mV) gave no pump pulse during any stop and no compare of the wrong sign, but the four stops moved the delay by -0.14, -0.47, -1.41 and -13.4 ps. That is the filter's droop, 13.3 ps/us at 105 C against 0.03 to 0.9 ps/us at the corners, so a stop of about 150 ns or more there leaves the line more than 2 ps off. Both stay open as pump-balance-hot in `signoff/pending`.
+The 2.72% at ss is the low end of the window at 40 uA, where the 1u NMOS switch's drop leaves the down source less headroom. In the chip the bias gives band 0 only about 17 uA there, and the model bench's own window figures (bias currents, every band) reach +1.85% at ss. At ff, 105 C and 1.14 V the balance is -8.16 ps at 40 uA, and no stop pumps and no flag compare has the wrong sign, but the 1 us stop moves the line by -13.2 ps. That is the filter's droop, 13.2 ps/us at 105 C on fast devices against 0.02 to 0.73 ps/us at the corners, so a stop of about 150 ns or more there leaves the line more than 2 ps off. The droop stays open as filter-droop-hot in `signoff/pending`. The same bench at ss and -40 C on commit 83d0253, before the switches were cut, balanced at -0.12 ps.
 
 ### Line (line bench)
 

@@ -72,6 +72,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Stop deck lost the timer's edge.** With the wider driver the stop deck at tt stopped with "timestep too small" at 30.8 ns, where the cut timer fires after the first stop, with its largest step at 1 ns. The same had happened at ff with the PFD's flops on the other pins of its output gates. At a 20 ps largest step the deck took several minutes a corner, and at 100 ps it runs through in about 64 s, so the deck now uses 100 ps.
 
+**Balance at -47 ps at ff and 105 C.** The loop at process ff and 105 C settled with a static error of -46.6 ps at 1.26 V, and at 1.14 V it was still running at the bench's 35-minute time-out (loop bench on commit abd65f1). The PFD and pump alone, at band 3 with ibias from the bias at the loop's lock control, balanced at -47.3 ps and -29.8 ps there, against +1.3, +1.8 and -4.5 ps at the tt, ss and ff lock points (scratch runs of the model bench's balance plan). The steering gates were not the cause: at ff and 1.26 V their crossing windows moved by under 2 ps from -40 to 105 C. With the hold node driven by an ideal source at vctrl the balance at 1.26 V went to +11.9 ps, and with the same source 8.1 mV above vctrl, the buffer's offset there, to -22.3 ps. So about 4 ps a mV came from the charge that the switches and source nodes carry between hold and vctrl, and the rest from the hold node's swing during the pulse. The buffer's offset runs from +12 to -25 mV over the window and rises by 3 to 5 mV from cold to hot at ff, because the two drains of each input pair sit at different voltages, and devices four times as long moved it by only 1 to 4 mV. Smaller switches carry less of that charge (0.08 fC a mV at half size against 0.14), and the NMOS width set most of the spread over six lock points (tt, ss, ff, the two hot ff points and ss at -40 C): 49 ps with 12u and 4u, 26 ps with 6u and 2u, 15 ps with 6u and 1u, and 12.5 ps with a 0.7u NMOS, which let the down current fall 5.8% short at the top of the window at ss. The PMOS width moves the whole set by about -4 ps a um. The switches are now 7.5u and 1u, which balance at -1.2, +0.6, -0.8, -14.8, -13.6 and -9.6 ps at those six points.
+
 ## Detectors
 
 **PFD both-on time 677 ps at ss.** The reset went through nand2, buf_1 and and2. It now comes from the flip-flops' Q_N through nor2_1 and nor2_2 with no delay cell, and the flip-flop's own reset-to-Q keeps the pulses long enough to leave no dead zone. Both-on time is 524 ps at ss.
