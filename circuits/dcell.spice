@@ -34,13 +34,15 @@ XYN1 y1 x1 vss vss sg13_lv_nmos w=1u l=0.13u
 
 * band load
 * Half of each cap is NMOS and half PMOS. An NMOS cap alone holds more charge above its
-* threshold than below it, which made band 3 fall faster than it rose.
-XCA1 x0 mid x0 vss sg13_lv_nmos w=1u l=0.5u       ; 1x band cap, NMOS half
-XCA2 y0 mid y0 vdd sg13_lv_pmos w=1u l=0.5u       ; 1x band cap, PMOS half
-XCB1 x1 mid x1 vss sg13_lv_nmos w=2.5u l=0.5u     ; 2.5x band cap, so the slowest band reaches 300 MHz at ff
-XCB2 y1 mid y1 vdd sg13_lv_pmos w=2.5u l=0.5u
-XCA3 x0 out x0 vss sg13_lv_nmos w=1u l=0.5u
-XCA4 y0 out y0 vdd sg13_lv_pmos w=1u l=0.5u
-XCB3 x1 out x1 vss sg13_lv_nmos w=2.5u l=0.5u
-XCB4 y1 out y1 vdd sg13_lv_pmos w=2.5u l=0.5u
+* threshold than below it, which made band 3 fall faster than it rose. The caps are long and
+* narrow, because a selected cap adds its whole gate area while a deselected one still loads
+* the node with its overlap, which follows the width and slows the fastest band.
+XCA1 x0 mid x0 vss sg13_lv_nmos w=0.64u l=1u      ; 1x band cap, NMOS half
+XCA2 y0 mid y0 vdd sg13_lv_pmos w=0.64u l=1u      ; 1x band cap, PMOS half
+XCB1 x1 mid x1 vss sg13_lv_nmos w=1.6u l=1u       ; 2.5x band cap, so the slowest band reaches 300 MHz at ff and 105 C
+XCB2 y1 mid y1 vdd sg13_lv_pmos w=1.6u l=1u
+XCA3 x0 out x0 vss sg13_lv_nmos w=0.64u l=1u
+XCA4 y0 out y0 vdd sg13_lv_pmos w=0.64u l=1u
+XCB3 x1 out x1 vss sg13_lv_nmos w=1.6u l=1u
+XCB4 y1 out y1 vdd sg13_lv_pmos w=1.6u l=1u
 .ends

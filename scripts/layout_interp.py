@@ -279,18 +279,18 @@ XYN0 nmos 1 0.13 1 y0 x0 vss
 XMN1 nmos 16 0.26 4 n1 vcn vss
 XMN3 nmos 16 0.26 4 n2 vcn vss
 XBL2 nmos 2.5 0.13 5 vss mid vss
-XCB1 nmos 2.5 0.5 1 x1 mid x1
-XCA1 nmos 1 0.5 1 x0 mid x0
-XCB3 nmos 2.5 0.5 1 x1 out x1
-XCA3 nmos 1 0.5 1 x0 out x0
+XCB1 nmos 1.6 1 1 x1 mid x1
+XCA1 nmos 0.64 1 1 x0 mid x0
+XCB3 nmos 1.6 1 1 x1 out x1
+XCA3 nmos 0.64 1 1 x0 out x0
 XMN4 nmos 2.5 0.13 1 out mid n2
 XMN2 nmos 2.5 0.13 1 mid in n1
 XMP2 pmos 4 0.13 1 mid in p1
 XMP4 pmos 4 0.13 1 out mid p2
-XCA4 pmos 1 0.5 1 y0 out y0
-XCB4 pmos 2.5 0.5 1 y1 out y1
-XCA2 pmos 1 0.5 1 y0 mid y0
-XCB2 pmos 2.5 0.5 1 y1 mid y1
+XCA4 pmos 0.64 1 1 y0 out y0
+XCB4 pmos 1.6 1 1 y1 out y1
+XCA2 pmos 0.64 1 1 y0 mid y0
+XCB2 pmos 1.6 1 1 y1 mid y1
 XBL1 pmos 5 0.13 5 vdd mid vdd
 XMP1 pmos 16 0.26 4 p1 vcp vdd
 XMP3 pmos 16 0.26 4 p2 vcp vdd
@@ -476,7 +476,9 @@ widths = [
 ]
 CENTER = round(max(widths) / 2, 1)
 LEFT = -6.5
-RIGHT = 2 * CENTER + 6.5
+# xl1 can reach past the widest row, and the right-hand trunks then move out past it.
+EDGE = max(2 * CENTER, round(CENTER + load_x + load.right + GAP, 1))
+RIGHT = EDGE + 6.5
 
 # reference pair over the ramps
 # The input buffer and xl1 sit in the gap below the pair, the buffer under xd0's input and xl1
@@ -649,7 +651,7 @@ for net, trans in (("ra", ramp_early), ("rb", ramp_late)):
 # supplies: M2 rails per row, M3 trunks outside both edges
 BOTTOM = block.rows[-1][0] - 1.0
 TOP = block.rows[0][1]
-trunks = {"vss": (-2.5, 2 * CENTER + 2.5), "vdd": (-4.5, 2 * CENTER + 4.5)}
+trunks = {"vss": (-2.5, EDGE + 2.5), "vdd": (-4.5, EDGE + 4.5)}
 for net, (x_left, x_right) in trunks.items():
     for x in (x_left, x_right):
         vwire(top, 3, x, BOTTOM, TOP, 1.5)

@@ -1,4 +1,5 @@
 import numpy as np
+import pytest
 
 from whitap import interp
 
@@ -79,3 +80,21 @@ def test_walk_follows_the_dip_to_the_end_of_the_range():
     read = []
     best, _ = interp.walk_to_best(lambda setting: read.append(setting) or worst[setting])
     assert best == 3 and sorted(read) == [-1, 0, 1, 2, 3]
+
+
+def test_secant_pair_brackets_the_target():
+    # two close probes on one side, one across; the pair must straddle 312.5 ps
+    points = {0.55: 322.0e-12, 0.5677: 312.0e-12, 0.5684: 312.1e-12, 0.60: 297.4e-12}
+    pair = interp.secant_pair(points, 312.5e-12)
+    assert set(pair) == {0.5684, 0.55}
+    assert interp.secant_pair({0.60: 297.4e-12, 0.55: 322.0e-12}, 312.5e-12) == {0.55: 322.0e-12, 0.60: 297.4e-12}
+
+
+def test_secant_pair_without_a_bracket_takes_the_two_nearest():
+    points = {0.50: 330.0e-12, 0.52: 320.0e-12, 0.54: 315.0e-12}
+    assert set(interp.secant_pair(points, 312.5e-12)) == {0.54, 0.52}
+
+
+def test_secant_pair_needs_two_probes():
+    with pytest.raises(ValueError):
+        interp.secant_pair({0.5: 312.0e-12}, 312.5e-12)

@@ -18,6 +18,9 @@ TOLERANCE_S = 0.2e-12
 SEARCH_TRIES = 10
 SETTLE_CYCLES = 2
 MEASURE_CYCLES = 3
+# A vctrl step moves the bias with a pole near 27 to 41 MHz, so the reference pair is read six
+# periods after it, about three of the pole's time constants.
+VCTRL_SETTLE_CYCLES = 6
 # The line holds no state from one cycle to the next once vctrl is held, so a trim step settles
 # within a cycle there.
 LOCK_SETTLE_CYCLES = 1
@@ -93,7 +96,7 @@ class InterpSession(lockpoint.Session):
 
     def reference_delay(self):
         """c1 less c0 once the bias and line have settled at the present control."""
-        self.run_to(self.time_s + (SETTLE_CYCLES + MEASURE_CYCLES) * PERIOD_S)
+        self.run_to(self.time_s + (VCTRL_SETTLE_CYCLES + MEASURE_CYCLES) * PERIOD_S)
         edges = self.edges(MEASURE_CYCLES)
         return float(edges[1] - edges[0])
 
@@ -104,7 +107,8 @@ class InterpSession(lockpoint.Session):
             if len(points) < 2:
                 target = self.vctrl if not points else self.vctrl + (0.05 if next(iter(points.values())) > REFERENCE_S else -0.05)
             else:
-                target = lockpoint.lock_estimate(list(points), list(points.values()), REFERENCE_S)
+                pair = secant_pair(points, REFERENCE_S)
+                target = lockpoint.lock_estimate(list(pair), list(pair.values()), REFERENCE_S)
             target = float(np.clip(target, lockpoint.WINDOW_V, self.vdd - lockpoint.WINDOW_V))
             if target in points:
                 break
@@ -114,6 +118,21 @@ class InterpSession(lockpoint.Session):
                 return target, points[target]
         raise SimulationFailed("reference pair not held at T/8: " + ", ".join(
             f"{v:.4f} V {d * 1e12:.2f} ps" for v, d in sorted(points.items())))
+
+
+def secant_pair(points, target_s):
+    """The probe nearest target_s and the nearest one on its other side, or the next nearest.
+
+    Two probes under a mV apart can differ by less than the reading's own settling error, so
+    the secant is taken on the pair that brackets the target rather than on every probe.
+    """
+    if len(points) < 2:
+        raise ValueError("the secant needs two probes")
+    ranked = sorted(points, key=lambda v: abs(points[v] - target_s))
+    first = ranked[0]
+    other = [v for v in ranked[1:] if (points[v] - target_s) * (points[first] - target_s) < 0]
+    second = other[0] if other else ranked[1]
+    return {first: points[first], second: points[second]}
 
 
 def steps(edges):
