@@ -79,8 +79,8 @@ First review of the plan
    * - 11
      - A swap of the band bits cannot fail ``band_overlap``, so that planned fault would fail CI.
      - medium
-     - The planted line fault is a band load width typed a tenth of its value.
-     - ``tests/faults/band_load_tenth.patch`` in the faults check.
+     - The planted line fault is the band load caps typed at the switches' length.
+     - ``tests/faults/band_load_short.patch`` in the faults check.
      - met
    * - 12
      - Arming on a falling edge of phase 0 pairs edges only for D between T/2 and 3T/2, and the hand-over can land at 1.52 T.
@@ -330,3 +330,9 @@ Review after the loop, calibration and mismatch work
      - Smaller steering switches (7.5u, 1u).
      - Project row static_phase_error_hot.
      - run: 17.4 and 16.7 ps at 1.14 and 1.26 V (commit 6e01fde)
+   * - 5.9
+     - At ff, 1.26 V and 105 C the slowest band reaches only 328.5 MHz.
+     - high
+     - Band caps long and narrow (0.64u and 1.6u by 1 um).
+     - Project row range_low_hot.
+     - run: 274.2 and 287.2 MHz at 1.14 and 1.26 V (commit 949a3d3)

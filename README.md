@@ -17,17 +17,18 @@ logic (clk_cfg 100 MHz, APB): band, preset, acq, arm, pd, bypass, trim, sel, spc
 
 ## Results
 
-One line for each row of the specification. The interpolator is the one drawn block, and every bench of `signoff/whitap.toml` simulates its extracted layout (capacitance only), as its own configuration does. Every other block is a schematic, and the model's figures are marked as such. The run that made each figure is named in the detailed sections below. The figures of the line and model benches are from the clean-clone CI run of commit c0fe2d4, those of the loop bench from `signoff sim signoff/whitap.toml loop --corner tt` (and ss, ff, and ff with `--at temp=105 --at vdd=1.14` and `--at vdd=1.26`) on commit 6e01fde, loop_bandwidth, random_jitter and lock_from_reset from `signoff sim signoff/whitap.toml model --corner tt` (and ss, ff) on commit 6e01fde, spc_resolution from `signoff sim signoff/whitap.toml spc --samples 2` at each corner on commit bc3cfef, interp_residual from `signoff run signoff/interp.toml` on the same layout, those of the logic bench from its own run on commit 6843987, those of the flow bench from `make flow` on commit a88557f, those of the switch bench from `signoff sim signoff/whitap.toml switch --corner tt` (and ss, ff) on commit 0b17b99, and supply_jitter from the clean-clone CI run of commit 0117e8d. The mismatch figures, output duty and narrowest pulse included, are from the last run of all 15 samples, `make mismatch` on commit 79a182b, when the bench still ran outside CI with the comparator on the line (samples 1 to 5 at each corner, schematic line with the extracted interpolator, its taps replayed into the schematic mux32 and obuf). The bench is in `signoff/whitap.toml` from commit 76c9030, and the samples run since are in the mismatch section.
+One line for each row of the specification. The interpolator is the one drawn block, and every bench of `signoff/whitap.toml` simulates its extracted layout (capacitance only), as its own configuration does. Every other block is a schematic, and the model's figures are marked as such. The run that made each figure is named in the detailed sections below. The figures of the line bench are from `signoff sim signoff/whitap.toml line --corner tt` (and ss, ff, and ff with `--at temp=105 --at vdd=1.14` and `--at vdd=1.26`) on commit 949a3d3, those of the loop bench from `signoff sim signoff/whitap.toml loop --corner tt` (and ss, ff, and ff with `--at temp=105 --at vdd=1.14` and `--at vdd=1.26`) on commit 6e01fde, loop_bandwidth, random_jitter and lock_from_reset from `signoff sim signoff/whitap.toml model --corner tt` (and ss, ff) on commit 6e01fde, spc_resolution from `signoff sim signoff/whitap.toml spc --samples 2` at each corner on commit bc3cfef, interp_residual from `signoff run signoff/interp.toml` on commit 949a3d3, those of the logic bench from its own run on commit 6843987, those of the flow bench from `make flow` on commit a88557f, those of the switch bench from `signoff sim signoff/whitap.toml switch --corner tt` (and ss, ff) on commit 0b17b99, and supply_jitter from the clean-clone CI run of commit 0117e8d. The mismatch figures, output duty and narrowest pulse included, are from the last run of all 15 samples, `make mismatch` on commit 79a182b, when the bench still ran outside CI with the comparator on the line (samples 1 to 5 at each corner, schematic line with the extracted interpolator, its taps replayed into the schematic mux32 and obuf). The bench is in `signoff/whitap.toml` from commit 76c9030, and the samples run since are in the mismatch section.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| range_low (MHz) | 300 or less | 213.7 | 187.4 | 255.5 | line bench, extracted interpolator | met |
-| range_high (MHz) | 500 or more | 722.4 | 525.5 | 982.5 | line bench, extracted interpolator | met |
-| band_overlap (%) | 10 or more | 80.0 | 72.9 | 81.2 | line bench, extracted interpolator | met |
+| range_low (MHz) | 300 or less | 186.2 | 165.2 | 222.7 | line bench, extracted interpolator | met |
+| range_low_hot (MHz, project row) | 300 or less | | | 274.2 at 1.14 V, 287.2 at 1.26 V | line bench at ff and 105 C, extracted interpolator | met |
+| range_high (MHz) | 500 or more | 731.9 | 532.2 | 997.9 | line bench, extracted interpolator | met |
+| band_overlap (%) | 10 or more | 74.1 | 64.9 | 76.0 | line bench, extracted interpolator | met |
 | dnl (LSB, after trim, 5 samples) | 0.5 | 0.082 | 0.077 | 0.090 | mismatch bench on commit 9181328, samples 1 to 5, extracted interpolator | met on 15 samples, pending (outside CI) |
 | inl (LSB, after trim, 5 samples) | 0.6 | 0.085 | 0.075 | 0.101 | mismatch bench on commit 9181328, samples 1 to 5, extracted interpolator | met on 15 samples, pending (outside CI) |
 | inl_stretch (LSB) | 0.3 | 0.085 | 0.075 | 0.101 | mismatch bench on commit 9181328, samples 1 to 5, extracted interpolator | stretch, met on 15 samples |
-| interp_residual (ps, signoff/interp.toml) | 10 | 4.79 | 1.86 | 6.96 | interp bench, extracted layout | met |
+| interp_residual (ps, signoff/interp.toml) | 10 | 4.61 | 1.99 | 6.83 | interp bench, extracted layout | met |
 | start_error (ps) | 250 or more | 302.7 | 276.1 | 314.0 | loop bench, extracted interpolator | met |
 | lock_typical (ns) | 250 | 67.3 |  |  | loop bench, extracted interpolator, settled run | met |
 | lock (ns) | 250 | 67.3 | 87.5 | 57.2 | loop bench, extracted interpolator, settled run (10 ps band) | met |
@@ -83,7 +84,7 @@ Core-minutes of each bench, measured on this 8-core machine. CI runs the benches
 |---|---|---|
 | loop (block runs, the transistor loop at a 12.5 ps step until settled or its cap, power-down deck beside it; tt, ss, ff and ff at 105 C with 1.14 and 1.26 V) | 27.8, 31.3 and 24.8 at tt, ss and ff, 38.6 and 30.6 at the two hot crossings, on commit 6e01fde with the machine fully loaded; 22 planned | about 153 |
 | model (block runs, pump runs beside them in two threads, noise runs at tt only, logic around the model) | 5.1, 4.9 and 5.4 at tt, ss and ff in the CI run of commit f02d807 (186 to 219 s of wall time); 5.3, 5.0 and 5.0 on commit 83d0253 with the pump runs in one thread | 15.4 |
-| line | 3 to 4 | about 10 |
+| line (tt, ss, ff and ff at 105 C with 1.14 and 1.26 V) | 3 to 4 | about 17 |
 | spc (two comparator copies, the release sweep on one copy, six preamplifier and latch copies a sample) | 1.6 to 1.9 a sample (commit bc3cfef), of which the sweep 0.5 to 0.75; two samples a corner | about 11 |
 | pfdcp deck (`make pfdcp`, outside CI; the pump runs of the model bench replace it in CI) | about 1 | not run |
 | logic | 1.2 (no corner, commit 40ec549) | 1.2 |
@@ -97,7 +98,7 @@ Core-minutes of each bench, measured on this 8-core machine. CI runs the benches
 | select (outside CI; band search, lock and the select check in the mux32 deck) | 4.7 at tt on nominal devices (commit 319ecef); the check alone took 1.3 to 1.9 on commit 79a182b | not run |
 | mux development bench (outside CI; its own line run and the replay) | 4 to 5 and 3.1 to 3.4 a sample (commit 5a5954c); 4.5 to 5.5 and 3.9 to 4.8 on commit 4db8ca6, wall minutes with other runs sharing the machine, 15,900 to 16,600 time points a replay (the step reading adds no simulated time: 16,383 on tt sample 2 before and after it) | not run |
 
-The loop and model figures are each bench's own `core_minutes` in the clean-clone CI run of commit c0fe2d4, the logic figure is the core time of `signoff sim signoff/whitap.toml logic` on commit 40ec549 (1.2 core-minutes), and the spc figure is the user time of `signoff sim signoff/whitap.toml spc --samples 2 -j 2` at each corner on commit bc3cfef (3.8, 3.7 and 3.1 core-minutes at tt, ss and ff); the line, faults and interp rows are estimates from earlier runs. The run of c0fe2d4 took about 20 minutes of wall time on 8 cores: 13.1 minutes for the benches of `signoff/whitap.toml`, which wait for the loop at ss, and 3.0 for its faults, with `signoff/interp.toml` on one core beside them, so about 100 core-minutes in all against 200. It ended SIGNOFF OPEN for whitap and SIGNOFF PASS for interp, caught all four faults and exited 0. The loop ran at 3.1 to 4.4 s a simulated ns. The loop at ss takes 13.2 of its 22 core-minutes. At its 12.5 ps step (commit 9017050) the loop runs at 7.2 to 8.6 s a simulated ns, and its ss corner takes 25 to 26 minutes of wall time, which will set the length of a CI run; none has been made on it yet.
+The loop and model figures are each bench's own `core_minutes` in the runs named in their rows, the logic figure is the core time of `signoff sim signoff/whitap.toml logic` on commit 40ec549 (1.2 core-minutes), and the spc figure is the user time of `signoff sim signoff/whitap.toml spc --samples 2 -j 2` at each corner on commit bc3cfef (3.8, 3.7 and 3.1 core-minutes at tt, ss and ff); the line, faults and interp rows are estimates from earlier runs. The run of c0fe2d4 took about 20 minutes of wall time on 8 cores: 13.1 minutes for the benches of `signoff/whitap.toml`, which wait for the loop at ss, and 3.0 for its faults, with `signoff/interp.toml` on one core beside them, so about 100 core-minutes in all against 200. It ended SIGNOFF OPEN for whitap and SIGNOFF PASS for interp, caught all four faults and exited 0. The loop ran at 3.1 to 4.4 s a simulated ns. The loop at ss takes 13.2 of its 22 core-minutes. At its 12.5 ps step (commit 9017050) the loop runs at 7.2 to 8.6 s a simulated ns, and its ss corner takes 25 to 26 minutes of wall time, which will set the length of a CI run; none has been made on it yet.
 
 The clean-clone CI run of commit a88557f, the first with the switch, supply and flow benches, failed after 1481 s: the switch bench found a 142 ps pulse at ff, and the supply bench passed its 15-minute cap (both in `doc/failures.md`). The clean-clone CI run of commit 0117e8d exited 0 after 1277 s (21.3 minutes) on 8 cores: 978 s for the benches of `signoff/whitap.toml`, 283 s for its faults, SIGNOFF OPEN for whitap with only rows of `signoff/pending` open, SIGNOFF PASS for interp, and all four faults caught. The loop, model, supply, switch and flow figures of that run in the table above are each bench's own core-minutes or, for the single-threaded switch, its wall time; with the line, spc, logic, faults and interp estimates the run comes to about 150 core-minutes, a sum and not a measured total. The switch bench first drove all 32 taps and cost 14.1 and 13.5 core-minutes at tt and ss over 1032 simulated ns (ff passed its 15-minute cap), because with the line running the taps' breakpoints took 174 time points a simulated ns against 26 with the line still; it now moves only the five taps it selects.
 
@@ -131,7 +132,7 @@ Every subcircuit ends with `vdd vss`. The ports of dll_core, in netlist order:
 
 | Port | Direction | Meaning |
 |---|---|---|
-| clk_ref | in | 400 MHz reference, 50 +- 3% duty |
+| clk_ref | in | 400 MHz reference, 50% duty; clk_out's duty follows it, so the output duty row holds at 50% (see Reference duty) |
 | clk_out | out | selected phase, 100 fF load |
 | band0, band1 | in | band code, 0 fastest |
 | preset | in | ties vctrl to vdd/2 |
@@ -148,7 +149,7 @@ Every subcircuit ends with `vdd vss`. The ports of dll_core, in netlist order:
 
 ## How the loop is set
 
-The line delay D is eight cell delays. The bias turns vctrl into a current I through a 3.9 kohm rppd, and every starving device carries 8 I. Part of each cell's delay does not scale with I, so each band follows D = a + b / I closely (a scratch run with three plateaus a band at ss left a fit residual under 0.2%). Adjacent bands differ by 1.1 to 1.2 : 1, and the 2.5x bit makes the slowest band reach 300 MHz at ff while the fastest band reaches 522.9 MHz at ss.
+The line delay D is eight cell delays. The bias turns vctrl into a current I through a 3.9 kohm rppd, and every starving device carries 8 I. Part of each cell's delay does not scale with I, so each band follows D = a + b / I closely (a scratch run with three plateaus a band at ss left a fit residual under 0.2%). Adjacent bands differ by 1.1 to 1.2 : 1, and the 2.5x bit makes the slowest band reach 300 MHz at ff and 105 C while the fastest band reaches 532.2 MHz at ss. The band caps are long and narrow (1 um), because a selected cap adds its whole gate area while a deselected one still loads the node with its overlap, which follows the width and slows the fastest band.
 
 One pump pulse of width e moves D by beta e with beta = Icp |Kdl| / C. With D = a + b / I, |Kdl| is (T - a) / I times the converter's transconductance, so at a lock point beta is (Icp / I) (T - a) over the converter's effective resistance and C. It hardly depends on the band at a given reference, but it is larger at ff than at ss, because the converter, the fixed delay a and the filter's MIM capacitance all move with the corner. The filter was sized from the model, so that the closed-loop bandwidth at every band's lock point in the window, from 300 to 500 MHz, stays under 20 MHz at ff. That gives 1.7 pF. vcn and vcp follow vctrl with a pole near 27.0 MHz at ss and 41.0 MHz at ff.
 
@@ -301,13 +302,17 @@ The 2.72% at ss is the low end of the window at 40 uA, where the 1u NMOS switch'
 
 ### Line (line bench)
 
-Each point starts from its own operating point and sends one rising edge through interp and matrix, at the bottom and the top of the window in every band. These are single-edge figures; the model bench measures the tuning curves in 400 MHz steady state. Figures are from the clean-clone CI run of commit 1ee624d, extracted interpolator.
+Each point starts from its own operating point and sends one rising edge through interp and matrix, at the bottom and the top of the window in every band. These are single-edge figures; the model bench measures the tuning curves in 400 MHz steady state. Figures are from `signoff sim signoff/whitap.toml line --corner tt` (and ss, ff, and ff with `--at temp=105 --at vdd=1.14` and `--at vdd=1.26`) on commit 949a3d3, extracted interpolator.
 
 | Corner | f_low_mhz (300 or less) | f_high_mhz (500 or more) | overlap_pct (10 or more) |
 |---|---|---|---|
-| tt, 1.2 V, 25 C | 212.6 | 720.0 | 79.3 |
-| ss, 1.14 V, 105 C | 187.2 | 525.7 | 73.4 |
-| ff, 1.26 V, -40 C | 255.3 | 980.9 | 81.9 |
+| tt, 1.2 V, 25 C | 186.2 | 731.9 | 74.1 |
+| ss, 1.14 V, 105 C | 165.2 | 532.2 | 64.9 |
+| ff, 1.26 V, -40 C | 222.7 | 997.9 | 76.0 |
+| ff, 1.14 V, 105 C | 274.2 | 783.0 | 43.4 |
+| ff, 1.26 V, 105 C | 287.2 | 916.8 | 53.8 |
+
+The slowest band's reach is set at ff and 105 C, not at ff and -40 C. At the bottom of the window the V-to-I converter works close to its NMOS threshold, so its current there rises steeply as the threshold falls with temperature, and band 3 runs about a quarter faster hot than cold. The project row range_low_hot holds the two hot crossings to the same 300 MHz.
 
 The fastest band at the top of the window was also run in 400 MHz steady state at ss cold (1.14 V, -40 C), where it reads 1.86 ns against 1.92 ns at ss hot (development runs, schematic), so ss hot is the slower case. The tuning curves in `doc/tuning_curves.png` are from the first cell and were not redrawn.
 
@@ -359,7 +364,7 @@ In dll_core the comparator takes isense_a, isense_m and isense_b from the interp
 
 ### Interpolator layout (interp configuration)
 
-`scripts/layout_interp.py` draws interp in KLayout from the PDK's PCells, one subcell for each subcircuit of the schematic (dcell, trimbank, interp_unit, interp_out, interp_cellload, interp_rowload, interp_sense) in seven rows: the input buffer with the reference pair, the ramp cells, the trim and dummy banks, the end and midpoint drivers with the ramp and edge caps, the rppd array (string and source resistors between two dummies, in a ring of its own), the row drivers and the sense inverters. Each side of the midpoint mirrors the other, every device group sits in its own tap ring, and iclk0 to iclk3 leave on wires of equal length. Each row driver sits over its sense inverter, so the row clock's wire down to the bottom edge passes the inverter's input. Metal plates over vss-tied Metal2 load na and nb, and the ra bus runs on past its ramp cell to shorten the na to nb span (see `doc/failures.md`). The cell is 173.6 by 142.9 um (24,814 um2 as signoff gives it), and its extracted wiring is 1282 fF, most of it on the supplies. `doc/interp_layout.png` shows the current layout, drawn by `make layout-plot` (`scripts/plot_layout.py`).
+`scripts/layout_interp.py` draws interp in KLayout from the PDK's PCells, one subcell for each subcircuit of the schematic (dcell, trimbank, interp_unit, interp_out, interp_cellload, interp_rowload, interp_sense) in seven rows: the input buffer with the reference pair, the ramp cells, the trim and dummy banks, the end and midpoint drivers with the ramp and edge caps, the rppd array (string and source resistors between two dummies, in a ring of its own), the row drivers and the sense inverters. Each side of the midpoint mirrors the other, every device group sits in its own tap ring, and iclk0 to iclk3 leave on wires of equal length. Each row driver sits over its sense inverter, so the row clock's wire down to the bottom edge passes the inverter's input. Metal plates over vss-tied Metal2 load na and nb, and the ra bus runs on past its ramp cell to shorten the na to nb span (see `doc/failures.md`). The cell is 180.9 by 142.9 um (25,858 um2 as signoff gives it). The right-hand supply trunks sit past xl1, the reference pair's cell load, which reaches beyond the widest row. `doc/interp_layout.png` shows the current layout, drawn by `make layout-plot` (`scripts/plot_layout.py`).
 
 `signoff/interp.toml` (kind analog) checks DRC with the PDK's KLayout deck, LVS with Magic and netgen, and the one row interp_residual on the extracted netlist. Its bench, `python3 -m whitap.interp`, drives interp from rx, loads each row clock with a dcell, finds the band by the sequencer's rule, holds the reference pair at T/8 by a secant on vctrl through the bias, and then steps the trim through its seven settings. The residual is the largest |step - T/32| of the four steps (iclk0 to iclk1, iclk1 to iclk2, iclk2 to iclk3, and iclk3 to iclk0 one reference cell later) at the best setting. A second deck then runs the whole line (rx, the extracted interp, the schematic matrix and bias, as `lockpoint.line_circuit()` wires them) at its own lock point, for the sense figures below. It finds the band by the sequencer's rule and the vctrl at which phase 32 lands one period after phase 0 (within 3 ps), lets the line settle there, and walks the trim from 0 toward the rows' best setting, reading each setting for one settling and two measured cycles, until the best has both neighbours read.
 
@@ -415,6 +420,8 @@ The loop runs the interpolator at the line's own band and vctrl, where the refer
 | sense outputs, 2 m - a - b at -1, 0, +1 (ps) | -14.2, -1.4, 17.8 | 0.4, 5.6, 21.2 | -16.8, -2.1, 14.3 (+2: 20.5) |
 | trim step at the sense outputs, and its two changes (ps) | 16.0 (12.8, 19.3) | 10.4 (5.1, 15.6) | 11.3 (6.2, 16.5) |
 | sense offset at the best setting (ps, steps) | -1.4, -0.09 | +5.6, 0.54 | +14.3, 1.27 |
+
+The table is from the layout before the band caps became long and narrow. With them, `signoff run signoff/interp.toml` on commit 949a3d3 reads the sense offset at the best setting as +2.3, +6.2 and +20.5 ps (0.22, 0.72 and 1.75 steps) at tt, ss and ff, so ff has moved further from a quarter step, and interp_residual as 4.61, 1.99 and 6.83 ps.
 
 A quarter of a trim step is met at tt and missed at ss and ff (`signoff/pending`, row interp-sense-offset). Two parts make up the offset. Against the row clocks with iclkb as the late end, the sense paths add +1.1, -3.7 and +6.4 ps at tt, ss and ff (mean over the best setting and its neighbours). And iclkb comes 3.1, 12.2 and 4.4 ps earlier than one reference cell after iclk0, which counts once in 2 m - a - b, while the rows themselves sit -5.1, -2.2 and +2.9 ps off the middle of the pair's span. At ff the rows' worst step error at +1 and +2 differs by 0.1 to 0.4 ps between runs, so the best setting there is not firm. Scratch runs of the line part of the bench of commit 2cb4169 (a branch that was not merged) on this layout, with every setting read in order, gave -3.2, +5.5 and +20.7 ps at the rows' best of 0, 0 and +2.
 
@@ -621,7 +628,7 @@ The logic goes through the stock OpenROAD flow with one script (`whitap/flow.py`
 
 | Fault | Slip | Row that catches it |
 |---|---|---|
-| `tests/faults/band_load_tenth.patch` | band load caps of dcell typed a tenth of their width | range_low |
+| `tests/faults/band_load_short.patch` | band load caps of dcell typed at the switches' 0.13 um length | range_low |
 | `tests/faults/pump_current_four.patch` | pump sources typed four times their width | loop_bandwidth |
 | `tests/faults/acq_exit_early.patch` | sequencer leaves ACQ before slow reads 0 | logic_bench |
 | `tests/faults/trim_contact.patch` | gate contact of an enable device left out of the trim bank's layout | lvs (signoff/interp.toml) |

@@ -46,6 +46,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Phase 0 path 7.5 ps ahead of phase 32 at the PFD.** Phase 0 was the output of the second cell of its row, and its edges still carried the sharp row clock (20 to 80% in 199 ps against 211 ps at phase 32). Its identical tap and buffer then switched earlier. A third dummy cell now leads every row, and the two edges match within 2 ps, which takes the skew to 0 ps in an open-loop run at tt.
 
+**Slowest band short of 300 MHz at ff and 105 C.** With the control at 0.35 V the V-to-I converter runs close to its NMOS threshold, so its current rises steeply as the threshold falls with temperature, and band 3 reached only 328.5 MHz at ff, 1.26 V and 105 C and 313.5 MHz at 1.14 V (line bench on commit 6e01fde). The band caps were sized at ff and -40 C. Wider caps (3.2u against 2.5u) brought band 3 to 294 MHz but took the fastest band at ss from 525.5 to 497.5 MHz, because a deselected cap still loads its node. Longer caps of the same width did better (296 and 512 MHz at 0.6 um), and narrower, longer ones better still, since the deselected load follows the width through the overlap while the selected cap follows the gate area (scratch line runs at ff, 1.26 V, 105 C and at ss: 1.75u by 0.9 um gave 290 and 529 MHz, 1.6u by 1 um 287 and 532 MHz). The caps are now 0.64u and 1.6u by 1 um. In the interpolator's layout the longer dcell pushed xl1 onto the right-hand supply trunks and LVS no longer matched, so the trunks now sit past the rightmost cell. The interp bench's search for the reference pair at T/8 then stalled at tt, because it read each probe two periods after a vctrl step, inside the bias pole's settling, and two probes 0.7 mV apart read 0.16 ps the wrong way round. It now reads six periods after a step and takes the secant on the two probes that bracket the target.
+
 ## Charge pump
 
 **Up and down currents 1.5 to 3.7% apart at the window ends.** A plain PMOS diode mirror cannot follow the different drain voltages and cascode output resistance. A half-size replica of both sources and a slow trim amplifier (1 pF pole) now hold the replica midpoint at vctrl, which leaves under 0.12%.
