@@ -7,7 +7,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_DIR := build/signoff/whitap.sim.loop/spec/loop/tt
 
-.PHONY: all deps build layout layout-plot lock pfdcp line mismatch select input-duty mux flow flow-plot test
+.PHONY: all deps build layout layout-plot lock pfdcp line mismatch select input-duty mux crossings flow flow-plot test
 
 all: build
 
@@ -55,6 +55,10 @@ input-duty: deps build
 # the mux development bench, every corner and sample, outside CI (a line run of 4 to 5 and a replay of about 3.3 core-minutes a sample)
 mux: deps build
 	signoff sim signoff/long/whitap.toml mux
+
+# the loop at ff and 105 C at both ends of the supply, outside CI (about 30 core-minutes a run)
+crossings: deps build layout
+	signoff sim signoff/long/whitap.toml loop --corner ff --at temp=105 --at vdd=1.14,1.26 -j 2
 
 # the logic through the stock ORFS flow, routed block in build/flow/results/ihp-sg13g2/whitap_logic/base/6_final.gds
 flow:

@@ -13,7 +13,9 @@ from whitap.lockpoint import Session
 from whitap.sim import ROOT, SimulationFailed, falling_edges, read_table, rising_edges, run_deck
 
 PERIOD_S = 2.5e-9
-RELEASE_S = 10e-9
+# The line's bias settles from its operating point over the first 15 ns or so, as the first edges
+# start to draw current, so arm is released once that is over.
+RELEASE_S = 20e-9
 SETTLED_CYCLES = 20
 LOCK_BAND_S = 10e-12
 START_TARGET_S = -330e-12
@@ -30,7 +32,7 @@ BOW_LIMIT_S = 1e-12
 HELD_MIN_S = 50e-9
 STEP_CYCLES = 2
 CAP_MARGIN_S = 30e-9
-RUN_MAX_S = 235e-9
+RUN_MAX_S = 245e-9
 WITHHELD = ("lock_ns", "held_ns", "spe_ps", "wander_ps")
 
 # At 50 steps a cycle the simulator adds 2 to 5 ps of error each cycle, which the loop integrates

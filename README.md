@@ -34,7 +34,7 @@ One line for each row of the specification. The interpolator is the one drawn bl
 | lock (ns) | 250 | 67.3 | 87.5 | 57.2 | loop bench, extracted interpolator, settled run (10 ps band) | met |
 | lock_held (ns) | 50 or more | 72.7 | 80.0 | 62.8 | loop bench, extracted interpolator, settled run (10 ps band) | met |
 | static_phase_error (ps) | 30 | 4.4 | 2.8 | 4.2 | loop bench, extracted interpolator, last 20 cycles of the settled run | met |
-| static_phase_error_hot (ps, project row) | 30 | | | 17.4 at 1.14 V, 16.7 at 1.26 V | loop bench at ff and 105 C, extracted interpolator, last 20 cycles of the settled run | met |
+| static_phase_error_hot (ps, project row, signoff/long/whitap.toml) | 30 | | | 9.6 at 1.14 V, 21.1 at 1.26 V | loop bench at ff and 105 C in the clean-clone CI run of commit 2a80df6, extracted interpolator, last 20 cycles of the settled run | met, outside CI (loop-crossings) |
 | model_agreement (%) | 20 | 9.9 | 19.5 | 5.4 | loop bench against the model | met |
 | power_analog (mW, stretch) |  | 7.63 | 5.53 | 9.32 | loop bench, extracted interpolator | printed |
 | lock_wander (ps, stretch) | 5 | 1.82 | 1.76 | 0.86 | loop bench, extracted interpolator, last 20 cycles of the settled run | stretch, met |
@@ -71,6 +71,7 @@ The project needs `signoff` (the project's sign-off tool, on PATH), ngspice 45 w
 | `make flow-plot` | runs the flow and redraws `doc/logic_layout.png` from the routed logic |
 | `make lock` | runs the loop bench at typical and plots its lock transient into `doc/lock_transient.png` |
 | `make line`, `make pfdcp` | the line bench at every corner, the detector and pump bench at ss |
+| `make crossings` | the loop bench at ff and 105 C with 1.14 and 1.26 V, the row static_phase_error_hot of `signoff/long/whitap.toml`, outside CI |
 | `make mismatch` | the mismatch bench of `signoff/long/whitap.toml`, every corner and its 5 samples, outside CI (11 to 15 core-minutes a sample, about 30 minutes of wall time on 7 cores) |
 | `make select`, `make input-duty`, `make mux` | the select check, the mismatch bench at 47% and 53% reference duty, and the mux development bench, all from `signoff/long/whitap.toml` and outside CI |
 
@@ -82,7 +83,8 @@ Core-minutes of each bench, measured on this 8-core machine. CI runs the benches
 
 | Bench | One corner or sample | In CI |
 |---|---|---|
-| loop (block runs, the transistor loop at a 12.5 ps step until settled or its cap, power-down deck beside it; tt, ss, ff and ff at 105 C with 1.14 and 1.26 V) | 27.8, 31.3 and 24.8 at tt, ss and ff, 38.6 and 30.6 at the two hot crossings, on commit 6e01fde with the machine fully loaded; 22 planned | about 153 |
+| loop (block runs, the transistor loop at a 12.5 ps step until settled or its cap, power-down deck beside it) | 26.0, 30.0 and 27.7 at tt, ss and ff in the clean-clone CI run of commit 2a80df6; 22 planned | about 84 |
+| crossings (`make crossings`, the loop at ff and 105 C with 1.14 and 1.26 V, outside CI) | 27.6 and 36.6 in the clean-clone CI run of commit 2a80df6 | not run |
 | model (block runs, pump runs beside them in two threads, noise runs at tt only, logic around the model) | 5.1, 4.9 and 5.4 at tt, ss and ff in the CI run of commit f02d807 (186 to 219 s of wall time); 5.3, 5.0 and 5.0 on commit 83d0253 with the pump runs in one thread | 15.4 |
 | line (tt, ss, ff and ff at 105 C with 1.14 and 1.26 V) | 3 to 4 | about 17 |
 | spc (two comparator copies, the release sweep on one copy, six preamplifier and latch copies a sample) | 1.6 to 1.9 a sample (commit bc3cfef), of which the sweep 0.5 to 0.75; two samples a corner | about 11 |
@@ -180,7 +182,7 @@ At a 50 ps time step (50 steps a cycle) the simulator itself adds 2 to 5 ps of e
 
 The static phase error is measured by parts in the loop run itself, over the last 20 cycles: the skew of the two buffered paths into the PFD (spe_tap_skew_ps), the PFD's own offset between its clock pins and the width difference of up and dn (spe_pfd_ps), the pump's offset from that width difference to the charge into the filter (spe_pump_ps) and the filter's net charge per cycle (spe_filter_ps). The parts add up to the final error, so what they leave is zero by construction. A third dummy cell leads every row, so phase 0 no longer carries the row clocks' sharper edges, and the sense taps of phases 0 and 32 carry the same buffers and loads. The PFD and pump alone, on ideal edges with vctrl and ibias held, balance within 5 ps at every corner (+0.72, +3.33 and -0.53 ps at tt, ss and ff, model bench on commit 6e01fde).
 
-The pump's steering switches set most of the pump's part. Each switch carries its channel charge and its source node's charge between hold and vctrl as it turns, and how that charge splits follows the corner, the temperature and the hold buffer's offset, which runs from about +12 to -25 mV over the window and is 3 to 5 mV higher hot than cold at ff. The switches are therefore small (7.5u PMOS, 1u NMOS). The PMOS width centres the balance, about -4 ps a um, and the NMOS width sets its spread over corners and temperature. In scratch runs of the model bench's balance plan at each corner's kept band and lock control, with ibias from the bias, the balance is -1.2, +0.6 and -0.8 ps at tt, ss and ff, -14.8 and -13.6 ps at ff and 105 C at 1.14 and 1.26 V, and -9.6 ps at ss and -40 C. The hot fast crossing is the far end, and the project row static_phase_error_hot holds the loop there to the same 30 ps.
+The pump's steering switches set most of the pump's part. Each switch carries its channel charge and its source node's charge between hold and vctrl as it turns, and how that charge splits follows the corner, the temperature and the hold buffer's offset, which runs from about +12 to -25 mV over the window and is 3 to 5 mV higher hot than cold at ff. The switches are therefore small (7.5u PMOS, 1u NMOS). The PMOS width centres the balance, about -4 ps a um, and the NMOS width sets its spread over corners and temperature. In scratch runs of the model bench's balance plan at each corner's kept band and lock control, with ibias from the bias, the balance is -1.2, +0.6 and -0.8 ps at tt, ss and ff, -14.8 and -13.6 ps at ff and 105 C at 1.14 and 1.26 V, and -9.6 ps at ss and -40 C. The hot fast crossing is the far end, and the project row static_phase_error_hot of `signoff/long/whitap.toml` holds the loop there to the same 30 ps (`make crossings`, outside CI for its cost).
 
 The 32 output steps are read on the line phases that feed the mux taps, phases 0 to 31 and the wrap step from phase 31 to the next phase 0, with the LSB taken as T/32 of clk_ref. The wrap step carries the whole static error.
 
@@ -249,7 +251,7 @@ The loop has 3992 flattened transistors, and the interpolator's extraction adds 
 
 The static error stays within the 10 ps that the select's wrap step allows at tt, ss and ff, and within 30 ps at the hot fast crossings, where the pump's part is -17.9 to -19.6 ps. That matches the balance of the PFD and pump alone at those lock points (-13.6 and -14.8 ps) to within 5 ps. At the hot crossings the wrap step therefore carries 0.21 to 0.22 LSB.
 
-`doc/lock_transient.png` is from the tt run above (`scripts/plot_lock.py` on its `lock.csv`). The error moves by about 40 ps over the first cycles, before and just after the release of arm at 10 ns, while the line and its bias settle from their operating point.
+`doc/lock_transient.png` is from the tt run above (`scripts/plot_lock.py` on its `lock.csv`). The error moves by about 40 ps over the first cycles while the line and its bias settle from their operating point. In that run arm was released at 10 ns, inside that settling. The bench now releases arm at 20 ns.
 
 When clk_ref stops, the last reference edge still comes out of the line as phase 32, and no phase 0 edge follows it. In lock every reference edge passes row 0's first cell (phase -8, the PFD's early tap) a quarter period before its own phase 0 meets phase 32 of the edge before, so the PFD sets a flag on that tap's rising edge and clears it on the rising edge of phase 17. The down output is the down flop gated by the flag, and the up output passes the same gate with its second input tied high, so both see the same delay. A phase 32 edge whose partner never entered the line therefore pumps nothing. The cut timer still reads the flops ahead of the gates, so it ends the lone flop state after 1.0 to 1.8 ns and disarms the detector, and the first phase 0 edge after the stop is not pumped alone either. The flag's two flip-flops are cleared by arm and change only on rising edges, so a clock stopped high or low leaves them in a known state.
 

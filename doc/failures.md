@@ -184,6 +184,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **The end-point LSB hid the static error.** DNL and INL took the LSB from each run's own phase 0 to phase 32 span, so a loop off by 25 ps spread it over every step. The LSB is now T/32 of clk_ref, and the wrap step from phase 31 to the next phase 0 carries the static error.
 
+**Model agreement at ss 20.3% with the long band caps.** In the clean-clone CI run of commit 2a80df6 the largest gap between the model and the transistors at ss was at the first compare, 274 ps on transistors against the model's 330 ps. Before the release the error moved 299, 264, 252 and 274 ps over the first four edges with vctrl still, because the line's bias settles from its operating point as the first edges start to draw current, and arm was released at 10 ns, inside that settling. The bench now releases arm at 20 ns.
+
 ## Mismatch bench
 
 **Decks of one sample saw different mismatch.** The first plan found the lock control in a deck of the line alone and ran the spc decisions in a larger deck. With the same seed, one extra spc on unconnected nodes moved the phase 32 edge by 4.4 ps when placed after the line and by 13 ps when placed before it, because the kit's mismatch draws depend on the whole netlist. Every figure of a sample now comes from one ngspice process in pipe mode, which stops the transient, changes the sources and resumes. The same deck run twice with seed 1 gave the same edges, and seed 2 moved them by about 13 ps. Finding 4's select check runs in a second deck with mux32, whose draws are another sample's, because it compares two select codes within one transient.
