@@ -17,7 +17,7 @@ logic (clk_cfg 100 MHz, APB): band, preset, acq, arm, pd, bypass, trim, sel, spc
 
 ## Results
 
-One line for each row of the specification. The interpolator is the one drawn block, and every bench of `signoff/whitap.toml` simulates its extracted layout (capacitance only), as its own configuration does. Every other block is a schematic, and the model's figures are marked as such. The run that made each figure is named in the detailed sections below. The figures of the line bench are from `signoff sim signoff/whitap.toml line --corner tt` (and ss, ff, and ff with `--at temp=105 --at vdd=1.14` and `--at vdd=1.26`) on commit 949a3d3, those of the loop bench from `signoff sim signoff/whitap.toml loop --corner tt` (and ss, ff, and ff with `--at temp=105 --at vdd=1.14` and `--at vdd=1.26`) on commit 6e01fde, loop_bandwidth, random_jitter and lock_from_reset from `signoff sim signoff/whitap.toml model --corner tt` (and ss, ff) on commit 6e01fde, spc_resolution from `signoff sim signoff/whitap.toml spc --samples 2` at each corner on commit bc3cfef, interp_residual from `signoff run signoff/interp.toml` on commit 949a3d3, those of the logic bench from its own run on commit 6843987, those of the flow bench from `make flow` on commit a88557f, those of the switch bench from `signoff sim signoff/whitap.toml switch --corner tt` (and ss, ff) on commit 0b17b99, and supply_jitter from the clean-clone CI run of commit 0117e8d. The mismatch figures, output duty and narrowest pulse included, are from the last run of all 15 samples, `make mismatch` on commit 79a182b, when the bench still ran outside CI with the comparator on the line (samples 1 to 5 at each corner, schematic line with the extracted interpolator, its taps replayed into the schematic mux32 and obuf). The bench is in `signoff/whitap.toml` from commit 76c9030, and the samples run since are in the mismatch section.
+One line for each row of the specification. The interpolator is the one drawn block, and every bench of `signoff/whitap.toml` simulates its extracted layout (capacitance only), as its own configuration does. Every other block is a schematic, and the model's figures are marked as such. The run that made each figure is named in the detailed sections below. The figures of the line bench are from `signoff sim signoff/whitap.toml line --corner tt` (and ss, ff, and ff with `--at temp=105 --at vdd=1.14` and `--at vdd=1.26`) on commit 949a3d3, those of the loop bench and loop_bandwidth, random_jitter and lock_from_reset from the clean-clone CI run of commit d858903 (the detailed sections give the runs of commit 6e01fde, before the band caps changed), spc_resolution from `signoff sim signoff/whitap.toml spc --samples 2` at each corner on commit bc3cfef, interp_residual from `signoff run signoff/interp.toml` on commit 949a3d3, those of the logic bench from its own run on commit 6843987, those of the flow bench from `make flow` on commit a88557f, those of the switch bench from `signoff sim signoff/whitap.toml switch --corner tt` (and ss, ff) on commit 0b17b99, and supply_jitter from the clean-clone CI run of commit 0117e8d. The mismatch figures, output duty and narrowest pulse included, are from the last run of all 15 samples, `make mismatch` on commit 79a182b, when the bench still ran outside CI with the comparator on the line (samples 1 to 5 at each corner, schematic line with the extracted interpolator, its taps replayed into the schematic mux32 and obuf). The bench is in `signoff/whitap.toml` from commit 76c9030, and the samples run since are in the mismatch section.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -29,21 +29,21 @@ One line for each row of the specification. The interpolator is the one drawn bl
 | inl (LSB, after trim, 5 samples) | 0.6 | 0.085 | 0.075 | 0.101 | mismatch bench on commit 9181328, samples 1 to 5, extracted interpolator | met on 15 samples, pending (outside CI) |
 | inl_stretch (LSB) | 0.3 | 0.085 | 0.075 | 0.101 | mismatch bench on commit 9181328, samples 1 to 5, extracted interpolator | stretch, met on 15 samples |
 | interp_residual (ps, signoff/interp.toml) | 10 | 4.61 | 1.99 | 6.83 | interp bench, extracted layout | met |
-| start_error (ps) | 250 or more | 302.7 | 276.1 | 314.0 | loop bench, extracted interpolator | met |
-| lock_typical (ns) | 250 | 67.3 |  |  | loop bench, extracted interpolator, settled run | met |
-| lock (ns) | 250 | 67.3 | 87.5 | 57.2 | loop bench, extracted interpolator, settled run (10 ps band) | met |
-| lock_held (ns) | 50 or more | 72.7 | 80.0 | 62.8 | loop bench, extracted interpolator, settled run (10 ps band) | met |
-| static_phase_error (ps) | 30 | 4.4 | 2.8 | 4.2 | loop bench, extracted interpolator, last 20 cycles of the settled run | met |
-| static_phase_error_hot (ps, project row, signoff/long/whitap.toml) | 30 | | | 9.6 at 1.14 V, 21.1 at 1.26 V | loop bench at ff and 105 C in the clean-clone CI run of commit 2a80df6, extracted interpolator, last 20 cycles of the settled run | met, outside CI (loop-crossings) |
-| model_agreement (%) | 20 | 9.9 | 19.5 | 5.4 | loop bench against the model | met |
-| power_analog (mW, stretch) |  | 7.63 | 5.53 | 9.32 | loop bench, extracted interpolator | printed |
-| lock_wander (ps, stretch) | 5 | 1.82 | 1.76 | 0.86 | loop bench, extracted interpolator, last 20 cycles of the settled run | stretch, met |
-| pd_current (uA, stretch) | 10 | 0.14 | 0.50 | 0.39 | loop bench, pd and preset high, clk_ref low | printed |
+| start_error (ps) | 250 or more | 318.6 | 307.0 | 324.2 | loop bench, extracted interpolator | met |
+| lock_typical (ns) | 250 | 49.9 |  |  | loop bench, extracted interpolator, settled run | met |
+| lock (ns) | 250 | 49.9 | 85.1 | 67.1 | loop bench, extracted interpolator, settled run (10 ps band) | met |
+| lock_held (ns) | 50 or more | 82.6 | 77.4 | 70.4 | loop bench, extracted interpolator, settled run (10 ps band) | met |
+| static_phase_error (ps) | 30 | 5.5 | 3.2 | 7.3 | loop bench, extracted interpolator, last 20 cycles of the settled run | met |
+| static_phase_error_hot (ps, project row, signoff/long/whitap.toml) | 30 | | | 9.6 at 1.14 V, 21.1 at 1.26 V | loop bench at ff and 105 C, `make crossings` on commit d858903, extracted interpolator, last 20 cycles of the settled run | met, outside CI (loop-crossings) |
+| model_agreement (%) | 20 | 10.5 | 7.7 | 5.0 | loop bench against the model | met |
+| power_analog (mW, stretch) |  | 6.89 | 5.48 | 10.23 | loop bench, extracted interpolator | printed |
+| lock_wander (ps, stretch) | 5 | 1.71 | 1.91 | 2.12 | loop bench, extracted interpolator, last 20 cycles of the settled run | stretch, met |
+| pd_current (uA, stretch) | 10 | 0.14 | 0.50 | 0.36 | loop bench, pd and preset high, clk_ref low | printed |
 | calibration (steps, 5 samples) | 1 | 3 (4 of 5 over 1) | 2 (2 of 5 over 1) | 3 (3 of 5 over 1) | mismatch bench on commit 9181328, samples 1 to 5, extracted interpolator | missed, pending |
 | spc_resolution (ps of interval difference, project row) | 8 | 6.0, 5.7 | 5.4, 6.0 | 4.6, 4.8 | spc bench, samples 1 and 2 of 2 copies, schematic | met |
-| lock_from_reset (us) | 2 | 0.83 | 0.87 | 0.81 | logic RTL around the model | met |
-| loop_bandwidth (MHz) | 20 | 11.4 | 6.9 | 18.3 | model | met |
-| random_jitter (ps rms) | 5 | 3.41 |  |  | model, estimate from .noise and simulated sensitivities | met |
+| lock_from_reset (us) | 2 | 0.84 | 0.88 | 0.79 | logic RTL around the model | met |
+| loop_bandwidth (MHz) | 20 | 11.7 | 6.8 | 17.9 | model | met |
+| random_jitter (ps rms) | 5 | 4.07 |  |  | model, estimate from .noise and simulated sensitivities | met |
 | duty_cycle (%, 5 samples) | 47 to 53 | 48.71 to 51.65 | 48.06 to 52.44 | 49.37 to 51.74 | mux replay of the mismatch bench on commit 9181328, samples 1 to 5, 50% reference | met on 15 samples, pending (outside CI) |
 | glitch_free (ps, 5 samples) | 1000 or more | 1127 | 1112 | 1120 | mux replay of the mismatch bench on commit 9181328, samples 1 to 5 | met on 15 samples, pending (outside CI) |
 | supply_jitter (ps, stretch) | 15 | 96.1 | | | supply bench, loop closed, 20 mV peak-to-peak of 50 MHz on vdd (9.6 without ripple), extracted interpolator, clean-clone CI run of commit 0117e8d | missed, pending (supply-jitter) |
@@ -56,7 +56,7 @@ One line for each row of the specification. The interpolator is the one drawn bl
 | setup_slack_slow, setup_slack_fast (ns) | 0 or more | 1.70, 1.88 | | | flow bench, routed logic with its extracted parasitics, 5% derate (commit a88557f) | met |
 | hold_slack_slow, hold_slack_fast (ns) | 0 or more | 0.34, 0.110 | | | flow bench, routed logic with its extracted parasitics, 5% derate (commit a88557f) | met |
 | route_violations, antenna_violations | 0 | 0, 0 | | | flow bench, routed logic (commit a88557f) | met |
-| power_total_mw (goal) | 10 | 8.63 (7.63 analog, 1.00 logic) | | | loop bench (commit 6e01fde) and flow bench (commit a88557f) | met |
+| power_total_mw (goal) | 10 | 7.89 (6.89 analog, 1.00 logic) | | | loop bench (CI run of commit d858903) and flow bench (commit a88557f) | met |
 
 ## Getting started
 
@@ -83,7 +83,7 @@ Core-minutes of each bench, measured on this 8-core machine. CI runs the benches
 
 | Bench | One corner or sample | In CI |
 |---|---|---|
-| loop (block runs, the transistor loop at a 12.5 ps step until settled or its cap, power-down deck beside it) | 26.0, 30.0 and 27.7 at tt, ss and ff in the clean-clone CI run of commit 2a80df6; 22 planned | about 84 |
+| loop (block runs, the transistor loop at a 12.5 ps step until settled or its cap, power-down deck beside it) | 24.2, 27.7 and 25.5 at tt, ss and ff in the clean-clone CI run of commit d858903; 22 planned | 77.4 |
 | crossings (`make crossings`, the loop at ff and 105 C with 1.14 and 1.26 V, outside CI) | 27.6 and 36.6 in the clean-clone CI run of commit 2a80df6 | not run |
 | model (block runs, pump runs beside them in two threads, noise runs at tt only, logic around the model) | 5.1, 4.9 and 5.4 at tt, ss and ff in the CI run of commit f02d807 (186 to 219 s of wall time); 5.3, 5.0 and 5.0 on commit 83d0253 with the pump runs in one thread | 15.4 |
 | line (tt, ss, ff and ff at 105 C with 1.14 and 1.26 V) | 3 to 4 | about 17 |
