@@ -83,24 +83,24 @@ Core-minutes of each bench, measured on this 8-core machine. CI runs the benches
 
 | Bench | One corner or sample | In CI |
 |---|---|---|
-| loop (block runs, the transistor loop at a 12.5 ps step until settled or its cap, power-down deck beside it) | 24.2, 27.7 and 25.5 at tt, ss and ff in the clean-clone CI run of commit d858903; 22 planned | 77.4 |
-| crossings (`make crossings`, the loop at ff and 105 C with 1.14 and 1.26 V, outside CI) | 27.6 and 36.6 in the clean-clone CI run of commit 2a80df6 | not run |
-| model (block runs, pump runs beside them in two threads, noise runs at tt only, logic around the model) | 5.1, 4.9 and 5.4 at tt, ss and ff in the CI run of commit f02d807 (186 to 219 s of wall time); 5.3, 5.0 and 5.0 on commit 83d0253 with the pump runs in one thread | 15.4 |
+| loop (block runs, the transistor loop at a 12.5 ps step until settled or its cap, power-down deck beside it) | 24.3, 27.4 and 25.6 at tt, ss and ff (25 to 28 minutes of wall time) in the clean-clone CI run of commit dd0b244; 22 planned | 77.3 |
+| crossings (`make crossings`, the loop at ff and 105 C with 1.14 and 1.26 V, outside CI) | 27.6 and 36.6 in the clean-clone CI run of commit 2a80df6, when they ran in CI | not run |
+| model (block runs, pump runs beside them in two threads, noise runs at tt only, logic around the model) | 6.4, 5.9 and 6.1 at tt, ss and ff in the CI run of commit dd0b244 (225 to 260 s of wall time) | 18.3 |
 | line (tt, ss, ff and ff at 105 C with 1.14 and 1.26 V) | 3 to 4 | about 17 |
 | spc (two comparator copies, the release sweep on one copy, six preamplifier and latch copies a sample) | 1.6 to 1.9 a sample (commit bc3cfef), of which the sweep 0.5 to 0.75; two samples a corner | about 11 |
 | pfdcp deck (`make pfdcp`, outside CI; the pump runs of the model bench replace it in CI) | about 1 | not run |
 | logic | 1.2 (no corner, commit 40ec549) | 1.2 |
-| faults (line and model at three corners, logic) | | about 30 (191 s of wall time in the CI run of commit f02d807) |
-| interp configuration (DRC, LVS, extraction, its bench at three corners, its fault) | bench 3.0 to 3.5 a corner (commit 4a8fce6, 2.1 to 2.5 of it the line at its lock point), DRC about 5 | about 19, at low priority beside the loop |
-| flow (synthesis, place, route, timing at slow and fast, power run) | 4.5 (no corner, commit a88557f; 4.0 to 5.2 on commit 4788716); 4.8 in the CI run of commit e65665a | 4.8 |
-| switch (mux32 and obuf on tap stand-ins, 992 simulated ns) | 7.5, 7.1 and 8.0 at tt, ss and ff alone (commit 0b17b99); 7.9, 7.2 and 8.4 (wall time of one core) in the CI run of commit e65665a | 23.5 |
-| supply (lock point on the line deck, then dll_core over 142.5 simulated ns, tt only) | 11.9 alone (commit 2e96e15); 13.4 in the CI run of commit e65665a; 8 planned | 13.4 |
+| faults (line and model at three corners, logic) | | about 30 (247 s of wall time in the CI run of commit dd0b244) |
+| interp configuration (DRC, LVS, extraction, its bench at three corners, its fault) | bench 4 to 6 minutes of wall time a corner at low priority, DRC 15.6 (commit dd0b244) | about 25, at low priority beside the loop |
+| flow (synthesis, place, route, timing at slow and fast, power run) | 4.5 (no corner, commit a88557f; 4.0 to 5.2 on commit 4788716); 4.9 in the CI run of commit dd0b244 | 4.9 |
+| switch (mux32 and obuf on tap stand-ins, 992 simulated ns) | 7.5, 7.1 and 8.0 at tt, ss and ff alone (commit 0b17b99); 7.6, 7.7 and 9.0 (wall time of one core) in the CI run of commit dd0b244 | 24.3 |
+| supply (lock point on the line deck, then dll_core over 142.5 simulated ns, tt only) | 11.9 alone (commit 2e96e15); 15.5 (962 s of wall time) in the CI run of commit dd0b244; 8 planned | 15.5 |
 | pytest | under 10 s | |
 | mismatch (outside CI; line deck, comparator replay, mux replay) | 11.2 to 15.0 a sample on commit 9181328 (band search 1.0 to 3.5, lock 0.8 to 2.4, recording 3.6 to 4.1, comparator replay 0.7 to 2.3, mux replay 4.3 to 4.7), 5 runs sharing the machine | not run, its 15 samples took 194 |
 | select (outside CI; band search, lock and the select check in the mux32 deck) | 4.7 at tt on nominal devices (commit 319ecef); the check alone took 1.3 to 1.9 on commit 79a182b | not run |
 | mux development bench (outside CI; its own line run and the replay) | 4 to 5 and 3.1 to 3.4 a sample (commit 5a5954c); 4.5 to 5.5 and 3.9 to 4.8 on commit 4db8ca6, wall minutes with other runs sharing the machine, 15,900 to 16,600 time points a replay (the step reading adds no simulated time: 16,383 on tt sample 2 before and after it) | not run |
 
-The loop and model figures are each bench's own `core_minutes` in the runs named in their rows, the logic figure is the core time of `signoff sim signoff/whitap.toml logic` on commit 40ec549 (1.2 core-minutes), and the spc figure is the user time of `signoff sim signoff/whitap.toml spc --samples 2 -j 2` at each corner on commit bc3cfef (3.8, 3.7 and 3.1 core-minutes at tt, ss and ff); the line, faults and interp rows are estimates from earlier runs. The run of c0fe2d4 took about 20 minutes of wall time on 8 cores: 13.1 minutes for the benches of `signoff/whitap.toml`, which wait for the loop at ss, and 3.0 for its faults, with `signoff/interp.toml` on one core beside them, so about 100 core-minutes in all against 200. It ended SIGNOFF OPEN for whitap and SIGNOFF PASS for interp, caught all four faults and exited 0. The loop ran at 3.1 to 4.4 s a simulated ns. The loop at ss takes 13.2 of its 22 core-minutes. At its 12.5 ps step (commit 9017050) the loop runs at 7.2 to 8.6 s a simulated ns, and its ss corner takes 25 to 26 minutes of wall time, which will set the length of a CI run; none has been made on it yet.
+The clean-clone CI run of commit dd0b244 exited 0 after 32.5 minutes on 8 cores and used 194.5 core-minutes of user and system time in all, against the 250 allowed. The ss loop, 28 minutes of one core, is its critical path, so a machine 1.8 times slower a core would need about 59 minutes. The loop and model figures are each bench's own `core_minutes` in the runs named in their rows, the logic figure is the core time of `signoff sim signoff/whitap.toml logic` on commit 40ec549 (1.2 core-minutes), and the spc figure is the user time of `signoff sim signoff/whitap.toml spc --samples 2 -j 2` at each corner on commit bc3cfef (3.8, 3.7 and 3.1 core-minutes at tt, ss and ff); the line, faults and interp rows are estimates from earlier runs. The run of c0fe2d4 took about 20 minutes of wall time on 8 cores: 13.1 minutes for the benches of `signoff/whitap.toml`, which wait for the loop at ss, and 3.0 for its faults, with `signoff/interp.toml` on one core beside them, so about 100 core-minutes in all against 200. It ended SIGNOFF OPEN for whitap and SIGNOFF PASS for interp, caught all four faults and exited 0. The loop ran at 3.1 to 4.4 s a simulated ns. The loop at ss takes 13.2 of its 22 core-minutes. At its 12.5 ps step (commit 9017050) the loop runs at 7.2 to 8.6 s a simulated ns, and its ss corner takes 25 to 26 minutes of wall time, which will set the length of a CI run; none has been made on it yet.
 
 The clean-clone CI run of commit a88557f, the first with the switch, supply and flow benches, failed after 1481 s: the switch bench found a 142 ps pulse at ff, and the supply bench passed its 15-minute cap (both in `doc/failures.md`). The clean-clone CI run of commit 0117e8d exited 0 after 1277 s (21.3 minutes) on 8 cores: 978 s for the benches of `signoff/whitap.toml`, 283 s for its faults, SIGNOFF OPEN for whitap with only rows of `signoff/pending` open, SIGNOFF PASS for interp, and all four faults caught. The loop, model, supply, switch and flow figures of that run in the table above are each bench's own core-minutes or, for the single-threaded switch, its wall time; with the line, spc, logic, faults and interp estimates the run comes to about 150 core-minutes, a sum and not a measured total. The switch bench first drove all 32 taps and cost 14.1 and 13.5 core-minutes at tt and ss over 1032 simulated ns (ff passed its 15-minute cap), because with the line running the taps' breakpoints took 174 time points a simulated ns against 26 with the line still; it now moves only the five taps it selects.
 
@@ -251,7 +251,7 @@ The loop has 3992 flattened transistors, and the interpolator's extraction adds 
 
 The static error stays within the 10 ps that the select's wrap step allows at tt, ss and ff, and within 30 ps at the hot fast crossings, where the pump's part is -17.9 to -19.6 ps. That matches the balance of the PFD and pump alone at those lock points (-13.6 and -14.8 ps) to within 5 ps. At the hot crossings the wrap step therefore carries 0.21 to 0.22 LSB.
 
-`doc/lock_transient.png` is from the tt run above (`scripts/plot_lock.py` on its `lock.csv`). The error moves by about 40 ps over the first cycles while the line and its bias settle from their operating point. In that run arm was released at 10 ns, inside that settling. The bench now releases arm at 20 ns.
+`doc/lock_transient.png` is from the tt loop of the clean-clone CI run of commit dd0b244 (`scripts/plot_lock.py` on its `lock.csv`), with the long band caps and arm released at 20 ns. Before the release the error moves from 296 to 250 ps and back to 315 ps over the first seven edges, with vctrl still, while the line's bias settles from its operating point. The run then passes its final value by 5.0 ps (1.6% of the step), and its last 20 cycles span 1.71 ps with a slope of 0.019 ps/ns.
 
 When clk_ref stops, the last reference edge still comes out of the line as phase 32, and no phase 0 edge follows it. In lock every reference edge passes row 0's first cell (phase -8, the PFD's early tap) a quarter period before its own phase 0 meets phase 32 of the edge before, so the PFD sets a flag on that tap's rising edge and clears it on the rising edge of phase 17. The down output is the down flop gated by the flag, and the up output passes the same gate with its second input tied high, so both see the same delay. A phase 32 edge whose partner never entered the line therefore pumps nothing. The cut timer still reads the flops ahead of the gates, so it ends the lone flop state after 1.0 to 1.8 ns and disarms the detector, and the first phase 0 edge after the stop is not pumped alone either. The flag's two flip-flops are cleared by arm and change only on rising edges, so a clock stopped high or low leaves them in a known state.
 
@@ -643,5 +643,5 @@ Every row not yet met, and every part of the specification not yet built, is in 
 - `doc/failures.md`: the design failures met so far, each with its cause and fix.
 - `doc/interp_layout.png`: the drawn interpolator, from `make layout-plot` on commit 36806bf (`scripts/plot_layout.py`).
 - `doc/logic_layout.png`: the routed logic, from `make flow-plot` on commit a88557f (`scripts/plot_layout.py`).
-- `doc/lock_transient.png`: the lock at tt, from the loop bench on commit 5442556 (`scripts/plot_lock.py`).
+- `doc/lock_transient.png`: the lock at tt, from the loop bench in the clean-clone CI run of commit dd0b244 (`scripts/plot_lock.py`).
 - `doc/tuning_curves.png`: tuning curves of the first cell, not redrawn since.
